@@ -1,0 +1,70 @@
+"""The two hardened inverter topologies of the document (Shah, Gupta, Waltl 2021, Fig. 5).
+
+ST inverter (Fig. 5a), six devices; x = inner node of the PMOS stack, y = inner node of the NMOS stack:
+  MP1 VDD-x, MP2 x-Y (gate A); MN3 Y-y, MN4 y-VSS (gate A);
+  MN5 VDD-y (gate Y, NMOS feedback); MP6 x-VSS (gate Y, PMOS feedback).
+NST-VB (Fig. 5b): M1, M2, M6 of the pull-up side become NMOS; M1/M2 are driven by node b of a
+voltage booster on VDD1 = VDD + Vth,n (a pass-transistor level shifter), so Y reaches VDD:
+  MN1 VDD-x, MN2 x-Y (gate b); MN3 Y-y, MN4 y-VSS (gate A); MN5 VDD-y (gate Y); MN6 x-VSS (gate A);
+  booster: MN7 A-bb pass (gate VDD), MN8 b-VSS (gate A), MP9 VDD1-b (gate bb), MP10 VDD1-bb (gate b).
+Drive N = N fingers of every x1 device (per-finger widths below, nm). See cells/<cell>/README.md.
+"""
+import sys
+
+
+def _reg():
+    """ogris.cells, imported lazily: cells.py imports this module while it builds its registry."""
+    from . import cells
+    return sys.modules[__package__ + ".cells"]
+
+
+ST_PINS = (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout"))
+NSTVB_PINS = ST_PINS + (("VDD1", "inout"),)
+
+# x1 per-finger widths (nm): the smallest found to keep every cell working at all five corners
+# (python -m ogris.sim.dc --sizing checks them); l = 130 nm everywhere.
+ST_W = {"MP1": 300, "MP2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MP6": 300}
+NSTVB_W = {"MN1": 300, "MN2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MN6": 300,
+           "MN7": 300, "MN8": 300, "MP9": 300, "MP10": 300}
+
+
+def st_devices(n, w=None):
+    w = {**ST_W, **(w or {})}
+    Dev, N, P = _reg().Dev, _reg().N, _reg().P
+    return (Dev("MP1", P, "x", "A", "VDD", "VDD", w["MP1"], n),
+            Dev("MP2", P, "Y", "A", "x", "VDD", w["MP2"], n),
+            Dev("MN3", N, "Y", "A", "y", "VSS", w["MN3"], n),
+            Dev("MN4", N, "y", "A", "VSS", "VSS", w["MN4"], n),
+            Dev("MN5", N, "VDD", "Y", "y", "VSS", w["MN5"], n),
+            Dev("MP6", P, "VSS", "Y", "x", "VDD", w["MP6"], n))
+
+
+def nstvb_devices(n, w=None):
+    w = {**NSTVB_W, **(w or {})}
+    Dev, N, P = _reg().Dev, _reg().N, _reg().P
+    nb = max(1, n // 2)   # booster fingers: it only charges the MN1/MN2 gates
+    return (Dev("MN1", N, "VDD", "b", "x", "VSS", w["MN1"], n),
+            Dev("MN2", N, "x", "b", "Y", "VSS", w["MN2"], n),
+            Dev("MN3", N, "Y", "A", "y", "VSS", w["MN3"], n),
+            Dev("MN4", N, "y", "A", "VSS", "VSS", w["MN4"], n),
+            Dev("MN5", N, "VDD", "Y", "y", "VSS", w["MN5"], n),
+            Dev("MN6", N, "x", "A", "VSS", "VSS", w["MN6"], n),
+            Dev("MN7", N, "bb", "VDD", "A", "VSS", w["MN7"], nb),
+            Dev("MN8", N, "b", "A", "VSS", "VSS", w["MN8"], nb),
+            Dev("MP9", P, "b", "bb", "VDD1", "VDD1", w["MP9"], nb),
+            Dev("MP10", P, "bb", "b", "VDD1", "VDD1", w["MP10"], nb))
+
+
+def st_inv(n, w=None):
+    return _reg().Cell(f"ogris_st_inv_x{n}", "st", "inv", n, ST_PINS, st_devices(n, w), "st",
+                {"fingers": n}, "Y = ~A")
+
+
+def nstvb_inv(n, w=None):
+    return _reg().Cell(f"ogris_nstvb_inv_x{n}", "nstvb", "inv", n, NSTVB_PINS, nstvb_devices(n, w), "nstvb",
+                {"fingers": n, "booster_fingers": max(1, n // 2)}, "Y = ~A")
+
+
+def cells():
+    drives = _reg().DRIVES
+    return [st_inv(n) for n in drives] + [nstvb_inv(n) for n in drives]

@@ -1,0 +1,30 @@
+"""Layout: the row template, drawing primitives and one generator per topology."""
+import os
+import tempfile
+from pathlib import Path
+
+from ..cells import resolve
+
+
+def generate(name):
+    """The klayout.db drawing (Canvas) of a cell, by full or short name."""
+    from .gen import GENERATORS
+    cell = resolve(name)
+    return GENERATORS[cell.generator](cell)
+
+
+def build_gds(name, outdir):
+    """Write <outdir>/<cell>.gds atomically and return its path."""
+    cv = generate(name)
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    path = outdir / f"{cv.cell.name}.gds"
+    fd, tmp = tempfile.mkstemp(suffix=".gds", dir=outdir)
+    os.close(fd)
+    try:
+        cv.write(tmp)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+    return path

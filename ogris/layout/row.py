@@ -1,0 +1,138 @@
+"""The OGRIS 12-track row template (5.04 um on a 0.48 um site) and the MOS row primitive.
+
+Floorplan, bottom to top (nm; every y is fixed so that rails, rings and wells line up in
+every cell, left-right and in flipped rows):
+
+  VSS rail (Metal1, centred on y=0) over the P+ ring's bottom strip (contacted)
+  NMOS Activ from y=NY0 up (width <= WN_MAX), gate pads above it (poly bar at NPAD)
+  P+ ring top strip (pSD Activ)                                   -- closed in the tap cell
+  NWell edge; N+ ring bottom strip (Activ in NWell)               -- closed in the tap cell
+  PMOS gate pads (poly bar at PPAD), PMOS Activ from y=PY0 up (width <= WP_MAX)
+  N+ ring top strip (contacted) under the VDD rail, centred on y=ROW_H
+
+The rings are horizontal Activ strips that run edge to edge through every cell, so they
+continue across abutting cells; the tap cell draws the vertical legs that close them.
+Every device Activ keeps Act.b/2 from the cell edge, so any two cells abut.
+"""
+from .. import tech
+from .draw import cont, cont_positions
+
+R = tech.RULES
+H = tech.ROW_H
+CNT = R["Cnt_a"]
+CH = CNT // 2                                  # 80
+STRIP = R["Cnt_a"] + 2 * R["Cnt_c"]            # 300: contacted ring strip on a rail
+EDGE = R["Act_b"] // 2                         # 105: device Activ to cell edge
+COL_HALF = CH + R["Cnt_c"]                     # 150: Activ past a contact column centre
+GATE_PITCH = R["Gat_a"] + 2 * R["Cnt_f"] + CNT  # 510: contacted pitch
+GATE_OFF = GATE_PITCH // 2                     # 255: column centre to gate centre
+
+# y positions (nm)
+NY0 = STRIP // 2 + R["pSD_c1"] + R["pSD_j"]                 # 480: NMOS Activ bottom (pSD.j from ring pSD)
+WN_MAX = 1000
+NPAD = NY0 + WN_MAX + R["Cnt_e"] + 20                       # 1640: bottom of N gate poly bar
+PAD_H = CNT + 2 * R["Cnt_d"]                                # 300
+PSTRIP_Y = NPAD + PAD_H + 100                               # 2040: P+ ring top strip (Activ)
+MID_W = R["Act_a"]                                          # 150: uncontacted mid strips
+NW_Y = PSTRIP_Y + MID_W + R["NW_f"]                         # 2430: NWell bottom
+NSTRIP_Y = NW_Y + R["NW_e"]                                 # 2670: N+ ring bottom strip
+PSD_P_Y = NSTRIP_Y + MID_W + R["pSD_d1"]                    # 2850: PMOS pSD bottom
+PPAD = NSTRIP_Y + MID_W + R["Gat_d"]                        # 2890: bottom of P gate poly bar
+PY0 = PPAD + PAD_H // 2 + (CNT + 2 * R["M1_c1"]) // 2 + R["M1_b"] - (R["Cnt_c"] - R["M1_c1"])  # 3330
+PSD_P_TOP = H - STRIP // 2 - R["pSD_d1"]                    # 4860
+WP_MAX = PSD_P_TOP - R["pSD_i"] - PY0                       # 1230
+# middle Metal1 channel: two horizontal tracks (centres)
+TRACK_LO = 2200
+TRACK_HI = 2640
+M1W = CNT                                                   # 160: column metal width
+PADM1 = CNT + 2 * R["M1_c1"]                                # 260: metal over a poly contact
+
+
+def row_width(sites):
+    return sites * tech.SITE_W
+
+
+def sites_for(ncols, extra=0):
+    """Sites needed for ncols contact columns (pitch GATE_PITCH) plus extra nm."""
+    need = 2 * EDGE + 2 * COL_HALF + (ncols - 1) * GATE_PITCH + extra
+    return -(-need // tech.SITE_W)
+
+
+def template(cv, sites, pmos_implant=True):
+    """Rails, ring strips, wells, implant and boundary of a cell `sites` wide."""
+    W = row_width(sites)
+    # boundary
+    cv.box("prBoundary.boundary", 0, 0, W, H)
+    # rails
+    cv.box("Metal1.drawing", 0, -tech.RAIL_W // 2, W, tech.RAIL_W // 2)
+    cv.box("Metal1.drawing", 0, H - tech.RAIL_W // 2, W, H + tech.RAIL_W // 2)
+    # P+ ring: bottom strip (contacted to VSS) and top strip
+    cv.box("Activ.drawing", 0, -STRIP // 2, W, STRIP // 2)
+    cv.box("pSD.drawing", -R["pSD_c1"], -STRIP // 2 - R["pSD_c1"], W + R["pSD_c1"], STRIP // 2 + R["pSD_c1"])
+    cv.box("Activ.drawing", 0, PSTRIP_Y, W, PSTRIP_Y + MID_W)
+    cv.box("pSD.drawing", -R["pSD_c1"], PSTRIP_Y - 80, W + R["pSD_c1"], PSTRIP_Y - 80 + R["pSD_a"])
+    # N+ ring in NWell: bottom strip and top strip (contacted to VDD)
+    cv.box("NWell.drawing", -R["NW_e"], NW_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
+    cv.box("Activ.drawing", 0, NSTRIP_Y, W, NSTRIP_Y + MID_W)
+    cv.box("Activ.drawing", 0, H - STRIP // 2, W, H + STRIP // 2)
+    # PMOS implant: edge to edge and past it, so that abutting cells merge
+    ov = R["pSD_c"] - EDGE   # 75: so P+ Activ at EDGE from the edge keeps pSD.c
+    if pmos_implant:
+        cv.box("pSD.drawing", -ov, PSD_P_Y, W + ov, PSD_P_TOP)
+    for i in range(sites):
+        x = i * tech.SITE_W + tech.SITE_W // 2
+        cont(cv, x, 0)
+        cont(cv, x, H)
+    return W
+
+
+def mos_row(cv, pmos, cols, w, contacted=None, pad_cols=None, split=None):
+    """A row of fingers: contact columns at x=cols (len n+1), gates between them.
+
+    Activ spans the columns; NMOS Activ starts at NY0, PMOS at PY0. Each gate runs to the
+    poly gate-pad bar (above NMOS, below PMOS). Poly is joined into bars by `split`:
+    a list of gate-index groups (default: all gates one bar). For each group, `pad_cols`
+    gives the x of its poly contact. Returns the y-range of the Activ.
+    """
+    n = len(cols) - 1
+    y0 = PY0 if pmos else NY0
+    y1 = y0 + w
+    cv.box("Activ.drawing", cols[0] - COL_HALF, y0, cols[-1] + COL_HALF, y1)
+    contacted = contacted if contacted is not None else [True] * (n + 1)
+    for x, c in zip(cols, contacted):
+        if c:
+            for y in cont_positions(y0, y1, enc=R["Cnt_c"]):
+                cont(cv, x, y)
+    gl = R["Gat_a"] // 2
+    pad_lo = PPAD if pmos else NPAD
+    split = split or [list(range(n))]
+    pad_cols = pad_cols or [cols[0]]
+    for group, px in zip(split, pad_cols):
+        xs = [cols[i] + GATE_OFF for i in group]
+        for x in xs:
+            if pmos:
+                cv.box("GatPoly.drawing", x - gl, pad_lo, x + gl, y1 + R["Gat_c"])
+            else:
+                cv.box("GatPoly.drawing", x - gl, y0 - R["Gat_c"], x + gl, pad_lo + PAD_H)
+        lo = min(xs + [px - PAD_H // 2])
+        hi = max(xs + [px + PAD_H // 2])
+        cv.box("GatPoly.drawing", lo - (0 if lo == px - PAD_H // 2 else gl), pad_lo,
+               hi + (0 if hi == px + PAD_H // 2 else gl), pad_lo + PAD_H)
+        pc = pad_lo + PAD_H // 2
+        cont(cv, px, pc)
+        cv.box("Metal1.drawing", px - PADM1 // 2, pc - PADM1 // 2, px + PADM1 // 2, pc + PADM1 // 2)
+    return y0, y1
+
+
+def pad_y(pmos):
+    return (PPAD if pmos else NPAD) + PAD_H // 2
+
+
+def column_m1(cv, x, ya, yb, w=M1W):
+    cv.box("Metal1.drawing", x - w // 2, min(ya, yb), x + w // 2, max(ya, yb))
+
+
+def contact_span(y0, y1):
+    """Metal1 extent over a column's contacts in Activ [y0, y1]."""
+    ys = cont_positions(y0, y1, enc=R["Cnt_c"])
+    return ys[0] - CH - R["M1_c1"], ys[-1] + CH + R["M1_c1"]

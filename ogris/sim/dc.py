@@ -1,0 +1,68 @@
+"""DC checks of an inverter cell: VT+ and VT- from a DC sweep up and down, VOL, VOH.
+
+VT+ = input where Y crosses VDD/2 on the upward sweep, VT- the same on the downward sweep
+(ngspice starts each point from the previous solution, so the hysteresis shows). VOH is Y at
+A = 0 at the end of the downward sweep, VOL is Y at A = VDD at the end of the upward one.
+"""
+import argparse
+
+from . import spice
+
+STEP = 0.002       # V, DC sweep step
+VOH_MARGIN = 0.03  # V: the NST-VB output-high check passes when VDD - VOH <= this
+
+
+def dc(cell, corner, vdd1=None, tie_vdd1=False):
+    """{'vtp','vtm','hyst','vol','voh','vdd'} of a cell at a corner.
+
+    NST-VB cells need VDD1: ``vdd1`` in V, or ``tie_vdd1=True`` to tie the VDD1 pin to VDD
+    (the planted fault)."""
+    vdd = spice.corner(corner)[1]
+    nets = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    src = ""
+    if cell.has_vdd1:
+        if tie_vdd1:
+            nets["VDD1"] = "vdd"
+        elif vdd1 is None:
+            raise ValueError(f"{cell.name} needs vdd1 (or tie_vdd1=True)")
+        else:
+            nets["VDD1"] = "vdd1"
+            src = f"vvdd1 vdd1 0 {vdd1:.4f}\n"
+    pins = " ".join(nets[p] for p, _ in cell.pins)
+    body = spice.subckt(cell) + f"xdut {pins} {cell.name}\nvvdd vdd 0 {{vdd}}\nva a 0 0\n" + src
+    h = vdd / 2
+    ctl = f"""dc va 0 {vdd} {STEP}
+meas dc vtp find v(a) when v(y)={h} fall=1
+let vol = v(y)[length(v(y))-1]
+echo "@@ vtp $&vtp"
+echo "@@ vol $&vol"
+dc va {vdd} 0 -{STEP}
+meas dc vtm find v(a) when v(y)={h} rise=1
+let voh = v(y)[length(v(y))-1]
+echo "@@ vtm $&vtm"
+echo "@@ voh $&voh"
+"""
+    r = spice.run(body, corner, ctl)
+    for k in ("vtp", "vtm", "vol", "voh"):
+        if k not in r:
+            raise RuntimeError(f"{cell.name} at {corner}: no '{k}' (the output never crossed VDD/2?)")
+    r["hyst"] = r["vtp"] - r["vtm"]
+    r["vdd"] = vdd
+    return r
+
+
+def voh_check(cell, corner, vdd1=None, tie_vdd1=False, margin=VOH_MARGIN):
+    """(ok, voh, vdd): the output-high check, ok when VDD - VOH <= margin."""
+    r = dc(cell, corner, vdd1, tie_vdd1)
+    return r["vdd"] - r["voh"] <= margin, r["voh"], r["vdd"]
+
+
+if __name__ == "__main__":
+    from ..cells import resolve
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--vdd1", type=float)
+    ap.add_argument("--tie-vdd1", action="store_true")
+    a = ap.parse_args()
+    print(dc(resolve(a.cell), a.corner, a.vdd1, a.tie_vdd1))

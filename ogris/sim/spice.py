@@ -1,0 +1,86 @@
+"""Run ngspice decks with the SG13G2 kit models at a named corner, and write netlists from Cell records.
+
+A deck reports results by printing lines ``@@ <name> <value>`` from its ``.control`` block
+(``echo "@@ name $&var"``); only those lines are trusted, never ngspice's exit code.
+"""
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "sim"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK = "ihp-sg13g2"
+NGSPICE_DIR = Path(PDK_ROOT) / PDK / "libs.tech" / "ngspice"
+
+# corner -> (section of cornerMOSlv.lib, VDD in V, temperature in C)
+CORNERS = {
+    "tt": ("mos_tt", 1.20, 25.0),
+    "ss": ("mos_ss", 1.08, 125.0),
+    "ff": ("mos_ff", 1.32, -40.0),
+    "sf": ("mos_sf", 1.20, 25.0),
+    "fs": ("mos_fs", 1.20, 25.0),
+}
+# voltage ratings of the LV devices (SG13G2_os_process_spec Rev 1.2; cornerMOSlv.lib header)
+VGS_MAX = 1.65   # V, at 125 C
+VDS_MAX = 1.5    # V
+
+_RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
+
+
+def corner(name):
+    """(lib section, vdd, temp) of a corner; ValueError listing the valid corners otherwise."""
+    try:
+        return CORNERS[name]
+    except KeyError:
+        raise ValueError(f"unknown corner '{name}'; valid corners: {', '.join(CORNERS)}") from None
+
+
+def _um(nm):
+    return f"{nm / 1000:g}u"
+
+
+def device_lines(cell, nets=None, prefix="X"):
+    """One X-instance per Dev: w = per-finger w x ng (total), ng fingers. ``nets`` renames nets."""
+    m = nets or {}
+    out = []
+    for d in cell.devices:
+        n = [m.get(t, t) for t in (d.d, d.g, d.s, d.b)]
+        out.append(f"{prefix}{d.name} {' '.join(n)} {d.model} w={_um(d.w * d.ng)} l={_um(d.l)} ng={d.ng}")
+    return out
+
+
+def subckt(cell):
+    """A .subckt of the cell, pins in the cell's order (a stand-in until the xschem netlist exists)."""
+    pins = " ".join(p for p, _ in cell.pins)
+    return "\n".join([f".subckt {cell.name} {pins}", *device_lines(cell), ".ends"]) + "\n"
+
+
+def run(body, corner_name, control, keep=False):
+    """Simulate ``body`` (netlist lines) at a corner and run ``control`` (.control lines).
+
+    ``{vdd}`` in body/control is replaced by the corner's VDD. Returns {name: float} from the
+    ``@@`` lines; RuntimeError with the log tail when ngspice printed none.
+    """
+    lib, vdd, temp = corner(corner_name)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    d = Path(tempfile.mkdtemp(prefix=f"{corner_name}_", dir=BUILD))
+    shutil.copy(NGSPICE_DIR / ".spiceinit", d / ".spiceinit")
+    deck = (f"* ogris deck, corner {corner_name}\n"
+            f".lib {NGSPICE_DIR}/models/cornerMOSlv.lib {lib}\n"
+            f".temp {temp}\n.option gmin=1e-15\n"
+            f"{body}\n.control\n{control}\n.endc\n.end\n").replace("{vdd}", f"{vdd:g}")
+    (d / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=600)
+    log = p.stdout + p.stderr
+    (d / "ngspice.log").write_text(log)
+    res = {k: float(v) for k, v in _RESULT.findall(p.stdout)}
+    if not res:
+        raise RuntimeError(f"ngspice printed no results in {d}:\n" + "\n".join(log.splitlines()[-30:]))
+    if not keep:
+        shutil.rmtree(d, ignore_errors=True)
+    return res

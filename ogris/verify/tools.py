@@ -1,0 +1,38 @@
+"""Running the kit's tools: one place that finds them and turns failures into one-line errors."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import tech
+
+
+def kit_python():
+    """The Python that runs the kit's scripts (klayout, pandas, docopt): $PYTHON_EXE."""
+    exe = os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
+    if not Path(exe).exists():
+        raise RuntimeError(f"PYTHON_EXE={exe} not found: the kit's run_drc.py/run_lvs.py need it")
+    return exe
+
+
+def tool_env():
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(tech.pdk_root())
+    env["PDK"] = "ihp-sg13g2"
+    env["KLAYOUT_HOME"] = env.get("KLAYOUT_HOME", "/tmp")
+    return env
+
+
+def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=3600):
+    """Run cmd with its output in `log`; RuntimeError with one line if it cannot run or exits badly."""
+    if shutil.which(cmd[0]) is None and not Path(cmd[0]).exists():
+        raise RuntimeError(f"{what}: '{cmd[0]}' not found")
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=tool_env(), timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"{what}: timed out after {timeout} s (log {log})")
+    if p.returncode not in ok:
+        raise RuntimeError(f"{what}: exit code {p.returncode} (log {log})")
+    return p.returncode

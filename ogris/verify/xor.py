@@ -1,0 +1,128 @@
+"""KLayout XOR of Activ, GatPoly and Metal1 of OGRIS cells against kit cells of the same width.
+
+No OGRIS cell may equal a kit cell (also not mirrored). Usage:
+    python -m ogris.verify.xor a.gds b.gds ...
+exits 1 if any cell equals a kit cell.
+"""
+import math
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+BOUNDARY = (189, 4)  # prBoundary; the kit cells carry it too
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+NM = 0.001  # common grid (um) all regions are scaled to
+# Orientations our cell is tried in: as drawn, mirrored in x (x -> -x), mirrored in y, rotated 180.
+ORIENTS = {"r0": kdb.Trans.R0, "mx": kdb.Trans.M90, "my": kdb.Trans.M0, "r180": kdb.Trans.R180}
+
+
+@dataclass
+class XorResult:
+    cell: str                 # our cell
+    kit_cell: str | None      # kit cell compared (None: no kit cell of that width)
+    orient: str = ""          # orientation of our cell giving the smallest XOR
+    areas: dict = field(default_factory=dict)  # layer name -> XOR area, um^2
+    width: float = 0.0        # boundary width, um
+
+    @property
+    def total(self) -> float:
+        return sum(self.areas.values()) if self.kit_cell else math.inf
+
+    @property
+    def equal(self) -> bool:
+        return self.kit_cell is not None and self.total == 0
+
+
+class _Cell:
+    """Flattened Activ/GatPoly/Metal1 of one cell on a 1 nm grid, boundary at the origin."""
+
+    def __init__(self, layout: kdb.Layout, cell: kdb.Cell):
+        self.name = cell.name
+        scale = kdb.ICplxTrans(layout.dbu / NM)
+        bi = layout.find_layer(*BOUNDARY)
+        box = cell.bbox_per_layer(bi) if bi is not None else kdb.Box()
+        if box.empty():
+            box = cell.bbox()
+        self.box = box.transformed(scale)
+        self.regions = {}
+        for name, (l, d) in LAYERS.items():
+            li = layout.find_layer(l, d)
+            r = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+            self.regions[name] = r.transformed(scale).merged()
+
+    def placed(self, orient: str) -> dict:
+        """Regions in orientation `orient`, shifted so the boundary's lower-left is at (0, 0)."""
+        t = kdb.Trans(ORIENTS[orient])
+        b = self.box.transformed(t)
+        t = kdb.Trans(-b.left, -b.bottom) * t
+        return {n: r.transformed(t) for n, r in self.regions.items()}
+
+    @property
+    def width(self) -> int:
+        return self.box.width()
+
+
+def _read(path) -> list[_Cell]:
+    ly = kdb.Layout()
+    ly.read(str(path))
+    return [_Cell(ly, c) for c in ly.top_cells()]
+
+
+def xor_against_kit(gds_paths: list[Path], kit_gds=None) -> list[XorResult]:
+    """One result per (our top cell, kit cell of equal boundary width), best orientation;
+    a result with kit_cell=None for a cell no kit cell matches in width."""
+    kit = _read(kit_gds or KIT_GDS)
+    kit_placed = {k.name: k.placed("r0") for k in kit}
+    results = []
+    for path in gds_paths:
+        for ours in _read(path):
+            mates = [k for k in kit if k.width == ours.width]
+            if not mates:
+                results.append(XorResult(ours.name, None, width=ours.width * NM))
+                continue
+            orients = {o: ours.placed(o) for o in ORIENTS}
+            for k in mates:
+                best = None
+                for o, regs in orients.items():
+                    areas = {n: (regs[n] ^ kit_placed[k.name][n]).area() * NM * NM for n in LAYERS}
+                    r = XorResult(ours.name, k.name, o, areas, ours.width * NM)
+                    if best is None or r.total < best.total:
+                        best = r
+                results.append(best)
+    return results
+
+
+def closest(results: list[XorResult]) -> dict[str, XorResult]:
+    """Per our cell, the result with the minimal XOR area."""
+    out = {}
+    for r in results:
+        if r.cell not in out or r.total < out[r.cell].total:
+            out[r.cell] = r
+    return out
+
+
+def main(argv=None) -> int:
+    paths = [Path(p) for p in (sys.argv[1:] if argv is None else argv)]
+    if not paths:
+        print("usage: python -m ogris.verify.xor a.gds b.gds ...", file=sys.stderr)
+        return 2
+    best = closest(xor_against_kit(paths))
+    for r in best.values():
+        if r.kit_cell is None:
+            print(f"{r.cell}: no kit cell of width {r.width:.3f} um")
+        else:
+            per = " ".join(f"{n}={a:.4f}" for n, a in r.areas.items())
+            print(f"{r.cell}: closest {r.kit_cell} ({r.orient}) XOR {r.total:.4f} um^2 [{per}]")
+    equal = [r for r in best.values() if r.equal]
+    if equal:
+        print("FAIL: " + ", ".join(f"{r.cell} equals kit cell {r.kit_cell} ({r.orient})" for r in equal))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

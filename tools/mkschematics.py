@@ -1,0 +1,13 @@
+#!/usr/bin/env python3
+"""Write cells/<cell>/<cell>.sch and .sym for every cell in the registry (pins only when no devices)."""
+import sys
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(REPO))
+
+from ogris.cells import CELLS  # noqa: E402
+from ogris.schematic import write_schematic  # noqa: E402
+
+for name, cell in sorted(CELLS.items()):
+    print(write_schematic(cell, REPO / "cells" / name).relative_to(REPO))
