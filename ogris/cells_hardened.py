@@ -22,10 +22,11 @@ ST_PINS = (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout"))
 NSTVB_PINS = ST_PINS + (("VDD1", "inout"),)
 
 # x1 per-finger widths (nm): the smallest found to keep every cell working at all five corners
-# (python -m ogris.sim.dc --sizing checks them); l = 130 nm everywhere.
+# (tests/test_05_hardened_dc.py, reports/vdd1.md); l = 130 nm everywhere. MN7 is 600 nm: at
+# 300 nm the pass device lost the fight with MP10 at ss 125 C (Y stayed low for 2 ns in transient).
 ST_W = {"MP1": 300, "MP2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MP6": 300}
 NSTVB_W = {"MN1": 300, "MN2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MN6": 300,
-           "MN7": 300, "MN8": 300, "MP9": 300, "MP10": 300}
+           "MN7": 600, "MN8": 300, "MP9": 300, "MP10": 300}
 
 
 def st_devices(n, w=None):

@@ -102,7 +102,7 @@ def _boundary(cell):
     return cell.dbbox_per_layer(li) if li is not None else cell.dbbox()
 
 
-def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa"):
+def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa", abutment=True):
     """The library QA layout: every cell between two tap cells, spaced apart (placement named
     after the cell), and an abutment array (placement "abutment"): one row per cell in which it
     stands beside every cell, as drawn and mirrored, rows alternately flipped to share rails,
@@ -143,6 +143,8 @@ def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa"):
         x += place(tap, x, 0)
         placements[n] = kdb.DBox(x0, -0.5, x, H + 0.5)
         x += 6.0
+    if not abutment:
+        return ly, top, placements
     y = 2 * H + 6.0
     y0 = y
     width = 0.0

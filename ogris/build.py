@@ -1,0 +1,129 @@
+"""The cell pipeline: netlist -> layout -> lvs, then drc (one run for all cells and the abutment array).
+
+A stage that fails stops its cell; nothing downstream is written from a cell that failed.
+"""
+import json
+import os
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells as registry
+from . import tech
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = Path(os.environ.get("OGRIS_BUILD", ROOT / "build"))
+TAP = "ogris_tap"
+
+
+@dataclass
+class CellReport:
+    name: str
+    steps: list = field(default_factory=list)   # (stage, ok, figure)
+    ok: bool = True
+
+    def add(self, stage, ok, figure):
+        self.steps.append((stage, ok, figure))
+        self.ok = self.ok and ok
+
+
+def gds_path(name):
+    return BUILD / "gds" / f"{name}.gds"
+
+
+def netlist_path(name):
+    return BUILD / "netlist" / f"{name}.cdl"
+
+
+def front(name):
+    """netlist, layout and LVS of one cell (runs in a worker process)."""
+    from .layout import build_gds
+    from .schematic import netlist
+    from .verify.lvs import run_lvs
+    cell = registry.CELLS[name]
+    rep = CellReport(name)
+    t = time.time()
+    try:
+        cdl = netlist(cell, BUILD / "netlist")
+        rep.add("netlist", True, f"xschem {len(cell.devices)} devices")
+    except Exception as e:   # one line per failed stage
+        rep.add("netlist", False, str(e).splitlines()[0])
+        return rep
+    try:
+        gds = build_gds(name, BUILD / "gds")
+        rep.add("layout", True, f"{gds.name}")
+    except Exception as e:
+        rep.add("layout", False, str(e).splitlines()[0])
+        return rep
+    try:
+        res = run_lvs(gds, cdl, name, BUILD / "lvs" / name)
+        rep.add("lvs", res.match, res.summary())
+    except Exception as e:
+        rep.add("lvs", False, str(e).splitlines()[0])
+    return rep
+
+
+def drc_stage(names, abutment):
+    from .verify.drc import check_many, qa_layout
+    paths = [gds_path(n) for n in sorted(set(names) | {TAP})]
+    missing = [str(p) for p in paths if not p.exists()]
+    if missing:
+        raise RuntimeError(f"DRC needs layouts that were not built: {', '.join(missing)}")
+    ly, top, placements = qa_layout(paths, abutment=abutment)
+    tag = "all" if abutment else "_".join(sorted(names))
+    return check_many(ly, top, placements, BUILD / "drc" / tag)
+
+
+def _fmt(counts):
+    return "0 errors" if not counts else f"{sum(counts.values())} errors: " + ", ".join(
+        f"{k} {v}" for k, v in sorted(counts.items()))
+
+
+def build(names, jobs=None, abutment=True, echo=print):
+    """Build the named cells; return (ok, reports)."""
+    tech.pdk_root()
+    jobs = jobs or max(1, os.cpu_count() or 1)
+    t0 = time.time()
+    reports = {}
+    if len(names) == 1 or jobs == 1:
+        for n in names:
+            reports[n] = front(n)
+    else:
+        with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
+            for rep in ex.map(front, names):
+                reports[rep.name] = rep
+    if TAP not in names and all(r.ok for r in reports.values()):
+        reports[TAP] = front(TAP)   # the tap cell frames every cell in the DRC run
+    built = [n for n, r in reports.items() if any(s[0] == "layout" and s[1] for s in r.steps)]
+    drc = None
+    if built:
+        try:
+            drc = drc_stage(built, abutment)
+        except Exception as e:
+            for n in names:
+                reports[n].add("drc", False, str(e).splitlines()[0])
+    if drc is not None:
+        for n in names:
+            if n in drc.by_cell:
+                c = drc.by_cell[n]
+                reports[n].add("drc", not c, _fmt(c))
+    ok = all(reports[n].ok for n in names)
+    for n in names:
+        for stage, sok, fig in reports[n].steps:
+            echo(f"{n:24s} {stage:8s} {'ok  ' if sok else 'FAIL'} {fig}")
+    if drc is not None:
+        extra = {k: v for k, v in drc.by_cell.items() if k not in names and k != TAP}
+        for k, v in extra.items():
+            if k == "(elsewhere)" and not v:
+                continue
+            echo(f"{k:24s} {'drc':8s} {'ok  ' if not v else 'FAIL'} {_fmt(v)}")
+            ok = ok and not v
+    echo(f"{'total':24s} {len(names)} cells, {'ok' if ok else 'FAILED'}, {time.time() - t0:.0f} s on {jobs} jobs")
+    summary = {n: {"ok": reports[n].ok, "steps": reports[n].steps} for n in names}
+    if drc is not None:
+        summary["_drc"] = drc.by_cell
+    (BUILD / "results").mkdir(parents=True, exist_ok=True)
+    tag = "all" if abutment else "_".join(names)
+    (BUILD / "results" / f"build_{tag[:80]}.json").write_text(json.dumps(summary, indent=1))
+    return ok, reports

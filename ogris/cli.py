@@ -1,0 +1,38 @@
+"""ogris: the command line of the OGRIS cell library."""
+import argparse
+import sys
+
+from . import cells as registry
+
+NOT_YET = {"qcrit": "the charge study (issue 5)", "compare": "post-layout comparison (issue 4)",
+           "mc": "Monte Carlo (issue 5)", "lib": "LEF/Liberty views"}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="ogris", description="OGRIS upset-tolerant cell library for IHP SG13G2")
+    sub = ap.add_subparsers(dest="cmd", required=True, metavar="{build,qcrit,compare,mc,lib}")
+    b = sub.add_parser("build", help="netlist, layout, kit DRC and kit LVS of one cell or all")
+    b.add_argument("cell", nargs="*", help="cell names, full (ogris_cmos_inv_x1) or short (inv_x1)")
+    b.add_argument("--all", action="store_true", help="every cell, plus the abutment array")
+    b.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    for name, what in NOT_YET.items():
+        p = sub.add_parser(name, help=f"{what} -- not built yet")
+        p.add_argument("rest", nargs=argparse.REMAINDER)
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "build":
+            if args.all == bool(args.cell):
+                ap.error("give either cell names or --all")
+            from .build import build
+            names = sorted(registry.CELLS) if args.all else [registry.resolve(c).name for c in args.cell]
+            ok, _ = build(names, jobs=args.jobs, abutment=args.all)
+            return 0 if ok else 1
+        print(f"ogris {args.cmd}: not built yet ({NOT_YET[args.cmd]})", file=sys.stderr)
+        return 2
+    except (RuntimeError, ValueError) as e:
+        print(f"ogris: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+"""Kit KLayout LVS (run_lvs.py) against the xschem netlist, judged from its log and its lvsdb.
+
+run_lvs.py exits 0 on a mismatch, so the exit code proves nothing: a cell matches only when
+the log says the netlists match AND the lvsdb cross-reference has every circuit, pin, net and
+device pair in state Match AND every schematic pin is paired with a layout pin of its name.
+"""
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import tech
+from .tools import kit_python, run_tool
+
+CONGRATS = "Congratulations! Netlists match."
+
+
+@dataclass
+class LvsResult:
+    top: str
+    match: bool
+    problems: list = field(default_factory=list)   # one line each
+    log: Path = None
+
+    def summary(self):
+        return "match" if self.match else "MISMATCH: " + "; ".join(self.problems[:6])
+
+
+def _name(obj):
+    if obj is None:
+        return None
+    n = obj.name
+    return n() if callable(n) else n
+
+
+def parse(run_dir, top):
+    run_dir = Path(run_dir)
+    logs = [p for p in run_dir.glob("*.log") if not p.name.startswith("lvs_run_")]
+    lvsdbs = sorted(run_dir.glob("*.lvsdb"))
+    problems = []
+    if not logs or not lvsdbs:
+        return LvsResult(top, False, [f"LVS wrote no log/lvsdb in {run_dir}"])
+    text = logs[0].read_text(errors="replace")
+    if CONGRATS not in text:
+        problems.append("log does not say the netlists match")
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdbs[0]))
+    xref = lvs.xref()
+    ok = {kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning}
+    npairs = 0
+    for cp in xref.each_circuit_pair():
+        npairs += 1
+        a, b = _name(cp.first()), _name(cp.second())
+        if cp.status() not in ok:
+            problems.append(f"circuit {a}/{b}: {cp.status()}")
+        for pp in xref.each_pin_pair(cp):
+            pa, pb = _name(pp.first()), _name(pp.second())
+            if pp.first() is None or pp.second() is None:
+                problems.append(f"port mismatch: layout pin {pa} / schematic pin {pb}")
+            elif pa.upper() != pb.upper():
+                problems.append(f"port mismatch: layout pin {pa} paired with schematic pin {pb}")
+        for np_ in xref.each_net_pair(cp):
+            if np_.status() not in ok:
+                problems.append(f"net {_name(np_.first())}/{_name(np_.second())}: {np_.status()}")
+        for dp in xref.each_device_pair(cp):
+            if dp.status() not in ok:
+                problems.append(f"device {_name(dp.first())}/{_name(dp.second())}: {dp.status()}")
+    if npairs == 0:
+        problems.append("no circuit was compared")
+    return LvsResult(top, not problems, problems, logs[0])
+
+
+def run_lvs(gds, netlist, top, run_dir):
+    run_dir = Path(run_dir)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
+    run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
+              f"--topcell={top}", f"--run_dir={run_dir}"], run_dir / "lvs.out", "kit LVS", ok=(0, 1))
+    return parse(run_dir, top)
