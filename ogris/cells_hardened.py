@@ -7,6 +7,8 @@ NST-VB (Fig. 5b): M1, M2, M6 of the pull-up side become NMOS; M1/M2 are driven b
 voltage booster on VDD1 = VDD + Vth,n (a pass-transistor level shifter), so Y reaches VDD:
   MN1 VDD-x, MN2 x-Y (gate b); MN3 Y-y, MN4 y-VSS (gate A); MN5 VDD-y (gate Y); MN6 x-VSS (gate A);
   booster: MN7 A-bb pass (gate VDD), MN8 b-VSS (gate A), MP9 VDD1-b (gate bb), MP10 VDD1-bb (gate b).
+SPICE is case-blind, so the document's x and y are the nets nx and ny here (y would merge
+with the output pin Y); reports and the CLI give them as x and y.
 Drive N = N fingers of every x1 device (per-finger widths below, nm). See cells/<cell>/README.md.
 """
 import sys
@@ -32,24 +34,24 @@ NSTVB_W = {"MN1": 300, "MN2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MN6": 30
 def st_devices(n, w=None):
     w = {**ST_W, **(w or {})}
     Dev, N, P = _reg().Dev, _reg().N, _reg().P
-    return (Dev("MP1", P, "x", "A", "VDD", "VDD", w["MP1"], n),
-            Dev("MP2", P, "Y", "A", "x", "VDD", w["MP2"], n),
-            Dev("MN3", N, "Y", "A", "y", "VSS", w["MN3"], n),
-            Dev("MN4", N, "y", "A", "VSS", "VSS", w["MN4"], n),
-            Dev("MN5", N, "VDD", "Y", "y", "VSS", w["MN5"], n),
-            Dev("MP6", P, "VSS", "Y", "x", "VDD", w["MP6"], n))
+    return (Dev("MP1", P, "nx", "A", "VDD", "VDD", w["MP1"], n),
+            Dev("MP2", P, "Y", "A", "nx", "VDD", w["MP2"], n),
+            Dev("MN3", N, "Y", "A", "ny", "VSS", w["MN3"], n),
+            Dev("MN4", N, "ny", "A", "VSS", "VSS", w["MN4"], n),
+            Dev("MN5", N, "VDD", "Y", "ny", "VSS", w["MN5"], n),
+            Dev("MP6", P, "VSS", "Y", "nx", "VDD", w["MP6"], n))
 
 
 def nstvb_devices(n, w=None):
     w = {**NSTVB_W, **(w or {})}
     Dev, N, P = _reg().Dev, _reg().N, _reg().P
     nb = max(1, n // 2)   # booster fingers: it only charges the MN1/MN2 gates
-    return (Dev("MN1", N, "VDD", "b", "x", "VSS", w["MN1"], n),
-            Dev("MN2", N, "x", "b", "Y", "VSS", w["MN2"], n),
-            Dev("MN3", N, "Y", "A", "y", "VSS", w["MN3"], n),
-            Dev("MN4", N, "y", "A", "VSS", "VSS", w["MN4"], n),
-            Dev("MN5", N, "VDD", "Y", "y", "VSS", w["MN5"], n),
-            Dev("MN6", N, "x", "A", "VSS", "VSS", w["MN6"], n),
+    return (Dev("MN1", N, "VDD", "b", "nx", "VSS", w["MN1"], n),
+            Dev("MN2", N, "nx", "b", "Y", "VSS", w["MN2"], n),
+            Dev("MN3", N, "Y", "A", "ny", "VSS", w["MN3"], n),
+            Dev("MN4", N, "ny", "A", "VSS", "VSS", w["MN4"], n),
+            Dev("MN5", N, "VDD", "Y", "ny", "VSS", w["MN5"], n),
+            Dev("MN6", N, "nx", "A", "VSS", "VSS", w["MN6"], n),
             Dev("MN7", N, "bb", "VDD", "A", "VSS", w["MN7"], nb),
             Dev("MN8", N, "b", "A", "VSS", "VSS", w["MN8"], nb),
             Dev("MP9", P, "b", "bb", "VDD1", "VDD1", w["MP9"], nb),

@@ -30,7 +30,7 @@ def test_registry():
         pins = ["A", "Y", "VDD", "VSS"] + (["VDD1"] if c.topology == "nstvb" else [])
         assert [p for p, _ in c.pins] == pins and c.logic == "Y = ~A"
         nets = {t for d in c.devices for t in (d.d, d.g, d.s, d.b)}
-        assert {"x", "y"} <= nets
+        assert {"nx", "ny"} <= nets
         for d in c.devices:
             hi = 1000 if d.model.endswith("nmos") else 1100
             assert 300 <= d.w <= hi and d.l == 130 and d.name[:2] in ("MN", "MP")

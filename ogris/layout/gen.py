@@ -134,3 +134,77 @@ def _supply_labels(cv, sites):
 
 
 GENERATORS = {"inverter": inverter, "tie": tie, "tap": tap, "fill": fill}
+
+
+def _via_m1_m2(cv, x, y):
+    """Via1 with Metal1 and Metal2 pads whose end caps (V1.c1, M2.c1) point left and right."""
+    h = R["V1_a"] // 2
+    e = h + R["V1_c1"]
+    cv.box("Via1.drawing", x - h, y - h, x + h, y + h)
+    cv.box("Metal1.drawing", x - e, y - h - 10, x + e, y + h + 10)
+    cv.box("Metal2.drawing", x - e, y - 100, x + e, y + 100)
+
+
+def _m2_link(cv, xa, xb, y):
+    _via_m1_m2(cv, xa, y)
+    _via_m1_m2(cv, xb, y)
+    cv.box("Metal2.drawing", min(xa, xb) - 145, y - 100, max(xa, xb) + 145, y + 100)
+
+
+def st(cell):
+    """Six-transistor Schmitt-trigger inverter, one tile of 8 columns per finger.
+
+    Columns c0..c7. NMOS: [VSS c0] MN4 [y c1] MN3 [Y c2] and [y c3] MN5 [VDD c4].
+    PMOS: [VDD c0] MP1 [x c1] MP2 [Y c2] and [x c6] MP6 [VSS c7].
+    A gate pads at c0, feedback (Y) gate pads at c5 joined by a Metal1 column; the links
+    y (c1-c3), x (c1-c6) and Y to the feedback column (c2-c5) are Metal2 jumpers.
+    """
+    ng = cell.params["fingers"]
+    wn, wp = _finger_widths(cell)
+    tile = 8
+    sites = sites_for(tile * ng)
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    allc = _cols(sites, tile * ng)
+    pn, pp = pad_y(False), pad_y(True)
+    for t in range(ng):
+        c = allc[t * tile:(t + 1) * tile]
+        ny = mos_row(cv, False, c[0:3], wn, pad_cols=[c[0]])
+        mos_row(cv, False, c[3:5], wn, pad_cols=[c[5]])
+        py = mos_row(cv, True, c[0:3], wp, pad_cols=[c[0]])
+        mos_row(cv, True, c[6:8], wp, pad_cols=[c[5]])
+        nspan, pspan = contact_span(*ny), contact_span(*py)
+        column_m1(cv, c[0], 0, nspan[1])                 # VSS (MN4 source)
+        column_m1(cv, c[0], pspan[0], H)                 # VDD (MP1 source)
+        column_m1(cv, c[2], nspan[0], pspan[1])          # Y
+        column_m1(cv, c[4], nspan[0], H)                 # VDD (MN5 drain)
+        column_m1(cv, c[7], 0, pspan[1])                 # VSS (MP6 drain)
+        column_m1(cv, c[1], nspan[0], TRACK_LO)          # y
+        column_m1(cv, c[3], nspan[0], TRACK_LO)          # y
+        column_m1(cv, c[1], TRACK_HI, pspan[1])          # x
+        column_m1(cv, c[6], TRACK_HI, pspan[1])          # x
+        _m2_link(cv, c[1], c[3], TRACK_LO)
+        _m2_link(cv, c[1], c[6], TRACK_HI)
+        column_m1(cv, c[5], pn, pp)                      # feedback gates
+        _m2_link(cv, c[2], c[5], pn)                     # ... tied to Y
+        if t == 0:
+            m1_pin(cv, "A", c[0] - PADM1 // 2, pn - PADM1 // 2, c[0] + PADM1 // 2, pp + PADM1 // 2)
+            m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
+        else:
+            column_m1(cv, c[0], pn, pp, PADM1)
+    if ng > 1:   # join the tiles' A, Y, x and y nets on Metal2 (one horizontal line each)
+        _m2_join(cv, allc[0::tile], pp)
+        _m2_join(cv, allc[2::tile], pn - 500)
+        cv.box("Metal2.drawing", allc[1] - 145, TRACK_LO - 100, allc[-5] + 145, TRACK_LO + 100)
+        cv.box("Metal2.drawing", allc[1] - 145, TRACK_HI - 100, allc[-2] + 145, TRACK_HI + 100)
+    _supply_labels(cv, sites)
+    return cv
+
+
+def _m2_join(cv, xs, y):
+    for x in xs:
+        _via_m1_m2(cv, x, y)
+    cv.box("Metal2.drawing", xs[0] - 145, y - 100, xs[-1] + 145, y + 100)
+
+
+GENERATORS["st"] = st

@@ -43,7 +43,7 @@ PSD_P_TOP = H - STRIP // 2 - R["pSD_d1"]                    # 4860
 WP_MAX = PSD_P_TOP - R["pSD_i"] - PY0                       # 1230
 # middle Metal1 channel: two horizontal tracks (centres)
 TRACK_LO = 2200
-TRACK_HI = 2640
+TRACK_HI = 2620
 M1W = CNT                                                   # 160: column metal width
 PADM1 = CNT + 2 * R["M1_c1"]                                # 260: metal over a poly contact
 

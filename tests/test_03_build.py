@@ -1,0 +1,144 @@
+"""Every cell rebuilt from source is DRC-clean (between tap cells and in the abutment array) and
+matches LVS; planted faults on copies are caught by the same checkers."""
+import os
+import re
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from ogris import cells, tech
+from ogris.build import BUILD, gds_path, netlist_path
+from ogris.verify.drc import check_many, qa_layout
+from ogris.verify.lvs import run_lvs
+
+ALL = sorted(cells.CELLS)
+
+
+def test_library_builds_clean(built_library):
+    ok, reports, lines = built_library
+    print("\n".join(lines))
+    assert ok, "\n".join(lines)
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_cell_drc_and_lvs(built_library, name):
+    _, reports, _ = built_library
+    steps = {s: (okk, fig) for s, okk, fig in reports[name].steps}
+    assert steps["lvs"][0], steps["lvs"][1]
+    assert steps["drc"] == (True, "0 errors")
+
+
+def test_abutment_array_clean(built_library):
+    ok, _, lines = built_library
+    assert any(l.startswith("abutment") and " ok " in l for l in lines), lines
+
+
+def test_cell_widths_are_whole_sites(built_library):
+    for name in ALL:
+        ly = kdb.Layout()
+        ly.read(str(gds_path(name)))
+        box = ly.top_cell().bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary")))
+        assert box.width() % tech.SITE_W == 0 and box.height() == tech.ROW_H, name
+
+
+def _faulty_copy(src_name, new_name, edit, tmp_path):
+    ly = kdb.Layout()
+    ly.read(str(gds_path(src_name)))
+    top = ly.top_cell()
+    top.name = new_name
+    edit(ly, top)
+    out = tmp_path / f"{new_name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def _shapes(ly, top, layer):
+    return list(top.shapes(ly.layer(*tech.layer(layer))).each())
+
+
+def test_planted_spacing_faults_fail_drc(built_library, tmp_path):
+    """A Metal1 and a GatPoly shape drawn 20 nm under their spacing rules are reported as M1.b and Gat.b."""
+    def m1_cut(ly, top):
+        # a Metal1 stub beside the output column, M1.b - 20 nm away
+        y = next(s.bbox() for s in _shapes(ly, top, "Metal1.pin") if s.bbox().height() > 1000)
+        x = y.right + tech.RULES["M1_b"] - 20
+        top.shapes(ly.layer(8, 0)).insert(kdb.Box(x, y.center().y - 300, x + 200, y.center().y + 300))
+
+    def poly_cut(ly, top):
+        gate = max((s.bbox() for s in _shapes(ly, top, "GatPoly.drawing")), key=lambda b: b.height())
+        x = gate.right + tech.RULES["Gat_b"] - 20
+        top.shapes(ly.layer(5, 0)).insert(kdb.Box(x, gate.top - 400, x + 200, gate.top - 10))
+
+    a = _faulty_copy("ogris_cmos_inv_x4", "fault_m1", m1_cut, tmp_path)
+    b = _faulty_copy("ogris_cmos_inv_x4", "fault_poly", poly_cut, tmp_path)
+    ly, top, pl = qa_layout([a, b, gds_path("ogris_tap")], abutment=False)
+    res = check_many(ly, top, pl, tmp_path / "drc")
+    assert res.by_cell["fault_m1"].get("M1.b", 0) >= 1, res.by_cell
+    assert res.by_cell["fault_poly"].get("Gat.b", 0) >= 1, res.by_cell
+
+
+def test_removed_contact_fails_lvs(built_library, tmp_path):
+    """Removing the only contact of the PMOS gate pad leaves the PMOS gate unconnected: LVS mismatch."""
+    def drop(ly, top):
+        pad_y = max(s.bbox().center().y for s in _shapes(ly, top, "Cont.drawing")
+                    if 2800 < s.bbox().center().y < 3300)
+        for s in _shapes(ly, top, "Cont.drawing"):
+            if s.bbox().center().y == pad_y:
+                s.delete()
+    gds = _faulty_copy("ogris_cmos_inv_x1", "ogris_cmos_inv_x1", drop, tmp_path)
+    res = run_lvs(gds, netlist_path("ogris_cmos_inv_x1"), "ogris_cmos_inv_x1", tmp_path / "lvs")
+    assert not res.match and res.problems
+
+
+def test_changed_reference_width_fails_lvs(built_library, tmp_path):
+    text = netlist_path("ogris_cmos_inv_x1").read_text()
+    bad, n = re.subn(r"(sg13_lv_nmos w=)0\.74u", r"\g<1>0.80u", text)
+    assert n == 1
+    cdl = tmp_path / "ogris_cmos_inv_x1.cdl"
+    cdl.write_text(bad)
+    res = run_lvs(gds_path("ogris_cmos_inv_x1"), cdl, "ogris_cmos_inv_x1", tmp_path / "lvs")
+    assert not res.match
+
+
+def _ogris(*args, env=None):
+    return subprocess.run([sys.executable, "-m", "ogris.cli", *args], capture_output=True, text=True,
+                          env=env or dict(os.environ))
+
+
+def test_unknown_cell_is_one_line_error():
+    p = _ogris("build", "nand_x9")
+    assert p.returncode != 0
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "nand_x9" in lines[0] and "ogris_cmos_inv_x1" in lines[0]
+
+
+def test_missing_pdk_root_is_one_line_error():
+    env = dict(os.environ)
+    env.pop("PDK_ROOT", None)
+    p = _ogris("build", "inv_x1", env=env)
+    assert p.returncode != 0
+    assert len(p.stderr.strip().splitlines()) == 1 and "PDK_ROOT" in p.stderr
+
+
+def test_failing_xschem_leaves_no_netlist(tmp_path):
+    """With an xschem that fails, the build stops at the netlist with one line, and no netlist is left."""
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "xschem").write_text("#!/bin/sh\necho broken >&2\nexit 3\n")
+    (fake / "xschem").chmod(0o755)
+    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", OGRIS_BUILD=str(tmp_path / "b"))
+    p = _ogris("build", "inv_x2", env=env)
+    assert p.returncode != 0
+    assert re.search(r"netlist\s+FAIL .*xschem", p.stdout), p.stdout
+    assert not list((tmp_path / "b").rglob("*.cdl"))
+    assert not list((tmp_path / "b").rglob("*.gds"))
+
+
+def test_help_lists_commands():
+    p = _ogris("--help")
+    for c in ("build", "qcrit", "compare", "mc", "lib"):
+        assert c in p.stdout
+    q = _ogris("qcrit", "inv_x1")
+    assert q.returncode != 0 and "not built yet" in q.stderr
