@@ -57,6 +57,12 @@ def front(name):
         rep.add("layout", False, str(e).splitlines()[0])
         return rep
     try:
+        if not cell.devices:   # nothing for LVS to compare: check the rails' connectivity instead
+            from .verify.rails import check
+            problems = check(gds)
+            rep.add("lvs", not problems, "no devices; rails connected, VDD/VSS apart" if not problems
+                    else "; ".join(problems))
+            return rep
         res = run_lvs(gds, cdl, name, BUILD / "lvs" / name)
         rep.add("lvs", res.match, res.summary())
     except Exception as e:

@@ -35,6 +35,11 @@ class Cell:
     logic: str = ""         # Verilog expression of the outputs, e.g. "Y = ~A"
 
     @property
+    def has_layout(self):
+        from .layout.gen import GENERATORS
+        return self.generator in GENERATORS
+
+    @property
     def has_vdd1(self):
         return any(p == "VDD1" for p, _ in self.pins)
 
@@ -74,6 +79,11 @@ def _registry():
 
 
 CELLS = _registry()
+
+
+def with_layout():
+    """Names of the cells whose layout generator exists (the ones `ogris build --all` builds)."""
+    return sorted(n for n, c in CELLS.items() if c.has_layout)
 
 
 def short_names(cell):

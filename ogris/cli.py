@@ -24,7 +24,16 @@ def main(argv=None):
             if args.all == bool(args.cell):
                 ap.error("give either cell names or --all")
             from .build import build
-            names = sorted(registry.CELLS) if args.all else [registry.resolve(c).name for c in args.cell]
+            if args.all:
+                names = registry.with_layout()
+                for n in sorted(set(registry.CELLS) - set(names)):
+                    print(f"{n:24s} layout   none yet: no generator for topology '{registry.CELLS[n].topology}'")
+            else:
+                names = [registry.resolve(c).name for c in args.cell]
+                for n in names:
+                    if not registry.CELLS[n].has_layout:
+                        raise ValueError(f"cell {n} has no layout generator yet; cells with layouts: "
+                                         + ", ".join(registry.with_layout()))
             ok, _ = build(names, jobs=args.jobs, abutment=args.all)
             return 0 if ok else 1
         print(f"ogris {args.cmd}: not built yet ({NOT_YET[args.cmd]})", file=sys.stderr)

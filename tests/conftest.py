@@ -11,5 +11,5 @@ def built_library():
     from ogris import cells
     from ogris.build import build
     lines = []
-    ok, reports = build(sorted(cells.CELLS), abutment=True, echo=lines.append)
+    ok, reports = build(cells.with_layout(), abutment=True, echo=lines.append)
     return ok, reports, lines

@@ -13,7 +13,7 @@ from ogris.build import BUILD, gds_path, netlist_path
 from ogris.verify.drc import check_many, qa_layout
 from ogris.verify.lvs import run_lvs
 
-ALL = sorted(cells.CELLS)
+ALL = cells.with_layout()
 
 
 def test_library_builds_clean(built_library):
@@ -90,6 +90,17 @@ def test_removed_contact_fails_lvs(built_library, tmp_path):
     gds = _faulty_copy("ogris_cmos_inv_x1", "ogris_cmos_inv_x1", drop, tmp_path)
     res = run_lvs(gds, netlist_path("ogris_cmos_inv_x1"), "ogris_cmos_inv_x1", tmp_path / "lvs")
     assert not res.match and res.problems
+
+
+def test_rails_check_catches_a_short(built_library, tmp_path):
+    """The check that stands in for LVS on device-less cells fails when VDD and VSS are shorted."""
+    from ogris.verify.rails import check
+
+    def short(ly, top):
+        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(100, 0, 260, tech.ROW_H))
+    gds = _faulty_copy("ogris_fill_2", "ogris_fill_2", short, tmp_path)
+    assert check(gds_path("ogris_fill_2")) == []
+    assert "VDD and VSS are shorted" in check(gds)
 
 
 def test_changed_reference_width_fails_lvs(built_library, tmp_path):

@@ -43,17 +43,13 @@ def test_moved_rectangle_is_not_flagged(tmp_path):
 
 
 def test_ogris_cells_differ_from_kit(tmp_path):
-    try:
-        from ogris.layout import build_gds
-    except ImportError as e:
-        pytest.skip(f"ogris.layout not available yet: {e}")
-    from ogris.cells import CELLS
+    """Every OGRIS cell that has a layout, built from source, differs from every kit cell of its width."""
+    from ogris.cells import with_layout
+    from ogris.layout import build_gds
 
-    for name in CELLS:
-        build_gds(name, tmp_path)
-    paths = sorted(tmp_path.glob("*.gds"))
-    assert len(paths) >= len(CELLS)
+    names = with_layout()
+    paths = [build_gds(name, tmp_path) for name in names]
     best = closest(xor_against_kit(paths))
-    assert set(CELLS) <= set(best)
+    assert set(names) <= set(best)
     equal = [f"{r.cell}={r.kit_cell}" for r in best.values() if r.equal]
     assert not equal, f"cells equal to kit cells: {equal}"

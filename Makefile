@@ -1,0 +1,36 @@
+# OGRIS: `make` builds every cell (venvs first), `make test` runs the test suite.
+PY311 ?= $(shell command -v python3.11 2>/dev/null || echo /root/.pyenv/versions/3.11.7/bin/python3.11)
+PY312 ?= /root/.pyenv/versions/3.12.1/bin/python
+VENV  := .venv
+PEX   := .venv-pex
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export PYTHON_EXE ?= /opt/eda/bin/python
+export TMPDIR ?= /tmp
+
+.PHONY: all cells test schematics clean
+all: cells
+
+cells: $(VENV)/.ok $(PEX)/.ok
+	$(VENV)/bin/ogris build --all
+
+test: $(VENV)/.ok
+	$(VENV)/bin/python -m pytest -q -ra tests
+
+schematics: $(VENV)/.ok
+	$(VENV)/bin/python tools/mkschematics.py
+
+$(VENV)/.ok: pyproject.toml
+	$(PY311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+# klayout-pex needs Python 3.12: a venv of its own, used through its `kpex` command
+$(PEX)/.ok:
+	$(PY312) -m venv $(PEX)
+	$(PEX)/bin/pip install -q klayout-pex
+	touch $@
+
+clean:
+	rm -rf build

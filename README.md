@@ -1,0 +1,82 @@
+# OGRIS — upset-tolerant standard cells for IHP SG13G2
+
+```sh
+make          # creates the venvs (Python 3.11 project venv, Python 3.12 klayout-pex venv) and builds every cell
+make test     # the test suite (what CI runs through .ci/run)
+```
+
+Both commands install what they need by themselves (`.venv/` from `pyproject.toml`, `.venv-pex/`
+with klayout-pex). They expect the kit in `$PDK_ROOT` (default `/opt/pdk`, holding `ihp-sg13g2`),
+`$PYTHON_EXE` (default `/opt/eda/bin/python`, the Python with klayout/pandas/docopt that runs the
+kit's `run_drc.py` and `run_lvs.py`), xschem, ngspice and KLayout on `PATH`. Everything they
+generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
+
+## What the group types
+
+```sh
+.venv/bin/ogris build stinv_x1           # one cell: xschem netlist -> layout -> kit LVS -> kit DRC
+.venv/bin/ogris build inv_x1 tiehi       # several; short names (inv_x1, cmos_inv_x4, stinv_x4, nstvb_inv_x2) or full names
+.venv/bin/ogris build --all              # every cell with a layout, in parallel, plus the abutment array
+.venv/bin/ogris --help                   # build, qcrit, compare, mc, lib (the last four: not built yet, exit 2)
+.venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
+```
+
+`ogris build` prints one line per stage with its figure (devices netlisted, LVS match or the
+mismatches, DRC errors by rule) and exits non-zero if any stage fails. Bad input (unknown cell,
+missing `PDK_ROOT`, a tool that fails) gives one line on stderr and exit code 2, and no
+half-written file is left (netlists and GDS are written to a temporary name and moved into place).
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `cells/<cell>/` | the source of each cell: its xschem schematic (`.sch`, `.sym`), written by `tools/mkschematics.py` from the registry; hardened cells also carry a README on the topology |
+| `ogris/tech.py` | layers and rule values in nm, keyed by SG13G2 rule ID; `tests/test_01_tech.py` checks them against the kit's `sg13g2_tech_default.json` and `sg13g2.lyp` |
+| `ogris/cells.py`, `ogris/cells_hardened.py` | the registry: pins, devices (per-finger width, fingers), generator, logic |
+| `ogris/schematic.py` | writes the xschem schematics; netlists them with xschem (the LVS reference) |
+| `ogris/layout/` | `draw.py` primitives, `row.py` the 12-track row template and MOS row, `gen.py` one generator per topology |
+| `ogris/verify/` | `drc.py` (kit `run_drc.py`, parsed from the .lyrdb, markers attributed to cells), `lvs.py` (kit `run_lvs.py`, judged from the log and the lvsdb cross-reference), `rails.py` (connectivity of device-less cells), `xor.py` (XOR against every kit cell) |
+| `ogris/sim/` | ngspice benches: corners, DC hysteresis/VOH, VDD1 and oxide stress |
+| `ogris/build.py`, `ogris/cli.py` | the pipeline and the `ogris` command |
+| `reports/` | short committed reports (`vdd1.md`) |
+
+## The row template (`ogris/layout/row.py`)
+
+12 Metal1 tracks of 0.42 µm: 5.04 µm high, on the site `ogris12t` of 0.48 µm. Metal1 rails
+0.44 µm wide centred on the cell edges (VSS at the bottom, VDD at the top), so flipped rows share
+them. A P+ guard ring (pSD Activ, contacted to VSS under the rail) runs below and above the NMOS
+devices and an N+ ring (Activ in NWell, contacted to VDD under the rail) below and above the PMOS
+devices. The ring strips run edge to edge through every cell and so continue across abutting
+cells, left-right and in flipped rows; the **tap cell** (`ogris_tap`, 2 sites) draws the contacted
+vertical legs that close both rings. Because the inner strips are contacted only in tap cells,
+the kit's latch-up rules LU.d/LU.d1 (at most 6 µm of tie Activ beyond a contact) ask for a tap
+cell at least every 10 µm of row; the abutment array follows that rule. Every device Activ keeps
+Act.b/2 from the cell edge and the PMOS implant runs past the edges, so any two cells abut
+(tap cells too).
+
+Utility cells: `ogris_tap`, `ogris_tiehi`/`ogris_tielo` (output from a transistor drain held by
+a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
+
+## Verification (run by `make test`)
+
+- Every cell with a layout is rebuilt from source; each sits between two tap cells in one kit DRC
+  run (`run_drc.py --no_density`, main and maximal decks, nothing disabled) together with the
+  abutment array (every cell beside every cell, as drawn and mirrored, rows alternately flipped);
+  zero markers are required per cell and on the array.
+- LVS with the kit's KLayout deck against the xschem netlist: match only when the log says so and
+  every circuit, pin, net and device pair in the lvsdb is in state Match.
+- Planted faults that must fail: Metal1 and GatPoly cut 20 nm under their spacing (DRC reports
+  M1.b and Gat.b); the only contact of the PMOS gate removed (LVS mismatch); a width changed in
+  the reference netlist (LVS mismatch); VDD shorted to VSS in a fill cell (rails check); a copy of
+  a kit cell (XOR flags it); VDD1 tied to VDD (NST-VB output-high check fails).
+- XOR of Activ, GatPoly and Metal1 of every cell against every kit cell of the same width: none equal.
+
+## Status
+
+Built and verified: the template, tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`,
+`ogris_st_inv_x1/2/4/8`. The NST-VB inverters exist as schematics and simulations (VDD1,
+hysteresis, VOH, oxide stress in `reports/vdd1.md`) but have no layout yet: their booster PMOS
+sit on VDD1 and need an NWell of their own, 1.8 µm (NW.b1) from every VDD NWell.
+
+Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
+and `ny` (a net `y` would merge with the output pin `Y`).
