@@ -153,3 +153,22 @@ def test_help_lists_commands():
         assert c in p.stdout
     q = _ogris("qcrit", "inv_x1")
     assert q.returncode != 0 and "not built yet" in q.stderr
+
+
+def test_signal_pins_on_routing_tracks(built_library):
+    """Every signal pin is a Metal1 pin shape labelled with its net, holds a vertical (Metal2)
+    track x = k*0.48 um and crosses at least two horizontal Metal1 tracks y = k*0.42 um."""
+    for name in ALL:
+        cell = cells.CELLS[name]
+        signals = {p for p, _ in cell.pins} - {"VDD", "VSS", "VDD1"}
+        ly = kdb.Layout()
+        ly.read(str(gds_path(name)))
+        top = ly.top_cell()
+        texts = {s.text.string: s.text.position() for s in _shapes(ly, top, "Metal1.text")}
+        pins = [s.bbox() for s in _shapes(ly, top, "Metal1.pin")]
+        for sig in signals:
+            assert sig in texts, f"{name}: no label {sig}"
+            box = next(b for b in pins if b.contains(texts[sig]))
+            xs = [x for x in range(0, box.right + 1, tech.SITE_W) if box.left + 20 <= x <= box.right - 20]
+            ys = [y for y in range(0, tech.ROW_H + 1, tech.M1_PITCH) if box.bottom <= y <= box.top]
+            assert xs and len(ys) >= 2, f"{name}.{sig}: pin {box} off the routing tracks"

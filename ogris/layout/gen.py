@@ -9,13 +9,35 @@ R = tech.RULES
 RAIL_IN = tech.RAIL_W // 2          # rail edge inside the cell
 
 
-def _cols(sites, ncols, left_extra=0):
-    """x of ncols contact columns centred in a cell `sites` wide (left_extra reserved on the left)."""
+def _cols(sites, ncols, pins=()):
+    """x of ncols contact columns (pitch GATE_PITCH) in a cell `sites` wide.
+
+    Centred, but shifted (within the slack) so that every pin column in `pins`, given as
+    (column index, half width of its pin), holds a vertical routing track (x = k * SITE_W)."""
     W = row.row_width(sites)
     span = 2 * COL_HALF + (ncols - 1) * GATE_PITCH
-    x0 = left_extra + (W - left_extra - span) // 2 + COL_HALF
-    x0 = max(x0, EDGE + COL_HALF + left_extra)
-    return [x0 + i * GATE_PITCH for i in range(ncols)]
+    lo, hi = EDGE + COL_HALF, W - EDGE - COL_HALF - (ncols - 1) * GATE_PITCH
+    centre = (W - span) // 2 + COL_HALF
+
+    def on_track(x0):
+        return all(abs((x0 + i * GATE_PITCH + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= h - 20
+                   for i, h in pins)
+    for d in range(0, hi - lo + 1, 5):
+        for x0 in (centre - d, centre + d):
+            if lo <= x0 <= hi and on_track(x0):
+                return [x0 + i * GATE_PITCH for i in range(ncols)]
+    raise ValueError(f"no column placement puts pins {pins} on tracks in {sites} sites")
+
+
+def _place(ncols, pins, extra=0):
+    """The fewest sites (and their columns) for ncols columns with the pins on tracks."""
+    sites = sites_for(ncols, extra)
+    for more in range(3):
+        try:
+            return sites + more, _cols(sites + more, ncols, pins)
+        except ValueError:
+            continue
+    raise ValueError(f"no placement of {ncols} columns puts pins {pins} on tracks")
 
 
 def _finger_widths(cell):
@@ -29,10 +51,9 @@ def inverter(cell):
     """CMOS inverter of `fingers` fingers: S G D G S ..., sources on the rails, drains joined."""
     ng = cell.params["fingers"]
     wn, wp = _finger_widths(cell)
-    sites = sites_for(ng + 1)
+    sites, cols = _place(ng + 1, [(0, PADM1 // 2), (1, M1W // 2)])
     cv = Canvas(cell.name)
     template(cv, sites)
-    cols = _cols(sites, ng + 1)
     ny = mos_row(cv, False, cols, wn)
     py = mos_row(cv, True, cols, wp)
     nspan, pspan = contact_span(*ny), contact_span(*py)
@@ -63,10 +84,9 @@ def tie(cell):
     """
     high = cell.params["high"]
     wn, wp = _finger_widths(cell)
-    sites = sites_for(2, extra=GATE_PITCH)
+    sites, cols = _place(3, [(2 if high else 1, M1W // 2)])
     cv = Canvas(cell.name)
     template(cv, sites)
-    cols = _cols(sites, 3)
     c0, c1, c2 = cols
     # NMOS gate pad at c2 (right), PMOS gate pad at c0 (left): the two cross-links do not cross
     ny = mos_row(cv, False, cols[:2], wn, pad_cols=[c2])
@@ -162,10 +182,9 @@ def st(cell):
     ng = cell.params["fingers"]
     wn, wp = _finger_widths(cell)
     tile = 8
-    sites = sites_for(tile * ng)
+    sites, allc = _place(tile * ng, [(0, PADM1 // 2), (2, M1W // 2)])
     cv = Canvas(cell.name)
     template(cv, sites)
-    allc = _cols(sites, tile * ng)
     pn, pp = pad_y(False), pad_y(True)
     for t in range(ng):
         c = allc[t * tile:(t + 1) * tile]
@@ -208,3 +227,9 @@ def _m2_join(cv, xs, y):
 
 
 GENERATORS["st"] = st
+
+
+try:   # the NST-VB generator lives in its own module and registers itself
+    from . import nstvb as _nstvb  # noqa: F401,E402
+except ImportError:
+    pass

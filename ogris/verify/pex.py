@@ -1,0 +1,127 @@
+"""Parasitic extraction with klayout-pex (kpex, 2.5D engine, coupling capacitance, no resistors).
+
+``extract(gds, cell, outdir)`` runs ``kpex extract --2.5D`` on one cell of a GDS and writes
+``<outdir>/<cell>.pex.spice``: the kpex netlist with its continuation lines joined and its
+``$`` names made plain (``X$1`` -> ``Xd1``, net ``\\$4`` -> ``n_4``), the subckt keeping the
+cell's name and kpex's port order (instantiate it by reading the ``.subckt`` line: ``pins()``).
+kpex maps the substrate (VSUBS) onto VSS. Everything it writes stays in ``outdir``.
+"""
+import fcntl
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .tools import run_tool
+
+ROOT = Path(__file__).resolve().parents[2]
+PEX_VENV = ROOT / ".venv-pex"
+KPEX = PEX_VENV / "bin" / "kpex"
+PY312 = os.environ.get("PY312", "/root/.pyenv/versions/3.12.1/bin/python")
+KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+
+def ensure_kpex():
+    """Path of kpex; creates .venv-pex (Python 3.12 + klayout-pex) when missing, under a lock."""
+    if KPEX.exists():
+        return KPEX
+    with open(ROOT / ".venv-pex.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not KPEX.exists():
+            if not Path(PY312).exists():
+                raise RuntimeError(f"kpex missing and Python 3.12 not found at {PY312} (set PY312)")
+            for cmd in ([PY312, "-m", "venv", str(PEX_VENV)],
+                        [str(PEX_VENV / "bin" / "pip"), "install", "-q", "klayout-pex"]):
+                p = subprocess.run(cmd, capture_output=True, text=True)
+                if p.returncode:
+                    raise RuntimeError(f"creating .venv-pex failed: {' '.join(cmd)}: "
+                                       + (p.stderr.strip().splitlines() or ["?"])[-1])
+    return KPEX
+
+
+def _clean(tok):
+    tok = tok.replace("\\$", "$")
+    if tok.startswith("X$"):
+        return "Xd" + tok[2:]
+    return tok.replace("$", "n_")
+
+
+def parse(text, cell):
+    """(pins, lines) of the subckt ``cell`` in a kpex SPICE netlist, names made plain."""
+    joined = re.sub(r"\n\+", " ", text)
+    body, pins, inside = [], None, False
+    for line in joined.splitlines():
+        w = line.split()
+        if not w or line.startswith("*"):
+            continue
+        if w[0].upper() == ".SUBCKT" and w[1] == cell:
+            pins, inside = [_clean(t) for t in w[2:]], True
+            continue
+        if inside and w[0].upper() == ".ENDS":
+            break
+        if inside:
+            body.append(" ".join(_clean(t) if i < 5 else t for i, t in enumerate(w)))
+    if pins is None:
+        raise RuntimeError(f"kpex netlist has no .subckt {cell}")
+    return pins, body
+
+
+def pins(netlist, cell=None):
+    """The port names of the (first, or named) .subckt line of a netlist, in order."""
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if w and w[0].lower() == ".subckt" and (cell is None or w[1] == cell):
+            return w[2:]
+    raise RuntimeError(f"{netlist}: no .subckt {cell or ''} line")
+
+
+def caps(netlist):
+    """{(net, net): fF} of the C elements of a netlist written by extract()."""
+    out = {}
+    for line in Path(netlist).read_text().splitlines():
+        w = line.split()
+        if w and w[0][0] in "Cc" and len(w) >= 4:
+            v = w[3].lower()
+            f = float(v[:-1]) if v.endswith("f") else float(v) * 1e15
+            k = tuple(sorted(w[1:3]))
+            out[k] = out.get(k, 0.0) + f
+    return out
+
+
+def gds_cells(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return {c.name for c in ly.each_cell()}
+
+
+def extract(gds, cell, outdir):
+    """Extract ``cell`` of ``gds`` into ``outdir``; return the path of ``<cell>.pex.spice``."""
+    gds, outdir = Path(gds), Path(outdir)
+    if not gds.is_file():
+        raise RuntimeError(f"extract: GDS {gds} not found")
+    if cell not in gds_cells(gds):
+        raise RuntimeError(f"extract: cell '{cell}' not in {gds.name}")
+    kpex = ensure_kpex()
+    outdir.mkdir(parents=True, exist_ok=True)
+    run = outdir / "kpex"
+    shutil.rmtree(run, ignore_errors=True)
+    log = outdir / "kpex.log"
+    run_tool([str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--2.5D",
+              "--threads", "1", "--out-dir", str(run)], log, f"kpex on {cell}", timeout=900)
+    found = list(run.glob(f"*__{cell}/{cell}_k25d_pex_netlist.spice"))
+    if len(found) != 1:
+        raise RuntimeError(f"kpex on {cell}: no extracted netlist in {run} (log {log})")
+    p, body = parse(found[0].read_text(), cell)
+    if not any(l[0] in "Xx" for l in body):
+        raise RuntimeError(f"kpex on {cell}: extracted netlist has no devices (log {log})")
+    text = (f"* {cell}: kpex 2.5D (coupling C) from {gds}\n.subckt {cell} {' '.join(p)}\n"
+            + "\n".join(body) + f"\n.ends {cell}\n")
+    out = outdir / f"{cell}.pex.spice"
+    fd, tmp = tempfile.mkstemp(dir=outdir, suffix=".tmp")
+    with os.fdopen(fd, "w") as f:
+        f.write(text)
+    os.replace(tmp, out)
+    return out
