@@ -5,7 +5,7 @@ import sys
 from . import cells as registry
 
 NOT_YET = {"qcrit": "the charge study (issue 5)", "compare": "post-layout comparison (issue 4)",
-           "mc": "Monte Carlo (issue 5)", "lib": "LEF/Liberty views"}
+           "mc": "Monte Carlo (issue 5)"}
 
 
 def main(argv=None):
@@ -15,6 +15,8 @@ def main(argv=None):
     b.add_argument("cell", nargs="*", help="cell names, full (ogris_cmos_inv_x1) or short (inv_x1)")
     b.add_argument("--all", action="store_true", help="every cell, plus the abutment array")
     b.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) from freshly generated layouts")
+    lb.add_argument("--out", default=None, help="output folder (default: lib/lef in the repository)")
     for name, what in NOT_YET.items():
         p = sub.add_parser(name, help=f"{what} -- not built yet")
         p.add_argument("rest", nargs=argparse.REMAINDER)
@@ -36,11 +38,26 @@ def main(argv=None):
                                          + ", ".join(registry.with_layout()))
             ok, _ = build(names, jobs=args.jobs, abutment=args.all)
             return 0 if ok else 1
+        if args.cmd == "lib":
+            return _lib(args)
         print(f"ogris {args.cmd}: not built yet ({NOT_YET[args.cmd]})", file=sys.stderr)
         return 2
     except (RuntimeError, ValueError) as e:
         print(f"ogris: error: {e}", file=sys.stderr)
         return 2
+
+
+def _lib(args):
+    from .build import BUILD, ROOT
+    from .layout import build_gds
+    from .views import lef
+    names = registry.with_layout()
+    gds = {n: build_gds(n, BUILD / "gds") for n in names}
+    out = args.out or ROOT / "lib" / "lef"
+    for p in lef.write(names, gds.__getitem__, out):
+        print(f"wrote {p}")
+    print("Liberty: not built yet (needs the characterization benches, issue 4)")
+    return 0
 
 
 if __name__ == "__main__":

@@ -125,3 +125,71 @@ def extract(gds, cell, outdir):
         f.write(text)
     os.replace(tmp, out)
     return out
+
+
+# ---- layout figures: area and node spacing ---------------------------------------------------
+SUPPLY_NETS = ("VDD", "VSS", "VDD1")
+_L = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+      "via2": (29, 0), "m3": (30, 0), "m1_lbl": (8, 25), "m2_lbl": (10, 25), "m3_lbl": (30, 25), "bnd": (189, 4)}
+
+
+def _layout(gds, cell):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(cell):
+        raise RuntimeError(f"cell '{cell}' not in {gds}")
+    return kdb, ly, ly.cell(cell)
+
+
+def area(gds, cell):
+    """Area in um^2 of the prBoundary (189/4) box of a cell."""
+    kdb, ly, top = _layout(gds, cell)
+    b = top.dbbox_per_layer(ly.layer(*_L["bnd"]))
+    if b.empty():
+        raise RuntimeError(f"{cell}: no prBoundary (189/4) shape")
+    return b.width() * b.height()
+
+
+def node_spacing(gds, cell):
+    """(um, (net, net)): smallest distance between the source/drain diffusions of two different
+    sensitive nets, or (None, ()) when the cell has fewer than two.
+
+    Diffusion = Activ minus GatPoly; a sensitive net = a net (connected through Cont, Metal1-3)
+    that holds a transistor source/drain (a diffusion touching a gate, Activ AND GatPoly) and is
+    not a supply (VDD, VSS, VDD1): the output and the internal nodes. Distance: Euclidean, between
+    the diffusion polygons of the two nets, over every pair."""
+    kdb, ly, top = _layout(gds, cell)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    lay = {k: l2n.make_polygon_layer(ly.layer(*v), k) for k, v in _L.items() if not k.endswith("_lbl") and k != "bnd"}
+    lbl = {k: l2n.make_text_layer(ly.layer(*v), k) for k, v in _L.items() if k.endswith("_lbl")}
+    sd = lay["activ"] - lay["gatpoly"]
+    gate = lay["activ"] & lay["gatpoly"]
+    l2n.register(sd, "sd")
+    for k in ("gatpoly", "cont", "m1", "via1", "m2", "via2", "m3"):
+        l2n.connect(lay[k])
+    l2n.connect(sd)
+    for a, b in (("sd", "cont"), ("gatpoly", "cont"), ("cont", "m1"), ("m1", "via1"), ("via1", "m2"),
+                 ("m2", "via2"), ("via2", "m3")):
+        l2n.connect(sd if a == "sd" else lay[a], lay[b])
+    for m in ("m1", "m2", "m3"):
+        l2n.connect(lay[m], lbl[m + "_lbl"])
+    l2n.extract_netlist()
+    circ = l2n.netlist().circuit_by_name(cell) or next(l2n.netlist().each_circuit_top_down())
+    regions = {}
+    for net in circ.each_net():
+        r = l2n.shapes_of_net(net, sd, True)
+        name = net.expanded_name()
+        if r.is_empty() or name in SUPPLY_NETS or r.interacting(gate.sized(1)).is_empty():
+            continue
+        regions[name] = regions.get(name, kdb.Region()) + r
+    best, pair = None, ()
+    names = sorted(regions)
+    for i, a in enumerate(names):
+        for b in names[i + 1:]:
+            eps = regions[a].separation_check(regions[b], 50000, False, kdb.Metrics.Euclidian)
+            for ep in eps.each():
+                d = ep.distance() * ly.dbu
+                if best is None or d < best:
+                    best, pair = d, (a, b)
+    return best, pair

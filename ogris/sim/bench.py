@@ -1,0 +1,264 @@
+"""Post-layout benches on extracted netlists: delay, output slew, dynamic power, leakage, function.
+
+Conditions (SETTINGS, part of every cache key):
+- supply/corner from ``ogris.sim.spice.CORNERS``; NST-VB cells get VDD1 = ``vdd1_for(corner)[0]``
+  and their supply figures count both VDD and VDD1 (power = VDD*I(VDD) + VDD1*I(VDD1)).
+- input: linear ramps, 20-80 % slew ``slew`` (0-100 % in slew/0.6).
+- load: ``fanout`` copies of the extracted kit inverter sg13g2_inv_<drive> (their inputs on the
+  output, their outputs open, their supply a separate source that is not counted).
+- delay: input 50 % to output 50 %, rise (output rising) and fall; slew: output 20-80 %.
+  Measured in the second period of a square input at ``freq``, so the start-up is excluded.
+- dynamic power: energy drawn from the cell's supplies over that period (one input rise and one
+  fall: activity 1 at ``freq``) divided by the period, minus the mean leakage power.
+- leakage: supply power (and VDD current) at the DC operating point of every input state.
+- function: the inputs walk through every state (Gray order and back to the first), ``hold``
+  each; at the end of each hold every output must read 1 above ``vhi``*VDD and 0 below
+  ``vlo``*VDD, as the cell's Verilog model says (``ogris.views.verilog.truth_table``).
+Results are cached as JSON in build/bench/<cell>/ under a hash of the netlists, corner and SETTINGS.
+"""
+import hashlib
+import json
+import os
+import re
+from pathlib import Path
+
+from . import spice
+from .. import build as B
+from ..cells import CELLS, Cell
+from ..verify import pex
+from ..views import verilog
+
+SETTINGS = {"slew": 60e-12, "freq": 100e6, "fanout": 4, "tstep": 1e-12, "hold": 2e-9,
+            "vlo": 0.2, "vhi": 0.8, "version": 1}
+KIT_LOGIC = {"inv": "Y = ~A", "buf": "Y = A"}
+SUPPLIES = {"VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
+
+
+def kit_cell(name):
+    """A Cell record for a kit cell sg13g2_<function>_<drive> (inv and buf are known)."""
+    m = re.fullmatch(r"sg13g2_(\w+?)_(\d+)", name)
+    if not m or m.group(1) not in KIT_LOGIC:
+        raise ValueError(f"unknown kit cell '{name}'; known kit functions: {', '.join(KIT_LOGIC)}")
+    return Cell(name, "kit", m.group(1), int(m.group(2)),
+                (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")), logic=KIT_LOGIC[m.group(1)])
+
+
+def cell_record(name):
+    return CELLS[name] if name in CELLS else kit_cell(name)
+
+
+def _sha(*parts):
+    h = hashlib.sha256()
+    for p in parts:
+        h.update(p if isinstance(p, bytes) else str(p).encode())
+    return h.hexdigest()
+
+
+def gds_for(name):
+    """(gds path, hash): ours regenerated from source into build/gds (deterministic), kit from the kit."""
+    if name in CELLS:
+        if not CELLS[name].has_layout:
+            raise ValueError(f"cell {name} has no layout")
+        from ..layout import build_gds
+        g = build_gds(name, B.BUILD / "gds")
+    else:
+        g = pex.KIT_GDS
+    return g, _sha(g.read_bytes(), name)
+
+
+def extracted(name, echo=print):
+    """Path of the extracted netlist of a cell, re-extracted only when its GDS changed."""
+    gds, key = gds_for(name)
+    out = B.BUILD / "pex" / name
+    net, stamp = out / f"{name}.pex.spice", out / "gds.sha256"
+    if net.exists() and stamp.exists() and stamp.read_text() == key:
+        echo(f"{name:24s} extract  cached ({gds.name} unchanged)")
+        return net
+    echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS changed' if stamp.exists() else 'no cached extraction'})")
+    net = pex.extract(gds, name, out)
+    stamp.write_text(key)
+    return net
+
+
+def load_name(cell):
+    return f"sg13g2_inv_{cell.drive}"
+
+
+def _deck(cell, net, load_net, vdd1, sources, fanout):
+    """Netlist body: DUT by its .subckt pin names, loads on every output, supplies."""
+    pins = pex.pins(net, cell.name)
+    dirs = dict(cell.pins)
+    missing = [p for p, _ in cell.pins if p not in pins]
+    if missing:
+        raise RuntimeError(f"{net}: .subckt {cell.name} lacks pins {missing} (has {pins})")
+    node = lambda p: SUPPLIES.get(p, p.lower() + "_n")
+    body = [f".include {net}", f"xdut {' '.join(node(p) for p in pins)} {cell.name}",
+            "vvdd vdd 0 {vdd}", "vload vload 0 {vdd}", *sources]
+    if cell.has_vdd1:
+        body.append(f"vvdd1 vdd1 0 {vdd1:.4f}")
+    if load_net and fanout:
+        if str(load_net) != str(net):
+            body.insert(0, f".include {load_net}")
+        lname = pex.pins(load_net)
+        lcell = Path(load_net).read_text().split(".subckt", 1)[1].split()[0]
+        for o in (p for p in pins if dirs.get(p) == "out"):
+            for k in range(fanout):
+                m = {"A": node(o), "Y": f"ld{k}_{o.lower()}", "VDD": "vload", "VSS": "0"}
+                body.append(f"xld{k}_{o.lower()} {' '.join(m[p] for p in lname)} {lcell}")
+    return "\n".join(body) + "\n", node
+
+
+def _supply_energy(cell, t0, t1):
+    ctl = [f"meas tran q_vdd integ i(vvdd) from={t0} to={t1}", 'echo "@@ q_vdd $&q_vdd"']
+    if cell.has_vdd1:
+        ctl += [f"meas tran q_vdd1 integ i(vvdd1) from={t0} to={t1}", 'echo "@@ q_vdd1 $&q_vdd1"']
+    return ctl
+
+
+def _ramp(v0, v1, t, tr):
+    return f"{t:.4e} {v0} {t + tr:.4e} {v1}"
+
+
+def arcs(cell, rows, ins, outs):
+    """[(input, other input values, output, inverting)]: one toggling arc per input."""
+    out = []
+    for i in ins:
+        for env, res in rows:
+            if env[i]:
+                continue
+            hi = next(r for e, r in rows if e == {**env, i: 1})
+            o = next((o for o in outs if res[o] != hi[o]), None)
+            if o:
+                out.append((i, {k: v for k, v in env.items() if k != i}, o, res[o] == 1))
+                break
+    return out
+
+
+def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
+    """Delay/slew/power/leakage of a cell's netlist at a corner (no cache). Returns a dict."""
+    s = {**SETTINGS, **(settings or {})}
+    vdd = spice.corner(corner)[1]
+    ins, outs, rows = verilog.truth_table(verilog.model_text(cell))
+    tr, T = s["slew"] / 0.6, 1.0 / s["freq"]
+    res = {"corner": corner, "vdd": vdd, "vdd1": vdd1, "settings": s, "arcs": {}}
+    v1 = vdd1 or 0.0
+    for i, others, o, inv in arcs(cell, rows, ins, outs):
+        src = [f"vin_{p.lower()} {p.lower()}_n 0 {vdd * v}" for p, v in others.items()]
+        src.append(f"vin_{i.lower()} {i.lower()}_n 0 pulse(0 {vdd} {T / 4} {tr} {tr} {T / 2 - tr} {T})")
+        body, node = _deck(cell, net, load_net, vdd1, src, s["fanout"])
+        a, y, h = f"v({node(i)})", f"v({node(o)})", vdd / 2
+        ctl = [f"tran {s['tstep']} {2 * T} 0 {s['tstep'] * 10}",
+               f"meas tran t_in_r when {a}={h} rise=2", f"meas tran t_in_f when {a}={h} fall=2",
+               f"meas tran t_out_r when {y}={h} rise=2", f"meas tran t_out_f when {y}={h} fall=2",
+               f"meas tran t_r20 when {y}={0.2 * vdd} rise=2", f"meas tran t_r80 when {y}={0.8 * vdd} rise=2",
+               f"meas tran t_f80 when {y}={0.8 * vdd} fall=2", f"meas tran t_f20 when {y}={0.2 * vdd} fall=2",
+               *_supply_energy(cell, T, 2 * T)]
+        ctl += [f'echo "@@ {k} ${k}"'.replace("$", "$&") for k in
+                ("t_in_r", "t_in_f", "t_out_r", "t_out_f", "t_r20", "t_r80", "t_f80", "t_f20")]
+        r = spice.run(body, corner, "\n".join(ctl))
+        need = ("t_in_r", "t_in_f", "t_out_r", "t_out_f", "t_r20", "t_r80", "t_f80", "t_f20", "q_vdd")
+        if any(k not in r for k in need):
+            raise RuntimeError(f"{cell.name} at {corner}: output never switched on arc {i}->{o} "
+                               f"(missing {[k for k in need if k not in r]})")
+        e = -vdd * r["q_vdd"] - v1 * r.get("q_vdd1", 0.0)
+        res["arcs"][f"{i}->{o}"] = {
+            # second period: an inverting output rises after the input falls, falls after it rises
+            "delay_rise": r["t_out_r"] - (r["t_in_f"] if inv else r["t_in_r"]),
+            "delay_fall": r["t_out_f"] - (r["t_in_r"] if inv else r["t_in_f"]),
+            "slew_rise": r["t_r80"] - r["t_r20"], "slew_fall": r["t_f20"] - r["t_f80"],
+            "energy_cycle": e}
+    # leakage in every input state
+    src = [f"vin_{p.lower()} {p.lower()}_n 0 0" for p in ins]
+    body, node = _deck(cell, net, load_net, vdd1, src, s["fanout"])
+    ctl = []
+    for n, (env, _) in enumerate(rows):
+        ctl += [f"alter vin_{p.lower()} = {vdd * v}" for p, v in env.items()]
+        ctl += ["op", f"let l{n} = -i(vvdd)", f'echo "@@ ivdd_{n} $&l{n}"']
+        if cell.has_vdd1:
+            ctl += [f"let m{n} = -i(vvdd1)", f'echo "@@ ivdd1_{n} $&m{n}"']
+    r = spice.run(body, corner, "\n".join(ctl))
+    leak = []
+    for n, (env, _) in enumerate(rows):
+        i0, i1 = r[f"ivdd_{n}"], r.get(f"ivdd1_{n}", 0.0)
+        leak.append({"state": env, "i_vdd": i0, "i_vdd1": i1, "power": vdd * i0 + v1 * i1})
+    res["leakage"] = leak
+    res["leak_mean"] = sum(x["power"] for x in leak) / len(leak)
+    if res["arcs"]:
+        worst = max(res["arcs"].values(), key=lambda a: (a["delay_rise"] + a["delay_fall"]))
+        res.update({k: worst[k] for k in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_cycle")})
+        res["delay"] = (worst["delay_rise"] + worst["delay_fall"]) / 2
+        res["power_dyn"] = worst["energy_cycle"] * s["freq"] - res["leak_mean"]
+    return res
+
+
+def functional(cell, net, corner, load_net=None, settings=None, vdd1=None):
+    """{'ok', 'rows': [(state, {out: (expected, volts, read)})], 'error'}: the truth-table walk."""
+    s = {**SETTINGS, **(settings or {})}
+    vdd = spice.corner(corner)[1]
+    ins, outs, rows = verilog.truth_table(verilog.model_text(cell))
+    order = [0]
+    for k in range(1, 2 ** len(ins)):
+        order.append(k ^ (k >> 1))   # Gray code: one input changes at a time
+    if len(ins):
+        order.append(0)
+    table = {tuple(e[p] for p in ins): (e, r) for e, r in rows}
+    states = [table[tuple((g >> (len(ins) - 1 - j)) & 1 for j in range(len(ins)))] for g in order]
+    hold, tr = s["hold"], s["slew"] / 0.6
+    src = []
+    for j, p in enumerate(ins):
+        pts = [f"0 {vdd * states[0][0][p]}"]
+        for k in range(1, len(states)):
+            v0, v1 = vdd * states[k - 1][0][p], vdd * states[k][0][p]
+            pts.append(_ramp(v0, v1, k * hold, tr))
+        src.append(f"vin_{p.lower()} {p.lower()}_n 0 pwl({' '.join(pts)})")
+    body, node = _deck(cell, net, load_net, vdd1, src, s["fanout"])
+    body = ".option rshunt=1e15\n" + body          # keeps a cut (floating) output solvable
+    ctl = [f"tran {s['tstep'] * 10} {len(states) * hold} 0 {s['tstep'] * 20}"]
+    for k in range(len(states)):
+        for o in outs:
+            ctl += [f"meas tran v_{o}_{k} find v({node(o)}) at={(k + 1) * hold - 1e-11}",
+                    f'echo "@@ v_{o}_{k} $&v_{o}_{k}"']
+    try:
+        r = spice.run(body, corner, "\n".join(ctl))
+    except RuntimeError as e:
+        return {"ok": False, "rows": [], "error": str(e).splitlines()[0]}
+    out, ok = [], True
+    for k, (env, exp) in enumerate(states):
+        got = {}
+        for o in outs:
+            v = r.get(f"v_{o}_{k}")
+            read = None if v is None else 1 if v >= s["vhi"] * vdd else 0 if v <= s["vlo"] * vdd else "X"
+            got[o] = (exp[o], v, read)
+            ok = ok and read == exp[o]
+        out.append((env, got))
+    return {"ok": ok, "rows": out, "error": ""}
+
+
+def vdd1_for(cell, corner):
+    if not cell.has_vdd1:
+        return None
+    from .vdd1 import vdd1_for as f
+    return f(corner)[0]
+
+
+def cached(kind, name, corner, settings=None, echo=print):
+    """measure() or functional() of a cell's extracted netlist, cached in build/bench/<cell>/."""
+    cell = cell_record(name)
+    s = {**SETTINGS, **(settings or {})}
+    spice.corner(corner)
+    net = extracted(name, echo=lambda *a: None)
+    load = extracted(load_name(cell), echo=lambda *a: None) if s["fanout"] else None
+    key = _sha(kind, Path(net).read_text(), load and Path(load).read_text(), corner,
+               json.dumps(s, sort_keys=True), verilog.model_text(cell))[:16]
+    f = B.BUILD / "bench" / name / f"{kind}_{corner}_{key}.json"
+    if f.exists():
+        echo(f"{name:24s} {kind:8s} {corner} cached")
+        return json.loads(f.read_text())
+    echo(f"{name:24s} {kind:8s} {corner} re-run (no result for these netlists/settings)")
+    fn = measure if kind == "measure" else functional
+    res = fn(cell, net, corner, load, s, vdd1_for(cell, corner))
+    f.parent.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(res, indent=1))
+    os.replace(tmp, f)
+    return res

@@ -1,0 +1,114 @@
+"""LEF views, written from the built GDS (pins from the pin shapes and their labels), and a
+checker that every LEF pin lies on the layout's metal of that net."""
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import cells as registry
+from .. import tech
+
+CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
+DIRECTION = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
+USE = {"VDD": "POWER", "VDD1": "POWER", "VSS": "GROUND"}
+LAYER = {"Metal1": ("Metal1.drawing", "Metal1.pin", "Metal1.text"),
+         "Metal2": ("Metal2.drawing", "Metal2.pin", "Metal2.text")}
+
+
+def _um(v):
+    return f"{v * tech.DBU_UM:.3f}".rstrip("0").rstrip(".")
+
+
+def _rect(b):
+    return f"RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
+
+
+def pin_shapes(gds):
+    """{net: [(lef layer, Box)]} from the pin shapes that hold a label of that net; plus the top cell."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    pins = {}
+    for lname, (_, pin, text) in LAYER.items():
+        li_p, li_t = ly.find_layer(*tech.layer(pin)), ly.find_layer(*tech.layer(text))
+        if li_p is None or li_t is None:
+            continue
+        labels = [(s.text.string, s.text.position()) for s in top.shapes(li_t).each() if s.is_text()]
+        for s in top.shapes(li_p).each():
+            box = s.bbox()
+            for net, pos in labels:
+                if box.contains(pos):
+                    pins.setdefault(net, []).append((lname, box))
+    return ly, top, pins
+
+
+def site_lef():
+    w, h = tech.SITE_W * tech.DBU_UM, tech.ROW_H * tech.DBU_UM
+    return (f"VERSION 5.8 ;\nSITE {tech.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {w:g} BY {h:g} ;\nEND {tech.SITE_NAME}\n\nEND LIBRARY\n")
+
+
+def macro_lef(cell, gds):
+    ly, top, pins = pin_shapes(gds)
+    bnd = top.bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary")))
+    out = [f"MACRO {cell.name}", f"  CLASS {CLASS.get(cell.function, 'CORE')} ;", "  ORIGIN 0 0 ;",
+           f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
+           "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
+    for net, direction in cell.pins:
+        if net not in pins:
+            raise RuntimeError(f"{cell.name}: pin {net} has no labelled pin shape in {gds}")
+        out += [f"  PIN {net}", f"    DIRECTION {DIRECTION[direction]} ;", f"    USE {USE.get(net, 'SIGNAL')} ;"]
+        if net in USE:
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        for lname in LAYER:
+            boxes = [b for l, b in pins[net] if l == lname]
+            if boxes:
+                out.append(f"      LAYER {lname} ;")
+                out += [f"        {_rect(b)}" for b in sorted(boxes, key=lambda b: (b.left, b.bottom))]
+        out += ["    END", f"  END {net}"]
+    out.append("  OBS")
+    for lname, (drawing, pin, _) in LAYER.items():
+        metal = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layer(drawing)))).merged()
+        obs = (metal - kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layer(pin))))).merged()
+        if not obs.is_empty():
+            out.append(f"    LAYER {lname} ;")
+            for poly in sorted(obs.decompose_trapezoids_to_region().each(), key=lambda p: (p.bbox().left, p.bbox().bottom)):
+                out.append(f"      {_rect(poly.bbox())}")
+    out += ["  END", f"END {cell.name}", ""]
+    return "\n".join(out)
+
+
+def write(names, gds_path, outdir):
+    """Write <outdir>/<cell>.lef for each cell and ogris_site.lef; return the paths."""
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    paths = [outdir / "ogris_site.lef"]
+    paths[0].write_text(site_lef())
+    for n in names:
+        text = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + macro_lef(registry.CELLS[n], gds_path(n)) + "\nEND LIBRARY\n"
+        p = outdir / f"{n}.lef"
+        tmp = p.with_suffix(".lef.tmp")
+        tmp.write_text(text)
+        tmp.replace(p)
+        paths.append(p)
+    return paths
+
+
+_PIN = re.compile(r"PIN (\S+)(.*?)END \1", re.S)
+_RECT = re.compile(r"LAYER (\S+) ;((?:\s+RECT [-\d. ]+;)+)")
+
+
+def check(lef_path, gds):
+    """Problems (one line each) where a LEF pin rectangle is not on the layout's pin shape of its net."""
+    _, _, pins = pin_shapes(gds)
+    problems = []
+    text = Path(lef_path).read_text()
+    for net, body in _PIN.findall(text):
+        for lname, rects in _RECT.findall(body.split("PORT", 1)[-1]):
+            for r in re.findall(r"RECT ([-\d. ]+);", rects):
+                x1, y1, x2, y2 = (round(float(v) / tech.DBU_UM) for v in r.split())
+                box = kdb.Box(x1, y1, x2, y2)
+                if not any(l == lname and b.contains(box.p1) and b.contains(box.p2) for l, b in pins.get(net, [])):
+                    problems.append(f"{Path(lef_path).name}: pin {net} {lname} rect {r.strip()} is not on its layout pin shape")
+    return problems
