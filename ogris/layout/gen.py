@@ -111,21 +111,18 @@ def tie(cell):
     return cv
 
 
-def tap(cell):
-    """Tap cell: closes the P+ and N+ rings with contacted vertical legs."""
-    sites = cell.params["sites"]
-    cv = Canvas(cell.name)
-    W = template(cv, sites, pmos_implant=False)
+def tap_leg(cv, xl, xr):
+    """Contacted vertical legs closing the P+ and N+ rings between xl and xr (a tap cell's
+    extent, or a gap left for it inside a wide cell; the PMOS implant must leave the gap open)."""
     # the leg implant keeps pSD.d from a neighbour's N+Activ (at EDGE) and half of pSD.b from
     # the edge, so that two tap cells may also abut
     ov = max(R["pSD_d"] - EDGE, (R["pSD_b"] + 1) // 2)
-    x0, x1 = ov + R["pSD_c1"], W - ov - R["pSD_c1"]
     # P+ leg from the bottom strip to the P+ top strip
-    cv.box("Activ.drawing", x0, 0, x1, row.PSTRIP_Y + row.MID_W)
-    cv.box("pSD.drawing", ov, -row.STRIP // 2 - R["pSD_c1"], W - ov, row.PSTRIP_Y - 80 + R["pSD_a"])
+    cv.box("Activ.drawing", xl + ov + R["pSD_c1"], 0, xr - ov - R["pSD_c1"], row.PSTRIP_Y + row.MID_W)
+    cv.box("pSD.drawing", xl + ov, -row.STRIP // 2 - R["pSD_c1"], xr - ov, row.PSTRIP_Y - 80 + R["pSD_a"])
     # N+ leg from the N+ bottom strip to the top strip
-    cv.box("Activ.drawing", EDGE, row.NSTRIP_Y, W - EDGE, H)
-    xc = W // 2
+    cv.box("Activ.drawing", xl + EDGE, row.NSTRIP_Y, xr - EDGE, H)
+    xc = (xl + xr) // 2
     # leg contacts clear of the rail contacts (Cnt.b) and inside the legs
     clear = row.CH + R["Cnt_b"] + row.CH
     ps = cont_positions(clear - row.CH, row.PSTRIP_Y + row.MID_W, enc=R["Cnt_c"])
@@ -135,6 +132,17 @@ def tap(cell):
     e = row.CH + R["M1_c1"]
     column_m1(cv, xc, 0, ps[-1] + e)
     column_m1(cv, xc, ns[0] - e, H)
+
+
+TAP_W = 2 * tech.SITE_W
+
+
+def tap(cell):
+    """Tap cell: closes the P+ and N+ rings with contacted vertical legs."""
+    sites = cell.params["sites"]
+    cv = Canvas(cell.name)
+    W = template(cv, sites, psd_gaps=[(0, row.row_width(sites))])
+    tap_leg(cv, 0, W)
     _supply_labels(cv, sites)
     return cv
 
@@ -172,50 +180,77 @@ def _m2_link(cv, xa, xb, y):
 
 
 def st(cell):
-    """Six-transistor Schmitt-trigger inverter, one tile of 8 columns per finger.
+    """Six-transistor Schmitt-trigger inverter with n fingers per device, 4n+3 contact columns.
 
-    Columns c0..c7. NMOS: [VSS c0] MN4 [y c1] MN3 [Y c2] and [y c3] MN5 [VDD c4].
-    PMOS: [VDD c0] MP1 [x c1] MP2 [Y c2] and [x c6] MP6 [VSS c7].
-    A gate pads at c0, feedback (Y) gate pads at c5 joined by a Metal1 column; the links
-    y (c1-c3), x (c1-c6) and Y to the feedback column (c2-c5) are Metal2 jumpers.
+    Piece A (columns c0..c2n), all gates on A:
+      NMOS [VSS] MN4 [ny] MN3 [Y] MN3 [ny] MN4 [VSS] ...   PMOS [VDD] MP1 [nx] MP2 [Y] MP2 [nx] MP1 [VDD] ...
+    NMOS piece B (c2n+1 .. c3n+1): [ny] MN5 [VDD] MN5 [ny] ...   (gates on Y)
+    PMOS piece B (c3n+2 .. c4n+2): [nx] MP6 [VSS] MP6 [nx] ...   (gates on Y)
+    The two B pieces sit side by side so that each one's rail columns cross the other row where
+    it has no diffusion. Metal2 lines join ny (TRACK_LO), nx (TRACK_HI), the Y columns with the
+    NMOS feedback pad (at the NMOS pad level) and a Y column with the PMOS feedback pad (PMOS pad level).
     """
-    ng = cell.params["fingers"]
+    n = cell.params["fingers"]
     wn, wp = _finger_widths(cell)
-    tile = 8
-    sites, allc = _place(tile * ng, [(0, PADM1 // 2), (2, M1W // 2)])
+    ncols = 4 * n + 3
+    # cells wider than about the tap pitch carry a tap leg of their own between piece A and piece B
+    # (LU.d/LU.d1: tie Activ at most 6 um from a contact); it takes the room of 2 more columns
+    leg = sites_for(ncols) * tech.SITE_W > 11000
+    sites, c = _place(ncols + 2 * leg, [(0, PADM1 // 2), (2, M1W // 2)])
+    gaps = []
+    if leg:
+        k = 2 * n + 1
+        xl, xr = c[k - 1] + COL_HALF + EDGE, c[k + 2] - COL_HALF - EDGE
+        c = c[:k] + c[k + 2:]
+        gaps = [(xl, xr)]
     cv = Canvas(cell.name)
-    template(cv, sites)
+    template(cv, sites, psd_gaps=gaps)
+    for xl, xr in gaps:
+        tap_leg(cv, xl, xr)
     pn, pp = pad_y(False), pad_y(True)
-    for t in range(ng):
-        c = allc[t * tile:(t + 1) * tile]
-        ny = mos_row(cv, False, c[0:3], wn, pad_cols=[c[0]])
-        mos_row(cv, False, c[3:5], wn, pad_cols=[c[5]])
-        py = mos_row(cv, True, c[0:3], wp, pad_cols=[c[0]])
-        mos_row(cv, True, c[6:8], wp, pad_cols=[c[5]])
-        nspan, pspan = contact_span(*ny), contact_span(*py)
-        column_m1(cv, c[0], 0, nspan[1])                 # VSS (MN4 source)
-        column_m1(cv, c[0], pspan[0], H)                 # VDD (MP1 source)
-        column_m1(cv, c[2], nspan[0], pspan[1])          # Y
-        column_m1(cv, c[4], nspan[0], H)                 # VDD (MN5 drain)
-        column_m1(cv, c[7], 0, pspan[1])                 # VSS (MP6 drain)
-        column_m1(cv, c[1], nspan[0], TRACK_LO)          # y
-        column_m1(cv, c[3], nspan[0], TRACK_LO)          # y
-        column_m1(cv, c[1], TRACK_HI, pspan[1])          # x
-        column_m1(cv, c[6], TRACK_HI, pspan[1])          # x
-        _m2_link(cv, c[1], c[3], TRACK_LO)
-        _m2_link(cv, c[1], c[6], TRACK_HI)
-        column_m1(cv, c[5], pn, pp)                      # feedback gates
-        _m2_link(cv, c[2], c[5], pn)                     # ... tied to Y
-        if t == 0:
-            m1_pin(cv, "A", c[0] - PADM1 // 2, pn - PADM1 // 2, c[0] + PADM1 // 2, pp + PADM1 // 2)
-            m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
+    a_cols = c[:2 * n + 1]
+    nb = c[2 * n + 1:3 * n + 2]
+    pb = c[3 * n + 2:]
+    xp, xq = pb[0], nb[0]          # NMOS feedback pad over a PMOS-B nx column; PMOS pad under an NMOS-B ny column
+    ny = mos_row(cv, False, a_cols, wn, pad_cols=[a_cols[0]])
+    mos_row(cv, False, nb, wn, pad_cols=[xp])
+    py = mos_row(cv, True, a_cols, wp, pad_cols=[a_cols[0]])
+    mos_row(cv, True, pb, wp, pad_cols=[xq])
+    nspan, pspan = contact_span(*ny), contact_span(*py)
+    ys, nys, nxs = [], [], []
+    for i, x in enumerate(a_cols):
+        role = i % 4
+        if role == 0:                                   # VSS / VDD
+            column_m1(cv, x, 0, nspan[1])
+            column_m1(cv, x, pspan[0], H)
+        elif role == 2:                                 # Y
+            column_m1(cv, x, nspan[0], pspan[1])
+            ys.append(x)
+        else:                                           # ny below, nx above
+            column_m1(cv, x, nspan[0], TRACK_LO)
+            column_m1(cv, x, TRACK_HI, pspan[1])
+            nys.append(x)
+            nxs.append(x)
+    for i, x in enumerate(nb):
+        if i % 2:                                       # MN5 drain on VDD
+            column_m1(cv, x, nspan[0], H)
         else:
-            column_m1(cv, c[0], pn, pp, PADM1)
-    if ng > 1:   # join the tiles' A, Y, x and y nets on Metal2 (one horizontal line each)
-        _m2_join(cv, allc[0::tile], pp)
-        _m2_join(cv, allc[2::tile], pn - 500)
-        cv.box("Metal2.drawing", allc[1] - 145, TRACK_LO - 100, allc[-5] + 145, TRACK_LO + 100)
-        cv.box("Metal2.drawing", allc[1] - 145, TRACK_HI - 100, allc[-2] + 145, TRACK_HI + 100)
+            column_m1(cv, x, nspan[0], TRACK_LO)
+            nys.append(x)
+    for i, x in enumerate(pb):
+        if i % 2:                                       # MP6 drain on VSS
+            column_m1(cv, x, 0, pspan[1])
+        else:
+            column_m1(cv, x, TRACK_HI, pspan[1])
+            nxs.append(x)
+    _m2_join(cv, nys, TRACK_LO)
+    _m2_join(cv, nxs, TRACK_HI)
+    _m2_join(cv, ys + [xp], pn)
+    _m2_join(cv, [ys[-1], xq], pp)
+    for x, y in ((xp, pn), (xq, pp)):      # lone pads: Metal1 of at least M1.d area
+        cv.box("Metal1.drawing", x - PADM1 // 2, y - 180, x + PADM1 // 2, y + 180)
+    m1_pin(cv, "A", c[0] - PADM1 // 2, pn - PADM1 // 2, c[0] + PADM1 // 2, pp + PADM1 // 2)
+    m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
     _supply_labels(cv, sites)
     return cv
 

@@ -58,8 +58,8 @@ def sites_for(ncols, extra=0):
     return -(-need // tech.SITE_W)
 
 
-def template(cv, sites, pmos_implant=True):
-    """Rails, ring strips, wells, implant and boundary of a cell `sites` wide."""
+def template(cv, sites, psd_gaps=()):
+    """Rails, ring strips, wells, PMOS implant and boundary of a cell `sites` wide."""
     W = row_width(sites)
     # boundary
     cv.box("prBoundary.boundary", 0, 0, W, H)
@@ -77,8 +77,13 @@ def template(cv, sites, pmos_implant=True):
     cv.box("Activ.drawing", 0, H - STRIP // 2, W, H + STRIP // 2)
     # PMOS implant: edge to edge and past it, so that abutting cells merge
     ov = R["pSD_c"] - EDGE   # 75: so P+ Activ at EDGE from the edge keeps pSD.c
-    if pmos_implant:
-        cv.box("pSD.drawing", -ov, PSD_P_Y, W + ov, PSD_P_TOP)
+    # psd_gaps: x ranges kept free of it for tap legs (the implant stops ov inside them)
+    # (a gap that reaches a cell edge takes the implant's overhang past that edge with it)
+    edges = [-ov] + [e for xl, xr in sorted(psd_gaps) for e in (xl + ov if xl > 0 else -ov,
+                                                                  xr - ov if xr < W else W + ov)] + [W + ov]
+    for x1, x2 in zip(edges[::2], edges[1::2]):
+        if x2 > x1:
+            cv.box("pSD.drawing", x1, PSD_P_Y, x2, PSD_P_TOP)
     for i in range(sites):
         x = i * tech.SITE_W + tech.SITE_W // 2
         cont(cv, x, 0)

@@ -92,8 +92,19 @@ def check_many(layout, top, placements, run_dir):
 
 
 # The rings' inner strips are contacted only in the tap cells; LU.d/LU.d1 allow 6 um of tie
-# Activ beyond a contact, so rows need a tap cell at least every 10 um.
-TAP_PITCH_UM = 10.0
+# Activ beyond a contact, so ring contacts (tap legs) may be at most 12 um apart along a row.
+TAP_PITCH_UM = 11.5
+
+
+def _legs(cell):
+    """x (um, from the cell's left edge) of the contacted P+ legs that close the rings in a cell:
+    P+ Activ (Activ and pSD) that runs from the bottom strip to the top of the P+ ring."""
+    ly = cell.layout()
+    act = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer("Activ.drawing"))))
+    psd = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer("pSD.drawing"))))
+    x0 = _boundary(cell).left
+    return sorted((p.bbox().center().x * ly.dbu - x0) for p in (act & psd).decompose_convex_to_region().each()
+                  if p.bbox().height() > 1500 and p.bbox().width() < 2000)
 
 
 def _boundary(cell):
@@ -148,19 +159,30 @@ def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa", abutment=True):
     y = 2 * H + 6.0
     y0 = y
     width = 0.0
+    legs = {n: _legs(c) for n, c in cells.items()}
     for r, n in enumerate(names):
         flip = r % 2 == 1
         x = 0.0
         x += place(tap, x, y, flip=flip)
-        last_tap = x
-        for k, other in enumerate(names):
-            wn, wo = (_boundary(cells[c]).width() for c in (n, other))
-            if x + wn + wo - last_tap > TAP_PITCH_UM:   # a tap cell at least every TAP_PITCH_UM
+        last = x - tech.SITE_W * tech.DBU_UM      # x of the last ring contact (the tap's leg)
+
+        def put(name, mirror):
+            """Place a cell, after a tap cell if the rings would otherwise run more than
+            TAP_PITCH_UM between contacts (as a tap-cell placer would)."""
+            nonlocal x, last
+            w = _boundary(cells[name]).width()
+            first = x + (legs[name][0] if legs[name] else w + tech.SITE_W * tech.DBU_UM)
+            if first - last > TAP_PITCH_UM:
                 x += place(tap, x, y, flip=flip)
-                last_tap = x
-            x += place(n, x, y, mirror_x=(k % 2 == 1), flip=flip)
-            x += place(other, x, y, mirror_x=(k % 3 == 1), flip=flip)
-        x += place(n, x, y, mirror_x=True, flip=flip)
+                last = x - tech.SITE_W * tech.DBU_UM
+            x += place(name, x, y, mirror_x=mirror, flip=flip)
+            if legs[name]:
+                last = x - w + legs[name][-1]
+
+        for k, other in enumerate(names):
+            put(n, k % 2 == 1)
+            put(other, k % 3 == 1)
+        put(n, True)
         x += place(tap, x, y, flip=flip)
         width = max(width, x)
         y += H

@@ -48,9 +48,11 @@ them. A P+ guard ring (pSD Activ, contacted to VSS under the rail) runs below an
 devices and an N+ ring (Activ in NWell, contacted to VDD under the rail) below and above the PMOS
 devices. The ring strips run edge to edge through every cell and so continue across abutting
 cells, left-right and in flipped rows; the **tap cell** (`ogris_tap`, 2 sites) draws the contacted
-vertical legs that close both rings. Because the inner strips are contacted only in tap cells,
-the kit's latch-up rules LU.d/LU.d1 (at most 6 µm of tie Activ beyond a contact) ask for a tap
-cell at least every 10 µm of row; the abutment array follows that rule. Every device Activ keeps
+vertical legs that close both rings. Because the inner strips are contacted only in tap legs,
+the kit's latch-up rules LU.d/LU.d1 (at most 6 µm of tie Activ beyond a contact) ask for ring
+contacts at most 12 µm apart along a row: place tap cells so, and cells wider than 11 µm carry a
+tap leg of their own (`ogris_st_inv_x8`). The abutment array is built by that rule, so a pair
+too wide to share one tap interval gets a tap cell between its two cells, as a placer would. Every device Activ keeps
 Act.b/2 from the cell edge and the PMOS implant runs past the edges, so any two cells abut
 (tap cells too).
 
