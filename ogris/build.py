@@ -99,8 +99,9 @@ def build(names, jobs=None, abutment=True, echo=print):
         with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
             for rep in ex.map(front, names):
                 reports[rep.name] = rep
-    if TAP not in names and all(r.ok for r in reports.values()):
-        reports[TAP] = front(TAP)   # the tap cell frames every cell in the DRC run
+    if TAP not in names:           # the tap cell frames every cell in the DRC run
+        from .layout import build_gds
+        build_gds(TAP, BUILD / "gds")
     built = [n for n, r in reports.items() if any(s[0] == "layout" and s[1] for s in r.steps)]
     drc = None
     if built:

@@ -144,7 +144,7 @@ def test_failing_xschem_leaves_no_netlist(tmp_path):
     assert p.returncode != 0
     assert re.search(r"netlist\s+FAIL .*xschem", p.stdout), p.stdout
     assert not list((tmp_path / "b").rglob("*.cdl"))
-    assert not list((tmp_path / "b").rglob("*.gds"))
+    assert not list((tmp_path / "b").rglob("ogris_cmos_inv_x2*"))
 
 
 def test_help_lists_commands():
@@ -172,3 +172,15 @@ def test_signal_pins_on_routing_tracks(built_library):
             xs = [x for x in range(0, box.right + 1, tech.SITE_W) if box.left + 20 <= x <= box.right - 20]
             ys = [y for y in range(0, tech.ROW_H + 1, tech.M1_PITCH) if box.bottom <= y <= box.top]
             assert xs and len(ys) >= 2, f"{name}.{sig}: pin {box} off the routing tracks"
+
+
+def test_failing_klayout_is_one_line_error(tmp_path):
+    """With a kit Python (klayout) that fails, LVS and DRC fail with one line each, exit non-zero."""
+    fake = tmp_path / "python"
+    fake.write_text("#!/bin/sh\necho 'klayout: segmentation fault' >&2\nexit 139\n")
+    fake.chmod(0o755)
+    env = dict(os.environ, PYTHON_EXE=str(fake), OGRIS_BUILD=str(tmp_path / "b"))
+    p = _ogris("build", "inv_x1", env=env)
+    assert p.returncode != 0
+    assert re.search(r"lvs\s+FAIL kit LVS: exit code 139", p.stdout), p.stdout
+    assert re.search(r"drc\s+FAIL kit DRC: exit code 139", p.stdout), p.stdout
