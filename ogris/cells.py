@@ -59,8 +59,25 @@ def _cmos_inv(drive):
                 {"fingers": drive}, "Y = ~A")
 
 
+# first-stage fingers of the two-stage buffers: buf follows the kit's taper (sg13g2_buf_N),
+# clkbuf drives its output stage harder (half the output fingers) for steeper, balanced edges
+BUF_STAGE1 = {"buf": {1: 1, 2: 1, 4: 2, 8: 3}, "clkbuf": {1: 1, 2: 1, 4: 2, 8: 4}}
+
+
+def _cmos_buf(drive, function):
+    f1 = BUF_STAGE1[function][drive]
+    devs = (Dev("MN0", N, "n1", "A", "VSS", "VSS", WN1, f1),
+            Dev("MP0", P, "n1", "A", "VDD", "VDD", WP1, f1),
+            Dev("MN1", N, "X", "n1", "VSS", "VSS", WN1, drive),
+            Dev("MP1", P, "X", "n1", "VDD", "VDD", WP1, drive))
+    return Cell(f"ogris_cmos_{function}_x{drive}", "cmos", function, drive,
+                (("A", "in"), ("X", "out")) + SUPPLY, devs, "buffer",
+                {"stage1": f1, "fingers": drive}, "X = A")
+
+
 def _registry():
     cells = [_cmos_inv(d) for d in DRIVES]
+    cells += [_cmos_buf(d, f) for f in ("buf", "clkbuf") for d in DRIVES]
     cells.append(Cell("ogris_tiehi", "util", "tiehi", 1, (("HI", "out"),) + SUPPLY,
                       (Dev("MN0", N, "lo", "HI", "VSS", "VSS", 420),
                        Dev("MP0", P, "HI", "lo", "VDD", "VDD", 420)), "tie", {"high": True}, "HI = 1'b1"))

@@ -19,9 +19,12 @@ def _cols(sites, ncols, pins=()):
     lo, hi = EDGE + COL_HALF, W - EDGE - COL_HALF - (ncols - 1) * GATE_PITCH
     centre = (W - span) // 2 + COL_HALF
 
-    def on_track(x0):
-        return all(abs((x0 + i * GATE_PITCH + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= h - 20
-                   for i, h in pins)
+    def hit(x, h):
+        return abs((x + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= h - 20
+
+    def on_track(x0):   # a pin given as a tuple of column indices may take any of them
+        return all(any(hit(x0 + i * GATE_PITCH, h) for i in (ix if isinstance(ix, tuple) else (ix,)))
+                   for ix, h in pins)
     for d in range(0, hi - lo + 1, 5):
         for x0 in (centre - d, centre + d):
             if lo <= x0 <= hi and on_track(x0):
@@ -72,6 +75,46 @@ def inverter(cell):
     m1_pin(cv, "A", xa - PADM1 // 2, pad_y(False) - PADM1 // 2, xa + PADM1 // 2, pad_y(True) + PADM1 // 2)
     xy = drains[0]
     m1_pin(cv, "Y", xy - M1W // 2, nspan[0], xy + M1W // 2, pspan[1])
+    _supply_labels(cv, sites)
+    return cv
+
+
+def buffer(cell):
+    """Two-stage CMOS buffer: stage 1 (f1 fingers, input A) drives n1, stage 2 (n fingers) drives X.
+
+    Each stage is laid out as the inverter (sources on the rails, drains joined on TRACK_HI); n1
+    runs on TRACK_LO from stage 1's last drain to stage 2's gate-pad column (its first source)."""
+    f1, n = cell.params["stage1"], cell.params["fingers"]
+    wn, wp = _finger_widths(cell)
+    k = f1 + 1                                  # stage 2 starts at column k
+    outs = tuple(range(k + 1, k + n + 1, 2))   # stage-2 drains: the X pin takes one on a track
+    sites, cols = _place(k + n + 1, [(0, PADM1 // 2), (outs, M1W // 2)])
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    pn, pp = pad_y(False), pad_y(True)
+    for stage, (cs, net_in) in enumerate(((cols[:k], "A"), (cols[k:], "n1"))):
+        ny = mos_row(cv, False, cs, wn)
+        py = mos_row(cv, True, cs, wp)
+        nspan, pspan = contact_span(*ny), contact_span(*py)
+        for i, x in enumerate(cs):
+            if i % 2 == 0:
+                column_m1(cv, x, 0, nspan[1])
+                column_m1(cv, x, pspan[0], H)
+            else:
+                column_m1(cv, x, nspan[0], pspan[1])
+        drains = cs[1::2]
+        if len(drains) > 1:
+            cv.box("Metal1.drawing", drains[0] - M1W // 2, TRACK_HI - M1W // 2,
+                   drains[-1] + M1W // 2, TRACK_HI + M1W // 2)
+        x0 = cs[0]
+        if stage == 0:
+            m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
+            last_drain = drains[-1]
+        else:
+            column_m1(cv, x0, pn - PADM1 // 2, pp + PADM1 // 2, PADM1)
+            cv.box("Metal1.drawing", last_drain - M1W // 2, TRACK_LO - M1W // 2, x0, TRACK_LO + M1W // 2)
+            xo = next(x for x in drains if abs((x + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= M1W // 2 - 20)
+            m1_pin(cv, "X", xo - M1W // 2, nspan[0], xo + M1W // 2, pspan[1])
     _supply_labels(cv, sites)
     return cv
 
@@ -161,7 +204,7 @@ def _supply_labels(cv, sites):
         cv.label("Metal1.text", net, W // 2, y)
 
 
-GENERATORS = {"inverter": inverter, "tie": tie, "tap": tap, "fill": fill}
+GENERATORS = {"inverter": inverter, "buffer": buffer, "tie": tie, "tap": tap, "fill": fill}
 
 
 def _via_m1_m2(cv, x, y):

@@ -1,0 +1,62 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO ogris_cmos_clkbuf_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ogris_cmos_clkbuf_x2 0 0 ;
+  SIZE 2.88 BY 5.04 ;
+  SYMMETRY X Y ;
+  SITE ogris12t ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.29 1.66 0.55 3.17 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.87 0.55 2.03 4.36 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 4.82 2.88 5.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.34 0.22 0.5 1.15 ;
+      RECT 0.34 3.42 0.5 4.82 ;
+      RECT 0.85 0.55 1.01 2.12 ;
+      RECT 0.85 2.12 1.57 2.28 ;
+      RECT 0.85 2.28 1.01 4.36 ;
+      RECT 1.31 1.66 1.57 2.12 ;
+      RECT 1.31 2.28 1.57 3.17 ;
+      RECT 1.36 0.22 1.52 1.15 ;
+      RECT 1.36 3.42 1.52 4.82 ;
+      RECT 2.38 0.22 2.54 1.15 ;
+      RECT 2.38 3.42 2.54 4.82 ;
+  END
+END ogris_cmos_clkbuf_x2
+
+END LIBRARY
