@@ -77,8 +77,15 @@ def drc_stage(names, abutment):
     if missing:
         raise RuntimeError(f"DRC needs layouts that were not built: {', '.join(missing)}")
     ly, top, placements = qa_layout(paths, abutment=abutment)
-    tag = "all" if abutment else "_".join(sorted(names))
+    tag = "all" if abutment else _tag(names)
     return check_many(ly, top, placements, BUILD / "drc" / tag)
+
+
+def _tag(names):
+    """A short, stable folder name for a set of cells."""
+    import hashlib
+    joined = "_".join(sorted(names))
+    return joined if len(joined) <= 80 else "set_" + hashlib.sha1(joined.encode()).hexdigest()[:12]
 
 
 def _fmt(counts):
@@ -131,6 +138,6 @@ def build(names, jobs=None, abutment=True, echo=print):
     if drc is not None:
         summary["_drc"] = drc.by_cell
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
-    tag = "all" if abutment else "_".join(names)
-    (BUILD / "results" / f"build_{tag[:80]}.json").write_text(json.dumps(summary, indent=1))
+    tag = "all" if abutment else _tag(names)
+    (BUILD / "results" / f"build_{tag}.json").write_text(json.dumps(summary, indent=1))
     return ok, reports
