@@ -14,7 +14,7 @@ all: cells
 cells: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/ogris build --all
 
-test: $(VENV)/.ok
+test: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/python -m pytest -q -ra tests
 
 schematics: $(VENV)/.ok
@@ -34,3 +34,11 @@ $(PEX)/.ok:
 
 clean:
 	rm -rf build
+
+# issue 4: post-layout comparison report (kpex extraction + benches, cached in build/) and Verilog models
+.PHONY: compare-report verilog
+compare-report: $(VENV)/.ok $(PEX)/.ok
+	$(VENV)/bin/python -m ogris.compare --function inv --report reports/compare-inv.md
+
+verilog: $(VENV)/.ok
+	$(VENV)/bin/python -m ogris.views.verilog

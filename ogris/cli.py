@@ -4,19 +4,23 @@ import sys
 
 from . import cells as registry
 
-NOT_YET = {"qcrit": "the charge study (issue 5)", "compare": "post-layout comparison (issue 4)",
-           "mc": "Monte Carlo (issue 5)"}
+NOT_YET = {}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="ogris", description="OGRIS upset-tolerant cell library for IHP SG13G2")
-    sub = ap.add_subparsers(dest="cmd", required=True, metavar="{build,qcrit,compare,mc,lib}")
+    sub = ap.add_subparsers(dest="cmd", required=True, metavar="{build,qcrit,compare,mc,lib,datasheet}")
     b = sub.add_parser("build", help="netlist, layout, kit DRC and kit LVS of one cell or all")
     b.add_argument("cell", nargs="*", help="cell names, full (ogris_cmos_inv_x1) or short (inv_x1)")
     b.add_argument("--all", action="store_true", help="every cell, plus the abutment array")
     b.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
     lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) from freshly generated layouts")
     lb.add_argument("--out", default=None, help="output folder (default: lib/lef in the repository)")
+    from . import compare
+    from .sim import mc, qcrit
+    from .views import datasheet
+    for mod in (qcrit, compare, mc, datasheet):
+        mod.add_parser(sub).set_defaults(func=mod.run)
     for name, what in NOT_YET.items():
         p = sub.add_parser(name, help=f"{what} -- not built yet")
         p.add_argument("rest", nargs=argparse.REMAINDER)
@@ -40,6 +44,8 @@ def main(argv=None):
             return 0 if ok else 1
         if args.cmd == "lib":
             return _lib(args)
+        if hasattr(args, "func"):
+            return args.func(args)
         print(f"ogris {args.cmd}: not built yet ({NOT_YET[args.cmd]})", file=sys.stderr)
         return 2
     except (RuntimeError, ValueError) as e:

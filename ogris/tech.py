@@ -78,7 +78,7 @@ ROW_H = 5040
 M1_PITCH = 420           # 12 horizontal Metal1 tracks of 0.42 um
 RAIL_W = 440             # Metal1 VDD/VSS rail width, centred on the cell edge
 VDD1_M2_X = 240          # centre of the VDD1 Metal2 track (first site column) in NST-VB cells
-VDD1_M2_W = 300
+VDD1_M2_W = 270          # 2 x 240 - Mn.b: mirrored neighbours keep Metal2 spacing
 
 LV_L = 130               # sg13_lv_* channel length
 

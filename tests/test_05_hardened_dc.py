@@ -32,7 +32,7 @@ def test_registry():
         nets = {t for d in c.devices for t in (d.d, d.g, d.s, d.b)}
         assert {"nx", "ny"} <= nets
         for d in c.devices:
-            hi = 1000 if d.model.endswith("nmos") else 1100
+            hi = 1000 if d.model.endswith("nmos") else 1220   # the row template's WN_MAX / WP_MAX
             assert 300 <= d.w <= hi and d.l == 130 and d.name[:2] in ("MN", "MP")
 
 

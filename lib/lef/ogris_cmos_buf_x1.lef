@@ -14,7 +14,7 @@ MACRO ogris_cmos_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.305 1.66 0.565 3.17 ;
+        RECT 0.305 1.66 0.565 3.18 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO ogris_cmos_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.885 0.55 2.045 4.36 ;
+        RECT 1.885 0.55 2.045 4.37 ;
     END
   END X
   PIN VDD
@@ -46,14 +46,14 @@ MACRO ogris_cmos_buf_x1
   OBS
     LAYER Metal1 ;
       RECT 0.355 0.22 0.515 1.15 ;
-      RECT 0.355 3.42 0.515 4.82 ;
+      RECT 0.355 3.43 0.515 4.82 ;
       RECT 0.865 0.55 1.025 2.12 ;
       RECT 0.865 2.12 1.585 2.28 ;
-      RECT 0.865 2.28 1.025 4.36 ;
+      RECT 0.865 2.28 1.025 4.37 ;
       RECT 1.325 1.66 1.585 2.12 ;
-      RECT 1.325 2.28 1.585 3.17 ;
+      RECT 1.325 2.28 1.585 3.18 ;
       RECT 1.375 0.22 1.535 1.15 ;
-      RECT 1.375 3.42 1.535 4.82 ;
+      RECT 1.375 3.43 1.535 4.82 ;
   END
 END ogris_cmos_buf_x1
 

@@ -14,7 +14,7 @@ MACRO ogris_cmos_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.66 0.595 3.17 ;
+        RECT 0.335 1.66 0.595 3.18 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_cmos_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.55 1.055 4.36 ;
+        RECT 0.895 0.55 1.055 4.37 ;
     END
   END Y
   PIN VDD
@@ -46,7 +46,7 @@ MACRO ogris_cmos_inv_x1
   OBS
     LAYER Metal1 ;
       RECT 0.385 0.22 0.545 1.15 ;
-      RECT 0.385 3.42 0.545 4.82 ;
+      RECT 0.385 3.43 0.545 4.82 ;
   END
 END ogris_cmos_inv_x1
 

@@ -30,7 +30,7 @@ MACRO ogris_tap
   OBS
     LAYER Metal1 ;
       RECT 0.4 0.22 0.56 2.035 ;
-      RECT 0.4 2.745 0.56 4.82 ;
+      RECT 0.4 2.75 0.56 4.82 ;
   END
 END ogris_tap
 

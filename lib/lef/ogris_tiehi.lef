@@ -37,14 +37,14 @@ MACRO ogris_tiehi
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.32 2.91 0.58 3.17 ;
+      RECT 0.32 2.92 0.58 3.18 ;
       RECT 0.37 0.22 0.53 0.82 ;
       RECT 0.37 2.12 1.04 2.28 ;
-      RECT 0.37 2.28 0.53 2.91 ;
-      RECT 0.37 3.41 0.53 4.82 ;
+      RECT 0.37 2.28 0.53 2.92 ;
+      RECT 0.37 3.42 0.53 4.82 ;
       RECT 0.88 0.56 1.04 2.12 ;
       RECT 0.88 2.54 1.39 2.7 ;
-      RECT 0.88 2.7 1.04 3.67 ;
+      RECT 0.88 2.7 1.04 3.68 ;
       RECT 1.34 1.66 1.6 1.79 ;
       RECT 1.34 1.79 1.39 1.92 ;
       RECT 1.55 1.79 1.6 1.92 ;

@@ -37,13 +37,13 @@ MACRO ogris_tielo
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.32 2.91 0.58 3.17 ;
+      RECT 0.32 2.92 0.58 3.18 ;
       RECT 0.37 0.22 0.53 0.82 ;
       RECT 0.37 2.12 0.88 2.28 ;
-      RECT 0.37 2.28 0.53 2.91 ;
-      RECT 0.37 3.41 0.53 4.82 ;
+      RECT 0.37 2.28 0.53 2.92 ;
+      RECT 0.37 3.42 0.53 4.82 ;
       RECT 0.88 2.54 1.55 2.7 ;
-      RECT 0.88 2.7 1.04 3.67 ;
+      RECT 0.88 2.7 1.04 3.68 ;
       RECT 1.34 1.66 1.6 1.92 ;
       RECT 1.39 1.92 1.55 2.54 ;
   END

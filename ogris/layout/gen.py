@@ -223,19 +223,19 @@ def _m2_link(cv, xa, xb, y):
 
 
 def st(cell):
-    """Six-transistor Schmitt-trigger inverter with n fingers per device, 4n+3 contact columns.
+    """Six-transistor Schmitt-trigger inverter: n stacked fingers, fb feedback fingers, 2n+2fb+3 columns.
 
     Piece A (columns c0..c2n), all gates on A:
       NMOS [VSS] MN4 [ny] MN3 [Y] MN3 [ny] MN4 [VSS] ...   PMOS [VDD] MP1 [nx] MP2 [Y] MP2 [nx] MP1 [VDD] ...
-    NMOS piece B (c2n+1 .. c3n+1): [ny] MN5 [VDD] MN5 [ny] ...   (gates on Y)
-    PMOS piece B (c3n+2 .. c4n+2): [nx] MP6 [VSS] MP6 [nx] ...   (gates on Y)
+    NMOS piece B (fb+1 columns): [ny] MN5 [VDD] MN5 [ny] ...   (gates on Y)
+    PMOS piece B (fb+1 columns): [nx] MP6 [VSS] MP6 [nx] ...   (gates on Y)
     The two B pieces sit side by side so that each one's rail columns cross the other row where
     it has no diffusion. Metal2 lines join ny (TRACK_LO), nx (TRACK_HI), the Y columns with the
     NMOS feedback pad (at the NMOS pad level) and a Y column with the PMOS feedback pad (PMOS pad level).
     """
-    n = cell.params["fingers"]
-    wn, wp = _finger_widths(cell)
-    ncols = 4 * n + 3
+    dev = {d.name: d for d in cell.devices}
+    n, fb = dev["MN3"].ng, dev["MN5"].ng          # stacked fingers, feedback fingers
+    ncols = 2 * n + 2 * fb + 3
     # cells wider than about the tap pitch carry a tap leg of their own between piece A and piece B
     # (LU.d/LU.d1: tie Activ at most 6 um from a contact); it takes the room of 2 more columns
     leg = sites_for(ncols) * tech.SITE_W > 11000
@@ -252,13 +252,13 @@ def st(cell):
         tap_leg(cv, xl, xr)
     pn, pp = pad_y(False), pad_y(True)
     a_cols = c[:2 * n + 1]
-    nb = c[2 * n + 1:3 * n + 2]
-    pb = c[3 * n + 2:]
+    nb = c[2 * n + 1:2 * n + fb + 2]
+    pb = c[2 * n + fb + 2:]
     xp, xq = pb[0], nb[0]          # NMOS feedback pad over a PMOS-B nx column; PMOS pad under an NMOS-B ny column
-    ny = mos_row(cv, False, a_cols, wn, pad_cols=[a_cols[0]])
-    mos_row(cv, False, nb, wn, pad_cols=[xp])
-    py = mos_row(cv, True, a_cols, wp, pad_cols=[a_cols[0]])
-    mos_row(cv, True, pb, wp, pad_cols=[xq])
+    ny = mos_row(cv, False, a_cols, dev["MN3"].w, pad_cols=[a_cols[0]])
+    nby = mos_row(cv, False, nb, dev["MN5"].w, pad_cols=[xp])
+    py = mos_row(cv, True, a_cols, dev["MP1"].w, pad_cols=[a_cols[0]])
+    pby = mos_row(cv, True, pb, dev["MP6"].w, pad_cols=[xq])
     nspan, pspan = contact_span(*ny), contact_span(*py)
     ys, nys, nxs = [], [], []
     for i, x in enumerate(a_cols):
@@ -274,17 +274,18 @@ def st(cell):
             column_m1(cv, x, TRACK_HI, pspan[1])
             nys.append(x)
             nxs.append(x)
+    nbspan, pbspan = contact_span(*nby), contact_span(*pby)
     for i, x in enumerate(nb):
         if i % 2:                                       # MN5 drain on VDD
-            column_m1(cv, x, nspan[0], H)
+            column_m1(cv, x, nbspan[0], H)
         else:
-            column_m1(cv, x, nspan[0], TRACK_LO)
+            column_m1(cv, x, nbspan[0], TRACK_LO)
             nys.append(x)
     for i, x in enumerate(pb):
         if i % 2:                                       # MP6 drain on VSS
-            column_m1(cv, x, 0, pspan[1])
+            column_m1(cv, x, 0, pbspan[1])
         else:
-            column_m1(cv, x, TRACK_HI, pspan[1])
+            column_m1(cv, x, TRACK_HI, pbspan[1])
             nxs.append(x)
     _m2_join(cv, nys, TRACK_LO)
     _m2_join(cv, nxs, TRACK_HI)

@@ -34,7 +34,8 @@ NPAD = NY0 + WN_MAX + R["Cnt_e"] + 20                       # 1640: bottom of N 
 PAD_H = CNT + 2 * R["Cnt_d"]                                # 300
 PSTRIP_Y = NPAD + PAD_H + 100                               # 2040: P+ ring top strip (Activ)
 MID_W = R["Act_a"]                                          # 150: uncontacted mid strips
-NW_Y = PSTRIP_Y + MID_W + R["NW_f"]                         # 2430: NWell bottom
+NW_Y = PSTRIP_Y + MID_W + R["NW_f"] + 10                    # 2440: NWell bottom; the band stays under
+# 2.99 um, so a lone band makes no nBuLay (the deck derives it from NWell sized -1.495 um)
 NSTRIP_Y = NW_Y + R["NW_e"]                                 # 2670: N+ ring bottom strip
 PSD_P_Y = NSTRIP_Y + MID_W + R["pSD_d1"]                    # 2850: PMOS pSD bottom
 PPAD = NSTRIP_Y + MID_W + R["Gat_d"]                        # 2890: bottom of P gate poly bar

@@ -1,0 +1,323 @@
+"""Charge injection, bisection, Monte Carlo and datasheet (issue 5).
+
+Proofs: the harness finds C x swing on a bare capacitor (2 %) for several C and both polarities;
+a latch of two cross-coupled project inverters needs more charge by about C x dV for a capacitor
+added on the struck node; Monte Carlo with zero spread returns the nominal answer and is
+repeatable with a seed. Plus the pulse equations, LET/SERR arithmetic, polarity/NA rules, net
+mapping of an extracted-style netlist, and the one-line errors of the commands.
+"""
+import argparse
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from ogris.cells import CELLS
+from ogris.sim import mc as MC
+from ogris.sim import qcrit as Q
+from ogris.sim import spice
+
+ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+JOBS = 2
+
+
+# ---------------------------------------------------------------- pure arithmetic
+@pytest.mark.parametrize("pulse", [Q.Pulse(), Q.Pulse.make("dde", td1=20e-12, td2=45e-12),
+                                   Q.Pulse.make("de", tr=2e-12, tf=80e-12)])
+def test_pulse_charge_matches_numeric_integral(pulse):
+    t = np.linspace(0, pulse.td2 + 40 * pulse.tf, 400001)
+    i = pulse.current(t, 1e-3)
+    q_num = np.trapezoid(i, t)
+    assert q_num == pytest.approx(pulse.charge(1e-3), rel=1e-4)
+    assert pulse.charge_until(t[-1], 1e-3) == pytest.approx(q_num, rel=1e-4)
+    assert pulse.ipk(pulse.charge(2e-4)) == pytest.approx(2e-4)
+
+
+def test_dde_shape_is_equation_2():
+    p = Q.Pulse.make("dde", td1=20e-12, td2=40e-12)
+    ipk = 1e-3
+    assert p.current(10e-12, ipk) == 0
+    t = 30e-12     # between td1 and td2: Ipeak (1 - e^-(t-td1)/tr)
+    assert p.current(t, ipk) == pytest.approx(ipk * (1 - math.exp(-(t - 20e-12) / 1e-12)))
+    t = 90e-12     # after td2: Ipeak (e^-(t-td2)/tf - e^-(t-td1)/tr)
+    assert p.current(t, ipk) == pytest.approx(ipk * (math.exp(-(t - 40e-12) / 50e-12) - math.exp(-70)))
+    assert p.q_per_amp == pytest.approx(50e-12 - 1e-12 + 20e-12)
+
+
+def test_bad_pulses_refused():
+    for kw in ({"tr": 60e-12}, {"tr": 0}):
+        with pytest.raises(ValueError, match="tr < tf"):
+            Q.Pulse.make("de", **kw)
+    with pytest.raises(ValueError, match="t_d1 <= t_d2"):
+        Q.Pulse.make("dde", td1=50e-12, td2=40e-12)
+    with pytest.raises(ValueError, match="allowed: de, dde"):
+        Q.Pulse("sq")
+
+
+def test_let_constant_and_serr():
+    k = Q.fc_per_um_per_let()
+    assert 10.30 < k < 10.40, k          # the ~10.35 fC/um per MeV cm2/mg of the literature
+    assert Q.let_threshold(2 * k, depth_um=2.0) == pytest.approx(1.0)
+    assert Q.let_threshold(k, depth_um=0.5) == pytest.approx(2.0)
+    assert Q.serr(5.0, 3.0) == pytest.approx(math.exp(-2.0))
+    assert Q.serr(5.0, 3.0, qs_fc=2.0) == pytest.approx(math.exp(-1.0))
+    with pytest.raises(ValueError):
+        Q.let_threshold(1.0, 0)
+    assert MC.wilson(0, 20)[0] == 0 and MC.wilson(20, 20)[1] == 1
+    lo, hi = MC.wilson(50, 100)
+    assert lo == pytest.approx(0.4038, abs=1e-3) and hi == pytest.approx(0.5962, abs=1e-3)
+
+
+def test_truncated_draws():
+    z = MC.draws(2000, 5, seed=7)
+    assert np.abs(z).max() <= MC.SIGMAS
+    assert 0.9 < z.std() < 1.0            # a normal truncated at 3 sigma has sd 0.986
+    assert np.array_equal(z, MC.draws(2000, 5, seed=7))
+
+
+# ---------------------------------------------------------------- proofs on the harness
+def _cap(c, up=False):
+    lines = ["* bare capacitor", f"cn n 0 {c:g}", "rn n 0 1e12" if up else "rn n vdd 1e12", "vvdd vdd 0 1.2"]
+    return Q.Strike(lines, "n", frozenset("np"), "n", 1.2, (("held", []),), label=f"C={c:g}{' up' if up else ''}")
+
+
+@ngspice
+def test_capacitor_charge_is_c_times_swing():
+    """Flip = the node crosses VDD/2 from its rail: Qcrit must be C x VDD/2 within 2 %."""
+    cases = [(c, False) for c in (1e-15, 4e-15, 16e-15, 64e-15)] + [(4e-15, True)]
+    res = Q.pool_map(Q.solve, [_cap(c, up) for c, up in cases], JOBS)
+    for (c, up), (r,) in zip(cases, res):
+        want = c * 0.6 * 1e15
+        print(f"C = {c * 1e15:g} fF {'up' if up else 'down'}: Qcrit {r['q']:.4f} fC, C x swing {want:.4f} fC, "
+              f"delivered-charge error {r['q_err'] * 100:.3f} %, {r['sims']} sims")
+        assert r["status"] == "ok" and r["strike"] == ("PMOS" if up else "NMOS")
+        assert r["q"] == pytest.approx(want, rel=0.02)
+        assert (r["q_hi"] - r["q_lo"]) / r["q_hi"] <= Q.TOL
+        assert abs(r["q_err"]) < 0.002          # time step small enough: charge exact to 0.2 %
+
+
+def _latch(c, corner="tt"):
+    lib, vdd, temp = spice.corner(corner)
+    inv = spice.subckt(CELLS["ogris_cmos_inv_x1"]).strip().splitlines()
+    lines = ["* latch of two project inverters", f".lib {spice.NGSPICE_DIR}/models/cornerMOSlv.lib {lib}",
+             f".temp {temp:g}", *inv, "x1 q qb vdd 0 ogris_cmos_inv_x1", "x2 qb q vdd 0 ogris_cmos_inv_x1",
+             f"vvdd vdd 0 {vdd:g}", f"cx q 0 {c:g}", f".nodeset v(q)={vdd:g} v(qb)=0"]
+    return Q.Strike(lines, "q", frozenset("np"), "q", vdd, (("q=1", []),), mode="final", settle=1e-9,
+                    label=f"latch C={c:g}")
+
+
+@ngspice
+def test_latch_qcrit_grows_by_c_dv():
+    cs = (0.0, 3e-15, 6e-15, 12e-15)
+    res = Q.pool_map(Q.solve, [_latch(c) for c in cs], JOBS)
+    q = [r[0]["q"] for r in res]
+    assert all(r[0]["status"] == "ok" for r in res)
+    slopes = [(q[i + 1] - q[i]) * 1e-15 / (cs[i + 1] - cs[i]) for i in range(len(cs) - 1)]
+    print("latch Qcrit (fC):", [f"{x:.3f}" for x in q], "dQ/dC (V):", [f"{s:.3f}" for s in slopes])
+    vdd = spice.corner("tt")[1]
+    for s in slopes:
+        # the added charge per farad is a node swing: more than the half swing to the trip point,
+        # less than the full supply
+        assert 0.5 * vdd - 0.05 < s < vdd
+    assert max(slopes) - min(slopes) < 0.1 * max(slopes)      # linear in C
+
+
+# ---------------------------------------------------------------- cells
+@ngspice
+def test_inverter_qcrit_states_and_polarity():
+    res, nl = Q.qcrit(CELLS["ogris_cmos_inv_x1"], "tt", "all", jobs=JOBS, extracted=False)
+    assert [(r.node, r.state, r.stored, r.strike) for r in res] == [
+        ("out", "A=0", "high", "NMOS"), ("out", "A=1", "low", "PMOS")]
+    for r in res:
+        assert r.status == "ok" and 1.0 < r.q < Q.Q_MAX
+        assert (r.q_hi - r.q_lo) / r.q_hi <= Q.TOL and r.q_lo < r.q < r.q_hi
+        assert abs(r.q_err) < 0.002
+        assert r.q == pytest.approx(Q.Pulse().charge(r.ipk) * 1e15)
+
+
+@ngspice
+def test_nstvb_output_low_cannot_be_struck():
+    """Fig. 3: the NST-VB output has only NMOS drains, so its low state has no PMOS strike: NA."""
+    res, _ = Q.qcrit(CELLS["ogris_nstvb_inv_x1"], "tt", ["out", "x"], jobs=JOBS, extracted=False)
+    d = {(r.node, r.state): r for r in res}
+    assert d[("out", "A=1")].status == "NA" and d[("out", "A=1")].stored == "low"
+    assert d[("x", "A=1")].status == "NA"
+    assert d[("out", "A=0")].status == "ok"
+    assert d[("x", "A=0")].status == "ok" and d[("x", "A=0")].q > d[("out", "A=0")].q
+    assert "NA" in d[("out", "A=1")].text()
+
+
+@ngspice
+def test_no_flip_is_reported_not_a_number():
+    res, _ = Q.qcrit(CELLS["ogris_nstvb_inv_x1"], "tt", ["b"], jobs=JOBS, extracted=False, qmax=100.0)
+    r = {x.state: x for x in res}["A=0"]   # b high, pulled down: MN1/MN2 go off and Y floats high
+    assert r.status == "noflip" and r.q is None
+    assert r.text() == "no flip below 100 fC"
+
+
+def _extracted_style(cell, split=True):
+    """The registry netlist rewritten as an extraction would give it: other port order, anonymous
+    internal nets, every finger a device of its own (split), parasitic capacitors."""
+    pins = [p for p, _ in cell.pins]
+    order = pins[::-1]
+    ren = {}
+    lines = [f"* fake extraction of {cell.name}", f".subckt {cell.name} {' '.join(order)}"]
+    k = 0
+    for d in cell.devices:
+        for n in (d.d, d.g, d.s):
+            if n not in pins and n not in ren:
+                ren[n] = f"n_{len(ren) + 4}"
+        for f in range(d.ng if split else 1):
+            k += 1
+            t = [ren.get(n, n) for n in (d.d, d.g, d.s, d.b)]
+            if f % 2:
+                t[0], t[2] = t[2], t[0]
+            w, ng = (d.w, 1) if split else (d.w * d.ng, d.ng)
+            lines.append(f"Xd{k} {' '.join(t)} {d.model} w={w / 1000:g}u l={d.l / 1000:g}u ng={ng}")
+    for i, n in enumerate(ren.values()):
+        lines.append(f"Cext_{i} {n} VSS 0.1f")
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n", ren
+
+
+def test_net_mapping_by_connectivity():
+    for name in ("ogris_st_inv_x2", "ogris_nstvb_inv_x2"):
+        cell = CELLS[name]
+        text, ren = _extracted_style(cell)
+        nl = Q.netlist_from_text(cell, text, "fake")
+        for user, reg in Q.cell_nets(cell).items():
+            assert nl.nets[user] == ren.get(reg, reg), (name, user)
+    # a netlist missing a device cannot be mapped: a clear error, not a guess
+    cell = CELLS["ogris_st_inv_x1"]
+    text, _ = _extracted_style(cell)
+    broken = "\n".join(l for l in text.splitlines() if not l.startswith("Xd6 "))
+    with pytest.raises(RuntimeError, match="cannot map nets"):
+        Q.netlist_from_text(cell, broken, "fake")
+
+
+@ngspice
+def test_extracted_style_netlist_gives_the_schematic_answer():
+    """Same devices, other port order and net names: the same Qcrit (no capacitors; fingers kept
+    together, since split fingers have other junction areas)."""
+    cell = CELLS["ogris_st_inv_x2"]
+    text, _ = _extracted_style(cell, split=False)
+    text = "\n".join(l for l in text.splitlines() if not l.startswith("Cext"))
+    nl = Q.netlist_from_text(cell, text, "fake")
+    a, _ = Q.qcrit(cell, "tt", ["out", "y"], jobs=JOBS, netlist=nl)
+    b, _ = Q.qcrit(cell, "tt", ["out", "y"], jobs=JOBS, extracted=False)
+    for x, y in zip(a, b):
+        assert (x.node, x.state, x.status) == (y.node, y.state, y.status)
+        if x.status == "ok":
+            assert x.q == pytest.approx(y.q, rel=Q.TOL)
+
+
+def _pex_ready():
+    try:
+        from ogris.verify import pex
+        return pex.KPEX.exists()
+    except ImportError:
+        return False
+
+
+@ngspice
+@pytest.mark.skipif(not _pex_ready(), reason="klayout-pex (.venv-pex/bin/kpex) not installed")
+def test_extracted_netlist_qcrit():
+    cell = CELLS["ogris_st_inv_x1"]
+    res, nl = Q.qcrit(cell, "tt", "all", jobs=JOBS, extracted=True)
+    assert nl.source.startswith("extracted")
+    assert set(nl.nets) == {"out", "x", "y"} and nl.nets["out"] == "Y"
+    sch, _ = Q.qcrit(cell, "tt", "all", jobs=JOBS, extracted=False)
+    for a, b in zip(res, sch):
+        assert (a.node, a.state, a.stored, a.strike) == (b.node, b.state, b.stored, b.strike)
+        if a.node == "out":
+            assert a.status == b.status == "ok"
+    w, ws = Q.worst(res), Q.worst(sch)
+    print(f"st_inv_x1 worst: extracted {w.q:.3f} fC, schematic {ws.q:.3f} fC")
+    assert w.q > ws.q        # the layout's capacitance only adds charge to the struck output
+
+
+# ---------------------------------------------------------------- Monte Carlo
+@pytest.fixture(scope="module")
+def st_nominal():
+    cell = CELLS["ogris_st_inv_x1"]
+    tasks, nl, paths = Q.strikes(cell, "tt", ["out"], extracted=False, vth=True)
+    rs = Q.pool_map(Q.solve, tasks, JOBS)[0]
+    w = Q.worst([Q.to_result(cell.name, "tt", "out", "Y", r) for r in rs])
+    return cell, w, paths
+
+
+@ngspice
+def test_mc_zero_spread_returns_the_nominal_answer(st_nominal):
+    cell, w, paths = st_nominal
+    assert len(w.vth) == len(paths) == len(cell.devices) and all(0.1 < v < 1.0 for v in w.vth)
+    hi = MC.mc(cell, "tt", 6, seed=3, spread=0.0, extracted=False, jobs=JOBS, nominal=w)
+    lo = MC.mc(cell, "tt", 6, seed=3, spread=0.0, extracted=False, jobs=JOBS, nominal=w, q_fc=w.q_lo)
+    assert hi.q_fc == w.q_hi and hi.p == 1.0      # nominally flips at the top of the bracket
+    assert lo.p == 0.0                            # and not at its bottom
+
+
+@ngspice
+def test_mc_repeatable_with_a_seed(st_nominal):
+    cell, w, _ = st_nominal
+    a = MC.mc(cell, "tt", 24, seed=11, extracted=False, jobs=JOBS, nominal=w)
+    b = MC.mc(cell, "tt", 24, seed=11, extracted=False, jobs=1, nominal=w)
+    print(f"MC st_inv_x1 tt 24 samples: p = {a.p:.3f} CI {a.ci}")
+    assert (a.flips, a.p, a.ci) == (b.flips, b.p, b.ci)
+    assert 0 < a.flips < 24       # at the critical current the spread decides: some flip, some do not
+    assert a.ci[0] <= a.p <= a.ci[1]
+
+
+# ---------------------------------------------------------------- commands
+def _args(add, argv):
+    ap = argparse.ArgumentParser()
+    sub = ap.add_subparsers(dest="cmd")
+    add(sub)
+    return ap.parse_args(argv)
+
+
+@pytest.mark.parametrize("mod,argv,msg", [
+    (Q, ["qcrit", "nstvb_inv_x2", "--node", "q", "--schematic"], "unknown node 'q' for ogris_nstvb_inv_x2; nodes: out, b, bb, x, y"),
+    (Q, ["qcrit", "inv_x1", "--corner", "xx", "--schematic"], "unknown corner 'xx'; valid corners: tt, ss, ff, sf, fs"),
+    (Q, ["qcrit", "nope_x1", "--schematic"], "unknown cell 'nope_x1'"),
+    (Q, ["qcrit", "inv_x1", "--tr", "60", "--schematic"], "0 < tr < tf"),
+    (Q, ["qcrit", "inv_x1", "--t-d1", "30", "--schematic"], "belong to --pulse dde"),
+    (Q, ["qcrit", "tap", "--schematic"], "qcrit takes inverters and buffers"),
+    (MC, ["mc", "stinv_x1", "--samples", "0", "--schematic"], "--samples must be >= 1"),
+    (MC, ["mc", "stinv_x1", "--corner", "typ", "--schematic"], "unknown corner 'typ'"),
+])
+def test_bad_input_is_one_line_error(mod, argv, msg, capsys):
+    a = _args(mod.add_parser, argv)
+    assert mod.run(a) == 2
+    err = capsys.readouterr().err.strip()
+    assert msg in err and len(err.splitlines()) == 1
+
+
+def test_schematic_report_refused_in_reports(tmp_path, capsys):
+    assert Q.main(["--report", str(spice.ROOT / "reports" / "x.md"), "--schematic"]) == 2
+    assert "extracted-netlist report only" in capsys.readouterr().err
+    assert not (spice.ROOT / "reports" / "x.md").exists()
+
+
+@ngspice
+def test_qcrit_command_prints_each_state(capsys):
+    a = _args(Q.add_parser, ["qcrit", "inv_x1", "--node", "out", "--corner", "ss", "--schematic", "-j", "2"])
+    assert Q.run(a) == 0
+    out = capsys.readouterr().out
+    rows = [l for l in out.splitlines() if l.startswith("out ")]
+    assert len(rows) == 2 and all(" fC" in r for r in rows)
+    assert "mos_ss, VDD 1.08 V, 125 C" in out
+
+
+@ngspice
+def test_datasheet(tmp_path):
+    from ogris.views import datasheet as D
+    page = D.datasheet(CELLS["ogris_cmos_inv_x1"], extracted=False, samples=8, jobs=JOBS, out=tmp_path)
+    text = page.read_text()
+    for s in ("## Devices", "| MN0 | sg13_lv_nmos |", "## Critical charge", "| tt | out |", "| ss | out |",
+              "SERR", "LET_th", "Flip probability", "hysteresis"):
+        assert s in text, s
+    assert (tmp_path / "ogris_cmos_inv_x1_qcrit.png").stat().st_size > 1000
+    assert (tmp_path / "ogris_cmos_inv_x1_transient.png").stat().st_size > 1000
+    assert sorted(p.name for p in tmp_path.iterdir()) == [
+        "ogris_cmos_inv_x1.md", "ogris_cmos_inv_x1_qcrit.png", "ogris_cmos_inv_x1_transient.png"]

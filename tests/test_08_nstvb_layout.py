@@ -1,0 +1,95 @@
+"""NST-VB layouts: the floorplan rules that let any neighbour abut, checked on the drawn shapes.
+
+The kit DRC and LVS of these cells run in test_03 (between tap cells and in the abutment array);
+these checks are fast and say which floorplan rule broke.
+"""
+import klayout.db as kdb
+import pytest
+
+from ogris import tech
+from ogris.cells import CELLS
+from ogris.layout import generate
+from ogris.layout.gen import GENERATORS
+
+R = tech.RULES
+H = tech.ROW_H
+NSTVB = sorted(n for n, c in CELLS.items() if c.topology == "nstvb")
+# widths reached by ogris/layout/nstvb.py (sites of 0.48 um); a regression makes a cell wider
+MAX_SITES = {1: 13, 2: 14, 4: 24, 8: 42}
+NEIGHBOUR_NW_IN = R["NW_e"]          # a neighbour's VDD NWell reaches 240 nm into the cell ...
+NEIGHBOUR_NW_Y = 2430                # ... at y >= 2430 (row template band)
+ROW_ABOVE_NW_Y = 4650                # the flipped row above: VDD NWell down to y = 4650
+NW_B1 = 1800                         # NW.b1: PWell width between NWell of different nets
+
+
+def _region(cv, layer):
+    return cv.region(layer).merged()
+
+
+@pytest.fixture(scope="module", params=NSTVB)
+def drawn(request):
+    cv = generate(request.param)
+    return request.param, cv
+
+
+def test_generator_registered():
+    assert "nstvb" in GENERATORS
+    assert all(CELLS[n].has_layout for n in NSTVB)
+
+
+def test_width_in_whole_sites(drawn):
+    name, cv = drawn
+    bnd = cv.region("prBoundary.boundary").bbox()
+    assert (bnd.left, bnd.bottom, bnd.top) == (0, 0, H)
+    assert bnd.width() % tech.SITE_W == 0
+    assert bnd.width() // tech.SITE_W <= MAX_SITES[CELLS[name].drive]
+
+
+def test_vdd1_island_keeps_nw_b1(drawn):
+    name, cv = drawn
+    W = cv.region("prBoundary.boundary").bbox().width()
+    nw = _region(cv, "NWell.drawing")
+    band = [p for p in nw.each() if p.bbox().bottom >= ROW_ABOVE_NW_Y]
+    islands = [p for p in nw.each() if p.bbox().bottom < ROW_ABOVE_NW_Y]
+    assert len(band) == 1 and len(islands) == 1, "one thin VDD band under the rail, one VDD1 island"
+    b = islands[0].bbox()
+    assert b.left >= NEIGHBOUR_NW_IN + NW_B1 and b.right <= W - NEIGHBOUR_NW_IN - NW_B1
+    assert b.top <= ROW_ABOVE_NW_Y - NW_B1
+    assert 2 * b.bottom >= NW_B1, "an NST-VB cell in the flipped row below mirrors its island"
+    # the island holds the PMOS: every P+ Activ other than the VSS ring strip sits in it
+    pact = _region(cv, "Activ.drawing") & _region(cv, "pSD.drawing")
+    pact -= kdb.Region(kdb.Box(-1000, -1000, W + 1000, 200))
+    assert not pact.is_empty() and (pact - kdb.Region(b)).is_empty()
+
+
+def test_vdd1_track(drawn):
+    name, cv = drawn
+    m2 = _region(cv, "Metal2.drawing")
+    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
+    track = kdb.Box(tech.VDD1_M2_X - hw, 0, tech.VDD1_M2_X + hw, H)
+    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track over the full height"
+    # a mirrored neighbour's track (at x = -VDD1_M2_X) keeps Mn.b
+    assert 2 * (tech.VDD1_M2_X - hw) >= R["M2_b"]
+    pins = cv.region("Metal2.pin")
+    assert (kdb.Region(track) - pins).is_empty()
+    texts = [s.text.string for s in cv.cell.shapes(cv.li("Metal2.text")).each() if s.is_text()]
+    assert texts == ["VDD1"]
+    m1_texts = sorted(s.text.string for s in cv.cell.shapes(cv.li("Metal1.text")).each() if s.is_text())
+    assert m1_texts == ["A", "VDD", "VSS", "Y"], "VDD1 is never on Metal1"
+
+
+def test_nmos_clear_of_every_nwell(drawn):
+    """N+ Activ keeps NW.d from the island, the top band and a neighbour's NWell, and Act.b/2 from the edges."""
+    name, cv = drawn
+    W = cv.region("prBoundary.boundary").bbox().width()
+    act = _region(cv, "Activ.drawing")
+    nw = _region(cv, "NWell.drawing")
+    psd = _region(cv, "pSD.drawing")
+    rings = kdb.Region(kdb.Box(-10, -200, W + 10, 200)) + kdb.Region(kdb.Box(-10, H - 200, W + 10, H + 200))
+    devices = act - rings
+    nact = devices - psd - nw
+    neighbours = kdb.Region(kdb.Box(-NEIGHBOUR_NW_IN - 1000, NEIGHBOUR_NW_Y, NEIGHBOUR_NW_IN, H)) + \
+        kdb.Region(kdb.Box(W - NEIGHBOUR_NW_IN, NEIGHBOUR_NW_Y, W + NEIGHBOUR_NW_IN + 1000, H))
+    assert nact.separation_check(nw + neighbours, R["NW_d"]).is_empty()
+    edge = R["Act_b"] // 2
+    assert (devices - kdb.Region(kdb.Box(edge, -1000, W - edge, H + 1000))).is_empty()

@@ -4,37 +4,37 @@ Measured with ngspice on the schematic netlist written from `ogris/cells_hardene
 
 | corner | model, VDD, T | vth MN1/MN2 (VDS at op) | VDD1 | Y(A=0) | I(VDD), I(VDD1) A=0 | I(VDD), I(VDD1) A=VDD | max VGS/VGD (device) | margin to 1.65 V | max VDS (device) | margin to 1.5 V | tran Y high/low |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | mos_tt, 1.20 V, 25 C | 0.571 / 0.571 V (0.0 / 0.0 mV) | **1.771 V** | 1.2000 V | 2.63e-11, 5.68e-11 A | 1.02e-11, 4.67e-11 A | 2.045 V (MP10) | -395 mV (NEGATIVE) | 2.045 V (MP9) | -545 mV (NEGATIVE) | 1.159 / 0.000 V |
-| ss | mos_ss, 1.08 V, 125 C | 0.579 / 0.579 V (0.0 / 0.0 mV) | **1.659 V** | 1.0800 V | 7.41e-11, 2.18e-10 A | 6.90e-11, 1.75e-10 A | 1.907 V (MP10) | -257 mV (NEGATIVE) | 1.907 V (MP9) | -407 mV (NEGATIVE) | 1.036 / 0.000 V |
-| ff | mos_ff, 1.32 V, -40 C | 0.538 / 0.538 V (0.0 / 0.0 mV) | **1.858 V** | 1.3200 V | 7.59e-11, 7.44e-11 A | 4.49e-12, 6.02e-11 A | 2.108 V (MP10) | -458 mV (NEGATIVE) | 2.108 V (MP9) | -608 mV (NEGATIVE) | 1.275 / 0.000 V |
-| sf | mos_sf, 1.20 V, 25 C | 0.600 / 0.600 V (0.0 / 0.0 mV) | **1.800 V** | 1.2000 V | 1.03e-11, 1.28e-10 A | 2.26e-12, 1.23e-10 A | 2.064 V (MP10) | -414 mV (NEGATIVE) | 2.064 V (MP9) | -564 mV (NEGATIVE) | 1.156 / 0.000 V |
-| fs | mos_fs, 1.20 V, 25 C | 0.538 / 0.538 V (0.0 / 0.0 mV) | **1.738 V** | 1.2000 V | 6.17e-11, 4.32e-11 A | 3.00e-11, 2.01e-11 A | 2.015 V (MP10) | -365 mV (NEGATIVE) | 2.015 V (MP9) | -515 mV (NEGATIVE) | 1.160 / 0.000 V |
+| tt | mos_tt, 1.20 V, 25 C | 0.571 / 0.571 V (0.0 / 0.0 mV) | **1.771 V** | 1.2000 V | 2.55e-11, 5.68e-11 A | 1.02e-11, 4.67e-11 A | 2.042 V (MP10) | -392 mV (NEGATIVE) | 2.042 V (MP9) | -542 mV (NEGATIVE) | 1.164 / 0.000 V |
+| ss | mos_ss, 1.08 V, 125 C | 0.579 / 0.579 V (0.0 / 0.0 mV) | **1.659 V** | 1.0800 V | 7.07e-11, 2.18e-10 A | 6.90e-11, 1.75e-10 A | 1.905 V (MP10) | -255 mV (NEGATIVE) | 1.905 V (MP9) | -405 mV (NEGATIVE) | 1.043 / 0.000 V |
+| ff | mos_ff, 1.32 V, -40 C | 0.538 / 0.538 V (0.0 / 0.0 mV) | **1.858 V** | 1.3200 V | 7.49e-11, 7.44e-11 A | 4.49e-12, 6.02e-11 A | 2.106 V (MP10) | -456 mV (NEGATIVE) | 2.106 V (MP9) | -606 mV (NEGATIVE) | 1.280 / 0.000 V |
+| sf | mos_sf, 1.20 V, 25 C | 0.600 / 0.600 V (0.0 / 0.0 mV) | **1.800 V** | 1.2000 V | 1.00e-11, 1.28e-10 A | 2.26e-12, 1.23e-10 A | 2.061 V (MP10) | -411 mV (NEGATIVE) | 2.061 V (MP9) | -561 mV (NEGATIVE) | 1.162 / 0.000 V |
+| fs | mos_fs, 1.20 V, 25 C | 0.538 / 0.538 V (0.0 / 0.0 mV) | **1.738 V** | 1.2000 V | 5.98e-11, 4.32e-11 A | 3.00e-11, 2.01e-11 A | 2.013 V (MP10) | -363 mV (NEGATIVE) | 2.013 V (MP9) | -513 mV (NEGATIVE) | 1.165 / 0.000 V |
 
 Devices over a limit (all corners):
 
-- tt: MN8 (VGS 1.200, VGD 1.798, VDS 1.819 V); MP9 (VGS 1.771, VGD 1.810, VDS 2.045 V); MP10 (VGS 2.045, VGD 1.810, VDS 1.771 V)
-- ss: MN8 (VGS 1.080, VGD 1.682, VDS 1.709 V); MP9 (VGS 1.659, VGD 1.711, VDS 1.907 V); MP10 (VGS 1.907, VGD 1.711, VDS 1.659 V)
-- ff: MN1 (VGS 1.291, VGD 1.570, VDS 1.559 V); MN8 (VGS 1.320, VGD 1.886, VDS 1.900 V); MP9 (VGS 1.858, VGD 1.886, VDS 2.108 V); MP10 (VGS 2.108, VGD 1.886, VDS 1.858 V)
-- sf: MN8 (VGS 1.200, VGD 1.825, VDS 1.844 V); MP9 (VGS 1.800, VGD 1.847, VDS 2.064 V); MP10 (VGS 2.064, VGD 1.847, VDS 1.800 V)
-- fs: MN8 (VGS 1.200, VGD 1.766, VDS 1.789 V); MP9 (VGS 1.738, VGD 1.771, VDS 2.015 V); MP10 (VGS 2.015, VGD 1.771, VDS 1.738 V)
+- tt: MN8 (VGS 1.200, VGD 1.798, VDS 1.818 V); MP9 (VGS 1.771, VGD 1.809, VDS 2.042 V); MP10 (VGS 2.042, VGD 1.809, VDS 1.771 V)
+- ss: MN8 (VGS 1.080, VGD 1.682, VDS 1.708 V); MP9 (VGS 1.659, VGD 1.710, VDS 1.905 V); MP10 (VGS 1.905, VGD 1.710, VDS 1.659 V)
+- ff: MN1 (VGS 1.264, VGD 1.568, VDS 1.558 V); MN5 (VGS 0.881, VGD 1.415, VDS 1.613 V); MN8 (VGS 1.320, VGD 1.886, VDS 1.900 V); MP9 (VGS 1.858, VGD 1.886, VDS 2.106 V); MP10 (VGS 2.106, VGD 1.886, VDS 1.858 V)
+- sf: MN8 (VGS 1.200, VGD 1.825, VDS 1.843 V); MP9 (VGS 1.800, VGD 1.846, VDS 2.061 V); MP10 (VGS 2.061, VGD 1.846, VDS 1.800 V)
+- fs: MN8 (VGS 1.200, VGD 1.766, VDS 1.788 V); MP9 (VGS 1.738, VGD 1.770, VDS 2.013 V); MP10 (VGS 2.013, VGD 1.770, VDS 1.738 V)
 
 DC: VT+ / VT- = input where Y crosses VDD/2 sweeping A up / down (step 2 mV), no load; VOH = Y at A = 0. NST-VB with the VDD1 above; the VOH check passes when VDD - VOH <= 30 mV. 'VDD1 tied' is the planted fault (VDD1 pin on VDD).
 
 | cell | corner | VT+ | VT- | hysteresis | VOL | VOH | VOH check | VOH, VDD1 tied to VDD | check |
 |---|---|---|---|---|---|---|---|---|---|
-| ogris_st_inv_x1 | tt | 0.535 V | 0.417 V | 117 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x1 | ss | 0.486 V | 0.381 V | 105 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_inv_x2 | tt | 0.535 V | 0.417 V | 117 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x2 | ss | 0.486 V | 0.381 V | 105 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_inv_x4 | tt | 0.535 V | 0.417 V | 117 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x4 | ss | 0.486 V | 0.381 V | 105 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_inv_x8 | tt | 0.535 V | 0.417 V | 117 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x8 | ss | 0.486 V | 0.381 V | 105 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_nstvb_inv_x1 | tt | 0.721 V | 0.345 V | 376 mV | 0.0000 V | 1.2000 V | pass | 0.9923 V | FAIL |
-| ogris_nstvb_inv_x1 | ss | 0.692 V | 0.293 V | 399 mV | 0.0000 V | 1.0800 V | pass | 0.8690 V | FAIL |
-| ogris_nstvb_inv_x2 | tt | 0.721 V | 0.345 V | 376 mV | 0.0000 V | 1.2000 V | pass | 0.9923 V | FAIL |
-| ogris_nstvb_inv_x2 | ss | 0.692 V | 0.293 V | 399 mV | 0.0000 V | 1.0800 V | pass | 0.8692 V | FAIL |
-| ogris_nstvb_inv_x4 | tt | 0.721 V | 0.345 V | 376 mV | 0.0000 V | 1.2000 V | pass | 0.9923 V | FAIL |
-| ogris_nstvb_inv_x4 | ss | 0.692 V | 0.293 V | 399 mV | 0.0000 V | 1.0800 V | pass | 0.8693 V | FAIL |
-| ogris_nstvb_inv_x8 | tt | 0.721 V | 0.345 V | 376 mV | 0.0000 V | 1.2000 V | pass | 0.9923 V | FAIL |
-| ogris_nstvb_inv_x8 | ss | 0.692 V | 0.293 V | 399 mV | 0.0000 V | 1.0800 V | pass | 0.8693 V | FAIL |
+| ogris_st_inv_x1 | tt | 0.683 V | 0.555 V | 128 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
+| ogris_st_inv_x1 | ss | 0.619 V | 0.501 V | 118 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
+| ogris_st_inv_x2 | tt | 0.683 V | 0.555 V | 128 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
+| ogris_st_inv_x2 | ss | 0.619 V | 0.501 V | 118 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
+| ogris_st_inv_x4 | tt | 0.683 V | 0.555 V | 128 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
+| ogris_st_inv_x4 | ss | 0.619 V | 0.501 V | 118 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
+| ogris_st_inv_x8 | tt | 0.685 V | 0.531 V | 154 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
+| ogris_st_inv_x8 | ss | 0.617 V | 0.479 V | 138 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
+| ogris_nstvb_inv_x1 | tt | 0.748 V | 0.345 V | 403 mV | 0.0000 V | 1.2000 V | pass | 1.0267 V | FAIL |
+| ogris_nstvb_inv_x1 | ss | 0.706 V | 0.293 V | 413 mV | 0.0000 V | 1.0800 V | pass | 0.9094 V | FAIL |
+| ogris_nstvb_inv_x2 | tt | 0.748 V | 0.345 V | 403 mV | 0.0000 V | 1.2000 V | pass | 1.0267 V | FAIL |
+| ogris_nstvb_inv_x2 | ss | 0.706 V | 0.293 V | 413 mV | 0.0000 V | 1.0800 V | pass | 0.9097 V | FAIL |
+| ogris_nstvb_inv_x4 | tt | 0.748 V | 0.345 V | 403 mV | 0.0000 V | 1.2000 V | pass | 1.0267 V | FAIL |
+| ogris_nstvb_inv_x4 | ss | 0.706 V | 0.293 V | 413 mV | 0.0000 V | 1.0800 V | pass | 0.9098 V | FAIL |
+| ogris_nstvb_inv_x8 | tt | 0.748 V | 0.345 V | 403 mV | 0.0000 V | 1.2000 V | pass | 1.0267 V | FAIL |
+| ogris_nstvb_inv_x8 | ss | 0.706 V | 0.293 V | 413 mV | 0.0000 V | 1.0800 V | pass | 0.9099 V | FAIL |
