@@ -29,7 +29,7 @@ from ..verify import pex
 from ..views import verilog
 
 SETTINGS = {"slew": 60e-12, "freq": 100e6, "fanout": 4, "tstep": 1e-12, "hold": 2e-9,
-            "vlo": 0.2, "vhi": 0.8, "version": 1}
+            "vlo": 0.2, "vhi": 0.8, "version": 2}
 KIT_LOGIC = {"inv": "Y = ~A", "buf": "Y = A"}
 SUPPLIES = {"VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
 
@@ -54,6 +54,20 @@ def _sha(*parts):
     return h.hexdigest()
 
 
+def gds_hash(path, name):
+    """sha256 of a GDS with the dates of its BGNLIB/BGNSTR records zeroed (KLayout writes the time)."""
+    b = bytearray(Path(path).read_bytes())
+    i = 0
+    while i + 4 <= len(b):
+        n = int.from_bytes(b[i:i + 2], "big")
+        if n < 4:
+            break
+        if b[i + 2] in (0x01, 0x05):       # BGNLIB, BGNSTR: 12 int16 of modification/access time
+            b[i + 4:i + n] = bytes(n - 4)
+        i += n
+    return _sha(bytes(b), name)
+
+
 def gds_for(name):
     """(gds path, hash): ours regenerated from source into build/gds (deterministic), kit from the kit."""
     if name in CELLS:
@@ -63,7 +77,7 @@ def gds_for(name):
         g = build_gds(name, B.BUILD / "gds")
     else:
         g = pex.KIT_GDS
-    return g, _sha(g.read_bytes(), name)
+    return g, gds_hash(g, name)
 
 
 def extracted(name, echo=print):
@@ -108,6 +122,18 @@ def _deck(cell, net, load_net, vdd1, sources, fanout):
     return "\n".join(body) + "\n", node
 
 
+MISSING = 1e30   # preset of every measured vector: ngspice leaves it when a meas fails
+
+
+def _run(body, corner, ctl):
+    """spice.run with every ``meas`` vector preset to MISSING after the analysis (a failed meas then
+    prints MISSING instead of nothing); results equal to MISSING are dropped."""
+    names = [l.split()[2] for l in ctl if l.startswith("meas ")]
+    at = next(i for i, l in enumerate(ctl) if l.startswith("meas ")) if names else len(ctl)
+    ctl = ctl[:at] + [f"let {n} = {MISSING:g}" for n in names] + ctl[at:]
+    return {k: v for k, v in spice.run(body, corner, "\n".join(ctl)).items() if v < MISSING / 10}
+
+
 def _supply_energy(cell, t0, t1):
     ctl = [f"meas tran q_vdd integ i(vvdd) from={t0} to={t1}", 'echo "@@ q_vdd $&q_vdd"']
     if cell.has_vdd1:
@@ -147,7 +173,7 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
         src.append(f"vin_{i.lower()} {i.lower()}_n 0 pulse(0 {vdd} {T / 4} {tr} {tr} {T / 2 - tr} {T})")
         body, node = _deck(cell, net, load_net, vdd1, src, s["fanout"])
         a, y, h = f"v({node(i)})", f"v({node(o)})", vdd / 2
-        ctl = [f"tran {s['tstep']} {2 * T} 0 {s['tstep'] * 10}",
+        ctl = [f"tran {s['tstep']} {2 * T} 0 {s['tstep']}",
                f"meas tran t_in_r when {a}={h} rise=2", f"meas tran t_in_f when {a}={h} fall=2",
                f"meas tran t_out_r when {y}={h} rise=2", f"meas tran t_out_f when {y}={h} fall=2",
                f"meas tran t_r20 when {y}={0.2 * vdd} rise=2", f"meas tran t_r80 when {y}={0.8 * vdd} rise=2",
@@ -155,7 +181,7 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
                *_supply_energy(cell, T, 2 * T)]
         ctl += [f'echo "@@ {k} ${k}"'.replace("$", "$&") for k in
                 ("t_in_r", "t_in_f", "t_out_r", "t_out_f", "t_r20", "t_r80", "t_f80", "t_f20")]
-        r = spice.run(body, corner, "\n".join(ctl))
+        r = _run(body, corner, ctl)
         need = ("t_in_r", "t_in_f", "t_out_r", "t_out_f", "t_r20", "t_r80", "t_f80", "t_f20", "q_vdd")
         if any(k not in r for k in need):
             raise RuntimeError(f"{cell.name} at {corner}: output never switched on arc {i}->{o} "
@@ -219,7 +245,7 @@ def functional(cell, net, corner, load_net=None, settings=None, vdd1=None):
             ctl += [f"meas tran v_{o}_{k} find v({node(o)}) at={(k + 1) * hold - 1e-11}",
                     f'echo "@@ v_{o}_{k} $&v_{o}_{k}"']
     try:
-        r = spice.run(body, corner, "\n".join(ctl))
+        r = _run(body, corner, ctl)
     except RuntimeError as e:
         return {"ok": False, "rows": [], "error": str(e).splitlines()[0]}
     out, ok = [], True

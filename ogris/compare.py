@@ -1,0 +1,320 @@
+"""`ogris compare`: post-layout figures of every cell of a function, ours and the kit's.
+
+    python -m ogris.compare --function inv --corner ss [--csv t.csv] [--plot p.png] [-j N]
+    python -m ogris.compare --report reports/compare-inv.md      # tt and ss tables, kit goal, wall time
+
+Every figure comes from the cell's own layout: the GDS (ours regenerated from source into
+build/gds, the kit's from its library GDS) is extracted with kpex 2.5D (``ogris.verify.pex``) and
+simulated with the kit models (``ogris.sim.bench``; conditions in its docstring and in the
+printed header). Extraction and results are cached in build/ under the hash of the GDS, the
+corner and the bench settings; each line on stderr says whether a cell was re-run or cached.
+"""
+import argparse
+import csv
+import datetime
+import json
+import os
+import subprocess
+import sys
+import tempfile
+import textwrap
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from . import build as B
+from . import cells as registry
+from .sim import bench, spice
+from .verify import pex
+
+LEAK_TOL = 1e-3   # "not higher": ours <= kit x (1 + 0.1 %), the resolution of ngspice's printed currents
+ORDER = {t: i for i, t in enumerate(registry.TOPOLOGIES)}
+COLS = ["cell", "drive", "delay rise [ps]", "delay fall [ps]", "delay avg [ps]", "slew rise [ps]",
+        "slew fall [ps]", "P_dyn [uW]", "leakage per input state [pW]", "area [um2]",
+        "worst-node Qcrit [fC]", "node spacing [um]", "QPAR [fC/(uW*ps*um2)]"]
+
+
+def cores():
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
+
+
+def functions():
+    return sorted({c.function for c in registry.CELLS.values() if c.logic and c.topology != "util"})
+
+
+def cell_names(function):
+    """(ours sorted by topology and drive, kit cells of the same drives)."""
+    if function not in functions():
+        raise ValueError(f"unknown function '{function}'; functions with cells: {', '.join(functions())}")
+    ours = sorted((c for c in registry.CELLS.values() if c.function == function and c.topology != "util"),
+                  key=lambda c: (ORDER.get(c.topology, 99), c.drive))
+    kit_all = pex.gds_cells(pex.KIT_GDS)
+    kit = [f"sg13g2_{function}_{d}" for d in sorted({c.drive for c in ours})
+           if f"sg13g2_{function}_{d}" in kit_all and function in bench.KIT_LOGIC]
+    return [c.name for c in ours], kit
+
+
+def _extract(name):
+    lines = []
+    bench.extracted(name, echo=lines.append)
+    return lines
+
+
+def _bench(args):
+    name, corner = args
+    lines = []
+    r = bench.cached("measure", name, corner, echo=lines.append)
+    return name, r, lines
+
+
+def qcrit(name, corner, jobs=None, echo=None):
+    """(fC or None, note): worst-node Qcrit of a cell from the charge study (ogris.sim.qcrit) on its
+    extracted netlist, cached in build/bench/<cell>/ under the netlist, the corner and qcrit.py."""
+    try:
+        from .sim import qcrit as q
+    except ImportError:
+        return None, "missing (ogris.sim.qcrit not written yet)"
+    if name not in registry.CELLS:
+        return None, "missing (the charge study covers registry cells only)"
+    cell = registry.CELLS[name]
+    net = bench.extracted(name, echo=lambda *a: None)
+    key = bench._sha("qcrit", net.read_text(), corner, Path(q.__file__).read_bytes())[:16]
+    f = B.BUILD / "bench" / name / f"qcrit_{corner}_{key}.json"
+    if f.exists():
+        (echo or print)(f"{name:24s} qcrit    {corner} cached")
+        r = json.loads(f.read_text())
+    else:
+        (echo or print)(f"{name:24s} qcrit    {corner} re-run (ogris.sim.qcrit, every node and state)")
+        kw = {}
+        if hasattr(q, "_extracted_netlist"):   # the netlist extracted above, not a second kpex run
+            kw["netlist"] = q._extracted_netlist(name, str(net), net.stat().st_mtime)
+        res, _ = q.qcrit(cell, corner, jobs=jobs, **kw)
+        w = q.worst(res)
+        r = {"q": w.q, "node": w.node, "state": w.state} if w else {"q": None, "node": "", "state": ""}
+        r["note"] = f"{w.node}, {w.state}" if w else "no flip below Q_max"
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text(json.dumps(r))
+    return r["q"], r["note"]
+
+
+def collect(function, corner, jobs=None, echo=None):
+    """Rows (dicts) of the comparison table at a corner."""
+    echo = echo or (lambda s: print(s, file=sys.stderr))
+    spice.corner(corner)
+    ours, kit = cell_names(function)
+    laid = [n for n in ours if registry.CELLS[n].has_layout] + kit
+    loads = sorted({bench.load_name(bench.cell_record(n)) for n in laid})
+    jobs = jobs or cores()
+    todo = list(dict.fromkeys(laid + loads))
+    with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as ex:
+        for lines in ex.map(_extract, todo):
+            for l in lines:
+                echo(l)
+        res = {}
+        for name, r, lines in ex.map(_bench, [(n, corner) for n in laid]):
+            res[name] = r
+            for l in lines:
+                echo(l)
+    rows = []
+    for n in ours + kit:
+        if n not in res:
+            rows.append({"cell": n, "drive": registry.CELLS[n].drive, "layout": False})
+            continue
+        r = res[n]
+        gds = pex.KIT_GDS if n in kit else B.gds_path(n)
+        sp, pair = pex.node_spacing(gds, n)
+        qc, qwhy = qcrit(n, corner, jobs, echo)
+        a = pex.area(gds, n)
+        row = {"cell": n, "drive": bench.cell_record(n).drive, "layout": True, "kit": n in kit,
+               "delay_rise": r["delay_rise"] * 1e12, "delay_fall": r["delay_fall"] * 1e12,
+               "delay": r["delay"] * 1e12, "slew_rise": r["slew_rise"] * 1e12, "slew_fall": r["slew_fall"] * 1e12,
+               "p_dyn": r["power_dyn"] * 1e6, "leak": [x["power"] * 1e12 for x in r["leakage"]],
+               "leak_states": [" ".join(f"{k}={v}" for k, v in x["state"].items()) for x in r["leakage"]],
+               "area": a, "qcrit": qc, "qcrit_note": qwhy, "spacing": sp, "spacing_nets": pair}
+        row["qpar"] = qc / (row["p_dyn"] * row["delay"] * a) if qc is not None else None
+        rows.append(row)
+    return rows
+
+
+def header(corner):
+    lib, vdd, t = spice.corner(corner)
+    s = bench.SETTINGS
+    return (f"corner {corner}: {lib}, VDD {vdd:.2f} V, {t:g} C; post-layout (kpex 2.5D, coupling C); "
+            f"input slew {s['slew'] * 1e12:g} ps (20-80 %, linear ramp); load: {s['fanout']} x extracted "
+            f"sg13g2_inv_<drive> inputs (FO{s['fanout']}); P_dyn at {s['freq'] / 1e6:g} MHz, activity 1 "
+            f"(one input rise and fall per period), supply energy minus leakage; leakage = supply power "
+            f"per input state; NST-VB: VDD and VDD1 counted; QPAR = Qcrit / (P_dyn x delay avg x area)")
+
+
+def _cells(r):
+    if not r["layout"]:
+        return [r["cell"], str(r["drive"])] + ["no layout"] * (len(COLS) - 2)
+    f = lambda x, p=1: f"{x:.{p}f}"
+    leak = " / ".join(f"{v:.1f}" for v in r["leak"]) + f" ({', '.join(r['leak_states'])})"
+    sp = "n/a (one sensitive node)" if r["spacing"] is None else f"{r['spacing']:.2f} ({'-'.join(r['spacing_nets'])})"
+    name = r["cell"] + (" (kit)" if r["kit"] else "")
+    return [name, str(r["drive"]), f(r["delay_rise"]), f(r["delay_fall"]), f(r["delay"]), f(r["slew_rise"]),
+            f(r["slew_fall"]), f(r["p_dyn"], 3), leak, f(r["area"], 2),
+            r["qcrit_note"] if r["qcrit"] is None else f"{r['qcrit']:.2f} ({r['qcrit_note']})", sp,
+            "missing (no Qcrit)" if r["qpar"] is None else f"{r['qpar']:.3g}"]
+
+
+def markdown(rows):
+    L = ["| " + " | ".join(COLS) + " |", "|" + "---|" * len(COLS)]
+    return "\n".join(L + ["| " + " | ".join(_cells(r)) + " |" for r in rows])
+
+
+def _atomic(path, write):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=path.parent, suffix=path.suffix)
+    os.close(fd)
+    try:
+        write(tmp)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
+
+
+def write_csv(rows, path):
+    def w(tmp):
+        with open(tmp, "w", newline="") as f:
+            c = csv.writer(f)
+            c.writerow(COLS)
+            c.writerows(_cells(r) for r in rows)
+    _atomic(path, w)
+
+
+def plot(rows, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(1, 2, figsize=(12, 5.5))
+    laid = [r for r in rows if r["layout"]]
+    q = [r for r in laid if r["qcrit"] is not None]
+    for r in q:
+        a1.scatter(r["qcrit"], r["area"], marker="s" if r["kit"] else "o", color="k" if r["kit"] else "C0")
+        a1.annotate(r["cell"], (r["qcrit"], r["area"]), fontsize=7)
+    if not q:
+        a1.text(0.5, 0.5, "worst-node Qcrit missing\n(ogris.sim.qcrit not available)", ha="center",
+                transform=a1.transAxes)
+    a1.set_title("kit cells: no Qcrit (the charge study covers registry cells)" if any(r["kit"] for r in laid)
+                  else "", fontsize=7)
+    a1.set_xlabel("worst-node Qcrit [fC]")
+    a1.set_ylabel("area [um2]")
+    for r in laid:
+        a2.scatter(r["p_dyn"], r["delay"], marker="s" if r["kit"] else "o", color="k" if r["kit"] else "C0")
+        a2.annotate(r["cell"], (r["p_dyn"], r["delay"]), fontsize=7)
+    a2.set_xlabel("P_dyn [uW]")
+    a2.set_ylabel("delay avg [ps]")
+    a2.scatter([], [], marker="s", color="k", label="kit cell")
+    a2.scatter([], [], marker="o", color="C0", label="OGRIS cell")
+    a2.legend(loc="best")
+    fig.suptitle(textwrap.fill(title, 170), fontsize=7)
+    fig.tight_layout()
+    _atomic(path, lambda tmp: fig.savefig(tmp, format="png", dpi=120))
+    plt.close(fig)
+
+
+def add_parser(subparsers):
+    p = subparsers.add_parser("compare", help="post-layout comparison of our cells and the kit's")
+    _args(p)
+    return p
+
+
+def _args(p):
+    p.add_argument("--function", default="inv", help=f"cell function ({', '.join(functions())})")
+    p.add_argument("--corner", default="tt", help=f"corner ({', '.join(spice.CORNERS)})")
+    p.add_argument("--csv", help="also write the table as CSV to this file")
+    p.add_argument("--plot", help="also draw area vs Qcrit and delay vs power into this PNG")
+    p.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    p.add_argument("--report", help="write the Markdown report (tt and ss, kit goal, wall time) here")
+
+
+def run(args):
+    try:
+        if args.report:
+            report(args.report, args.function, args.jobs)
+            return 0
+        if args.plot and not args.plot.endswith(".png"):
+            raise ValueError(f"--plot {args.plot}: must be a .png file")
+        spice.corner(args.corner)
+        rows = collect(args.function, args.corner, args.jobs)
+        print(header(args.corner))
+        print(markdown(rows))
+        if args.csv:
+            write_csv(rows, args.csv)
+        if args.plot:
+            plot(rows, args.plot, header(args.corner))
+        return 0
+    except (RuntimeError, ValueError) as e:
+        print(f"ogris compare: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
+
+
+def goal(rows):
+    """Lines: delay and leakage of ogris_cmos_<f>_xN against sg13g2_<f>_N."""
+    by = {r["cell"]: r for r in rows if r["layout"]}
+    L = ["| drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within 5 % | leakage per state ours / kit [pW] | leakage not higher |",
+         "|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        if not r["layout"] or not r["cell"].startswith("ogris_cmos_"):
+            continue
+        k = by.get(f"sg13g2_{r['cell'].split('_')[2]}_{r['drive']}")
+        if not k:
+            continue
+        d = (r["delay"] / k["delay"] - 1) * 100
+        lk = all(a <= b * (1 + LEAK_TOL) for a, b in zip(r["leak"], k["leak"]))
+        L.append(f"| {r['drive']} | {r['cell']} | {k['cell']} | {r['delay']:.1f} / {k['delay']:.1f} | {d:+.1f} % "
+                 f"| {'yes' if abs(d) <= 5 else 'NO'} | {' / '.join(f'{v:.1f}' for v in r['leak'])} / "
+                 f"{' / '.join(f'{v:.1f}' for v in k['leak'])} | {'yes' if lk else 'NO'} |")
+    return "\n".join(L)
+
+
+def report(path, function="inv", jobs=None):
+    """The Markdown report: wall time of a compare from an empty build directory, tt and ss tables."""
+    jobs = jobs or cores()
+    clean = Path(tempfile.mkdtemp(prefix="compare-clean-", dir=B.BUILD))
+    env = dict(os.environ, OGRIS_BUILD=str(clean))
+    t0 = time.time()
+    p = subprocess.run([sys.executable, "-m", "ogris.compare", "--function", function, "--corner", "tt",
+                        "-j", str(jobs)], env=env, capture_output=True, text=True)
+    wall = time.time() - t0
+    if p.returncode:
+        raise RuntimeError(f"clean compare run failed: {(p.stderr.strip().splitlines() or ['?'])[-1]}")
+    reruns = sum("re-run" in l for l in p.stderr.splitlines())
+    subprocess.run(["rm", "-rf", str(clean)])
+    L = [f"# Post-layout comparison, function `{function}` (generated by `python -m ogris.compare --report`, "
+         f"{datetime.date.today()})", "",
+         "Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no "
+         "resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node "
+         "spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus "
+         "GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor "
+         "source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled "
+         "internal nets carry their extraction names ($N). Two diffusions on one Activ strip are "
+         "separated by a gate, so a stacked pair gives the gate length.", "",
+         f"Wall time of `python -m ogris.compare --function {function} --corner tt -j {jobs}` from an empty "
+         f"build directory (OGRIS_BUILD pointing to a new one; GDS generation, {reruns} "
+         f"re-run lines: extraction, bench, Qcrit; one corner): **{wall:.0f} s** on {cores()} cores.", ""]
+    for corner in ("tt", "ss"):
+        t1 = time.time()
+        rows = collect(function, corner, jobs, echo=lambda s: None)
+        L += [f"## {corner}", "", header(corner), "", markdown(rows), "",
+              f"OGRIS CMOS against the kit cell of the same drive at {corner} (goal: delay within 5 %, "
+              f"leakage not higher in any input state, to {LEAK_TOL * 100:g} %):", "", goal(rows), "",
+              f"(this corner's table took {time.time() - t1:.0f} s in build/, re-running what was not cached)", ""]
+    text = "\n".join(L)
+    _atomic(path, lambda tmp: Path(tmp).write_text(text))
+    print(text)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="ogris compare", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    _args(ap)
+    return run(ap.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
