@@ -151,8 +151,8 @@ def test_help_lists_commands():
     p = _ogris("--help")
     for c in ("build", "qcrit", "compare", "mc", "lib"):
         assert c in p.stdout
-    q = _ogris("qcrit", "inv_x1")
-    assert q.returncode != 0 and "not built yet" in q.stderr
+    q = _ogris("qcrit", "nand_x9", "--node", "out")
+    assert q.returncode != 0 and len(q.stderr.strip().splitlines()) == 1 and "nand_x9" in q.stderr
 
 
 def test_signal_pins_on_routing_tracks(built_library):

@@ -191,7 +191,8 @@ def test_net_mapping_by_connectivity():
     # a netlist missing a device cannot be mapped: a clear error, not a guess
     cell = CELLS["ogris_st_inv_x1"]
     text, _ = _extracted_style(cell)
-    broken = "\n".join(l for l in text.splitlines() if not l.startswith("Xd6 "))
+    last = sum(d.ng for d in cell.devices)          # the one finger of MP6, the PMOS feedback device
+    broken = "\n".join(l for l in text.splitlines() if not l.startswith(f"Xd{last} "))
     with pytest.raises(RuntimeError, match="cannot map nets"):
         Q.netlist_from_text(cell, broken, "fake")
 

@@ -22,7 +22,7 @@ MACRO ogris_nstvb_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.355 3.72 ;
+        RECT 1.195 0.5 1.46 3.72 ;
     END
   END Y
   PIN VDD
@@ -59,8 +59,6 @@ MACRO ogris_nstvb_inv_x1
       RECT 1.145 3.46 1.195 3.72 ;
       RECT 1.17 2.785 1.195 3.075 ;
       RECT 1.195 3.92 1.355 4.82 ;
-      RECT 1.355 2.785 1.38 3.075 ;
-      RECT 1.355 3.46 1.405 3.72 ;
       RECT 1.68 2.785 1.89 3.075 ;
       RECT 1.705 0.5 1.865 0.97 ;
       RECT 1.705 0.97 2.32 1.13 ;

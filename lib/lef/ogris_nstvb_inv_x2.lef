@@ -14,7 +14,7 @@ MACRO ogris_nstvb_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.275 0.96 5.435 4.03 ;
+        RECT 5.26 0.96 5.435 4.03 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_nstvb_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.355 3.72 ;
+        RECT 1.195 0.5 1.46 3.72 ;
     END
   END Y
   PIN VDD
@@ -61,8 +61,6 @@ MACRO ogris_nstvb_inv_x2
       RECT 1.145 3.46 1.195 3.72 ;
       RECT 1.17 2.785 1.195 3.075 ;
       RECT 1.195 3.92 1.355 4.82 ;
-      RECT 1.355 2.785 1.38 3.075 ;
-      RECT 1.355 3.46 1.405 3.72 ;
       RECT 1.68 2.375 1.89 2.665 ;
       RECT 1.705 0.5 1.865 2.375 ;
       RECT 1.705 2.665 1.865 4.18 ;
@@ -93,7 +91,7 @@ MACRO ogris_nstvb_inv_x2
       RECT 4.255 3.075 4.415 4.18 ;
       RECT 4.74 3.195 4.95 3.485 ;
       RECT 4.765 1.13 4.925 3.195 ;
-      RECT 5.225 0.96 5.275 1.22 ;
+      RECT 5.225 0.96 5.26 1.22 ;
       RECT 5.225 4.38 5.485 4.64 ;
       RECT 5.275 4.64 5.435 4.82 ;
       RECT 5.435 0.96 5.485 1.22 ;

@@ -14,7 +14,7 @@ MACRO ogris_nstvb_inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.355 0.96 9.515 4.03 ;
+        RECT 9.355 0.96 9.62 4.03 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_nstvb_inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.355 3.72 ;
+        RECT 1.195 0.5 1.46 3.72 ;
     END
   END Y
   PIN VDD
@@ -61,8 +61,6 @@ MACRO ogris_nstvb_inv_x4
       RECT 1.145 3.46 1.195 3.72 ;
       RECT 1.17 2.785 1.195 3.075 ;
       RECT 1.195 3.92 1.355 4.82 ;
-      RECT 1.355 2.785 1.38 3.075 ;
-      RECT 1.355 3.46 1.405 3.72 ;
       RECT 1.68 2.375 1.89 2.665 ;
       RECT 1.705 0.5 1.865 2.375 ;
       RECT 1.705 2.665 1.865 4.18 ;
@@ -124,7 +122,6 @@ MACRO ogris_nstvb_inv_x4
       RECT 9.305 0.96 9.355 1.22 ;
       RECT 9.305 4.38 9.565 4.64 ;
       RECT 9.355 4.64 9.515 4.82 ;
-      RECT 9.515 0.96 9.565 1.22 ;
       RECT 9.84 1.965 10.05 2.255 ;
       RECT 9.865 2.255 10.025 4.03 ;
       RECT 10.325 0.96 10.585 1.22 ;

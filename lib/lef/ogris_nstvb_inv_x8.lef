@@ -14,7 +14,7 @@ MACRO ogris_nstvb_inv_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 17.005 0.96 17.165 4.03 ;
+        RECT 18.025 0.96 18.26 4.03 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_nstvb_inv_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.355 3.72 ;
+        RECT 1.195 0.5 1.46 3.72 ;
     END
   END Y
   PIN VDD
@@ -61,8 +61,6 @@ MACRO ogris_nstvb_inv_x8
       RECT 1.145 3.46 1.195 3.72 ;
       RECT 1.17 2.785 1.195 3.075 ;
       RECT 1.195 3.92 1.355 4.82 ;
-      RECT 1.355 2.785 1.38 3.075 ;
-      RECT 1.355 3.46 1.405 3.72 ;
       RECT 1.68 2.375 1.89 2.665 ;
       RECT 1.705 0.5 1.865 2.375 ;
       RECT 1.705 2.665 1.865 4.18 ;
@@ -176,14 +174,13 @@ MACRO ogris_nstvb_inv_x8
       RECT 15.985 3.485 16.145 4.18 ;
       RECT 16.47 2.785 16.68 3.075 ;
       RECT 16.495 3.075 16.655 4.18 ;
-      RECT 16.955 0.96 17.005 1.22 ;
+      RECT 16.955 0.96 17.215 1.22 ;
       RECT 16.955 4.38 17.215 4.64 ;
+      RECT 17.005 1.22 17.165 4.03 ;
       RECT 17.005 4.64 17.165 4.82 ;
-      RECT 17.165 0.96 17.215 1.22 ;
       RECT 17.49 1.965 17.7 2.255 ;
       RECT 17.515 2.255 17.675 4.03 ;
-      RECT 17.975 0.96 18.235 1.22 ;
-      RECT 18.025 1.22 18.185 4.03 ;
+      RECT 17.975 0.96 18.025 1.22 ;
       RECT 18.51 1.965 18.72 2.255 ;
       RECT 18.535 2.255 18.695 4.03 ;
       RECT 18.995 0.96 19.255 1.22 ;

@@ -489,7 +489,7 @@ def _route(cv, p, isl, track_right):
     nx_in = set()
     if p.nx_lo:
         nx_in = {k for k in p.xks if p.B[k] == "nx" and p.nx_lo[0] <= k < p.nx_lo[1]}
-    y_pin = None
+    pin_cands = {}
     for k in ks:
         x = G(k)
         bn = p.B.get(k)
@@ -509,10 +509,8 @@ def _route(cv, p, isl, track_right):
             segs.append((x, y0, t_top, bn))
             if bn in attach:
                 attach[bn].append(x)
-            if bn == "Y" and y_pin is None:
-                y_pin = (x, y0, t_top)
-            if bn == "A" and not hasattr(p, "a_pin"):
-                p.a_pin = (x, y0, t_top)
+            if bn in ("A", "Y"):
+                pin_cands.setdefault(bn, []).append((x, y0, t_top))
             continue
         if bn is not None:
             if bn == "b" or k in nx_in:
@@ -582,11 +580,18 @@ def _route(cv, p, isl, track_right):
                 a, b = ss[i], ss[j]
                 if a[3] != b[3] and a[1] < b[2] + R["M1_b"] and b[1] < a[2] + R["M1_b"]:
                     raise RuntimeError(f"nets {a[3]} and {b[3]} clash at x={x}")
-    # pins
-    xa, ya0, ya1 = p.a_pin
-    m1_pin(cv, "A", xa - M1W // 2, ya0, xa + M1W // 2, ya1)
-    xy, yy0, yy1 = y_pin
-    m1_pin(cv, "Y", xy - M1W // 2, yy0, xy + M1W // 2, yy1)
+    # pins: a straight column of the net that a vertical routing track (x = k*SITE) can reach,
+    # the pin metal widened towards the track (at most 105 nm, which keeps M1.b to a via pad
+    # on the next column)
+    for net in ("A", "Y"):
+        for x, y0, y1 in pin_cands[net]:
+            t = round(x / SITE) * SITE
+            lo, hi = min(x - M1W // 2, t - 20), max(x + M1W // 2, t + 20)
+            if max(x - M1W // 2 - lo, hi - x - M1W // 2) <= 105:
+                m1_pin(cv, net, lo, y0, hi, y1)
+                break
+        else:
+            raise RuntimeError(f"{cell.name}: no {net} column reaches a routing track")
 
 
 GENERATORS["nstvb"] = nstvb
