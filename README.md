@@ -75,10 +75,26 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 
 ## Status
 
-Built and verified: the template, tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`,
-`ogris_st_inv_x1/2/4/8`. The NST-VB inverters exist as schematics and simulations (VDD1,
-hysteresis, VOH, oxide stress in `reports/vdd1.md`) but have no layout yet: their booster PMOS
-sit on VDD1 and need an NWell of their own, 1.8 µm (NW.b1) from every VDD NWell.
+Built and verified (kit DRC, kit LVS, abutment array, XOR, pins on tracks, LEF): the template,
+tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
+`ogris_cmos_clkbuf_x1/2/4/8`, `ogris_st_inv_x1/2/4/8`, `ogris_nstvb_inv_x1/2/4/8`.
+
+- The ST inverter's stacked devices have 2n fingers of the CMOS x1 widths (740/1120 nm), so it
+  drives like the CMOS cell of its drive; its feedback devices are 300 nm. x8 takes 10 stacked
+  fingers of 1000/1220 nm instead (16 fingers would leave the ring strips more than 6 µm from a
+  contact, LU.d). See `ogris/cells_hardened.py`.
+- The NST-VB's booster PMOS sit on VDD1 in an NWell island of their own, 1.8 µm (NW.b1) from
+  every VDD NWell, which sets its width; VDD1 enters on a Metal2 track at x = 0.24 µm, the full
+  cell height. VDD1 per corner and the oxide stress it causes: `reports/vdd1.md` (the stress
+  margins are negative: the booster PMOS see about 2 V).
+- Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
+  `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
+  `reports/compare-inv.md`.
+- Not built yet: Liberty views, latches, hardened buffers, the block demonstrator.
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
-and `ny` (a net `y` would merge with the output pin `Y`).
+and `ny` (a net `y` would merge with the output pin `Y`); `ogris qcrit --node x|y` takes the
+document's names.
+
+Deviations from the statement of work: klayout-pex is used for extraction (Magic is not used as
+a cross-check yet).
