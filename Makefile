@@ -7,6 +7,8 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHON_EXE ?= /opt/eda/bin/python
 export TMPDIR ?= /tmp
+# ngspice is built with OpenMP: busy-waiting threads slow parallel decks ~25x on 2 cores
+export OMP_WAIT_POLICY ?= PASSIVE
 
 .PHONY: all cells test schematics clean
 all: cells

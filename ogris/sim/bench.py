@@ -16,6 +16,7 @@ Conditions (SETTINGS, part of every cache key):
   ``vlo``*VDD, as the cell's Verilog model says (``ogris.views.verilog.truth_table``).
 Results are cached as JSON in build/bench/<cell>/ under a hash of the netlists, corner and SETTINGS.
 """
+import fcntl
 import hashlib
 import json
 import os
@@ -28,9 +29,13 @@ from ..cells import CELLS, Cell
 from ..verify import pex
 from ..views import verilog
 
+# ngspice is built with OpenMP; its busy-waiting threads made two decks in parallel on 2 cores
+# 25x slower (216 s instead of 8 s for the functional walks). Passive waiting, for the decks we start.
+os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
+
 SETTINGS = {"slew": 60e-12, "freq": 100e6, "fanout": 4, "tstep": 1e-12, "hold": 2e-9,
             "vlo": 0.2, "vhi": 0.8, "version": 2}
-KIT_LOGIC = {"inv": "Y = ~A", "buf": "Y = A"}
+KIT_LOGIC = {"inv": "Y = ~A", "buf": "X = A"}   # the kit's pin names (sg13g2_stdcell.v)
 SUPPLIES = {"VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
 
 
@@ -39,8 +44,9 @@ def kit_cell(name):
     m = re.fullmatch(r"sg13g2_(\w+?)_(\d+)", name)
     if not m or m.group(1) not in KIT_LOGIC:
         raise ValueError(f"unknown kit cell '{name}'; known kit functions: {', '.join(KIT_LOGIC)}")
+    logic = KIT_LOGIC[m.group(1)]
     return Cell(name, "kit", m.group(1), int(m.group(2)),
-                (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")), logic=KIT_LOGIC[m.group(1)])
+                (("A", "in"), (logic.split()[0], "out"), ("VDD", "inout"), ("VSS", "inout")), logic=logic)
 
 
 def cell_record(name):
@@ -81,17 +87,22 @@ def gds_for(name):
 
 
 def extracted(name, echo=print):
-    """Path of the extracted netlist of a cell, re-extracted only when its GDS changed."""
+    """Path of the extracted netlist of a cell, re-extracted only when its GDS changed (one process
+    at a time per cell: a lock file in its build/pex/<cell>/ directory)."""
     gds, key = gds_for(name)
     out = B.BUILD / "pex" / name
     net, stamp = out / f"{name}.pex.spice", out / "gds.sha256"
-    if net.exists() and stamp.exists() and stamp.read_text() == key:
-        echo(f"{name:24s} extract  cached ({gds.name} unchanged)")
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if net.exists() and stamp.exists() and stamp.read_text() == key:
+            echo(f"{name:24s} extract  cached ({gds.name} unchanged)")
+            return net
+        echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS changed' if stamp.exists() else 'no cached extraction'})")
+        stamp.unlink(missing_ok=True)
+        net = pex.extract(gds, name, out)
+        stamp.write_text(key)
         return net
-    echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS changed' if stamp.exists() else 'no cached extraction'})")
-    net = pex.extract(gds, name, out)
-    stamp.write_text(key)
-    return net
 
 
 def load_name(cell):

@@ -74,7 +74,7 @@ def run(body, corner_name, control, keep=False):
             f".temp {temp}\n.option gmin=1e-15\n"
             f"{body}\n.control\n{control}\n.endc\n.end\n").replace("{vdd}", f"{vdd:g}")
     (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_WAIT_POLICY="PASSIVE")  # OpenMP ngspice: no busy-wait
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=600)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
