@@ -96,7 +96,7 @@ def _fmt(counts):
 def build(names, jobs=None, abutment=True, echo=print):
     """Build the named cells; return (ok, reports)."""
     tech.pdk_root()
-    jobs = jobs or max(1, os.cpu_count() or 1)
+    jobs = jobs or max(1, len(os.sched_getaffinity(0)))   # the cores this process may use
     t0 = time.time()
     reports = {}
     if len(names) == 1 or jobs == 1:

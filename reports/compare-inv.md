@@ -2,7 +2,7 @@
 
 Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled internal nets carry their extraction names ($N). Two diffusions on one Activ strip are separated by a gate, so a stacked pair gives the gate length.
 
-Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **102 s** on 8 cores.
+Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **103 s** on 8 cores.
 
 ## tt
 
@@ -36,7 +36,7 @@ OGRIS CMOS against the kit cell of the same drive at tt (goal: delay within 5 %,
 | 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 63.5 / 63.6 | -0.2 % | yes | 569.6 / 216.4 / 569.6 / 216.4 | yes |
 | 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 63.3 / 63.3 | +0.0 % | yes | 1139.2 / 432.8 / 1139.2 / 432.8 | yes |
 
-(this corner's table took 85 s in build/, re-running what was not cached)
+(this corner's table took 1 s in build/, re-running what was not cached)
 
 ## ss
 
@@ -70,4 +70,4 @@ OGRIS CMOS against the kit cell of the same drive at ss (goal: delay within 5 %,
 | 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 84.5 / 84.6 | -0.1 % | yes | 605.0 / 1883.0 / 605.0 / 1883.0 | yes |
 | 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 84.1 / 84.1 | +0.0 % | yes | 1210.1 / 3766.0 / 1210.1 / 3766.0 | yes |
 
-(this corner's table took 80 s in build/, re-running what was not cached)
+(this corner's table took 1 s in build/, re-running what was not cached)

@@ -2,20 +2,20 @@
 
 Netlist: extracted netlist (klayout-pex, 2.5D, build/pex/<cell>/<cell>.pex.spice). Pulse: eq. 1 double exponential, tr = 1 ps, tf = 50 ps; Qcrit = the whole pulse's charge (eq. 3), found by bisection on Ipeak to 0.5 % (midpoint of the final bracket). Strike polarity per Fig. 3 (a node holding high gets an NMOS-drain strike, a low one a PMOS-drain strike). Flip: the output Y, loaded by one ogris_cmos_inv_x1 as receiver, crosses VDD/2. Largest charge tried: 500 fC. Corners: tt = mos_tt, VDD 1.20 V, 25 C; ss = mos_ss, VDD 1.08 V, 125 C; NST-VB at VDD1 = 1.771 V (tt), 1.659 V (ss) (reports/vdd1.md method).
 
-72 node tasks, 1088 transient simulations, largest delivered-charge error 0.011 %, 94 s on 8 processes.
+72 node tasks, 1088 transient simulations, largest delivered-charge error 0.011 %, 36 s on 8 processes.
 
 Device width on the output node at x1 (sum of W of the devices with a drain or source on Y, from ogris/cells*.py): cmos 1.86 um, st 3.72 um, nstvb 0.60 um; drive N has N times that.
 
 | drive | corner | CMOS (node, state) | ST (node, state) | NST-VB (node, state) | CMOS < ST < NST-VB |
 |---|---|---|---|---|---|
-| x1 | tt | **17.436 fC** (out, A=0) | **21.362 fC** (out, A=0) | **6.317 fC** (out, A=0) | does NOT hold |
-| x1 | ss | **11.585 fC** (out, A=0) | **14.702 fC** (out, A=0) | **4.818 fC** (out, A=0) | does NOT hold |
-| x2 | tt | **30.456 fC** (out, A=0) | **39.390 fC** (out, A=0) | **9.203 fC** (out, A=0) | does NOT hold |
-| x2 | ss | **19.749 fC** (out, A=0) | **26.890 fC** (out, A=0) | **6.982 fC** (out, A=0) | does NOT hold |
-| x4 | tt | **57.081 fC** (out, A=0) | **75.441 fC** (out, A=0) | **15.689 fC** (out, A=0) | does NOT hold |
-| x4 | ss | **36.713 fC** (out, A=0) | **51.360 fC** (out, A=0) | **11.870 fC** (out, A=0) | does NOT hold |
-| x8 | tt | **109.915 fC** (out, A=0) | **104.686 fC** (out, A=0) | **28.463 fC** (out, A=0) | does NOT hold |
-| x8 | ss | **70.503 fC** (out, A=0) | **71.852 fC** (out, A=0) | **21.536 fC** (out, A=0) | does NOT hold |
+| x1 | tt | **17.436 fC** (out, A=0) | **21.362 fC** (out, A=0) | **6.334 fC** (out, A=0) | does NOT hold |
+| x1 | ss | **11.585 fC** (out, A=0) | **14.702 fC** (out, A=0) | **4.844 fC** (out, A=0) | does NOT hold |
+| x2 | tt | **30.456 fC** (out, A=0) | **39.390 fC** (out, A=0) | **9.253 fC** (out, A=0) | does NOT hold |
+| x2 | ss | **19.749 fC** (out, A=0) | **26.890 fC** (out, A=0) | **7.039 fC** (out, A=0) | does NOT hold |
+| x4 | tt | **57.081 fC** (out, A=0) | **75.441 fC** (out, A=0) | **15.731 fC** (out, A=0) | does NOT hold |
+| x4 | ss | **36.713 fC** (out, A=0) | **51.360 fC** (out, A=0) | **11.903 fC** (out, A=0) | does NOT hold |
+| x8 | tt | **109.915 fC** (out, A=0) | **104.686 fC** (out, A=0) | **28.540 fC** (out, A=0) | does NOT hold |
+| x8 | ss | **70.503 fC** (out, A=0) | **71.852 fC** (out, A=0) | **21.594 fC** (out, A=0) | does NOT hold |
 
 Every node and state (NA: the node cannot be struck with the needed polarity):
 
@@ -29,45 +29,45 @@ Every node and state (NA: the node cannot be struck with the needed polarity):
 | ogris_cmos_inv_x4 | ss | out | A=1 | low | PMOS | 43.306 fC |
 | ogris_cmos_inv_x8 | ss | out | A=0 | high | NMOS | 70.503 fC |
 | ogris_cmos_inv_x8 | ss | out | A=1 | low | PMOS | 83.390 fC |
-| ogris_nstvb_inv_x1 | ss | out | A=0 | high | NMOS | 4.818 fC |
+| ogris_nstvb_inv_x1 | ss | out | A=0 | high | NMOS | 4.844 fC |
 | ogris_nstvb_inv_x1 | ss | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x1 | ss | b | A=0 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x1 | ss | b | A=1 | low | PMOS | 13.851 fC |
+| ogris_nstvb_inv_x1 | ss | b | A=1 | low | PMOS | 13.889 fC |
 | ogris_nstvb_inv_x1 | ss | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x1 | ss | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x1 | ss | x | A=0 | high | NMOS | 9.405 fC |
+| ogris_nstvb_inv_x1 | ss | x | A=0 | high | NMOS | 9.456 fC |
 | ogris_nstvb_inv_x1 | ss | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x1 | ss | y | A=0 | high | NMOS | 50.945 fC |
+| ogris_nstvb_inv_x1 | ss | y | A=0 | high | NMOS | 51.500 fC |
 | ogris_nstvb_inv_x1 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x2 | ss | out | A=0 | high | NMOS | 6.982 fC |
+| ogris_nstvb_inv_x2 | ss | out | A=0 | high | NMOS | 7.039 fC |
 | ogris_nstvb_inv_x2 | ss | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x2 | ss | b | A=0 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x2 | ss | b | A=1 | low | PMOS | 15.817 fC |
+| ogris_nstvb_inv_x2 | ss | b | A=1 | low | PMOS | 15.859 fC |
 | ogris_nstvb_inv_x2 | ss | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x2 | ss | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x2 | ss | x | A=0 | high | NMOS | 13.964 fC |
+| ogris_nstvb_inv_x2 | ss | x | A=0 | high | NMOS | 14.040 fC |
 | ogris_nstvb_inv_x2 | ss | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x2 | ss | y | A=0 | high | NMOS | 50.124 fC |
+| ogris_nstvb_inv_x2 | ss | y | A=0 | high | NMOS | 49.316 fC |
 | ogris_nstvb_inv_x2 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x4 | ss | out | A=0 | high | NMOS | 11.870 fC |
+| ogris_nstvb_inv_x4 | ss | out | A=0 | high | NMOS | 11.903 fC |
 | ogris_nstvb_inv_x4 | ss | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x4 | ss | b | A=0 | high | NMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x4 | ss | b | A=1 | low | PMOS | 30.539 fC |
 | ogris_nstvb_inv_x4 | ss | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x4 | ss | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x4 | ss | x | A=0 | high | NMOS | 23.677 fC |
+| ogris_nstvb_inv_x4 | ss | x | A=0 | high | NMOS | 23.741 fC |
 | ogris_nstvb_inv_x4 | ss | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x4 | ss | y | A=0 | high | NMOS | 75.645 fC |
+| ogris_nstvb_inv_x4 | ss | y | A=0 | high | NMOS | 74.830 fC |
 | ogris_nstvb_inv_x4 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x8 | ss | out | A=0 | high | NMOS | 21.536 fC |
+| ogris_nstvb_inv_x8 | ss | out | A=0 | high | NMOS | 21.594 fC |
 | ogris_nstvb_inv_x8 | ss | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x8 | ss | b | A=0 | high | NMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x8 | ss | b | A=1 | low | PMOS | 60.257 fC |
 | ogris_nstvb_inv_x8 | ss | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x8 | ss | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x8 | ss | x | A=0 | high | NMOS | 42.839 fC |
+| ogris_nstvb_inv_x8 | ss | x | A=0 | high | NMOS | 42.955 fC |
 | ogris_nstvb_inv_x8 | ss | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x8 | ss | y | A=0 | high | NMOS | 128.257 fC |
+| ogris_nstvb_inv_x8 | ss | y | A=0 | high | NMOS | 127.220 fC |
 | ogris_nstvb_inv_x8 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_st_inv_x1 | ss | out | A=0 | high | NMOS | 14.702 fC |
 | ogris_st_inv_x1 | ss | out | A=1 | low | PMOS | 17.436 fC |
@@ -101,45 +101,45 @@ Every node and state (NA: the node cannot be struck with the needed polarity):
 | ogris_cmos_inv_x4 | tt | out | A=1 | low | PMOS | 71.852 fC |
 | ogris_cmos_inv_x8 | tt | out | A=0 | high | NMOS | 109.915 fC |
 | ogris_cmos_inv_x8 | tt | out | A=1 | low | PMOS | 139.110 fC |
-| ogris_nstvb_inv_x1 | tt | out | A=0 | high | NMOS | 6.317 fC |
+| ogris_nstvb_inv_x1 | tt | out | A=0 | high | NMOS | 6.334 fC |
 | ogris_nstvb_inv_x1 | tt | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x1 | tt | b | A=0 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x1 | tt | b | A=1 | low | PMOS | 20.512 fC |
+| ogris_nstvb_inv_x1 | tt | b | A=1 | low | PMOS | 20.567 fC |
 | ogris_nstvb_inv_x1 | tt | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x1 | tt | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x1 | tt | x | A=0 | high | NMOS | 12.463 fC |
+| ogris_nstvb_inv_x1 | tt | x | A=0 | high | NMOS | 12.531 fC |
 | ogris_nstvb_inv_x1 | tt | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x1 | tt | y | A=0 | high | NMOS | 34.966 fC |
+| ogris_nstvb_inv_x1 | tt | y | A=0 | high | NMOS | 35.156 fC |
 | ogris_nstvb_inv_x1 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x2 | tt | out | A=0 | high | NMOS | 9.203 fC |
+| ogris_nstvb_inv_x2 | tt | out | A=0 | high | NMOS | 9.253 fC |
 | ogris_nstvb_inv_x2 | tt | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x2 | tt | b | A=0 | high | NMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x2 | tt | b | A=1 | low | PMOS | 23.107 fC |
 | ogris_nstvb_inv_x2 | tt | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x2 | tt | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x2 | tt | x | A=0 | high | NMOS | 18.708 fC |
+| ogris_nstvb_inv_x2 | tt | x | A=0 | high | NMOS | 18.809 fC |
 | ogris_nstvb_inv_x2 | tt | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x2 | tt | y | A=0 | high | NMOS | 52.060 fC |
+| ogris_nstvb_inv_x2 | tt | y | A=0 | high | NMOS | 51.639 fC |
 | ogris_nstvb_inv_x2 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x4 | tt | out | A=0 | high | NMOS | 15.689 fC |
+| ogris_nstvb_inv_x4 | tt | out | A=0 | high | NMOS | 15.731 fC |
 | ogris_nstvb_inv_x4 | tt | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x4 | tt | b | A=0 | high | NMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x4 | tt | b | A=1 | low | PMOS | 44.857 fC |
 | ogris_nstvb_inv_x4 | tt | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x4 | tt | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x4 | tt | x | A=0 | high | NMOS | 31.805 fC |
+| ogris_nstvb_inv_x4 | tt | x | A=0 | high | NMOS | 31.891 fC |
 | ogris_nstvb_inv_x4 | tt | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x4 | tt | y | A=0 | high | NMOS | 90.691 fC |
+| ogris_nstvb_inv_x4 | tt | y | A=0 | high | NMOS | 89.958 fC |
 | ogris_nstvb_inv_x4 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x8 | tt | out | A=0 | high | NMOS | 28.463 fC |
+| ogris_nstvb_inv_x8 | tt | out | A=0 | high | NMOS | 28.540 fC |
 | ogris_nstvb_inv_x8 | tt | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x8 | tt | b | A=0 | high | NMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x8 | tt | b | A=1 | low | PMOS | 88.748 fC |
 | ogris_nstvb_inv_x8 | tt | bb | A=0 | low | PMOS | no flip below 500 fC |
 | ogris_nstvb_inv_x8 | tt | bb | A=1 | high | NMOS | no flip below 500 fC |
-| ogris_nstvb_inv_x8 | tt | x | A=0 | high | NMOS | 57.546 fC |
+| ogris_nstvb_inv_x8 | tt | x | A=0 | high | NMOS | 57.702 fC |
 | ogris_nstvb_inv_x8 | tt | x | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_nstvb_inv_x8 | tt | y | A=0 | high | NMOS | 164.983 fC |
+| ogris_nstvb_inv_x8 | tt | y | A=0 | high | NMOS | 164.537 fC |
 | ogris_nstvb_inv_x8 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_st_inv_x1 | tt | out | A=0 | high | NMOS | 21.362 fC |
 | ogris_st_inv_x1 | tt | out | A=1 | low | PMOS | 26.963 fC |
