@@ -184,3 +184,24 @@ def test_failing_klayout_is_one_line_error(tmp_path):
     assert p.returncode != 0
     assert re.search(r"lvs\s+FAIL kit LVS: exit code 139", p.stdout), p.stdout
     assert re.search(r"drc\s+FAIL kit DRC: exit code 139", p.stdout), p.stdout
+
+
+def test_moved_contact_of_st_inner_node_fails_lvs(built_library, tmp_path):
+    """MN5's source diffusion on the inner NMOS node (the document's y, net ny) has one contact in
+    ogris_st_inv_x1; moved off the diffusion, the node loses MN5 and LVS reports a mismatch."""
+    from ogris.layout import row
+
+    def move(ly, top):
+        act = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layer("Activ.drawing"))))
+        nmos = [p.bbox() for p in act.merged().each() if p.bbox().bottom == row.NY0]
+        mn5 = sorted(nmos, key=lambda b: b.left)[1]            # the second NMOS strip: [ny] MN5 [VDD]
+        conts = [s for s in _shapes(ly, top, "Cont.drawing") if mn5.contains(s.bbox().center())]
+        left = min(s.bbox().center().x for s in conts)
+        only = [s for s in conts if s.bbox().center().x == left]
+        assert len(only) == 1, "the ny diffusion of MN5 should have exactly one contact"
+        only[0].transform(kdb.Trans(0, mn5.height() + 200))      # off the Activ, still under its metal
+    gds = _faulty_copy("ogris_st_inv_x1", "ogris_st_inv_x1", move, tmp_path)
+    assert run_lvs(gds_path("ogris_st_inv_x1"), netlist_path("ogris_st_inv_x1"), "ogris_st_inv_x1",
+                   tmp_path / "lvs_ok").match
+    res = run_lvs(gds, netlist_path("ogris_st_inv_x1"), "ogris_st_inv_x1", tmp_path / "lvs")
+    assert not res.match and res.problems
