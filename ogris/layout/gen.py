@@ -308,7 +308,4 @@ def _m2_join(cv, xs, y):
 GENERATORS["st"] = st
 
 
-try:   # the NST-VB generator lives in its own module and registers itself
-    from . import nstvb as _nstvb  # noqa: F401,E402
-except ImportError:
-    pass
+from . import nstvb as _nstvb  # noqa: F401,E402  -- the NST-VB generator registers itself
