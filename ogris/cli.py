@@ -14,8 +14,10 @@ def main(argv=None):
     b.add_argument("cell", nargs="*", help="cell names, full (ogris_cmos_inv_x1) or short (inv_x1)")
     b.add_argument("--all", action="store_true", help="every cell, plus the abutment array")
     b.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
-    lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) from freshly generated layouts")
-    lb.add_argument("--out", default=None, help="output folder (default: lib/lef in the repository)")
+    lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) and per-corner Liberty (lib/liberty)")
+    lb.add_argument("--out", default=None, help="LEF output folder (default: lib/lef in the repository)")
+    lb.add_argument("--corners", default="tt,ss", help="Liberty corners, comma-separated (tt, ss, ff, sf, fs)")
+    lb.add_argument("--lef-only", action="store_true", help="skip the Liberty characterization (minutes)")
     from . import compare
     from .sim import mc, qcrit
     from .views import datasheet
@@ -62,7 +64,15 @@ def _lib(args):
     out = args.out or ROOT / "lib" / "lef"
     for p in lef.write(names, gds.__getitem__, out):
         print(f"wrote {p}")
-    print("Liberty: not built yet (needs the characterization benches, issue 4)")
+    if args.lef_only:
+        return 0
+    from .sim import spice
+    from .views import liberty
+    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+    for c in corners:
+        spice.corner(c)
+    for p in liberty.write(tuple(corners)):
+        print(f"wrote {p}")
     return 0
 
 

@@ -10,7 +10,8 @@ Conditions (SETTINGS, part of every cache key):
   Measured in the second period of a square input at ``freq``, so the start-up is excluded.
 - dynamic power: energy drawn from the cell's supplies over that period (one input rise and one
   fall: activity 1 at ``freq``) divided by the period, minus the mean leakage power.
-- leakage: supply power (and VDD current) at the DC operating point of every input state.
+- leakage: supply power (and VDD current) of the cell alone (no receivers) at the DC operating
+  point of every input state.
 - function: the inputs walk through every state (Gray order and back to the first), ``hold``
   each; at the end of each hold every output must read 1 above ``vhi``*VDD and 0 below
   ``vlo``*VDD, as the cell's Verilog model says (``ogris.views.verilog.truth_table``).
@@ -34,7 +35,7 @@ from ..views import verilog
 os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
 
 SETTINGS = {"slew": 60e-12, "freq": 100e6, "fanout": 4, "tstep": 1e-12, "hold": 2e-9,
-            "vlo": 0.2, "vhi": 0.8, "version": 2}
+            "vlo": 0.2, "vhi": 0.8, "version": 3}
 KIT_LOGIC = {"inv": "Y = ~A", "buf": "X = A"}   # the kit's pin names (sg13g2_stdcell.v)
 SUPPLIES = {"VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
 
@@ -183,13 +184,17 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
         src = [f"vin_{p.lower()} {p.lower()}_n 0 {vdd * v}" for p, v in others.items()]
         src.append(f"vin_{i.lower()} {i.lower()}_n 0 pulse(0 {vdd} {T / 4} {tr} {tr} {T / 2 - tr} {T})")
         body, node = _deck(cell, net, load_net, vdd1, src, s["fanout"])
+        if s.get("cload"):                       # a lumped load (Liberty tables) instead of, or beside, the fan-out
+            body += f"cload {node(o)} 0 {s['cload']:g}\n"
         a, y, h = f"v({node(i)})", f"v({node(o)})", vdd / 2
         ctl = [f"tran {s['tstep']} {2 * T} 0 {s['tstep']}",
                f"meas tran t_in_r when {a}={h} rise=2", f"meas tran t_in_f when {a}={h} fall=2",
                f"meas tran t_out_r when {y}={h} rise=2", f"meas tran t_out_f when {y}={h} fall=2",
                f"meas tran t_r20 when {y}={0.2 * vdd} rise=2", f"meas tran t_r80 when {y}={0.8 * vdd} rise=2",
                f"meas tran t_f80 when {y}={0.8 * vdd} fall=2", f"meas tran t_f20 when {y}={0.2 * vdd} fall=2",
-               *_supply_energy(cell, T, 2 * T)]
+               *_supply_energy(cell, T, 2 * T),
+               f"meas tran q_in integ i(vin_{i.lower()}) from={T + T / 4 - tr} to={T + 3 * T / 4 - tr}",
+               'echo "@@ q_in $&q_in"']
         ctl += [f'echo "@@ {k} ${k}"'.replace("$", "$&") for k in
                 ("t_in_r", "t_in_f", "t_out_r", "t_out_f", "t_r20", "t_r80", "t_f80", "t_f20")]
         r = _run(body, corner, ctl)
@@ -203,10 +208,10 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
             "delay_rise": r["t_out_r"] - (r["t_in_f"] if inv else r["t_in_r"]),
             "delay_fall": r["t_out_f"] - (r["t_in_r"] if inv else r["t_in_f"]),
             "slew_rise": r["t_r80"] - r["t_r20"], "slew_fall": r["t_f20"] - r["t_f80"],
-            "energy_cycle": e}
+            "energy_cycle": e, "c_in": -r.get("q_in", 0.0) / vdd}
     # leakage in every input state
     src = [f"vin_{p.lower()} {p.lower()}_n 0 0" for p in ins]
-    body, node = _deck(cell, net, load_net, vdd1, src, s["fanout"])
+    body, node = _deck(cell, net, load_net, vdd1, src, 0)   # the cell alone: no receivers' gate leakage
     ctl = []
     for n, (env, _) in enumerate(rows):
         ctl += [f"alter vin_{p.lower()} = {vdd * v}" for p, v in env.items()]

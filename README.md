@@ -17,7 +17,11 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/ogris build stinv_x1           # one cell: xschem netlist -> layout -> kit LVS -> kit DRC
 .venv/bin/ogris build inv_x1 tiehi       # several; short names (inv_x1, cmos_inv_x4, stinv_x4, nstvb_inv_x2) or full names
 .venv/bin/ogris build --all              # every cell with a layout, in parallel, plus the abutment array
-.venv/bin/ogris --help                   # build, qcrit, compare, mc, lib (the last four: not built yet, exit 2)
+.venv/bin/ogris qcrit nstvb_inv_x2 --node all --corner tt   # critical charge per node and stored state (fC)
+.venv/bin/ogris compare --function inv --corner ss --csv t.csv --plot t.png
+.venv/bin/ogris mc stinv_x1 --samples 200 --seed 1
+.venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (tt, ss)
+.venv/bin/ogris datasheet stinv_x1       # build/datasheets/<cell>.md
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
 ```
 
@@ -90,7 +94,12 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
-- Not built yet: Liberty views, latches, hardened buffers, the block demonstrator.
+- Liberty (`lib/liberty/`, tt and ss): NLDM tables over input slew 0.02/0.08/0.32 ns (20-80 %)
+  x load (2/8/32 fF times the drive) from ngspice on the extracted netlists, lumped load, input
+  capacitance from the charge the input draws, leakage per state. OpenSTA reads them; CI
+  re-simulates one point of every cell's arc (within 10 %). Regenerating them takes about 6
+  minutes on 8 cores, so CI does not regenerate the whole libraries.
+- Not built yet: latches, hardened buffers, the block demonstrator.
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
 and `ny` (a net `y` would merge with the output pin `Y`); `ogris qcrit --node x|y` takes the
