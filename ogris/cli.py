@@ -56,6 +56,10 @@ def main(argv=None):
 
 
 def _lib(args):
+    from .sim import spice
+    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
+    for c in corners:          # refuse a bad corner before anything is written
+        spice.corner(c)
     from .build import BUILD, ROOT
     from .layout import build_gds
     from .views import lef
@@ -66,11 +70,7 @@ def _lib(args):
         print(f"wrote {p}")
     if args.lef_only:
         return 0
-    from .sim import spice
     from .views import liberty
-    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-    for c in corners:
-        spice.corner(c)
     for p in liberty.write(tuple(corners)):
         print(f"wrote {p}")
     return 0
