@@ -2,7 +2,7 @@
 
 Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled internal nets carry their extraction names ($N). Two diffusions on one Activ strip are separated by a gate, so a stacked pair gives the gate length.
 
-Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **103 s** on 8 cores.
+Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **138 s** on 8 cores.
 
 ## tt
 
@@ -10,33 +10,33 @@ corner tt: mos_tt, VDD 1.20 V, 25 C; post-layout (kpex 2.5D, coupling C); input 
 
 | cell | drive | delay rise [ps] | delay fall [ps] | delay avg [ps] | slew rise [ps] | slew fall [ps] | P_dyn [uW] | leakage per input state [pW] | area [um2] | worst-node Qcrit [fC] | node spacing [um] | QPAR [fC/(uW*ps*um2)] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_inv_x1 | 1 | 69.8 | 61.9 | 65.8 | 90.9 | 66.8 | 2.770 | 142.4 / 54.1 (A=0, A=1) | 7.26 | 17.44 (out, A=0) | n/a (one sensitive node) | 0.0132 |
-| ogris_cmos_inv_x2 | 2 | 67.6 | 60.1 | 63.8 | 87.5 | 65.0 | 5.324 | 284.8 / 108.2 (A=0, A=1) | 9.68 | 30.46 (out, A=0) | n/a (one sensitive node) | 0.00926 |
-| ogris_cmos_inv_x4 | 4 | 67.3 | 59.8 | 63.5 | 88.1 | 65.5 | 10.681 | 569.6 / 216.4 (A=0, A=1) | 14.52 | 57.08 (out, A=0) | n/a (one sensitive node) | 0.00579 |
-| ogris_cmos_inv_x8 | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.153 | 1139.2 / 432.8 (A=0, A=1) | 24.19 | 109.91 (out, A=0) | n/a (one sensitive node) | 0.00339 |
-| ogris_st_inv_x1 | 1 | 103.5 | 85.0 | 94.2 | 101.7 | 67.7 | 4.570 | 238.1 / 92.0 (A=0, A=1) | 24.19 | 21.36 (out, A=0) | 0.13 ($2-Y) | 0.00205 |
-| ogris_st_inv_x2 | 2 | 102.2 | 83.4 | 92.8 | 98.9 | 66.3 | 8.955 | 476.2 / 184.0 (A=0, A=1) | 41.13 | 39.39 (out, A=0) | 0.13 ($2-Y) | 0.00115 |
-| ogris_st_inv_x4 | 4 | 101.7 | 82.8 | 92.2 | 99.2 | 66.6 | 17.841 | 952.3 / 368.0 (A=0, A=1) | 77.41 | 75.44 (out, A=0) | 0.13 ($2-Y) | 0.000592 |
-| ogris_st_inv_x8 | 8 | 124.0 | 83.8 | 103.9 | 135.8 | 72.2 | 32.427 | 1667.3 / 514.0 (A=0, A=1) | 106.44 | 104.69 (out, A=0) | 0.13 ($2-Y) | 0.000292 |
-| ogris_nstvb_inv_x1 | 1 | 223.7 | 169.4 | 196.5 | 609.2 | 290.1 | 6.688 | 233.1 / 95.1 (A=0, A=1) | 31.45 | 6.33 (out, A=0) | 0.13 ($3-Y) | 0.000153 |
-| ogris_nstvb_inv_x2 | 2 | 229.9 | 161.2 | 195.5 | 578.5 | 283.1 | 9.803 | 347.1 / 107.4 (A=0, A=1) | 33.87 | 9.25 (out, A=0) | 0.13 ($6-Y) | 0.000143 |
-| ogris_nstvb_inv_x4 | 4 | 224.7 | 160.2 | 192.4 | 579.2 | 285.0 | 19.163 | 694.2 / 214.8 (A=0, A=1) | 58.06 | 15.73 (out, A=0) | 0.13 ($6-Y) | 7.35e-05 |
-| ogris_nstvb_inv_x8 | 8 | 222.7 | 158.2 | 190.4 | 572.0 | 281.4 | 37.873 | 1388.3 / 429.6 (A=0, A=1) | 101.61 | 28.54 (out, A=0) | 0.13 ($4-Y) | 3.89e-05 |
-| sg13g2_inv_1 (kit) | 1 | 69.3 | 61.4 | 65.3 | 90.7 | 66.6 | 2.751 | 142.4 / 54.1 (A=0, A=1) | 5.44 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_2 (kit) | 2 | 67.5 | 60.0 | 63.7 | 87.5 | 65.0 | 5.319 | 284.8 / 108.2 (A=0, A=1) | 7.26 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_4 (kit) | 4 | 67.4 | 59.9 | 63.6 | 88.3 | 65.6 | 10.695 | 569.6 / 216.4 (A=0, A=1) | 10.89 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_8 (kit) | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.154 | 1139.2 / 432.8 (A=0, A=1) | 18.14 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| ogris_cmos_inv_x1 | 1 | 69.8 | 61.9 | 65.8 | 90.9 | 66.8 | 2.771 | 40.7 / 54.1 (A=0, A=1) | 7.26 | 17.44 (out, A=0) | n/a (one sensitive node) | 0.0132 |
+| ogris_cmos_inv_x2 | 2 | 67.6 | 60.1 | 63.8 | 87.5 | 65.0 | 5.324 | 81.3 / 108.2 (A=0, A=1) | 9.68 | 30.46 (out, A=0) | n/a (one sensitive node) | 0.00926 |
+| ogris_cmos_inv_x4 | 4 | 67.3 | 59.8 | 63.5 | 88.1 | 65.5 | 10.681 | 162.6 / 216.4 (A=0, A=1) | 14.52 | 57.08 (out, A=0) | n/a (one sensitive node) | 0.00579 |
+| ogris_cmos_inv_x8 | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.153 | 325.3 / 432.8 (A=0, A=1) | 24.19 | 109.91 (out, A=0) | n/a (one sensitive node) | 0.00339 |
+| ogris_st_inv_x1 | 1 | 103.5 | 85.0 | 94.2 | 101.7 | 67.7 | 4.570 | 136.3 / 92.0 (A=0, A=1) | 24.19 | 21.36 (out, A=0) | 0.13 ($2-Y) | 0.00205 |
+| ogris_st_inv_x2 | 2 | 102.2 | 83.4 | 92.8 | 98.9 | 66.3 | 8.955 | 272.7 / 184.0 (A=0, A=1) | 41.13 | 39.39 (out, A=0) | 0.13 ($2-Y) | 0.00115 |
+| ogris_st_inv_x4 | 4 | 101.7 | 82.8 | 92.2 | 99.2 | 66.6 | 17.841 | 545.4 / 368.0 (A=0, A=1) | 77.41 | 75.44 (out, A=0) | 0.13 ($2-Y) | 0.000592 |
+| ogris_st_inv_x8 | 8 | 124.0 | 83.8 | 103.9 | 135.8 | 72.2 | 32.427 | 853.4 / 514.0 (A=0, A=1) | 106.44 | 104.69 (out, A=0) | 0.13 ($2-Y) | 0.000292 |
+| ogris_nstvb_inv_x1 | 1 | 223.7 | 169.4 | 196.5 | 609.2 | 290.1 | 6.688 | 131.4 / 95.1 (A=0, A=1) | 31.45 | 6.33 (out, A=0) | 0.13 ($3-Y) | 0.000153 |
+| ogris_nstvb_inv_x2 | 2 | 229.9 | 161.2 | 195.5 | 578.5 | 283.1 | 9.803 | 143.6 / 107.4 (A=0, A=1) | 33.87 | 9.25 (out, A=0) | 0.13 ($6-Y) | 0.000143 |
+| ogris_nstvb_inv_x4 | 4 | 224.7 | 160.2 | 192.4 | 579.2 | 285.0 | 19.163 | 287.3 / 214.8 (A=0, A=1) | 58.06 | 15.73 (out, A=0) | 0.13 ($6-Y) | 7.35e-05 |
+| ogris_nstvb_inv_x8 | 8 | 222.7 | 158.2 | 190.4 | 572.0 | 281.4 | 37.874 | 574.6 / 429.6 (A=0, A=1) | 101.61 | 28.54 (out, A=0) | 0.13 ($4-Y) | 3.89e-05 |
+| sg13g2_inv_1 (kit) | 1 | 69.3 | 61.4 | 65.3 | 90.7 | 66.6 | 2.751 | 40.7 / 54.1 (A=0, A=1) | 5.44 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_2 (kit) | 2 | 67.5 | 60.0 | 63.7 | 87.5 | 65.0 | 5.319 | 81.3 / 108.2 (A=0, A=1) | 7.26 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_4 (kit) | 4 | 67.4 | 59.9 | 63.6 | 88.3 | 65.6 | 10.695 | 162.6 / 216.4 (A=0, A=1) | 10.89 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_8 (kit) | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.154 | 325.3 / 432.8 (A=0, A=1) | 18.14 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
 
 OGRIS CMOS against the kit cell of the same drive at tt (goal: delay within 5 %, leakage not higher in any input state, to 0.1 %):
 
 | drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within 5 % | leakage per state ours / kit [pW] | leakage not higher |
 |---|---|---|---|---|---|---|---|
-| 1 | ogris_cmos_inv_x1 | sg13g2_inv_1 | 65.8 / 65.3 | +0.8 % | yes | 142.4 / 54.1 / 142.4 / 54.1 | yes |
-| 2 | ogris_cmos_inv_x2 | sg13g2_inv_2 | 63.8 / 63.7 | +0.2 % | yes | 284.8 / 108.2 / 284.8 / 108.2 | yes |
-| 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 63.5 / 63.6 | -0.2 % | yes | 569.6 / 216.4 / 569.6 / 216.4 | yes |
-| 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 63.3 / 63.3 | +0.0 % | yes | 1139.2 / 432.8 / 1139.2 / 432.8 | yes |
+| 1 | ogris_cmos_inv_x1 | sg13g2_inv_1 | 65.8 / 65.3 | +0.8 % | yes | 40.7 / 54.1 / 40.7 / 54.1 | yes |
+| 2 | ogris_cmos_inv_x2 | sg13g2_inv_2 | 63.8 / 63.7 | +0.2 % | yes | 81.3 / 108.2 / 81.3 / 108.2 | yes |
+| 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 63.5 / 63.6 | -0.2 % | yes | 162.6 / 216.4 / 162.6 / 216.4 | yes |
+| 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 63.3 / 63.3 | +0.0 % | yes | 325.3 / 432.8 / 325.3 / 432.8 | yes |
 
-(this corner's table took 1 s in build/, re-running what was not cached)
+(this corner's table took 40 s in build/, re-running what was not cached)
 
 ## ss
 
@@ -44,30 +44,30 @@ corner ss: mos_ss, VDD 1.08 V, 125 C; post-layout (kpex 2.5D, coupling C); input
 
 | cell | drive | delay rise [ps] | delay fall [ps] | delay avg [ps] | slew rise [ps] | slew fall [ps] | P_dyn [uW] | leakage per input state [pW] | area [um2] | worst-node Qcrit [fC] | node spacing [um] | QPAR [fC/(uW*ps*um2)] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_inv_x1 | 1 | 93.5 | 83.4 | 88.4 | 135.1 | 103.2 | 2.172 | 151.4 / 470.8 (A=0, A=1) | 7.26 | 11.58 (out, A=0) | n/a (one sensitive node) | 0.00831 |
-| ogris_cmos_inv_x2 | 2 | 89.8 | 80.2 | 85.0 | 129.0 | 100.4 | 4.156 | 302.5 / 941.5 (A=0, A=1) | 9.68 | 19.75 (out, A=0) | n/a (one sensitive node) | 0.00578 |
-| ogris_cmos_inv_x4 | 4 | 89.3 | 79.8 | 84.5 | 130.1 | 101.2 | 8.339 | 605.0 / 1883.0 (A=0, A=1) | 14.52 | 36.71 (out, A=0) | n/a (one sensitive node) | 0.00359 |
-| ogris_cmos_inv_x8 | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.509 | 1210.1 / 3766.0 (A=0, A=1) | 24.19 | 70.50 (out, A=0) | n/a (one sensitive node) | 0.0021 |
-| ogris_st_inv_x1 | 1 | 145.2 | 119.0 | 132.1 | 152.1 | 105.8 | 3.584 | 368.0 / 1260.9 (A=0, A=1) | 24.19 | 14.70 (out, A=0) | 0.13 ($2-Y) | 0.00128 |
-| ogris_st_inv_x2 | 2 | 143.2 | 116.3 | 129.7 | 147.7 | 104.6 | 7.020 | 735.9 / 2521.7 (A=0, A=1) | 41.13 | 26.89 (out, A=0) | 0.13 ($2-Y) | 0.000718 |
-| ogris_st_inv_x4 | 4 | 142.3 | 115.3 | 128.8 | 148.3 | 105.0 | 13.980 | 1471.7 / 5043.4 (A=0, A=1) | 77.41 | 51.36 (out, A=0) | 0.13 ($2-Y) | 0.000368 |
-| ogris_st_inv_x8 | 8 | 175.6 | 115.4 | 145.5 | 202.2 | 113.1 | 25.174 | 2771.7 / 7160.7 (A=0, A=1) | 106.44 | 71.85 (out, A=0) | 0.13 ($2-Y) | 0.000184 |
-| ogris_nstvb_inv_x1 | 1 | 330.9 | 242.3 | 286.6 | 800.6 | 463.0 | 6.138 | 456.5 / 365.7 (A=0, A=1) | 31.45 | 4.84 (out, A=0) | 0.13 ($3-Y) | 8.76e-05 |
-| ogris_nstvb_inv_x2 | 2 | 340.7 | 228.1 | 284.4 | 757.9 | 448.7 | 8.635 | 547.3 / 440.0 (A=0, A=1) | 33.87 | 7.04 (out, A=0) | 0.13 ($6-Y) | 8.46e-05 |
-| ogris_nstvb_inv_x4 | 4 | 329.9 | 227.4 | 278.6 | 758.9 | 452.8 | 16.737 | 1094.1 / 879.5 (A=0, A=1) | 58.06 | 11.90 (out, A=0) | 0.13 ($6-Y) | 4.4e-05 |
-| ogris_nstvb_inv_x8 | 8 | 326.2 | 224.2 | 275.2 | 749.1 | 446.7 | 33.036 | 2188.1 / 1759.0 (A=0, A=1) | 101.61 | 21.59 (out, A=0) | 0.13 ($4-Y) | 2.34e-05 |
-| sg13g2_inv_1 (kit) | 1 | 92.6 | 82.7 | 87.6 | 134.5 | 102.7 | 2.155 | 151.4 / 470.8 (A=0, A=1) | 5.44 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_2 (kit) | 2 | 89.6 | 80.1 | 84.8 | 129.0 | 100.4 | 4.152 | 302.5 / 941.5 (A=0, A=1) | 7.26 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_4 (kit) | 4 | 89.4 | 79.9 | 84.6 | 130.2 | 101.3 | 8.352 | 605.0 / 1883.0 (A=0, A=1) | 10.89 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_8 (kit) | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.510 | 1210.1 / 3766.0 (A=0, A=1) | 18.14 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| ogris_cmos_inv_x1 | 1 | 93.5 | 83.4 | 88.4 | 135.1 | 103.2 | 2.172 | 133.0 / 470.8 (A=0, A=1) | 7.26 | 11.58 (out, A=0) | n/a (one sensitive node) | 0.00831 |
+| ogris_cmos_inv_x2 | 2 | 89.8 | 80.2 | 85.0 | 129.0 | 100.4 | 4.156 | 265.7 / 941.5 (A=0, A=1) | 9.68 | 19.75 (out, A=0) | n/a (one sensitive node) | 0.00578 |
+| ogris_cmos_inv_x4 | 4 | 89.3 | 79.8 | 84.5 | 130.1 | 101.2 | 8.339 | 531.3 / 1883.0 (A=0, A=1) | 14.52 | 36.71 (out, A=0) | n/a (one sensitive node) | 0.00359 |
+| ogris_cmos_inv_x8 | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.509 | 1062.6 / 3766.0 (A=0, A=1) | 24.19 | 70.50 (out, A=0) | n/a (one sensitive node) | 0.0021 |
+| ogris_st_inv_x1 | 1 | 145.2 | 119.0 | 132.1 | 152.1 | 105.8 | 3.584 | 349.6 / 1260.9 (A=0, A=1) | 24.19 | 14.70 (out, A=0) | 0.13 ($2-Y) | 0.00128 |
+| ogris_st_inv_x2 | 2 | 143.2 | 116.3 | 129.7 | 147.7 | 104.6 | 7.020 | 699.1 / 2521.7 (A=0, A=1) | 41.13 | 26.89 (out, A=0) | 0.13 ($2-Y) | 0.000718 |
+| ogris_st_inv_x4 | 4 | 142.3 | 115.3 | 128.8 | 148.3 | 105.0 | 13.980 | 1398.0 / 5043.4 (A=0, A=1) | 77.41 | 51.36 (out, A=0) | 0.13 ($2-Y) | 0.000368 |
+| ogris_st_inv_x8 | 8 | 175.6 | 115.4 | 145.5 | 202.2 | 113.1 | 25.175 | 2624.3 / 7160.7 (A=0, A=1) | 106.44 | 71.85 (out, A=0) | 0.13 ($2-Y) | 0.000184 |
+| ogris_nstvb_inv_x1 | 1 | 330.9 | 242.3 | 286.6 | 800.6 | 463.0 | 6.138 | 438.1 / 365.7 (A=0, A=1) | 31.45 | 4.84 (out, A=0) | 0.13 ($3-Y) | 8.76e-05 |
+| ogris_nstvb_inv_x2 | 2 | 340.7 | 228.1 | 284.4 | 757.9 | 448.7 | 8.635 | 510.4 / 440.0 (A=0, A=1) | 33.87 | 7.04 (out, A=0) | 0.13 ($6-Y) | 8.46e-05 |
+| ogris_nstvb_inv_x4 | 4 | 329.9 | 227.4 | 278.6 | 758.9 | 452.8 | 16.737 | 1020.4 / 879.5 (A=0, A=1) | 58.06 | 11.90 (out, A=0) | 0.13 ($6-Y) | 4.4e-05 |
+| ogris_nstvb_inv_x8 | 8 | 326.2 | 224.2 | 275.2 | 749.1 | 446.7 | 33.036 | 2040.6 / 1759.0 (A=0, A=1) | 101.61 | 21.59 (out, A=0) | 0.13 ($4-Y) | 2.34e-05 |
+| sg13g2_inv_1 (kit) | 1 | 92.6 | 82.7 | 87.6 | 134.5 | 102.7 | 2.155 | 133.0 / 470.8 (A=0, A=1) | 5.44 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_2 (kit) | 2 | 89.6 | 80.1 | 84.8 | 129.0 | 100.4 | 4.152 | 265.7 / 941.5 (A=0, A=1) | 7.26 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_4 (kit) | 4 | 89.4 | 79.9 | 84.6 | 130.2 | 101.3 | 8.352 | 531.3 / 1883.0 (A=0, A=1) | 10.89 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_8 (kit) | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.511 | 1062.6 / 3766.0 (A=0, A=1) | 18.14 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
 
 OGRIS CMOS against the kit cell of the same drive at ss (goal: delay within 5 %, leakage not higher in any input state, to 0.1 %):
 
 | drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within 5 % | leakage per state ours / kit [pW] | leakage not higher |
 |---|---|---|---|---|---|---|---|
-| 1 | ogris_cmos_inv_x1 | sg13g2_inv_1 | 88.4 / 87.6 | +0.9 % | yes | 151.4 / 470.8 / 151.4 / 470.8 | yes |
-| 2 | ogris_cmos_inv_x2 | sg13g2_inv_2 | 85.0 / 84.8 | +0.2 % | yes | 302.5 / 941.5 / 302.5 / 941.5 | yes |
-| 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 84.5 / 84.6 | -0.1 % | yes | 605.0 / 1883.0 / 605.0 / 1883.0 | yes |
-| 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 84.1 / 84.1 | +0.0 % | yes | 1210.1 / 3766.0 / 1210.1 / 3766.0 | yes |
+| 1 | ogris_cmos_inv_x1 | sg13g2_inv_1 | 88.4 / 87.6 | +0.9 % | yes | 133.0 / 470.8 / 133.0 / 470.8 | yes |
+| 2 | ogris_cmos_inv_x2 | sg13g2_inv_2 | 85.0 / 84.8 | +0.2 % | yes | 265.7 / 941.5 / 265.7 / 941.5 | yes |
+| 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 84.5 / 84.6 | -0.1 % | yes | 531.3 / 1883.0 / 531.3 / 1883.0 | yes |
+| 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 84.1 / 84.1 | +0.0 % | yes | 1062.6 / 3766.0 / 1062.6 / 3766.0 | yes |
 
-(this corner's table took 1 s in build/, re-running what was not cached)
+(this corner's table took 37 s in build/, re-running what was not cached)
