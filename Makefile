@@ -10,11 +10,16 @@ export TMPDIR ?= /tmp
 # ngspice is built with OpenMP: busy-waiting threads slow parallel decks ~25x on 2 cores
 export OMP_WAIT_POLICY ?= PASSIVE
 
-.PHONY: all cells test schematics clean
-all: cells
+.PHONY: all cells test schematics clean datasheets
+all: cells datasheets
 
 cells: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/ogris build --all
+
+# one datasheet per inverter (charge study, MC, DC, pictures) into build/datasheets/
+DATASHEET_CELLS = $(foreach t,cmos st nstvb,$(foreach d,1 2 4 8,ogris_$(t)_inv_x$(d)))
+datasheets: cells
+	for c in $(DATASHEET_CELLS); do $(VENV)/bin/ogris datasheet $$c || exit 1; done
 
 test: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/python -m pytest -q -ra tests
