@@ -19,11 +19,8 @@ def _cols(sites, ncols, pins=()):
     lo, hi = EDGE + COL_HALF, W - EDGE - COL_HALF - (ncols - 1) * GATE_PITCH
     centre = (W - span) // 2 + COL_HALF
 
-    def hit(x, h):
-        return abs((x + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= h - 20
-
     def on_track(x0):   # a pin given as a tuple of column indices may take any of them
-        return all(any(hit(x0 + i * GATE_PITCH, h) for i in (ix if isinstance(ix, tuple) else (ix,)))
+        return all(any(_on_track(x0 + i * GATE_PITCH, h) for i in (ix if isinstance(ix, tuple) else (ix,)))
                    for ix, h in pins)
     for d in range(0, hi - lo + 1, 5):
         for x0 in (centre - d, centre + d):
@@ -50,13 +47,9 @@ def _finger_widths(cell):
     return wn, wp
 
 
-def inverter(cell):
-    """CMOS inverter of `fingers` fingers: S G D G S ..., sources on the rails, drains joined."""
-    ng = cell.params["fingers"]
-    wn, wp = _finger_widths(cell)
-    sites, cols = _place(ng + 1, [(0, PADM1 // 2), (1, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
+def _stage(cv, cols, wn, wp):
+    """One CMOS inverter stage on columns S D S D ...: sources on the rails, each drain column from
+    the NMOS to the PMOS drain, drains joined on TRACK_HI. Returns (drain xs, NMOS span, PMOS span)."""
     ny = mos_row(cv, False, cols, wn)
     py = mos_row(cv, True, cols, wp)
     nspan, pspan = contact_span(*ny), contact_span(*py)
@@ -70,6 +63,21 @@ def inverter(cell):
     if len(drains) > 1:
         cv.box("Metal1.drawing", drains[0] - M1W // 2, TRACK_HI - M1W // 2,
                drains[-1] + M1W // 2, TRACK_HI + M1W // 2)
+    return drains, nspan, pspan
+
+
+def _on_track(x, half):
+    return abs((x + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= half - 20
+
+
+def inverter(cell):
+    """CMOS inverter of `fingers` fingers: S G D G S ..., the input pin on the first source column."""
+    ng = cell.params["fingers"]
+    wn, wp = _finger_widths(cell)
+    sites, cols = _place(ng + 1, [(0, PADM1 // 2), (1, M1W // 2)])
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    drains, nspan, pspan = _stage(cv, cols, wn, wp)
     # input: poly contacts at the first source column, joined by a vertical Metal1 pin
     xa = cols[0]
     m1_pin(cv, "A", xa - PADM1 // 2, pad_y(False) - PADM1 // 2, xa + PADM1 // 2, pad_y(True) + PADM1 // 2)
@@ -82,8 +90,8 @@ def inverter(cell):
 def buffer(cell):
     """Two-stage CMOS buffer: stage 1 (f1 fingers, input A) drives n1, stage 2 (n fingers) drives X.
 
-    Each stage is laid out as the inverter (sources on the rails, drains joined on TRACK_HI); n1
-    runs on TRACK_LO from stage 1's last drain to stage 2's gate-pad column (its first source)."""
+    Each stage is laid out as the inverter; n1 runs on TRACK_LO from stage 1's last drain to
+    stage 2's gate-pad column (its first source)."""
     f1, n = cell.params["stage1"], cell.params["fingers"]
     wn, wp = _finger_widths(cell)
     k = f1 + 1                                  # stage 2 starts at column k
@@ -92,29 +100,14 @@ def buffer(cell):
     cv = Canvas(cell.name)
     template(cv, sites)
     pn, pp = pad_y(False), pad_y(True)
-    for stage, (cs, net_in) in enumerate(((cols[:k], "A"), (cols[k:], "n1"))):
-        ny = mos_row(cv, False, cs, wn)
-        py = mos_row(cv, True, cs, wp)
-        nspan, pspan = contact_span(*ny), contact_span(*py)
-        for i, x in enumerate(cs):
-            if i % 2 == 0:
-                column_m1(cv, x, 0, nspan[1])
-                column_m1(cv, x, pspan[0], H)
-            else:
-                column_m1(cv, x, nspan[0], pspan[1])
-        drains = cs[1::2]
-        if len(drains) > 1:
-            cv.box("Metal1.drawing", drains[0] - M1W // 2, TRACK_HI - M1W // 2,
-                   drains[-1] + M1W // 2, TRACK_HI + M1W // 2)
-        x0 = cs[0]
-        if stage == 0:
-            m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
-            last_drain = drains[-1]
-        else:
-            column_m1(cv, x0, pn - PADM1 // 2, pp + PADM1 // 2, PADM1)
-            cv.box("Metal1.drawing", last_drain - M1W // 2, TRACK_LO - M1W // 2, x0, TRACK_LO + M1W // 2)
-            xo = next(x for x in drains if abs((x + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= M1W // 2 - 20)
-            m1_pin(cv, "X", xo - M1W // 2, nspan[0], xo + M1W // 2, pspan[1])
+    d1, _, _ = _stage(cv, cols[:k], wn, wp)
+    d2, nspan, pspan = _stage(cv, cols[k:], wn, wp)
+    x0, x1 = cols[0], cols[k]
+    m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
+    column_m1(cv, x1, pn - PADM1 // 2, pp + PADM1 // 2, PADM1)
+    cv.box("Metal1.drawing", d1[-1] - M1W // 2, TRACK_LO - M1W // 2, x1, TRACK_LO + M1W // 2)
+    xo = next(x for x in d2 if _on_track(x, M1W // 2))
+    m1_pin(cv, "X", xo - M1W // 2, nspan[0], xo + M1W // 2, pspan[1])
     _supply_labels(cv, sites)
     return cv
 
