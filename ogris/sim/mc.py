@@ -14,7 +14,6 @@ default_rng(seed) in the caller and do not depend on the number of worker proces
 
     python -m ogris.sim.mc stinv_x1 --samples 200 --corner tt --seed 1
 """
-import argparse
 import math
 import secrets
 import sys
@@ -167,12 +166,8 @@ def add_parser(subparsers):
 
 
 def run(args):
-    from ..cells import resolve
     try:
-        cell = resolve(args.cell)
-        spice.corner(args.corner)
-        if cell.function not in ("inv", "buf", "clkbuf") or not cell.devices:
-            raise ValueError(f"{cell.name} is a {cell.function} cell; mc takes inverters and buffers")
+        cell = Q.struck_cell(args.cell, args.corner, "mc")
         if args.jobs is not None and args.jobs < 1:
             raise ValueError(f"--jobs must be >= 1 (got {args.jobs})")
         r = mc(cell, args.corner, args.samples, args.seed, args.spread, not args.schematic, args.jobs,
@@ -192,11 +187,8 @@ def run(args):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m ogris.sim.mc")
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    add_parser(sub)
-    args = ap.parse_args(["mc", *(sys.argv[1:] if argv is None else argv)])
-    return args.func(args)
+    from ..cli import module_main
+    return module_main(sys.modules[__name__], "mc", argv)
 
 
 if __name__ == "__main__":

@@ -875,6 +875,16 @@ def pulse_from(args):
                       None if args.t_d1 is None else _ps(args.t_d1), None if args.t_d2 is None else _ps(args.t_d2))
 
 
+def struck_cell(name, corner, cmd):
+    """The cell record of a charge-study command's cell argument; one-line errors for bad input."""
+    from ..cells import resolve
+    cell = resolve(name)
+    spice.corner(corner)
+    if cell.function not in ("inv", "buf", "clkbuf") or not cell.devices:
+        raise ValueError(f"{cell.name} is a {cell.function} cell; {cmd} takes inverters and buffers")
+    return cell
+
+
 def add_parser(subparsers):
     p = subparsers.add_parser("qcrit", help="critical charge (fC) per node and stored state",
                               description="Critical charge of a cell's nodes by double-exponential current "
@@ -893,10 +903,7 @@ def run(args):
     """The qcrit command; 0 on success, 2 on bad input or a failed simulation (one-line error)."""
     from ..cells import resolve
     try:
-        cell = resolve(args.cell)
-        spice.corner(args.corner)
-        if cell.function not in ("inv", "buf", "clkbuf") or not cell.devices:
-            raise ValueError(f"{cell.name} is a {cell.function} cell; qcrit takes inverters and buffers")
+        cell = struck_cell(args.cell, args.corner, "qcrit")
         nodes = check_nodes(cell, args.node)
         pulse = pulse_from(args)
         if args.jobs is not None and args.jobs < 1:

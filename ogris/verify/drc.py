@@ -4,9 +4,6 @@ The verdict comes from counting the markers in the .lyrdb, never from the exit c
 Many cells are checked in one run: they are placed apart in one layout and each marker
 is attributed to the cell whose placement holds it.
 """
-import os
-import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -14,7 +11,7 @@ import klayout.db as kdb
 import klayout.rdb as krdb
 
 from .. import tech
-from .tools import kit_python, run_tool
+from .tools import fresh_dir, kit_python, run_tool
 
 
 @dataclass
@@ -57,10 +54,7 @@ def parse_lyrdb(path):
 
 def run_drc(gds, top, run_dir):
     """Run the kit's DRC on one top cell; return the parsed result."""
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = fresh_dir(run_dir)
     script = tech.techdir() / "klayout/tech/drc/run_drc.py"
     run_tool([kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
               f"--run_dir={run_dir}", "--no_density"], run_dir / "drc.out", "kit DRC", ok=(0, 1))

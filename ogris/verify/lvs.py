@@ -4,14 +4,13 @@ run_lvs.py exits 0 on a mismatch, so the exit code proves nothing: a cell matche
 the log says the netlists match AND the lvsdb cross-reference has every circuit, pin, net and
 device pair in state Match AND every schematic pin is paired with a layout pin of its name.
 """
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import tech
-from .tools import kit_python, run_tool
+from .tools import fresh_dir, kit_python, run_tool
 
 CONGRATS = "Congratulations! Netlists match."
 
@@ -72,10 +71,7 @@ def parse(run_dir, top):
 
 
 def run_lvs(gds, netlist, top, run_dir):
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = fresh_dir(run_dir)
     script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
     run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
               f"--topcell={top}", f"--run_dir={run_dir}"], run_dir / "lvs.out", "kit LVS", ok=(0, 1))

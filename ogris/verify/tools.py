@@ -36,3 +36,12 @@ def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=3600):
     if p.returncode not in ok:
         raise RuntimeError(f"{what}: exit code {p.returncode} (log {log})")
     return p.returncode
+
+
+def fresh_dir(path):
+    """An empty run directory at `path` (a previous run's files removed)."""
+    path = Path(path)
+    if path.exists():
+        shutil.rmtree(path)
+    path.mkdir(parents=True)
+    return path

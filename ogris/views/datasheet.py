@@ -7,7 +7,6 @@ and the Monte Carlo flip probability at tt (ogris.sim.qcrit, ogris.sim.mc; metho
 
     python -m ogris.views.datasheet stinv_x1 [--schematic] [--samples 200] [--seed 1]
 """
-import argparse
 import datetime
 import os
 import shutil
@@ -279,11 +278,8 @@ def run(args):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m ogris.views.datasheet")
-    sub = ap.add_subparsers(dest="cmd", required=True)
-    add_parser(sub)
-    args = ap.parse_args(["datasheet", *(sys.argv[1:] if argv is None else argv)])
-    return args.func(args)
+    from ..cli import module_main
+    return module_main(sys.modules[__name__], "datasheet", argv)
 
 
 if __name__ == "__main__":
