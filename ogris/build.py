@@ -15,6 +15,8 @@ from . import tech
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(os.environ.get("OGRIS_BUILD", ROOT / "build"))
 TAP = "ogris_tap"
+# cells every QA run places beside the cells built (tap and fill cells, as a placer inserts them)
+QA_CELLS = (TAP, "ogris_fill_1", "ogris_fill_2", "ogris_fill_4")
 
 
 @dataclass
@@ -72,7 +74,7 @@ def front(name):
 
 def drc_stage(names, abutment):
     from .verify.drc import check_many, qa_layout
-    paths = [gds_path(n) for n in sorted(set(names) | {TAP})]
+    paths = [gds_path(n) for n in sorted(set(names) | set(QA_CELLS))]
     missing = [str(p) for p in paths if not p.exists()]
     if missing:
         raise RuntimeError(f"DRC needs layouts that were not built: {', '.join(missing)}")
@@ -106,9 +108,10 @@ def build(names, jobs=None, abutment=True, echo=print):
         with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
             for rep in ex.map(front, names):
                 reports[rep.name] = rep
-    if TAP not in names:           # the tap cell frames every cell in the DRC run
-        from .layout import build_gds
-        build_gds(TAP, BUILD / "gds")
+    for n in QA_CELLS:             # placed beside the cells in the QA rows
+        if n not in names:
+            from .layout import build_gds
+            build_gds(n, BUILD / "gds")
     built = [n for n, r in reports.items() if any(s[0] == "layout" and s[1] for s in r.steps)]
     drc = None
     if built:
@@ -127,7 +130,7 @@ def build(names, jobs=None, abutment=True, echo=print):
         for stage, sok, fig in reports[n].steps:
             echo(f"{n:24s} {stage:8s} {'ok  ' if sok else 'FAIL'} {fig}")
     if drc is not None:
-        extra = {k: v for k, v in drc.by_cell.items() if k not in names and k != TAP}
+        extra = {k: v for k, v in drc.by_cell.items() if k not in names and k not in QA_CELLS}
         for k, v in extra.items():
             if k == "(elsewhere)" and not v:
                 continue

@@ -32,20 +32,18 @@ NSTVB_PINS = ST_PINS + (("VDD1", "inout"),)
 # 2 x 600/900 only equals it (schematic netlists, tt: 16.5 vs 17.0 fC); 2 x 740/1120 gives
 # 19.6 fC (tt) / 13.2 fC (ss) against 17.0 / 11.2 fC for ogris_cmos_inv_x1 -- the smallest of
 # the sizes tried that keeps ST above CMOS. ST_STACK = stacked fingers per drive.
-# x8 cannot take 16 stacked fingers: its stack would run 17 um between contacts of the
-# ring strips (LU.d allows 6 um each way), so it takes 10 fingers of the template's widest
-# devices (1000/1220 nm: 0.84/0.68 of the x8 CMOS widths).
+# x8 takes 16 stacked fingers like the others (since the row template ties under the rails in
+# every cell, no ring strip limits a cell's width).
 ST_W = {"MP1": 1120, "MP2": 1120, "MN3": 740, "MN4": 740, "MN5": 300, "MP6": 300}
 ST_STACK = 2
-ST_X8 = ({"MP1": 1220, "MP2": 1220, "MN3": 1000, "MN4": 1000}, 10)
 NSTVB_W = {"MN1": 300, "MN2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MN6": 300,
            "MN7": 600, "MN8": 300, "MP9": 300, "MP10": 300}
 
 
 def st_devices(n, w=None):
-    w = {**ST_W, **(ST_X8[0] if n == 8 else {}), **(w or {})}
+    w = {**ST_W, **(w or {})}
     Dev, N, P = _reg().Dev, _reg().N, _reg().P
-    s = ST_X8[1] if n == 8 else ST_STACK * n
+    s = ST_STACK * n
     return (Dev("MP1", P, "nx", "A", "VDD", "VDD", w["MP1"], s),
             Dev("MP2", P, "Y", "A", "nx", "VDD", w["MP2"], s),
             Dev("MN3", N, "Y", "A", "ny", "VSS", w["MN3"], s),

@@ -93,10 +93,15 @@ def netlist(cell, outdir, lvs=True, sch=None):
     fname = f"{cell.name}.cdl" if lvs else f"{cell.name}.spice"
     tcl = ("set lvs_netlist 1; " if lvs else "") + "set top_is_subckt 1"
     with tempfile.TemporaryDirectory(dir=outdir, prefix=".xschem.") as tmp:
+        # xschem creates its user folder ~/.xschem at start-up; xschem processes started together
+        # on a machine without it race to create it and the losers exit 1 without a message.
+        # Each run gets a HOME of its own (empty, private), so no run depends on or races for
+        # the user's HOME.
+        env = dict(os.environ, HOME=tmp)
         try:
             r = subprocess.run(["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "-o", tmp,
                                 "-N", fname, "--tcl", tcl, str(sch)],
-                               capture_output=True, text=True, timeout=120, cwd=tmp)
+                               capture_output=True, text=True, timeout=120, cwd=tmp, env=env)
         except (OSError, subprocess.TimeoutExpired) as e:
             raise RuntimeError(f"{cell.name}: xschem failed to run: {e}") from None
         if r.returncode:

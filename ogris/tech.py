@@ -61,6 +61,7 @@ RULES = {
     "M1_b": 180,    # Metal1 space
     "M1_c1": 50,    # Metal1 end-cap enclosure of Cont
     "M1_d": 90000,  # Metal1 area, nm^2 (0.09 um^2)
+    "pSD_k": 250000,  # pSD area, nm^2 (0.25 um^2)
     "V1_a": 190,    # Via1 size
     "V1_b": 220,    # Via1 space
     "V1_c1": 50,    # Metal1 end-cap enclosure of Via1
@@ -69,7 +70,7 @@ RULES = {
 }
 # Kit keys that differ from ours (Metal2 rules are the generic Mn rules there).
 KIT_KEY = {"M2_a": "Mn_a", "M2_b": "Mn_b"}
-AREA_RULES = {"M1_d"}  # values in nm^2
+AREA_RULES = {"M1_d", "pSD_k"}  # values in nm^2
 
 # Row template (nm)
 SITE_NAME = "ogris12t"

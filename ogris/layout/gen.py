@@ -148,8 +148,8 @@ def tie(cell):
 
 
 def tap_leg(cv, xl, xr):
-    """Contacted vertical legs closing the P+ and N+ rings between xl and xr (a tap cell's
-    extent, or a gap left for it inside a wide cell; the PMOS implant must leave the gap open)."""
+    """Contacted vertical tie legs between xl and xr: a P+ leg up from the VSS tie strip and an
+    N+ leg down from the VDD tie strip (the PMOS implant must leave the gap open)."""
     # the leg implant keeps pSD.d from a neighbour's N+Activ (at EDGE) and half of pSD.b from
     # the edge, so that two tap cells may also abut
     ov = max(R["pSD_d"] - EDGE, (R["pSD_b"] + 1) // 2)
@@ -174,7 +174,8 @@ TAP_W = 2 * tech.SITE_W
 
 
 def tap(cell):
-    """Tap cell: closes the P+ and N+ rings with contacted vertical legs."""
+    """Tap cell: contacted substrate and NWell tie legs. Not needed by the placement rule (every
+    cell ties under its rails); kept for flows that insert a well-tap cell."""
     sites = cell.params["sites"]
     cv = Canvas(cell.name)
     W = template(cv, sites, psd_gaps=[(0, row.row_width(sites))])
@@ -229,20 +230,9 @@ def st(cell):
     dev = {d.name: d for d in cell.devices}
     n, fb = dev["MN3"].ng, dev["MN5"].ng          # stacked fingers, feedback fingers
     ncols = 2 * n + 2 * fb + 3
-    # cells wider than about the tap pitch carry a tap leg of their own between piece A and piece B
-    # (LU.d/LU.d1: tie Activ at most 6 um from a contact); it takes the room of 2 more columns
-    leg = sites_for(ncols) * tech.SITE_W > 11000
-    sites, c = _place(ncols + 2 * leg, [(0, PADM1 // 2), (2, M1W // 2)])
-    gaps = []
-    if leg:
-        k = 2 * n + 1
-        xl, xr = c[k - 1] + COL_HALF + EDGE, c[k + 2] - COL_HALF - EDGE
-        c = c[:k] + c[k + 2:]
-        gaps = [(xl, xr)]
+    sites, c = _place(ncols, [(0, PADM1 // 2), (2, M1W // 2)])
     cv = Canvas(cell.name)
-    template(cv, sites, psd_gaps=gaps)
-    for xl, xr in gaps:
-        tap_leg(cv, xl, xr)
+    template(cv, sites)
     pn, pp = pad_y(False), pad_y(True)
     a_cols = c[:2 * n + 1]
     nb = c[2 * n + 1:2 * n + fb + 2]

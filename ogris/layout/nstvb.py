@@ -27,6 +27,7 @@ tie; bb Metal2 2110 from the island to MN7.
 from .. import tech
 from .draw import Canvas, cont, m1_pin
 from .gen import GENERATORS, _supply_labels
+from .row import rails_and_ties
 
 R = tech.RULES
 H = tech.ROW_H
@@ -317,16 +318,8 @@ def _cont_ys(y0, y1):
 def _frame(cv, W):
     """Rails, bottom P+ strip (VSS), top N+ strip (VDD) in a thin NWell band, VDD1 track, boundary."""
     cv.box("prBoundary.boundary", 0, 0, W, H)
-    cv.box("Metal1.drawing", 0, -tech.RAIL_W // 2, W, tech.RAIL_W // 2)
-    cv.box("Metal1.drawing", 0, H - tech.RAIL_W // 2, W, H + tech.RAIL_W // 2)
-    cv.box("Activ.drawing", 0, -STRIP // 2, W, STRIP // 2)
-    cv.box("pSD.drawing", -R["pSD_c1"], -STRIP // 2 - R["pSD_c1"], W + R["pSD_c1"], STRIP // 2 + R["pSD_c1"])
-    cv.box("Activ.drawing", 0, H - STRIP // 2, W, H + STRIP // 2)
+    rails_and_ties(cv, W)
     cv.box("NWell.drawing", -R["NW_e"], NWTOP_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
-    for i in range(W // SITE):
-        x = i * SITE + SITE // 2
-        cont(cv, x, 0)
-        cont(cv, x, H)
     # VDD1: its own Metal2 track over the full height, lined up across abutting and flipped cells.
     # Width: at most 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b.
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2

@@ -1,18 +1,21 @@
 """The OGRIS 12-track row template (5.04 um on a 0.48 um site) and the MOS row primitive.
 
-Floorplan, bottom to top (nm; every y is fixed so that rails, rings and wells line up in
+Floorplan, bottom to top (nm; every y is fixed so that rails, ties and wells line up in
 every cell, left-right and in flipped rows):
 
-  VSS rail (Metal1, centred on y=0) over the P+ ring's bottom strip (contacted)
+  VSS rail (Metal1, centred on y=0) over the P+ substrate tie strip, contacted at every site
   NMOS Activ from y=NY0 up (width <= WN_MAX), gate pads above it (poly bar at NPAD)
-  P+ ring top strip (pSD Activ)                                   -- closed in the tap cell
-  NWell edge; N+ ring bottom strip (Activ in NWell)               -- closed in the tap cell
+  middle Metal1 channel (TRACK_LO, TRACK_HI); NWell edge at NW_Y
   PMOS gate pads (poly bar at PPAD), PMOS Activ from y=PY0 up (width <= WP_MAX)
-  N+ ring top strip (contacted) under the VDD rail, centred on y=ROW_H
+  N+ NWell tie strip under the VDD rail, contacted at every site, centred on y=ROW_H
 
-The rings are horizontal Activ strips that run edge to edge through every cell, so they
-continue across abutting cells; the tap cell draws the vertical legs that close them.
-Every device Activ keeps Act.b/2 from the cell edge, so any two cells abut.
+The placement rule that follows: every cell ties its substrate and its well under its own
+rails at every site, as the kit's own cells do, and the tie strips, rails, NWell and PMOS
+implant run edge to edge; no other Activ comes nearer than Act.b/2 to a cell edge. So cells
+abut in any order and orientation, fill cells of any width between them, rows flipped, and no
+tap cell is needed (LU.a/LU.b: every device is within 5 um of a tie; LU.d/LU.d1: a tie
+contact every 0.48 um). The tap cell remains for flows that insert one (`tapcell`).
+(PSTRIP_Y, NSTRIP_Y: the reach of the tap cell's contacted legs.)
 """
 from .. import tech
 from .draw import cont, cont_positions
@@ -60,22 +63,12 @@ def sites_for(ncols, extra=0):
 
 
 def template(cv, sites, psd_gaps=()):
-    """Rails, ring strips, wells, PMOS implant and boundary of a cell `sites` wide."""
+    """Rails, tie strips, wells, PMOS implant and boundary of a cell `sites` wide."""
     W = row_width(sites)
     # boundary
     cv.box("prBoundary.boundary", 0, 0, W, H)
-    # rails
-    cv.box("Metal1.drawing", 0, -tech.RAIL_W // 2, W, tech.RAIL_W // 2)
-    cv.box("Metal1.drawing", 0, H - tech.RAIL_W // 2, W, H + tech.RAIL_W // 2)
-    # P+ ring: bottom strip (contacted to VSS) and top strip
-    cv.box("Activ.drawing", 0, -STRIP // 2, W, STRIP // 2)
-    cv.box("pSD.drawing", -R["pSD_c1"], -STRIP // 2 - R["pSD_c1"], W + R["pSD_c1"], STRIP // 2 + R["pSD_c1"])
-    cv.box("Activ.drawing", 0, PSTRIP_Y, W, PSTRIP_Y + MID_W)
-    cv.box("pSD.drawing", -R["pSD_c1"], PSTRIP_Y - 80, W + R["pSD_c1"], PSTRIP_Y - 80 + R["pSD_a"])
-    # N+ ring in NWell: bottom strip and top strip (contacted to VDD)
+    rails_and_ties(cv, W)
     cv.box("NWell.drawing", -R["NW_e"], NW_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
-    cv.box("Activ.drawing", 0, NSTRIP_Y, W, NSTRIP_Y + MID_W)
-    cv.box("Activ.drawing", 0, H - STRIP // 2, W, H + STRIP // 2)
     # PMOS implant: edge to edge and past it, so that abutting cells merge
     ov = R["pSD_c"] - EDGE   # 75: so P+ Activ at EDGE from the edge keeps pSD.c
     # psd_gaps: x ranges kept free of it for tap legs (the implant stops ov inside them)
@@ -85,11 +78,26 @@ def template(cv, sites, psd_gaps=()):
     for x1, x2 in zip(edges[::2], edges[1::2]):
         if x2 > x1:
             cv.box("pSD.drawing", x1, PSD_P_Y, x2, PSD_P_TOP)
-    for i in range(sites):
+    return W
+
+
+# the tie implant runs this far past the cell edges: a lone one-site cell still has pSD.k area
+_PSD_TIE_H = STRIP + 2 * R["pSD_c1"]
+PSD_TIE_OV = max(R["pSD_c1"], -(-(-(-R["pSD_k"] // _PSD_TIE_H) - tech.SITE_W) // 20) * 10)
+
+
+def rails_and_ties(cv, W):
+    """Both rails and the tie strips under them (every cell, every family): the P+ substrate tie
+    under VSS and the N+ NWell tie under VDD (its NWell is the caller's), contacted at every site."""
+    cv.box("Metal1.drawing", 0, -tech.RAIL_W // 2, W, tech.RAIL_W // 2)
+    cv.box("Metal1.drawing", 0, H - tech.RAIL_W // 2, W, H + tech.RAIL_W // 2)
+    cv.box("Activ.drawing", 0, -STRIP // 2, W, STRIP // 2)
+    cv.box("pSD.drawing", -PSD_TIE_OV, -_PSD_TIE_H // 2, W + PSD_TIE_OV, _PSD_TIE_H // 2)
+    cv.box("Activ.drawing", 0, H - STRIP // 2, W, H + STRIP // 2)
+    for i in range(W // tech.SITE_W):
         x = i * tech.SITE_W + tech.SITE_W // 2
         cont(cv, x, 0)
         cont(cv, x, H)
-    return W
 
 
 def mos_row(cv, pmos, cols, w, contacted=None, pad_cols=None, split=None):

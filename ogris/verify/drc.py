@@ -52,15 +52,28 @@ def parse_lyrdb(path):
     return counts, markers
 
 
+# klayout 0.30.8 crashes (SIGSEGV in a compound region operation of the sg13g2_maximal deck)
+# when run_drc.py gives it one thread per core on the QA layout (twice in two runs with 8
+# threads); one thread finished every time. Every rule still runs: only the thread count differs.
+DRC_THREADS = 1
+
+
 def run_drc(gds, top, run_dir):
     """Run the kit's DRC on one top cell; return the parsed result."""
     run_dir = fresh_dir(run_dir)
     script = tech.techdir() / "klayout/tech/drc/run_drc.py"
     run_tool([kit_python(), str(script), f"--path={gds}", f"--topcell={top}",
-              f"--run_dir={run_dir}", "--no_density"], run_dir / "drc.out", "kit DRC", ok=(0, 1))
-    dbs = sorted(run_dir.glob("*_full.lyrdb")) or sorted(run_dir.glob("*_main.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"kit DRC wrote no report database in {run_dir} (see drc.out)")
+              f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}"], run_dir / "drc.out", "kit DRC", ok=(0, 1))
+    # Both decks (main, sg13g2_maximal) run, so a finished run leaves the merged _full report.
+    # A deck whose klayout crashed leaves a traceback and no merged report: that is a failure,
+    # never a pass on the decks that did finish.
+    out = (run_dir / "drc.out").read_text(errors="replace")
+    if "Traceback" in out or "CalledProcessError" in out:
+        last = [ln for ln in out.splitlines() if ln.strip()][-1].strip()
+        raise RuntimeError(f"kit DRC crashed ({last[:160]}; see {run_dir / 'drc.out'})")
+    dbs = sorted(run_dir.glob("*_full.lyrdb"))
+    if len(dbs) != 1:
+        raise RuntimeError(f"kit DRC wrote no merged report (*_full.lyrdb) in {run_dir} (see drc.out)")
     counts, markers = parse_lyrdb(dbs[0])
     return DrcResult(top, counts, markers)
 
@@ -85,20 +98,16 @@ def check_many(layout, top, placements, run_dir):
     return res
 
 
-# The rings' inner strips are contacted only in the tap cells; LU.d/LU.d1 allow 6 um of tie
-# Activ beyond a contact, so ring contacts (tap legs) may be at most 12 um apart along a row.
-TAP_PITCH_UM = 11.5
-
-
-def _legs(cell):
-    """x (um, from the cell's left edge) of the contacted P+ legs that close the rings in a cell:
-    P+ Activ (Activ and pSD) that runs from the bottom strip to the top of the P+ ring."""
-    ly = cell.layout()
-    act = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer("Activ.drawing"))))
-    psd = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer("pSD.drawing"))))
-    x0 = _boundary(cell).left
-    return sorted((p.bbox().center().x * ly.dbu - x0) for p in (act & psd).decompose_convex_to_region().each()
-                  if p.bbox().height() > 1500 and p.bbox().width() < 2000)
+# Library QA as a placer sees it. The placement rule (README): cells of the ogris12t site abut in
+# any order and orientation, with fill cells of any width between them, rows alternately
+# flipped; no tap cell is needed (every cell ties substrate and well under its own rails).
+QA_SEED = 2026          # the random rows' seed (printed in their placement names)
+QA_RANDOM_ROWS = 8
+FILLS = ("ogris_fill_1", "ogris_fill_2", "ogris_fill_4")
+# rows a placer made that once failed (issue 8): (name, [(cell, mirrored), ...])
+DIRECTED = [("row_nstvb_fill1_nstvb", [("ogris_tap", False), ("ogris_nstvb_inv_x1", False),
+                                       ("ogris_fill_1", False), ("ogris_nstvb_inv_x1", True),
+                                       ("ogris_tap", False)])]
 
 
 def _boundary(cell):
@@ -107,11 +116,34 @@ def _boundary(cell):
     return cell.dbbox_per_layer(li) if li is not None else cell.dbbox()
 
 
-def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa", abutment=True):
-    """The library QA layout: every cell between two tap cells, spaced apart (placement named
-    after the cell), and an abutment array (placement "abutment"): one row per cell in which it
-    stands beside every cell, as drawn and mirrored, rows alternately flipped to share rails,
-    with tap cells at both ends of every row."""
+def random_rows(names, seed=QA_SEED, rows=QA_RANDOM_ROWS):
+    """Seeded random rows: each holds every cell once (fill and tap cells included) in random
+    order, each cell mirrored or not at random, a fill cell of random width between some pairs."""
+    import random
+    rng = random.Random(seed)
+    fills = [f for f in FILLS if f in names]
+    out = []
+    for _ in range(rows):
+        order = list(names)
+        rng.shuffle(order)
+        row = []
+        for n in order:
+            row.append((n, rng.random() < 0.5))
+            if fills and rng.random() < 0.3:
+                row.append((rng.choice(fills), False))
+        out.append(row)
+    return out
+
+
+def qa_layout(gds_paths, top="ogris_qa", abutment=True, seed=QA_SEED, rows=QA_RANDOM_ROWS,
+              directed=DIRECTED):
+    """The library QA layout. Placements (name -> box), each checked for zero markers:
+    - every cell alone, spaced apart (placement named after the cell);
+    - "abutment": one row per cell in which it stands beside every cell, as drawn and mirrored;
+    - "fill_sandwich": per cell, fill | cell | fill | cell mirrored | fill for each fill width;
+    - "random_s<seed>_r<k>": seeded random rows (random_rows);
+    - the directed rows (DIRECTED).
+    Rows of each group are stacked alternately flipped, so that neighbouring rows share rails."""
     ly = kdb.Layout()
     ly.dbu = tech.DBU_UM
     topc = ly.create_cell(top)
@@ -123,8 +155,6 @@ def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa", abutment=True):
         c = ly.create_cell(sc.name)
         c.copy_tree(sc)
         cells[sc.name] = c
-    if tap not in cells:
-        raise RuntimeError(f"library QA needs the tap cell {tap}")
     H = tech.ROW_H * tech.DBU_UM
 
     def place(name, x, y, mirror_x=False, flip=False):
@@ -142,43 +172,35 @@ def qa_layout(gds_paths, tap="ogris_tap", top="ogris_qa", abutment=True):
     x = 0.0
     names = sorted(cells)
     for n in names:
-        x0 = x
-        x += place(tap, x, 0)
-        x += place(n, x, 0)
-        x += place(tap, x, 0)
-        placements[n] = kdb.DBox(x0, -0.5, x, H + 0.5)
-        x += 6.0
+        w = place(n, x, 0)
+        placements[n] = kdb.DBox(x, -0.5, x + w, H + 0.5)
+        x += w + 6.0
     if not abutment:
         return ly, top, placements
-    y = 2 * H + 6.0
-    y0 = y
-    width = 0.0
-    legs = {n: _legs(c) for n, c in cells.items()}
-    for r, n in enumerate(names):
-        flip = r % 2 == 1
-        x = 0.0
-        x += place(tap, x, y, flip=flip)
-        last = x - tech.SITE_W * tech.DBU_UM      # x of the last ring contact (the tap's leg)
+    y = [2 * H + 6.0]
 
-        def put(name, mirror):
-            """Place a cell, after a tap cell if the rings would otherwise run more than
-            TAP_PITCH_UM between contacts (as a tap-cell placer would)."""
-            nonlocal x, last
-            w = _boundary(cells[name]).width()
-            first = x + (legs[name][0] if legs[name] else w + tech.SITE_W * tech.DBU_UM)
-            if first - last > TAP_PITCH_UM:
-                x += place(tap, x, y, flip=flip)
-                last = x - tech.SITE_W * tech.DBU_UM
-            x += place(name, x, y, mirror_x=mirror, flip=flip)
-            if legs[name]:
-                last = x - w + legs[name][-1]
+    def group(label, row_list):
+        """Stack rows (lists of (cell, mirrored)) alternately flipped; one placement box."""
+        y0, width = y[0], 0.0
+        for r, row in enumerate(row_list):
+            x = 0.0
+            for name, mirror in row:
+                x += place(name, x, y[0], mirror_x=mirror, flip=r % 2 == 1)
+            width = max(width, x)
+            y[0] += H
+        placements[label] = kdb.DBox(0, y0 - 0.5, width, y[0] + 0.5)
+        y[0] += H + 6.0
 
-        for k, other in enumerate(names):
-            put(n, k % 2 == 1)
-            put(other, k % 3 == 1)
-        put(n, True)
-        x += place(tap, x, y, flip=flip)
-        width = max(width, x)
-        y += H
-    placements["abutment"] = kdb.DBox(0, y0 - 0.5, width, y + 0.5)
+    group("abutment", [[(n, False)] + [p for k, o in enumerate(names)
+                                        for p in ((o, k % 3 == 1), (n, k % 2 == 0))]
+                       for n in names])
+    fills = [f for f in FILLS if f in cells]
+    if fills:
+        group("fill_sandwich", [[p for f in fills for p in ((f, False), (n, False), (f, False), (n, True))]
+                                + [(fills[0], False)] for n in names])
+    for k, row in enumerate(random_rows(names, seed, rows)):
+        group(f"random_s{seed}_r{k}", [row, row[::-1]])
+    for label, row in directed:
+        if all(n in cells for n, _ in row):
+            group(label, [row])
     return ly, top, placements

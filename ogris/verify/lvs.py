@@ -75,4 +75,7 @@ def run_lvs(gds, netlist, top, run_dir):
     script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
     run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
               f"--topcell={top}", f"--run_dir={run_dir}"], run_dir / "lvs.out", "kit LVS", ok=(0, 1))
+    out = (run_dir / "lvs.out").read_text(errors="replace")
+    if "Traceback" in out or "execution failed" in out:
+        return LvsResult(top, False, [f"kit LVS crashed (see {run_dir / 'lvs.out'})"])
     return parse(run_dir, top)

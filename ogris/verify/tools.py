@@ -15,11 +15,15 @@ def kit_python():
     return exe
 
 
-def tool_env():
+def tool_env(home=None):
+    """Environment for a kit tool. `home`: a private folder used as HOME and KLAYOUT_HOME, so
+    that runs in parallel never share (or race to create) a tool's user folder."""
     env = dict(os.environ)
     env["PDK_ROOT"] = str(tech.pdk_root())
     env["PDK"] = "ihp-sg13g2"
-    env["KLAYOUT_HOME"] = env.get("KLAYOUT_HOME", "/tmp")
+    if home is not None:
+        Path(home).mkdir(parents=True, exist_ok=True)
+        env["HOME"] = env["KLAYOUT_HOME"] = str(home)
     return env
 
 
@@ -28,11 +32,15 @@ def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=3600):
     if shutil.which(cmd[0]) is None and not Path(cmd[0]).exists():
         raise RuntimeError(f"{what}: '{cmd[0]}' not found")
     Path(log).parent.mkdir(parents=True, exist_ok=True)
+    home = Path(log).parent / ".home"
     with open(log, "w") as f:
         try:
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=tool_env(), timeout=timeout)
+            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=tool_env(home),
+                               timeout=timeout)
         except subprocess.TimeoutExpired:
             raise RuntimeError(f"{what}: timed out after {timeout} s (log {log})")
+    if p.returncode < 0:
+        raise RuntimeError(f"{what}: killed by signal {-p.returncode} (log {log})")
     if p.returncode not in ok:
         raise RuntimeError(f"{what}: exit code {p.returncode} (log {log})")
     return p.returncode
