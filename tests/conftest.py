@@ -1,4 +1,6 @@
 import os
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -13,3 +15,11 @@ def built_library():
     lines = []
     ok, reports = build(cells.with_layout(), abutment=True, echo=lines.append)
     return ok, reports, lines
+
+
+def require(tool):
+    """A tool the project requires: its path, or a failure that names it (never a skip)."""
+    path = shutil.which(tool) or (tool if Path(tool).is_file() and os.access(tool, os.X_OK) else None)
+    if path is None:
+        pytest.fail(f"required tool '{tool}' is not installed (not on PATH)", pytrace=False)
+    return path

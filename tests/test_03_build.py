@@ -1,7 +1,9 @@
-"""Every cell rebuilt from source is DRC-clean (between tap cells and in the abutment array) and
+"""Every cell rebuilt from source is DRC-clean (alone and in the QA rows: abutment array, fill
+sandwiches, seeded random rows, directed rows) and
 matches LVS; planted faults on copies are caught by the same checkers."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -182,8 +184,8 @@ def test_failing_klayout_is_one_line_error(tmp_path):
     env = dict(os.environ, PYTHON_EXE=str(fake), OGRIS_BUILD=str(tmp_path / "b"))
     p = _ogris("build", "inv_x1", env=env)
     assert p.returncode != 0
-    assert re.search(r"lvs\s+FAIL kit LVS: exit code 139", p.stdout), p.stdout
-    assert re.search(r"drc\s+FAIL kit DRC: exit code 139", p.stdout), p.stdout
+    assert re.search(r"lvs\s+FAIL kit LVS crashed: signal 11", p.stdout), p.stdout
+    assert re.search(r"drc\s+FAIL kit DRC crashed: signal 11", p.stdout), p.stdout
 
 
 def test_moved_contact_of_st_inner_node_fails_lvs(built_library, tmp_path):
@@ -205,3 +207,81 @@ def test_moved_contact_of_st_inner_node_fails_lvs(built_library, tmp_path):
                    tmp_path / "lvs_ok").match
     res = run_lvs(gds, netlist_path("ogris_st_inv_x1"), "ogris_st_inv_x1", tmp_path / "lvs")
     assert not res.match and res.problems
+
+
+def test_xschem_in_parallel_with_a_fresh_home(tmp_path):
+    """Six netlists at once on a machine where xschem never ran (an empty HOME): all succeed and
+    nothing is written to that HOME (each xschem run has a private one)."""
+    home = tmp_path / "home"
+    home.mkdir()
+    names = ["ogris_cmos_buf_x1", "ogris_cmos_buf_x2", "ogris_cmos_buf_x4", "ogris_cmos_clkbuf_x1",
+             "ogris_cmos_clkbuf_x2", "ogris_st_inv_x1"]
+    env = dict(os.environ, HOME=str(home), OGRIS_BUILD=str(tmp_path / "b"))
+    script = tmp_path / "par.py"
+    script.write_text("import sys\nfrom concurrent.futures import ProcessPoolExecutor\n"
+                      "from ogris.cells import CELLS\nfrom ogris.schematic import netlist\n"
+                      "def f(n):\n    return netlist(CELLS[n], sys.argv[1])\n"
+                      "if __name__ == '__main__':\n"
+                      f"    with ProcessPoolExecutor({len(names)}) as ex:\n"
+                      f"        print(len(list(ex.map(f, {names!r}))))\n")
+    p = subprocess.run([sys.executable, str(script), str(tmp_path / "out")], capture_output=True,
+                       text=True, env=env)
+    assert p.returncode == 0 and p.stdout.strip() == str(len(names)), p.stderr[-2000:]
+    assert sorted(f.name for f in (tmp_path / "out").glob("*.cdl")) == sorted(f"{n}.cdl" for n in names)
+    assert list(home.iterdir()) == []
+
+
+def test_crashing_klayout_fails_drc_and_lvs(tmp_path):
+    """A klayout killed by a signal in the maximal DRC deck and in LVS (the kit scripts write a
+    traceback and some reports) fails both stages with one line each, never a pass."""
+    real = shutil.which("klayout")
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "klayout").write_text(
+        "#!/bin/sh\ncase \"$*\" in *sg13g2_maximal.drc*|*.lvs*) kill -SEGV $$ ;; esac\n"
+        f"exec {real} \"$@\"\n")
+    (fake / "klayout").chmod(0o755)
+    env = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", OGRIS_BUILD=str(tmp_path / "b"))
+    p = _ogris("build", "inv_x1", env=env)
+    assert p.returncode != 0
+    assert re.search(r"lvs\s+FAIL kit LVS crashed", p.stdout), p.stdout
+    assert re.search(r"drc\s+FAIL kit DRC crashed", p.stdout), p.stdout
+
+
+def test_qa_rows_catch_a_broken_strip(built_library, tmp_path):
+    """Planted fault: a one-site fill cell that carries a piece of an Activ strip ending at its
+    edges (as the phase-1 template's inner ring strips did). Between two NST-VB inverters, as a
+    placer's fill insertion puts it, the QA row reports the sliver (Act.d, pSD.k)."""
+    from ogris.layout import row
+
+    def strip(ly, top):
+        y = row.PSTRIP_Y
+        top.shapes(ly.layer(*tech.layer("Activ.drawing"))).insert(kdb.Box(0, y, tech.SITE_W, y + 150))
+        top.shapes(ly.layer(*tech.layer("pSD.drawing"))).insert(
+            kdb.Box(-30, y - 80, tech.SITE_W + 30, y - 80 + 310))
+    bad = _faulty_copy("ogris_fill_1", "fault_fill_1", strip, tmp_path)
+    paths = [gds_path(n) for n in ("ogris_nstvb_inv_x1", "ogris_fill_1", "ogris_fill_2", "ogris_tap")] + [bad]
+    directed = [("planted", [("ogris_nstvb_inv_x1", False), ("fault_fill_1", False),
+                             ("ogris_nstvb_inv_x1", True)])]
+    ly, top, pl = qa_layout(paths, rows=2, directed=directed)
+    res = check_many(ly, top, pl, tmp_path / "drc")
+    assert res.by_cell["planted"].get("Act.d", 0) >= 1, res.by_cell
+    assert res.by_cell["planted"].get("pSD.k", 0) >= 1, res.by_cell
+    assert not res.by_cell["ogris_nstvb_inv_x1"], res.by_cell     # the cell alone stays clean
+
+
+def test_qa_rows_hold_every_cell(built_library):
+    """The seeded random rows hold every cell of the library (fill and tap cells too), both
+    orientations occur, and the directed row of issue 8 is among the QA placements."""
+    from ogris.build import QA_CELLS
+    from ogris.verify.drc import DIRECTED, QA_RANDOM_ROWS, QA_SEED, random_rows
+    names = sorted(set(ALL) | set(QA_CELLS))
+    rows = random_rows(names, QA_SEED, QA_RANDOM_ROWS)
+    assert len(rows) == QA_RANDOM_ROWS
+    for r in rows:
+        assert {n for n, _ in r} >= set(names)
+    assert {m for r in rows for _, m in r} == {True, False}
+    _, _, lines = built_library
+    for label, _ in DIRECTED:
+        assert any(l.startswith(label) and " ok " in l and "0 errors" in l for l in lines), lines
+    assert sum(l.startswith(f"random_s{QA_SEED}_r") and "0 errors" in l for l in lines) == QA_RANDOM_ROWS

@@ -4,14 +4,18 @@ Every hardened inverter shows hysteresis of at least HYST_MIN at tt; the NST-VB 
 reaches VDD within dc.VOH_MARGIN with the measured VDD1 applied; the planted fault (VDD1 tied
 to VDD) fails that check; an unknown corner is refused.
 """
-import shutil
-
 import pytest
+
+from conftest import require
 
 from ogris.cells import CELLS
 from ogris.sim import dc, spice, vdd1
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+
+
+@pytest.fixture(autouse=True)
+def _ngspice():
+    require("ngspice")
 
 HYST_MIN = 0.05   # V
 VOL_MAX = 0.05    # V

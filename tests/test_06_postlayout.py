@@ -18,6 +18,8 @@ from concurrent.futures import ProcessPoolExecutor
 import klayout.db as kdb
 import pytest
 
+from conftest import require
+
 from ogris import cells
 from ogris.cells import CELLS, Cell
 from ogris.sim import bench
@@ -153,8 +155,8 @@ def test_verilog_model_committed_and_simulates(tmp_path, name):
     text = verilog.module(cell)
     assert (verilog.VDIR / f"{name}.v").read_text() == text, "run python -m ogris.views.verilog"
     ins, outs, rows = verilog.truth_table(text)
-    if not shutil.which("iverilog"):
-        pytest.skip("iverilog not installed")
+    require("iverilog")
+    require("vvp")
     tb = [text, "module tb;", *(f"  reg {p};" for p in ins), *(f"  wire {p};" for p in outs),
           f"  {name} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});", "  initial begin"]
     for env, _ in rows:

@@ -13,12 +13,18 @@ import shutil
 import numpy as np
 import pytest
 
+from conftest import require
 from ogris.cells import CELLS
 from ogris.sim import mc as MC
 from ogris.sim import qcrit as Q
 from ogris.sim import spice
 
-ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+ngspice = pytest.mark.usefixtures("_ngspice")
+
+
+@pytest.fixture
+def _ngspice():
+    require("ngspice")
 JOBS = 2
 
 
@@ -87,7 +93,7 @@ def test_capacitor_charge_is_c_times_swing():
     """Flip = the node crosses VDD/2 from its rail: Qcrit must be C x VDD/2 within 2 %."""
     cases = [(c, False) for c in (1e-15, 4e-15, 16e-15, 64e-15)] + [(4e-15, True)]
     res = Q.pool_map(Q.solve, [_cap(c, up) for c, up in cases], JOBS)
-    for (c, up), (r,) in zip(cases, res):
+    for (c, up), (r,) in zip(cases, res, strict=True):
         want = c * 0.6 * 1e15
         print(f"C = {c * 1e15:g} fF {'up' if up else 'down'}: Qcrit {r['q']:.4f} fC, C x swing {want:.4f} fC, "
               f"delivered-charge error {r['q_err'] * 100:.3f} %, {r['sims']} sims")
@@ -207,29 +213,24 @@ def test_extracted_style_netlist_gives_the_schematic_answer():
     nl = Q.netlist_from_text(cell, text, "fake")
     a, _ = Q.qcrit(cell, "tt", ["out", "y"], jobs=JOBS, netlist=nl)
     b, _ = Q.qcrit(cell, "tt", ["out", "y"], jobs=JOBS, extracted=False)
-    for x, y in zip(a, b):
+    assert a
+    for x, y in zip(a, b, strict=True):
         assert (x.node, x.state, x.status) == (y.node, y.state, y.status)
         if x.status == "ok":
             assert x.q == pytest.approx(y.q, rel=Q.TOL)
 
 
-def _pex_ready():
-    try:
-        from ogris.verify import pex
-        return pex.KPEX.exists()
-    except ImportError:
-        return False
-
-
 @ngspice
-@pytest.mark.skipif(not _pex_ready(), reason="klayout-pex (.venv-pex/bin/kpex) not installed")
 def test_extracted_netlist_qcrit():
+    from ogris.verify import pex
+    require(str(pex.KPEX))
     cell = CELLS["ogris_st_inv_x1"]
     res, nl = Q.qcrit(cell, "tt", "all", jobs=JOBS, extracted=True)
     assert nl.source.startswith("extracted")
     assert set(nl.nets) == {"out", "x", "y"} and nl.nets["out"] == "Y"
     sch, _ = Q.qcrit(cell, "tt", "all", jobs=JOBS, extracted=False)
-    for a, b in zip(res, sch):
+    assert res
+    for a, b in zip(res, sch, strict=True):
         assert (a.node, a.state, a.stored, a.strike) == (b.node, b.state, b.stored, b.strike)
         if a.node == "out":
             assert a.status == b.status == "ok"

@@ -8,6 +8,8 @@ from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
+from conftest import require
+
 from ogris import cells
 from ogris.build import ROOT
 from ogris.views import liberty
@@ -37,8 +39,7 @@ def test_opensta_reads_library(tmp_path, corner):
     tcl.write_text(f"read_liberty {LIBS[corner]}\nread_verilog {v}\nlink_design chain\n"
                    "create_clock -name vclk -period 20\nset_input_delay 0 -clock vclk [get_ports a]\n"
                    "set_output_delay 0 -clock vclk [get_ports y]\nreport_checks -digits 4\n")
-    if shutil.which("sta") is None:
-        pytest.skip("OpenSTA not installed")
+    require("sta")
     p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
     out = p.stdout + p.stderr
     assert "Error" not in out, out

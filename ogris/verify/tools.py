@@ -39,8 +39,9 @@ def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=3600):
                                timeout=timeout)
         except subprocess.TimeoutExpired:
             raise RuntimeError(f"{what}: timed out after {timeout} s (log {log})")
-    if p.returncode < 0:
-        raise RuntimeError(f"{what}: killed by signal {-p.returncode} (log {log})")
+    sig = -p.returncode if p.returncode < 0 else p.returncode - 128 if p.returncode > 128 else 0
+    if sig:   # killed by a signal, or a shell passing on the code of a child killed so
+        raise RuntimeError(f"{what} crashed: signal {sig} (log {log})")
     if p.returncode not in ok:
         raise RuntimeError(f"{what}: exit code {p.returncode} (log {log})")
     return p.returncode

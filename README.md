@@ -48,27 +48,44 @@ half-written file is left (netlists and GDS are written to a temporary name and 
 
 12 Metal1 tracks of 0.42 µm: 5.04 µm high, on the site `ogris12t` of 0.48 µm. Metal1 rails
 0.44 µm wide centred on the cell edges (VSS at the bottom, VDD at the top), so flipped rows share
-them. A P+ guard ring (pSD Activ, contacted to VSS under the rail) runs below and above the NMOS
-devices and an N+ ring (Activ in NWell, contacted to VDD under the rail) below and above the PMOS
-devices. The ring strips run edge to edge through every cell and so continue across abutting
-cells, left-right and in flipped rows; the **tap cell** (`ogris_tap`, 2 sites) draws the contacted
-vertical legs that close both rings. Because the inner strips are contacted only in tap legs,
-the kit's latch-up rules LU.d/LU.d1 (at most 6 µm of tie Activ beyond a contact) ask for ring
-contacts at most 12 µm apart along a row: place tap cells so, and cells wider than 11 µm carry a
-tap leg of their own (`ogris_st_inv_x8`). The abutment array is built by that rule, so a pair
-too wide to share one tap interval gets a tap cell between its two cells, as a placer would. Every device Activ keeps
-Act.b/2 from the cell edge and the PMOS implant runs past the edges, so any two cells abut
-(tap cells too).
+them. Under the VSS rail a P+ substrate tie strip and under the VDD rail an N+ NWell tie strip
+run edge to edge through every cell, contacted at every site (as in the kit's own cells). No other
+Activ comes nearer than Act.b/2 (0.105 µm) to a cell edge; the NWell (VDD band), the PMOS implant
+and the tie implant run past the edges, so abutting cells merge them.
+
+**Placement rule.** Any placement of OGRIS cells on `ogris12t` rows is legal: cells in any
+order, each as drawn or mirrored, fill cells (`ogris_fill_1/2/4`) of any width between them,
+rows alternately flipped to share rails, and **no tap cell** — every cell ties substrate and
+well under its own rails (LU.a/LU.b: every device lies within 5 µm of a tie; LU.d/LU.d1: a tie
+contact every 0.48 µm), so no cell has a width limit. `ogris_tap` (contacted tie legs, 2 sites)
+remains for flows that insert one (OpenROAD `tapcell` at any distance). The kit's DRC decks stay
+the authority: the library QA below checks the rule with them.
+
+(Phase 1 had inner ring strips contacted only in tap legs; with them a filler between two cells
+that broke the strips left an Activ sliver, and cells wider than 11 µm could not sit between
+`tapcell` taps. See issue 8.)
 
 Utility cells: `ogris_tap`, `ogris_tiehi`/`ogris_tielo` (output from a transistor drain held by
 a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 
 ## Verification (run by `make test`)
 
-- Every cell with a layout is rebuilt from source; each sits between two tap cells in one kit DRC
-  run (`run_drc.py --no_density`, main and maximal decks, nothing disabled) together with the
-  abutment array (every cell beside every cell, as drawn and mirrored, rows alternately flipped);
-  zero markers are required per cell and on the array.
+- Every cell with a layout is rebuilt from source; one kit DRC run (`run_drc.py --no_density`,
+  main and maximal decks, nothing disabled) checks the library QA layout (`ogris/verify/drc.py`),
+  and zero markers are required on each of its placements:
+  - every cell alone;
+  - `abutment`: every cell beside every cell, as drawn and mirrored, rows alternately flipped;
+  - `fill_sandwich`: per cell, `fill | cell | fill | cell mirrored | fill` for each fill width;
+  - `random_s2026_r0..7`: 8 seeded random rows (seed 2026), each holding every cell (fill and tap
+    cells included) in random order and orientation with random fill cells, and the same row
+    reversed in the flipped row above;
+  - `row_nstvb_fill1_nstvb`: `tap | nstvb_inv_x1 | fill_1 | nstvb_inv_x1 mirrored | tap`, the row
+    that failed on the phase-1 template (Act.d 2, pSD.g 2, pSD.k 1).
+  A DRC deck whose klayout crashes (the kit script then writes a traceback and no merged
+  `_full.lyrdb`) fails with one line, as does a signal-killed LVS. KLayout 0.30.8 crashed (SIGSEGV)
+  in the maximal deck on the QA layout with one thread per core, so DRC runs with one thread.
+- xschem and KLayout run with a private HOME each, so parallel runs on a machine that never ran
+  them do not race for `~/.xschem`; `.ci/run` runs `make test` with a fresh, empty HOME.
 - LVS with the kit's KLayout deck against the xschem netlist: match only when the log says so and
   every circuit, pin, net and device pair in the lvsdb is in state Match.
 - Planted faults that must fail: Metal1 and GatPoly cut 20 nm under their spacing (DRC reports
@@ -79,14 +96,13 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 
 ## Status
 
-Built and verified (kit DRC, kit LVS, abutment array, XOR, pins on tracks, LEF): the template,
+Built and verified (kit DRC, kit LVS, QA rows, XOR, pins on tracks, LEF): the template,
 tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 `ogris_cmos_clkbuf_x1/2/4/8`, `ogris_st_inv_x1/2/4/8`, `ogris_nstvb_inv_x1/2/4/8`.
 
 - The ST inverter's stacked devices have 2n fingers of the CMOS x1 widths (740/1120 nm), so it
-  drives like the CMOS cell of its drive; its feedback devices are 300 nm. x8 takes 10 stacked
-  fingers of 1000/1220 nm instead (16 fingers would leave the ring strips more than 6 µm from a
-  contact, LU.d). See `ogris/cells_hardened.py`.
+  drives like the CMOS cell of its drive (x8 too: 16 fingers, since no ring strip limits a
+  cell's width any more); its feedback devices are 300 nm. See `ogris/cells_hardened.py`.
 - The NST-VB's booster PMOS sit on VDD1 in an NWell island of their own, 1.8 µm (NW.b1) from
   every VDD NWell, which sets its width; VDD1 enters on a Metal2 track at x = 0.24 µm, the full
   cell height. VDD1 per corner and the oxide stress it causes: `reports/vdd1.md` (the stress
