@@ -55,7 +55,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004211 ;
+      capacitance : 0.004216 ;
     }
     pin (X) {
       direction : output ;
@@ -71,11 +71,11 @@ library (ogris_slow_1p08V_125C) {
         }
         rise_transition (ogris_slew_load) {
           values ("0.0297, 0.0658, 0.2137", \
-          "0.0298, 0.0659, 0.2137", \
+          "0.0298, 0.0659, 0.2136", \
           "0.0376, 0.0695, 0.2144") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0836, 0.1092, 0.199", \
+          values ("0.0835, 0.1092, 0.1989", \
           "0.1094, 0.135, 0.225", \
           "0.1889, 0.2167, 0.3083") ;
         }
@@ -108,7 +108,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004222 ;
+      capacitance : 0.004228 ;
     }
     pin (X) {
       direction : output ;
@@ -118,24 +118,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0921, 0.122, 0.2276", \
-          "0.1189, 0.1485, 0.2543", \
-          "0.2137, 0.2448, 0.3502") ;
+          values ("0.0922, 0.122, 0.2276", \
+          "0.119, 0.1486, 0.2543", \
+          "0.2138, 0.2449, 0.3503") ;
         }
         rise_transition (ogris_slew_load) {
           values ("0.0317, 0.0664, 0.2132", \
-          "0.0318, 0.0665, 0.2132", \
+          "0.0318, 0.0664, 0.2132", \
           "0.0407, 0.0708, 0.2136") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.1027, 0.1316, 0.2235", \
-          "0.1287, 0.1575, 0.2496", \
-          "0.2223, 0.2529, 0.3458") ;
+          values ("0.1027, 0.1316, 0.2236", \
+          "0.1288, 0.1575, 0.2497", \
+          "0.2224, 0.2531, 0.346") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0326, 0.0606, 0.1755", \
-          "0.0327, 0.0607, 0.1755", \
-          "0.0409, 0.0659, 0.1765") ;
+          values ("0.0327, 0.0605, 0.1755", \
+          "0.0328, 0.0606, 0.1755", \
+          "0.0409, 0.0659, 0.1764") ;
         }
       }
     }
@@ -161,7 +161,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008067 ;
+      capacitance : 0.008083 ;
     }
     pin (X) {
       direction : output ;
@@ -171,23 +171,23 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0882, 0.1178, 0.2233", \
-          "0.115, 0.1444, 0.25", \
-          "0.2077, 0.2385, 0.3438") ;
+          values ("0.0883, 0.1179, 0.2233", \
+          "0.1151, 0.1444, 0.25", \
+          "0.2078, 0.2386, 0.3439") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.031, 0.066, 0.2131", \
-          "0.0311, 0.0661, 0.2131", \
+          values ("0.0311, 0.066, 0.213", \
+          "0.0311, 0.066, 0.213", \
           "0.0404, 0.0706, 0.2135") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0982, 0.1266, 0.2182", \
-          "0.1243, 0.1525, 0.2443", \
-          "0.2159, 0.246, 0.3385") ;
+          values ("0.0983, 0.1267, 0.2183", \
+          "0.1243, 0.1526, 0.2444", \
+          "0.216, 0.2461, 0.3387") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0319, 0.0598, 0.1752", \
-          "0.032, 0.0599, 0.1752", \
+          values ("0.0319, 0.0598, 0.1751", \
+          "0.0319, 0.0599, 0.1752", \
           "0.0406, 0.0654, 0.1762") ;
         }
       }
@@ -214,7 +214,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01195 ;
+      capacitance : 0.01198 ;
     }
     pin (X) {
       direction : output ;
@@ -224,24 +224,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.1003, 0.131, 0.2371", \
-          "0.1273, 0.1578, 0.2639", \
-          "0.2268, 0.2585, 0.3642") ;
+          values ("0.1004, 0.1311, 0.2372", \
+          "0.1274, 0.1579, 0.264", \
+          "0.2269, 0.2587, 0.3643") ;
         }
         rise_transition (ogris_slew_load) {
           values ("0.0347, 0.0687, 0.2148", \
-          "0.0346, 0.0688, 0.2148", \
+          "0.0347, 0.0688, 0.2147", \
           "0.0434, 0.0729, 0.2151") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.1129, 0.1432, 0.2365", \
-          "0.1391, 0.1693, 0.2626", \
-          "0.2375, 0.269, 0.3627") ;
+          values ("0.113, 0.1434, 0.2367", \
+          "0.1392, 0.1694, 0.2628", \
+          "0.2376, 0.2692, 0.3629") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0368, 0.0646, 0.1788", \
-          "0.0368, 0.0647, 0.1787", \
-          "0.0444, 0.0691, 0.1794") ;
+          values ("0.0368, 0.0645, 0.1787", \
+          "0.0368, 0.0647, 0.1788", \
+          "0.0443, 0.0691, 0.1794") ;
         }
       }
     }
@@ -267,7 +267,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004211 ;
+      capacitance : 0.004216 ;
     }
     pin (X) {
       direction : output ;
@@ -283,11 +283,11 @@ library (ogris_slow_1p08V_125C) {
         }
         rise_transition (ogris_slew_load) {
           values ("0.0297, 0.0658, 0.2137", \
-          "0.0298, 0.0659, 0.2137", \
+          "0.0298, 0.0659, 0.2136", \
           "0.0376, 0.0695, 0.2144") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0836, 0.1092, 0.199", \
+          values ("0.0835, 0.1092, 0.1989", \
           "0.1094, 0.135, 0.225", \
           "0.1889, 0.2167, 0.3083") ;
         }
@@ -320,7 +320,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004222 ;
+      capacitance : 0.004228 ;
     }
     pin (X) {
       direction : output ;
@@ -330,24 +330,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0921, 0.122, 0.2276", \
-          "0.1189, 0.1485, 0.2543", \
-          "0.2137, 0.2448, 0.3502") ;
+          values ("0.0922, 0.122, 0.2276", \
+          "0.119, 0.1486, 0.2543", \
+          "0.2138, 0.2449, 0.3503") ;
         }
         rise_transition (ogris_slew_load) {
           values ("0.0317, 0.0664, 0.2132", \
-          "0.0318, 0.0665, 0.2132", \
+          "0.0318, 0.0664, 0.2132", \
           "0.0407, 0.0708, 0.2136") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.1027, 0.1316, 0.2235", \
-          "0.1287, 0.1575, 0.2496", \
-          "0.2223, 0.2529, 0.3458") ;
+          values ("0.1027, 0.1316, 0.2236", \
+          "0.1288, 0.1575, 0.2497", \
+          "0.2224, 0.2531, 0.346") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0326, 0.0606, 0.1755", \
-          "0.0327, 0.0607, 0.1755", \
-          "0.0409, 0.0659, 0.1765") ;
+          values ("0.0327, 0.0605, 0.1755", \
+          "0.0328, 0.0606, 0.1755", \
+          "0.0409, 0.0659, 0.1764") ;
         }
       }
     }
@@ -373,7 +373,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008067 ;
+      capacitance : 0.008083 ;
     }
     pin (X) {
       direction : output ;
@@ -383,23 +383,23 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0882, 0.1178, 0.2233", \
-          "0.115, 0.1444, 0.25", \
-          "0.2077, 0.2385, 0.3438") ;
+          values ("0.0883, 0.1179, 0.2233", \
+          "0.1151, 0.1444, 0.25", \
+          "0.2078, 0.2386, 0.3439") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.031, 0.066, 0.2131", \
-          "0.0311, 0.0661, 0.2131", \
+          values ("0.0311, 0.066, 0.213", \
+          "0.0311, 0.066, 0.213", \
           "0.0404, 0.0706, 0.2135") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0982, 0.1266, 0.2182", \
-          "0.1243, 0.1525, 0.2443", \
-          "0.2159, 0.246, 0.3385") ;
+          values ("0.0983, 0.1267, 0.2183", \
+          "0.1243, 0.1526, 0.2444", \
+          "0.216, 0.2461, 0.3387") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0319, 0.0598, 0.1752", \
-          "0.032, 0.0599, 0.1752", \
+          values ("0.0319, 0.0598, 0.1751", \
+          "0.0319, 0.0599, 0.1752", \
           "0.0406, 0.0654, 0.1762") ;
         }
       }
@@ -426,7 +426,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.0158 ;
+      capacitance : 0.01583 ;
     }
     pin (X) {
       direction : output ;
@@ -436,24 +436,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0875, 0.1171, 0.2225", \
+          values ("0.0876, 0.1172, 0.2226", \
           "0.1144, 0.1437, 0.2493", \
-          "0.2067, 0.2375, 0.3427") ;
+          "0.2068, 0.2376, 0.3429") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0309, 0.0659, 0.213", \
+          values ("0.0309, 0.0658, 0.2129", \
           "0.031, 0.0659, 0.2129", \
-          "0.0404, 0.0704, 0.2134") ;
+          "0.0403, 0.0704, 0.2134") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0974, 0.1258, 0.2173", \
-          "0.1235, 0.1517, 0.2434", \
-          "0.2148, 0.2449, 0.3374") ;
+          values ("0.0975, 0.1259, 0.2174", \
+          "0.1236, 0.1518, 0.2435", \
+          "0.2149, 0.245, 0.3375") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0317, 0.0596, 0.175", \
-          "0.0317, 0.0597, 0.175", \
-          "0.0405, 0.0653, 0.176") ;
+          "0.0318, 0.0597, 0.175", \
+          "0.0405, 0.0653, 0.1761") ;
         }
       }
     }
@@ -479,7 +479,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004154 ;
+      capacitance : 0.004159 ;
     }
     pin (Y) {
       direction : output ;
@@ -491,22 +491,22 @@ library (ogris_slow_1p08V_125C) {
         cell_rise (ogris_slew_load) {
           values ("0.0346, 0.0616, 0.1659", \
           "0.0601, 0.0879, 0.1927", \
-          "0.1139, 0.1751, 0.3018") ;
+          "0.1138, 0.1751, 0.3018") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0257, 0.0627, 0.2109", \
-          "0.0336, 0.0638, 0.211", \
-          "0.0844, 0.1182, 0.2246") ;
+          values ("0.0256, 0.0627, 0.2109", \
+          "0.0336, 0.0637, 0.2109", \
+          "0.0843, 0.1181, 0.2245") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0319, 0.0549, 0.1434", \
+          values ("0.0318, 0.0548, 0.1434", \
           "0.0574, 0.0819, 0.171", \
-          "0.1136, 0.1695, 0.2833") ;
+          "0.1135, 0.1694, 0.2833") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0203, 0.0498, 0.168", \
+          values ("0.0202, 0.0497, 0.168", \
           "0.0286, 0.0513, 0.1679", \
-          "0.0763, 0.1045, 0.1845") ;
+          "0.0763, 0.1046, 0.1845") ;
         }
       }
     }
@@ -532,7 +532,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.00796 ;
+      capacitance : 0.007976 ;
     }
     pin (Y) {
       direction : output ;
@@ -547,19 +547,19 @@ library (ogris_slow_1p08V_125C) {
           "0.1065, 0.1709, 0.2995") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0226, 0.0597, 0.2079", \
+          values ("0.0225, 0.0597, 0.2079", \
           "0.0319, 0.061, 0.2079", \
-          "0.0805, 0.116, 0.2221") ;
+          "0.0804, 0.116, 0.2221") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0296, 0.0527, 0.1413", \
           "0.0545, 0.0798, 0.1689", \
-          "0.1068, 0.1656, 0.2813") ;
+          "0.1067, 0.1655, 0.2813") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0178, 0.0473, 0.1655", \
           "0.0274, 0.0492, 0.1655", \
-          "0.0732, 0.1029, 0.1827") ;
+          "0.0731, 0.1028, 0.1826") ;
         }
       }
     }
@@ -585,7 +585,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01566 ;
+      capacitance : 0.0157 ;
     }
     pin (Y) {
       direction : output ;
@@ -596,13 +596,13 @@ library (ogris_slow_1p08V_125C) {
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
           values ("0.0319, 0.0591, 0.1633", \
-          "0.0568, 0.0854, 0.1902", \
-          "0.1063, 0.1707, 0.2994") ;
+          "0.0567, 0.0854, 0.1902", \
+          "0.1062, 0.1707, 0.2994") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0225, 0.0596, 0.2078", \
-          "0.0319, 0.0609, 0.2078", \
-          "0.0804, 0.116, 0.222") ;
+          values ("0.0225, 0.0595, 0.2078", \
+          "0.0318, 0.0609, 0.2078", \
+          "0.0803, 0.1159, 0.222") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0295, 0.0526, 0.1412", \
@@ -611,8 +611,8 @@ library (ogris_slow_1p08V_125C) {
         }
         fall_transition (ogris_slew_load) {
           values ("0.0178, 0.0473, 0.1654", \
-          "0.0274, 0.0492, 0.1655", \
-          "0.0731, 0.1029, 0.1825") ;
+          "0.0273, 0.0492, 0.1655", \
+          "0.073, 0.1028, 0.1826") ;
         }
       }
     }
@@ -638,7 +638,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.03105 ;
+      capacitance : 0.03113 ;
     }
     pin (Y) {
       direction : output ;
@@ -648,24 +648,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0319, 0.059, 0.1633", \
+          values ("0.0318, 0.059, 0.1633", \
           "0.0567, 0.0853, 0.1901", \
-          "0.1061, 0.1706, 0.2993") ;
+          "0.106, 0.1706, 0.2993") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0225, 0.0596, 0.2078", \
+          values ("0.0225, 0.0595, 0.2078", \
           "0.0319, 0.0609, 0.2077", \
           "0.0803, 0.1159, 0.222") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0295, 0.0526, 0.1411", \
           "0.0543, 0.0797, 0.1688", \
-          "0.1064, 0.1653, 0.2811") ;
+          "0.1063, 0.1653, 0.2811") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0177, 0.0472, 0.1654", \
           "0.0274, 0.0491, 0.1654", \
-          "0.073, 0.1028, 0.1826") ;
+          "0.0729, 0.1028, 0.1825") ;
         }
       }
     }
@@ -958,7 +958,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01614 ;
+      capacitance : 0.01618 ;
     }
     pin (Y) {
       direction : output ;
@@ -968,24 +968,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0828, 0.1131, 0.2251", \
-          "0.106, 0.1371, 0.252", \
-          "0.207, 0.2492, 0.3675") ;
+          values ("0.0829, 0.1132, 0.2252", \
+          "0.1061, 0.1372, 0.2521", \
+          "0.2072, 0.2493, 0.3676") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0446, 0.0816, 0.2305", \
-          "0.0449, 0.082, 0.2307", \
-          "0.0723, 0.1002, 0.2312") ;
+          values ("0.0448, 0.0818, 0.2305", \
+          "0.0451, 0.0821, 0.2309", \
+          "0.0724, 0.1003, 0.2313") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0685, 0.0913, 0.1755", \
-          "0.0935, 0.1176, 0.2046", \
-          "0.1985, 0.2351, 0.3297") ;
+          values ("0.0686, 0.0913, 0.1756", \
+          "0.0936, 0.1177, 0.2047", \
+          "0.1987, 0.2352, 0.3298") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0318, 0.0585, 0.1653", \
-          "0.0319, 0.0585, 0.1656", \
-          "0.0568, 0.0785, 0.1673") ;
+          values ("0.0319, 0.0585, 0.1654", \
+          "0.0319, 0.0586, 0.1656", \
+          "0.0569, 0.0785, 0.1673") ;
         }
       }
     }
@@ -1011,7 +1011,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.03195 ;
+      capacitance : 0.03203 ;
     }
     pin (Y) {
       direction : output ;
@@ -1021,30 +1021,30 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0818, 0.1123, 0.2243", \
-          "0.1052, 0.1363, 0.2512", \
-          "0.2058, 0.2483, 0.3668") ;
+          values ("0.0819, 0.1124, 0.2243", \
+          "0.1052, 0.1363, 0.2513", \
+          "0.2059, 0.2484, 0.3669") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0432, 0.0802, 0.2288", \
-          "0.0435, 0.0805, 0.2292", \
-          "0.0704, 0.0987, 0.2296") ;
+          values ("0.0432, 0.0803, 0.2289", \
+          "0.0436, 0.0806, 0.2293", \
+          "0.0705, 0.0988, 0.2297") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0666, 0.0896, 0.174", \
+          values ("0.0667, 0.0897, 0.174", \
           "0.0917, 0.1159, 0.2031", \
-          "0.1951, 0.2327, 0.328") ;
+          "0.1952, 0.2328, 0.3281") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0305, 0.0571, 0.1641", \
-          "0.0305, 0.0573, 0.1643", \
-          "0.0561, 0.0781, 0.1661") ;
+          values ("0.0306, 0.0572, 0.1642", \
+          "0.0306, 0.0573, 0.1644", \
+          "0.0561, 0.0782, 0.1662") ;
         }
       }
     }
   }
   cell (ogris_st_inv_x4) {
-    area : 77.4144 ;
+    area : 70.1568 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -1064,7 +1064,7 @@ library (ogris_slow_1p08V_125C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.06351 ;
+      capacitance : 0.06373 ;
     }
     pin (Y) {
       direction : output ;
@@ -1074,30 +1074,30 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0814, 0.1119, 0.2238", \
-          "0.1047, 0.1358, 0.2508", \
-          "0.2052, 0.2478, 0.3664") ;
+          values ("0.0812, 0.1116, 0.2236", \
+          "0.1045, 0.1356, 0.2506", \
+          "0.2049, 0.2477, 0.3663") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0427, 0.0797, 0.2283", \
-          "0.043, 0.08, 0.2287", \
-          "0.07, 0.0983, 0.2291") ;
+          values ("0.0424, 0.0794, 0.228", \
+          "0.0427, 0.0797, 0.2285", \
+          "0.0696, 0.098, 0.2288") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0659, 0.089, 0.1734", \
-          "0.091, 0.1152, 0.2025", \
-          "0.1938, 0.2318, 0.3274") ;
+          values ("0.0657, 0.0888, 0.1732", \
+          "0.0908, 0.1151, 0.2023", \
+          "0.1937, 0.2317, 0.3273") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0301, 0.0568, 0.1637", \
-          "0.0301, 0.0568, 0.1639", \
-          "0.0559, 0.0781, 0.1657") ;
+          values ("0.0299, 0.0565, 0.1635", \
+          "0.0299, 0.0566, 0.1637", \
+          "0.0556, 0.0779, 0.1656") ;
         }
       }
     }
   }
   cell (ogris_st_inv_x8) {
-    area : 106.4448 ;
+    area : 133.0560 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -1106,18 +1106,18 @@ library (ogris_slow_1p08V_125C) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 4.892 ;
+    cell_leakage_power : 6.441 ;
     leakage_power () {
       when : "!A" ;
-      value : 2.624 ;
+      value : 2.796 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 7.161 ;
+      value : 10.09 ;
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.09444 ;
+      capacitance : 0.1271 ;
     }
     pin (Y) {
       direction : output ;
@@ -1127,24 +1127,24 @@ library (ogris_slow_1p08V_125C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0938, 0.138, 0.3033", \
-          "0.1157, 0.1612, 0.3303", \
-          "0.2238, 0.2771, 0.448") ;
+          values ("0.0808, 0.1113, 0.2232", \
+          "0.1042, 0.1353, 0.2502", \
+          "0.2044, 0.2473, 0.3659") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0521, 0.1066, 0.3259", \
-          "0.0525, 0.1069, 0.3264", \
-          "0.0761, 0.1169, 0.3265") ;
+          values ("0.042, 0.079, 0.2276", \
+          "0.0423, 0.0793, 0.2281", \
+          "0.0691, 0.0977, 0.2285") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.062, 0.0872, 0.1829", \
-          "0.0881, 0.1149, 0.2128", \
-          "0.1899, 0.2333, 0.34") ;
+          values ("0.0652, 0.0884, 0.1728", \
+          "0.0904, 0.1146, 0.2019", \
+          "0.1929, 0.2311, 0.3269") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.029, 0.0592, 0.1812", \
-          "0.029, 0.0593, 0.1814", \
-          "0.0548, 0.0798, 0.1824") ;
+          values ("0.0296, 0.0562, 0.1632", \
+          "0.0296, 0.0563, 0.1634", \
+          "0.0553, 0.0777, 0.1653") ;
         }
       }
     }

@@ -55,7 +55,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004403 ;
+      capacitance : 0.004408 ;
     }
     pin (X) {
       direction : output ;
@@ -70,13 +70,13 @@ library (ogris_typ_1p20V_25C) {
           "0.1335, 0.1532, 0.2206") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.019, 0.0424, 0.138", \
+          values ("0.019, 0.0423, 0.138", \
           "0.0196, 0.0425, 0.138", \
           "0.0285, 0.0472, 0.1393") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0554, 0.0711, 0.1251", \
-          "0.0798, 0.0956, 0.1498", \
+          "0.0798, 0.0955, 0.1498", \
           "0.1349, 0.1534, 0.2093") ;
         }
         fall_transition (ogris_slew_load) {
@@ -108,7 +108,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004414 ;
+      capacitance : 0.00442 ;
     }
     pin (X) {
       direction : output ;
@@ -118,23 +118,23 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0601, 0.0792, 0.1468", \
+          values ("0.0601, 0.0793, 0.1468", \
           "0.0864, 0.1053, 0.1729", \
-          "0.158, 0.1798, 0.2475") ;
+          "0.1581, 0.1799, 0.2476") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0204, 0.0428, 0.1378", \
+          values ("0.0203, 0.0428, 0.1377", \
           "0.0206, 0.0429, 0.1377", \
-          "0.0319, 0.0497, 0.1391") ;
+          "0.032, 0.0497, 0.1391") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0682, 0.0862, 0.1418", \
-          "0.0933, 0.1112, 0.167", \
-          "0.1636, 0.1845, 0.2422") ;
+          values ("0.0682, 0.0862, 0.1419", \
+          "0.0934, 0.1112, 0.167", \
+          "0.1637, 0.1846, 0.2423") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0206, 0.0376, 0.1065", \
-          "0.0208, 0.0377, 0.1066", \
+          values ("0.0207, 0.0375, 0.1065", \
+          "0.0208, 0.0377, 0.1065", \
           "0.0317, 0.0459, 0.1099") ;
         }
       }
@@ -161,7 +161,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008451 ;
+      capacitance : 0.008466 ;
     }
     pin (X) {
       direction : output ;
@@ -171,23 +171,23 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0579, 0.0769, 0.1444", \
-          "0.0841, 0.1029, 0.1704", \
-          "0.1538, 0.1752, 0.2428") ;
+          values ("0.058, 0.077, 0.1444", \
+          "0.0842, 0.1029, 0.1705", \
+          "0.1539, 0.1754, 0.2429") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.02, 0.0425, 0.1376", \
-          "0.0202, 0.0426, 0.1376", \
+          values ("0.0199, 0.0425, 0.1375", \
+          "0.0203, 0.0426, 0.1376", \
           "0.0317, 0.0494, 0.1391") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0656, 0.0833, 0.1386", \
-          "0.0907, 0.1083, 0.1638", \
-          "0.159, 0.1794, 0.2368") ;
+          values ("0.0657, 0.0833, 0.1387", \
+          "0.0908, 0.1083, 0.1639", \
+          "0.1591, 0.1796, 0.2369") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0202, 0.0371, 0.1062", \
-          "0.0204, 0.0372, 0.1063", \
+          "0.0204, 0.0372, 0.1062", \
           "0.0315, 0.0455, 0.1096") ;
         }
       }
@@ -214,7 +214,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01253 ;
+      capacitance : 0.01255 ;
     }
     pin (X) {
       direction : output ;
@@ -225,23 +225,23 @@ library (ogris_typ_1p20V_25C) {
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
           values ("0.0654, 0.0851, 0.1529", \
-          "0.0919, 0.1114, 0.1792", \
-          "0.1694, 0.1918, 0.2597") ;
+          "0.0919, 0.1114, 0.1793", \
+          "0.1695, 0.1919, 0.2598") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0222, 0.0443, 0.1386", \
-          "0.0224, 0.0444, 0.1387", \
-          "0.0343, 0.0518, 0.1402") ;
+          values ("0.0222, 0.0442, 0.1387", \
+          "0.0223, 0.0443, 0.1386", \
+          "0.0342, 0.0517, 0.1401") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0752, 0.0942, 0.1508", \
-          "0.1005, 0.1193, 0.176", \
-          "0.1771, 0.1986, 0.2571") ;
+          values ("0.0753, 0.0942, 0.1509", \
+          "0.1005, 0.1194, 0.1761", \
+          "0.1772, 0.1987, 0.2573") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0234, 0.0403, 0.1088", \
           "0.0235, 0.0404, 0.1088", \
-          "0.0346, 0.0488, 0.112") ;
+          "0.0346, 0.0488, 0.1119") ;
         }
       }
     }
@@ -267,7 +267,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004403 ;
+      capacitance : 0.004408 ;
     }
     pin (X) {
       direction : output ;
@@ -282,13 +282,13 @@ library (ogris_typ_1p20V_25C) {
           "0.1335, 0.1532, 0.2206") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.019, 0.0424, 0.138", \
+          values ("0.019, 0.0423, 0.138", \
           "0.0196, 0.0425, 0.138", \
           "0.0285, 0.0472, 0.1393") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0554, 0.0711, 0.1251", \
-          "0.0798, 0.0956, 0.1498", \
+          "0.0798, 0.0955, 0.1498", \
           "0.1349, 0.1534, 0.2093") ;
         }
         fall_transition (ogris_slew_load) {
@@ -320,7 +320,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004414 ;
+      capacitance : 0.00442 ;
     }
     pin (X) {
       direction : output ;
@@ -330,23 +330,23 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0601, 0.0792, 0.1468", \
+          values ("0.0601, 0.0793, 0.1468", \
           "0.0864, 0.1053, 0.1729", \
-          "0.158, 0.1798, 0.2475") ;
+          "0.1581, 0.1799, 0.2476") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0204, 0.0428, 0.1378", \
+          values ("0.0203, 0.0428, 0.1377", \
           "0.0206, 0.0429, 0.1377", \
-          "0.0319, 0.0497, 0.1391") ;
+          "0.032, 0.0497, 0.1391") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0682, 0.0862, 0.1418", \
-          "0.0933, 0.1112, 0.167", \
-          "0.1636, 0.1845, 0.2422") ;
+          values ("0.0682, 0.0862, 0.1419", \
+          "0.0934, 0.1112, 0.167", \
+          "0.1637, 0.1846, 0.2423") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0206, 0.0376, 0.1065", \
-          "0.0208, 0.0377, 0.1066", \
+          values ("0.0207, 0.0375, 0.1065", \
+          "0.0208, 0.0377, 0.1065", \
           "0.0317, 0.0459, 0.1099") ;
         }
       }
@@ -373,7 +373,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008451 ;
+      capacitance : 0.008466 ;
     }
     pin (X) {
       direction : output ;
@@ -383,23 +383,23 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0579, 0.0769, 0.1444", \
-          "0.0841, 0.1029, 0.1704", \
-          "0.1538, 0.1752, 0.2428") ;
+          values ("0.058, 0.077, 0.1444", \
+          "0.0842, 0.1029, 0.1705", \
+          "0.1539, 0.1754, 0.2429") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.02, 0.0425, 0.1376", \
-          "0.0202, 0.0426, 0.1376", \
+          values ("0.0199, 0.0425, 0.1375", \
+          "0.0203, 0.0426, 0.1376", \
           "0.0317, 0.0494, 0.1391") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0656, 0.0833, 0.1386", \
-          "0.0907, 0.1083, 0.1638", \
-          "0.159, 0.1794, 0.2368") ;
+          values ("0.0657, 0.0833, 0.1387", \
+          "0.0908, 0.1083, 0.1639", \
+          "0.1591, 0.1796, 0.2369") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0202, 0.0371, 0.1062", \
-          "0.0204, 0.0372, 0.1063", \
+          "0.0204, 0.0372, 0.1062", \
           "0.0315, 0.0455, 0.1096") ;
         }
       }
@@ -426,7 +426,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01656 ;
+      capacitance : 0.0166 ;
     }
     pin (X) {
       direction : output ;
@@ -436,24 +436,24 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0576, 0.0765, 0.1439", \
-          "0.0837, 0.1025, 0.17", \
-          "0.1531, 0.1745, 0.242") ;
+          values ("0.0576, 0.0766, 0.144", \
+          "0.0838, 0.1025, 0.17", \
+          "0.1531, 0.1746, 0.2421") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0198, 0.0424, 0.1375", \
-          "0.0202, 0.0426, 0.1375", \
-          "0.0316, 0.0493, 0.139") ;
+          values ("0.0199, 0.0425, 0.1376", \
+          "0.0202, 0.0425, 0.1375", \
+          "0.0317, 0.0493, 0.139") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0651, 0.0828, 0.1381", \
-          "0.0902, 0.1078, 0.1632", \
-          "0.1582, 0.1786, 0.2358") ;
+          values ("0.0652, 0.0828, 0.1382", \
+          "0.0903, 0.1078, 0.1633", \
+          "0.1583, 0.1787, 0.236") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.02, 0.037, 0.1061", \
-          "0.0203, 0.0371, 0.1062", \
-          "0.0314, 0.0454, 0.1095") ;
+          values ("0.0201, 0.0369, 0.1061", \
+          "0.0202, 0.0371, 0.1062", \
+          "0.0314, 0.0453, 0.1095") ;
         }
       }
     }
@@ -479,7 +479,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.004346 ;
+      capacitance : 0.004351 ;
     }
     pin (Y) {
       direction : output ;
@@ -491,20 +491,20 @@ library (ogris_typ_1p20V_25C) {
         cell_rise (ogris_slew_load) {
           values ("0.0246, 0.042, 0.1087", \
           "0.045, 0.0674, 0.1343", \
-          "0.0791, 0.1292, 0.236") ;
+          "0.079, 0.1291, 0.236") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0164, 0.0404, 0.1364", \
+          values ("0.0164, 0.0404, 0.1363", \
           "0.0298, 0.0461, 0.1363", \
-          "0.0695, 0.1005, 0.1702") ;
+          "0.0694, 0.1004, 0.1702") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0225, 0.0363, 0.0894", \
+          values ("0.0224, 0.0363, 0.0894", \
           "0.0431, 0.0627, 0.1164", \
-          "0.0811, 0.1262, 0.2205") ;
+          "0.081, 0.1262, 0.2205") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0121, 0.0299, 0.1012", \
+          values ("0.0121, 0.03, 0.1011", \
           "0.0246, 0.0363, 0.1011", \
           "0.0624, 0.0873, 0.1392") ;
         }
@@ -532,7 +532,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008344 ;
+      capacitance : 0.008359 ;
     }
     pin (Y) {
       direction : output ;
@@ -542,24 +542,24 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0232, 0.0406, 0.1073", \
+          values ("0.0232, 0.0405, 0.1073", \
           "0.0425, 0.066, 0.1329", \
-          "0.0738, 0.1259, 0.2344") ;
+          "0.0738, 0.1259, 0.2343") ;
         }
         rise_transition (ogris_slew_load) {
           values ("0.0146, 0.0386, 0.1345", \
-          "0.0284, 0.0448, 0.1345", \
-          "0.0662, 0.0987, 0.169") ;
+          "0.0283, 0.0447, 0.1344", \
+          "0.0662, 0.0986, 0.169") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0212, 0.0352, 0.0883", \
+          values ("0.0212, 0.0352, 0.0882", \
           "0.0409, 0.0614, 0.1152", \
-          "0.0762, 0.1233, 0.2191") ;
+          "0.0762, 0.1233, 0.219") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0108, 0.0286, 0.0998", \
-          "0.0235, 0.0355, 0.0997", \
-          "0.0598, 0.086, 0.1385") ;
+          "0.0235, 0.0354, 0.0998", \
+          "0.0597, 0.086, 0.1384") ;
         }
       }
     }
@@ -585,7 +585,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01643 ;
+      capacitance : 0.01646 ;
     }
     pin (Y) {
       direction : output ;
@@ -597,12 +597,12 @@ library (ogris_typ_1p20V_25C) {
         cell_rise (ogris_slew_load) {
           values ("0.0231, 0.0405, 0.1072", \
           "0.0424, 0.0659, 0.1328", \
-          "0.0736, 0.1258, 0.2343") ;
+          "0.0735, 0.1258, 0.2343") ;
         }
         rise_transition (ogris_slew_load) {
           values ("0.0146, 0.0385, 0.1345", \
-          "0.0283, 0.0447, 0.1345", \
-          "0.0661, 0.0986, 0.169") ;
+          "0.0283, 0.0447, 0.1344", \
+          "0.0661, 0.0986, 0.1689") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0212, 0.0351, 0.0882", \
@@ -638,7 +638,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.03258 ;
+      capacitance : 0.03266 ;
     }
     pin (Y) {
       direction : output ;
@@ -648,14 +648,14 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.023, 0.0405, 0.1072", \
-          "0.0423, 0.0659, 0.1328", \
-          "0.0735, 0.1257, 0.2342") ;
+          values ("0.023, 0.0404, 0.1072", \
+          "0.0423, 0.0658, 0.1328", \
+          "0.0734, 0.1257, 0.2342") ;
         }
         rise_transition (ogris_slew_load) {
           values ("0.0145, 0.0385, 0.1344", \
           "0.0282, 0.0447, 0.1344", \
-          "0.0661, 0.0985, 0.1689") ;
+          "0.066, 0.0986, 0.1689") ;
         }
         cell_fall (ogris_slew_load) {
           values ("0.0211, 0.0351, 0.0882", \
@@ -664,8 +664,8 @@ library (ogris_typ_1p20V_25C) {
         }
         fall_transition (ogris_slew_load) {
           values ("0.0108, 0.0285, 0.0997", \
-          "0.0234, 0.0354, 0.0997", \
-          "0.0596, 0.0859, 0.1384") ;
+          "0.0235, 0.0354, 0.0997", \
+          "0.0596, 0.0858, 0.1384") ;
         }
       }
     }
@@ -958,7 +958,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.01703 ;
+      capacitance : 0.01706 ;
     }
     pin (Y) {
       direction : output ;
@@ -968,24 +968,24 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0552, 0.0752, 0.1473", \
-          "0.08, 0.0995, 0.1732", \
-          "0.1594, 0.1961, 0.2865") ;
+          values ("0.0553, 0.0752, 0.1474", \
+          "0.08, 0.0996, 0.1733", \
+          "0.1595, 0.1962, 0.2866") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.029, 0.0529, 0.1488", \
-          "0.0294, 0.053, 0.149", \
-          "0.0614, 0.086, 0.1598") ;
+          values ("0.0291, 0.053, 0.1489", \
+          "0.0294, 0.0531, 0.1491", \
+          "0.0616, 0.0862, 0.1598") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.045, 0.0593, 0.1107", \
-          "0.0719, 0.0866, 0.1398", \
-          "0.1578, 0.1887, 0.2633") ;
+          values ("0.045, 0.0593, 0.1108", \
+          "0.072, 0.0866, 0.1399", \
+          "0.1579, 0.1888, 0.2633") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0194, 0.0356, 0.1004", \
+          values ("0.0195, 0.0357, 0.1005", \
           "0.0204, 0.0357, 0.1006", \
-          "0.0462, 0.0645, 0.1136") ;
+          "0.0462, 0.0645, 0.1137") ;
         }
       }
     }
@@ -1011,7 +1011,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.03372 ;
+      capacitance : 0.0338 ;
     }
     pin (Y) {
       direction : output ;
@@ -1021,30 +1021,30 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0546, 0.0747, 0.1468", \
-          "0.0794, 0.099, 0.1727", \
-          "0.1582, 0.1953, 0.2861") ;
+          values ("0.0547, 0.0747, 0.1469", \
+          "0.0795, 0.0991, 0.1728", \
+          "0.1583, 0.1954, 0.2861") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0281, 0.0519, 0.1478", \
-          "0.0284, 0.0521, 0.148", \
-          "0.0598, 0.0848, 0.1587") ;
+          values ("0.0281, 0.052, 0.1478", \
+          "0.0285, 0.0522, 0.1481", \
+          "0.06, 0.0848, 0.1588") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0438, 0.0583, 0.1098", \
+          values ("0.0439, 0.0583, 0.1098", \
           "0.0708, 0.0855, 0.1388", \
-          "0.1549, 0.1866, 0.2621") ;
+          "0.155, 0.1866, 0.2621") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0186, 0.0347, 0.0997", \
-          "0.0198, 0.0349, 0.0998", \
-          "0.0455, 0.0641, 0.1132") ;
+          values ("0.0186, 0.0348, 0.0998", \
+          "0.0198, 0.0349, 0.0999", \
+          "0.0457, 0.0641, 0.1133") ;
         }
       }
     }
   }
   cell (ogris_st_inv_x4) {
-    area : 77.4144 ;
+    area : 70.1568 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -1064,7 +1064,7 @@ library (ogris_typ_1p20V_25C) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.06706 ;
+      capacitance : 0.06727 ;
     }
     pin (Y) {
       direction : output ;
@@ -1074,30 +1074,30 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.0543, 0.0744, 0.1465", \
-          "0.0792, 0.0987, 0.1725", \
-          "0.1577, 0.1949, 0.2859") ;
+          values ("0.0542, 0.0742, 0.1464", \
+          "0.079, 0.0986, 0.1724", \
+          "0.1575, 0.1948, 0.2858") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0278, 0.0516, 0.1475", \
-          "0.0281, 0.0517, 0.1476", \
-          "0.0595, 0.0845, 0.1584") ;
+          values ("0.0276, 0.0514, 0.1473", \
+          "0.028, 0.0517, 0.1475", \
+          "0.0591, 0.0843, 0.1583") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0434, 0.0579, 0.1094", \
-          "0.0703, 0.0851, 0.1385", \
-          "0.1539, 0.1858, 0.2617") ;
+          values ("0.0433, 0.0578, 0.1093", \
+          "0.0703, 0.085, 0.1384", \
+          "0.1538, 0.1858, 0.2617") ;
         }
         fall_transition (ogris_slew_load) {
           values ("0.0183, 0.0345, 0.0994", \
-          "0.0196, 0.0347, 0.0995", \
-          "0.0454, 0.0641, 0.1132") ;
+          "0.0195, 0.0345, 0.0995", \
+          "0.0452, 0.0637, 0.113") ;
         }
       }
     }
   }
   cell (ogris_st_inv_x8) {
-    area : 106.4448 ;
+    area : 133.0560 ;
     pg_pin (VDD) {
       voltage_name : VDD ;
       pg_type : primary_power ;
@@ -1106,18 +1106,18 @@ library (ogris_typ_1p20V_25C) {
       voltage_name : VSS ;
       pg_type : primary_ground ;
     }
-    cell_leakage_power : 0.6837 ;
+    cell_leakage_power : 0.9134 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.8534 ;
+      value : 1.091 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.514 ;
+      value : 0.736 ;
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.09971 ;
+      capacitance : 0.1342 ;
     }
     pin (Y) {
       direction : output ;
@@ -1127,24 +1127,24 @@ library (ogris_typ_1p20V_25C) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         cell_rise (ogris_slew_load) {
-          values ("0.062, 0.0911, 0.1974", \
-          "0.0863, 0.115, 0.2235", \
-          "0.1762, 0.2228, 0.34") ;
+          values ("0.0539, 0.074, 0.1461", \
+          "0.0788, 0.0984, 0.1721", \
+          "0.1571, 0.1945, 0.2856") ;
         }
         rise_transition (ogris_slew_load) {
-          values ("0.0338, 0.0689, 0.2104", \
-          "0.034, 0.0692, 0.2107", \
-          "0.0637, 0.0954, 0.2131") ;
+          values ("0.0274, 0.0512, 0.147", \
+          "0.0277, 0.0514, 0.1472", \
+          "0.0587, 0.0839, 0.158") ;
         }
         cell_fall (ogris_slew_load) {
-          values ("0.0415, 0.0573, 0.1159", \
-          "0.069, 0.0856, 0.1458", \
-          "0.1524, 0.189, 0.2714") ;
+          values ("0.043, 0.0575, 0.1091", \
+          "0.07, 0.0847, 0.1381", \
+          "0.1532, 0.1854, 0.2614") ;
         }
         fall_transition (ogris_slew_load) {
-          values ("0.0178, 0.0363, 0.1108", \
-          "0.0194, 0.0365, 0.1109", \
-          "0.0441, 0.065, 0.1218") ;
+          values ("0.018, 0.0342, 0.0991", \
+          "0.0194, 0.0342, 0.0992", \
+          "0.0449, 0.0636, 0.1129") ;
         }
       }
     }

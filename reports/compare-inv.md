@@ -2,7 +2,7 @@
 
 Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled internal nets carry their extraction names ($N). Two diffusions on one Activ strip are separated by a gate, so a stacked pair gives the gate length.
 
-Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **138 s** on 8 cores.
+Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **116 s** on 8 cores.
 
 ## tt
 
@@ -10,14 +10,14 @@ corner tt: mos_tt, VDD 1.20 V, 25 C; post-layout (kpex 2.5D, coupling C); input 
 
 | cell | drive | delay rise [ps] | delay fall [ps] | delay avg [ps] | slew rise [ps] | slew fall [ps] | P_dyn [uW] | leakage per input state [pW] | area [um2] | worst-node Qcrit [fC] | node spacing [um] | QPAR [fC/(uW*ps*um2)] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_inv_x1 | 1 | 69.8 | 61.9 | 65.8 | 90.9 | 66.8 | 2.771 | 40.7 / 54.1 (A=0, A=1) | 7.26 | 17.44 (out, A=0) | n/a (one sensitive node) | 0.0132 |
-| ogris_cmos_inv_x2 | 2 | 67.6 | 60.1 | 63.8 | 87.5 | 65.0 | 5.324 | 81.3 / 108.2 (A=0, A=1) | 9.68 | 30.46 (out, A=0) | n/a (one sensitive node) | 0.00926 |
-| ogris_cmos_inv_x4 | 4 | 67.3 | 59.8 | 63.5 | 88.1 | 65.5 | 10.681 | 162.6 / 216.4 (A=0, A=1) | 14.52 | 57.08 (out, A=0) | n/a (one sensitive node) | 0.00579 |
-| ogris_cmos_inv_x8 | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.153 | 325.3 / 432.8 (A=0, A=1) | 24.19 | 109.91 (out, A=0) | n/a (one sensitive node) | 0.00339 |
-| ogris_st_inv_x1 | 1 | 103.5 | 85.0 | 94.2 | 101.7 | 67.7 | 4.570 | 136.3 / 92.0 (A=0, A=1) | 24.19 | 21.36 (out, A=0) | 0.13 ($2-Y) | 0.00205 |
-| ogris_st_inv_x2 | 2 | 102.2 | 83.4 | 92.8 | 98.9 | 66.3 | 8.955 | 272.7 / 184.0 (A=0, A=1) | 41.13 | 39.39 (out, A=0) | 0.13 ($2-Y) | 0.00115 |
-| ogris_st_inv_x4 | 4 | 101.7 | 82.8 | 92.2 | 99.2 | 66.6 | 17.841 | 545.4 / 368.0 (A=0, A=1) | 77.41 | 75.44 (out, A=0) | 0.13 ($2-Y) | 0.000592 |
-| ogris_st_inv_x8 | 8 | 124.0 | 83.8 | 103.9 | 135.8 | 72.2 | 32.427 | 853.4 / 514.0 (A=0, A=1) | 106.44 | 104.69 (out, A=0) | 0.13 ($2-Y) | 0.000292 |
+| ogris_cmos_inv_x1 | 1 | 69.8 | 61.9 | 65.8 | 91.0 | 66.8 | 2.770 | 40.7 / 54.1 (A=0, A=1) | 7.26 | 17.44 (out, A=0) | n/a (one sensitive node) | 0.0132 |
+| ogris_cmos_inv_x2 | 2 | 67.6 | 60.1 | 63.8 | 87.5 | 65.0 | 5.323 | 81.3 / 108.2 (A=0, A=1) | 9.68 | 30.46 (out, A=0) | n/a (one sensitive node) | 0.00926 |
+| ogris_cmos_inv_x4 | 4 | 67.3 | 59.8 | 63.5 | 88.1 | 65.5 | 10.679 | 162.6 / 216.4 (A=0, A=1) | 14.52 | 57.08 (out, A=0) | n/a (one sensitive node) | 0.00579 |
+| ogris_cmos_inv_x8 | 8 | 67.0 | 59.6 | 63.3 | 87.2 | 64.8 | 21.148 | 325.3 / 432.8 (A=0, A=1) | 24.19 | 109.91 (out, A=0) | n/a (one sensitive node) | 0.00339 |
+| ogris_st_inv_x1 | 1 | 103.5 | 85.0 | 94.2 | 101.8 | 67.7 | 4.573 | 136.3 / 92.0 (A=0, A=1) | 24.19 | 21.36 (out, A=0) | 0.13 ($2-Y) | 0.00205 |
+| ogris_st_inv_x2 | 2 | 102.2 | 83.4 | 92.8 | 98.9 | 66.3 | 8.958 | 272.7 / 184.0 (A=0, A=1) | 41.13 | 39.39 (out, A=0) | 0.13 ($2-Y) | 0.00115 |
+| ogris_st_inv_x4 | 4 | 101.5 | 82.7 | 92.1 | 99.1 | 66.4 | 17.832 | 545.4 / 368.0 (A=0, A=1) | 70.16 | 75.24 (out, A=0) | 0.13 ($2-Y) | 0.000653 |
+| ogris_st_inv_x8 | 8 | 101.0 | 82.2 | 91.6 | 98.0 | 65.7 | 35.330 | 1090.7 / 736.0 (A=0, A=1) | 133.06 | 146.85 (out, A=0) | 0.13 ($2-Y) | 0.000341 |
 | ogris_nstvb_inv_x1 | 1 | 223.7 | 169.4 | 196.5 | 609.2 | 290.1 | 6.688 | 131.4 / 95.1 (A=0, A=1) | 31.45 | 6.33 (out, A=0) | 0.13 ($3-Y) | 0.000153 |
 | ogris_nstvb_inv_x2 | 2 | 229.9 | 161.2 | 195.5 | 578.5 | 283.1 | 9.803 | 143.6 / 107.4 (A=0, A=1) | 33.87 | 9.25 (out, A=0) | 0.13 ($6-Y) | 0.000143 |
 | ogris_nstvb_inv_x4 | 4 | 224.7 | 160.2 | 192.4 | 579.2 | 285.0 | 19.163 | 287.3 / 214.8 (A=0, A=1) | 58.06 | 15.73 (out, A=0) | 0.13 ($6-Y) | 7.35e-05 |
@@ -36,7 +36,7 @@ OGRIS CMOS against the kit cell of the same drive at tt (goal: delay within 5 %,
 | 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 63.5 / 63.6 | -0.2 % | yes | 162.6 / 216.4 / 162.6 / 216.4 | yes |
 | 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 63.3 / 63.3 | +0.0 % | yes | 325.3 / 432.8 / 325.3 / 432.8 | yes |
 
-(this corner's table took 40 s in build/, re-running what was not cached)
+(this corner's table took 89 s in build/, re-running what was not cached)
 
 ## ss
 
@@ -44,14 +44,14 @@ corner ss: mos_ss, VDD 1.08 V, 125 C; post-layout (kpex 2.5D, coupling C); input
 
 | cell | drive | delay rise [ps] | delay fall [ps] | delay avg [ps] | slew rise [ps] | slew fall [ps] | P_dyn [uW] | leakage per input state [pW] | area [um2] | worst-node Qcrit [fC] | node spacing [um] | QPAR [fC/(uW*ps*um2)] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_inv_x1 | 1 | 93.5 | 83.4 | 88.4 | 135.1 | 103.2 | 2.172 | 133.0 / 470.8 (A=0, A=1) | 7.26 | 11.58 (out, A=0) | n/a (one sensitive node) | 0.00831 |
-| ogris_cmos_inv_x2 | 2 | 89.8 | 80.2 | 85.0 | 129.0 | 100.4 | 4.156 | 265.7 / 941.5 (A=0, A=1) | 9.68 | 19.75 (out, A=0) | n/a (one sensitive node) | 0.00578 |
-| ogris_cmos_inv_x4 | 4 | 89.3 | 79.8 | 84.5 | 130.1 | 101.2 | 8.339 | 531.3 / 1883.0 (A=0, A=1) | 14.52 | 36.71 (out, A=0) | n/a (one sensitive node) | 0.00359 |
-| ogris_cmos_inv_x8 | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.509 | 1062.6 / 3766.0 (A=0, A=1) | 24.19 | 70.50 (out, A=0) | n/a (one sensitive node) | 0.0021 |
-| ogris_st_inv_x1 | 1 | 145.2 | 119.0 | 132.1 | 152.1 | 105.8 | 3.584 | 349.6 / 1260.9 (A=0, A=1) | 24.19 | 14.70 (out, A=0) | 0.13 ($2-Y) | 0.00128 |
-| ogris_st_inv_x2 | 2 | 143.2 | 116.3 | 129.7 | 147.7 | 104.6 | 7.020 | 699.1 / 2521.7 (A=0, A=1) | 41.13 | 26.89 (out, A=0) | 0.13 ($2-Y) | 0.000718 |
-| ogris_st_inv_x4 | 4 | 142.3 | 115.3 | 128.8 | 148.3 | 105.0 | 13.980 | 1398.0 / 5043.4 (A=0, A=1) | 77.41 | 51.36 (out, A=0) | 0.13 ($2-Y) | 0.000368 |
-| ogris_st_inv_x8 | 8 | 175.6 | 115.4 | 145.5 | 202.2 | 113.1 | 25.175 | 2624.3 / 7160.7 (A=0, A=1) | 106.44 | 71.85 (out, A=0) | 0.13 ($2-Y) | 0.000184 |
+| ogris_cmos_inv_x1 | 1 | 93.4 | 83.4 | 88.4 | 135.0 | 103.2 | 2.171 | 133.0 / 470.8 (A=0, A=1) | 7.26 | 11.58 (out, A=0) | n/a (one sensitive node) | 0.00832 |
+| ogris_cmos_inv_x2 | 2 | 89.8 | 80.2 | 85.0 | 128.9 | 100.3 | 4.156 | 265.7 / 941.5 (A=0, A=1) | 9.68 | 19.75 (out, A=0) | n/a (one sensitive node) | 0.00578 |
+| ogris_cmos_inv_x4 | 4 | 89.3 | 79.8 | 84.5 | 130.0 | 101.2 | 8.338 | 531.3 / 1883.0 (A=0, A=1) | 14.52 | 36.71 (out, A=0) | n/a (one sensitive node) | 0.00359 |
+| ogris_cmos_inv_x8 | 8 | 88.8 | 79.3 | 84.0 | 128.6 | 100.1 | 16.505 | 1062.6 / 3766.0 (A=0, A=1) | 24.19 | 70.50 (out, A=0) | n/a (one sensitive node) | 0.0021 |
+| ogris_st_inv_x1 | 1 | 145.3 | 119.1 | 132.2 | 152.3 | 105.9 | 3.586 | 349.6 / 1260.9 (A=0, A=1) | 24.19 | 14.70 (out, A=0) | 0.13 ($2-Y) | 0.00128 |
+| ogris_st_inv_x2 | 2 | 143.2 | 116.4 | 129.8 | 147.8 | 104.7 | 7.022 | 699.1 / 2521.7 (A=0, A=1) | 41.13 | 26.89 (out, A=0) | 0.13 ($2-Y) | 0.000717 |
+| ogris_st_inv_x4 | 4 | 142.1 | 115.2 | 128.6 | 148.1 | 104.9 | 13.971 | 1398.0 / 5043.4 (A=0, A=1) | 70.16 | 51.22 (out, A=0) | 0.13 ($2-Y) | 0.000406 |
+| ogris_st_inv_x8 | 8 | 141.2 | 114.4 | 127.8 | 146.3 | 103.6 | 27.670 | 2795.9 / 10086.9 (A=0, A=1) | 133.06 | 99.71 (out, A=0) | 0.13 ($2-Y) | 0.000212 |
 | ogris_nstvb_inv_x1 | 1 | 330.9 | 242.3 | 286.6 | 800.6 | 463.0 | 6.138 | 438.1 / 365.7 (A=0, A=1) | 31.45 | 4.84 (out, A=0) | 0.13 ($3-Y) | 8.76e-05 |
 | ogris_nstvb_inv_x2 | 2 | 340.7 | 228.1 | 284.4 | 757.9 | 448.7 | 8.635 | 510.4 / 440.0 (A=0, A=1) | 33.87 | 7.04 (out, A=0) | 0.13 ($6-Y) | 8.46e-05 |
 | ogris_nstvb_inv_x4 | 4 | 329.9 | 227.4 | 278.6 | 758.9 | 452.8 | 16.737 | 1020.4 / 879.5 (A=0, A=1) | 58.06 | 11.90 (out, A=0) | 0.13 ($6-Y) | 4.4e-05 |
@@ -68,6 +68,6 @@ OGRIS CMOS against the kit cell of the same drive at ss (goal: delay within 5 %,
 | 1 | ogris_cmos_inv_x1 | sg13g2_inv_1 | 88.4 / 87.6 | +0.9 % | yes | 133.0 / 470.8 / 133.0 / 470.8 | yes |
 | 2 | ogris_cmos_inv_x2 | sg13g2_inv_2 | 85.0 / 84.8 | +0.2 % | yes | 265.7 / 941.5 / 265.7 / 941.5 | yes |
 | 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 84.5 / 84.6 | -0.1 % | yes | 531.3 / 1883.0 / 531.3 / 1883.0 | yes |
-| 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 84.1 / 84.1 | +0.0 % | yes | 1062.6 / 3766.0 / 1062.6 / 3766.0 | yes |
+| 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 84.0 / 84.1 | -0.1 % | yes | 1062.6 / 3766.0 / 1062.6 / 3766.0 | yes |
 
-(this corner's table took 37 s in build/, re-running what was not cached)
+(this corner's table took 85 s in build/, re-running what was not cached)

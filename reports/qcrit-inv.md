@@ -2,7 +2,7 @@
 
 Netlist: extracted netlist (klayout-pex, 2.5D, build/pex/<cell>/<cell>.pex.spice). Pulse: eq. 1 double exponential, tr = 1 ps, tf = 50 ps; Qcrit = the whole pulse's charge (eq. 3), found by bisection on Ipeak to 0.5 % (midpoint of the final bracket). Strike polarity per Fig. 3 (a node holding high gets an NMOS-drain strike, a low one a PMOS-drain strike). Flip: the output Y, loaded by one ogris_cmos_inv_x1 as receiver, crosses VDD/2. Largest charge tried: 500 fC. Corners: tt = mos_tt, VDD 1.20 V, 25 C; ss = mos_ss, VDD 1.08 V, 125 C; NST-VB at VDD1 = 1.771 V (tt), 1.659 V (ss) (reports/vdd1.md method).
 
-72 node tasks, 1088 transient simulations, largest delivered-charge error 0.011 %, 36 s on 8 processes.
+72 node tasks, 1097 transient simulations, largest delivered-charge error 0.011 %, 47 s on 8 processes.
 
 Device width on the output node at x1 (sum of W of the devices with a drain or source on Y, from ogris/cells*.py): cmos 1.86 um, st 3.72 um, nstvb 0.60 um; drive N has N times that.
 
@@ -12,10 +12,10 @@ Device width on the output node at x1 (sum of W of the devices with a drain or s
 | x1 | ss | **11.585 fC** (out, A=0) | **14.702 fC** (out, A=0) | **4.844 fC** (out, A=0) | does NOT hold |
 | x2 | tt | **30.456 fC** (out, A=0) | **39.390 fC** (out, A=0) | **9.253 fC** (out, A=0) | does NOT hold |
 | x2 | ss | **19.749 fC** (out, A=0) | **26.890 fC** (out, A=0) | **7.039 fC** (out, A=0) | does NOT hold |
-| x4 | tt | **57.081 fC** (out, A=0) | **75.441 fC** (out, A=0) | **15.731 fC** (out, A=0) | does NOT hold |
-| x4 | ss | **36.713 fC** (out, A=0) | **51.360 fC** (out, A=0) | **11.903 fC** (out, A=0) | does NOT hold |
-| x8 | tt | **109.915 fC** (out, A=0) | **104.686 fC** (out, A=0) | **28.540 fC** (out, A=0) | does NOT hold |
-| x8 | ss | **70.503 fC** (out, A=0) | **71.852 fC** (out, A=0) | **21.594 fC** (out, A=0) | does NOT hold |
+| x4 | tt | **57.081 fC** (out, A=0) | **75.237 fC** (out, A=0) | **15.731 fC** (out, A=0) | does NOT hold |
+| x4 | ss | **36.713 fC** (out, A=0) | **51.221 fC** (out, A=0) | **11.903 fC** (out, A=0) | does NOT hold |
+| x8 | tt | **109.915 fC** (out, A=0) | **146.851 fC** (out, A=0) | **28.540 fC** (out, A=0) | does NOT hold |
+| x8 | ss | **70.503 fC** (out, A=0) | **99.706 fC** (out, A=0) | **21.594 fC** (out, A=0) | does NOT hold |
 
 Every node and state (NA: the node cannot be struck with the needed polarity):
 
@@ -28,7 +28,7 @@ Every node and state (NA: the node cannot be struck with the needed polarity):
 | ogris_cmos_inv_x4 | ss | out | A=0 | high | NMOS | 36.713 fC |
 | ogris_cmos_inv_x4 | ss | out | A=1 | low | PMOS | 43.306 fC |
 | ogris_cmos_inv_x8 | ss | out | A=0 | high | NMOS | 70.503 fC |
-| ogris_cmos_inv_x8 | ss | out | A=1 | low | PMOS | 83.390 fC |
+| ogris_cmos_inv_x8 | ss | out | A=1 | low | PMOS | 83.164 fC |
 | ogris_nstvb_inv_x1 | ss | out | A=0 | high | NMOS | 4.844 fC |
 | ogris_nstvb_inv_x1 | ss | out | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_nstvb_inv_x1 | ss | b | A=0 | high | NMOS | no flip below 500 fC |
@@ -70,28 +70,28 @@ Every node and state (NA: the node cannot be struck with the needed polarity):
 | ogris_nstvb_inv_x8 | ss | y | A=0 | high | NMOS | 127.220 fC |
 | ogris_nstvb_inv_x8 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_st_inv_x1 | ss | out | A=0 | high | NMOS | 14.702 fC |
-| ogris_st_inv_x1 | ss | out | A=1 | low | PMOS | 17.436 fC |
+| ogris_st_inv_x1 | ss | out | A=1 | low | PMOS | 17.483 fC |
 | ogris_st_inv_x1 | ss | x | A=0 | high | NMOS | NA (no NMOS drain) |
 | ogris_st_inv_x1 | ss | x | A=1 | low | PMOS | 69.179 fC |
-| ogris_st_inv_x1 | ss | y | A=0 | high | NMOS | 54.218 fC |
+| ogris_st_inv_x1 | ss | y | A=0 | high | NMOS | 54.365 fC |
 | ogris_st_inv_x1 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_st_inv_x2 | ss | out | A=0 | high | NMOS | 26.890 fC |
 | ogris_st_inv_x2 | ss | out | A=1 | low | PMOS | 31.978 fC |
 | ogris_st_inv_x2 | ss | x | A=0 | high | NMOS | NA (no NMOS drain) |
-| ogris_st_inv_x2 | ss | x | A=1 | low | PMOS | 120.188 fC |
-| ogris_st_inv_x2 | ss | y | A=0 | high | NMOS | 95.479 fC |
+| ogris_st_inv_x2 | ss | x | A=1 | low | PMOS | 120.514 fC |
+| ogris_st_inv_x2 | ss | y | A=0 | high | NMOS | 95.738 fC |
 | ogris_st_inv_x2 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_st_inv_x4 | ss | out | A=0 | high | NMOS | 51.360 fC |
-| ogris_st_inv_x4 | ss | out | A=1 | low | PMOS | 61.078 fC |
+| ogris_st_inv_x4 | ss | out | A=0 | high | NMOS | 51.221 fC |
+| ogris_st_inv_x4 | ss | out | A=1 | low | PMOS | 60.913 fC |
 | ogris_st_inv_x4 | ss | x | A=0 | high | NMOS | NA (no NMOS drain) |
-| ogris_st_inv_x4 | ss | x | A=1 | low | PMOS | 223.430 fC |
+| ogris_st_inv_x4 | ss | x | A=1 | low | PMOS | 222.825 fC |
 | ogris_st_inv_x4 | ss | y | A=0 | high | NMOS | 177.978 fC |
 | ogris_st_inv_x4 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_st_inv_x8 | ss | out | A=0 | high | NMOS | 71.852 fC |
-| ogris_st_inv_x8 | ss | out | A=1 | low | PMOS | 101.890 fC |
+| ogris_st_inv_x8 | ss | out | A=0 | high | NMOS | 99.706 fC |
+| ogris_st_inv_x8 | ss | out | A=1 | low | PMOS | 118.572 fC |
 | ogris_st_inv_x8 | ss | x | A=0 | high | NMOS | NA (no NMOS drain) |
-| ogris_st_inv_x8 | ss | x | A=1 | low | PMOS | no flip below 500 fC |
-| ogris_st_inv_x8 | ss | y | A=0 | high | NMOS | 256.514 fC |
+| ogris_st_inv_x8 | ss | x | A=1 | low | PMOS | 429.074 fC |
+| ogris_st_inv_x8 | ss | y | A=0 | high | NMOS | 342.715 fC |
 | ogris_st_inv_x8 | ss | y | A=1 | low | PMOS | NA (no PMOS drain) |
 | ogris_cmos_inv_x1 | tt | out | A=0 | high | NMOS | 17.436 fC |
 | ogris_cmos_inv_x1 | tt | out | A=1 | low | PMOS | 21.536 fC |
@@ -150,18 +150,18 @@ Every node and state (NA: the node cannot be struck with the needed polarity):
 | ogris_st_inv_x2 | tt | out | A=0 | high | NMOS | 39.390 fC |
 | ogris_st_inv_x2 | tt | out | A=1 | low | PMOS | 49.988 fC |
 | ogris_st_inv_x2 | tt | x | A=0 | high | NMOS | NA (no NMOS drain) |
-| ogris_st_inv_x2 | tt | x | A=1 | low | PMOS | 137.239 fC |
-| ogris_st_inv_x2 | tt | y | A=0 | high | NMOS | 118.251 fC |
+| ogris_st_inv_x2 | tt | x | A=1 | low | PMOS | 137.612 fC |
+| ogris_st_inv_x2 | tt | y | A=0 | high | NMOS | 118.572 fC |
 | ogris_st_inv_x2 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_st_inv_x4 | tt | out | A=0 | high | NMOS | 75.441 fC |
-| ogris_st_inv_x4 | tt | out | A=1 | low | PMOS | 95.998 fC |
+| ogris_st_inv_x4 | tt | out | A=0 | high | NMOS | 75.237 fC |
+| ogris_st_inv_x4 | tt | out | A=1 | low | PMOS | 95.738 fC |
 | ogris_st_inv_x4 | tt | x | A=0 | high | NMOS | NA (no NMOS drain) |
-| ogris_st_inv_x4 | tt | x | A=1 | low | PMOS | 263.554 fC |
-| ogris_st_inv_x4 | tt | y | A=0 | high | NMOS | 228.322 fC |
+| ogris_st_inv_x4 | tt | x | A=1 | low | PMOS | 262.842 fC |
+| ogris_st_inv_x4 | tt | y | A=0 | high | NMOS | 227.705 fC |
 | ogris_st_inv_x4 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
-| ogris_st_inv_x8 | tt | out | A=0 | high | NMOS | 104.686 fC |
-| ogris_st_inv_x8 | tt | out | A=1 | low | PMOS | 161.012 fC |
+| ogris_st_inv_x8 | tt | out | A=0 | high | NMOS | 146.851 fC |
+| ogris_st_inv_x8 | tt | out | A=1 | low | PMOS | 187.373 fC |
 | ogris_st_inv_x8 | tt | x | A=0 | high | NMOS | NA (no NMOS drain) |
 | ogris_st_inv_x8 | tt | x | A=1 | low | PMOS | no flip below 500 fC |
-| ogris_st_inv_x8 | tt | y | A=0 | high | NMOS | 356.920 fC |
+| ogris_st_inv_x8 | tt | y | A=0 | high | NMOS | 446.859 fC |
 | ogris_st_inv_x8 | tt | y | A=1 | low | PMOS | NA (no PMOS drain) |
