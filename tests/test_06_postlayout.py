@@ -100,6 +100,7 @@ cl Y VSS {C}
     assert r["slew_rise"] == pytest.approx(tau * math.log(4), rel=0.01)
     assert r["slew_fall"] == pytest.approx(tau * math.log(4), rel=0.01)
     assert r["power_dyn"] == pytest.approx(C * vdd ** 2 * f, rel=0.01)
+    assert len(r["leakage"]) == 2      # both input states
     for s in r["leakage"]:
         assert s["power"] == pytest.approx(vdd ** 2 / (roff + R), rel=0.01)
 

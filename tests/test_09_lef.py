@@ -10,6 +10,7 @@ from ogris.views import lef
 def test_committed_lef_is_regenerated(built_library, tmp_path):
     names = cells.with_layout()
     fresh = lef.write(names, gds_path, tmp_path)
+    assert len(fresh) >= len(names), fresh
     for p in fresh:
         committed = ROOT / "lib" / "lef" / p.name
         assert committed.exists(), f"{p.name} is not committed: run `ogris lib`"

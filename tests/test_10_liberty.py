@@ -54,6 +54,7 @@ def _recheck(name):
 
 
 def test_one_arc_per_cell_resimulates_within_10_percent():
+    assert len(LOGIC) >= 20, LOGIC
     with ProcessPoolExecutor(max_workers=JOBS) as ex:
         problems = [p for ps in ex.map(_recheck, LOGIC) for p in ps]
     assert not problems, "\n".join(problems)
@@ -64,7 +65,7 @@ def test_halved_delay_is_caught(tmp_path):
     text = LIBS["tt"].read_text()
     rows = liberty.table(text, name, "cell_rise")
     start = text.index(f"cell ({name})")
-    m = re.compile(r"(cell_rise \(ogris_slew_load\) \{\s*values \()([^;]+)(\) ;)").search(text, start)
+    m = re.compile(r"(cell_rise \(ogris_slew_load\) \{[^}]*?values \()([^;]+)(\) ;)").search(text, start)
     halved = [[v / 2 for v in r] for r in rows]
     new = ", \\\n          ".join('"' + ", ".join(f"{v:.4g}" for v in r) + '"' for r in halved)
     bad = tmp_path / "bad.lib"
@@ -72,3 +73,23 @@ def test_halved_delay_is_caught(tmp_path):
     assert liberty.recheck(LIBS["tt"], name, "tt") == []
     problems = liberty.recheck(bad, name, "tt")
     assert len(problems) == 1 and "cell_rise" in problems[0]
+
+
+def test_load_index_is_the_simulated_one(tmp_path):
+    """Every table's index_2 is the loads that cell was simulated at (scaled by its drive);
+    a library whose x4 tables carry the x1 load index (the phase-1 defect) fails the re-simulation."""
+    text = LIBS["tt"].read_text()
+    for name in LOGIC:
+        slews, cl = liberty.table_index(text, name, "cell_rise")
+        assert slews == pytest.approx(list(liberty.SLEWS_NS)) and cl == pytest.approx(list(liberty.loads(cells.CELLS[name])))
+    name = "ogris_cmos_inv_x4"
+    block_start = text.index(f"cell ({name})")
+    block_end = text.index("\n  cell (", block_start + 1)
+    x1 = ", ".join(liberty._num(v) for v in liberty.LOADS_PF_X1)
+    x4 = ", ".join(liberty._num(v) for v in liberty.loads(cells.CELLS[name]))
+    assert x1 != x4
+    block = text[block_start:block_end].replace(f'index_2 ("{x4}")', f'index_2 ("{x1}")')
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text[:block_start] + block + text[block_end:])
+    problems = liberty.recheck(bad, name, "tt")
+    assert problems, "a wrong load index went unnoticed"

@@ -63,9 +63,14 @@ def _num(v):
     return f"{v:.4g}"
 
 
-def _table(key, rows):
+def _table(key, rows, cell):
+    """One NLDM table with the indices it was simulated at: the template's slews and the
+    cell's own loads (loads scale with the drive, so each table states its load index)."""
     body = ", \\\n          ".join('"' + ", ".join(_num(v) for v in row) + '"' for row in rows)
-    return [f"        {key} (ogris_slew_load) {{", f"          values ({body}) ;", "        }"]
+    return [f"        {key} (ogris_slew_load) {{",
+            f'          index_1 ("{", ".join(_num(v) for v in SLEWS_NS)}") ;',
+            f'          index_2 ("{", ".join(_num(v) for v in loads(cell))}") ;',
+            f"          values ({body}) ;", "        }"]
 
 
 def _when(state):
@@ -136,7 +141,7 @@ def library(corner, results):
                     L += ["      timing () {", f'        related_pin : "{i}" ;', f"        timing_sense : {sense} ;"]
                     for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                         rows = [[v for v in row] for row in t[key]]
-                        L += _table(key, rows)
+                        L += _table(key, rows, cell)
                     L.append("      }")
             L.append("    }")
         L.append("  }")
@@ -170,25 +175,30 @@ def write(corners=("tt", "ss"), outdir=None, jobs=None, names=None):
     return paths
 
 
-_TABLE = re.compile(r"cell \((\S+)\).*?related_pin : \"(\S+)\".*?cell_rise \(ogris_slew_load\) \{\s*values \(\"([^\"]+)\"", re.S)
-
-
-def cell_rise_table(lib_text, cell):
-    """The first row of cell_rise of a cell in a Liberty text (ns), for the re-simulation check."""
+def _block(lib_text, cell):
     start = lib_text.index(f"cell ({cell})")
-    m = re.search(r"cell_rise \(ogris_slew_load\) \{\s*values \(\"([^\"]+)\"", lib_text[start:])
-    return [float(v) for v in m.group(1).split(",")]
+    end = lib_text.find("\n  cell (", start + 1)
+    return lib_text[start:end if end > 0 else None]
+
+
+def _group(lib_text, cell, key):
+    m = re.search(rf"{key} \(ogris_slew_load\) \{{([^}}]*)\}}", _block(lib_text, cell))
+    if not m:
+        raise ValueError(f"no {key} table for {cell}")
+    return m.group(1)
 
 
 def table(lib_text, cell, key):
     """The values of table `key` (cell_rise, cell_fall, ...) of a cell's first arc, as rows (ns)."""
-    start = lib_text.index(f"cell ({cell})")
-    end = lib_text.find("\n  cell (", start + 1)
-    block = lib_text[start:end if end > 0 else None]
-    m = re.search(rf"{key} \(ogris_slew_load\) \{{\s*values \(([^;]+)\) ;", block)
-    if not m:
-        raise ValueError(f"no {key} table for {cell}")
+    m = re.search(r"values \(([^;]+)\) ;", _group(lib_text, cell, key))
     return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', m.group(1))]
+
+
+def table_index(lib_text, cell, key):
+    """(index_1, index_2) of table `key` of a cell's first arc: slews (ns) and loads (pF)."""
+    g = _group(lib_text, cell, key)
+    return tuple([float(v) for v in re.search(rf'index_{k} \("([^"]+)"\)', g).group(1).split(",")]
+                 for k in (1, 2))
 
 
 def recheck(lib_path, name, corner, si=1, li=1, tol=0.10):
@@ -196,8 +206,11 @@ def recheck(lib_path, name, corner, si=1, li=1, tol=0.10):
     cell = registry.CELLS[name]
     text = Path(lib_path).read_text()
     net = bench.extracted(name, echo=lambda *a: None)
-    r = bench.measure(cell, net, corner, None, {"slew": SLEWS_NS[si] * 1e-9, "fanout": 0,
-                                                "cload": loads(cell)[li] * 1e-12, "freq": 1 / PERIOD},
+    # simulate at the slew and load the library states for this point, so that a table labelled
+    # with loads other than those simulated fails as surely as a wrong value
+    slews, cloads = table_index(text, name, "cell_rise")
+    r = bench.measure(cell, net, corner, None, {"slew": slews[si] * 1e-9, "fanout": 0,
+                                                "cload": cloads[li] * 1e-12, "freq": 1 / PERIOD},
                       bench.vdd1_for(cell, corner))
     a = next(iter(r["arcs"].values()))
     problems = []
