@@ -90,6 +90,52 @@ def _tag(names):
     return joined if len(joined) <= 80 else "set_" + hashlib.sha1(joined.encode()).hexdigest()[:12]
 
 
+def record_path(name):
+    return BUILD / "results" / "cells" / f"{name}.json"
+
+
+def _sha(path):
+    import hashlib
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def _write_record(rep):
+    """A cell's build on record: its stages and the hashes of the layout and netlist they judged."""
+    rec = {"ok": rep.ok, "steps": rep.steps, "gds_sha256": _sha(gds_path(rep.name))}
+    if netlist_path(rep.name).exists():
+        rec["cdl_sha256"] = _sha(netlist_path(rep.name))
+    p = record_path(rep.name)
+    p.parent.mkdir(parents=True, exist_ok=True)
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps(rec, indent=1))
+    tmp.replace(p)
+
+
+def require_clean(names):
+    """Refuse views for cells without a clean build on record for their current sources
+    (librecell's rule): the layout and netlist regenerated now must hash to what was judged
+    LVS match and DRC 0. Returns nothing; ValueError naming every refused cell otherwise."""
+    from .layout import build_gds
+    bad = []
+    for n in names:
+        p = record_path(n)
+        if not p.exists():
+            bad.append(f"{n} (never built)")
+            continue
+        rec = json.loads(p.read_text())
+        stages = {s[0] for s in rec["steps"]}
+        if not rec["ok"] or not {"lvs", "drc"} <= stages:
+            bad.append(f"{n} (build failed or incomplete)")
+        elif _sha(build_gds(n, BUILD / "gds")) != rec["gds_sha256"]:
+            bad.append(f"{n} (layout changed since its build)")
+        elif registry.CELLS[n].devices:
+            from .schematic import netlist
+            if _sha(netlist(registry.CELLS[n], BUILD / "netlist")) != rec.get("cdl_sha256"):
+                bad.append(f"{n} (schematic changed since its build)")
+    if bad:
+        raise ValueError("no clean build on record for " + ", ".join(bad) + "; run `ogris build` first")
+
+
 def _fmt(counts):
     return "0 errors" if not counts else f"{sum(counts.values())} errors: " + ", ".join(
         f"{k} {v}" for k, v in sorted(counts.items()))
@@ -126,6 +172,9 @@ def build(names, jobs=None, abutment=True, echo=print):
                 c = drc.by_cell[n]
                 reports[n].add("drc", not c, _fmt(c))
     ok = all(reports[n].ok for n in names)
+    for n in names:        # on record only when every stage ran (DRC included)
+        if any(s[0] == "layout" and s[1] for s in reports[n].steps):
+            _write_record(reports[n])
     for n in names:
         for stage, sok, fig in reports[n].steps:
             echo(f"{n:24s} {stage:8s} {'ok  ' if sok else 'FAIL'} {fig}")

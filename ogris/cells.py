@@ -87,11 +87,8 @@ def _registry():
     cells.append(Cell("ogris_tap", "util", "tap", 1, SUPPLY, (), "tap", {"sites": 2}))
     for n in (1, 2, 4):
         cells.append(Cell(f"ogris_fill_{n}", "util", "fill", n, SUPPLY, (), "fill", {"sites": n}))
-    try:  # the hardened topologies register themselves here (issue 3)
-        from . import cells_hardened
-        cells.extend(cells_hardened.cells())
-    except ImportError:
-        pass
+    from . import cells_hardened   # the hardened topologies; a broken module must fail loudly
+    cells.extend(cells_hardened.cells())
     return {c.name: c for c in cells}
 
 

@@ -68,11 +68,11 @@ def _lib(args):
     corners = [c.strip() for c in args.corners.split(",") if c.strip()]
     for c in corners:          # refuse a bad corner before anything is written
         spice.corner(c)
-    from .build import BUILD, ROOT
-    from .layout import build_gds
+    from .build import BUILD, ROOT, require_clean
     from .views import lef
     names = registry.with_layout()
-    gds = {n: build_gds(n, BUILD / "gds") for n in names}
+    require_clean(names)         # views only for cells whose LVS and DRC passed on these sources
+    gds = {n: BUILD / "gds" / f"{n}.gds" for n in names}
     out = args.out or ROOT / "lib" / "lef"
     for p in lef.write(names, gds.__getitem__, out):
         print(f"wrote {p}")

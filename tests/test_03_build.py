@@ -285,3 +285,33 @@ def test_qa_rows_hold_every_cell(built_library):
     for label, _ in DIRECTED:
         assert any(l.startswith(label) and " ok " in l and "0 errors" in l for l in lines), lines
     assert sum(l.startswith(f"random_s{QA_SEED}_r") and "0 errors" in l for l in lines) == QA_RANDOM_ROWS
+
+
+def test_views_refused_without_a_clean_build(built_library, tmp_path):
+    """librecell's rule: `ogris lib` writes no view for a cell whose build is not on record for
+    its current sources. A record marked failed, or one whose layout hash differs, is refused
+    with one line naming the cell, and nothing is written."""
+    import json
+    import shutil as sh
+    from ogris.build import BUILD
+    b = tmp_path / "b"
+    sh.copytree(BUILD / "results", b / "results")
+    (b / "gds").mkdir()
+    env = dict(os.environ, OGRIS_BUILD=str(b))
+    out = tmp_path / "lef"
+    p = _ogris("lib", "--lef-only", "--out", str(out), env=env)
+    assert p.returncode == 0, p.stderr          # every record holds: the LEF is written
+    assert len(list(out.glob("*.lef"))) >= len(ALL)
+    rec = b / "results" / "cells" / "ogris_st_inv_x2.json"
+    r = json.loads(rec.read_text())
+    r["gds_sha256"] = "0" * 64
+    rec.write_text(json.dumps(r))
+    out2 = tmp_path / "lef2"
+    p = _ogris("lib", "--lef-only", "--out", str(out2), env=env)
+    assert p.returncode == 2 and not out2.exists()
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and "ogris_st_inv_x2 (layout changed since its build)" in lines[0], p.stderr
+    r["ok"] = False
+    rec.write_text(json.dumps(r))
+    p = _ogris("lib", "--lef-only", "--out", str(out2), env=env)
+    assert p.returncode == 2 and "ogris_st_inv_x2 (build failed" in p.stderr and not out2.exists()

@@ -33,7 +33,10 @@ class Canvas:
         return kdb.Region(self.cell.begin_shapes_rec(self.li(layer)))
 
     def write(self, path):
-        self.layout.write(str(path))
+        """GDS without timestamps: the same drawing gives the same bytes (build records hash them)."""
+        opt = kdb.SaveLayoutOptions()
+        opt.gds2_write_timestamps = False
+        self.layout.write(str(path), opt)
 
 
 def cont_positions(lo, hi, size=None, enc=0, space=None):

@@ -120,6 +120,9 @@ def datasheet(cell, extracted=True, samples=200, seed=SEED, qs=Q.QS_FC, depth=Q.
         raise ValueError(f"--samples must be >= 1 (got {samples})")
     if cell.function not in ("inv", "buf", "clkbuf") or not cell.devices:
         raise ValueError(f"{cell.name} is a {cell.function} cell; datasheets cover inverters and buffers")
+    if extracted:                # a datasheet of a layout only for a layout that passed LVS and DRC
+        from ..build import require_clean
+        require_clean([cell.name])
     t0 = time.time()
     out = Path(out or outdir())
     ref = Q.reference_cell(cell)

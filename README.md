@@ -84,6 +84,11 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   A DRC deck whose klayout crashes (the kit script then writes a traceback and no merged
   `_full.lyrdb`) fails with one line, as does a signal-killed LVS. KLayout 0.30.8 crashed (SIGSEGV)
   in the maximal deck on the QA layout with one thread per core, so DRC runs with one thread.
+- Views only from clean builds: `ogris build` keeps a record per cell (`build/results/cells/<cell>.json`:
+  its stages and the SHA-256 of the GDS and netlist they judged). `ogris lib` and `ogris datasheet`
+  regenerate the layout and netlist and refuse, with one line naming the cells, any cell whose
+  record is missing, failed, or hashes to other sources; nothing is written then. GDS are
+  written without timestamps, so the same drawing gives the same bytes.
 - xschem and KLayout run with a private HOME each, so parallel runs on a machine that never ran
   them do not race for `~/.xschem`; `.ci/run` runs `make test` with a fresh, empty HOME.
 - LVS with the kit's KLayout deck against the xschem netlist: match only when the log says so and
