@@ -74,9 +74,7 @@ def qcrit(name, corner, jobs=None, echo=None):
         from .sim import qcrit as q
     except ImportError:
         return None, "missing (ogris.sim.qcrit not written yet)"
-    if name not in registry.CELLS:
-        return None, "missing (the charge study covers registry cells only)"
-    cell = registry.CELLS[name]
+    cell = bench.cell_record(name)      # kit cells too: their devices come from the kit's CDL
     net = bench.extracted(name, echo=lambda *a: None)
     key = bench._sha("qcrit", net.read_text(), corner, Path(q.__file__).read_bytes())[:16]
     f = B.BUILD / "bench" / name / f"qcrit_{corner}_{key}.json"
@@ -86,8 +84,8 @@ def qcrit(name, corner, jobs=None, echo=None):
     else:
         (echo or print)(f"{name:24s} qcrit    {corner} re-run (ogris.sim.qcrit, every node and state)")
         kw = {}
-        if hasattr(q, "_extracted_netlist"):   # the netlist extracted above, not a second kpex run
-            kw["netlist"] = q._extracted_netlist(name, str(net), net.stat().st_mtime)
+        # the netlist extracted above, not a second kpex run
+        kw["netlist"] = q.netlist_from_text(cell, net.read_text(), f"extracted netlist (klayout-pex, {net})")
         res, _ = q.qcrit(cell, corner, jobs=jobs, **kw)
         w = q.worst(res)
         r = {"q": w.q, "node": w.node, "state": w.state} if w else {"q": None, "node": "", "state": ""}

@@ -323,3 +323,17 @@ def test_datasheet(tmp_path):
     assert (tmp_path / "ogris_cmos_inv_x1_transient.png").stat().st_size > 1000
     assert sorted(p.name for p in tmp_path.iterdir()) == [
         "ogris_cmos_inv_x1.md", "ogris_cmos_inv_x1_qcrit.png", "ogris_cmos_inv_x1_transient.png"]
+
+
+@ngspice
+def test_kit_cells_in_the_same_charge_study():
+    """The kit's cells are struck in the same bench, their nodes named from the kit's CDL: the
+    kit inverter sg13g2_inv_1 has our CMOS x1 inverter's device widths, so their worst-node Qcrit
+    agree (within 10 %); the kit buffer's internal node is struck too."""
+    from ogris import compare
+    from ogris.sim import bench
+    kit, why = compare.qcrit("sg13g2_inv_1", "tt", JOBS, echo=lambda s: None)
+    ours, _ = compare.qcrit("ogris_cmos_inv_x1", "tt", JOBS, echo=lambda s: None)
+    assert kit is not None and ours is not None, why
+    assert kit == pytest.approx(ours, rel=0.10)
+    assert set(Q.cell_nets(bench.kit_cell("sg13g2_buf_2"))) == {"out", "net1"}

@@ -40,14 +40,41 @@ KIT_LOGIC = {"inv": "Y = ~A", "buf": "X = A"}   # the kit's pin names (sg13g2_st
 SUPPLIES = {"VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
 
 
+KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+
+
+def kit_devices(name):
+    """The devices of a kit cell from the kit's CDL (per-finger width in nm, fingers), so that the
+    charge study names and strikes its nodes as it does for ours."""
+    from ..cells import Dev
+    text = KIT_CDL.read_text()
+    m = re.search(rf"^\.SUBCKT {re.escape(name)} .*?^\.ENDS", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"kit cell {name} not in {KIT_CDL}")
+    nm = lambda v: round(float(v[:-1]) * (1000 if v[-1] == "u" else 1)) if v[-1] in "un" else round(float(v) * 1e9)
+    devs = []
+    for ln in m.group(0).splitlines():
+        f = ln.split()
+        if not f or f[0][0] not in "Mm":
+            continue
+        kv = dict(t.split("=", 1) for t in f[6:] if "=" in t)
+        ng = int(kv.get("ng", 1))
+        devs.append(Dev(f[0], f[5], *f[1:5], nm(kv["w"]) // ng, ng, nm(kv["l"])))
+    if not devs:
+        raise ValueError(f"kit cell {name}: no devices in {KIT_CDL}")
+    return tuple(devs)
+
+
 def kit_cell(name):
-    """A Cell record for a kit cell sg13g2_<function>_<drive> (inv and buf are known)."""
+    """A Cell record for a kit cell sg13g2_<function>_<drive> (inv and buf are known), with its
+    devices from the kit's CDL."""
     m = re.fullmatch(r"sg13g2_(\w+?)_(\d+)", name)
     if not m or m.group(1) not in KIT_LOGIC:
         raise ValueError(f"unknown kit cell '{name}'; known kit functions: {', '.join(KIT_LOGIC)}")
     logic = KIT_LOGIC[m.group(1)]
     return Cell(name, "kit", m.group(1), int(m.group(2)),
-                (("A", "in"), (logic.split()[0], "out"), ("VDD", "inout"), ("VSS", "inout")), logic=logic)
+                (("A", "in"), (logic.split()[0], "out"), ("VDD", "inout"), ("VSS", "inout")),
+                kit_devices(name), logic=logic)
 
 
 def cell_record(name):
