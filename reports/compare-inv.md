@@ -2,7 +2,7 @@
 
 Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled internal nets carry their extraction names ($N). Two diffusions on one Activ strip are separated by a gate, so a stacked pair gives the gate length.
 
-Wall time of `python -m ogris.compare --function inv --corner tt -j 8` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 44 re-run lines: extraction, bench, Qcrit; one corner): **116 s** on 8 cores.
+Wall time of `python -m ogris.compare --function inv --corner tt -j 6` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 48 re-run lines: extraction, bench, Qcrit; one corner): **114 s** on 6 cores.
 
 ## tt
 
@@ -22,10 +22,10 @@ corner tt: mos_tt, VDD 1.20 V, 25 C; post-layout (kpex 2.5D, coupling C); input 
 | ogris_nstvb_inv_x2 | 2 | 229.9 | 161.2 | 195.5 | 578.5 | 283.1 | 9.803 | 143.6 / 107.4 (A=0, A=1) | 33.87 | 9.25 (out, A=0) | 0.13 ($6-Y) | 0.000143 |
 | ogris_nstvb_inv_x4 | 4 | 224.7 | 160.2 | 192.4 | 579.2 | 285.0 | 19.163 | 287.3 / 214.8 (A=0, A=1) | 58.06 | 15.73 (out, A=0) | 0.13 ($6-Y) | 7.35e-05 |
 | ogris_nstvb_inv_x8 | 8 | 222.7 | 158.2 | 190.4 | 572.0 | 281.4 | 37.874 | 574.6 / 429.6 (A=0, A=1) | 101.61 | 28.54 (out, A=0) | 0.13 ($4-Y) | 3.89e-05 |
-| sg13g2_inv_1 (kit) | 1 | 69.3 | 61.4 | 65.3 | 90.7 | 66.6 | 2.751 | 40.7 / 54.1 (A=0, A=1) | 5.44 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_2 (kit) | 2 | 67.5 | 60.0 | 63.7 | 87.5 | 65.0 | 5.319 | 81.3 / 108.2 (A=0, A=1) | 7.26 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_4 (kit) | 4 | 67.4 | 59.9 | 63.6 | 88.3 | 65.6 | 10.695 | 162.6 / 216.4 (A=0, A=1) | 10.89 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_8 (kit) | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.154 | 325.3 / 432.8 (A=0, A=1) | 18.14 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_1 (kit) | 1 | 69.3 | 61.4 | 65.3 | 90.7 | 66.6 | 2.751 | 40.7 / 54.1 (A=0, A=1) | 5.44 | 17.34 (out, A=0) | n/a (one sensitive node) | 0.0177 |
+| sg13g2_inv_2 (kit) | 2 | 67.5 | 60.0 | 63.7 | 87.5 | 65.0 | 5.319 | 81.3 / 108.2 (A=0, A=1) | 7.26 | 30.46 (out, A=0) | n/a (one sensitive node) | 0.0124 |
+| sg13g2_inv_4 (kit) | 4 | 67.4 | 59.9 | 63.6 | 88.3 | 65.6 | 10.695 | 162.6 / 216.4 (A=0, A=1) | 10.89 | 57.24 (out, A=0) | n/a (one sensitive node) | 0.00772 |
+| sg13g2_inv_8 (kit) | 8 | 67.0 | 59.6 | 63.3 | 87.3 | 64.9 | 21.154 | 325.3 / 432.8 (A=0, A=1) | 18.14 | 109.91 (out, A=0) | n/a (one sensitive node) | 0.00452 |
 
 OGRIS CMOS against the kit cell of the same drive at tt (goal: delay within 5 %, leakage not higher in any input state, to 0.1 %):
 
@@ -36,7 +36,7 @@ OGRIS CMOS against the kit cell of the same drive at tt (goal: delay within 5 %,
 | 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 63.5 / 63.6 | -0.2 % | yes | 162.6 / 216.4 / 162.6 / 216.4 | yes |
 | 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 63.3 / 63.3 | +0.0 % | yes | 325.3 / 432.8 / 325.3 / 432.8 | yes |
 
-(this corner's table took 89 s in build/, re-running what was not cached)
+(this corner's table took 7 s in build/, re-running what was not cached)
 
 ## ss
 
@@ -56,10 +56,10 @@ corner ss: mos_ss, VDD 1.08 V, 125 C; post-layout (kpex 2.5D, coupling C); input
 | ogris_nstvb_inv_x2 | 2 | 340.7 | 228.1 | 284.4 | 757.9 | 448.7 | 8.635 | 510.4 / 440.0 (A=0, A=1) | 33.87 | 7.04 (out, A=0) | 0.13 ($6-Y) | 8.46e-05 |
 | ogris_nstvb_inv_x4 | 4 | 329.9 | 227.4 | 278.6 | 758.9 | 452.8 | 16.737 | 1020.4 / 879.5 (A=0, A=1) | 58.06 | 11.90 (out, A=0) | 0.13 ($6-Y) | 4.4e-05 |
 | ogris_nstvb_inv_x8 | 8 | 326.2 | 224.2 | 275.2 | 749.1 | 446.7 | 33.036 | 2040.6 / 1759.0 (A=0, A=1) | 101.61 | 21.59 (out, A=0) | 0.13 ($4-Y) | 2.34e-05 |
-| sg13g2_inv_1 (kit) | 1 | 92.6 | 82.7 | 87.6 | 134.5 | 102.7 | 2.155 | 133.0 / 470.8 (A=0, A=1) | 5.44 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_2 (kit) | 2 | 89.6 | 80.1 | 84.8 | 129.0 | 100.4 | 4.152 | 265.7 / 941.5 (A=0, A=1) | 7.26 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_4 (kit) | 4 | 89.4 | 79.9 | 84.6 | 130.2 | 101.3 | 8.352 | 531.3 / 1883.0 (A=0, A=1) | 10.89 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
-| sg13g2_inv_8 (kit) | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.511 | 1062.6 / 3766.0 (A=0, A=1) | 18.14 | missing (the charge study covers registry cells only) | n/a (one sensitive node) | missing (no Qcrit) |
+| sg13g2_inv_1 (kit) | 1 | 92.6 | 82.7 | 87.6 | 134.5 | 102.7 | 2.155 | 133.0 / 470.8 (A=0, A=1) | 5.44 | 11.49 (out, A=0) | n/a (one sensitive node) | 0.0112 |
+| sg13g2_inv_2 (kit) | 2 | 89.6 | 80.1 | 84.8 | 129.0 | 100.4 | 4.152 | 265.7 / 941.5 (A=0, A=1) | 7.26 | 19.75 (out, A=0) | n/a (one sensitive node) | 0.00772 |
+| sg13g2_inv_4 (kit) | 4 | 89.4 | 79.9 | 84.6 | 130.2 | 101.3 | 8.352 | 531.3 / 1883.0 (A=0, A=1) | 10.89 | 36.81 (out, A=0) | n/a (one sensitive node) | 0.00478 |
+| sg13g2_inv_8 (kit) | 8 | 88.8 | 79.4 | 84.1 | 128.6 | 100.1 | 16.511 | 1062.6 / 3766.0 (A=0, A=1) | 18.14 | 70.50 (out, A=0) | n/a (one sensitive node) | 0.0028 |
 
 OGRIS CMOS against the kit cell of the same drive at ss (goal: delay within 5 %, leakage not higher in any input state, to 0.1 %):
 
@@ -70,4 +70,4 @@ OGRIS CMOS against the kit cell of the same drive at ss (goal: delay within 5 %,
 | 4 | ogris_cmos_inv_x4 | sg13g2_inv_4 | 84.5 / 84.6 | -0.1 % | yes | 531.3 / 1883.0 / 531.3 / 1883.0 | yes |
 | 8 | ogris_cmos_inv_x8 | sg13g2_inv_8 | 84.0 / 84.1 | -0.1 % | yes | 1062.6 / 3766.0 / 1062.6 / 3766.0 | yes |
 
-(this corner's table took 85 s in build/, re-running what was not cached)
+(this corner's table took 7 s in build/, re-running what was not cached)
