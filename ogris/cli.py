@@ -16,7 +16,7 @@ def main(argv=None):
     b.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
     lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) and per-corner Liberty (lib/liberty)")
     lb.add_argument("--out", default=None, help="LEF output folder (default: lib/lef in the repository)")
-    lb.add_argument("--corners", default="tt,ss", help="Liberty corners, comma-separated (tt, ss, ff, sf, fs)")
+    lb.add_argument("--corners", default="tt,ss,ff", help="Liberty corners, comma-separated (tt, ss, ff, sf, fs)")
     lb.add_argument("--lef-only", action="store_true", help="skip the Liberty characterization (minutes)")
     from . import compare
     from .sim import mc, qcrit

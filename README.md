@@ -20,7 +20,7 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/ogris qcrit nstvb_inv_x2 --node all --corner tt   # critical charge per node and stored state (fC)
 .venv/bin/ogris compare --function inv --corner ss --csv t.csv --plot t.png
 .venv/bin/ogris mc stinv_x1 --samples 200 --seed 1
-.venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (tt, ss)
+.venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C)
 .venv/bin/ogris datasheet stinv_x1       # build/datasheets/<cell>.md
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
 ```
@@ -115,7 +115,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
-- Liberty (`lib/liberty/`, tt and ss): NLDM tables over input slew 0.02/0.08/0.32 ns (20-80 %)
+- Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C): NLDM tables over input slew 0.02/0.08/0.32 ns (20-80 %)
   x load (2/8/32 fF times the drive) from ngspice on the extracted netlists, lumped load, input
   capacitance from the charge the input draws, leakage per state. OpenSTA reads them; CI
   re-simulates one point of every cell's arc (within 10 %). Regenerating them takes about 6
