@@ -65,9 +65,8 @@ def module_main(mod, cmd, argv=None):
 
 def _lib(args):
     from .sim import spice
-    corners = [c.strip() for c in args.corners.split(",") if c.strip()]
-    for c in corners:          # refuse a bad corner before anything is written
-        spice.corner(c)
+    # refuse a bad corner before anything is written; kit names or short forms
+    corners = [spice.canonical(c.strip()) for c in args.corners.split(",") if c.strip()]
     from .build import BUILD, ROOT, require_clean
     from .views import lef
     names = registry.with_layout()

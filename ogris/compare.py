@@ -237,7 +237,7 @@ def run(args):
             return 0
         if args.plot and not args.plot.endswith(".png"):
             raise ValueError(f"--plot {args.plot}: must be a .png file")
-        spice.corner(args.corner)
+        args.corner = spice.canonical(args.corner)
         rows = collect(args.function, args.corner, args.jobs)
         print(header(args.corner))
         print(markdown(rows))

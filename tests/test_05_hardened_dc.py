@@ -64,7 +64,7 @@ def test_nstvb_voh_and_planted_fault(corner):
 
 
 def test_unknown_corner():
-    with pytest.raises(ValueError, match="tt, ss, ff, sf, fs"):
+    with pytest.raises(ValueError, match=r"typ_1p20V_25C \(tt\), slow_1p08V_125C \(ss\), fast_1p32V_m40C \(ff\)"):
         spice.corner("typical")
     with pytest.raises(ValueError):
         dc.dc(CELLS["ogris_st_inv_x1"], "zz")

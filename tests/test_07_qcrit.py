@@ -280,7 +280,7 @@ def _args(add, argv):
 
 @pytest.mark.parametrize("mod,argv,msg", [
     (Q, ["qcrit", "nstvb_inv_x2", "--node", "q", "--schematic"], "unknown node 'q' for ogris_nstvb_inv_x2; nodes: out, b, bb, x, y"),
-    (Q, ["qcrit", "inv_x1", "--corner", "xx", "--schematic"], "unknown corner 'xx'; valid corners: tt, ss, ff, sf, fs"),
+    (Q, ["qcrit", "inv_x1", "--corner", "xx", "--schematic"], "unknown corner 'xx'; valid corners: typ_1p20V_25C (tt), slow_1p08V_125C (ss)"),
     (Q, ["qcrit", "nope_x1", "--schematic"], "unknown cell 'nope_x1'"),
     (Q, ["qcrit", "inv_x1", "--tr", "60", "--schematic"], "0 < tr < tf"),
     (Q, ["qcrit", "inv_x1", "--t-d1", "30", "--schematic"], "belong to --pulse dde"),
@@ -299,6 +299,18 @@ def test_schematic_report_refused_in_reports(tmp_path, capsys):
     assert Q.main(["--report", str(spice.ROOT / "reports" / "x.md"), "--schematic"]) == 2
     assert "extracted-netlist report only" in capsys.readouterr().err
     assert not (spice.ROOT / "reports" / "x.md").exists()
+
+
+@ngspice
+def test_kit_corner_names_are_accepted(capsys):
+    """Corners carry the kit's names; tt/ss/ff/sf/fs are short forms of the same corners."""
+    assert spice.canonical("slow_1p08V_125C") == "ss" and spice.canonical("ff") == "ff"
+    out = {}
+    for c in ("ss", "slow_1p08V_125C"):
+        a = _args(Q.add_parser, ["qcrit", "inv_x1", "--node", "out", "--corner", c, "--schematic", "-j", "2"])
+        assert Q.run(a) == 0
+        out[c] = [l for l in capsys.readouterr().out.splitlines() if l.startswith("out ")]
+    assert out["ss"] == out["slow_1p08V_125C"] and len(out["ss"]) == 2
 
 
 @ngspice

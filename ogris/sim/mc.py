@@ -167,6 +167,7 @@ def add_parser(subparsers):
 
 def run(args):
     try:
+        args.corner = spice.canonical(args.corner)
         cell = Q.struck_cell(args.cell, args.corner, "mc")
         if args.jobs is not None and args.jobs < 1:
             raise ValueError(f"--jobs must be >= 1 (got {args.jobs})")

@@ -903,6 +903,7 @@ def run(args):
     """The qcrit command; 0 on success, 2 on bad input or a failed simulation (one-line error)."""
     from ..cells import resolve
     try:
+        args.corner = spice.canonical(args.corner)
         cell = struck_cell(args.cell, args.corner, "qcrit")
         nodes = check_nodes(cell, args.node)
         pulse = pulse_from(args)

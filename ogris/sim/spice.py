@@ -24,6 +24,9 @@ CORNERS = {
     "sf": ("mos_sf", 1.20, 25.0),
     "fs": ("mos_fs", 1.20, 25.0),
 }
+# the corners' names as the kit's Liberty gives them (sf/fs: the same pattern; the kit has none)
+NAMES = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C",
+         "sf": "sf_1p20V_25C", "fs": "fs_1p20V_25C"}
 # voltage ratings of the LV devices (SG13G2_os_process_spec Rev 1.2; cornerMOSlv.lib header)
 VGS_MAX = 1.65   # V, at 125 C
 VDS_MAX = 1.5    # V
@@ -31,12 +34,21 @@ VDS_MAX = 1.5    # V
 _RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
 
 
+def canonical(name):
+    """The short key (tt, ss, ff, sf, fs) of a corner given by it or by its kit name
+    (typ_1p20V_25C, ...); ValueError listing both forms otherwise."""
+    if name in CORNERS:
+        return name
+    for k, v in NAMES.items():
+        if name.lower() == v.lower():
+            return k
+    raise ValueError(f"unknown corner '{name}'; valid corners: "
+                     + ", ".join(f"{v} ({k})" for k, v in NAMES.items()))
+
+
 def corner(name):
     """(lib section, vdd, temp) of a corner; ValueError listing the valid corners otherwise."""
-    try:
-        return CORNERS[name]
-    except KeyError:
-        raise ValueError(f"unknown corner '{name}'; valid corners: {', '.join(CORNERS)}") from None
+    return CORNERS[canonical(name)]
 
 
 def _um(nm):

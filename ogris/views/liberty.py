@@ -17,8 +17,7 @@ from . import verilog
 SLEWS_NS = (0.02, 0.08, 0.32)                  # 20-80 % input slew
 LOADS_PF_X1 = (0.002, 0.008, 0.032)            # times the drive
 LIB_CORNERS = ("tt", "ss", "ff")          # the kit's three 1.2 V-family corners
-LIB_NAME = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C", "ff": "fast_1p32V_m40C",
-            "sf": "sf_1p20V_25C", "fs": "fs_1p20V_25C"}
+LIB_NAME = spice.NAMES
 PERIOD = 10e-9                                 # one input pulse period of the bench (s): slow enough for NST-VB at the largest load
 
 

@@ -25,6 +25,10 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
 ```
 
+Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, and
+`sf_1p20V_25C`/`fs_1p20V_25C` for the skews); `tt`, `ss`, `ff`, `sf`, `fs` are their short forms,
+accepted wherever a corner is asked for (one table: `ogris/sim/spice.py`).
+
 `ogris build` prints one line per stage with its figure (devices netlisted, LVS match or the
 mismatches, DRC errors by rule) and exits non-zero if any stage fails. Bad input (unknown cell,
 missing `PDK_ROOT`, a tool that fails) gives one line on stderr and exit code 2, and no
