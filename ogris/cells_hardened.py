@@ -80,4 +80,41 @@ def nstvb_inv(n, w=None):
 
 def cells():
     drives = _reg().DRIVES
-    return [st_inv(n) for n in drives] + [nstvb_inv(n) for n in drives]
+    return ([st_inv(n) for n in drives] + [nstvb_inv(n) for n in drives]
+            + [hardened_buf(fam, fn, n) for fam in ("st", "nstvb") for fn in ("buf", "clkbuf") for n in drives])
+
+
+# ------------------------------------------------------------------------------------------------
+# Hardened buffers and clock buffers (issue 11): Y = A in two stages.
+# Stage 2 (the output stage: the net other cells see) is the hardened inverter of the family,
+# exactly the devices of ogris_<family>_inv_xN with its input A renamed n1; stage 1 is a small
+# CMOS inverter A -> n1 (MN0/MP0) with the first-stage fingers of ogris_cmos_<function>_xN
+# (cells.BUF_STAGE1). n1 is a CMOS node; see cells/<cell>/README.md for why.
+# Clock buffers: stage 1's per-finger widths (BUF_W1) set its P/N ratio so that the rise and
+# fall delays of Y match (ngspice on the schematic netlist, tt 1.2 V 25 C: tools/clkbuf_balance.py).
+# ------------------------------------------------------------------------------------------------
+
+BUF_W1 = {  # (family, function) -> (NMOS, PMOS) stage-1 width per finger, nm
+    ("st", "buf"): (740, 1120), ("nstvb", "buf"): (740, 1120),
+    ("st", "clkbuf"): (740, 1120), ("nstvb", "clkbuf"): (740, 1120),
+}
+
+
+def _rename(devs, old, new):
+    f = lambda net: new if net == old else net
+    return tuple(d.__class__(d.name, d.model, f(d.d), f(d.g), f(d.s), f(d.b), d.w, d.ng, d.l) for d in devs)
+
+
+def hardened_buf(family, function, n, w1=None):
+    reg = _reg()
+    f1 = reg.BUF_STAGE1[function][n]
+    wn0, wp0 = w1 or BUF_W1[(family, function)]
+    stage1 = (reg.Dev("MN0", reg.N, "n1", "A", "VSS", "VSS", wn0, f1),
+              reg.Dev("MP0", reg.P, "n1", "A", "VDD", "VDD", wp0, f1))
+    core = st_devices(n) if family == "st" else nstvb_devices(n)
+    pins = ST_PINS if family == "st" else NSTVB_PINS
+    params = {"fingers": n, "stage1": f1}
+    if family == "nstvb":
+        params["booster_fingers"] = max(1, n // 2)
+    return reg.Cell(f"ogris_{family}_{function}_x{n}", family, function, n, pins,
+                    stage1 + _rename(core, "A", "n1"), f"{family}_buf", params, "Y = A")

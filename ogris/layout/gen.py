@@ -87,6 +87,17 @@ def inverter(cell):
     return cv
 
 
+def _first_stage(cv, cols, k, wn, wp):
+    """Stage 1 of a two-stage cell on cols[:k] (input pin A on the pad column cols[0]); its last drain
+    joined on TRACK_LO to the input pad column cols[k] of the stage drawn from cols[k] on."""
+    pn, pp = pad_y(False), pad_y(True)
+    d1, _, _ = _stage(cv, cols[:k], wn, wp)
+    x0, x1 = cols[0], cols[k]
+    m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
+    column_m1(cv, x1, pn - PADM1 // 2, pp + PADM1 // 2, PADM1)
+    cv.box("Metal1.drawing", d1[-1] - M1W // 2, TRACK_LO - M1W // 2, x1, TRACK_LO + M1W // 2)
+
+
 def buffer(cell):
     """Two-stage CMOS buffer: stage 1 (f1 fingers, input A) drives n1, stage 2 (n fingers) drives X.
 
@@ -99,13 +110,8 @@ def buffer(cell):
     sites, cols = _place(k + n + 1, [(0, PADM1 // 2), (outs, M1W // 2)])
     cv = Canvas(cell.name)
     template(cv, sites)
-    pn, pp = pad_y(False), pad_y(True)
-    d1, _, _ = _stage(cv, cols[:k], wn, wp)
+    _first_stage(cv, cols, k, wn, wp)
     d2, nspan, pspan = _stage(cv, cols[k:], wn, wp)
-    x0, x1 = cols[0], cols[k]
-    m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
-    column_m1(cv, x1, pn - PADM1 // 2, pp + PADM1 // 2, PADM1)
-    cv.box("Metal1.drawing", d1[-1] - M1W // 2, TRACK_LO - M1W // 2, x1, TRACK_LO + M1W // 2)
     xo = next(x for x in d2 if _on_track(x, M1W // 2))
     m1_pin(cv, "X", xo - M1W // 2, nspan[0], xo + M1W // 2, pspan[1])
     _supply_labels(cv, sites)
@@ -217,7 +223,25 @@ def _m2_link(cv, xa, xb, y):
 
 
 def st(cell):
-    """Six-transistor Schmitt-trigger inverter: n stacked fingers, fb feedback fingers, 2n+2fb+3 columns.
+    """Six-transistor Schmitt-trigger inverter (see _st_core): input pin A on the first column, Y on the third."""
+    dev = {d.name: d for d in cell.devices}
+    sites, c = _place(_st_columns(dev), [(0, PADM1 // 2), (2, M1W // 2)])
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    nspan, pspan = _st_core(cv, c, dev)
+    m1_pin(cv, "A", c[0] - PADM1 // 2, pad_y(False) - PADM1 // 2, c[0] + PADM1 // 2, pad_y(True) + PADM1 // 2)
+    m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
+    _supply_labels(cv, sites)
+    return cv
+
+
+def _st_columns(dev):
+    return 2 * dev["MN3"].ng + 2 * dev["MN5"].ng + 3
+
+
+def _st_core(cv, c, dev):
+    """The Schmitt-trigger inverter's devices and wiring on the columns c (2n+2fb+3 of them; n stacked
+    fingers, fb feedback fingers); its input is the gate-pad column c[0], its output the column c[2].
 
     Piece A (columns c0..c2n), all gates on A:
       NMOS [VSS] MN4 [ny] MN3 [Y] MN3 [ny] MN4 [VSS] ...   PMOS [VDD] MP1 [nx] MP2 [Y] MP2 [nx] MP1 [VDD] ...
@@ -226,13 +250,9 @@ def st(cell):
     The two B pieces sit side by side so that each one's rail columns cross the other row where
     it has no diffusion. Metal2 lines join ny (TRACK_LO), nx (TRACK_HI), the Y columns with the
     NMOS feedback pad (at the NMOS pad level) and a Y column with the PMOS feedback pad (PMOS pad level).
+    Returns the NMOS and PMOS Metal1 spans of the stacked rows.
     """
-    dev = {d.name: d for d in cell.devices}
     n, fb = dev["MN3"].ng, dev["MN5"].ng          # stacked fingers, feedback fingers
-    ncols = 2 * n + 2 * fb + 3
-    sites, c = _place(ncols, [(0, PADM1 // 2), (2, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
     pn, pp = pad_y(False), pad_y(True)
     a_cols = c[:2 * n + 1]
     nb = c[2 * n + 1:2 * n + fb + 2]
@@ -276,8 +296,22 @@ def st(cell):
     _m2_join(cv, [ys[-1], xq], pp)
     for x, y in ((xp, pn), (xq, pp)):      # lone pads: Metal1 of at least M1.d area
         cv.box("Metal1.drawing", x - PADM1 // 2, y - 180, x + PADM1 // 2, y + 180)
-    m1_pin(cv, "A", c[0] - PADM1 // 2, pn - PADM1 // 2, c[0] + PADM1 // 2, pp + PADM1 // 2)
-    m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
+    return nspan, pspan
+
+
+def st_buf(cell):
+    """ST buffer: a CMOS stage 1 (A -> n1, the first columns) beside the Schmitt-trigger inverter
+    (n1 -> Y, _st_core); n1 on TRACK_LO from stage 1's last drain to the ST input pad column."""
+    dev = {d.name: d for d in cell.devices}
+    k = dev["MN0"].ng + 1
+    outs = tuple(range(k + 2, k + 2 * dev["MN3"].ng + 1, 4))   # the ST's Y columns: the pin takes one on a track
+    sites, cols = _place(k + _st_columns(dev), [(0, PADM1 // 2), (outs, M1W // 2)])
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    _first_stage(cv, cols, k, dev["MN0"].w, dev["MP0"].w)
+    nspan, pspan = _st_core(cv, cols[k:], dev)
+    x = next(cols[i] for i in outs if _on_track(cols[i], M1W // 2))
+    m1_pin(cv, "Y", x - M1W // 2, nspan[0], x + M1W // 2, pspan[1])
     _supply_labels(cv, sites)
     return cv
 
@@ -289,6 +323,7 @@ def _m2_join(cv, xs, y):
 
 
 GENERATORS["st"] = st
+GENERATORS["st_buf"] = st_buf
 
 
 from . import nstvb as _nstvb  # noqa: F401,E402  -- the NST-VB generator registers itself

@@ -442,22 +442,64 @@ def _draw_island(cv, p):
     return dict(IR=IR, c1s=c1s, bxs=bxs, bbx=bbx, xp0=xp0, loop=(min(bxs), max(bxs)))
 
 
-def nstvb(cell):
-    n = cell.params["fingers"]
-    nb = cell.params["booster_fingers"]
+def _check_drawn(cell, n, nb):
+    """The NST-VB devices of a cell (stage 1 of a buffer, MN0/MP0, aside) have the sizes drawn here."""
     drawn = {"MN7": (600, nb), "MN8": (300, nb), "MP9": (300, nb), "MP10": (300, nb)}
     for d in cell.devices:
+        if d.name in ("MN0", "MP0"):
+            continue
         w, ng = drawn.get(d.name, (300, n))
         if (d.w, d.ng) != (w, ng):
             raise ValueError(f"{cell.name}: {d.name} w={d.w} ng={d.ng}, the generator draws w={w} ng={ng}")
-    p = _place(_base_plan(n, nb))
-    W = p.W
-    cv = Canvas(cell.name)
+
+
+def _core(cv, p, W, pins):
+    """The NST-VB inverter of plan p in [0, p.W] of a cell W wide (frame, VDD1 track and rails over
+    all of W); pins: the nets of {"A", "Y"} that get a pin. Returns {net: [(x, y0, y1)]}, the
+    straight Metal1 verticals of A and Y."""
     vx, vhw = _frame(cv, W)
     _draw_b(cv, p)
     _draw_t(cv, p)
     isl = _draw_island(cv, p)
-    _route(cv, p, isl, vx + vhw)
+    return _route(cv, p, isl, vx + vhw, pins)
+
+
+def nstvb(cell):
+    n = cell.params["fingers"]
+    nb = cell.params["booster_fingers"]
+    _check_drawn(cell, n, nb)
+    p = _place(_base_plan(n, nb))
+    cv = Canvas(cell.name)
+    _core(cv, p, p.W, ("A", "Y"))
+    _supply_labels(cv, p.W // SITE)
+    return cv
+
+
+def nstvb_buf(cell):
+    """NST-VB buffer: the NST-VB inverter (n1 -> Y) on the left, so that VDD1 keeps its track at
+    x = 0.24 um, and a CMOS stage 1 (A -> n1) on the right, drawn in the row template as an
+    abutting CMOS cell would be (its NWell band then keeps NW.b1 from the VDD1 island, as the
+    core's floorplan guarantees for any neighbour). n1: Metal2 at the ny bus level (free right of
+    the core's L part) from the core's last straight input column to stage 1's last drain."""
+    from .gen import PADM1 as PAD, _cols, _stage
+    from .row import pad_y, sites_for, wells
+    n, nb, f1 = cell.params["fingers"], cell.params["booster_fingers"], cell.params["stage1"]
+    _check_drawn(cell, n, nb)
+    dev = {d.name: d for d in cell.devices}
+    p = _place(_base_plan(n, nb))
+    s1 = sites_for(f1 + 1)
+    cols = [p.W + x for x in _cols(s1, f1 + 1, [(0, PAD // 2)])]
+    W = p.W + s1 * SITE
+    cv = Canvas(cell.name)
+    cand = _core(cv, p, W, ("Y",))
+    wells(cv, p.W, W)
+    drains, _, _ = _stage(cv, cols, dev["MN0"].w, dev["MP0"].w)
+    x0, pn, pp = cols[0], pad_y(False), pad_y(True)
+    m1_pin(cv, "A", x0 - PAD // 2, pn - PAD // 2, x0 + PAD // 2, pp + PAD // 2)
+    xa = max(x for x, _, _ in cand["A"])
+    for x in (xa, drains[-1]):
+        _via(cv, x, Y_NY)
+    _m2h(cv, xa, drains[-1], Y_NY)
     _supply_labels(cv, W // SITE)
     return cv
 
@@ -474,7 +516,7 @@ TPAD_TOP = TPADY + PADM1 // 2             # 3720
 BPAD_BOT = BPADY - PADM1 // 2             # 960
 
 
-def _route(cv, p, isl, track_right):
+def _route(cv, p, isl, track_right, pins=("A", "Y")):
     attach = {"ny": [], "Y": [], "nx": [], "bb": []}
     segs = []    # (x, y0, y1, net) vertical Metal1 pieces in the middle band, for the clash check
     ks = sorted(set(p.B) | set(p.T))
@@ -576,7 +618,7 @@ def _route(cv, p, isl, track_right):
     # pins: a straight column of the net that a vertical routing track (x = k*SITE) can reach,
     # the pin metal widened towards the track (at most 105 nm, which keeps M1.b to a via pad
     # on the next column)
-    for net in ("A", "Y"):
+    for net in pins:
         for x, y0, y1 in pin_cands[net]:
             t = round(x / SITE) * SITE
             lo, hi = min(x - M1W // 2, t - 20), max(x + M1W // 2, t + 20)
@@ -584,7 +626,9 @@ def _route(cv, p, isl, track_right):
                 m1_pin(cv, net, lo, y0, hi, y1)
                 break
         else:
-            raise RuntimeError(f"{cell.name}: no {net} column reaches a routing track")
+            raise RuntimeError(f"nstvb x{p.n}: no {net} column reaches a routing track")
+    return pin_cands
 
 
 GENERATORS["nstvb"] = nstvb
+GENERATORS["nstvb_buf"] = nstvb_buf

@@ -68,17 +68,24 @@ def template(cv, sites, psd_gaps=()):
     # boundary
     cv.box("prBoundary.boundary", 0, 0, W, H)
     rails_and_ties(cv, W)
-    cv.box("NWell.drawing", -R["NW_e"], NW_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
+    wells(cv, 0, W, psd_gaps)
+    return W
+
+
+def wells(cv, x0, x1, psd_gaps=()):
+    """The VDD NWell band and the PMOS implant of the template over [x0, x1], running past both
+    ends as they run past a cell's edges (so a CMOS stage drawn beside another part of a cell
+    meets that part as an abutting cell would)."""
+    cv.box("NWell.drawing", x0 - R["NW_e"], NW_Y, x1 + R["NW_e"], H + STRIP // 2 + R["NW_e"])
     # PMOS implant: edge to edge and past it, so that abutting cells merge
     ov = R["pSD_c"] - EDGE   # 75: so P+ Activ at EDGE from the edge keeps pSD.c
     # psd_gaps: x ranges kept free of it for tap legs (the implant stops ov inside them)
     # (a gap that reaches a cell edge takes the implant's overhang past that edge with it)
-    edges = [-ov] + [e for xl, xr in sorted(psd_gaps) for e in (xl + ov if xl > 0 else -ov,
-                                                                  xr - ov if xr < W else W + ov)] + [W + ov]
-    for x1, x2 in zip(edges[::2], edges[1::2]):
-        if x2 > x1:
-            cv.box("pSD.drawing", x1, PSD_P_Y, x2, PSD_P_TOP)
-    return W
+    edges = [x0 - ov] + [e for xl, xr in sorted(psd_gaps) for e in (xl + ov if xl > x0 else x0 - ov,
+                                                                     xr - ov if xr < x1 else x1 + ov)] + [x1 + ov]
+    for xa, xb in zip(edges[::2], edges[1::2]):
+        if xb > xa:
+            cv.box("pSD.drawing", xa, PSD_P_Y, xb, PSD_P_TOP)
 
 
 # the tie implant runs this far past the cell edges: a lone one-site cell still has pSD.k area
