@@ -94,9 +94,22 @@ def cells():
 # fall delays of Y match (ngspice on the schematic netlist, tt 1.2 V 25 C: tools/clkbuf_balance.py).
 # ------------------------------------------------------------------------------------------------
 
-BUF_W1 = {  # (family, function) -> (NMOS, PMOS) stage-1 width per finger, nm
-    ("st", "buf"): (740, 1120), ("nstvb", "buf"): (740, 1120),
-    ("st", "clkbuf"): (740, 1120), ("nstvb", "clkbuf"): (740, 1120),
+# (family, function) -> {drive: (NMOS, PMOS) stage-1 width per finger, nm}. buf: the CMOS x1 widths.
+# clkbuf, measured with tools/clkbuf_balance.py (tt, 1.2 V, 25 C, 60 ps input, fan-out 4 of
+# ogris_cmos_inv_x<drive>, schematic netlists), rise/fall delay mismatch (rise-fall)/mean:
+#   ST    740/1120: -2.2 % (x1), -9.1..-8.9 % (x2..x8); 740/1230: +2.0 %, -3.8..-3.6 %;
+#         700/1230: +4.3 % (x1), -0.7..-0.5 % (x2..x8); 640/1120: +3.8 % (x1), -0.9..-0.8 % (x2, x8)
+#         -> x1 740/1120, x2..x8 640/1120 (a 1230 nm PMOS finger, row.WP_MAX, fails pSD.i by 10 nm
+#            in the kit DRC: the gate ends 290 nm under the implant's top edge)
+#   NST-VB 1000/1120: +17.6..+23.1 %; 1000/740: +9.6..+13.0 %; 1000/500: -1.3..+0.5 %;
+#         1000/300: -20.2..-17.1 %                            -> 1000/500
+# (the NST-VB output stage pulls up through NMOS driven by the booster: slow rise; a weaker
+# stage-1 PMOS delays n1's rise, i.e. Y's fall, by as much)
+_CMOS_W1 = {n: (740, 1120) for n in (1, 2, 4, 8)}
+BUF_W1 = {
+    ("st", "buf"): _CMOS_W1, ("nstvb", "buf"): _CMOS_W1,
+    ("st", "clkbuf"): {1: (740, 1120), 2: (640, 1120), 4: (640, 1120), 8: (640, 1120)},
+    ("nstvb", "clkbuf"): {n: (1000, 500) for n in (1, 2, 4, 8)},
 }
 
 
@@ -108,7 +121,7 @@ def _rename(devs, old, new):
 def hardened_buf(family, function, n, w1=None):
     reg = _reg()
     f1 = reg.BUF_STAGE1[function][n]
-    wn0, wp0 = w1 or BUF_W1[(family, function)]
+    wn0, wp0 = w1 or BUF_W1[(family, function)][n]
     stage1 = (reg.Dev("MN0", reg.N, "n1", "A", "VSS", "VSS", wn0, f1),
               reg.Dev("MP0", reg.P, "n1", "A", "VDD", "VDD", wp0, f1))
     core = st_devices(n) if family == "st" else nstvb_devices(n)

@@ -16,7 +16,7 @@ C {lab_pin.sym} -340 80 0 1 {name=lp2 lab=VDD}
 N -400 120 -340 120 {lab=VSS}
 C {iopin.sym} -400 120 0 0 {name=p3 lab=VSS}
 C {lab_pin.sym} -340 120 0 1 {name=lp3 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=1.48u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=1.28u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=VSS}
