@@ -131,3 +131,52 @@ def hardened_buf(family, function, n, w1=None):
         params["booster_fingers"] = max(1, n // 2)
     return reg.Cell(f"ogris_{family}_{function}_x{n}", family, function, n, pins,
                     stage1 + _rename(core, "A", "n1"), f"{family}_buf", params, "Y = A")
+
+
+_FAMILY = {"st": ("ogris_st_inv", "six-transistor Schmitt-trigger inverter (MP1, MP2, MN3, MN4 stacks; MN5, MP6 feedback)"),
+           "nstvb": ("ogris_nstvb_inv", "NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1)")}
+
+
+def buf_readme(cell):
+    """cells/<cell>/README.md of a hardened buffer or clock buffer (written by tools/mkschematics.py)."""
+    inv, what = _FAMILY[cell.topology]
+    dev = {d.name: d for d in cell.devices}
+    clk = cell.function == "clkbuf"
+    rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} | "
+                     f"{'stage 1' if d.name in ('MN0', 'MP0') else 'stage 2 (' + inv + '_x' + str(cell.drive) + ')'} |"
+                     for d in cell.devices)
+    pins = ", ".join(p for p, _ in cell.pins)
+    return f"""# {cell.name}
+
+Hardened {'clock ' if clk else ''}buffer, logic Y = A, pins {pins}. Two stages:
+
+- stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
+  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive};
+- stage 2: the output stage n1 -> Y, exactly the devices of {inv}_x{cell.drive}: {what}.
+
+**Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
+and clock buffer).** The output stage. Y is the net every receiver sees, so its upset tolerance is what
+the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
+hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
+that the cell presents the input of ogris_cmos_{cell.function}_x{cell.drive} to its driver
+instead of the hardened stage's ({'the ST has 2N fingers of 740 nm and of 1120 nm on each of its four stacked input devices' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
+the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
+node (n1) that no other cell sees. Not measured yet: Qcrit of n1 and of Y in these cells
+(ogris.sim.qcrit has not been run on them).
+{('''
+**Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
+the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1
+that is faster on one edge offsets a stage 2 that is slower on the other. Measured with
+tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C''' + (', VDD1 = vdd1_for(tt)' if cell.has_vdd1 else '') + ''',
+60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
+gave are in ogris/cells_hardened.py (BUF_W1). The output slews are set by stage 2 and stay unequal.
+''') if clk else ''}
+| device | type | D | G | S | B | W/finger | ng | stage |
+|---|---|---|---|---|---|---|---|---|
+{rows}
+
+Layout (ogris/layout/{'gen.py st_buf' if cell.topology == 'st' else 'nstvb.py nstvb_buf'}): {
+'stage 1 on the first columns of the row template, the ST inverter on the next ones, n1 on Metal1 (TRACK_LO) from stage 1 drain to the ST input pad column.'
+if cell.topology == 'st' else
+'the NST-VB inverter on the left (VDD1 on its Metal2 track at x = 0.24 um), stage 1 on the right in the row template as an abutting CMOS cell would be (its NWell keeps NW.b1 from the VDD1 island), n1 on Metal2 from the core input column to stage 1 drain.'}
+"""

@@ -11,3 +11,10 @@ from ogris.schematic import write_schematic  # noqa: E402
 
 for name, cell in sorted(CELLS.items()):
     print(write_schematic(cell, REPO / "cells" / name).relative_to(REPO))
+
+# the hardened buffers' README (one text per family, ogris.cells_hardened.buf_readme)
+from ogris.cells_hardened import buf_readme  # noqa: E402
+
+for name, cell in sorted(CELLS.items()):
+    if cell.generator in ("st_buf", "nstvb_buf"):
+        (REPO / "cells" / name / "README.md").write_text(buf_readme(cell))

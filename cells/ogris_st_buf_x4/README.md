@@ -1,0 +1,30 @@
+# ogris_st_buf_x4
+
+Hardened buffer, logic Y = A, pins A, Y, VDD, VSS. Two stages:
+
+- stage 1: CMOS inverter A -> n1 (MN0/MP0), 2 finger(s) of 740/1120 nm
+  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_buf_x4;
+- stage 2: the output stage n1 -> Y, exactly the devices of ogris_st_inv_x4: six-transistor Schmitt-trigger inverter (MP1, MP2, MN3, MN4 stacks; MN5, MP6 feedback).
+
+**Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
+and clock buffer).** The output stage. Y is the net every receiver sees, so its upset tolerance is what
+the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
+hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
+that the cell presents the input of ogris_cmos_buf_x4 to its driver
+instead of the hardened stage's (the ST has 2N fingers of 740 nm and of 1120 nm on each of its four stacked input devices) and so that
+the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
+node (n1) that no other cell sees. Not measured yet: Qcrit of n1 and of Y in these cells
+(ogris.sim.qcrit has not been run on them).
+
+| device | type | D | G | S | B | W/finger | ng | stage |
+|---|---|---|---|---|---|---|---|---|
+| MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 740 nm | 2 | stage 1 |
+| MP0 | sg13_lv_pmos | n1 | A | VDD | VDD | 1120 nm | 2 | stage 1 |
+| MP1 | sg13_lv_pmos | nx | n1 | VDD | VDD | 1120 nm | 8 | stage 2 (ogris_st_inv_x4) |
+| MP2 | sg13_lv_pmos | Y | n1 | nx | VDD | 1120 nm | 8 | stage 2 (ogris_st_inv_x4) |
+| MN3 | sg13_lv_nmos | Y | n1 | ny | VSS | 740 nm | 8 | stage 2 (ogris_st_inv_x4) |
+| MN4 | sg13_lv_nmos | ny | n1 | VSS | VSS | 740 nm | 8 | stage 2 (ogris_st_inv_x4) |
+| MN5 | sg13_lv_nmos | VDD | Y | ny | VSS | 300 nm | 4 | stage 2 (ogris_st_inv_x4) |
+| MP6 | sg13_lv_pmos | VSS | Y | nx | VDD | 300 nm | 4 | stage 2 (ogris_st_inv_x4) |
+
+Layout (ogris/layout/gen.py st_buf): stage 1 on the first columns of the row template, the ST inverter on the next ones, n1 on Metal1 (TRACK_LO) from stage 1 drain to the ST input pad column.

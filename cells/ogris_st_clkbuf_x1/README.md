@@ -1,0 +1,37 @@
+# ogris_st_clkbuf_x1
+
+Hardened clock buffer, logic Y = A, pins A, Y, VDD, VSS. Two stages:
+
+- stage 1: CMOS inverter A -> n1 (MN0/MP0), 1 finger(s) of 740/1120 nm
+  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_clkbuf_x1;
+- stage 2: the output stage n1 -> Y, exactly the devices of ogris_st_inv_x1: six-transistor Schmitt-trigger inverter (MP1, MP2, MN3, MN4 stacks; MN5, MP6 feedback).
+
+**Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
+and clock buffer).** The output stage. Y is the net every receiver sees, so its upset tolerance is what
+the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
+hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
+that the cell presents the input of ogris_cmos_clkbuf_x1 to its driver
+instead of the hardened stage's (the ST has 2N fingers of 740 nm and of 1120 nm on each of its four stacked input devices) and so that
+the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
+node (n1) that no other cell sees. Not measured yet: Qcrit of n1 and of Y in these cells
+(ogris.sim.qcrit has not been run on them).
+
+**Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
+the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1
+that is faster on one edge offsets a stage 2 that is slower on the other. Measured with
+tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C,
+60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
+gave are in ogris/cells_hardened.py (BUF_W1). The output slews are set by stage 2 and stay unequal.
+
+| device | type | D | G | S | B | W/finger | ng | stage |
+|---|---|---|---|---|---|---|---|---|
+| MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 740 nm | 1 | stage 1 |
+| MP0 | sg13_lv_pmos | n1 | A | VDD | VDD | 1120 nm | 1 | stage 1 |
+| MP1 | sg13_lv_pmos | nx | n1 | VDD | VDD | 1120 nm | 2 | stage 2 (ogris_st_inv_x1) |
+| MP2 | sg13_lv_pmos | Y | n1 | nx | VDD | 1120 nm | 2 | stage 2 (ogris_st_inv_x1) |
+| MN3 | sg13_lv_nmos | Y | n1 | ny | VSS | 740 nm | 2 | stage 2 (ogris_st_inv_x1) |
+| MN4 | sg13_lv_nmos | ny | n1 | VSS | VSS | 740 nm | 2 | stage 2 (ogris_st_inv_x1) |
+| MN5 | sg13_lv_nmos | VDD | Y | ny | VSS | 300 nm | 1 | stage 2 (ogris_st_inv_x1) |
+| MP6 | sg13_lv_pmos | VSS | Y | nx | VDD | 300 nm | 1 | stage 2 (ogris_st_inv_x1) |
+
+Layout (ogris/layout/gen.py st_buf): stage 1 on the first columns of the row template, the ST inverter on the next ones, n1 on Metal1 (TRACK_LO) from stage 1 drain to the ST input pad column.
