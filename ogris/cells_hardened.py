@@ -159,7 +159,7 @@ and clock buffer).** The output stage. Y is the net every receiver sees, so its 
 the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
 hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
 that the cell presents the input of ogris_cmos_{cell.function}_x{cell.drive} to its driver
-instead of the hardened stage's ({'the ST has 2N fingers of 740 nm and of 1120 nm on each of its four stacked input devices' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
+instead of the hardened stage's ({'the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
 node (n1) that no other cell sees. Not measured yet: Qcrit of n1 and of Y in these cells
 (ogris.sim.qcrit has not been run on them).
