@@ -137,6 +137,11 @@ _FAMILY = {"st": ("ogris_st_inv", "six-transistor Schmitt-trigger inverter (MP1,
            "nstvb": ("ogris_nstvb_inv", "NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1)")}
 
 
+_QC = {"st": "Y 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC",
+       "nstvb": "Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 35.9 fC (A=0), "
+                "31.4 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC"}
+
+
 def buf_readme(cell):
     """cells/<cell>/README.md of a hardened buffer or clock buffer (written by tools/mkschematics.py)."""
     inv, what = _FAMILY[cell.topology]
@@ -161,8 +166,9 @@ hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS
 that the cell presents the input of ogris_cmos_{cell.function}_x{cell.drive} to its driver
 instead of the hardened stage's ({'the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
-node (n1) that no other cell sees. Not measured yet: Qcrit of n1 and of Y in these cells
-(ogris.sim.qcrit has not been run on them).
+node (n1) that no other cell sees. Measured on the x1 buffer only (`ogris qcrit <family>_buf_x1
+--schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): {_QC[cell.topology]}.
+A strike on n1 needed more charge to move Y than a strike on Y itself; x2..x8 not run.
 {('''
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
 the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1

@@ -13,8 +13,9 @@ hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS
 that the cell presents the input of ogris_cmos_clkbuf_x1 to its driver
 instead of the hardened stage's (the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
-node (n1) that no other cell sees. Not measured yet: Qcrit of n1 and of Y in these cells
-(ogris.sim.qcrit has not been run on them).
+node (n1) that no other cell sees. Measured on the x1 buffer only (`ogris qcrit <family>_buf_x1
+--schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): Y 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
+A strike on n1 needed more charge to move Y than a strike on Y itself; x2..x8 not run.
 
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
 the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1
