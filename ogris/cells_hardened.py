@@ -105,9 +105,14 @@ def cells():
 #         1000/300: -20.2..-17.1 %                            -> 1000/500
 # (the NST-VB output stage pulls up through NMOS driven by the booster: slow rise; a weaker
 # stage-1 PMOS delays n1's rise, i.e. Y's fall, by as much)
+# NST-VB buf: stage 1 also sinks, through the booster pass device MN7, the current of MP10
+# (VDD1 -> bb) until the booster flips, so a weak stage-1 NMOS slows Y's rise: x8 at ss 125 C
+# (schematic, 120 fF on Y) 1535 ps with 740 nm NMOS fingers, 669 ps with 1000 nm; the extracted
+# x8 with 740 nm did not reach 0.8 VDD within the 2 ns functional hold at ss (tests/test_06).
+# So its stage-1 NMOS fingers are 1000 nm (row.WN_MAX), the PMOS 1120 nm.
 _CMOS_W1 = {n: (740, 1120) for n in (1, 2, 4, 8)}
 BUF_W1 = {
-    ("st", "buf"): _CMOS_W1, ("nstvb", "buf"): _CMOS_W1,
+    ("st", "buf"): _CMOS_W1, ("nstvb", "buf"): {n: (1000, 1120) for n in (1, 2, 4, 8)},
     ("st", "clkbuf"): {1: (740, 1120), 2: (640, 1120), 4: (640, 1120), 8: (640, 1120)},
     ("nstvb", "clkbuf"): {n: (1000, 500) for n in (1, 2, 4, 8)},
 }
@@ -138,8 +143,8 @@ _FAMILY = {"st": ("ogris_st_inv", "six-transistor Schmitt-trigger inverter (MP1,
 
 
 _QC = {"st": "Y 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC",
-       "nstvb": "Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 35.9 fC (A=0), "
-                "31.4 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC"}
+       "nstvb": "Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), "
+                "40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC"}
 
 
 def buf_readme(cell):
@@ -156,7 +161,9 @@ def buf_readme(cell):
 Hardened {'clock ' if clk else ''}buffer, logic Y = A, pins {pins}. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
-  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive};
+  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{'''; the NMOS
+  fingers are 1000 nm because stage 1 also sinks the booster current (MP10 through MN7) until the
+  booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
 - stage 2: the output stage n1 -> Y, exactly the devices of {inv}_x{cell.drive}: {what}.
 
 **Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer

@@ -15,7 +15,8 @@ R = tech.RULES
 H = tech.ROW_H
 NSTVB = sorted(n for n, c in CELLS.items() if c.topology == "nstvb")
 # widths reached by ogris/layout/nstvb.py (sites of 0.48 um); a regression makes a cell wider
-MAX_SITES = {1: 13, 2: 14, 4: 24, 8: 42}
+MAX_SITES = {"inv": {1: 13, 2: 14, 4: 24, 8: 42},
+             "buf": {1: 16, 2: 17, 4: 28, 8: 47}, "clkbuf": {1: 16, 2: 17, 4: 28, 8: 48}}
 NEIGHBOUR_NW_IN = R["NW_e"]          # a neighbour's VDD NWell reaches 240 nm into the cell ...
 NEIGHBOUR_NW_Y = 2430                # ... at y >= 2430 (row template band)
 ROW_ABOVE_NW_Y = 4650                # the flipped row above: VDD NWell down to y = 4650
@@ -42,24 +43,30 @@ def test_width_in_whole_sites(drawn):
     bnd = cv.region("prBoundary.boundary").bbox()
     assert (bnd.left, bnd.bottom, bnd.top) == (0, 0, H)
     assert bnd.width() % tech.SITE_W == 0
-    assert bnd.width() // tech.SITE_W <= MAX_SITES[CELLS[name].drive]
+    assert bnd.width() // tech.SITE_W <= MAX_SITES[CELLS[name].function][CELLS[name].drive]
 
 
 def test_vdd1_island_keeps_nw_b1(drawn):
     name, cv = drawn
     W = cv.region("prBoundary.boundary").bbox().width()
     nw = _region(cv, "NWell.drawing")
-    band = [p for p in nw.each() if p.bbox().bottom >= ROW_ABOVE_NW_Y]
-    islands = [p for p in nw.each() if p.bbox().bottom < ROW_ABOVE_NW_Y]
-    assert len(band) == 1 and len(islands) == 1, "one thin VDD band under the rail, one VDD1 island"
+    band = [p for p in nw.each() if p.bbox().top >= H]          # the VDD NWell under the rail
+    islands = [p for p in nw.each() if p.bbox().top < H]
+    assert len(band) == 1 and len(islands) == 1, "one VDD NWell under the rail, one VDD1 island"
     b = islands[0].bbox()
     assert b.left >= NEIGHBOUR_NW_IN + NW_B1 and b.right <= W - NEIGHBOUR_NW_IN - NW_B1
+    if CELLS[name].function == "inv":
+        assert band[0].bbox().bottom >= ROW_ABOVE_NW_Y, "a thin VDD band only"
+    else:   # a buffer's stage-1 NWell joins the band: it keeps NW.b1 from the island too
+        assert kdb.Region(b).separation_check(kdb.Region(band[0]), NW_B1).is_empty()
     assert b.top <= ROW_ABOVE_NW_Y - NW_B1
     assert 2 * b.bottom >= NW_B1, "an NST-VB cell in the flipped row below mirrors its island"
     # the island holds the PMOS: every P+ Activ other than the VSS ring strip sits in it
+    # (a buffer's stage-1 PMOS: in the VDD NWell)
     pact = _region(cv, "Activ.drawing") & _region(cv, "pSD.drawing")
     pact -= kdb.Region(kdb.Box(-1000, -1000, W + 1000, 200))
-    assert not pact.is_empty() and (pact - kdb.Region(b)).is_empty()
+    vdd_pmos = kdb.Region() if CELLS[name].function == "inv" else kdb.Region(band[0])
+    assert not (pact & kdb.Region(b)).is_empty() and (pact - kdb.Region(b) - vdd_pmos).is_empty()
 
 
 def test_vdd1_track(drawn):

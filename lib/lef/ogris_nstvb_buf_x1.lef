@@ -87,10 +87,10 @@ MACRO ogris_nstvb_buf_x1
       RECT 5.275 2.255 5.435 4.03 ;
       RECT 5.76 3.195 5.97 3.485 ;
       RECT 5.785 0.5 5.945 3.195 ;
-      RECT 6.625 0.22 6.785 1.15 ;
+      RECT 6.625 0.22 6.785 1.45 ;
       RECT 6.625 3.43 6.785 4.82 ;
       RECT 7.11 2.375 7.32 2.665 ;
-      RECT 7.135 0.55 7.295 2.375 ;
+      RECT 7.135 0.51 7.295 2.375 ;
       RECT 7.135 2.665 7.295 4.37 ;
     LAYER Metal2 ;
       RECT 0.375 1.38 3.265 1.58 ;

@@ -99,10 +99,10 @@ MACRO ogris_nstvb_buf_x2
       RECT 5.275 4.64 5.435 4.82 ;
       RECT 5.76 1.965 5.97 2.255 ;
       RECT 5.785 2.255 5.945 4.03 ;
-      RECT 7.105 0.22 7.265 1.15 ;
+      RECT 7.105 0.22 7.265 1.45 ;
       RECT 7.105 3.43 7.265 4.82 ;
       RECT 7.59 2.375 7.8 2.665 ;
-      RECT 7.615 0.55 7.775 2.375 ;
+      RECT 7.615 0.51 7.775 2.375 ;
       RECT 7.615 2.665 7.775 4.37 ;
     LAYER Metal2 ;
       RECT 0.375 1.38 3.505 1.58 ;

@@ -129,12 +129,12 @@ MACRO ogris_nstvb_buf_x4
       RECT 10.35 2.375 10.56 2.665 ;
       RECT 10.375 1.22 10.535 2.375 ;
       RECT 10.375 2.665 10.535 4.03 ;
-      RECT 11.89 0.22 12.05 1.15 ;
+      RECT 11.89 0.22 12.05 1.45 ;
       RECT 11.89 3.43 12.05 4.82 ;
       RECT 12.375 2.375 12.585 2.665 ;
-      RECT 12.4 0.55 12.56 2.375 ;
+      RECT 12.4 0.51 12.56 2.375 ;
       RECT 12.4 2.665 12.56 4.37 ;
-      RECT 12.91 0.22 13.07 1.15 ;
+      RECT 12.91 0.22 13.07 1.45 ;
       RECT 12.91 3.43 13.07 4.82 ;
     LAYER Metal2 ;
       RECT 0.375 1.38 7.295 1.58 ;

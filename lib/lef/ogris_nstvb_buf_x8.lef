@@ -188,16 +188,16 @@ MACRO ogris_nstvb_buf_x8
       RECT 19.02 2.375 19.23 2.665 ;
       RECT 19.045 1.22 19.205 2.375 ;
       RECT 19.045 2.665 19.205 4.03 ;
-      RECT 20.515 0.22 20.675 1.15 ;
+      RECT 20.515 0.22 20.675 1.45 ;
       RECT 20.515 3.43 20.675 4.82 ;
-      RECT 21.025 0.55 21.185 2.54 ;
+      RECT 21.025 0.51 21.185 2.54 ;
       RECT 21.025 2.54 22.23 2.665 ;
       RECT 21.025 2.665 22.205 2.7 ;
       RECT 21.025 2.7 21.185 4.37 ;
-      RECT 21.535 0.22 21.695 1.15 ;
+      RECT 21.535 0.22 21.695 1.45 ;
       RECT 21.535 3.43 21.695 4.82 ;
       RECT 22.02 2.375 22.23 2.54 ;
-      RECT 22.045 0.55 22.205 2.375 ;
+      RECT 22.045 0.51 22.205 2.375 ;
       RECT 22.045 2.7 22.205 4.37 ;
     LAYER Metal2 ;
       RECT 0.375 1.38 14.575 1.58 ;

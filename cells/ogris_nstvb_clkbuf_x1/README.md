@@ -14,7 +14,7 @@ that the cell presents the input of ogris_cmos_clkbuf_x1 to its driver
 instead of the hardened stage's (the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
 node (n1) that no other cell sees. Measured on the x1 buffer only (`ogris qcrit <family>_buf_x1
---schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 35.9 fC (A=0), 31.4 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
+--schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), 40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
 A strike on n1 needed more charge to move Y than a strike on Y itself; x2..x8 not run.
 
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
