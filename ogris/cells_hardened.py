@@ -147,6 +147,10 @@ _QC = {"st": "Y 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); o
                 "40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC"}
 
 
+_POST = {"st": "-3.1 % (x1), -1.4..-1.1 % (x2..x8).",
+         "nstvb": "+10.6..+11.6 %, outside the 5 % goal: the extracted NST-VB rises slower than its schematic."}
+
+
 def buf_readme(cell):
     """cells/<cell>/README.md of a hardened buffer or clock buffer (written by tools/mkschematics.py)."""
     inv, what = _FAMILY[cell.topology]
@@ -183,6 +187,8 @@ that is faster on one edge offsets a stage 2 that is slower on the other. Measur
 tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C''' + (', VDD1 = vdd1_for(tt)' if cell.has_vdd1 else '') + ''',
 60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
 gave are in ogris/cells_hardened.py (BUF_W1). The output slews are set by stage 2 and stay unequal.
+Post-layout check (kpex 2.5D netlist, tt, 60 ps input, load 4 x extracted sg13g2_inv_<drive>,
+`ogris.sim.bench.measure`), delay mismatch (rise-fall)/mean over x1..x8: ''' + _POST[cell.topology] + '''
 ''') if clk else ''}
 | device | type | D | G | S | B | W/finger | ng | stage |
 |---|---|---|---|---|---|---|---|---|

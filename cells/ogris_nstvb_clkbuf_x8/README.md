@@ -23,6 +23,8 @@ that is faster on one edge offsets a stage 2 that is slower on the other. Measur
 tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C, VDD1 = vdd1_for(tt),
 60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
 gave are in ogris/cells_hardened.py (BUF_W1). The output slews are set by stage 2 and stay unequal.
+Post-layout check (kpex 2.5D netlist, tt, 60 ps input, load 4 x extracted sg13g2_inv_<drive>,
+`ogris.sim.bench.measure`), delay mismatch (rise-fall)/mean over x1..x8: +10.6..+11.6 %, outside the 5 % goal: the extracted NST-VB rises slower than its schematic.
 
 | device | type | D | G | S | B | W/finger | ng | stage |
 |---|---|---|---|---|---|---|---|---|
