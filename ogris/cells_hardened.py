@@ -80,4 +80,122 @@ def nstvb_inv(n, w=None):
 
 def cells():
     drives = _reg().DRIVES
-    return [st_inv(n) for n in drives] + [nstvb_inv(n) for n in drives]
+    return ([st_inv(n) for n in drives] + [nstvb_inv(n) for n in drives]
+            + [hardened_buf(fam, fn, n) for fam in ("st", "nstvb") for fn in ("buf", "clkbuf") for n in drives])
+
+
+# ------------------------------------------------------------------------------------------------
+# Hardened buffers and clock buffers (issue 11): Y = A in two stages.
+# Stage 2 (the output stage: the net other cells see) is the hardened inverter of the family,
+# exactly the devices of ogris_<family>_inv_xN with its input A renamed n1; stage 1 is a small
+# CMOS inverter A -> n1 (MN0/MP0) with the first-stage fingers of ogris_cmos_<function>_xN
+# (cells.BUF_STAGE1). n1 is a CMOS node; see cells/<cell>/README.md for why.
+# Clock buffers: stage 1's per-finger widths (BUF_W1) set its P/N ratio so that the rise and
+# fall delays of Y match (ngspice on the schematic netlist, tt 1.2 V 25 C: tools/clkbuf_balance.py).
+# ------------------------------------------------------------------------------------------------
+
+# (family, function) -> {drive: (NMOS, PMOS) stage-1 width per finger, nm}. buf: the CMOS x1 widths.
+# clkbuf, measured with tools/clkbuf_balance.py (tt, 1.2 V, 25 C, 60 ps input, fan-out 4 of
+# ogris_cmos_inv_x<drive>, schematic netlists), rise/fall delay mismatch (rise-fall)/mean:
+#   ST    740/1120: -2.2 % (x1), -9.1..-8.9 % (x2..x8); 740/1230: +2.0 %, -3.8..-3.6 %;
+#         700/1230: +4.3 % (x1), -0.7..-0.5 % (x2..x8); 640/1120: +3.8 % (x1), -0.9..-0.8 % (x2, x8)
+#         -> x1 740/1120, x2..x8 640/1120 (a 1230 nm PMOS finger, row.WP_MAX, fails pSD.i by 10 nm
+#            in the kit DRC: the gate ends 290 nm under the implant's top edge)
+#   NST-VB 1000/1120: +17.6..+23.1 %; 1000/740: +9.6..+13.0 %; 1000/500: -1.3..+0.5 %;
+#         1000/300: -20.2..-17.1 %                            -> 1000/500
+# (the NST-VB output stage pulls up through NMOS driven by the booster: slow rise; a weaker
+# stage-1 PMOS delays n1's rise, i.e. Y's fall, by as much)
+# NST-VB buf: stage 1 also sinks, through the booster pass device MN7, the current of MP10
+# (VDD1 -> bb) until the booster flips, so a weak stage-1 NMOS slows Y's rise: x8 at ss 125 C
+# (schematic, 120 fF on Y) 1535 ps with 740 nm NMOS fingers, 669 ps with 1000 nm; the extracted
+# x8 with 740 nm did not reach 0.8 VDD within the 2 ns functional hold at ss (tests/test_06).
+# So its stage-1 NMOS fingers are 1000 nm (row.WN_MAX), the PMOS 1120 nm.
+_CMOS_W1 = {n: (740, 1120) for n in (1, 2, 4, 8)}
+BUF_W1 = {
+    ("st", "buf"): _CMOS_W1, ("nstvb", "buf"): {n: (1000, 1120) for n in (1, 2, 4, 8)},
+    ("st", "clkbuf"): {1: (740, 1120), 2: (640, 1120), 4: (640, 1120), 8: (640, 1120)},
+    ("nstvb", "clkbuf"): {n: (1000, 500) for n in (1, 2, 4, 8)},
+}
+
+
+def _rename(devs, old, new):
+    f = lambda net: new if net == old else net
+    return tuple(d.__class__(d.name, d.model, f(d.d), f(d.g), f(d.s), f(d.b), d.w, d.ng, d.l) for d in devs)
+
+
+def hardened_buf(family, function, n, w1=None):
+    reg = _reg()
+    f1 = reg.BUF_STAGE1[function][n]
+    wn0, wp0 = w1 or BUF_W1[(family, function)][n]
+    stage1 = (reg.Dev("MN0", reg.N, "n1", "A", "VSS", "VSS", wn0, f1),
+              reg.Dev("MP0", reg.P, "n1", "A", "VDD", "VDD", wp0, f1))
+    core = st_devices(n) if family == "st" else nstvb_devices(n)
+    pins = ST_PINS if family == "st" else NSTVB_PINS
+    params = {"fingers": n, "stage1": f1}
+    if family == "nstvb":
+        params["booster_fingers"] = max(1, n // 2)
+    return reg.Cell(f"ogris_{family}_{function}_x{n}", family, function, n, pins,
+                    stage1 + _rename(core, "A", "n1"), f"{family}_buf", params, "Y = A")
+
+
+_FAMILY = {"st": ("ogris_st_inv", "six-transistor Schmitt-trigger inverter (MP1, MP2, MN3, MN4 stacks; MN5, MP6 feedback)"),
+           "nstvb": ("ogris_nstvb_inv", "NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1)")}
+
+
+_QC = {"st": "Y 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC",
+       "nstvb": "Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), "
+                "40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC"}
+
+
+_POST = {"st": "-3.1 % (x1), -1.4..-1.1 % (x2..x8).",
+         "nstvb": "+10.6..+11.6 %, outside the 5 % goal: the extracted NST-VB rises slower than its schematic."}
+
+
+def buf_readme(cell):
+    """cells/<cell>/README.md of a hardened buffer or clock buffer (written by tools/mkschematics.py)."""
+    inv, what = _FAMILY[cell.topology]
+    dev = {d.name: d for d in cell.devices}
+    clk = cell.function == "clkbuf"
+    rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} | "
+                     f"{'stage 1' if d.name in ('MN0', 'MP0') else 'stage 2 (' + inv + '_x' + str(cell.drive) + ')'} |"
+                     for d in cell.devices)
+    pins = ", ".join(p for p, _ in cell.pins)
+    return f"""# {cell.name}
+
+Hardened {'clock ' if clk else ''}buffer, logic Y = A, pins {pins}. Two stages:
+
+- stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
+  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{'''; the NMOS
+  fingers are 1000 nm because stage 1 also sinks the booster current (MP10 through MN7) until the
+  booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
+- stage 2: the output stage n1 -> Y, exactly the devices of {inv}_x{cell.drive}: {what}.
+
+**Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
+and clock buffer).** The output stage. Y is the net every receiver sees, so its upset tolerance is what
+the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
+hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
+that the cell presents the input of ogris_cmos_{cell.function}_x{cell.drive} to its driver
+instead of the hardened stage's ({'the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
+the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
+node (n1) that no other cell sees. Measured on the x1 buffer only (`ogris qcrit <family>_buf_x1
+--schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): {_QC[cell.topology]}.
+A strike on n1 needed more charge to move Y than a strike on Y itself; x2..x8 not run.
+{('''
+**Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
+the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1
+that is faster on one edge offsets a stage 2 that is slower on the other. Measured with
+tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C''' + (', VDD1 = vdd1_for(tt)' if cell.has_vdd1 else '') + ''',
+60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
+gave are in ogris/cells_hardened.py (BUF_W1). The output slews are set by stage 2 and stay unequal.
+Post-layout check (kpex 2.5D netlist, tt, 60 ps input, load 4 x extracted sg13g2_inv_<drive>,
+`ogris.sim.bench.measure`), delay mismatch (rise-fall)/mean over x1..x8: ''' + _POST[cell.topology] + '''
+''') if clk else ''}
+| device | type | D | G | S | B | W/finger | ng | stage |
+|---|---|---|---|---|---|---|---|---|
+{rows}
+
+Layout (ogris/layout/{'gen.py st_buf' if cell.topology == 'st' else 'nstvb.py nstvb_buf'}): {
+'stage 1 on the first columns of the row template, the ST inverter on the next ones, n1 on Metal1 (TRACK_LO) from stage 1 drain to the ST input pad column.'
+if cell.topology == 'st' else
+'the NST-VB inverter on the left (VDD1 on its Metal2 track at x = 0.24 um), stage 1 on the right in the row template as an abutting CMOS cell would be (its NWell keeps NW.b1 from the VDD1 island), n1 on Metal2 from the core input column to stage 1 drain.'}
+"""
