@@ -130,20 +130,21 @@ def hardened_buf(family, function, n, w1=None):
     stage1 = (reg.Dev("MN0", reg.N, "n1", "A", "VSS", "VSS", wn0, f1),
               reg.Dev("MP0", reg.P, "n1", "A", "VDD", "VDD", wp0, f1))
     core = st_devices(n) if family == "st" else nstvb_devices(n)
-    pins = ST_PINS if family == "st" else NSTVB_PINS
+    # the output pin is X, as on ogris_cmos_buf_* and the kit's sg13g2_buf_* (cells interchangeable)
+    pins = tuple(("X", d) if q == "Y" else (q, d) for q, d in (ST_PINS if family == "st" else NSTVB_PINS))
     params = {"fingers": n, "stage1": f1}
     if family == "nstvb":
         params["booster_fingers"] = max(1, n // 2)
     return reg.Cell(f"ogris_{family}_{function}_x{n}", family, function, n, pins,
-                    stage1 + _rename(core, "A", "n1"), f"{family}_buf", params, "Y = A")
+                    stage1 + _rename(_rename(core, "A", "n1"), "Y", "X"), f"{family}_buf", params, "X = A")
 
 
 _FAMILY = {"st": ("ogris_st_inv", "six-transistor Schmitt-trigger inverter (MP1, MP2, MN3, MN4 stacks; MN5, MP6 feedback)"),
            "nstvb": ("ogris_nstvb_inv", "NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1)")}
 
 
-_QC = {"st": "Y 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC",
-       "nstvb": "Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), "
+_QC = {"st": "X 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC",
+       "nstvb": "X 5.7 fC (A=1, the worst node; X low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), "
                 "40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC"}
 
 
@@ -162,27 +163,27 @@ def buf_readme(cell):
     pins = ", ".join(p for p, _ in cell.pins)
     return f"""# {cell.name}
 
-Hardened {'clock ' if clk else ''}buffer, logic Y = A, pins {pins}. Two stages:
+Hardened {'clock ' if clk else ''}buffer, logic X = A, pins {pins}. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
   (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{'''; the NMOS
   fingers are 1000 nm because stage 1 also sinks the booster current (MP10 through MN7) until the
   booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
-- stage 2: the output stage n1 -> Y, exactly the devices of {inv}_x{cell.drive}: {what}.
+- stage 2: the output stage n1 -> X, exactly the devices of {inv}_x{cell.drive}: {what}.
 
 **Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
-and clock buffer).** The output stage. Y is the net every receiver sees, so its upset tolerance is what
-the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
-hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
+and clock buffer).** The output stage. X is the net every receiver sees, so its upset tolerance is what
+the hardened topology is for; a strike on n1 reaches X only through the hardened stage's input, whose
+hysteresis (VT+ > VT-) must be crossed for X to move. Stage 1 stays a small CMOS inverter so
 that the cell presents the input of ogris_cmos_{cell.function}_x{cell.drive} to its driver
 instead of the hardened stage's ({'the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
 node (n1) that no other cell sees. Measured on the x1 buffer only (`ogris qcrit <family>_buf_x1
---schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): {_QC[cell.topology]}.
-A strike on n1 needed more charge to move Y than a strike on Y itself; x2..x8 not run.
+--schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = X crossing VDD/2): {_QC[cell.topology]}.
+A strike on n1 needed more charge to move X than a strike on X itself; x2..x8 not run.
 {('''
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
-the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1
+the rise and fall delays of X match: X rises after n1 falls and falls after n1 rises, so a stage 1
 that is faster on one edge offsets a stage 2 that is slower on the other. Measured with
 tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C''' + (', VDD1 = vdd1_for(tt)' if cell.has_vdd1 else '') + ''',
 60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each

@@ -82,7 +82,8 @@ def test_vdd1_track(drawn):
     texts = [s.text.string for s in cv.cell.shapes(cv.li("Metal2.text")).each() if s.is_text()]
     assert texts == ["VDD1"]
     m1_texts = sorted(s.text.string for s in cv.cell.shapes(cv.li("Metal1.text")).each() if s.is_text())
-    assert m1_texts == ["A", "VDD", "VSS", "Y"], "VDD1 is never on Metal1"
+    want = sorted(p for p, _ in CELLS[name].pins if p != "VDD1")      # Y for inverters, X for buffers
+    assert m1_texts == want, "VDD1 is never on Metal1"
 
 
 def test_nmos_clear_of_every_nwell(drawn):

@@ -17,12 +17,13 @@ def test_registry():
     assert len(BUFS) == 16
     for n in BUFS:
         c = cells.CELLS[n]
-        assert c.logic == "Y = A" and [p for p, _ in c.pins][:4] == ["A", "Y", "VDD", "VSS"]
+        # the output pin is X, as on the CMOS buffers and the kit's sg13g2_buf_*
+        assert c.logic == "X = A" and [p for p, _ in c.pins][:4] == ["A", "X", "VDD", "VSS"]
         assert c.has_vdd1 == (c.topology == "nstvb")
         assert {d.model for d in c.devices} == {cells.N, cells.P}
         # stage 2 is the family's inverter with its input renamed n1
         inv = cells.CELLS[f"ogris_{c.topology}_inv_x{c.drive}"]
-        ren = lambda net: "n1" if net == "A" else net
+        ren = lambda net: {"A": "n1", "Y": "X"}.get(net, net)
         core = [d for d in c.devices if d.name not in ("MN0", "MP0")]
         assert [(d.name, d.d, d.g, d.s, d.b, d.w, d.ng) for d in core] == \
             [(d.name, ren(d.d), ren(d.g), ren(d.s), d.b, d.w, d.ng) for d in inv.devices]

@@ -7,9 +7,9 @@ E {}
 N -400 0 -340 0 {lab=A}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=A}
 C {lab_pin.sym} -340 0 0 1 {name=lp0 lab=A}
-N -400 40 -340 40 {lab=Y}
-C {opin.sym} -400 40 0 0 {name=p1 lab=Y}
-C {lab_pin.sym} -340 40 0 1 {name=lp1 lab=Y}
+N -400 40 -340 40 {lab=X}
+C {opin.sym} -400 40 0 0 {name=p1 lab=X}
+C {lab_pin.sym} -340 40 0 1 {name=lp1 lab=X}
 N -400 80 -340 80 {lab=VDD}
 C {iopin.sym} -400 80 0 0 {name=p2 lab=VDD}
 C {lab_pin.sym} -340 80 0 1 {name=lp2 lab=VDD}
@@ -37,10 +37,10 @@ C {lab_pin.sym} 220 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l12 sig_type=std_logic lab=nx}
 C {lab_pin.sym} 380 0 0 0 {name=l13 sig_type=std_logic lab=b}
-C {lab_pin.sym} 420 30 0 1 {name=l14 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 420 30 0 1 {name=l14 sig_type=std_logic lab=X}
 C {lab_pin.sym} 420 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l16 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 620 -30 0 1 {name=l16 sig_type=std_logic lab=X}
 C {lab_pin.sym} 580 0 0 0 {name=l17 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 620 30 0 1 {name=l18 sig_type=std_logic lab=ny}
 C {lab_pin.sym} 620 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MN5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=l25 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 980 0 0 0 {name=l25 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1020 30 0 1 {name=l26 sig_type=std_logic lab=ny}
 C {lab_pin.sym} 1020 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -14,8 +14,8 @@ L 4 -60 0 -40 0 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
 T {A} -35 -6 0 0 0.2 0.2 {}
 L 4 40 -60 60 -60 {}
-B 5 57.5 -62.5 62.5 -57.5 {name=Y dir=out}
-T {Y} 35 -66 0 1 0.2 0.2 {}
+B 5 57.5 -62.5 62.5 -57.5 {name=X dir=out}
+T {X} 35 -66 0 1 0.2 0.2 {}
 L 4 40 -20 60 -20 {}
 B 5 57.5 -22.5 62.5 -17.5 {name=VDD dir=inout}
 T {VDD} 35 -26 0 1 0.2 0.2 {}

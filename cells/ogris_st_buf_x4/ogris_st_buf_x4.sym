@@ -14,8 +14,8 @@ L 4 -60 0 -40 0 {}
 B 5 -62.5 -2.5 -57.5 2.5 {name=A dir=in}
 T {A} -35 -6 0 0 0.2 0.2 {}
 L 4 40 -40 60 -40 {}
-B 5 57.5 -42.5 62.5 -37.5 {name=Y dir=out}
-T {Y} 35 -46 0 1 0.2 0.2 {}
+B 5 57.5 -42.5 62.5 -37.5 {name=X dir=out}
+T {X} 35 -46 0 1 0.2 0.2 {}
 L 4 40 0 60 0 {}
 B 5 57.5 -2.5 62.5 2.5 {name=VDD dir=inout}
 T {VDD} 35 -6 0 1 0.2 0.2 {}

@@ -17,14 +17,14 @@ MACRO ogris_nstvb_buf_x1
         RECT 6.575 1.66 6.835 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 1.195 0.5 1.46 3.72 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

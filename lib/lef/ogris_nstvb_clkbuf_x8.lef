@@ -17,14 +17,14 @@ MACRO ogris_nstvb_clkbuf_x8
         RECT 20.45 1.66 20.71 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 1.195 0.5 1.46 3.72 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -17,14 +17,14 @@ MACRO ogris_st_buf_x1
         RECT 0.24 1.66 0.5 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 2.33 0.55 2.49 4.37 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -17,14 +17,14 @@ MACRO ogris_st_buf_x8
         RECT 0.26 1.66 0.52 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 9.49 0.55 9.65 4.37 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

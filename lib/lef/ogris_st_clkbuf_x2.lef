@@ -17,14 +17,14 @@ MACRO ogris_st_clkbuf_x2
         RECT 0.29 1.66 0.55 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 2.38 0.55 2.54 4.37 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

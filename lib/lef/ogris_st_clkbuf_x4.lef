@@ -17,14 +17,14 @@ MACRO ogris_st_clkbuf_x4
         RECT 0.395 1.66 0.655 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 7.075 0.55 7.235 4.37 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

@@ -17,14 +17,14 @@ MACRO ogris_st_clkbuf_x8
         RECT 0.245 1.66 0.505 3.18 ;
     END
   END A
-  PIN Y
+  PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
         RECT 9.985 0.55 10.145 4.37 ;
     END
-  END Y
+  END X
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;

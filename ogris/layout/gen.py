@@ -311,7 +311,7 @@ def st_buf(cell):
     _first_stage(cv, cols, k, dev["MN0"].w, dev["MP0"].w)
     nspan, pspan = _st_core(cv, cols[k:], dev)
     x = next(cols[i] for i in outs if _on_track(cols[i], M1W // 2))
-    m1_pin(cv, "Y", x - M1W // 2, nspan[0], x + M1W // 2, pspan[1])
+    m1_pin(cv, "X", x - M1W // 2, nspan[0], x + M1W // 2, pspan[1])
     _supply_labels(cv, sites)
     return cv
 

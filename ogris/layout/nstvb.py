@@ -453,15 +453,15 @@ def _check_drawn(cell, n, nb):
             raise ValueError(f"{cell.name}: {d.name} w={d.w} ng={d.ng}, the generator draws w={w} ng={ng}")
 
 
-def _core(cv, p, W, pins):
+def _core(cv, p, W, pins, labels=None):
     """The NST-VB inverter of plan p in [0, p.W] of a cell W wide (frame, VDD1 track and rails over
-    all of W); pins: the nets of {"A", "Y"} that get a pin. Returns {net: [(x, y0, y1)]}, the
-    straight Metal1 verticals of A and Y."""
+    all of W); pins: the nets of {"A", "Y"} that get a pin, labelled labels.get(net, net).
+    Returns {net: [(x, y0, y1)]}, the straight Metal1 verticals of A and Y."""
     vx, vhw = _frame(cv, W)
     _draw_b(cv, p)
     _draw_t(cv, p)
     isl = _draw_island(cv, p)
-    return _route(cv, p, isl, vx + vhw, pins)
+    return _route(cv, p, isl, vx + vhw, pins, labels or {})
 
 
 def nstvb(cell):
@@ -491,7 +491,7 @@ def nstvb_buf(cell):
     cols = [p.W + x for x in _cols(s1, f1 + 1, [(0, PAD // 2)])]
     W = p.W + s1 * SITE
     cv = Canvas(cell.name)
-    cand = _core(cv, p, W, ("Y",))
+    cand = _core(cv, p, W, ("Y",), {"Y": "X"})     # the buffer's output pin is X
     wells(cv, p.W, W)
     drains, _, _ = _stage(cv, cols, dev["MN0"].w, dev["MP0"].w)
     x0, pn, pp = cols[0], pad_y(False), pad_y(True)
@@ -516,7 +516,7 @@ TPAD_TOP = TPADY + PADM1 // 2             # 3720
 BPAD_BOT = BPADY - PADM1 // 2             # 960
 
 
-def _route(cv, p, isl, track_right, pins=("A", "Y")):
+def _route(cv, p, isl, track_right, pins=("A", "Y"), labels={}):
     attach = {"ny": [], "Y": [], "nx": [], "bb": []}
     segs = []    # (x, y0, y1, net) vertical Metal1 pieces in the middle band, for the clash check
     ks = sorted(set(p.B) | set(p.T))
@@ -623,7 +623,7 @@ def _route(cv, p, isl, track_right, pins=("A", "Y")):
             t = round(x / SITE) * SITE
             lo, hi = min(x - M1W // 2, t - 20), max(x + M1W // 2, t + 20)
             if max(x - M1W // 2 - lo, hi - x - M1W // 2) <= 105:
-                m1_pin(cv, net, lo, y0, hi, y1)
+                m1_pin(cv, labels.get(net, net), lo, y0, hi, y1)
                 break
         else:
             raise RuntimeError(f"nstvb x{p.n}: no {net} column reaches a routing track")

@@ -1,8 +1,9 @@
-"""DC checks of an inverter cell: VT+ and VT- from a DC sweep up and down, VOL, VOH.
+"""DC checks of an inverter or buffer cell: VT+ and VT- from a DC sweep up and down, VOL, VOH.
 
 VT+ = input where Y crosses VDD/2 on the upward sweep, VT- the same on the downward sweep
-(ngspice starts each point from the previous solution, so the hysteresis shows). VOH is Y at
-A = 0 at the end of the downward sweep, VOL is Y at A = VDD at the end of the upward one.
+(ngspice starts each point from the previous solution, so the hysteresis shows). For an
+inverter VOH is Y at A = 0 (end of the downward sweep) and VOL is Y at A = VDD (end of the
+upward one); for a buffer the other way round.
 """
 import argparse
 
@@ -18,7 +19,11 @@ def dc(cell, corner, vdd1=None, tie_vdd1=False):
     NST-VB cells need VDD1: ``vdd1`` in V, or ``tie_vdd1=True`` to tie the VDD1 pin to VDD
     (the planted fault)."""
     vdd = spice.corner(corner)[1]
-    nets = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0"}
+    ins = [p for p, d in cell.pins if d == "in"]
+    outs = [p for p, d in cell.pins if d == "out"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise ValueError(f"{cell.name}: the DC check takes one input and one output")
+    nets = {ins[0]: "a", outs[0]: "y", "VDD": "vdd", "VSS": "0"}
     src = ""
     if cell.has_vdd1:
         if tie_vdd1:
@@ -31,16 +36,19 @@ def dc(cell, corner, vdd1=None, tie_vdd1=False):
     pins = " ".join(nets[p] for p, _ in cell.pins)
     body = spice.subckt(cell) + f"xdut {pins} {cell.name}\nvvdd vdd 0 {{vdd}}\nva a 0 0\n" + src
     h = vdd / 2
+    inv = "~" in cell.logic.split("=", 1)[-1]
+    up, down = ("fall", "rise") if inv else ("rise", "fall")
+    hi_end, lo_end = ("vol", "voh") if inv else ("voh", "vol")   # Y at the end of the up / down sweep
     ctl = f"""dc va 0 {vdd} {STEP}
-meas dc vtp find v(a) when v(y)={h} fall=1
-let vol = v(y)[length(v(y))-1]
+meas dc vtp find v(a) when v(y)={h} {up}=1
+let {hi_end} = v(y)[length(v(y))-1]
 echo "@@ vtp $&vtp"
-echo "@@ vol $&vol"
+echo "@@ {hi_end} $&{hi_end}"
 dc va {vdd} 0 -{STEP}
-meas dc vtm find v(a) when v(y)={h} rise=1
-let voh = v(y)[length(v(y))-1]
+meas dc vtm find v(a) when v(y)={h} {down}=1
+let {lo_end} = v(y)[length(v(y))-1]
 echo "@@ vtm $&vtm"
-echo "@@ voh $&voh"
+echo "@@ {lo_end} $&{lo_end}"
 """
     r = spice.run(body, corner, ctl)
     for k in ("vtp", "vtm", "vol", "voh"):

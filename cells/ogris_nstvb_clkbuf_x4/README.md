@@ -1,24 +1,24 @@
 # ogris_nstvb_clkbuf_x4
 
-Hardened clock buffer, logic Y = A, pins A, Y, VDD, VSS, VDD1. Two stages:
+Hardened clock buffer, logic X = A, pins A, X, VDD, VSS, VDD1. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), 2 finger(s) of 1000/500 nm
   (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_clkbuf_x4;
-- stage 2: the output stage n1 -> Y, exactly the devices of ogris_nstvb_inv_x4: NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1).
+- stage 2: the output stage n1 -> X, exactly the devices of ogris_nstvb_inv_x4: NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1).
 
 **Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
-and clock buffer).** The output stage. Y is the net every receiver sees, so its upset tolerance is what
-the hardened topology is for; a strike on n1 reaches Y only through the hardened stage's input, whose
-hysteresis (VT+ > VT-) must be crossed for Y to move. Stage 1 stays a small CMOS inverter so
+and clock buffer).** The output stage. X is the net every receiver sees, so its upset tolerance is what
+the hardened topology is for; a strike on n1 reaches X only through the hardened stage's input, whose
+hysteresis (VT+ > VT-) must be crossed for X to move. Stage 1 stays a small CMOS inverter so
 that the cell presents the input of ogris_cmos_clkbuf_x4 to its driver
 instead of the hardened stage's (the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
 node (n1) that no other cell sees. Measured on the x1 buffer only (`ogris qcrit <family>_buf_x1
---schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = Y crossing VDD/2): Y 5.7 fC (A=1, the worst node; Y low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), 40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
-A strike on n1 needed more charge to move Y than a strike on Y itself; x2..x8 not run.
+--schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = X crossing VDD/2): X 5.7 fC (A=1, the worst node; X low cannot be struck: no PMOS drain); n1 36.3 fC (A=0), 40.1 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
+A strike on n1 needed more charge to move X than a strike on X itself; x2..x8 not run.
 
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
-the rise and fall delays of Y match: Y rises after n1 falls and falls after n1 rises, so a stage 1
+the rise and fall delays of X match: X rises after n1 falls and falls after n1 rises, so a stage 1
 that is faster on one edge offsets a stage 2 that is slower on the other. Measured with
 tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C, VDD1 = vdd1_for(tt),
 60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
@@ -31,10 +31,10 @@ Post-layout check (kpex 2.5D netlist, tt, 60 ps input, load 4 x extracted sg13g2
 | MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 1000 nm | 2 | stage 1 |
 | MP0 | sg13_lv_pmos | n1 | A | VDD | VDD | 500 nm | 2 | stage 1 |
 | MN1 | sg13_lv_nmos | VDD | b | nx | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
-| MN2 | sg13_lv_nmos | nx | b | Y | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
-| MN3 | sg13_lv_nmos | Y | n1 | ny | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
+| MN2 | sg13_lv_nmos | nx | b | X | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
+| MN3 | sg13_lv_nmos | X | n1 | ny | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
 | MN4 | sg13_lv_nmos | ny | n1 | VSS | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
-| MN5 | sg13_lv_nmos | VDD | Y | ny | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
+| MN5 | sg13_lv_nmos | VDD | X | ny | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
 | MN6 | sg13_lv_nmos | nx | n1 | VSS | VSS | 300 nm | 4 | stage 2 (ogris_nstvb_inv_x4) |
 | MN7 | sg13_lv_nmos | bb | VDD | n1 | VSS | 600 nm | 2 | stage 2 (ogris_nstvb_inv_x4) |
 | MN8 | sg13_lv_nmos | b | n1 | VSS | VSS | 300 nm | 2 | stage 2 (ogris_nstvb_inv_x4) |
