@@ -29,6 +29,12 @@ from .verify import pex
 
 LEAK_TOL = 1e-3   # "not higher": ours <= kit x (1 + 0.1 %), the resolution of ngspice's printed currents
 ORDER = {t: i for i, t in enumerate(registry.TOPOLOGIES)}
+# the kit cell a function is compared with (the kit has no clock buffer: its buf)
+KIT_REF = {"clkbuf": "buf"}
+
+
+def kit_name(function, drive):
+    return f"sg13g2_{KIT_REF.get(function, function)}_{drive}"
 COLS = ["cell", "drive", "delay rise [ps]", "delay fall [ps]", "delay avg [ps]", "slew rise [ps]",
         "slew fall [ps]", "P_dyn [uW]", "leakage per input state [pW]", "area [um2]",
         "worst-node Qcrit [fC]", "node spacing [um]", "QPAR [fC/(uW*ps*um2)]"]
@@ -49,8 +55,8 @@ def cell_names(function):
     ours = sorted((c for c in registry.CELLS.values() if c.function == function and c.topology != "util"),
                   key=lambda c: (ORDER.get(c.topology, 99), c.drive))
     kit_all = pex.gds_cells(pex.KIT_GDS)
-    kit = [f"sg13g2_{function}_{d}" for d in sorted({c.drive for c in ours})
-           if f"sg13g2_{function}_{d}" in kit_all and function in bench.KIT_LOGIC]
+    kit = [kit_name(function, d) for d in sorted({c.drive for c in ours})
+           if kit_name(function, d) in kit_all and KIT_REF.get(function, function) in bench.KIT_LOGIC]
     return [c.name for c in ours], kit
 
 
@@ -259,7 +265,7 @@ def goal(rows):
     for r in rows:
         if not r["layout"] or not r["cell"].startswith("ogris_cmos_"):
             continue
-        k = by.get(f"sg13g2_{r['cell'].split('_')[2]}_{r['drive']}")
+        k = by.get(kit_name(r["cell"].split("_")[2], r["drive"]))
         if not k:
             continue
         d = (r["delay"] / k["delay"] - 1) * 100
@@ -267,6 +273,23 @@ def goal(rows):
         L.append(f"| {r['drive']} | {r['cell']} | {k['cell']} | {r['delay']:.1f} / {k['delay']:.1f} | {d:+.1f} % "
                  f"| {'yes' if abs(d) <= 5 else 'NO'} | {' / '.join(f'{v:.1f}' for v in r['leak'])} / "
                  f"{' / '.join(f'{v:.1f}' for v in k['leak'])} | {'yes' if lk else 'NO'} |")
+    return "\n".join(L)
+
+
+def ratios(rows, function):
+    """Lines: every OGRIS cell against the kit cell of its drive: area and delay ratios, the
+    rise/fall delay mismatch (rise - fall) / mean, worst-node Qcrit of both."""
+    by = {r["cell"]: r for r in rows if r["layout"]}
+    L = ["| cell | kit cell | area ratio | delay ratio | rise/fall mismatch | worst-node Qcrit ours / kit [fC] |",
+         "|---|---|---|---|---|---|"]
+    q = lambda r: "-" if r["qcrit"] is None else f"{r['qcrit']:.2f}"
+    for r in rows:
+        k = by.get(kit_name(function, r["drive"]))
+        if not r["layout"] or r.get("kit") or not k:
+            continue
+        mis = (r["delay_rise"] - r["delay_fall"]) / r["delay"] * 100
+        L.append(f"| {r['cell']} | {k['cell']} | {r['area'] / k['area']:.2f} | {r['delay'] / k['delay']:.2f} | "
+                 f"{mis:+.1f} % | {q(r)} / {q(k)} |")
     return "\n".join(L)
 
 
@@ -298,7 +321,11 @@ def report(path, function="inv", jobs=None):
     for corner in ("tt", "ss"):
         t1 = time.time()
         rows = collect(function, corner, jobs, echo=lambda s: None)
-        L += [f"## {corner}", "", header(corner), "", markdown(rows), "",
+        png = Path(path).with_name(f"{Path(path).stem}-{corner}.png")
+        plot(rows, png, header(corner))
+        L += [f"## {corner}", "", header(corner), "", markdown(rows), "", f"![{corner}]({png.name})", "",
+              f"Every OGRIS cell against the kit's {kit_name(function, 'N')} of its drive at {corner}:", "",
+              ratios(rows, function), "",
               f"OGRIS CMOS against the kit cell of the same drive at {corner} (goal: delay within 5 %, "
               f"leakage not higher in any input state, to {LEAK_TOL * 100:g} %):", "", goal(rows), "",
               f"(this corner's table took {time.time() - t1:.0f} s in build/, re-running what was not cached)", ""]

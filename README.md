@@ -108,7 +108,7 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 Built and verified (kit DRC, kit LVS, QA rows, XOR, pins on tracks, LEF): the template,
 tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 `ogris_cmos_clkbuf_x1/2/4/8`, `ogris_st_inv_x1/2/4/8`, `ogris_nstvb_inv_x1/2/4/8`,
-`ogris_st_buf/clkbuf_x1/2/4/8`, `ogris_nstvb_buf/clkbuf_x1/2/4/8` (not yet in the Liberty).
+`ogris_st_buf/clkbuf_x1/2/4/8`, `ogris_nstvb_buf/clkbuf_x1/2/4/8`.
 
 - The ST inverter's stacked devices have 2n fingers of the CMOS x1 widths (740/1120 nm), so it
   drives like the CMOS cell of its drive (x8 too: 16 fingers, since no ring strip limits a
@@ -126,9 +126,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   re-simulates one point of every cell's arc (within 10 %). Regenerating them takes about 6
   minutes on 8 cores, so CI does not regenerate the whole libraries.
 - Hardened buffers and clock buffers (issue 11): a small CMOS stage 1 (A -> n1) and the family's
-  inverter as the output stage (n1 -> Y); the clock buffers' stage-1 P/N widths balance the
+  inverter as the output stage (n1 -> X; the output pin is X on every buffer, as on the kit's); the clock buffers' stage-1 P/N widths balance the
   rise and fall delays (`tools/clkbuf_balance.py`). Why, sizes and measurements:
   `cells/ogris_st_buf_x1/README.md`, `cells/ogris_nstvb_buf_x1/README.md`.
+- Sizing study of the inverters (issue 10, in progress): `bench/size_inv.py` generates, extracts
+  and strikes a grid of ST and NST-VB sizings per drive and picks the smallest area that keeps
+  CMOS < ST < NST-VB (5 % steps, tt and ss); `reports/sizing-inv.md`. The cells are not yet
+  rebuilt at its choices.
 - Not built yet: latches, the block demonstrator.
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
