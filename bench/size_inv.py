@@ -7,9 +7,9 @@ Every candidate is a real generated layout (the family's own generator), extract
 klayout-pex (2.5D) and struck in the charge study's bench (ogris.sim.qcrit: every node and
 stored state, eq. 1 pulse 1/50 ps, flip = output crosses VDD/2 with one ogris_cmos_inv_x1
 receiver). Area is the prBoundary. Searched (a grid per drive d, chosen from what sets Qcrit):
-- ST: stacked fingers s in {d, 2d, 3d} x stack widths (WN/WP nm) in {300/450, 500/750, 740/1120, 1000/1220 (the widest the kit DRC passes here)}
+- ST: stacked fingers s in {d, 2d} (x1 also 3d) x stack widths (WN/WP nm) in {300/450, 500/750, 740/1120, 1000/1220 (the widest the kit DRC passes here)}
   x feedback fingers in {max(1, d/2), d} of 300 nm;
-- NST-VB: core fingers n in {d, 2d, 4d, 8d} (at most 32; every core device 300 nm, as drawn)
+- NST-VB: core fingers n in {d, 2d, 4d} (x1 and x2 also 8d; every core device 300 nm, as drawn)
   x booster fingers in {max(1, n/2), n}.
 Choice: ST = the smallest area whose Qcrit exceeds CMOS's by at least MARGIN at both corners;
 ST ties on area go to the smaller Qcrit. NST-VB = the smallest area whose Qcrit exceeds the chosen ST's by at least MARGIN at both
@@ -59,13 +59,11 @@ def nstvb_cell(d, n, nb):
 
 def candidates(d):
     out = []
-    for s in (d, 2 * d, 3 * d):
+    for s in ((d, 2 * d, 3 * d) if d == 1 else (d, 2 * d)):
         for wn, wp in ((300, 450), (500, 750), (740, 1120), (1000, 1220)):
             for fb in sorted({max(1, d // 2), d}):
                 out.append(st_cell(d, s, wn, wp, fb))
-    for n in (d, 2 * d, 4 * d, 8 * d):
-        if n > 32:
-            continue
+    for n in ((d, 2 * d, 4 * d, 8 * d) if d <= 2 else (d, 2 * d, 4 * d)):
         for nb in sorted({max(1, n // 2), n}):
             out.append(nstvb_cell(d, n, nb))
     return out
@@ -92,17 +90,31 @@ def extract(cell):
     return cell.name, str(net), pex.area(gds, cell.name), "ok"
 
 
+def _cache(c, nets):
+    key = hashlib.sha256((Path(nets[c.name]).read_text() + Path(Q.__file__).read_text()).encode()).hexdigest()[:16]
+    return OUT / c.name / f"worst_{key}.json"
+
+
 def worst_by_cell(cells, nets, jobs):
-    """{(cell, corner): (worst Qcrit fC or None, node, state)} from one pool over every strike."""
-    tasks, owners = [], []
+    """{(cell, corner): (worst Qcrit fC or None, node, state)} from one pool over every strike
+    (cached per candidate under its netlist and qcrit.py)."""
+    out = {}
+    todo = []
     for c in cells:
+        f = _cache(c, nets)
+        if f.exists():
+            for k, v in json.loads(f.read_text()).items():
+                out[(c.name, k)] = tuple(v)
+        else:
+            todo.append(c)
+    tasks, owners = [], []
+    for c in todo:
         nl = Q.netlist_from_text(c, Path(nets[c.name]).read_text(), f"extracted ({nets[c.name]})")
         for corner in CORNERS:
             ts, _, _ = Q.strikes(c, corner, None, netlist=nl)
             tasks += ts
             owners += [(c.name, corner, nl)] * len(ts)
     res = Q.pool_map(Q.solve, tasks, jobs)
-    out = {}
     for (name, corner, nl), task, rs in zip(owners, tasks, res, strict=True):
         for r in rs:
             rr = Q.to_result(name, corner, task.label, nl.nets[task.label], r)
@@ -111,6 +123,8 @@ def worst_by_cell(cells, nets, jobs):
                 out[(name, corner)] = (rr.q, rr.node, rr.state)
             elif cur is None:
                 out[(name, corner)] = (None, "", "")
+    for c in todo:
+        _cache(c, nets).write_text(json.dumps({k: out[(c.name, k)] for k in CORNERS}))
     return out
 
 
@@ -152,7 +166,11 @@ def main(argv=None):
     with ProcessPoolExecutor(max_workers=a.jobs) as ex:
         ext = {n: (net, area, note) for n, net, area, note in ex.map(extract, flat)}
     drawn = [c for c in flat if ext[c.name][0]]
-    worst = worst_by_cell(drawn, {c.name: ext[c.name][0] for c in drawn}, a.jobs)
+    worst = {}
+    for d in drives:       # drive by drive, so that a stopped run keeps what it finished (cache)
+        part = [c for c in drawn if c.drive == d]
+        worst.update(worst_by_cell(part, {c.name: ext[c.name][0] for c in part}, a.jobs))
+        print(f"x{d}: {len(part)} candidates struck, {time.time() - t0:.0f} s", flush=True)
     result = {"drives": {}, "seconds": None, "candidates": len(flat)}
     for d in drives:
         ref_q, ref_a = cmos_ref(d, a.jobs)
