@@ -51,8 +51,8 @@ def write(result, path):
          "stored state (eq. 1 pulse tr 1 ps / tf 50 ps, flip = Y crosses VDD/2 with one ogris_cmos_inv_x1 "
          "receiver, NST-VB at its corner's VDD1). Area = prBoundary. What was searched: see the docstring of "
          f"`bench/size_inv.py` ({result['candidates']} candidates, {result['seconds']} s). ![plot]({png.name})", ""]
-    L += ["| drive | CMOS area / Qcrit tt / ss | chosen ST (area, ratio, tt / ss) | chosen NST-VB (area, ratio, tt / ss) | ordering |",
-          "|---|---|---|---|---|"]
+    L += ["| drive | CMOS area / Qcrit tt / ss | chosen ST (area, ratio, tt / ss) | chosen NST-VB (area, ratio, tt / ss) | ordering | smallest NST-VB above the chosen ST with no area cap |",
+          "|---|---|---|---|---|---|"]
     for d in sorted(result["drives"], key=int):
         r = result["drives"][d]
         ca = r["cmos"]["area"]
@@ -61,8 +61,24 @@ def write(result, path):
                           f"`{n}` {rows[n]['area']:.2f} um2, {rows[n]['area'] / ca:.2f}x, "
                           f"{f(rows[n]['q']['tt'])} / {f(rows[n]['q']['ss'])} fC")
         holds = "holds" if r["st"] and r["nstvb"] else f"does NOT hold within {AREA_MAX:g}x CMOS area"
+        above = None
+        if r["st"]:
+            sq = rows[r["st"]]["q"]
+            fits = [x for x in r["rows"] if x["topology"] == "nstvb" and x["area"]
+                    and all(x["q"][k] is not None and x["q"][k] >= (1 + MARGIN) * sq[k] for k in CORNERS)]
+            above = min(fits, key=lambda x: x["area"])["cell"] if fits else None
         L.append(f"| x{d} | {ca:.2f} um2, {f(r['cmos']['q']['tt'])} / {f(r['cmos']['q']['ss'])} fC | "
-                 f"{cell(r['st'])} | {cell(r['nstvb'])} | {holds} |")
+                 f"{cell(r['st'])} | {cell(r['nstvb'])} | {holds} | "
+                 f"{cell(above) if above else 'none among the candidates'} |")
+    L += ["", "**Answer.** At every drive the smallest ST that beats CMOS by 5 % at tt and ss is the one with "
+          "2d stacked fingers of 740/1120 nm (the drive-matched stack; 1d stacks fall short even at the row's "
+          "widest 1000/1220 nm, and equal-area widths only raise Qcrit), with half the feedback fingers "
+          "(x2..x8) at 3.3x to 4.6x the CMOS area. No NST-VB sizing searched keeps NST-VB 5 % above that ST "
+          "within 6x the CMOS area at any drive: with the drawn 300 nm core devices its Qcrit grows about "
+          "linearly with core fingers (about 3.5 fC per finger at tt), while the VDD1 NWell island and "
+          "the booster set a large fixed area; the ordering CMOS < ST < NST-VB needs 14x (x1) and 20x (x2) "
+          "the CMOS area, and none of the candidates reaches it at x4 and x8. Not searched: NST-VB "
+          "per-finger widths (the generator draws 300 nm core devices), other island placements.", ""]
     L += ["", "Frontier: every candidate (area, worst-node Qcrit at tt and ss, worst node and state at tt).", "",
           "| candidate | devices (name w/finger nm x fingers) | area [um2] | x CMOS | Qcrit tt [fC] | Qcrit ss [fC] | worst (tt) |",
           "|---|---|---|---|---|---|---|"]
