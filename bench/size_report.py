@@ -75,7 +75,7 @@ def write(result, path):
           "widest 1000/1220 nm, and equal-area widths only raise Qcrit), with half the feedback fingers "
           "(x2..x8) at 3.3x to 4.6x the CMOS area. No NST-VB sizing searched keeps NST-VB 5 % above that ST "
           "within 6x the CMOS area at any drive: with the drawn 300 nm core devices its Qcrit grows about "
-          "linearly with core fingers (about 3.5 fC per finger at tt), while the VDD1 NWell island and "
+          "linearly with core fingers (about 3.2 fC per finger at tt), while the VDD1 NWell island and "
           "the booster set a large fixed area; the ordering CMOS < ST < NST-VB needs 14x (x1) and 20x (x2) "
           "the CMOS area, and none of the candidates reaches it at x4 and x8. Not searched: NST-VB "
           "per-finger widths (the generator draws 300 nm core devices), other island placements.", ""]

@@ -9,7 +9,7 @@ Question: the smallest area at which worst-node Qcrit(CMOS) < Qcrit(ST) < Qcrit(
 | x4 | 14.52 um2, 57.08 / 36.71 fC | `sz_st_x4_s8_n740_p1120_f2` 60.48 um2, 4.17x, 73.43 / 49.72 fC | none | does NOT hold within 6x CMOS area | none among the candidates |
 | x8 | 24.19 um2, 109.91 / 70.50 fC | `sz_st_x8_s16_n740_p1120_f4` 111.28 um2, 4.60x, 142.93 / 96.52 fC | none | does NOT hold within 6x CMOS area | none among the candidates |
 
-**Answer.** At every drive the smallest ST that beats CMOS by 5 % at tt and ss is the one with 2d stacked fingers of 740/1120 nm (the drive-matched stack; 1d stacks fall short even at the row's widest 1000/1220 nm, and equal-area widths only raise Qcrit), with half the feedback fingers (x2..x8) at 3.3x to 4.6x the CMOS area. No NST-VB sizing searched keeps NST-VB 5 % above that ST within 6x the CMOS area at any drive: with the drawn 300 nm core devices its Qcrit grows about linearly with core fingers (about 3.5 fC per finger at tt), while the VDD1 NWell island and the booster set a large fixed area; the ordering CMOS < ST < NST-VB needs 14x (x1) and 20x (x2) the CMOS area, and none of the candidates reaches it at x4 and x8. Not searched: NST-VB per-finger widths (the generator draws 300 nm core devices), other island placements.
+**Answer.** At every drive the smallest ST that beats CMOS by 5 % at tt and ss is the one with 2d stacked fingers of 740/1120 nm (the drive-matched stack; 1d stacks fall short even at the row's widest 1000/1220 nm, and equal-area widths only raise Qcrit), with half the feedback fingers (x2..x8) at 3.3x to 4.6x the CMOS area. No NST-VB sizing searched keeps NST-VB 5 % above that ST within 6x the CMOS area at any drive: with the drawn 300 nm core devices its Qcrit grows about linearly with core fingers (about 3.2 fC per finger at tt), while the VDD1 NWell island and the booster set a large fixed area; the ordering CMOS < ST < NST-VB needs 14x (x1) and 20x (x2) the CMOS area, and none of the candidates reaches it at x4 and x8. Not searched: NST-VB per-finger widths (the generator draws 300 nm core devices), other island placements.
 
 
 Frontier: every candidate (area, worst-node Qcrit at tt and ss, worst node and state at tt).
