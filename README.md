@@ -128,7 +128,9 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Hardened buffers and clock buffers (issue 11): a small CMOS stage 1 (A -> n1) and the family's
   inverter as the output stage (n1 -> X; the output pin is X on every buffer, as on the kit's); the clock buffers' stage-1 P/N widths balance the
   rise and fall delays (`tools/clkbuf_balance.py`). Why, sizes and measurements:
-  `cells/ogris_st_buf_x1/README.md`, `cells/ogris_nstvb_buf_x1/README.md`.
+  `cells/ogris_st_buf_x1/README.md`, `cells/ogris_nstvb_buf_x1/README.md`. Post-layout beside the
+  kit's `sg13g2_buf_N` (clock buffers too: the kit has no clock buffer), with every node's Qcrit
+  and the rise/fall mismatch: `reports/compare-buf.md`, `reports/compare-clkbuf.md`.
 - Sizing study of the inverters (issue 10, in progress): `bench/size_inv.py` generates, extracts
   and strikes a grid of ST and NST-VB sizings per drive and picks the smallest area that keeps
   CMOS < ST < NST-VB (5 % steps, tt and ss); `reports/sizing-inv.md`. The cells are not yet
