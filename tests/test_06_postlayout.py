@@ -173,7 +173,7 @@ def test_verilog_model_committed_and_simulates(tmp_path, name):
 
 def test_unknown_corner_and_function_errors():
     from ogris import compare
-    with pytest.raises(ValueError, match="valid corners: tt, ss, ff, sf, fs"):
+    with pytest.raises(ValueError, match=r"valid corners: typ_1p20V_25C \(tt\), slow_1p08V_125C \(ss\)"):
         bench.cached("measure", "ogris_cmos_inv_x1", "xx")
     assert compare.main(["--function", "inv", "--corner", "xx"]) == 2
     assert compare.main(["--function", "nand9"]) == 2
