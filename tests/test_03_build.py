@@ -293,7 +293,6 @@ def test_views_refused_without_a_clean_build(built_library, tmp_path):
     with one line naming the cell, and nothing is written."""
     import json
     import shutil as sh
-    from ogris.build import BUILD
     b = tmp_path / "b"
     sh.copytree(BUILD / "results", b / "results")
     (b / "gds").mkdir()

@@ -11,7 +11,6 @@
 """
 import math
 import os
-import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 

@@ -8,7 +8,6 @@ mapping of an extracted-style netlist, and the one-line errors of the commands.
 """
 import argparse
 import math
-import shutil
 
 import numpy as np
 import pytest

@@ -2,7 +2,6 @@
 within 10 % of its table; a halved delay in a copy is caught by the same check."""
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 

@@ -516,7 +516,8 @@ TPAD_TOP = TPADY + PADM1 // 2             # 3720
 BPAD_BOT = BPADY - PADM1 // 2             # 960
 
 
-def _route(cv, p, isl, track_right, pins=("A", "Y"), labels={}):
+def _route(cv, p, isl, track_right, pins=("A", "Y"), labels=None):
+    labels = labels or {}
     attach = {"ny": [], "Y": [], "nx": [], "bb": []}
     segs = []    # (x, y0, y1, net) vertical Metal1 pieces in the middle band, for the clash check
     ks = sorted(set(p.B) | set(p.T))
