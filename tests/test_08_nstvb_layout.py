@@ -69,12 +69,21 @@ def test_vdd1_island_keeps_nw_b1(drawn):
     assert not (pact & kdb.Region(b)).is_empty() and (pact - kdb.Region(b) - vdd_pmos).is_empty()
 
 
+W_BIG = 1_000_000
+
+
 def test_vdd1_track(drawn):
     name, cv = drawn
     m2 = _region(cv, "Metal2.drawing")
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    track = kdb.Box(tech.VDD1_M2_X - hw, 0, tech.VDD1_M2_X + hw, H)
-    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track over the full height"
+    y0 = tech.RAIL_W // 2 + R["M2_b"]
+    track = kdb.Box(tech.VDD1_M2_X - hw, y0, tech.VDD1_M2_X + hw, H - y0)
+    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track between the rails"
+    # no Metal2 of the cell within Mn.b of a rail's footprint: Metal2 a power grid drops on a rail
+    # (via stack pads) can never touch VDD1 (issue 14)
+    rails = kdb.Region([kdb.Box(-1000, -tech.RAIL_W // 2, W_BIG, tech.RAIL_W // 2),
+                        kdb.Box(-1000, H - tech.RAIL_W // 2, W_BIG, H + tech.RAIL_W // 2)])
+    assert (m2 & rails.sized(R["M2_b"] - 1)).is_empty(), "Metal2 within Mn.b of a rail"
     # a mirrored neighbour's track (at x = -VDD1_M2_X) keeps Mn.b
     assert 2 * (tech.VDD1_M2_X - hw) >= R["M2_b"]
     pins = cv.region("Metal2.pin")

@@ -320,12 +320,15 @@ def _frame(cv, W):
     cv.box("prBoundary.boundary", 0, 0, W, H)
     rails_and_ties(cv, W)
     cv.box("NWell.drawing", -R["NW_e"], NWTOP_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
-    # VDD1: its own Metal2 track over the full height, lined up across abutting and flipped cells.
+    # VDD1: its own Metal2 track, lined up across abutting and flipped cells. It stops Mn.b short
+    # of the rails' footprint (rail width), so that no Metal2 a router or power grid puts on a
+    # rail (via stack pads) can touch it: VDD1 can never short to VDD/VSS that way (issue 14).
     # Width: at most 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b.
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
     x = tech.VDD1_M2_X
-    cv.box("Metal2.drawing", x - hw, 0, x + hw, H)
-    cv.box("Metal2.pin", x - hw, 0, x + hw, H)
+    y0 = tech.RAIL_W // 2 + R["M2_b"]
+    cv.box("Metal2.drawing", x - hw, y0, x + hw, H - y0)
+    cv.box("Metal2.pin", x - hw, y0, x + hw, H - y0)
     cv.label("Metal2.text", "VDD1", x, H // 2)
     return x, hw
 

@@ -1,0 +1,349 @@
+"""`make block`: the OGRIS demonstrator through OpenROAD-flow-scripts, signed off with the kit's decks.
+
+  python block/run.py [--latches] [--fault vdd1-short|vdd1-open]
+
+Cells (ogris build, unless a clean build is on record) -> merged library LEF in build/block ->
+ORFS (platform block/platform, design block/design; all outputs under build/block/orfs) ->
+check_power_grid VDD/VSS/VDD1 and write_cdl -> kit DRC (--no_density, nothing disabled) and kit
+LVS (deep) on the merged GDS -> OpenSTA typ and slow with the flow's SPEF -> one summary line,
+also written to build/block/summary.json.  --fault plants a fault in a copy of the routed GDS
+and runs only LVS on it (the flow must have run): the summary then says whether LVS caught it.
+Exit 0 only when DRC has 0 markers and LVS matches (with --fault: only when LVS does NOT match).
+"""
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ogris import cells as registry            # noqa: E402
+from ogris.build import BUILD, build, gds_path, netlist_path, require_clean   # noqa: E402
+from ogris.verify.drc import run_drc           # noqa: E402
+from ogris.verify.lvs import parse as parse_lvs   # noqa: E402
+from ogris.verify.tools import fresh_dir, kit_python, run_tool   # noqa: E402
+from ogris import tech                          # noqa: E402
+
+BLOCK = ROOT / "block"
+OUT = BUILD / "block"
+TOP = "ogris_demo"
+LATCHES = ("ogris_cmos_lat_x1", "ogris_st_lat_x1", "ogris_nstvb_lat_x1")
+CORNERS = {"typ": "ogris_typ_1p20V_25C.lib", "slow": "ogris_slow_1p08V_125C.lib"}
+
+
+class BlockError(Exception):
+    pass
+
+
+def cells_needed(latches):
+    """Every OGRIS logic cell (inverters, buffers, clock buffers of every family and drive, tie
+    cells) and the fill cells; the latches with --latches."""
+    names = [n for n in registry.CELLS if re.match(r"ogris_(cmos|st|nstvb)_(inv|buf|clkbuf)_x\d+$", n)]
+    names += ["ogris_tiehi", "ogris_tielo", "ogris_fill_1", "ogris_fill_2", "ogris_fill_4"]
+    if latches:
+        missing = [n for n in LATCHES if n not in registry.CELLS]
+        if missing:
+            raise BlockError(f"--latches: no cell {', '.join(missing)} in the registry (latches not landed)")
+        names += list(LATCHES)
+    return sorted(names)
+
+
+def ensure_cells(names):
+    try:
+        require_clean(names)
+        return "on record"
+    except ValueError:
+        ok, _ = build(names, jobs=min(3, len(os.sched_getaffinity(0))), echo=lambda s: print(s, flush=True))
+        if not ok:
+            raise BlockError("ogris build failed for the block's cells (see above)")
+        return "built"
+
+
+def merged_lef(names):
+    """Site LEF + each cell's LEF from lib/lef as one library LEF (ORFS takes one SC_LEF)."""
+    lefdir = ROOT / "lib" / "lef"
+    parts = [(lefdir / "ogris_site.lef").read_text()]
+    for n in names + ["ogris_tap"]:      # the tap: never placed (DONT_USE), known to the tools
+        p = lefdir / f"{n}.lef"
+        if not p.exists():
+            raise BlockError(f"no LEF {p.relative_to(ROOT)} for {n}: run `ogris lib --lef-only`")
+        parts.append(p.read_text())
+    body = []
+    for i, t in enumerate(parts):
+        t = t.replace("END LIBRARY", "")
+        if i:
+            t = re.sub(r"^(VERSION|BUSBITCHARS|DIVIDERCHAR)[^\n]*\n", "", t, flags=re.M)
+        body.append(t.strip() + "\n")
+    out = OUT / "lib" / "ogris_merged.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(body) + "\nEND LIBRARY\n")
+    return out
+
+
+def flow_env(names, lef, latches):
+    flow = os.environ.get("FLOW_HOME")
+    if not flow or not Path(flow, "Makefile").exists():
+        raise BlockError(f"FLOW_HOME={flow!r} holds no OpenROAD-flow-scripts Makefile")
+    env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), TMPDIR=os.environ.get("TMPDIR", "/tmp"))
+    args = [f"DESIGN_CONFIG={BLOCK / 'design' / 'config.mk'}", f"WORK_HOME={OUT / 'orfs'}",
+            f"OGRIS_BLOCK={BLOCK}", f"OGRIS_MERGED_LEF={lef}", f"OGRIS_LIBERTY={ROOT / 'lib' / 'liberty'}",
+            "OGRIS_GDS_FILES=" + " ".join(str(gds_path(n)) for n in names), f"LATCHES={int(latches)}"]
+    return flow, env, args
+
+
+def run_flow(flow, env, args):
+    orfs = OUT / "orfs"
+    if orfs.exists():
+        shutil.rmtree(orfs)
+    log = OUT / "flow.log"
+    with open(log, "w") as f:
+        p = subprocess.run(["make", "-f", f"{flow}/Makefile", *args], stdout=f, stderr=subprocess.STDOUT,
+                           env=env, cwd=OUT)
+    if p.returncode:
+        tail = [ln for ln in log.read_text(errors="replace").splitlines() if "ERROR" in ln or "Error" in ln]
+        raise BlockError(f"ORFS flow failed (exit {p.returncode}): {(tail or ['see log'])[-1][:200]} ({log})")
+    res = orfs / "results" / "ihp-sg13g2" / TOP / "base"
+    for f in ("6_final.gds", "6_final.odb", "6_final.v", "6_final.spef"):
+        if not (res / f).exists():
+            raise BlockError(f"ORFS wrote no {f} in {res}")
+    return res
+
+
+def openroad_checks(res, names):
+    """check_power_grid for VDD, VSS and VDD1; write_cdl; area, utilisation, cells used."""
+    d = OUT / "signoff"
+    d.mkdir(parents=True, exist_ok=True)
+    masters = d / "masters.cdl"     # write_cdl wants the masters' netlists: the cells' xschem CDLs
+    txt = []
+    for n in names:
+        p = netlist_path(n)
+        if p.exists():
+            txt.append(p.read_text())
+        else:    # device-less cells (fill): an empty subckt with the LEF's supply pins
+            txt.append(f".subckt {n} VDD VSS\n.ends\n")
+    masters.write_text("\n".join(txt))
+    tcl = d / "checks.tcl"
+    tcl.write_text(f"""
+read_db {res / '6_final.odb'}
+foreach n {{VDD VSS VDD1}} {{
+  if {{[catch {{check_power_grid -net $n}} e]}} {{ puts "PGRID $n FAIL $e" }} else {{ puts "PGRID $n OK" }}
+}}
+write_cdl -masters {masters} -include_fillers {d / 'top.cdl'}
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set dbu [$block getDefUnits]
+set area 0
+set std 0
+foreach inst [$block getInsts] {{
+  set m [$inst getMaster]
+  set a [expr {{[$m getWidth] * [$m getHeight] / double($dbu * $dbu)}}]
+  puts "INST [$m getName] $a"
+}}
+puts "CORE [expr {{[$core dx] * [$core dy] / double($dbu * $dbu)}}]"
+exit
+""")
+    log = d / "checks.log"
+    run_tool(["openroad", "-no_splash", "-exit", str(tcl)], log, "openroad checks")
+    out = log.read_text(errors="replace")
+    pg = dict(re.findall(r"^PGRID (\S+) (OK|FAIL)", out, re.M))
+    if set(pg) != {"VDD", "VSS", "VDD1"}:
+        raise BlockError(f"check_power_grid did not report every net ({log})")
+    insts = re.findall(r"^INST (\S+) (\S+)", out, re.M)
+    core = float(re.search(r"^CORE (\S+)", out, re.M).group(1))
+    used = {}
+    for m, a in insts:
+        used.setdefault(m, [0, 0.0])
+        used[m][0] += 1
+        used[m][1] += float(a)
+    logic = {m: v for m, v in used.items() if not m.startswith("ogris_fill")}
+    area = sum(v[1] for v in logic.values())
+    # the LVS netlist: every master's CDL in front of the block's
+    lvs_cdl = d / f"{TOP}.cdl"
+    lvs_cdl.write_text(masters.read_text() + "\n" + (d / "top.cdl").read_text())
+    return {"power_grid": pg, "cells": {m: v[0] for m, v in sorted(used.items())},
+            "area_um2": round(area, 2), "core_um2": round(core, 1), "util": round(area / core, 4),
+            "lvs_netlist": str(lvs_cdl)}
+
+
+def run_lvs_deep(gds, cdl, run_dir):
+    run_dir = fresh_dir(run_dir)
+    script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
+    t = time.time()
+    run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={TOP}",
+              f"--run_dir={run_dir}", "--run_mode=deep"], run_dir / "lvs.out", "kit LVS", ok=(0, 1))
+    out = (run_dir / "lvs.out").read_text(errors="replace")
+    if "Traceback" in out or "execution failed" in out:
+        raise BlockError(f"kit LVS crashed (see {run_dir / 'lvs.out'})")
+    r = parse_lvs(run_dir, TOP)
+    return r, time.time() - t
+
+
+def sta(res, corner, libfile):
+    d = OUT / "sta"
+    d.mkdir(parents=True, exist_ok=True)
+    tcl = d / f"{corner}.tcl"
+    tcl.write_text(f"""
+read_liberty {ROOT / 'lib' / 'liberty' / libfile}
+read_verilog {res / '6_final.v'}
+link_design {TOP}
+read_sdc {res / '6_final.sdc'}
+read_spef {res / '6_final.spef'}
+set_propagated_clock [all_clocks]
+puts "SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+report_clock_skew -digits 4
+report_clock_latency -digits 4
+report_check_types -max_slew -max_capacitance -violators
+""")
+    log = d / f"{corner}.log"
+    run_tool(["sta", "-no_splash", "-exit", str(tcl)], log, f"OpenSTA {corner}")
+    out = log.read_text(errors="replace")
+    if re.search(r"^(Error|\[ERROR)", out, re.M):
+        raise BlockError(f"OpenSTA {corner}: {re.search(r'^(Error|.ERROR).*', out, re.M).group(0)[:160]}")
+    setup = re.search(r"^SETUP (\S+)", out, re.M).group(1)
+    hold = re.search(r"^HOLD (\S+)", out, re.M).group(1)
+    unannotated = re.search(r"(\d+) unannotated", out)
+    return {"setup_ns": float(setup), "hold_ns": float(hold), "log": str(log)}
+
+
+def plant(gds, kind, odb_info):
+    """A copy of the routed GDS with one fault: 'vdd1-short' joins the VDD1 strap of the first row
+    holding an NST-VB cell to its VDD rail with a Metal3 bar at the Via2 (x of the cell's VDD1 bar)
+    plus a Via... kept geometric: a Metal2 bar from the VDD1 bar over the VDD rail's Metal1 with a
+    Via1 on the rail; 'vdd1-open' removes the Via2 that joins one NST-VB cell's VDD1 bar to its strap."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    L = {k: ly.layer(*tech.LAYERS[k]) for k in ("Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing")}
+    dbu = ly.dbu
+    x, y, rail_y = (round(v / dbu) for v in odb_info)
+    if kind == "vdd1-short":
+        # Metal2 from the VDD1 bar at the strap to the VDD rail, and a Via1 onto the rail
+        top.shapes(L["Metal2.drawing"]).insert(kdb.Box(x - 135, min(y, rail_y) - 150, x + 135, max(y, rail_y) + 150))
+        top.shapes(L["Via1.drawing"]).insert(kdb.Box(x - 95, rail_y - 95, x + 95, rail_y + 95))
+    elif kind == "vdd1-open":
+        box = kdb.Box(x - 95, y - 95, x + 95, y + 95)
+        n = 0
+        for it in top.begin_shapes_rec_overlapping(L["Via2.drawing"], box):
+            if it.shape().bbox().transformed(it.trans()) == box:
+                n += 1
+        if not n:
+            raise BlockError("vdd1-open: no Via2 found at the NST-VB cell's strap crossing")
+        # the vias are placed as via cells or shapes: erase them where they sit
+        for it in top.begin_shapes_rec_overlapping(L["Via2.drawing"], box):
+            it.shape().delete() if it.cell_index() == top.cell_index() else None
+        region = kdb.Region(top.begin_shapes_rec(L["Via2.drawing"]))
+        left = region.interacting(kdb.Region(box))
+        if not left.is_empty():   # the Via2 sits in a via cell: flatten that instance
+            for inst in list(top.each_overlapping_inst(box)):
+                if inst.cell.bbox().transformed(inst.trans).overlaps(box) and inst.cell.name.lower().startswith("via"):
+                    inst.flatten()
+            for s in list(top.shapes(L["Via2.drawing"]).each_overlapping(box)):
+                top.shapes(L["Via2.drawing"]).erase(s)
+        if not kdb.Region(top.begin_shapes_rec(L["Via2.drawing"])).interacting(kdb.Region(box)).is_empty():
+            raise BlockError("vdd1-open: the Via2 could not be removed")
+    out = OUT / "fault" / f"{kind}.gds"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def fault_site(res):
+    """(x, y, VDD rail y) in um of the first NST-VB cell's Via2 on its VDD1 bar."""
+    d = OUT / "signoff"
+    tcl = d / "site.tcl"
+    tcl.write_text(f"""
+read_db {res / '6_final.odb'}
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+foreach inst [lsort -command {{apply {{{{a b}} {{string compare [$a getName] [$b getName]}}}}}} [$block getInsts]] {{
+  set it [$inst findITerm VDD1]
+  if {{$it == "NULL"}} {{ continue }}
+  set b [$it getBBox]
+  set ib [$inst getBBox]
+  set x [expr {{([$b xMin] + [$b xMax]) / 2.0 / $dbu}}]
+  set y [expr {{[$ib yMin] / double($dbu) + 2.52}}]
+  set o [$inst getOrient]
+  set rail [expr {{$o eq "R0" || $o eq "MY" ? [$ib yMax] / double($dbu) : [$ib yMin] / double($dbu)}}]
+  puts "SITE [$inst getName] $x $y $rail"
+  break
+}}
+exit
+""")
+    log = d / "site.log"
+    run_tool(["openroad", "-no_splash", "-exit", str(tcl)], log, "openroad fault site")
+    m = re.search(r"^SITE (\S+) (\S+) (\S+) (\S+)", log.read_text(), re.M)
+    if not m:
+        raise BlockError("no NST-VB cell in the block to plant a VDD1 fault in")
+    return m.group(1), (float(m.group(2)), float(m.group(3)), float(m.group(4)))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="block/run.py", description=__doc__.splitlines()[0])
+    ap.add_argument("--latches", action="store_true", help="add the 36-latch chain (needs the latch cells)")
+    ap.add_argument("--fault", choices=("vdd1-short", "vdd1-open"), help="plant a fault in the routed GDS, LVS only")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    names = cells_needed(args.latches)
+    res = OUT / "orfs" / "results" / "ihp-sg13g2" / TOP / "base"
+    if args.fault:
+        summ = OUT / "summary.json"
+        if not summ.exists() or not (res / "6_final.gds").exists():
+            raise BlockError("--fault needs a routed block: run `make block` first")
+        inst, site = fault_site(res)
+        gds = plant(res / "6_final.gds", args.fault, site)
+        r, _ = run_lvs_deep(gds, OUT / "signoff" / f"{TOP}.cdl", OUT / "fault" / f"lvs_{args.fault}")
+        print(f"block fault {args.fault} at {inst}: LVS {'match (FAULT NOT CAUGHT)' if r.match else 'mismatch (caught)'}"
+              + ("" if r.match else ": " + "; ".join(r.problems[:3])))
+        return 1 if r.match else 0
+    OUT.mkdir(parents=True, exist_ok=True)
+    how = ensure_cells(names)
+    lef = merged_lef(names)
+    flow, env, fargs = flow_env(names, lef, args.latches)
+    t_flow = time.time()
+    res = run_flow(flow, env, fargs)
+    t_flow = time.time() - t_flow
+    info = openroad_checks(res, names)
+    t = time.time()
+    drc = run_drc(res / "6_final.gds", TOP, OUT / "drc")
+    t_drc = time.time() - t
+    lvs, t_lvs = run_lvs_deep(res / "6_final.gds", info["lvs_netlist"], OUT / "lvs")
+    timing = {c: sta(res, c, lib) for c, lib in CORNERS.items()}
+    wall = time.time() - t0
+    pg_ok = all(v == "OK" for v in info["power_grid"].values())
+    ncells = sum(v for m, v in info["cells"].items() if not m.startswith("ogris_fill"))
+    drc_txt = "0" if drc.clean else ", ".join(f"{k} {v}" for k, v in sorted(drc.counts.items()))
+    line = (f"block {TOP}: {ncells} cells ({len([m for m in info['cells'] if not m.startswith('ogris_fill')])} masters"
+            f" + {sum(v for m, v in info['cells'].items() if m.startswith('ogris_fill'))} fill), "
+            f"area {info['area_um2']} um2, util {100 * info['util']:.2f} %, "
+            f"WNS setup/hold typ {timing['typ']['setup_ns']:.3f}/{timing['typ']['hold_ns']:.3f} ns, "
+            f"slow {timing['slow']['setup_ns']:.3f}/{timing['slow']['hold_ns']:.3f} ns, "
+            f"power grid {' '.join(f'{k} {v}' for k, v in info['power_grid'].items())}, "
+            f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, "
+            f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f})")
+    summary = {"line": line, "cells": info["cells"], "area_um2": info["area_um2"], "util": info["util"],
+               "timing": timing, "power_grid": info["power_grid"], "drc": drc.counts, "lvs_match": lvs.match,
+               "lvs_problems": lvs.problems[:20], "wall_s": round(wall, 1), "flow_s": round(t_flow, 1),
+               "drc_s": round(t_drc, 1), "lvs_s": round(t_lvs, 1), "cells_from": how, "latches": args.latches}
+    (OUT / "summary.json").write_text(json.dumps(summary, indent=1))
+    print(line)
+    if not lvs.match:
+        print("LVS: " + "; ".join(lvs.problems[:6]))
+    return 0 if (drc.clean and lvs.match and pg_ok) else 1
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BlockError, RuntimeError) as e:
+        print(f"block: {e}", file=sys.stderr)
+        sys.exit(2)
