@@ -10,7 +10,7 @@ export TMPDIR ?= /tmp
 # ngspice is built with OpenMP: busy-waiting threads slow parallel decks ~25x on 2 cores
 export OMP_WAIT_POLICY ?= PASSIVE
 
-.PHONY: all cells test schematics clean datasheets
+.PHONY: all cells test schematics clean datasheets block
 all: cells datasheets
 
 cells: $(VENV)/.ok $(PEX)/.ok
@@ -49,3 +49,11 @@ compare-report: $(VENV)/.ok $(PEX)/.ok
 
 verilog: $(VENV)/.ok
 	$(VENV)/bin/python -m ogris.views.verilog
+
+# issue 14: the demonstrator through OpenROAD-flow-scripts ($FLOW_HOME), kit DRC and LVS on the
+# merged GDS, OpenSTA typ/slow; one summary line (build/block/summary.json). LATCHES=1 adds the
+# latch chain once the latch cells exist.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+block: $(VENV)/.ok
+	$(VENV)/bin/python block/run.py $(if $(filter 1,$(LATCHES)),--latches)

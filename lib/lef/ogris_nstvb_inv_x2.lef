@@ -49,7 +49,7 @@ MACRO ogris_nstvb_inv_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0.105 0 0.375 5.04 ;
+        RECT 0.105 0.43 0.375 4.61 ;
     END
   END VDD1
   OBS
