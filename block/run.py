@@ -138,8 +138,6 @@ write_cdl -masters {masters} -include_fillers {d / 'top.cdl'}
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set dbu [$block getDefUnits]
-set area 0
-set std 0
 foreach inst [$block getInsts] {{
   set m [$inst getMaster]
   set a [expr {{[$m getWidth] * [$m getHeight] / double($dbu * $dbu)}}]
@@ -210,47 +208,34 @@ report_check_types -max_slew -max_capacitance -violators
         raise BlockError(f"OpenSTA {corner}: {re.search(r'^(Error|.ERROR).*', out, re.M).group(0)[:160]}")
     setup = re.search(r"^SETUP (\S+)", out, re.M).group(1)
     hold = re.search(r"^HOLD (\S+)", out, re.M).group(1)
-    unannotated = re.search(r"(\d+) unannotated", out)
-    return {"setup_ns": float(setup), "hold_ns": float(hold), "log": str(log)}
+    skew = [float(v) for v in re.findall(r"^\s*(-?\d+\.\d+)\s+setup skew", out, re.M)]
+    return {"setup_ns": float(setup), "hold_ns": float(hold),
+            "clock_skew_ns": max(skew) if skew else None,
+            "clock_tree": "none (no clock sinks)" if "No launch/capture paths found" in out else "see log",
+            "drv_violations": len(re.findall(r"\(VIOLATED\)", out)), "log": str(log)}
 
 
-def plant(gds, kind, odb_info):
-    """A copy of the routed GDS with one fault: 'vdd1-short' joins the VDD1 strap of the first row
-    holding an NST-VB cell to its VDD rail with a Metal3 bar at the Via2 (x of the cell's VDD1 bar)
-    plus a Via... kept geometric: a Metal2 bar from the VDD1 bar over the VDD rail's Metal1 with a
-    Via1 on the rail; 'vdd1-open' removes the Via2 that joins one NST-VB cell's VDD1 bar to its strap."""
+def plant(gds, kind, site):
+    """A copy of the routed GDS with one fault at the first NST-VB cell (by name), LVS only.
+    vdd1-short: the cell's VDD1 bar extended on Metal2 over its VDD rail with a Via1 onto it (the
+    short a power grid's via stack pad would make); vdd1-open: the Via2 joining the cell's VDD1 bar
+    to its row strap removed (the pin left floating)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(TOP)
-    L = {k: ly.layer(*tech.LAYERS[k]) for k in ("Metal1.drawing", "Via1.drawing", "Metal2.drawing", "Via2.drawing")}
-    dbu = ly.dbu
-    x, y, rail_y = (round(v / dbu) for v in odb_info)
+    x, y, rail_y = (round(v / ly.dbu) for v in site)
     if kind == "vdd1-short":
-        # Metal2 from the VDD1 bar at the strap to the VDD rail, and a Via1 onto the rail
-        top.shapes(L["Metal2.drawing"]).insert(kdb.Box(x - 135, min(y, rail_y) - 150, x + 135, max(y, rail_y) + 150))
-        top.shapes(L["Via1.drawing"]).insert(kdb.Box(x - 95, rail_y - 95, x + 95, rail_y + 95))
-    elif kind == "vdd1-open":
-        box = kdb.Box(x - 95, y - 95, x + 95, y + 95)
-        n = 0
-        for it in top.begin_shapes_rec_overlapping(L["Via2.drawing"], box):
-            if it.shape().bbox().transformed(it.trans()) == box:
-                n += 1
-        if not n:
-            raise BlockError("vdd1-open: no Via2 found at the NST-VB cell's strap crossing")
-        # the vias are placed as via cells or shapes: erase them where they sit
-        for it in top.begin_shapes_rec_overlapping(L["Via2.drawing"], box):
-            it.shape().delete() if it.cell_index() == top.cell_index() else None
-        region = kdb.Region(top.begin_shapes_rec(L["Via2.drawing"]))
-        left = region.interacting(kdb.Region(box))
-        if not left.is_empty():   # the Via2 sits in a via cell: flatten that instance
-            for inst in list(top.each_overlapping_inst(box)):
-                if inst.cell.bbox().transformed(inst.trans).overlaps(box) and inst.cell.name.lower().startswith("via"):
-                    inst.flatten()
-            for s in list(top.shapes(L["Via2.drawing"]).each_overlapping(box)):
-                top.shapes(L["Via2.drawing"]).erase(s)
-        if not kdb.Region(top.begin_shapes_rec(L["Via2.drawing"])).interacting(kdb.Region(box)).is_empty():
-            raise BlockError("vdd1-open: the Via2 could not be removed")
+        m2 = ly.layer(*tech.LAYERS["Metal2.drawing"])
+        v1 = ly.layer(*tech.LAYERS["Via1.drawing"])
+        top.shapes(m2).insert(kdb.Box(x - 135, min(y, rail_y) - 145, x + 135, max(y, rail_y) + 145))
+        top.shapes(v1).insert(kdb.Box(x - 95, rail_y - 95, x + 95, rail_y + 95))
+    else:
+        hit = [i for i in top.each_inst() if i.cell.name.startswith("VIA_Via2")
+               and (i.trans.disp.x, i.trans.disp.y) == (x, y)]
+        if len(hit) != 1:
+            raise BlockError(f"vdd1-open: {len(hit)} Via2 at the NST-VB cell's strap crossing, expected 1")
+        hit[0].delete()
     out = OUT / "fault" / f"{kind}.gds"
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))
@@ -306,6 +291,7 @@ def main(argv=None):
               + ("" if r.match else ": " + "; ".join(r.problems[:3])))
         return 1 if r.match else 0
     OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "summary.json").unlink(missing_ok=True)     # no stale verdict if this run stops early
     how = ensure_cells(names)
     lef = merged_lef(names)
     flow, env, fargs = flow_env(names, lef, args.latches)
@@ -327,6 +313,8 @@ def main(argv=None):
             f"area {info['area_um2']} um2, util {100 * info['util']:.2f} %, "
             f"WNS setup/hold typ {timing['typ']['setup_ns']:.3f}/{timing['typ']['hold_ns']:.3f} ns, "
             f"slow {timing['slow']['setup_ns']:.3f}/{timing['slow']['hold_ns']:.3f} ns, "
+            f"max slew/cap violations typ {timing['typ']['drv_violations']} slow {timing['slow']['drv_violations']}, "
+            f"clock skew {timing['typ']['clock_skew_ns'] if timing['typ']['clock_skew_ns'] is not None else 'n/a (no clock sinks)'}, "
             f"power grid {' '.join(f'{k} {v}' for k, v in info['power_grid'].items())}, "
             f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, "
             f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f})")

@@ -24,6 +24,8 @@ LAYERS = {
     "Metal2.drawing": (10, 0),
     "Metal2.pin": (10, 2),
     "Metal2.text": (10, 25),
+    "Via2.drawing": (29, 0),
+    "Metal3.drawing": (30, 0),
     "prBoundary.boundary": (189, 4),
 }
 

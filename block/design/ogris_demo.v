@@ -1,6 +1,7 @@
 // OGRIS block demonstrator (issue 14), written by hand.
-// Every OGRIS logic cell once at least: per family a chain inv x1..x8 -> buf x1..x8 -> clkbuf
-// x1..x8 from an input to an output (IO paths timed against clk), tie cells on outputs.
+// Every OGRIS logic cell once at least: per family a chain inv x8..x1 -> buf x1..x8 -> clkbuf
+// x1..x8 from an input to an output, IO paths timed against clk (inverters in falling drive:
+// each drives no more than its Liberty max_capacitance); tie cells on outputs.
 // With `define OGRIS_LATCHES (LATCHES=1): a two-phase chain of 36 latches (12 per family:
 // CMOS inferred and mapped by LATCH_MAP_FILE, ST and NST-VB by name), phi1/phi2 clock trees
 // built by CTS from CTS_BUF_LIST.
@@ -16,10 +17,10 @@ module ogris_demo (
   // cmos
   wire [12:0] cmos_n;
   assign cmos_n[0] = a[0];
-  (* keep *) ogris_cmos_inv_x1 u_cmos_inv_x1 (.A(cmos_n[0]), .Y(cmos_n[1]));
-  (* keep *) ogris_cmos_inv_x2 u_cmos_inv_x2 (.A(cmos_n[1]), .Y(cmos_n[2]));
-  (* keep *) ogris_cmos_inv_x4 u_cmos_inv_x4 (.A(cmos_n[2]), .Y(cmos_n[3]));
-  (* keep *) ogris_cmos_inv_x8 u_cmos_inv_x8 (.A(cmos_n[3]), .Y(cmos_n[4]));
+  (* keep *) ogris_cmos_inv_x1 u_cmos_inv_x1 (.A(cmos_n[3]), .Y(cmos_n[4]));
+  (* keep *) ogris_cmos_inv_x2 u_cmos_inv_x2 (.A(cmos_n[2]), .Y(cmos_n[3]));
+  (* keep *) ogris_cmos_inv_x4 u_cmos_inv_x4 (.A(cmos_n[1]), .Y(cmos_n[2]));
+  (* keep *) ogris_cmos_inv_x8 u_cmos_inv_x8 (.A(cmos_n[0]), .Y(cmos_n[1]));
   (* keep *) ogris_cmos_buf_x1 u_cmos_buf_x1 (.A(cmos_n[4]), .X(cmos_n[5]));
   (* keep *) ogris_cmos_buf_x2 u_cmos_buf_x2 (.A(cmos_n[5]), .X(cmos_n[6]));
   (* keep *) ogris_cmos_buf_x4 u_cmos_buf_x4 (.A(cmos_n[6]), .X(cmos_n[7]));
@@ -32,10 +33,10 @@ module ogris_demo (
   // st
   wire [12:0] st_n;
   assign st_n[0] = a[1];
-  (* keep *) ogris_st_inv_x1 u_st_inv_x1 (.A(st_n[0]), .Y(st_n[1]));
-  (* keep *) ogris_st_inv_x2 u_st_inv_x2 (.A(st_n[1]), .Y(st_n[2]));
-  (* keep *) ogris_st_inv_x4 u_st_inv_x4 (.A(st_n[2]), .Y(st_n[3]));
-  (* keep *) ogris_st_inv_x8 u_st_inv_x8 (.A(st_n[3]), .Y(st_n[4]));
+  (* keep *) ogris_st_inv_x1 u_st_inv_x1 (.A(st_n[3]), .Y(st_n[4]));
+  (* keep *) ogris_st_inv_x2 u_st_inv_x2 (.A(st_n[2]), .Y(st_n[3]));
+  (* keep *) ogris_st_inv_x4 u_st_inv_x4 (.A(st_n[1]), .Y(st_n[2]));
+  (* keep *) ogris_st_inv_x8 u_st_inv_x8 (.A(st_n[0]), .Y(st_n[1]));
   (* keep *) ogris_st_buf_x1 u_st_buf_x1 (.A(st_n[4]), .X(st_n[5]));
   (* keep *) ogris_st_buf_x2 u_st_buf_x2 (.A(st_n[5]), .X(st_n[6]));
   (* keep *) ogris_st_buf_x4 u_st_buf_x4 (.A(st_n[6]), .X(st_n[7]));
@@ -48,10 +49,10 @@ module ogris_demo (
   // nstvb
   wire [12:0] nstvb_n;
   assign nstvb_n[0] = a[2];
-  (* keep *) ogris_nstvb_inv_x1 u_nstvb_inv_x1 (.A(nstvb_n[0]), .Y(nstvb_n[1]));
-  (* keep *) ogris_nstvb_inv_x2 u_nstvb_inv_x2 (.A(nstvb_n[1]), .Y(nstvb_n[2]));
-  (* keep *) ogris_nstvb_inv_x4 u_nstvb_inv_x4 (.A(nstvb_n[2]), .Y(nstvb_n[3]));
-  (* keep *) ogris_nstvb_inv_x8 u_nstvb_inv_x8 (.A(nstvb_n[3]), .Y(nstvb_n[4]));
+  (* keep *) ogris_nstvb_inv_x1 u_nstvb_inv_x1 (.A(nstvb_n[3]), .Y(nstvb_n[4]));
+  (* keep *) ogris_nstvb_inv_x2 u_nstvb_inv_x2 (.A(nstvb_n[2]), .Y(nstvb_n[3]));
+  (* keep *) ogris_nstvb_inv_x4 u_nstvb_inv_x4 (.A(nstvb_n[1]), .Y(nstvb_n[2]));
+  (* keep *) ogris_nstvb_inv_x8 u_nstvb_inv_x8 (.A(nstvb_n[0]), .Y(nstvb_n[1]));
   (* keep *) ogris_nstvb_buf_x1 u_nstvb_buf_x1 (.A(nstvb_n[4]), .X(nstvb_n[5]));
   (* keep *) ogris_nstvb_buf_x2 u_nstvb_buf_x2 (.A(nstvb_n[5]), .X(nstvb_n[6]));
   (* keep *) ogris_nstvb_buf_x4 u_nstvb_buf_x4 (.A(nstvb_n[6]), .X(nstvb_n[7]));

@@ -1,0 +1,107 @@
+"""`make block` (issue 14): the demonstrator placed, routed and signed off, and its checkers shown
+to fail on planted faults (VDD1 shorted to VDD, one VDD1 pin left open, a power-grid pad near a
+VDD1 bar)."""
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import require
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN = ROOT / "block" / "run.py"
+
+
+def _env():
+    return dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+@pytest.fixture(scope="module")
+def block(built_library):
+    for tool in ("openroad", "yosys", "sta", "klayout"):
+        require(tool)
+    ok, _, lines = built_library
+    assert ok, "the library must build clean first:\n" + "\n".join(lines[-10:])
+    p = subprocess.run([sys.executable, str(RUN)], capture_output=True, text=True, env=_env(), cwd=ROOT)
+    from ogris.build import BUILD
+    out = BUILD / "block"
+    return p, out
+
+
+def test_block_signs_off(block):
+    p, out = block
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    s = json.loads((out / "summary.json").read_text())
+    assert s["line"] in p.stdout
+    assert s["drc"] == {}, f"kit DRC markers: {s['drc']}"
+    assert s["lvs_match"], s["lvs_problems"]
+    assert s["power_grid"] == {"VDD": "OK", "VSS": "OK", "VDD1": "OK"}
+    from ogris import cells
+    logic = [n for n in cells.CELLS if any(f"_{k}_x" in n for k in ("inv", "buf", "clkbuf"))
+             and n.startswith(("ogris_cmos_", "ogris_st_", "ogris_nstvb_"))]
+    missing = [n for n in logic + ["ogris_tiehi", "ogris_tielo"] if not s["cells"].get(n)]
+    assert not missing, f"cells not in the block: {missing}"
+    assert any(n.startswith("ogris_fill") for n in s["cells"])
+    assert not [n for n in s["cells"] if not n.startswith("ogris_")], "a non-OGRIS cell in the block"
+    for corner in ("typ", "slow"):
+        assert s["timing"][corner]["setup_ns"] > 0 and s["timing"][corner]["hold_ns"] > 0, s["timing"]
+
+
+@pytest.mark.parametrize("fault", ["vdd1-short", "vdd1-open"])
+def test_block_lvs_catches_vdd1_fault(block, fault):
+    p, out = block
+    assert p.returncode == 0
+    f = subprocess.run([sys.executable, str(RUN), "--fault", fault], capture_output=True, text=True,
+                       env=_env(), cwd=ROOT)
+    assert f.returncode == 0 and "mismatch (caught)" in f.stdout, f.stdout + f.stderr
+
+
+def _openroad(tcl, tmp_path):
+    script = tmp_path / "t.tcl"
+    script.write_text(tcl)
+    p = subprocess.run([require("openroad"), "-no_splash", "-exit", str(script)], capture_output=True,
+                       text=True, cwd=ROOT)
+    return p.stdout + p.stderr
+
+
+def _res(out):
+    return out / "orfs" / "results" / "ihp-sg13g2" / "ogris_demo" / "base"
+
+
+def test_power_grid_check_fails_on_open_vdd1_pin(block, tmp_path):
+    p, out = block
+    log = _openroad(f"""
+read_db {_res(out) / '6_final.odb'}
+set net [[ord::get_db_block] findNet VDD1]
+set n 0
+foreach w [$net getSWires] {{ foreach sb [$w getWires] {{
+  if {{!$n && [$sb isVia] && [[$sb getTechVia] getName] eq "Via2_YX"}} {{ odb::dbSBox_destroy $sb; incr n }}
+}} }}
+puts "removed $n"
+if {{[catch {{check_power_grid -net VDD1}} e]}} {{ puts "PG FAIL $e" }} else {{ puts "PG OK" }}
+""", tmp_path)
+    assert "removed 1" in log and "PG FAIL" in log and "Unconnected instance" in log, log[-1500:]
+
+
+def test_vdd1_guard_stops_a_grid_pad_near_a_vdd1_bar(block, tmp_path):
+    """vdd1.tcl refuses a VDD Metal2 shape 0.2 um (< Mn.b) from a VDD1 bar, and passes without it."""
+    p, out = block
+    common = f"""
+read_db {_res(out) / '3_place.odb'}
+set block [ord::get_db_block]
+set b [[[$block findInst u_nstvb_inv_x1] findITerm VDD1] getBBox]
+"""
+    plant = """
+set w [odb::dbSWire_create [$block findNet VDD] ROUTED]
+odb::dbSBox_create $w [[ord::get_db_tech] findLayer Metal2] [expr {[$b xMin]-1000}] [expr {[$b yMin]-600}] [expr {[$b xMax]+1000}] [expr {[$b yMin]-200}] STRIPE
+"""
+    run = f"""
+if {{[catch {{source {ROOT / 'block/platform/vdd1.tcl'}}} e]}} {{ puts "GUARD: $e" }} else {{ puts "GUARD SILENT" }}
+"""
+    clean = _openroad(common + run, tmp_path)
+    assert "GUARD SILENT" in clean and "NST-VB pins with a Via2" in clean, clean[-1500:]
+    bad = _openroad(common + plant + run, tmp_path)
+    assert "GUARD: VDD1: VDD Metal2" in bad and "short risk" in bad, bad[-1500:]
