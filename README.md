@@ -23,6 +23,7 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C)
 .venv/bin/ogris datasheet stinv_x1       # build/datasheets/<cell>.md
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
+make block                               # the demonstrator through ORFS, kit DRC + LVS, OpenSTA: one summary line
 ```
 
 Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, and
@@ -46,6 +47,7 @@ half-written file is left (netlists and GDS are written to a temporary name and 
 | `ogris/verify/` | `drc.py` (kit `run_drc.py`, parsed from the .lyrdb, markers attributed to cells), `lvs.py` (kit `run_lvs.py`, judged from the log and the lvsdb cross-reference), `rails.py` (connectivity of device-less cells), `xor.py` (XOR against every kit cell) |
 | `ogris/sim/` | ngspice benches: corners, DC hysteresis/VOH, VDD1 and oxide stress |
 | `ogris/build.py`, `ogris/cli.py` | the pipeline and the `ogris` command |
+| `block/` | `make block`: ORFS platform for the `ogris12t` site (`platform/`, used through `PLATFORM_DIR`), demonstrator RTL/SDC/config (`design/`), `run.py` (flow, sign-off, STA, planted VDD1 faults); `reports/block.md` |
 | `reports/` | short committed reports (`vdd1.md`) |
 
 ## The row template (`ogris/layout/row.py`)
@@ -115,7 +117,8 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   cell's width any more); its feedback devices are 300 nm. See `ogris/cells_hardened.py`.
 - The NST-VB's booster PMOS sit on VDD1 in an NWell island of their own, 1.8 µm (NW.b1) from
   every VDD NWell, which sets its width; VDD1 enters on a Metal2 track at x = 0.24 µm, the full
-  cell height. VDD1 per corner and the oxide stress it causes: `reports/vdd1.md` (the stress
+  cell height except Mn.b around each rail's footprint (0.43 µm to 4.61 µm), so that no Metal2 a
+  power grid drops on a rail can touch it. VDD1 per corner and the oxide stress it causes: `reports/vdd1.md` (the stress
   margins are negative: the booster PMOS see about 2 V).
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
@@ -135,7 +138,11 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   and strikes a grid of ST and NST-VB sizings per drive and picks the smallest area that keeps
   CMOS < ST < NST-VB (5 % steps, tt and ss); `reports/sizing-inv.md`. The cells are not yet
   rebuilt at its choices.
-- Not built yet: latches, the block demonstrator.
+- Block (issue 14): `make block` places and routes every logic cell and tie cell with fill cells,
+  VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; planted VDD1
+  short/open fail its LVS (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
+  The latch chain (`LATCHES=1`) waits for the latch cells.
+- Not built yet: latches.
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
 and `ny` (a net `y` would merge with the output pin `Y`); `ogris qcrit --node x|y` takes the
