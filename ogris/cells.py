@@ -32,7 +32,13 @@ class Cell:
     devices: tuple = ()
     generator: str = ""     # name of the layout generator in ogris.layout
     params: dict = field(default_factory=dict, hash=False, compare=False)
-    logic: str = ""         # Verilog expression of the outputs, e.g. "Y = ~A"
+    logic: str = ""         # Verilog expression of the outputs, e.g. "Y = ~A" (combinational cells)
+    sequential: tuple = ()  # a latch: (enable pin, active level, data pin, output pin); logic stays ""
+
+    @property
+    def combinational(self):
+        """A cell whose outputs are a function of its inputs only (the DC, liberty and truth-table stages)."""
+        return bool(self.logic) and not self.sequential
 
     @property
     def has_layout(self):
@@ -89,6 +95,8 @@ def _registry():
         cells.append(Cell(f"ogris_fill_{n}", "util", "fill", n, SUPPLY, (), "fill", {"sites": n}))
     from . import cells_hardened   # the hardened topologies; a broken module must fail loudly
     cells.extend(cells_hardened.cells())
+    from . import cells_latch      # the latch family (issue 12)
+    cells.extend(cells_latch.cells())
     return {c.name: c for c in cells}
 
 

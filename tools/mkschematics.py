@@ -18,3 +18,10 @@ from ogris.cells_hardened import buf_readme  # noqa: E402
 for name, cell in sorted(CELLS.items()):
     if cell.generator in ("st_buf", "nstvb_buf"):
         (REPO / "cells" / name / "README.md").write_text(buf_readme(cell))
+
+# the latches' README (ogris.cells_latch.readme)
+from ogris.cells_latch import readme as latch_readme  # noqa: E402
+
+for name, cell in sorted(CELLS.items()):
+    if cell.sequential:
+        (REPO / "cells" / name / "README.md").write_text(latch_readme(cell))

@@ -1,0 +1,158 @@
+"""The latch family (issue 12): the reference latch of the document (Shah, Gupta, Waltl 2021,
+Fig. 1a) and its two hardened variants, in which only the forward inverter I1 is swapped:
+the ST latch (Fig. 2c, I1 = the six-transistor Schmitt-trigger inverter) and the NST-VB latch
+(Fig. 7, I1 = the NMOS-only Schmitt trigger with voltage booster on VDD1).
+
+A library latch, pins D, GATE, Q (+ VDD, VSS, and VDD1 for NST-VB): transparent while GATE = 1,
+holding while GATE = 0, as the kit's sg13g2_dlhq_1. Nets (SPICE is case-blind: lower case):
+
+  clock:   GATE -> (MCKN0/MCKP0) -> clkb -> (MCKN1/MCKP1) -> clk      (the document's CLKB, CLK)
+  TG1:     D <-> n1, on while GATE = 1 (MTG1N gate clk, MTG1P gate clkb)
+  I1:      n1 -> nq, the swapped inverter (CMOS MI1N/MI1P; ST or NST-VB devices MI1_<name>,
+           inner nodes nx, ny, and b, bb for the NST-VB booster)
+  I2:      nq -> n2, the feedback inverter (MI2N/MI2P)
+  TG2:     n2 <-> n1, on while GATE = 0 (MTG2N gate clkb, MTG2P gate clk)
+  I3:      nq -> Q, the output buffer (MI3N/MI3P): the storage nodes never see the load
+
+Sizes (nm per finger, l = 130 nm): I1 = the x1 inverter of its family (ogris_cmos_inv_x1,
+ogris_st_inv_x1, ogris_nstvb_inv_x1); the rest close to sg13g2_dlhq_1 (kit CDL): clock
+inverters 740/840 (its GATE_B/GATE_BB inverters), input transmission gate 740/1000 (its input
+path MN3/MP4 widths), feedback inverter and feedback transmission gate 420/420 (its keeper
+MN5/MN6/MP5/MP6), output inverter 740/1120 (its MN8/MP8). See cells/<cell>/README.md.
+"""
+import sys
+
+from . import cells_hardened as hard
+
+
+def _reg():
+    """ogris.cells, imported lazily: cells.py imports this module while it builds its registry."""
+    from . import cells  # noqa: F401
+    return sys.modules[__package__ + ".cells"]
+
+
+I1_KINDS = ("cmos", "st", "nstvb")
+NAMES = {"cmos": "ogris_cmos_lat_x1", "st": "ogris_st_lat_x1", "nstvb": "ogris_nstvb_lat_x1"}
+PINS = (("D", "in"), ("GATE", "in"), ("Q", "out"), ("VDD", "inout"), ("VSS", "inout"))
+
+# (NMOS, PMOS) width per finger, nm
+W_CLK = (740, 840)
+W_TG1 = (740, 1000)
+W_KEEP = (420, 420)      # I2 and TG2
+W_OUT = (740, 1120)
+
+# the storage and inner nodes a strike may hit, per I1 kind (latch-bench's charge study)
+NODES = {"cmos": ("n1", "n2", "nq", "Q", "clk", "clkb"),
+         "st": ("n1", "n2", "nq", "Q", "clk", "clkb", "nx", "ny"),
+         "nstvb": ("n1", "n2", "nq", "Q", "clk", "clkb", "nx", "ny", "b", "bb")}
+
+# latch behaviour as data (the Verilog view writes it; combinational stages skip cells with it):
+# (enable pin, its active level, data pin, output pin)
+BEHAVIOUR = ("GATE", 1, "D", "Q")
+
+
+def _i1(kind):
+    """Devices of I1 (n1 -> nq): the x1 inverter of the family, its devices renamed MI1_<name>."""
+    reg = _reg()
+    if kind == "cmos":
+        return (reg.Dev("MI1N", reg.N, "nq", "n1", "VSS", "VSS", reg.WN1),
+                reg.Dev("MI1P", reg.P, "nq", "n1", "VDD", "VDD", reg.WP1))
+    devs = hard.st_devices(1) if kind == "st" else hard.nstvb_devices(1)
+    devs = hard._rename(hard._rename(devs, "A", "n1"), "Y", "nq")
+    return tuple(d.__class__("MI1_" + d.name, d.model, d.d, d.g, d.s, d.b, d.w, d.ng, d.l) for d in devs)
+
+
+def devices(kind):
+    reg = _reg()
+    Dev, N, P = reg.Dev, reg.N, reg.P
+    return ((Dev("MCKN0", N, "clkb", "GATE", "VSS", "VSS", W_CLK[0]),
+             Dev("MCKP0", P, "clkb", "GATE", "VDD", "VDD", W_CLK[1]),
+             Dev("MCKN1", N, "clk", "clkb", "VSS", "VSS", W_CLK[0]),
+             Dev("MCKP1", P, "clk", "clkb", "VDD", "VDD", W_CLK[1]),
+             Dev("MTG1N", N, "n1", "clk", "D", "VSS", W_TG1[0]),
+             Dev("MTG1P", P, "n1", "clkb", "D", "VDD", W_TG1[1]))
+            + _i1(kind)
+            + (Dev("MI2N", N, "n2", "nq", "VSS", "VSS", W_KEEP[0]),
+               Dev("MI2P", P, "n2", "nq", "VDD", "VDD", W_KEEP[1]),
+               Dev("MTG2N", N, "n1", "clkb", "n2", "VSS", W_KEEP[0]),
+               Dev("MTG2P", P, "n1", "clk", "n2", "VDD", W_KEEP[1]),
+               Dev("MI3N", N, "Q", "nq", "VSS", "VSS", W_OUT[0]),
+               Dev("MI3P", P, "Q", "nq", "VDD", "VDD", W_OUT[1])))
+
+
+def latch(kind):
+    if kind not in I1_KINDS:
+        raise ValueError(f"unknown I1 kind '{kind}'; allowed: {', '.join(I1_KINDS)}")
+    pins = PINS + ((("VDD1", "inout"),) if kind == "nstvb" else ())
+    return _reg().Cell(NAMES[kind], kind, "lat", 1, pins, devices(kind), "latch",
+                       {"i1": kind, "nodes": NODES[kind]}, "", BEHAVIOUR)
+
+
+def cells():
+    return [latch(k) for k in I1_KINDS]
+
+
+_I1_TEXT = {
+    "cmos": ("the reference latch of Fig. 1(a)", "a plain CMOS inverter, the devices of ogris_cmos_inv_x1 (740/1120 nm)"),
+    "st": ("the ST latch of Fig. 2(c) (from the document's ref. [16])",
+           "the six-transistor Schmitt-trigger inverter, the devices of ogris_st_inv_x1 (stacks 2 x 740/1120 nm, feedback 300 nm)"),
+    "nstvb": ("the NST-VB latch of Fig. 7",
+              "the NMOS-only Schmitt trigger with voltage booster, the devices of ogris_nstvb_inv_x1 "
+              "(core 300 nm, MN7 600 nm, booster PMOS on VDD1)"),
+}
+
+
+def readme(cell):
+    """cells/<cell>/README.md of a latch (written by tools/mkschematics.py)."""
+    kind = cell.params["i1"]
+    fig, i1 = _I1_TEXT[kind]
+    rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} |" for d in cell.devices)
+    inner = {"cmos": "",
+             "st": "- `nx`, `ny`: I1's PMOS and NMOS stack inner nodes (the document's x, y; Fig. 5a).\n",
+             "nstvb": "- `nx`, `ny`: I1's pull-up and pull-down stack inner nodes (the document's x, y).\n"
+                      "- `b`, `bb`: the booster nodes (b drives MN1/MN2 of I1; bb is the MN7 pass node, "
+                      "MP10 drain).\n"}[kind]
+    vdd1 = ("\nVDD1 (booster supply, about VDD + Vth,n; `reports/vdd1.md`) enters on its own Metal2 track, as in "
+            "the NST-VB inverters; in this cell the VDD1 Metal2 bar stops short of the rails' Metal2 area "
+            "(reached from Metal3 straps over the cell).\n" if kind == "nstvb" else "")
+    return f"""# {cell.name}
+
+{fig.capitalize()} of Shah, Gupta, Waltl 2021 (seed 000), as a library latch: pins
+{', '.join(p for p, _ in cell.pins)}; transparent while GATE = 1, holding while GATE = 0 (as the kit's
+sg13g2_dlhq_1). Q = D while transparent. {len(cell.devices)} devices.
+{vdd1}
+## What the document's text states
+- Fig. 1(a): the reference latch has input D, output Q, internal nodes N1, N2 and NQ, and the clock
+  signals CLK and CLKB; N1, N2 and NQ are the sensitive nodes studied (N1 the most sensitive, Fig. 12).
+- Sect. 1: the ST latch introduces "an ST inverter in place of the inverter I1 of the unhardened
+  latch"; the NST-VB latch replaces I1 by the NST-VB inverter "similar to" that.
+- Sect. 4: "if the CLK is at logic '0', the circuit operates in latch mode, whereas when the CLK is at
+  logic '1', the circuit is in transparent mode"; "When the N1 is logical low, the node NQ is logically
+  high" (so I1 is the inverter N1 -> NQ); Fig. 7 also mentions "an inverter is added to the transparent
+  path of the latch" (not specified further).
+- Sect. 4 suggests that all three inverters could be swapped but does not do it: only I1 is swapped.
+
+## What is inferred (the figures are not in the text)
+- The topology: D -> transmission gate (on while CLK = 1) -> N1; I1: N1 -> NQ; feedback inverter
+  I2: NQ -> N2; transmission gate (on while CLK = 0) N2 -> N1; output inverter I3: NQ -> Q.
+  This is the usual static latch with the node names of Fig. 1(a) and Fig. 14 (Q follows D).
+- The clock: the library pin GATE; CLKB = not GATE and CLK = not CLKB are made inside the cell by two
+  inverters (as sg13g2_dlhq_1 makes GATE_B and GATE_BB), so the cell has one clock pin.
+- Q is buffered (I3) so that the load never sits on a storage node; D enters the transmission gate
+  directly, as in the document (sg13g2_dlhq_1 buffers D; we do not, to keep the document's N1).
+- The document's "inverter added to the transparent path" of Fig. 7 is not added: the statement of
+  work says only I1 is swapped, and the three latches differ in I1 only.
+- Sizes: I1 is {i1}; every other device is the same in the three latches, near sg13g2_dlhq_1's
+  drive (kit CDL, 18 devices): clock inverters {W_CLK[0]}/{W_CLK[1]} nm, input transmission gate
+  {W_TG1[0]}/{W_TG1[1]} nm, feedback inverter and feedback transmission gate {W_KEEP[0]}/{W_KEEP[1]} nm
+  (its keeper), output inverter {W_OUT[0]}/{W_OUT[1]} nm (NMOS/PMOS per finger, l = 130 nm).
+
+## Net names (the charge study uses these; SPICE is case-blind, so nets are lower case)
+- `n1`, `n2`, `nq`: the document's N1, N2, NQ; `Q` the output pin.
+- `clkb` = not GATE, `clk` = not clkb: the document's CLKB and CLK.
+{inner}- In hold (GATE = 0) with Q = 1: n1 = 1, nq = 0, n2 = 1; with Q = 0 the opposite.
+
+| device | type | D | G | S | B | W/finger | ng |
+|---|---|---|---|---|---|---|---|
+{rows}
+"""
