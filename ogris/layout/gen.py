@@ -327,3 +327,4 @@ GENERATORS["st_buf"] = st_buf
 
 
 from . import nstvb as _nstvb  # noqa: F401,E402  -- the NST-VB generator registers itself
+from . import latch as _latch  # noqa: F401,E402  -- the latch generator registers itself

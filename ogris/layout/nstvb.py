@@ -315,8 +315,9 @@ def _cont_ys(y0, y1):
 # the generator
 # ----------------------------------------------------------------------------------------------
 
-def _frame(cv, W):
-    """Rails, bottom P+ strip (VSS), top N+ strip (VDD) in a thin NWell band, VDD1 track, boundary."""
+def _frame(cv, W, vdd1_y=(0, H)):
+    """Rails, bottom P+ strip (VSS), top N+ strip (VDD) in a thin NWell band, VDD1 track over
+    vdd1_y (the full height unless the caller keeps it clear of the rails), boundary."""
     cv.box("prBoundary.boundary", 0, 0, W, H)
     rails_and_ties(cv, W)
     cv.box("NWell.drawing", -R["NW_e"], NWTOP_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
@@ -324,8 +325,8 @@ def _frame(cv, W):
     # Width: at most 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b.
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
     x = tech.VDD1_M2_X
-    cv.box("Metal2.drawing", x - hw, 0, x + hw, H)
-    cv.box("Metal2.pin", x - hw, 0, x + hw, H)
+    cv.box("Metal2.drawing", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
+    cv.box("Metal2.pin", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
     cv.label("Metal2.text", "VDD1", x, H // 2)
     return x, hw
 
@@ -453,11 +454,11 @@ def _check_drawn(cell, n, nb):
             raise ValueError(f"{cell.name}: {d.name} w={d.w} ng={d.ng}, the generator draws w={w} ng={ng}")
 
 
-def _core(cv, p, W, pins, labels=None):
+def _core(cv, p, W, pins, labels=None, vdd1_y=(0, H)):
     """The NST-VB inverter of plan p in [0, p.W] of a cell W wide (frame, VDD1 track and rails over
     all of W); pins: the nets of {"A", "Y"} that get a pin, labelled labels.get(net, net).
     Returns {net: [(x, y0, y1)]}, the straight Metal1 verticals of A and Y."""
-    vx, vhw = _frame(cv, W)
+    vx, vhw = _frame(cv, W, vdd1_y)
     _draw_b(cv, p)
     _draw_t(cv, p)
     isl = _draw_island(cv, p)

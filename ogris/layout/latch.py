@@ -1,0 +1,235 @@
+"""Latch layouts (ogris_cmos/st/nstvb_lat_x1): one generator, parametrised by the I1 variant.
+
+The latch is a row of blocks on the contact-column grid (pitch GATE_PITCH) of the row template:
+  inv  [s d]   a CMOS inverter, its gate pad on the source column s (a vertical Metal1 from the
+               NMOS to the PMOS pad carries the input), the drain column d from NMOS to PMOS
+  tg   [a b]   a transmission gate: NMOS and PMOS between the full-height columns a and b, the
+               NMOS gate's pad on the pad column to its left, the PMOS gate's on the one to its right
+  pad  [p]     a pad column without diffusion: the NMOS pad, the PMOS pad, or both (one net)
+  I1           the swapped inverter: the CMOS inverter, the ST core of ogris_st_inv (gen._st_core),
+               or, for NST-VB, the core of ogris_nstvb_inv on the left of the cell (nstvb._core)
+Nets between blocks run on Metal2 at one level each (LEVELS), dropped by Via1 on the blocks'
+Metal1. Order and levels (y in nm):
+  CMOS, ST:  INV(GATE->clkb) INV(clkb->clk) pad(clk,-) TG1[D n1] pad(clkb) TG2[n1 n2] pad(-,clk)
+             I1 INV(nq->n2) INV(nq->Q);  clkb 2200, clk 2620, n1 1790, nq 1790, n2 3600
+  NST-VB:    the same row mirrored, I1 (the NST-VB core, VDD1 track at x = 0.24 um) leftmost;
+             n1 2520 and nq 2930 (the core's ny and Y bus levels), clk 1790, clkb 3040, n2 3600.
+"""
+from dataclasses import replace
+
+from .. import tech
+from . import row
+from .draw import Canvas, cont, m1_pin
+from .gen import GENERATORS, _cols, _on_track, _place, _st_columns, _st_core, _supply_labels
+from .row import GATE_PITCH, H, M1W, PADM1, column_m1, contact_span, mos_row, pad_y, template
+
+R = tech.RULES
+V1H = R["V1_a"] // 2
+PN, PP = pad_y(False), pad_y(True)          # 1790, 3040
+PAD_LO, PAD_HI = PN - PADM1 // 2, PP + PADM1 // 2
+
+LEVELS = {
+    "fwd": {"clkb": 2200, "clk": 2620, "n1": 1790, "nq": 1790, "n2": 3600},
+    "mirror": {"n1": 2520, "nq": 2930, "clk": 1790, "clkb": 3040, "n2": 3600},
+}
+
+
+def _blocks(dev, kind):
+    """The blocks left to right (forward order; the NST-VB cell uses it mirrored)."""
+    d = lambda n: dev[n]
+    i1 = {"cmos": lambda: [("inv", "n1", "nq", d("MI1N"), d("MI1P"))],
+          "st": lambda: [("st",)], "nstvb": lambda: []}[kind]()
+    return ([("inv", "GATE", "clkb", d("MCKN0"), d("MCKP0")),
+             ("inv", "clkb", "clk", d("MCKN1"), d("MCKP1")),
+             ("pad", "clk", None),
+             ("tg", "D", "n1", d("MTG1N"), d("MTG1P")),
+             ("pad", "clkb", "clkb"),
+             ("tg", "n1", "n2", d("MTG2N"), d("MTG2P")),
+             ("pad", None, "clk")]
+            + i1
+            + [("inv", "nq", "n2", d("MI2N"), d("MI2P")),
+               ("inv", "nq", "Q", d("MI3N"), d("MI3P"))])
+
+
+def _ncols(b, st_dev):
+    return {"inv": 2, "tg": 2, "pad": 1}.get(b[0]) or _st_columns(st_dev)
+
+
+def _via(cv, x, y):
+    """Via1 on a column's Metal1 (caps up/down) into a horizontal Metal2 line (caps left/right)."""
+    cv.box("Via1.drawing", x - V1H, y - V1H, x + V1H, y + V1H)
+    cv.box("Metal1.drawing", x - V1H - 10, y - V1H - R["V1_c1"], x + V1H + 10, y + V1H + R["V1_c1"])
+    cv.box("Metal2.drawing", x - V1H - R["V1_c1"], y - 100, x + V1H + R["V1_c1"], y + 100)
+
+
+class _Net:
+    def __init__(self):
+        self.at = {}        # net -> [x] where a via drops to the net's Metal1 at its level
+        self.pads = {}      # net -> [(x, pad y)] of pad-only columns
+
+    def add(self, net, x):
+        self.at.setdefault(net, []).append(x)
+
+
+def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
+    """Draw the blocks on the columns; record via columns per net and the pin shapes."""
+    i = 0
+    for b in blocks:
+        k = _ncols(b, st_dev)
+        c = cols[i:i + k]
+        i += k
+        if b[0] == "inv":
+            _, a, y, dn, dp = b
+            s, dr = (c[1], c[0]) if mirror else (c[0], c[1])
+            ny = mos_row(cv, False, sorted(c), dn.w, pad_cols=[s])
+            py = mos_row(cv, True, sorted(c), dp.w, pad_cols=[s])
+            nspan, pspan = contact_span(*ny), contact_span(*py)
+            column_m1(cv, s, 0, nspan[1])
+            column_m1(cv, s, pspan[0], H)
+            column_m1(cv, dr, nspan[0], pspan[1])
+            column_m1(cv, s, PAD_LO, PAD_HI, PADM1)
+            nets.add(a, s)
+            nets.add(y, dr)
+            pins[a] = (s, PADM1 // 2, PAD_LO, PAD_HI)
+            pins[y] = (dr, M1W // 2, nspan[0], pspan[1])
+        elif b[0] == "tg":
+            _, a, y, dn, dp = b
+            ca, cb = (c[1], c[0]) if mirror else (c[0], c[1])
+            left, right = min(c) - GATE_PITCH, max(c) + GATE_PITCH    # the pad columns beside it
+            npad, ppad = (right, left) if mirror else (left, right)
+            ny = mos_row(cv, False, sorted(c), dn.w, pad_cols=[npad])
+            py = mos_row(cv, True, sorted(c), dp.w, pad_cols=[ppad])
+            nspan, pspan = contact_span(*ny), contact_span(*py)
+            for x, net in ((ca, a), (cb, y)):
+                column_m1(cv, x, nspan[0], pspan[1])
+                nets.add(net, x)
+                pins[net] = (x, M1W // 2, nspan[0], pspan[1])
+        elif b[0] == "pad":
+            _, nn, pn = b
+            x = c[0]
+            if nn and nn == pn:
+                column_m1(cv, x, PAD_LO, PAD_HI, PADM1)
+            for net, yp in ((nn, PN), (pn, PP)):
+                if net and net != (pn if yp == PN else nn):
+                    cv.box("Metal1.drawing", x - PADM1 // 2, yp - 180, x + PADM1 // 2, yp + 180)
+                if net:
+                    nets.pads.setdefault(net, []).append((x, yp))
+        else:   # the ST core: input on its first column, output on its third
+            _st_core(cv, c, st_dev)
+            column_m1(cv, c[0], PAD_LO, PAD_HI, PADM1)     # the input: both gate pads
+            nets.add("n1", c[0])
+            nets.add("nq", c[2])
+
+
+def _route(cv, nets, levels):
+    """One Metal2 line per net at its level; a pad-only column gets Metal1 from its pad to the level."""
+    for net, xs in nets.pads.items():
+        y = levels[net]
+        for x, yp in xs:
+            if abs(y - yp) > 0:
+                lo, hi = sorted((yp, y))
+                column_m1(cv, x, lo - 145, hi + 145, 2 * (V1H + 10))
+            nets.add(net, x)
+    for net, xs in nets.at.items():
+        if net not in levels:
+            continue
+        y = levels[net]
+        xs = sorted(set(xs))
+        for x in xs:
+            _via(cv, x, y)
+        cv.box("Metal2.drawing", xs[0] - V1H - R["V1_c1"], y - 100, xs[-1] + V1H + R["V1_c1"], y + 100)
+
+
+# a pin's Metal1 may widen this much towards its routing track (x = k * SITE_W): it then keeps
+# M1.b to a via pad (105 nm half width) or a gate pad (130) on the next column
+PIN_WIDEN = 90
+
+
+def _pins(cv, pins, names):
+    """The pin shapes, each widened towards the nearest vertical routing track so that it holds it."""
+    for net in names:
+        x, hw, y0, y1 = pins[net]
+        t = round(x / tech.SITE_W) * tech.SITE_W
+        lo, hi = min(x - hw, t - 20), max(x + hw, t + 20)
+        assert max(x - hw - lo, hi - x - hw) <= PIN_WIDEN, f"pin {net} at {x} cannot reach track {t}"
+        m1_pin(cv, net, lo, y0, hi, y1)
+
+
+def latch(cell):
+    kind = cell.params["i1"]
+    dev = {d.name: d for d in cell.devices}
+    st_dev = {d.name[len("MI1_"):]: d for d in cell.devices if d.name.startswith("MI1_")}
+    blocks = _blocks(dev, kind)
+    if kind == "nstvb":
+        return _nstvb_latch(cell, blocks[::-1], st_dev)
+    ncols = sum(_ncols(b, st_dev) for b in blocks)
+    pin_cols = _pin_columns(blocks, st_dev, False)
+    sites, cols = _place(ncols, pin_cols)
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    nets, pins = _Net(), {}
+    _draw_blocks(cv, blocks, cols, False, st_dev, nets, pins)
+    _route(cv, nets, LEVELS["fwd"])
+    _pins(cv, pins, ("D", "GATE", "Q"))
+    _supply_labels(cv, sites)
+    return cv
+
+
+def _pin_columns(blocks, st_dev, mirror):
+    """(column index, half width) of the D, GATE and Q pins, for the track placement."""
+    out, i = [], 0
+    for b in blocks:
+        k = _ncols(b, st_dev)
+        if b[0] == "inv" and b[1] == "GATE":
+            out.append((i + (1 if mirror else 0), PADM1 // 2 + PIN_WIDEN))
+        elif b[0] == "inv" and b[2] == "Q":
+            out.append((i + (0 if mirror else 1), M1W // 2 + PIN_WIDEN))
+        elif b[0] == "tg" and b[1] == "D":
+            out.append((i + (1 if mirror else 0), M1W // 2 + PIN_WIDEN))
+        i += k
+    return out
+
+
+def _nstvb_latch(cell, blocks, st_dev):
+    """The NST-VB core (n1 -> nq) on the left, the rest of the latch mirrored to its right."""
+    from . import nstvb as NV
+    from .row import sites_for, wells
+    NV._check_drawn(_AsCell(cell.name, [replace(d, name=k) for k, d in st_dev.items()]), 1, 1)
+    p = NV._place(NV._base_plan(1, 1))
+    ncols = sum(_ncols(b, st_dev) for b in blocks)
+    s1 = sites_for(ncols)
+    for more in range(3):
+        try:
+            rel = _cols(s1 + more, ncols, _pin_columns(blocks, st_dev, True))
+            s1 += more
+            break
+        except ValueError:
+            continue
+    else:
+        raise ValueError(f"{cell.name}: no column placement puts D, GATE, Q on tracks")
+    cols = [p.W + x for x in rel]
+    W = p.W + s1 * tech.SITE_W
+    cv = Canvas(cell.name)
+    cand = NV._core(cv, p, W, (), {}, vdd1_y=(VDD1_Y0, H - VDD1_Y0))
+    wells(cv, p.W, W)
+    nets, pins = _Net(), {}
+    nets.add("n1", max(x for x, _, _ in cand["A"]))
+    nets.add("nq", max(x for x, _, _ in cand["Y"]))
+    _draw_blocks(cv, blocks, cols, True, st_dev, nets, pins)
+    _route(cv, nets, LEVELS["mirror"])
+    _pins(cv, pins, ("D", "GATE", "Q"))
+    _supply_labels(cv, W // tech.SITE_W)
+    return cv
+
+
+# the VDD1 Metal2 bar of the NST-VB latch stops short of the rails' Metal2 area (the power grid's
+# via stacks put Metal2 pads on the rails): rail half width + Metal2 space
+VDD1_Y0 = tech.RAIL_W // 2 + R["M2_b"]
+
+
+class _AsCell:
+    def __init__(self, name, devices):
+        self.name, self.devices = name, tuple(devices)
+
+
+GENERATORS["latch"] = latch
