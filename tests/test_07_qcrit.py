@@ -283,7 +283,7 @@ def _args(add, argv):
     (Q, ["qcrit", "nope_x1", "--schematic"], "unknown cell 'nope_x1'"),
     (Q, ["qcrit", "inv_x1", "--tr", "60", "--schematic"], "0 < tr < tf"),
     (Q, ["qcrit", "inv_x1", "--t-d1", "30", "--schematic"], "belong to --pulse dde"),
-    (Q, ["qcrit", "tap", "--schematic"], "qcrit takes inverters and buffers"),
+    (Q, ["qcrit", "tap", "--schematic"], "qcrit takes inverters, buffers and latches"),
     (MC, ["mc", "stinv_x1", "--samples", "0", "--schematic"], "--samples must be >= 1"),
     (MC, ["mc", "stinv_x1", "--corner", "typ", "--schematic"], "unknown corner 'typ'"),
 ])

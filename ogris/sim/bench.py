@@ -65,12 +65,23 @@ def kit_devices(name):
     return tuple(devs)
 
 
+# the kit's latches as data: pins, behaviour (enable, active level, data, output) as Cell.sequential,
+# and the storage pair (N1, NQ) of the charge study (sg13g2_stdcell.cdl: qint = D through the
+# clocked input stage, qint_b its inverse, Q = ~qint_b)
+KIT_SEQ = {"dlhq": {"pins": (("D", "in"), ("GATE", "in"), ("Q", "out"), ("VDD", "inout"), ("VSS", "inout")),
+                    "sequential": ("GATE", 1, "D", "Q"), "storage": ("qint", "qint_b")}}
+
+
 def kit_cell(name):
-    """A Cell record for a kit cell sg13g2_<function>_<drive> (inv and buf are known), with its
-    devices from the kit's CDL."""
+    """A Cell record for a kit cell sg13g2_<function>_<drive> (inv, buf and the latch dlhq are known),
+    with its devices from the kit's CDL."""
     m = re.fullmatch(r"sg13g2_(\w+?)_(\d+)", name)
+    if m and m.group(1) in KIT_SEQ:
+        k = KIT_SEQ[m.group(1)]
+        return Cell(name, "kit", "lat", int(m.group(2)), k["pins"], kit_devices(name),
+                    params={"storage": k["storage"]}, sequential=k["sequential"])
     if not m or m.group(1) not in KIT_LOGIC:
-        raise ValueError(f"unknown kit cell '{name}'; known kit functions: {', '.join(KIT_LOGIC)}")
+        raise ValueError(f"unknown kit cell '{name}'; known kit functions: {', '.join([*KIT_LOGIC, *KIT_SEQ])}")
     logic = KIT_LOGIC[m.group(1)]
     return Cell(name, "kit", m.group(1), int(m.group(2)),
                 (("A", "in"), (logic.split()[0], "out"), ("VDD", "inout"), ("VSS", "inout")),

@@ -67,13 +67,14 @@ def _chunk(c):
     """Flip (bool) per sample of a chunk, in one worker with one loaded circuit."""
     e = Q.engine()
     s = c.strike
-    e.load(s.lines + Q._inject_lines(s.node))
-    for lab, cmds in s.states:
-        if lab == c.state:
-            for cmd in cmds:
-                e.cmd(cmd)
+    Q.enter_state(e, s, next(st for st in s.states if st[0] == c.state))
     run = Q._Run(e, s)
     run.high = c.watch_high
+    if s.pair:                  # the storage pair's order in the nominal stored state
+        e.cmd("op")
+        a, b = (float(e.vec(f"v({n})")[0]) for n in s.pair)
+        run.pair_sign = a > b
+        e.cmd("destroy all", check=False)
     out = []
     for row in c.shifts:
         for p, dv in zip(c.paths, row):

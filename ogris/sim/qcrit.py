@@ -72,6 +72,7 @@ Q_MAX = 500.0                   # fC, largest charge tried
 TOL = 0.005                     # relative width of the final bracket
 Q_FLOOR = 1e-3                  # fC: a flip below this is refused as a broken bench
 RECEIVER = "ogris_cmos_inv_x1"  # the stated receiver on Y
+SETTLE_LATCH = 1e-9             # s, latches: the stored state is read this long after the window of the pulse
 Q_E = 1.602176634e-19           # C
 SI_DENSITY = 2.32               # g/cm3
 E_PAIR = 3.6                    # eV per electron-hole pair in Si
@@ -365,18 +366,28 @@ def cell_nets(cell):
     pins = {p for p, _ in cell.pins}
     ins = [p for p, d in cell.pins if d == "in"]
     outs = [p for p, d in cell.pins if d == "out"]
-    if len(ins) != 1 or len(outs) != 1:
-        raise ValueError(f"{cell.name} has {len(ins)} inputs and {len(outs)} outputs; qcrit takes one of each")
+    if len(outs) != 1 or not ins or (len(ins) > 1 and not getattr(cell, "sequential", ())):
+        raise ValueError(f"{cell.name} has {len(ins)} inputs and {len(outs)} outputs; qcrit takes one output and "
+                         "one input (or a latch's data and enable)")
     diff = {t for d in cell.devices for t in (d.d, d.s)}
     internal = sorted(n for n in diff if n not in pins)
     return {"out": outs[0], **{USER.get(n, n): n for n in internal}}
 
 
+def input_nets(cell):
+    """input pin -> (bench net, its DC source): 'in'/'va' for a single input, in_<pin>/vin_<pin> otherwise."""
+    ins = [p for p, d in cell.pins if d == "in"]
+    if len(ins) == 1:
+        return {ins[0]: (IN_NET, "va")}
+    return {p: (f"in_{p.lower()}", f"vin_{p.lower()}") for p in ins}
+
+
 def pin_nets(cell):
-    """pin -> bench net: the input 'in', the output 'out', supplies as SUPPLIES."""
+    """pin -> bench net: the inputs as input_nets, the output 'out', supplies as SUPPLIES."""
     m = {}
+    ins = input_nets(cell)
     for p, d in cell.pins:
-        m[p] = IN_NET if d == "in" else OUT_NET if d == "out" else SUPPLIES.get(p.upper())
+        m[p] = ins[p][0] if d == "in" else OUT_NET if d == "out" else SUPPLIES.get(p.upper())
         if m[p] is None:
             raise ValueError(f"{cell.name}: pin {p} is neither the input, the output nor a supply")
     return m
@@ -442,7 +453,7 @@ def _registry_netlist(cell):
 def extracted_path(cell):
     """Path of the klayout-pex netlist of a cell (build/pex/<cell>/<cell>.pex.spice): the GDS is
     regenerated from source into build/gds and re-extracted only when it changed (ogris.sim.bench)."""
-    if not cell.has_layout:
+    if cell.topology != "kit" and not cell.has_layout:
         raise ValueError(f"{cell.name} has no layout generator yet, so no extracted netlist; use --schematic")
     try:
         from ..verify import pex  # noqa: F401
@@ -470,8 +481,8 @@ def netlist_from_text(cell, text, source):
 
 @lru_cache(maxsize=None)
 def _extracted_netlist(name, path, mtime):
-    from ..cells import CELLS
-    return netlist_from_text(CELLS[name], Path(path).read_text(), f"extracted netlist (klayout-pex, {path})")
+    from .bench import cell_record
+    return netlist_from_text(cell_record(name), Path(path).read_text(), f"extracted netlist (klayout-pex, {path})")
 
 
 def netlist_for(cell, corner="tt", extracted=True):
@@ -518,7 +529,7 @@ def cell_bench(cell, nl, corner, vdd1=None, extra=()):
              *_receiver_text().strip().splitlines(),
              f"xdut {' '.join(conns)} {nl.name}",
              f"xrx {OUT_NET} rxo vdd 0 ogris_rx",
-             f"vvdd vdd 0 {vdd:g}", f"va {IN_NET} 0 0", *extra]
+             f"vvdd vdd 0 {vdd:g}", *(f"{src} {net} 0 0" for net, src in input_nets(cell).values()), *extra]
     if cell.has_vdd1:
         v1 = vdd1 if vdd1 is not None else vdd1_at(corner)
         lines.append(f"vvdd1 vdd1 0 {v1:.4f}")
@@ -536,7 +547,9 @@ class Strike:
     kinds: frozenset            # 'n'/'p' device diffusions on the node
     watch: str                  # bench net watched for the flip
     vdd: float
-    states: tuple               # ((label, [commands]), ...) setting each stored state
+    states: tuple               # ((label, [commands]) or (label, [commands], [write commands]), ...): each
+                                # stored state; with write commands (a latch) the state is first written
+                                # (an operating point under them) and held by .nodeset on `hold` nets
     pulse: Pulse = Pulse()
     qmax: float = Q_MAX         # fC
     tol: float = TOL
@@ -545,6 +558,44 @@ class Strike:
     label: str = ""
     vth_of: tuple = ()          # alter paths whose op-point vth is recorded per state (Monte Carlo)
     trace_q: tuple = ()         # extra: record waveforms at these charges, fC (datasheet picture)
+    hold: tuple = ()            # bench nets given a .nodeset from the written state (latches)
+    pair: tuple = ()            # storage pair (N1, NQ) bench nets: a flip also needs their order swapped at the end
+
+
+def enter_state(e, s, state, loaded=False):
+    """Load the bench (or keep it when ``loaded`` and the state needs no write) and set a stored state.
+
+    A state with write commands (a latch: data at the value, enable active) is written first: an
+    operating point under them gives every ``hold`` net its level, and the bench is reloaded with a
+    .nodeset of those levels before the state's own commands (enable off, data opposite) are applied,
+    so the hold operating point (and the transient's) keeps the written value. RuntimeError when the
+    output does not keep the written level in hold."""
+    label, cmds = state[0], state[1]
+    write = state[2] if len(state) > 2 else ()
+    base = s.lines + _inject_lines(s.node)
+    if write:
+        if not loaded:
+            e.load(base)
+        for c in write:
+            e.cmd(c)
+        e.cmd("op")
+        lv = {n: float(e.vec(f"v({n})")[0]) for n in s.hold}
+        e.cmd("destroy all", check=False)
+        e.load(base + [".nodeset " + " ".join(f"v({n})={v:.5f}" for n, v in lv.items())])
+        for c in cmds:
+            e.cmd(c)
+        e.cmd("op")
+        vw = float(e.vec(f"v({s.watch})")[0])
+        e.cmd("destroy all", check=False)
+        if (vw > s.vdd / 2) != (lv[s.watch] > s.vdd / 2):
+            raise RuntimeError(f"{s.label} {label}: the written value is not held ({s.watch} {lv[s.watch]:.3f} V "
+                               f"written, {vw:.3f} V in hold)")
+        return True
+    if not loaded:
+        e.load(base)
+    for c in cmds:
+        e.cmd(c)
+    return True
 
 
 def _inject_lines(node):
@@ -557,6 +608,7 @@ class _Run:
         self.e, self.s = eng, s
         self.tstop = s.pulse.tstop + s.settle
         self.sims = 0
+        self.pair_sign = None
 
     def sim(self, q_fc, direction, want=False):
         """(flipped, delivered-charge error, extreme of the watched node[, waveforms])."""
@@ -588,6 +640,9 @@ class _Run:
         else:
             ext = float(v.max())
             flip = ext > h if s.mode == "cross" else v[-1] > h
+        if s.pair and flip:     # the stored state is lost only if the storage pair crossed as well
+            a, b = (float(self.e.vec(f"v({n})")[-1]) for n in s.pair)
+            flip = (a > b) != self.pair_sign
         if stopped and not flip:
             raise RuntimeError(f"transient stopped at {t[-1]:.3e} s of {self.tstop:.3e} s without a flip")
         w = None
@@ -605,16 +660,17 @@ def solve(s):
     """Per stored state of a Strike: dict with status ok / NA / noflip, charges in fC, sims, q_err."""
     e = engine()
     t0 = time.time()
-    e.load(s.lines + _inject_lines(s.node))
     out = []
-    for label, cmds in s.states:
+    loaded = False
+    for st in s.states:
+        label = st[0]
         r = {"state": label, "label": s.label}
         ts = time.time()
-        for c in cmds:
-            e.cmd(c)
+        loaded = enter_state(e, s, st, loaded and len(st) < 3)
         e.cmd("op")
         vn = float(e.vec(f"v({s.node})")[0])
         vw = float(e.vec(f"v({s.watch})")[0])
+        vpair = [float(e.vec(f"v({n})")[0]) for n in s.pair]
         vth = []
         for pth in s.vth_of:
             e.cmd(f"let vth_tmp = {pth}[vth]")
@@ -630,6 +686,7 @@ def solve(s):
             continue
         run = _Run(e, s)
         run.high = vw > s.vdd / 2
+        run.pair_sign = vpair[0] > vpair[1] if vpair else None
         direction = "down" if high else "up"
         f0, _, _, _ = run.sim(0.0, direction)
         if f0:
@@ -744,11 +801,60 @@ def strikes(cell, corner, nodes=None, pulse=Pulse(), qmax=Q_MAX, tol=TOL, extrac
     lines, where, paths = cell_bench(cell, nl, corner, vdd1, extra)
     vdd = spice.corner(corner)[1]
     kinds = nl.kinds
-    inp = next(p for p, d in cell.pins if d == "in")
-    states = tuple((f"{inp}=" + lab.split("=")[1], [f"alter va dc={lvl * vdd:g}"]) for lab, lvl in STATES)
+    states, kw = study_states(cell, vdd, where)
     tasks = [Strike(lines, where[u], frozenset(kinds.get(nl.nets[u], ())), OUT_NET, vdd, states, pulse, qmax, tol,
-                    label=u, vth_of=tuple(paths) if vth else (), trace_q=trace_q) for u in nodes]
+                    label=u, vth_of=tuple(paths) if vth else (), trace_q=trace_q, **kw) for u in nodes]
     return tasks, nl, paths
+
+
+def storage_pair(cell):
+    """(N1, NQ) registry nets of a latch: ``params['storage']`` when the cell states it, else NQ = the
+    gate of the output's drivers and N1 = the gate of NQ's drivers that a channel joins to the data pin."""
+    if cell.params.get("storage"):
+        return tuple(cell.params["storage"])
+    en, _lvl, data, out = cell.sequential
+    sup = {"VDD", "VSS", "VDD1"}
+    gates = lambda net: {d.g for d in cell.devices if net in (d.d, d.s)} - sup
+    nq = gates(out)
+    if len(nq) != 1:
+        raise ValueError(f"{cell.name}: cannot tell NQ (output drivers' gates {sorted(nq)}); state params['storage']")
+    nq = nq.pop()
+    reach, todo = {data}, [data]            # nets joined to the data pin by channels (not through supplies)
+    while todo:
+        n = todo.pop()
+        for d in cell.devices:
+            for a, b in ((d.d, d.s), (d.s, d.d)):
+                if a == n and b not in reach and b not in sup:
+                    reach.add(b)
+                    todo.append(b)
+    n1 = gates(nq) & reach
+    if len(n1) != 1:
+        raise ValueError(f"{cell.name}: cannot tell N1 (candidates {sorted(n1)}); state params['storage']")
+    return n1.pop(), nq
+
+
+def study_states(cell, vdd, where):
+    """(states, Strike keywords) of the charge study, from the cell's data.
+
+    One input (inverters, buffers): the states A=0 and A=1, the input an ideal DC source; a flip is
+    the output crossing VDD/2 at any time. A latch (``cell.sequential`` = (enable, active level, data,
+    output)): the stored states <out>=0 and <out>=1, each written with the enable active and the data
+    at the value, then held with the enable inactive and the data at the OPPOSITE value; a flip is the
+    stored state lost: the output on the wrong side of VDD/2 at the end of the window, SETTLE_LATCH
+    after the pulse's tail, with the storage pair N1/NQ in swapped order there too."""
+    srcs = input_nets(cell)
+    seq = getattr(cell, "sequential", ())
+    if not seq:
+        (inp, (_, src)), = srcs.items()
+        return tuple((f"{inp}=" + lab.split("=")[1], [f"alter {src} dc={lvl * vdd:g}"]) for lab, lvl in STATES), {}
+    en, act, data, out = seq
+    se, sd = srcs[en][1], srcs[data][1]
+    states = tuple((f"{out}={v}", [f"alter {se} dc={(1 - act) * vdd:g}", f"alter {sd} dc={(1 - v) * vdd:g}"],
+                    [f"alter {sd} dc={v * vdd:g}", f"alter {se} dc={act * vdd:g}"]) for v in (0, 1))
+    users = {r: u for u, r in cell_nets(cell).items()}
+    pair = tuple(where[users[n]] for n in storage_pair(cell))
+    hold = tuple(sorted(set(where.values()) - {"0", "vdd", "vdd1"} - {n for n, _ in srcs.values()}))
+    return states, {"mode": "final", "settle": SETTLE_LATCH, "hold": hold, "pair": pair}
 
 
 def qcrit(cell, corner="tt", nodes=None, jobs=None, **kw):
@@ -877,11 +983,14 @@ def pulse_from(args):
 
 def struck_cell(name, corner, cmd):
     """The cell record of a charge-study command's cell argument; one-line errors for bad input."""
-    from ..cells import resolve
-    cell = resolve(name)
+    from ..cells import CELLS, resolve
+    from .bench import cell_record
+    cell = cell_record(name) if name.startswith("sg13g2_") and name not in CELLS else resolve(name)
     spice.corner(corner)
-    if cell.function not in ("inv", "buf", "clkbuf") or not cell.devices:
-        raise ValueError(f"{cell.name} is a {cell.function} cell; {cmd} takes inverters and buffers")
+    ins = [p for p, d in cell.pins if d == "in"]
+    outs = [p for p, d in cell.pins if d == "out"]
+    if not cell.devices or len(outs) != 1 or (len(ins) != 1 and not getattr(cell, "sequential", ())):
+        raise ValueError(f"{cell.name} is a {cell.function} cell; {cmd} takes inverters, buffers and latches")
     return cell
 
 
@@ -916,7 +1025,11 @@ def run(args):
         print(f"{cell.name} at {args.corner} ({lib}, VDD {vdd:.2f} V, {temp:g} C)"
               + (f", VDD1 {args.vdd1 or vdd1_at(args.corner):.3f} V" if cell.has_vdd1 else ""))
         print(f"netlist: {nl.source}")
-        print(f"pulse: {pulse.describe()}; flip: the output (receiver {RECEIVER}) crosses VDD/2; bracket <= {TOL * 100:g} %")
+        flip = (f"the stored state lost: the output (receiver {RECEIVER}) on the wrong side of VDD/2 "
+                f"{SETTLE_LATCH * 1e9:g} ns after the pulse's window ({TAIL_TF} tf), with the storage pair "
+                f"{'/'.join(storage_pair(cell))} crossed; hold: {cell.sequential[0]} inactive, {cell.sequential[2]} "
+                "opposite" if getattr(cell, "sequential", ()) else f"the output (receiver {RECEIVER}) crosses VDD/2")
+        print(f"pulse: {pulse.describe()}; flip: {flip}; bracket <= {TOL * 100:g} %")
         print(f"{'node':5s} {'net':10s} {'state':5s} {'stored':6s} {'strike':6s} {'Qcrit':>26s} "
               f"{'Ipeak':>10s} {'LET_th':>8s} sims")
         for r in res:
@@ -928,7 +1041,7 @@ def run(args):
         qe = max((r.q_err for r in res if r.q_err is not None), default=0.0)
         print(f"LET_th in MeV cm2/mg for a {args.depth:g} um collection depth ({fc_per_um_per_let():.3f} fC/um per "
               f"MeV cm2/mg); largest delivered-charge error {qe * 100:.3f} %; {time.time() - t0:.1f} s")
-        if w and cell.topology != "cmos" and set(nodes) == set(node_names(cell)):
+        if w and cell.topology in ("st", "nstvb") and set(nodes) == set(node_names(cell)):
             ref = reference_cell(cell)
             rr, _ = qcrit(ref, args.corner, None, jobs=args.jobs, pulse=pulse, qmax=args.qmax,
                           extracted=not args.schematic)
