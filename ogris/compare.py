@@ -30,7 +30,7 @@ from .verify import pex
 LEAK_TOL = 1e-3   # "not higher": ours <= kit x (1 + 0.1 %), the resolution of ngspice's printed currents
 ORDER = {t: i for i, t in enumerate(registry.TOPOLOGIES)}
 # the kit cell a function is compared with (the kit has no clock buffer: its buf)
-KIT_REF = {"clkbuf": "buf"}
+KIT_REF = {"clkbuf": "buf", "lat": "dlhq"}
 
 
 def kit_name(function, drive):
@@ -45,7 +45,8 @@ def cores():
 
 
 def functions():
-    return sorted({c.function for c in registry.CELLS.values() if c.logic and c.topology != "util"})
+    return sorted({c.function for c in registry.CELLS.values()
+                   if (c.logic or getattr(c, "sequential", ())) and c.topology != "util"})
 
 
 def cell_names(function):
@@ -56,7 +57,8 @@ def cell_names(function):
                   key=lambda c: (ORDER.get(c.topology, 99), c.drive))
     kit_all = pex.gds_cells(pex.KIT_GDS)
     kit = [kit_name(function, d) for d in sorted({c.drive for c in ours})
-           if kit_name(function, d) in kit_all and KIT_REF.get(function, function) in bench.KIT_LOGIC]
+           if kit_name(function, d) in kit_all
+           and KIT_REF.get(function, function) in (*bench.KIT_LOGIC, *bench.KIT_SEQ)]
     return [c.name for c in ours], kit
 
 
@@ -69,7 +71,11 @@ def _extract(name):
 def _bench(args):
     name, corner = args
     lines = []
-    r = bench.cached("measure", name, corner, echo=lines.append)
+    if getattr(bench.cell_record(name), "sequential", ()):       # a latch: its own benches
+        from .sim import latch
+        r = latch.cached("measure", name, corner, echo=lines.append)
+    else:
+        r = bench.cached("measure", name, corner, echo=lines.append)
     return name, r, lines
 
 
@@ -125,6 +131,9 @@ def collect(function, corner, jobs=None, echo=None):
             rows.append({"cell": n, "drive": registry.CELLS[n].drive, "layout": False})
             continue
         r = res[n]
+        if "d_q_rise" in r:        # a latch's figures (ogris.sim.latch)
+            rows.append(_latch_row(n, n in kit, r, *qcrit(n, corner, jobs, echo)))
+            continue
         gds = pex.KIT_GDS if n in kit else B.gds_path(n)
         sp, pair = pex.node_spacing(gds, n)
         qc, qwhy = qcrit(n, corner, jobs, echo)
@@ -140,9 +149,46 @@ def collect(function, corner, jobs=None, echo=None):
     return rows
 
 
-def header(corner):
+LAT_COLS = ["cell", "D->Q rise/fall [ps]", "GATE->Q rise/fall [ps]", "setup rise/fall [ps]",
+            "hold rise/fall [ps]", "min GATE pulse [ps]", "P_dyn [uW]", "leakage per stored state [pW]",
+            "area [um2]", "worst-node Qcrit [fC]"]
+
+
+def _latch_row(n, kit, r, qc, qwhy):
+    ps = lambda k: r[k] * 1e12
+    return {"cell": n, "drive": bench.cell_record(n).drive, "layout": True, "kit": kit, "latch": True,
+            "d_q": (ps("d_q_rise"), ps("d_q_fall")), "g_q": (ps("g_q_rise"), ps("g_q_fall")),
+            "setup": (ps("setup_rise"), ps("setup_fall")), "hold": (ps("hold_rise"), ps("hold_fall")),
+            "pulse": ps("pulse"), "p_dyn": r["power_dyn"] * 1e6, "leak": [x["power"] * 1e12 for x in r["leakage"]],
+            "leak_states": [" ".join(f"{k}={v}" for k, v in x["state"].items()) for x in r["leakage"]],
+            "area": r["area"], "qcrit": qc, "qcrit_note": qwhy,
+            "delay": (r["d_q_rise"] + r["d_q_fall"]) / 2 * 1e12}        # plot: the D->Q mean
+
+
+def _latch_cells(r):
+    if not r["layout"]:
+        return [r["cell"]] + ["no layout"] * (len(LAT_COLS) - 1)
+    two = lambda t: f"{t[0]:.1f} / {t[1]:.1f}"
+    leak = " / ".join(f"{v:.0f}" for v in r["leak"]) + f" ({', '.join(r['leak_states'])})"
+    return [r["cell"] + (" (kit)" if r["kit"] else ""), two(r["d_q"]), two(r["g_q"]), two(r["setup"]),
+            two(r["hold"]), f"{r['pulse']:.1f}", f"{r['p_dyn']:.3f}", leak, f"{r['area']:.2f}",
+            r["qcrit_note"] if r["qcrit"] is None else f"{r['qcrit']:.2f} ({r['qcrit_note']})"]
+
+
+def header(corner, rows=()):
     lib, vdd, t = spice.corner(corner)
     s = bench.SETTINGS
+    if any(r.get("latch") for r in rows):
+        from .sim import latch
+        L = latch.SETTINGS
+        return (f"corner {corner}: {lib}, VDD {vdd:.2f} V, {t:g} C; post-layout (kpex 2.5D, coupling C); "
+                f"input slew {L['slew'] * 1e12:g} ps (20-80 %, linear ramp); load: {L['fanout']} x extracted "
+                f"sg13g2_inv_1 inputs (FO{L['fanout']}); times at 50 % of VDD; setup/hold/pulse by bisection "
+                f"to {L['res'] * 1e12:g} ps, failure = Q not at the value to capture {L['capture'] * 1e9:g} ns "
+                f"after GATE falls; P_dyn: GATE clocked at {L['freq'] / 1e6:g} MHz, D changing once per period "
+                f"while GATE is low (Q toggles every period), supply energy minus leakage; leakage = supply power "
+                f"in hold (GATE=0) per stored Q and D; NST-VB: VDD and VDD1 counted; Qcrit: worst node, both "
+                f"stored states in hold, flip = stored state lost (ogris/sim/qcrit.py)")
     return (f"corner {corner}: {lib}, VDD {vdd:.2f} V, {t:g} C; post-layout (kpex 2.5D, coupling C); "
             f"input slew {s['slew'] * 1e12:g} ps (20-80 %, linear ramp); load: {s['fanout']} x extracted "
             f"sg13g2_inv_<drive> inputs (FO{s['fanout']}); P_dyn at {s['freq'] / 1e6:g} MHz, activity 1 "
@@ -163,9 +209,17 @@ def _cells(r):
             "missing (no Qcrit)" if r["qpar"] is None else f"{r['qpar']:.3g}"]
 
 
+def _columns(rows):
+    """(column names, row formatter): the latch table when the rows are latches' (ogris.sim.latch)."""
+    if any(r.get("latch") for r in rows):
+        return LAT_COLS, _latch_cells
+    return COLS, _cells
+
+
 def markdown(rows):
-    L = ["| " + " | ".join(COLS) + " |", "|" + "---|" * len(COLS)]
-    return "\n".join(L + ["| " + " | ".join(_cells(r)) + " |" for r in rows])
+    cols, fmt = _columns(rows)
+    L = ["| " + " | ".join(cols) + " |", "|" + "---|" * len(cols)]
+    return "\n".join(L + ["| " + " | ".join(fmt(r)) + " |" for r in rows])
 
 
 def _atomic(path, write):
@@ -185,8 +239,9 @@ def write_csv(rows, path):
     def w(tmp):
         with open(tmp, "w", newline="") as f:
             c = csv.writer(f)
-            c.writerow(COLS)
-            c.writerows(_cells(r) for r in rows)
+            cols, fmt = _columns(rows)
+            c.writerow(cols)
+            c.writerows(fmt(r) for r in rows)
     _atomic(path, w)
 
 
@@ -245,12 +300,12 @@ def run(args):
             raise ValueError(f"--plot {args.plot}: must be a .png file")
         args.corner = spice.canonical(args.corner)
         rows = collect(args.function, args.corner, args.jobs)
-        print(header(args.corner))
+        print(header(args.corner, rows))
         print(markdown(rows))
         if args.csv:
             write_csv(rows, args.csv)
         if args.plot:
-            plot(rows, args.plot, header(args.corner))
+            plot(rows, args.plot, header(args.corner, rows))
         return 0
     except (RuntimeError, ValueError) as e:
         print(f"ogris compare: error: {str(e).splitlines()[0]}", file=sys.stderr)

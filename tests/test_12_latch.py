@@ -1,0 +1,73 @@
+"""Latch benches and charge study (issue 12).
+
+Proofs: the extracted ogris_cmos_lat_x1 matches its Verilog model (Icarus) over the step walk at tt
+(write 0/1, transparent, hold across GATE falling with D toggling), and the same netlist with D
+and GATE swapped fails the match (planted fault). The latch Qcrit harness: a capacitor added on N1
+raises Qcrit by about C x dV (so the bench strikes the storage node and judges the stored state),
+a strike on the buffered output Q never loses the state (the flip criterion reads the stored state,
+not the output glitch), and a state that cannot be held is refused.
+"""
+import pytest
+
+from conftest import require
+from ogris.cells import CELLS
+from ogris.sim import latch as L
+from ogris.sim import qcrit as Q
+from ogris.sim import spice
+
+JOBS = 2
+
+
+@pytest.fixture
+def _tools():
+    require("ngspice")
+    require("iverilog")
+    require("vvp")
+
+
+@pytest.mark.usefixtures("_tools")
+def test_functional_match_and_dgate_swap_fault():
+    cell = CELLS["ogris_cmos_lat_x1"]
+    good = L.cached("functional", cell.name, "tt", echo=print)
+    for d, g, want, v, read in good["rows"]:
+        print(f"D={d} GATE={g} model Q={want} netlist Q={v:.3f} V -> {read}")
+    assert good["ok"] and len(good["rows"]) == len(L.FUNC_STEPS)
+    # the walk holds across GATE falling with D toggling, and follows D while transparent
+    assert {(d, g, x) for d, g, x, _, _ in good["rows"]} >= {(0, 0, 1), (1, 0, 0), (1, 1, 1), (0, 1, 0)}
+    bad = L.cached("functional", cell.name, "tt", swap=True, echo=print)
+    wrong = [r for r in bad["rows"] if r[4] != r[2]]
+    print("D/GATE swapped:", len(wrong), "of", len(bad["rows"]), "steps read wrong")
+    assert not bad["ok"] and wrong
+
+
+def _n1_task(cell, extra=(), node="n1"):
+    tasks, nl, _ = Q.strikes(cell, "tt", [node], extracted=False, extra=extra)
+    t = tasks[0]
+    t.states = tuple(s for s in t.states if s[0] == "Q=1")     # N1 high, NMOS strike
+    return t, nl
+
+
+@pytest.mark.usefixtures("_tools")
+def test_latch_qcrit_storage_node_and_criterion():
+    cell = CELLS["ogris_cmos_lat_x1"]
+    c = 5e-15
+    t0, _ = _n1_task(cell)
+    t1, _ = _n1_task(cell, extra=(f"cadd {t0.node} 0 {c:g}",))
+    tq, _ = _n1_task(cell, node="out")
+    (r0,), (r1,), (rq,) = Q.pool_map(Q.solve, [t0, t1, tq], JOBS)
+    print(f"N1 Q=1: {r0['q']:.3f} fC, with {c * 1e15:g} fF added {r1['q']:.3f} fC; Q struck: {rq['status']}")
+    assert r0["status"] == "ok" and r0["stored"] == "high" and r0["strike"] == "NMOS"
+    vdd = spice.corner("tt")[1]
+    dq = (r1["q"] - r0["q"]) * 1e-15
+    assert 0.4 * vdd * c < dq < 1.1 * vdd * c          # the added charge is the node's swing on C
+    assert rq["status"] == "noflip"                     # the output buffer's glitch is not a lost state
+
+
+@pytest.mark.usefixtures("_tools")
+def test_state_that_is_not_held_is_refused():
+    """Planted fault: the feedback transmission gate's devices removed, the written value cannot be held."""
+    cell = CELLS["ogris_cmos_lat_x1"]
+    t, _ = _n1_task(cell)
+    t.lines = [l for l in t.lines if not l.lower().startswith(("xmtg2", "mmtg2"))]
+    with pytest.raises(RuntimeError, match="not held"):
+        Q.pool_map(Q.solve, [t], 1)
