@@ -27,6 +27,12 @@ Method (stated once, used by every command):
   midpoint of the final bracket (so within 0.25 % of either end). One ngspice (libngspice through
   ctypes) per node, loaded once: the steps only ``alter`` the source and rerun ``tran``.
 - States. "A=0" (input low) and "A=1" (input high): the input is an ideal DC source.
+- Latches (a cell with ``Cell.sequential`` = (enable, active level, data, output)): the stored states
+  "Q=0" and "Q=1", each written (enable active, data at the value: an operating point) and then held
+  (enable inactive, data at the OPPOSITE value), a .nodeset of the written levels selecting the state;
+  a flip is the stored state lost: the output on the wrong side of VDD/2 at the end of the window,
+  extended by SETTLE_LATCH, with the storage pair N1/NQ (``storage_pair``) in swapped order there too.
+  Every node with a drain or source is struck, the internal clock nodes included.
 - Netlist. Extracted (``ogris.verify.pex``) by default, or the schematic netlist written from the
   registry (``--schematic``). User node names: out (the output pin), x (nx), y (ny), b, bb,
   other internal nets by their registry names.

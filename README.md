@@ -20,6 +20,9 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/ogris qcrit nstvb_inv_x2 --node all --corner tt   # critical charge per node and stored state (fC)
 .venv/bin/ogris compare --function inv --corner ss --csv t.csv --plot t.png
 .venv/bin/ogris mc stinv_x1 --samples 200 --seed 1
+.venv/bin/ogris qcrit stlat_x1 --corner ss               # latches too (stored states in hold), and sg13g2_dlhq_1
+.venv/bin/ogris compare --function lat --corner tt       # the latches and sg13g2_dlhq_1: timing, power, leakage, Qcrit
+.venv/bin/python bench/latch_report.py -j 3              # reports/qcrit-lat.md (charge study, MC, benches, area)
 .venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C)
 .venv/bin/ogris datasheet stinv_x1       # build/datasheets/<cell>.md
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
@@ -135,7 +138,12 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   and strikes a grid of ST and NST-VB sizings per drive and picks the smallest area that keeps
   CMOS < ST < NST-VB (5 % steps, tt and ss); `reports/sizing-inv.md`. The cells are not yet
   rebuilt at its choices.
-- Not built yet: latches, the block demonstrator.
+- Latch benches and charge study (issue 12): `ogris/sim/latch.py` (function against the Verilog model
+  under Icarus, with the D/GATE-swap fault; D->Q, GATE->Q, setup/hold/minimum GATE pulse by
+  bisection, power, leakage per stored state); the charge study takes latches from their data
+  (`Cell.sequential`; storage pair N1/NQ from `params['storage']` or the netlist): stored states written,
+  then held with D opposite, flip = stored state lost. `reports/qcrit-lat.md`.
+- Not built yet: the block demonstrator.
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
 and `ny` (a net `y` would merge with the output pin `Y`); `ogris qcrit --node x|y` takes the
