@@ -180,8 +180,8 @@ def report(path, jobs, samples, seed):
           f"bracket floor ({(S['slew'] / 0.6 + 1e-12) * 1e12:.0f} ps, the 0-100 % ramp) means the narrowest pulse "
           f"tried still writes. P_dyn: GATE clocked at {S['freq'] / 1e6:g} MHz, D changing once per period while "
           "GATE is low, so Q toggles once per period; supply energy of two periods over their time minus the mean "
-          "leakage. Leakage: the cell alone, GATE = 0, per stored Q and D (mean supply current over the last "
-          f"{S['leak_avg'] * 1e9:g} ns of a 5 ns hold); NST-VB counts VDD and VDD1.", ""]
+          "leakage. Leakage: the cell alone, GATE = 0, per stored Q and D, at the DC operating point (a DC sweep "
+          "writes the value, closes GATE, then moves D); NST-VB counts VDD and VDD1.", ""]
     for c in CORNERS:
         L += [f"### {c}", "",
               "| cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | "

@@ -28,8 +28,10 @@ inverters sg13g2_inv_1 (their supply not counted). Every time is taken at 50 % o
   enable period per cycle); supply energy over two periods after two periods of start-up,
   divided by their time, minus the mean leakage power.
 - leakage: supply power of the cell alone (no load) in hold (enable inactive) for each stored
-  value and each D level, read as the mean supply current over the last ``leak_avg`` of a 5 ns
-  transient that wrote the value and then set D.
+  value and each D level, at the DC operating point: a DC sweep of one parameter writes the value
+  (enable active), closes the enable, then moves D (the sweep's continuation keeps the state; a
+  transient's end was not settled: floating stack nodes of sg13g2_dlhq_1 still leaked 2-10x
+  after 8 ns).
 Results are cached as JSON in build/bench/<cell>/.
 """
 import json
@@ -44,7 +46,7 @@ from .. import build as B
 from ..verify import pex
 
 SETTINGS = {"slew": 60e-12, "fanout": 4, "tstep": 1e-12, "step": 1e-9, "vlo": 0.2, "vhi": 0.8,
-            "freq": 100e6, "capture": 1.5e-9, "res": 1e-12, "leak_avg": 1e-9, "version": 1}
+            "freq": 100e6, "capture": 1.5e-9, "res": 1e-12, "version": 2}
 # (data, enable) per step, one change at a time: transparent 0/1, hold across enable falling with
 # D toggling, write 0 by the enable, hold 0 with D toggling, write 1, follow D while transparent
 FUNC_STEPS = ((0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 0),
@@ -256,18 +258,25 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
             except RuntimeError as e:
                 raise RuntimeError(f"{cell.name} at {corner}: {kind} with D {'rising' if v else 'falling'}: {e}") from None
         res[kind] = max(res[f"{kind}_rise"], res[f"{kind}_fall"])
-    # leakage per stored value and D level, in hold, the cell alone
+    # leakage per stored value and D level, in hold, the cell alone: a DC sweep of one parameter x
+    # (continuation keeps the written state): x 0 -> 0.5 closes the enable, 0.5 -> 1 moves D to its level
     leak = []
+    ramp = lambda e: f"max(0, min(1, {e}))"
     for q in (0, 1):
         for d in (0, 1):
-            waves = {en: [(0, act), (1e-9, 1 - act)], data: [(0, q), (2e-9, d)]}
-            ctl = [f"meas tran i0 avg i(vvdd) from={5e-9 - s['leak_avg']:.4e} to=5e-9", 'echo "@@ i0 $&i0"']
+            close = ramp("1 - 2 * v(x)") if act else ramp("2 * v(x)")
+            move = ramp("2 * v(x) - 1")
+            dv = f"({q} + ({d} - {q}) * {move})"
+            src = ["vx x 0 0", f"bin_{en.lower()} {en.lower()}_n 0 v={{vdd}} * {close}",
+                   f"bin_{data.lower()} {data.lower()}_n 0 v={{vdd}} * {dv}"]
+            body, node = bench._deck(cell, net, None, vdd1, src, 0)
+            ctl = ["dc vx 0 1 0.01", "meas dc i0 find i(vvdd) at=1", 'echo "@@ i0 $&i0"',
+                   f"meas dc vq find v({node(out)}) at=1", 'echo "@@ vq $&vq"']
             if cell.has_vdd1:
-                ctl += [f"meas tran i1 avg i(vvdd1) from={5e-9 - s['leak_avg']:.4e} to=5e-9", 'echo "@@ i1 $&i1"']
-            ctl += _read(lambda p: p.lower() + "_n", out, [5e-9 - 1e-12])
-            r, _ = _sim(cell, net, corner, waves, 5e-9, ctl, s, None, vdd1, fanout=0)
-            if (r.get("v0", -1) > vdd / 2) != bool(q):
-                raise RuntimeError(f"{cell.name} at {corner}: leakage bench lost the stored {q}")
+                ctl += ["meas dc i1 find i(vvdd1) at=1", 'echo "@@ i1 $&i1"']
+            r = bench._run(body, corner, ctl)
+            if "vq" not in r or (r["vq"] > vdd / 2) != bool(q):
+                raise RuntimeError(f"{cell.name} at {corner}: leakage bench lost the stored {q} (Q {r.get('vq')})")
             i0, i1 = -r["i0"], -r.get("i1", 0.0)
             leak.append({"state": {out: q, data: d, en: 1 - act}, "i_vdd": i0, "i_vdd1": i1, "power": vdd * i0 + v1 * i1})
     res["leakage"] = leak
