@@ -88,8 +88,49 @@ def latch(kind):
                        {"i1": kind, "nodes": NODES[kind]}, "", BEHAVIOUR)
 
 
+# ------------------------------------------------------------------------------------------------
+# Beyond the document: the DICE latch (dual interlocked storage cell, Calin, Nicolaidis, Velazco
+# 1996). Four storage nodes x1..x4; node i is pulled up by MSPi (gate x(i-1)) and pulled down by
+# MSNi (gate x(i+1)), so x1 = x3 and x2 = x4 = not x1: a strike on one node is restored by the
+# other three. While GATE = 1 four transmission gates write x1, x3 from D and x2, x4 from db = not D
+# (MDN/MDP); Q = not x2 (the output inverter). Its weakness: charge collected by two nodes of the
+# same value (x1 and x3, or x2 and x4), so the layout puts those pairs at the two ends of the cell.
+# ------------------------------------------------------------------------------------------------
+
+DICE_NAME = "ogris_dice_lat_x1"
+W_STORE = W_KEEP
+W_DATA = (740, 1120)
+DICE_NODES = ("x1", "x2", "x3", "x4", "db", "Q", "clk", "clkb")
+
+
+def dice_devices():
+    reg = _reg()
+    Dev, N, P = reg.Dev, reg.N, reg.P
+    x = lambda i: f"x{(i - 1) % 4 + 1}"
+    out = [Dev("MCKN0", N, "clkb", "GATE", "VSS", "VSS", W_CLK[0]),
+           Dev("MCKP0", P, "clkb", "GATE", "VDD", "VDD", W_CLK[1]),
+           Dev("MCKN1", N, "clk", "clkb", "VSS", "VSS", W_CLK[0]),
+           Dev("MCKP1", P, "clk", "clkb", "VDD", "VDD", W_CLK[1]),
+           Dev("MDN", N, "db", "D", "VSS", "VSS", W_DATA[0]),
+           Dev("MDP", P, "db", "D", "VDD", "VDD", W_DATA[1])]
+    for i in range(1, 5):
+        src = "D" if i % 2 else "db"
+        out += [Dev(f"MTW{i}N", N, x(i), "clk", src, "VSS", W_TG1[0]),
+                Dev(f"MTW{i}P", P, x(i), "clkb", src, "VDD", W_TG1[1]),
+                Dev(f"MSN{i}", N, x(i), x(i + 1), "VSS", "VSS", W_STORE[0]),
+                Dev(f"MSP{i}", P, x(i), x(i - 1), "VDD", "VDD", W_STORE[1])]
+    out += [Dev("MI3N", N, "Q", "x2", "VSS", "VSS", W_OUT[0]),
+            Dev("MI3P", P, "Q", "x2", "VDD", "VDD", W_OUT[1])]
+    return tuple(out)
+
+
+def dice():
+    return _reg().Cell(DICE_NAME, "dice", "lat", 1, PINS, dice_devices(), "dice_latch",
+                       {"nodes": DICE_NODES, "pairs": (("x1", "x3"), ("x2", "x4"))}, "", BEHAVIOUR)
+
+
 def cells():
-    return [latch(k) for k in I1_KINDS]
+    return [latch(k) for k in I1_KINDS] + [dice()]
 
 
 _I1_TEXT = {
@@ -151,6 +192,40 @@ sg13g2_dlhq_1). Q = D while transparent. {len(cell.devices)} devices.
 - `n1`, `n2`, `nq`: the document's N1, N2, NQ; `Q` the output pin.
 - `clkb` = not GATE, `clk` = not clkb: the document's CLKB and CLK.
 {inner}- In hold (GATE = 0) with Q = 1: n1 = 1, nq = 0, n2 = 1; with Q = 0 the opposite.
+
+| device | type | D | G | S | B | W/finger | ng |
+|---|---|---|---|---|---|---|---|
+{rows}
+"""
+
+
+def dice_readme(cell, dist):
+    """cells/ogris_dice_lat_x1/README.md; dist = {(a, b): nm} measured on the generated layout."""
+    rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} |" for d in cell.devices)
+    pairs = "\n".join(f"- {a} / {b}: {v / 1000:.2f} um" for (a, b), v in dist.items())
+    return f"""# {cell.name}
+
+Beyond the document: a latch on the dual interlocked storage cell (DICE; Calin, Nicolaidis,
+Velazco 1996), with the same pins as the other OGRIS latches: {', '.join(p for p, _ in cell.pins)};
+transparent while GATE = 1, holding while GATE = 0. {len(cell.devices)} devices.
+
+- Storage: four nodes `x1`..`x4`; node i is pulled up by MSPi (gate x(i-1)) and pulled down by MSNi
+  (gate x(i+1)), {W_STORE[0]}/{W_STORE[1]} nm. Stored: x1 = x3 = D, x2 = x4 = not D. A strike on one
+  node is restored by the other three; the weakness is charge collected by two nodes of the same value.
+- Write: four transmission gates (MTWi, {W_TG1[0]}/{W_TG1[1]} nm, on while GATE = 1) write x1, x3 from D
+  and x2, x4 from `db` = not D (MDN/MDP, {W_DATA[0]}/{W_DATA[1]} nm).
+- Clock: `clkb` = not GATE, `clk` = not clkb, as in the other latches. Output: Q = not x2 (MI3N/MI3P,
+  {W_OUT[0]}/{W_OUT[1]} nm), so the load never sits on a storage node.
+
+## Layout: same-value nodes apart
+The row holds one part per node (pad, write gate, pad, storage pair): x1 and x2 on the left, the
+clock, data and output inverters in the middle, x3 and x4 on the right, so each same-value pair is
+separated by the middle and one other node's part. Edge-to-edge distance between the nearest
+diffusions of the two nodes of a pair (generated layout, `ogris.layout.latch.pair_distance`):
+{pairs}
+
+## Net names (for the charge study)
+`x1`, `x2`, `x3`, `x4`, `db`, `clk`, `clkb`, `Q`. In hold (GATE = 0) with Q = 1: x1 = x3 = 1, x2 = x4 = 0.
 
 | device | type | D | G | S | B | W/finger | ng |
 |---|---|---|---|---|---|---|---|

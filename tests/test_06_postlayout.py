@@ -25,7 +25,7 @@ from ogris.sim import bench
 from ogris.verify import pex
 from ogris.views import verilog
 
-LOGIC = [n for n in cells.with_layout() if CELLS[n].logic]
+LOGIC = [n for n in cells.with_layout() if CELLS[n].combinational]   # latches: tests below
 KIT = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"]
 JOBS = len(os.sched_getaffinity(0))
 
@@ -148,7 +148,7 @@ def test_cut_output_fails_functional(tmp_path):
     assert good["ok"], good
 
 
-@pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.logic])
+@pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.combinational])
 def test_verilog_model_committed_and_simulates(tmp_path, name):
     """lib/verilog/<cell>.v equals the generated model, and iverilog agrees with its truth table."""
     cell = CELLS[name]
@@ -168,6 +168,50 @@ def test_verilog_model_committed_and_simulates(tmp_path, name):
     p = subprocess.run(["vvp", str(tmp_path / "tb")], capture_output=True, text=True, check=True)
     got = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("ROW")]
     assert got == [[str(res[o]) for o in outs] for _, res in rows]
+
+
+# write 1, hold it while D toggles, write 0 (and follow D while transparent), hold it while D toggles
+LATCH_STEPS = [{"GATE": g, "D": d} for g, d in
+               ((1, 1), (0, 1), (0, 0), (0, 1), (0, 0), (1, 0), (1, 1), (1, 0), (0, 0), (0, 1), (0, 0), (1, 1))]
+
+
+def _simulate_latch(text, name, tmp_path):
+    """Q after each of LATCH_STEPS, by iverilog on the model text."""
+    require("iverilog")
+    require("vvp")
+    tb = [text, "module tb;", "  reg D, GATE;", "  wire Q;", f"  {name} dut (.D(D), .GATE(GATE), .Q(Q));",
+          "  initial begin"]
+    for env in LATCH_STEPS:
+        tb += [f"    GATE = {env['GATE']}; D = {env['D']};", "    #1;", '    $display("ROW %b", Q);']
+    tb += ["  end", "endmodule", ""]
+    (tmp_path / "tb.v").write_text("\n".join(tb))
+    subprocess.run(["iverilog", "-o", str(tmp_path / "tb"), str(tmp_path / "tb.v")], check=True)
+    p = subprocess.run(["vvp", str(tmp_path / "tb")], capture_output=True, text=True, check=True)
+    return [l.split()[1] for l in p.stdout.splitlines() if l.startswith("ROW")]
+
+
+@pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.sequential])
+def test_latch_model_committed_and_simulates(tmp_path, name):
+    """lib/verilog/<latch>.v equals the generated model; iverilog follows D while GATE = 1 and holds
+    while GATE = 0, as Cell.sequential says; the model has no truth table."""
+    cell = CELLS[name]
+    text = verilog.module(cell)
+    assert (verilog.VDIR / f"{name}.v").read_text() == text, "run python -m ogris.views.verilog"
+    want = [str(q) for q in verilog.latch_reference(cell.sequential, LATCH_STEPS)]
+    assert want == list("111110100001")
+    assert _simulate_latch(text, name, tmp_path) == want
+    with pytest.raises(ValueError, match="no truth table"):
+        verilog.truth_table(text)
+
+
+def test_latch_model_with_swapped_d_and_gate_fails(tmp_path):
+    """Planted fault: the model with D and GATE swapped disagrees with the latch reference."""
+    cell = CELLS["ogris_cmos_lat_x1"]
+    text = verilog.module(cell).replace("always @(D or GATE)", "always @(GATE or D)")
+    text = text.replace("if (GATE == 1'b1) Q = D;", "if (D == 1'b1) Q = GATE;")
+    assert "Q = GATE" in text
+    want = [str(q) for q in verilog.latch_reference(cell.sequential, LATCH_STEPS)]
+    assert _simulate_latch(text, cell.name, tmp_path) != want
 
 
 def test_unknown_corner_and_function_errors():

@@ -14,7 +14,7 @@ from ogris.build import ROOT
 from ogris.views import liberty
 
 LIBS = {c: ROOT / "lib" / "liberty" / f"ogris_{liberty.LIB_NAME[c]}.lib" for c in liberty.LIB_CORNERS}
-LOGIC = [n for n in liberty.lib_cells() if cells.CELLS[n].devices and cells.CELLS[n].logic
+LOGIC = [n for n in liberty.lib_cells() if cells.CELLS[n].devices and cells.CELLS[n].combinational
          and cells.CELLS[n].function not in ("tiehi", "tielo")]
 JOBS = len(os.sched_getaffinity(0))
 

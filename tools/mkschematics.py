@@ -23,5 +23,15 @@ for name, cell in sorted(CELLS.items()):
 from ogris.cells_latch import readme as latch_readme  # noqa: E402
 
 for name, cell in sorted(CELLS.items()):
-    if cell.sequential:
+    if cell.sequential and cell.generator == "latch":
         (REPO / "cells" / name / "README.md").write_text(latch_readme(cell))
+
+# the DICE latch's README, with the same-value node distances of its generated layout
+from ogris.cells_latch import DICE_NAME, dice_readme  # noqa: E402
+from ogris.layout import generate  # noqa: E402
+from ogris.layout.latch import pair_distance  # noqa: E402
+
+_cv = generate(DICE_NAME)
+_pairs = CELLS[DICE_NAME].params["pairs"]
+(REPO / "cells" / DICE_NAME / "README.md").write_text(
+    dice_readme(CELLS[DICE_NAME], {p: pair_distance(_cv, *p) for p in _pairs}))

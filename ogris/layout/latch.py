@@ -52,7 +52,7 @@ def _blocks(dev, kind):
 
 
 def _ncols(b, st_dev):
-    return {"inv": 2, "tg": 2, "pad": 1}.get(b[0]) or _st_columns(st_dev)
+    return {"inv": 2, "tg": 2, "pad": 1, "sto": 3}.get(b[0]) or _st_columns(st_dev)
 
 
 def _via(cv, x, y):
@@ -66,6 +66,7 @@ class _Net:
     def __init__(self):
         self.at = {}        # net -> [x] where a via drops to the net's Metal1 at its level
         self.pads = {}      # net -> [(x, pad y)] of pad-only columns
+        self.nodes = {}     # net -> [x] of the diffusion columns a transmission gate or storage pair drives
 
     def add(self, net, x):
         self.at.setdefault(net, []).append(x)
@@ -79,7 +80,7 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
         c = cols[i:i + k]
         i += k
         if b[0] == "inv":
-            _, a, y, dn, dp = b
+            _, a, y, dn, dp = b[:5]
             s, dr = (c[1], c[0]) if mirror else (c[0], c[1])
             ny = mos_row(cv, False, sorted(c), dn.w, pad_cols=[s])
             py = mos_row(cv, True, sorted(c), dp.w, pad_cols=[s])
@@ -88,10 +89,13 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
             column_m1(cv, s, pspan[0], H)
             column_m1(cv, dr, nspan[0], pspan[1])
             column_m1(cv, s, PAD_LO, PAD_HI, PADM1)
-            nets.add(a, s)
+            if b[5:] == ("chain",):   # the input is the previous column's drain: Metal1 on TRACK_LO
+                cv.box("Metal1.drawing", s - GATE_PITCH - M1W // 2, row.TRACK_LO - M1W // 2, s, row.TRACK_LO + M1W // 2)
+            else:
+                nets.add(a, s)
             nets.add(y, dr)
-            pins[a] = (s, PADM1 // 2, PAD_LO, PAD_HI)
-            pins[y] = (dr, M1W // 2, nspan[0], pspan[1])
+            pins.setdefault(a, (s, PADM1 // 2, PAD_LO, PAD_HI))
+            pins.setdefault(y, (dr, M1W // 2, nspan[0], pspan[1]))
         elif b[0] == "tg":
             _, a, y, dn, dp = b
             ca, cb = (c[1], c[0]) if mirror else (c[0], c[1])
@@ -100,10 +104,11 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
             ny = mos_row(cv, False, sorted(c), dn.w, pad_cols=[npad])
             py = mos_row(cv, True, sorted(c), dp.w, pad_cols=[ppad])
             nspan, pspan = contact_span(*ny), contact_span(*py)
+            nets.nodes.setdefault(y, []).append(cb)
             for x, net in ((ca, a), (cb, y)):
                 column_m1(cv, x, nspan[0], pspan[1])
                 nets.add(net, x)
-                pins[net] = (x, M1W // 2, nspan[0], pspan[1])
+                pins.setdefault(net, (x, M1W // 2, nspan[0], pspan[1]))
         elif b[0] == "pad":
             _, nn, pn = b
             x = c[0]
@@ -114,6 +119,20 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
                     cv.box("Metal1.drawing", x - PADM1 // 2, yp - 180, x + PADM1 // 2, yp + 180)
                 if net:
                     nets.pads.setdefault(net, []).append((x, yp))
+        elif b[0] == "sto":   # [p s d]: a DICE storage node d, NMOS gate pad on s, PMOS gate pad on p
+            _, x, gn, gp, dn, dp = b
+            p_, s_, d_ = c[::-1] if mirror else c
+            ny = mos_row(cv, False, sorted([s_, d_]), dn.w, pad_cols=[s_])
+            py = mos_row(cv, True, sorted([s_, d_]), dp.w, pad_cols=[p_])
+            nspan, pspan = contact_span(*ny), contact_span(*py)
+            column_m1(cv, s_, 0, nspan[1])
+            column_m1(cv, s_, pspan[0], H)
+            column_m1(cv, d_, nspan[0], pspan[1])
+            nets.add(x, d_)
+            nets.nodes.setdefault(x, []).append(d_)
+            for xx, net, yp in ((s_, gn, PN), (p_, gp, PP)):
+                cv.box("Metal1.drawing", xx - PADM1 // 2, yp - 180, xx + PADM1 // 2, yp + 180)
+                nets.pads.setdefault(net, []).append((xx, yp))
         else:   # the ST core: input on its first column, output on its third
             _st_core(cv, c, st_dev)
             column_m1(cv, c[0], PAD_LO, PAD_HI, PADM1)     # the input: both gate pads
@@ -163,7 +182,7 @@ def latch(cell):
     if kind == "nstvb":
         return _nstvb_latch(cell, blocks[::-1], st_dev)
     ncols = sum(_ncols(b, st_dev) for b in blocks)
-    pin_cols = _pin_columns(blocks, st_dev, False)
+    pin_cols = _pin_columns([(blocks, False)], st_dev)
     sites, cols = _place(ncols, pin_cols)
     cv = Canvas(cell.name)
     template(cv, sites)
@@ -175,18 +194,23 @@ def latch(cell):
     return cv
 
 
-def _pin_columns(blocks, st_dev, mirror):
-    """(column index, half width) of the D, GATE and Q pins, for the track placement."""
-    out, i = [], 0
-    for b in blocks:
-        k = _ncols(b, st_dev)
-        if b[0] == "inv" and b[1] == "GATE":
-            out.append((i + (1 if mirror else 0), PADM1 // 2 + PIN_WIDEN))
-        elif b[0] == "inv" and b[2] == "Q":
-            out.append((i + (0 if mirror else 1), M1W // 2 + PIN_WIDEN))
-        elif b[0] == "tg" and b[1] == "D":
-            out.append((i + (1 if mirror else 0), M1W // 2 + PIN_WIDEN))
-        i += k
+def _pin_columns(groups, st_dev=None):
+    """(column index, half width) of the D, GATE and Q pins (the first of each), for the track
+    placement; groups = [(blocks, mirrored)] left to right."""
+    out, i, seen = [], 0, set()
+    for g, mirror in groups:
+        for b in g:
+            pin = None
+            if b[0] == "inv" and b[1] == "GATE":
+                pin = ("GATE", 1 if mirror else 0, PADM1 // 2)
+            elif b[0] == "inv" and b[2] == "Q":
+                pin = ("Q", 0 if mirror else 1, M1W // 2)
+            elif b[0] == "tg" and b[1] == "D":
+                pin = ("D", 1 if mirror else 0, M1W // 2)
+            if pin and pin[0] not in seen:
+                seen.add(pin[0])
+                out.append((i + pin[1], pin[2] + PIN_WIDEN))
+            i += _ncols(b, st_dev)
     return out
 
 
@@ -200,7 +224,7 @@ def _nstvb_latch(cell, blocks, st_dev):
     s1 = sites_for(ncols)
     for more in range(3):
         try:
-            rel = _cols(s1 + more, ncols, _pin_columns(blocks, st_dev, True))
+            rel = _cols(s1 + more, ncols, _pin_columns([(blocks, True)], st_dev))
             s1 += more
             break
         except ValueError:
@@ -232,4 +256,62 @@ class _AsCell:
         self.name, self.devices = name, tuple(devices)
 
 
+# ------------------------------------------------------------------------------------------------
+# DICE latch (ogris_dice_lat_x1): four parts, one per storage node, x1 and x2 on the left, x3 and
+# x4 on the right, the clock, data and output inverters between them, so that the nodes of equal
+# value (x1/x3, x2/x4) are as far apart as the row allows. A part: pad(clk) TG[src x] pad(clkb)
+# then the storage pair [p s d] (MSPi gate pad on p, MSNi gate pad on s, drain x); the left parts
+# are mirrored, so every part's node columns lie on the side away from its same-value partner.
+# Metal2 levels (y, nm): every net spans the cell, so each has its own; the storage nodes sit where
+# a storage NMOS gate pad (on a source column) and the output inverter's input reach them.
+# ------------------------------------------------------------------------------------------------
+DICE_LEVELS = {"clk": 705, "x1": 1145, "x2": 1555, "x3": 1965, "x4": 2375, "D": 2785, "clkb": 3195, "db": 3640}
+
+
+def _dice_groups(dev):
+    """[(blocks, mirrored)] left to right: x1, x2 parts mirrored (their nodes towards the left
+    edge), the inverters, x3, x4 parts as drawn (their nodes towards the right edge)."""
+    d = lambda n: dev[n]
+    x = lambda i: f"x{(i - 1) % 4 + 1}"
+
+    def part(i, mirror):
+        src = "D" if i % 2 else "db"
+        blocks = [("pad", "clk", None), ("tg", src, x(i), d(f"MTW{i}N"), d(f"MTW{i}P")), ("pad", None, "clkb"),
+                  ("sto", x(i), x(i + 1), x(i - 1), d(f"MSN{i}"), d(f"MSP{i}"))]
+        return (blocks[::-1] if mirror else blocks), mirror
+    mid = [("inv", "GATE", "clkb", d("MCKN0"), d("MCKP0")),
+           ("inv", "clkb", "clk", d("MCKN1"), d("MCKP1"), "chain"),
+           ("inv", "D", "db", d("MDN"), d("MDP")),
+           ("inv", "x2", "Q", d("MI3N"), d("MI3P"))]
+    return [part(1, True), part(2, True), (mid, False), part(3, False), part(4, False)]
+
+
+def dice_latch(cell):
+    dev = {d.name: d for d in cell.devices}
+    groups = _dice_groups(dev)
+    blocks = [b for g, _ in groups for b in g]
+    sites, cols = _place(sum(_ncols(b, None) for b in blocks), _pin_columns(groups))
+    cv = Canvas(cell.name)
+    template(cv, sites)
+    nets, pins = _Net(), {}
+    i = 0
+    for g, mirror in groups:
+        k = sum(_ncols(b, None) for b in g)
+        _draw_blocks(cv, g, cols[i:i + k], mirror, None, nets, pins)
+        i += k
+    _route(cv, nets, DICE_LEVELS)
+    _pins(cv, pins, ("D", "GATE", "Q"))
+    _supply_labels(cv, sites)
+    cv.node_columns = nets.nodes
+    return cv
+
+
+def pair_distance(cv, a, b):
+    """Edge-to-edge x distance (nm) between the nearest diffusion columns of nodes a and b
+    (a column's Activ reaches COL_HALF either side of it)."""
+    cols = cv.node_columns
+    return min(abs(xa - xb) for xa in cols[a] for xb in cols[b]) - 2 * row.COL_HALF
+
+
 GENERATORS["latch"] = latch
+GENERATORS["dice_latch"] = dice_latch

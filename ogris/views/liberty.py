@@ -22,8 +22,9 @@ PERIOD = 10e-9                                 # one input pulse period of the b
 
 
 def lib_cells():
-    """Cells that get a Liberty entry: every cell with a layout."""
-    return registry.with_layout()
+    """Cells that get a Liberty entry: every cell with a layout, latches (Cell.sequential) aside:
+    this characterization knows combinational arcs only (latch timing: issue 12's Liberty part)."""
+    return [n for n in registry.with_layout() if not registry.CELLS[n].sequential]
 
 
 def loads(cell):
@@ -34,7 +35,7 @@ def characterize(name, corner):
     """{'arcs': {(i, o): {key: [[...]]}}, 'cin': {pin: pF}, 'leakage': [(state, nW)]} of one cell."""
     cell = registry.CELLS[name]
     out = {"name": name, "corner": corner, "arcs": {}, "cin": {}, "leakage": []}
-    if not cell.devices or not cell.logic:
+    if not cell.devices or not cell.combinational:
         return out
     net = bench.extracted(name, echo=lambda *a: None)
     vdd1 = bench.vdd1_for(cell, corner)
@@ -161,7 +162,7 @@ def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None):
     names = names or lib_cells()
     jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     for n in names:                       # extract first, one at a time (kpex is heavy)
-        if registry.CELLS[n].devices and registry.CELLS[n].logic:
+        if registry.CELLS[n].devices and registry.CELLS[n].combinational:
             bench.extracted(n, echo=lambda *a: None)
     paths = []
     for corner in corners:

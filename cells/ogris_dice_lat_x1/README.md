@@ -1,0 +1,51 @@
+# ogris_dice_lat_x1
+
+Beyond the document: a latch on the dual interlocked storage cell (DICE; Calin, Nicolaidis,
+Velazco 1996), with the same pins as the other OGRIS latches: D, GATE, Q, VDD, VSS;
+transparent while GATE = 1, holding while GATE = 0. 24 devices.
+
+- Storage: four nodes `x1`..`x4`; node i is pulled up by MSPi (gate x(i-1)) and pulled down by MSNi
+  (gate x(i+1)), 420/420 nm. Stored: x1 = x3 = D, x2 = x4 = not D. A strike on one
+  node is restored by the other three; the weakness is charge collected by two nodes of the same value.
+- Write: four transmission gates (MTWi, 740/1000 nm, on while GATE = 1) write x1, x3 from D
+  and x2, x4 from `db` = not D (MDN/MDP, 740/1120 nm).
+- Clock: `clkb` = not GATE, `clk` = not clkb, as in the other latches. Output: Q = not x2 (MI3N/MI3P,
+  740/1120 nm), so the load never sits on a storage node.
+
+## Layout: same-value nodes apart
+The row holds one part per node (pad, write gate, pad, storage pair): x1 and x2 on the left, the
+clock, data and output inverters in the middle, x3 and x4 on the right, so each same-value pair is
+separated by the middle and one other node's part. Edge-to-edge distance between the nearest
+diffusions of the two nodes of a pair (generated layout, `ogris.layout.latch.pair_distance`):
+- x1 / x3: 9.90 um
+- x2 / x4: 9.90 um
+
+## Net names (for the charge study)
+`x1`, `x2`, `x3`, `x4`, `db`, `clk`, `clkb`, `Q`. In hold (GATE = 0) with Q = 1: x1 = x3 = 1, x2 = x4 = 0.
+
+| device | type | D | G | S | B | W/finger | ng |
+|---|---|---|---|---|---|---|---|
+| MCKN0 | sg13_lv_nmos | clkb | GATE | VSS | VSS | 740 nm | 1 |
+| MCKP0 | sg13_lv_pmos | clkb | GATE | VDD | VDD | 840 nm | 1 |
+| MCKN1 | sg13_lv_nmos | clk | clkb | VSS | VSS | 740 nm | 1 |
+| MCKP1 | sg13_lv_pmos | clk | clkb | VDD | VDD | 840 nm | 1 |
+| MDN | sg13_lv_nmos | db | D | VSS | VSS | 740 nm | 1 |
+| MDP | sg13_lv_pmos | db | D | VDD | VDD | 1120 nm | 1 |
+| MTW1N | sg13_lv_nmos | x1 | clk | D | VSS | 740 nm | 1 |
+| MTW1P | sg13_lv_pmos | x1 | clkb | D | VDD | 1000 nm | 1 |
+| MSN1 | sg13_lv_nmos | x1 | x2 | VSS | VSS | 420 nm | 1 |
+| MSP1 | sg13_lv_pmos | x1 | x4 | VDD | VDD | 420 nm | 1 |
+| MTW2N | sg13_lv_nmos | x2 | clk | db | VSS | 740 nm | 1 |
+| MTW2P | sg13_lv_pmos | x2 | clkb | db | VDD | 1000 nm | 1 |
+| MSN2 | sg13_lv_nmos | x2 | x3 | VSS | VSS | 420 nm | 1 |
+| MSP2 | sg13_lv_pmos | x2 | x1 | VDD | VDD | 420 nm | 1 |
+| MTW3N | sg13_lv_nmos | x3 | clk | D | VSS | 740 nm | 1 |
+| MTW3P | sg13_lv_pmos | x3 | clkb | D | VDD | 1000 nm | 1 |
+| MSN3 | sg13_lv_nmos | x3 | x4 | VSS | VSS | 420 nm | 1 |
+| MSP3 | sg13_lv_pmos | x3 | x2 | VDD | VDD | 420 nm | 1 |
+| MTW4N | sg13_lv_nmos | x4 | clk | db | VSS | 740 nm | 1 |
+| MTW4P | sg13_lv_pmos | x4 | clkb | db | VDD | 1000 nm | 1 |
+| MSN4 | sg13_lv_nmos | x4 | x1 | VSS | VSS | 420 nm | 1 |
+| MSP4 | sg13_lv_pmos | x4 | x3 | VDD | VDD | 420 nm | 1 |
+| MI3N | sg13_lv_nmos | Q | x2 | VSS | VSS | 740 nm | 1 |
+| MI3P | sg13_lv_pmos | Q | x2 | VDD | VDD | 1120 nm | 1 |
