@@ -23,6 +23,7 @@ MN5/MN6/MP5/MP6), output inverter 740/1120 (its MN8/MP8). See cells/<cell>/READM
 import sys
 
 from . import cells_hardened as hard
+from . import tech
 
 
 def _reg():
@@ -40,6 +41,11 @@ W_CLK = (740, 840)
 W_TG1 = (740, 1000)
 W_KEEP = (420, 420)      # I2 and TG2
 W_OUT = (740, 1120)
+
+# the VDD1 Metal2 bar of the NST-VB latch (y range, nm) stops short of the rails' Metal2 area (the
+# power grid's via stacks put Metal2 pads on the rails): rail half width + Metal2 space from each edge;
+# VDD1 is reached from Metal3 straps over the cell
+VDD1_Y = (tech.RAIL_W // 2 + tech.RULES["M2_b"], tech.ROW_H - tech.RAIL_W // 2 - tech.RULES["M2_b"])
 
 # the storage and inner nodes a strike may hit, per I1 kind (latch-bench's charge study)
 NODES = {"cmos": ("n1", "n2", "nq", "Q", "clk", "clkb"),
@@ -84,8 +90,10 @@ def latch(kind):
     if kind not in I1_KINDS:
         raise ValueError(f"unknown I1 kind '{kind}'; allowed: {', '.join(I1_KINDS)}")
     pins = PINS + ((("VDD1", "inout"),) if kind == "nstvb" else ())
-    return _reg().Cell(NAMES[kind], kind, "lat", 1, pins, devices(kind), "latch",
-                       {"i1": kind, "nodes": NODES[kind]}, "", BEHAVIOUR)
+    params = {"i1": kind, "nodes": NODES[kind]}
+    if kind == "nstvb":
+        params["vdd1_y"] = VDD1_Y
+    return _reg().Cell(NAMES[kind], kind, "lat", 1, pins, devices(kind), "latch", params, "", BEHAVIOUR)
 
 
 # ------------------------------------------------------------------------------------------------

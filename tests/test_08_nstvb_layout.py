@@ -16,7 +16,8 @@ H = tech.ROW_H
 NSTVB = sorted(n for n, c in CELLS.items() if c.topology == "nstvb")
 # widths reached by ogris/layout/nstvb.py (sites of 0.48 um); a regression makes a cell wider
 MAX_SITES = {"inv": {1: 13, 2: 14, 4: 24, 8: 42},
-             "buf": {1: 16, 2: 17, 4: 28, 8: 47}, "clkbuf": {1: 16, 2: 17, 4: 28, 8: 48}}
+             "buf": {1: 16, 2: 17, 4: 28, 8: 47}, "clkbuf": {1: 16, 2: 17, 4: 28, 8: 48},
+             "lat": {1: 30}}
 NEIGHBOUR_NW_IN = R["NW_e"]          # a neighbour's VDD NWell reaches 240 nm into the cell ...
 NEIGHBOUR_NW_Y = 2430                # ... at y >= 2430 (row template band)
 ROW_ABOVE_NW_Y = 4650                # the flipped row above: VDD NWell down to y = 4650
@@ -69,12 +70,26 @@ def test_vdd1_island_keeps_nw_b1(drawn):
     assert not (pact & kdb.Region(b)).is_empty() and (pact - kdb.Region(b) - vdd_pmos).is_empty()
 
 
+def _vdd1_clear_of_rails(cv, y0, y1):
+    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear)."""
+    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
+    m2 = _region(cv, "Metal2.drawing")
+    outside = kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, -H, tech.VDD1_M2_X + hw, y0)) + \
+        kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, y1, tech.VDD1_M2_X + hw, 2 * H))
+    return (m2 & outside).is_empty()
+
+
 def test_vdd1_track(drawn):
     name, cv = drawn
     m2 = _region(cv, "Metal2.drawing")
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    track = kdb.Box(tech.VDD1_M2_X - hw, 0, tech.VDD1_M2_X + hw, H)
-    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track over the full height"
+    # the full height, or the span a cell keeps clear of the rails' Metal2 (Cell.params["vdd1_y"])
+    y0, y1 = CELLS[name].params.get("vdd1_y", (0, H))
+    track = kdb.Box(tech.VDD1_M2_X - hw, y0, tech.VDD1_M2_X + hw, y1)
+    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track over its span"
+    if "vdd1_y" in CELLS[name].params:
+        assert y0 >= tech.RAIL_W // 2 + R["M2_b"] and y1 <= H - tech.RAIL_W // 2 - R["M2_b"]
+        assert _vdd1_clear_of_rails(cv, y0, y1)
     # a mirrored neighbour's track (at x = -VDD1_M2_X) keeps Mn.b
     assert 2 * (tech.VDD1_M2_X - hw) >= R["M2_b"]
     pins = cv.region("Metal2.pin")
@@ -101,3 +116,13 @@ def test_nmos_clear_of_every_nwell(drawn):
     assert nact.separation_check(nw + neighbours, R["NW_d"]).is_empty()
     edge = R["Act_b"] // 2
     assert (devices - kdb.Region(kdb.Box(edge, -1000, W - edge, H + 1000))).is_empty()
+
+
+def test_vdd1_bar_over_a_rail_is_caught():
+    """Planted fault: a latch whose VDD1 bar reaches the VSS rail fails the clear-of-rails check."""
+    name = next(n for n in NSTVB if "vdd1_y" in CELLS[n].params)
+    cv = generate(name)
+    y0, y1 = CELLS[name].params["vdd1_y"]
+    assert _vdd1_clear_of_rails(cv, y0, y1)
+    cv.box("Metal2.drawing", tech.VDD1_M2_X - 100, 0, tech.VDD1_M2_X + 100, y0)
+    assert not _vdd1_clear_of_rails(cv, y0, y1)

@@ -234,7 +234,7 @@ def _nstvb_latch(cell, blocks, st_dev):
     cols = [p.W + x for x in rel]
     W = p.W + s1 * tech.SITE_W
     cv = Canvas(cell.name)
-    cand = NV._core(cv, p, W, (), {}, vdd1_y=(VDD1_Y0, H - VDD1_Y0))
+    cand = NV._core(cv, p, W, (), {}, vdd1_y=cell.params["vdd1_y"])
     wells(cv, p.W, W)
     nets, pins = _Net(), {}
     nets.add("n1", max(x for x, _, _ in cand["A"]))
@@ -244,11 +244,6 @@ def _nstvb_latch(cell, blocks, st_dev):
     _pins(cv, pins, ("D", "GATE", "Q"))
     _supply_labels(cv, W // tech.SITE_W)
     return cv
-
-
-# the VDD1 Metal2 bar of the NST-VB latch stops short of the rails' Metal2 area (the power grid's
-# via stacks put Metal2 pads on the rails): rail half width + Metal2 space
-VDD1_Y0 = tech.RAIL_W // 2 + R["M2_b"]
 
 
 class _AsCell:
