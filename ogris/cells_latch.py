@@ -47,7 +47,8 @@ W_OUT = (740, 1120)
 # VDD1 is reached from Metal3 straps over the cell
 VDD1_Y = (tech.RAIL_W // 2 + tech.RULES["M2_b"], tech.ROW_H - tech.RAIL_W // 2 - tech.RULES["M2_b"])
 
-# the storage and inner nodes a strike may hit, per I1 kind (latch-bench's charge study)
+# the storage and inner nodes a strike may hit, per I1 kind (the charge study); params["storage"]
+# is the pair (N1, NQ): the node that follows D and its complement
 NODES = {"cmos": ("n1", "n2", "nq", "Q", "clk", "clkb"),
          "st": ("n1", "n2", "nq", "Q", "clk", "clkb", "nx", "ny"),
          "nstvb": ("n1", "n2", "nq", "Q", "clk", "clkb", "nx", "ny", "b", "bb")}
@@ -90,7 +91,7 @@ def latch(kind):
     if kind not in I1_KINDS:
         raise ValueError(f"unknown I1 kind '{kind}'; allowed: {', '.join(I1_KINDS)}")
     pins = PINS + ((("VDD1", "inout"),) if kind == "nstvb" else ())
-    params = {"i1": kind, "nodes": NODES[kind]}
+    params = {"i1": kind, "nodes": NODES[kind], "storage": ("n1", "nq")}
     if kind == "nstvb":
         params["vdd1_y"] = VDD1_Y
     return _reg().Cell(NAMES[kind], kind, "lat", 1, pins, devices(kind), "latch", params, "", BEHAVIOUR)
@@ -134,7 +135,8 @@ def dice_devices():
 
 def dice():
     return _reg().Cell(DICE_NAME, "dice", "lat", 1, PINS, dice_devices(), "dice_latch",
-                       {"nodes": DICE_NODES, "pairs": (("x1", "x3"), ("x2", "x4"))}, "", BEHAVIOUR)
+                       {"nodes": DICE_NODES, "pairs": (("x1", "x3"), ("x2", "x4")), "storage": ("x1", "x2")},
+                       "", BEHAVIOUR)
 
 
 def cells():

@@ -43,9 +43,9 @@ half-written file is left (netlists and GDS are written to a temporary name and 
 |---|---|
 | `cells/<cell>/` | the source of each cell: its xschem schematic (`.sch`, `.sym`), written by `tools/mkschematics.py` from the registry; hardened cells also carry a README on the topology |
 | `ogris/tech.py` | layers and rule values in nm, keyed by SG13G2 rule ID; `tests/test_01_tech.py` checks them against the kit's `sg13g2_tech_default.json` and `sg13g2.lyp` |
-| `ogris/cells.py`, `ogris/cells_hardened.py` | the registry: pins, devices (per-finger width, fingers), generator, logic |
+| `ogris/cells.py`, `ogris/cells_hardened.py`, `ogris/cells_latch.py` | the registry: pins, devices (per-finger width, fingers), generator, logic (`Cell.sequential` for latches) |
 | `ogris/schematic.py` | writes the xschem schematics; netlists them with xschem (the LVS reference) |
-| `ogris/layout/` | `draw.py` primitives, `row.py` the 12-track row template and MOS row, `gen.py` one generator per topology |
+| `ogris/layout/` | `draw.py` primitives, `row.py` the 12-track row template and MOS row, `gen.py` one generator per topology, `nstvb.py` the NST-VB floorplan, `latch.py` the latches |
 | `ogris/verify/` | `drc.py` (kit `run_drc.py`, parsed from the .lyrdb, markers attributed to cells), `lvs.py` (kit `run_lvs.py`, judged from the log and the lvsdb cross-reference), `rails.py` (connectivity of device-less cells), `xor.py` (XOR against every kit cell) |
 | `ogris/sim/` | ngspice benches: corners, DC hysteresis/VOH, VDD1 and oxide stress |
 | `ogris/build.py`, `ogris/cli.py` | the pipeline and the `ogris` command |
@@ -143,6 +143,15 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   bisection, power, leakage per stored state); the charge study takes latches from their data
   (`Cell.sequential`; storage pair N1/NQ from `params['storage']` or the netlist): stored states written,
   then held with D opposite, flip = stored state lost. `reports/qcrit-lat.md`.
+- Latches (issue 12), built and verified like the cells above (kit DRC 0, LVS match, QA rows, LEF,
+  Verilog model with an always block): `ogris_cmos_lat_x1`, `ogris_st_lat_x1`, `ogris_nstvb_lat_x1`
+  (the document's reference, ST and NST-VB latches: only I1 swapped) and `ogris_dice_lat_x1`
+  (DICE, beyond the document). Pins D, GATE (transparent while 1), Q, VDD, VSS (+ VDD1); the clock
+  inverters are inside; Q is buffered. One generator (`ogris/layout/latch.py`) places blocks on the
+  row template and joins nets on Metal2 levels; the NST-VB latch uses the NST-VB core on its left,
+  its VDD1 Metal2 bar stops 0.43 um short of each cell edge (clear of the rails' Metal2). Topology,
+  sizes, net names and what is inferred: `cells/<latch>/README.md`. No Liberty for latches yet
+  (`liberty.lib_cells()` leaves `Cell.sequential` cells out).
 - Not built yet: the block demonstrator.
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
