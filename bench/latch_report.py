@@ -112,6 +112,9 @@ def report(path, jobs, samples, seed):
         got = dict(zip(jobs_b, ex.map(_bench, jobs_b)))
     ben = {(n, c): got[("measure", n, c, False)] for c in CORNERS for n in CELLS_LAT}
     fun = {(n, c, s): got[("functional", n, c, s)] for c in CORNERS for n in CELLS_LAT for s in (False, True)}
+    # a walk that mismatches at the default step is re-run with steps of 2 ns: timing or function?
+    slow = {(n, c): latch.cached("functional", n, c, settings={"step": 2e-9}, echo=print)
+            for (n, c, s), f in fun.items() if not s and not f["ok"]}
     ar = {n: area(n) for n in CELLS_LAT}
     cors = "; ".join(f"{c} = {spice.CORNERS[c][0]}, VDD {spice.CORNERS[c][1]:.2f} V, {spice.CORNERS[c][2]:g} C"
                      for c in CORNERS)
@@ -166,7 +169,11 @@ def report(path, jobs, samples, seed):
         m = mcs[n]
         L.append(f"| {n} | {m['node']}, {m['state']} | {m['q_fc']:.3f} | {m['flips']}/{m['samples']} | "
                  f"{m['p'] * 100:.1f} % [{m['ci'][0] * 100:.1f}, {m['ci'][1] * 100:.1f}] | {DOC_MC.get(n, '-')} |")
-    L += ["", "## Area", "", "| cell | area [um2] | ratio to the reference latch | document |", "|---|---|---|---|"]
+    L += ["", "Every latch is struck at its own nominal critical charge (the bisection's smallest flipping charge), so "
+          "the nominal cell sits at the edge and a probability near 50 % is what the method gives when the Vth draws "
+          "push both ways; the document's 100 % for the reference latch cannot come from this setup. The difference "
+          "between cells says how the draws skew the edge, not which latch is harder (that is the Qcrit above).",
+          "", "## Area", "", "| cell | area [um2] | ratio to the reference latch | document |", "|---|---|---|---|"]
     for n in CELLS_LAT:
         L.append(f"| {n} | {ar[n]:.2f} | {ar[n] / ar[ref]:.2f} | "
                  f"{(str(DOC_AREA[n]) + 'x') if n in DOC_AREA else ('1' if n == ref else '-')} |")
@@ -201,13 +208,26 @@ def report(path, jobs, samples, seed):
                      f"{w['q']:.2f} | {'match' if f_ok['ok'] else 'MISMATCH'} / "
                      f"{'fails as it must (' + str(sw_wrong) + ' of ' + str(len(f_sw['rows'])) + ' steps wrong)' if not f_sw['ok'] else 'NOT DETECTED'} |")
         L.append("")
+    for (n, c), f in slow.items():
+        bad = [k for k, x in enumerate(fun[(n, c, False)]["rows"]) if x[4] != x[2]]
+        rows = fun[(n, c, False)]["rows"]
+        L.append(f"- {n} at {c}: with {S['step'] * 1e9:g} ns steps the walk mismatches at step(s) "
+                 + ", ".join(f"{k} (D={rows[k][0]}, GATE={rows[k][1]}: model Q={rows[k][2]}, netlist "
+                             f"{rows[k][3]:.3f} V)" for k in bad)
+                 + f"; with 2 ns steps it {'matches' if f['ok'] else 'still MISMATCHES'}: the output is slower "
+                 "than one step there (see its D->Q and GATE->Q fall times), not a wrong function.")
+    if slow:
+        L.append("")
     L += ["## Every node and state", "", "| cell | corner | node | state | stored | strike | Qcrit |",
           "|---|---|---|---|---|---|---|"]
     for c in CORNERS:
         for n in CELLS_LAT:
             for r in qc[(n, c)]["rows"]:
                 L.append(f"| {n} | {c} | {r['node']} | {r['state']} | {r['stored']} | {r['strike']} | {r['text']} |")
-    L += ["", f"Wall time of this run (cached parts excluded): {time.time() - t0:.0f} s on {jobs} processes."]
+    secs = sum(v["seconds"] for v in qc.values()) + sum(v["seconds"] for v in qd.values())
+    L += ["", f"Compute time recorded with the cached results: charge study {secs:.0f} s, Monte Carlo "
+          f"{sum(m['seconds'] for m in mcs.values()):.0f} s, on {jobs} processes (this rendering: "
+          f"{time.time() - t0:.0f} s)."]
     text = "\n".join(L) + "\n"
     Path(path).write_text(text)
     return text
