@@ -314,3 +314,21 @@ def test_views_refused_without_a_clean_build(built_library, tmp_path):
     rec.write_text(json.dumps(r))
     p = _ogris("lib", "--lef-only", "--out", str(out2), env=env)
     assert p.returncode == 2 and "ogris_st_inv_x2 (build failed" in p.stderr and not out2.exists()
+
+
+def test_latch_with_d_and_gate_swapped_fails_lvs(built_library, tmp_path):
+    """Planted fault: the D and GATE pin labels of ogris_cmos_lat_x1 swapped in the layout: the
+    latch's data would clock it; LVS reports a mismatch (the unmodified copy matches)."""
+    name = "ogris_cmos_lat_x1"
+
+    def swap(ly, top):
+        texts = [s for s in _shapes(ly, top, "Metal1.text") if s.is_text() and s.text.string in ("D", "GATE")]
+        assert sorted(s.text.string for s in texts) == ["D", "GATE"]
+        for s in texts:
+            t = s.text
+            t.string = "GATE" if t.string == "D" else "D"
+            s.text = t
+    gds = _faulty_copy(name, name, swap, tmp_path)
+    assert run_lvs(gds_path(name), netlist_path(name), name, tmp_path / "lvs_ok").match
+    res = run_lvs(gds, netlist_path(name), name, tmp_path / "lvs")
+    assert not res.match and res.problems

@@ -1,4 +1,4 @@
-"""Latch layouts (ogris_cmos/st/nstvb_lat_x1): one generator, parametrised by the I1 variant.
+"""Latch layouts (ogris_cmos/st/nstvb_lat_x1: one generator parametrised by the I1 variant; ogris_dice_lat_x1).
 
 The latch is a row of blocks on the contact-column grid (pitch GATE_PITCH) of the row template:
   inv  [s d]   a CMOS inverter, its gate pad on the source column s (a vertical Metal1 from the
@@ -19,8 +19,8 @@ from dataclasses import replace
 
 from .. import tech
 from . import row
-from .draw import Canvas, cont, m1_pin
-from .gen import GENERATORS, _cols, _on_track, _place, _st_columns, _st_core, _supply_labels
+from .draw import Canvas, m1_pin
+from .gen import GENERATORS, _cols, _place, _st_columns, _st_core, _supply_labels
 from .row import GATE_PITCH, H, M1W, PADM1, column_m1, contact_span, mos_row, pad_y, template
 
 R = tech.RULES
