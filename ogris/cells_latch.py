@@ -209,6 +209,21 @@ sg13g2_dlhq_1). Q = D while transparent. {len(cell.devices)} devices.
 """
 
 
+# measured with the benches of ogris/sim/latch.py (`cached("functional"|"measure", ...)`) and
+# `ogris qcrit dice_lat_x1 --corner tt`; rerun them after any change to the cell
+DICE_MEASURED = """- Function against the Verilog model (16-step walk, ogris/sim/latch.py): match at tt and ss; with D and
+  GATE swapped in the netlist 8 of 16 steps read wrong (the planted fault fails, as it must).
+- tt (mos_tt, 1.20 V, 25 C; 60 ps input slew, Q loaded by 4 extracted sg13g2_inv_1): D->Q 193 / 201 ps
+  (rise / fall), GATE->Q 252 / 298 ps, setup 30 ps, hold 53 ps, minimum GATE pulse 122 ps, dynamic
+  power 8.74 uW (GATE at 100 MHz, Q toggling once a period), mean leakage 422 pW; area 94.35 um2.
+- ss (mos_ss, 1.08 V, 125 C, same conditions): D->Q 294 / 307 ps, GATE->Q 385 / 459 ps, setup 50 ps,
+  hold 75 ps, minimum GATE pulse 178 ps, 6.93 uW, 2.65 nW.
+- Single-node strikes at tt (eq. 1, tr 1 ps, tf 50 ps, hold with D opposite, both stored states):
+  x1..x4, db and Q do not flip the cell below 500 fC (the largest charge tried); the worst node is
+  the internal clock `clkb` (34.0 fC, Q=1; `clk` 41.0 fC): a strike there opens the write gates in
+  hold. Two-node (same-value pair) strikes are not simulated yet."""
+
+
 def dice_readme(cell, dist):
     """cells/ogris_dice_lat_x1/README.md; dist = {(a, b): nm} measured on the generated layout."""
     rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} |" for d in cell.devices)
@@ -233,6 +248,9 @@ clock, data and output inverters in the middle, x3 and x4 on the right, so each 
 separated by the middle and one other node's part. Edge-to-edge distance between the nearest
 diffusions of the two nodes of a pair (generated layout, `ogris.layout.latch.pair_distance`):
 {pairs}
+
+## Measured (extracted layout, klayout-pex 2.5D, ngspice, 2026-12-16)
+{DICE_MEASURED}
 
 ## Net names (for the charge study)
 `x1`, `x2`, `x3`, `x4`, `db`, `clk`, `clkb`, `Q`. In hold (GATE = 0) with Q = 1: x1 = x3 = 1, x2 = x4 = 0.
