@@ -13,6 +13,8 @@ Drive N = N fingers of every x1 device (per-finger widths below, nm). See cells/
 """
 import sys
 
+from . import tech
+
 
 def _reg():
     """ogris.cells, imported lazily: cells.py imports this module while it builds its registry."""
@@ -73,9 +75,14 @@ def st_inv(n, w=None):
                 {"fingers": n}, "Y = ~A")
 
 
+# The VDD1 Metal2 bar of every NST-VB cell (y span, nm) stops Metal2 space short of the rails' 0.44 um
+# footprint: Metal2 a power grid puts on a rail (via stack pads) can never touch it (issue 14).
+VDD1_Y = (tech.RAIL_W // 2 + tech.RULES["M2_b"], tech.ROW_H - tech.RAIL_W // 2 - tech.RULES["M2_b"])
+
+
 def nstvb_inv(n, w=None):
     return _reg().Cell(f"ogris_nstvb_inv_x{n}", "nstvb", "inv", n, NSTVB_PINS, nstvb_devices(n, w), "nstvb",
-                {"fingers": n, "booster_fingers": max(1, n // 2)}, "Y = ~A")
+                {"fingers": n, "booster_fingers": max(1, n // 2), "vdd1_y": VDD1_Y}, "Y = ~A")
 
 
 def cells():
@@ -135,6 +142,7 @@ def hardened_buf(family, function, n, w1=None):
     params = {"fingers": n, "stage1": f1}
     if family == "nstvb":
         params["booster_fingers"] = max(1, n // 2)
+        params["vdd1_y"] = VDD1_Y
     return reg.Cell(f"ogris_{family}_{function}_x{n}", family, function, n, pins,
                     stage1 + _rename(_rename(core, "A", "n1"), "Y", "X"), f"{family}_buf", params, "X = A")
 

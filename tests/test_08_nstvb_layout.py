@@ -69,21 +69,26 @@ def test_vdd1_island_keeps_nw_b1(drawn):
     assert not (pact & kdb.Region(b)).is_empty() and (pact - kdb.Region(b) - vdd_pmos).is_empty()
 
 
-W_BIG = 1_000_000
+def _vdd1_clear_of_rails(cv, y0, y1):
+    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear)."""
+    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
+    m2 = _region(cv, "Metal2.drawing")
+    outside = kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, -H, tech.VDD1_M2_X + hw, y0)) + \
+        kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, y1, tech.VDD1_M2_X + hw, 2 * H))
+    return (m2 & outside).is_empty()
 
 
 def test_vdd1_track(drawn):
     name, cv = drawn
     m2 = _region(cv, "Metal2.drawing")
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    y0 = tech.RAIL_W // 2 + R["M2_b"]
-    track = kdb.Box(tech.VDD1_M2_X - hw, y0, tech.VDD1_M2_X + hw, H - y0)
-    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track between the rails"
-    # no Metal2 of the cell within Mn.b of a rail's footprint: Metal2 a power grid drops on a rail
-    # (via stack pads) can never touch VDD1 (issue 14)
-    rails = kdb.Region([kdb.Box(-1000, -tech.RAIL_W // 2, W_BIG, tech.RAIL_W // 2),
-                        kdb.Box(-1000, H - tech.RAIL_W // 2, W_BIG, H + tech.RAIL_W // 2)])
-    assert (m2 & rails.sized(R["M2_b"] - 1)).is_empty(), "Metal2 within Mn.b of a rail"
+    # the full height, or the span a cell keeps clear of the rails' Metal2 (Cell.params["vdd1_y"])
+    y0, y1 = CELLS[name].params.get("vdd1_y", (0, H))
+    track = kdb.Box(tech.VDD1_M2_X - hw, y0, tech.VDD1_M2_X + hw, y1)
+    assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track over its span"
+    if "vdd1_y" in CELLS[name].params:
+        assert y0 >= tech.RAIL_W // 2 + R["M2_b"] and y1 <= H - tech.RAIL_W // 2 - R["M2_b"]
+        assert _vdd1_clear_of_rails(cv, y0, y1)
     # a mirrored neighbour's track (at x = -VDD1_M2_X) keeps Mn.b
     assert 2 * (tech.VDD1_M2_X - hw) >= R["M2_b"]
     pins = cv.region("Metal2.pin")

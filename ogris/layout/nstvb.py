@@ -315,20 +315,18 @@ def _cont_ys(y0, y1):
 # the generator
 # ----------------------------------------------------------------------------------------------
 
-def _frame(cv, W):
-    """Rails, bottom P+ strip (VSS), top N+ strip (VDD) in a thin NWell band, VDD1 track, boundary."""
+def _frame(cv, W, vdd1_y=(0, H)):
+    """Rails, bottom P+ strip (VSS), top N+ strip (VDD) in a thin NWell band, VDD1 track over
+    vdd1_y (the full height unless the caller keeps it clear of the rails), boundary."""
     cv.box("prBoundary.boundary", 0, 0, W, H)
     rails_and_ties(cv, W)
     cv.box("NWell.drawing", -R["NW_e"], NWTOP_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
-    # VDD1: its own Metal2 track, lined up across abutting and flipped cells. It stops Mn.b short
-    # of the rails' footprint (rail width), so that no Metal2 a router or power grid puts on a
-    # rail (via stack pads) can touch it: VDD1 can never short to VDD/VSS that way (issue 14).
+    # VDD1: its own Metal2 track over the full height, lined up across abutting and flipped cells.
     # Width: at most 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b.
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
     x = tech.VDD1_M2_X
-    y0 = tech.RAIL_W // 2 + R["M2_b"]
-    cv.box("Metal2.drawing", x - hw, y0, x + hw, H - y0)
-    cv.box("Metal2.pin", x - hw, y0, x + hw, H - y0)
+    cv.box("Metal2.drawing", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
+    cv.box("Metal2.pin", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
     cv.label("Metal2.text", "VDD1", x, H // 2)
     return x, hw
 
@@ -456,11 +454,11 @@ def _check_drawn(cell, n, nb):
             raise ValueError(f"{cell.name}: {d.name} w={d.w} ng={d.ng}, the generator draws w={w} ng={ng}")
 
 
-def _core(cv, p, W, pins, labels=None):
+def _core(cv, p, W, pins, labels=None, vdd1_y=(0, H)):
     """The NST-VB inverter of plan p in [0, p.W] of a cell W wide (frame, VDD1 track and rails over
     all of W); pins: the nets of {"A", "Y"} that get a pin, labelled labels.get(net, net).
     Returns {net: [(x, y0, y1)]}, the straight Metal1 verticals of A and Y."""
-    vx, vhw = _frame(cv, W)
+    vx, vhw = _frame(cv, W, vdd1_y)
     _draw_b(cv, p)
     _draw_t(cv, p)
     isl = _draw_island(cv, p)
@@ -473,7 +471,7 @@ def nstvb(cell):
     _check_drawn(cell, n, nb)
     p = _place(_base_plan(n, nb))
     cv = Canvas(cell.name)
-    _core(cv, p, p.W, ("A", "Y"))
+    _core(cv, p, p.W, ("A", "Y"), vdd1_y=cell.params["vdd1_y"])
     _supply_labels(cv, p.W // SITE)
     return cv
 
@@ -494,7 +492,7 @@ def nstvb_buf(cell):
     cols = [p.W + x for x in _cols(s1, f1 + 1, [(0, PAD // 2)])]
     W = p.W + s1 * SITE
     cv = Canvas(cell.name)
-    cand = _core(cv, p, W, ("Y",), {"Y": "X"})     # the buffer's output pin is X
+    cand = _core(cv, p, W, ("Y",), {"Y": "X"}, cell.params["vdd1_y"])     # the buffer's output pin is X
     wells(cv, p.W, W)
     drains, _, _ = _stage(cv, cols, dev["MN0"].w, dev["MP0"].w)
     x0, pn, pp = cols[0], pad_y(False), pad_y(True)
