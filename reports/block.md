@@ -37,13 +37,18 @@ clock sinks), power grid VDD OK VSS OK VDD1 OK, DRC 0, LVS match, wall 246 s (fl
 
 ## VDD1 without the short
 
-- Cell (`ogris/layout/nstvb.py`, `_frame`): the VDD1 Metal2 bar (and its pin) now runs from
-  y = RAIL_W/2 + Mn.b = 0.43 µm to 5.04 − 0.43 = 4.61 µm instead of 0 to 5.04 µm. Nothing else in
+- Cell: the VDD1 Metal2 bar (and its pin) of every NST-VB cell now runs from
+  y = RAIL_W/2 + Mn.b = 0.43 µm to 5.04 − 0.43 = 4.61 µm instead of 0 to 5.04 µm; nothing else in
   the cells changes (x, width, label, the Metal2 from the bar to the island's tie at y = 1.48 µm).
-  Metal2 on a rail (any via stack pad, which cannot be wider than the 0.44 µm rail) stays ≥ Mn.b
-  from it. All 42 cells rebuilt: LVS match, kit DRC 0, QA rows 0 markers; the 12 NST-VB LEFs
-  regenerated (`ogris lib --lef-only`: only the VDD1 RECT changes). `tests/test_08` checks the
-  bar and that no Metal2 of an NST-VB cell comes within Mn.b of a rail footprint.
+  Metal2 on a rail (a via stack pad cannot be wider than the 0.44 µm rail) then stays ≥ Mn.b away.
+  Code: `ogris/cells_hardened.py` gains `VDD1_Y` and `params["vdd1_y"]` on the NST-VB inverters and
+  buffers/clock buffers; `ogris/layout/nstvb.py` `_frame(cv, W, vdd1_y=(0, H))` and
+  `_core(..., vdd1_y=(0, H))` are byte-for-byte the ones on branch `latch` (its NST-VB latch already
+  keeps the same span), and `nstvb()`/`nstvb_buf()` pass `cell.params["vdd1_y"]`;
+  `tests/test_08` takes branch `latch`'s `test_vdd1_track`. A trial merge of `latch` into `block`
+  conflicts only in README. All 42 cells rebuilt: LVS match, kit DRC 0, QA rows 0 markers; the
+  12 NST-VB LEFs regenerated (`ogris lib --lef-only`: only the VDD1 RECT changes).
+  `tests/test_13` plants a bar drawn to the rail and sees test_08's check fail.
 - Platform (`block/platform/vdd1.tcl`, after CTS): a Metal3 strap (0.30 µm) per row at mid-height,
   a Via2 (`Via2_YX`) where it crosses each VDD1 bar, a Metal4 spine left of the core with Via3,
   the block pin VDD1 at the bottom edge. Then a guard: every VDD/VSS Metal2/Metal3 shape (wires
