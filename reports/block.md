@@ -71,9 +71,16 @@ CMOS latches inferred and mapped by `block/platform/cells_latch.v` (`$_DLATCH_P_
 `ogris_cmos_lat_x1`; `$_DLATCH_N_` → `ogris_cmos_inv_x1` + `ogris_cmos_lat_x1`), ST and NST-VB
 latches instantiated by name; even latches on `clk`, odd on `phi2` (two clocks in the SDC),
 trees by CTS from `ogris_cmos_clkbuf_x1..x8`. Checked with Yosys on blackbox models: 12 + 12 + 12
-OGRIS latches, no kit cell. The latch cells have no LEF/Liberty on main or on `latch` yet, so
-`--latches` refuses with one line. Not verified: that the latches' VDD1 bar crosses the row's
-mid-height (vdd1.tcl stops with a message naming the cell if not).
+OGRIS latches, no kit cell.
+
+Trial (a scratch clone of `block` merged with `latch` at e8a2b46; only README conflicted): the
+three latches built clean there (LVS match, kit DRC 0, QA rows 0; the NST-VB latch's VDD1 bar spans
+the same 0.43–4.61 µm, so the row strap crosses it). `make block LATCHES=1` then stopped in Yosys
+(`check -assert`: "Wire lat[11].cmos.r is used but has no driver"): the inferred latches become
+`ogris_cmos_lat_x1` only at the LATCH_MAP step, and with no Liberty for the latches (none on
+`latch` yet) Yosys most likely does not know that cell's Q is an output (a Verilog blackbox stub read with the
+RTL is probably dropped by `hierarchy` before the map; not confirmed). It needs the latches' Liberty, which also gives STA
+its latch arcs and CTS its sinks. Not verified yet.
 
 ## Not done
 
