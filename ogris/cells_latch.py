@@ -42,10 +42,9 @@ W_TG1 = (740, 1000)
 W_KEEP = (420, 420)      # I2 and TG2
 W_OUT = (740, 1120)
 
-# the VDD1 Metal2 bar of the NST-VB latch (y range, nm) stops short of the rails' Metal2 area (the
-# power grid's via stacks put Metal2 pads on the rails): rail half width + Metal2 space from each edge;
-# VDD1 is reached from Metal3 straps over the cell
-VDD1_Y = (tech.RAIL_W // 2 + tech.RULES["M2_b"], tech.ROW_H - tech.RAIL_W // 2 - tech.RULES["M2_b"])
+# the VDD1 Metal2 bar of the NST-VB latch: the span every NST-VB cell keeps clear of the rails'
+# Metal2 area (cells_hardened.VDD1_Y); VDD1 is reached from Metal3 straps over the cell
+VDD1_Y = hard.VDD1_Y
 
 # the storage and inner nodes a strike may hit, per I1 kind (the charge study); params["storage"]
 # is the pair (N1, NQ): the node that follows D and its complement

@@ -321,9 +321,7 @@ def _frame(cv, W, vdd1_y=None):
     cv.box("prBoundary.boundary", 0, 0, W, H)
     rails_and_ties(cv, W)
     cv.box("NWell.drawing", -R["NW_e"], NWTOP_Y, W + R["NW_e"], H + STRIP // 2 + R["NW_e"])
-    # VDD1: its own Metal2 track, lined up across abutting and flipped cells. It stops Mn.b short
-    # of the rails' footprint (rail width), so that no Metal2 a router or power grid puts on a
-    # rail (via stack pads) can touch it: VDD1 can never short to VDD/VSS that way (issue 14).
+    # VDD1: its own Metal2 track over the full height, lined up across abutting and flipped cells.
     # Width: at most 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b.
     hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
     x = tech.VDD1_M2_X
@@ -475,7 +473,7 @@ def nstvb(cell):
     _check_drawn(cell, n, nb)
     p = _place(_base_plan(n, nb))
     cv = Canvas(cell.name)
-    _core(cv, p, p.W, ("A", "Y"))
+    _core(cv, p, p.W, ("A", "Y"), vdd1_y=cell.params["vdd1_y"])
     _supply_labels(cv, p.W // SITE)
     return cv
 
@@ -496,7 +494,7 @@ def nstvb_buf(cell):
     cols = [p.W + x for x in _cols(s1, f1 + 1, [(0, PAD // 2)])]
     W = p.W + s1 * SITE
     cv = Canvas(cell.name)
-    cand = _core(cv, p, W, ("Y",), {"Y": "X"})     # the buffer's output pin is X
+    cand = _core(cv, p, W, ("Y",), {"Y": "X"}, cell.params["vdd1_y"])     # the buffer's output pin is X
     wells(cv, p.W, W)
     drains, _, _ = _stage(cv, cols, dev["MN0"].w, dev["MP0"].w)
     x0, pn, pp = cols[0], pad_y(False), pad_y(True)
