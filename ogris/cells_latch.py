@@ -23,7 +23,6 @@ MN5/MN6/MP5/MP6), output inverter 740/1120 (its MN8/MP8). See cells/<cell>/READM
 import sys
 
 from . import cells_hardened as hard
-from . import tech
 
 
 def _reg():
