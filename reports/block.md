@@ -32,8 +32,15 @@ clock sinks), power grid VDD OK VSS OK VDD1 OK, DRC 0, LVS match, wall 246 s (fl
   >= 0.21 um from VDD1`. Two NST-VB cells (`u_nstvb_buf_x1`, `u_nstvb_inv_x4`) sit under the
   TopMetal1 stripe at x = 117.04 µm, where the grid's via stacks put a 2.2 × 0.44 µm Metal2 pad on
   each rail: the situation that shorted VDD1 to VDD in the trial. LVS matches.
-- Time on 2 cores (`taskset -c 0,1`): flow 127 s, DRC 94 s, LVS 16 s, STA and checks ~9 s:
-  246 s for `make block` with the cells on record; the two planted-fault LVS runs 15 + 17 s.
+- Time on 2 cores (`taskset -c 0,1`, on a machine shared with other engineers' jobs): `make block`
+  with the cells on record 246 s (flow 127, DRC 94, LVS 16, STA and checks ~9) and, rerun later
+  at the final commit under heavier load, 469 s (flow 310, DRC 129, LVS 19), same result line.
+  The two planted-fault LVS runs: 15 + 17 s; the other block tests < 1 s.
+- CI: `tests/test_13_block.py` adds one `make block` (through `block/run.py`) and the fault runs:
+  about 4.7 min on 2 quiet cores (the 246 s run), up to ~8.5 min under load. The whole suite
+  (`taskset -c 0,1 make test`, 376 passed) took 44:01 on this shared machine while other jobs
+  ran; that figure is not the clean-machine CI time (~9 min before this change), which should
+  become ~14 min. The next CI run will tell.
 
 ## VDD1 without the short
 
