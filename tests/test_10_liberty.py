@@ -1,9 +1,11 @@
-"""Liberty: OpenSTA reads the committed libraries; one point of every cell's arc re-simulates
-within 10 % of its table; a halved delay in a copy is caught by the same check."""
+"""Liberty: the committed libraries equal the regenerated ones; OpenSTA reads them with no warning;
+every table carries the slews and loads that were simulated; one point of every cell's arc at
+every corner re-simulates within 10 % of its table; a halved delay and a wrong load index are
+caught; the latch path (proved on the kit's sg13g2_dlhq_1) reads in OpenSTA and is timed."""
 import os
 import re
+import statistics
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
@@ -11,84 +13,211 @@ from conftest import require
 
 from ogris import cells
 from ogris.build import ROOT
+from ogris.sim import nldm, qcrit
 from ogris.views import liberty
 
 LIBS = {c: ROOT / "lib" / "liberty" / f"ogris_{liberty.LIB_NAME[c]}.lib" for c in liberty.LIB_CORNERS}
-LOGIC = [n for n in liberty.lib_cells() if cells.CELLS[n].devices and cells.CELLS[n].logic
+TIMED = [n for n in liberty.lib_cells() if liberty.characterizable(cells.CELLS[n])
          and cells.CELLS[n].function not in ("tiehi", "tielo")]
 JOBS = len(os.sched_getaffinity(0))
 
 
-@pytest.mark.parametrize("corner", sorted(LIBS))
-def test_opensta_reads_library(tmp_path, corner):
-    text = LIBS[corner].read_text()
-    for n in liberty.lib_cells():
-        assert f"cell ({n})" in text, f"{n} missing from {LIBS[corner].name}: run `ogris lib`"
-    insts = []
-    prev = "a"
-    for k, n in enumerate(LOGIC):
+def _sta(tmp_path, script):
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(script)
+    p = subprocess.run([require("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    return p.stdout + p.stderr
+
+
+def _chain(cell_names):
+    """A Verilog module: every combinational cell in one chain from a to y; every latch with D on
+    the chain's start, GATE on the clock port, Q on an output."""
+    insts, prev, outs = [], "a", []
+    for k, n in enumerate(cell_names):
         c = cells.CELLS[n]
+        rl = liberty.roles(c)
+        if rl:
+            insts.append(f"  {n} u{k} (.{rl['data']}({prev}), .{rl['enable']}(clk), .{rl['output']}(q{k}));")
+            outs.append(f"q{k}")
+            continue
         i, o = c.pins[0][0], c.pins[1][0]
         insts.append(f"  {n} u{k} (.{i}({prev}), .{o}(n{k}));")
         prev = f"n{k}"
+    ports = ["a", "clk", "y"] + outs
+    return ("module chain (" + ", ".join(ports) + ");\n  input a, clk; output " + ", ".join(["y"] + outs) + ";\n"
+            + "".join(f"  wire n{k};\n" for k in range(len(cell_names))) + "\n".join(insts)
+            + f"\n  assign y = {prev};\nendmodule\n")
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_opensta_reads_library_without_warning(tmp_path, corner):
+    text = LIBS[corner].read_text()
+    for n in liberty.lib_cells():
+        assert f"cell ({n})" in text, f"{n} missing from {LIBS[corner].name}: run `ogris lib`"
     v = tmp_path / "chain.v"
-    v.write_text("module chain (a, y);\n  input a; output y;\n" + "".join(f"  wire n{k};\n" for k in range(len(LOGIC)))
-                 + "\n".join(insts) + f"\n  assign y = {prev};\nendmodule\n")
-    tcl = tmp_path / "sta.tcl"
-    tcl.write_text(f"read_liberty {LIBS[corner]}\nread_verilog {v}\nlink_design chain\n"
-                   "create_clock -name vclk -period 20\nset_input_delay 0 -clock vclk [get_ports a]\n"
-                   "set_output_delay 0 -clock vclk [get_ports y]\nreport_checks -digits 4\n")
-    require("sta")
-    p = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
-    out = p.stdout + p.stderr
-    assert "Error" not in out, out
+    v.write_text(_chain(TIMED))
+    out = _sta(tmp_path, f"read_liberty {LIBS[corner]}\nread_verilog {v}\nlink_design chain\n"
+                         "create_clock -name clk -period 20 [get_ports clk]\n"
+                         "set_input_delay 0 -clock clk [get_ports a]\n"
+                         "set_output_delay 0 -clock clk [all_outputs]\nreport_checks -digits 4\n")
+    assert not re.search(r"warning|error", out, re.I), out
     assert "slack (MET)" in out, out
-    # every cell of the chain is on the reported path
-    for n in LOGIC:
-        assert f"({n})" in out, n
+    for n in TIMED:
+        if not liberty.roles(cells.CELLS[n]):
+            assert f"({n})" in out, n
 
 
-def _recheck(name):
-    return liberty.recheck(LIBS["tt"], name, "tt")
+def _blocks(text):
+    return {m.group(1): liberty.block(text, m.group(1)) for m in re.finditer(r"^  cell \((\w+)\)", text, re.M)}
+
+
+def index_problems(text, corner):
+    """Every delay/transition/power table is 7x7 over SLEWS_NS x the cell's own loads (its drive
+    times LOADS_PF_X1: what `characterize` simulates), max_capacitance is the last load index,
+    VDD1 is the corner's computed VDD1, fill and tap are dont_use / dont_touch. Problems, one line each."""
+    bad = []
+    for name, b in _blocks(text).items():
+        c = cells.CELLS[name]
+        if c.function in ("fill", "tap"):
+            bad += [f"{name}: no {a}" for a in ("is_physical_only : true", "dont_use : true", "dont_touch : true")
+                    if a not in b]
+            continue
+        tabs = re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition|rise_power|fall_power) "
+                          r"\(\w+\) \{\s*index_1 \(\"([^\"]+)\"\) ;\s*index_2 \(\"([^\"]+)\"\) ;\s*values \(([^;]+)\) ;", b)
+        if name in TIMED:
+            m = re.search(r"max_capacitance : ([\d.e-]+)", b)
+            if len(tabs) < 6 or not m or float(m.group(1)) != pytest.approx(liberty.loads(c)[-1]):
+                bad.append(f"{name}: {len(tabs)} tables, max_capacitance {m and m.group(1)}")
+        for key, i1, i2, vals in tabs:
+            if [float(x) for x in i1.split(",")] != pytest.approx(list(liberty.SLEWS_NS)):
+                bad.append(f"{name} {key}: slew index {i1}")
+            if [float(x) for x in i2.split(",")] != pytest.approx(list(liberty.loads(c))):
+                bad.append(f"{name} {key}: load index {i2}, simulated {liberty.loads(c)}")
+            rows = re.findall(r'"([^"]+)"', vals)
+            if not (len(rows) == 7 and all(len(r.split(",")) == 7 for r in rows)):
+                bad.append(f"{name} {key}: not 7x7")
+        if c.has_vdd1 and "pg_pin (VDD1)" not in b:
+            bad.append(f"{name}: no VDD1 pg_pin")
+    v1 = re.search(r"voltage_map \(VDD1, ([\d.]+)\)", text)
+    if not v1 or float(v1.group(1)) != pytest.approx(liberty.vdd1_at(corner), abs=1e-3):
+        bad.append(f"VDD1 voltage_map {v1 and v1.group(1)}, computed {liberty.vdd1_at(corner)}")
+    return bad
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_tables_carry_the_simulated_index(corner):
+    problems = index_problems(LIBS[corner].read_text(), corner)
+    assert not problems, "\n".join(problems)
 
 
 def test_one_arc_per_cell_resimulates_within_10_percent():
-    assert len(LOGIC) >= 20, LOGIC
-    with ProcessPoolExecutor(max_workers=JOBS) as ex:
-        problems = [p for ps in ex.map(_recheck, LOGIC) for p in ps]
+    """One point (slew index 3, load index 3) of the first arc of every timed cell at every corner."""
+    tasks = [(str(LIBS[c]), n, c, 3, 3) for c in sorted(LIBS) for n in TIMED]
+    res = qcrit.pool_map(liberty.resimulate, tasks, JOBS)
+    problems, err = [], {}
+    for name, corner, pts in res:
+        for key, t, s in pts:
+            e = abs(t - s) / abs(s)
+            err.setdefault(corner, []).append(e)
+            if e > 0.10:
+                problems.append(f"{name} {corner} {key}: table {t:.4g} ns, re-simulated {s:.4g} ns")
+    for c, e in sorted(err.items()):
+        print(f"re-simulation {c}: {len(e)} values, median {statistics.median(e) * 100:.3f} %, "
+              f"worst {max(e) * 100:.3f} %")
     assert not problems, "\n".join(problems)
+
+
+def _replace_in_block(text, name, old, new):
+    s = text.index(f"cell ({name})")
+    e = text.find("\n  cell (", s + 1)
+    blk = text[s:e]
+    assert old in blk
+    return text[:s] + blk.replace(old, new, 1) + text[e:]
 
 
 def test_halved_delay_is_caught(tmp_path):
     name = "ogris_cmos_inv_x2"
     text = LIBS["tt"].read_text()
     rows = liberty.table(text, name, "cell_rise")
-    start = text.index(f"cell ({name})")
-    m = re.compile(r"(cell_rise \(ogris_slew_load\) \{[^}]*?values \()([^;]+)(\) ;)").search(text, start)
+    m = re.compile(r"(cell_rise \(\w+\) \{[^}]*?values \()([^;]+)(\) ;)").search(text, text.index(f"cell ({name})"))
     halved = [[v / 2 for v in r] for r in rows]
-    new = ", \\\n          ".join('"' + ", ".join(f"{v:.4g}" for v in r) + '"' for r in halved)
     bad = tmp_path / "bad.lib"
-    bad.write_text(text[:m.start(2)] + new + text[m.end(2):])
+    bad.write_text(text[:m.start(2)] + liberty._values(halved) + text[m.end(2):])
     assert liberty.recheck(LIBS["tt"], name, "tt") == []
     problems = liberty.recheck(bad, name, "tt")
-    assert len(problems) == 1 and "cell_rise" in problems[0]
+    assert len(problems) == 1 and "cell_rise" in problems[0], problems
 
 
-def test_load_index_is_the_simulated_one(tmp_path):
-    """Every table's index_2 is the loads that cell was simulated at (scaled by its drive);
-    a library whose x4 tables carry the x1 load index (the phase-1 defect) fails the re-simulation."""
-    text = LIBS["tt"].read_text()
-    for name in LOGIC:
-        slews, cl = liberty.table_index(text, name, "cell_rise")
-        assert slews == pytest.approx(list(liberty.SLEWS_NS)) and cl == pytest.approx(list(liberty.loads(cells.CELLS[name])))
+def test_wrong_load_index_is_caught(tmp_path):
+    """The phase-1 defect: x4 tables labelled with the x1 loads. The index check and the
+    re-simulation (which simulates at the loads the table states) both catch it."""
     name = "ogris_cmos_inv_x4"
-    block_start = text.index(f"cell ({name})")
-    block_end = text.index("\n  cell (", block_start + 1)
-    x1 = ", ".join(liberty._num(v) for v in liberty.LOADS_PF_X1)
-    x4 = ", ".join(liberty._num(v) for v in liberty.loads(cells.CELLS[name]))
+    text = LIBS["tt"].read_text()
+    x1 = liberty._idx(liberty.LOADS_PF_X1)
+    x4 = liberty._idx(liberty.loads(cells.CELLS[name]))
     assert x1 != x4
-    block = text[block_start:block_end].replace(f'index_2 ("{x4}")', f'index_2 ("{x1}")')
+    bad_text = _replace_in_block(text, name, f"index_2 ({x4})", f"index_2 ({x1})")
     bad = tmp_path / "bad.lib"
-    bad.write_text(text[:block_start] + block + text[block_end:])
-    problems = liberty.recheck(bad, name, "tt")
-    assert problems, "a wrong load index went unnoticed"
+    bad.write_text(bad_text)
+    assert liberty.recheck(bad, name, "tt"), "a wrong load index went unnoticed by the re-simulation"
+    problems = index_problems(bad_text, "tt")
+    assert problems and all(name in p and "load index" in p for p in problems), problems
+
+
+def test_latch_from_roles_on_kit_dlhq(tmp_path):
+    """The sequential path, written for cells described by roles, on the kit's sg13g2_dlhq_1 (its
+    own SPICE netlist): a short grid, a library with the latch group, D->Q combinational and
+    GATE->Q rising_edge arcs, setup/hold_falling and min_pulse_width; OpenSTA reads it with no
+    warning and times a path through the latch with a setup check."""
+    spec = nldm.kit_spec("sg13g2_dlhq_1", tmp_path)
+    (res,) = qcrit.pool_map(_dlhq, [(spec, )], 1)
+    cell = cells.Cell("sg13g2_dlhq_1", "kit", "lat", 1, (("D", "in"), ("GATE", "in"), ("Q", "out"),
+                                                         ("VDD", "inout"), ("VSS", "inout")))
+    assert liberty.roles(cell) == {"data": "D", "enable": "GATE", "output": "Q"}
+    lib = "\n".join(liberty.header("dlhq_check", "tt") + liberty.cell_text(cell, res, 30.84) + ["}", ""])
+    for want in ('latch (IQ, IQN)', 'data_in : "D"', 'enable : "GATE"', "clock : true", "timing_type : setup_falling",
+                 "timing_type : hold_falling", "timing_type : min_pulse_width", "timing_type : rising_edge",
+                 "timing_sense : positive_unate"):
+        assert want in lib, want
+    # a transparent latch: D->Q about as slow as GATE->Q, positive setup at the fastest slews
+    assert 0.05 < res["arcs"]["D->Q"]["delay_rise"][0][0] < 0.5
+    assert 0.0 < res["setup"]["rise"][0][0] < 0.3
+    p = tmp_path / "dlhq.lib"
+    p.write_text(lib)
+    v = tmp_path / "l.v"
+    v.write_text("module l (d, clk, q);\n input d, clk; output q;\n sg13g2_dlhq_1 u (.D(d), .GATE(clk), .Q(q));\nendmodule\n")
+    out = _sta(tmp_path, f"read_liberty {p}\nread_verilog {v}\nlink_design l\ncreate_clock -name clk -period 10 [get_ports clk]\n"
+                         "set_input_delay 1 -clock clk [get_ports d]\nset_output_delay 0 -clock clk [get_ports q]\n"
+                         "report_checks -path_delay max -to u/D -format full\n")
+    assert not re.search(r"warning|error", out, re.I), out
+    assert "library setup time" in out and "slack" in out, out
+
+
+def _dlhq(arg):
+    (spec,) = arg
+    return liberty.characterize_spec(spec, "tt", (0.03, 0.32), (0.002, 0.02), (0.03, 0.32))
+
+
+def test_committed_libraries_equal_the_regenerated_ones(tmp_path):
+    """The statement of work: the committed Liberty equals the regenerated one, all cells, three
+    corners, byte for byte apart from the charge-study attributes (their worst-node bisections cost
+    twice the tables; test_qcrit_attributes_regenerate re-derives them for two cells)."""
+    paths = liberty.write(liberty.LIB_CORNERS, tmp_path, JOBS, echo=lambda *a: None, with_qcrit=False)
+    diffs = {p.name: liberty.differences(liberty.without_qcrit(LIBS[c].read_text()), p.read_text())
+             for c, p in zip(liberty.LIB_CORNERS, paths)}
+    assert not any(diffs.values()), "\n".join(f"{k}: {len(d)} lines differ, e.g. {d[:4]}" for k, d in diffs.items() if d)
+
+
+def _qcrit(arg):
+    return liberty.qcrit_attr(*arg, cache=False)
+
+
+@pytest.mark.parametrize("name", ["ogris_cmos_inv_x1", "ogris_nstvb_inv_x1"])
+def test_qcrit_attributes_regenerate(name):
+    """Worst-node Qcrit and LET threshold of a cell, re-derived at every corner, equal the library's."""
+    res = qcrit.pool_map(_qcrit, [(name, c) for c in sorted(LIBS)], JOBS)
+    for c, q in zip(sorted(LIBS), res):
+        b = liberty.block(LIBS[c].read_text(), name)
+        assert q is not None, (name, c)
+        assert f"ogris_qcrit_fc : {q['q']:g} ;" in b and f"ogris_let_th_mev_cm2_mg : {q['let']:g} ;" in b, (c, q, b[:400])
+        assert q["let"] == pytest.approx(qcrit.let_threshold(q["q"]), rel=1e-3)

@@ -1,24 +1,38 @@
 """Liberty (NLDM) views from the project's own ngspice runs on the extracted netlists.
 
-Per corner one library, lib/liberty/ogris_<corner>.lib. Every single-input cell gets, for its
-arc, cell_rise/cell_fall (input 50 % to output 50 %) and rise/fall_transition (output 20-80 %)
-tables over input slew (20-80 %) x load capacitance, measured by ``ogris.sim.bench.measure``
-with a lumped load (no fan-out); input pin capacitance from the charge the input draws; leakage
-per input state. NST-VB cells carry VDD1 as a pg_pin with its corner voltage.
+Per corner one library, lib/liberty/ogris_<kit corner name>.lib (typ_1p20V_25C, slow_1p08V_125C,
+fast_1p32V_m40C). The characterization engine and its conditions are ``ogris.sim.nldm`` (one
+libngspice session per cell and corner, many transients per loaded deck). Per cell:
+
+- delay and transition tables 7x7 over SLEWS_NS x loads(cell): the load index of a cell is
+  LOADS_PF_X1 times its drive, and its tables carry exactly the loads it was simulated at;
+  max_capacitance is the last load index (inside the table);
+- internal_power (pJ per output transition) per arc, leakage per state, pin capacitance rise/fall;
+- latches (cells with a data / enable / output role, see ``roles``): a latch group, the D->Q
+  (combinational, positive_unate) and GATE->Q (rising_edge) arcs, setup_falling / hold_falling
+  4x4 tables over CONSTRAINT_SLEWS_NS, min_pulse_width on the enable, clock : true on it;
+- user attributes ogris_qcrit_fc / ogris_qcrit_node / ogris_let_th_mev_cm2_mg: the worst-node
+  critical charge of ``ogris.sim.qcrit`` at that corner (single-input single-output cells), cached
+  per cell and corner in build/liberty/qcrit/;
+- fill and tap: physical only, dont_use and dont_touch; VDD1 a pg_pin with the corner's VDD1
+  (``ogris.sim.vdd1.vdd1_for``, computed per corner).
 """
+import hashlib
+import json
+import os
 import re
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from .. import cells as registry
-from ..sim import bench, spice
-from . import verilog
+from ..sim import nldm, spice
 
-SLEWS_NS = (0.02, 0.08, 0.32)                  # 20-80 % input slew
-LOADS_PF_X1 = (0.002, 0.008, 0.032)            # times the drive
+SLEWS_NS = (0.01, 0.03, 0.08, 0.16, 0.32, 0.64, 1.28)               # 20-80 % input slews
+LOADS_PF_X1 = (0.001, 0.004, 0.01, 0.02, 0.04, 0.08, 0.15)          # times the drive
+CONSTRAINT_SLEWS_NS = (0.01, 0.08, 0.32, 1.28)
 LIB_CORNERS = ("tt", "ss", "ff")          # the kit's three 1.2 V-family corners
 LIB_NAME = spice.NAMES
-PERIOD = 10e-9                                 # one input pulse period of the bench (s): slow enough for NST-VB at the largest load
+ROLE_PINS = {"data": "D", "enable": "GATE", "output": "Q"}           # a latch's pins by role (default)
+FORMAT = "{:.4g}"                 # 4 significant digits: 0.1 %, far below what the checks resolve
 
 
 def lib_cells():
@@ -30,47 +44,140 @@ def loads(cell):
     return tuple(round(c * max(1, cell.drive), 6) for c in LOADS_PF_X1)
 
 
-def characterize(name, corner):
-    """{'arcs': {(i, o): {key: [[...]]}}, 'cin': {pin: pF}, 'leakage': [(state, nW)]} of one cell."""
-    cell = registry.CELLS[name]
-    out = {"name": name, "corner": corner, "arcs": {}, "cin": {}, "leakage": []}
-    if not cell.devices or not cell.logic:
-        return out
-    net = bench.extracted(name, echo=lambda *a: None)
-    vdd1 = bench.vdd1_for(cell, corner)
-    ins, outs, rows = verilog.truth_table(verilog.model_text(cell))
-    tables = {}
-    for si, slew in enumerate(SLEWS_NS):
-        for li, cl in enumerate(loads(cell)):
-            r = bench.measure(cell, net, corner, None, {"slew": slew * 1e-9, "fanout": 0, "cload": cl * 1e-12,
-                                                        "freq": 1 / PERIOD}, vdd1)
-            for arc, a in r["arcs"].items():
-                t = tables.setdefault(arc, {k: [[0.0] * len(LOADS_PF_X1) for _ in SLEWS_NS] for k in
-                                            ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
-                t["cell_rise"][si][li] = a["delay_rise"] * 1e9
-                t["cell_fall"][si][li] = a["delay_fall"] * 1e9
-                t["rise_transition"][si][li] = a["slew_rise"] * 1e9
-                t["fall_transition"][si][li] = a["slew_fall"] * 1e9
-                if si == 1 and li == 0:
-                    out["cin"][arc.split("->")[0]] = a["c_in"] * 1e12
-            if si == 0 and li == 0:
-                out["leakage"] = [(st["state"], st["power"] * 1e9) for st in r["leakage"]]
-    out["arcs"] = tables
+def roles(cell):
+    """{data, enable, output} pins of a latch (cell.params['roles'] or the default pin names), or {}."""
+    r = cell.params.get("roles") if cell.params else None
+    if r is None and cell.function not in ("lat", "latch"):
+        return {}
+    r = dict(r or ROLE_PINS)
+    names = {p for p, _ in cell.pins}
+    missing = [f"{k}={v}" for k, v in r.items() if v not in names]
+    if missing or set(r) != set(ROLE_PINS):
+        raise ValueError(f"{cell.name}: latch roles {r} do not name its pins ({', '.join(sorted(names))}); "
+                         f"roles needed: {', '.join(ROLE_PINS)}")
+    return r
+
+
+def characterizable(cell):
+    return bool(cell.devices) and (bool(cell.logic) or bool(roles(cell)))
+
+
+def spec_of(cell):
+    from ..sim import bench
+    net = bench.extracted(cell.name, echo=lambda *a: None)
+    ins = tuple(p for p, d in cell.pins if d == "in")
+    outs = tuple(p for p, d in cell.pins if d == "out")
+    return nldm.Spec(cell.name, str(net), ins, outs, cell.logic, roles(cell), cell.has_vdd1)
+
+
+def vdd1_at(corner):
+    from ..sim.vdd1 import vdd1_for
+    return vdd1_for(corner)[0]
+
+
+def _r(v):
+    return float(FORMAT.format(v))
+
+
+def characterize_spec(spec, corner, slews, load_idx, cslews=CONSTRAINT_SLEWS_NS, vdd1=None):
+    """The JSON-able characterization of a Spec at a corner (numbers rounded as written)."""
+    from ..sim import qcrit
+    eng = qcrit.engine()
+    b = nldm.Bench(eng, spec, corner, vdd1)
+    out = {"name": spec.name, "corner": corner, "slews": list(slews), "loads": list(load_idx), "arcs": {},
+           "cin": {}, "leakage": []}
+    if spec.latch:
+        L = nldm.Latch(b, spec.latch)
+        leak = L.leakage()
+        mean = sum(p for _, p in leak) / len(leak)
+        res = nldm.latch_characterize(b, spec.latch, slews, load_idx, cslews, mean)
+        out.update({k: res[k] for k in ("setup", "hold", "mpw", "roles")})
+        out["cslews"] = list(cslews)
+        arcs, cin = res["arcs"], res["cin"]
+    else:
+        states, _ = nldm.states_of(spec)
+        leak = list(zip(states, b.static(states)))
+        mean = sum(p for _, p in leak) / len(leak)
+        arcs, cin = ({}, {}) if not spec.inputs else nldm.comb_characterize(b, spec, slews, load_idx, mean)
+    out["leakage"] = [(st, _r(p * 1e9)) for st, p in leak]
+    for k, a in arcs.items():
+        out["arcs"][k] = {"inv": a["inv"], "type": a.get("type", "combinational"),
+                          **{f"{q}_{e}": [[_r(v) for v in row] for row in nldm.tables(a["grid"], q, e)]
+                             for q in ("delay", "transition", "energy") for e in ("rise", "fall")}}
+    out["cin"] = {p: [_r(c) for c in v] for p, v in cin.items()}
+    for k in ("setup", "hold"):
+        if k in out:
+            out[k] = {e: [[_r(v) for v in row] for row in t] for e, t in out[k].items()}
+    if "mpw" in out:
+        out["mpw"] = [_r(v) for v in out["mpw"]]
+    out["sims"] = b.sims
     return out
 
 
+def _sha(*parts):
+    h = hashlib.sha256()
+    for p in parts:
+        h.update(str(p).encode())
+    return h.hexdigest()[:16]
+
+
+def qcrit_attr(name, corner, cache=True):
+    """{'q': fC, 'node', 'state', 'let'} of the worst node (cached in build/liberty/qcrit/), or None when
+    the charge study does not apply (not one input and one output) or nothing flips below Q_max."""
+    from ..build import BUILD
+    from ..sim import qcrit
+    cell = registry.CELLS[name]
+    if [d for _, d in cell.pins].count("in") != 1 or [d for _, d in cell.pins].count("out") != 1 or roles(cell):
+        return None
+    net = qcrit.extracted_path(cell)
+    key = _sha(Path(net).read_text(), corner, qcrit.Q_MAX, qcrit.TOL, qcrit.Pulse(), qcrit.RECEIVER)
+    f = BUILD / "liberty" / "qcrit" / f"{name}_{corner}_{key}.json"
+    if cache and f.exists():
+        return json.loads(f.read_text())
+    tasks, nl, _ = qcrit.strikes(cell, corner)
+    res = []
+    for t in tasks:
+        for r in qcrit.solve(t):
+            res.append(qcrit.to_result(name, corner, t.label, nl.nets[t.label], r))
+    w = qcrit.worst(res)
+    val = None if w is None else {"q": round(w.q, 2), "node": w.node, "state": w.state,
+                                  "let": round(qcrit.let_threshold(w.q), 3)}
+    f.parent.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(val))
+    tmp.replace(f)
+    return val
+
+
+def characterize(name, corner, vdd1=None, with_qcrit=True):
+    cell = registry.CELLS[name]
+    if not characterizable(cell):
+        return {"name": name, "corner": corner, "arcs": {}, "cin": {}, "leakage": []}
+    spec = spec_of(cell)
+    out = characterize_spec(spec, corner, SLEWS_NS, loads(cell), vdd1=vdd1)
+    out["qcrit"] = qcrit_attr(name, corner) if with_qcrit else None
+    return out
+
+
+# ----------------------------------------------------------------------------- writing
 def _num(v):
-    return f"{v:.4g}"
+    return FORMAT.format(v)
 
 
-def _table(key, rows, cell):
-    """One NLDM table with the indices it was simulated at: the template's slews and the
-    cell's own loads (loads scale with the drive, so each table states its load index)."""
-    body = ", \\\n          ".join('"' + ", ".join(_num(v) for v in row) + '"' for row in rows)
-    return [f"        {key} (ogris_slew_load) {{",
-            f'          index_1 ("{", ".join(_num(v) for v in SLEWS_NS)}") ;',
-            f'          index_2 ("{", ".join(_num(v) for v in loads(cell))}") ;',
-            f"          values ({body}) ;", "        }"]
+def _idx(vals):
+    return '"' + ", ".join(_num(v) for v in vals) + '"'
+
+
+def _values(rows):
+    return ", \\\n            ".join('"' + ", ".join(_num(v) for v in row) + '"' for row in rows)
+
+
+def _table(key, template, rows, i1, i2=None, ind="        "):
+    L = [f"{ind}{key} ({template}) {{", f"{ind}  index_1 ({_idx(i1)}) ;"]
+    if i2 is not None:
+        L.append(f"{ind}  index_2 ({_idx(i2)}) ;")
+    body = _values(rows) if i2 is not None else _values([rows])
+    return L + [f"{ind}  values ({body}) ;", f"{ind}}}"]
 
 
 def _when(state):
@@ -84,67 +191,130 @@ def _function(cell, pin):
     return {"1'b1": "1", "1'b0": "0"}.get(expr, expr.replace("~", "!"))
 
 
-def library(corner, results):
+def header(name, corner, vdd1=None):
     lib, vdd, temp = spice.corner(corner)
-    name = f"ogris_{LIB_NAME[corner]}"
-    L = [f"library ({name}) {{", '  delay_model : table_lookup ;', '  time_unit : "1ns" ;',
+    L = [f"library ({name}) {{", "  delay_model : table_lookup ;", '  time_unit : "1ns" ;',
          '  voltage_unit : "1V" ;', '  current_unit : "1mA" ;', '  leakage_power_unit : "1nW" ;',
-         '  capacitive_load_unit (1, pf) ;', '  pulling_resistance_unit : "1kohm" ;',
-         f"  nom_process : 1 ;", f"  nom_voltage : {vdd:g} ;", f"  nom_temperature : {temp:g} ;",
+         "  capacitive_load_unit (1, pf) ;", '  pulling_resistance_unit : "1kohm" ;',
+         "  nom_process : 1 ;", f"  nom_voltage : {vdd:g} ;", f"  nom_temperature : {temp:g} ;",
          "  slew_lower_threshold_pct_rise : 20 ;", "  slew_upper_threshold_pct_rise : 80 ;",
          "  slew_lower_threshold_pct_fall : 20 ;", "  slew_upper_threshold_pct_fall : 80 ;",
          "  input_threshold_pct_rise : 50 ;", "  input_threshold_pct_fall : 50 ;",
          "  output_threshold_pct_rise : 50 ;", "  output_threshold_pct_fall : 50 ;",
-         "  slew_derate_from_library : 1 ;", "  default_max_transition : 1.5 ;",
-         f"  operating_conditions ({LIB_NAME[corner]}) {{", f"    process : 1 ;", f"    voltage : {vdd:g} ;",
+         "  slew_derate_from_library : 1 ;", f"  default_max_transition : {SLEWS_NS[-1]:g} ;",
+         f"  operating_conditions ({LIB_NAME[corner]}) {{", "    process : 1 ;", f"    voltage : {vdd:g} ;",
          f"    temperature : {temp:g} ;", "  }", f"  default_operating_conditions : {LIB_NAME[corner]} ;",
          f"  voltage_map (VDD, {vdd:g}) ;", "  voltage_map (VSS, 0) ;"]
-    v1 = bench.vdd1_for(registry.CELLS["ogris_nstvb_inv_x1"], corner) if "ogris_nstvb_inv_x1" in registry.CELLS else None
-    if v1:
-        L.append(f"  voltage_map (VDD1, {v1:.4g}) ;")
-    L += ["  lu_table_template (ogris_slew_load) {", "    variable_1 : input_net_transition ;",
+    if vdd1:
+        L.append(f"  voltage_map (VDD1, {vdd1:.4g}) ;")
+    L += ["  define (ogris_qcrit_fc, cell, float) ;", "  define (ogris_qcrit_node, cell, string) ;",
+          "  define (ogris_let_th_mev_cm2_mg, cell, float) ;",
+          "  lu_table_template (ogris_delay) {", "    variable_1 : input_net_transition ;",
           "    variable_2 : total_output_net_capacitance ;",
-          f'    index_1 ("{", ".join(_num(s) for s in SLEWS_NS)}") ;',
-          f'    index_2 ("{", ".join(_num(c) for c in LOADS_PF_X1)}") ;', "  }"]
-    from ..build import gds_path
-    from ..verify import pex
-    for res in results:
-        cell = registry.CELLS[res["name"]]
-        area = pex.area(gds_path(cell.name), cell.name)
-        L += [f"  cell ({cell.name}) {{", f"    area : {area:.4f} ;"]
-        if cell.function == "tap":
-            L.append("    is_physical_only : true ;")
-        if cell.function == "fill":
-            L += ["    is_physical_only : true ;", "    dont_touch : true ;"]
-        for pg, kind in (("VDD", "primary_power"), ("VSS", "primary_ground"), ("VDD1", "primary_power")):
-            if any(p == pg for p, _ in cell.pins):
-                L += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg} ;", f"      pg_type : {kind} ;", "    }"]
-        if res["leakage"]:
-            mean = sum(p for _, p in res["leakage"]) / len(res["leakage"])
-            L.append(f"    cell_leakage_power : {_num(mean)} ;")
-            for st, p in res["leakage"]:
-                L += ["    leakage_power () {", f'      when : "{_when(st)}" ;', f"      value : {_num(p)} ;", "    }"]
-        for pin, d in cell.pins:
-            if pin in ("VDD", "VSS", "VDD1"):
-                continue
-            L.append(f"    pin ({pin}) {{")
-            if d == "in":
-                L += ["      direction : input ;", f"      capacitance : {_num(res['cin'].get(pin, 0.0))} ;"]
-            else:
-                L += ["      direction : output ;", f'      function : "{_function(cell, pin)}" ;',
-                      f"      max_capacitance : {_num(loads(cell)[-1])} ;"]
-                for arc, t in res["arcs"].items():
-                    i, o = arc.split("->")
-                    if o != pin:
-                        continue
-                    sense = "negative_unate" if "~" in _function(cell, pin).replace("!", "~") else "positive_unate"
-                    L += ["      timing () {", f'        related_pin : "{i}" ;', f"        timing_sense : {sense} ;"]
-                    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                        rows = [[v for v in row] for row in t[key]]
-                        L += _table(key, rows, cell)
+          f"    index_1 ({_idx(SLEWS_NS)}) ;", f"    index_2 ({_idx(LOADS_PF_X1)}) ;", "  }",
+          "  power_lut_template (ogris_power) {", "    variable_1 : input_transition_time ;",
+          "    variable_2 : total_output_net_capacitance ;",
+          f"    index_1 ({_idx(SLEWS_NS)}) ;", f"    index_2 ({_idx(LOADS_PF_X1)}) ;", "  }",
+          "  lu_table_template (ogris_constraint) {", "    variable_1 : constrained_pin_transition ;",
+          "    variable_2 : related_pin_transition ;", f"    index_1 ({_idx(CONSTRAINT_SLEWS_NS)}) ;",
+          f"    index_2 ({_idx(CONSTRAINT_SLEWS_NS)}) ;", "  }",
+          "  lu_table_template (ogris_mpw) {", "    variable_1 : related_pin_transition ;",
+          f"    index_1 ({_idx(CONSTRAINT_SLEWS_NS)}) ;", "  }"]
+    return L
+
+
+def _arc_tables(res, arc):
+    t = res["arcs"][arc]
+    s, c = res["slews"], res["loads"]
+    L = []
+    for key, q, e in (("cell_rise", "delay", "rise"), ("rise_transition", "transition", "rise"),
+                      ("cell_fall", "delay", "fall"), ("fall_transition", "transition", "fall")):
+        L += _table(key, "ogris_delay", t[f"{q}_{e}"], s, c)
+    return L
+
+
+def cell_text(cell, res, area):
+    L = [f"  cell ({cell.name}) {{", f"    area : {area:.4f} ;"]
+    if cell.function in ("fill", "tap"):
+        L += ["    is_physical_only : true ;", "    dont_use : true ;", "    dont_touch : true ;"]
+    q = res.get("qcrit")
+    if q:
+        L += [f"    ogris_qcrit_fc : {q['q']:g} ;", f'    ogris_qcrit_node : "{q["node"]} {q["state"]}" ;',
+              f"    ogris_let_th_mev_cm2_mg : {q['let']:g} ;"]
+    for pg, kind in (("VDD", "primary_power"), ("VSS", "primary_ground"), ("VDD1", "primary_power")):
+        if any(p == pg for p, _ in cell.pins):
+            L += [f"    pg_pin ({pg}) {{", f"      voltage_name : {pg} ;", f"      pg_type : {kind} ;", "    }"]
+    if res["leakage"]:
+        mean = sum(p for _, p in res["leakage"]) / len(res["leakage"])
+        L.append(f"    cell_leakage_power : {_num(mean)} ;")
+        for st, p in res["leakage"]:
+            L += ["    leakage_power () {", f'      when : "{_when(st)}" ;', f"      value : {_num(p)} ;", "    }"]
+    rl = res.get("roles") or {}
+    for pin, d in cell.pins:
+        if pin in ("VDD", "VSS", "VDD1"):
+            continue
+        L.append(f"    pin ({pin}) {{")
+        if d == "in":
+            cr, cf = res["cin"].get(pin, (0.0, 0.0))
+            L += ["      direction : input ;", f"      capacitance : {_num((cr + cf) / 2)} ;",
+                  f"      rise_capacitance : {_num(cr)} ;", f"      fall_capacitance : {_num(cf)} ;"]
+            if rl and pin == rl["enable"]:
+                L += ["      clock : true ;", "      timing () {", f'        related_pin : "{pin}" ;',
+                      "        timing_type : min_pulse_width ;"]
+                L += _table("rise_constraint", "ogris_mpw", res["mpw"], res["cslews"], ind="        ")
+                L.append("      }")
+            if rl and pin == rl["data"]:
+                for kind in ("setup", "hold"):
+                    L += ["      timing () {", f'        related_pin : "{rl["enable"]}" ;',
+                          f"        timing_type : {kind}_falling ;"]
+                    for e in ("rise", "fall"):
+                        L += _table(f"{e}_constraint", "ogris_constraint", res[kind][e], res["cslews"],
+                                    res["cslews"])
                     L.append("      }")
-            L.append("    }")
-        L.append("  }")
+        else:
+            L += ["      direction : output ;"]
+            if rl:
+                L.append('      function : "IQ" ;')
+            else:
+                L.append(f'      function : "{_function(cell, pin)}" ;')
+            if res["arcs"]:
+                L.append(f"      max_capacitance : {_num(res['loads'][-1])} ;")
+            for arc, t in res["arcs"].items():
+                i, o = arc.split("->")
+                if o != pin:
+                    continue
+                sense = "negative_unate" if t["inv"] else "positive_unate"
+                L += ["      timing () {", f'        related_pin : "{i}" ;']
+                if t["type"] == "rising_edge":
+                    L += ["        timing_sense : non_unate ;", "        timing_type : rising_edge ;"]
+                else:
+                    L += [f"        timing_sense : {sense} ;", "        timing_type : combinational ;"]
+                L += _arc_tables(res, arc) + ["      }"]
+            for arc, t in res["arcs"].items():
+                i, o = arc.split("->")
+                if o != pin:
+                    continue
+                L += ["      internal_power () {", f'        related_pin : "{i}" ;']
+                L += _table("rise_power", "ogris_power", t["energy_rise"], res["slews"], res["loads"])
+                L += _table("fall_power", "ogris_power", t["energy_fall"], res["slews"], res["loads"])
+                L.append("      }")
+        L.append("    }")
+    if rl:
+        L += ["    latch (IQ, IQN) {", f'      data_in : "{rl["data"]}" ;', f'      enable : "{rl["enable"]}" ;', "    }"]
+    L.append("  }")
+    return L
+
+
+def library(corner, results, vdd1=None, areas=None):
+    """Text of a corner's library; `areas` {cell: um2} (default: from the built GDS)."""
+    name = f"ogris_{LIB_NAME[corner]}"
+    L = header(name, corner, vdd1)
+    if areas is None:
+        from ..build import gds_path
+        from ..verify import pex
+        areas = {r["name"]: pex.area(gds_path(r["name"]), r["name"]) for r in results}
+    for res in results:
+        L += cell_text(registry.CELLS[res["name"]], res, areas[res["name"]])
     L += ["}", ""]
     return "\n".join(L)
 
@@ -153,70 +323,154 @@ def _job(arg):
     return characterize(*arg)
 
 
-def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None):
+def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None, echo=print, with_qcrit=True):
     from ..build import ROOT
-    import os
+    from ..sim import bench, qcrit
     outdir = Path(outdir or ROOT / "lib" / "liberty")
     outdir.mkdir(parents=True, exist_ok=True)
     names = names or lib_cells()
-    jobs = jobs or max(1, len(os.sched_getaffinity(0)))
     for n in names:                       # extract first, one at a time (kpex is heavy)
-        if registry.CELLS[n].devices and registry.CELLS[n].logic:
+        if characterizable(registry.CELLS[n]):
             bench.extracted(n, echo=lambda *a: None)
+    v1 = {c: vdd1_at(c) if any(registry.CELLS[n].has_vdd1 for n in names) else None for c in corners}
+    tasks = [(n, c, v1[c], with_qcrit) for c in corners for n in names]
+    # the slowest cells first, so that the pool's last tasks are short
+    order = sorted(range(len(tasks)), key=lambda k: (not roles(registry.CELLS[tasks[k][0]]),
+                                                     -registry.CELLS[tasks[k][0]].drive))
+    res = qcrit.pool_map(_job, [tasks[k] for k in order], jobs)
+    byk = {tasks[k][:2]: r for k, r in zip(order, res)}
     paths = []
     for corner in corners:
-        with ProcessPoolExecutor(max_workers=jobs) as ex:
-            results = list(ex.map(_job, [(n, corner) for n in names]))
+        text = library(corner, [byk[(n, corner)] for n in names], v1[corner])
         p = outdir / f"ogris_{LIB_NAME[corner]}.lib"
         tmp = p.with_suffix(".lib.tmp")
-        tmp.write_text(library(corner, results))
+        tmp.write_text(text)
         tmp.replace(p)
         paths.append(p)
     return paths
 
 
-def _block(lib_text, cell):
+# ----------------------------------------------------------------------------- reading back, checking
+def block(lib_text, cell):
     start = lib_text.index(f"cell ({cell})")
     end = lib_text.find("\n  cell (", start + 1)
     return lib_text[start:end if end > 0 else None]
 
 
-def _group(lib_text, cell, key):
-    m = re.search(rf"{key} \(ogris_slew_load\) \{{([^}}]*)\}}", _block(lib_text, cell))
+def _group(lib_text, cell, key, related=None):
+    b = block(lib_text, cell)
+    if related:
+        k = b.index(f'related_pin : "{related}"')
+        b = b[k:]
+    m = re.search(rf"\b{key} \((\w+)\) \{{([^}}]*)\}}", b)
     if not m:
         raise ValueError(f"no {key} table for {cell}")
-    return m.group(1)
+    return m.group(2)
 
 
-def table(lib_text, cell, key):
-    """The values of table `key` (cell_rise, cell_fall, ...) of a cell's first arc, as rows (ns)."""
-    m = re.search(r"values \(([^;]+)\) ;", _group(lib_text, cell, key))
+def table(lib_text, cell, key, related=None):
+    """The values of table `key` (cell_rise, cell_fall, ...) of a cell's first arc, as rows."""
+    m = re.search(r"values \(([^;]+)\) ;", _group(lib_text, cell, key, related))
     return [[float(v) for v in row.split(",")] for row in re.findall(r'"([^"]+)"', m.group(1))]
 
 
-def table_index(lib_text, cell, key):
+def table_index(lib_text, cell, key, related=None):
     """(index_1, index_2) of table `key` of a cell's first arc: slews (ns) and loads (pF)."""
-    g = _group(lib_text, cell, key)
+    g = _group(lib_text, cell, key, related)
     return tuple([float(v) for v in re.search(rf'index_{k} \("([^"]+)"\)', g).group(1).split(",")]
                  for k in (1, 2))
 
 
-def recheck(lib_path, name, corner, si=1, li=1, tol=0.10):
-    """Re-simulate one point of a cell's arc and compare with its tables: problems, one line each."""
+def resimulate(arg):
+    """Re-simulate one point (si, li) of the first arc of a cell at the slew and load the library
+    states for it. Returns (name, corner, [(key, table value, simulated value)])."""
+    lib_path, name, corner, si, li = arg
     cell = registry.CELLS[name]
     text = Path(lib_path).read_text()
-    net = bench.extracted(name, echo=lambda *a: None)
-    # simulate at the slew and load the library states for this point, so that a table labelled
-    # with loads other than those simulated fails as surely as a wrong value
-    slews, cloads = table_index(text, name, "cell_rise")
-    r = bench.measure(cell, net, corner, None, {"slew": slews[si] * 1e-9, "fanout": 0,
-                                                "cload": cloads[li] * 1e-12, "freq": 1 / PERIOD},
-                      bench.vdd1_for(cell, corner))
-    a = next(iter(r["arcs"].values()))
-    problems = []
-    for key, sim in (("cell_rise", a["delay_rise"]), ("cell_fall", a["delay_fall"]),
-                     ("rise_transition", a["slew_rise"]), ("fall_transition", a["slew_fall"])):
-        lib_v = table(text, name, key)[si][li]
-        if abs(lib_v - sim * 1e9) > tol * abs(sim * 1e9):
-            problems.append(f"{name} {key}: table {lib_v:.4g} ns, re-simulated {sim * 1e9:.4g} ns")
-    return problems
+    spec = spec_of(cell)
+    slews, cl = table_index(text, name, "cell_rise")
+    v1 = None
+    m = re.search(r"voltage_map \(VDD1, ([\d.]+)\)", text)
+    if m and cell.has_vdd1:
+        v1 = float(m.group(1))
+    from ..sim import qcrit
+    b = nldm.Bench(qcrit.engine(), spec, corner, v1)
+    rl = roles(cell)
+    if rl:
+        r = nldm.Latch(b, rl).d_to_q(slews[si], cl[li])
+        related = rl["data"]
+    else:
+        arc = nldm.comb_arcs(spec)[0]
+        r = nldm.comb_point(b, arc, slews[si], cl[li])
+        related = arc[0]
+    out = []
+    for key, e, q in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+                      ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
+        out.append((key, table(text, name, key, related)[si][li], r[e][q] * 1e9))
+    return name, corner, out
+
+
+def recheck(lib_path, name, corner, si=3, li=3, tol=0.10):
+    """Problems (one line each) of one re-simulated point against its table (in a worker process)."""
+    from ..sim import qcrit
+    (_, _, pts), = qcrit.pool_map(resimulate, [(str(lib_path), name, corner, si, li)], 1)
+    return [f"{name} {corner} {k}: table {t:.4g} ns, re-simulated {s:.4g} ns"
+            for k, t, s in pts if abs(t - s) > tol * abs(s)]
+
+
+QCRIT_ATTRS = ("ogris_qcrit_fc :", "ogris_qcrit_node :", "ogris_let_th_mev_cm2_mg :")
+
+
+def without_qcrit(text):
+    """The library text without the per-cell charge-study attribute lines."""
+    return "\n".join(l for l in text.splitlines() if not l.strip().startswith(QCRIT_ATTRS))
+
+
+def differences(a, b):
+    """Lines that differ between two library texts (dates are not written, so byte for byte)."""
+    import difflib
+    return [l for l in difflib.unified_diff(a.splitlines(), b.splitlines(), lineterm="", n=0)
+            if l[:1] in "+-" and l[:3] not in ("+++", "---")]
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    import time
+    from ..build import ROOT
+    ap = argparse.ArgumentParser(prog="python -m ogris.views.liberty",
+                                 description="regenerate the Liberty libraries (and compare with the committed ones)")
+    ap.add_argument("--corners", default=",".join(LIB_NAME[c] for c in LIB_CORNERS))
+    ap.add_argument("-j", "--jobs", type=int, default=None)
+    ap.add_argument("--out", default=None, help="output folder (default lib/liberty)")
+    ap.add_argument("--check", action="store_true",
+                    help="write into --out and compare with lib/liberty; exit 1 on any difference")
+    a = ap.parse_args(argv)
+    try:
+        corners = tuple(spice.canonical(c.strip()) for c in a.corners.split(",") if c.strip())
+    except ValueError as e:
+        print(e, file=sys.stderr)
+        return 2
+    if a.check and not a.out:
+        print("--check needs --out (a folder other than lib/liberty)", file=sys.stderr)
+        return 2
+    t0 = time.time()
+    paths = write(corners, a.out, a.jobs)
+    print(f"{len(paths)} libraries in {time.time() - t0:.0f} s")
+    bad = 0
+    for p in paths:
+        if a.check:
+            ref = ROOT / "lib" / "liberty" / p.name
+            d = differences(ref.read_text(), p.read_text()) if ref.exists() else [f"missing {ref}"]
+            bad += bool(d)
+            print(f"{p.name}: {'identical to the committed file' if not d else f'{len(d)} lines differ'}")
+            for l in d[:20]:
+                print("  " + l)
+        else:
+            print(f"wrote {p}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())
