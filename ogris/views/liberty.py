@@ -310,9 +310,9 @@ def library(corner, results, vdd1=None, areas=None):
     name = f"ogris_{LIB_NAME[corner]}"
     L = header(name, corner, vdd1)
     if areas is None:
-        from ..build import gds_path
+        from ..sim import bench
         from ..verify import pex
-        areas = {r["name"]: pex.area(gds_path(r["name"]), r["name"]) for r in results}
+        areas = {r["name"]: pex.area(bench.gds_for(r["name"])[0], r["name"]) for r in results}
     for res in results:
         L += cell_text(registry.CELLS[res["name"]], res, areas[res["name"]])
     L += ["}", ""]
@@ -320,7 +320,23 @@ def library(corner, results, vdd1=None, areas=None):
 
 
 def _job(arg):
-    return characterize(*arg)
+    """characterize(), cached in build/liberty/char/ under a hash of the netlist, the corner, the
+    indices, VDD1 and the engine's source (a failed run loses nothing already characterized)."""
+    from ..build import BUILD
+    name, corner, vdd1, with_q = arg
+    cell = registry.CELLS[name]
+    net = spec_of(cell).netlist if characterizable(cell) else ""
+    key = _sha(net and Path(net).read_text(), corner, SLEWS_NS, loads(cell), CONSTRAINT_SLEWS_NS, vdd1, with_q,
+               Path(nldm.__file__).read_text(), Path(__file__).read_text(), FORMAT)
+    f = BUILD / "liberty" / "char" / f"{name}_{corner}_{key}.json"
+    if f.exists():
+        return json.loads(f.read_text())
+    res = characterize(name, corner, vdd1, with_q)
+    f.parent.mkdir(parents=True, exist_ok=True)
+    tmp = f.with_suffix(f".tmp{os.getpid()}")
+    tmp.write_text(json.dumps(res))
+    tmp.replace(f)
+    return json.loads(f.read_text())
 
 
 def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None, echo=print, with_qcrit=True):

@@ -120,11 +120,23 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
-- Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C): NLDM tables over input slew 0.02/0.08/0.32 ns (20-80 %)
-  x load (2/8/32 fF times the drive) from ngspice on the extracted netlists, lumped load, input
-  capacitance from the charge the input draws, leakage per state. OpenSTA reads them; CI
-  re-simulates one point of every cell's arc (within 10 %). Regenerating them takes about 6
-  minutes on 8 cores, so CI does not regenerate the whole libraries.
+- Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; issue 13):
+  `ogris/sim/nldm.py` characterizes the extracted netlists in one libngspice session per cell and
+  corner (its docstring states every condition); `ogris/views/liberty.py` writes 7x7 delay,
+  transition and internal-power tables over input slew 0.01-1.28 ns (20-80 %) x load 1-150 fF
+  times the drive (each cell's tables carry the loads it was simulated at; max_capacitance is the
+  last), leakage per state, rise/fall pin capacitance, VDD1 as a pg_pin at the corner's VDD1, fill
+  and tap physical-only with dont_use/dont_touch, and per cell the worst-node Qcrit and LET
+  threshold (`ogris_qcrit_fc`, `ogris_qcrit_node`, `ogris_let_th_mev_cm2_mg`; cached in
+  build/liberty/qcrit). Latches are characterized from pin roles (data D, enable GATE, output Q;
+  `liberty.roles`): latch group, D->Q and GATE->Q arcs, setup/hold_falling, min_pulse_width, as
+  the kit's sg13g2_dlhq_1 (proved on that cell: `tests/test_10_liberty.py`). Regenerate with
+  `python -m ogris.views.liberty [-j N] [--out DIR --check]`; timing: `bench/liberty_bench.py`;
+  calibration against the kit's Liberty: `bench/liberty_calibration.py`,
+  `reports/liberty-calibration.md`. CI regenerates the tables of every cell at the three corners
+  and compares them byte for byte with the committed files (the Qcrit attributes are re-derived
+  for two cells), re-simulates one point of every arc at every corner, and plants a halved delay
+  and a wrong load index.
 - Hardened buffers and clock buffers (issue 11): a small CMOS stage 1 (A -> n1) and the family's
   inverter as the output stage (n1 -> X; the output pin is X on every buffer, as on the kit's); the clock buffers' stage-1 P/N widths balance the
   rise and fall delays (`tools/clkbuf_balance.py`). Why, sizes and measurements:
