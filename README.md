@@ -152,11 +152,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Sizing study of the inverters (issue 10, in progress): `bench/size_inv.py` generates, extracts
   and strikes a grid of ST and NST-VB sizings per drive and picks the smallest area that keeps
   CMOS < ST < NST-VB (5 % steps, tt and ss); `reports/sizing-inv.md`. The cells are not yet
-  rebuilt at its choices.
+  rebuilt at its choices. A second study (NST-VB per-finger widths up to 900 nm) is on branch
+  `sizing` and has not landed (its resized NST-VB buffers x2/x4 fail the functional check).
 - Block (issue 14): `make block` places and routes every logic cell and tie cell with fill cells,
   VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; planted VDD1
   short/open fail its LVS (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
-  The latch chain (`LATCHES=1`) waits for the latch cells.
+  The latch chain (`make block LATCHES=1`, 36 latches of the three topologies) is written but has
+  not yet been run through the flow with the latches' Liberty.
 - Latch benches and charge study (issue 12): `ogris/sim/latch.py` (function against the Verilog model
   under Icarus, with the D/GATE-swap fault; D->Q, GATE->Q, setup/hold/minimum GATE pulse by
   bisection, power, leakage per stored state); the charge study takes latches from their data
@@ -169,8 +171,9 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   inverters are inside; Q is buffered. One generator (`ogris/layout/latch.py`) places blocks on the
   row template and joins nets on Metal2 levels; the NST-VB latch uses the NST-VB core on its left,
   its VDD1 Metal2 bar stops 0.43 um short of each cell edge (clear of the rails' Metal2). Topology,
-  sizes, net names and what is inferred: `cells/<latch>/README.md`. No Liberty for latches yet
-  (`liberty.lib_cells()` leaves `Cell.sequential` cells out).
+  sizes, net names and what is inferred: `cells/<latch>/README.md`. Their Liberty entries come
+  from pin roles (latch group, D->Q, GATE->Q, setup/hold_falling, min_pulse_width); the Qcrit
+  attributes are not yet written for latches (see `reports/qcrit-lat.md` for their charge study).
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
 and `ny` (a net `y` would merge with the output pin `Y`); `ogris qcrit --node x|y` takes the
