@@ -56,8 +56,10 @@ def test_opensta_reads_library_without_warning(tmp_path, corner):
         assert f"cell ({n})" in text, f"{n} missing from {LIBS[corner].name}: run `ogris lib`"
     v = tmp_path / "chain.v"
     v.write_text(_chain(TIMED))
+    # the chain ends at a latch's D (transparent while clk is high): at ss the 38 cells before it
+    # take 10.9 ns, more than the 10 ns a 20 ns clock lets it borrow, so the clock is 40 ns
     out = _sta(tmp_path, f"read_liberty {LIBS[corner]}\nread_verilog {v}\nlink_design chain\n"
-                         "create_clock -name clk -period 20 [get_ports clk]\n"
+                         "create_clock -name clk -period 40 [get_ports clk]\n"
                          "set_input_delay 0 -clock clk [get_ports a]\n"
                          "set_output_delay 0 -clock clk [all_outputs]\nreport_checks -digits 4\n")
     assert not re.search(r"warning|error", out, re.I), out
