@@ -93,3 +93,18 @@ its latch arcs and CTS its sinks. Not verified yet.
 
 - Clock-tree skew/insertion delay and latch setup/hold: need the latches.
 - Hybrid row pattern with kit cells (beyond).
+
+## Latch chain on main (after the latches and their Liberty landed, 2026-12-16)
+
+`make block LATCHES=1` on main (6 cores, `taskset -c 2-7`, quiet machine), one run:
+
+```
+block ogris_demo: 90 cells (41 masters + 1026 fill), area 4405.36 um2, util 31.80 %, WNS setup/hold typ 0.000/1.145 ns, slow 0.000/1.233 ns, max slew/cap violations typ 0 slow 0, clock skew n/a (no clock sinks), power grid VDD OK VSS OK VDD1 OK, DRC 0, LVS match, wall 237 s (flow 114, DRC 98, LVS 17)
+```
+
+36 latches (12 `ogris_cmos_lat_x1`, 12 `ogris_st_lat_x1`, 12 `ogris_nstvb_lat_x1`), kit DRC 0 and
+kit LVS match on the merged GDS. Not yet understood, so not claimed: the setup WNS of exactly 0.000
+at both corners (latch time borrowing is the likely reading) and the summary's "no clock sinks"
+although the latches' GATE pins are clocked and the flow placed 7 `ogris_cmos_clkbuf_x8`; the
+skew and insertion delay are therefore not reported yet. `make block` without `LATCHES=1` (CI's
+test) is unchanged.
