@@ -200,8 +200,8 @@ def _dlhq(arg):
     return liberty.characterize_spec(spec, "tt", (0.03, 0.32), (0.002, 0.02), (0.03, 0.32))
 
 
-# CI regenerates one corner whole: all three take about 35 min on 2 cores (measured with
-# bench/liberty_bench.py -j 2 under taskset -c 0,1), which CI's 45 min cannot hold beside the rest;
+# CI regenerates one corner whole: all three would take about 35 min on 2 cores (estimated: a run of
+# bench/liberty_bench.py -j 2 under taskset -c 0,1 did 44 of 138 tasks in 16 min), too much for CI;
 # the other corners are checked by test_one_arc_per_cell_resimulates_within_10_percent.
 REGEN_CORNERS = tuple(c for c in liberty.LIB_CORNERS if c == "tt")      # typ_1p20V_25C
 

@@ -141,7 +141,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   calibration against the kit's Liberty: `bench/liberty_calibration.py`,
   `reports/liberty-calibration.md`. CI regenerates the tables of every cell at typ_1p20V_25C
   and compares them byte for byte with the committed file (the Qcrit attributes are re-derived
-  for two cells; all three corners take about 35 min on 2 cores, more than CI can hold), re-simulates one point of every arc at every corner, and plants a halved delay
+  for two cells; all three corners would take about 35 min on 2 cores, estimated from a partial run), re-simulates one point of every arc at every corner, and plants a halved delay
   and a wrong load index.
 - Hardened buffers and clock buffers (issue 11): a small CMOS stage 1 (A -> n1) and the family's
   inverter as the output stage (n1 -> X; the output pin is X on every buffer, as on the kit's); the clock buffers' stage-1 P/N widths balance the
