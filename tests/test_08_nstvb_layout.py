@@ -79,15 +79,6 @@ def _vdd1_clear_of_rails(cv, y0, y1):
     return (m2 & outside).is_empty()
 
 
-def _vdd1_clear_of_rails(cv, y0, y1):
-    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear)."""
-    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    m2 = _region(cv, "Metal2.drawing")
-    outside = kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, -H, tech.VDD1_M2_X + hw, y0)) + \
-        kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, y1, tech.VDD1_M2_X + hw, 2 * H))
-    return (m2 & outside).is_empty()
-
-
 def test_vdd1_track(drawn):
     name, cv = drawn
     m2 = _region(cv, "Metal2.drawing")
