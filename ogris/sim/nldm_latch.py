@@ -62,13 +62,13 @@ class Latch:
     def _q(self, w):
         return w["time"], w[f"v({net(self.q)})"]
 
-    def d_to_q(self, slew_ns, load_pf, near=None, leak=0.0):
+    def d_to_q(self, slew_ns, load_pf, near=None):
         """Transparent latch (G high): the D -> Q arc, positive unate."""
         b = self.b
         b.set_input(self.g, [(0, b.vdd), (1, b.vdd)])
-        return comb_point(b, (self.d, {}, self.q, False), slew_ns, load_pf, near, leak)
+        return comb_point(b, (self.d, {}, self.q, False), slew_ns, load_pf, near)
 
-    def g_to_q(self, slew_ns, load_pf, near=None, leak=0.0):
+    def g_to_q(self, slew_ns, load_pf, near=None):
         """G rising opens the latch on a D that differs from Q: Q rises (D=1) and falls (D=0). Each
         is a transient of its own from the DC state G=1, D=Q: G falls and D changes (fast ramps,
         GAP apart), then G rises at the measured slew (measured_edge)."""
@@ -81,7 +81,7 @@ class Latch:
         for new, e in ((1, "rise"), (0, "fall")):
             b.set_input(self.d, self._pwl([(td1, self.fast, new)], 1 - new))
             out[e] = measured_edge(b, self.g, self.q, True, bool(new), slew_ns, load_pf, tgr,
-                                   lead=[(0, v), (tg1, v), (tg1 + self.fast, 0)], leak=leak, est=est(e))
+                                   lead=[(0, v), (tg1, v), (tg1 + self.fast, 0)], est=est(e))
         return {"rise": out["rise"], "fall": out["fall"], "cin_r": out["rise"]["q_in"]}
 
     def cin_fall(self, slew_ns):
@@ -128,29 +128,37 @@ class Latch:
                            both=True)
         return -lo * 1e9, hi * 1e9
 
-    def _writes(self, g_slew, width):
-        """Does a G pulse 50 %-to-50 % `width` wide write 1 into Q (from the DC state G=1, D=Q=0: G
-        falls, D rises, GAP apart, then the pulse; Q read 1 ns after the pulse has ended)? Pulses
-        shorter than their ramp are triangles of the same slopes."""
+    def _writes(self, g_slew, width, new):
+        """Does a G pulse 50 %-to-50 % `width` wide write `new` (0/1) into Q? From the DC state G=1,
+        D=Q=1-new: G falls, D changes to `new`, GAP apart, then the pulse; Q read 1 ns after the
+        pulse has ended. Pulses shorter than their ramp are triangles of the same slopes."""
         b, v = self.b, self.b.vdd
         trg = full_swing(g_slew)
-        t0 = T_LEAD_C                              # G falls (fast) from the DC state G=1, D=Q=0
-        td = t0 + self.fast + GAP                  # D rises (fast)
+        t0 = T_LEAD_C                              # G falls (fast) from the DC state G=1, D=Q=1-new
+        td = t0 + self.fast + GAP                  # D changes (fast)
         tp = td + self.fast + GAP                  # the pulse starts
         if width >= trg:
             pulse = [(tp, 0), (tp + trg, v), (tp + width, v), (tp + width + trg, 0)]
         else:
             pulse = [(tp, 0), (tp + (trg + width) / 2, v * (0.5 + width / (2 * trg))), (tp + trg + width, 0)]
         b.set_input(self.g, self._pwl([(t0, self.fast, 0)], 1) + pulse)
-        b.set_input(self.d, self._pwl([(td, self.fast, 1)], 0))
+        b.set_input(self.d, self._pwl([(td, self.fast, new)], 1 - new))
         b.set_load(self.q, 0.001)
-        return self._final_q(tp + width + trg) > 0.5
+        return abs(self._final_q(tp + width + trg) - new) < 0.5
 
     def min_pulse_width(self, g_slew, guess=None):
-        """Shortest writing G pulse (ns), searched from `guess` (ns; default the ramp time)."""
+        """The shortest G pulse (ns) that writes both values: the larger of the shortest pulse that
+        writes 1 (from D=Q=0) and the shortest that writes 0 (from D=Q=1); the first search starts
+        from `guess` (ns; default the ramp time), the second from the first's result."""
         g = full_swing(g_slew) if guess is None else guess * 1e-9
-        return threshold(lambda x: self._writes(g_slew, x), g, 0.0, 2.0e-9 + 2 * full_swing(g_slew),
-                         f"{self.b.spec.name}: {self.g} pulse writing {self.q} (slew {g_slew} ns)") * 1e9
+        hi_lim = 2.0e-9 + 2 * full_swing(g_slew)
+        out = []
+        for new in (1, 0):
+            x = threshold(lambda w: self._writes(g_slew, w, new), g, 0.0, hi_lim,
+                          f"{self.b.spec.name}: {self.g} pulse writing {new} into {self.q} (slew {g_slew} ns)")
+            out.append(x)
+            g = x
+        return max(out) * 1e9
 
     def leakage(self):
         """[(state {D, GATE, Q}, W)]: every reachable state, held, supply power at its end."""
@@ -194,11 +202,11 @@ def _guess(rows, i, j, xs):
     return _line([r[0] for r in rows[:i]] + [None], xs, i)
 
 
-def latch_characterize(b, roles, slews, loads, cslews, leak_mean=0.0):
+def latch_characterize(b, roles, slews, loads, cslews):
     L = Latch(b, roles)
     res = {}
-    dq = _grid(lambda s, c, h: L.d_to_q(s, c, h, leak_mean), slews, loads)
-    gq = _grid(lambda s, c, h: L.g_to_q(s, c, h, leak_mean), slews, loads)
+    dq = _grid(lambda s, c, h: L.d_to_q(s, c, h), slews, loads)
+    gq = _grid(lambda s, c, h: L.g_to_q(s, c, h), slews, loads)
     res["arcs"] = {f"{L.d}->{L.q}": {"grid": dq, "inv": False, "type": "combinational"},
                    f"{L.g}->{L.q}": {"grid": gq, "inv": False, "type": "rising_edge"}}
     m = len(slews) // 2

@@ -18,6 +18,13 @@ libngspice session per cell and corner, many transients per loaded deck). Per ce
   attribute names the node and the state, e.g. "n1 Q=1"). Tie cells get none: they have no
   input, so the study has no state to set, and they store nothing (their output's keeper pair
   restores it after a strike; a glitch Qcrit for them is not computed);
+- the charge study's pulse and receiver that the Qcrit attributes were measured with, stated in the
+  library (ogris_qcrit_tr_ps, ogris_qcrit_tf_ps, ogris_qcrit_receiver);
+- input pins: a capacitance only (NLDM has nothing else). An NST-VB inverter's input is not purely
+  capacitive: falling through the booster's threshold it takes the booster's VDD1-held node
+  through the pass transistor MN7, a DC current out of the pin (the datasheet's DC table gives it);
+  the listed capacitance is the charge of the middle slew's ramp, a slower falling ramp draws more
+  (README, Liberty);
 - fill and tap: physical only, dont_use and dont_touch; VDD1 a pg_pin with the corner's VDD1
   (``ogris.sim.vdd1.vdd1_for``, computed per corner).
 
@@ -98,16 +105,14 @@ def characterize_spec(spec, corner, slews, load_idx, cslews=CONSTRAINT_SLEWS_NS,
     if spec.latch:
         L = nldm_latch.Latch(b, spec.latch)
         leak = L.leakage()
-        mean = sum(p for _, p in leak) / len(leak)
-        res = nldm_latch.latch_characterize(b, spec.latch, slews, load_idx, cslews, mean)
+        res = nldm_latch.latch_characterize(b, spec.latch, slews, load_idx, cslews)
         out.update({k: res[k] for k in ("setup", "hold", "mpw", "roles")})
         out["cslews"] = list(cslews)
         arcs, cin = res["arcs"], res["cin"]
     else:
         states, _ = nldm_comb.states_of(spec)
         leak = list(zip(states, b.static(states)))
-        mean = sum(p for _, p in leak) / len(leak)
-        arcs, cin = ({}, {}) if not spec.inputs else nldm_comb.comb_characterize(b, spec, slews, load_idx, mean)
+        arcs, cin = ({}, {}) if not spec.inputs else nldm_comb.comb_characterize(b, spec, slews, load_idx)
     out["leakage"] = [(st, _r(p * 1e9)) for st, p in leak]
     for k, a in arcs.items():
         out["arcs"][k] = {"inv": a["inv"], "type": a.get("type", "combinational"),
@@ -224,8 +229,13 @@ def header(name, corner, vdd1=None):
          f"  voltage_map (VDD, {vdd:g}) ;", "  voltage_map (VSS, 0) ;"]
     if vdd1:
         L.append(f"  voltage_map (VDD1, {vdd1:.4g}) ;")
+    from ..sim import pulse, strike
     L += ["  define (ogris_qcrit_fc, cell, float) ;", "  define (ogris_qcrit_node, cell, string) ;",
           "  define (ogris_let_th_mev_cm2_mg, cell, float) ;",
+          "  define (ogris_qcrit_tr_ps, library, float) ;", "  define (ogris_qcrit_tf_ps, library, float) ;",
+          "  define (ogris_qcrit_receiver, library, string) ;",
+          f"  ogris_qcrit_tr_ps : {pulse.TR * 1e12:g} ;", f"  ogris_qcrit_tf_ps : {pulse.TF * 1e12:g} ;",
+          f'  ogris_qcrit_receiver : "{strike.RECEIVER}" ;',
           "  lu_table_template (ogris_delay) {", "    variable_1 : input_net_transition ;",
           "    variable_2 : total_output_net_capacitance ;",
           f"    index_1 ({_idx(SLEWS_NS)}) ;", f"    index_2 ({_idx(LOADS_PF_X1)}) ;", "  }",

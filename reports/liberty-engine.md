@@ -26,7 +26,8 @@ stopping early; see below.)
 ## What changed
 
 1. **Time points where the output moves.** A comb of PWL breakpoints over the output edge
-   (2.5 intervals per 20-80 % transition, ngspice puts ~4 points in each), placed from the
+   (2.5 intervals per 20-80 % transition, ngspice puts ~4 points in each; since the fixes at the
+   end of this report 4, from 4 transitions before the edge's 50 %), placed from the
    neighbouring table points (linear extrapolation along the row) and checked against the edge
    it measures; a miss re-runs the point with a comb from its own measurement. A coarser comb
    covers the measured ramp and the cell's inner nodes; elsewhere the step may grow to the
@@ -42,7 +43,8 @@ stopping early; see below.)
    upper and upper-left points, lines in the first row/column; min_pulse_width: the line
    through the previous slews), 5 ps first step, bisection to 1 ps as before.
 5. **GATE->Q** as two transients from the DC state (G=1, D=Q; G falls, D changes, G rises at the
-   measured slew), each stopped at 90 % of Q, instead of one long six-edge sequence.
+   measured slew), each stopped at 90 % of Q (now paused there and resumed until settled, see
+   the end of this report), instead of one long six-edge sequence.
 6. Shorter lead-ins (5-20 ps instead of 50-300 ps of flat input at the fine step).
 7. Tried and dropped: stopping the setup/hold runs once Q was within 10 % of a rail 0.3 ns after
    the inputs stopped (moved a setup of ogris_st_lat_x1 at ss by 9 ps: its storage resolves
@@ -53,6 +55,9 @@ shorter than their ramps were non-monotonic PWL in the min_pulse_width bench (no
 the same slopes), which had given near-0 widths at slow GATE edges.
 
 ## Accuracy against 0.25 ps steps (7x7 tables, worst point)
+
+(The engine as first built; the figures after the fixes of the independent check are at the end
+of this report: delay and transition within 1 % of 0.25 ps steps.)
 
 | table | old engine: delay / transition | new engine: delay / transition / internal energy* |
 |---|---|---|
@@ -65,6 +70,8 @@ the same slopes), which had given near-0 widths at slow GATE edges.
 20 ps steps vs 1 ps steps: within 0.7 ps (ogris_st_lat_x1, 8 points).
 
 ## Regeneration time (all 46 cells, three corners, 138 tasks, from an empty cache)
+
+(The engine as first built; the fixes at the end of this report cost 1.8x its CPU time.)
 
 Measured in CI's way (`taskset -c 0,1`, 2 worker processes) inside `test_10`'s regeneration
 test, final engine: **818 s wall**, on two cores that other jobs of this session shared (the
@@ -152,3 +159,141 @@ GATE's falling ramp, like every other arc and pin); min_pulse_width changed by t
 | setup | 128 | 0.10 ps | -0.6 ps | ogris_nstvb_lat_x1 GATE->D rise_constraint #0 (0.02938 -> 0.02875) |
 | min_pulse_width | 16 | 92.73 ps | +318.7 ps | ogris_dice_lat_x1 GATE->GATE rise_constraint #3 (0.0006429 -> 0.3193) |
 
+
+## Defects found by the independent check, fixed (min_pulse_width, internal power, time step)
+
+The independent check (`ogris/verify/libcheck*.py`) found three defects; all are fixed in the
+engine (`ogris/sim/nldm.py` states the conditions, `nldm_comb.py`, `nldm_latch.py`), two more
+were found on the way, and the three libraries are regenerated. Figures measured on the shared
+8-core machine of this session, 3 or 2 worker processes.
+
+1. **min_pulse_width** was the shortest GATE pulse that writes a 1. It is now the pulse that writes
+   both values: the larger of the shortest pulse writing 1 (from D=Q=0, D rises, then the pulse)
+   and the shortest writing 0 (from D=Q=1, D falls) (`Latch.min_pulse_width`, `Latch._writes`).
+   GATE slews 0.01 / 0.08 / 0.32 / 1.28 ns:
+
+   | latch | corner | before (ns) | after (ns) |
+   |---|---|---|---|
+   | ogris_dice_lat_x1 | typ | 0.09604, 0.136, 0.2632, 0.4693 | **0.1017**, 0.136, 0.2633, 0.4691 |
+   | ogris_dice_lat_x1 | slow | 0.1548, 0.1873, 0.355, 0.6738 | **0.1667**, 0.1879, 0.3545, 0.6741 |
+   | ogris_dice_lat_x1 | fast | 0.06604, 0.1067, 0.1922, 0.3193 | **0.06792**, 0.1067, 0.1926, 0.3191 |
+   | ogris_nstvb_lat_x1 | typ | 0.09792, 0.1204, 0.2188, 0.3874 | **0.2135, 0.2154, 0.2262**, 0.3876 |
+   | ogris_nstvb_lat_x1 | slow | 0.1485, 0.1692, 0.3024, 0.5671 | **0.8235, 0.8249, 0.8283, 0.8296** |
+   | ogris_nstvb_lat_x1 | fast | 0.06542, 0.09104, 0.1576, 0.2528 | **0.116, 0.1142**, 0.1577, 0.2526 |
+
+   ogris_cmos_lat_x1 and ogris_st_lat_x1 are unchanged (writing 1 is their longer pulse). The
+   NST-VB latch is the large one: its booster holds the node until it flips, and at slow a 0 is
+   written only from 0.83 ns on (0.80 and 0.82 ns leave Q high, read 1 ns or 5 ns after the pulse).
+
+2. **Internal power** was integrated from the start of the input ramp until the output passed
+   90 %. It is now the supply energy until the edge has settled, the independent check's
+   definition: the window runs until the output is within 1 % of its rail and the supply
+   energies (VDD and VDD1) of its last two fifths differ by at most 0.1 % of the edge's energy;
+   minus the static power (mean over the window's last fifth) times the window, minus on an
+   output rise C_L * VDD * (V_end - V_start). The run that measures delay and transition pauses
+   at 90 % as before and is resumed (`Bench.resume`, `settled_energy`); the window first ends at
+   (the output's 99 %, at least the ramp's end) / 0.6 and grows by 1.25 until settled, at most 2x
+   (a supply current still drifting by leakage there counts as static: some ST edges near zero
+   energy; against a 5x longer window within 0.8 % of the table's largest energy). Before/after:
+   ogris_nstvb_inv_x1 fall_power at (0.01 ns, 1 fF): typ 0.01479 -> 0.0326 pJ, slow 0.01814 ->
+   0.03675, fast 0.0154 -> 0.03075; the ST buffers' tables move up by 0-36 % (ogris_st_buf_x4
+   typ rise/fall_power at the first point 0.05537 -> 0.0678, 0.06102 -> 0.07824 pJ); against a
+   settled 0.25 ps reference the old engine's energies were up to 31.5 % (of the larger of the
+   point's two energies) off, now within 0.96 % (table below).
+
+3. **Time step.** STEPS_PER_EDGE 2.5 -> 4; the output's comb starts 4 transitions before its
+   50 % crossing instead of 1.5 (COMB_LEAD: a latch's Q is driven by an inner node that switches
+   just before it; with 1.5 a 20 ps step across that switch made ogris_cmos_lat_x1 GATE->Q
+   rise transitions at fast 9-11 % long); a cell with a VDD1 supply (the NST-VB booster, whose
+   flip is first-order in the step: uniform 20 / 10 / 5 ps steps put the ogris_nstvb_clkbuf_x8
+   typ rise delay at (0.01 ns, 1.2 pF) 2.1 / 0.8 / 0.2 % short) steps by at most the input
+   ramp / 25 within [8, 20] ps. Which knob: raising STEPS_PER_EDGE alone (4, 5, 8) left NST-VB
+   delays 1.9-2.2 % off (the comb only refines the output's edge, the booster flips before it);
+   STEP_SLACK 1.0 failed (the comb never covered some edges); 3 instead of 4 left transitions
+   1.0-1.5 % off; a 10 ps cap left 1.2 %; TMAX_HI 7 ps for every cell passed too, at 1.4x the
+   CPU of the cap on VDD1 cells alone; a finer breakpoint comb over the booster's flip instead of
+   the cap (20 ps steps in the tail) was as accurate but cost more time points.
+   ogris_nstvb_clkbuf_x8 first point (0.01 ns, 8 fF): fall_transition typ 0.06682 -> 0.06665 ns
+   (0.25 ps reference 0.06664, also with 0.1 and 0.05 ps steps, with fingers unmerged, gmin
+   1e-12 and the ramp at 50 or 500 ps: the engine's typ fall transition there was already within
+   0.3 %, so the 8.3 % the check reports must come from its deck, not from this step);
+   rise_transition slow 0.07281 -> 0.07043 ns (reference 0.07026: was 3.6 % long).
+
+4. **Found on the way: ngspice cuts a command at 1024 characters**, silently. The breakpoint comb
+   was one `alter` of one source; a comb of more than ~59 corners (the NST-VB cells at slow,
+   whose rise comes 1.5 ns after the ramp) was cut, and what ngspice read then depended on the
+   session's earlier commands: tables differed by up to 0.8 % from run to run (the committed
+   slow library differed from a regeneration in 94 lines of six NST-VB buffers, and one run
+   failed with "missing }"). The comb is now spread over 8 sources of at most 40 corners
+   (`Bench.tran`); a regeneration with 3 workers (`liberty_read -j 3`) and one with 2 (every
+   cell and corner from scratch) give the same tables, setup/hold, pulse widths, capacitances
+   and leakage (414 of 414 compared).
+
+### Step control against 0.25 ps steps of the same engine
+
+`bench/liberty_step_accuracy.py -j 3 --points "0,0 0,6 3,3 6,0 6,6"`: the engine runs the whole
+7x7 grid as the library does; the reference re-runs the table's corners and middle with a
+uniform 0.25 ps maximum step (no comb, no estimate; 0.1 and 0.05 ps agree with it). Worst
+|difference| over the 5 points and both edges, before (committed engine) and after:
+
+| cell | arc | corner | delay before | delay after | transition before | transition after | energy before* | energy after* |
+|---|---|---|---|---|---|---|---|---|
+| ogris_nstvb_clkbuf_x8 | A->X | typ | 2.11 % | 0.53 % | 1.45 % | 0.33 % | 12.7 % | 0.71 % |
+| ogris_st_buf_x4 | A->X | typ | 0.31 % | 0.26 % | 0.80 % | 0.35 % | 21.9 % | 0.15 % |
+| ogris_cmos_inv_x1 | A->Y | typ | 0.18 % | 0.12 % | 0.98 % | 0.24 % | 5.2 % | 0.63 % |
+| ogris_nstvb_inv_x1 | A->Y | typ | 0.33 % | 0.15 % | 1.43 % | 0.52 % | 30.7 % | 0.24 % |
+| ogris_st_lat_x1 | D->Q | typ | 0.18 % | 0.17 % | 1.03 % | 0.39 % | 14.6 % | 0.96 % |
+| ogris_st_lat_x1 | GATE->Q | typ | 0.20 % | 0.22 % | 1.07 % | 0.49 % | 12.3 % | 0.39 % |
+| ogris_nstvb_clkbuf_x8 | A->X | slow | 0.36 % | 0.25 % | 3.63 % | 0.47 % | 4.6 % | 0.26 % |
+| ogris_st_buf_x4 | A->X | slow | 0.22 % | 0.14 % | 0.92 % | 0.37 % | 20.7 % | 0.12 % |
+| ogris_cmos_inv_x1 | A->Y | slow | 0.20 % | 0.14 % | 0.53 % | 0.25 % | 5.0 % | 0.63 % |
+| ogris_nstvb_inv_x1 | A->Y | slow | 0.30 % | 0.27 % | 1.14 % | 0.25 % | 31.5 % | 0.15 % |
+| ogris_st_lat_x1 | D->Q | slow | 0.12 % | 0.11 % | 0.97 % | 0.46 % | 13.9 % | 0.33 % |
+| ogris_st_lat_x1 | GATE->Q | slow | 0.15 % | 0.14 % | 1.03 % | 0.55 % | 11.8 % | 0.20 % |
+
+\* of the larger of the point's two energies, against the settled reference (the "before"
+column is defect 2). Before, 14 edges of these 120 were beyond 1 % in delay or transition; after,
+none (worst 0.53 % delay, 0.55 % transition). A second set at slews 0.03-0.32 ns (points (1,1),
+(2,2), (2,4), (3,3), (4,4), (1,5), (3,0)) on ogris_nstvb_clkbuf_x8, ogris_nstvb_buf_x2,
+ogris_nstvb_inv_x1, ogris_nstvb_lat_x1 D->Q and GATE->Q, ogris_dice_lat_x1 and ogris_cmos_lat_x1
+GATE->Q, ogris_st_inv_x8, ogris_cmos_buf_x8 at typ, slow and fast: within 1 % (worst 0.87 %
+delay, 0.88 % transition).
+
+### Cost
+
+Every cell and corner from scratch, 2 worker processes, back to back on the same machine
+(CPU of the characterization tasks; time points counted in the engine, deterministic):
+
+| engine | CPU (s) | wall, 2 workers (s) | simulations | time points |
+|---|---|---|---|---|
+| committed | 571 | 290 | 20 106 | 2.35 M |
+| + settled energy, both-value pulse width, comb fix (steps as before) | 787 | 398 | 17 534 | 3.76 M |
+| + step control (this engine) | 1048 | 529 | 17 434 | 5.00 M |
+
+By family (CPU, committed -> now): CMOS 45 -> 62 s, ST 87 -> 150 s, NST-VB 161 -> 401 s (its
+rises creep over their last percent for ns, at 8 ps steps up to 0.08 ns slews), latches 275 ->
+432 s. `liberty_read -j 3`: 317 s wall, 903 s CPU. Scaled to CI's 818 s for the committed engine
+(2 shared cores), the regeneration takes about 1490 s, about 11 minutes more.
+
+### What moved in the libraries (committed -> regenerated)
+
+Changed lines: typ 1928, slow 1920, fast 1908 of 5120 each (the Qcrit attributes, re-derived,
+are unchanged). Largest move per entry type (`bench/liberty_engine_compare.py --git HEAD`, and
+relative to the old value):
+
+| entry | typ | slow | fast |
+|---|---|---|---|
+| cell_rise | +3.1 % (nstvb_buf_x2 #8) | +1.8 % (nstvb_buf_x4 #7) | +3.0 % (nstvb_buf_x1 #7) |
+| cell_fall | +1.4 % (nstvb_lat_x1 D->Q #7) | +1.0 % (nstvb_inv_x8 #10) | +1.9 % (nstvb_lat_x1 GATE->Q #18) |
+| rise_transition | -3.0 % (cmos_buf_x4 #21) | -4.2 % (nstvb_buf_x8 #0) | -3.8 % (cmos_buf_x2 #21) |
+| fall_transition | -2.1 % (st_inv_x1 #21) | -1.5 % (nstvb_inv_x1 #14) | -4.4 % (cmos_lat_x1 D->Q #21) |
+| rise_power (of the table's largest) | +24.6 % (cmos_lat_x1 D->Q #14) | +37.0 % (cmos_lat_x1 D->Q #0) | +15.1 % (st_buf_x8 #21) |
+| fall_power (of the table's largest) | +18.5 % (nstvb_buf_x1 #7) | +20.5 % (nstvb_buf_x1 #14) | +15.8 % (st_buf_x8 #28) |
+| min_pulse_width | +118 % (nstvb_lat_x1, 0.01 ns) | +455 % (nstvb_lat_x1, 0.01 ns) | +77 % (nstvb_lat_x1, 0.01 ns) |
+| capacitance | -0.3 % | -0.3 % | +0.2 % |
+| setup, hold, leakage | unchanged | unchanged | unchanged |
+
+Internal energies move up (median 1.8 % typ, 3.2 % slow, 0.9 % fast of the table's largest; no
+sign turned negative); relative to the old value the largest are near-zero entries (an ST
+inverter's fall_power -1.1e-05 -> 0.00055 pJ, ogris_st_lat_x1 D->Q rise_power 0.0004 -> 0.003 pJ:
+its storage loop settles after Q's 90 %).
