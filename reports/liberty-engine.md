@@ -297,3 +297,15 @@ Internal energies move up (median 1.8 % typ, 3.2 % slow, 0.9 % fast of the table
 sign turned negative); relative to the old value the largest are near-zero entries (an ST
 inverter's fall_power -1.1e-05 -> 0.00055 pJ, ogris_st_lat_x1 D->Q rise_power 0.0004 -> 0.003 pJ:
 its storage loop settles after Q's 90 %).
+
+### Constraint step (TMAX_C 20 -> 5 ps), after the independent check
+
+The independent check (`ogris/verify/libcheck.py`, `reports/libcheck.md`) found two constraint
+figures at the fast corner off by more than its tolerance with the 20 ps step of the setup/hold and
+pulse-width benches (the claim above, "within 0.7 ps" on ogris_st_lat_x1, does not hold for the
+DICE and NST-VB latches at ff): ogris_dice_lat_x1 setup (D falling, D slew 1.28 ns, GATE slew
+0.01 ns) 0.3429 ns against 0.3395 ns measured (the engine at 5 ps and at 2 ps: 0.3400 ns), and
+ogris_nstvb_lat_x1 min_pulse_width at 0.08 ns 0.1142 ns against 0.1181 ns (engine at 5 ps and
+2 ps: 0.1190 ns; at 10 ps still 0.5 % and 1.25 ps off). TMAX_C is now 5 ps; the libraries were
+regenerated with it (`python -m ogris.views.liberty_read -j 8`, 149 s on 8 cores with the Qcrit
+attributes cached); the check then finds every entry within its tolerance at every corner.
