@@ -13,7 +13,7 @@ export OMP_WAIT_POLICY ?= PASSIVE
 # from machine to machine (see ogris/__init__.py; the same value as ogris.LIBM_PIN)
 export GLIBC_TUNABLES := glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4
 
-.PHONY: all cells test schematics clean datasheets block
+.PHONY: all cells test schematics clean datasheets block libcheck
 all: cells datasheets
 
 cells: $(VENV)/.ok $(PEX)/.ok
@@ -60,3 +60,8 @@ FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
 block: $(VENV)/.ok
 	$(VENV)/bin/python block/run.py $(if $(filter 1,$(HYBRID)),--hybrid)
+
+# issue 19: the independent Liberty check, every cell of every library, planted faults: reports/libcheck.md
+JOBS ?= $(shell nproc)
+libcheck: $(VENV)/.ok $(PEX)/.ok
+	$(VENV)/bin/python bench/libcheck_report.py -j $(JOBS) --report reports/libcheck.md

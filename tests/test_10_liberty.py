@@ -233,12 +233,17 @@ def test_qcrit_attributes_regenerate(name):
 
 def test_latch_qcrit_attributes_match_the_charge_study_report():
     """Every latch carries the worst-node Qcrit, its node and LET threshold; at tt and ss they are
-    the figures of reports/qcrit-lat.md (the same charge study, run by bench/latch_report.py)."""
+    the figures of reports/qcrit-lat.md (the same charge study, run by bench/latch_report.py), which
+    must have a worst-node row for every latch of the library (a latch without one fails)."""
     rep = (ROOT / "reports" / "qcrit-lat.md").read_text()
     latches = [n for n in liberty.lib_cells() if liberty.roles(cells.CELLS[n])]
     assert latches
+    rows = re.findall(r"^\| (\w+) \| \*\*[\d.]+ fC\*\* \(", rep, re.M)
+    missing = [n for n in latches if n not in rows]
+    assert not missing, f"reports/qcrit-lat.md has no worst-node row for {missing} (bench/latch_report.py CELLS_LAT)"
     for n in latches:
         m = re.search(rf"^\| {n} \| \*\*([\d.]+) fC\*\* \((\w+), (Q=\d)\) \| \*\*([\d.]+) fC\*\* \((\w+), (Q=\d)\)", rep, re.M)
+        assert m, f"{n}: its worst-node row in reports/qcrit-lat.md has no tt and ss figure (node, state)"
         for c in sorted(LIBS):
             b = liberty_read.block(LIBS[c].read_text(), n)
             q = re.search(r"ogris_qcrit_fc : ([\d.]+) ;", b)
@@ -246,7 +251,7 @@ def test_latch_qcrit_attributes_match_the_charge_study_report():
             let = re.search(r"ogris_let_th_mev_cm2_mg : ([\d.]+) ;", b)
             assert q and node and let, f"{n} {c}: no Qcrit attributes"
             assert float(let.group(1)) == pytest.approx(qcrit.let_threshold(float(q.group(1))), rel=2e-3)
-            if m and c in ("tt", "ss"):
+            if c in ("tt", "ss"):
                 k = 1 if c == "tt" else 4
                 assert (float(q.group(1)), node.group(1), node.group(2)) == (float(m.group(k)), m.group(k + 1), m.group(k + 2)), (n, c)
 

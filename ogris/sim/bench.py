@@ -91,50 +91,9 @@ def _sha(*parts):
     return h.hexdigest()
 
 
-def gds_hash(path, name):
-    """sha256 of a GDS with the dates of its BGNLIB/BGNSTR records zeroed (KLayout writes the time)."""
-    b = bytearray(Path(path).read_bytes())
-    i = 0
-    while i + 4 <= len(b):
-        n = int.from_bytes(b[i:i + 2], "big")
-        if n < 4:
-            break
-        if b[i + 2] in (0x01, 0x05):       # BGNLIB, BGNSTR: 12 int16 of modification/access time
-            b[i + 4:i + n] = bytes(n - 4)
-        i += n
-    return _sha(bytes(b), name)
-
-
-def gds_for(name):
-    """(gds path, hash): ours regenerated from source into build/gds (deterministic), kit from the kit."""
-    if name in CELLS:
-        if not CELLS[name].has_layout:
-            raise ValueError(f"cell {name} has no layout")
-        from ..layout import build_gds
-        g = build_gds(name, B.BUILD / "gds")
-    else:
-        g = pex.KIT_GDS
-    return g, gds_hash(g, name)
-
-
-def extracted(name, echo=print):
-    """Path of the extracted netlist of a cell, re-extracted only when its GDS changed (one process
-    at a time per cell: a lock file in its build/pex/<cell>/ directory)."""
-    gds, key = gds_for(name)
-    key += " " + pex.source_key()      # a change to the extraction (e.g. its canonical order) re-extracts
-    out = B.BUILD / "pex" / name
-    net, stamp = out / f"{name}.pex.spice", out / "gds.sha256"
-    out.mkdir(parents=True, exist_ok=True)
-    with open(out / ".lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if net.exists() and stamp.exists() and stamp.read_text() == key:
-            echo(f"{name:24s} extract  cached ({gds.name} unchanged)")
-            return net
-        echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS changed' if stamp.exists() else 'no cached extraction'})")
-        stamp.unlink(missing_ok=True)
-        net = pex.extract(gds, name, out)
-        stamp.write_text(key)
-        return net
+# the extraction of a cell (its GDS regenerated from source, kpex when it changed) is the
+# extraction adapter's: ogris.verify.pex (the independent Liberty check uses it without this module)
+gds_hash, gds_for, extracted = pex.gds_hash, pex.gds_for, pex.extracted
 
 
 def load_name(cell):

@@ -1,4 +1,5 @@
-"""DC checks of an inverter or buffer cell: VT+ and VT- from a DC sweep up and down, VOL, VOH.
+"""DC checks of an inverter or buffer cell: VT+ and VT- from a DC sweep up and down, VOL, VOH,
+and the largest DC current through the input pin on each sweep (iin_up, iin_down, A).
 
 VT+ = input where Y crosses VDD/2 on the upward sweep, VT- the same on the downward sweep
 (ngspice starts each point from the previous solution, so the hysteresis shows). For an
@@ -14,7 +15,7 @@ VOH_MARGIN = 0.03  # V: the NST-VB output-high check passes when VDD - VOH <= th
 
 
 def dc(cell, corner, vdd1=None, tie_vdd1=False):
-    """{'vtp','vtm','hyst','vol','voh','vdd'} of a cell at a corner.
+    """{'vtp','vtm','hyst','vol','voh','vdd','iin_up','iin_down'} of a cell at a corner.
 
     NST-VB cells need VDD1: ``vdd1`` in V, or ``tie_vdd1=True`` to tie the VDD1 pin to VDD
     (the planted fault)."""
@@ -42,13 +43,17 @@ def dc(cell, corner, vdd1=None, tie_vdd1=False):
     ctl = f"""dc va 0 {vdd} {STEP}
 meas dc vtp find v(a) when v(y)={h} {up}=1
 let {hi_end} = v(y)[length(v(y))-1]
+let iu = vecmax(abs(i(va)))
 echo "@@ vtp $&vtp"
 echo "@@ {hi_end} $&{hi_end}"
+echo "@@ iin_up $&iu"
 dc va {vdd} 0 -{STEP}
 meas dc vtm find v(a) when v(y)={h} {down}=1
 let {lo_end} = v(y)[length(v(y))-1]
+let id = vecmax(abs(i(va)))
 echo "@@ vtm $&vtm"
 echo "@@ {lo_end} $&{lo_end}"
+echo "@@ iin_down $&id"
 """
     r = spice.run(body, corner, ctl)
     for k in ("vtp", "vtm", "vol", "voh"):

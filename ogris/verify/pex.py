@@ -61,8 +61,12 @@ def parse(text, cell):
 
 
 def source_key():
-    """A hash of this module's source: extractions on record are redone when it changes."""
-    return hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
+    """A hash of the extraction's own code (the functions that run kpex and write the netlist,
+    and the pinned versions): extractions on record are redone when it changes, not when another
+    part of this module does."""
+    import inspect
+    src = "".join(inspect.getsource(f) for f in (_clean, parse, canonical, extract)) + repr(KPEX_PKGS)
+    return hashlib.sha256(src.encode()).hexdigest()[:16]
 
 
 INTERNAL = re.compile(r"n_\d+")
@@ -194,6 +198,55 @@ def extract(gds, cell, outdir):
         f.write(text)
     os.replace(tmp, out)
     return out
+
+
+def gds_hash(path, name):
+    """sha256 of a GDS with the dates of its BGNLIB/BGNSTR records zeroed (KLayout writes the time)."""
+    b = bytearray(Path(path).read_bytes())
+    i = 0
+    while i + 4 <= len(b):
+        n = int.from_bytes(b[i:i + 2], "big")
+        if n < 4:
+            break
+        if b[i + 2] in (0x01, 0x05):       # BGNLIB, BGNSTR: 12 int16 of modification/access time
+            b[i + 4:i + n] = bytes(n - 4)
+        i += n
+    return hashlib.sha256(bytes(b) + name.encode()).hexdigest()
+
+
+def gds_for(name):
+    """(gds path, hash): ours regenerated from source into build/gds (deterministic), kit from the kit."""
+    from ..build import BUILD
+    from ..cells import CELLS
+    if name in CELLS:
+        if not CELLS[name].has_layout:
+            raise ValueError(f"cell {name} has no layout")
+        from ..layout import build_gds
+        g = build_gds(name, BUILD / "gds")
+    else:
+        g = KIT_GDS
+    return g, gds_hash(g, name)
+
+
+def extracted(name, echo=print):
+    """Path of the extracted netlist of a cell, re-extracted only when its GDS changed (one process
+    at a time per cell: a lock file in its build/pex/<cell>/ directory)."""
+    from ..build import BUILD
+    gds, key = gds_for(name)
+    key += " " + source_key()      # a change to the extraction (e.g. its canonical order) re-extracts
+    out = BUILD / "pex" / name
+    net, stamp = out / f"{name}.pex.spice", out / "gds.sha256"
+    out.mkdir(parents=True, exist_ok=True)
+    with open(out / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if net.exists() and stamp.exists() and stamp.read_text() == key:
+            echo(f"{name:24s} extract  cached ({gds.name} unchanged)")
+            return net
+        echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS changed' if stamp.exists() else 'no cached extraction'})")
+        stamp.unlink(missing_ok=True)
+        net = extract(gds, name, out)
+        stamp.write_text(key)
+        return net
 
 
 # ---- layout figures: area and node spacing ---------------------------------------------------

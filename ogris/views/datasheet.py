@@ -24,6 +24,7 @@ from ..sim.netlist import USER
 
 CORNERS = spice.STUDY
 SEED = 1
+INPUT_DC_NOTE = 1e-6      # A: an input drawing more DC current than this gets its paragraph
 
 
 def outdir():
@@ -183,11 +184,20 @@ def datasheet(cell, extracted=True, samples=200, seed=SEED, qs=Q.QS_FC, depth=Q.
         for d in cell.devices:
             L.append(f"| {d.name} | {d.model} | {U(d.d)} | {U(d.g)} | {U(d.s)} | {U(d.b)} | {d.w / 1000:g} um | {d.ng} "
                      f"| {d.w * d.ng / 1000:g} um | {d.l / 1000:g} um |")
-        L += ["", "## DC", "", "| corner | VDD | VT+ | VT- | hysteresis | VOL | VOH |", "|---|---|---|---|---|---|---|"]
+        L += ["", "## DC", "", "| corner | VDD | VT+ | VT- | hysteresis | VOL | VOH | input DC current, sweep up / down |",
+              "|---|---|---|---|---|---|---|---|"]
         for c in CORNERS:
             r = dcs[c]
             L.append(f"| {c} | {r['vdd']:.2f} V | {r['vtp']:.3f} V | {r['vtm']:.3f} V | {r['hyst'] * 1e3:.0f} mV "
-                     f"| {r['vol']:.4f} V | {r['voh']:.4f} V |")
+                     f"| {r['vol']:.4f} V | {r['voh']:.4f} V | {r['iin_up'] * 1e6:.3g} / {r['iin_down'] * 1e6:.3g} uA |")
+        if max(max(dcs[c]["iin_up"], dcs[c]["iin_down"]) for c in CORNERS) > INPUT_DC_NOTE:
+            L += ["", "The input is not purely capacitive: while it falls through the booster's threshold the "
+                  "booster's pass transistor connects its VDD1-held node to the input pin, and a DC current flows "
+                  "out of the pin into whatever drives it (the largest value above, schematic netlist, DC sweep "
+                  "from VDD down). The Liberty cannot hold it (an NLDM input pin has a capacitance only): it "
+                  "lists the pin's capacitance as the charge of a 0.16 ns ramp (the library's middle slew), and a "
+                  "slower falling input draws more charge than that (the driver sees a heavier load), so drive "
+                  "this input with a sharp edge."]
         if cell.has_vdd1:
             L += ["", "## VDD1 and oxide stress", "",
                   "VDD1 = VDD + Vth,n of the booster-driven NMOS (ogris/sim/vdd1.py). Stress: largest |VGS|/|VGD| and "

@@ -1,0 +1,190 @@
+"""The independent Liberty check (ogris.verify.libcheck): its own decks agree with every committed
+library entry type (every cell at typ_1p20V_25C, one cell per family at the other corners); every
+planted fault fails it; every tolerance has a case just inside (passes) and just past (fails) on
+each side; it shares no code with the engine; bad input gets one line and exit 2."""
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import import_graph
+
+from ogris.build import ROOT
+from ogris.verify import libcheck, libdecks, libfaults, libmodel, libparse
+
+LIBDIR = ROOT / "lib" / "liberty"
+LIBS = {"typ": LIBDIR / "ogris_typ_1p20V_25C.lib", "slow": LIBDIR / "ogris_slow_1p08V_125C.lib",
+        "fast": LIBDIR / "ogris_fast_1p32V_m40C.lib"}
+# one cell per family at the corners other than typ: plain CMOS, ST, NST-VB, latch (the DICE latch,
+# whose GATE pulse width was the smaller of its two values before the check)
+FAMILY_CELLS = ["ogris_cmos_inv_x1", "ogris_st_buf_x4", "ogris_nstvb_clkbuf_x8", "ogris_dice_lat_x1"]
+CI_CELLS = {"typ": None, "slow": FAMILY_CELLS, "fast": FAMILY_CELLS}
+JOBS = len(os.sched_getaffinity(0))
+_RUNS = {}
+
+
+def _run(corner):
+    """(clean points, planted-fault rows) of a committed library, once per session."""
+    if corner not in _RUNS:
+        _RUNS[corner] = libfaults.run_faults(LIBS[corner], CI_CELLS[corner], JOBS, ROOT / "build" / "pex")
+    return _RUNS[corner]
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_committed_library_agrees_with_the_independent_check(corner):
+    points, _ = _run(corner)
+    print(f"\n{LIBS[corner].name} ({'every cell' if CI_CELLS[corner] is None else ', '.join(CI_CELLS[corner])}):")
+    for line in libcheck.summary(points):
+        print("  " + line)
+    entries = {p.entry for p in points}
+    for want in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+                 "leakage_power", "cell_leakage_power", "capacitance", "rise_capacitance", "fall_capacitance",
+                 "max_capacitance", "timing_sense", "timing_type", "function", "setup_falling", "hold_falling",
+                 "min_pulse_width", "latch", "clock", "ogris_qcrit_fc"):
+        assert want in entries, f"{corner}: no {want} was checked"
+    bad = [p.line() for p in points if not p.ok]
+    assert not bad, "\n".join(bad[:40])
+
+
+@pytest.mark.parametrize("corner", list(LIBS))
+def test_every_planted_fault_fails_the_check(corner):
+    """Each fault of libfaults.FAULTS on a copy of the committed library must give a miss the
+    library itself does not have. Where a swap leaves a cell within tolerance at every point
+    checked (rise and fall alike), the cell is named, not hidden by a wider tolerance."""
+    points, rows = _run(corner)
+    cells = {p.cell for p in points}
+    print(f"\n{LIBS[corner].name}: planted faults")
+    for name, caught, entries, where, err in rows:
+        print(f"  {name:55s} {'caught' if caught else 'NOT CAUGHT'} by {', '.join(sorted(entries)) or '-'} "
+              f"in {len(where)} of {len(cells)} cells {err}")
+        if name.endswith("swapped"):
+            same = sorted(c for c in cells if c not in where and any(p.cell == c and p.entry.startswith(("cell_", "rise_t", "fall_t"))
+                                                                      for p in points))
+            print(f"    rise and fall within tolerance at every point checked: {', '.join(same) or 'none'}")
+    missed = [f"{n}: {e or 'no new miss'}" for n, caught, _, _, e in rows if not caught]
+    assert not missed, "\n".join(missed)
+    assert len(rows) == len(libfaults.FAULTS)
+
+
+@pytest.mark.parametrize("entry", sorted(libcheck.TOL))
+def test_each_tolerance_has_a_case_just_inside_and_just_past(entry):
+    kind, tol = libcheck.TOL[entry]
+    for meas in (0.1234, -0.0567):
+        if kind == "rel":
+            inside = [meas * (1 + s * tol * 0.99) for s in (1, -1)]
+            past = [meas * (1 + s * tol * 1.01) for s in (1, -1)]
+        else:
+            inside = [meas + s * tol * 0.99 for s in (1, -1)]
+            past = [meas + s * tol * 1.01 for s in (1, -1)]
+        for lib in inside:
+            assert libcheck.within(entry, lib, meas), (entry, lib, meas)
+        for lib in past:
+            assert not libcheck.within(entry, lib, meas), (entry, lib, meas)
+    if entry in ("rise_power", "fall_power"):    # relative to the point's larger edge energy
+        meas, scale = -0.001, 0.02
+        for sgn in (1, -1):
+            assert libcheck.within(entry, meas + sgn * tol * 0.99 * scale, meas, scale)
+            assert not libcheck.within(entry, meas + sgn * tol * 1.01 * scale, meas, scale)
+
+
+
+def test_scan_boundaries_are_gated_like_the_tables(tmp_path):
+    """A setup and a min_pulse_width just inside / just past their tolerance around the boundary
+    the decks measured (the boundary cache: no new simulation)."""
+    points, _ = _run("typ")
+    for entry in ("setup_falling", "min_pulse_width"):
+        p = next(p for p in points if p.entry == entry and p.meas is not None)
+        kind, tol = libcheck.TOL[entry]
+        d = tol * (abs(p.meas) if kind == "rel" else 1)
+        for s in (1, -1):
+            assert libcheck.compare(entry, p.cell, p.pin, p.arc, p.where, p.meas + s * 0.99 * d, p.meas).ok
+            assert not libcheck.compare(entry, p.cell, p.pin, p.arc, p.where, p.meas + s * 1.01 * d, p.meas).ok
+
+
+def test_the_checker_shares_no_code_with_the_engine():
+    """ogris.verify.lib* reach no module of ogris.sim, ogris.views or ogris.compare by any import
+    (function-level ones included)."""
+    g = import_graph()
+    mods = g.modules()
+    edges = g.edges(mods)
+    for start in ("ogris.verify.libcheck", "ogris.verify.libfaults"):
+        seen, todo = set(), [start]
+        while todo:
+            m = todo.pop()
+            if m not in seen:
+                seen.add(m)
+                todo += edges[m]
+        bad = sorted(m for m in seen if m.startswith(("ogris.sim", "ogris.views", "ogris.compare")))
+        assert not bad, f"{start} reaches {bad}"
+
+
+def test_reader_and_evaluator():
+    lib = libparse.parse('library (x) { /* c */ a : "q r" ; b (1, "2") ;\n cell (c) { area : 1.5 ; '
+                         'pin (A) { t (tt) { index_1 ("1, 2") ; values ("3, \\\n 4") ; } } } }')
+    c = lib.one("cell", "c")
+    assert lib.get("a") == "q r" and lib.complex["b"] == [["1", "2"]] and c.num("area") == 1.5
+    assert libparse.table(c.one("pin", "A").one("t")) == ([1.0, 2.0], None, [3.0, 4.0])
+    for bad in ("library (x) { a : 1 ; ", "library (x) { } }", "cell (c) { }", 'library (x) { "a }'):
+        with pytest.raises(libparse.LibertySyntaxError):
+            libparse.parse(bad)
+    for expr, env, want in (("!A", {"A": 1}, 0), ("A & !B", {"A": 1, "B": 0}, 1), ("~(A | B)", {"A": 0, "B": 0}, 1),
+                            ("A ^ B", {"A": 1, "B": 1}, 0), ("1'b1", {}, 1), ("A'", {"A": 0}, 1), ("A * B + C", {"A": 1, "B": 0, "C": 1}, 1)):
+        assert libmodel.evaluate(expr, env) == want, expr
+    with pytest.raises(ValueError):
+        libmodel.evaluate("A & Z", {"A": 1})
+
+
+def test_merged_fingers_are_the_same_devices(tmp_path):
+    net = tmp_path / "c.spice"
+    net.write_text(".subckt c A Y VDD VSS\n"
+                   "Xd1 Y A VSS VSS sg13_lv_nmos w=3e-07 l=1.3e-07 as=1e-13 ad=2e-13 ps=1e-06 pd=2e-06\n"
+                   "Xd2 VSS A Y VSS sg13_lv_nmos w=3e-07 l=1.3e-07 as=2e-13 ad=1e-13 ps=2e-06 pd=1e-06\n"
+                   "Xd3 Y A VSS VSS sg13_lv_nmos w=4e-07 l=1.3e-07 as=1e-13 ad=2e-13 ps=1e-06 pd=2e-06\n"
+                   "Xd4 Y A VDD VDD sg13_lv_pmos w=3e-07 l=1.3e-07 as=1e-13 ad=2e-13 ps=1e-06 pd=2e-06 m=2\n"
+                   "C1 Y VSS 1f\n.ends\n")
+    text = libdecks.merged(net).read_text()
+    ms = sorted(int(m) for m in re.findall(r" m=(\d+)", text))
+    assert ms == [1, 2, 2] and "C1 Y VSS 1f" in text
+
+
+def test_a_wrong_verilog_model_fails_the_function_checks(tmp_path):
+    """The function (combinational) and the latch group (D and GATE swapped) against the model."""
+    for cell, old, new, entry in (("ogris_cmos_inv_x1", "assign Y = ~A;", "assign Y = A;", "function"),
+                                  ("ogris_cmos_lat_x1", "if (GATE == 1'b1) Q = D;", "if (D == 1'b1) Q = GATE;", "latch")):
+        v = (ROOT / "lib" / "verilog" / f"{cell}.v").read_text()
+        assert old in v
+        (tmp_path / f"{cell}.v").write_text(v.replace(old, new))
+        lib = libparse.parse(LIBS["typ"].read_text())
+        lc = libcheck.cells_of(lib)[cell]
+        lc.attach(ROOT / "build" / "pex" / cell / f"{cell}.pex.spice", libmodel.verilog_model(tmp_path / f"{cell}.v", cell))
+        bad = [p for p in libcheck.static_checks(lc, libdecks.Conditions.from_library(lib)) if not p.ok]
+        assert any(p.entry == entry for p in bad), (cell, [p.line() for p in bad])
+
+
+def _cli(*args):
+    p = subprocess.run([sys.executable, "-m", "ogris.verify.libcheck", *args], capture_output=True, text=True, cwd=ROOT)
+    return p.returncode, p.stdout, p.stderr
+
+
+def test_bad_input_gets_one_line_and_exit_2(tmp_path):
+    wrong = tmp_path / "nokit.lib"
+    wrong.write_text(LIBS["typ"].read_text().replace("typ_1p20V_25C", "nokit_1p20V_25C"))
+    broken = tmp_path / "broken.lib"
+    broken.write_text(LIBS["typ"].read_text()[:5000])
+    for args, words in (([str(tmp_path / "none.lib")], "no such Liberty file"),
+                        ([str(LIBS["typ"]), "--cells", "nokit_inv_x1"], "nokit_inv_x1"),
+                        ([str(LIBS["typ"]), "-j", "0"], "workers"),
+                        ([str(wrong)], "nokit_1p20V_25C"),
+                        ([str(broken)], "broken.lib")):
+        rc, out, err = _cli(*args)
+        assert rc == 2 and len(err.strip().splitlines()) == 1 and words in err, (args, rc, out, err)
+
+
+def test_a_miss_names_cell_pin_arc_and_entry(tmp_path):
+    bad = tmp_path / "bad.lib"
+    bad.write_text(libfaults.plant(LIBS["typ"].read_text(), "cell_rise x 2"))
+    rc, out, err = _cli(str(bad), "--cells", "ogris_cmos_inv_x1", "-j", "2")
+    assert rc == 1, (out, err)
+    assert re.search(r"MISS ogris_cmos_inv_x1 pin Y arc A->Y cell_rise \[0,0\]", out), out

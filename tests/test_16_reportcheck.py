@@ -1,0 +1,217 @@
+"""The report check (ogris.verify.reportcheck, issue 19): every figure of the committed reports for one
+cell per function and topology agrees at tt with the check's own decks; planted faults on copies of
+the reports fail (pure comparisons against the committed run's measurements, and once through the
+command); each tolerance passes a figure just inside it and fails one just past it, on both sides;
+the DC thresholds of an ST and an NST-VB inverter agree with what the datasheet code computes; bad
+input is one line and exit 2. The check shares no code with ogris.sim: the import graph says so."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import import_graph
+
+from ogris.build import ROOT
+from ogris.verify import reportcheck as K
+from ogris.verify import reportcompare as C
+from ogris.verify import reportmeasure as RM
+from ogris.verify import reportparse as P
+
+JOBS = max(1, min(2, len(os.sched_getaffinity(0))))
+CHECK = [sys.executable, "-m", "ogris.verify.reportcheck"]
+
+
+@pytest.fixture(scope="module")
+def committed():
+    """The check of the committed reports at tt: (points, results)."""
+    points, figs, results = K.check(ROOT / "reports", corners=["tt"], jobs=JOBS)
+    return points, results
+
+
+def test_every_figure_of_the_committed_reports_agrees_at_tt(committed):
+    points, _ = committed
+    kinds = {p.fig.kind for p in points}
+    assert {"delay", "slew", "p_dyn", "leakage", "mismatch", "qcrit", "qcrit_dde", "polarity", "setup", "hold",
+            "min_pulse", "dc_threshold"} <= kinds
+    assert {p.fig.cell for p in points} == set(K.CELLS)
+    bad = [p.line() for p in points if not p.ok]
+    assert not bad, f"{len(bad)} figures disagree:\n" + "\n".join(bad)
+
+
+# ----------------------------------------------------------------------------- planted faults
+def _row_sub(text, cell, old, new, header=None):
+    """Replace `old` by `new` in the first table row of `cell` (after the line starting `header`)."""
+    start = text.index(header) if header else 0
+    m = re.compile(rf"^\| {re.escape(cell)} \|.*$", re.M).search(text, start)
+    assert m and old in m.group(0), (cell, old)
+    row = m.group(0).replace(old, new, 1)
+    return text[:m.start()] + row + text[m.end():]
+
+
+FAULTS = [  # (report, cell, old, new, section header, figure that must miss)
+    ("compare-inv.md", "ogris_cmos_inv_x2", "| 67.6 |", "| 135.2 |", "## tt", "delay rise"),
+    ("compare-inv.md", "ogris_st_inv_x2", "| 77.2 |", "| 38.6 |", "## tt", "slew fall"),
+    ("compare-inv.md", "ogris_nstvb_inv_x2", "| 156.5 | 77.1 |", "| 77.1 | 156.5 |", "## tt", "delay rise"),
+    ("compare-inv.md", "ogris_cmos_inv_x2", "81.3 / 108.2 (A=0", "108.2 / 81.3 (A=0", "## tt", "leakage A=0"),
+    ("compare-buf.md", "ogris_cmos_buf_x2", "| 6.959 |", "| 13.918 |", "## tt", "P_dyn"),
+    ("qcrit-inv.md", "x2", "**30.456 fC**", "**60.912 fC**", "| drive |", "Qcrit out A=0"),
+    ("qcrit-lat.md", "ogris_cmos_lat_x1", "**10.57 fC**", "**5.285 fC**", "## Worst node", "Qcrit n1 Q=1"),
+    ("qcrit-lat.md", "ogris_cmos_lat_x1", "| 136.1 / 133.1 |", "| 133.1 / 136.1 |", "### tt", "D->Q rise"),
+    ("qcrit-lat.md", "ogris_cmos_lat_x1", "| 13.7 / -38.1 |", "| 27.4 / -38.1 |", "### tt", "setup D rise"),
+    ("qcrit-lat.md", "ogris_st_lat_x1", "| 128.2 |", "| 64.1 |", "### tt", "min GATE pulse"),
+    ("vdd1.md", "ogris_st_inv_x2", "| 0.659 V | 0.579 V |", "| 0.579 V | 0.659 V |", "DC:", "VT+"),
+]
+
+
+def _damaged(tmp_path, faults):
+    d = tmp_path / "reports"
+    shutil.copytree(ROOT / "reports", d)
+    for rep, cell, old, new, header, _ in faults:
+        p = d / rep
+        p.write_text(_row_sub(p.read_text(), cell, old, new, header))
+    return d
+
+
+def _cell_of(fault):
+    rep, cell = fault[:2]
+    return "ogris_cmos_inv_x2" if rep == "qcrit-inv.md" else cell
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[f"{f[0]}:{_cell_of(f)}:{f[5]}" for f in FAULTS])
+def test_planted_fault_is_a_miss(committed, tmp_path, fault):
+    """Each fault alone, compared with the committed run's measurements (no simulation): its figure
+    misses and every other figure of the same cell in that report still agrees."""
+    _, results = committed
+    d = _damaged(tmp_path, [fault])
+    figs, conds = K.read(d)
+    cell = _cell_of(fault)
+    figs = [f for f in figs if f.cell == cell and f.corner == "tt" and f.report == fault[0]]
+    tasks, uses = K.plan(figs, conds)
+    assert set(tasks) <= set(results), "the damaged copy needs a measurement the committed run did not make"
+    pts = RM.evaluate(figs, uses, results, tasks)
+    missed = [p for p in pts if not p.ok]
+    assert any(p.fig.what == fault[5] for p in missed), [p.line() for p in pts]
+    swapped = fault[2].count("|") > 2 or "/" in fault[2]
+    for p in pts:
+        if p.fig.what != fault[5] and not swapped:
+            assert p.ok or "leakage" in fault[5], p.line()
+
+
+def test_planted_faults_fail_the_command(tmp_path, committed):
+    """Every fault at once through the command on the damaged copies: exit 1, one MISS line each."""
+    d = _damaged(tmp_path, FAULTS)
+    cells = sorted({_cell_of(f) for f in FAULTS})
+    p = subprocess.run(CHECK + ["--reports", str(d), "--corner", "tt", "-j", str(JOBS), "--cells", *cells],
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 1, p.stdout + p.stderr
+    misses = [ln for ln in p.stdout.splitlines() if ln.startswith("MISS ")]
+    for rep, _, _, _, _, what in FAULTS:
+        assert any(f" {rep} " in f" {ln[5:]}" and f" {what} (" in ln for ln in misses), (rep, what, misses)
+
+
+# ----------------------------------------------------------------------------- tolerances, both sides
+def _fig(kind, value):
+    return P.Fig("t.md", "t", "c", "tt", kind, kind, value, (kind,))
+
+
+@pytest.mark.parametrize("kind", [k for k, (t, _) in C.TOL.items() if t in ("rel", "abs")])
+def test_value_tolerance_edges(kind):
+    meas = 100.0 if kind not in ("dc_threshold", "dc_level") else 0.6
+    for side in (1, -1):
+        t = C.tol_of(kind, meas)
+        step = t * meas if C.TOL[kind][0] == "rel" else t
+        assert C.value_point(_fig(kind, meas + side * 0.99 * step), meas).ok, (kind, side)
+        assert not C.value_point(_fig(kind, meas + side * 1.01 * step), meas).ok, (kind, side)
+
+
+def _edge_value(kind, theta, side):
+    """The figure whose lower (side +1) or upper (side -1) check point lies on the threshold."""
+    lo, hi = theta / 10 if theta > 0 else theta * 10, theta * 10 if theta > 0 else theta / 10
+    lo, hi = min(lo, hi) - 50, max(lo, hi) + 50
+    f = lambda v: (v * (1 - side * C.tol_of(kind, v)) if C.TOL[kind][0] == "rel" else v - side * C.tol_of(kind, v))
+    for _ in range(200):
+        m = (lo + hi) / 2
+        lo, hi = (m, hi) if f(m) < theta else (lo, m)
+    return (lo + hi) / 2
+
+
+@pytest.mark.parametrize("kind,theta", [("qcrit", 30.0), ("qcrit_dde", 12.0), ("setup", 13.7), ("setup", -38.1),
+                                        ("hold", 38.7), ("hold", -4.9), ("min_pulse", 218.6)])
+def test_threshold_tolerance_edges(kind, theta):
+    """A scan's outcome is x >= theta; a figure just inside either side passes, just past fails."""
+    def point(v):
+        pts = [(x, x >= theta) for x in C.scan_points(kind, [v])]
+        return C.bracket_point(_fig(kind, v), pts)
+    for side in (1, -1):         # +1: the figure above the threshold (its lower check near it)
+        v = _edge_value(kind, theta, side)
+        eps = 1e-4 * max(1.0, abs(v))
+        inside, past = v - side * eps, v + side * eps
+        assert point(inside).ok, (kind, theta, side, inside, point(inside).line())
+        assert not point(past).ok, (kind, theta, side, past)
+
+
+def test_pulse_at_the_floor():
+    """A minimum pulse at the bench's floor (its narrowest pulse) passes when the floor writes, or the
+    width that does lies within the tolerance; below the floor, or the width beyond it, fails."""
+    fl = 101.0
+    pts = [(x, True) for x in C.scan_points("min_pulse", [fl]) if x >= fl]
+    f = _fig("min_pulse", fl)
+    assert C.bracket_point(f, pts + [(fl, True)], fl).ok
+    assert not C.bracket_point(_fig("min_pulse", 50.5), [(fl, True), (103.0, True)], fl).ok
+    t = C.tol_of("min_pulse", fl)
+    assert C.bracket_point(f, [(fl, False), (fl + 0.99 * t, True)], fl).ok
+    assert not C.bracket_point(f, [(fl, False), (fl + 1.01 * t, False), (fl + 2 * t, True)], fl).ok
+
+
+# ----------------------------------------------------------------------------- DC and datasheets
+def test_dc_thresholds_agree_with_the_datasheet_function():
+    """VT+ / VT- of ogris_st_inv_x2 and ogris_nstvb_inv_x2 by the check's DC sweeps against
+    ogris.sim.dc.dc (what `ogris datasheet` prints in its DC table), within the check's tolerance."""
+    from ogris.cells import CELLS
+    from ogris.sim import dc, qcrit
+    from ogris.verify import libdecks as D
+    from ogris.verify import reportdecks as R
+    v1 = P.vdd1_report(ROOT / "reports" / "vdd1.md")["tt"]
+    for name in ("ogris_st_inv_x2", "ogris_nstvb_inv_x2"):
+        cell = CELLS[name]
+        vdd1 = qcrit.vdd1_at("tt") if cell.has_vdd1 else None
+        ds = dc.dc(cell, "tt", vdd1)
+        cond = D.Conditions("tt", v1["section"], v1["vdd"], v1["temp"], vdd1 or 0.0)
+        mine = R.dc_sweep(name, str(K.cdl_path(name)), cond, "A", "Y")
+        for k in ("vtp", "vtm", "vol", "voh"):
+            assert abs(mine[k] - ds[k]) <= C.TOL["dc_threshold"][1], (name, k, mine[k], ds[k])
+
+
+# ----------------------------------------------------------------------------- bad input, independence
+def test_bad_input_is_one_line_and_exit_2(tmp_path):
+    d = tmp_path / "reports"
+    shutil.copytree(ROOT / "reports", d)
+    (d / "qcrit-lat.md").unlink()
+    p = subprocess.run(CHECK + ["--reports", str(d)], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1 and "qcrit-lat.md" in p.stderr
+    shutil.copy(ROOT / "reports" / "qcrit-lat.md", d / "qcrit-lat.md")
+    t = (d / "compare-inv.md").read_text().replace("input slew 60 ps", "input 60 ps")
+    (d / "compare-inv.md").write_text(t)
+    p = subprocess.run(CHECK + ["--reports", str(d)], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2 and "input slew" in p.stderr and len(p.stderr.strip().splitlines()) == 1
+    p = subprocess.run(CHECK + ["--cells", "ogris_nand2_x1"], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2 and "ogris_nand2_x1" in p.stderr
+
+
+def test_the_check_imports_no_simulation_code():
+    """Not even through another module: nothing the check imports reaches ogris.sim, ogris.compare or
+    ogris.views (the extraction adapter ogris.verify.pex and the Liberty check's decks are shared)."""
+    g = import_graph()
+    edges = g.edges(g.modules())
+    mods = [m for m in edges if m.startswith("ogris.verify.report") or m == "ogris.verify.netmap"]
+    assert len(mods) >= 5
+    seen, todo = set(), list(mods)
+    while todo:
+        for dep in edges[todo.pop()]:
+            if dep not in seen:
+                seen.add(dep)
+                todo.append(dep)
+    assert not [m for m in seen if m.startswith(("ogris.sim", "ogris.compare", "ogris.views"))]

@@ -28,6 +28,8 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
 make block                               # the demonstrator through ORFS, kit DRC + LVS, OpenSTA: one summary line
 make block HYBRID=1                      # the hybrid block: kit cells, only the latches OGRIS (ROWPATTERN site)
+.venv/bin/python -m ogris.verify.libcheck lib/liberty/ogris_typ_1p20V_25C.lib -j 8   # independent check of a library
+make libcheck                            # that check on every cell of the three libraries + planted faults: reports/libcheck.md
 ```
 
 Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, and
@@ -132,6 +134,50 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   the reference netlist (LVS mismatch); VDD shorted to VSS in a fill cell (rails check); a copy of
   a kit cell (XOR flags it); VDD1 tied to VDD (NST-VB output-high check fails).
 - XOR of Activ, GatPoly and Metal1 of every cell against every kit cell of the same width: none equal.
+- An independent check of the Liberty (`ogris/verify/libcheck.py`, `tests/test_15_libcheck.py`): a second
+  opinion that shares no code with the engine that wrote the libraries (its import graph reaches
+  nothing in `ogris.sim`, `ogris.views` or `ogris.compare`; the test checks it). Its own reader
+  (`libparse.py`, `libmodel.py`), its own plain SPICE decks with `.meas` statements (`libexp.py`),
+  batch ngspice with one thread and one run folder per worker (`libdecks.py`, identical parallel
+  fingers merged into one instance with m); it reads only the library, the extracted netlists, the
+  Verilog models, the xschem netlists (node names of the charge study) and the kit's models. Per
+  cell it re-measures `cell_rise/fall` and `rise/fall_transition` at the first/first,
+  middle/middle, last/last table points and at (middle slew, first load), `rise/fall_power` there,
+  every `leakage_power` state and `cell_leakage_power`, the pin capacitances, `max_capacitance`
+  (the last load index), `timing_sense`, `timing_type`, `related_pin`, `function` (against the
+  Verilog truth table and the DC level in every state), the latch group and `clock` flag, the
+  `ogris_qcrit_fc` attribute of every combinational cell (strikes on its named node under the
+  pulse and receiver the library states), and for latches `setup_falling`/`hold_falling` at the
+  table point of the largest magnitude and `min_pulse_width` at every index (the width that writes
+  both 0 and 1), as boundaries found by copies of the latch on a fixed grid around the library's
+  value. Which edge a number belongs to comes from the output edge the deck measured, never from
+  the library's labels. Tolerances per entry type (`libcheck.TOL`): delays 2 %, transitions 3 %,
+  internal power 5 % (of the larger of the point's two edge energies: a falling inverter output's
+  is near zero, a difference of supply charges), leakage 2 %, capacitance 3 %, setup/hold 3 ps,
+  min_pulse_width 3 %, Qcrit 1 %; each has a case just inside and just past it on both sides. CI
+  runs it on every cell at `typ_1p20V_25C` and on one cell per family (`ogris_cmos_inv_x1`,
+  `ogris_st_buf_x4`, `ogris_nstvb_clkbuf_x8`, `ogris_dice_lat_x1`) at the slow and fast corners,
+  and applies 38 planted faults (`ogris/verify/libfaults.py`: cell_rise/cell_fall swapped,
+  transitions swapped, each of 16 entry types x2 and x0.5, unateness exchanged, setup given the
+  hold values, min_pulse_width given its table's smallest value, max_capacitance at the first
+  load index) to a copy of each library: every one must fail. `make libcheck` checks every cell
+  of the three libraries with the faults and writes `reports/libcheck.md` (per entry type and
+  corner: points, median and worst difference; the fault table; wall time): 161 s from an empty
+  simulation cache on 8 cores, 639 s on 2 (`taskset -c 0,1`, -j 2).
+- An independent check of the reports (`ogris/verify/reportcheck.py`, `tests/test_16_reportcheck.py`):
+  every figure of `reports/compare-*.md`, `qcrit-inv.md`, `qcrit-lat.md` and the DC rows of
+  `vdd1.md` for one cell per function and topology (inv, buf, clkbuf x2 in CMOS, ST, NST-VB; the
+  four latches) re-measured by decks of its own under the conditions each report states (delay,
+  slew, P_dyn, leakage per state, the worst node's Qcrit by strikes on the net mapped from the
+  schematic, the latches' bench table); `python -m ogris.verify.reportcheck [--corner tt|ss]`.
+- NST-VB inverter inputs are not purely capacitive: a falling input, until the booster flips,
+  takes the booster's VDD1-held node through the pass transistor MN7, a DC current out of the pin
+  (DC sweep, extracted netlists, typ: 58.8 uA at x1, 0.71 mA at x8; ss 34 uA / 0.41 mA; ff 99 uA /
+  1.19 mA). An NLDM pin holds a capacitance only: the Liberty lists the charge of the middle
+  slew's ramp (0.16 ns), and a slower falling input draws more (at 1.28 ns the falling ramp's
+  charge is about 3.4x the listed fall capacitance of `ogris_nstvb_inv_x1` at typ). The datasheet's DC table
+  gives the input current per corner and says so. The buffers' inputs drive a CMOS stage: gate
+  leakage only.
 
 ## Status
 
@@ -159,7 +205,11 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   `reports/compare-inv.md`.
 - Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; issue 13):
   `ogris/sim/nldm.py` (with `nldm_comb.py` and `nldm_latch.py`) characterizes the extracted
-  netlists in one libngspice session per cell and corner (its docstring states every condition);
+  netlists in one libngspice session per cell and corner (its docstring states every condition:
+  internal power is the supply energy until the edge has settled, i.e. the output within 1 % of
+  its rail and the supply energy of the window's last two fifths flat to 0.1 %; min_pulse_width is
+  the GATE pulse that writes both 0 and 1; the time step resolves every delay and transition
+  within 1 % of 0.25 ps steps, `bench/liberty_step_accuracy.py`);
   `ogris/views/liberty.py` writes 7x7 delay, transition and internal-power tables over input
   slew 0.01-1.28 ns (20-80 %) x load 1-150 fF
   times the drive (each cell's tables carry the loads it was simulated at; max_capacitance is the
@@ -176,7 +226,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   alone: `python -m ogris.views.liberty_read [-j N] [--no-qcrit] [--out DIR --check]`
   (`ogris/views/liberty_read.py` also reads the libraries back and checks them). Speed and
   accuracy of the engine: `bench/liberty_bench.py`, `bench/liberty_engine_compare.py`,
-  `reports/liberty-engine.md`; calibration against the kit's Liberty:
+  `bench/liberty_step_accuracy.py`, `reports/liberty-engine.md`; calibration against the kit's Liberty:
   `bench/liberty_calibration.py`, `reports/liberty-calibration.md`. CI regenerates every library
   whole (all cells, three corners) and compares it byte for byte with the committed files (the
   Qcrit attributes apart: they are re-derived for two cells and checked against
