@@ -13,7 +13,7 @@ export OMP_WAIT_POLICY ?= PASSIVE
 # from machine to machine (see ogris/__init__.py; the same value as ogris.LIBM_PIN)
 export GLIBC_TUNABLES := glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4
 
-.PHONY: all cells test schematics clean datasheets block libcheck
+.PHONY: all cells test schematics clean datasheets block libcheck release goals
 all: cells datasheets
 
 cells: $(VENV)/.ok $(PEX)/.ok
@@ -65,3 +65,13 @@ block: $(VENV)/.ok
 JOBS ?= $(shell nproc)
 libcheck: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/python bench/libcheck_report.py -j $(JOBS) --report reports/libcheck.md
+
+# the goals (goals.toml): every one met or NOT MET, with the value its report holds
+goals: $(VENV)/.ok
+	$(VENV)/bin/ogris goals
+
+# a release is tagged only while no goal is NOT MET (a miss is listed, never hidden: issue 20)
+release: $(VENV)/.ok
+	@echo "$(VERSION)" | grep -Eq '^[0-9]+[.][0-9]+[.][0-9]+$$' || { echo "make release: VERSION must be MAJOR.MINOR.PATCH (got '$(VERSION)')" >&2; exit 2; }
+	$(VENV)/bin/ogris goals --strict --not-met
+	git tag -a v$(VERSION) -m "OGRIS $(VERSION)"

@@ -9,7 +9,7 @@ NOT_YET = {}
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="ogris", description="OGRIS upset-tolerant cell library for IHP SG13G2")
-    sub = ap.add_subparsers(dest="cmd", required=True, metavar="{build,qcrit,compare,mc,lib,datasheet}")
+    sub = ap.add_subparsers(dest="cmd", required=True, metavar="{build,qcrit,compare,mc,lib,datasheet,goals}")
     b = sub.add_parser("build", help="netlist, layout, kit DRC and kit LVS of one cell or all")
     b.add_argument("cell", nargs="*", help="cell names, full (ogris_cmos_inv_x1) or short (inv_x1)")
     b.add_argument("--all", action="store_true", help="every cell, plus the abutment array")
@@ -19,10 +19,10 @@ def main(argv=None):
     lb.add_argument("--corners", default="tt,ss,ff", help="Liberty corners, comma-separated (tt, ss, ff, sf, fs)")
     lb.add_argument("--lef-only", action="store_true", help="skip the Liberty characterization (minutes)")
     lb.add_argument("-j", "--jobs", type=int, default=None, help="characterization processes (default: all cores)")
-    from . import compare
+    from . import compare, goals
     from .sim import mc, qcrit
     from .views import datasheet
-    for mod in (qcrit, compare, mc, datasheet):
+    for mod in (qcrit, compare, mc, datasheet, goals):
         mod.add_parser(sub).set_defaults(func=mod.run)
     for name, what in NOT_YET.items():
         p = sub.add_parser(name, help=f"{what} -- not built yet")

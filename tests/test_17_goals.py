@@ -1,0 +1,215 @@
+"""The goals (goals.toml, ogris.goals): every goal is measured from its report, the NOT MET list is
+printed, `make release` refuses while it has a row; the goal decision has a case just inside and
+just past its limit for each sense and side; every way a source can be wrong is an error, never a
+pass; a report that states a goal has one in the file."""
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from ogris import goals as G
+from ogris.build import ROOT
+
+GOALS = G.load()
+
+
+def test_every_goal_is_measured_from_its_report():
+    verdicts = G.evaluate(GOALS)
+    assert len(verdicts) == len(GOALS) >= 20
+    print()
+    print("\n".join(G.report_lines(verdicts)))
+    for v in verdicts:
+        # a figure where one belongs; a text ("not measured") only ever as a miss
+        assert isinstance(v.value, float) or not v.met, v.line()
+        assert v.met == G.judge(v.goal.sense, v.value, v.goal.limit)
+    names = {v.goal.name for v in G.not_met(verdicts)}
+    # the misses the project knows of stay visible until they are met (issue 20's list)
+    for known in ("nstvb_inv_area_at_ordering", "nstvb_oxide_vgs", "nstvb_oxide_vds", "nstvb_clkbuf_rise_fall",
+                  "liberty_calibration_input_cap_median", "liberty_calibration_delay_worst", "latch_function_walk"):
+        assert known in names, f"{known} is met: say so in the note and drop it from this list"
+
+
+def test_every_report_that_states_a_goal_has_one_in_the_file():
+    sources = {g.source["report"] for g in GOALS}
+    stating = [p.relative_to(ROOT).as_posix() for p in sorted((ROOT / "reports").glob("*.md"))
+               if re.search(r"\bgoal\b", p.read_text(), re.I)]
+    assert stating
+    assert not [r for r in stating if r not in sources], "a report states a goal that goals.toml does not hold"
+
+
+# ----------------------------------------------------------------------------- the decision
+@pytest.mark.parametrize("sense", G.SENSES)
+@pytest.mark.parametrize("limit", [5.0, 0.0, -3.239, 600.0])
+def test_goal_decision_just_inside_and_just_past(sense, limit):
+    step = 0.01 * max(1.0, abs(limit))
+    below, above = limit - step, limit + step
+    if sense in ("<=", "<"):
+        assert G.judge(sense, below, limit) and not G.judge(sense, above, limit)
+    else:
+        assert G.judge(sense, above, limit) and not G.judge(sense, below, limit)
+    assert G.judge(sense, limit, limit) == (sense in ("<=", ">="))     # on the limit: met only by <=, >=
+    for bad in ("not measured", float("nan"), float("inf") if sense in ("<=", "<") else float("-inf"), None):
+        assert not G.judge(sense, bad, limit)
+
+
+# ----------------------------------------------------------------------------- sources
+REPORT = """# t
+
+## tt
+
+| cell | drive | delay diff | mismatch | function | 8 workers |
+|---|---|---|---|---|---|
+| `a_x1` | 1 | {d1} % | {m1} % | match | 12.5 |
+| `a_x2` | 2 | {d2} % | -1.0 % | {f2} | not measured (2 processes) |
+
+## ss
+
+| cell | drive | delay diff | mismatch | function | 8 workers |
+|---|---|---|---|---|---|
+| `a_x1` | 1 | 0.5 % | 0.1 % | match | 13 |
+
+The chain failed by 3.24 ns (setup WNS {wns} ns, measured).
+"""
+
+
+def _goal(**source):
+    return f"""[[goal]]
+name = "g"
+what = "w"
+limit = {source.pop('limit', 5.0)}
+unit = "%"
+sense = "{source.pop('sense', '<=')}"
+condition = "c"
+origin = "o"
+source = {{ report = "r.md", {', '.join(f'{k} = {v}' for k, v in source.items())} }}
+"""
+
+
+def _verdict(tmp_path, goal, **fill):
+    vals = {"d1": "1.0", "d2": "2.0", "m1": "0.5", "f2": "match", "wns": "-3.239", **fill}
+    (tmp_path / "r.md").write_text(REPORT.format(**vals))
+    (tmp_path / "g.toml").write_text(goal)
+    (v,) = G.evaluate(G.load(tmp_path / "g.toml"), tmp_path)
+    return v
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_maxabs_over_sections_just_inside_and_past(tmp_path, side):
+    goal = _goal(section='["tt", "ss"]', key='"cell"', value='"{delay diff}"', reduce='"maxabs"')
+    assert _verdict(tmp_path, goal, d2=f"{side * 4.99}").met
+    v = _verdict(tmp_path, goal, d2=f"{side * 5.01}")
+    assert not v.met and v.value == pytest.approx(5.01) and v.where == "a_x2 (tt)"
+
+
+def test_expression_with_row_references(tmp_path):
+    goal = _goal(section='"tt"', value='"100 * ({delay diff@a_x2} / {delay diff@a_x1} - 1)"',
+                 rows='{ cell = "a_x1" }', reduce='"min"', sense='>=', limit=0.0)
+    assert not _verdict(tmp_path, goal, d1="1.0", d2="0.99").met
+    assert _verdict(tmp_path, goal, d1="1.0", d2="1.0").met
+
+
+def test_rows_filter_and_max(tmp_path):
+    goal = _goal(section='"tt"', rows='{ cell = "a_x1" }', value='"{mismatch}"', reduce='"max"')
+    assert _verdict(tmp_path, goal, m1="4.99", d2="99").met           # a_x2's row is not this goal's
+    assert not _verdict(tmp_path, goal, m1="5.01").met
+
+
+def test_count_not(tmp_path):
+    goal = _goal(section='["tt", "ss"]', value='"{function}"', count_not='"match"', limit=0.0)
+    assert _verdict(tmp_path, goal).met
+    v = _verdict(tmp_path, goal, f2="MISMATCH / fails as it must")
+    assert not v.met and v.value == 1.0 and "a_x2" in v.where
+
+
+@pytest.mark.parametrize("wns,met", [("0.001", True), ("0.000", True), ("-0.001", False)])
+def test_figure_stated_in_prose(tmp_path, wns, met):
+    goal = _goal(regex=r"'setup WNS (-?[0-9.]+) ns'", sense='>=', limit=0.0)
+    assert _verdict(tmp_path, goal, wns=wns).met is met
+
+
+def test_a_text_where_a_figure_belongs_is_a_miss(tmp_path):
+    goal = _goal(section='"tt"', value='"{8 workers}"', reduce='"max"', limit=600.0)
+    v = _verdict(tmp_path, goal)
+    assert not v.met and v.value.startswith("not measured")
+
+
+@pytest.mark.parametrize("source,msg", [
+    ('section = "ff", value = "{delay diff}", reduce = "max"', "0 tables under 'ff'"),
+    ('section = "tt", value = "{no such column}", reduce = "max"', "0 tables"),
+    ('section = "tt", rows = { cell = "nothing" }, value = "{mismatch}", reduce = "max"', "no row"),
+    ('value = "{delay diff}", reduce = "max"', "2 tables"),
+    ('section = "tt", value = "{delay diff@nobody}", reduce = "max"', "no row 'nobody'"),
+    ('regex = "setup TNS (-?[0-9.]+)"', "does not occur"),
+])
+def test_a_missing_place_is_an_error_never_a_pass(tmp_path, source, msg):
+    (tmp_path / "r.md").write_text(REPORT.format(d1=1, d2=2, m1=0, f2="match", wns=0))
+    (tmp_path / "g.toml").write_text(_goal().replace('source = { report = "r.md",  }', f'source = {{ report = "r.md", {source} }}'))
+    with pytest.raises(G.GoalError, match=re.escape(msg)):
+        G.evaluate(G.load(tmp_path / "g.toml"), tmp_path)
+
+
+@pytest.mark.parametrize("text,msg", [
+    ('[[goal]]\nname = "g"\n', "missing field"),
+    (_goal(value='"{a}"', reduce='"max"').replace('origin = "o"', 'origin = "o"\nvalue = 3.0'), "unknown field(s) value"),
+    (_goal(value='"{a}"', reduce='"max"', sense='=='), "sense '=='"),
+    (_goal(value='"{a}"', reduce='"mean"'), "reduce must be"),
+    (_goal(value='"{a}"', reduce='"max"') * 2, "used twice"),
+    (_goal(reduce='"max"'), "needs a value"),
+    ("goal = 1\n", "[[goal]] tables only"),
+    ("[[goal\n", "not TOML"),
+])
+def test_a_malformed_goals_file_is_refused(tmp_path, text, msg):
+    (tmp_path / "g.toml").write_text(text)
+    with pytest.raises(G.GoalError, match=re.escape(msg)):
+        G.load(tmp_path / "g.toml")
+
+
+def test_planted_change_in_a_committed_report_flips_its_goal(tmp_path):
+    """The NST-VB clock buffers' rise/fall mismatch (compare-clkbuf.md, tt) set just inside and
+    just past the 5 % goal in a copy of the reports: the goal follows the report."""
+    shutil.copytree(ROOT / "reports", tmp_path / "reports")
+    p = tmp_path / "reports" / "compare-clkbuf.md"
+    text = p.read_text()
+    goal = next(g for g in GOALS if g.name == "nstvb_clkbuf_rise_fall")
+    for value, met in (("+4.99 %", True), ("-4.99 %", True), ("+5.01 %", False), ("-5.01 %", False)):
+        tt = text.index("## tt")
+        head, tail = text[:tt], text[tt:]
+        tail = re.sub(r"^(\| ogris_nstvb_clkbuf_x\d \| sg13g2_buf_\d \|[^|]*\|[^|]*\| )[-+][0-9.]+ %", rf"\g<1>{value}",
+                      tail, flags=re.M)
+        p.write_text(head + tail)
+        (v,) = G.evaluate([goal], tmp_path)
+        assert v.met is met, (value, v.line())
+
+
+# ----------------------------------------------------------------------------- command, CI, release
+def test_command_prints_the_list_and_strict_fails():
+    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--not-met"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 0 and p.stdout.startswith("NOT MET (")
+    miss = G.not_met(G.evaluate(GOALS))
+    assert len([ln for ln in p.stdout.splitlines() if ln.startswith("  - ")]) == len(miss) > 0
+    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--strict"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode == 1
+
+
+def test_bad_goals_file_is_one_line_and_exit_2(tmp_path):
+    (tmp_path / "g.toml").write_text("[[goal\n")
+    for f in (tmp_path / "g.toml", tmp_path / "nokit.toml"):
+        p = subprocess.run([sys.executable, "-m", "ogris.goals", "--file", str(f)], capture_output=True, text=True, cwd=ROOT)
+        assert p.returncode == 2 and p.stdout == "" and len(p.stderr.strip().splitlines()) == 1, p.stderr
+
+
+def test_ci_prints_the_not_met_list_after_the_tests():
+    text = (ROOT / ".ci" / "run").read_text()
+    assert text.index("make test") < text.index("ogris goals --not-met")
+
+
+def test_release_refuses_while_a_goal_is_not_met():
+    assert G.not_met(G.evaluate(GOALS))
+    tags = subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout
+    p = subprocess.run(["make", "-s", "release", "VERSION=0.0.1"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode != 0 and "NOT MET (" in p.stdout, p.stdout + p.stderr
+    assert subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout == tags
+    p = subprocess.run(["make", "-s", "release"], capture_output=True, text=True, cwd=ROOT)
+    assert p.returncode != 0 and "VERSION" in p.stderr and len(p.stderr.strip().splitlines()) <= 2, p.stderr
