@@ -248,8 +248,8 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Block (issue 14): `make block` places and routes every logic cell and tie cell with fill cells,
   VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; planted VDD1
   short/open fail its LVS (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
-  The latch chain (`make block LATCHES=1`, 36 latches of the three topologies) is written but has
-  not yet been run through the flow with the latches' Liberty.
+  The block holds a two-phase chain of 37 latches (12 each of the reference, ST and NST-VB latch,
+  one DICE), timed at typ and slow with the latches' Liberty (`reports/block.md`).
 - Latch benches and charge study (issue 12): `ogris/sim/latch.py` (function against the Verilog model
   under Icarus, with the D/GATE-swap fault; D->Q, GATE->Q, setup/hold/minimum GATE pulse by
   bisection, power, leakage per stored state); the charge study takes latches from their data
@@ -263,8 +263,8 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   row template and joins nets on Metal2 levels; the NST-VB latch uses the NST-VB core on its left,
   its VDD1 Metal2 bar stops 0.43 um short of each cell edge (clear of the rails' Metal2). Topology,
   sizes, net names and what is inferred: `cells/<latch>/README.md`. Their Liberty entries come
-  from pin roles (latch group, D->Q, GATE->Q, setup/hold_falling, min_pulse_width); the Qcrit
-  attributes are not yet written for latches (see `reports/qcrit-lat.md` for their charge study).
+  from pin roles (latch group, D->Q, GATE->Q, setup/hold_falling, min_pulse_width) and carry the
+  Qcrit attributes of their worst stored-state loss (`reports/qcrit-lat.md`: the charge study).
 
 Netlist names: SPICE is case-blind, so the document's inner nodes x and y are the nets `nx`
 and `ny` (a net `y` would merge with the output pin `Y`); `ogris qcrit --node x|y` takes the

@@ -24,8 +24,9 @@ tools/clkbuf_balance.py (ngspice on the schematic netlist, tt, 1.2 V, 25 C, VDD1
 60 ps 20-80 % input ramp, load 4 x ogris_cmos_inv_x<drive>); the widths tried and the mismatch each
 gave are in ogris/cells_hardened.py (BUF_W1). The output slews are set by stage 2 and stay unequal.
 Post-layout check (kpex 2.5D netlist, tt, 60 ps input, load 4 x extracted sg13g2_inv_<drive>,
-`ogris.sim.bench.measure`), delay mismatch (rise-fall)/mean over x1..x8, at the phase-2 sizes (before
-issue 10's resizing of stage 2; not re-run): +10.6..+11.6 %, outside the 5 % goal: the extracted NST-VB rises slower than its schematic.
+`ogris.sim.bench.measure`), delay mismatch (rise-fall)/mean at the current sizes: the column "rise/fall
+mismatch" of reports/compare-clkbuf.md; the goal (within 5 % at tt) is `nstvb_clkbuf_rise_fall`
+in goals.toml, which `ogris goals` reports as met or NOT MET.
 
 | device | type | D | G | S | B | W/finger | ng | stage |
 |---|---|---|---|---|---|---|---|---|
