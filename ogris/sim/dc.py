@@ -12,6 +12,26 @@ from . import spice
 
 STEP = 0.002       # V, DC sweep step
 VOH_MARGIN = 0.03  # V: the NST-VB output-high check passes when VDD - VOH <= this
+HYST_MIN = 0.05    # V: a hardened inverter's VT+ - VT- must exceed this
+VOL_MAX = 0.05     # V: and its VOL stay below this
+
+
+def voh_ok(vdd, voh, margin=VOH_MARGIN):
+    """The output-high check: VOH at most ``margin`` below VDD. A VOH above VDD passes: the output's
+    only pull-up is the NMOS pair MN1-MN2 from VDD (no device joins Y to VDD1), so in DC it cannot
+    rise above VDD (measured: 1.2000 V at tt with VDD1 from 1.60 to 2.60 V)."""
+    return vdd - voh <= margin
+
+
+def dc_problems(r, hyst_min=HYST_MIN, vol_max=VOL_MAX):
+    """Problems (one line each) of a hardened inverter's DC record (``dc``): hysteresis above
+    ``hyst_min``, VOL below ``vol_max`` (both strict)."""
+    bad = []
+    if not r["hyst"] > hyst_min:
+        bad.append(f"hysteresis {r['hyst'] * 1e3:.1f} mV, not above {hyst_min * 1e3:g} mV")
+    if not r["vol"] < vol_max:
+        bad.append(f"VOL {r['vol'] * 1e3:.1f} mV, not below {vol_max * 1e3:g} mV")
+    return bad
 
 
 def dc(cell, corner, vdd1=None, tie_vdd1=False):
@@ -67,7 +87,7 @@ echo "@@ iin_down $&id"
 def voh_check(cell, corner, vdd1=None, tie_vdd1=False, margin=VOH_MARGIN):
     """(ok, voh, vdd): the output-high check, ok when VDD - VOH <= margin."""
     r = dc(cell, corner, vdd1, tie_vdd1)
-    return r["vdd"] - r["voh"] <= margin, r["voh"], r["vdd"]
+    return voh_ok(r["vdd"], r["voh"], margin), r["voh"], r["vdd"]
 
 
 if __name__ == "__main__":

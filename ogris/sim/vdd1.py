@@ -17,6 +17,11 @@ from .. import cells_hardened as H
 
 NETS = {"A": "a", "Y": "y", "VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
 DRIVEN = ("MN1", "MN2")   # the NMOS devices whose gates the booster drives
+VDD1_TOL = 5e-4           # V, the fixed point's residual |VDD + vth - VDD1|
+ITERATIONS = 10           # steps of the fixed-point iteration before it gives up
+VDD1_DIGITS = 3           # VDD1 is stated to 1 mV
+STATIC_MAX = 1e-9         # A, "no static current" in either input state
+STATIC_CURRENTS = ("ivdd_a0", "ivdd_a1", "ivdd1_a0", "ivdd1_a1")
 
 
 def _bench(cell, vdd1, src_a):
@@ -42,19 +47,37 @@ def vth_op(corner, vdd1, cell=None):
     return spice.run(_bench(cell, vdd1, "va a 0 0"), corner, "\n".join(ctl))
 
 
-def vdd1_for(corner, tol=5e-4):
-    """(VDD1, vth, op-point record) with VDD1 = VDD + vth at the fixed point."""
-    vdd = spice.corner(corner)[1]
-    v1 = vdd + 0.5
-    for _ in range(10):
-        r = vth_op(corner, v1)
-        vth = max(r[f"vth_{d}"] for d in DRIVEN)
-        if abs(vdd + vth - v1) < tol:
-            break
+def converged(vdd, vth, v1, tol=VDD1_TOL):
+    """VDD1 ``v1`` is the fixed point: |VDD + vth(v1) - v1| < tol."""
+    return abs(vdd + vth - v1) < tol
+
+
+def fixed_point(vth_at, vdd, v0, tol=VDD1_TOL, iterations=ITERATIONS):
+    """(v1, vth, record) with ``converged(vdd, vth, v1, tol)``, iterating v1 <- VDD + vth(v1) from v0;
+    ``vth_at(v1)`` gives (vth, record). RuntimeError when ``iterations`` steps do not get there."""
+    v1 = v0
+    for _ in range(iterations):
+        vth, r = vth_at(v1)
+        if converged(vdd, vth, v1, tol):
+            return v1, vth, r
         v1 = vdd + vth
-    else:
-        raise RuntimeError(f"VDD1 did not converge at {corner}")
-    return round(vdd + vth, 3), vth, r
+    raise RuntimeError(f"VDD1 did not converge to {tol * 1e3:g} mV in {iterations} steps (last {v1:.6f} V)")
+
+
+def vdd1_for(corner, tol=VDD1_TOL, iterations=ITERATIONS):
+    """(VDD1, vth, op-point record) with VDD1 = VDD + vth at the fixed point, rounded to VDD1_DIGITS."""
+    vdd = spice.corner(corner)[1]
+
+    def vth_at(v1):
+        r = vth_op(corner, v1)
+        return max(r[f"vth_{d}"] for d in DRIVEN), r
+    _, vth, r = fixed_point(vth_at, vdd, vdd + 0.5, tol, iterations)
+    return round(vdd + vth, VDD1_DIGITS), vth, r
+
+
+def static_ok(op, limit=STATIC_MAX):
+    """No static current: every supply current of the op-point record (``vth_op``) below ``limit``."""
+    return max(op[k] for k in STATIC_CURRENTS) < limit
 
 
 def stress(corner, vdd1, cell=None, period=4e-9, load=5e-15):
@@ -74,6 +97,11 @@ def stress(corner, vdd1, cell=None, period=4e-9, load=5e-15):
     r = spice.run(_bench(cell, vdd1, src), corner, "\n".join(ctl))
     out = {d.name: tuple(r[f"{d.name}.{k}"] for k in ("vgs", "vgd", "vds")) for d in cell.devices}
     return out, r["yh"], r["yl"]
+
+
+def over_limit(st, vgs_max=spice.VGS_MAX, vds_max=spice.VDS_MAX):
+    """Devices of a stress record (``stress``) over a rating: max(|VGS|, |VGD|) > vgs_max or |VDS| > vds_max."""
+    return [n for n, (a, b, d) in st.items() if max(a, b) > vgs_max or d > vds_max]
 
 
 def worst(st):
@@ -109,8 +137,8 @@ def report(path):
     L += ["", "Devices over a limit (all corners):", ""]
     for c, v1 in vdd1s.items():
         st, _, _ = stress(c, v1)
-        bad = [f"{n} (VGS {a:.3f}, VGD {b:.3f}, VDS {d:.3f} V)" for n, (a, b, d) in st.items()
-               if max(a, b) > spice.VGS_MAX or d > spice.VDS_MAX]
+        bad = [f"{n} (VGS {a:.3f}, VGD {b:.3f}, VDS {d:.3f} V)" for n, (a, b, d) in
+               ((n, st[n]) for n in over_limit(st))]
         L.append(f"- {c}: " + ("; ".join(bad) if bad else "none"))
     L += ["", f"DC: VT+ / VT- = input where Y crosses VDD/2 sweeping A up / down (step {dc.STEP * 1e3:g} mV), "
           f"no load; VOH = Y at A = 0. NST-VB with the VDD1 above; the VOH check passes when "
@@ -120,7 +148,7 @@ def report(path):
     for cell in H.cells():
         for c in spice.STUDY:
             r = dc.dc(cell, c, vdd1s[c] if cell.has_vdd1 else None)
-            ok = "pass" if r["vdd"] - r["voh"] <= dc.VOH_MARGIN else "FAIL"
+            ok = "pass" if dc.voh_ok(r["vdd"], r["voh"]) else "FAIL"
             tied = ""
             if cell.has_vdd1:
                 okt, voht, _ = dc.voh_check(cell, c, tie_vdd1=True)
