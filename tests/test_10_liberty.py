@@ -19,6 +19,9 @@ from ogris.views import liberty, liberty_read
 LIBS = {c: ROOT / "lib" / "liberty" / f"ogris_{liberty.LIB_NAME[c]}.lib" for c in liberty.LIB_CORNERS}
 TIMED = [n for n in liberty.lib_cells() if liberty.characterizable(cells.CELLS[n])
          and cells.CELLS[n].function not in ("tiehi", "tielo")]
+# every logic cell and latch of the registry is timed (a cell that drops out loses its table checks)
+assert sorted(TIMED) == sorted(n for n, c in cells.CELLS.items() if c.logic and c.function not in ("tiehi", "tielo")
+                              or getattr(c, "sequential", ())), TIMED
 JOBS = len(os.sched_getaffinity(0))
 
 
@@ -56,17 +59,22 @@ def test_opensta_reads_library_without_warning(tmp_path, corner):
         assert f"cell ({n})" in text, f"{n} missing from {LIBS[corner].name}: run `ogris lib`"
     v = tmp_path / "chain.v"
     v.write_text(_chain(TIMED))
+    latches = [(k, n) for k, n in enumerate(TIMED) if liberty.roles(cells.CELLS[n])]
+    assert latches and len(latches) < len(TIMED)
     # the chain ends at a latch's D (transparent while clk is high): at ss the 38 cells before it
     # take 10.9 ns, more than the 10 ns a 20 ns clock lets it borrow, so the clock is 40 ns
     out = _sta(tmp_path, f"read_liberty {LIBS[corner]}\nread_verilog {v}\nlink_design chain\n"
                          "create_clock -name clk -period 40 [get_ports clk]\n"
                          "set_input_delay 0 -clock clk [get_ports a]\n"
-                         "set_output_delay 0 -clock clk [all_outputs]\nreport_checks -digits 4\n")
+                         "set_output_delay 0 -clock clk [all_outputs]\nreport_checks -digits 4\n"
+                         + "".join(f"report_checks -to u{k}/{liberty.roles(cells.CELLS[n])['data']} -digits 4\n"
+                                   for k, n in latches))
     assert not re.search(r"warning|error", out, re.I), out
-    assert "slack (MET)" in out, out
-    for n in TIMED:
-        if not liberty.roles(cells.CELLS[n]):
-            assert f"({n})" in out, n
+    assert out.count("slack (MET)") == 1 + len(latches), out
+    for k, n in enumerate(TIMED):
+        rl = liberty.roles(cells.CELLS[n])
+        assert (f"u{k}/{rl['data']} ({n})" if rl else f"({n})") in out, n
+    assert out.count("library setup time") >= len(latches), out
 
 
 def _blocks(text):
@@ -78,7 +86,10 @@ def index_problems(text, corner):
     times LOADS_PF_X1: what `characterize` simulates), max_capacitance is the last load index,
     VDD1 is the corner's computed VDD1, fill and tap are dont_use / dont_touch. Problems, one line each."""
     bad = []
-    for name, b in _blocks(text).items():
+    blocks = _blocks(text)
+    if sorted(blocks) != sorted(liberty.lib_cells()):
+        bad.append(f"cells {sorted(blocks)}, the library's {sorted(liberty.lib_cells())}")
+    for name, b in blocks.items():
         c = cells.CELLS[name]
         if c.function in ("fill", "tap"):
             bad += [f"{name}: no {a}" for a in ("is_physical_only : true", "dont_use : true", "dont_touch : true")
@@ -90,6 +101,8 @@ def index_problems(text, corner):
             m = re.search(r"max_capacitance : ([\d.e-]+)", b)
             if len(tabs) < 6 or not m or float(m.group(1)) != pytest.approx(liberty.loads(c)[-1]):
                 bad.append(f"{name}: {len(tabs)} tables, max_capacitance {m and m.group(1)}")
+        elif tabs:
+            bad.append(f"{name}: {len(tabs)} tables, but not a timed cell")
         for key, i1, i2, vals in tabs:
             if [float(x) for x in i1.split(",")] != pytest.approx(list(liberty.SLEWS_NS)):
                 bad.append(f"{name} {key}: slew index {i1}")
@@ -113,20 +126,68 @@ def test_tables_carry_the_simulated_index(corner):
 
 
 def test_one_arc_per_cell_resimulates_within_10_percent():
-    """One point (slew index 3, load index 3) of the first arc of every timed cell at every corner."""
+    """One point (slew index 3, load index 3) of the first arc of every timed cell (latches: D->Q
+    and GATE->Q) at every corner, each of its four delay tables judged by resim_problems."""
     tasks = [(str(LIBS[c]), n, c, 3, 3) for c in sorted(LIBS) for n in TIMED]
+    assert len(tasks) == len(LIBS) * len(TIMED) > 0
     res = qcrit.pool_map(liberty_read.resimulate, tasks, JOBS)
-    problems, err = [], {}
-    for name, corner, pts in res:
-        for key, t, s in pts:
-            e = abs(t - s) / abs(s)
-            err.setdefault(corner, []).append(e)
-            if e > 0.10:
-                problems.append(f"{name} {corner} {key}: table {t:.4g} ns, re-simulated {s:.4g} ns")
+    keys = sorted(k for k, _, _ in liberty_read.RESIM_KEYS)
+    err = {}
+    for (_, n, c, _, _), (name, corner, pts) in zip(tasks, res, strict=True):
+        assert (name, corner) == (n, c)
+        rl = liberty.roles(cells.CELLS[name])
+        arcs = {f"{rl['data']}->{rl['output']}", f"{rl['enable']}->{rl['output']}"} if rl else {None}
+        assert len({a for a, _, _, _ in pts}) == len(arcs) and (not rl or {a for a, _, _, _ in pts} == arcs), pts
+        for a in {a for a, _, _, _ in pts}:
+            assert sorted(k for b, k, _, _ in pts if b == a) == keys, (name, a)
+        err.setdefault(corner, []).extend(abs(t - s) / abs(s) for _, _, t, s in pts)
+    problems = [p for name, corner, pts in res for p in liberty_read.resim_problems(name, corner, pts)]
     for c, e in sorted(err.items()):
         print(f"re-simulation {c}: {len(e)} values, median {statistics.median(e) * 100:.3f} %, "
               f"worst {max(e) * 100:.3f} %")
+    assert sorted(err) == sorted(LIBS)
     assert not problems, "\n".join(problems)
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+@pytest.mark.parametrize("key", [k for k, _, _ in liberty_read.RESIM_KEYS])
+def test_resimulation_tolerance_just_inside_and_just_past(corner, key):
+    """resim_problems on a library value of each table and corner as the simulation, the table
+    1 % of the tolerance inside it (passes) and past it (fails), above and below."""
+    s = liberty_read.table(LIBS[corner].read_text(), "ogris_cmos_inv_x2", key)[3][3]
+    tol = liberty_read.RESIM_TOL
+    for side in (1, -1):
+        assert liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 0.99 * tol), s)]) == []
+        bad = liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 1.01 * tol), s)])
+        assert len(bad) == 1 and key in bad[0], bad
+
+
+def _with_value(text, name, key, value, si=3, li=3):
+    """The library text with value [si][li] of table `key` of a cell's first arc replaced (full precision)."""
+    m = re.compile(rf"{key} \(\w+\) \{{[^}}]*?values \(([^;]+)\) ;").search(text, text.index(f"cell ({name})"))
+    rows = list(re.finditer(r'"([^"]+)"', m.group(1)))
+    row = rows[si].group(1).split(", ")
+    row[li] = repr(value)
+    a, b = m.start(1) + rows[si].start(1), m.start(1) + rows[si].end(1)
+    return text[:a] + ", ".join(row) + text[b:]
+
+
+def test_one_value_just_past_the_resimulation_tolerance_is_caught(tmp_path):
+    """Copies of the library whose cell_rise [3][3] of one cell is its re-simulated value times
+    1.099 or 0.901 pass the real re-simulation check; times 1.101 or 0.899 fail it, naming the table."""
+    name, text = "ogris_cmos_inv_x2", LIBS["tt"].read_text()
+    (_, _, pts), = qcrit.pool_map(liberty_read.resimulate, [(str(LIBS["tt"]), name, "tt", 3, 3)], 1)
+    (sim,) = [x for _, k, _, x in pts if k == "cell_rise"]
+    got = {}
+    for f in (1.099, 0.901, 1.101, 0.899):
+        lib = tmp_path / f"x{f}.lib"
+        lib.write_text(_with_value(text, name, "cell_rise", sim * f))
+        assert liberty_read.table(lib.read_text(), name, "cell_rise")[3][3] == sim * f
+        got[f] = liberty_read.recheck(lib, name, "tt")
+    print(f"cell_rise [3][3] re-simulated {sim:.6g} ns:", got)
+    assert got[1.099] == [] and got[0.901] == [], got
+    for f in (1.101, 0.899):
+        assert len(got[f]) == 1 and "cell_rise" in got[f][0], got
 
 
 def _replace_in_block(text, name, old, new):
@@ -224,36 +285,70 @@ def _qcrit(arg):
 def test_qcrit_attributes_regenerate(name):
     """Worst-node Qcrit and LET threshold of a cell, re-derived at every corner, equal the library's."""
     res = qcrit.pool_map(_qcrit, [(name, c) for c in sorted(LIBS)], JOBS)
-    for c, q in zip(sorted(LIBS), res):
+    for c, q in zip(sorted(LIBS), res, strict=True):
         b = liberty_read.block(LIBS[c].read_text(), name)
         assert q is not None, (name, c)
         assert f"ogris_qcrit_fc : {q['q']:g} ;" in b and f"ogris_let_th_mev_cm2_mg : {q['let']:g} ;" in b, (c, q, b[:400])
-        assert q["let"] == pytest.approx(qcrit.let_threshold(q["q"]), rel=1e-3)
+        assert liberty.let_consistent(q["q"], q["let"]), q
+
+
+def test_let_rounding_bound_just_inside_and_just_past():
+    """let_consistent: the bound is what rounding Qcrit and LET_th can make of one charge; 1 % of
+    it inside passes and 1 % past fails, above and below, at a small and a large Qcrit."""
+    bound = qcrit.let_threshold(0.5 * 10 ** -liberty.QCRIT_DIGITS) + 0.5 * 10 ** -liberty.LET_DIGITS
+    for q in (4.37, 109.91):
+        let = qcrit.let_threshold(q)
+        for side in (1, -1):
+            assert liberty.let_consistent(q, let + side * 0.99 * bound)
+            assert not liberty.let_consistent(q, let + side * 1.01 * bound)
+
+
+def _worst_node_rows(rep):
+    """{latch: (tt q, node, state, ss q, node, state)} from the worst-node table of reports/qcrit-lat.md."""
+    start = rep.index("## Worst node per latch\n")
+    sec = rep[start:rep.index("\n## ", start + 1)]
+    rows = re.findall(r"^\| (\w+) \| \*\*([\d.]+) fC\*\* \((\w+), (Q=\d)\) \| \*\*([\d.]+) fC\*\* \((\w+), (Q=\d)\) \|",
+                      sec, re.M)
+    return {r[0]: (float(r[1]), r[2], r[3], float(r[4]), r[5], r[6]) for r in rows}
+
+
+def _latch_attrs(text, n):
+    b = liberty_read.block(text, n)
+    q = re.search(r"ogris_qcrit_fc : ([\d.]+) ;", b)
+    node = re.search(r'ogris_qcrit_node : "(\w+) (Q=\d)" ;', b)
+    let = re.search(r"ogris_let_th_mev_cm2_mg : ([\d.]+) ;", b)
+    return (float(q.group(1)), node.group(1), node.group(2), float(let.group(1))) if q and node and let else None
+
+
+LATCHES = [n for n in liberty.lib_cells() if liberty.roles(cells.CELLS[n])]
 
 
 def test_latch_qcrit_attributes_match_the_charge_study_report():
     """Every latch carries the worst-node Qcrit, its node and LET threshold; at tt and ss they are
     the figures of reports/qcrit-lat.md (the same charge study, run by bench/latch_report.py), which
     must have a worst-node row for every latch of the library (a latch without one fails)."""
-    rep = (ROOT / "reports" / "qcrit-lat.md").read_text()
-    latches = [n for n in liberty.lib_cells() if liberty.roles(cells.CELLS[n])]
-    assert latches
-    rows = re.findall(r"^\| (\w+) \| \*\*[\d.]+ fC\*\* \(", rep, re.M)
-    missing = [n for n in latches if n not in rows]
+    rows = _worst_node_rows((ROOT / "reports" / "qcrit-lat.md").read_text())
+    assert LATCHES
+    missing = [n for n in LATCHES if n not in rows]
     assert not missing, f"reports/qcrit-lat.md has no worst-node row for {missing} (bench/latch_report.py CELLS_LAT)"
-    for n in latches:
-        m = re.search(rf"^\| {n} \| \*\*([\d.]+) fC\*\* \((\w+), (Q=\d)\) \| \*\*([\d.]+) fC\*\* \((\w+), (Q=\d)\)", rep, re.M)
-        assert m, f"{n}: its worst-node row in reports/qcrit-lat.md has no tt and ss figure (node, state)"
+    for n in LATCHES:
         for c in sorted(LIBS):
-            b = liberty_read.block(LIBS[c].read_text(), n)
-            q = re.search(r"ogris_qcrit_fc : ([\d.]+) ;", b)
-            node = re.search(r'ogris_qcrit_node : "(\w+) (Q=\d)" ;', b)
-            let = re.search(r"ogris_let_th_mev_cm2_mg : ([\d.]+) ;", b)
-            assert q and node and let, f"{n} {c}: no Qcrit attributes"
-            assert float(let.group(1)) == pytest.approx(qcrit.let_threshold(float(q.group(1))), rel=2e-3)
+            a = _latch_attrs(LIBS[c].read_text(), n)
+            assert a, f"{n} {c}: no Qcrit attributes"
+            assert liberty.let_consistent(a[0], a[3]), (n, c, a)
             if c in ("tt", "ss"):
-                k = 1 if c == "tt" else 4
-                assert (float(q.group(1)), node.group(1), node.group(2)) == (float(m.group(k)), m.group(k + 1), m.group(k + 2)), (n, c)
+                k = 0 if c == "tt" else 3
+                assert a[:3] == rows[n][k:k + 3], (n, c)
+
+
+def test_latch_qcrit_attributes_regenerate_at_ff():
+    """At ff, which the report does not cover, every latch's attributes are re-derived and equal the library's."""
+    assert LATCHES
+    res = qcrit.pool_map(_qcrit, [(n, "ff") for n in LATCHES], JOBS)
+    text = LIBS["ff"].read_text()
+    for n, q in zip(LATCHES, res, strict=True):
+        assert q is not None, n
+        assert _latch_attrs(text, n) == (q["q"], q["node"], q["state"], q["let"]), (n, q)
 
 
 def test_planted_change_in_a_library_is_a_difference():
@@ -282,6 +377,7 @@ def test_merged_fingers_keep_every_device(tmp_path):
     for n in ("ogris_nstvb_buf_x8", "ogris_st_lat_x1"):
         p = liberty.spec_of(cells.CELLS[n]).netlist
         raw = [l for l in open(p).read().splitlines() if l.startswith("X")]
+        assert raw, p
         assert sum(int(l.rsplit("m=", 1)[1]) for l in nldm.merged(p) if l.startswith("X")) == len(raw)
 
 

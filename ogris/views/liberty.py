@@ -144,6 +144,16 @@ def _netlist_for_key(path):
     return "\n".join(l for l in Path(path).read_text().splitlines() if not l.startswith("*"))
 
 
+QCRIT_DIGITS, LET_DIGITS = 2, 3    # ogris_qcrit_fc to 0.01 fC, ogris_let_th_mev_cm2_mg to 0.001
+
+
+def let_consistent(q_fc, let):
+    """A stated LET threshold agrees with the stated Qcrit: both are rounded (QCRIT_DIGITS,
+    LET_DIGITS) from one Qcrit, so |let - LET_th(q)| <= LET_th(half a Qcrit step) + half a LET step."""
+    from ..sim.pulse import let_threshold
+    return abs(let - let_threshold(q_fc)) <= let_threshold(0.5 * 10 ** -QCRIT_DIGITS) + 0.5 * 10 ** -LET_DIGITS
+
+
 def qcrit_attr(name, corner, cache=True):
     """{'q': fC, 'node', 'state', 'let'} of the worst node (cached in build/liberty/qcrit/), or None when
     the charge study does not apply (not one output and one input or a latch) or nothing flips
@@ -165,8 +175,8 @@ def qcrit_attr(name, corner, cache=True):
         for r in qcrit.solve(t):
             res.append(qcrit.to_result(name, corner, t.label, nl.nets[t.label], r))
     w = qcrit.worst(res)
-    val = None if w is None else {"q": round(w.q, 2), "node": w.node, "state": w.state,
-                                  "let": round(qcrit.let_threshold(w.q), 3)}
+    val = None if w is None else {"q": round(w.q, QCRIT_DIGITS), "node": w.node, "state": w.state,
+                                  "let": round(qcrit.let_threshold(w.q), LET_DIGITS)}
     atomic.write_text(f, json.dumps(val))
     return val
 

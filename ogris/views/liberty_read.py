@@ -1,7 +1,8 @@
 """Liberty libraries read back and checked: a cell's block, a table and its indices (``block``,
-``table``, ``table_index``), one point of a cell's first arc re-simulated at the slew and load the
-library states for it (``resimulate``, ``recheck``), the text without the charge-study attributes
-(``without_qcrit``) and the lines in which two texts differ (``differences``); ``main``: regenerate
+``table``, ``table_index``), one point of a cell's delay arcs re-simulated at the slew and load
+the library states for it and judged by ``resim_problems`` (``resimulate``, ``recheck``), the
+text without the charge-study attributes (``without_qcrit``) and the lines in which two texts
+differ (``differences``); ``main``: regenerate
 the libraries (``ogris.views.liberty.write``) and compare them with the committed ones:
 ``python -m ogris.views.liberty_read [-j N] [--no-qcrit] [--out DIR --check]``."""
 import re
@@ -19,14 +20,15 @@ def block(lib_text, cell):
 
 
 def _group(lib_text, cell, key, related=None):
+    """The body of table `key` of a cell's first arc, or of the first timing group whose related
+    pin is `related` and that has the table."""
     b = block(lib_text, cell)
-    if related:
-        k = b.index(f'related_pin : "{related}"')
-        b = b[k:]
-    m = re.search(rf"\b{key} \((\w+)\) \{{([^}}]*)\}}", b)
-    if not m:
-        raise ValueError(f"no {key} table for {cell}")
-    return m.group(2)
+    parts = [p for p in b.split("timing () {")[1:] if f'related_pin : "{related}"' in p] if related else [b]
+    for part in parts:
+        m = re.search(rf"\b{key} \((\w+)\) \{{([^}}]*)\}}", part)
+        if m:
+            return m.group(2)
+    raise ValueError(f"no {key} table for {cell}" + (f" related to {related}" if related else ""))
 
 
 def table(lib_text, cell, key, related=None):
@@ -42,14 +44,20 @@ def table_index(lib_text, cell, key, related=None):
                  for k in (1, 2))
 
 
+RESIM_TOL = 0.10    # a table value within this part of its re-simulated value, either side
+# (table, edge, figure): the four delay tables of an arc and the figure of the simulation for each
+RESIM_KEYS = (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
+              ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition"))
+
+
 def resimulate(arg):
-    """Re-simulate one point (si, li) of the first arc of a cell at the slew and load the library
-    states for it. Returns (name, corner, [(key, table value, simulated value)])."""
+    """Re-simulate one point (si, li) of a cell's delay arcs (a combinational cell's first arc; a
+    latch's D->Q and GATE->Q) at the slew and load the library states for it. Returns
+    (name, corner, [(arc, key, table value, simulated value)]), one entry per arc and RESIM_KEYS."""
     lib_path, name, corner, si, li = arg
     cell = registry.CELLS[name]
     text = Path(lib_path).read_text()
     spec = spec_of(cell)
-    slews, cl = table_index(text, name, "cell_rise")
     v1 = None
     m = re.search(r"voltage_map \(VDD1, ([\d.]+)\)", text)
     if m and cell.has_vdd1:
@@ -58,25 +66,32 @@ def resimulate(arg):
     b = nldm.Bench(qcrit.engine(), spec, corner, v1)
     rl = roles(cell)
     if rl:
-        r = nldm_latch.Latch(b, rl).d_to_q(slews[si], cl[li])
-        related = rl["data"]
+        lt = nldm_latch.Latch(b, rl)
+        arcs, pin = ((rl["data"], lt.d_to_q), (rl["enable"], lt.g_to_q)), rl["output"]
     else:
         arc = nldm_comb.comb_arcs(spec)[0]
-        r = nldm_comb.comb_point(b, arc, slews[si], cl[li])
-        related = arc[0]
+        arcs, pin = ((arc[0], lambda s, c: nldm_comb.comb_point(b, arc, s, c)),), arc[2]
     out = []
-    for key, e, q in (("cell_rise", "rise", "delay"), ("cell_fall", "fall", "delay"),
-                      ("rise_transition", "rise", "transition"), ("fall_transition", "fall", "transition")):
-        out.append((key, table(text, name, key, related)[si][li], r[e][q] * 1e9))
+    for related, sim in arcs:
+        slews, cl = table_index(text, name, "cell_rise", related)
+        r = sim(slews[si], cl[li])
+        out += [(f"{related}->{pin}", key, table(text, name, key, related)[si][li], r[e][q] * 1e9)
+                for key, e, q in RESIM_KEYS]
     return name, corner, out
 
 
-def recheck(lib_path, name, corner, si=3, li=3, tol=0.10):
-    """Problems (one line each) of one re-simulated point against its table (in a worker process)."""
+def resim_problems(name, corner, pts, tol=RESIM_TOL):
+    """Problems (one line each) of re-simulated points [(arc, key, table, simulated)]: a table value
+    farther than ``tol`` x |simulated| from its simulated value, above or below."""
+    return [f"{name} {corner} {a} {k}: table {t:.4g} ns, re-simulated {s:.4g} ns"
+            for a, k, t, s in pts if abs(t - s) > tol * abs(s)]
+
+
+def recheck(lib_path, name, corner, si=3, li=3, tol=RESIM_TOL):
+    """Problems (one line each) of one re-simulated point against its tables (in a worker process)."""
     from ..sim import qcrit
     (_, _, pts), = qcrit.pool_map(resimulate, [(str(lib_path), name, corner, si, li)], 1)
-    return [f"{name} {corner} {k}: table {t:.4g} ns, re-simulated {s:.4g} ns"
-            for k, t, s in pts if abs(t - s) > tol * abs(s)]
+    return resim_problems(name, corner, pts, tol)
 
 
 QCRIT_ATTRS = ("ogris_qcrit_fc :", "ogris_qcrit_node :", "ogris_let_th_mev_cm2_mg :")
