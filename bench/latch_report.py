@@ -157,7 +157,7 @@ def report(path, jobs, samples, seed):
     L.append("")
     for c in CORNERS:
         q = [wq[(n, c)]["q"] if wq[(n, c)] else None for n in CELLS_LAT[:3]]
-        holds = None not in q and q[0] < q[1] < q[2]
+        holds = Q.ordered(q)
         L.append(f"- {c}: reference < ST < NST-VB **{'holds' if holds else 'does NOT hold'}** "
                  f"({' < '.join(f'{x:.2f}' for x in q if x is not None)} fC as ordered reference, ST, NST-VB); "
                  f"sg13g2_dlhq_1 {wq[('sg13g2_dlhq_1', c)]['q']:.2f} fC.")

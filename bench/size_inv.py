@@ -203,9 +203,20 @@ def cmos_ref(d, jobs):
     return q, pex.area(B.gds_path(c.name), c.name)
 
 
+def step_ok(q, q_ref, margin=MARGIN):
+    """One step of the ordering: worst-node Qcrit {corner: fC or None} at least (1 + margin) x the
+    step below's at every corner of CORNERS."""
+    return all(q[k] is not None and q[k] >= (1 + margin) * q_ref[k] for k in CORNERS)
+
+
+def within_area(area, ref_area, cap=AREA_MAX):
+    """The area goal: at most cap x the CMOS area of the same drive."""
+    return area <= cap * ref_area
+
+
 def choose(rows, ref_q, ref_area):
     """(chosen ST row, chosen NST-VB row) by the rule in the module doc (None when none fits)."""
-    ok = lambda r, q: all(r["q"][k] is not None and r["q"][k] >= (1 + MARGIN) * q[k] for k in CORNERS)
+    ok = lambda r, q: step_ok(r["q"], q)
     # equal areas (the row height is fixed, so widths cost no area): the smaller Qcrit, which
     # leaves NST-VB the lower bar
     st = sorted((r for r in rows if r["topology"] == "st" and r["area"] and ok(r, ref_q)),

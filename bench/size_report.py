@@ -2,7 +2,7 @@
 import datetime
 from pathlib import Path
 
-from bench.size_inv import AREA_MAX, CORNERS, MARGIN
+from bench.size_inv import AREA_MAX, CORNERS, MARGIN, within_area
 
 
 def plot(result, png):
@@ -100,12 +100,12 @@ def write(result, path):
                           f"{f(rows[n]['q']['tt'])} / {f(rows[n]['q']['ss'])} fC")
         if not (r["st"] and r["nstvb"]):
             holds = "does NOT hold among the candidates"
-        elif rows[r["nstvb"]]["area"] <= AREA_MAX * ca:
+        elif within_area(rows[r["nstvb"]]["area"], ca):
             holds = f"holds within {AREA_MAX:g}x CMOS area"
         else:
             holds = (f"holds only at {rows[r['nstvb']]['area'] / ca:.1f}x: NOT within {AREA_MAX:g}x CMOS area")
         inside = [x for x in r["rows"] if x["topology"] == "nstvb" and x["area"] and x["q"]["tt"]
-                  and x["area"] <= AREA_MAX * ca]
+                  and within_area(x["area"], ca)]
         best = max(inside, key=lambda x: min(x["q"][k] or 0 for k in CORNERS))["cell"] if inside else None
         L.append(f"| x{d} | {ca:.2f} um2, {f(r['cmos']['q']['tt'])} / {f(r['cmos']['q']['ss'])} fC | "
                  f"{cell(r['st'])} | {cell(r['nstvb'])} | {holds} | {cell(best)} |")

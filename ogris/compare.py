@@ -30,6 +30,8 @@ from .sim import bench, spice
 from .verify import pex
 
 LEAK_TOL = 1e-3   # "not higher": ours <= kit x (1 + 0.1 %), the resolution of ngspice's printed currents
+DELAY_TOL = 0.05  # the goal: OGRIS CMOS delay avg within 5 % of the kit cell's, either side
+KIT_QCRIT_TOL = 0.10   # a kit cell with our devices' widths: its worst-node Qcrit within 10 % of ours
 ORDER = {t: i for i, t in enumerate(registry.TOPOLOGIES)}
 # the kit cell a function is compared with (the kit has no clock buffer: its buf)
 KIT_REF = {"clkbuf": "buf", "lat": "dlhq"}
@@ -298,23 +300,60 @@ def run(args):
     return 0
 
 
-def goal(rows):
-    """Lines: delay and leakage of ogris_cmos_<f>_xN against sg13g2_<f>_N."""
+def delay_ok(ours, kit, tol=DELAY_TOL):
+    """The delay goal: |ours / kit - 1| <= tol."""
+    return abs(ours / kit - 1) <= tol
+
+
+def leak_ok(ours, kit, tol=LEAK_TOL):
+    """The leakage goal: ours <= kit x (1 + tol) in every input state (lists in the same state
+    order); ValueError when the lists differ in length."""
+    if len(ours) != len(kit):
+        raise ValueError(f"leakage of {len(ours)} states against the kit's {len(kit)}")
+    return all(a <= b * (1 + tol) for a, b in zip(ours, kit, strict=True))
+
+
+def qcrit_agrees(ours, kit, tol=KIT_QCRIT_TOL):
+    """A kit cell with our cell's device widths: |kit - ours| <= tol x ours."""
+    return abs(kit - ours) <= tol * abs(ours)
+
+
+def goal_verdicts(rows):
+    """[{drive, cell, kit, delay_ok, leak_ok}]: ogris_cmos_<f>_xN against sg13g2_<f>_N, one per
+    reference cell with a layout; kit None (and both verdicts None) when the kit has no such cell."""
     by = {r["cell"]: r for r in rows if r["layout"]}
-    L = ["| drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within 5 % | leakage per state ours / kit [pW] | leakage not higher |",
-         "|---|---|---|---|---|---|---|---|"]
     refs = {c.reference for c in registry.CELLS.values()}     # the cells others are hardened against
+    out = []
     for r in rows:
         if not r["layout"] or r["cell"] not in refs:
             continue
         k = by.get(kit_name(r["cell"].split("_")[2], r["drive"]))
+        v = {"drive": r["drive"], "cell": r["cell"], "kit": k and k["cell"], "delay_ok": None, "leak_ok": None}
+        if k:
+            if r["leak_states"] != k["leak_states"]:
+                raise ValueError(f"{r['cell']} states {r['leak_states']}, {k['cell']} states {k['leak_states']}")
+            v.update(delay_ok=delay_ok(r["delay"], k["delay"]), leak_ok=leak_ok(r["leak"], k["leak"]))
+        out.append(v)
+    return out
+
+
+def goal(rows):
+    """Lines: delay and leakage of ogris_cmos_<f>_xN against sg13g2_<f>_N (goal_verdicts)."""
+    by = {r["cell"]: r for r in rows if r["layout"]}
+    yes = lambda ok: "yes" if ok else "NO"
+    L = [f"| drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within {DELAY_TOL * 100:g} % "
+         "| leakage per state ours / kit [pW] | leakage not higher |",
+         "|---|---|---|---|---|---|---|---|"]
+    for v in goal_verdicts(rows):
+        r, k = by[v["cell"]], by.get(v["kit"])
         if not k:
+            L.append(f"| {v['drive']} | {v['cell']} | no kit cell "
+                     f"{kit_name(v['cell'].split('_')[2], v['drive'])} | - | - | not compared | - | not compared |")
             continue
         d = (r["delay"] / k["delay"] - 1) * 100
-        lk = all(a <= b * (1 + LEAK_TOL) for a, b in zip(r["leak"], k["leak"]))
         L.append(f"| {r['drive']} | {r['cell']} | {k['cell']} | {r['delay']:.1f} / {k['delay']:.1f} | {d:+.1f} % "
-                 f"| {'yes' if abs(d) <= 5 else 'NO'} | {' / '.join(f'{v:.1f}' for v in r['leak'])} / "
-                 f"{' / '.join(f'{v:.1f}' for v in k['leak'])} | {'yes' if lk else 'NO'} |")
+                 f"| {yes(v['delay_ok'])} | {' / '.join(f'{x:.1f}' for x in r['leak'])} / "
+                 f"{' / '.join(f'{x:.1f}' for x in k['leak'])} | {yes(v['leak_ok'])} |")
     return "\n".join(L)
 
 
@@ -368,7 +407,7 @@ def report(path, function="inv", jobs=None):
         L += [f"## {corner}", "", header(corner), "", markdown(rows), "", f"![{corner}]({png.name})", "",
               f"Every OGRIS cell against the kit's {kit_name(function, 'N')} of its drive at {corner}:", "",
               ratios(rows, function), "",
-              f"OGRIS CMOS against the kit cell of the same drive at {corner} (goal: delay within 5 %, "
+              f"OGRIS CMOS against the kit cell of the same drive at {corner} (goal: delay within {DELAY_TOL * 100:g} %, "
               f"leakage not higher in any input state, to {LEAK_TOL * 100:g} %):", "", goal(rows), "",
               f"(this corner's table took {time.time() - t1:.0f} s in build/, re-running what was not cached)", ""]
     text = "\n".join(L)

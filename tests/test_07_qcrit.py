@@ -8,6 +8,7 @@ mapping of an extracted-style netlist, and the one-line errors of the commands.
 """
 import argparse
 import math
+import re
 
 import numpy as np
 import pytest
@@ -89,17 +90,42 @@ def _cap(c, up=False):
 
 @ngspice
 def test_capacitor_charge_is_c_times_swing():
-    """Flip = the node crosses VDD/2 from its rail: Qcrit must be C x VDD/2 within 2 %."""
+    """Flip = the node crosses VDD/2 from its rail: Qcrit must be C x VDD/2 within CHARGE_TOL (2 %),
+    struck down (NMOS strike, the node held high) and up (PMOS strike, held low)."""
     cases = [(c, False) for c in (1e-15, 4e-15, 16e-15, 64e-15)] + [(4e-15, True)]
     res = Q.pool_map(Q.solve, [_cap(c, up) for c, up in cases], JOBS)
     for (c, up), (r,) in zip(cases, res, strict=True):
         want = c * 0.6 * 1e15
         print(f"C = {c * 1e15:g} fF {'up' if up else 'down'}: Qcrit {r['q']:.4f} fC, C x swing {want:.4f} fC, "
               f"delivered-charge error {r['q_err'] * 100:.3f} %, {r['sims']} sims")
-        assert r["status"] == "ok" and r["strike"] == ("PMOS" if up else "NMOS")
-        assert r["q"] == pytest.approx(want, rel=0.02)
-        assert (r["q_hi"] - r["q_lo"]) / r["q_hi"] <= Q.TOL
-        assert abs(r["q_err"]) < 0.002          # time step small enough: charge exact to 0.2 %
+        bad = Q.charge_problems(r, want, "PMOS" if up else "NMOS")
+        assert not bad, bad
+
+
+def _solved(q, strike, tol=Q.TOL / 2, q_err=0.0):
+    """A solved strike as ``solve`` returns it: Qcrit q at the middle of a bracket of relative width tol."""
+    hi = 2 * q / (2 - tol)
+    return {"status": "ok", "strike": strike, "q": q, "q_lo": hi * (1 - tol), "q_hi": hi, "q_err": q_err}
+
+
+@pytest.mark.parametrize("strike", ["NMOS", "PMOS"])
+def test_charge_proof_limits_just_inside_and_just_past(strike):
+    """charge_problems, for each strike direction: Qcrit 1.98 % off passes and 2.02 % off fails,
+    above and below; the bracket (TOL) and the delivered charge (Q_ERR_MAX) at 1 % either side."""
+    want, t = 2.4, Q.CHARGE_TOL
+    for side in (1, -1):
+        assert Q.charge_problems(_solved(want * (1 + side * 0.99 * t), strike), want, strike) == []
+        bad = Q.charge_problems(_solved(want * (1 + side * 1.01 * t), strike), want, strike)
+        assert len(bad) == 1 and "Qcrit" in bad[0], bad
+        assert Q.charge_problems(_solved(want, strike, q_err=side * 0.99 * Q.Q_ERR_MAX), want, strike) == []
+        bad = Q.charge_problems(_solved(want, strike, q_err=side * 1.01 * Q.Q_ERR_MAX), want, strike)
+        assert len(bad) == 1 and "delivered" in bad[0], bad
+    assert Q.charge_problems(_solved(want, strike, tol=0.99 * Q.TOL), want, strike) == []
+    bad = Q.charge_problems(_solved(want, strike, tol=1.01 * Q.TOL), want, strike)
+    assert len(bad) == 1 and "bracket" in bad[0], bad
+    other = "PMOS" if strike == "NMOS" else "NMOS"
+    assert Q.charge_problems(_solved(want, other), want, strike) and Q.charge_problems(
+        {**_solved(want, strike), "status": "noflip"}, want, strike)
 
 
 def _latch(c, corner="tt"):
@@ -116,16 +142,28 @@ def _latch(c, corner="tt"):
 def test_latch_qcrit_grows_by_c_dv():
     cs = (0.0, 3e-15, 6e-15, 12e-15)
     res = Q.pool_map(Q.solve, [_latch(c) for c in cs], JOBS)
+    assert len(res) == len(cs) and all(len(r) == 1 and r[0]["status"] == "ok" for r in res)
     q = [r[0]["q"] for r in res]
-    assert all(r[0]["status"] == "ok" for r in res)
     slopes = [(q[i + 1] - q[i]) * 1e-15 / (cs[i + 1] - cs[i]) for i in range(len(cs) - 1)]
     print("latch Qcrit (fC):", [f"{x:.3f}" for x in q], "dQ/dC (V):", [f"{s:.3f}" for s in slopes])
-    vdd = spice.corner("tt")[1]
-    for s in slopes:
-        # the added charge per farad is a node swing: more than the half swing to the trip point,
-        # less than the full supply
-        assert 0.5 * vdd - 0.05 < s < vdd
-    assert max(slopes) - min(slopes) < 0.1 * max(slopes)      # linear in C
+    # the added charge per farad is a node swing: more than the half swing to the trip point,
+    # less than the full supply; and linear in C
+    bad = Q.swing_problems(slopes, Q.swing_bounds_pair(spice.corner("tt")[1]), Q.LINEAR_SPREAD)
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("bounds", [Q.swing_bounds_pair, Q.swing_bounds_cell])
+def test_swing_limits_just_inside_and_just_past(bounds):
+    """swing_problems: a slope 1 % of the bound inside each bound passes (strict), 1 % past fails;
+    slopes that spread by 0.99 / 1.01 x LINEAR_SPREAD of the largest pass / fail."""
+    lo, hi = bounds(1.2)
+    assert Q.swing_problems([lo * 1.01, hi * 0.99], (lo, hi)) == []
+    for x in (lo * 0.99, lo, hi, hi * 1.01):
+        assert len(Q.swing_problems([x], (lo, hi))) == 1, x
+    m, k = (lo + hi) / 2, Q.LINEAR_SPREAD
+    assert Q.swing_problems([m, m * (1 - 0.99 * k)], (lo * 0.5, hi), k) == []
+    assert len(Q.swing_problems([m, m * (1 - 1.01 * k)], (lo * 0.5, hi), k)) == 1
+    assert Q.swing_problems([], (lo, hi)) == ["no slopes"]
 
 
 # ---------------------------------------------------------------- cells
@@ -136,8 +174,8 @@ def test_inverter_qcrit_states_and_polarity():
         ("out", "A=0", "high", "NMOS"), ("out", "A=1", "low", "PMOS")]
     for r in res:
         assert r.status == "ok" and 1.0 < r.q < Q.Q_MAX
-        assert (r.q_hi - r.q_lo) / r.q_hi <= Q.TOL and r.q_lo < r.q < r.q_hi
-        assert abs(r.q_err) < 0.002
+        assert Q.bracketed(r.q_lo, r.q_hi) and r.q_lo < r.q < r.q_hi
+        assert abs(r.q_err) < Q.Q_ERR_MAX
         assert r.q == pytest.approx(Q.Pulse().charge(r.ipk) * 1e15)
 
 
@@ -354,5 +392,56 @@ def test_kit_cells_in_the_same_charge_study():
     kit, why = compare.qcrit("sg13g2_inv_1", "tt", JOBS, echo=lambda s: None)
     ours, _ = compare.qcrit("ogris_cmos_inv_x1", "tt", JOBS, echo=lambda s: None)
     assert kit is not None and ours is not None, why
-    assert kit == pytest.approx(ours, rel=0.10)
+    print(f"worst-node Qcrit tt: sg13g2_inv_1 {kit:.3f} fC, ogris_cmos_inv_x1 {ours:.3f} fC")
+    assert compare.qcrit_agrees(ours, kit)
     assert set(Q.cell_nets(bench.kit_cell("sg13g2_buf_2"))) == {"out", "net1"}
+
+
+def test_kit_qcrit_agreement_just_inside_and_just_past():
+    from ogris import compare
+    t = compare.KIT_QCRIT_TOL
+    for side in (1, -1):
+        assert compare.qcrit_agrees(17.44, 17.44 * (1 + side * 0.99 * t))
+        assert not compare.qcrit_agrees(17.44, 17.44 * (1 + side * 1.01 * t))
+
+
+def test_ordering_at_the_limit_and_just_past():
+    """qcrit.ordered (CMOS < ST < NST-VB, strict): equal neighbours fail, 0.01 % above passes; None
+    when a cell never flips."""
+    assert Q.ordered([10.0, 10.001, 11.0]) and Q.ordered([10.0, 11.0, 11.0011])
+    for qs in ([10.0, 10.0, 11.0], [10.0, 11.0, 11.0], [10.0, 9.999, 11.0], [10.0, 11.0, 10.999]):
+        assert Q.ordered(qs) is False, qs
+    assert Q.ordered([10.0, None, 11.0]) is None
+
+
+def _size_inv():
+    from bench import size_inv
+    return size_inv
+
+
+def test_sizing_step_and_area_at_the_limit_and_just_past():
+    """bench/size_inv.step_ok (each step >= (1 + MARGIN) x the one below at tt and ss) and
+    within_area (<= AREA_MAX x CMOS): at the limit passes, 1 % of the margin past fails."""
+    S = _size_inv()
+    ref = {"tt": 17.44, "ss": 11.58}
+    at = {k: (1 + S.MARGIN) * v for k, v in ref.items()}
+    assert S.step_ok(at, ref) and S.step_ok({k: (1 + 1.01 * S.MARGIN) * v for k, v in ref.items()}, ref)
+    for k in S.CORNERS:
+        assert not S.step_ok({**at, k: (1 + 0.99 * S.MARGIN) * ref[k]}, ref), k
+        assert not S.step_ok({**at, k: None}, ref), k
+    assert S.within_area(S.AREA_MAX * 7.26, 7.26) and S.within_area(0.99 * S.AREA_MAX * 7.26, 7.26)
+    assert not S.within_area(1.01 * S.AREA_MAX * 7.26, 7.26)
+
+
+def test_committed_orderings_are_the_decision_functions():
+    """The ordering verdicts of reports/qcrit-inv.md and reports/qcrit-lat.md are what qcrit.ordered
+    says of the figures printed beside them (no two printed figures equal, so the rounding decides nothing)."""
+    root = spice.ROOT / "reports"
+    rows = re.findall(r"^\| x\d+ \| (?:tt|ss) \| \*\*([\d.]+) fC\*\* [^|]*\| \*\*([\d.]+) fC\*\* [^|]*\| "
+                      r"\*\*([\d.]+) fC\*\* [^|]*\| (holds|does NOT hold) \|$", (root / "qcrit-inv.md").read_text(), re.M)
+    lines = re.findall(r"^- (?:tt|ss): reference < ST < NST-VB \*\*(holds|does NOT hold)\*\* \(([\d.]+) < ([\d.]+) < ([\d.]+) fC",
+                       (root / "qcrit-lat.md").read_text(), re.M)
+    assert len(rows) == 8 and len(lines) == 2
+    for q, word in [(r[:3], r[3]) for r in rows] + [(l[1:], l[0]) for l in lines]:
+        q = [float(x) for x in q]
+        assert len(set(q)) == 3 and ("holds" if Q.ordered(q) else "does NOT hold") == word, (q, word)

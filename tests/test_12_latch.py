@@ -57,9 +57,9 @@ def test_latch_qcrit_storage_node_and_criterion():
     (r0,), (r1,), (rq,) = Q.pool_map(Q.solve, [t0, t1, tq], JOBS)
     print(f"N1 Q=1: {r0['q']:.3f} fC, with {c * 1e15:g} fF added {r1['q']:.3f} fC; Q struck: {rq['status']}")
     assert r0["status"] == "ok" and r0["stored"] == "high" and r0["strike"] == "NMOS"
-    vdd = spice.corner("tt")[1]
-    dq = (r1["q"] - r0["q"]) * 1e-15
-    assert 0.4 * vdd * c < dq < 1.1 * vdd * c          # the added charge is the node's swing on C
+    # the added charge is the node's swing on C
+    bad = Q.swing_problems([(r1["q"] - r0["q"]) * 1e-15 / c], Q.swing_bounds_cell(spice.corner("tt")[1]))
+    assert not bad, bad
     assert rq["status"] == "noflip"                     # the output buffer's glitch is not a lost state
 
 

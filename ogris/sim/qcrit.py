@@ -64,8 +64,9 @@ from .netlist import cell_nets, extracted_path, netlist_for, netlist_from_text  
 from .ngspice import engine, jobs_default, pool_map  # noqa: F401
 from .pulse import (DDE_PLATEAU, DEPTH_UM, QS_FC, T_STRIKE, TAIL_TF, TF, TR, Pulse,  # noqa: F401
                     fc_per_um_per_let, let_threshold, serr)
-from .strike import (OUT_NET, Q_MAX, RECEIVER, SETTLE_LATCH, TOL, Strike, cell_bench,  # noqa: F401
-                     enter_state, solve, storage_pair, study_states, vdd1_at)
+from .strike import (CHARGE_TOL, LINEAR_SPREAD, OUT_NET, Q_ERR_MAX, Q_MAX, RECEIVER,  # noqa: F401
+                     SETTLE_LATCH, TOL, Strike, bracketed, cell_bench, charge_problems, enter_state, solve,
+                     storage_pair, study_states, swing_bounds_cell, swing_bounds_pair, swing_problems, vdd1_at)
 
 def method_source():
     """The source of every module the charge study's numbers depend on (cache keys of stored results)."""
@@ -165,6 +166,14 @@ def worst(results):
     return min(ok, key=lambda r: r.q) if ok else None
 
 
+def ordered(qs):
+    """The ordering of the study (CMOS < ST < NST-VB, or reference < ST < NST-VB for latches): each
+    worst-node Qcrit strictly above the one before it; None (undecided) when one is missing."""
+    if any(q is None for q in qs):
+        return None
+    return all(a < b for a, b in zip(qs, qs[1:]))
+
+
 def reference_cell(cell):
     """The cell a hardened cell is compared with (``Cell.reference``, set by its family module); a
     reference cell is its own."""
@@ -223,11 +232,8 @@ def report(path, corners=spice.STUDY, extracted=True, jobs=None, qmax=Q_MAX):
         for corner in corners:
             ws = [cellq(f"ogris_{t}_inv_x{d}", corner) for t in TOPOLOGIES]
             txt = [f"**{w.q:.3f} fC** ({w.node}, {w.state})" if w else "no flip" for w in ws]
-            if all(ws):
-                holds = ws[0].q < ws[1].q < ws[2].q
-                verdict = "holds" if holds else "does NOT hold"
-            else:
-                verdict = "undecided (a cell never flips)"
+            holds = ordered([w.q if w else None for w in ws])
+            verdict = "undecided (a cell never flips)" if holds is None else "holds" if holds else "does NOT hold"
             L.append(f"| x{d} | {corner} | {' | '.join(txt)} | {verdict} |")
     L += ["", "Every node and state (NA: the node cannot be struck with the needed polarity):", "",
           "| cell | corner | node | state | stored | strike | Qcrit |", "|---|---|---|---|---|---|---|"]

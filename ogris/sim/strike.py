@@ -19,6 +19,56 @@ Q_FLOOR = 1e-3                  # fC: a flip below this is refused as a broken b
 RECEIVER = "ogris_cmos_inv_x1"  # the stated receiver on Y
 SETTLE_LATCH = 1e-9             # s, latches: the stored state is read this long after the window of the pulse
 STATES = (("A=0", 0), ("A=1", 1))   # stored states: input low, input high
+Q_ERR_MAX = 0.002               # the delivered charge within this of the pulse's (the time step is small enough)
+CHARGE_TOL = 0.02               # harness proof: a bare capacitor's Qcrit is C x VDD/2 within this
+
+
+def bracketed(lo, hi, tol=TOL):
+    """The bisection is done: the bracket's relative width (hi - lo) / hi is at most tol."""
+    return (hi - lo) / hi <= tol
+
+
+def charge_problems(r, want_fc, strike, tol=CHARGE_TOL):
+    """Problems (one line each) of a solved strike (``solve``) whose critical charge is known (the
+    harness proofs): status ok with the expected strike polarity, Qcrit within tol of want_fc
+    (either side), the final bracket within TOL, the delivered charge within Q_ERR_MAX."""
+    if r["status"] != "ok" or r["strike"] != strike:
+        return [f"status {r['status']}, strike {r['strike']} (expected ok, {strike})"]
+    bad = []
+    if abs(r["q"] - want_fc) > tol * abs(want_fc):
+        bad.append(f"Qcrit {r['q']:.4f} fC, expected {want_fc:.4f} fC within {tol * 100:g} %")
+    if not bracketed(r["q_lo"], r["q_hi"]):
+        bad.append(f"bracket {r['q_lo']:.4f}-{r['q_hi']:.4f} fC wider than {TOL * 100:g} %")
+    if not abs(r["q_err"]) < Q_ERR_MAX:
+        bad.append(f"delivered charge {r['q_err'] * 100:.3f} % off the pulse's (limit {Q_ERR_MAX * 100:g} %)")
+    return bad
+
+
+# harness proofs on latches: a capacitor C added on the struck node raises Qcrit by C x a swing (V)
+# strictly between these bounds
+def swing_bounds_pair(vdd):
+    """Two cross-coupled inverters: more than the half swing to the trip point (less 50 mV), less than VDD."""
+    return 0.5 * vdd - 0.05, vdd
+
+
+def swing_bounds_cell(vdd):
+    """The storage node N1 of a latch cell (a transmission gate and the input stage on it)."""
+    return 0.4 * vdd, 1.1 * vdd
+
+
+LINEAR_SPREAD = 0.1     # the slopes dQ/dC of one latch agree to this part of the largest (linear in C)
+
+
+def swing_problems(slopes, bounds, spread=None):
+    """Problems of added-charge slopes dQ/dC (V): each strictly inside ``bounds`` (lo, hi); with
+    ``spread``, max - min below spread x max."""
+    if not slopes:
+        return ["no slopes"]
+    lo, hi = bounds
+    bad = [f"dQ/dC {x:.4f} V outside ({lo:.4f}, {hi:.4f}) V" for x in slopes if not lo < x < hi]
+    if spread is not None and not max(slopes) - min(slopes) < spread * max(slopes):
+        bad.append(f"dQ/dC from {min(slopes):.4f} to {max(slopes):.4f} V: not linear to {spread * 100:g} %")
+    return bad
 
 
 @lru_cache(maxsize=None)
@@ -240,7 +290,7 @@ def solve(s):
             if hi / 4 < Q_FLOOR:
                 raise RuntimeError(f"{s.label} {label}: flips below {Q_FLOOR} fC")
             step(hi / 4)
-        while (hi - lo) / hi > s.tol:   # geometric bisection
+        while not bracketed(lo, hi, s.tol):   # geometric bisection
             step(math.sqrt(lo * hi))
         qc = (lo + hi) / 2
         r.update(status="ok", q=qc, q_lo=lo, q_hi=hi, ipk_hi=s.pulse.ipk(hi * 1e-15),
