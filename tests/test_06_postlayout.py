@@ -26,6 +26,7 @@ from ogris.verify import pex
 from ogris.views import verilog
 
 LOGIC = [n for n in cells.with_layout() if CELLS[n].combinational]   # latches: tests below
+assert len(LOGIC) >= 36, LOGIC      # inv, buf, clkbuf x 3 topologies x 4 drives, and the tie cells
 KIT = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"]
 JOBS = len(os.sched_getaffinity(0))
 
@@ -75,8 +76,18 @@ def test_extracted_netlist_nontrivial(netlists, name):
         assert got == want
     else:
         assert lines
-    c_out = sum(v for k, v in pex.caps(net).items() if out in k)
-    assert c_out > 0.05, f"{name}: parasitic C on {out} = {c_out} fF"
+    bad = bench.output_cap_problems(net, out)
+    assert not bad, f"{name}: {bad}"
+
+
+def test_output_cap_limit_just_inside_and_just_past(tmp_path):
+    """output_cap_problems on a netlist whose output carries C_OUT_MIN x 1.01 (passes) or x 0.99
+    (fails), in two capacitors; the capacitance of other nets does not count."""
+    for f, ok in ((1.01, True), (0.99, False)):
+        net = tmp_path / f"c{f}.spice"
+        c = bench.C_OUT_MIN * f
+        net.write_text(f".subckt c A Y VDD VSS\nC1 Y VSS {c / 2:.6g}f\nC2 VDD Y {c / 2:.6g}f\nC3 A VSS 1f\n.ends\n")
+        assert (bench.output_cap_problems(net, "Y") == []) == ok, (f, bench.output_cap_problems(net, "Y"))
 
 
 def test_bench_reproduces_rc_hand_calculation(tmp_path):
@@ -93,15 +104,78 @@ cl Y VSS {C}
     cell = Cell("rc_inv", "test", "inv", 1, (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")),
                 logic="Y = ~A")
     r = bench.measure(cell, net, "tt", settings={"fanout": 0})   # tt: VDD 1.2 V, switches at VDD/2
-    tau, vdd, f = R * C, 1.2, bench.SETTINGS["freq"]
-    assert r["delay_rise"] == pytest.approx(tau * math.log(2), rel=0.01)
-    assert r["delay_fall"] == pytest.approx(tau * math.log(2), rel=0.01)
-    assert r["slew_rise"] == pytest.approx(tau * math.log(4), rel=0.01)
-    assert r["slew_fall"] == pytest.approx(tau * math.log(4), rel=0.01)
-    assert r["power_dyn"] == pytest.approx(C * vdd ** 2 * f, rel=0.01)
+    want = bench.rc_expected(R, C, roff, 1.2, bench.SETTINGS["freq"])
+    print({k: (r[k], v) for k, v in want.items() if k != "leakage"}, [x["power"] for x in r["leakage"]], want["leakage"])
     assert len(r["leakage"]) == 2      # both input states
-    for s in r["leakage"]:
-        assert s["power"] == pytest.approx(vdd ** 2 / (roff + R), rel=0.01)
+    bad = bench.rc_problems(r, want)
+    assert not bad, bad
+
+
+def test_rc_limits_just_inside_and_just_past():
+    """rc_problems: each figure and each state's leakage 0.99 % off passes, 1.01 % off fails, above and below."""
+    want = bench.rc_expected(10e3, 10e-15, 1e9, 1.2, bench.SETTINGS["freq"])
+    exact = {**{k: v for k, v in want.items() if k != "leakage"},
+             "leakage": [{"state": {"A": a}, "power": want["leakage"]} for a in (0, 1)]}
+    assert bench.rc_problems(exact, want) == []
+    t = bench.RC_TOL
+    for side in (1, -1):
+        for k in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "power_dyn"):
+            assert bench.rc_problems({**exact, k: want[k] * (1 + side * 0.99 * t)}, want) == [], k
+            bad = bench.rc_problems({**exact, k: want[k] * (1 + side * 1.01 * t)}, want)
+            assert len(bad) == 1 and bad[0].startswith(k), bad
+        for i in (0, 1):
+            for f, n in ((0.99, 0), (1.01, 1)):
+                leak = [dict(x) for x in exact["leakage"]]
+                leak[i]["power"] = want["leakage"] * (1 + side * f * t)
+                bad = bench.rc_problems({**exact, "leakage": leak}, want)
+                assert len(bad) == n and (not n or f"'A': {i}" in bad[0]), (i, f, bad)
+    assert bench.rc_problems({**exact, "leakage": []}, want) == ["no leakage state"]
+
+
+def test_read_level_at_the_thresholds():
+    """read_level: 1 from vhi x VDD up, 0 from vlo x VDD down, X between; 1 % of the 0.2 x VDD band
+    either side of each threshold; the thresholds of both benches."""
+    from ogris.sim import latch
+    for s in (bench.SETTINGS, latch.SETTINGS):
+        lo, hi = s["vlo"], s["vhi"]
+        for vdd in (1.2, 1.08):
+            d = 0.01 * lo * vdd
+            assert bench.read_level(hi * vdd, vdd, lo, hi) == 1 and bench.read_level(hi * vdd + d, vdd, lo, hi) == 1
+            assert bench.read_level(hi * vdd - d, vdd, lo, hi) == "X" and bench.read_level(lo * vdd + d, vdd, lo, hi) == "X"
+            assert bench.read_level(lo * vdd, vdd, lo, hi) == 0 and bench.read_level(lo * vdd - d, vdd, lo, hi) == 0
+    assert bench.read_level(None, 1.2) is None
+
+
+def _goal_row(cell, kit, delay, leak, drive=1):
+    return {"cell": cell, "kit": kit, "drive": drive, "layout": True, "delay": delay, "leak": leak,
+            "leak_states": [f"A={k}" for k in range(len(leak))]}
+
+
+def test_cmos_kit_goal_just_inside_and_just_past():
+    """compare.goal_verdicts: delay within DELAY_TOL either side (1 % of it inside passes, past
+    fails), leakage at most kit x (1 + LEAK_TOL) in each state; unequal state lists refused; a drive
+    with no kit cell is a row that is not compared, never left out."""
+    from ogris import compare
+    t, lt = compare.DELAY_TOL, compare.LEAK_TOL
+    kit = _goal_row("sg13g2_inv_1", True, 100.0, [50.0, 80.0])
+    verdict = lambda delay, leak: compare.goal_verdicts([_goal_row("ogris_cmos_inv_x1", False, delay, leak), kit])
+    for side in (1, -1):
+        assert verdict(100 * (1 + side * 0.99 * t), [50.0, 80.0])[0]["delay_ok"] is True
+        assert verdict(100 * (1 + side * 1.01 * t), [50.0, 80.0])[0]["delay_ok"] is False
+    for i in (0, 1):
+        leak = [50.0, 80.0]
+        leak[i] *= 1 + 0.99 * lt
+        assert verdict(100.0, leak)[0]["leak_ok"] is True
+        leak[i] = kit["leak"][i] * (1 + 1.01 * lt)
+        assert verdict(100.0, leak)[0]["leak_ok"] is False
+    assert verdict(100.0, [10.0, 10.0])[0]["leak_ok"] is True
+    with pytest.raises(ValueError):
+        compare.leak_ok([50.0], [50.0, 80.0])
+    with pytest.raises(ValueError):
+        verdict(100.0, [50.0, 80.0, 1.0])
+    (v,) = compare.goal_verdicts([_goal_row("ogris_cmos_inv_x2", False, 100.0, [1.0, 1.0], drive=2), kit])
+    assert v == {"drive": 2, "cell": "ogris_cmos_inv_x2", "kit": None, "delay_ok": None, "leak_ok": None}
+    assert "not compared" in compare.goal([_goal_row("ogris_cmos_inv_x2", False, 100.0, [1.0, 1.0], drive=2), kit])
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
@@ -109,7 +183,9 @@ cl Y VSS {C}
 def test_functional_match_postlayout(functional, name, corner):
     res = functional[(name, corner)]
     assert res["ok"], f"{name} at {corner}: {res['error'] or res['rows']}"
+    assert res["rows"]
     ins = [p for p, d in CELLS[name].pins if d == "in"]
+    assert ins or CELLS[name].function in ("tiehi", "tielo"), name
     for p in ins:   # the walk took every input through both values
         assert {row[0][p] for row in res["rows"]} == {0, 1}
 
@@ -189,7 +265,7 @@ def test_verilog_model_committed_and_simulates(tmp_path, name):
     subprocess.run(["iverilog", "-o", str(tmp_path / "tb"), str(tmp_path / "tb.v")], check=True)
     p = subprocess.run(["vvp", str(tmp_path / "tb")], capture_output=True, text=True, check=True)
     got = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("ROW")]
-    assert got == [[str(res[o]) for o in outs] for _, res in rows]
+    assert rows and got == [[str(res[o]) for o in outs] for _, res in rows]
 
 
 # write 1, hold it while D toggles, write 0 (and follow D while transparent), hold it while D toggles

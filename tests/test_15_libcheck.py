@@ -188,3 +188,20 @@ def test_a_miss_names_cell_pin_arc_and_entry(tmp_path):
     rc, out, err = _cli(str(bad), "--cells", "ogris_cmos_inv_x1", "-j", "2")
     assert rc == 1, (out, err)
     assert re.search(r"MISS ogris_cmos_inv_x1 pin Y arc A->Y cell_rise \[0,0\]", out), out
+
+
+def test_level_and_max_capacitance_limits_just_inside_and_just_past():
+    """libcheck.level_ok (a DC level or a held latch output within LEVEL_TOL x VDD of the model's 0
+    or 1) and max_cap_ok (max_capacitance the one last load index, to CAP_INDEX_TOL pF): 1 % of the
+    tolerance inside passes, past fails, on each side."""
+    t = libcheck.LEVEL_TOL
+    for want in (0, 1):
+        for side in (1, -1):
+            assert libcheck.level_ok(want + side * 0.99 * t, want)
+            assert not libcheck.level_ok(want + side * 1.01 * t, want)
+        assert not libcheck.level_ok(None, want)
+    c, t = 0.3, libcheck.CAP_INDEX_TOL
+    for side in (1, -1):
+        assert libcheck.max_cap_ok(c + side * 0.99 * t, {c})
+        assert not libcheck.max_cap_ok(c + side * 1.01 * t, {c})
+    assert not libcheck.max_cap_ok(None, {c}) and not libcheck.max_cap_ok(c, {c, 0.15}) and not libcheck.max_cap_ok(c, set())

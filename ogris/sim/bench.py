@@ -20,6 +20,7 @@ Results are cached as JSON in build/bench/<cell>/ under a hash of the netlists, 
 import fcntl
 import hashlib
 import json
+import math
 import os
 import re
 from pathlib import Path
@@ -37,6 +38,8 @@ os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
 
 SETTINGS = {"slew": 60e-12, "freq": 100e6, "fanout": 4, "tstep": 1e-12, "hold": 2e-9,
             "vlo": 0.2, "vhi": 0.8, "version": 3}
+RC_TOL = 0.01      # the bench proof (tests/test_06): an ideal-switch RC inverter's figures within 1 % of their closed forms
+C_OUT_MIN = 0.05   # fF: an extraction puts more parasitic capacitance than this on a cell's output
 KIT_LOGIC = {"inv": "Y = ~A", "buf": "X = A"}   # the kit's pin names (sg13g2_stdcell.v)
 SUPPLIES = {"VDD": "vdd", "VSS": "0", "VDD1": "vdd1"}
 
@@ -223,6 +226,41 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
     return res
 
 
+def read_level(v, vdd, vlo=SETTINGS["vlo"], vhi=SETTINGS["vhi"]):
+    """The logic value an output reads: 1 at or above vhi x VDD, 0 at or below vlo x VDD, "X"
+    between; None when it was not measured."""
+    return None if v is None else 1 if v >= vhi * vdd else 0 if v <= vlo * vdd else "X"
+
+
+def rc_expected(r_on, c, r_off, vdd, freq):
+    """Closed forms of an inverter of ideal switches (on: r_on, off: r_off ohm) driving c (F), in
+    the figures of ``measure``: 50 % delay tau ln 2, 20-80 % slew tau ln 4 (tau = r_on c), dynamic
+    power c VDD^2 f, leakage VDD^2 / (r_off + r_on) in each input state."""
+    tau = r_on * c
+    d, sl = tau * math.log(2), tau * math.log(4)
+    return {"delay_rise": d, "delay_fall": d, "slew_rise": sl, "slew_fall": sl, "power_dyn": c * vdd ** 2 * freq,
+            "leakage": vdd ** 2 / (r_off + r_on)}
+
+
+def rc_problems(r, want, tol=RC_TOL):
+    """Problems (one line each) of a ``measure`` result against ``rc_expected``: every figure and the
+    leakage of every input state within tol of its closed form, either side."""
+    bad = [f"{k} {r[k]:.5g}, closed form {v:.5g}" for k, v in want.items()
+           if k != "leakage" and not abs(r[k] - v) <= tol * abs(v)]
+    if not r["leakage"]:
+        bad.append("no leakage state")
+    bad += [f"leakage {x['state']} {x['power']:.5g} W, closed form {want['leakage']:.5g} W" for x in r["leakage"]
+            if not abs(x["power"] - want["leakage"]) <= tol * abs(want["leakage"])]
+    return bad
+
+
+def output_cap_problems(net, pin, c_min=C_OUT_MIN):
+    """Problems of an extracted netlist's parasitics: the C elements on a pin's net add up to more
+    than c_min fF."""
+    c = sum(v for k, v in pex.caps(net).items() if pin in k)
+    return [] if c > c_min else [f"parasitic C on {pin} = {c:.4g} fF, not above {c_min:g} fF"]
+
+
 def functional(cell, net, corner, load_net=None, settings=None, vdd1=None):
     """{'ok', 'rows': [(state, {out: (expected, volts, read)})], 'error'}: the truth-table walk."""
     s = {**SETTINGS, **(settings or {})}
@@ -259,7 +297,7 @@ def functional(cell, net, corner, load_net=None, settings=None, vdd1=None):
         got = {}
         for o in outs:
             v = r.get(f"v_{o}_{k}")
-            read = None if v is None else 1 if v >= s["vhi"] * vdd else 0 if v <= s["vlo"] * vdd else "X"
+            read = read_level(v, vdd, s["vlo"], s["vhi"])
             got[o] = (exp[o], v, read)
             ok = ok and read == exp[o]
         out.append((env, got))

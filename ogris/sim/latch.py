@@ -166,7 +166,7 @@ def functional(cell, net, corner, load_net=None, settings=None, vdd1=None, swap=
     rows, ok = [], True
     for k, ((d, g), x) in enumerate(zip(steps, expect)):
         v = r.get(f"v{k}")
-        read = None if v is None else 1 if v >= s["vhi"] * vdd else 0 if v <= s["vlo"] * vdd else "X"
+        read = bench.read_level(v, vdd, s["vlo"], s["vhi"])
         rows.append((d, g, x, v, read))
         ok = ok and read == x
     return {"ok": ok, "rows": rows, "error": ""}

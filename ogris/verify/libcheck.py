@@ -62,6 +62,8 @@ TOL = {
     "ogris_qcrit_fc": ("rel", 0.01),
 }
 QCRIT_STEP, QCRIT_K = 0.0025, 4       # strikes at Qcrit x (1 + k x QCRIT_STEP), k = -QCRIT_K..QCRIT_K
+LEVEL_TOL = 0.1          # x VDD: a DC output level (or a held latch output) reads as the model's 0 or 1 within this
+CAP_INDEX_TOL = 1e-9     # pF: max_capacitance equals the last load index of its pin's tables to this
 EDGE_ENTRIES = {1: ("cell_rise", "rise_transition", "rise_power"), -1: ("cell_fall", "fall_transition", "fall_power")}
 
 
@@ -105,6 +107,16 @@ def within(entry, lib, meas, scale=0.0):
     if kind == "abs":
         return abs(lib - meas) <= tol
     return abs(lib - meas) <= tol * max(abs(meas), scale)
+
+
+def level_ok(level, want, tol=LEVEL_TOL):
+    """A level (x VDD; None when not measured) reads as the logic value want (0 or 1): within tol."""
+    return level is not None and abs(level - want) <= tol
+
+
+def max_cap_ok(mc, lasts, tol=CAP_INDEX_TOL):
+    """max_capacitance (pF; None when absent) is the one last load index (pF) of its pin's tables."""
+    return mc is not None and len(lasts) == 1 and abs(mc - next(iter(lasts))) <= tol
 
 
 def compare(entry, cell, pin, arc, where, lib, meas, note="", scale=0.0):
@@ -255,8 +267,7 @@ def static_checks(lc, cond):
         if arcs:
             mc = lc.pin(p).num("max_capacitance")
             lasts = {t[1][-1] for a in arcs for t in a.tables.values()}
-            ok = mc is not None and len(lasts) == 1 and abs(mc - lasts.pop()) <= 1e-9
-            out.append(fact("max_capacitance", lc.name, p, "", "", ok,
+            out.append(fact("max_capacitance", lc.name, p, "", "", max_cap_ok(mc, lasts),
                             f"max_capacitance {mc}, last load index of its tables "
                             f"{sorted({t[1][-1] for a in arcs for t in a.tables.values()})}"))
     return out
@@ -303,8 +314,7 @@ def leakage_points(lc, cond, leak):
             got = {o: (levels[o] / cond.vdd if levels[o] is not None else None) for o in lc.outputs}
         for o, w in want.items():
             g = got[o]
-            ok = g is not None and abs(g - w) <= 0.1
-            out.append(fact("function", lc.name, o, "", _state_text(st), ok,
+            out.append(fact("function", lc.name, o, "", _state_text(st), level_ok(g, w),
                             f"DC level {g if g is None else round(g, 3)} x VDD, model {w}"))
     return out
 
@@ -347,7 +357,7 @@ def edge_points(lc, arc, res, point):
         if gate:
             held = r.get("held")
             old = 0 if od == 1 else 1
-            if held is None or abs(held - old) > 0.1:
+            if not level_ok(held, old):
                 out.append(fact("timing_type", lc.name, arc.pin, name, where, False,
                                 f"{arc.pin} did not hold {old} while {arc.related} was closed ({held} x VDD)"))
     return out, senses
