@@ -27,6 +27,9 @@ from ogris.views import verilog
 
 LOGIC = [n for n in cells.with_layout() if CELLS[n].combinational]   # latches: tests below
 assert len(LOGIC) >= 36, LOGIC      # inv, buf, clkbuf x 3 topologies x 4 drives, and the tie cells
+COMBINATIONAL = [n for n, c in CELLS.items() if c.combinational]
+SEQUENTIAL = [n for n, c in CELLS.items() if c.sequential]
+assert len(COMBINATIONAL) >= len(LOGIC) and len(SEQUENTIAL) >= 4, (COMBINATIONAL, SEQUENTIAL)   # no empty parametrize
 KIT = ["sg13g2_inv_1", "sg13g2_inv_2", "sg13g2_inv_4", "sg13g2_inv_8"]
 JOBS = len(os.sched_getaffinity(0))
 
@@ -246,7 +249,7 @@ def test_nstvb_buffer_with_a_weak_stage1_fails_functional(tmp_path):
     assert good["ok"], good
 
 
-@pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.combinational])
+@pytest.mark.parametrize("name", COMBINATIONAL)
 def test_verilog_model_committed_and_simulates(tmp_path, name):
     """lib/verilog/<cell>.v equals the generated model, and iverilog agrees with its truth table."""
     cell = CELLS[name]
@@ -288,7 +291,7 @@ def _simulate_latch(text, name, tmp_path):
     return [l.split()[1] for l in p.stdout.splitlines() if l.startswith("ROW")]
 
 
-@pytest.mark.parametrize("name", [n for n, c in CELLS.items() if c.sequential])
+@pytest.mark.parametrize("name", SEQUENTIAL)
 def test_latch_model_committed_and_simulates(tmp_path, name):
     """lib/verilog/<latch>.v equals the generated model; iverilog follows D while GATE = 1 and holds
     while GATE = 0, as Cell.sequential says; the model has no truth table."""

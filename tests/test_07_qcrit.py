@@ -237,6 +237,7 @@ def test_net_mapping_by_connectivity():
         cell = CELLS[name]
         text, ren = _extracted_style(cell)
         nl = Q.netlist_from_text(cell, text, "fake")
+        assert len(Q.cell_nets(cell)) >= 3
         for user, reg in Q.cell_nets(cell).items():
             assert nl.nets[user] == ren.get(reg, reg), (name, user)
     # a netlist missing a device cannot be mapped: a clear error, not a guess

@@ -1,7 +1,10 @@
 """Liberty: the committed libraries equal the regenerated ones; OpenSTA reads them with no warning;
-every table carries the slews and loads that were simulated; one point of every cell's arc at
-every corner re-simulates within 10 % of its table; a halved delay and a wrong load index are
-caught; the latch path (proved on the kit's sg13g2_dlhq_1) reads in OpenSTA and is timed."""
+every table carries the slews and loads that were simulated; one point of every cell's arc (a
+latch's D->Q and GATE->Q) at every corner re-simulates within liberty_read.RESIM_TOL (10 %) of
+its four delay tables, and a value 1 % of that tolerance past it is caught; a halved delay and a
+wrong load index are caught; the Qcrit attributes regenerate (latches: tt and ss are the charge
+study report's, ff re-derived); the latch path (proved on the kit's sg13g2_dlhq_1) reads in
+OpenSTA and is timed."""
 import os
 import re
 import statistics
@@ -20,7 +23,7 @@ LIBS = {c: ROOT / "lib" / "liberty" / f"ogris_{liberty.LIB_NAME[c]}.lib" for c i
 TIMED = [n for n in liberty.lib_cells() if liberty.characterizable(cells.CELLS[n])
          and cells.CELLS[n].function not in ("tiehi", "tielo")]
 # every logic cell and latch of the registry is timed (a cell that drops out loses its table checks)
-assert sorted(TIMED) == sorted(n for n, c in cells.CELLS.items() if c.logic and c.function not in ("tiehi", "tielo")
+assert TIMED and sorted(TIMED) == sorted(n for n, c in cells.CELLS.items() if c.logic and c.function not in ("tiehi", "tielo")
                               or getattr(c, "sequential", ())), TIMED
 JOBS = len(os.sched_getaffinity(0))
 

@@ -71,3 +71,12 @@ def test_state_that_is_not_held_is_refused():
     t.lines = [l for l in t.lines if not l.lower().startswith(("xmtg2", "mmtg2"))]
     with pytest.raises(RuntimeError, match="not held"):
         Q.pool_map(Q.solve, [t], 1)
+
+
+def test_held_just_inside_and_just_past():
+    """strike.held: the watched node 1 mV on the written side of VDD/2 in hold is held, 1 mV (or
+    exactly VDD/2, which reads low) on the other side is not; for a written 1 and a written 0."""
+    for vdd in (1.2, 1.08):
+        h = vdd / 2
+        assert Q.held(vdd, h + 1e-3, vdd) and not Q.held(vdd, h - 1e-3, vdd) and not Q.held(vdd, h, vdd)
+        assert Q.held(0.0, h - 1e-3, vdd) and Q.held(0.0, h, vdd) and not Q.held(0.0, h + 1e-3, vdd)

@@ -65,7 +65,7 @@ from .ngspice import engine, jobs_default, pool_map  # noqa: F401
 from .pulse import (DDE_PLATEAU, DEPTH_UM, QS_FC, T_STRIKE, TAIL_TF, TF, TR, Pulse,  # noqa: F401
                     fc_per_um_per_let, let_threshold, serr)
 from .strike import (CHARGE_TOL, LINEAR_SPREAD, OUT_NET, Q_ERR_MAX, Q_MAX, RECEIVER,  # noqa: F401
-                     SETTLE_LATCH, TOL, Strike, bracketed, cell_bench, charge_problems, enter_state, solve,
+                     SETTLE_LATCH, TOL, Strike, bracketed, cell_bench, charge_problems, enter_state, held, solve,
                      storage_pair, study_states, swing_bounds_cell, swing_bounds_pair, swing_problems, vdd1_at)
 
 def method_source():

@@ -163,7 +163,7 @@ def enter_state(e, s, state, loaded=False):
         e.cmd("op")
         vw = float(e.vec(f"v({s.watch})")[0])
         e.cmd("destroy all", check=False)
-        if (vw > s.vdd / 2) != (lv[s.watch] > s.vdd / 2):
+        if not held(lv[s.watch], vw, s.vdd):
             raise RuntimeError(f"{s.label} {label}: the written value is not held ({s.watch} {lv[s.watch]:.3f} V "
                                f"written, {vw:.3f} V in hold)")
         return True
@@ -172,6 +172,11 @@ def enter_state(e, s, state, loaded=False):
     for c in cmds:
         e.cmd(c)
     return True
+
+
+def held(v_written, v_hold, vdd):
+    """A written level is held: the watched node on the same side of VDD/2 in hold as when written."""
+    return (v_hold > vdd / 2) == (v_written > vdd / 2)
 
 
 def _inject_lines(node):
