@@ -9,7 +9,6 @@
   level against 20 %/80 % of VDD); tap and fill cells have no logic and are left out;
 - a copy of ogris_cmos_inv_x1 whose output Metal1 column is cut away from the drain contacts fails.
 """
-import math
 import os
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
