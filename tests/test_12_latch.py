@@ -57,9 +57,9 @@ def test_latch_qcrit_storage_node_and_criterion():
     (r0,), (r1,), (rq,) = Q.pool_map(Q.solve, [t0, t1, tq], JOBS)
     print(f"N1 Q=1: {r0['q']:.3f} fC, with {c * 1e15:g} fF added {r1['q']:.3f} fC; Q struck: {rq['status']}")
     assert r0["status"] == "ok" and r0["stored"] == "high" and r0["strike"] == "NMOS"
-    vdd = spice.corner("tt")[1]
-    dq = (r1["q"] - r0["q"]) * 1e-15
-    assert 0.4 * vdd * c < dq < 1.1 * vdd * c          # the added charge is the node's swing on C
+    # the added charge is the node's swing on C
+    bad = Q.swing_problems([(r1["q"] - r0["q"]) * 1e-15 / c], Q.swing_bounds_cell(spice.corner("tt")[1]))
+    assert not bad, bad
     assert rq["status"] == "noflip"                     # the output buffer's glitch is not a lost state
 
 
@@ -71,3 +71,12 @@ def test_state_that_is_not_held_is_refused():
     t.lines = [l for l in t.lines if not l.lower().startswith(("xmtg2", "mmtg2"))]
     with pytest.raises(RuntimeError, match="not held"):
         Q.pool_map(Q.solve, [t], 1)
+
+
+def test_held_just_inside_and_just_past():
+    """strike.held: the watched node 1 mV on the written side of VDD/2 in hold is held, 1 mV (or
+    exactly VDD/2, which reads low) on the other side is not; for a written 1 and a written 0."""
+    for vdd in (1.2, 1.08):
+        h = vdd / 2
+        assert Q.held(vdd, h + 1e-3, vdd) and not Q.held(vdd, h - 1e-3, vdd) and not Q.held(vdd, h, vdd)
+        assert Q.held(0.0, h - 1e-3, vdd) and Q.held(0.0, h, vdd) and not Q.held(0.0, h + 1e-3, vdd)
