@@ -213,3 +213,22 @@ def test_release_refuses_while_a_goal_is_not_met():
     assert subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout == tags
     p = subprocess.run(["make", "-s", "release"], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode != 0 and "VERSION" in p.stderr and len(p.stderr.strip().splitlines()) <= 2, p.stderr
+
+
+def test_goal_limits_are_the_limits_the_code_decides_with():
+    """Where the code judges the same figure (report verdicts, the sizing study), its constant and
+    the goal's limit are one value: a change to either shows here."""
+    import importlib.util
+
+    from ogris import compare
+    from ogris.sim import spice
+    spec = importlib.util.spec_from_file_location("size_inv", ROOT / "bench" / "size_inv.py")
+    size_inv = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(size_inv)
+    by = {g.name: g for g in GOALS}
+    for f in ("inv", "buf", "clkbuf"):
+        assert by[f"cmos_{f}_delay_vs_kit"].limit == pytest.approx(compare.DELAY_TOL * 100)
+        assert by[f"cmos_{f}_leakage_vs_kit"].limit == pytest.approx(compare.LEAK_TOL * 100)
+    assert by["nstvb_oxide_vgs"].limit == spice.VGS_MAX and by["nstvb_oxide_vds"].limit == spice.VDS_MAX
+    assert by["nstvb_inv_area_at_ordering"].limit == size_inv.AREA_MAX
+    assert by["inv_qcrit_ordering"].limit == pytest.approx(size_inv.MARGIN * 100)
