@@ -3,30 +3,30 @@
 The kit DRC and LVS of these cells run in test_03 (between tap cells and in the abutment array);
 these checks are fast and say which floorplan rule broke.
 """
+from dataclasses import replace
+
 import klayout.db as kdb
 import pytest
 
 from ogris import tech
 from ogris.cells import CELLS
-from ogris.layout import generate
-from ogris.layout import generators
+from ogris.layout import generate, generators, row
+from ogris.layout import nstvb as NV
 
 R = tech.RULES
 H = tech.ROW_H
 NSTVB = sorted(n for n, c in CELLS.items() if c.topology == "nstvb")
+assert NSTVB
 # widths reached by ogris/layout/nstvb.py (sites of 0.48 um); a regression makes a cell wider
 # (issue 10 sizes: core/booster fingers x1 4/1, x2 6/3, x4 12/6, x8 24/12; ogris/cells_hardened.py NSTVB_SIZE)
 MAX_SITES = {"inv": {1: 23, 2: 32, 4: 61, 8: 118},
              "buf": {1: 26, 2: 36, 4: 67, 8: 128}, "clkbuf": {1: 26, 2: 36, 4: 67, 8: 128},
              "lat": {1: 30}}
-NEIGHBOUR_NW_IN = R["NW_e"]          # a neighbour's VDD NWell reaches 240 nm into the cell ...
-NEIGHBOUR_NW_Y = 2430                # ... at y >= 2430 (row template band)
-ROW_ABOVE_NW_Y = 4650                # the flipped row above: VDD NWell down to y = 4650
-NW_B1 = 1800                         # NW.b1: PWell width between NWell of different nets
 
 
-def _region(cv, layer):
-    return cv.region(layer).merged()
+def _floorplan(name, cv):
+    c = CELLS[name]
+    return NV.floorplan_problems(cv, c.function == "inv", MAX_SITES[c.function][c.drive])
 
 
 @pytest.fixture(scope="module", params=NSTVB)
@@ -43,54 +43,109 @@ def test_generator_registered():
 def test_width_in_whole_sites(drawn):
     name, cv = drawn
     bnd = cv.region("prBoundary.boundary").bbox()
-    assert (bnd.left, bnd.bottom, bnd.top) == (0, 0, H)
-    assert bnd.width() % tech.SITE_W == 0
-    assert bnd.width() // tech.SITE_W <= MAX_SITES[CELLS[name].function][CELLS[name].drive]
+    assert (bnd.left, bnd.bottom) == (0, 0) and row.boundary_problems(bnd) == []
 
 
-def test_vdd1_island_keeps_nw_b1(drawn):
+def test_floorplan_keeps_every_distance(drawn):
+    """NW.b1 around the VDD1 island, NW.d and Act.b/2 of the NMOS, the width in sites
+    (several sit exactly at their limit: the inverters' band bottom, the device Activ at 105 nm
+    from the left edge, every cell at MAX_SITES)."""
     name, cv = drawn
-    W = cv.region("prBoundary.boundary").bbox().width()
-    nw = _region(cv, "NWell.drawing")
-    band = [p for p in nw.each() if p.bbox().top >= H]          # the VDD NWell under the rail
-    islands = [p for p in nw.each() if p.bbox().top < H]
-    assert len(band) == 1 and len(islands) == 1, "one VDD NWell under the rail, one VDD1 island"
-    b = islands[0].bbox()
-    assert b.left >= NEIGHBOUR_NW_IN + NW_B1 and b.right <= W - NEIGHBOUR_NW_IN - NW_B1
-    if CELLS[name].function == "inv":
-        assert band[0].bbox().bottom >= ROW_ABOVE_NW_Y, "a thin VDD band only"
-    else:   # a buffer's stage-1 NWell joins the band: it keeps NW.b1 from the island too
-        assert kdb.Region(b).separation_check(kdb.Region(band[0]), NW_B1).is_empty()
-    assert b.top <= ROW_ABOVE_NW_Y - NW_B1
-    assert 2 * b.bottom >= NW_B1, "an NST-VB cell in the flipped row below mirrors its island"
-    # the island holds the PMOS: every P+ Activ other than the VSS ring strip sits in it
-    # (a buffer's stage-1 PMOS: in the VDD NWell)
-    pact = _region(cv, "Activ.drawing") & _region(cv, "pSD.drawing")
-    pact -= kdb.Region(kdb.Box(-1000, -1000, W + 1000, 200))
-    vdd_pmos = kdb.Region() if CELLS[name].function == "inv" else kdb.Region(band[0])
-    assert not (pact & kdb.Region(b)).is_empty() and (pact - kdb.Region(b) - vdd_pmos).is_empty()
+    assert _floorplan(name, cv) == []
 
 
-def _vdd1_clear_of_rails(cv, y0, y1):
-    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear)."""
-    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    m2 = _region(cv, "Metal2.drawing")
-    outside = kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, -H, tech.VDD1_M2_X + hw, y0)) + \
-        kdb.Region(kdb.Box(tech.VDD1_M2_X - hw, y1, tech.VDD1_M2_X + hw, 2 * H))
-    return (m2 & outside).is_empty()
+# a cell W wide whose island, band and P+ Activ sit clear of every limit (ogris_nstvb_inv_x1's)
+W1 = 11040
+ISLAND = kdb.Box(4550, 1090, 6490, 2570)
+THIN_BAND = kdb.Region(kdb.Box(-240, NV.ROW_ABOVE_NW_Y, W1 + 240, H + 390))
+PACT = kdb.Region(kdb.Box(4860, 1960, 6180, 2260))
+NWB1 = R["NW_b1"]
+
+
+def _island(left=ISLAND.left, bottom=ISLAND.bottom, right=ISLAND.right, top=ISLAND.top,
+            band=THIN_BAND, pact=PACT, thin=True):
+    return NV.island_problems(W1, kdb.Box(left, bottom, right, top), band, pact, thin)
+
+
+def _one(problems, what):
+    assert len(problems) == 1 and what in problems[0], problems
+
+
+def test_island_distances_at_and_past_their_limits():
+    """Each NW.b1 distance of the island at its limit passes and one grid step past it fails."""
+    assert _island() == []
+    edge = NV.NEIGHBOUR_NW_IN + NWB1                       # a neighbour's NWell reaches NW.e in
+    assert _island(left=edge) == [] and _island(right=W1 - edge) == []
+    _one(_island(left=edge - 5), "cell edge")
+    _one(_island(right=W1 - edge + 5), "cell edge")
+    top = NV.ROW_ABOVE_NW_Y - NWB1                         # the flipped row above
+    assert _island(top=top) == []
+    _one(_island(top=top + 5), "island top")
+    assert _island(bottom=NWB1 // 2) == []                 # the mirrored island of the row below
+    _one(_island(bottom=NWB1 // 2 - 5), "island bottom")
+    low = kdb.Region(kdb.Box(0, NV.ROW_ABOVE_NW_Y - 5, W1, NV.ROW_ABOVE_NW_Y))
+    _one(_island(band=(THIN_BAND + low).merged()), "thin")
+    # a buffer's band joins its stage-1 NWell: NW.b1 from the island (and the stage-1 PMOS in it)
+    stage1 = kdb.Region(kdb.Box(ISLAND.right + NWB1, 2440, W1 + 240, H + 390))
+    band = (THIN_BAND + stage1).merged()
+    pact = PACT + kdb.Region(kdb.Box(ISLAND.right + NWB1 + 400, 3340, W1 - 500, 4460))
+    assert _island(band=band, pact=pact, thin=False) == []
+    _one(_island(band=band, pact=pact, thin=False, right=ISLAND.right + 5), "VDD NWell")
+    _one(_island(band=band), "thin")
+    # P+ Activ: to the island's edge passes, 5 nm past it fails
+    assert _island(pact=kdb.Region(kdb.Box(ISLAND.left, 1960, ISLAND.right, 2260))) == []
+    _one(_island(pact=kdb.Region(kdb.Box(ISLAND.left - 5, 1960, ISLAND.right, 2260))), "P+")
+
+
+def _nmos(box, nwell=kdb.Region(ISLAND)):
+    """nmos_problems for a cell holding one N+ device Activ box."""
+    r = kdb.Region(box)
+    return NV.nmos_problems(W1, r, r, nwell)
+
+
+def test_nmos_distances_at_and_past_their_limits():
+    """NW.d from the island and from both neighbours' NWell, Act.b/2 from both edges: at the limit
+    passes, one grid step past fails."""
+    nwd, edge = R["NW_d"], R["Act_b"] // 2
+    x = ISLAND.left - nwd
+    assert _nmos(kdb.Box(x - 300, 1500, x, 1800)) == []
+    _one(_nmos(kdb.Box(x - 295, 1500, x + 5, 1800)), "NW.d")
+    y = ISLAND.bottom - nwd
+    assert _nmos(kdb.Box(5000, y - 300, 5300, y)) == []
+    _one(_nmos(kdb.Box(5000, y - 295, 5300, y + 5)), "NW.d")
+    x = W1 - NV.NEIGHBOUR_NW_IN - nwd                      # a right neighbour's NWell
+    assert _nmos(kdb.Box(x - 300, 3600, x, 4200)) == []
+    _one(_nmos(kdb.Box(x - 295, 3600, x + 5, 4200)), "NW.d")
+    x = NV.NEIGHBOUR_NW_IN + nwd                           # a left neighbour's
+    assert _nmos(kdb.Box(x, 3600, x + 300, 4200)) == []
+    _one(_nmos(kdb.Box(x - 5, 3600, x + 295, 4200)), "NW.d")
+    y = NV.NEIGHBOUR_NW_Y - nwd                            # below a neighbour's band
+    assert _nmos(kdb.Box(edge, y - 300, 400, y)) == []
+    _one(_nmos(kdb.Box(edge, y - 295, 400, y + 5)), "NW.d")
+    assert _nmos(kdb.Box(edge, 480, 1000, 780)) == [] and _nmos(kdb.Box(W1 - 1000, 480, W1 - edge, 780)) == []
+    _one(_nmos(kdb.Box(edge - 5, 480, 1000, 780)), "Act.b/2")
+    _one(_nmos(kdb.Box(W1 - 1000, 480, W1 - edge + 5, 780)), "Act.b/2")
+
+
+def test_width_at_and_past_max_sites():
+    name = "ogris_nstvb_inv_x1"
+    cv = generate(name)
+    sites = cv.region("prBoundary.boundary").bbox().width() // tech.SITE_W
+    assert NV.floorplan_problems(cv, True, sites) == []
+    _one(NV.floorplan_problems(cv, True, sites - 1), "sites")
 
 
 def test_vdd1_track(drawn):
     name, cv = drawn
-    m2 = _region(cv, "Metal2.drawing")
-    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    # the full height, or the span a cell keeps clear of the rails' Metal2 (Cell.params["vdd1_y"])
-    y0, y1 = CELLS[name].params.get("vdd1_y", (0, H))
+    m2 = cv.region("Metal2.drawing").merged()
+    hw = NV.VDD1_HW
+    # the span a cell keeps clear of the rails' Metal2 (Cell.params["vdd1_y"], README)
+    assert "vdd1_y" in CELLS[name].params
+    y0, y1 = CELLS[name].params["vdd1_y"]
     track = kdb.Box(tech.VDD1_M2_X - hw, y0, tech.VDD1_M2_X + hw, y1)
     assert (kdb.Region(track) - m2).is_empty(), "VDD1 Metal2 track over its span"
-    if "vdd1_y" in CELLS[name].params:
-        assert y0 >= tech.RAIL_W // 2 + R["M2_b"] and y1 <= H - tech.RAIL_W // 2 - R["M2_b"]
-        assert _vdd1_clear_of_rails(cv, y0, y1)
+    assert NV.vdd1_span_problems(y0, y1) == []
+    assert NV.vdd1_clear_of_rails(cv, y0, y1)
     # a mirrored neighbour's track (at x = -VDD1_M2_X) keeps Mn.b
     assert 2 * (tech.VDD1_M2_X - hw) >= R["M2_b"]
     pins = cv.region("Metal2.pin")
@@ -102,31 +157,33 @@ def test_vdd1_track(drawn):
     assert m1_texts == want, "VDD1 is never on Metal1"
 
 
-def test_nmos_clear_of_every_nwell(drawn):
-    """N+ Activ keeps NW.d from the island, the top band and a neighbour's NWell, and Act.b/2 from the edges."""
-    name, cv = drawn
-    W = cv.region("prBoundary.boundary").bbox().width()
-    act = _region(cv, "Activ.drawing")
-    nw = _region(cv, "NWell.drawing")
-    psd = _region(cv, "pSD.drawing")
-    rings = kdb.Region(kdb.Box(-10, -200, W + 10, 200)) + kdb.Region(kdb.Box(-10, H - 200, W + 10, H + 200))
-    devices = act - rings
-    nact = devices - psd - nw
-    neighbours = kdb.Region(kdb.Box(-NEIGHBOUR_NW_IN - 1000, NEIGHBOUR_NW_Y, NEIGHBOUR_NW_IN, H)) + \
-        kdb.Region(kdb.Box(W - NEIGHBOUR_NW_IN, NEIGHBOUR_NW_Y, W + NEIGHBOUR_NW_IN + 1000, H))
-    assert nact.separation_check(nw + neighbours, R["NW_d"]).is_empty()
-    edge = R["Act_b"] // 2
-    assert (devices - kdb.Region(kdb.Box(edge, -1000, W - edge, H + 1000))).is_empty()
+def test_vdd1_span_at_and_past_its_limits():
+    """The span keeps Mn.b from the rails' Metal2: 430 and H - 430 pass, 5 nm nearer fails, and
+    the generator refuses a cell drawn past it."""
+    lo, hi = NV.VDD1_Y_MIN, H - NV.VDD1_Y_MIN
+    assert NV.vdd1_span_problems(lo, hi) == []
+    assert len(NV.vdd1_span_problems(lo - 5, hi)) == 1 and len(NV.vdd1_span_problems(lo, hi + 5)) == 1
+    cell = CELLS["ogris_nstvb_inv_x1"]
+    with pytest.raises(ValueError, match=f"VDD1 span {lo - 5}..{hi}"):
+        generators()["nstvb"](replace(cell, params={**cell.params, "vdd1_y": (lo - 5, hi)}))
 
 
 def test_vdd1_bar_over_a_rail_is_caught():
-    """Planted fault: a latch whose VDD1 bar reaches the VSS rail fails the clear-of-rails check."""
-    name = next(n for n in NSTVB if "vdd1_y" in CELLS[n].params)
-    cv = generate(name)
+    """Planted faults: a Metal2 bar at the VDD1 track from the span's end to the rail fails the
+    clear-of-rails check; one ending exactly at the span's end (touching it) passes, one grid
+    step past it fails, at both ends."""
+    name = "ogris_nstvb_lat_x1"
     y0, y1 = CELLS[name].params["vdd1_y"]
-    assert _vdd1_clear_of_rails(cv, y0, y1)
-    cv.box("Metal2.drawing", tech.VDD1_M2_X - 100, 0, tech.VDD1_M2_X + 100, y0)
-    assert not _vdd1_clear_of_rails(cv, y0, y1)
+    x = tech.VDD1_M2_X
+
+    def planted(ya, yb):
+        cv = generate(name)
+        cv.box("Metal2.drawing", x - 100, ya, x + 100, yb)
+        return NV.vdd1_clear_of_rails(cv, y0, y1)
+    assert NV.vdd1_clear_of_rails(generate(name), y0, y1)
+    assert not planted(0, y0)
+    assert planted(y0, y0 + 300) and not planted(y0 - 5, y0 + 300)
+    assert planted(y1 - 300, y1) and not planted(y1 - 300, y1 + 5)
 
 
 def test_t_row_widths_drawn_and_limited():

@@ -145,16 +145,16 @@ if {{[catch {{source {ROOT / 'block/platform/vdd1.tcl'}}} e]}} {{ puts "GUARD: $
 
 
 def test_vdd1_clear_of_rails_check_fails_on_a_planted_bar():
-    """test_08's check that an NST-VB cell's VDD1 bar keeps clear of the rails' Metal2 (what makes
-    the VDD1-VDD short impossible in a block) fails when the bar is drawn to the rail."""
-    from test_08_nstvb_layout import _vdd1_clear_of_rails
+    """The layout's check that an NST-VB cell's VDD1 bar keeps clear of the rails' Metal2 (what
+    makes the VDD1-VDD short impossible in a block) fails when the bar is drawn to the rail."""
     from ogris import tech
     from ogris.cells import CELLS
     from ogris.layout import generate
+    from ogris.layout.nstvb import vdd1_clear_of_rails, vdd1_span_problems
     for name in ("ogris_nstvb_inv_x1", "ogris_nstvb_buf_x1"):
         cv = generate(name)
         y0, y1 = CELLS[name].params["vdd1_y"]
-        assert y0 >= tech.RAIL_W // 2 + tech.RULES["M2_b"]
-        assert _vdd1_clear_of_rails(cv, y0, y1)
+        assert vdd1_span_problems(y0, y1) == []
+        assert vdd1_clear_of_rails(cv, y0, y1)
         cv.box("Metal2.drawing", tech.VDD1_M2_X - 100, y1, tech.VDD1_M2_X + 100, tech.ROW_H)
-        assert not _vdd1_clear_of_rails(cv, y0, y1)
+        assert not vdd1_clear_of_rails(cv, y0, y1)

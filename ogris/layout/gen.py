@@ -67,7 +67,7 @@ def _stage(cv, cols, wn, wp):
 
 
 def _on_track(x, half):
-    return abs((x + tech.SITE_W // 2) % tech.SITE_W - tech.SITE_W // 2) <= half - 20
+    return row.holds_track(x - half, x + half)
 
 
 def inverter(cell):

@@ -159,7 +159,7 @@ def _pins(cv, pins, names):
     for net in names:
         x, hw, y0, y1 = pins[net]
         t = round(x / tech.SITE_W) * tech.SITE_W
-        lo, hi = min(x - hw, t - 20), max(x + hw, t + 20)
+        lo, hi = min(x - hw, t - row.PIN_TRACK_MARGIN), max(x + hw, t + row.PIN_TRACK_MARGIN)
         assert max(x - hw - lo, hi - x - hw) <= PIN_WIDEN, f"pin {net} at {x} cannot reach track {t}"
         m1_pin(cv, net, lo, y0, hi, y1)
 

@@ -11,15 +11,17 @@ planned; b, and the nx columns under the island, on Metal1 lines at Y_LO; a chec
 nets' verticals at one x come closer than M1.b. Pins: a straight A or Y column that a vertical
 routing track reaches.
 """
+import klayout.db as kdb
+
 from .. import tech
 from .draw import M2_HALF, V1_END, V1_SIDE, Canvas, cont, m1_pin, m2_join, m2_line, via1
 from .gen import _cols, _stage, _supply_labels
-from .nstvb_plan import (BBAR, BPADY, BY0, BY1, G, IY0, IY1, LO_HALF, NWTOP_Y, PA_Y0, PA_Y1, PAD_OFF,
-                         PBAR0, PBAR1, PIN_WIDEN, T7BAR, T7PADY, T7Y0, TIE_Y0, TIE_Y1, TW_MAX, TY0, TY1,
-                         UNIT_A, W0, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_TIE, Y_VDD1, Y_Y,
+from .nstvb_plan import (BBAR, BPADY, BY0, BY1, G, ISLAND_EDGE, IY0, IY1, LO_HALF, NWTOP_Y, PA_Y0, PA_Y1,
+                         PAD_OFF, PBAR0, PBAR1, PIN_WIDEN, T7BAR, T7PADY, T7Y0, TIE_Y0, TIE_Y1, TW_MAX, TY0,
+                         TY1, UNIT_A, W0, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_TIE, Y_VDD1, Y_Y,
                          island_cols, plan, tbar, units)
-from .row import (COL_HALF, GATE_OFF, GATE_PITCH, M1W, PAD_H, PADM1, column_contacts, column_m1,
-                  contact_span, nwell_band, pad_contact, pad_y, sites_for, template, wells)
+from .row import (COL_HALF, EDGE, GATE_OFF, GATE_PITCH, M1W, PAD_H, PADM1, PIN_TRACK_MARGIN, column_contacts,
+                  column_m1, contact_span, nwell_band, pad_contact, pad_y, sites_for, template, wells)
 
 R = tech.RULES
 H = tech.ROW_H
@@ -48,18 +50,38 @@ def _runs(cols, gates):
     return runs
 
 
+# VDD1: its own Metal2 track, lined up across abutting and flipped cells. Width: at most
+# 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b. Its y span keeps Mn.b from the
+# rails' Metal2 footprint, so that Metal2 a power grid puts on a rail never touches it (issue 14).
+VDD1_HW = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2     # 135
+VDD1_Y_MIN = tech.RAIL_W // 2 + R["M2_b"]                             # 430 (and H - 430 at the top)
+
+
+def vdd1_span_problems(y0, y1):
+    """[] when the VDD1 track's span [y0, y1] keeps Mn.b from both rails' Metal2, else one line."""
+    if y0 < VDD1_Y_MIN or y1 > H - VDD1_Y_MIN:
+        return [f"VDD1 span {y0}..{y1} nm: Mn.b from the rails needs {VDD1_Y_MIN}..{H - VDD1_Y_MIN}"]
+    return []
+
+
+def vdd1_clear_of_rails(cv, y0, y1):
+    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear)."""
+    x = tech.VDD1_M2_X
+    outside = kdb.Region(kdb.Box(x - VDD1_HW, -H, x + VDD1_HW, y0)) + \
+        kdb.Region(kdb.Box(x - VDD1_HW, y1, x + VDD1_HW, 2 * H))
+    return (cv.region("Metal2.drawing") & outside).is_empty()
+
+
 def _frame(cv, W, vdd1_y=None):
     """The row template without its VDD wells (boundary, rails, tie strips), a thin NWell band under
-    the VDD rail (the top N+ strip's), and the VDD1 track over vdd1_y (default: clear of the
-    rails' footprint by Mn.b). Returns the track's x and half width."""
+    the VDD rail (the top N+ strip's), and the VDD1 track over vdd1_y (default: the widest span
+    vdd1_span_problems allows). Returns the track's x and half width."""
     template(cv, W // SITE, vdd_wells=False)
     nwell_band(cv, 0, W, NWTOP_Y)
-    # VDD1: its own Metal2 track over the full height, lined up across abutting and flipped cells.
-    # Width: at most 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b.
-    hw = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2
-    x = tech.VDD1_M2_X
-    if vdd1_y is None:   # clear of the rails' footprint by Mn.b (issue 14)
-        vdd1_y = (tech.RAIL_W // 2 + R["M2_b"], H - tech.RAIL_W // 2 - R["M2_b"])
+    hw, x = VDD1_HW, tech.VDD1_M2_X
+    vdd1_y = vdd1_y or (VDD1_Y_MIN, H - VDD1_Y_MIN)
+    if vdd1_span_problems(*vdd1_y):
+        raise ValueError(f"{cv.cell.name}: {vdd1_span_problems(*vdd1_y)[0]}")
     cv.box("Metal2.drawing", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
     cv.box("Metal2.pin", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
     cv.label("Metal2.text", "VDD1", x, H // 2)
@@ -241,6 +263,67 @@ def nstvb_buf(cell):
 
 
 # ----------------------------------------------------------------------------------------------
+# floorplan checks on the drawn shapes: the distances that let any neighbour abut
+# ----------------------------------------------------------------------------------------------
+
+NEIGHBOUR_NW_IN = R["NW_e"]   # a neighbour's VDD NWell reaches NW.e into the cell ...
+NEIGHBOUR_NW_Y = 2430         # ... at y >= 2430 (the row template's band starts at NW_Y = 2440)
+ROW_ABOVE_NW_Y = NWTOP_Y      # the flipped row above: VDD NWell down to y = 4650
+
+
+def island_problems(W, island, band, pact, thin_band):
+    """NW.b1 around the VDD1 island (kdb.Box) of a cell W wide: from a neighbour's NWell, from the
+    VDD NWell band (kdb.Region; thin_band: an inverter's, only under the rail), from the flipped
+    rows' NWells; the P+ Activ (kdb.Region, the VSS ring strip aside) in the island (a buffer's
+    stage-1 PMOS: in the band). One line per broken distance."""
+    b, nwb1, p = island, R["NW_b1"], []
+    if b.left < ISLAND_EDGE or b.right > W - ISLAND_EDGE:
+        p.append(f"NW.b1: island x {b.left}..{b.right} nearer than {ISLAND_EDGE} to a cell edge")
+    if thin_band and band.bbox().bottom < ROW_ABOVE_NW_Y:
+        p.append(f"VDD band down to y {band.bbox().bottom} < {ROW_ABOVE_NW_Y}: an inverter's is thin")
+    if not thin_band and not kdb.Region(b).separation_check(band, nwb1).is_empty():
+        p.append(f"NW.b1: island nearer than {nwb1} to the VDD NWell")
+    if b.top > ROW_ABOVE_NW_Y - nwb1:
+        p.append(f"NW.b1: island top {b.top} > {ROW_ABOVE_NW_Y - nwb1} (the flipped row above)")
+    if 2 * b.bottom < nwb1:
+        p.append(f"NW.b1: island bottom {b.bottom} < {nwb1 / 2:g} (the mirrored island of the row below)")
+    outside = pact - kdb.Region(b) - (kdb.Region() if thin_band else band)
+    if (pact & kdb.Region(b)).is_empty() or not outside.is_empty():
+        p.append("P+ Activ outside the island (or none in it)")
+    return p
+
+
+def nmos_problems(W, devices, nact, nwell):
+    """N+ device Activ (kdb.Region nact) keeps NW.d from every NWell (nwell: the cell's; a
+    neighbour's reaching NEIGHBOUR_NW_IN in), and all device Activ keeps Act.b/2 from the edges."""
+    p = []
+    neighbours = kdb.Region(kdb.Box(-NEIGHBOUR_NW_IN - 1000, NEIGHBOUR_NW_Y, NEIGHBOUR_NW_IN, H)) + \
+        kdb.Region(kdb.Box(W - NEIGHBOUR_NW_IN, NEIGHBOUR_NW_Y, W + NEIGHBOUR_NW_IN + 1000, H))
+    if not nact.separation_check(nwell + neighbours, R["NW_d"]).is_empty():
+        p.append(f"NW.d: N+ Activ nearer than {R['NW_d']} to an NWell (the cell's or a neighbour's)")
+    if not (devices - kdb.Region(kdb.Box(EDGE, -1000, W - EDGE, H + 1000))).is_empty():
+        p.append(f"device Activ nearer than Act.b/2 = {EDGE} to a cell edge")
+    return p
+
+
+def floorplan_problems(cv, thin_band, max_sites):
+    """The NST-VB floorplan distances of a drawn cell (island_problems, nmos_problems) and its
+    width against max_sites; [] when every one holds."""
+    W = cv.region("prBoundary.boundary").bbox().width()
+    p = [] if W // SITE <= max_sites else [f"{W // SITE} sites > {max_sites}"]
+    nw, act, psd = (cv.region(n).merged() for n in ("NWell.drawing", "Activ.drawing", "pSD.drawing"))
+    band = [q for q in nw.each() if q.bbox().top >= H]            # the VDD NWell under the rail
+    islands = [q for q in nw.each() if q.bbox().top < H]
+    if len(band) != 1 or len(islands) != 1:
+        return p + [f"{len(band)} VDD NWells under the rail and {len(islands)} islands, want 1 and 1"]
+    pact = (act & psd) - kdb.Region(kdb.Box(-1000, -1000, W + 1000, 200))
+    p += island_problems(W, islands[0].bbox(), kdb.Region(band[0]), pact, thin_band)
+    rings = kdb.Region(kdb.Box(-10, -200, W + 10, 200)) + kdb.Region(kdb.Box(-10, H - 200, W + 10, H + 200))
+    devices = act - rings
+    return p + nmos_problems(W, devices, devices - psd - nw, nw)
+
+
+# ----------------------------------------------------------------------------------------------
 # routing
 # ----------------------------------------------------------------------------------------------
 
@@ -348,7 +431,7 @@ def _route(cv, p, isl, track_right, pins=("A", "Y"), labels=None):
     for net in pins:
         for x, y0, y1 in pin_cands[net]:
             t = round(x / SITE) * SITE
-            lo, hi = min(x - M1W // 2, t - 20), max(x + M1W // 2, t + 20)
+            lo, hi = min(x - M1W // 2, t - PIN_TRACK_MARGIN), max(x + M1W // 2, t + PIN_TRACK_MARGIN)
             if max(x - M1W // 2 - lo, hi - x - M1W // 2) <= PIN_WIDEN:
                 m1_pin(cv, labels.get(net, net), lo, y0, hi, y1)
                 break

@@ -43,7 +43,7 @@ a Metal2 bus: ny 2520, Y 2930, nx 3340; VDD1 Metal2 1480 from the VDD1 track (x 
 tie; bb Metal2 2110 from the island to MN7.
 """
 from .. import tech
-from .row import CH, COL_HALF, EDGE, GATE_PITCH, M1W, NY0, PAD_H, STRIP
+from .row import CH, COL_HALF, EDGE, GATE_PITCH, M1W, NY0, PAD_H, PIN_TRACK_MARGIN, STRIP
 
 R = tech.RULES
 H = tech.ROW_H
@@ -102,7 +102,7 @@ ISLAND_EDGE = R["NW_b1"] + R["NW_e"]      # 2040: island to a cell edge (a neigh
 T_EDGE = R["NW_e"] + R["NW_d"]            # 550: T-row (N+) Activ to the right edge, NW.d from that NWell
 LO_CLEAR = LO_HALF + R["M1_b"] + M1W // 2  # 340: a rising column to the end of the b_lo line
 PIN_WIDEN = 105                           # a pin's Metal1 widens at most this much towards its track
-PIN_REACH = PIN_WIDEN + M1W // 2 - 20     # 165: a pin column this near a track reaches it (see _route)
+PIN_REACH = PIN_WIDEN + M1W // 2 - PIN_TRACK_MARGIN  # 165: a pin column this near a track reaches it (see _route)
 KEEP_L, KEEP_R = 275, 300                 # middle-band verticals (via pads incl.) clear of the island Metal1
 
 

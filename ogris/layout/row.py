@@ -56,6 +56,36 @@ def row_width(sites):
     return sites * tech.SITE_W
 
 
+def boundary_problems(box):
+    """What keeps a cell boundary (kdb.Box, nm) off the row template: whole sites wide, one row high."""
+    p = []
+    if box.width() <= 0 or box.width() % tech.SITE_W:
+        p.append(f"width {box.width()} nm is not a whole number of {tech.SITE_W} nm sites")
+    if box.height() != H:
+        p.append(f"height {box.height()} nm is not the row height {H} nm")
+    return p
+
+
+# Signal pins: the Metal1 of a pin holds a vertical routing track (Metal2, x = k*SITE_W) at least
+# PIN_TRACK_MARGIN inside both of its edges and crosses PIN_Y_TRACKS horizontal Metal1 tracks
+# (y = k*M1_PITCH in the row), so that a router reaches it from above and along the row.
+PIN_TRACK_MARGIN = 20
+PIN_Y_TRACKS = 2
+
+
+def holds_track(lo, hi):
+    """Metal1 over x in [lo, hi] holds a vertical routing track PIN_TRACK_MARGIN inside both edges."""
+    a, b = lo + PIN_TRACK_MARGIN, hi - PIN_TRACK_MARGIN
+    return a <= b and -(-a // tech.SITE_W) * tech.SITE_W <= b
+
+
+def pin_on_tracks(box):
+    """A Metal1 pin box (kdb.Box, nm) holds a vertical track and crosses PIN_Y_TRACKS horizontal tracks."""
+    lo, hi = max(box.bottom, 0), min(box.top, H)
+    ys = hi // tech.M1_PITCH - -(-lo // tech.M1_PITCH) + 1 if lo <= hi else 0
+    return holds_track(box.left, box.right) and ys >= PIN_Y_TRACKS
+
+
 def sites_for(ncols, extra=0):
     """Sites needed for ncols contact columns (pitch GATE_PITCH) plus extra nm."""
     need = 2 * EDGE + 2 * COL_HALF + (ncols - 1) * GATE_PITCH + extra
