@@ -1,41 +1,57 @@
-"""XOR of Activ/GatPoly/Metal1 against kit cells: no OGRIS cell may equal a kit cell."""
+"""XOR of Activ/GatPoly/Metal1 against kit cells: no OGRIS cell may equal a kit cell.
+
+The limit: an XOR area of exactly 0 is a copy (flagged); the smallest difference, one shape
+moved by one grid step (5 nm), is not."""
 import klayout.db as kdb
 import pytest
 
-from ogris.verify.xor import KIT_GDS, closest, main, xor_against_kit
+from ogris import tech
+from ogris.verify.xor import BOUNDARY, KIT_GDS, _read, closest, main, xor_against_kit
 
 NAME = "ogris_cmos_inv_x1"
 
 
-def _copy_inv(tmp_path, mirror=False, move_m1=False):
-    """The kit's sg13g2_inv_1, flattened into a tmp GDS as NAME, optionally mirrored / one Metal1 shape moved."""
+def _copy_inv(tmp_path, mirror=False, move_m1=0, wider=0):
+    """The kit's sg13g2_inv_1, flattened into a tmp GDS as NAME, optionally mirrored, one Metal1
+    shape moved right by move_m1 nm, its boundary wider by |wider| nm (on the right if wider > 0,
+    on the left if < 0)."""
     src = kdb.Layout()
     src.read(str(KIT_GDS))
     ly = kdb.Layout()
     ly.dbu = src.dbu
     cell = ly.create_cell(NAME)
     cell.copy_tree(src.cell("sg13g2_inv_1"))
+    if wider:
+        shapes = cell.shapes(ly.layer(*BOUNDARY))
+        (b,) = list(shapes.each())
+        box = b.bbox()
+        d = round(abs(wider) / (ly.dbu * 1000))
+        b.box = kdb.Box(box.left - d * (wider < 0), box.bottom, box.right + d * (wider > 0), box.top)
     if mirror:
         cell.transform(kdb.Trans(kdb.Trans.M90))
     if move_m1:
         shape = next(iter(cell.shapes(ly.layer(8, 0)).each()))
-        shape.transform(kdb.Trans(10, 0))  # 10 nm
+        shape.transform(kdb.Trans(round(move_m1 / (ly.dbu * 1000)), 0))
     path = tmp_path / f"{NAME}.gds"
     ly.write(str(path))
     return path
 
 
 @pytest.mark.parametrize("mirror", [False, True])
-def test_copy_of_kit_cell_is_flagged(tmp_path, mirror, capsys):
-    path = _copy_inv(tmp_path, mirror=mirror)
+@pytest.mark.parametrize("wider", [0, tech.SITE_W, -tech.SITE_W])
+def test_copy_of_kit_cell_is_flagged(tmp_path, mirror, wider, capsys):
+    """At the limit (XOR area 0): a copy, mirrored or not, in its own boundary or in one a site
+    wider on either side (no kit cell has its width), is flagged."""
+    path = _copy_inv(tmp_path, mirror=mirror, wider=wider)
     best = closest(xor_against_kit([path]))[NAME]
-    assert best.equal and best.kit_cell == "sg13g2_inv_1"
+    assert best.equal and best.kit_cell == "sg13g2_inv_1" and best.total == 0
     assert main([str(path)]) == 1
     assert "sg13g2_inv_1" in capsys.readouterr().out
 
 
 def test_moved_rectangle_is_not_flagged(tmp_path):
-    path = _copy_inv(tmp_path, move_m1=True)
+    """Just past the limit: one Metal1 shape moved by one grid step (5 nm) differs."""
+    path = _copy_inv(tmp_path, move_m1=5)
     best = closest(xor_against_kit([path]))[NAME]
     assert best.kit_cell == "sg13g2_inv_1" and not best.equal
     assert best.areas["Metal1"] > 0 and best.areas["Activ"] == 0 and best.areas["GatPoly"] == 0
@@ -43,13 +59,19 @@ def test_moved_rectangle_is_not_flagged(tmp_path):
 
 
 def test_ogris_cells_differ_from_kit(tmp_path):
-    """Every OGRIS cell that has a layout, built from source, differs from every kit cell of its width."""
+    """Every OGRIS cell that has a layout, built from source, differs from every kit cell,
+    whatever its width."""
     from ogris.cells import with_layout
     from ogris.layout import build_gds
 
     names = with_layout()
+    assert names
     paths = [build_gds(name, tmp_path) for name in names]
-    best = closest(xor_against_kit(paths))
-    assert set(names) <= set(best)
+    res = xor_against_kit(paths)
+    kit = {k.name for k in _read(KIT_GDS)}
+    assert kit
+    for n in names:
+        assert {r.kit_cell for r in res if r.cell == n} == kit, n
+    best = closest(res)
     equal = [f"{r.cell}={r.kit_cell}" for r in best.values() if r.equal]
     assert not equal, f"cells equal to kit cells: {equal}"

@@ -1,6 +1,11 @@
-"""KLayout XOR of Activ, GatPoly and Metal1 of OGRIS cells against kit cells of the same width.
+"""KLayout XOR of Activ, GatPoly and Metal1 of OGRIS cells against every kit cell.
 
-No OGRIS cell may equal a kit cell (also not mirrored). Usage:
+No OGRIS cell may equal a kit cell (also not mirrored, nor inside a boundary of another width):
+equal means an XOR area of exactly 0 (on a 1 nm grid) in some orientation, with either the
+boundaries' or the drawn shapes' lower-left corners aligned. The XOR is taken against the kit
+cells of the same width (the closest is reported) and against any kit cell whose area on each
+layer equals ours; for every other pair the difference of the layer areas, a lower bound of the
+XOR area and more than 0, already proves them different. Usage:
     python -m ogris.verify.xor a.gds b.gds ...
 exits 1 if any cell equals a kit cell.
 """
@@ -20,13 +25,17 @@ NM = 0.001  # common grid (um) all regions are scaled to
 ORIENTS = {"r0": kdb.Trans.R0, "mx": kdb.Trans.M90, "my": kdb.Trans.M0, "r180": kdb.Trans.R180}
 
 
+ALIGN = ("boundary", "shapes")   # which lower-left corners are put on each other
+
+
 @dataclass
 class XorResult:
     cell: str                 # our cell
-    kit_cell: str | None      # kit cell compared (None: no kit cell of that width)
-    orient: str = ""          # orientation of our cell giving the smallest XOR
+    kit_cell: str | None      # kit cell compared (None: no kit cell to compare)
+    orient: str = ""          # orientation and alignment of our cell giving the smallest XOR
     areas: dict = field(default_factory=dict)  # layer name -> XOR area, um^2
     width: float = 0.0        # boundary width, um
+    exact: bool = True        # areas are XOR areas (False: differences of the layer areas, a lower bound)
 
     @property
     def total(self) -> float:
@@ -54,16 +63,22 @@ class _Cell:
             r = kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
             self.regions[name] = r.transformed(scale).merged()
 
-    def placed(self, orient: str) -> dict:
-        """Regions in orientation `orient`, shifted so the boundary's lower-left is at (0, 0)."""
+    def placed(self, orient: str, align: str = "boundary") -> dict:
+        """Regions in orientation `orient`, shifted so that the lower-left of the boundary (align
+        "boundary") or of the drawn shapes of all three layers ("shapes") is at (0, 0): a copy
+        inside a wider or shifted boundary still lines up with its original."""
         t = kdb.Trans(ORIENTS[orient])
-        b = self.box.transformed(t)
-        t = kdb.Trans(-b.left, -b.bottom) * t
-        return {n: r.transformed(t) for n, r in self.regions.items()}
+        regs = {n: r.transformed(t) for n, r in self.regions.items()}
+        shapes = sum((r.bbox() for r in regs.values()), kdb.Box())
+        b = self.box.transformed(t) if align == "boundary" else shapes
+        return {n: r.transformed(kdb.Trans(-b.left, -b.bottom)) for n, r in regs.items()}
 
     @property
     def width(self) -> int:
         return self.box.width()
+
+    def areas(self) -> dict:
+        return {n: r.area() for n, r in self.regions.items()}
 
 
 def _read(path) -> list[_Cell]:
@@ -73,23 +88,26 @@ def _read(path) -> list[_Cell]:
 
 
 def xor_against_kit(gds_paths: list[Path], kit_gds=None) -> list[XorResult]:
-    """One result per (our top cell, kit cell of equal boundary width), best orientation;
-    a result with kit_cell=None for a cell no kit cell matches in width."""
+    """One result per (our top cell, kit cell), whatever their widths, with the orientation and
+    alignment of the smallest XOR; a result with kit_cell=None when the kit holds no cell."""
     kit = _read(kit_gds or KIT_GDS)
-    kit_placed = {k.name: k.placed("r0") for k in kit}
+    kit_placed = {(k.name, a): k.placed("r0", a) for k in kit for a in ALIGN}
     results = []
     for path in gds_paths:
         for ours in _read(path):
-            mates = [k for k in kit if k.width == ours.width]
-            if not mates:
+            if not kit:
                 results.append(XorResult(ours.name, None, width=ours.width * NM))
-                continue
-            orients = {o: ours.placed(o) for o in ORIENTS}
-            for k in mates:
+            placed = {(o, a): ours.placed(o, a) for o in ORIENTS for a in ALIGN}
+            mine = ours.areas()
+            for k in kit:
+                diff = {n: abs(mine[n] - a) * NM * NM for n, a in k.areas().items()}
+                if k.width != ours.width and sum(diff.values()) > 0:
+                    results.append(XorResult(ours.name, k.name, "", diff, ours.width * NM, exact=False))
+                    continue
                 best = None
-                for o, regs in orients.items():
-                    areas = {n: (regs[n] ^ kit_placed[k.name][n]).area() * NM * NM for n in LAYERS}
-                    r = XorResult(ours.name, k.name, o, areas, ours.width * NM)
+                for (o, a), regs in placed.items():
+                    areas = {n: (regs[n] ^ kit_placed[k.name, a][n]).area() * NM * NM for n in LAYERS}
+                    r = XorResult(ours.name, k.name, f"{o}/{a}", areas, ours.width * NM)
                     if best is None or r.total < best.total:
                         best = r
                 results.append(best)
@@ -97,10 +115,10 @@ def xor_against_kit(gds_paths: list[Path], kit_gds=None) -> list[XorResult]:
 
 
 def closest(results: list[XorResult]) -> dict[str, XorResult]:
-    """Per our cell, the result with the minimal XOR area."""
+    """Per our cell, the result with the minimal XOR area (exact XORs before lower bounds)."""
     out = {}
     for r in results:
-        if r.cell not in out or r.total < out[r.cell].total:
+        if r.cell not in out or (not r.exact, r.total) < (not out[r.cell].exact, out[r.cell].total):
             out[r.cell] = r
     return out
 
@@ -113,10 +131,11 @@ def main(argv=None) -> int:
     best = closest(xor_against_kit(paths))
     for r in best.values():
         if r.kit_cell is None:
-            print(f"{r.cell}: no kit cell of width {r.width:.3f} um")
+            print(f"{r.cell}: no kit cell to compare")
         else:
             per = " ".join(f"{n}={a:.4f}" for n, a in r.areas.items())
-            print(f"{r.cell}: closest {r.kit_cell} ({r.orient}) XOR {r.total:.4f} um^2 [{per}]")
+            what = f"({r.orient}) XOR" if r.exact else "XOR >= layer area difference"
+            print(f"{r.cell}: closest {r.kit_cell} {what} {r.total:.4f} um^2 [{per}]")
     equal = [r for r in best.values() if r.equal]
     if equal:
         print("FAIL: " + ", ".join(f"{r.cell} equals kit cell {r.kit_cell} ({r.orient})" for r in equal))
