@@ -133,6 +133,13 @@ def require_clean(names):
         raise ValueError("no clean build on record for " + ", ".join(bad) + "; run `ogris build` first")
 
 
+def drc_steps(built, by_cell):
+    """{cell: (ok, figure)} of the drc stage of each built cell from the markers of its placement
+    (by_cell); a built cell without a placement was never checked: a failure, never a pass."""
+    return {n: (not by_cell[n], _fmt(by_cell[n])) if n in by_cell else (False, "not placed in the DRC run")
+            for n in built}
+
+
 def _fmt(counts):
     return "0 errors" if not counts else f"{sum(counts.values())} errors: " + ", ".join(
         f"{k} {v}" for k, v in sorted(counts.items()))
@@ -164,10 +171,8 @@ def build(names, jobs=None, abutment=True, echo=print):
             for n in names:
                 reports[n].add("drc", False, str(e).splitlines()[0])
     if drc is not None:
-        for n in names:
-            if n in drc.by_cell:
-                c = drc.by_cell[n]
-                reports[n].add("drc", not c, _fmt(c))
+        for n, (dok, fig) in drc_steps(built, drc.by_cell).items():
+            reports[n].add("drc", dok, fig)
     ok = all(reports[n].ok for n in names)
     for n in names:        # on record only when every stage ran (DRC included)
         if any(s[0] == "layout" and s[1] for s in reports[n].steps):

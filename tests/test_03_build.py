@@ -11,11 +11,13 @@ import klayout.db as kdb
 import pytest
 
 from ogris import cells, tech
-from ogris.build import BUILD, gds_path, netlist_path
+from ogris.build import BUILD, drc_steps, gds_path, netlist_path
+from ogris.layout import row
 from ogris.verify.drc import check_many, qa_layout
 from ogris.verify.lvs import run_lvs
 
 ALL = cells.with_layout()
+assert ALL
 
 
 def test_library_builds_clean(built_library):
@@ -37,12 +39,30 @@ def test_abutment_array_clean(built_library):
     assert any(l.startswith("abutment") and " ok " in l for l in lines), lines
 
 
+def _boundary(gds):
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly.top_cell().bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary")))
+
+
 def test_cell_widths_are_whole_sites(built_library):
     for name in ALL:
-        ly = kdb.Layout()
-        ly.read(str(gds_path(name)))
-        box = ly.top_cell().bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary")))
-        assert box.width() % tech.SITE_W == 0 and box.height() == tech.ROW_H, name
+        assert row.boundary_problems(_boundary(gds_path(name))) == [], name
+
+
+def test_boundary_one_grid_step_off_the_sites_is_caught(built_library, tmp_path):
+    """Whole sites and one row: 5 nm wider or narrower, 5 nm higher or lower, each fails."""
+    W, H = 3 * tech.SITE_W, tech.ROW_H
+    assert row.boundary_problems(kdb.Box(0, 0, W, H)) == []
+    for w, h in ((W + 5, H), (W - 5, H), (W, H + 5), (W, H - 5)):
+        assert len(row.boundary_problems(kdb.Box(0, 0, w, h))) == 1, (w, h)
+
+    def widen(ly, top):
+        s = next(top.shapes(ly.layer(*tech.layer("prBoundary.boundary"))).each())
+        b = s.bbox()
+        s.box = kdb.Box(b.left, b.bottom, b.right + 5, b.top)
+    bad = _faulty_copy("ogris_cmos_inv_x2", "ogris_cmos_inv_x2", widen, tmp_path)
+    assert len(row.boundary_problems(_boundary(bad))) == 1
 
 
 def _faulty_copy(src_name, new_name, edit, tmp_path):
@@ -60,25 +80,57 @@ def _shapes(ly, top, layer):
     return list(top.shapes(ly.layer(*tech.layer(layer))).each())
 
 
+def _m1_column(ly, top):
+    """The right output column of ogris_cmos_inv_x4 (nothing but its own drains to its right)."""
+    return max((b.bbox() for b in _shapes(ly, top, "Metal1.drawing") if b.bbox().height() > 3000),
+               key=lambda b: b.right)
+
+
+def _m1_space(gap):
+    def edit(ly, top):    # a Metal1 stub `gap` right of the output column
+        col = _m1_column(ly, top)
+        x, y = col.right + gap, col.center().y
+        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y - 600, x + 200, y))
+    return edit
+
+
+def _m1_width(w):
+    def edit(ly, top):    # a free Metal1 line `w` wide right of the output column
+        col = _m1_column(ly, top)
+        x, y = col.right + 400, col.center().y
+        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y - 800, x + w, y + 600))
+    return edit
+
+
+def _gat_space(gap):
+    def edit(ly, top):    # a GatPoly stub `gap` left of the PMOS gate bar's free end
+        bar = max((b.bbox() for b in _shapes(ly, top, "GatPoly.drawing")), key=lambda b: (b.width(), b.bottom))
+        x = bar.left - gap
+        top.shapes(ly.layer(*tech.layer("GatPoly.drawing"))).insert(kdb.Box(x - 200, bar.top - 600, x, bar.top))
+    return edit
+
+
 def test_planted_spacing_faults_fail_drc(built_library, tmp_path):
-    """A Metal1 and a GatPoly shape drawn 20 nm under their spacing rules are reported as M1.b and Gat.b."""
-    def m1_cut(ly, top):
-        # a Metal1 stub beside the output column, M1.b - 20 nm away
-        y = next(s.bbox() for s in _shapes(ly, top, "Metal1.pin") if s.bbox().height() > 1000)
-        x = y.right + tech.RULES["M1_b"] - 20
-        top.shapes(ly.layer(8, 0)).insert(kdb.Box(x, y.center().y - 300, x + 200, y.center().y + 300))
-
-    def poly_cut(ly, top):
-        gate = max((s.bbox() for s in _shapes(ly, top, "GatPoly.drawing")), key=lambda b: b.height())
-        x = gate.right + tech.RULES["Gat_b"] - 20
-        top.shapes(ly.layer(5, 0)).insert(kdb.Box(x, gate.top - 400, x + 200, gate.top - 10))
-
-    a = _faulty_copy("ogris_cmos_inv_x4", "fault_m1", m1_cut, tmp_path)
-    b = _faulty_copy("ogris_cmos_inv_x4", "fault_poly", poly_cut, tmp_path)
-    ly, top, pl = qa_layout([a, b, gds_path("ogris_tap")], abutment=False)
+    """Copies of ogris_cmos_inv_x4 with a Metal1 stub (M1.b), a GatPoly stub (Gat.b) and a Metal1
+    line (M1.a) at exactly the rule value are clean; one grid step (5 nm) under it, each gives
+    exactly one marker of that rule (one DRC run for all six)."""
+    R = tech.RULES
+    planted = {"m1b_at": (_m1_space(R["M1_b"]), {}), "m1b_past": (_m1_space(R["M1_b"] - 5), {"M1.b": 1}),
+               "gatb_at": (_gat_space(R["Gat_b"]), {}), "gatb_past": (_gat_space(R["Gat_b"] - 5), {"Gat.b": 1}),
+               "m1a_at": (_m1_width(R["M1_a"]), {}), "m1a_past": (_m1_width(R["M1_a"] - 5), {"M1.a": 1})}
+    paths = [_faulty_copy("ogris_cmos_inv_x4", n, edit, tmp_path) for n, (edit, _) in planted.items()]
+    ly, top, pl = qa_layout(paths + [gds_path("ogris_tap")], abutment=False)
     res = check_many(ly, top, pl, tmp_path / "drc")
-    assert res.by_cell["fault_m1"].get("M1.b", 0) >= 1, res.by_cell
-    assert res.by_cell["fault_poly"].get("Gat.b", 0) >= 1, res.by_cell
+    assert {n: res.by_cell[n] for n in planted} == {n: want for n, (_, want) in planted.items()}, res.by_cell
+    assert res.by_cell["(elsewhere)"] == {} and res.by_cell["ogris_tap"] == {}
+
+
+def test_a_built_cell_missing_from_the_drc_run_fails():
+    """build.drc_steps: 0 markers pass, one marker fails, and a built cell with no placement in
+    the DRC run fails (it was never checked)."""
+    steps = drc_steps(["a", "b", "c"], {"a": {}, "b": {"M1.b": 1}, "(elsewhere)": {}})
+    assert steps == {"a": (True, "0 errors"), "b": (False, "1 errors: M1.b 1"),
+                     "c": (False, "not placed in the DRC run")}
 
 
 def test_removed_contact_fails_lvs(built_library, tmp_path):
@@ -95,24 +147,49 @@ def test_removed_contact_fails_lvs(built_library, tmp_path):
 
 
 def test_rails_check_catches_a_short(built_library, tmp_path):
-    """The check that stands in for LVS on device-less cells fails when VDD and VSS are shorted."""
+    """The check that stands in for LVS on device-less cells: a Metal1 bar from the VDD rail that
+    overlaps the VSS rail by 5 nm, or touches it, shorts them; 5 nm short of it, it is VDD metal
+    (clean); a bar 5 nm short of both rails is Metal1 on an unlabelled net; without its label the
+    VSS rail is unlabelled."""
     from ogris.verify.rails import check
+    top_of_vss, bottom_of_vdd = tech.RAIL_W // 2, tech.ROW_H - tech.RAIL_W // 2
 
-    def short(ly, top):
-        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(100, 0, 260, tech.ROW_H))
-    gds = _faulty_copy("ogris_fill_2", "ogris_fill_2", short, tmp_path)
+    def bar(y0, y1):
+        def edit(ly, top):
+            top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(100, y0, 260, y1))
+        return check(_faulty_copy("ogris_fill_2", "ogris_fill_2", edit, tmp_path))
     assert check(gds_path("ogris_fill_2")) == []
-    assert "VDD and VSS are shorted" in check(gds)
+    assert bar(0, tech.ROW_H) == ["VDD and VSS are shorted"]
+    assert bar(top_of_vss - 5, bottom_of_vdd) == ["VDD and VSS are shorted"]
+    assert bar(top_of_vss, bottom_of_vdd) == ["VDD and VSS are shorted"]
+    assert bar(top_of_vss + 5, bottom_of_vdd) == []
+    p = bar(top_of_vss + 5, bottom_of_vdd - 5)
+    assert len(p) == 1 and p[0].startswith("Metal1 on unlabelled nets"), p
+
+    def unlabel(ly, top):
+        for s in _shapes(ly, top, "Metal1.text"):
+            if s.is_text() and s.text.string == "VSS":
+                s.delete()
+    p = check(_faulty_copy("ogris_fill_2", "ogris_fill_2", unlabel, tmp_path))
+    assert p[0] == "no net labelled VSS" and p[1:] == ["Metal1 on unlabelled nets: $1"], p   # the VSS rail
 
 
-def test_changed_reference_width_fails_lvs(built_library, tmp_path):
+@pytest.mark.parametrize("w, l", [("0.74u", "0.13u"), ("0.745u", "0.13u"), ("0.735u", "0.13u"),
+                                  ("0.74u", "0.135u"), ("0.74u", "0.125u")])
+def test_changed_reference_width_fails_lvs(built_library, tmp_path, w, l):
+    """MN0 of the reference netlist (0.74u/0.13u) as drawn matches; its W or L one grid step
+    (5 nm) off fails, named at the device (the kit deck compares MOS W and L exactly)."""
     text = netlist_path("ogris_cmos_inv_x1").read_text()
-    bad, n = re.subn(r"(sg13_lv_nmos w=)0\.74u", r"\g<1>0.80u", text)
+    ref, n = re.subn(r"(sg13_lv_nmos w=)0\.74u l=0\.13u", rf"\g<1>{w} l={l}", text)
     assert n == 1
     cdl = tmp_path / "ogris_cmos_inv_x1.cdl"
-    cdl.write_text(bad)
+    cdl.write_text(ref)
     res = run_lvs(gds_path("ogris_cmos_inv_x1"), cdl, "ogris_cmos_inv_x1", tmp_path / "lvs")
-    assert not res.match
+    if (w, l) == ("0.74u", "0.13u"):
+        assert res.match and res.problems == [], res.problems
+    else:
+        want = f"device $1/MN0: MatchWithWarning (W/L 0.74/0.13 vs {w[:-1]}/{l[:-1]})"
+        assert not res.match and want in res.problems, res.problems
 
 
 def _ogris(*args, env=None):
@@ -163,6 +240,7 @@ def test_signal_pins_on_routing_tracks(built_library):
     for name in ALL:
         cell = cells.CELLS[name]
         signals = {p for p, _ in cell.pins} - {"VDD", "VSS", "VDD1"}
+        assert signals or not cell.devices, f"{name}: a cell with devices and no signal pin"
         ly = kdb.Layout()
         ly.read(str(gds_path(name)))
         top = ly.top_cell()
@@ -172,12 +250,20 @@ def test_signal_pins_on_routing_tracks(built_library):
             # a pin may have several labelled shapes (the DICE GATE's Metal1 escape): one must hold the tracks
             boxes = [b for b in pins if any(t == sig and b.contains(p) for t, p in texts)]
             assert boxes, f"{name}: no labelled pin shape {sig}"
+            assert any(row.pin_on_tracks(b) for b in boxes), f"{name}.{sig}: pin {boxes} off the routing tracks"
 
-            def on_tracks(box):
-                xs = [x for x in range(0, box.right + 1, tech.SITE_W) if box.left + 20 <= x <= box.right - 20]
-                ys = [y for y in range(0, tech.ROW_H + 1, tech.M1_PITCH) if box.bottom <= y <= box.top]
-                return xs and len(ys) >= 2
-            assert any(on_tracks(b) for b in boxes), f"{name}.{sig}: pin {boxes} off the routing tracks"
+
+def test_pin_on_tracks_at_and_past_its_limits():
+    """A vertical track PIN_TRACK_MARGIN inside a pin's left or right edge passes, 5 nm less fails;
+    a pin over PIN_Y_TRACKS horizontal tracks passes, over one fewer fails."""
+    m, t, p = row.PIN_TRACK_MARGIN, 2 * tech.SITE_W, tech.M1_PITCH
+    y0, y1 = 3 * p, (3 + row.PIN_Y_TRACKS - 1) * p             # exactly PIN_Y_TRACKS tracks
+    assert row.pin_on_tracks(kdb.Box(t - m, y0, t + 200, y1))
+    assert not row.pin_on_tracks(kdb.Box(t - m + 5, y0, t + 200, y1))
+    assert row.pin_on_tracks(kdb.Box(t - 200, y0, t + m, y1))
+    assert not row.pin_on_tracks(kdb.Box(t - 200, y0, t + m - 5, y1))
+    assert not row.pin_on_tracks(kdb.Box(t - 200, y0 + 5, t + 200, y1))
+    assert not row.pin_on_tracks(kdb.Box(t - 200, y0, t + 200, y1 - 5))
 
 
 def test_failing_klayout_is_one_line_error(tmp_path):
@@ -286,6 +372,7 @@ def test_qa_rows_hold_every_cell(built_library):
         assert {n for n, _ in r} >= set(names)
     assert {m for r in rows for _, m in r} == {True, False}
     _, _, lines = built_library
+    assert DIRECTED
     for label, _ in DIRECTED:
         assert any(l.startswith(label) and " ok " in l and "0 errors" in l for l in lines), lines
     assert sum(l.startswith(f"random_s{QA_SEED}_r") and "0 errors" in l for l in lines) == QA_RANDOM_ROWS

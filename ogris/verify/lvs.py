@@ -3,6 +3,9 @@
 run_lvs.py exits 0 on a mismatch, so the exit code proves nothing: a cell matches only when
 the log says the netlists match AND the lvsdb cross-reference has every circuit, pin, net and
 device pair in state Match AND every schematic pin is paired with a layout pin of its name.
+(KLayout pairs a device whose W or L differs by any amount, 0.1 nm measured, as
+MatchWithWarning: a device pair must be Match; nets may be MatchWithWarning, an ambiguous
+pairing of symmetric nets.)
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -30,7 +33,16 @@ def _name(obj):
     if obj is None:
         return None
     n = obj.name
-    return n() if callable(n) else n
+    n = n() if callable(n) else n
+    return n or (obj.expanded_name() if hasattr(obj, "expanded_name") else n)
+
+
+def _wl(dev):
+    """'W/L' of a MOS device in um, '-' for none."""
+    if dev is None:
+        return "-"
+    p = {d.name: dev.parameter(d.id()) for d in dev.device_class().parameter_definitions()}
+    return f"{p.get('W', 0):g}/{p.get('L', 0):g}"
 
 
 def parse(run_dir, top):
@@ -63,8 +75,9 @@ def parse(run_dir, top):
             if np_.status() not in ok:
                 problems.append(f"net {_name(np_.first())}/{_name(np_.second())}: {np_.status()}")
         for dp in xref.each_device_pair(cp):
-            if dp.status() not in ok:
-                problems.append(f"device {_name(dp.first())}/{_name(dp.second())}: {dp.status()}")
+            if dp.status() != kdb.NetlistCrossReference.Match:
+                problems.append(f"device {_name(dp.first())}/{_name(dp.second())}: {dp.status()} "
+                                f"(W/L {_wl(dp.first())} vs {_wl(dp.second())})")
     if npairs == 0:
         problems.append("no circuit was compared")
     return LvsResult(top, not problems, problems, logs[0])
