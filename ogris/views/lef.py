@@ -98,11 +98,22 @@ _PIN = re.compile(r"PIN (\S+)(.*?)END \1", re.S)
 _RECT = re.compile(r"LAYER (\S+) ;((?:\s+RECT [-\d. ]+;)+)")
 
 
+def stale(fresh, committed_dir):
+    """Names of the freshly written files whose committed copy in committed_dir is missing or not
+    byte for byte equal."""
+    old = {p.name: Path(committed_dir) / p.name for p in fresh}
+    return [p.name for p in fresh if not old[p.name].exists() or old[p.name].read_bytes() != p.read_bytes()]
+
+
 def check(lef_path, gds):
-    """Problems (one line each) where a LEF pin rectangle is not on the layout's pin shape of its net."""
+    """Problems (one line each) where a LEF pin rectangle is not on the layout's pin shape of its
+    net (the rectangle's corners inside it, edges on its edges allowed), or a labelled layout pin
+    has no PIN in the LEF."""
     _, _, pins = pin_shapes(gds)
     problems = []
     text = Path(lef_path).read_text()
+    in_lef = {net for net, _ in _PIN.findall(text)}
+    problems += [f"{Path(lef_path).name}: layout pin {n} is not in the LEF" for n in sorted(set(pins) - in_lef)]
     for net, body in _PIN.findall(text):
         for lname, rects in _RECT.findall(body.split("PORT", 1)[-1]):
             for r in re.findall(r"RECT ([-\d. ]+);", rects):
