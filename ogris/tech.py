@@ -88,6 +88,18 @@ VDD1_M2_W = 270          # 2 x 240 - Mn.b: mirrored neighbours keep Metal2 spaci
 LV_L = 130               # sg13_lv_* channel length
 
 
+def kit_rule_problems(table):
+    """Rule values that differ from the kit DRC deck's table (sg13g2_tech_default.json
+    "drc_rules": um, um^2 for area rules), exactly to the nm (nm^2); one line each."""
+    out = []
+    for key, nm in RULES.items():
+        kit_key = KIT_KEY.get(key, key)
+        scale = 1e6 if key in AREA_RULES else 1e3
+        if kit_key not in table or round(table[kit_key] * scale) != nm:
+            out.append(f"{key}: ours {nm}, kit {table.get(kit_key)}")
+    return out
+
+
 def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:

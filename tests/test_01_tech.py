@@ -2,21 +2,34 @@
 import json
 import re
 
+import pytest
+
 from ogris import tech
 
 
+def _kit_table():
+    return json.loads((tech.techdir() / "klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text())["drc_rules"]
+
+
 def test_rules_match_kit_deck():
-    table = json.loads((tech.techdir() / "klayout/tech/drc/rule_decks/sg13g2_tech_default.json").read_text())["drc_rules"]
-    for key, nm in tech.RULES.items():
-        kit_key = tech.KIT_KEY.get(key, key)
-        assert kit_key in table, key
-        scale = 1e6 if key in tech.AREA_RULES else 1e3
-        assert round(table[kit_key] * scale) == nm, f"{key}: ours {nm}, kit {table[kit_key]}"
+    assert tech.RULES
+    assert tech.kit_rule_problems(_kit_table()) == []
+
+
+@pytest.mark.parametrize("key", ["M1_b", "Gat_b", "M2_a", "M1_d"])
+@pytest.mark.parametrize("step", [1, -1])
+def test_a_rule_one_nm_off_fails(monkeypatch, key, step):
+    """A rule value 1 nm (1 nm^2 for an area rule) off the kit's is one problem naming it."""
+    table = _kit_table()
+    monkeypatch.setitem(tech.RULES, key, tech.RULES[key] + step)
+    problems = tech.kit_rule_problems(table)
+    assert len(problems) == 1 and problems[0].startswith(f"{key}: ours {tech.RULES[key]}"), problems
 
 
 def test_layers_match_kit_lyp():
     text = (tech.techdir() / "klayout/tech/sg13g2.lyp").read_text()
     kit = dict(re.findall(r"<name>([\w.]+)</name>\s*<source>(\d+/\d+)", text))
+    assert tech.LAYERS and kit
     for name, (ln, dt) in tech.LAYERS.items():
         assert kit.get(name) == f"{ln}/{dt}", name
 
