@@ -127,13 +127,21 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   capacitor another (test_14).
 - xschem and KLayout run with a private HOME each, so parallel runs on a machine that never ran
   them do not race for `~/.xschem`; `.ci/run` runs `make test` with a fresh, empty HOME.
-- LVS with the kit's KLayout deck against the xschem netlist: match only when the log says so and
-  every circuit, pin, net and device pair in the lvsdb is in state Match.
-- Planted faults that must fail: Metal1 and GatPoly cut 20 nm under their spacing (DRC reports
-  M1.b and Gat.b); the only contact of the PMOS gate removed (LVS mismatch); a width changed in
-  the reference netlist (LVS mismatch); VDD shorted to VSS in a fill cell (rails check); a copy of
-  a kit cell (XOR flags it); VDD1 tied to VDD (NST-VB output-high check fails).
-- XOR of Activ, GatPoly and Metal1 of every cell against every kit cell of the same width: none equal.
+- LVS with the kit's KLayout deck against the xschem netlist: match only when the log says so,
+  every circuit and net pair in the lvsdb is in state Match (a net also MatchWithWarning, an
+  ambiguous pairing), every device pair is Match (KLayout pairs a device whose W or L differs, by
+  as little as 0.1 nm, as MatchWithWarning) and every pin is paired with its name.
+- Every gate has a case at its limit that passes and one a grid step (5 nm) past it that fails:
+  Metal1 and GatPoly stubs at M1.b and Gat.b and a Metal1 line at M1.a are clean, 5 nm under
+  each gives exactly one marker of that rule (one DRC run); the reference netlist's W 5 nm wider
+  or narrower, or L 5 nm longer or shorter, fails LVS; a Metal1 bar overlapping or touching the
+  VSS rail of a fill cell shorts VDD to VSS (rails check), 5 nm short of it does not; a copy of a
+  kit cell is flagged by the XOR, also mirrored and in a boundary a site wider, one Metal1 shape
+  moved 5 nm is not; a LEF pin rectangle 5 nm outside its pin shape fails. Other planted faults:
+  the only contact of the PMOS gate removed (LVS mismatch); VDD1 tied to VDD (NST-VB output-high
+  check fails).
+- XOR of Activ, GatPoly and Metal1 of every cell against every kit cell, whatever its width: none
+  equal (a pair whose layer areas differ is different without an XOR).
 - An independent check of the Liberty (`ogris/verify/libcheck.py`, `tests/test_15_libcheck.py`): a second
   opinion that shares no code with the engine that wrote the libraries (its import graph reaches
   nothing in `ogris.sim`, `ogris.views` or `ogris.compare`; the test checks it). Its own reader
