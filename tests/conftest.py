@@ -1,4 +1,3 @@
-import importlib.util
 import os
 import shutil
 from pathlib import Path
@@ -27,8 +26,7 @@ def require(tool):
 
 
 def import_graph():
-    """tools/import_graph.py as a module (modules(), edges(), cycles())."""
-    spec = importlib.util.spec_from_file_location("import_graph", Path(__file__).resolve().parents[1] / "tools" / "import_graph.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """The import graph of the ogris package (modules(), edges(), cycles()): ogris.provenance, the
+    same graph the cache keys follow."""
+    from ogris import provenance
+    return provenance
