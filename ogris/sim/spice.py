@@ -76,10 +76,10 @@ def subckt(cell):
 def run(body, corner_name, control, keep=False):
     """Simulate ``body`` (netlist lines) at a corner and run ``control`` (.control lines).
 
-    Batch ngspice in a subprocess, beside the libngspice session of ``ogris.sim.ngspice``, for a
-    reason: these one-off decks (VDD1, DC transfer, the deck benches) run in the calling process,
-    which must never load libngspice itself (the simulation pool forks it, and libngspice's global
-    state must not be copied into every worker).
+    Batch ngspice (one thread) in a subprocess, beside the libngspice session of
+    ``ogris.sim.ngspice``, for a reason: these one-off decks (VDD1, DC transfer, the deck benches)
+    run in the calling process, which must never load libngspice itself (the simulation pool forks
+    it, and libngspice's global state must not be copied into every worker).
 
     ``{vdd}`` in body/control is replaced by the corner's VDD. Returns {name: float} from the
     ``@@`` lines; RuntimeError with the log tail when ngspice printed none.
@@ -87,13 +87,16 @@ def run(body, corner_name, control, keep=False):
     lib, vdd, temp = corner(corner_name)
     BUILD.mkdir(parents=True, exist_ok=True)
     d = Path(tempfile.mkdtemp(prefix=f"{corner_name}_", dir=BUILD))
-    shutil.copy(NGSPICE_DIR / ".spiceinit", d / ".spiceinit")
+    # the kit's .spiceinit, and one thread: ngspice's OpenMP team is 2 threads whatever
+    # OMP_NUM_THREADS says unless num_threads is set (measured: tests/test_17_hygiene.py)
+    (d / ".spiceinit").write_text((NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
     deck = (f"* ogris deck, corner {corner_name}\n"
             f".lib {NGSPICE_DIR}/models/cornerMOSlv.lib {lib}\n"
             f".temp {temp}\n.option gmin=1e-15\n"
             f"{body}\n.control\n{control}\n.endc\n.end\n").replace("{vdd}", f"{vdd:g}")
     (d / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_WAIT_POLICY="PASSIVE")  # OpenMP ngspice: no busy-wait
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1",
+               OMP_WAIT_POLICY="PASSIVE")  # OpenMP ngspice: one thread, no busy-wait
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=600)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
