@@ -15,7 +15,8 @@ Conditions (SETTINGS, part of every cache key):
 - function: the inputs walk through every state (Gray order and back to the first), ``hold``
   each; at the end of each hold every output must read 1 above ``vhi``*VDD and 0 below
   ``vlo``*VDD, as the cell's Verilog model says (``ogris.views.verilog.truth_table``).
-Results are cached as JSON in build/bench/<cell>/ under a hash of the netlists, corner and SETTINGS.
+Results are cached as JSON in build/bench/<cell>/ under a hash of the netlists, SETTINGS, the
+corner's values, VDD1 and ``ogris.provenance.stamp`` (``cache_key``).
 """
 import fcntl
 import hashlib
@@ -25,7 +26,7 @@ import re
 from pathlib import Path
 
 from . import spice
-from .. import spicefile
+from .. import atomic, provenance, spicefile
 from .. import build as B
 from ..cells import CELLS, Cell
 from ..verify import pex
@@ -269,28 +270,35 @@ def functional(cell, net, corner, load_net=None, settings=None, vdd1=None):
 def vdd1_for(cell, corner):
     if not cell.has_vdd1:
         return None
-    from .vdd1 import vdd1_for as f
-    return f(corner)[0]
+    from . import vdd1
+    return vdd1.at(corner)
+
+
+def cache_key(module, *parts, corner):
+    """Key of a bench result: its inputs (netlists, settings, model...), the corner's values
+    (section, VDD, temperature) and what made it (``ogris.provenance.stamp`` of the bench's module:
+    its code and every module it imports, ngspice, the kit's models, the libm pin)."""
+    return _sha(*parts, corner, spice.corner(corner), provenance.stamp(module))[:16]
 
 
 def cached(kind, name, corner, settings=None, echo=print):
-    """measure() or functional() of a cell's extracted netlist, cached in build/bench/<cell>/."""
+    """measure() or functional() of a cell's extracted netlist, cached in build/bench/<cell>/ (a
+    functional walk whose simulation failed is returned, not kept)."""
     cell = cell_record(name)
     s = {**SETTINGS, **(settings or {})}
     spice.corner(corner)
     net = extracted(name, echo=lambda *a: None)
     load = extracted(load_name(cell), echo=lambda *a: None) if s["fanout"] else None
-    key = _sha(kind, Path(net).read_text(), load and Path(load).read_text(), corner,
-               json.dumps(s, sort_keys=True), verilog.model_text(cell))[:16]
+    v1 = vdd1_for(cell, corner)
+    key = cache_key(__name__, kind, Path(net).read_text(), load and Path(load).read_text(),
+                    json.dumps(s, sort_keys=True), verilog.model_text(cell), v1, corner=corner)
     f = B.BUILD / "bench" / name / f"{kind}_{corner}_{key}.json"
     if f.exists():
         echo(f"{name:24s} {kind:8s} {corner} cached")
         return json.loads(f.read_text())
     echo(f"{name:24s} {kind:8s} {corner} re-run (no result for these netlists/settings)")
     fn = measure if kind == "measure" else functional
-    res = fn(cell, net, corner, load, s, vdd1_for(cell, corner))
-    f.parent.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".tmp{os.getpid()}")
-    tmp.write_text(json.dumps(res, indent=1))
-    os.replace(tmp, f)
+    res = fn(cell, net, corner, load, s, v1)
+    if not res.get("error"):
+        atomic.write_text(f, json.dumps(res, indent=1))
     return res

@@ -32,7 +32,9 @@ inverters sg13g2_inv_1 (their supply not counted). Every time is taken at 50 % o
   (enable active), closes the enable, then moves D (the sweep's continuation keeps the state; a
   transient's end was not settled: floating stack nodes of sg13g2_dlhq_1 still leaked 2-10x
   after 8 ns).
-Results are cached as JSON in build/bench/<cell>/.
+Results are cached as JSON in build/bench/<cell>/ (``bench.cache_key``: the inputs, the corner's
+values, VDD1, Icarus Verilog's version for the function, klayout's for the area, and
+``ogris.provenance.stamp`` of this module).
 """
 import json
 import os
@@ -42,6 +44,7 @@ import tempfile
 from pathlib import Path
 
 from . import bench, spice
+from .. import atomic, provenance
 from .. import build as B
 from ..verify import pex
 
@@ -312,18 +315,20 @@ def cached(kind, name, corner, settings=None, extracted=True, swap=False, echo=p
     net = netlist(name, extracted)
     load = bench.extracted(bench.load_name(cell), echo=lambda *a: None) if s["fanout"] else None
     model = ""
-    if kind == "functional" and cell.topology != "kit":
-        from ..views import verilog
-        f = verilog.VDIR / f"{cell.name}.v"
-        model = f.read_text() if f.exists() else ""
-    key = bench._sha("latch", kind, Path(net).read_text(), load and Path(load).read_text(), corner, swap,
-                     json.dumps(s, sort_keys=True), model, Path(__file__).read_bytes())[:16]
+    if kind == "functional":          # the expected levels come from the model under Icarus Verilog
+        model = provenance.iverilog()
+        if cell.topology != "kit":    # (the kit's model is in the stamp's kit files)
+            from ..views import verilog
+            f = verilog.VDIR / f"{cell.name}.v"
+            model += "\n" + (f.read_text() if f.exists() else "")
+    v1 = vdd1_for(cell, corner)
+    key = bench.cache_key(__name__, "latch", kind, Path(net).read_text(), load and Path(load).read_text(), swap,
+                          json.dumps(s, sort_keys=True), model, v1, provenance.klayout(), corner=corner)
     f = B.BUILD / "bench" / name / f"latch_{kind}_{corner}{'_swap' if swap else ''}_{key}.json"
     if f.exists():
         echo(f"{name:24s} {kind:10s} {corner} cached")
         return json.loads(f.read_text())
     echo(f"{name:24s} {kind:10s} {corner} re-run")
-    v1 = vdd1_for(cell, corner)
     if kind == "measure":
         res = measure(cell, net, corner, load, s, v1)
         if extracted:
@@ -332,8 +337,6 @@ def cached(kind, name, corner, settings=None, extracted=True, swap=False, echo=p
     else:
         res = functional(cell, net, corner, load, s, v1, swap)
     res["netlist"] = str(net)
-    f.parent.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".tmp{os.getpid()}")
-    tmp.write_text(json.dumps(res, indent=1))
-    os.replace(tmp, f)
+    if not res.get("error"):          # a walk whose simulation failed is returned, not kept
+        atomic.write_text(f, json.dumps(res, indent=1))
     return res

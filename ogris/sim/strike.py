@@ -4,7 +4,6 @@ is stated once, in ogris/sim/qcrit.py."""
 import math
 import time
 from dataclasses import dataclass
-from functools import lru_cache
 
 import numpy as np
 
@@ -21,10 +20,9 @@ SETTLE_LATCH = 1e-9             # s, latches: the stored state is read this long
 STATES = (("A=0", 0), ("A=1", 1))   # stored states: input low, input high
 
 
-@lru_cache(maxsize=None)
 def vdd1_at(corner):
-    from .vdd1 import vdd1_for
-    return vdd1_for(corner)[0]
+    from . import vdd1
+    return vdd1.at(corner)
 
 
 def _receiver_text():

@@ -11,6 +11,7 @@ device stands for all. Stress: the largest |VGS|, |VGD|, |VDS| of every device i
 """
 import argparse
 import datetime
+import functools
 
 from . import dc, spice
 from .. import cells_hardened as H
@@ -55,6 +56,12 @@ def vdd1_for(corner, tol=5e-4):
     else:
         raise RuntimeError(f"VDD1 did not converge at {corner}")
     return round(vdd + vth, 3), vth, r
+
+
+@functools.lru_cache(maxsize=None)
+def at(corner):
+    """VDD1 (V) of a corner, computed once per process (every bench and study takes it from here)."""
+    return vdd1_for(corner)[0]
 
 
 def stress(corner, vdd1, cell=None, period=4e-9, load=5e-15):

@@ -11,7 +11,9 @@ its own, so that one ngspice run measures several experiments and each copy's su
 its own. ``run`` writes the deck into the worker's run folder (one per worker process, with the
 kit's ``.spiceinit`` and ``set num_threads=1``), runs ``ngspice -b`` and reads the ``.meas``
 results from its output; a measurement that ngspice could not make is absent from the result.
-Results are cached under a hash of the deck text and the netlists it includes (build/libcheck/cache):
+Results of runs that finished are cached under a hash of the deck text, the netlists it includes
+and ``ogris.provenance.stamp`` (this module's code, ngspice, the kit's models, the libm pin;
+build/libcheck/cache):
 a deck depends only on the cell, the corner and the experiment, never on a table value, so that a
 damaged copy of a library re-uses every simulation of the committed one.
 """
@@ -24,6 +26,8 @@ import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
+
+from .. import atomic, provenance
 
 ROOT = Path(__file__).resolve().parents[2]
 CACHE = Path(os.environ.get("OGRIS_LIBCHECK_CACHE") or Path(os.environ.get("OGRIS_BUILD", ROOT / "build")) / "libcheck")
@@ -229,20 +233,22 @@ _MEAS = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\
 
 
 def _key(text, includes):
-    h = hashlib.sha256(f"{VERSION}\n{text}".encode())
+    """The deck, the netlists it includes, and what ran it (``ogris.provenance``: this module's
+    code, ngspice, the kit's model files, the libm pin)."""
+    h = hashlib.sha256(f"{VERSION}\n{provenance.stamp(__name__)}\n{text}".encode())
     for p in includes:
         h.update(Path(p).read_bytes())
     return h.hexdigest()[:24]
 
 
 def workdir():
-    """This process's run folder (one per worker), with the kit's .spiceinit and one ngspice thread."""
+    """This process's run folder (one per worker), with the kit's .spiceinit and one ngspice thread
+    (rewritten whenever it differs: a reused pid's folder may hold an older kit's)."""
     d = CACHE / "run" / f"w{os.getpid()}"
     init = d / ".spiceinit"
-    if not init.exists():
-        d.mkdir(parents=True, exist_ok=True)
-        text = (NGSPICE_KIT / ".spiceinit").read_text()
-        init.write_text(text + "\nset num_threads=1\n")
+    text = (NGSPICE_KIT / ".spiceinit").read_text() + "\nset num_threads=1\n"
+    if not init.exists() or init.read_text() != text:
+        atomic.write_text(init, text)
     return d
 
 
@@ -266,8 +272,8 @@ def run(deck, cache=True):
                         f"{d / 'failed.sp'}\n{tail}")
     names = {m.split()[0].lower() for m in deck.meas}
     res = {k.lower(): float(v) for k, v in _MEAS.findall(out) if k.lower() in names}
-    f.parent.mkdir(parents=True, exist_ok=True)
-    tmp = f.with_suffix(f".{os.getpid()}.tmp")
-    tmp.write_text(json.dumps(res, sort_keys=True))
-    os.replace(tmp, f)
+    # kept only from a run that finished: a measurement absent there is one that cannot be made
+    # (an edge the copy does not have), never one an aborted analysis left out
+    if cache and p.returncode == 0 and "aborted" not in p.stderr:
+        atomic.write_text(f, json.dumps(res, sort_keys=True))
     return res

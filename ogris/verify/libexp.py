@@ -24,8 +24,8 @@ Conditions (the library's stated ones, measured by these decks in their own way)
 import hashlib
 import json
 import math
-import os
 
+from .. import atomic, provenance
 from . import libdecks as D
 
 T0 = 50e-12          # the first ramp starts here
@@ -364,8 +364,11 @@ PULSE_UNIT, PULSE_GRID = 1e-12, 0.01
 
 
 def _bkey(cell, cond, latch, *args):
+    """The cell's merged netlist, the conditions, the experiment, and what ran it
+    (``ogris.provenance``: the code of this module and every one it imports, ngspice, the kit's
+    models, the libm pin)."""
     h = hashlib.sha256(repr((D.VERSION, READ_AFTER, SCAN_TMAX, FAST, PREP_GAP, T0, cond, sorted(latch.items()),
-                             args)).encode())
+                             args, provenance.stamp(__name__))).encode())
     h.update(D.merged(cell.netlist).read_bytes())
     return h.hexdigest()[:24]
 
@@ -375,11 +378,8 @@ def _cached(key, fn):
     if f.exists():
         return json.loads(f.read_text())
     out = fn()
-    if out.get("hi") is not None and out.get("lo") is not None:
-        f.parent.mkdir(parents=True, exist_ok=True)
-        tmp = f.with_suffix(f".{os.getpid()}.tmp")
-        tmp.write_text(json.dumps(out, sort_keys=True))
-        os.replace(tmp, f)
+    if out.get("hi") is not None and out.get("lo") is not None:      # only a bracket found
+        atomic.write_text(f, json.dumps(out, sort_keys=True))
     return out
 
 

@@ -15,7 +15,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .. import spicefile
+from .. import atomic, provenance, spicefile
 from ..spicefile import SWAP_DS
 from .tools import run_tool
 
@@ -61,12 +61,12 @@ def parse(text, cell):
 
 
 def source_key():
-    """A hash of the extraction's own code (the functions that run kpex and write the netlist,
-    and the pinned versions): extractions on record are redone when it changes, not when another
-    part of this module does."""
-    import inspect
-    src = "".join(inspect.getsource(f) for f in (_clean, parse, canonical, extract)) + repr(KPEX_PKGS)
-    return hashlib.sha256(src.encode()).hexdigest()[:16]
+    """A hash of what makes an extraction besides the GDS (``ogris.provenance``): the code of this
+    module and of every module it imports, the klayout-pex and klayout installed in .venv-pex
+    and kpex's SG13G2 tech files, the klayout module, the libm pin. Extractions on record are
+    redone when any of them changes."""
+    s = provenance.stamp(__name__, sim=False, kpex_venv=ensure_kpex().parents[1])
+    return hashlib.sha256(s.encode()).hexdigest()[:16]
 
 
 INTERNAL = re.compile(r"n_\d+")
@@ -229,8 +229,8 @@ def gds_for(name):
 
 
 def extracted(name, echo=print):
-    """Path of the extracted netlist of a cell, re-extracted only when its GDS changed (one process
-    at a time per cell: a lock file in its build/pex/<cell>/ directory)."""
+    """Path of the extracted netlist of a cell, re-extracted only when its GDS or ``source_key``
+    changed (one process at a time per cell: a lock file in its build/pex/<cell>/ directory)."""
     from ..build import BUILD
     gds, key = gds_for(name)
     key += " " + source_key()      # a change to the extraction (e.g. its canonical order) re-extracts
@@ -242,10 +242,10 @@ def extracted(name, echo=print):
         if net.exists() and stamp.exists() and stamp.read_text() == key:
             echo(f"{name:24s} extract  cached ({gds.name} unchanged)")
             return net
-        echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS changed' if stamp.exists() else 'no cached extraction'})")
+        echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS or extraction changed' if stamp.exists() else 'no cached extraction'})")
         stamp.unlink(missing_ok=True)
         net = extract(gds, name, out)
-        stamp.write_text(key)
+        atomic.write_text(stamp, key)
         return net
 
 
