@@ -6,7 +6,6 @@ or the libraries changes: our values come from the engine's own benches (``ogris
 
     .venv/bin/python bench/calibration_residuals.py [-j 4] [--report reports/calibration-residuals.md]
 """
-import argparse
 import math
 import re
 import statistics
@@ -16,6 +15,7 @@ from pathlib import Path
 
 from liberty_calibration import _groups, kit_lib, kit_tables
 from ogris.build import BUILD, ROOT
+from ogris.command import Parser, add_jobs
 from ogris.sim import nldm_kit, spice
 from ogris.sim.ngspice import engine, pool_map
 from ogris.sim.nldm import BISECT_PS, GAP, MOS, T_LEAD, TMAX_C, Bench, Spec, crossing, full_swing, integ, merged, net, ports
@@ -389,8 +389,8 @@ def setup_text(sets, dsl, gsl):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("-j", "--jobs", type=int, default=4)
+    ap = Parser(description=__doc__.split("\n\n")[0])
+    add_jobs(ap, default=4, help="worker processes (default 4)")
     ap.add_argument("--report", default="reports/calibration-residuals.md")
     a = ap.parse_args(argv)
     text = kit_lib(CORNER).read_text()

@@ -11,15 +11,15 @@ timing, power, leakage) and the area (prBoundary). Results are cached in build/l
 """
 import argparse
 import datetime
-import hashlib
 import json
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ogris import build as B
+from ogris import atomic, build as B
 from ogris.cells import CELLS
+from ogris.command import Parser, add_jobs
 from ogris.sim import bench, latch, mc as MC, qcrit as Q, spice
 from ogris.verify import pex
 
@@ -32,11 +32,10 @@ CORNERS = spice.STUDY
 OUT = B.BUILD / "latch_report"
 
 
-def _key(*parts):
-    h = hashlib.sha256()
-    for p in parts:
-        h.update(p if isinstance(p, bytes) else str(p).encode())
-    return h.hexdigest()[:16]
+def _key(module, corner, *parts):
+    """The inputs, the corner's values, VDD1 (at that corner), this script and what made the result
+    (``bench.cache_key`` of the module: ``ogris.provenance.stamp``)."""
+    return bench.cache_key(module, *parts, Path(__file__).read_text(), Q.vdd1_at(corner), corner=corner)
 
 
 def _cache(name, key, fn):
@@ -44,8 +43,7 @@ def _cache(name, key, fn):
     if f.exists():
         return json.loads(f.read_text())
     r = fn()
-    OUT.mkdir(parents=True, exist_ok=True)
-    f.write_text(json.dumps(r, indent=1, default=float))
+    atomic.write_text(f, json.dumps(r, indent=1, default=float))
     return r
 
 
@@ -60,7 +58,7 @@ def study(name, corner, pulse, jobs, nodes=None):
     cell = bench.cell_record(name)
     net = bench.extracted(name, echo=lambda *a: None)
     nl = Q.netlist_from_text(cell, net.read_text(), f"extracted netlist (klayout-pex 2.5D, build/pex/{name})")
-    key = _key(net.read_text(), corner, pulse, nodes, Q.method_source())
+    key = _key(Q.__name__, corner, net.read_text(), pulse, nodes)
 
     def run():
         t0 = time.time()
@@ -78,7 +76,7 @@ def monte_carlo(name, corner, samples, seed, jobs):
     cell = bench.cell_record(name)
     net = bench.extracted(name, echo=lambda *a: None)
     nl = Q.netlist_from_text(cell, net.read_text(), "extracted")
-    key = _key(net.read_text(), corner, samples, seed, Q.method_source(), Path(MC.__file__).read_bytes())
+    key = _key(MC.__name__, corner, net.read_text(), samples, seed)
 
     def run():
         tasks, _, _ = Q.strikes(cell, corner, None, netlist=nl, vth=True)
@@ -239,10 +237,10 @@ def report(path, jobs, samples, seed):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap = Parser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    add_jobs(ap, default=3, help="worker processes (default 3)")
     ap.add_argument("--samples", type=int, default=200)
-    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--seed", type=int, default=MC.SEED)
     ap.add_argument("--report", default=str(spice.ROOT / "reports" / "qcrit-lat.md"))
     a = ap.parse_args(argv)
     print(report(a.report, a.jobs, a.samples, a.seed))

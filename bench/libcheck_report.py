@@ -6,7 +6,6 @@ table: reports/libcheck.md (`make libcheck`).
 --fresh runs with an empty simulation cache (a temporary OGRIS_LIBCHECK_CACHE), for the wall time.
 Exit status 1 when a library has a miss or a planted fault goes uncaught.
 """
-import argparse
 import datetime
 import os
 import statistics
@@ -17,19 +16,17 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from ogris.command import Parser, add_jobs, cores  # noqa: E402
 
 LIBS = ("ogris_typ_1p20V_25C.lib", "ogris_slow_1p08V_125C.lib", "ogris_fast_1p32V_m40C.lib")
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("-j", "--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    ap = Parser(description=__doc__.split("\n")[0])
+    add_jobs(ap, default=cores())
     ap.add_argument("--fresh", action="store_true", help="an empty simulation cache (for the wall time)")
     ap.add_argument("--report", default=None, help="write the Markdown report here")
     a = ap.parse_args(argv)
-    if a.jobs < 1:
-        print(f"-j {a.jobs}: the number of workers must be 1 or more", file=sys.stderr)
-        return 2
     tmp = tempfile.mkdtemp(prefix="libcheck_") if a.fresh else None
     if tmp:
         os.environ["OGRIS_LIBCHECK_CACHE"] = tmp

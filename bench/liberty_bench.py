@@ -15,7 +15,6 @@ times give the figure of an unshared one.
 Extraction (klayout-pex, cached in build/pex) is done before the clock starts, as in CI where
 the earlier tests have already extracted the cells.
 """
-import argparse
 import heapq
 import json
 import os
@@ -24,6 +23,7 @@ import sys
 import time
 
 from ogris import cells
+from ogris.command import Parser, add_jobs
 from ogris.build import BUILD
 from ogris.sim import bench
 from ogris.views import liberty, liberty_read
@@ -38,8 +38,8 @@ def schedule(seconds, workers):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("-j", "--jobs", type=int, default=2)
+    ap = Parser(description=__doc__.split("\n\n")[0])
+    add_jobs(ap, default=2, help="worker processes (default 2)")
     ap.add_argument("--no-qcrit", action="store_true")
     a = ap.parse_args()
     for n in liberty.lib_cells():

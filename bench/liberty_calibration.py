@@ -8,7 +8,6 @@ at the kit's own index values, compared table point by table point with the kit'
 Differences are (ours - kit) / kit for delay, transition and input capacitance; setup and hold
 are also given in ps (they cross zero, where a ratio means nothing).
 """
-import argparse
 import re
 import statistics
 import sys
@@ -16,6 +15,7 @@ import time
 from pathlib import Path
 
 from ogris.build import BUILD, ROOT
+from ogris.command import Parser, add_jobs
 from ogris.sim import nldm_kit, qcrit, spice
 from ogris.views import liberty
 
@@ -153,9 +153,9 @@ def table(results, text, title):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = Parser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("-j", "--jobs", type=int, default=3)
+    add_jobs(ap, default=3, help="worker processes (default 3)")
     ap.add_argument("--report", default=None)
     a = ap.parse_args(argv)
     corner = spice.canonical(a.corner)

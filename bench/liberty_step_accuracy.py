@@ -10,19 +10,21 @@ their differences from the reference (delay and transition relative; energy rela
 larger of the point's two reference energies), the edges beyond 1 %, and per grid the engine's
 simulations, time points (of which after the output's 90 %: the settling of the internal
 energy's window) and CPU seconds. --ref-cache keeps the references (they cost the most) between
-runs; it also runs on an older engine (PYTHONPATH) for a before/after comparison.
+runs, keyed on what made them (``made_with``: an older engine on PYTHONPATH computes its own).
 
     .venv/bin/python bench/liberty_step_accuracy.py -j 3
     .venv/bin/python bench/liberty_step_accuracy.py -j 3 --points "0,0 0,6 3,3 6,0 6,6" --ref-cache /tmp/ref.json
     .venv/bin/python bench/liberty_step_accuracy.py -j 3 --cases "ogris_cmos_lat_x1:GATE->Q" --corners ff --steps 2.5
 """
-import argparse
+import hashlib
 import json
 import os
 import sys
 import time
+from pathlib import Path
 
-from ogris import cells
+from ogris import atomic, cells
+from ogris.command import Parser, add_jobs
 from ogris.sim import nldm, nldm_comb, nldm_latch, qcrit
 from ogris.views import liberty
 
@@ -103,9 +105,18 @@ def ref_task(arg):
     return {"cpu": time.process_time() - c0, "points": count[0], "res": _slim(r)}
 
 
+def made_with(name, corner, netlist):
+    """What a reference result of a cell and corner depends on besides its task: the engine's cache
+    key (netlist, corner values, VDD1, ``ogris.provenance``) and this script."""
+    cell = cells.CELLS[name]
+    k = liberty.char_key(liberty._netlist_for_key(netlist), corner, liberty.loads(cell),
+                         liberty.vdd1_at(corner) if cell.has_vdd1 else None)
+    return k + hashlib.sha256(Path(__file__).read_bytes()).hexdigest()[:16]
+
+
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("-j", "--jobs", type=int, default=3)
+    ap = Parser(description=__doc__.split("\n\n")[0])
+    add_jobs(ap, default=3, help="worker processes (default 3)")
     ap.add_argument("--corners", default="tt,ss")
     ap.add_argument("--cells", default=None, help="comma-separated cell names (default: all of CASES)")
     ap.add_argument("--cases", default=None, help="'cell:arc ...' instead of CASES (arc: comb, D->Q or GATE->Q)")
@@ -133,7 +144,8 @@ def main():
     tasks = [("grid", (n, c, k, knobs, POINTS)) for n, c, k in cases]
     tasks += [("ref", (n, c, k, p, a.ref_ps * 1e-12)) for n, c, k in cases for p in POINTS]
     cache = json.load(open(a.ref_cache)) if a.ref_cache and os.path.exists(a.ref_cache) else {}
-    key = lambda t: repr(tasks[t][1])
+    made = {(n, c): made_with(n, c, liberty.spec_of(cells.CELLS[n]).netlist) for n, c, _ in cases}
+    key = lambda t: repr(tasks[t][1]) + " " + made[tasks[t][1][:2]]
     out = {t: cache[key(t)] for t in range(len(tasks)) if tasks[t][0] == "ref" and key(t) in cache}
     todo = [t for t in range(len(tasks)) if t not in out]
     for kind in ("ref", "grid"):           # the references first (cached even if a grid fails)
@@ -143,8 +155,7 @@ def main():
             if kind == "ref":
                 cache[key(t)] = r
         if a.ref_cache and kind == "ref":
-            with open(a.ref_cache, "w") as f:
-                json.dump(cache, f)
+            atomic.write_text(a.ref_cache, json.dumps(cache))
     worst, over = {}, []
     print(f"settings: {', '.join(f'{KNOBS[k]}={getattr(nldm_comb, KNOBS[k], None) if v is None else v}' for k, v in knobs.items())}; "
           f"reference {a.ref_ps} ps\n")

@@ -6,25 +6,25 @@
 Netlists are extracted (klayout-pex) unless --schematic; extraction is cached and done before the
 clock starts. Wall-clock seconds on this machine with -j worker processes.
 """
-import argparse
 import os
 import sys
 import time
 
 from ogris.cells import CELLS, DRIVES, TOPOLOGIES
+from ogris.command import Parser, add_jobs, workers
 from ogris.sim import mc as MC
 from ogris.sim import qcrit as Q
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap = Parser(description=__doc__.split("\n\n")[0])
     ap.add_argument("--schematic", action="store_true")
     ap.add_argument("--corner", default="tt")
-    ap.add_argument("-j", "--jobs", type=int, default=None)
+    add_jobs(ap)
     ap.add_argument("--samples", type=int, default=200)
     ap.add_argument("--mc-cell", default="ogris_st_inv_x1")
     a = ap.parse_args()
-    jobs = a.jobs or Q.jobs_default()
+    jobs = workers(a.jobs)
     ex = not a.schematic
     cells = [CELLS[f"ogris_{t}_inv_x{d}"] for t in TOPOLOGIES for d in DRIVES]
     nls = {c.name: Q.netlist_for(c, a.corner, ex) for c in cells}       # extraction outside the clock
@@ -58,7 +58,7 @@ def main():
                      vth=True)
     w = Q.worst(res)
     t1 = time.time()
-    r = MC.mc(cell, a.corner, a.samples, seed=1, extracted=ex, jobs=jobs, nominal=w)
+    r = MC.mc(cell, a.corner, a.samples, seed=MC.SEED, extracted=ex, jobs=jobs, nominal=w)
     t2 = time.time()
     print(f"Monte Carlo {cell.name}: nominal --node all {t1 - t0:.2f} s, then {a.samples} samples {t2 - t1:.2f} s "
           f"({(t2 - t1) / a.samples * 1000:.1f} ms/sample wall); p = {r.p * 100:.1f} % "

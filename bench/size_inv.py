@@ -33,20 +33,19 @@ Choice: ST = the smallest area whose Qcrit exceeds CMOS's by at least MARGIN at 
 ST ties on area go to the smaller Qcrit. NST-VB = the smallest area whose Qcrit exceeds the chosen ST's by at least MARGIN at both
 corners (ties on area: the larger Qcrit); the report says whether it lies within AREA_MAX times the CMOS
 area, and shows the frontier.
-Everything generated goes to build/sizing/ (cached by GDS hash).
+Everything generated goes to build/sizing/ (cached by GDS hash and what made it: ogris.provenance).
 """
-import argparse
 import hashlib
 import json
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ogris import build as B
+from ogris import atomic, build as B
 from ogris import cells_hardened as H
 from ogris.cells import CELLS, DRIVES, Cell
+from ogris.command import Parser, add_jobs, cores
 from ogris.layout import generators
 from ogris.sim import qcrit as Q
 from ogris.verify import pex
@@ -120,20 +119,30 @@ def candidates(d):
     return out + nstvb_candidates(d)
 
 
+def _perf_file(cell, net, load, v1):
+    """The perf file of a candidate: its netlist, the load's, the bench settings, VDD1, this script
+    and ``bench.cache_key`` of ogris.sim.bench (the corner's values, ``ogris.provenance``)."""
+    from ogris.sim import bench as BN
+    key = BN.cache_key(BN.__name__, "perf", Path(net).read_text(), Path(load).read_text(), json.dumps(BN.SETTINGS),
+                       v1, Path(__file__).read_text(), corner="tt")
+    return OUT / cell.name / f"perf_{key}.json"
+
+
 def perf(cell, net):
     """Delay, dynamic power and leakage at tt (ogris.sim.bench.measure: 60 ps input slew, fan-out 4
     of the extracted sg13g2_inv_<drive>, 100 MHz), cached beside the netlist."""
     from ogris.sim import bench as BN
-    f = OUT / cell.name / f"perf_{hashlib.sha256((Path(net).read_text() + json.dumps(BN.SETTINGS)).encode()).hexdigest()[:16]}.json"
+    load = BN.extracted(BN.load_name(cell), echo=lambda *a: None)
+    v1 = BN.vdd1_for(cell, "tt")
+    f = _perf_file(cell, net, load, v1)
     if f.exists():
         return cell.name, json.loads(f.read_text())
     try:
-        load = BN.extracted(BN.load_name(cell), echo=lambda *a: None)
-        r = BN.measure(cell, net, "tt", load, None, BN.vdd1_for(cell, "tt"))
-        out = {k: r.get(k) for k in ("delay", "delay_rise", "delay_fall", "slew_rise", "power_dyn", "leak_mean")}
-    except Exception as e:
-        out = {"error": str(e).splitlines()[0]}
-    f.write_text(json.dumps(out))
+        r = BN.measure(cell, net, "tt", load, None, v1)
+    except Exception as e:        # recorded in the report, never kept: the next run measures again
+        return cell.name, {"error": str(e).splitlines()[0]}
+    out = {k: r.get(k) for k in ("delay", "delay_rise", "delay_fall", "slew_rise", "power_dyn", "leak_mean")}
+    atomic.write_text(f, json.dumps(out))
     return cell.name, out
 
 
@@ -147,19 +156,24 @@ def extract(cell):
         return cell.name, None, None, f"not drawn: {str(e).splitlines()[0]}"
     gds = d / f"{cell.name}.gds"
     cv.write(str(gds))
-    key = hashlib.sha256(gds.read_bytes()).hexdigest()
+    key = hashlib.sha256(gds.read_bytes()).hexdigest() + " " + pex.source_key()
     net, stamp = d / f"{cell.name}.pex.spice", d / "gds.sha256"
     if not (net.exists() and stamp.exists() and stamp.read_text() == key):
+        stamp.unlink(missing_ok=True)
         try:
             net = pex.extract(gds, cell.name, d)
         except Exception as e:
             return cell.name, None, None, f"extraction failed: {str(e).splitlines()[0]}"
-        stamp.write_text(key)
+        atomic.write_text(stamp, key)
     return cell.name, str(net), pex.area(gds, cell.name), "ok"
 
 
 def _cache(c, nets):
-    key = hashlib.sha256((Path(nets[c.name]).read_text() + Q.method_source().decode(errors="replace")).encode()).hexdigest()[:16]
+    """The worst-node file of a candidate: its netlist, VDD1 and the charge study's provenance at
+    every corner of the study, and this script."""
+    from ogris.sim import bench as BN
+    key = BN._sha(Path(nets[c.name]).read_text(), Path(__file__).read_text(),
+                  *(BN.cache_key(Q.__name__, BN.vdd1_for(c, k), corner=k) for k in CORNERS))[:16]
     return OUT / c.name / f"worst_{key}.json"
 
 
@@ -192,7 +206,7 @@ def worst_by_cell(cells, nets, jobs):
             elif cur is None:
                 out[(name, corner)] = (None, "", "")
     for c in todo:
-        _cache(c, nets).write_text(json.dumps({k: out[(c.name, k)] for k in CORNERS}))
+        atomic.write_text(_cache(c, nets), json.dumps({k: out[(c.name, k)] for k in CORNERS}))
     return out
 
 
@@ -219,8 +233,8 @@ def choose(rows, ref_q, ref_area):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("-j", "--jobs", type=int, default=max(1, len(os.sched_getaffinity(0))))
+    ap = Parser(description=__doc__.split("\n\n")[0])
+    add_jobs(ap, default=cores(), help="worker processes (default: all cores)")
     ap.add_argument("--drives", default=",".join(map(str, DRIVES)))
     ap.add_argument("--report", default=None, help="Markdown report to write (and a PNG beside it)")
     ap.add_argument("--note", default="", help="a sentence for the report (e.g. the wall time of the runs that filled the cache)")

@@ -25,3 +25,23 @@ def write_text(path, text):
 
 def write_bytes(path, data):
     write_with(path, lambda tmp: Path(tmp).write_bytes(data))
+
+
+def write_all(files):
+    """Write {path: text} together: every text into a temporary file beside its path first, then all
+    moved into place; a failure while writing the temporary files changes none of the paths."""
+    tmps = {}
+    try:
+        for path, text in files.items():
+            path = Path(path)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            fd, tmps[path] = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
+            with os.fdopen(fd, "w") as f:
+                f.write(text)
+        for path, tmp in tmps.items():
+            os.replace(tmp, path)
+    finally:
+        for tmp in tmps.values():
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+    return list(files)

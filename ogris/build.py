@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import atomic
 from . import cells as registry
+from .command import workers
 from . import tech
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -141,7 +142,7 @@ def _fmt(counts):
 def build(names, jobs=None, abutment=True, echo=print):
     """Build the named cells; return (ok, reports)."""
     tech.pdk_root()
-    jobs = jobs or max(1, len(os.sched_getaffinity(0)))   # the cores this process may use
+    jobs = workers(jobs)          # None: the cores this process may use
     t0 = time.time()
     reports = {}
     if len(names) == 1 or jobs == 1:

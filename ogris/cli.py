@@ -1,24 +1,29 @@
 """ogris: the command line of the OGRIS cell library."""
 import argparse
 import sys
+from pathlib import Path
 
+from . import atomic
 from . import cells as registry
+from .command import Parser, add_jobs
 
 NOT_YET = {}
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="ogris", description="OGRIS upset-tolerant cell library for IHP SG13G2")
+    ap = Parser(prog="ogris", description="OGRIS upset-tolerant cell library for IHP SG13G2")
     sub = ap.add_subparsers(dest="cmd", required=True, metavar="{build,qcrit,compare,mc,lib,datasheet}")
     b = sub.add_parser("build", help="netlist, layout, kit DRC and kit LVS of one cell or all")
     b.add_argument("cell", nargs="*", help="cell names, full (ogris_cmos_inv_x1) or short (inv_x1)")
     b.add_argument("--all", action="store_true", help="every cell, plus the abutment array")
-    b.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
-    lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) and per-corner Liberty (lib/liberty)")
+    add_jobs(b)
+    lb = sub.add_parser("lib", help="write per-cell LEF (lib/lef) and per-corner Liberty (lib/liberty), "
+                                    "all together after the characterization, or nothing")
     lb.add_argument("--out", default=None, help="LEF output folder (default: lib/lef in the repository)")
+    lb.add_argument("--liberty-out", default=None, help="Liberty output folder (default: lib/liberty)")
     lb.add_argument("--corners", default="tt,ss,ff", help="Liberty corners, comma-separated (tt, ss, ff, sf, fs)")
     lb.add_argument("--lef-only", action="store_true", help="skip the Liberty characterization (minutes)")
-    lb.add_argument("-j", "--jobs", type=int, default=None, help="characterization processes (default: all cores)")
+    add_jobs(lb, help="characterization processes (default: all cores)")
     from . import compare
     from .sim import mc, qcrit
     from .views import datasheet
@@ -52,7 +57,7 @@ def main(argv=None):
         print(f"ogris {args.cmd}: not built yet ({NOT_YET[args.cmd]})", file=sys.stderr)
         return 2
     except (RuntimeError, ValueError) as e:
-        print(f"ogris: error: {e}", file=sys.stderr)
+        print(f"ogris {args.cmd}: error: {(str(e).splitlines() or [type(e).__name__])[0]}", file=sys.stderr)
         return 2
 
 
@@ -65,14 +70,16 @@ def _lib(args):
     names = registry.with_layout()
     require_clean(names)         # views only for cells whose LVS and DRC passed on these sources
     gds = {n: BUILD / "gds" / f"{n}.gds" for n in names}
-    out = args.out or ROOT / "lib" / "lef"
-    for p in lef.write(names, gds.__getitem__, out):
+    out = Path(args.out or ROOT / "lib" / "lef")
+    files = {out / f: t for f, t in lef.texts(names, gds.__getitem__).items()}
+    if not args.lef_only:          # LEF and Liberty are written together, after the characterization
+        from .views import liberty
+        lout = Path(args.liberty_out or ROOT / "lib" / "liberty")
+        files.update({lout / f: t for f, t in liberty.libraries(tuple(corners), jobs=args.jobs).items()})
+    for p in atomic.write_all(files):
         print(f"wrote {p}")
     if args.lef_only:
-        return 0
-    from .views import liberty
-    for p in liberty.write(tuple(corners), jobs=args.jobs):
-        print(f"wrote {p}")
+        print("--lef-only: LEF written, no Liberty characterized (the Liberty folder is unchanged)")
     return 0
 
 

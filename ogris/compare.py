@@ -23,7 +23,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from . import atomic
-from .command import one_line_errors
+from .command import Parser, add_jobs, cores, one_line_errors, workers
 from . import build as B
 from . import cells as registry
 from .sim import bench, spice
@@ -40,10 +40,6 @@ def kit_name(function, drive):
 COLS = ["cell", "drive", "delay rise [ps]", "delay fall [ps]", "delay avg [ps]", "slew rise [ps]",
         "slew fall [ps]", "P_dyn [uW]", "leakage per input state [pW]", "area [um2]",
         "worst-node Qcrit [fC]", "node spacing [um]", "QPAR [fC/(uW*ps*um2)]"]
-
-
-def cores():
-    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1
 
 
 def functions():
@@ -83,14 +79,15 @@ def _bench(args):
 
 def qcrit(name, corner, jobs=None, echo=None):
     """(fC or None, note): worst-node Qcrit of a cell from the charge study (ogris.sim.qcrit) on its
-    extracted netlist, cached in build/bench/<cell>/ under the netlist, the corner and qcrit.py."""
+    extracted netlist, cached in build/bench/<cell>/ under the netlist, the corner's values, VDD1
+    and what made it (``bench.cache_key`` of ogris.sim.qcrit)."""
     try:
         from .sim import qcrit as q
     except ImportError:
         return None, "missing (ogris.sim.qcrit not written yet)"
     cell = bench.cell_record(name)      # kit cells too: their devices come from the kit's CDL
     net = bench.extracted(name, echo=lambda *a: None)
-    key = bench._sha("qcrit", net.read_text(), corner, q.method_source())[:16]
+    key = bench.cache_key(q.__name__, "qcrit", net.read_text(), bench.vdd1_for(cell, corner), corner=corner)
     f = B.BUILD / "bench" / name / f"qcrit_{corner}_{key}.json"
     if f.exists():
         (echo or print)(f"{name:24s} qcrit    {corner} cached")
@@ -104,8 +101,7 @@ def qcrit(name, corner, jobs=None, echo=None):
         w = q.worst(res)
         r = {"q": w.q, "node": w.node, "state": w.state} if w else {"q": None, "node": "", "state": ""}
         r["note"] = f"{w.node}, {w.state}" if w else "no flip below Q_max"
-        f.parent.mkdir(parents=True, exist_ok=True)
-        f.write_text(json.dumps(r))
+        atomic.write_text(f, json.dumps(r))
     return r["q"], r["note"]
 
 
@@ -116,7 +112,7 @@ def collect(function, corner, jobs=None, echo=None):
     ours, kit = cell_names(function)
     laid = [n for n in ours if registry.CELLS[n].has_layout] + kit
     loads = sorted({bench.load_name(bench.cell_record(n)) for n in laid})
-    jobs = jobs or cores()
+    jobs = workers(jobs)
     todo = list(dict.fromkeys(laid + loads))
     with ProcessPoolExecutor(max_workers=min(jobs, len(todo))) as ex:
         for lines in ex.map(_extract, todo):
@@ -276,7 +272,7 @@ def _args(p):
     p.add_argument("--corner", default="tt", help=f"corner ({', '.join(spice.CORNERS)})")
     p.add_argument("--csv", help="also write the table as CSV to this file")
     p.add_argument("--plot", help="also draw area vs Qcrit and delay vs power into this PNG")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    add_jobs(p)
     p.add_argument("--report", help="write the Markdown report (tt and ss, kit goal, wall time) here")
 
 
@@ -337,7 +333,7 @@ def ratios(rows, function):
 
 def report(path, function="inv", jobs=None):
     """The Markdown report: wall time of a compare from an empty build directory, tt and ss tables."""
-    jobs = jobs or cores()
+    jobs = workers(jobs)
     clean = Path(tempfile.mkdtemp(prefix="compare-clean-", dir=B.BUILD))
     env = dict(os.environ, OGRIS_BUILD=str(clean))
     t0 = time.time()
@@ -377,8 +373,7 @@ def report(path, function="inv", jobs=None):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="ogris compare", description=__doc__,
-                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap = Parser(prog="ogris compare", description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     _args(ap)
     return run(ap.parse_args(argv))
 

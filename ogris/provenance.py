@@ -152,7 +152,8 @@ def code(*starts):
     """sha256 of the names and sources of closure(*starts)."""
     h = hashlib.sha256()
     for m in closure(*starts):
-        h.update(f"{m}\n{len(source(m))}\n{source(m)}".encode())
+        text = source(m)
+        h.update(f"{m}\n{len(text)}\n{text}".encode())
     return h.hexdigest()
 
 
@@ -227,6 +228,7 @@ def model_files():
 
 @functools.lru_cache(maxsize=None)
 def kit():
+    """sha256 over the names and hashes of model_files()."""
     h = hashlib.sha256()
     for f in model_files():
         h.update(f"{f.relative_to(KIT)} {file_hash(f)}\n".encode())

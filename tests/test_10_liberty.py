@@ -296,10 +296,11 @@ def test_threshold_search_finds_the_boundary():
         nldm_latch.threshold(lambda x: x >= 7e-9, 0.0, -6e-9, 6e-9, "t")
 
 
-def test_cache_key_holds_every_engine_module():
-    """The characterization's cache key (liberty.engine_sources) holds the source of liberty.py and
-    of every ogris.sim.nldm* module it reaches by its imports, so that an edit in any of them
-    recomputes the tables."""
+def test_cache_key_holds_every_engine_module(monkeypatch):
+    """The characterization's cache key (liberty.char_key) holds ogris.provenance's stamp of
+    liberty.py: the source of every module it reaches by its imports, the engine's nldm* among them,
+    so that an edit in any of them recomputes the tables."""
+    from ogris import provenance
     g = import_graph()
     mods = g.modules()
     edges = g.edges(mods)
@@ -311,8 +312,16 @@ def test_cache_key_holds_every_engine_module():
             todo += edges[m]
     engine = sorted(m for m in seen if m.startswith("ogris.sim.nldm"))
     assert engine == ["ogris.sim.nldm", "ogris.sim.nldm_comb", "ogris.sim.nldm_latch"]
-    sources = liberty.engine_sources()
-    assert all(mods[m].read_text() in sources for m in engine + ["ogris.views.liberty"])
+    assert set(provenance.closure("ogris.views.liberty")) == seen | {"ogris"}
+    base = liberty.char_key("netlist", "tt", (1, 2), None)
+    src = provenance.source
+    for m in engine + ["ogris.views.liberty"]:
+        provenance.clear()
+        monkeypatch.setattr(provenance, "source", lambda x, m=m: src(x) + ("\n# edited" if x == m else ""))
+        assert liberty.char_key("netlist", "tt", (1, 2), None) != base, m
+    monkeypatch.setattr(provenance, "source", src)
+    provenance.clear()
+    assert liberty.char_key("netlist", "tt", (1, 2), None) == base
 
 
 def test_cache_keys_ignore_the_netlist_comments(tmp_path):

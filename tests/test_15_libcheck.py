@@ -175,7 +175,7 @@ def test_bad_input_gets_one_line_and_exit_2(tmp_path):
     broken.write_text(LIBS["typ"].read_text()[:5000])
     for args, words in (([str(tmp_path / "none.lib")], "no such Liberty file"),
                         ([str(LIBS["typ"]), "--cells", "nokit_inv_x1"], "nokit_inv_x1"),
-                        ([str(LIBS["typ"]), "-j", "0"], "workers"),
+                        ([str(LIBS["typ"]), "-j", "0"], "--jobs"),
                         ([str(wrong)], "nokit_1p20V_25C"),
                         ([str(broken)], "broken.lib")):
         rc, out, err = _cli(*args)

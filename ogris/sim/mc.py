@@ -10,12 +10,12 @@ drawn from a normal distribution with sigma = spread/3 x |Vth| truncated at +/- 
 bound being 3 sigma). |Vth| is each device's operating-point vth in that stored state at the corner.
 The receiver is not varied. A flip is the same criterion as qcrit (the output crosses VDD/2). The
 probability is given with its 95 % Wilson score interval. The draws come from numpy's
-default_rng(seed) in the caller and do not depend on the number of worker processes.
+default_rng(seed) in the caller (seed SEED = 1 unless given, printed) and do not depend on the
+number of worker processes.
 
     python -m ogris.sim.mc stinv_x1 --samples 200 --corner tt --seed 1
 """
 import math
-import secrets
 import sys
 import time
 from dataclasses import dataclass
@@ -27,6 +27,7 @@ from . import qcrit as Q
 from . import spice
 from .strike import _Run
 
+SEED = 1            # default seed of the draws (the datasheet's too): the same run gives the same samples
 SPREAD = 0.10       # bound of the Vth shift, fraction of |Vth|
 SIGMAS = 3.0        # the bound in sigmas
 Z95 = 1.959963984540054
@@ -106,7 +107,7 @@ class MCResult:
     source: str
 
 
-def mc(cell, corner="tt", samples=200, seed=None, spread=SPREAD, extracted=True, jobs=None, pulse=Q.Pulse(),
+def mc(cell, corner="tt", samples=200, seed=SEED, spread=SPREAD, extracted=True, jobs=None, pulse=Q.Pulse(),
        qmax=Q.Q_MAX, vdd1=None, q_fc=None, nominal=None):
     """Flip probability of the cell's worst node at its nominal critical current.
 
@@ -116,8 +117,6 @@ def mc(cell, corner="tt", samples=200, seed=None, spread=SPREAD, extracted=True,
         raise ValueError(f"--samples must be >= 1 (got {samples})")
     if not 0 <= spread < 1:
         raise ValueError(f"--spread must be in [0, 1) (got {spread})")
-    if seed is None:
-        seed = secrets.randbits(32)
     t0 = time.time()
     tasks, nl, paths = Q.strikes(cell, corner, None, pulse=pulse, qmax=qmax, extracted=extracted, vdd1=vdd1, vth=True)
     if nominal is None:
@@ -141,8 +140,7 @@ def mc(cell, corner="tt", samples=200, seed=None, spread=SPREAD, extracted=True,
     direction = "down" if nominal.stored == "high" else "up"
     vdd = spice.corner(corner)[1]
     watch_high = nominal.v_watch > vdd / 2     # the watched node's stored level in that state
-    jobs = jobs or Q.jobs_default()
-    n = max(1, min(jobs, samples))
+    n = min(Q.workers(jobs), samples)
     edges = np.linspace(0, samples, n + 1).astype(int)
     chunks = [_Chunk(task, nominal.state, tuple(paths), shifts[a:b], q, direction, watch_high)
               for a, b in zip(edges[:-1], edges[1:]) if b > a]
@@ -160,7 +158,7 @@ def add_parser(subparsers):
     p.add_argument("cell", help="cell name, full or short (stinv_x1)")
     p.add_argument("--samples", type=int, default=200, help="number of samples (default 200)")
     p.add_argument("--corner", default="tt", help=f"one of {', '.join(spice.CORNERS)} (default tt)")
-    p.add_argument("--seed", type=int, default=None, help="seed of the draws (default: random, printed)")
+    p.add_argument("--seed", type=int, default=SEED, help=f"seed of the draws (default {SEED}, printed)")
     p.add_argument("--spread", type=float, default=SPREAD,
                    help="bound of the Vth shift as a fraction of |Vth| (3 sigma; default 0.10)")
     Q.add_pulse_args(p)
@@ -172,8 +170,6 @@ def add_parser(subparsers):
 def run(args):
     args.corner = spice.canonical(args.corner)
     cell = Q.struck_cell(args.cell, args.corner, "mc")
-    if args.jobs is not None and args.jobs < 1:
-        raise ValueError(f"--jobs must be >= 1 (got {args.jobs})")
     r = mc(cell, args.corner, args.samples, args.seed, args.spread, not args.schematic, args.jobs,
            Q.pulse_from(args), args.qmax, args.vdd1)
     lib, vdd, temp = spice.corner(args.corner)

@@ -10,13 +10,7 @@ import numpy as np
 
 import ogris
 from . import spice
-
-
-def jobs_default():
-    try:
-        return max(1, len(os.sched_getaffinity(0)))
-    except AttributeError:
-        return max(1, os.cpu_count() or 1)
+from ..command import cores as jobs_default, workers  # noqa: F401 (jobs_default: the qcrit API)
 
 
 
@@ -113,9 +107,9 @@ def pool_map(fn, tasks, jobs=None):
     Workers are forked (the caller never loads libngspice, so forking copies no simulator state)
     when this process started with glibc's baseline libm (``ogris.LIBM_PIN``), else spawned: a fresh
     interpreter started with the pin in its environment, so the numbers do not depend on the CPU."""
-    jobs = jobs or jobs_default()
+    jobs = workers(jobs)          # None: every core; ValueError below 1
     if not tasks:
         return []
     ctx = multiprocessing.get_context("fork" if ogris.STARTED_PINNED else "spawn")
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(tasks))), mp_context=ctx) as ex:
+    with ProcessPoolExecutor(max_workers=min(jobs, len(tasks)), mp_context=ctx) as ex:
         return list(ex.map(fn, tasks))

@@ -49,7 +49,6 @@ Derived figures:
     python -m ogris.sim.qcrit nstvb_inv_x2 --node out --corner tt
     python -m ogris.sim.qcrit --report reports/qcrit-inv.md
 """
-import argparse
 import datetime
 import os
 import re
@@ -58,7 +57,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..command import one_line_errors
+from ..command import Parser, add_jobs, one_line_errors, workers
 from . import spice
 from .netlist import cell_nets, extracted_path, netlist_for, netlist_from_text  # noqa: F401
 from .ngspice import engine, jobs_default, pool_map  # noqa: F401
@@ -66,14 +65,6 @@ from .pulse import (DDE_PLATEAU, DEPTH_UM, QS_FC, T_STRIKE, TAIL_TF, TF, TR, Pul
                     fc_per_um_per_let, let_threshold, serr)
 from .strike import (OUT_NET, Q_MAX, RECEIVER, SETTLE_LATCH, TOL, Strike, cell_bench,  # noqa: F401
                      enter_state, solve, storage_pair, study_states, vdd1_at)
-
-def method_source():
-    """The source of every module the charge study's numbers depend on (cache keys of stored results)."""
-    from .. import spicefile
-    from . import netlist, ngspice, pulse, strike
-    return b"".join(Path(m.__file__).read_bytes() for m in (spicefile, spice, ngspice, pulse, netlist, strike)) \
-        + Path(__file__).read_bytes()
-
 
 # ---------------------------------------------------------------- cell-level API
 @dataclass
@@ -208,7 +199,7 @@ def report(path, corners=spice.STUDY, extracted=True, jobs=None, qmax=Q_MAX):
          (f"; NST-VB at VDD1 = " + ", ".join(f"{vdd1_at(c):.3f} V ({c})" for c in corners) +
           " (reports/vdd1.md method)") + ".", "",
          f"{len(tasks)} node tasks, {sims} transient simulations, largest delivered-charge error "
-         f"{qerr * 100:.3f} %, {time.time() - t0:.0f} s on {jobs or jobs_default()} processes.", "",
+         f"{qerr * 100:.3f} %, {time.time() - t0:.0f} s on {workers(jobs)} processes.", "",
          "Device width on the output node at x1 (sum of W of the devices with a drain or source on Y, from "
          "ogris/cells*.py): " + ", ".join(f"{t} {w_out(c):.2f} um" for t, c in x1.items()) + "; drive N has N times that.",
          "",
@@ -260,7 +251,7 @@ def add_pulse_args(p):
                    help="use the schematic netlist from the registry instead of the extracted one")
     p.add_argument("--qmax", type=float, default=Q_MAX, help=f"largest charge tried, fC (default {Q_MAX:g})")
     p.add_argument("--vdd1", type=float, default=None, help="NST-VB booster supply, V (default: measured per corner)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    add_jobs(p)
 
 
 def pulse_from(args):
@@ -305,8 +296,6 @@ def run(args):
     cell = struck_cell(args.cell, args.corner, "qcrit")
     nodes = check_nodes(cell, args.node)
     pulse = pulse_from(args)
-    if args.jobs is not None and args.jobs < 1:
-        raise ValueError(f"--jobs must be >= 1 (got {args.jobs})")
     t0 = time.time()
     res, nl = qcrit(cell, args.corner, nodes, jobs=args.jobs, pulse=pulse, qmax=args.qmax,
                     extracted=not args.schematic, vdd1=args.vdd1)
@@ -346,12 +335,12 @@ def run(args):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv and argv[0] == "--report" or "--report" in argv:
-        ap = argparse.ArgumentParser(prog="python -m ogris.sim.qcrit --report",
-                                     description="write the worst-node Qcrit report of every inverter")
+        ap = Parser(prog="python -m ogris.sim.qcrit --report",
+                    description="write the worst-node Qcrit report of every inverter")
         ap.add_argument("--report", required=True, help="Markdown file to write")
         ap.add_argument("--schematic", action="store_true", help="schematic netlists (not for the committed report)")
         ap.add_argument("--corners", default=",".join(spice.STUDY))
-        ap.add_argument("-j", "--jobs", type=int, default=None)
+        add_jobs(ap)
         a = ap.parse_args(argv)
         try:
             corners = a.corners.split(",")
@@ -365,7 +354,7 @@ def main(argv=None):
         except (ValueError, RuntimeError) as e:
             print(f"ogris qcrit: error: {str(e).splitlines()[0]}", file=sys.stderr)
             return 2
-    ap = argparse.ArgumentParser(prog="python -m ogris.sim.qcrit")
+    ap = Parser(prog="python -m ogris.sim.qcrit")
     sub = ap.add_subparsers(dest="cmd", required=True)
     add_parser(sub)
     args = ap.parse_args(["qcrit", *argv])

@@ -32,7 +32,6 @@ falling output, and known only to the accuracy of the point's energy). The print
 the median and the worst difference; every miss is one line naming cell, pin, arc, entry, point.
 Exit status 1 on a miss, 2 on bad input.
 """
-import argparse
 import os
 import statistics
 import sys
@@ -41,6 +40,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..command import Parser, add_jobs, workers
 from . import libexp as E
 from . import reportdecks as R
 from . import libparse
@@ -515,7 +515,7 @@ def check(lib_path, cells=None, jobs=1, netlists=None, verilog_dir=None, echo=pr
     order = sorted(range(len(planned)), key=lambda k: planned[k][1][0] not in ("pulse_boundary", "constraint_boundary",
                                                                                "leakage_latch", "gate_edges"))
     done = {n: [] for n in names}
-    with ProcessPoolExecutor(max(1, jobs)) as ex:
+    with ProcessPoolExecutor(workers(jobs)) as ex:
         for k, (task, res, err, sec) in zip(order, ex.map(_job, [planned[k][1] for k in order])):
             n, _, meta = planned[k]
             done[n].append((meta, res, err))
@@ -549,16 +549,13 @@ def summary(points):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m ogris.verify.libcheck", description=__doc__.split("\n")[0])
+    ap = Parser(prog="python -m ogris.verify.libcheck", description=__doc__.split("\n")[0])
     ap.add_argument("lib")
     ap.add_argument("--cells", default="", help="comma-separated cell names (default: every cell)")
-    ap.add_argument("-j", "--jobs", type=int, default=1)
+    add_jobs(ap, default=1, help="worker processes (default 1)")
     ap.add_argument("--netlists", default=None, help="folder of <cell>/<cell>.pex.spice (default build/pex)")
     ap.add_argument("--verilog", default=None, help="folder of <cell>.v models (default lib/verilog)")
     a = ap.parse_args(argv)
-    if a.jobs < 1:
-        print(f"-j {a.jobs}: the number of workers must be 1 or more", file=sys.stderr)
-        return 2
     if not Path(a.lib).is_file():
         print(f"{a.lib}: no such Liberty file", file=sys.stderr)
         return 2

@@ -18,7 +18,6 @@ strike), for the latches the bench table (D->Q, GATE->Q, setup, hold, minimum GA
 leakage) and the eq. 2 Qcrit. Printed: per figure type the number of figures, median and worst
 difference, one line per miss naming report, cell, corner, figure. Exit 1 on a miss, 2 on bad input.
 """
-import argparse
 import json
 import os
 import sys
@@ -26,6 +25,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from ..command import Parser, add_jobs, workers
 from . import libdecks as D
 from . import libexp as E
 from . import netmap as M
@@ -201,7 +201,7 @@ def run(tasks, jobs, echo=None):
     slow = ("qcrit", "setup", "hold", "pulse", "lpower")
     order = sorted(tasks.items(), key=lambda kv: (kv[0][0] not in slow, str(kv[0])))
     out = {}
-    with ProcessPoolExecutor(max(1, jobs)) as ex:
+    with ProcessPoolExecutor(workers(jobs)) as ex:
         for key, res, err, sec in ex.map(_job, order):
             out[key] = (res, err)
             if echo:
@@ -226,18 +226,15 @@ def check(reports_dir, cells=None, corners=None, jobs=1, datasheets=None, echo=N
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python -m ogris.verify.reportcheck", description=__doc__.split("\n")[0])
+    ap = Parser(prog="python -m ogris.verify.reportcheck", description=__doc__.split("\n")[0])
     ap.add_argument("--cells", nargs="*", default=None, help=f"cells (default: {' '.join(CELLS)})")
-    ap.add_argument("-j", "--jobs", type=int, default=1)
+    add_jobs(ap, default=1, help="worker processes (default 1)")
     ap.add_argument("--corner", choices=("tt", "ss"), default=None, help="one corner (default: every corner)")
     ap.add_argument("--reports", default=str(ROOT / "reports"), help="folder of the reports (default reports/)")
     ap.add_argument("--datasheets", default=None,
                     help="also the datasheets in this folder (DC table, worst-node Qcrit)")
     a = ap.parse_args(argv)
     cells = [c for x in (a.cells or []) for c in x.split(",") if c] or None
-    if a.jobs < 1:
-        print(f"-j {a.jobs}: the number of workers must be 1 or more", file=sys.stderr)
-        return 2
     t0 = time.time()
     try:
         echo = (lambda s: print(s, file=sys.stderr)) if os.environ.get("OGRIS_REPORTCHECK_TIMES") else None

@@ -16,14 +16,13 @@ import time
 from pathlib import Path
 
 from .. import atomic
-from ..command import module_main, one_line_errors
+from ..command import add_jobs, module_main, one_line_errors
 from ..sim import mc as MC
 from ..sim import qcrit as Q
 from ..sim import spice
 from ..sim.netlist import USER
 
 CORNERS = spice.STUDY
-SEED = 1
 INPUT_DC_NOTE = 1e-6      # A: an input drawing more DC current than this gets its paragraph
 
 
@@ -104,7 +103,7 @@ def _fig_qcrit(table, path, cell):
     plt.close(fig)
 
 
-def datasheet(cell, extracted=True, samples=200, seed=SEED, qs=Q.QS_FC, depth=Q.DEPTH_UM, jobs=None, out=None):
+def datasheet(cell, extracted=True, samples=200, seed=MC.SEED, qs=Q.QS_FC, depth=Q.DEPTH_UM, jobs=None, out=None):
     """Write build/datasheets/<cell>.md and its pictures; return the page's path."""
     from ..sim import dc, vdd1
     if samples < 1:
@@ -258,10 +257,10 @@ def add_parser(subparsers):
     p.add_argument("cell", help="cell name, full or short")
     p.add_argument("--schematic", action="store_true", help="schematic netlist instead of the extracted one")
     p.add_argument("--samples", type=int, default=200, help="Monte Carlo samples (default 200)")
-    p.add_argument("--seed", type=int, default=SEED, help=f"Monte Carlo seed (default {SEED})")
+    p.add_argument("--seed", type=int, default=MC.SEED, help=f"Monte Carlo seed (default {MC.SEED})")
     p.add_argument("--qs", type=float, default=Q.QS_FC, help="Qs of eq. 4, fC (default 1)")
     p.add_argument("--depth", type=float, default=Q.DEPTH_UM, help="collection depth for LET, um (default 1)")
-    p.add_argument("-j", "--jobs", type=int, default=None, help="worker processes (default: all cores)")
+    add_jobs(p)
     p.set_defaults(func=run)
     return p
 
@@ -269,8 +268,6 @@ def add_parser(subparsers):
 @one_line_errors("datasheet")
 def run(args):
     from ..cells import resolve
-    if args.jobs is not None and args.jobs < 1:
-        raise ValueError(f"--jobs must be >= 1 (got {args.jobs})")
     if args.qs <= 0 or args.depth <= 0:
         raise ValueError("--qs and --depth must be > 0")
     page = datasheet(resolve(args.cell), not args.schematic, args.samples, args.seed, args.qs, args.depth,

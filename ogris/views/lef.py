@@ -80,18 +80,18 @@ def macro_lef(cell, gds):
     return "\n".join(out)
 
 
-def write(names, gds_path, outdir):
-    """Write <outdir>/<cell>.lef for each cell and ogris_site.lef; return the paths."""
-    outdir = Path(outdir)
-    outdir.mkdir(parents=True, exist_ok=True)
-    paths = [outdir / "ogris_site.lef"]
-    paths[0].write_text(site_lef())
+def texts(names, gds_path):
+    """{file name: text}: ogris_site.lef and <cell>.lef for each cell (nothing written)."""
+    out = {"ogris_site.lef": site_lef()}
     for n in names:
-        text = "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n" + macro_lef(registry.CELLS[n], gds_path(n)) + "\nEND LIBRARY\n"
-        p = outdir / f"{n}.lef"
-        atomic.write_text(p, text)
-        paths.append(p)
-    return paths
+        out[f"{n}.lef"] = ("VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+                           + macro_lef(registry.CELLS[n], gds_path(n)) + "\nEND LIBRARY\n")
+    return out
+
+
+def write(names, gds_path, outdir):
+    """Write <outdir>/<cell>.lef for each cell and ogris_site.lef (all or none); return the paths."""
+    return atomic.write_all({Path(outdir) / f: t for f, t in texts(names, gds_path).items()})
 
 
 _PIN = re.compile(r"PIN (\S+)(.*?)END \1", re.S)

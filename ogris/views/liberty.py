@@ -37,7 +37,7 @@ import re
 import time
 from pathlib import Path
 
-from .. import atomic
+from .. import atomic, provenance
 from .. import cells as registry
 from ..sim import nldm, nldm_comb, nldm_latch, spice
 
@@ -86,8 +86,8 @@ def spec_of(cell):
 
 
 def vdd1_at(corner):
-    from ..sim.vdd1 import vdd1_for
-    return vdd1_for(corner)[0]
+    from ..sim import vdd1
+    return vdd1.at(corner)
 
 
 def _r(v):
@@ -155,7 +155,7 @@ def qcrit_attr(name, corner, cache=True):
     if outs != 1 or not (ins == 1 or (roles(cell) and cell.sequential)):
         return None
     net = qcrit.extracted_path(cell)
-    key = _sha(_netlist_for_key(net), corner, qcrit.Q_MAX, qcrit.TOL, qcrit.Pulse(), qcrit.RECEIVER)
+    key = qcrit_key(_netlist_for_key(net), corner, vdd1_at(corner) if cell.has_vdd1 else None)
     f = BUILD / "liberty" / "qcrit" / f"{name}_{corner}_{key}.json"
     if cache and f.exists():
         return json.loads(f.read_text())
@@ -346,22 +346,33 @@ def library(corner, results, vdd1=None, areas=None):
     return "\n".join(L)
 
 
-def engine_sources():
-    """The source text of every module the characterization runs (the engine's nldm, nldm_comb and
-    nldm_latch, and this one): part of its cache key, so that an edit in any of them recomputes."""
-    return tuple(Path(m.__file__).read_text() for m in (nldm, nldm_comb, nldm_latch)) + (Path(__file__).read_text(),)
+def char_key(netlist_text, corner, load_idx, vdd1):
+    """Key of a characterization: the netlist (without its comments), the corner's values, the
+    indices, VDD1, the number format, and what made it (``ogris.provenance.stamp`` of this module:
+    its code and every module it reaches, the engine ogris.sim.nldm* included, ngspice and
+    libngspice, the kit's models, the libm pin)."""
+    return _sha(netlist_text, corner, spice.corner(corner), SLEWS_NS, load_idx, CONSTRAINT_SLEWS_NS, vdd1, FORMAT,
+                provenance.stamp(__name__))
+
+
+def qcrit_key(netlist_text, corner, vdd1):
+    """Key of the Qcrit attributes: the netlist (without its comments), the corner's values, VDD1,
+    the study's limits and pulse, the receiver, and ``ogris.provenance.stamp`` of this module (its
+    code reaches the charge study's)."""
+    from ..sim import qcrit
+    return _sha("qcrit", netlist_text, corner, spice.corner(corner), vdd1, qcrit.Q_MAX, qcrit.TOL, qcrit.Pulse(),
+                qcrit.RECEIVER, provenance.stamp(__name__))
 
 
 def _job(arg):
-    """characterize() without the charge study, cached in build/liberty/char/ under a hash of the
-    netlist (without its comments), the corner, the indices, VDD1 and the engine's source (a failed
-    run loses nothing already characterized); then the Qcrit attributes (their own cache) when with_q."""
+    """characterize() without the charge study, cached in build/liberty/char/ under ``char_key`` (a
+    failed run loses nothing already characterized); then the Qcrit attributes (their own cache)
+    when with_q."""
     from ..build import BUILD
     name, corner, vdd1, with_q = arg
     cell = registry.CELLS[name]
     net = spec_of(cell).netlist if characterizable(cell) else ""
-    key = _sha(net and _netlist_for_key(net), corner, SLEWS_NS, loads(cell), CONSTRAINT_SLEWS_NS, vdd1,
-               *engine_sources(), FORMAT)
+    key = char_key(net and _netlist_for_key(net), corner, loads(cell), vdd1)
     f = BUILD / "liberty" / "char" / f"{name}_{corner}_{key}.json"
     if not f.exists():
         res = characterize(name, corner, vdd1, with_qcrit=False)
@@ -371,11 +382,9 @@ def _job(arg):
     return res
 
 
-def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None, echo=print, with_qcrit=True):
-    from ..build import ROOT
+def libraries(corners=LIB_CORNERS, jobs=None, names=None, with_qcrit=True):
+    """{file name: text} of the corners' libraries (characterized, nothing written)."""
     from ..sim import bench, qcrit
-    outdir = Path(outdir or ROOT / "lib" / "liberty")
-    outdir.mkdir(parents=True, exist_ok=True)
     names = names or lib_cells()
     for n in names:                       # extract first, one at a time (kpex is heavy)
         if characterizable(registry.CELLS[n]):
@@ -387,13 +396,15 @@ def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None, echo=print, w
                                                      -registry.CELLS[tasks[k][0]].drive))
     res = qcrit.pool_map(_job, [tasks[k] for k in order], jobs)
     byk = {tasks[k][:2]: r for k, r in zip(order, res)}
-    paths = []
-    for corner in corners:
-        text = library(corner, [byk[(n, corner)] for n in names], v1[corner])
-        p = outdir / f"ogris_{LIB_NAME[corner]}.lib"
-        atomic.write_text(p, text)
-        paths.append(p)
-    return paths
+    return {f"ogris_{LIB_NAME[c]}.lib": library(c, [byk[(n, c)] for n in names], v1[c]) for c in corners}
+
+
+def write(corners=LIB_CORNERS, outdir=None, jobs=None, names=None, echo=print, with_qcrit=True):
+    """Characterize and write the corners' libraries into outdir (default lib/liberty), all or none;
+    return the paths."""
+    from ..build import ROOT
+    outdir = Path(outdir or ROOT / "lib" / "liberty")
+    return atomic.write_all({outdir / f: t for f, t in libraries(corners, jobs, names, with_qcrit).items()})
 
 
 if __name__ == "__main__":

@@ -95,14 +95,14 @@ def differences(a, b):
 
 
 def main(argv=None):
-    import argparse
     import sys
     import time
     from ..build import ROOT
-    ap = argparse.ArgumentParser(prog="python -m ogris.views.liberty_read",
-                                 description="regenerate the Liberty libraries (and compare with the committed ones)")
+    from ..command import Parser, add_jobs
+    ap = Parser(prog="python -m ogris.views.liberty_read",
+                description="regenerate the Liberty libraries (and compare with the committed ones)")
     ap.add_argument("--corners", default=",".join(LIB_NAME[c] for c in LIB_CORNERS))
-    ap.add_argument("-j", "--jobs", type=int, default=None)
+    add_jobs(ap)
     ap.add_argument("--out", default=None, help="output folder (default lib/liberty)")
     ap.add_argument("--check", action="store_true",
                     help="write into --out and compare with lib/liberty; exit 1 on any difference")
