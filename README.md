@@ -134,6 +134,19 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   the reference netlist (LVS mismatch); VDD shorted to VSS in a fill cell (rails check); a copy of
   a kit cell (XOR flags it); VDD1 tied to VDD (NST-VB output-high check fails).
 - XOR of Activ, GatPoly and Metal1 of every cell against every kit cell of the same width: none equal.
+- Cached results never outlive what made them (`ogris/provenance.py`): every cache key (benches,
+  latch benches, the charge study of `ogris compare`, the Liberty characterization and Qcrit
+  attributes, the independent check's decks and boundaries, extractions, the bench/ scripts)
+  holds the source of every ogris module the cache's module reaches by its imports, the
+  `ngspice --version` text and the libngspice bytes, sha256 of the kit files the decks read
+  (`cornerMOSlv.lib` and every file it includes, `osdi/*.osdi`, the kit `.spiceinit`, the stdcell
+  CDL/Verilog), the libm pin, and for extractions the installed klayout-pex/klayout and kpex's
+  SG13G2 tech files; besides the corner's values and VDD1. Written atomically; a failed or
+  aborted run is never kept. Batch ngspice runs with one thread (`set num_threads=1`: with the
+  kit's `.spiceinit` alone ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; measured
+  in /proc by `tests/test_17_hygiene.py`). `-j/--jobs` of every command takes 1 or more (0 and
+  negative values: one line, exit 2, before anything runs); `ogris mc` draws with seed 1 unless
+  given; `ogris lib` writes LEF and Liberty together after the characterization, or nothing.
 - An independent check of the Liberty (`ogris/verify/libcheck.py`, `tests/test_15_libcheck.py`): a second
   opinion that shares no code with the engine that wrote the libraries (its import graph reaches
   nothing in `ogris.sim`, `ogris.views` or `ogris.compare`; the test checks it). Its own reader
