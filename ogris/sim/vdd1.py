@@ -11,6 +11,7 @@ device stands for all. Stress: the largest |VGS|, |VGD|, |VDS| of every device i
 """
 import argparse
 import datetime
+import functools
 
 from . import dc, spice
 from .. import cells_hardened as H
@@ -78,6 +79,12 @@ def vdd1_for(corner, tol=VDD1_TOL, iterations=ITERATIONS):
 def static_ok(op, limit=STATIC_MAX):
     """No static current: every supply current of the op-point record (``vth_op``) below ``limit``."""
     return max(op[k] for k in STATIC_CURRENTS) < limit
+
+
+@functools.lru_cache(maxsize=None)
+def at(corner):
+    """VDD1 (V) of a corner, computed once per process (every bench and study takes it from here)."""
+    return vdd1_for(corner)[0]
 
 
 def stress(corner, vdd1, cell=None, period=4e-9, load=5e-15):
