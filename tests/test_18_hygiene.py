@@ -329,7 +329,7 @@ def test_cache_keys_change_with_what_made_them(keys_env):
 def test_cache_keys_are_the_same_in_another_process(keys_env):
     tmp, mp = keys_env
     here = cache_keys(tmp / "k")
-    code = ("import json, sys; sys.path.insert(0, sys.argv[1]); import test_17_hygiene as t; "
+    code = ("import json, sys; sys.path.insert(0, sys.argv[1]); import test_18_hygiene as t; "
             "print(json.dumps(t.cache_keys(sys.argv[2])))")
     p = subprocess.run([PY, "-c", code, str(ROOT / "tests"), str(tmp / "k")], capture_output=True, text=True,
                        cwd=ROOT, env=dict(os.environ, OGRIS_LIBCHECK_CACHE=str(tmp / "libcheck")), timeout=300)

@@ -88,7 +88,7 @@ def run(body, corner_name, control, keep=False):
     BUILD.mkdir(parents=True, exist_ok=True)
     d = Path(tempfile.mkdtemp(prefix=f"{corner_name}_", dir=BUILD))
     # the kit's .spiceinit, and one thread: ngspice's OpenMP team is 2 threads whatever
-    # OMP_NUM_THREADS says unless num_threads is set (measured: tests/test_17_hygiene.py)
+    # OMP_NUM_THREADS says unless num_threads is set (measured: tests/test_18_hygiene.py)
     (d / ".spiceinit").write_text((NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
     deck = (f"* ogris deck, corner {corner_name}\n"
             f".lib {NGSPICE_DIR}/models/cornerMOSlv.lib {lib}\n"
