@@ -6,6 +6,8 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 import ogris
 from ogris.build import ROOT
 from ogris.sim import ngspice
@@ -55,13 +57,16 @@ def test_pool_workers_and_subprocesses_run_the_baseline_libm():
 
 def test_the_pin_matters_on_an_fma_cpu():
     """The planted fault: the same computation without the pin. On a CPU with FMA and AVX2 it gives
-    other bits (what made CI's Liberty differ); on one without, both are the baseline."""
+    other bits (what made CI's Liberty differ). On one without, both are the baseline: the fault
+    cannot show there, and the test fails saying so rather than pass without having tried it."""
     flags = set(re.search(r"^flags\s*:(.*)$", open("/proc/cpuinfo").read(), re.M).group(1).split())
     unpinned, pinned = _bits(""), _bits(ogris.LIBM_PIN)
-    if {"fma", "avx2"} <= flags:
-        assert unpinned != pinned
-    else:
-        assert unpinned == pinned
+    if not {"fma", "avx2"} <= flags:
+        assert unpinned == pinned, "no FMA/AVX2, yet the unpinned libm gave other bits"
+        pytest.fail("this CPU has no " + " and no ".join(sorted({"fma", "avx2"} - flags)) + ": the planted "
+                    "fault (libm without the pin) cannot show here, so nothing shows that the pin matters; "
+                    "run this test on a CPU with FMA and AVX2", pytrace=False)
+    assert unpinned != pinned
 
 
 # two inverters in series (n_a between them) and a capacitor network, as kpex writes them
