@@ -8,7 +8,11 @@ check_power_grid VDD/VSS/VDD1 and write_cdl -> kit DRC (--no_density, nothing di
 LVS (deep) on the merged GDS -> OpenSTA typ and slow with the flow's SPEF -> one summary line,
 also written to build/block/summary.json.  --fault plants a fault in a copy of the routed GDS
 and runs only LVS on it (the flow must have run): the summary then says whether LVS caught it.
-Exit 0 only when DRC has 0 markers and LVS matches (with --fault: only when LVS does NOT match).
+Exit 0 only when signoff_problems finds nothing: DRC 0 markers, LVS match, the power grid of
+VDD/VSS/VDD1 OK, the block's cells, latch chain and clock trees, and at typ and slow the WNS setup
+and hold and the latch chain's setup and hold slack above 0, no max slew/capacitance violation,
+no latch borrowing; each problem printed as a NOT SIGNED OFF line and kept in summary.json
+(with --fault: exit 0 only when LVS does NOT match).
 --hybrid: the hybrid block instead (block/hybrid: kit cells on CoreSite rows, only the latches
 OGRIS, on ogris12t rows of one ROWPATTERN site), into build/block_hybrid.
 """
@@ -40,6 +44,17 @@ HYBRID = False          # main() switches these three and OUT for --hybrid
 KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 LATCHES = ("ogris_cmos_lat_x1", "ogris_st_lat_x1", "ogris_nstvb_lat_x1", "ogris_dice_lat_x1")
 CORNERS = {"typ": "ogris_typ_1p20V_25C.lib", "slow": "ogris_slow_1p08V_125C.lib"}
+CLOCKS = ("clk", "phi2")
+PG_NETS = ("VDD", "VSS", "VDD1")
+# Sign-off limits (signoff_problems: main()'s exit code and tests/test_13 judge with them)
+SLACK_MIN_NS = 0.0      # WNS setup and hold, latch setup and hold, each corner: strictly above
+DRV_MAX = 0             # max slew/capacitance violators (report_check_types) per corner
+BORROW_NS = 0.0         # a latch whose actual time borrow is above this borrows
+BORROW_MAX = 0          # latches borrowing per corner
+DRC_MAX = 0             # kit DRC markers
+# the demonstrator's latch chain: at least so many of each latch, and in all
+CHAIN_MIN = {"ogris_cmos_lat_x1": 10, "ogris_st_lat_x1": 10, "ogris_nstvb_lat_x1": 10, "ogris_dice_lat_x1": 1}
+CHAIN_TOTAL_MIN = 32
 
 
 class BlockError(Exception):
@@ -66,6 +81,78 @@ def cells_needed():
     if missing:
         raise BlockError(f"no cell {', '.join(missing)} in the registry")
     return sorted(names + list(LATCHES))
+
+
+def expect():
+    """What the block must hold (signoff_problems): at least so many of each latch and in all, the
+    masters each placed at least once, the prefix of every master, the buffers CTS may use (the
+    platform's CTS_BUF_LIST; the hybrid's CTS_ARGS -buf_list). The hybrid block: each of its three
+    latch kinds, kit cells allowed."""
+    if HYBRID:
+        bufs = re.search(r"-buf_list \{([^}]*)\}", (BLOCK / "hybrid" / "config.mk").read_text()).group(1)
+        kinds = {n: 1 for n in LATCHES if n != "ogris_cmos_lat_x1"}
+        return {"latches": kinds, "total": len(kinds), "cells": [], "prefix": "", "cts_buffers": bufs.split()}
+    bufs = re.search(r"^export CTS_BUF_LIST \?= (.*)$", (BLOCK / "platform" / "config.mk").read_text(), re.M).group(1)
+    cells = [n for n in cells_needed() if not is_fill(n) and n not in LATCHES]
+    return {"latches": CHAIN_MIN, "total": CHAIN_TOTAL_MIN, "cells": cells, "prefix": "ogris_", "cts_buffers": bufs.split()}
+
+
+def signoff_problems(s, want):
+    """Every reason the block's summary `s` (summary.json) does not sign off, one line each; []
+    when it does. `want`: expect(). DRC markers, LVS, the power grid of each net; the cells, the
+    latch chain and its clock trees; per corner the WNS and the latch chain's setup and hold slack
+    (strictly above SLACK_MIN_NS), max slew/capacitance violators, latches borrowing, insertion
+    delay and skew per clock."""
+    p = []
+    if sum(s["drc"].values()) > DRC_MAX:
+        p.append(f"DRC {sum(s['drc'].values())} markers: " + ", ".join(f"{k} {v}" for k, v in sorted(s["drc"].items())))
+    if not s["lvs_match"]:
+        p.append("LVS mismatch: " + "; ".join(s["lvs_problems"][:3]))
+    p += [f"power grid {n}: {s['power_grid'].get(n, 'not checked')}" for n in PG_NETS if s["power_grid"].get(n) != "OK"]
+    cells = s["cells"]
+    lat = {m: cells.get(m, 0) for m in LATCHES}
+    nlat = sum(lat.values())
+    p += [f"{lat[m]} {m}, at least {k} wanted" for m, k in want["latches"].items() if lat[m] < k]
+    if nlat < want["total"]:
+        p.append(f"{nlat} latches, at least {want['total']} wanted")
+    missing = [m for m in want["cells"] if not cells.get(m)]
+    if missing:
+        p.append("not in the block: " + ", ".join(missing))
+    if not any(is_fill(m) for m in cells):
+        p.append("no fill cell in the block")
+    foreign = [m for m in cells if not m.startswith(want["prefix"])]
+    if foreign:
+        p.append(f"not {want['prefix']} cells: " + ", ".join(foreign))
+    nets = s["cts"]["nets"]
+    if sorted(nets) != sorted(CLOCKS):
+        p.append(f"clock trees for {sorted(nets)}, wanted {list(CLOCKS)}")
+    if sum(v["sinks"] for v in nets.values()) != nlat:
+        p.append(f"{sum(v['sinks'] for v in nets.values())} clock tree sinks for {nlat} latches")
+    bad = [m for m in s["cts"]["buffers"] if m not in want["cts_buffers"]]
+    if not s["cts"]["buffers"] or bad:
+        p.append(f"clock buffers {sorted(s['cts']['buffers'])}, wanted from {want['cts_buffers']}")
+    for c in CORNERS:
+        t = s["timing"].get(c)
+        if t is None:
+            p.append(f"{c}: not timed")
+            continue
+        for k, what in (("setup_ns", "WNS setup"), ("hold_ns", "WNS hold"), ("latch_setup_ns", "latch setup"),
+                        ("latch_hold_ns", "latch hold")):
+            if not t[k] > SLACK_MIN_NS:
+                p.append(f"{c} {what} slack {t[k]} ns, not above {SLACK_MIN_NS} ns")
+        if t["drv_violations"] > DRV_MAX:
+            p.append(f"{c} {t['drv_violations']} max slew/capacitance violations, at most {DRV_MAX}")
+        if t["latches_borrowing"] > BORROW_MAX:
+            p.append(f"{c} {t['latches_borrowing']} latches borrow time, at most {BORROW_MAX}")
+        if t["latches"] != nlat:
+            p.append(f"{c} {t['latches']} latches timed, {nlat} in the block")
+        if sorted(t["clocks"]) != sorted(CLOCKS):
+            p.append(f"{c} latency of clocks {sorted(t['clocks'])}, wanted {list(CLOCKS)}")
+        for k, v in t["clocks"].items():
+            if not 0 < v["insertion_min_ns"] <= v["insertion_max_ns"] or v["skew_ns"] < 0:
+                p.append(f"{c} clock {k}: insertion {v['insertion_min_ns']}-{v['insertion_max_ns']} ns,"
+                         f" skew {v['skew_ns']} ns (0 < min <= max, skew >= 0)")
+    return p
 
 
 def ensure_cells(names):
@@ -196,15 +283,10 @@ def run_lvs_deep(gds, cdl, run_dir):
     return r, time.time() - t
 
 
-def sta(res, corner, libfile, sdc=None, outdir=None):
-    """OpenSTA at one corner with the flow's SPEF: worst setup/hold slack of the block and of the
-    latch chain (the latches' D pins), the latch endpoints that borrow time, and per clock the
-    insertion delay (min/max network latency to its latches) and skew (report_clock_latency)."""
-    d = Path(outdir or OUT / "sta")
-    d.mkdir(parents=True, exist_ok=True)
-    tcl = d / f"{corner}.tcl"
+def sta_load(res, corner, libfile, sdc=None):
+    """OpenSTA commands that load the routed block at one corner: Liberty, netlist, SDC, SPEF."""
     kit = f"read_liberty {kit_cells() / 'lib' / KIT_LIB[corner]}" if HYBRID else ""
-    tcl.write_text(f"""
+    return f"""
 {kit}
 read_liberty {ROOT / 'lib' / 'liberty' / libfile}
 read_verilog {res / '6_final.v'}
@@ -212,6 +294,17 @@ link_design {TOP}
 read_sdc {sdc or res / '6_final.sdc'}
 read_spef {res / '6_final.spef'}
 set_propagated_clock [all_clocks]
+"""
+
+
+def sta(res, corner, libfile, sdc=None, outdir=None):
+    """OpenSTA at one corner with the flow's SPEF: worst setup/hold slack of the block and of the
+    latch chain (the latches' D pins), the latch endpoints that borrow time, and per clock the
+    insertion delay (min/max network latency to its latches) and skew (report_clock_latency)."""
+    d = Path(outdir or OUT / "sta")
+    d.mkdir(parents=True, exist_ok=True)
+    tcl = d / f"{corner}.tcl"
+    tcl.write_text(sta_load(res, corner, libfile, sdc) + f"""
 puts "SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
 set ld [all_registers -level_sensitive -data_pins]
@@ -227,7 +320,9 @@ puts "END_LATCH_PATHS"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 report_clock_latency -clock [get_clocks {{clk phi2}}] -digits 4
+puts "BEGIN_DRV"
 report_check_types -max_slew -max_capacitance -violators
+puts "END_DRV"
 """)
     log = d / f"{corner}.log"
     run_tool(["sta", "-no_splash", "-exit", str(tcl)], log, f"OpenSTA {corner}")
@@ -235,6 +330,13 @@ report_check_types -max_slew -max_capacitance -violators
     if re.search(r"^(Error|\[ERROR)", out, re.M):
         raise BlockError(f"OpenSTA {corner}: {re.search(r'^(Error|.ERROR).*', out, re.M).group(0)[:160]}")
     return parse_sta(out, log)
+
+
+def _section(out, name, log):
+    m = re.search(rf"^BEGIN_{name}\n(.*?)^END_{name}$", out, re.M | re.S)
+    if not m:
+        raise BlockError(f"OpenSTA: no {name} section ({log})")
+    return m.group(1)
 
 
 def parse_sta(out, log):
@@ -245,10 +347,11 @@ def parse_sta(out, log):
     for k, m in lat.items():
         if not m or int(m.group(1)) != nlat:
             raise BlockError(f"OpenSTA: {m.group(1) if m else 'no'} {k.lower()} paths to the {nlat} latches ({log})")
-    paths = out[out.index("BEGIN_LATCH_PATHS"):out.index("END_LATCH_PATHS")]
+    paths = _section(out, "LATCH_PATHS", log)
     if paths.count("Startpoint:") != nlat:
         raise BlockError(f"OpenSTA: {paths.count('Startpoint:')} setup paths reported for {nlat} latches ({log})")
     borrow = [float(v) for v in re.findall(r"^actual time borrow\s+(-?\d+\.\d+)", paths, re.M)]
+    drv = _section(out, "DRV", log)     # report_check_types only: a violated timing path is no DRV
     clocks = {}
     for name, body in re.findall(r"^Clock (\S+)\nrise -> rise\n(.*?)\n\n", out, re.M | re.S):
         m = re.search(r"^\s*(\d+\.\d+)\s+(\d+\.\d+) latency\n\s*(\d+\.\d+) skew", body, re.M)
@@ -259,8 +362,8 @@ def parse_sta(out, log):
     return {"setup_ns": setup, "hold_ns": hold, "latches": nlat,
             "latch_setup_ns": float(lat["SETUP"].group(2)), "latch_setup_at": lat["SETUP"].group(3),
             "latch_hold_ns": float(lat["HOLD"].group(2)), "latch_hold_at": lat["HOLD"].group(3),
-            "latches_borrowing": sum(1 for b in borrow if b > 0), "clocks": clocks,
-            "drv_violations": len(re.findall(r"\(VIOLATED\)", out)), "log": str(log)}
+            "latches_borrowing": sum(1 for b in borrow if b > BORROW_NS), "clocks": clocks,
+            "drv_violations": drv.count("(VIOLATED)"), "log": str(log)}
 
 
 def cts_report(res):
@@ -391,7 +494,6 @@ def main(argv=None):
     timing = {c: sta(res, c, lib) for c, lib in CORNERS.items()}
     cts = cts_report(res)
     wall = time.time() - t0
-    pg_ok = all(v == "OK" for v in info["power_grid"].values())
     ncells = sum(v for m, v in info["cells"].items() if not is_fill(m))
     drc_txt = "0" if drc.clean else ", ".join(f"{k} {v}" for k, v in sorted(drc.counts.items()))
     line = (f"block {TOP}: {ncells} cells ({len([m for m in info['cells'] if not is_fill(m)])} masters"
@@ -411,11 +513,15 @@ def main(argv=None):
                "timing": timing, "cts": cts, "power_grid": info["power_grid"], "drc": drc.counts, "lvs_match": lvs.match,
                "lvs_problems": lvs.problems[:20], "wall_s": round(wall, 1), "flow_s": round(t_flow, 1),
                "drc_s": round(t_drc, 1), "lvs_s": round(t_lvs, 1), "cells_from": how}
+    problems = signoff_problems(summary, expect())
+    summary["problems"] = problems
     (OUT / "summary.json").write_text(json.dumps(summary, indent=1))
     print(line)
     if not lvs.match:
         print("LVS: " + "; ".join(lvs.problems[:6]))
-    return 0 if (drc.clean and lvs.match and pg_ok) else 1
+    for q in problems:
+        print(f"NOT SIGNED OFF: {q}")
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

@@ -1,8 +1,12 @@
 """`make block` (issue 14): the demonstrator placed, routed and signed off, and its checkers shown
 to fail on planted faults (VDD1 shorted to VDD, one VDD1 pin left open, a power-grid pad near a
-VDD1 bar)."""
+VDD1 bar). The sign-off verdict is run.signoff_problems, the one run.py's exit code comes from;
+each of its limits has a case just inside and just past, on synthetic summaries and OpenSTA text
+and, where the routed block makes it cheap, on the block itself."""
+import copy
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +17,18 @@ from conftest import require
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "block" / "run.py"
+sys.path.insert(0, str(ROOT / "block"))
+import run  # noqa: E402
+
+from ogris import tech  # noqa: E402
+from ogris.cells import CELLS  # noqa: E402
+
+TECH_LEF = (tech.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef").read_text()
+GRID_UM = float(re.search(r"^MANUFACTURINGGRID (\S+) ;", TECH_LEF, re.M).group(1))
+VDD1_SPACE_UM = float(re.search(r"^set ::ogris_vdd1_space_um (\S+)$",
+                                (ROOT / "block" / "platform" / "vdd1_check.tcl").read_text(), re.M).group(1))
+UNIT = 1e-4             # the last digit OpenSTA prints of a slack, a borrow, a latency (-digits 4)
+LATCH_UNIT = 1e-6       # the last digit of get_property slack (LATCH_SETUP/LATCH_HOLD lines)
 
 
 def _env():
@@ -31,60 +47,289 @@ def block(built_library):
     return p, out
 
 
+def _summary(out):
+    return json.loads((out / "summary.json").read_text())
+
+
 def test_block_signs_off(block):
+    """Exit 0, and signoff_problems finds nothing in the summary: DRC, LVS, power grid, every OGRIS
+    logic and tie cell and no other, >= 32 latches of the three document topologies and the DICE
+    latch, their GATEs CTS sinks of trees of OGRIS clock buffers, and at typ and slow positive
+    WNS and latch setup/hold, no max slew/capacitance violation, no borrowing."""
     p, out = block
     assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
-    s = json.loads((out / "summary.json").read_text())
-    assert s["line"] in p.stdout
-    assert s["drc"] == {}, f"kit DRC markers: {s['drc']}"
-    assert s["lvs_match"], s["lvs_problems"]
-    assert s["power_grid"] == {"VDD": "OK", "VSS": "OK", "VDD1": "OK"}
-    from ogris import cells
-    logic = [n for n in cells.CELLS if any(f"_{k}_x" in n for k in ("inv", "buf", "clkbuf"))
-             and n.startswith(("ogris_cmos_", "ogris_st_", "ogris_nstvb_"))]
-    missing = [n for n in logic + ["ogris_tiehi", "ogris_tielo"] if not s["cells"].get(n)]
-    assert not missing, f"cells not in the block: {missing}"
-    assert any(n.startswith("ogris_fill") for n in s["cells"])
-    assert not [n for n in s["cells"] if not n.startswith("ogris_")], "a non-OGRIS cell in the block"
-    for corner in ("typ", "slow"):
-        assert s["timing"][corner]["setup_ns"] > 0 and s["timing"][corner]["hold_ns"] > 0, s["timing"]
-
-
-def test_block_latch_chain_and_clock_trees(block):
-    """>= 32 latches of the three document topologies and the DICE latch, their GATEs CTS sinks
-    of trees of OGRIS clock buffers; latch setup/hold met at typ and slow with no borrowed time;
-    insertion delay and skew reported per clock."""
-    p, out = block
-    assert p.returncode == 0
-    s = json.loads((out / "summary.json").read_text())
-    lat = {k: s["cells"].get(f"ogris_{k}_lat_x1", 0) for k in ("cmos", "st", "nstvb", "dice")}
-    assert sum(lat.values()) >= 32 and min(lat.values()) >= 1 and min(lat["cmos"], lat["st"], lat["nstvb"]) >= 10, lat
-    assert s["cts"]["nets"].keys() == {"clk", "phi2"}
-    assert sum(v["sinks"] for v in s["cts"]["nets"].values()) == sum(lat.values())
-    flow_bufs = (ROOT / "block" / "platform" / "config.mk").read_text()
-    assert s["cts"]["buffers"] and all(m in flow_bufs for m in s["cts"]["buffers"]), s["cts"]
-    for corner in ("typ", "slow"):
-        t = s["timing"][corner]
-        assert t["latches"] == sum(lat.values())
-        assert t["latch_setup_ns"] > 0 and t["latch_hold_ns"] > 0 and t["latches_borrowing"] == 0, t
-        assert t["clocks"].keys() == {"clk", "phi2"}
-        for c in t["clocks"].values():
-            assert 0 < c["insertion_min_ns"] <= c["insertion_max_ns"] and c["skew_ns"] >= 0, t["clocks"]
+    s = _summary(out)
+    assert s["line"] in p.stdout and "NOT SIGNED OFF" not in p.stdout
+    assert run.signoff_problems(s, run.expect()) == [] and s["problems"] == []
     assert "latches setup/hold typ" in s["line"] and "insertion/skew slow" in s["line"]
+
+
+# --- signoff_problems on synthetic summaries: every value at or one unit inside its limit
+
+WANT = run.expect()
+
+
+def _good():
+    """A summary that signs off with every figure at its limit or one printed unit inside it."""
+    lat = dict(run.CHAIN_MIN)
+    lat["ogris_cmos_lat_x1"] += max(0, run.CHAIN_TOTAL_MIN - sum(lat.values()))
+    n = sum(lat.values())
+    cells = {m: 1 for m in WANT["cells"]} | lat | {"ogris_fill_1": 1}
+    clock = {"insertion_min_ns": UNIT, "insertion_max_ns": UNIT, "skew_ns": 0.0}
+    t = {"setup_ns": run.SLACK_MIN_NS + UNIT, "hold_ns": run.SLACK_MIN_NS + UNIT, "latches": n,
+         "latch_setup_ns": run.SLACK_MIN_NS + LATCH_UNIT, "latch_hold_ns": run.SLACK_MIN_NS + LATCH_UNIT,
+         "latches_borrowing": run.BORROW_MAX, "drv_violations": run.DRV_MAX,
+         "clocks": {c: dict(clock) for c in run.CLOCKS}}
+    nets = {c: {"sinks": 0} for c in run.CLOCKS}
+    nets[run.CLOCKS[0]]["sinks"] = n
+    return {"drc": {}, "lvs_match": True, "lvs_problems": [], "power_grid": {n: "OK" for n in run.PG_NETS},
+            "cells": cells, "cts": {"nets": nets, "buffers": {WANT["cts_buffers"][0]: 1}},
+            "timing": {c: copy.deepcopy(t) for c in run.CORNERS}}
+
+
+def _latches(s, lat):
+    """s with these latch counts, the clock trees' sinks and the timed latches following them."""
+    s["cells"].update(lat)
+    n = sum(s["cells"].get(m, 0) for m in run.LATCHES)
+    s["cts"]["nets"][run.CLOCKS[0]]["sinks"] = n
+    for t in s["timing"].values():
+        t["latches"] = n
+    return s
+
+
+def _past():
+    """(id, change, a word of the one problem it must give): each limit one unit past."""
+    cases = [("drc", lambda s: s["drc"].update({"M1.b": run.DRC_MAX + 1}), "DRC"),
+             ("lvs", lambda s: s.update(lvs_match=False), "LVS")]
+    cases += [(f"pg-{n}", lambda s, n=n: s["power_grid"].update({n: "FAIL"}), f"power grid {n}") for n in run.PG_NETS]
+    cases += [(f"pg-{n}-missing", lambda s, n=n: s["power_grid"].pop(n), f"power grid {n}") for n in run.PG_NETS]
+    for m, k in run.CHAIN_MIN.items():
+        other = next(o for o in run.CHAIN_MIN if o != m)
+        cases.append((f"{m}-{k - 1}", lambda s, m=m, k=k, o=other:
+                      _latches(s, {m: k - 1, o: s["cells"][o] + s["cells"][m] - (k - 1)}), m))
+    total = {m: k for m, k in run.CHAIN_MIN.items()}
+    total["ogris_cmos_lat_x1"] += run.CHAIN_TOTAL_MIN - 1 - sum(total.values())
+    cases.append(("latches-total", lambda s: _latches(s, total), f"{run.CHAIN_TOTAL_MIN - 1} latches"))
+    cases += [(f"no-{m}", lambda s, m=m: s["cells"].pop(m), m) for m in WANT["cells"]]
+    cases += [("no-fill", lambda s: s["cells"].pop("ogris_fill_1"), "fill"),
+              ("kit-cell", lambda s: s["cells"].update({"sg13g2_inv_1": 1}), "sg13g2_inv_1"),
+              ("cts-net", lambda s: s["cts"]["nets"].pop(run.CLOCKS[1]), "clock trees"),
+              ("cts-sinks", lambda s: s["cts"]["nets"][run.CLOCKS[1]].update(sinks=1), "sinks"),
+              ("cts-buffer", lambda s: s["cts"]["buffers"].update({"ogris_st_clkbuf_x8": 1}), "clock buffers"),
+              ("cts-no-buffer", lambda s: s["cts"]["buffers"].clear(), "clock buffers")]
+    for c in run.CORNERS:
+        def at(s, c=c, **kv):
+            s["timing"][c].update(kv)
+        for k, what, unit in (("setup_ns", "WNS setup", UNIT), ("hold_ns", "WNS hold", UNIT),
+                              ("latch_setup_ns", "latch setup", LATCH_UNIT),
+                              ("latch_hold_ns", "latch hold", LATCH_UNIT)):
+            for v in (run.SLACK_MIN_NS, run.SLACK_MIN_NS - unit):
+                cases.append((f"{c}-{k}-{v:+.6f}", lambda s, at=at, k=k, v=v: at(s, **{k: v}), f"{c} {what} slack"))
+        cases += [(f"{c}-drv", lambda s, at=at: at(s, drv_violations=run.DRV_MAX + 1),
+                   f"{c} {run.DRV_MAX + 1} max slew"),
+                  (f"{c}-borrow", lambda s, at=at: at(s, latches_borrowing=run.BORROW_MAX + 1),
+                   f"{c} {run.BORROW_MAX + 1} latches borrow"),
+                  (f"{c}-timed+1", lambda s, c=c: s["timing"][c].update(latches=s["timing"][c]["latches"] + 1),
+                   "latches timed"),
+                  (f"{c}-timed-1", lambda s, c=c: s["timing"][c].update(latches=s["timing"][c]["latches"] - 1),
+                   "latches timed"),
+                  (f"{c}-not-timed", lambda s, c=c: s["timing"].pop(c), f"{c}: not timed"),
+                  (f"{c}-clock-missing", lambda s, c=c: s["timing"][c]["clocks"].pop(run.CLOCKS[1]),
+                   "latency of clocks")]
+        for k, kv in (("insertion-0", {"insertion_min_ns": 0.0}),
+                      ("insertion-min>max", {"insertion_min_ns": 2 * UNIT}),
+                      ("skew<0", {"skew_ns": -UNIT})):
+            cases.append((f"{c}-{k}", lambda s, c=c, kv=kv: s["timing"][c]["clocks"][run.CLOCKS[0]].update(kv),
+                          f"{c} clock {run.CLOCKS[0]}"))
+    return cases
+
+
+PAST = _past()
+assert PAST
+
+
+def test_signoff_passes_just_inside_every_limit():
+    s = _good()
+    assert run.signoff_problems(s, WANT) == []
+    assert sum(s["cells"][m] for m in run.LATCHES) == run.CHAIN_TOTAL_MIN
+    assert all(s["cells"][m] == k for m, k in run.CHAIN_MIN.items() if m != "ogris_cmos_lat_x1")
+
+
+@pytest.mark.parametrize("change,word", [c[1:] for c in PAST], ids=[c[0] for c in PAST])
+def test_signoff_fails_just_past_each_limit(change, word):
+    s = _good()
+    change(s)
+    problems = run.signoff_problems(s, WANT)
+    assert len(problems) == 1 and word in problems[0], problems
+
+
+def test_the_hybrid_block_is_judged_by_its_own_chain(monkeypatch):
+    """The hybrid block (expect() with --hybrid): kit cells allowed, each of its three latch kinds
+    at least once, its own CTS buffers."""
+    monkeypatch.setattr(run, "HYBRID", True)
+    hybrid = run.expect()
+    s = _good()
+    s["cells"] = {m: v for m, v in s["cells"].items() if m in run.LATCHES}
+    s["cells"] |= {"sg13g2_inv_1": 1, "sg13g2_fill_1": 1}
+    s["cts"]["buffers"] = {hybrid["cts_buffers"][0]: 1}
+    assert run.signoff_problems(s, hybrid) == []
+    _latches(s, {"ogris_nstvb_lat_x1": 0,
+                 "ogris_cmos_lat_x1": s["cells"]["ogris_cmos_lat_x1"] + s["cells"]["ogris_nstvb_lat_x1"]})
+    assert run.signoff_problems(s, hybrid) == ["0 ogris_nstvb_lat_x1, at least 1 wanted"]
+
+
+# --- parse_sta on synthetic OpenSTA text, in the layout of the real log (block/run.py sta())
+
+N = run.CHAIN_TOTAL_MIN      # latches in _good()
+
+
+def _sta_text(setup="0.0001", hold="0.0001", latch_setup="0.000001", latch_hold="0.000001", borrow=None,
+              drv=(), timing_violated=False):
+    """OpenSTA output as sta() prints it for N latches; borrow: {latch index: actual time borrow}."""
+    paths = "".join(f"""Startpoint: lat[{i}].u (positive level-sensitive latch clocked by phi2)
+Endpoint: lat[{i + 1}].u (positive level-sensitive latch clocked by clk)
+Path Type: max
+
+             4.0774   slack (MET)
+
+Time Borrowing Information
+----------------------------------------------
+max time borrow                         4.0412
+actual time borrow                      {(borrow or {}).get(i, "0.0000")}
+----------------------------------------------
+
+""" for i in range(N))
+    clocks = "".join(f"""Clock {c}
+rise -> rise
+    min     max
+ 0.0000  0.0000 source latency
+ 0.1819         network latency lat[8].u/GATE
+         0.1862 network latency lat[30].u/GATE
+---------------
+ 0.1819  0.1862 latency
+         0.0043 skew
+
+""" for c in run.CLOCKS)
+    viol = "            -0.0100   slack (VIOLATED)\n" if timing_violated else ""
+    rows = "".join(f"{p:<39}0.05    0.29   -0.24 (VIOLATED)\n" for p in drv)
+    return (f"SETUP {setup}\nHOLD {hold}\nLATCHES {N}\nLATCH_SETUP {N} {latch_setup} lat[0].u/D\n"
+            f"LATCH_HOLD {N} {latch_hold} lat[1].u/D\nBEGIN_LATCH_PATHS\n{paths}END_LATCH_PATHS\n{viol}{clocks}"
+            f"BEGIN_DRV\n" + (f"max slew\n\nPin   Limit    Slew   Slack\n{rows}" if drv else "") + "END_DRV\n")
+
+
+def _judged(corner, text):
+    """signoff_problems of _good() with that corner's timing parsed from the text."""
+    s = _good()
+    s["timing"][corner] = run.parse_sta(text, "synthetic")
+    return run.signoff_problems(s, WANT)
+
+
+@pytest.mark.parametrize("corner", list(run.CORNERS))
+@pytest.mark.parametrize("kind,unit", [("setup", "0.0001"), ("hold", "0.0001"),
+                                        ("latch_setup", "0.000001"), ("latch_hold", "0.000001")])
+def test_parse_sta_slack_at_the_printed_digit(corner, kind, unit):
+    """Slack one printed digit above 0 passes; 0 and one digit below fail (strict), per corner and kind."""
+    assert _judged(corner, _sta_text(**{kind: unit})) == []
+    zero = "0." + "0" * (len(unit) - 2)
+    for v in (zero, "-" + unit):
+        problems = _judged(corner, _sta_text(**{kind: v}))
+        assert len(problems) == 1 and f"{corner} " in problems[0] and "slack" in problems[0], (v, problems)
+
+
+@pytest.mark.parametrize("corner", list(run.CORNERS))
+def test_parse_sta_borrow_at_the_printed_digit(corner):
+    """actual time borrow 0.0000 is no borrowing; 0.0001 at one latch is one latch borrowing."""
+    text = _sta_text(borrow={N - 1: "0.0000"})
+    assert run.parse_sta(text, "synthetic")["latches_borrowing"] == 0 and _judged(corner, text) == []
+    text = _sta_text(borrow={N - 1: "0.0001"})
+    assert run.parse_sta(text, "synthetic")["latches_borrowing"] == 1
+    assert _judged(corner, text) == [f"{corner} 1 latches borrow time, at most {run.BORROW_MAX}"]
+
+
+@pytest.mark.parametrize("corner", list(run.CORNERS))
+def test_parse_sta_counts_a_violated_max_slew_or_cap_line(corner):
+    """One (VIOLATED) row of report_check_types fails; none passes; a violated timing path outside
+    the DRV section is no DRV (the old count took every (VIOLATED) in the log)."""
+    assert run.parse_sta(_sta_text(timing_violated=True), "synthetic")["drv_violations"] == 0
+    assert _judged(corner, _sta_text()) == []
+    text = _sta_text(drv=("u1/A",))
+    assert run.parse_sta(text, "synthetic")["drv_violations"] == 1
+    assert _judged(corner, text) == [f"{corner} 1 max slew/capacitance violations, at most {run.DRV_MAX}"]
+
+
+def test_parse_sta_refuses_a_log_without_its_sections():
+    text = _sta_text()
+    for cut in ("BEGIN_DRV", "END_LATCH_PATHS"):
+        with pytest.raises(run.BlockError):
+            run.parse_sta(text.replace(cut, ""), "synthetic")
+    with pytest.raises(run.BlockError):
+        run.parse_sta(text.replace(f"LATCH_SETUP {N}", f"LATCH_SETUP {N - 1}"), "synthetic")
+
+
+# --- the routed block's own timing, planted at the limits
+
+def _res(out):
+    return out / "orfs" / "results" / "ihp-sg13g2" / "ogris_demo" / "base"
+
+
+def _wns_full(res, corner, tmp_path):
+    """WNS setup and hold (ns) at 9 digits, for shifting them onto the printed limit."""
+    tcl = tmp_path / f"probe_{corner}.tcl"
+    tcl.write_text(run.sta_load(res, corner, run.CORNERS[corner]) +
+                   'puts "WNS [sta::format_time [sta::worst_slack_cmd max] 9] [sta::format_time [sta::worst_slack_cmd min] 9]"\n')
+    p = subprocess.run([require("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    m = re.search(r"^WNS (\S+) (\S+)$", p.stdout, re.M)
+    assert m, p.stdout[-1500:] + p.stderr[-1500:]
+    return {"setup": float(m.group(1)), "hold": float(m.group(2))}
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", list(run.CORNERS))
+def test_block_wns_at_the_printed_limit(block, tmp_path, corner, kind):
+    """Clock uncertainty equal to the block's WNS less one printed unit leaves slack 0.0001 (signs
+    off); equal to it plus one unit, -0.0001 (does not); run.sta, parse_sta, signoff_problems."""
+    p, out = block
+    res = _res(out)
+    w = _wns_full(res, corner, tmp_path)[kind]
+    assert w > 2 * UNIT, w
+    got = {}
+    for name, delta in (("inside", w - UNIT), ("past", w + UNIT)):
+        sdc = tmp_path / f"{name}.sdc"
+        sdc.write_text((res / "6_final.sdc").read_text() + f"\nset_clock_uncertainty -{kind} {delta:.9f} [all_clocks]\n")
+        s = _summary(out)
+        s["timing"][corner] = run.sta(res, corner, run.CORNERS[corner], sdc=sdc, outdir=tmp_path / name)
+        got[name] = (s["timing"][corner][f"{kind}_ns"], run.signoff_problems(s, run.expect()))
+    assert got["inside"] == (UNIT, []), got
+    assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above {run.SLACK_MIN_NS} ns" in got["past"][1], got
 
 
 def test_latch_timing_check_fails_when_the_first_latch_borrows(block, tmp_path):
     """Planted fault: the chain's input d launched on clk (the phase of the first latch) arrives
-    while that latch is open; the parsed report must show borrowed time and a latch setup slack of 0,
-    which the check above rejects."""
+    while that latch is open; the parsed report shows borrowed time and a latch setup slack of 0,
+    and signoff_problems rejects both."""
     p, out = block
-    sys.path.insert(0, str(ROOT / "block"))
-    import run
     res = _res(out)
     sdc = tmp_path / "bad.sdc"
     sdc.write_text((res / "6_final.sdc").read_text() + "\nset_input_delay 1.0 -clock clk [get_ports d]\n")
-    t = run.sta(res, "typ", run.CORNERS["typ"], sdc=sdc, outdir=tmp_path)
+    s = _summary(out)
+    t = s["timing"]["typ"] = run.sta(res, "typ", run.CORNERS["typ"], sdc=sdc, outdir=tmp_path)
     assert t["latches_borrowing"] >= 1 and t["latch_setup_ns"] == 0, t
+    problems = run.signoff_problems(s, run.expect())
+    assert "typ latch setup slack 0.0 ns, not above 0.0 ns" in problems
+    assert f"typ {t['latches_borrowing']} latches borrow time, at most {run.BORROW_MAX}" in problems
+
+
+def test_drv_check_counts_the_real_report(block, tmp_path):
+    """Planted: a max capacitance no pin of the block meets; the violators of report_check_types
+    are counted and the block does not sign off."""
+    p, out = block
+    res = _res(out)
+    sdc = tmp_path / "cap.sdc"
+    sdc.write_text((res / "6_final.sdc").read_text() + "\nset_max_capacitance 0.0001 [current_design]\n")
+    s = _summary(out)
+    t = s["timing"]["slow"] = run.sta(res, "slow", run.CORNERS["slow"], sdc=sdc, outdir=tmp_path)
+    assert t["drv_violations"] >= 1, t
+    assert f"slow {t['drv_violations']} max slew/capacitance violations, at most {run.DRV_MAX}" in run.signoff_problems(s, run.expect())
 
 
 @pytest.mark.parametrize("fault", ["vdd1-short", "vdd1-open"])
@@ -104,10 +349,6 @@ def _openroad(tcl, tmp_path):
     return p.stdout + p.stderr
 
 
-def _res(out):
-    return out / "orfs" / "results" / "ihp-sg13g2" / "ogris_demo" / "base"
-
-
 def test_power_grid_check_fails_on_open_vdd1_pin(block, tmp_path):
     p, out = block
     log = _openroad(f"""
@@ -123,32 +364,118 @@ if {{[catch {{check_power_grid -net VDD1}} e]}} {{ puts "PG FAIL $e" }} else {{ 
     assert "removed 1" in log and "PG FAIL" in log and "Unconnected instance" in log, log[-1500:]
 
 
-def test_vdd1_guard_stops_a_grid_pad_near_a_vdd1_bar(block, tmp_path):
-    """vdd1.tcl refuses a VDD Metal2 shape 0.2 um (< Mn.b) from a VDD1 bar, and passes without it."""
-    p, out = block
-    common = f"""
+# --- the VDD1 guard (vdd1.tcl): VDD/VSS Metal2/Metal3 keeps VDD1_SPACE_UM from VDD1, strict
+
+def test_vdd1_space_is_the_metal_space_rule():
+    assert round(VDD1_SPACE_UM * 1000) == tech.RULES["M2_b"]
+    assert f"WIDTH 0.00        {VDD1_SPACE_UM:.2f}" in TECH_LEF.split("LAYER Metal3")[1].split("END Metal3")[0]
+
+
+def _guard(out, tmp_path, plant=""):
+    """vdd1.tcl on the placed block, after an optional planted shape (Tcl using $b, the VDD1 bar
+    of u_nstvb_inv_x1, $strap_top, the top of its row's strap, and [at um] in dbu)."""
+    return _openroad(f"""
 read_db {_res(out) / '3_place.odb'}
+source {ROOT / 'block/platform/vdd1_check.tcl'}
 set block [ord::get_db_block]
-set b [[[$block findInst u_nstvb_inv_x1] findITerm VDD1] getBBox]
-"""
-    plant = """
-set w [odb::dbSWire_create [$block findNet VDD] ROUTED]
-odb::dbSBox_create $w [[ord::get_db_tech] findLayer Metal2] [expr {[$b xMin]-1000}] [expr {[$b yMin]-600}] [expr {[$b xMax]+1000}] [expr {[$b yMin]-200}] STRIPE
-"""
-    run = f"""
+set dbu [$block getDefUnits]
+proc at {{um}} {{ return [expr {{round($um * $::dbu)}}] }}
+set inst [$block findInst u_nstvb_inv_x1]
+set b [[$inst findITerm VDD1] getBBox]
+set strap_top [expr {{[[$inst getBBox] yMin] + [at $::ogris_vdd1_strap_y_um] + [at $::ogris_vdd1_strap_w_um] / 2}}]
+{plant}
 if {{[catch {{source {ROOT / 'block/platform/vdd1.tcl'}}} e]}} {{ puts "GUARD: $e" }} else {{ puts "GUARD SILENT" }}
-"""
-    clean = _openroad(common + run, tmp_path)
-    assert "GUARD SILENT" in clean and "NST-VB pins with a Via2" in clean, clean[-1500:]
-    bad = _openroad(common + plant + run, tmp_path)
-    assert "GUARD: VDD1: VDD Metal2" in bad and "short risk" in bad, bad[-1500:]
+""", tmp_path)
+
+
+def _gap(log):
+    m = re.search(r"^VDD1: smallest gap (\S+) um", log, re.M)
+    return float(m.group(1)) if m else None
+
+
+def test_vdd1_guard_is_silent_on_the_block(block, tmp_path):
+    p, out = block
+    log = _guard(out, tmp_path)
+    assert "GUARD SILENT" in log and "NST-VB pins with a Via2" in log, log[-1500:]
+    assert _gap(log) >= VDD1_SPACE_UM, log[-1500:]
+
+
+# a VDD Metal2 shape below the bar and one left of it, a VSS Metal3 shape above the row's strap,
+# each {g} um away: (net, layer, x0, y0, x1, y1)
+PLANTS = {
+    "M2-below-bar": ("VDD", "Metal2", "[$b xMin]-[at 1.0]", "[$b yMin]-[at {g}]-[at 0.4]", "[$b xMax]+[at 1.0]", "[$b yMin]-[at {g}]"),
+    "M2-left-of-bar": ("VDD", "Metal2", "[$b xMin]-[at {g}]-[at 0.2]", "[$b yMin]", "[$b xMin]-[at {g}]", "[$b yMax]"),
+    "M3-above-strap": ("VSS", "Metal3", "[$b xMin]-[at 1.0]", "$strap_top+[at {g}]", "[$b xMax]+[at 1.0]", "$strap_top+[at {g}]+[at 0.4]"),
+}
+
+
+@pytest.mark.parametrize("where", list(PLANTS))
+def test_vdd1_guard_at_the_space_and_one_grid_step_under(block, tmp_path, where):
+    """A shape exactly VDD1_SPACE_UM away passes (the smallest gap printed is that space); one grid
+    step nearer stops the flow."""
+    p, out = block
+    net, layer, *box = PLANTS[where]
+    for g, stops in ((VDD1_SPACE_UM, False), (round(VDD1_SPACE_UM - GRID_UM, 3), True)):
+        coords = " ".join(f"[expr {{{c.format(g=g)}}}]" for c in box)
+        log = _guard(out, tmp_path, f"""
+set w [odb::dbSWire_create [$block findNet {net}] ROUTED]
+odb::dbSBox_create $w [[ord::get_db_tech] findLayer {layer}] {coords} STRIPE
+""")
+        if stops:
+            assert f"GUARD: VDD1: {net} {layer}" in log and f" {g} um from VDD1" in log and "short risk" in log, log[-1500:]
+        else:
+            assert "GUARD SILENT" in log and _gap(log) == g, log[-1500:]
+
+
+def _procs(calls, tmp_path):
+    """Each call to a proc of vdd1_check.tcl, its result: openroad without a design."""
+    log = _openroad(f"source {ROOT / 'block/platform/vdd1_check.tcl'}\n" + "".join(f'puts "R [{c}]"\n' for c in calls),
+                    tmp_path)
+    return re.findall(r"^R (-?\d+)$", log, re.M)
+
+
+def _bar():
+    """The VDD1 bar of an NST-VB cell (nm): x0 y0 x1 y1."""
+    y0, y1 = CELLS["ogris_nstvb_inv_x1"].params["vdd1_y"]
+    return tech.VDD1_M2_X - tech.VDD1_M2_W // 2, y0, tech.VDD1_M2_X + tech.VDD1_M2_W // 2, y1
+
+
+def _tcl_box(x0, y0, x1, y1):
+    return f"{{{x0} {y0} {x1} {y1}}}"
+
+
+def test_vdd1_gap_on_each_side(tmp_path):
+    """vdd1_gap, the guard's measure: a box VDD1_SPACE_UM away on any side is not under the space,
+    one grid step nearer is; overlapping boxes are negative."""
+    s, d = round(VDD1_SPACE_UM * 1000), round(GRID_UM * 1000)
+    x0, y0, x1, y1 = bar = _bar()
+    calls = []
+    for g in (s, s - d):
+        for box in ((x0 - 500, y0 - g - 400, x1 + 500, y0 - g), (x0 - 500, y1 + g, x1 + 500, y1 + g + 400),
+                    (x0 - g - 200, y0, x0 - g, y1), (x1 + g, y0, x1 + g + 200, y1)):
+            calls.append(f"vdd1_gap {_tcl_box(*box)} {_tcl_box(*bar)}")
+    calls.append(f"vdd1_gap {_tcl_box(x0 + 10, y0 + 10, x0 + 100, y0 + 500)} {_tcl_box(*bar)}")
+    assert _procs(calls, tmp_path) == [str(s)] * 4 + [str(s - d)] * 4 + ["-100"]
+
+
+def test_vdd1_strap_via_within_the_bar(tmp_path):
+    """vdd1_within (vdd1.tcl: the strap's Via2_YX Metal2 within the cell's VDD1 bar): the via's
+    Metal2 edge on the bar's edge passes, one grid step beyond fails, on each of the four sides."""
+    m = re.search(r"^Via\s+Via2_YX DEFAULT\n.*?LAYER Metal2 ;\n\s*RECT (\S+) (\S+) (\S+) (\S+) ;", TECH_LEF, re.S | re.M)
+    v0, w0, v1, w1 = (round(float(v) * 1000) for v in m.groups())
+    x0, y0, x1, y1 = bar = _bar()
+    xc, yc, d = (x0 + x1) // 2, (y0 + y1) // 2, round(GRID_UM * 1000)
+    calls = []
+    for step in (0, d):
+        for cx, cy in ((xc, y0 - w0 - step), (xc, y1 - w1 + step), (x0 - v0 - step, yc), (x1 - v1 + step, yc)):
+            calls.append(f"vdd1_within {_tcl_box(cx + v0, cy + w0, cx + v1, cy + w1)} {_tcl_box(*bar)}")
+    assert _procs(calls, tmp_path) == ["1"] * 4 + ["0"] * 4, calls
 
 
 def test_vdd1_clear_of_rails_check_fails_on_a_planted_bar():
     """test_08's check that an NST-VB cell's VDD1 bar keeps clear of the rails' Metal2 (what makes
     the VDD1-VDD short impossible in a block) fails when the bar is drawn to the rail."""
     from test_08_nstvb_layout import _vdd1_clear_of_rails
-    from ogris import tech
     from ogris.cells import CELLS
     from ogris.layout import generate
     for name in ("ogris_nstvb_inv_x1", "ogris_nstvb_buf_x1"):

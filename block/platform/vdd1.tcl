@@ -4,6 +4,7 @@
 # the straps (Via3), and the block pin VDD1 on the spine at the die's bottom edge.
 # Then the guard: no VDD/VSS Metal2 or Metal3 (the power grid's via stack pads on the rails)
 # may come within the Metal2/Metal3 spacing of any VDD1 shape; the flow stops otherwise.
+source [file join [file dirname [info script]] vdd1_check.tcl]
 set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 set dbu [$block getDefUnits]
@@ -21,10 +22,10 @@ $net setSpecial
 $net setSigType POWER
 
 set core [$block getCoreArea]
-set half_w [um 0.15]   ;# Metal3 strap: 0.30 um wide
+set half_w [expr {[um $::ogris_vdd1_strap_w_um] / 2}]
 set sp_x [expr {[$core xMin] - [um 2.0]}]
 set sp_hw [um 0.25]    ;# Metal4 spine: 0.50 um wide
-set row_mid [um 2.52]
+set row_mid [um $::ogris_vdd1_strap_y_um]
 
 set ys {}
 foreach row [$block getRows] {
@@ -50,7 +51,10 @@ if {$bterm == "NULL"} {
   $bpin setPlacementStatus FIRM
 }
 
-# a Via2 on every VDD1 pin, where the row's strap crosses the bar
+# a Via2 on every VDD1 pin, where the row's strap crosses the bar; its Metal2 within the bar
+foreach bx [$via2 getBoxes] {
+  if {[$bx getTechLayer] == $m2} { set v2m2 [list [$bx xMin] [$bx yMin] [$bx xMax] [$bx yMax]] }
+}
 set n_cells 0
 set bars {}
 foreach inst [$block getInsts] {
@@ -60,8 +64,10 @@ foreach inst [$block getInsts] {
   set b [$it getBBox]
   set x [expr {([$b xMin] + [$b xMax]) / 2}]
   set y [expr {[[$inst getBBox] yMin] + $row_mid}]
-  if {$y - [um 0.145] < [$b yMin] || $y + [um 0.145] > [$b yMax]} {
-    error "VDD1: the strap of [$inst getName] misses its VDD1 bar"
+  lassign $v2m2 a0 b0 a1 b1
+  set v [list [expr {$x + $a0}] [expr {$y + $b0}] [expr {$x + $a1}] [expr {$y + $b1}]]
+  if {![vdd1_within $v [list [$b xMin] [$b yMin] [$b xMax] [$b yMax]]]} {
+    error "VDD1: the strap's Via2 of [$inst getName] is not within its VDD1 bar"
   }
   odb::dbSBox_create $sw $via2 $x $y STRIPE
   lappend bars [list $m2 [$b xMin] [$b yMin] [$b xMax] [$b yMax] [$inst getName]]
@@ -85,8 +91,9 @@ proc via_boxes {sbox} {
   }
   return $out
 }
-set space [um 0.21]
+set space [um $::ogris_vdd1_space_um]
 set n_checked 0
+set min_gap ""
 foreach pname {VDD VSS} {
   set pn [$block findNet $pname]
   foreach w [$pn getSWires] {
@@ -101,12 +108,15 @@ foreach pname {VDD VSS} {
         foreach bar $bars {
           lassign $bar bl bx0 by0 bx1 by1 who
           if {$bl != $l} { continue }
-          if {$x0 < $bx1 + $space && $bx0 < $x1 + $space && $y0 < $by1 + $space && $by0 < $y1 + $space} {
-            error "VDD1: $pname [$l getName] at ([expr {double($x0)/$dbu}], [expr {double($y0)/$dbu}]) within [expr {double($space)/$dbu}] um of VDD1 ($who): VDD1-$pname short risk"
+          set g [vdd1_gap [list $x0 $y0 $x1 $y1] [list $bx0 $by0 $bx1 $by1]]
+          if {$g < $space} {
+            error "VDD1: $pname [$l getName] at ([expr {double($x0)/$dbu}], [expr {double($y0)/$dbu}]) [expr {double($g)/$dbu}] um from VDD1 ($who), under [expr {double($space)/$dbu}] um: VDD1-$pname short risk"
           }
+          if {$min_gap eq "" || $g < $min_gap} { set min_gap $g; set min_at "$pname [$l getName] to VDD1 ($who)" }
         }
       }
     }
   }
 }
 puts "VDD1: [llength $ys] row straps, $n_cells NST-VB pins with a Via2; $n_checked VDD/VSS Metal2/Metal3 shapes keep >= [expr {double($space)/$dbu}] um from VDD1"
+if {$min_gap ne ""} { puts "VDD1: smallest gap [format %.3f [expr {double($min_gap)/$dbu}]] um, $min_at" }
