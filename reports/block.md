@@ -111,6 +111,31 @@ predate the change (noted there).
   and via-stack pads) must keep 0.21 µm from every VDD1 bar and strap, or the flow stops. No cell
   may be added after this step (`SKIP_INCREMENTAL_REPAIR`, `SKIP_LAST_GASP`).
 
+## Sign-off verdict (issue 20)
+
+`block/run.py` exits 0 only when `signoff_problems(summary, expect())` returns nothing; each problem
+is printed as a `NOT SIGNED OFF:` line after the summary line and kept in `summary.json`
+(`problems`), and `tests/test_13` judges the summary with the same function. It checks: kit DRC
+markers = 0 (`DRC_MAX`); LVS match; `check_power_grid` OK for VDD, VSS and VDD1; every OGRIS logic
+and tie cell placed, a fill cell, no other than `ogris_*` cells; the latch chain (≥ 10 each of the
+CMOS, ST and NST-VB latch, ≥ 1 DICE, ≥ 32 in all: `CHAIN_MIN`, `CHAIN_TOTAL_MIN`); CTS trees for
+`clk` and `phi2` whose sinks are the latches, built from the platform's `CTS_BUF_LIST`; and at typ
+and slow: WNS setup and hold and the latch chain's setup and hold slack strictly above 0
+(`SLACK_MIN_NS`), max slew/capacitance violators = 0 (`DRV_MAX`), latches borrowing = 0
+(`BORROW_MAX`; a latch borrows when its `actual time borrow` is above 0.0000), every latch timed,
+0 < insertion min ≤ max and skew ≥ 0 per clock. The hybrid block is judged by the same function
+with its own chain (each of its three latch kinds at least once, kit cells allowed, CTS buffers
+from its `-buf_list`). Before issue 20 the exit code looked at DRC, LVS and the power grid only:
+timing was judged by test_13 alone, and the max slew/capacitance count was judged by nothing and
+counted every `(VIOLATED)` in the OpenSTA log, violated timing paths included; it now counts the
+rows of `report_check_types` only (between `BEGIN_DRV`/`END_DRV`). The summary line is unchanged.
+
+The VDD1 guard (`vdd1.tcl`, its space 0.21 µm = Mn.b and the strap's place named once in
+`block/platform/vdd1_check.tcl`) now also prints the smallest gap it measured; on branch `i20-d`
+(again 23 row straps, 24 NST-VB pins, 336 shapes): `VDD1: smallest gap 0.285 um, VDD Metal2 to VDD1
+(lat\[26\].genblk1.genblk1.nstvb.u)`. The strap check requires the Via2_YX's Metal2 (from the kit
+tech LEF) within the cell's VDD1 bar, in x and y (before: the strap's y ± 0.145 µm, y only).
+
 ## Planted faults (tests/test_13_block.py)
 
 | fault | checker | result |
@@ -118,8 +143,10 @@ predate the change (noted there).
 | VDD1 bar of the first NST-VB cell extended on Metal2 over its VDD rail + Via1 (the trial's short) | kit LVS on the GDS copy | mismatch (caught) |
 | the Via2 of that cell's VDD1 bar removed (pin open) | kit LVS | mismatch (caught) |
 | one VDD1 Via2 removed in the odb | `check_power_grid -net VDD1` | PSM-0069, "Unconnected instance …/VDD1" |
-| a VDD Metal2 shape 0.2 µm from a VDD1 bar | guard in `vdd1.tcl` | flow stops: "VDD1-VDD short risk" |
-| `d` constrained against `clk` again (first latch borrows) | latch timing parse | borrowing ≥ 1, latch setup slack 0: rejected by the chain's check |
+| a VDD Metal2 shape 0.205 µm below and one 0.205 µm left of a VDD1 bar, a VSS Metal3 shape 0.205 µm above a row strap | guard in `vdd1.tcl` | flow stops: "VDD1-VDD (VSS) short risk"; the same shapes at 0.210 µm pass, smallest gap printed 0.210 um |
+| `d` constrained against `clk` again (first latch borrows) | `parse_sta`, `signoff_problems` | borrowing ≥ 1, latch setup slack 0: not signed off |
+| clock uncertainty = the block's WNS + 0.0001 ns (typ and slow, setup and hold) | `parse_sta`, `signoff_problems` | WNS -0.0001: not signed off; uncertainty = WNS - 0.0001 ns leaves 0.0001: signs off |
+| max capacitance 0.0001 pF on the design (slow) | `report_check_types`, `signoff_problems` | violators counted: not signed off |
 
 ## CI time (tests/test_13_block.py)
 
@@ -173,3 +200,9 @@ latches slow 3.187/1.582 ns, 1833 fill, wall 319 s on 2 loaded cores.
 
 - The hybrid block is not in CI (about 5 min more on 2 cores).
 - Clock trees from the hardened clock buffers (ST/NST-VB clkbufs are DONT_USE; CTS uses the CMOS ones).
+- The VDD1 guard uses one space, 0.21 µm (Mn.b), for every shape. The kit's Metal2/Metal3
+  spacing table asks 0.24 µm between shapes of which one is ≥ 0.39 µm wide over a parallel run
+  ≥ 1 µm; the VDD1 bars (0.27 µm) and straps (0.30 µm) are narrower, so only a wide VDD/VSS shape
+  could need it, and the kit DRC on the routed GDS would report it. The guard does not.
+- The hybrid block's verdict now includes timing and its chain (above); it was not re-run for
+  issue 20 (its last line, above, has positive slacks, 0 violations, 0 borrowing).
