@@ -148,6 +148,14 @@ PAST = _past()
 assert PAST
 
 
+def test_expect_asks_for_every_logic_and_tie_cell():
+    """The demonstrator's required cells, from the registry independently of run.cells_needed."""
+    logic = [n for n in CELLS if any(f"_{k}_x" in n for k in ("inv", "buf", "clkbuf"))
+             and n.startswith(("ogris_cmos_", "ogris_st_", "ogris_nstvb_"))]
+    assert logic and sorted(WANT["cells"]) == sorted(logic + ["ogris_tiehi", "ogris_tielo"])
+    assert WANT["prefix"] == "ogris_" and WANT["cts_buffers"] and set(run.CHAIN_MIN) == set(run.LATCHES)
+
+
 def test_signoff_passes_just_inside_every_limit():
     s = _good()
     assert run.signoff_problems(s, WANT) == []
