@@ -232,3 +232,32 @@ def test_goal_limits_are_the_limits_the_code_decides_with():
     assert by["nstvb_oxide_vgs"].limit == spice.VGS_MAX and by["nstvb_oxide_vds"].limit == spice.VDS_MAX
     assert by["nstvb_inv_area_at_ordering"].limit == size_inv.AREA_MAX
     assert by["inv_qcrit_ordering"].limit == pytest.approx(size_inv.MARGIN * 100)
+
+
+def test_readme_gate_table_names_tests_and_functions_that_exist():
+    """Every row of the README's gate table names its decision function and its tests; each name
+    exists (a renamed or removed test or function shows here)."""
+    text = (ROOT / "README.md").read_text()
+    start = text.index("### Gates:")
+    rows = [r for r in text[start:text.index("\n## ", start)].splitlines() if r.startswith("| ") and "---" not in r]
+    rows = rows[1:]                                      # the header
+    assert len(rows) >= 30
+    sources = "\n".join(p.read_text() for d in ("ogris", "block", "bench") for p in (ROOT / d).rglob("*")
+                        if p.suffix in (".py", ".tcl"))
+    tests = {p.stem.split("_")[1]: p.read_text() for p in (ROOT / "tests").glob("test_*.py")}
+    for r in rows:
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", r.strip().strip("|"))]
+        decided, named_tests = cells[2], cells[5]
+        funcs = [n.split(".")[-1].split("(")[0] for n in re.findall(r"`([\w.]+)`", decided)]
+        funcs = [f for f in funcs if not f.isupper() and not f.endswith("tcl")]
+        assert funcs, r
+        for f in funcs:
+            assert re.search(rf"^\s*(def|proc) {f}\b", sources, re.M), f"README gate table: no function {f} ({r[:60]})"
+        current = None
+        for tok in re.findall(r"test_(\d\d)\b|`(test_\w+)`", named_tests):
+            if tok[0]:
+                current = tok[0]
+            else:
+                assert current, r
+                assert re.search(rf"^def {tok[1]}\b", tests[current], re.M), f"README gate table: no {tok[1]} in test_{current}"
+        assert current, f"README gate table: a row without tests ({r[:60]})"

@@ -200,6 +200,69 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   gives the input current per corner and says so. The buffers' inputs drive a CMOS stage: gate
   leakage only.
 
+### Goals: the one list of figures not yet met
+
+`goals.toml` holds every goal the project has set itself (the statement of work, the issues, the
+README and the reports): its limit, the sense of the comparison, the condition it is measured at,
+where it was set, and the report place that holds the measured figure (never a number written in
+the file: `ogris/goals.py` reads it from the report each time; a missing report, table, row or
+column is an error, a text where a figure belongs a miss). `ogris goals` prints each goal as met or
+NOT MET with its measured value; `.ci/run` prints the NOT MET list after the tests, whatever they
+gave; `make release VERSION=x.y.z` refuses while the list has a row. A goal that is met stays in
+the file. Nothing else is skipped: no test skips or xfails, an empty parametrize list fails at
+collection (`pyproject.toml`), and every loop that asserts first asserts that it has something to
+loop over.
+
+### Gates: every limit, with a case just inside and one just past it
+
+Each gate below is one named limit and one decision function, used by the code that decides and
+by its tests. Every gate has, beside its normal case, a case just inside its limit that must pass
+and one just past it that must fail, on each side and for each kind it judges ("just": one grid
+step of 5 nm for geometry, one unit of the last printed digit for tool text, 1 % of the tolerance
+for numbers; a limit written "≥"/"≤" passes on the limit itself).
+
+| gate | limit | decided in | just inside (passes) | just past (fails) | tests |
+|---|---|---|---|---|---|
+| kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails` |
+| kit LVS, device parameters | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match) | `lvs.parse` | the reference netlist as written: match | MN0 W +5 / -5 nm, L +5 / -5 nm: mismatch named at the device | test_03 `test_changed_reference_width_fails_lvs` |
+| rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` |
+| XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 |
+| pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks (6 real pins sit at 20 nm) | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` |
+| cell boundary | width k x 480 nm, height 5040 nm | `row.boundary_problems` | every cell | width or height 5 nm off either way; a copy with its boundary 5 nm wider | test_03 `test_boundary_one_grid_step_off_the_sites_is_caught`; test_08 |
+| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + NW.e (2040 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650; buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` |
+| VDD1 span and clear of rails | Metal2 of the track from y0 ≥ 430 nm to y1 ≤ 4610 nm, none outside it in its x band | `nstvb.vdd1_span_problems` (the generator refuses too), `vdd1_clear_of_rails` | span (430, 4610); a bar starting exactly at y0 or ending at y1 | (425, 4610), (430, 4615); a bar from y0 - 5 or to y1 + 5 nm | test_08 `test_vdd1_span_at_and_past_its_limits`, `test_vdd1_bar_over_a_rail_is_caught`; test_13 |
+| LEF pin on its shape | both RECT corners inside the layout pin shape | `lef.check` | the committed RECTs (edges on the shape) | each edge 5 nm outward; a pin missing | test_09 `test_pin_edge_one_grid_step_out_is_caught`, `test_missing_pin_is_caught` |
+| committed LEF | byte equality with the regenerated files | `lef.stale` | a fresh copy | one changed character; a missing file | test_09 `test_one_changed_character_is_stale` |
+| rule values vs the kit | equal to 1 nm (1 nm² for areas) | `tech.kit_rule_problems` | the committed values | one rule 1 nm (or 1 nm²) off either way | test_01 `test_a_rule_one_nm_off_fails` |
+| schematic devices | equal device list | `schematic.compare` | the registry's netlist | MN0 5 nm wider or narrower | test_02 `test_altered_width_is_detected` |
+| NST-VB output high | VDD - VOH ≤ `VOH_MARGIN` (30 mV) | `dc.voh_ok` (`voh_check`, the vdd1 report) | 29.7 mV low at tt and ss VDD; real: VDD1 1.3407 V (tt, 29.51 mV) and 1.2125 V (ss, 29.22 mV) | 30.3 mV low; real: VDD1 1.3375 V (tt, 31.26 mV), 1.2093 V (ss, 30.78 mV); VDD1 tied to VDD | test_05 `test_voh_margin_just_inside_and_just_past`, `test_voh_check_flips_at_the_margin` |
+| hysteresis, VOL | VT+ - VT- > `HYST_MIN` (50 mV); VOL < `VOL_MAX` (50 mV), the 8 hardened inverters at tt and ss | `dc.dc_problems` | 50.5 mV; 49.5 mV | 50.0 and 49.5 mV; 50.0 and 50.5 mV | test_05 `test_dc_limits_just_inside_and_just_past` |
+| VDD1 fixed point | \|VDD + Vth - VDD1\| < `VDD1_TOL` (0.5 mV), re-measured at the returned VDD1 | `vdd1.converged`, `fixed_point` | 0.99 x tol either way | 1.01 x tol either way; an oscillating map; an unreachable tolerance raises | test_05 `test_vdd1_fixed_point_just_inside_and_just_past` |
+| booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current | test_05 `test_static_current_just_inside_and_just_past` |
+| oxide stress (report) | \|VGS\|, \|VGD\| ≤ `VGS_MAX` (1.65 V); \|VDS\| ≤ `VDS_MAX` (1.5 V) | `vdd1.over_limit` | 1.6499 V, 1.4999 V, and on the limits | 1.6501 V, 1.5001 V, each quantity | test_05 `test_oxide_stress_limits_just_inside_and_just_past` |
+| RC bench proof | ±`RC_TOL` (1 %) of the hand calculation | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_hand_calculation` |
+| functional read level | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, else X (combinational and latch walks) | `bench.read_level` | on each threshold, at 1.2 and 1.08 V | 2.4 mV on the wrong side: X | test_06 `test_read_level_at_the_thresholds` |
+| output parasitic | extracted C on the output > `C_OUT_MIN` (0.05 fF) | `bench.output_cap_problems` | 0.0505 fF | 0.0495 fF | test_06 `test_output_cap_limit_just_inside_and_just_past` |
+| capacitor charge proof | Qcrit = C x VDD/2 within `CHARGE_TOL` (2 %); bracket ≤ `TOL`; delivered-charge error < `Q_ERR_MAX` (0.2 %) | `strike.charge_problems`, `bracketed` | ±1.98 %, 0.99 x TOL, ±0.99 x Q_ERR_MAX, strikes down and up | ±2.02 %, 1.01 x TOL, ±1.01 x Q_ERR_MAX; wrong polarity | test_07 `test_charge_proof_limits_just_inside_and_just_past`, `test_capacitor_charge_is_c_times_swing` |
+| latch slopes | dQ/dC in (0.5 VDD - 50 mV, VDD), spread < `LINEAR_SPREAD` (10 %); N1 in (0.4, 1.1) x VDD x C | `strike.swing_problems` | 1 % inside each bound; 0.99 x spread | on each bound and 1 % past; 1.01 x spread | test_07 `test_swing_limits_just_inside_and_just_past`; test_12 |
+| latch state held | the hold level on the written side of VDD/2 | `strike.held` | 1 mV on the written side, 1 and 0 written | 1 mV across; exactly VDD/2 | test_12 `test_held_just_inside_and_just_past` |
+| ours vs kit Qcrit | \|kit - ours\| ≤ `KIT_QCRIT_TOL` (10 %) of ours | `compare.qcrit_agrees` | ±9.9 % | ±10.1 % | test_07 `test_kit_qcrit_agreement_just_inside_and_just_past` |
+| Qcrit ordering (reports) | CMOS < ST < NST-VB, strict | `qcrit.ordered` | 10, 10.001, 11 | equal neighbours; each step reversed | test_07 `test_ordering_at_the_limit_and_just_past` |
+| sizing step and area (study) | each step ≥ (1 + `MARGIN`) (5 %) at tt and ss; area ≤ `AREA_MAX` (6x CMOS) | `size_inv.step_ok`, `within_area` | 1.05x and 1.0505x; 6.0x and 5.94x | 1.0495x at either corner; 6.06x | test_07 `test_sizing_step_and_area_at_the_limit_and_just_past` |
+| CMOS vs kit (reports) | \|delay ours/kit - 1\| ≤ `DELAY_TOL` (5 %); leakage ≤ kit x (1 + `LEAK_TOL`) (0.1 %) in every state | `compare.delay_ok`, `leak_ok` | ±4.95 %; +0.099 % | ±5.05 %; +0.101 %; unequal state lists refused | test_06 `test_cmos_kit_goal_just_inside_and_just_past` |
+| Liberty re-simulation | table within ±`RESIM_TOL` (10 %) of the re-simulated value | `liberty_read.resim_problems` | x(1 ± 0.099) for cell_rise, cell_fall, rise/fall_transition at tt, ss, ff; real: cell_rise [3][3] x1.099 / x0.901 | x(1 ± 0.101); real x1.101 / x0.899 | test_10 `test_resimulation_tolerance_just_inside_and_just_past`, `test_one_value_just_past_the_resimulation_tolerance_is_caught` |
+| Liberty byte equality | regenerated = committed (Qcrit lines apart) | `liberty_read.differences` | the committed files | one digit changed | test_10 `test_planted_change_in_a_library_is_a_difference`, `test_committed_libraries_equal_the_regenerated_ones` |
+| Qcrit and LET attributes | \|LET - LET_th(Qcrit)\| within the rounding bound of the stated digits | `liberty.let_consistent` | 0.99 x bound either way | 1.01 x bound either way | test_10 `test_let_rounding_bound_just_inside_and_just_past` |
+| independent Liberty check | per entry type (`libcheck.TOL`): delay 2 %, transition 3 %, power 5 %, leakage 2 %, capacitance 3 %, setup/hold 3 ps, min_pulse_width 3 %, Qcrit 1 %; DC levels within `LEVEL_TOL` (0.1 VDD); max_capacitance = last load ± `CAP_INDEX_TOL` | `libcheck.within`, `level_ok`, `max_cap_ok` | 0.99 x each tolerance, both signs; ±0.099 VDD; ±0.99e-9 pF | 1.01 x each tolerance, both signs; ±0.101 VDD; ±1.01e-9 pF; 38 planted faults per library | test_15 |
+| independent report check | per figure type (`reportcompare.TOL`) | `reportcompare.value_point`, `bracket_point` | 0.99 x each tolerance, both sides | 1.01 x each tolerance, both sides; planted report faults | test_16 |
+| goals | each goal's limit in its sense (`<=`, `<`, `>=`, `>`) | `goals.judge` | a step of 1 % of the limit on the good side; on the limit for ≤, ≥ | a step on the bad side; on the limit for <, >; a text or NaN | test_17 `test_goal_decision_just_inside_and_just_past`, `test_maxabs_over_sections_just_inside_and_past`, `test_planted_change_in_a_committed_report_flips_its_goal` |
+| `--jobs` | ≥ 1 worker | `command.jobs`, `command.workers` (every command, `pool_map`) | `-j 1` | `-j 0`, `-j -1`: one line naming `--jobs`, exit 2, nothing written | test_18 `test_every_jobs_option_refuses_fewer_than_one`, `test_pool_and_workers_refuse_fewer_than_one` |
+| one ngspice thread | 1 thread per batch run (measured in /proc) | `spice.run`, `libdecks.workdir` | 1 thread | the kit's `.spiceinit` alone: 2 threads | test_18 `test_batch_ngspice_runs_with_one_thread`, `test_libcheck_decks_run_with_one_thread` |
+| cache provenance | a cached result is reused only under an equal stamp | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` |
+| block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every logic and tie cell, a fill, no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001 | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_logic_and_tie_cell` |
+| block timing | WNS setup and hold and latch setup/hold slack > `SLACK_MIN_NS` (0 ns), typ and slow; max slew/capacitance violators ≤ `DRV_MAX` (0); latches borrowing ≤ `BORROW_MAX` (0) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by clock uncertainty; borrow 0.0000 | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row in `report_check_types`; borrow 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_or_cap_line`, `test_parse_sta_borrow_at_the_printed_digit` |
+| VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` |
+
 ## Status
 
 Built and verified (kit DRC, kit LVS, QA rows, XOR, pins on tracks, LEF): the template,
