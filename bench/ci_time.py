@@ -52,7 +52,7 @@ def main(argv=None):
     load1 = os.getloadavg()
     out = p.stdout + p.stderr
     (work / "ci.log").write_text(out)
-    summary = re.findall(r"^=+ (.*(?:passed|failed|error).*) in ([0-9.]+)s", out, re.M)
+    summary = re.findall(r"^(?:=+ )?(\d+ (?:passed|failed|error)[^\n]*?) in ([0-9.]+)s", out, re.M)
     durations = re.findall(r"^([0-9.]+)s (call|setup|teardown)\s+(\S+)", out, re.M)
     print(f"CI on cores {cores}: exit {p.returncode}, {wall:.0f} s wall; "
           f"{summary[-1][0] + ' in ' + summary[-1][1] + ' s' if summary else 'no pytest summary'}; log {work / 'ci.log'}")

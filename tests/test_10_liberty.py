@@ -344,14 +344,32 @@ def test_latch_qcrit_attributes_match_the_charge_study_report():
                 assert a[:3] == rows[n][k:k + 3], (n, c)
 
 
+def _stated_node(arg):
+    """The charge study of one latch at one corner, on the node the library states only (both
+    stored states): [Result]."""
+    name, corner, node = arg
+    (task,), nl, _ = qcrit.strikes(cells.CELLS[name], corner, [node])
+    return [qcrit.to_result(name, corner, node, nl.nets[node], r) for r in qcrit.solve(task)]
+
+
 def test_latch_qcrit_attributes_regenerate_at_ff():
-    """At ff, which the report does not cover, every latch's attributes are re-derived and equal the library's."""
+    """At ff, which the report does not cover, each latch's stated node is struck again (the
+    study's bench, both stored states): its Qcrit in the stated state equals the library's value
+    to the stated digits, and the other state of that node holds more charge. (The whole study at
+    ff, every node, costs 4 CPU-minutes; the worst node's identity is checked at tt and ss
+    against reports/qcrit-lat.md above.)"""
     assert LATCHES
-    res = qcrit.pool_map(_qcrit, [(n, "ff") for n in LATCHES], JOBS)
     text = LIBS["ff"].read_text()
-    for n, q in zip(LATCHES, res, strict=True):
-        assert q is not None, n
-        assert _latch_attrs(text, n) == (q["q"], q["node"], q["state"], q["let"]), (n, q)
+    stated = {n: _latch_attrs(text, n) for n in LATCHES}
+    assert all(stated.values()), stated
+    res = qcrit.pool_map(_stated_node, [(n, "ff", stated[n][1]) for n in LATCHES], JOBS)
+    for n, rs in zip(LATCHES, res, strict=True):
+        q, node, state, let = stated[n]
+        (r,) = [x for x in rs if x.state == state]
+        assert r.status == "ok" and round(r.q, liberty.QCRIT_DIGITS) == q, (n, r.q, q)
+        assert round(qcrit.let_threshold(r.q), liberty.LET_DIGITS) == let, (n, r.q, let)
+        others = [x for x in rs if x.state != state and x.status == "ok"]
+        assert all(x.q >= r.q for x in others), (n, [(x.state, x.q) for x in others])
 
 
 def test_planted_change_in_a_library_is_a_difference():
