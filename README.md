@@ -30,6 +30,9 @@ make block                               # the demonstrator through ORFS, kit DR
 make block HYBRID=1                      # the hybrid block: kit cells, only the latches OGRIS (ROWPATTERN site)
 .venv/bin/python -m ogris.verify.libcheck lib/liberty/ogris_typ_1p20V_25C.lib -j 8   # independent check of a library
 make libcheck                            # that check on every cell of the three libraries + planted faults: reports/libcheck.md
+.venv/bin/ogris goals                    # every goal of goals.toml, met or NOT MET, with the value its report holds
+make release VERSION=1.0.0               # tags a release, refused while any goal is NOT MET
+.venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md   # CI's wall time on 2 cores
 ```
 
 Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, and
