@@ -273,7 +273,9 @@ def run(deck, cache=True):
     names = {m.split()[0].lower() for m in deck.meas}
     res = {k.lower(): float(v) for k, v in _MEAS.findall(out) if k.lower() in names}
     # kept only from a run that finished: a measurement absent there is one that cannot be made
-    # (an edge the copy does not have), never one an aborted analysis left out
-    if cache and p.returncode == 0 and "aborted" not in p.stderr:
+    # (an edge the copy does not have), never one an aborted analysis left out. The exit code only
+    # ever withholds a result from the cache; what was measured is read from the output above.
+    failed = p.returncode != 0 or "aborted" in p.stderr
+    if cache and not failed:
         atomic.write_text(f, json.dumps(res, sort_keys=True))
     return res
