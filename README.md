@@ -212,7 +212,8 @@ the file: `ogris/goals.py` reads it from the report each time; a missing report,
 column is an error, a text where a figure belongs a miss). `ogris goals` prints each goal as met or
 NOT MET with its measured value; `.ci/run` prints the NOT MET list after the tests, whatever they
 gave; `make release VERSION=x.y.z` refuses while the list has a row. A goal that is met stays in
-the file. Nothing else is skipped: no test skips or xfails, an empty parametrize list fails at
+the file. CI's own wall time on 2 cores is one of them (`bench/ci_time.py` writes `reports/ci.md`:
+4376 s for 730 tests at 3cf34b9, against the 45 minutes CI is allowed). Nothing else is skipped: no test skips or xfails, an empty parametrize list fails at
 collection (`pyproject.toml`), and every loop that asserts first asserts that it has something to
 loop over.
 
