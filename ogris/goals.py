@@ -24,13 +24,14 @@ A cell that holds no number where one belongs ("not measured") is a miss, shown 
 report, section, table, column or row that is not there is an error (one line, exit 2), never a
 pass.
 """
-import argparse
 import math
 import re
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .command import one_line_errors
 
 ROOT = Path(__file__).resolve().parent.parent
 GOALS_FILE = ROOT / "goals.toml"
@@ -124,33 +125,18 @@ def load(path=GOALS_FILE):
 
 
 # ----------------------------------------------------------------------------- reports
-def _split(line):
-    return [c.strip() for c in line.strip().strip("|").split("|")]
-
-
 def tables(text):
-    """[(section headings above it, header, rows)] of every Markdown table in the text; repeated
-    headers get .1, .2 (the first stays as it is)."""
-    out, heads, lines, i = [], {}, text.splitlines(), 0
-    while i < len(lines):
-        m = re.match(r"^(#+)\s+(.*)$", lines[i])
-        if m:
-            level = len(m.group(1))
-            heads = {k: v for k, v in heads.items() if k < level}
-            heads[level] = m.group(2).strip()
-        if (lines[i].startswith("|") and i + 1 < len(lines)
-                and re.match(r"^\|(\s*:?-+:?\s*\|)+\s*$", lines[i + 1])):
-            header, seen = [], {}
-            for h in _split(lines[i]):
-                header.append(h if h not in seen else f"{h}.{seen[h]}")
-                seen[h] = seen.get(h, 0) + 1
-            rows, i = [], i + 2
-            while i < len(lines) and lines[i].startswith("|"):
-                rows.append(_split(lines[i]))
-                i += 1
-            out.append((tuple(heads.values()), header, rows))
-            continue
-        i += 1
+    """[(section headings above it, header, rows)] of every Markdown table in the text, read by the
+    reports' one Markdown reader (``ogris.verify.reportparse.tables``); repeated headers get .1, .2
+    (the first stays as it is)."""
+    from .verify.reportparse import tables as markdown_tables
+    out = []
+    for heads, header, rows in markdown_tables(text):
+        named, seen = [], {}
+        for h in header:
+            named.append(h if h not in seen else f"{h}.{seen[h]}")
+            seen[h] = seen.get(h, 0) + 1
+        out.append((tuple(heads.values()), named, rows))
     return out
 
 
@@ -293,12 +279,9 @@ def add_parser(sub):
     return p
 
 
+@one_line_errors("goals")
 def run(args):
-    try:
-        verdicts = evaluate(load(args.file), args.root)
-    except GoalError as e:
-        print(f"ogris goals: error: {e}", file=sys.stderr)
-        return 2
+    verdicts = evaluate(load(args.file), args.root)
     print("\n".join(report_lines(verdicts, args.not_met)))
     return 1 if args.strict and not_met(verdicts) else 0
 

@@ -302,13 +302,22 @@ def test_block_wns_at_the_printed_limit(block, tmp_path, corner, kind):
     assert w > 2 * UNIT, w
     got = {}
     for name, delta in (("inside", w - UNIT), ("past", w + UNIT)):
-        sdc = tmp_path / f"{name}.sdc"
-        sdc.write_text((res / "6_final.sdc").read_text() + f"\nset_clock_uncertainty -{kind} {delta:.9f} [all_clocks]\n")
-        s = _summary(out)
-        s["timing"][corner] = run.sta(res, corner, run.CORNERS[corner], sdc=sdc, outdir=tmp_path / name)
-        got[name] = (s["timing"][corner][f"{kind}_ns"], run.signoff_problems(s, run.expect()))
+        s, problems = _timed_with(out, corner, f"set_clock_uncertainty -{kind} {delta:.9f} [all_clocks]", tmp_path / name)
+        got[name] = (s["timing"][corner][f"{kind}_ns"], problems)
     assert got["inside"] == (UNIT, []), got
     assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above {run.SLACK_MIN_NS} ns" in got["past"][1], got
+
+
+def _timed_with(out, corner, extra, outdir):
+    """(summary with the corner re-timed, its signoff problems): the routed block's SDC with the
+    line `extra` appended, OpenSTA at that corner."""
+    res = _res(out)
+    outdir.mkdir(parents=True, exist_ok=True)
+    sdc = outdir / "planted.sdc"
+    sdc.write_text((res / "6_final.sdc").read_text() + f"\n{extra}\n")
+    s = _summary(out)
+    s["timing"][corner] = run.sta(res, corner, run.CORNERS[corner], sdc=sdc, outdir=outdir)
+    return s, run.signoff_problems(s, run.expect())
 
 
 def test_latch_timing_check_fails_when_the_first_latch_borrows(block, tmp_path):
@@ -316,13 +325,9 @@ def test_latch_timing_check_fails_when_the_first_latch_borrows(block, tmp_path):
     while that latch is open; the parsed report shows borrowed time and a latch setup slack of 0,
     and signoff_problems rejects both."""
     p, out = block
-    res = _res(out)
-    sdc = tmp_path / "bad.sdc"
-    sdc.write_text((res / "6_final.sdc").read_text() + "\nset_input_delay 1.0 -clock clk [get_ports d]\n")
-    s = _summary(out)
-    t = s["timing"]["typ"] = run.sta(res, "typ", run.CORNERS["typ"], sdc=sdc, outdir=tmp_path)
+    s, problems = _timed_with(out, "typ", "set_input_delay 1.0 -clock clk [get_ports d]", tmp_path)
+    t = s["timing"]["typ"]
     assert t["latches_borrowing"] >= 1 and t["latch_setup_ns"] == 0, t
-    problems = run.signoff_problems(s, run.expect())
     assert "typ latch setup slack 0.0 ns, not above 0.0 ns" in problems
     assert f"typ {t['latches_borrowing']} latches borrow time, at most {run.BORROW_MAX}" in problems
 
@@ -331,13 +336,10 @@ def test_drv_check_counts_the_real_report(block, tmp_path):
     """Planted: a max capacitance no pin of the block meets; the violators of report_check_types
     are counted and the block does not sign off."""
     p, out = block
-    res = _res(out)
-    sdc = tmp_path / "cap.sdc"
-    sdc.write_text((res / "6_final.sdc").read_text() + "\nset_max_capacitance 0.0001 [current_design]\n")
-    s = _summary(out)
-    t = s["timing"]["slow"] = run.sta(res, "slow", run.CORNERS["slow"], sdc=sdc, outdir=tmp_path)
+    s, problems = _timed_with(out, "slow", "set_max_capacitance 0.0001 [current_design]", tmp_path)
+    t = s["timing"]["slow"]
     assert t["drv_violations"] >= 1, t
-    assert f"slow {t['drv_violations']} max slew/capacitance violations, at most {run.DRV_MAX}" in run.signoff_problems(s, run.expect())
+    assert f"slow {t['drv_violations']} max slew/capacitance violations, at most {run.DRV_MAX}" in problems
 
 
 @pytest.mark.parametrize("fault", ["vdd1-short", "vdd1-open"])
