@@ -2,17 +2,22 @@
 
   python block/run.py [--hybrid] [--fault vdd1-short|vdd1-open]
 
-Cells (ogris build, unless a clean build is on record) -> merged library LEF in build/block ->
-ORFS (platform block/platform, design block/design; all outputs under build/block/orfs) ->
-check_power_grid VDD/VSS/VDD1 and write_cdl -> kit DRC (--no_density, nothing disabled) and kit
-LVS (deep) on the merged GDS -> OpenSTA typ and slow with the flow's SPEF -> one summary line,
-also written to build/block/summary.json.  --fault plants a fault in a copy of the routed GDS
-and runs only LVS on it (the flow must have run): the summary then says whether LVS caught it.
+Cells (ogris build, unless a clean build is on record) -> the block's SDC written from the spec
+(block/spec.toml, block/spec.py) -> merged library LEF in build/block -> ORFS (platform
+block/platform, design block/design; all outputs under build/block/orfs) -> check_power_grid
+VDD/VSS/VDD1 and write_cdl -> kit DRC (--no_density, nothing disabled) and kit LVS (deep) on the
+merged GDS -> the corner SPEFs (the spec's RC sets: the flow's extraction at typ, OpenRCX
+re-extraction scaled by adjust_rc at slow and fast) -> OpenSTA at every corner of the spec, each
+with its Liberty and its RC -> one summary line, also written to build/block/summary.json.
+--fault plants a fault in a copy of the routed GDS and runs only LVS on it (the flow must have
+run): the summary then says whether LVS caught it.
 Exit 0 only when signoff_problems finds nothing: DRC 0 markers, LVS match, the power grid of
-VDD/VSS/VDD1 OK, the block's cells, latch chain and clock trees, and at typ and slow the WNS setup
-and hold and the latch chain's setup and hold slack above 0, no max slew/capacitance violation,
-no latch borrowing; each problem printed as a NOT SIGNED OFF line and kept in summary.json
-(with --fault: exit 0 only when LVS does NOT match).
+VDD/VSS/VDD1 OK, the block's cells, latch chain and clock trees; the SDC the flow ended with, the
+STA scripts and the corner SPEFs as the spec says; at each corner the checks the spec names for
+it (setup: WNS setup and the latch chain's setup slack; hold: WNS hold and the latch chain's hold
+slack; all strictly above 0) and at every corner no max slew/capacitance/fanout violation, no
+latch borrowing, each clock's skew within the spec's limit. Each problem is printed as a NOT
+SIGNED OFF line and kept in summary.json (with --fault: exit 0 only when LVS does NOT match).
 --hybrid: the hybrid block instead (block/hybrid: kit cells on CoreSite rows, only the latches
 OGRIS, on ogris12t rows of one ROWPATTERN site), into build/block_hybrid.
 """
@@ -35,20 +40,32 @@ from ogris.verify.drc import run_drc           # noqa: E402
 from ogris.verify.lvs import parse as parse_lvs   # noqa: E402
 from ogris.verify.tools import fresh_dir, kit_python, run_tool   # noqa: E402
 from ogris import tech                          # noqa: E402
+sys.path.insert(0, str(ROOT / "block"))
+import spec as blockspec                        # noqa: E402
 
 BLOCK = ROOT / "block"
 OUT = BUILD / "block"
 TOP = "ogris_demo"
 DESIGN = BLOCK / "design" / "config.mk"
 HYBRID = False          # main() switches these three and OUT for --hybrid
-KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
 LATCHES = ("ogris_cmos_lat_x1", "ogris_st_lat_x1", "ogris_nstvb_lat_x1", "ogris_dice_lat_x1")
-CORNERS = {"typ": "ogris_typ_1p20V_25C.lib", "slow": "ogris_slow_1p08V_125C.lib"}
+try:
+    SPEC = blockspec.load(os.environ.get("OGRIS_BLOCK_SPEC", blockspec.SPEC))
+except blockspec.SpecError as e:
+    if __name__ == "__main__":
+        print(f"block: {e}", file=sys.stderr)
+        sys.exit(2)
+    raise
+# the STA corners of the spec, each with its OGRIS Liberty (and the kit's, for the hybrid block)
+CORNERS = {c: f"ogris_{v['liberty']}.lib" for c, v in SPEC["corner"].items()}
+KIT_LIB = {c: f"sg13g2_stdcell_{v['liberty']}.lib" for c, v in SPEC["corner"].items()}
+RTL = {"ogris_demo": BLOCK / "design" / "ogris_demo.v", "ogris_hybrid": BLOCK / "hybrid" / "ogris_hybrid.v"}
 CLOCKS = ("clk", "phi2")
 PG_NETS = ("VDD", "VSS", "VDD1")
 # Sign-off limits (signoff_problems: main()'s exit code and tests/test_13 judge with them)
-SLACK_MIN_NS = 0.0      # WNS setup and hold, latch setup and hold, each corner: strictly above
-DRV_MAX = 0             # max slew/capacitance violators (report_check_types) per corner
+SLACK_MIN_NS = 0.0      # WNS setup and hold, latch setup and hold, at the corners the spec checks them: strictly above
+DRV_MAX = 0             # max slew/capacitance/fanout violators (report_check_types) per corner
+DRV_KINDS = ("slew", "capacitance", "fanout")
 BORROW_NS = 0.0         # a latch whose actual time borrow is above this borrows
 BORROW_MAX = 0          # latches borrowing per corner
 DRC_MAX = 0             # kit DRC markers
@@ -59,6 +76,11 @@ CHAIN_TOTAL_MIN = 32
 
 class BlockError(Exception):
     pass
+
+
+def block_spec():
+    """The spec of the block being built (block.<TOP> of block/spec.toml)."""
+    return SPEC["block"][TOP]
 
 
 def kit_cells():
@@ -131,17 +153,22 @@ def signoff_problems(s, want):
     bad = [m for m in s["cts"]["buffers"] if m not in want["cts_buffers"]]
     if not s["cts"]["buffers"] or bad:
         p.append(f"clock buffers {sorted(s['cts']['buffers'])}, wanted from {want['cts_buffers']}")
+    p += [f"spec: {q}" for q in s["spec_problems"]]
+    skew_max = block_spec()["clock_skew_max_ns"]
     for c in CORNERS:
         t = s["timing"].get(c)
         if t is None:
             p.append(f"{c}: not timed")
             continue
-        for k, what in (("setup_ns", "WNS setup"), ("hold_ns", "WNS hold"), ("latch_setup_ns", "latch setup"),
-                        ("latch_hold_ns", "latch hold")):
-            if not t[k] > SLACK_MIN_NS:
-                p.append(f"{c} {what} slack {t[k]} ns, not above {SLACK_MIN_NS} ns")
-        if t["drv_violations"] > DRV_MAX:
-            p.append(f"{c} {t['drv_violations']} max slew/capacitance violations, at most {DRV_MAX}")
+        checks = SPEC["corner"][c]["checks"]
+        for k, what, check in (("setup_ns", "WNS setup", "setup"), ("hold_ns", "WNS hold", "hold"),
+                               ("latch_setup_ns", "latch setup", "setup"), ("latch_hold_ns", "latch hold", "hold")):
+            if check in checks and not t[k] > SLACK_MIN_NS:
+                p.append(f"{c} {what} slack {t[k]} ns, not above {SLACK_MIN_NS} ns"
+                         + (f" ({t[k[:-3] + '_path']})" if k[:-3] + "_path" in t else ""))
+        for kind in DRV_KINDS:
+            if t["drv"][kind] > DRV_MAX:
+                p.append(f"{c} {t['drv'][kind]} max {kind} violations, at most {DRV_MAX}")
         if t["latches_borrowing"] > BORROW_MAX:
             p.append(f"{c} {t['latches_borrowing']} latches borrow time, at most {BORROW_MAX}")
         if t["latches"] != nlat:
@@ -152,6 +179,8 @@ def signoff_problems(s, want):
             if not 0 < v["insertion_min_ns"] <= v["insertion_max_ns"] or v["skew_ns"] < 0:
                 p.append(f"{c} clock {k}: insertion {v['insertion_min_ns']}-{v['insertion_max_ns']} ns,"
                          f" skew {v['skew_ns']} ns (0 < min <= max, skew >= 0)")
+            elif v["skew_ns"] > skew_max:
+                p.append(f"{c} clock {k}: skew {v['skew_ns']} ns, above the spec's {skew_max} ns")
     return p
 
 
@@ -194,6 +223,7 @@ def flow_env(names, lef):
     env = dict(os.environ, PDK_ROOT=str(tech.pdk_root()), TMPDIR=os.environ.get("TMPDIR", "/tmp"))
     args = [f"DESIGN_CONFIG={DESIGN}", f"WORK_HOME={OUT / 'orfs'}",
             f"OGRIS_BLOCK={BLOCK}", f"OGRIS_MERGED_LEF={lef}", f"OGRIS_LIBERTY={ROOT / 'lib' / 'liberty'}",
+            f"OGRIS_SDC={sdc_path()}",
             "OGRIS_GDS_FILES=" + " ".join(str(gds_path(n)) for n in names)]
     return flow, env, args
 
@@ -283,30 +313,90 @@ def run_lvs_deep(gds, cdl, run_dir):
     return r, time.time() - t
 
 
-def sta_load(res, corner, libfile, sdc=None):
-    """OpenSTA commands that load the routed block at one corner: Liberty, netlist, SDC, SPEF."""
-    kit = f"read_liberty {kit_cells() / 'lib' / KIT_LIB[corner]}" if HYBRID else ""
+def sdc_path():
+    return OUT / "constraints" / f"{TOP}.sdc"
+
+
+def write_block_sdc():
+    """The block's SDC, written from the spec (the flow and the sign-off STA read this file)."""
+    path = sdc_path()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(blockspec.write_sdc(SPEC, TOP))
+    return path
+
+
+def liberties(corner):
+    """The Liberty files timed at a corner: the kit's first in the hybrid block, then OGRIS's."""
+    kit = [kit_cells() / "lib" / KIT_LIB[corner]] if HYBRID else []
+    return kit + [ROOT / "lib" / "liberty" / CORNERS[corner]]
+
+
+def spef_path(res, corner):
+    """The SPEF of the corner's RC set: the flow's own extraction, or the re-extracted, scaled one."""
+    name, rc = blockspec.rc_of(SPEC, corner)
+    return res / "6_final.spef" if rc["source"] == "flow" else OUT / "rc" / f"{name}.spef"
+
+
+def corner_spefs(res):
+    """{corner: SPEF}: for each RC set the spec scales, the routed block re-extracted with the
+    platform's OpenRCX rules and every R and C scaled (adjust_rc) by its factors."""
+    rules = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "rcx_patterns.rules"
+    if not rules.exists():
+        raise BlockError(f"no OpenRCX rules {rules}")
+    out = {}
+    for c in CORNERS:
+        name, rc = blockspec.rc_of(SPEC, c)
+        path = out[c] = spef_path(res, c)
+        if rc["source"] == "flow" or any(v == path for k, v in out.items() if k != c):
+            continue
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.unlink(missing_ok=True)
+        tcl = path.with_suffix(".tcl")
+        tcl.write_text(f"""read_db {res / '6_final.odb'}
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file {rules}
+adjust_rc -res_factor {rc['r_factor']} -cc_factor {rc['c_factor']} -gndc_factor {rc['c_factor']}
+write_spef {path}
+exit
+""")
+        run_tool(["openroad", "-no_splash", "-exit", str(tcl)], path.with_suffix(".log"), f"OpenRCX {name}")
+        if not path.exists():
+            raise BlockError(f"OpenRCX wrote no {path}")
+    return out
+
+
+def sta_load(res, corner, sdc=None):
+    """OpenSTA commands that load the routed block at one corner: its Liberty, the netlist, the
+    spec's SDC, the SPEF of the corner's RC set."""
+    libs = "".join(f"read_liberty {p}\n" for p in liberties(corner))
     return f"""
-{kit}
-read_liberty {ROOT / 'lib' / 'liberty' / libfile}
-read_verilog {res / '6_final.v'}
+{libs}read_verilog {res / '6_final.v'}
 link_design {TOP}
-read_sdc {sdc or res / '6_final.sdc'}
-read_spef {res / '6_final.spef'}
+read_sdc {sdc or sdc_path()}
+read_spef {spef_path(res, corner)}
 set_propagated_clock [all_clocks]
 """
 
 
-def sta(res, corner, libfile, sdc=None, outdir=None):
-    """OpenSTA at one corner with the flow's SPEF: worst setup/hold slack of the block and of the
-    latch chain (the latches' D pins), the latch endpoints that borrow time, and per clock the
-    insertion delay (min/max network latency to its latches) and skew (report_clock_latency)."""
+def sta(res, corner, sdc=None, outdir=None):
+    """OpenSTA at one corner: worst setup/hold slack of the block (and its path) and of the latch
+    chain (the latches' D pins), each output's setup slack, the latch endpoints that borrow time,
+    max slew/capacitance/fanout violators, and per clock the insertion delay (min/max network
+    latency to its latches) and skew (report_clock_latency)."""
     d = Path(outdir or OUT / "sta")
     d.mkdir(parents=True, exist_ok=True)
     tcl = d / f"{corner}.tcl"
-    tcl.write_text(sta_load(res, corner, libfile, sdc) + f"""
+    tcl.write_text(sta_load(res, corner, sdc) + f"""
 puts "SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
+foreach {{k dl}} {{SETUP max HOLD min}} {{
+  set p [lindex [find_timing_paths -path_delay $dl -group_path_count 1 -sort_by_slack] 0]
+  puts "PATH_$k [get_full_name [get_property $p startpoint]] [get_full_name [get_property $p endpoint]]"
+}}
+foreach o [all_outputs] {{
+  set p [lindex [find_timing_paths -to $o -path_delay max] 0]
+  if {{$p ne ""}} {{ puts "OUTPUT [get_full_name $o] [get_property $p slack]" }}
+}}
 set ld [all_registers -level_sensitive -data_pins]
 puts "LATCHES [llength $ld]"
 foreach {{k dl}} {{SETUP max HOLD min}} {{
@@ -319,10 +409,12 @@ report_checks -to $ld -path_delay max -group_path_count 1000 -endpoint_path_coun
 puts "END_LATCH_PATHS"
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
-report_clock_latency -clock [get_clocks {{clk phi2}}] -digits 4
-puts "BEGIN_DRV"
-report_check_types -max_slew -max_capacitance -violators
-puts "END_DRV"
+report_clock_latency -clock [get_clocks {{{' '.join(CLOCKS)}}}] -digits 4
+foreach k {{slew capacitance fanout}} {{
+  puts "BEGIN_DRV_$k"
+  report_check_types -max_$k -violators
+  puts "END_DRV_$k"
+}}
 """)
     log = d / f"{corner}.log"
     run_tool(["sta", "-no_splash", "-exit", str(tcl)], log, f"OpenSTA {corner}")
@@ -342,16 +434,20 @@ def _section(out, name, log):
 def parse_sta(out, log):
     setup = float(re.search(r"^SETUP (\S+)", out, re.M).group(1))
     hold = float(re.search(r"^HOLD (\S+)", out, re.M).group(1))
+    paths = {k: re.search(rf"^PATH_{k} (\S+) (\S+)$", out, re.M) for k in ("SETUP", "HOLD")}
+    if not all(paths.values()):
+        raise BlockError(f"OpenSTA: no worst setup or hold path ({log})")
     nlat = int(re.search(r"^LATCHES (\d+)", out, re.M).group(1))
     lat = {k: re.search(rf"^LATCH_{k} (\d+) (\S+) (\S+)", out, re.M) for k in ("SETUP", "HOLD")}
     for k, m in lat.items():
         if not m or int(m.group(1)) != nlat:
             raise BlockError(f"OpenSTA: {m.group(1) if m else 'no'} {k.lower()} paths to the {nlat} latches ({log})")
-    paths = _section(out, "LATCH_PATHS", log)
-    if paths.count("Startpoint:") != nlat:
-        raise BlockError(f"OpenSTA: {paths.count('Startpoint:')} setup paths reported for {nlat} latches ({log})")
-    borrow = [float(v) for v in re.findall(r"^actual time borrow\s+(-?\d+\.\d+)", paths, re.M)]
-    drv = _section(out, "DRV", log)     # report_check_types only: a violated timing path is no DRV
+    lpaths = _section(out, "LATCH_PATHS", log)
+    if lpaths.count("Startpoint:") != nlat:
+        raise BlockError(f"OpenSTA: {lpaths.count('Startpoint:')} setup paths reported for {nlat} latches ({log})")
+    borrow = [float(v) for v in re.findall(r"^actual time borrow\s+(-?\d+\.\d+)", lpaths, re.M)]
+    # report_check_types only: a violated timing path is no DRV
+    drv = {k: _section(out, f"DRV_{k}", log).count("(VIOLATED)") for k in DRV_KINDS}
     clocks = {}
     for name, body in re.findall(r"^Clock (\S+)\nrise -> rise\n(.*?)\n\n", out, re.M | re.S):
         m = re.search(r"^\s*(\d+\.\d+)\s+(\d+\.\d+) latency\n\s*(\d+\.\d+) skew", body, re.M)
@@ -359,11 +455,33 @@ def parse_sta(out, log):
             raise BlockError(f"OpenSTA: no latency/skew of clock {name} ({log})")
         clocks[name] = {"insertion_min_ns": float(m.group(1)), "insertion_max_ns": float(m.group(2)),
                         "skew_ns": float(m.group(3))}
-    return {"setup_ns": setup, "hold_ns": hold, "latches": nlat,
+    return {"setup_ns": setup, "hold_ns": hold,
+            "setup_path": " -> ".join(paths["SETUP"].groups()), "hold_path": " -> ".join(paths["HOLD"].groups()),
+            "outputs": {m[0]: float(m[1]) for m in re.findall(r"^OUTPUT (\S+) (\S+)$", out, re.M)},
+            "latches": nlat,
             "latch_setup_ns": float(lat["SETUP"].group(2)), "latch_setup_at": lat["SETUP"].group(3),
             "latch_hold_ns": float(lat["HOLD"].group(2)), "latch_hold_at": lat["HOLD"].group(3),
             "latches_borrowing": sum(1 for b in borrow if b > BORROW_NS), "clocks": clocks,
-            "drv_violations": drv.count("(VIOLATED)"), "log": str(log)}
+            "drv": drv, "log": str(log)}
+
+
+def spec_problems(res, spefs):
+    """What the flow and the sign-off STA used, against the spec: the SDC written from it and the
+    one the flow ended with (6_final.sdc, OpenSTA's write_sdc), each STA script's Liberty, SPEF
+    and SDC, each corner SPEF's total R and C over the typ extraction against its RC set's factors."""
+    ports = blockspec.verilog_ports(RTL[TOP].read_text(), TOP)
+    p = []
+    for sdc in (sdc_path(), res / "6_final.sdc"):
+        p += [f"{sdc.name}: {q}" for q in blockspec.sdc_problems(sdc.read_text(), SPEC, TOP, ports)]
+    typ = next(v for c, v in spefs.items() if blockspec.rc_of(SPEC, c)[1]["source"] == "flow").read_text()
+    for c in CORNERS:
+        p += blockspec.script_problems((OUT / "sta" / f"{c}.tcl").read_text(), SPEC, c, liberties(c), spefs[c],
+                                       sdc_path())
+        try:
+            p += blockspec.rc_problems(SPEC, c, blockspec.rc_ratio(typ, spefs[c].read_text()))
+        except blockspec.SpecError as e:
+            p.append(f"{c}: {e}")
+    return p
 
 
 def cts_report(res):
@@ -443,23 +561,114 @@ exit
 
 
 def clock_text(cts, timing):
-    """CTS's trees (sinks, buffers, levels) and per clock insertion delay and skew, typ and slow."""
+    """CTS's trees (sinks, buffers, levels) and per clock insertion delay and skew at each corner."""
     bufs = " + ".join(f"{n} {m}" for m, n in sorted(cts["buffers"].items()))
     loads = " + ".join(f"{n} {m}" for m, n in sorted(cts["dummy_loads"].items())) or "none"
     out = [f"CTS {bufs} (dummy loads {loads}) for " + ", ".join(
         f"{c} {v['sinks']} sinks {v['depth'][0]}-{v['depth'][1]} levels" for c, v in cts["nets"].items())]
-    for c in ("typ", "slow"):
-        out.append(f"insertion/skew {c} " + " ".join(
-            f"{k} {v['insertion_min_ns']:.3f}-{v['insertion_max_ns']:.3f}/{v['skew_ns']:.3f}"
-            for k, v in timing[c]["clocks"].items()) + " ns")
+    out.append("insertion/skew " + ", ".join(f"{c} " + " ".join(
+        f"{k} {v['insertion_min_ns']:.3f}-{v['insertion_max_ns']:.3f}/{v['skew_ns']:.3f}"
+        for k, v in timing[c]["clocks"].items()) for c in CORNERS) + f" ns (skew limit {block_spec()['clock_skew_max_ns']:g})")
     return ", ".join(out)
+
+
+def timing_text(timing):
+    """Per corner WNS setup/hold, the latch chain's setup/hold, borrowing and max slew/cap/fanout
+    violators; a figure in parentheses is not signed off at that corner (the spec's checks)."""
+    def two(c, a, b):
+        checks = SPEC["corner"][c]["checks"]
+        t = timing[c]
+        return "/".join(f"{t[k]:.3f}" if chk in checks else f"({t[k]:.3f})" for k, chk in ((a, "setup"), (b, "hold")))
+    return (f"WNS setup/hold {', '.join(f'{c} ' + two(c, 'setup_ns', 'hold_ns') for c in CORNERS)} ns, "
+            f"max slew/cap/fanout violations {' '.join(f'{c} ' + '/'.join(str(timing[c]['drv'][k]) for k in DRV_KINDS) for c in CORNERS)}, "
+            f"{timing[next(iter(CORNERS))]['latches']} latches setup/hold "
+            f"{', '.join(f'{c} ' + two(c, 'latch_setup_ns', 'latch_hold_ns') for c in CORNERS)} ns, "
+            f"borrowing {'/'.join(str(timing[c]['latches_borrowing']) for c in CORNERS)}")
+
+
+BLOCKS = {"ogris_demo": ("demonstrator", BUILD / "block"), "ogris_hybrid": ("hybrid", BUILD / "block_hybrid")}
+
+
+def _fmt(t, k, checked):
+    return f"{t[k]:.4f}" if checked else f"({t[k]:.4f})"
+
+
+def timing_report(summaries):
+    """reports/block-timing.md from each block's summary.json: the spec's values, per block and
+    corner the sign-off figures (a figure in parentheses is not signed off at that corner), the
+    setup slack at each output, the sign-off verdict."""
+    out = ["# The blocks' timing against their spec (issue 21)", "",
+           "Written by `block/run.py --report reports/block-timing.md` from `build/block/summary.json` and",
+           "`build/block_hybrid/summary.json` (`make block`, `make block HYBRID=1`); the spec is `block/spec.toml`.",
+           "A figure in parentheses is timed but not signed off at that corner (the spec's `checks`).", "",
+           "## Corners", "", "| corner | Liberty | RC set | R x typ | C x typ | signed off |", "|---|---|---|---|---|---|"]
+    for c, v in SPEC["corner"].items():
+        name, rc = blockspec.rc_of(SPEC, c)
+        out.append(f"| {c} | {v['liberty']} | {name} ({rc['source']}) | {rc['r_factor']:g} | {rc['c_factor']:g} |"
+                   f" {', '.join(v['checks'])} |")
+    out += ["", "## Spec per block", "", "| block | clocks (period, waveform) [ns] | uncertainty setup / hold [ns] |"
+            " derate cell / net (early-late) | IO delay [ns] | input transition [ns] | load [pF] |"
+            " max transition [ns] / capacitance [pF] / fanout | skew limit [ns] |", "|---|---|---|---|---|---|---|---|---|"]
+    for top in summaries:
+        b = SPEC["block"][top]
+        clocks = "; ".join(f"{c['name']} {c['period_ns']:g} ({c['waveform_ns'][0]:g}-{c['waveform_ns'][1]:g})" for c in b["clock"])
+        io = "; ".join(f"{k} {' '.join(x['ports'])} {x['delay_ns']:g} on {x['clock']}" for k in ("input", "output")
+                       for x in b.get(k, []))
+        out.append(f"| {top} | {clocks} | {b['setup_uncertainty_ns']:g} / {b['hold_uncertainty_ns']:g} |"
+                   f" {b['cell_derate_early']:g}-{b['cell_derate_late']:g} / {b['net_derate_early']:g}-{b['net_derate_late']:g} |"
+                   f" {io} | {b['input_transition_ns']:g} | {b['output_load_pf']:g} | {b['max_transition_ns']:g} /"
+                   f" {b['max_capacitance_pf']:g} / {b['max_fanout']:g} | {b['clock_skew_max_ns']:g} |")
+    out += ["", "## Sign-off timing", "",
+            "| block corner | setup WNS [ns] | worst setup path | hold WNS [ns] | worst hold path | latch setup [ns] |"
+            " latch hold [ns] | latches borrowing | max slew / cap / fanout violations | " +
+            " | ".join(f"{c} insertion / skew [ns]" for c in CLOCKS) + " |", "|---" * (9 + len(CLOCKS)) + "|"]
+    for top, s in summaries.items():
+        for c in CORNERS:
+            t, checks = s["timing"][c], SPEC["corner"][c]["checks"]
+            out.append(f"| {top} {c} | {_fmt(t, 'setup_ns', 'setup' in checks)} | {t['setup_path']} |"
+                       f" {_fmt(t, 'hold_ns', 'hold' in checks)} | {t['hold_path']} |"
+                       f" {_fmt(t, 'latch_setup_ns', 'setup' in checks)} | {_fmt(t, 'latch_hold_ns', 'hold' in checks)} |"
+                       f" {t['latches_borrowing']} | {' / '.join(str(t['drv'][k]) for k in DRV_KINDS)} | " +
+                       " | ".join(f"{v['insertion_min_ns']:.4f}-{v['insertion_max_ns']:.4f} / {v['skew_ns']:.4f}"
+                                  for v in (t["clocks"][k] for k in CLOCKS)) + " |")
+    out += ["", "## Setup slack at each output [ns]", "", "| block output | " + " | ".join(CORNERS) + " |",
+            "|---" * (1 + len(CORNERS)) + "|"]
+    for top, s in summaries.items():
+        for o in sorted(s["timing"][next(iter(CORNERS))]["outputs"]):
+            out.append(f"| {top} {o} | " + " | ".join(
+                _fmt(s["timing"][c]["outputs"], o, "setup" in SPEC["corner"][c]["checks"]) for c in CORNERS) + " |")
+    out += ["", "## Verdict", ""]
+    for top, s in summaries.items():
+        out += [f"`{top}` ({BLOCKS[top][0]}): " + ("signed off" if not s["problems"] else
+                f"NOT SIGNED OFF ({len(s['problems'])}): " + "; ".join(s["problems"])), "", "```", s["line"], "```", ""]
+    return "\n".join(out)
+
+
+def write_report(path):
+    summaries = {}
+    for top, (what, d) in BLOCKS.items():
+        f = d / "summary.json"
+        if not f.exists():
+            raise BlockError(f"--report needs both blocks' summaries: no {f} (run `make block` and `make block HYBRID=1`)")
+        summaries[top] = json.loads(f.read_text())
+        if "spec_problems" not in summaries[top]:
+            raise BlockError(f"{f} predates the block spec: run the block again")
+    text = timing_report(summaries)
+    tmp = Path(path).with_suffix(".tmp")
+    tmp.write_text(text)
+    tmp.replace(path)
+    print(f"wrote {path}")
+    return 0
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="block/run.py", description=__doc__.splitlines()[0])
     ap.add_argument("--hybrid", action="store_true", help="the hybrid block (kit cells, OGRIS latches)")
     ap.add_argument("--fault", choices=("vdd1-short", "vdd1-open"), help="plant a fault in the routed GDS, LVS only")
+    ap.add_argument("--report", metavar="FILE", help="write the timing report of both blocks from their summaries")
     args = ap.parse_args(argv)
+    if args.report:
+        return write_report(args.report)
     if args.hybrid:
         if args.fault:
             raise BlockError("--fault plants faults in the OGRIS block only, not with --hybrid")
@@ -481,6 +690,7 @@ def main(argv=None):
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "summary.json").unlink(missing_ok=True)     # no stale verdict if this run stops early
     how = ensure_cells(names)
+    write_block_sdc()
     lef = merged_lef(names)
     flow, env, fargs = flow_env(names, lef)
     t_flow = time.time()
@@ -491,7 +701,9 @@ def main(argv=None):
     drc = run_drc(res / "6_final.gds", TOP, OUT / "drc")
     t_drc = time.time() - t
     lvs, t_lvs = run_lvs_deep(res / "6_final.gds", info["lvs_netlist"], OUT / "lvs")
-    timing = {c: sta(res, c, lib) for c, lib in CORNERS.items()}
+    spefs = corner_spefs(res)
+    timing = {c: sta(res, c) for c in CORNERS}
+    spec_p = spec_problems(res, spefs)
     cts = cts_report(res)
     wall = time.time() - t0
     ncells = sum(v for m, v in info["cells"].items() if not is_fill(m))
@@ -499,20 +711,15 @@ def main(argv=None):
     line = (f"block {TOP}: {ncells} cells ({len([m for m in info['cells'] if not is_fill(m)])} masters"
             f" + {sum(v for m, v in info['cells'].items() if is_fill(m))} fill), "
             f"area {info['area_um2']} um2, util {100 * info['util']:.2f} %, "
-            f"WNS setup/hold typ {timing['typ']['setup_ns']:.3f}/{timing['typ']['hold_ns']:.3f} ns, "
-            f"slow {timing['slow']['setup_ns']:.3f}/{timing['slow']['hold_ns']:.3f} ns, "
-            f"max slew/cap violations typ {timing['typ']['drv_violations']} slow {timing['slow']['drv_violations']}, "
-            f"{timing['typ']['latches']} latches setup/hold typ {timing['typ']['latch_setup_ns']:.3f}/"
-            f"{timing['typ']['latch_hold_ns']:.3f} ns, slow {timing['slow']['latch_setup_ns']:.3f}/"
-            f"{timing['slow']['latch_hold_ns']:.3f} ns, borrowing {timing['typ']['latches_borrowing']}/"
-            f"{timing['slow']['latches_borrowing']}, {clock_text(cts, timing)}, "
+            f"{timing_text(timing)}, {clock_text(cts, timing)}, "
+            f"SDC/STA/RC {'as the spec' if not spec_p else f'{len(spec_p)} differences from the spec'}, "
             f"power grid {' '.join(f'{k} {v}' for k, v in info['power_grid'].items())}, "
             f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, "
             f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f})")
     summary = {"line": line, "cells": info["cells"], "area_um2": info["area_um2"], "util": info["util"],
                "timing": timing, "cts": cts, "power_grid": info["power_grid"], "drc": drc.counts, "lvs_match": lvs.match,
-               "lvs_problems": lvs.problems[:20], "wall_s": round(wall, 1), "flow_s": round(t_flow, 1),
-               "drc_s": round(t_drc, 1), "lvs_s": round(t_lvs, 1), "cells_from": how}
+               "lvs_problems": lvs.problems[:20], "spec_problems": spec_p, "wall_s": round(wall, 1),
+               "flow_s": round(t_flow, 1), "drc_s": round(t_drc, 1), "lvs_s": round(t_lvs, 1), "cells_from": how}
     problems = signoff_problems(summary, expect())
     summary["problems"] = problems
     (OUT / "summary.json").write_text(json.dumps(summary, indent=1))

@@ -28,6 +28,9 @@ GRID_UM = float(re.search(r"^MANUFACTURINGGRID (\S+) ;", TECH_LEF, re.M).group(1
 VDD1_SPACE_UM = float(re.search(r"^set ::ogris_vdd1_space_um (\S+)$",
                                 (ROOT / "block" / "platform" / "vdd1_check.tcl").read_text(), re.M).group(1))
 UNIT = 1e-4             # the last digit OpenSTA prints of a slack, a borrow, a latency (-digits 4)
+SKEW_MAX = run.block_spec()["clock_skew_max_ns"]
+CHECKED = [(c, k) for c, v in run.SPEC["corner"].items() for k in v["checks"]]      # (corner, setup|hold)
+UNCHECKED = [(c, k) for c in run.SPEC["corner"] for k in ("setup", "hold") if (c, k) not in CHECKED]
 LATCH_UNIT = 1e-6       # the last digit of get_property slack (LATCH_SETUP/LATCH_HOLD lines)
 
 
@@ -51,17 +54,85 @@ def _summary(out):
     return json.loads((out / "summary.json").read_text())
 
 
-def test_block_signs_off(block):
-    """Exit 0, and signoff_problems finds nothing in the summary: DRC, LVS, power grid, every OGRIS
-    logic and tie cell and no other, >= 32 latches of the three document topologies and the DICE
-    latch, their GATEs CTS sinks of trees of OGRIS clock buffers, and at typ and slow positive
-    WNS and latch setup/hold, no max slew/capacitance violation, no borrowing."""
+# a timing miss at a corner the spec signs off: (corner, setup|hold)
+MISS = re.compile(r"^(\w+) (?:WNS|latch) (setup|hold) slack (-?[\d.]+) ns, not above ")
+REPORT = ROOT / "reports" / "block-timing.md"
+
+
+def _report_rows():
+    """{"<block> <corner>": {column: cell}} of the committed report's sign-off table."""
+    from ogris import goals
+    (hs, header, rows), = [t for t in goals.tables(REPORT.read_text()) if "Sign-off timing" in t[0]]
+    return {r[0]: dict(zip(header, r)) for r in rows}
+
+
+def _num(cell):
+    return float(cell.strip("()"))
+
+
+def test_block_signs_off_but_for_the_listed_misses(block):
+    """The block is judged by signoff_problems, and the run exits 0 only when it finds nothing. The
+    one kind of problem allowed to stand is a timing miss at a corner the spec signs off, and only
+    as a figure not yet met: its goal (block_demo_setup or _hold) is NOT MET in the goals list, and
+    the committed report holds this run's figures. Any other problem (DRC, LVS, power grid, cells,
+    clock trees, max slew/capacitance/fanout, skew, borrowing, the SDC/STA/RC against the spec)
+    fails here."""
+    from ogris import goals
     p, out = block
-    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
     s = _summary(out)
-    assert s["line"] in p.stdout and "NOT SIGNED OFF" not in p.stdout
-    assert run.signoff_problems(s, run.expect()) == [] and s["problems"] == []
-    assert "latches setup/hold typ" in s["line"] and "insertion/skew slow" in s["line"]
+    assert s["line"] in p.stdout
+    assert s["problems"] == run.signoff_problems(s, run.expect())
+    assert p.returncode == (1 if s["problems"] else 0), p.stdout[-2000:] + p.stderr[-2000:]
+    assert all(f"NOT SIGNED OFF: {q}" in p.stdout for q in s["problems"])
+    assert [q for q in s["problems"] if not MISS.match(q)] == []
+    verdicts = {v.goal.name: v for v in goals.evaluate(goals.load())}
+    for q in s["problems"]:
+        corner, kind, value = MISS.match(q).groups()
+        v = verdicts[f"block_demo_{kind}"]
+        assert not v.met and v.value <= float(value), (q, v.line())
+    rows = _report_rows()
+    for c in run.CORNERS:
+        for k in ("setup_ns", "hold_ns", "latch_setup_ns", "latch_hold_ns"):
+            col = {"setup_ns": "setup WNS [ns]", "hold_ns": "hold WNS [ns]", "latch_setup_ns": "latch setup [ns]",
+                   "latch_hold_ns": "latch hold [ns]"}[k]
+            assert _num(rows[f"ogris_demo {c}"][col]) == round(s["timing"][c][k], 4), (c, col)
+    assert "latches setup/hold typ" in s["line"] and "insertion/skew typ" in s["line"] and "fast" in s["line"]
+
+
+def test_block_sdc_sta_scripts_and_rc_are_the_spec(block, tmp_path):
+    """What the flow and STA used is the spec: the SDC the flow ended with (write_sdc's 6_final.sdc),
+    each corner's STA script and SPEF. Planted: one period and one derate changed in 6_final.sdc,
+    the slow corner's script reading the typ SPEF, the spec pairing slow with the fast RC set:
+    each fails."""
+    import spec as blockspec
+    p, out = block
+    s = _summary(out)
+    assert s["spec_problems"] == [] and "SDC/STA/RC as the spec" in s["line"]
+    res = _res(out)
+    ports = blockspec.verilog_ports(run.RTL["ogris_demo"].read_text(), "ogris_demo")
+    final = (res / "6_final.sdc").read_text()
+    assert blockspec.sdc_problems(final, run.SPEC, "ogris_demo", ports) == []
+    bad = final.replace("-name clk -period 10.0000", "-name clk -period 10.0001")
+    assert bad != final
+    assert blockspec.sdc_problems(bad, run.SPEC, "ogris_demo", ports) == [
+        "clock clk: port clk period 10.0001 waveform 0 4 ns; spec port clk period 10 waveform 0 4 ns"]
+    bad = final.replace("set_timing_derate -early 0.9500", "set_timing_derate -early 0.9499")
+    assert bad != final
+    assert blockspec.sdc_problems(bad, run.SPEC, "ogris_demo", ports) == [
+        "early cell derate 0.9499, spec 0.95", "early net derate 0.9499, spec 0.95"]
+    spefs = {c: run.spef_path(res, c) for c in run.CORNERS}
+    typ = spefs["typ"].read_text()
+    for c in run.CORNERS:
+        tcl = (out / "sta" / f"{c}.tcl").read_text()
+        assert blockspec.script_problems(tcl, run.SPEC, c, run.liberties(c), spefs[c], run.sdc_path()) == []
+        assert blockspec.rc_problems(run.SPEC, c, blockspec.rc_ratio(typ, spefs[c].read_text())) == []
+    tcl = (out / "sta" / "slow.tcl").read_text().replace(str(spefs["slow"]), str(spefs["typ"]))
+    assert len(blockspec.script_problems(tcl, run.SPEC, "slow", run.liberties("slow"), spefs["slow"], run.sdc_path())) == 1
+    assert len(blockspec.rc_problems(run.SPEC, "slow", blockspec.rc_ratio(typ, typ))) == 2
+    swapped = copy.deepcopy(run.SPEC)
+    swapped["corner"]["slow"]["rc"] = run.SPEC["corner"]["fast"]["rc"]
+    p = blockspec.rc_problems(swapped, "slow", blockspec.rc_ratio(typ, spefs["slow"].read_text()))
+    assert len(p) == 2 and all("slow: SPEF" in q for q in p), p
 
 
 # --- signoff_problems on synthetic summaries: every value at or one unit inside its limit
@@ -75,14 +146,17 @@ def _good():
     lat["ogris_cmos_lat_x1"] += max(0, run.CHAIN_TOTAL_MIN - sum(lat.values()))
     n = sum(lat.values())
     cells = {m: 1 for m in WANT["cells"]} | lat | {"ogris_fill_1": 1}
-    clock = {"insertion_min_ns": UNIT, "insertion_max_ns": UNIT, "skew_ns": 0.0}
+    clock = {"insertion_min_ns": UNIT, "insertion_max_ns": UNIT + SKEW_MAX}
+    clock["skew_ns"] = SKEW_MAX
     t = {"setup_ns": run.SLACK_MIN_NS + UNIT, "hold_ns": run.SLACK_MIN_NS + UNIT, "latches": n,
+         "setup_path": "a[2] -> y[2]", "hold_path": "d -> lat[0].u/D",
          "latch_setup_ns": run.SLACK_MIN_NS + LATCH_UNIT, "latch_hold_ns": run.SLACK_MIN_NS + LATCH_UNIT,
-         "latches_borrowing": run.BORROW_MAX, "drv_violations": run.DRV_MAX,
+         "latches_borrowing": run.BORROW_MAX, "drv": {k: run.DRV_MAX for k in run.DRV_KINDS},
          "clocks": {c: dict(clock) for c in run.CLOCKS}}
     nets = {c: {"sinks": 0} for c in run.CLOCKS}
     nets[run.CLOCKS[0]]["sinks"] = n
-    return {"drc": {}, "lvs_match": True, "lvs_problems": [], "power_grid": {n: "OK" for n in run.PG_NETS},
+    return {"drc": {}, "lvs_match": True, "lvs_problems": [], "spec_problems": [],
+            "power_grid": {n: "OK" for n in run.PG_NETS},
             "cells": cells, "cts": {"nets": nets, "buffers": {WANT["cts_buffers"][0]: 1}},
             "timing": {c: copy.deepcopy(t) for c in run.CORNERS}}
 
@@ -117,17 +191,21 @@ def _past():
               ("cts-sinks", lambda s: s["cts"]["nets"][run.CLOCKS[1]].update(sinks=1), "sinks"),
               ("cts-buffer", lambda s: s["cts"]["buffers"].update({"ogris_st_clkbuf_x8": 1}), "clock buffers"),
               ("cts-no-buffer", lambda s: s["cts"]["buffers"].clear(), "clock buffers")]
+    cases.append(("spec", lambda s: s["spec_problems"].append("6_final.sdc: max fanout 17.0, spec 16"), "spec: 6_final.sdc"))
     for c in run.CORNERS:
         def at(s, c=c, **kv):
             s["timing"][c].update(kv)
         for k, what, unit in (("setup_ns", "WNS setup", UNIT), ("hold_ns", "WNS hold", UNIT),
                               ("latch_setup_ns", "latch setup", LATCH_UNIT),
                               ("latch_hold_ns", "latch hold", LATCH_UNIT)):
+            if (c, k.replace("latch_", "")[:-3]) not in CHECKED:
+                continue
             for v in (run.SLACK_MIN_NS, run.SLACK_MIN_NS - unit):
                 cases.append((f"{c}-{k}-{v:+.6f}", lambda s, at=at, k=k, v=v: at(s, **{k: v}), f"{c} {what} slack"))
-        cases += [(f"{c}-drv", lambda s, at=at: at(s, drv_violations=run.DRV_MAX + 1),
-                   f"{c} {run.DRV_MAX + 1} max slew"),
-                  (f"{c}-borrow", lambda s, at=at: at(s, latches_borrowing=run.BORROW_MAX + 1),
+        for kind in run.DRV_KINDS:
+            cases.append((f"{c}-drv-{kind}", lambda s, c=c, kind=kind: s["timing"][c]["drv"].update({kind: run.DRV_MAX + 1}),
+                          f"{c} {run.DRV_MAX + 1} max {kind} violations"))
+        cases += [(f"{c}-borrow", lambda s, at=at: at(s, latches_borrowing=run.BORROW_MAX + 1),
                    f"{c} {run.BORROW_MAX + 1} latches borrow"),
                   (f"{c}-timed+1", lambda s, c=c: s["timing"][c].update(latches=s["timing"][c]["latches"] + 1),
                    "latches timed"),
@@ -137,8 +215,9 @@ def _past():
                   (f"{c}-clock-missing", lambda s, c=c: s["timing"][c]["clocks"].pop(run.CLOCKS[1]),
                    "latency of clocks")]
         for k, kv in (("insertion-0", {"insertion_min_ns": 0.0}),
-                      ("insertion-min>max", {"insertion_min_ns": 2 * UNIT}),
-                      ("skew<0", {"skew_ns": -UNIT})):
+                      ("insertion-min>max", {"insertion_min_ns": 2 * UNIT + SKEW_MAX}),
+                      ("skew<0", {"skew_ns": -UNIT}),
+                      ("skew>limit", {"skew_ns": round(SKEW_MAX + UNIT, 4)})):
             cases.append((f"{c}-{k}", lambda s, c=c, kv=kv: s["timing"][c]["clocks"][run.CLOCKS[0]].update(kv),
                           f"{c} clock {run.CLOCKS[0]}"))
     return cases
@@ -171,6 +250,18 @@ def test_signoff_fails_just_past_each_limit(change, word):
     assert len(problems) == 1 and word in problems[0], problems
 
 
+@pytest.mark.parametrize("corner,kind", UNCHECKED)
+def test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged(corner, kind):
+    """Setup at fast and hold at slow are timed and printed (in parentheses) but, as the spec says,
+    not signed off there: a negative slack there is no problem; the same at a checked corner is."""
+    s = _good()
+    s["timing"][corner].update({f"{kind}_ns": -1.0, f"latch_{kind}_ns": -1.0})
+    assert run.signoff_problems(s, WANT) == []
+    other = next(c for c, k in CHECKED if k == kind)
+    s["timing"][other].update({f"{kind}_ns": -1.0})
+    assert len(run.signoff_problems(s, WANT)) == 1
+
+
 def test_the_hybrid_block_is_judged_by_its_own_chain(monkeypatch):
     """The hybrid block (expect() with --hybrid): kit cells allowed, each of its three latch kinds
     at least once, its own CTS buffers."""
@@ -192,7 +283,7 @@ N = run.CHAIN_TOTAL_MIN      # latches in _good()
 
 
 def _sta_text(setup="0.0001", hold="0.0001", latch_setup="0.000001", latch_hold="0.000001", borrow=None,
-              drv=(), timing_violated=False):
+              drv=(), drv_kind="slew", timing_violated=False):
     """OpenSTA output as sta() prints it for N latches; borrow: {latch index: actual time borrow}."""
     paths = "".join(f"""Startpoint: lat[{i}].u (positive level-sensitive latch clocked by phi2)
 Endpoint: lat[{i + 1}].u (positive level-sensitive latch clocked by clk)
@@ -220,9 +311,11 @@ rise -> rise
 """ for c in run.CLOCKS)
     viol = "            -0.0100   slack (VIOLATED)\n" if timing_violated else ""
     rows = "".join(f"{p:<39}0.05    0.29   -0.24 (VIOLATED)\n" for p in drv)
-    return (f"SETUP {setup}\nHOLD {hold}\nLATCHES {N}\nLATCH_SETUP {N} {latch_setup} lat[0].u/D\n"
-            f"LATCH_HOLD {N} {latch_hold} lat[1].u/D\nBEGIN_LATCH_PATHS\n{paths}END_LATCH_PATHS\n{viol}{clocks}"
-            f"BEGIN_DRV\n" + (f"max slew\n\nPin   Limit    Slew   Slack\n{rows}" if drv else "") + "END_DRV\n")
+    sections = "".join(f"BEGIN_DRV_{k}\n" + (f"max {k}\n\nPin   Limit    Slew   Slack\n{rows}" if drv and k == drv_kind else "")
+                       + f"END_DRV_{k}\n" for k in run.DRV_KINDS)
+    return (f"SETUP {setup}\nHOLD {hold}\nPATH_SETUP a[2] y[2]\nPATH_HOLD d lat[0].u/D\nOUTPUT y[2] {setup}\n"
+            f"LATCHES {N}\nLATCH_SETUP {N} {latch_setup} lat[0].u/D\n"
+            f"LATCH_HOLD {N} {latch_hold} lat[1].u/D\nBEGIN_LATCH_PATHS\n{paths}END_LATCH_PATHS\n{viol}{clocks}{sections}")
 
 
 def _judged(corner, text):
@@ -232,11 +325,12 @@ def _judged(corner, text):
     return run.signoff_problems(s, WANT)
 
 
-@pytest.mark.parametrize("corner", list(run.CORNERS))
-@pytest.mark.parametrize("kind,unit", [("setup", "0.0001"), ("hold", "0.0001"),
-                                        ("latch_setup", "0.000001"), ("latch_hold", "0.000001")])
-def test_parse_sta_slack_at_the_printed_digit(corner, kind, unit):
-    """Slack one printed digit above 0 passes; 0 and one digit below fail (strict), per corner and kind."""
+@pytest.mark.parametrize("corner,check", CHECKED)
+@pytest.mark.parametrize("latch,unit", [("", "0.0001"), ("latch_", "0.000001")])
+def test_parse_sta_slack_at_the_printed_digit(corner, check, latch, unit):
+    """Slack one printed digit above 0 passes; 0 and one digit below fail (strict), per corner and
+    the checks the spec signs off there."""
+    kind = latch + check
     assert _judged(corner, _sta_text(**{kind: unit})) == []
     zero = "0." + "0" * (len(unit) - 2)
     for v in (zero, "-" + unit):
@@ -254,20 +348,21 @@ def test_parse_sta_borrow_at_the_printed_digit(corner):
     assert _judged(corner, text) == [f"{corner} 1 latches borrow time, at most {run.BORROW_MAX}"]
 
 
+@pytest.mark.parametrize("kind", run.DRV_KINDS)
 @pytest.mark.parametrize("corner", list(run.CORNERS))
-def test_parse_sta_counts_a_violated_max_slew_or_cap_line(corner):
+def test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line(corner, kind):
     """One (VIOLATED) row of report_check_types fails; none passes; a violated timing path outside
-    the DRV section is no DRV (the old count took every (VIOLATED) in the log)."""
-    assert run.parse_sta(_sta_text(timing_violated=True), "synthetic")["drv_violations"] == 0
+    the DRV sections is no DRV (the old count took every (VIOLATED) in the log)."""
+    assert run.parse_sta(_sta_text(timing_violated=True), "synthetic")["drv"] == {k: 0 for k in run.DRV_KINDS}
     assert _judged(corner, _sta_text()) == []
-    text = _sta_text(drv=("u1/A",))
-    assert run.parse_sta(text, "synthetic")["drv_violations"] == 1
-    assert _judged(corner, text) == [f"{corner} 1 max slew/capacitance violations, at most {run.DRV_MAX}"]
+    text = _sta_text(drv=("u1/A",), drv_kind=kind)
+    assert run.parse_sta(text, "synthetic")["drv"] == {k: int(k == kind) for k in run.DRV_KINDS}
+    assert _judged(corner, text) == [f"{corner} 1 max {kind} violations, at most {run.DRV_MAX}"]
 
 
 def test_parse_sta_refuses_a_log_without_its_sections():
     text = _sta_text()
-    for cut in ("BEGIN_DRV", "END_LATCH_PATHS"):
+    for cut in ("BEGIN_DRV_fanout", "END_LATCH_PATHS", "PATH_HOLD"):
         with pytest.raises(run.BlockError):
             run.parse_sta(text.replace(cut, ""), "synthetic")
     with pytest.raises(run.BlockError):
@@ -283,7 +378,7 @@ def _res(out):
 def _wns_full(res, corner, tmp_path):
     """WNS setup and hold (ns) at 9 digits, for shifting them onto the printed limit."""
     tcl = tmp_path / f"probe_{corner}.tcl"
-    tcl.write_text(run.sta_load(res, corner, run.CORNERS[corner]) +
+    tcl.write_text(run.sta_load(res, corner) +
                    'puts "WNS [sta::format_time [sta::worst_slack_cmd max] 9] [sta::format_time [sta::worst_slack_cmd min] 9]"\n')
     p = subprocess.run([require("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
     m = re.search(r"^WNS (\S+) (\S+)$", p.stdout, re.M)
@@ -291,21 +386,23 @@ def _wns_full(res, corner, tmp_path):
     return {"setup": float(m.group(1)), "hold": float(m.group(2))}
 
 
-@pytest.mark.parametrize("kind", ["setup", "hold"])
-@pytest.mark.parametrize("corner", list(run.CORNERS))
+@pytest.mark.parametrize("corner,kind", CHECKED)
 def test_block_wns_at_the_printed_limit(block, tmp_path, corner, kind):
-    """Clock uncertainty equal to the block's WNS less one printed unit leaves slack 0.0001 (signs
-    off); equal to it plus one unit, -0.0001 (does not); run.sta, parse_sta, signoff_problems."""
+    """The spec's clock uncertainty moved by the block's WNS less one printed unit leaves slack
+    0.0001 (this corner signs off); moved by WNS plus one unit, -0.0001 (it does not): run.sta,
+    parse_sta, signoff_problems, at each corner and check the spec signs off (a negative WNS, the
+    NST-VB chain at slow, is moved up onto the limit the same way)."""
     p, out = block
     res = _res(out)
     w = _wns_full(res, corner, tmp_path)[kind]
-    assert w > 2 * UNIT, w
+    base = run.block_spec()[f"{kind}_uncertainty_ns"]
     got = {}
     for name, delta in (("inside", w - UNIT), ("past", w + UNIT)):
-        s, problems = _timed_with(out, corner, f"set_clock_uncertainty -{kind} {delta:.9f} [all_clocks]", tmp_path / name)
-        got[name] = (s["timing"][corner][f"{kind}_ns"], problems)
+        s, problems = _timed_with(out, corner, f"set_clock_uncertainty -{kind} {base + delta:.9f} [all_clocks]",
+                                  tmp_path / name)
+        got[name] = (s["timing"][corner][f"{kind}_ns"], [q for q in problems if q.startswith(f"{corner} ")])
     assert got["inside"] == (UNIT, []), got
-    assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above {run.SLACK_MIN_NS} ns" in got["past"][1], got
+    assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above {run.SLACK_MIN_NS} ns" in got["past"][1][0], got
 
 
 def _timed_with(out, corner, extra, outdir):
@@ -314,9 +411,9 @@ def _timed_with(out, corner, extra, outdir):
     res = _res(out)
     outdir.mkdir(parents=True, exist_ok=True)
     sdc = outdir / "planted.sdc"
-    sdc.write_text((res / "6_final.sdc").read_text() + f"\n{extra}\n")
+    sdc.write_text(run.sdc_path().read_text() + f"\n{extra}\n")
     s = _summary(out)
-    s["timing"][corner] = run.sta(res, corner, run.CORNERS[corner], sdc=sdc, outdir=outdir)
+    s["timing"][corner] = run.sta(res, corner, sdc=sdc, outdir=outdir)
     return s, run.signoff_problems(s, run.expect())
 
 
@@ -338,14 +435,14 @@ def test_drv_check_counts_the_real_report(block, tmp_path):
     p, out = block
     s, problems = _timed_with(out, "slow", "set_max_capacitance 0.0001 [current_design]", tmp_path)
     t = s["timing"]["slow"]
-    assert t["drv_violations"] >= 1, t
-    assert f"slow {t['drv_violations']} max slew/capacitance violations, at most {run.DRV_MAX}" in problems
+    assert t["drv"]["capacitance"] >= 1, t
+    assert f"slow {t['drv']['capacitance']} max capacitance violations, at most {run.DRV_MAX}" in problems
 
 
 @pytest.mark.parametrize("fault", ["vdd1-short", "vdd1-open"])
 def test_block_lvs_catches_vdd1_fault(block, fault):
     p, out = block
-    assert p.returncode == 0
+    assert _summary(out)["lvs_match"]
     f = subprocess.run([sys.executable, str(RUN), "--fault", fault], capture_output=True, text=True,
                        env=_env(), cwd=ROOT)
     assert f.returncode == 0 and "mismatch (caught)" in f.stdout, f.stdout + f.stderr

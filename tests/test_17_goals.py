@@ -232,6 +232,14 @@ def test_goal_limits_are_the_limits_the_code_decides_with():
     assert by["nstvb_oxide_vgs"].limit == spice.VGS_MAX and by["nstvb_oxide_vds"].limit == spice.VDS_MAX
     assert by["nstvb_inv_area_at_ordering"].limit == size_inv.AREA_MAX
     assert by["inv_qcrit_ordering"].limit == pytest.approx(size_inv.MARGIN * 100)
+    sys.path.insert(0, str(ROOT / "block"))
+    import run as block_run
+    for top in ("demo", "hybrid"):
+        for kind in ("setup", "hold"):
+            g = by[f"block_{top}_{kind}"]
+            assert (g.limit, g.sense) == (block_run.SLACK_MIN_NS, ">"), g
+            corners = re.search(r"\((.*)\)", g.source["rows"]["block corner"]).group(1).split("|")
+            assert sorted(corners) == sorted(c for c, v in block_run.SPEC["corner"].items() if kind in v["checks"]), g
 
 
 def test_readme_gate_table_names_tests_and_functions_that_exist():

@@ -6,11 +6,38 @@ sources is on record) → merged library LEF (`build/block/lib/ogris_merged.lef`
 LEF read unchanged from `$PDK_ROOT`; every output under `build/block/orfs`) → `check_power_grid`
 VDD/VSS/VDD1 and `write_cdl` → kit DRC (`run_drc.py --no_density`, main + maximal decks, nothing
 disabled) and kit LVS (`run_lvs.py --run_mode=deep`, against `write_cdl` with the cells' xschem
-CDLs in front; judged from the log and the lvsdb) on the merged `6_final.gds` → OpenSTA at typ
-and slow with `lib/liberty` and the flow's SPEF → one line, and `build/block/summary.json`.
-`make block HYBRID=1` builds the hybrid block (below) into `build/block_hybrid`.
+CDLs in front; judged from the log and the lvsdb) on the merged `6_final.gds` → OpenSTA at typ,
+slow and fast, each with its Liberty and its RC set (issue 21, below) → one line, and
+`build/block/summary.json`. `make block HYBRID=1` builds the hybrid block (below) into
+`build/block_hybrid`.
 
-## Result on main after the issue-10 resizing (2026-12-16, tests/test_13, taskset -c 2-7, loaded machine)
+## Timing spec (issue 21): `block/spec.toml`, figures in `reports/block-timing.md`
+
+Both blocks' SDC is written from `block/spec.toml` (`block/spec.py`): clocks `clk` and `phi2`,
+10 ns, high 0–4 and 5–9 ns; clock uncertainty 0.10 ns setup, 0.05 ns hold; derates 0.95 early,
+1.05 late on cell and net delays; 1 ns input and output delays (the demonstrator's cell chains on
+`clk`, its latch chain's `d`/`q` on `phi2`; every hybrid IO on `phi2`); input transition 0.1 ns;
+output load 10 fF; max transition 1.0 ns, max capacitance 0.3 pF, max fanout 16; clock skew
+≤ 0.10 ns per clock at every corner. Corner pairs: `typ_1p20V_25C` with the flow's own extraction
+(the kit's one RC set, `sg13g2_typ.itf` → ORFS `rcx_patterns.rules`), `slow_1p08V_125C` with the
+block re-extracted and scaled by OpenRCX `adjust_rc` to R × 1.353 and C × 1.1, `fast_1p32V_m40C`
+with R × 0.77055 and C × 0.9. The factors are the kit's own parasitic corners: C from
+`cparasitic` × `cap_cpara` (`cornerCAP.lib`: 1.1 in `cap_wcs`, 0.9 in `cap_bcs`), R from
+`Rparasitic` (`resistors_mod.lib`, aluminium, TC1 = 0.00353 /K; `res_rpara` = 1.0 in every
+corner) over the corner's temperature from 25 °C. Setup is signed off at typ and slow, hold at typ
+and fast; max slew/capacitance/fanout and skew at all three. `spec.py` checks the flow's
+`6_final.sdc`, each STA script's Liberty/SPEF/SDC and each SPEF's total R and C against the spec
+(the block's summary line says `SDC/STA/RC as the spec`, or how many differences).
+
+The cell chains are timed by the real clock `clk` again (the virtual 20 ns clock `vchain` that
+issue 10's resizing had brought in is gone). With the spec's uncertainty, derates and the slow RC,
+the NST-VB chain `a[2] → y[2]` misses at slow by 3.968 ns (it missed by 3.24 ns before, without
+them). The demonstrator is a test structure that puts every OGRIS cell in series, not a design
+sized to meet 100 MHz; the miss stands in the goals list (`block_demo_setup`) and `make block`
+prints it as `NOT SIGNED OFF` and exits 1. tests/test_13 accepts no other problem, and that one
+only while `block_demo_setup` is NOT MET in `ogris goals` and the committed `reports/block-timing.md` holds the run's figures.
+
+## Result on main after the issue-10 resizing (2026-12-16, tests/test_13, taskset -c 2-7, loaded machine; before the spec)
 
 The ST/NST-VB cells grew (issue 10); the cell chains (12 cells in series per family, a test structure)
 are now timed against a virtual 20 ns clock `vchain`: with `clk` (8 ns between the IO delays) the
