@@ -59,7 +59,6 @@ except blockspec.SpecError as e:
 # the STA corners of the spec, each with its OGRIS Liberty (and the kit's, for the hybrid block)
 CORNERS = {c: f"ogris_{v['liberty']}.lib" for c, v in SPEC["corner"].items()}
 KIT_LIB = {c: f"sg13g2_stdcell_{v['liberty']}.lib" for c, v in SPEC["corner"].items()}
-RTL = {"ogris_demo": BLOCK / "design" / "ogris_demo.v", "ogris_hybrid": BLOCK / "hybrid" / "ogris_hybrid.v"}
 CLOCKS = ("clk", "phi2")
 PG_NETS = ("VDD", "VSS", "VDD1")
 # Sign-off limits (signoff_problems: main()'s exit code and tests/test_13 judge with them)
@@ -81,6 +80,14 @@ class BlockError(Exception):
 def block_spec():
     """The spec of the block being built (block.<TOP> of block/spec.toml)."""
     return SPEC["block"][TOP]
+
+
+def rtl():
+    """The block's RTL, as its ORFS design config names it (VERILOG_FILES, one file)."""
+    m = re.search(r"^export VERILOG_FILES = \$\(OGRIS_BLOCK\)/(\S+)$", DESIGN.read_text(), re.M)
+    if not m:
+        raise BlockError(f"{DESIGN}: no single VERILOG_FILES under $(OGRIS_BLOCK)")
+    return BLOCK / m.group(1)
 
 
 def kit_cells():
@@ -343,12 +350,13 @@ def corner_spefs(res):
     rules = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "rcx_patterns.rules"
     if not rules.exists():
         raise BlockError(f"no OpenRCX rules {rules}")
-    out = {}
+    out, done = {}, set()
     for c in CORNERS:
         name, rc = blockspec.rc_of(SPEC, c)
         path = out[c] = spef_path(res, c)
-        if rc["source"] == "flow" or any(v == path for k, v in out.items() if k != c):
+        if rc["source"] == "flow" or name in done:
             continue
+        done.add(name)
         path.parent.mkdir(parents=True, exist_ok=True)
         path.unlink(missing_ok=True)
         tcl = path.with_suffix(".tcl")
@@ -469,7 +477,7 @@ def spec_problems(res, spefs):
     """What the flow and the sign-off STA used, against the spec: the SDC written from it and the
     one the flow ended with (6_final.sdc, OpenSTA's write_sdc), each STA script's Liberty, SPEF
     and SDC, each corner SPEF's total R and C over the typ extraction against its RC set's factors."""
-    ports = blockspec.verilog_ports(RTL[TOP].read_text(), TOP)
+    ports = blockspec.verilog_ports(rtl().read_text(), TOP)
     p = []
     for sdc in (sdc_path(), res / "6_final.sdc"):
         p += [f"{sdc.name}: {q}" for q in blockspec.sdc_problems(sdc.read_text(), SPEC, TOP, ports)]

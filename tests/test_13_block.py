@@ -30,7 +30,6 @@ VDD1_SPACE_UM = float(re.search(r"^set ::ogris_vdd1_space_um (\S+)$",
 UNIT = 1e-4             # the last digit OpenSTA prints of a slack, a borrow, a latency (-digits 4)
 SKEW_MAX = run.block_spec()["clock_skew_max_ns"]
 CHECKED = [(c, k) for c, v in run.SPEC["corner"].items() for k in v["checks"]]      # (corner, setup|hold)
-UNCHECKED = [(c, k) for c in run.SPEC["corner"] for k in ("setup", "hold") if (c, k) not in CHECKED]
 LATCH_UNIT = 1e-6       # the last digit of get_property slack (LATCH_SETUP/LATCH_HOLD lines)
 
 
@@ -109,7 +108,7 @@ def test_block_sdc_sta_scripts_and_rc_are_the_spec(block, tmp_path):
     s = _summary(out)
     assert s["spec_problems"] == [] and "SDC/STA/RC as the spec" in s["line"]
     res = _res(out)
-    ports = blockspec.verilog_ports(run.RTL["ogris_demo"].read_text(), "ogris_demo")
+    ports = blockspec.verilog_ports(run.rtl().read_text(), "ogris_demo")
     final = (res / "6_final.sdc").read_text()
     assert blockspec.sdc_problems(final, run.SPEC, "ogris_demo", ports) == []
     bad = final.replace("-name clk -period 10.0000", "-name clk -period 10.0001")
@@ -250,16 +249,25 @@ def test_signoff_fails_just_past_each_limit(change, word):
     assert len(problems) == 1 and word in problems[0], problems
 
 
-@pytest.mark.parametrize("corner,kind", UNCHECKED)
-def test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged(corner, kind):
-    """Setup at fast and hold at slow are timed and printed (in parentheses) but, as the spec says,
-    not signed off there: a negative slack there is no problem; the same at a checked corner is."""
+def test_every_corner_signs_off_setup_and_hold():
+    """The spec signs setup and hold off at typ, slow and fast (the issue asks setup at typ and slow,
+    hold at typ and fast; the judgement before the spec took both at typ and slow)."""
+    assert sorted(CHECKED) == sorted((c, k) for c in run.CORNERS for k in ("setup", "hold"))
+
+
+@pytest.mark.parametrize("corner,kind", CHECKED)
+def test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged(monkeypatch, corner, kind):
+    """signoff_problems follows the spec's checks: with one check taken out of one corner's list
+    (a copy of the spec), a negative slack there is printed but no problem; in the spec as it is,
+    the same slack is one problem per figure."""
     s = _good()
     s["timing"][corner].update({f"{kind}_ns": -1.0, f"latch_{kind}_ns": -1.0})
+    assert len(run.signoff_problems(s, WANT)) == 2
+    spec = copy.deepcopy(run.SPEC)
+    spec["corner"][corner]["checks"].remove(kind)
+    monkeypatch.setattr(run, "SPEC", spec)
     assert run.signoff_problems(s, WANT) == []
-    other = next(c for c, k in CHECKED if k == kind)
-    s["timing"][other].update({f"{kind}_ns": -1.0})
-    assert len(run.signoff_problems(s, WANT)) == 1
+    assert f"({-1.0:.3f})" in run.timing_text(s["timing"])
 
 
 def test_the_hybrid_block_is_judged_by_its_own_chain(monkeypatch):
@@ -400,7 +408,9 @@ def test_block_wns_at_the_printed_limit(block, tmp_path, corner, kind):
     for name, delta in (("inside", w - UNIT), ("past", w + UNIT)):
         s, problems = _timed_with(out, corner, f"set_clock_uncertainty -{kind} {base + delta:.9f} [all_clocks]",
                                   tmp_path / name)
-        got[name] = (s["timing"][corner][f"{kind}_ns"], [q for q in problems if q.startswith(f"{corner} ")])
+        # this corner's problems of this kind (the NST-VB chain's setup miss at slow stays, whatever hold does)
+        got[name] = (s["timing"][corner][f"{kind}_ns"],
+                     [q for q in problems if q.startswith(f"{corner} ") and f" {kind} slack" in q])
     assert got["inside"] == (UNIT, []), got
     assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above {run.SLACK_MIN_NS} ns" in got["past"][1][0], got
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "block"))
 import spec as S  # noqa: E402
 
 from ogris import tech  # noqa: E402
+from ogris.verify import libparse  # noqa: E402
 
 SPEC = S.load()
 MODELS = tech.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -44,17 +45,49 @@ def test_rc_factors_are_the_kits_parasitic_corners():
     for c, v in SPEC["corner"].items():
         t = re.search(r"_(m?)(\d+)C$", v["liberty"])
         assert S.rc_of(SPEC, c)[1]["temp_c"] == (-1 if t.group(1) else 1) * float(t.group(2)), c
-        lib = ROOT / "lib" / "liberty" / f"ogris_{v['liberty']}.lib"
-        assert f"nom_temperature : {S.rc_of(SPEC, c)[1]['temp_c']:g}" in re.sub(r"\.0\b", "", lib.read_text()[:4000]), c
+        lib = libparse.parse((ROOT / "lib" / "liberty" / f"ogris_{v['liberty']}.lib").read_text())
+        assert lib.num("nom_temperature") == S.rc_of(SPEC, c)[1]["temp_c"], c
+
+
+def _libraries():
+    """(name, parsed Liberty) of every library the blocks are timed with: OGRIS's and the kit's."""
+    kit = tech.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    for v in SPEC["corner"].values():
+        for path in (ROOT / "lib" / "liberty" / f"ogris_{v['liberty']}.lib", kit / f"sg13g2_stdcell_{v['liberty']}.lib"):
+            yield path.name, libparse.parse(path.read_text())
+
+
+def _largest_slew(lib):
+    """The smallest, over the library's delay tables, of the largest input slew indexed: above it a
+    delay is extrapolated in some cell."""
+    tops = [max(libparse.table(t)[0]) for cell in lib.all("cell") for pin in cell.all("pin")
+            for tim in pin.all("timing") for t in tim.groups if t.kind in ("cell_rise", "cell_fall")]
+    assert tops
+    return min(tops)
+
+
+@pytest.mark.parametrize("top", list(RTL))
+def test_limits_are_the_sources_the_spec_names(top):
+    """max_capacitance is the kit library's default_max_capacitance (every corner); max_transition is
+    10 % of the shortest period and no more than the largest input slew any delay table of the
+    libraries the block is timed with holds (OGRIS 1.28 ns)."""
+    b = SPEC["block"][top]
+    libs = list(_libraries())
+    kit_caps = {lib.num("default_max_capacitance") for name, lib in libs if name.startswith("sg13g2_")}
+    assert kit_caps == {b["max_capacitance_pf"]}
+    assert b["max_transition_ns"] == pytest.approx(0.1 * min(c["period_ns"] for c in b["clock"]))
+    assert b["max_transition_ns"] <= min(_largest_slew(lib) for _, lib in libs)
 
 
 def test_corner_pairs_and_checks_are_explicit():
-    """The three 1.2 V kit corners, each with its RC set; setup at typ and slow, hold at typ and fast;
-    worst C with slow, best with fast."""
-    pairs = {c: (v["liberty"], v["rc"], tuple(v["checks"])) for c, v in SPEC["corner"].items()}
-    assert pairs == {"typ": ("typ_1p20V_25C", "typ", ("setup", "hold")),
-                     "slow": ("slow_1p08V_125C", "wcs_125C", ("setup",)),
-                     "fast": ("fast_1p32V_m40C", "bcs_m40C", ("hold",))}
+    """The three 1.2 V kit corners, each with its RC set; setup and hold signed off at each (the
+    issue asks setup at typ and slow, hold at typ and fast: none of those may be missing); worst C
+    with slow, best with fast."""
+    pairs = {c: (v["liberty"], v["rc"]) for c, v in SPEC["corner"].items()}
+    assert pairs == {"typ": ("typ_1p20V_25C", "typ"), "slow": ("slow_1p08V_125C", "wcs_125C"),
+                     "fast": ("fast_1p32V_m40C", "bcs_m40C")}
+    for c, k in (("typ", "setup"), ("slow", "setup"), ("typ", "hold"), ("fast", "hold")):
+        assert k in SPEC["corner"][c]["checks"], (c, k)
     rc = S.rc_sets(SPEC)
     assert rc["typ"]["source"] == "flow" and rc["wcs_125C"]["c_factor"] > 1 > rc["bcs_m40C"]["c_factor"]
 
@@ -239,7 +272,7 @@ def _bad_spec(tmp_path, old, new):
 @pytest.mark.parametrize("old,new,word", [
     ('rc = "wcs_125C"', 'rc = "nokit_rc"', "corner.slow.rc"),
     ('liberty = "slow_1p08V_125C"', 'liberty = "nokit"', "corner.slow.liberty"),
-    ('checks = ["hold"]', 'checks = ["nokit"]', "corner.fast.checks"),
+    ('rc = "bcs_m40C"\nchecks = ["setup", "hold"]', 'rc = "bcs_m40C"\nchecks = ["nokit"]', "corner.fast.checks"),
     ("max_fanout = 16\n", "max_fanout = -16\n", "block.ogris_demo.max_fanout"),
     ("clock_skew_max_ns = 0.10         # per clock", "# (no skew limit)", "block.ogris_demo"),
     ("waveform_ns = [0.0, 4.0]", "waveform_ns = [4.0, 0.0]", "waveform_ns"),

@@ -264,7 +264,7 @@ for numbers; a limit written "≥"/"≤" passes on the limit itself).
 | one ngspice thread | 1 thread per batch run (measured in /proc) | `spice.run`, `libdecks.workdir` | 1 thread | the kit's `.spiceinit` alone: 2 threads | test_18 `test_batch_ngspice_runs_with_one_thread`, `test_libcheck_decks_run_with_one_thread` |
 | cache provenance | a cached result is reused only under an equal stamp | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` |
 | block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every logic and tie cell, a fill, no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_logic_and_tie_cell` |
-| block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup at typ and slow, hold at typ and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where the spec does not check it | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` |
+| block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup and hold at typ, slow and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where a copy of the spec drops that check | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` |
 | block SDC against the spec | every value of the SDC (clocks, uncertainty, derates, IO delays and clocks per port, input transition, load, max transition/capacitance/fanout) equal to `block/spec.toml` at the 4th decimal (`DIGITS`, what write_sdc prints); no command outside the spec | `spec.sdc_problems` (`run.spec_problems`: the SDC written from the spec and the flow's 6_final.sdc) | the written SDC of both blocks; the routed block's 6_final.sdc; write_sdc's form (fixture) | each value one digit (0.0001) off either way, a fanout ±1, a clock on another port, an IO on another clock, a derate or limit missing, an extra command; real: one period, one derate changed in 6_final.sdc | test_19 `test_each_sdc_value_one_digit_off_is_caught`, `test_one_value_changed_in_the_written_sdc_is_caught`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` |
 | block RC corners | each corner's SPEF: total R and C over the typ extraction within `RC_TOL` (0.1 %) of its RC set's factors (R: the kit's Rparasitic TC1 over the temperature; C: the kit's cap_cpara); each STA script reads its corner's Liberty, SPEF and the spec's SDC | `spec.rc_problems`, `rc_ratio`, `script_problems` | R and C at 0.999 x the tolerance either side; the routed block's three SPEFs | 1.001 x the tolerance either side; the typ SPEF timed at slow; the spec pairing slow with the fast RC set; a script reading another Liberty, SPEF or SDC | test_19 `test_rc_ratio_at_and_past_its_tolerance`, `test_sta_script_reading_another_corners_liberty_or_rc_is_caught`, `test_rc_factors_are_the_kits_parasitic_corners`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` |
 | VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` |
@@ -346,7 +346,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   flow's extraction; slow with C x 1.1 and R x 1.353, fast with C x 0.9 and R x 0.77055: the kit's
   cap_cpara corners and its aluminium TC1 over the corner's temperature). `block/spec.py` writes
   each block's SDC from it and checks the flow's 6_final.sdc, the STA scripts and the corner SPEFs
-  against it; OpenSTA times setup at typ and slow and hold at typ and fast, max slew/cap/fanout and
+  against it; OpenSTA signs setup and hold off at typ, slow and fast, and max slew/cap/fanout and
   skew at all three. The demonstrator's cell chains are timed by `clk` (no virtual clock): the
   NST-VB chain misses at slow and stands in the goals list (`block_demo_setup`).
   `block/run.py --report reports/block-timing.md` tabulates both blocks.

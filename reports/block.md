@@ -24,8 +24,8 @@ block re-extracted and scaled by OpenRCX `adjust_rc` to R × 1.353 and C × 1.1,
 with R × 0.77055 and C × 0.9. The factors are the kit's own parasitic corners: C from
 `cparasitic` × `cap_cpara` (`cornerCAP.lib`: 1.1 in `cap_wcs`, 0.9 in `cap_bcs`), R from
 `Rparasitic` (`resistors_mod.lib`, aluminium, TC1 = 0.00353 /K; `res_rpara` = 1.0 in every
-corner) over the corner's temperature from 25 °C. Setup is signed off at typ and slow, hold at typ
-and fast; max slew/capacitance/fanout and skew at all three. `spec.py` checks the flow's
+corner) over the corner's temperature from 25 °C. Setup and hold are signed off at all three corners
+(setup is hardest at slow, hold at fast), as are max slew/capacitance/fanout and skew. `spec.py` checks the flow's
 `6_final.sdc`, each STA script's Liberty/SPEF/SDC and each SPEF's total R and C against the spec
 (the block's summary line says `SDC/STA/RC as the spec`, or how many differences).
 
