@@ -138,12 +138,14 @@ def cells():
 # (VDD1 -> bb) until the booster flips, so a weak stage-1 NMOS slows Y's rise: x8 at ss 125 C
 # (schematic, 120 fF on Y) 1535 ps with 740 nm NMOS fingers, 669 ps with 1000 nm; the extracted
 # x8 with 740 nm did not reach 0.8 VDD within the 2 ns functional hold at ss (tests/test_06).
-# So its stage-1 NMOS fingers are 1000 nm (row.WN_MAX), the PMOS 1120 nm.
+# So its stage-1 NMOS fingers were 1000 nm, the PMOS 1120 nm. The row template with guard rings
+# (ogris/layout/row.py) takes NMOS fingers up to 960 nm (row.WN_MAX: the P+ ring's mid strip sits
+# above the NMOS gate pads): 960 nm since then, for the buffers and the clock buffers.
 _CMOS_W1 = {n: (740, 1120) for n in (1, 2, 4, 8)}
 BUF_W1 = {
-    ("st", "buf"): _CMOS_W1, ("nstvb", "buf"): {n: (1000, 1120) for n in (1, 2, 4, 8)},
+    ("st", "buf"): _CMOS_W1, ("nstvb", "buf"): {n: (960, 1120) for n in (1, 2, 4, 8)},
     ("st", "clkbuf"): {1: (740, 1120), 2: (640, 1120), 4: (640, 1120), 8: (640, 1120)},
-    ("nstvb", "clkbuf"): {n: (1000, 500) for n in (1, 2, 4, 8)},
+    ("nstvb", "clkbuf"): {n: (960, 500) for n in (1, 2, 4, 8)},
 }
 
 
@@ -206,8 +208,8 @@ Hardened {'clock ' if clk else ''}buffer, logic X = A, pins {pins}. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
   (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{'''; the NMOS
-  fingers are 1000 nm because stage 1 also sinks the booster current (MP10 through MN7) until the
-  booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
+  fingers are the row template's widest, {dev['MN0'].w} nm, because stage 1 also sinks the booster current (MP10
+  through MN7) until the booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
 - stage 2: the output stage n1 -> X, exactly the devices of {inv}_x{cell.drive}: {what}.
 
 **Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer

@@ -12,6 +12,7 @@ import pytest
 from conftest import require
 
 from ogris.cells import CELLS
+from ogris.layout import row
 from ogris.sim import dc, spice, vdd1
 
 
@@ -37,7 +38,7 @@ def test_registry():
         nets = {t for d in c.devices for t in (d.d, d.g, d.s, d.b)}
         assert {"nx", "ny"} <= nets
         for d in c.devices:
-            hi = 1000 if d.model.endswith("nmos") else 1220   # the row template's WN_MAX / WP_MAX
+            hi = row.WN_MAX if d.model.endswith("nmos") else row.WP_MAX   # the row template's widest fingers
             assert 300 <= d.w <= hi and d.l == 130 and d.name[:2] in ("MN", "MP")
 
 

@@ -19,7 +19,7 @@ C {lab_pin.sym} -340 120 0 1 {name=lp3 lab=VSS}
 N -400 160 -340 160 {lab=VDD1}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=VDD1}
 C {lab_pin.sym} -340 160 0 1 {name=lp4 lab=VDD1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=8u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 l=0.13u w=7.68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=VSS}

@@ -2,8 +2,8 @@
 from .. import tech
 from . import row
 from .draw import Canvas, cont, cont_positions, m1_pin, m2_join
-from .row import (COL_HALF, EDGE, GATE_PITCH, H, M1W, PADM1, TRACK_HI, TRACK_LO,
-                  column_m1, contact_span, mos_row, pad_y, sites_for, template)
+from .row import (COL_HALF, EDGE, GATE_PITCH, H, M1W, PADM1, PADM1_H, TRACK_HI, TRACK_LO, TRACK_MID,
+                  RingReach, column_m1, contact_span, mos_row, pad_y, ring_contacts, sites_for, template)
 
 R = tech.RULES
 RAIL_IN = tech.RAIL_W // 2          # rail edge inside the cell
@@ -40,6 +40,31 @@ def _place(ncols, pins, extra=0):
     raise ValueError(f"no placement of {ncols} columns puts pins {pins} on tracks")
 
 
+def _fit(ncols, pins, draw, extra=0):
+    """The drawing of the fewest sites whose columns put the pins on tracks and whose mid strips
+    the drawing can contact: draw(sites, cols) -> Canvas, which ends with ring_contacts (RingReach
+    when a strip is out of reach: one more site gives the lines room)."""
+    first = sites_for(ncols, extra)
+    err = None
+    for sites in range(first, first + 4):
+        try:
+            cols = _cols(sites, ncols, pins)
+        except ValueError as e:
+            err = e
+            continue
+        try:
+            return draw(sites, cols)
+        except RingReach as e:
+            err = e
+    raise err
+
+
+def _a_pin(cv, x):
+    """The input pin on a pad column: Metal1 from the NMOS gate pad to the PMOS one (flush with both
+    contacts in y, M1.c1 past them in x)."""
+    m1_pin(cv, "A", x - PADM1 // 2, pad_y(False) - PADM1_H // 2, x + PADM1 // 2, pad_y(True) + PADM1_H // 2)
+
+
 def _finger_widths(cell):
     wn = max(d.w for d in cell.devices if d.model.endswith("nmos"))
     wp = max(d.w for d in cell.devices if d.model.endswith("pmos"))
@@ -49,7 +74,7 @@ def _finger_widths(cell):
 
 def _stage(cv, cols, wn, wp):
     """One CMOS inverter stage on columns S D S D ...: sources on the rails, each drain column from
-    the NMOS to the PMOS drain, drains joined on TRACK_HI. Returns (drain xs, NMOS span, PMOS span)."""
+    the NMOS to the PMOS drain, drains joined on TRACK_MID. Returns (drain xs, NMOS span, PMOS span)."""
     ny = mos_row(cv, False, cols, wn)
     py = mos_row(cv, True, cols, wp)
     nspan, pspan = contact_span(*ny), contact_span(*py)
@@ -61,8 +86,8 @@ def _stage(cv, cols, wn, wp):
             column_m1(cv, x, nspan[0], pspan[1])
     drains = cols[1::2]
     if len(drains) > 1:
-        cv.box("Metal1.drawing", drains[0] - M1W // 2, TRACK_HI - M1W // 2,
-               drains[-1] + M1W // 2, TRACK_HI + M1W // 2)
+        cv.box("Metal1.drawing", drains[0] - M1W // 2, TRACK_MID - M1W // 2,
+               drains[-1] + M1W // 2, TRACK_MID + M1W // 2)
     return drains, nspan, pspan
 
 
@@ -74,17 +99,18 @@ def inverter(cell):
     """CMOS inverter of `fingers` fingers: S G D G S ..., the input pin on the first source column."""
     ng = cell.params["fingers"]
     wn, wp = _finger_widths(cell)
-    sites, cols = _place(ng + 1, [(0, PADM1 // 2), (1, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    drains, nspan, pspan = _stage(cv, cols, wn, wp)
-    # input: poly contacts at the first source column, joined by a vertical Metal1 pin
-    xa = cols[0]
-    m1_pin(cv, "A", xa - PADM1 // 2, pad_y(False) - PADM1 // 2, xa + PADM1 // 2, pad_y(True) + PADM1 // 2)
-    xy = drains[0]
-    m1_pin(cv, "Y", xy - M1W // 2, nspan[0], xy + M1W // 2, pspan[1])
-    _supply_labels(cv, sites)
-    return cv
+
+    def draw(sites, cols):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        drains, nspan, pspan = _stage(cv, cols, wn, wp)
+        _a_pin(cv, cols[0])
+        xy = drains[0]
+        m1_pin(cv, "Y", xy - M1W // 2, nspan[0], xy + M1W // 2, pspan[1])
+        ring_contacts(cv, W, cols)
+        _supply_labels(cv, sites)
+        return cv
+    return _fit(ng + 1, [(0, PADM1 // 2), (1, M1W // 2)], draw)
 
 
 def _first_stage(cv, cols, k, wn, wp):
@@ -93,8 +119,8 @@ def _first_stage(cv, cols, k, wn, wp):
     pn, pp = pad_y(False), pad_y(True)
     d1, _, _ = _stage(cv, cols[:k], wn, wp)
     x0, x1 = cols[0], cols[k]
-    m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
-    column_m1(cv, x1, pn - PADM1 // 2, pp + PADM1 // 2, PADM1)
+    _a_pin(cv, x0)
+    column_m1(cv, x1, pn - PADM1_H // 2, pp + PADM1_H // 2, PADM1)
     cv.box("Metal1.drawing", d1[-1] - M1W // 2, TRACK_LO - M1W // 2, x1, TRACK_LO + M1W // 2)
 
 
@@ -107,15 +133,18 @@ def buffer(cell):
     wn, wp = _finger_widths(cell)
     k = f1 + 1                                  # stage 2 starts at column k
     outs = tuple(range(k + 1, k + n + 1, 2))   # stage-2 drains: the X pin takes one on a track
-    sites, cols = _place(k + n + 1, [(0, PADM1 // 2), (outs, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    _first_stage(cv, cols, k, wn, wp)
-    d2, nspan, pspan = _stage(cv, cols[k:], wn, wp)
-    xo = next(x for x in d2 if _on_track(x, M1W // 2))
-    m1_pin(cv, "X", xo - M1W // 2, nspan[0], xo + M1W // 2, pspan[1])
-    _supply_labels(cv, sites)
-    return cv
+
+    def draw(sites, cols):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        _first_stage(cv, cols, k, wn, wp)
+        d2, nspan, pspan = _stage(cv, cols[k:], wn, wp)
+        xo = next(x for x in d2 if _on_track(x, M1W // 2))
+        m1_pin(cv, "X", xo - M1W // 2, nspan[0], xo + M1W // 2, pspan[1])
+        ring_contacts(cv, W, cols)
+        _supply_labels(cv, sites)
+        return cv
+    return _fit(k + n + 1, [(0, PADM1 // 2), (outs, M1W // 2)], draw)
 
 
 def tie(cell):
@@ -126,48 +155,52 @@ def tie(cell):
     """
     high = cell.params["high"]
     wn, wp = _finger_widths(cell)
-    sites, cols = _place(3, [(2 if high else 1, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    c0, c1, c2 = cols
-    # NMOS gate pad at c2 (right), PMOS gate pad at c0 (left): the two cross-links do not cross
-    ny = mos_row(cv, False, cols[:2], wn, pad_cols=[c2])
-    py = mos_row(cv, True, cols[:2], wp, pad_cols=[c0])
-    nspan, pspan = contact_span(*ny), contact_span(*py)
-    column_m1(cv, c0, 0, nspan[1])
-    column_m1(cv, c0, pspan[0], H)
-    # NMOS drain up to TRACK_LO, left to c0, up to the PMOS gate pad
-    column_m1(cv, c1, nspan[0], TRACK_LO + M1W // 2)
-    cv.box("Metal1.drawing", c0 - M1W // 2, TRACK_LO - M1W // 2, c1 + M1W // 2, TRACK_LO + M1W // 2)
-    column_m1(cv, c0, TRACK_LO - M1W // 2, pad_y(True))
-    # PMOS drain down to TRACK_HI, right to c2, down to the NMOS gate pad
-    column_m1(cv, c1, TRACK_HI - M1W // 2, pspan[1])
-    cv.box("Metal1.drawing", c1 - M1W // 2, TRACK_HI - M1W // 2, c2 + M1W // 2, TRACK_HI + M1W // 2)
-    column_m1(cv, c2, pad_y(False), TRACK_HI + M1W // 2)
-    out = "HI" if high else "LO"
-    if high:   # output on the PMOS drain side: the c2 column
-        m1_pin(cv, out, c2 - M1W // 2, pad_y(False), c2 + M1W // 2, TRACK_HI + M1W // 2)
-    else:      # output on the NMOS drain side
-        m1_pin(cv, out, c1 - M1W // 2, nspan[0], c1 + M1W // 2, TRACK_LO + M1W // 2)
-    _supply_labels(cv, sites)
-    return cv
+
+    def draw(sites, cols):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        c0, c1, c2 = cols
+        # NMOS gate pad at c2 (right), PMOS gate pad at c0 (left): the two cross-links do not cross
+        ny = mos_row(cv, False, cols[:2], wn, pad_cols=[c2])
+        py = mos_row(cv, True, cols[:2], wp, pad_cols=[c0])
+        nspan, pspan = contact_span(*ny), contact_span(*py)
+        column_m1(cv, c0, 0, nspan[1])
+        column_m1(cv, c0, pspan[0], H)
+        # NMOS drain up to TRACK_LO, left to c0, up to the PMOS gate pad
+        column_m1(cv, c1, nspan[0], TRACK_LO + M1W // 2)
+        cv.box("Metal1.drawing", c0 - M1W // 2, TRACK_LO - M1W // 2, c1 + M1W // 2, TRACK_LO + M1W // 2)
+        column_m1(cv, c0, TRACK_LO - M1W // 2, pad_y(True))
+        # PMOS drain down to TRACK_HI, right to c2, down to the NMOS gate pad
+        column_m1(cv, c1, TRACK_HI - M1W // 2, pspan[1])
+        cv.box("Metal1.drawing", c1 - M1W // 2, TRACK_HI - M1W // 2, c2 + M1W // 2, TRACK_HI + M1W // 2)
+        column_m1(cv, c2, pad_y(False), TRACK_HI + M1W // 2)
+        out = "HI" if high else "LO"
+        if high:   # output on the PMOS drain side: the c2 column
+            m1_pin(cv, out, c2 - M1W // 2, pad_y(False), c2 + M1W // 2, TRACK_HI + M1W // 2)
+        else:      # output on the NMOS drain side
+            m1_pin(cv, out, c1 - M1W // 2, nspan[0], c1 + M1W // 2, TRACK_LO + M1W // 2)
+        ring_contacts(cv, W, cols)
+        _supply_labels(cv, sites)
+        return cv
+    return _fit(3, [(2 if high else 1, M1W // 2)], draw)
 
 
 def tap_leg(cv, xl, xr):
-    """Contacted vertical tie legs between xl and xr: a P+ leg up from the VSS tie strip and an
-    N+ leg down from the VDD tie strip (the PMOS implant must leave the gap open)."""
+    """Contacted vertical ring legs between xl and xr: a P+ leg from the VSS rail strip up through
+    the P+ mid strip and an N+ leg from the N+ mid strip up to the VDD rail strip, each contacted
+    along its length under a Metal1 line to its rail (the PMOS implant must leave the gap open).
+    At a row end they close the rings; anywhere else they tie the strips once more."""
     # the leg implant keeps pSD.d from a neighbour's N+Activ (at EDGE) and half of pSD.b from
     # the edge, so that two tap cells may also abut
     ov = max(R["pSD_d"] - EDGE, (R["pSD_b"] + 1) // 2)
-    # P+ leg from the bottom strip to the P+ top strip
-    cv.box("Activ.drawing", xl + ov + R["pSD_c1"], 0, xr - ov - R["pSD_c1"], row.PSTRIP_Y + row.MID_W)
-    cv.box("pSD.drawing", xl + ov, -row.STRIP // 2 - R["pSD_c1"], xr - ov, row.PSTRIP_Y - 80 + R["pSD_a"])
-    # N+ leg from the N+ bottom strip to the top strip
+    ptop = row.PSTRIP_Y + row.STRIP
+    cv.box("Activ.drawing", xl + ov + R["pSD_c1"], 0, xr - ov - R["pSD_c1"], ptop)
+    cv.box("pSD.drawing", xl + ov, -row.STRIP // 2 - R["pSD_c1"], xr - ov, ptop + R["pSD_c1"])
     cv.box("Activ.drawing", xl + EDGE, row.NSTRIP_Y, xr - EDGE, H)
     xc = (xl + xr) // 2
     # leg contacts clear of the rail contacts (Cnt.b) and inside the legs
     clear = row.CH + R["Cnt_b"] + row.CH
-    ps = cont_positions(clear - row.CH, row.PSTRIP_Y + row.MID_W, enc=R["Cnt_c"])
+    ps = cont_positions(clear - row.CH, ptop, enc=R["Cnt_c"])
     ns = cont_positions(row.NSTRIP_Y, H - clear + row.CH, enc=R["Cnt_c"])
     for y in ps + ns:
         cont(cv, xc, y)
@@ -180,8 +213,8 @@ TAP_W = 2 * tech.SITE_W
 
 
 def tap(cell):
-    """Tap cell: contacted substrate and NWell tie legs. Not needed by the placement rule (every
-    cell ties under its rails); kept for flows that insert a well-tap cell."""
+    """Tap cell, the rows' end cap: contacted P+ and N+ legs that close the rings' strips at a row
+    end (tapcell -endcap_master); placed inside a row it ties the strips once more."""
     sites = cell.params["sites"]
     cv = Canvas(cell.name)
     W = template(cv, sites, psd_gaps=[(0, row.row_width(sites))])
@@ -191,8 +224,10 @@ def tap(cell):
 
 
 def fill(cell):
+    """Fill cell: the row template (rails, ring strips, wells) and its mid strips' contacts."""
     cv = Canvas(cell.name)
-    template(cv, cell.params["sites"])
+    W = template(cv, cell.params["sites"])
+    ring_contacts(cv, W)
     _supply_labels(cv, cell.params["sites"])
     return cv
 
@@ -210,14 +245,24 @@ GENERATORS = {"inverter": inverter, "buffer": buffer, "tie": tie, "tap": tap, "f
 def st(cell):
     """Six-transistor Schmitt-trigger inverter (see _st_core): input pin A on the first column, Y on the third."""
     dev = {d.name: d for d in cell.devices}
-    sites, c = _place(_st_columns(dev), [(0, PADM1 // 2), (2, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    nspan, pspan = _st_core(cv, c, dev)
-    m1_pin(cv, "A", c[0] - PADM1 // 2, pad_y(False) - PADM1 // 2, c[0] + PADM1 // 2, pad_y(True) + PADM1 // 2)
-    m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
-    _supply_labels(cv, sites)
-    return cv
+
+    def draw(sites, c):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        nspan, pspan = _st_core(cv, c, dev)
+        _a_pin(cv, c[0])
+        m1_pin(cv, "Y", c[2] - M1W // 2, nspan[0], c[2] + M1W // 2, pspan[1])
+        ring_contacts(cv, W, c)
+        _supply_labels(cv, sites)
+        return cv
+    return _fit(_st_columns(dev), [(0, PADM1 // 2), (2, M1W // 2)], draw)
+
+
+# the ST core's Metal2 levels: Y at both gate pad levels, ny and nx one Metal1 pitch (>= Mn.a + Mn.b)
+# inside them
+ST_NY = row.pad_y(False) + tech.M1_PITCH     # 2100
+ST_NX = row.pad_y(True) - tech.M1_PITCH      # 2780
+assert tech.M1_PITCH >= R["M2_a"] + R["M2_b"] and ST_NX - ST_NY >= R["M2_a"] + R["M2_b"]
 
 
 def _st_columns(dev):
@@ -233,7 +278,7 @@ def _st_core(cv, c, dev):
     NMOS piece B (fb+1 columns): [ny] MN5 [VDD] MN5 [ny] ...   (gates on Y)
     PMOS piece B (fb+1 columns): [nx] MP6 [VSS] MP6 [nx] ...   (gates on Y)
     The two B pieces sit side by side so that each one's rail columns cross the other row where
-    it has no diffusion. Metal2 lines join ny (TRACK_LO), nx (TRACK_HI), the Y columns with the
+    it has no diffusion. Metal2 lines join ny (ST_NY), nx (ST_NX), the Y columns with the
     NMOS feedback pad (at the NMOS pad level) and a Y column with the PMOS feedback pad (PMOS pad level).
     Returns the NMOS and PMOS Metal1 spans of the stacked rows.
     """
@@ -258,8 +303,8 @@ def _st_core(cv, c, dev):
             column_m1(cv, x, nspan[0], pspan[1])
             ys.append(x)
         else:                                           # ny below, nx above
-            column_m1(cv, x, nspan[0], TRACK_LO)
-            column_m1(cv, x, TRACK_HI, pspan[1])
+            column_m1(cv, x, nspan[0], ST_NY)
+            column_m1(cv, x, ST_NX, pspan[1])
             nys.append(x)
             nxs.append(x)
     nbspan, pbspan = contact_span(*nby), contact_span(*pby)
@@ -267,16 +312,16 @@ def _st_core(cv, c, dev):
         if i % 2:                                       # MN5 drain on VDD
             column_m1(cv, x, nbspan[0], H)
         else:
-            column_m1(cv, x, nbspan[0], TRACK_LO)
+            column_m1(cv, x, nbspan[0], ST_NY)
             nys.append(x)
     for i, x in enumerate(pb):
         if i % 2:                                       # MP6 drain on VSS
             column_m1(cv, x, 0, pbspan[1])
         else:
-            column_m1(cv, x, TRACK_HI, pbspan[1])
+            column_m1(cv, x, ST_NX, pbspan[1])
             nxs.append(x)
-    m2_join(cv, nys, TRACK_LO, "x")
-    m2_join(cv, nxs, TRACK_HI, "x")
+    m2_join(cv, nys, ST_NY, "x")
+    m2_join(cv, nxs, ST_NX, "x")
     m2_join(cv, ys + [xp], pn, "x")
     m2_join(cv, [ys[-1], xq], pp, "x")
     for x, y in ((xp, pn), (xq, pp)):      # lone pads: Metal1 of at least M1.d area
@@ -290,15 +335,18 @@ def st_buf(cell):
     dev = {d.name: d for d in cell.devices}
     k = dev["MN0"].ng + 1
     outs = tuple(range(k + 2, k + 2 * dev["MN3"].ng + 1, 4))   # the ST's Y columns: the pin takes one on a track
-    sites, cols = _place(k + _st_columns(dev), [(0, PADM1 // 2), (outs, M1W // 2)])
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    _first_stage(cv, cols, k, dev["MN0"].w, dev["MP0"].w)
-    nspan, pspan = _st_core(cv, cols[k:], dev)
-    x = next(cols[i] for i in outs if _on_track(cols[i], M1W // 2))
-    m1_pin(cv, "X", x - M1W // 2, nspan[0], x + M1W // 2, pspan[1])
-    _supply_labels(cv, sites)
-    return cv
+
+    def draw(sites, cols):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        _first_stage(cv, cols, k, dev["MN0"].w, dev["MP0"].w)
+        nspan, pspan = _st_core(cv, cols[k:], dev)
+        x = next(cols[i] for i in outs if _on_track(cols[i], M1W // 2))
+        m1_pin(cv, "X", x - M1W // 2, nspan[0], x + M1W // 2, pspan[1])
+        ring_contacts(cv, W, cols)
+        _supply_labels(cv, sites)
+        return cv
+    return _fit(k + _st_columns(dev), [(0, PADM1 // 2), (outs, M1W // 2)], draw)
 
 
 GENERATORS["st"] = st

@@ -1,21 +1,34 @@
-"""The OGRIS 12-track row template (5.04 um on a 0.48 um site) and the MOS row primitive.
+"""The OGRIS 12-track row template (5.04 um on a 0.48 um site) with its guard rings, and the MOS row primitive.
 
-Floorplan, bottom to top (nm; every y is fixed so that rails, ties and wells line up in
-every cell, left-right and in flipped rows):
+Floorplan, bottom to top (nm; every y is fixed so that rails, rings and wells line up in every
+cell, left-right and in flipped rows):
 
-  VSS rail (Metal1, centred on y=0) over the P+ substrate tie strip, contacted at every site
+  VSS rail (Metal1, centred on y=0) over the P+ ring's rail strip, contacted at every site
   NMOS Activ from y=NY0 up (width <= WN_MAX), gate pads above it (poly bar at NPAD)
-  middle Metal1 channel (TRACK_LO, TRACK_HI); NWell edge at NW_Y
+  P+ ring mid strip (PSTRIP_Y, 300 nm: contactable), contacted to VSS in every cell
+  middle Metal1 channel: TRACK_LO over the P+ strip, TRACK_MID between the strips' contacts,
+  TRACK_HI over the N+ strip; NWell edge at NW_Y
+  N+ ring mid strip (NSTRIP_Y, 300 nm) in the NWell, contacted to VDD in every cell
   PMOS gate pads (poly bar at PPAD), PMOS Activ from y=PY0 up (width <= WP_MAX)
-  N+ NWell tie strip under the VDD rail, contacted at every site, centred on y=ROW_H
+  N+ ring rail strip under the VDD rail, contacted at every site, centred on y=ROW_H
 
-The placement rule that follows: every cell ties its substrate and its well under its own
-rails at every site, as the kit's own cells do, and the tie strips, rails, NWell and PMOS
-implant run edge to edge; no other Activ comes nearer than Act.b/2 to a cell edge. So cells
-abut in any order and orientation, fill cells of any width between them, rows flipped, and no
-tap cell is needed (LU.a/LU.b: every device is within 5 um of a tie; LU.d/LU.d1: a tie
-contact every 0.48 um). The tap cell remains for flows that insert one (`tapcell`).
-(PSTRIP_Y, NSTRIP_Y: the reach of the tap cell's contacted legs.)
+Guard rings. Every NMOS lies between the two P+ strips (substrate ties, VSS) and every PMOS
+between the two N+ strips (NWell ties, VDD). The strips run edge to edge through every cell
+and fill cell; the rings of a row are closed at each row end by an end cap, the tap cell
+(ogris_tap), whose contacted P+ and N+ legs join the strips (an NST-VB cell closes them at its
+own edges: its VDD1 island interrupts the strips). The gates cross from the N to the P gate pads
+on Metal1 only, so no poly crosses a strip.
+
+Contacts (the ring's pitch): the rail strips carry a contact at every site (0.48 um); each mid
+strip carries contacts of its own cell (ring_contacts) so that every point of it lies within
+RING_REACH (6 um, the kit's LU.d/LU.d1 reach) of one of them, each under a Metal1 line to its
+rail. So the placement rule stays: cells abut in any order and orientation, fill cells of any
+width between them, rows flipped, any row width, and an end cap at each row end. No other
+Activ comes nearer than Act.b/2 to a cell edge, and no Metal1 but the rails nearer than
+M1_EDGE (M1.b/2), so that neighbours keep Act.b and M1.b.
+
+The NWell band stays 2.99 um tall (NW_Y to NW.e past the VDD strip): the deck derives nBuLay
+from NWell sized by -1.5 um (NBL.a 1 um), so a lone band between 3 and 4 um would fail.
 """
 from .. import tech
 from .draw import cont, cont_positions
@@ -24,32 +37,52 @@ R = tech.RULES
 H = tech.ROW_H
 CNT = R["Cnt_a"]
 CH = CNT // 2                                  # 80
-STRIP = R["Cnt_a"] + 2 * R["Cnt_c"]            # 300: contacted ring strip on a rail
+STRIP = R["Cnt_a"] + 2 * R["Cnt_c"]            # 300: contacted ring strip
 EDGE = R["Act_b"] // 2                         # 105: device Activ to cell edge
+M1_EDGE = R["M1_b"] // 2                       # 90: signal Metal1 to cell edge
 COL_HALF = CH + R["Cnt_c"]                     # 150: Activ past a contact column centre
 GATE_PITCH = R["Gat_a"] + 2 * R["Cnt_f"] + CNT  # 510: contacted pitch
 GATE_OFF = GATE_PITCH // 2                     # 255: column centre to gate centre
+COL_M1_IN = R["Cnt_c"] - R["M1_c1"]            # 20: a column's Metal1 ends this far inside its Activ
+PAD_H = CNT + 2 * R["Cnt_d"]                                # 300: gate pad (poly)
 
 # y positions (nm)
 NY0 = STRIP // 2 + R["pSD_c1"] + R["pSD_j"]                 # 480: NMOS Activ bottom (pSD.j from ring pSD)
-WN_MAX = 1000
-NPAD = NY0 + WN_MAX + R["Cnt_e"] + 20                       # 1640: bottom of N gate poly bar
-PAD_H = CNT + 2 * R["Cnt_d"]                                # 300
-PSTRIP_Y = NPAD + PAD_H + 100                               # 2040: P+ ring top strip (Activ)
-MID_W = R["Act_a"]                                          # 150: uncontacted mid strips
-NW_Y = PSTRIP_Y + MID_W + R["NW_f"] + 10                    # 2440: NWell bottom; the band stays under
-# 2.99 um, so a lone band makes no nBuLay (the deck derives it from NWell sized -1.495 um)
-NSTRIP_Y = NW_Y + R["NW_e"]                                 # 2670: N+ ring bottom strip
-PSD_P_Y = NSTRIP_Y + MID_W + R["pSD_d1"]                    # 2850: PMOS pSD bottom
-PPAD = NSTRIP_Y + MID_W + R["Gat_d"]                        # 2890: bottom of P gate poly bar
-PY0 = PPAD + PAD_H // 2 + (CNT + 2 * R["M1_c1"]) // 2 + R["M1_b"] - (R["Cnt_c"] - R["M1_c1"])  # 3330
-PSD_P_TOP = H - STRIP // 2 - R["pSD_d1"]                    # 4860
-WP_MAX = PSD_P_TOP - R["pSD_i"] - PY0                       # 1230
-# middle Metal1 channel: two horizontal tracks (centres)
-TRACK_LO = 2200
-TRACK_HI = 2620
+WN_MAX = 960
+# gate pad bar: its contact's Metal1 (flush with the contact below and above) M1.b above a column's
+NPAD = NY0 + WN_MAX - COL_M1_IN + R["M1_b"] - R["Cnt_d"]     # 1530
+PSTRIP_Y = NPAD + PAD_H + R["Gat_d"]                        # 1900: P+ ring mid strip (to 2200)
+NW_Y = PSTRIP_Y + STRIP + R["NW_f"]                         # 2440: NWell bottom
+NSTRIP_Y = NW_Y + R["NW_e"]                                 # 2680: N+ ring mid strip (to 2980)
+PSD_P_Y = NSTRIP_Y + STRIP + R["pSD_d1"]                    # 3010: PMOS pSD bottom
+PPAD = NSTRIP_Y + STRIP + R["Gat_d"]                        # 3050: bottom of P gate poly bar
+PY0 = PPAD + R["Cnt_d"] + CNT + R["M1_b"] - COL_M1_IN        # 3440: its columns' Metal1 M1.b above the pad's
+PSD_P_TOP = H - STRIP // 2 - R["pSD_c1"]                    # 4860
+WP_MAX = PSD_P_TOP - R["pSD_i"] - PY0                       # 1120
+NW_BAND = H + STRIP // 2 + R["NW_e"] - NW_Y                 # 2990: < 3 um (nBuLay, see above)
+assert NW_BAND < 3000 and WP_MAX >= 1120, (NW_BAND, WP_MAX)
+MID_W = STRIP
+# the mid strips' contacts (centres) and the Metal1 line over each, from its rail
+PC_Y = PSTRIP_Y + STRIP // 2                                # 2050: P+ strip contacts
+NC_Y = NSTRIP_Y + STRIP // 2                                # 2830: N+ strip contacts
+P_LINE_TOP = PC_Y + CH + R["M1_c1"]                         # 2180
+N_LINE_BOT = NC_Y - CH - R["M1_c1"]                         # 2700
+RING_REACH = 6000                                           # LU.d / LU.d1: tie Activ to a contact
+
+
+class RingReach(ValueError):
+    """A cell's mid strip has a point farther than RING_REACH from the cell's own contacts."""
 M1W = CNT                                                   # 160: column metal width
-PADM1 = CNT + 2 * R["M1_c1"]                                # 260: metal over a poly contact
+PADM1 = CNT + 2 * R["M1_c1"]                                # 260: metal over a poly contact (x)
+PADM1_H = CNT                                               # 160: ... flush with it in y (M1.c1 allows
+#                                                             two opposite sides at M1.c = 0)
+# middle Metal1 channel: three horizontal tracks (centres), M1.b from the pads' Metal1 and from
+# each other; TRACK_MID also clears the strip contacts' lines, TRACK_LO runs over the P+ strip
+# (no P+ contact under it), TRACK_HI over the N+ strip (no N+ contact under it)
+TRACK_LO = NPAD + R["Cnt_d"] + PADM1_H + R["M1_b"] + M1W // 2   # 2020
+TRACK_MID = P_LINE_TOP + R["M1_b"] + M1W // 2                   # 2440
+TRACK_HI = PPAD + R["Cnt_d"] - R["M1_b"] - M1W // 2             # 2860
+assert TRACK_MID + M1W // 2 + R["M1_b"] <= N_LINE_BOT and TRACK_LO + M1W + R["M1_b"] <= TRACK_MID
 
 
 def row_width(sites):
@@ -92,13 +125,17 @@ def sites_for(ncols, extra=0):
     return -(-need // tech.SITE_W)
 
 
-def template(cv, sites, psd_gaps=(), vdd_wells=True):
-    """Rails, tie strips, wells, PMOS implant and boundary of a cell `sites` wide (vdd_wells False:
-    no VDD NWell band and PMOS implant, for a cell that draws its own, as NST-VB does)."""
+def template(cv, sites, psd_gaps=(), vdd_wells=True, mid_strips=True):
+    """Rails, ring strips, wells, PMOS implant and boundary of a cell `sites` wide (vdd_wells False:
+    no VDD NWell band and PMOS implant; mid_strips False: no mid strips, for a cell that draws its
+    own, as NST-VB does). The mid strips' contacts come last (ring_contacts), once the cell's
+    Metal1 is drawn."""
     W = row_width(sites)
     # boundary
     cv.box("prBoundary.boundary", 0, 0, W, H)
     rails_and_ties(cv, W)
+    if mid_strips:
+        ring_strips(cv, 0, W)
     if vdd_wells:
         wells(cv, 0, W, psd_gaps)
     return W
@@ -144,6 +181,60 @@ def rails_and_ties(cv, W):
         cont(cv, x, H)
 
 
+def ring_strips(cv, x0, x1):
+    """The rings' mid strips over [x0, x1]: the P+ strip (substrate tie, its implant past both ends
+    as the rail strip's) and the N+ strip (in the caller's NWell)."""
+    cv.box("Activ.drawing", x0, PSTRIP_Y, x1, PSTRIP_Y + STRIP)
+    cv.box("pSD.drawing", x0 - PSD_TIE_OV, PSTRIP_Y - R["pSD_c1"], x1 + PSD_TIE_OV, PSTRIP_Y + STRIP + R["pSD_c1"])
+    cv.box("Activ.drawing", x0, NSTRIP_Y, x1, NSTRIP_Y + STRIP)
+
+
+def ring_contacts(cv, W, xs=(), strips=("P", "N")):
+    """Contacts on the mid strips, each under a vertical Metal1 line from its rail (P+: from the
+    VSS rail up to the contact, N+: from the VDD rail down), wherever such a line keeps M1.b from
+    every other net's Metal1 and from the cell edge (M1_EDGE), and makes no notch under M1.b.
+    Candidates: the x of xs (the cell's contact columns, where a source column already runs from
+    its rail) and every site centre, left to right; the lines are drawn at every candidate that
+    fits (Cnt.b between contacts). Returns {strip: [x]}; raises RingReach when a strip has a
+    point farther than RING_REACH from its contacts (the cell needs room for one more)."""
+    import klayout.db as kdb
+    half = tech.RAIL_W // 2
+    rails = {"P": kdb.Box(0, -half, W, half), "N": kdb.Box(0, H - half, W, H + half)}
+    cands = sorted({int(x) for x in xs} | {i * tech.SITE_W + tech.SITE_W // 2 for i in range(W // tech.SITE_W)})
+    placed = {}
+    for strip in strips:
+        yc = PC_Y if strip == "P" else NC_Y
+        got = []
+        for x in cands:
+            if x - M1W // 2 < M1_EDGE or x + M1W // 2 > W - M1_EDGE:
+                continue
+            if got and x - got[-1] < CNT + R["Cnt_b"]:
+                continue
+            line = kdb.Box(x - M1W // 2, 0, x + M1W // 2, P_LINE_TOP) if strip == "P" else \
+                kdb.Box(x - M1W // 2, N_LINE_BOT, x + M1W // 2, H)
+            m1 = cv.region("Metal1.drawing").merged()
+            net = m1.interacting(kdb.Region(rails[strip]))
+            lr = kdb.Region(line)
+            if not (lr.sized(R["M1_b"] - 1) & (m1 - net)).is_empty():
+                continue
+            after = (m1 + lr).merged()
+            near = kdb.Region(line.enlarged(R["M1_b"] + M1W, R["M1_b"] + M1W))
+            if not after.space_check(R["M1_b"]).polygons().interacting(near).is_empty() or \
+                    not after.width_check(R["M1_a"]).polygons().interacting(near).is_empty():
+                continue
+            cv.box("Metal1.drawing", line.left, line.bottom, line.right, line.top)
+            cont(cv, x, yc)
+            got.append(x)
+        if not got:
+            raise RingReach(f"{cv.cell.name}: no place for a contact on the {strip}+ mid strip")
+        gaps = [got[0] - CH] + [(b - a) / 2 - CH for a, b in zip(got, got[1:])] + [W - got[-1] - CH]
+        if max(gaps) > RING_REACH:
+            raise RingReach(f"{cv.cell.name}: the {strip}+ mid strip has a point {max(gaps)} nm from its "
+                             f"contacts (RING_REACH {RING_REACH} nm); contacts at {got}")
+        placed[strip] = got
+    return placed
+
+
 def mos_row(cv, pmos, cols, w, contacted=None, pad_cols=None, split=None):
     """A row of fingers: contact columns at x=cols (len n+1), gates between them.
 
@@ -180,9 +271,10 @@ def mos_row(cv, pmos, cols, w, contacted=None, pad_cols=None, split=None):
 
 
 def pad_contact(cv, x, y):
-    """A gate pad's contact and the Metal1 square over it (M1.c1 past the contact)."""
+    """A gate pad's contact and the Metal1 over it: M1.c1 past the contact left and right, flush
+    with it below and above (so a device column's Metal1 may come within M1.b of the contact)."""
     cont(cv, x, y)
-    cv.box("Metal1.drawing", x - PADM1 // 2, y - PADM1 // 2, x + PADM1 // 2, y + PADM1 // 2)
+    cv.box("Metal1.drawing", x - PADM1 // 2, y - PADM1_H // 2, x + PADM1 // 2, y + PADM1_H // 2)
 
 
 def column_contacts(cv, x, y0, y1):

@@ -2,10 +2,10 @@
 
 Hardened buffer, logic X = A, pins A, X, VDD, VSS, VDD1. Two stages:
 
-- stage 1: CMOS inverter A -> n1 (MN0/MP0), 2 finger(s) of 1000/1120 nm
+- stage 1: CMOS inverter A -> n1 (MN0/MP0), 2 finger(s) of 960/1120 nm
   (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_buf_x2; the NMOS
-  fingers are 1000 nm because stage 1 also sinks the booster current (MP10 through MN7) until the
-  booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1);
+  fingers are the row template's widest, {dev['MN0'].w} nm, because stage 1 also sinks the booster current (MP10
+  through MN7) until the booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1);
 - stage 2: the output stage n1 -> X, exactly the devices of ogris_nstvb_inv_x2: NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1).
 
 **Which stage is hardened, and why (the same choice in every ogris_st_* and ogris_nstvb_* buffer
@@ -21,7 +21,7 @@ A strike on n1 needed more charge to move X than a strike on X itself; x2..x8 no
 
 | device | type | D | G | S | B | W/finger | ng | stage |
 |---|---|---|---|---|---|---|---|---|
-| MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 1000 nm | 2 | stage 1 |
+| MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 960 nm | 2 | stage 1 |
 | MP0 | sg13_lv_pmos | n1 | A | VDD | VDD | 1120 nm | 2 | stage 1 |
 | MN1 | sg13_lv_nmos | VDD | b | nx | VSS | 900 nm | 6 | stage 2 (ogris_nstvb_inv_x2) |
 | MN2 | sg13_lv_nmos | nx | b | X | VSS | 900 nm | 6 | stage 2 (ogris_nstvb_inv_x2) |

@@ -2,7 +2,7 @@
 
 Hardened clock buffer, logic X = A, pins A, X, VDD, VSS, VDD1. Two stages:
 
-- stage 1: CMOS inverter A -> n1 (MN0/MP0), 1 finger(s) of 1000/500 nm
+- stage 1: CMOS inverter A -> n1 (MN0/MP0), 1 finger(s) of 960/500 nm
   (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_clkbuf_x1;
 - stage 2: the output stage n1 -> X, exactly the devices of ogris_nstvb_inv_x1: NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1).
 
@@ -30,7 +30,7 @@ in goals.toml, which `ogris goals` reports as met or NOT MET.
 
 | device | type | D | G | S | B | W/finger | ng | stage |
 |---|---|---|---|---|---|---|---|---|
-| MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 1000 nm | 1 | stage 1 |
+| MN0 | sg13_lv_nmos | n1 | A | VSS | VSS | 960 nm | 1 | stage 1 |
 | MP0 | sg13_lv_pmos | n1 | A | VDD | VDD | 500 nm | 1 | stage 1 |
 | MN1 | sg13_lv_nmos | VDD | b | nx | VSS | 900 nm | 4 | stage 2 (ogris_nstvb_inv_x1) |
 | MN2 | sg13_lv_nmos | nx | b | X | VSS | 900 nm | 4 | stage 2 (ogris_nstvb_inv_x1) |
