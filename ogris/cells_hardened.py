@@ -207,7 +207,7 @@ def buf_readme(cell):
 Hardened {'clock ' if clk else ''}buffer, logic X = A, pins {pins}. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
-  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{'''; the NMOS
+  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{f'''; the NMOS
   fingers are the row template's widest, {dev['MN0'].w} nm, because stage 1 also sinks the booster current (MP10
   through MN7) until the booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
 - stage 2: the output stage n1 -> X, exactly the devices of {inv}_x{cell.drive}: {what}.

@@ -4,7 +4,7 @@ Hardened buffer, logic X = A, pins A, X, VDD, VSS, VDD1. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), 4 finger(s) of 960/1120 nm
   (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_buf_x4; the NMOS
-  fingers are the row template's widest, {dev['MN0'].w} nm, because stage 1 also sinks the booster current (MP10
+  fingers are the row template's widest, 960 nm, because stage 1 also sinks the booster current (MP10
   through MN7) until the booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1);
 - stage 2: the output stage n1 -> X, exactly the devices of ogris_nstvb_inv_x4: NMOS-only Schmitt trigger with voltage booster (MN1..MN6 core, MN7..MP10 booster on VDD1).
 
