@@ -49,6 +49,8 @@ TOP = "ogris_demo"
 DESIGN = BLOCK / "design" / "config.mk"
 HYBRID = False          # main() switches these three and OUT for --hybrid
 LATCHES = ("ogris_cmos_lat_x1", "ogris_st_lat_x1", "ogris_nstvb_lat_x1", "ogris_dice_lat_x1")
+# the end cap at both ends of every OGRIS row (platform/tapcell.tcl): it closes the rows' rings
+ENDCAP = "ogris_tap"
 try:
     SPEC = blockspec.load(os.environ.get("OGRIS_BLOCK_SPEC", blockspec.SPEC))
 except blockspec.SpecError as e:
@@ -98,14 +100,19 @@ def is_fill(master):
     return master.startswith(("ogris_fill", "sg13g2_fill"))
 
 
+def is_physical(master):
+    """Fill cells and the end cap (ogris_tap): no logic, not counted in the cell area."""
+    return is_fill(master) or master == ENDCAP
+
+
 def cells_needed():
     """Every OGRIS logic cell (inverters, buffers, clock buffers of every family and drive, the
     latches, tie cells) and the fill cells; for the hybrid block the hardened latches and fill."""
     if HYBRID:
         return ["ogris_dice_lat_x1", "ogris_fill_1", "ogris_fill_2", "ogris_fill_4", "ogris_nstvb_lat_x1",
-                "ogris_st_lat_x1"]
+                "ogris_st_lat_x1", ENDCAP]
     names = [n for n in registry.CELLS if re.match(r"ogris_(cmos|st|nstvb)_(inv|buf|clkbuf)_x\d+$", n)]
-    names += ["ogris_tiehi", "ogris_tielo", "ogris_fill_1", "ogris_fill_2", "ogris_fill_4"]
+    names += ["ogris_tiehi", "ogris_tielo", "ogris_fill_1", "ogris_fill_2", "ogris_fill_4", ENDCAP]
     missing = [n for n in LATCHES if n not in registry.CELLS]
     if missing:
         raise BlockError(f"no cell {', '.join(missing)} in the registry")
@@ -122,7 +129,7 @@ def expect():
         kinds = {n: 1 for n in LATCHES if n != "ogris_cmos_lat_x1"}
         return {"latches": kinds, "total": len(kinds), "cells": [], "prefix": "", "cts_buffers": bufs.split()}
     bufs = re.search(r"^export CTS_BUF_LIST \?= (.*)$", (BLOCK / "platform" / "config.mk").read_text(), re.M).group(1)
-    cells = [n for n in cells_needed() if not is_fill(n) and n not in LATCHES]
+    cells = [n for n in cells_needed() if not is_physical(n) and n not in LATCHES]
     return {"latches": CHAIN_MIN, "total": CHAIN_TOTAL_MIN, "cells": cells, "prefix": "ogris_", "cts_buffers": bufs.split()}
 
 
@@ -149,6 +156,8 @@ def signoff_problems(s, want):
         p.append("not in the block: " + ", ".join(missing))
     if not any(is_fill(m) for m in cells):
         p.append("no fill cell in the block")
+    if not s["ogris_rows"] or cells.get(ENDCAP, 0) != 2 * s["ogris_rows"]:
+        p.append(f"{cells.get(ENDCAP, 0)} end caps ({ENDCAP}) for {s['ogris_rows']} OGRIS rows: one at each row end wanted")
     foreign = [m for m in cells if not m.startswith(want["prefix"])]
     if foreign:
         p.append(f"not {want['prefix']} cells: " + ", ".join(foreign))
@@ -206,7 +215,7 @@ def merged_lef(names):
     """Site LEF + each cell's LEF from lib/lef as one library LEF (ORFS takes one SC_LEF)."""
     lefdir = ROOT / "lib" / "lef"
     parts = [(lefdir / "ogris_site.lef").read_text()]
-    for n in names + ["ogris_tap"]:      # the tap: never placed (DONT_USE), known to the tools
+    for n in names:
         p = lefdir / f"{n}.lef"
         if not p.exists():
             raise BlockError(f"no LEF {p.relative_to(ROOT)} for {n}: run `ogris lib --lef-only`")
@@ -282,6 +291,7 @@ foreach inst [$block getInsts] {{
   puts "INST [$m getName] $a"
 }}
 puts "CORE [expr {{[$core dx] * [$core dy] / double($dbu * $dbu)}}]"
+foreach row [$block getRows] {{ if {{[[$row getSite] getName] eq "{tech.SITE_NAME}"}} {{ puts "OGRISROW [$row getName]" }} }}
 exit
 """)
     log = d / "checks.log"
@@ -297,12 +307,13 @@ exit
         used.setdefault(m, [0, 0.0])
         used[m][0] += 1
         used[m][1] += float(a)
-    logic = {m: v for m, v in used.items() if not is_fill(m)}
+    logic = {m: v for m, v in used.items() if not is_physical(m)}
     area = sum(v[1] for v in logic.values())
     # the LVS netlist: every master's CDL in front of the block's
     lvs_cdl = d / f"{TOP}.cdl"
     lvs_cdl.write_text(masters.read_text() + "\n" + (d / "top.cdl").read_text())
     return {"power_grid": pg, "cells": {m: v[0] for m, v in sorted(used.items())},
+            "ogris_rows": len(re.findall(r"^OGRISROW ", out, re.M)),
             "area_um2": round(area, 2), "core_um2": round(core, 1), "util": round(area / core, 4),
             "lvs_netlist": str(lvs_cdl)}
 
@@ -714,17 +725,19 @@ def main(argv=None):
     spec_p = spec_problems(res, spefs)
     cts = cts_report(res)
     wall = time.time() - t0
-    ncells = sum(v for m, v in info["cells"].items() if not is_fill(m))
+    ncells = sum(v for m, v in info["cells"].items() if not is_physical(m))
     drc_txt = "0" if drc.clean else ", ".join(f"{k} {v}" for k, v in sorted(drc.counts.items()))
-    line = (f"block {TOP}: {ncells} cells ({len([m for m in info['cells'] if not is_fill(m)])} masters"
-            f" + {sum(v for m, v in info['cells'].items() if is_fill(m))} fill), "
+    line = (f"block {TOP}: {ncells} cells ({len([m for m in info['cells'] if not is_physical(m)])} masters"
+            f" + {sum(v for m, v in info['cells'].items() if is_fill(m))} fill"
+            f" + {info['cells'].get(ENDCAP, 0)} end caps), "
             f"area {info['area_um2']} um2, util {100 * info['util']:.2f} %, "
             f"{timing_text(timing)}, {clock_text(cts, timing)}, "
             f"SDC/STA/RC {'as the spec' if not spec_p else f'{len(spec_p)} differences from the spec'}, "
             f"power grid {' '.join(f'{k} {v}' for k, v in info['power_grid'].items())}, "
             f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, "
             f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f})")
-    summary = {"line": line, "cells": info["cells"], "area_um2": info["area_um2"], "util": info["util"],
+    summary = {"line": line, "cells": info["cells"], "ogris_rows": info["ogris_rows"],
+               "area_um2": info["area_um2"], "util": info["util"],
                "timing": timing, "cts": cts, "power_grid": info["power_grid"], "drc": drc.counts, "lvs_match": lvs.match,
                "lvs_problems": lvs.problems[:20], "spec_problems": spec_p, "wall_s": round(wall, 1),
                "flow_s": round(t_flow, 1), "drc_s": round(t_drc, 1), "lvs_s": round(t_lvs, 1), "cells_from": how}

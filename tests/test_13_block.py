@@ -139,12 +139,15 @@ def test_block_sdc_sta_scripts_and_rc_are_the_spec(block, tmp_path):
 WANT = run.expect()
 
 
+ROWS = 23       # OGRIS rows of the synthetic summary: an end cap at each end of each
+
+
 def _good():
     """A summary that signs off with every figure at its limit or one printed unit inside it."""
     lat = dict(run.CHAIN_MIN)
     lat["ogris_cmos_lat_x1"] += max(0, run.CHAIN_TOTAL_MIN - sum(lat.values()))
     n = sum(lat.values())
-    cells = {m: 1 for m in WANT["cells"]} | lat | {"ogris_fill_1": 1}
+    cells = {m: 1 for m in WANT["cells"]} | lat | {"ogris_fill_1": 1, run.ENDCAP: 2 * ROWS}
     clock = {"insertion_min_ns": UNIT, "insertion_max_ns": UNIT + SKEW_MAX}
     clock["skew_ns"] = SKEW_MAX
     t = {"setup_ns": run.SLACK_MIN_NS + UNIT, "hold_ns": run.SLACK_MIN_NS + UNIT, "latches": n,
@@ -154,7 +157,7 @@ def _good():
          "clocks": {c: dict(clock) for c in run.CLOCKS}}
     nets = {c: {"sinks": 0} for c in run.CLOCKS}
     nets[run.CLOCKS[0]]["sinks"] = n
-    return {"drc": {}, "lvs_match": True, "lvs_problems": [], "spec_problems": [],
+    return {"drc": {}, "lvs_match": True, "lvs_problems": [], "spec_problems": [], "ogris_rows": ROWS,
             "power_grid": {n: "OK" for n in run.PG_NETS},
             "cells": cells, "cts": {"nets": nets, "buffers": {WANT["cts_buffers"][0]: 1}},
             "timing": {c: copy.deepcopy(t) for c in run.CORNERS}}
@@ -185,6 +188,10 @@ def _past():
     cases.append(("latches-total", lambda s: _latches(s, total), f"{run.CHAIN_TOTAL_MIN - 1} latches"))
     cases += [(f"no-{m}", lambda s, m=m: s["cells"].pop(m), m) for m in WANT["cells"]]
     cases += [("no-fill", lambda s: s["cells"].pop("ogris_fill_1"), "fill"),
+              ("endcaps-1", lambda s: s["cells"].update({run.ENDCAP: 2 * ROWS - 1}), "end caps"),
+              ("endcaps+1", lambda s: s["cells"].update({run.ENDCAP: 2 * ROWS + 1}), "end caps"),
+              ("no-endcap", lambda s: s["cells"].pop(run.ENDCAP), "end caps"),
+              ("no-rows", lambda s: s.update(ogris_rows=0), "end caps"),
               ("kit-cell", lambda s: s["cells"].update({"sg13g2_inv_1": 1}), "sg13g2_inv_1"),
               ("cts-net", lambda s: s["cts"]["nets"].pop(run.CLOCKS[1]), "clock trees"),
               ("cts-sinks", lambda s: s["cts"]["nets"][run.CLOCKS[1]].update(sinks=1), "sinks"),
@@ -276,13 +283,15 @@ def test_the_hybrid_block_is_judged_by_its_own_chain(monkeypatch):
     monkeypatch.setattr(run, "HYBRID", True)
     hybrid = run.expect()
     s = _good()
-    s["cells"] = {m: v for m, v in s["cells"].items() if m in run.LATCHES}
+    s["cells"] = {m: v for m, v in s["cells"].items() if m in run.LATCHES or m == run.ENDCAP}
     s["cells"] |= {"sg13g2_inv_1": 1, "sg13g2_fill_1": 1}
     s["cts"]["buffers"] = {hybrid["cts_buffers"][0]: 1}
     assert run.signoff_problems(s, hybrid) == []
     _latches(s, {"ogris_nstvb_lat_x1": 0,
                  "ogris_cmos_lat_x1": s["cells"]["ogris_cmos_lat_x1"] + s["cells"]["ogris_nstvb_lat_x1"]})
     assert run.signoff_problems(s, hybrid) == ["0 ogris_nstvb_lat_x1, at least 1 wanted"]
+    s["cells"][run.ENDCAP] -= 1        # its OGRIS rows need their end caps too
+    assert len(run.signoff_problems(s, hybrid)) == 2 and "end caps" in run.signoff_problems(s, hybrid)[-1]
 
 
 # --- parse_sta on synthetic OpenSTA text, in the layout of the real log (block/run.py sta())

@@ -25,6 +25,7 @@ export ABC_DRIVER_CELL = sg13g2_buf_4
 export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch_hybrid.v
 export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 export PLACE_SITE = ogris_hybrid
+export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 else
 export SC_LEF = $(OGRIS_MERGED_LEF)
 export TYP_LIB_FILES = $(OGRIS_LIBERTY)/ogris_typ_1p20V_25C.lib
@@ -44,6 +45,7 @@ export ABC_DRIVER_CELL = ogris_cmos_buf_x4
 export LATCH_MAP_FILE ?= $(PLATFORM_DIR)/cells_latch.v
 export CTS_BUF_LIST ?= ogris_cmos_clkbuf_x1 ogris_cmos_clkbuf_x2 ogris_cmos_clkbuf_x4 ogris_cmos_clkbuf_x8
 export PLACE_SITE = ogris12t
+export TAPCELL_TCL = $(PLATFORM_DIR)/tapcell.tcl
 endif
 export LIB_FILES = $(TYP_LIB_FILES)
 export ABC_LOAD_IN_FF = 6.0
