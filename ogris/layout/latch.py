@@ -1,34 +1,51 @@
 """Latch layouts (ogris_cmos/st/nstvb_lat_x1: one generator parametrised by the I1 variant; ogris_dice_lat_x1).
 
 The latch is a row of blocks on the contact-column grid (pitch GATE_PITCH) of the row template:
-  inv  [s d]   a CMOS inverter, its gate pad on the source column s (a vertical Metal1 from the
-               NMOS to the PMOS pad carries the input), the drain column d from NMOS to PMOS
+  inv  [s d]   a CMOS inverter, its gate pads on the source column s joined by Metal1 (the input),
+               the drain column d from NMOS to PMOS
   tg   [a b]   a transmission gate: NMOS and PMOS between the full-height columns a and b, the
                NMOS gate's pad on the pad column to its left, the PMOS gate's on the one to its right
   pad  [p]     a pad column without diffusion: the NMOS pad, the PMOS pad, or both (one net)
+  ring [r]     a column without devices for the mid strips' contacts (row.ring_contacts)
   I1           the swapped inverter: the CMOS inverter, the ST core of ogris_st_inv (gen._st_core),
                or, for NST-VB, the core of ogris_nstvb_inv on the left of the cell (nstvb._core)
 Nets between blocks run on Metal2 at one level each (LEVELS), dropped by Via1 on the blocks'
-Metal1. Order and levels (y in nm):
+Metal1; a net whose level is PADS (None) takes its Via1 on each lone pad itself, with one
+Metal2 line per pad level. Order and levels:
   CMOS, ST:  INV(GATE->clkb) INV(clkb->clk) pad(clk,-) TG1[D n1] pad(clkb) TG2[n1 n2] pad(-,clk)
-             I1 INV(nq->n2) INV(nq->Q);  clkb 2200, clk 2620, n1 1790, nq 1790, n2 3600
+             I1 INV(nq->n2) INV(nq->Q); n1 and nq at the NMOS pad level PN (the ST core's Y line),
+             clkb one step (M1_PITCH >= Mn.a + Mn.b) above, n2 one step above the PMOS pad level
+             PP (above the ST core's lines), clk on its pads (PN and PP)
   NST-VB:    the same row mirrored, I1 (the NST-VB core, VDD1 track at x = 0.24 um) leftmost;
              n1 2520 and nq 2930 (the core's ny and Y bus levels), clk 1790, clkb 3040, n2 3600.
+Ring contacts (row.ring_contacts, called last): a Metal1 line from VDD to a contact on the N+
+strip fits on a column whose other Metal1 stays M1.b below the line (a pad column with the NMOS
+pad alone and its Via1 at or below it; a DICE storage source column, its NMOS pad's run going
+no higher), a line from VSS to the P+ strip on a column whose other Metal1 stays above (a pad
+column with the PMOS pad alone and its Via1 on it); a source column without a gate pad (the ST
+core's) takes both. Where these leave a strip point farther than row.RING_REACH from a contact,
+_fit adds a ring block.
 """
 from dataclasses import replace
 
 from .. import tech
 from . import row
 from .draw import M2_HALF, V1_END, V1_SIDE, Canvas, m1_pin, m2_join
-from .gen import _cols, _place, _st_columns, _st_core, _supply_labels
-from .row import GATE_PITCH, H, M1W, PADM1, column_m1, contact_span, mos_row, pad_y, template
+from .gen import _cols, _st_columns, _st_core, _supply_labels
+from .row import (GATE_PITCH, H, M1W, PADM1, PADM1_H, RingReach, column_m1, contact_span, mos_row, pad_y,
+                  ring_contacts, sites_for, template)
 
 R = tech.RULES
-PN, PP = pad_y(False), pad_y(True)          # 1790, 3040
-PAD_LO, PAD_HI = PN - PADM1 // 2, PP + PADM1 // 2
+PN, PP = pad_y(False), pad_y(True)                    # 1680, 3200: gate-pad contact centres
+PAD_LO, PAD_HI = PN - PADM1_H // 2, PP + PADM1_H // 2  # Metal1 joining a column's two pads, flush with them
+# half height of a lone pad's Metal1 under a Via1 (PADM1 wide, M1.d area, on a 10 nm grid): 180
+LONE_HALF = -(-R["M1_d"] // (2 * PADM1 * 10)) * 10
+STEP = tech.M1_PITCH                                  # between Metal2 levels that overlap in x
+assert STEP >= R["M2_a"] + R["M2_b"]
+PADS = None                                           # level of a net routed on its lone pads
 
 LEVELS = {
-    "fwd": {"clkb": 2200, "clk": 2620, "n1": 1790, "nq": 1790, "n2": 3600},
+    "fwd": {"n1": PN, "nq": PN, "clkb": PN + STEP, "clk": PADS, "n2": PP + STEP},
     "mirror": {"n1": 2520, "nq": 2930, "clk": 1790, "clkb": 3040, "n2": 3600},
 }
 
@@ -51,7 +68,17 @@ def _blocks(dev, kind):
 
 
 def _ncols(b, st_dev):
-    return {"inv": 2, "tg": 2, "pad": 1, "sto": 3}.get(b[0]) or _st_columns(st_dev)
+    return {"inv": 2, "tg": 2, "pad": 1, "ring": 1, "sto": 3}.get(b[0]) or _st_columns(st_dev)
+
+
+def _with_ring(blocks):
+    """The blocks, then the blocks with one ring block at each slot where it parts no transmission
+    gate from its pad columns and no chained inverter from the drain before it, middle slots first."""
+    slots = [k for k in range(len(blocks) + 1)
+             if all(b[0] != "tg" for b in blocks[max(k - 1, 0):k + 1])
+             and not (k < len(blocks) and blocks[k][5:] == ("chain",))]
+    slots.sort(key=lambda k: abs(2 * k - len(blocks)))
+    return [blocks] + [blocks[:k] + [("ring",)] + blocks[k:] for k in slots]
 
 
 class _Net:
@@ -101,16 +128,18 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
                 column_m1(cv, x, nspan[0], pspan[1])
                 nets.add(net, x)
                 pins.setdefault(net, (x, M1W // 2, nspan[0], pspan[1]))
-        elif b[0] == "pad":
+        elif b[0] == "pad":   # the pads themselves are drawn by the devices they gate
             _, nn, pn = b
             x = c[0]
             if nn and nn == pn:
                 column_m1(cv, x, PAD_LO, PAD_HI, PADM1)
-            for net, yp in ((nn, PN), (pn, PP)):
-                if net and net != (pn if yp == PN else nn):
-                    cv.box("Metal1.drawing", x - PADM1 // 2, yp - 180, x + PADM1 // 2, yp + 180)
-                if net:
-                    nets.pads.setdefault(net, []).append((x, yp))
+                nets.add(nn, x)
+            else:
+                for net, yp in ((nn, PN), (pn, PP)):
+                    if net:
+                        nets.pads.setdefault(net, []).append((x, yp))
+        elif b[0] == "ring":
+            pass
         elif b[0] == "sto":   # [p s d]: a DICE storage node d, NMOS gate pad on s, PMOS gate pad on p
             _, x, gn, gp, dn, dp = b
             p_, s_, d_ = c[::-1] if mirror else c
@@ -123,7 +152,6 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
             nets.add(x, d_)
             nets.nodes.setdefault(x, []).append(d_)
             for xx, net, yp in ((s_, gn, PN), (p_, gp, PP)):
-                cv.box("Metal1.drawing", xx - PADM1 // 2, yp - 180, xx + PADM1 // 2, yp + 180)
                 nets.pads.setdefault(net, []).append((xx, yp))
         else:   # the ST core: input on its first column, output on its third
             _st_core(cv, c, st_dev)
@@ -133,20 +161,24 @@ def _draw_blocks(cv, blocks, cols, mirror, st_dev, nets, pins):
 
 
 def _route(cv, nets, levels):
-    """One Metal2 line per net at its level; a pad-only column gets Metal1 from its pad to the level."""
-    for net, xs in nets.pads.items():
-        y = levels[net]
-        for x, yp in xs:
-            if abs(y - yp) > 0:
-                lo, hi = sorted((yp, y))
-                column_m1(cv, x, lo - V1_END, hi + V1_END, 2 * V1_SIDE)
-            nets.add(net, x)
-    for net, xs in nets.at.items():
+    """One Metal2 line per net at its level, a pad-only column joined to it by Metal1 from its pad
+    (Via1 on the pad, on a lone pad's Metal1, when the level is the pad's own); a net at PADS takes
+    one line per pad level, over its pads and its other columns."""
+    for net in set(nets.at) | set(nets.pads):
         if net not in levels:
             continue
         y = levels[net]
-        xs = sorted(set(xs))
-        m2_join(cv, xs, y)
+        lines = {}
+        for x, yp in nets.pads.get(net, ()):
+            at = yp if y is PADS else y
+            lo, hi = (at - V1_END, yp + PADM1_H // 2) if at < yp else (yp - PADM1_H // 2, at + V1_END)
+            if at != yp:
+                column_m1(cv, x, lo, hi, 2 * V1_SIDE)
+            if 2 * V1_SIDE * (hi - lo) + (PADM1 - 2 * V1_SIDE) * PADM1_H < R["M1_d"]:   # short run: a lone pad
+                cv.box("Metal1.drawing", x - PADM1 // 2, yp - LONE_HALF, x + PADM1 // 2, yp + LONE_HALF)
+            lines.setdefault(at, []).append(x)
+        for at in lines or [y]:
+            m2_join(cv, sorted(set(lines.get(at, []) + nets.at.get(net, []))), at)
 
 
 # a pin's Metal1 may widen this much towards its routing track (x = k * SITE_W): it then keeps
@@ -164,6 +196,32 @@ def _pins(cv, pins, names):
         m1_pin(cv, net, lo, y0, hi, y1)
 
 
+def _fit(variants, draw, st_dev=None):
+    """The drawing of the fewest sites. variants: block arrangements [(blocks, mirrored)] left to
+    right, in order of preference; for each width from the least, the first variant whose columns
+    put the pins on tracks and whose drawing, draw(groups, sites, cols) -> Canvas ending with
+    ring_contacts, reaches every point of both mid strips (RingReach otherwise)."""
+    def ncols(groups):
+        return sum(_ncols(b, st_dev) for g, _ in groups for b in g)
+    first = min(sites_for(ncols(v)) for v in variants)
+    err = None
+    for sites in range(first, first + 4):
+        for groups in variants:
+            n = ncols(groups)
+            if sites_for(n) > sites:
+                continue
+            try:
+                cols = _cols(sites, n, _pin_columns(groups, st_dev))
+            except ValueError as e:
+                err = err or e
+                continue
+            try:
+                return draw(groups, sites, cols)
+            except RingReach as e:
+                err = e
+    raise err
+
+
 def latch(cell):
     kind = cell.params["i1"]
     dev = {d.name: d for d in cell.devices}
@@ -171,17 +229,18 @@ def latch(cell):
     blocks = _blocks(dev, kind)
     if kind == "nstvb":
         return _nstvb_latch(cell, blocks[::-1], st_dev)
-    ncols = sum(_ncols(b, st_dev) for b in blocks)
-    pin_cols = _pin_columns([(blocks, False)], st_dev)
-    sites, cols = _place(ncols, pin_cols)
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    nets, pins = _Net(), {}
-    _draw_blocks(cv, blocks, cols, False, st_dev, nets, pins)
-    _route(cv, nets, LEVELS["fwd"])
-    _pins(cv, pins, ("D", "GATE", "Q"))
-    _supply_labels(cv, sites)
-    return cv
+
+    def draw(groups, sites, cols):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        nets, pins = _Net(), {}
+        _draw_blocks(cv, groups[0][0], cols, False, st_dev, nets, pins)
+        _route(cv, nets, LEVELS["fwd"])
+        _pins(cv, pins, ("D", "GATE", "Q"))
+        _supply_labels(cv, sites)
+        ring_contacts(cv, W, cols)
+        return cv
+    return _fit([[(v, False)] for v in _with_ring(blocks)], draw, st_dev)
 
 
 def _pin_columns(groups, st_dev=None):
@@ -248,10 +307,24 @@ class _AsCell:
 # value (x1/x3, x2/x4) are as far apart as the row allows. A part: pad(clk) TG[src x] pad(clkb)
 # then the storage pair [p s d] (MSPi gate pad on p, MSNi gate pad on s, drain x); the left parts
 # are mirrored, so every part's node columns lie on the side away from its same-value partner.
-# Metal2 levels (y, nm): every net spans the cell, so each has its own; the storage nodes sit where
-# a storage NMOS gate pad (on a source column) and the output inverter's input reach them.
+# Metal2 levels: every net spans the cell, so each has its own, Mn.a + Mn.b apart (dice_levels).
 # ------------------------------------------------------------------------------------------------
-DICE_LEVELS = {"clk": 705, "x1": 1145, "x2": 1555, "x3": 1965, "x4": 2375, "D": 2785, "clkb": 3195, "db": 3640}
+DICE_STEP = R["M2_a"] + R["M2_b"]      # 410
+
+
+def dice_levels(dev):
+    """{net: y} of the DICE Metal2 lines: the storage nodes x1..x4 one step apart from the lowest
+    level at which a Via1 on a storage source column (on the Metal1 run from its NMOS gate pad)
+    keeps M1.b from the column's VSS Metal1; clk one step below them; clkb on the PMOS pads, D one
+    step below, db one step above. So the runs from the NMOS pads end M1.b below the N+ strip
+    contacts' lines and the clkb pads' Metal1 M1.b above the P+ ones' (see the module docstring)."""
+    base = contact_span(row.NY0, row.NY0 + dev["MSN1"].w)[1] + R["M1_b"] + V1_END   # 1145
+    lv = {"clk": base - DICE_STEP}
+    lv.update({f"x{i}": base + (i - 1) * DICE_STEP for i in range(1, 5)})
+    lv.update({"D": PP - DICE_STEP, "clkb": PP, "db": PP + DICE_STEP})
+    assert lv["x4"] + V1_END + R["M1_b"] <= row.N_LINE_BOT and lv["D"] - lv["x4"] >= DICE_STEP
+    assert PP - LONE_HALF - R["M1_b"] >= row.P_LINE_TOP
+    return lv
 
 
 def _dice_groups(dev):
@@ -275,33 +348,39 @@ def _dice_groups(dev):
 def dice_latch(cell):
     dev = {d.name: d for d in cell.devices}
     groups = _dice_groups(dev)
-    blocks = [b for g, _ in groups for b in g]
-    sites, cols = _place(sum(_ncols(b, None) for b in blocks), _pin_columns(groups))
-    cv = Canvas(cell.name)
-    template(cv, sites)
-    nets, pins = _Net(), {}
-    i = 0
-    for g, mirror in groups:
-        k = sum(_ncols(b, None) for b in g)
-        _draw_blocks(cv, g, cols[i:i + k], mirror, None, nets, pins)
-        i += k
-    _route(cv, nets, DICE_LEVELS)
-    _pins(cv, pins, ("D", "GATE", "Q"))
-    _gate_escape(cv, pins["GATE"])
-    _supply_labels(cv, sites)
-    cv.node_columns = nets.nodes
-    return cv
+    levels = dice_levels(dev)
+
+    def draw(groups, sites, cols):
+        cv = Canvas(cell.name)
+        W = template(cv, sites)
+        nets, pins = _Net(), {}
+        i = 0
+        for g, mirror in groups:
+            k = sum(_ncols(b, None) for b in g)
+            _draw_blocks(cv, g, cols[i:i + k], mirror, None, nets, pins)
+            i += k
+        _route(cv, nets, levels)
+        _pins(cv, pins, ("D", "GATE", "Q"))
+        _gate_escape(cv, pins["GATE"], levels)
+        _supply_labels(cv, sites)
+        ring_contacts(cv, W, cols)
+        cv.node_columns = nets.nodes
+        return cv
+    mid = next(i for i, (_, mirror) in enumerate(groups) if not mirror)
+    variants = [groups[:mid] + [(v, False)] + groups[mid + 1:] for v in _with_ring(groups[mid][0])]
+    return _fit(variants, draw)
 
 
-def _gate_escape(cv, pin):
-    """Every DICE net crosses the GATE pad on Metal2 (levels 0.6..3.74 um), and the pad lies between
-    its inverter's supply straps, so a router finds no Via1 spot on it (OpenROAD DRT-0073). The pin
-    reaches up the pad column to its left (the clk pad ends at PN + 180) to above the highest level,
-    where a Via1 with its Metal2 keeps Mn.b from the db line."""
+def _gate_escape(cv, pin, levels):
+    """Every DICE net crosses the GATE pad on Metal2, and the pad lies between its inverter's supply
+    straps, so a router finds no Via1 spot on it (OpenROAD DRT-0073). The pin reaches up the pad
+    column to its left (a clk pad: its Metal1 runs down from the pad to the clk level) to above the
+    highest level, where a Via1 with its Metal2 keeps Mn.b from that level's line."""
     x, hw, y0, y1 = pin
     xl = x - GATE_PITCH
     top = H - tech.RAIL_W // 2 - R["M1_b"] - 180
-    assert top - max(DICE_LEVELS.values()) - M2_HALF >= R["M2_b"] + 2 * M2_HALF + (V1_END - M2_HALF), "no Via1 spot above the levels"
+    assert levels["clk"] < PN and top - max(levels.values()) - M2_HALF >= R["M2_b"] + 2 * M2_HALF + (V1_END - M2_HALF), \
+        "no Via1 spot above the levels"
     m1_pin(cv, "GATE", xl - M1W // 2, y1 - M1W, x - hw, y1)
     m1_pin(cv, "GATE", xl - M1W // 2, y1 - M1W, xl + M1W // 2, top)
 
