@@ -14,25 +14,28 @@ routing track reaches.
 import klayout.db as kdb
 
 from .. import tech
-from .draw import M2_HALF, V1_END, V1_SIDE, Canvas, cont, m1_pin, m2_join, m2_line, via1
+from .draw import M2_HALF, V1_END, V1_SIDE, Canvas, cont, cont_positions, m1_pin, m2_join, m2_line, via1
 from .gen import _cols, _stage, _supply_labels
-from .nstvb_plan import (BBAR, BPADY, BY0, BY1, G, ISLAND_EDGE, IY0, IY1, LO_HALF, NWTOP_Y, PA_Y0, PA_Y1,
-                         PAD_OFF, PBAR0, PBAR1, PIN_WIDEN, T7BAR, T7PADY, T7Y0, TIE_Y0, TIE_Y1, TW_MAX, TY0,
-                         TY1, UNIT_A, W0, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_TIE, Y_VDD1, Y_Y,
+from .nstvb_plan import (P_LEG_PSD1, RIGHT_SIDE, B_EDGE, BBAR, BPADY, BULGE_Y1, BY0, BY1, G, ISLAND_EDGE, IY0, IY1, LEG_NW, LO_HALF,
+                         N_LEG_X0, N_LEG_X1, N_STUB_Y0, N_STUB_Y1, NWTOP_Y, P_LEG_PSD, P_LEG_X0, P_LEG_X1,
+                         P_STUB_Y0, P_STUB_Y1, PA_Y0, PA_Y1, PAD_OFF, PBAR0, PBAR1, PIN_WIDEN, RING_B0, RING_B1,
+                         RING_T0, RING_T1, SIDE_X0, SIDE_X1, T7BAR, T7PADY, T7Y0, TOP_CY, TOP_WIDE, TOP_Y0, TOP_Y1,
+                         TW_MAX, TY0, TY1, UNIT_A, W0, Y_A, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_VDD1, Y_Y,
                          island_cols, plan, tbar, units)
-from .row import (COL_HALF, EDGE, GATE_OFF, GATE_PITCH, M1W, PAD_H, PADM1, PIN_TRACK_MARGIN, column_contacts,
-                  column_m1, contact_span, nwell_band, pad_contact, pad_y, sites_for, template, wells)
+from .row import (CH, COL_HALF, EDGE, GATE_OFF, GATE_PITCH, M1_EDGE, M1W, PAD_H, PADM1, PIN_TRACK_MARGIN, PSD_TIE_OV,
+                  RING_REACH, STRIP, RingReach, column_contacts, column_m1, contact_span, nwell_band, pad_y,
+                  ring_contacts, sites_for, template, wells)
 
 R = tech.RULES
 H = tech.ROW_H
 SITE = tech.SITE_W
 GL = R["Gat_a"] // 2                      # 65
 B_BOT, B_TOP = contact_span(BY0, BY1)     # 500, 760: Metal1 over the B row's contacts
-T_TOP = contact_span(TY0, TY1)[1]         # 4180: over a 300 nm T run's (a wider run's top contact is lower)
-T7_TOP = contact_span(T7Y0, TY1)[1]       # 4030: MN7's contact at 3900
-BPAD_BOT = BPADY - PADM1 // 2             # 960
-C_BOT, C_TOP = contact_span(PA_Y0, PA_Y1)  # 1980, 2240: over the island's contacts (its pads' too: all at Y_C)
-BUS_Y = {"ny": Y_NY, "Y": Y_Y, "nx": Y_NX}
+T7_TOP = contact_span(T7Y0, TY1)[1]       # MN7's top contact
+C_BOT, C_TOP = contact_span(PA_Y0, PA_Y1)  # 1640, 1900: over the island's contacts (its pads' too: all at Y_C)
+PM1_W, PM1_H = M1W, PADM1                 # an island pad's Metal1: flush with its contact in x, M1.c1 past it in y
+BPAD_BOT = BPADY - M1W // 2               # 1010: bottom of a B pad's Metal1
+BUS_Y = {"ny": Y_NY, "Y": Y_Y, "nx": Y_NX, "A": Y_A}
 
 
 def _runs(cols, gates):
@@ -72,12 +75,28 @@ def vdd1_clear_of_rails(cv, y0, y1):
     return (cv.region("Metal2.drawing") & outside).is_empty()
 
 
-def _frame(cv, W, vdd1_y=None):
-    """The row template without its VDD wells (boundary, rails, tie strips), a thin NWell band under
-    the VDD rail (the top N+ strip's), and the VDD1 track over vdd1_y (default: the widest span
-    vdd1_span_problems allows). Returns the track's x and half width."""
-    template(cv, W // SITE, vdd_wells=False)
+def _frame(cv, W, Wc, vdd1_y=None):
+    """Rails and rail strips over [0, W] (the row template without its wells and mid strips), the
+    thin NWell band under the VDD rail, the guard-ring frame of the core [0, Wc] (edge pieces at both
+    of its edges, the P+ loop), the template's mid strips right of the core, and the VDD1 track over
+    vdd1_y (default: the widest span vdd1_span_problems allows). Returns the track's x and half width."""
+    template(cv, W // SITE, vdd_wells=False, mid_strips=False)
     nwell_band(cv, 0, W, NWTOP_Y)
+    for x, s in ((0, 1), (Wc, -1)):
+        _edge(cv, x, s)
+    # the P+ loop: its sides and top strip
+    cv.box("Activ.drawing", SIDE_X0, P_STUB_Y0, SIDE_X1, TOP_Y1)
+    cv.box("Activ.drawing", Wc - SIDE_X1, P_STUB_Y0, Wc - SIDE_X0, TOP_Y1)
+    cv.box("Activ.drawing", SIDE_X0, TOP_Y0, Wc - SIDE_X0, TOP_Y1)
+    c1 = R["pSD_c1"]
+    # (pSD.a wide: the sides' implant grows outwards, the top strip's upwards)
+    a = R["pSD_a"]
+    cv.box("pSD.drawing", SIDE_X1 + c1 - a, P_STUB_Y0 - c1, SIDE_X1 + c1, TOP_Y1 + c1)
+    cv.box("pSD.drawing", Wc - SIDE_X1 - c1, P_STUB_Y0 - c1, Wc - SIDE_X1 - c1 + a, TOP_Y1 + c1)
+    cv.box("pSD.drawing", SIDE_X1 + c1 - a, TOP_Y0 - c1, Wc - SIDE_X1 - c1 + a, TOP_Y0 - c1 + a)
+    if W > Wc:
+        from .row import ring_strips
+        ring_strips(cv, Wc, W)
     hw, x = VDD1_HW, tech.VDD1_M2_X
     vdd1_y = vdd1_y or (VDD1_Y_MIN, H - VDD1_Y_MIN)
     if vdd1_span_problems(*vdd1_y):
@@ -88,23 +107,51 @@ def _frame(cv, W, vdd1_y=None):
     return x, hw
 
 
+def _edge(cv, x, s):
+    """The edge pieces at the cell edge x (s = 1: left edge, -1: right edge, mirrored): a P+ leg from
+    the VSS rail strip up to a P+ stub at the P+ mid strip level that reaches the edge (a neighbour's
+    P+ mid strip to VSS), and an N+ leg in a VDD NWell piece from an N+ stub at the N+ mid strip
+    level up to the VDD rail strip (a neighbour's N+ mid strip to VDD)."""
+    def box(layer, x0, y0, x1, y1):
+        cv.box(layer, x + s * x0, y0, x + s * x1, y1)
+    c1 = R["pSD_c1"]
+    box("Activ.drawing", P_LEG_X0, 0, P_LEG_X1, P_STUB_Y1)
+    box("pSD.drawing", P_LEG_PSD, 0, P_LEG_PSD1, P_STUB_Y1 + c1)
+    box("Activ.drawing", 0, P_STUB_Y0, SIDE_X1, P_STUB_Y1)
+    box("pSD.drawing", -PSD_TIE_OV, P_STUB_Y0 - c1, SIDE_X1 + c1, P_STUB_Y1 + c1)
+    box("Activ.drawing", 0, N_STUB_Y0, N_LEG_X1, N_STUB_Y1)
+    box("Activ.drawing", N_LEG_X0, N_STUB_Y0, N_LEG_X1, H)
+    box("NWell.drawing", -R["NW_e"], N_STUB_Y0 - R["NW_e"], LEG_NW, H + STRIP // 2 + R["NW_e"])
+
+
 def _draw_b(cv, p):
     for run in _runs(p.B, p.bgates):
         cv.box("Activ.drawing", G(run[0]) - COL_HALF, BY0, G(run[-1]) + COL_HALF, BY1)
         for k in run:
             column_contacts(cv, G(k), BY0, BY1)
-    xs = []
-    for k in p.bgates:
-        xg = G(k) + GATE_OFF
-        cv.box("GatPoly.drawing", xg - GL, BY0 - R["Gat_c"], xg + GL, BBAR + PAD_H)
-        xs += [xg - GL, xg + GL]
-    for k in p.Bpad:
-        xs += [G(k) - PAD_H // 2, G(k) + PAD_H // 2]
-        pad_contact(cv, G(k), BPADY)
-    cv.box("GatPoly.drawing", min(xs), BBAR, max(xs), BBAR + PAD_H)
+    # one poly bar each side of the island (the island's ring keeps the bar from passing under it)
+    for side in (lambda x: x < p.IL, lambda x: x > p.IL):
+        xs = []
+        for k in p.bgates:
+            xg = G(k) + GATE_OFF
+            if side(xg):
+                cv.box("GatPoly.drawing", xg - GL, BY0 - R["Gat_c"], xg + GL, BBAR + PAD_H)
+                xs += [xg - GL, xg + GL]
+        for k in p.Bpad:
+            if side(G(k)):
+                xs += [G(k) - PAD_H // 2, G(k) + PAD_H // 2]
+                _pad(cv, G(k), BPADY)
+        if xs:
+            cv.box("GatPoly.drawing", min(xs), BBAR, max(xs), BBAR + PAD_H)
     for k, net in p.B.items():
         if net == "VSS":
             column_m1(cv, G(k), 0, B_TOP)
+
+
+def _pad(cv, x, y, w=PADM1, h=M1W):
+    """A gate pad's contact and the Metal1 over it (w by h, flush with the contact in the short side)."""
+    cont(cv, x, y)
+    cv.box("Metal1.drawing", x - w // 2, y - h // 2, x + w // 2, y + h // 2)
 
 
 def _draw_t(cv, p):
@@ -117,34 +164,89 @@ def _draw_t(cv, p):
         for k in run:
             column_contacts(cv, G(k), y0, TY1)
         gx = [G(k) + GATE_OFF for k in run[:-1]]
-        if mn7:
-            for xg in gx:
-                cv.box("GatPoly.drawing", xg - GL, y0 - R["Gat_c"], xg + GL, T7BAR + PAD_H)
-            xp = G(run[0])
-            cv.box("GatPoly.drawing", min(gx + [xp + GL]) - GL, T7BAR, max(gx) + GL, T7BAR + PAD_H)
-            cv.box("GatPoly.drawing", xp - PAD_H // 2, T7BAR, xp + PAD_H // 2, T7BAR + PAD_H)
-            pad_contact(cv, xp, T7PADY)
-            column_m1(cv, xp, T7PADY, H)
+        for xg in gx:
+            cv.box("GatPoly.drawing", xg - GL, tb, xg + GL, TY1 + R["Gat_c"])
+        lo, hi = min(gx) - GL, max(gx) + GL
+        if mn7:     # gate on VDD: the pad beside the run, Metal1 up to the rail
+            xp = G(p.k7pad)
+            lo, hi = min(lo, xp - PAD_H // 2), max(hi, xp + PAD_H // 2)
+            _pad(cv, xp, T7PADY)
+            column_m1(cv, xp, T7PADY - M1W // 2, H)
         else:
-            for xg in gx:
-                cv.box("GatPoly.drawing", xg - GL, tb, xg + GL, TY1 + R["Gat_c"])
-            lo, hi = min(gx) - GL, max(gx) + GL
             for k in run:
                 if k in p.Tpad:
                     lo, hi = min(lo, G(k) - PAD_H // 2), max(hi, G(k) + PAD_H // 2)
-                    pad_contact(cv, G(k), tb + PAD_H // 2)
-            cv.box("GatPoly.drawing", lo, tb, hi, tb + PAD_H)
+                    _pad(cv, G(k), tb + PAD_H // 2)
+        cv.box("GatPoly.drawing", lo, tb, hi, tb + PAD_H)
     for k, net in p.T.items():
         if net == "VDD":
             column_m1(cv, G(k), contact_span(TY1 - p.tw[k], TY1)[0], H)
 
 
-def _bb_pad(cv, x):
-    """Metal1 under a bb via, long enough for M1.d (area); it grows downwards, clear of the b loop."""
-    top = Y_BB + V1_END
-    h = (R["M1_d"] + 2 * V1_SIDE - 1) // (2 * V1_SIDE)
-    bot = top - (-(-h // 10) * 10)
-    cv.box("Metal1.drawing", x - V1_SIDE, bot, x + V1_SIDE, top)
+def _draw_island(cv, p):
+    """The VDD1 island: NWell, N+ ring (contacted at its bottom right corner and in the rungs), the
+    booster units, their gate bars and pads, the b loop; VDD1 on Via1 to its Metal2 line, bb on Via1
+    to the bb line at the pads' level, b up to the loop (the left pad also down to the b_lo line)."""
+    IL, nb, IR = p.IL, p.nb, p.IR
+    us, pads, rungs = units(IL, nb)
+    e, a = R["NW_e"], R["Act_a"]
+    cv.box("NWell.drawing", IL, IY0, IR, IY1)
+    # ring
+    cv.box("Activ.drawing", IL + e, RING_B0, IR - e, RING_B1)
+    cv.box("Activ.drawing", IL + e, RING_T0, IR - e, RING_T1)
+    cv.box("Activ.drawing", IL + e, RING_B0, IL + e + a, RING_T1)
+    cv.box("Activ.drawing", IR - e - RIGHT_SIDE, RING_B0, IR - e, RING_T1)
+    c1s = []
+    xb = IR - e - STRIP // 2                 # the right side's contact
+    cont(cv, xb, Y_VDD1)
+    via1(cv, xb, Y_VDD1)
+    column_m1(cv, xb, Y_VDD1, Y_VDD1 + V1_END - _m1d_h(), 2 * V1_SIDE)     # M1.d: down, off the pad above
+    c1s.append(xb)
+    for xr in rungs:
+        cv.box("Activ.drawing", xr - STRIP // 2, RING_B0, xr + STRIP // 2, RING_T1)
+        ys = [Y_VDD1 + i * (R["Cnt_a"] + R["Cnt_b"]) for i in range(2)]
+        for y in ys:
+            cont(cv, xr, y)
+        column_m1(cv, xr, Y_VDD1 - V1_END, ys[-1] + CH + R["M1_c1"])
+        via1(cv, xr, Y_VDD1)
+        c1s.append(xr)
+    # units: pSD per segment between rungs
+    segs, cur = [], []
+    for ua, cols in us:
+        if cur and any(cur[-1][0] < xr < ua for xr in rungs):
+            segs.append(cur)
+            cur = []
+        cur.append((ua, cols))
+    segs.append(cur)
+    for seg in segs:
+        cv.box("pSD.drawing", seg[0][0] - R["pSD_c"], PA_Y0 - R["pSD_i"], seg[-1][0] + UNIT_A + R["pSD_c"],
+               PA_Y1 + R["pSD_i"])
+    for ua, cols in us:
+        cv.box("Activ.drawing", ua, PA_Y0, ua + UNIT_A, PA_Y1)
+        for x, net in cols:
+            column_contacts(cv, x, PA_Y0, PA_Y1)
+            if net == "VDD1":
+                column_m1(cv, x, C_TOP, Y_VDD1 - V1_END)
+                via1(cv, x, Y_VDD1)
+                c1s.append(x)
+            else:
+                _b_or_bb(cv, x, net)
+        # gates: g0 to the left pad, g1 to the right pad (bar pieces Gat.d above the Activ)
+        for i, side in ((0, -1), (1, 1)):
+            xg = ua + COL_HALF + GATE_OFF + i * GATE_PITCH
+            cv.box("GatPoly.drawing", xg - GL, PA_Y0 - R["Gat_c"], xg + GL, PBAR1)
+            xp = ua - PAD_OFF if side < 0 else ua + UNIT_A + PAD_OFF
+            cv.box("GatPoly.drawing", min(xp - PAD_H // 2, xg - GL), PBAR0, max(xp + PAD_H // 2, xg + GL), PBAR1)
+    for xp, net in pads:
+        cv.box("GatPoly.drawing", xp - PAD_H // 2, Y_C - PAD_H // 2, xp + PAD_H // 2, PBAR1)
+        _pad(cv, xp, Y_C, PM1_W, PM1_H)
+        _b_or_bb(cv, xp, net)
+    # b loop, reaching M's b pads
+    cv.box("Metal1.drawing", p.loop[0] - LO_HALF, Y_LOOP - LO_HALF, p.loop[1] + LO_HALF, Y_LOOP + LO_HALF)
+    # the left pad (b) down to the b_lo line
+    xp0 = pads[0][0]
+    column_m1(cv, xp0, Y_LOOP, Y_LO - LO_HALF)
+    return dict(c1s=c1s, bbx=island_cols(IL, nb, "bb"), xp0=xp0)
 
 
 def _b_or_bb(cv, x, net):
@@ -153,48 +255,13 @@ def _b_or_bb(cv, x, net):
         column_m1(cv, x, C_BOT, Y_LOOP + LO_HALF)
     else:
         via1(cv, x, Y_BB)
-        _bb_pad(cv, x)
+        column_m1(cv, x, Y_BB + V1_END, Y_BB + V1_END - _m1d_h(), 2 * V1_SIDE)   # M1.d: down, off the b loop
 
 
-def _draw_island(cv, p):
-    IL, nb = p.IL, p.nb
-    us, pads = units(IL, nb)
-    A0 = us[0][0]
-    A1 = us[-1][0] + UNIT_A
-    IR = A1 + R["NW_c"]
-    cv.box("NWell.drawing", IL, IY0, IR, IY1)
-    cv.box("pSD.drawing", A0 - R["pSD_i"], PA_Y0 - R["pSD_i"], A1 + R["pSD_i"], PA_Y1 + R["pSD_i"])
-    # N+ tie (VDD1) along the bottom of the island
-    cv.box("Activ.drawing", IL + R["NW_e"], TIE_Y0, IR - R["NW_e"], TIE_Y1)
-    c1s = []
-    for a, cols in us:
-        cv.box("Activ.drawing", a, PA_Y0, a + UNIT_A, PA_Y1)
-        for x, net in cols:
-            column_contacts(cv, x, PA_Y0, PA_Y1)
-            if net == "VDD1":
-                c1s.append(x)
-                column_contacts(cv, x, TIE_Y0, TIE_Y1)
-                column_m1(cv, x, C_TOP, Y_TIE)
-                via1(cv, x, Y_TIE)
-            else:
-                _b_or_bb(cv, x, net)
-        # gates: g0 to the left pad, g1 to the right pad (a bar above the Activ)
-        for i, side in ((0, -1), (1, 1)):
-            xg = a + COL_HALF + GATE_OFF + i * GATE_PITCH
-            cv.box("GatPoly.drawing", xg - GL, PA_Y0 - R["Gat_c"], xg + GL, PBAR1)
-            xp = a - PAD_OFF if side < 0 else a + UNIT_A + PAD_OFF
-            cv.box("GatPoly.drawing", min(xp - PAD_H // 2, xg - GL), PBAR0, max(xp + PAD_H // 2, xg + GL), PBAR1)
-    for xp, net in pads:
-        cv.box("GatPoly.drawing", xp - PAD_H // 2, Y_C - PAD_H // 2, xp + PAD_H // 2, PBAR1)
-        cont(cv, xp, Y_C)
-        _b_or_bb(cv, xp, net)
-    # b loop
-    bxs = island_cols(IL, nb, "b")
-    cv.box("Metal1.drawing", min(bxs) - LO_HALF, Y_LOOP - LO_HALF, max(bxs) + LO_HALF, Y_LOOP + LO_HALF)
-    # the left pad (b) down to the b_lo line
-    xp0 = pads[0][0]
-    column_m1(cv, xp0, Y_LOOP, Y_LO - LO_HALF)
-    return dict(IR=IR, c1s=c1s, bxs=bxs, bbx=island_cols(IL, nb, "bb"), xp0=xp0, loop=(min(bxs), max(bxs)))
+def _m1d_h():
+    """Height of a Via1-wide Metal1 piece of M1.d area (on the 10 nm grid)."""
+    h = -(-R["M1_d"] // (2 * V1_SIDE))
+    return -(-h // 10) * 10
 
 
 def _check_drawn(cell, n, nb):
@@ -219,45 +286,141 @@ def _check_drawn(cell, n, nb):
 
 
 def _core(cv, p, W, pins, labels=None, vdd1_y=None):
-    """The NST-VB inverter of plan p in [0, p.W] of a cell W wide (frame, VDD1 track and rails over
-    all of W); pins: the nets of {"A", "Y"} that get a pin, labelled labels.get(net, net).
-    Returns {net: [(x, y0, y1)]}, the straight Metal1 verticals of A and Y."""
-    vx, vhw = _frame(cv, W, vdd1_y)
+    """The NST-VB inverter of plan p in [0, p.W] of a cell W wide: its guard-ring frame (edge pieces
+    at x = 0 and x = p.W), rails and rail strips over all of W, the row template's mid strips over
+    [p.W, W] (for a part drawn right of the core on the row template), and the VDD1 track;
+    pins: the nets of {"A", "Y"} that get a pin, labelled labels.get(net, net). The P+ top strip's
+    contacts come last (top_contacts: after every Metal1 of the core). Returns {net: [(x, y0, y1)]},
+    the straight Metal1 verticals of A and Y."""
+    vx, vhw = _frame(cv, W, p.W, vdd1_y)
     _draw_b(cv, p)
     _draw_t(cv, p)
     isl = _draw_island(cv, p)
-    return _route(cv, p, isl, vx + vhw, pins, labels or {})
+    cand = _route(cv, p, isl, vx + vhw, pins, labels or {})
+    top_contacts(cv, p.W)
+    return cand
+
+
+def top_contacts(cv, Wc):
+    """VSS contacts on the P+ top strip of a core [0, Wc], each under a Metal1 line from the VSS rail
+    and on a piece of the strip widened to hold it, wherever the line keeps M1.b from every other
+    net's Metal1 and the widened piece keeps Act.b, pSD.d and pSD.j from the NMOS. Candidates: every
+    site centre and grid column. Raises RingReach when a point of the strip lies farther than
+    RING_REACH from them (the path up the loop's sides from the rail contacts counted)."""
+    half = tech.RAIL_W // 2
+    act = cv.region("Activ.drawing").merged()
+    gate = cv.region("GatPoly.drawing") & act
+    nact = act.interacting(gate)
+    cands = sorted({i * SITE + SITE // 2 for i in range(Wc // SITE)} |
+                   {G(k) for k in range(Wc // GATE_PITCH + 1)})
+    got = []
+    c1, ptop = R["pSD_c1"], TOP_CY + CH + R["M1_c1"]
+    for x in cands:
+        if x - STRIP // 2 < SIDE_X0 or x + STRIP // 2 > Wc - SIDE_X0:
+            continue
+        if got and x - got[-1] < R["Cnt_a"] + R["Cnt_b"]:
+            continue
+        wide = kdb.Region(kdb.Box(x - STRIP // 2, TOP_WIDE, x + STRIP // 2, TOP_Y1))
+        psd = wide.sized(c1)
+        if not (wide.sized(R["Act_b"] - 1) & nact).is_empty() or \
+                not (psd.sized(R["pSD_d"] - 1) & nact).is_empty() or \
+                not (psd.sized(R["pSD_j"] - 1) & gate).is_empty():
+            continue
+        m1 = cv.region("Metal1.drawing").merged()
+        net = m1.interacting(kdb.Region(kdb.Box(0, -half, Wc, half)))
+        line = kdb.Region(kdb.Box(x - M1W // 2, 0, x + M1W // 2, ptop))
+        if not (line.sized(R["M1_b"] - 1) & (m1 - net)).is_empty():
+            continue
+        after = (m1 + line).merged()
+        near = line.sized(R["M1_b"] + M1W)
+        if not after.space_check(R["M1_b"]).polygons().interacting(near).is_empty() or \
+                not after.width_check(R["M1_a"]).polygons().interacting(near).is_empty():
+            continue
+        cv.box("Activ.drawing", x - STRIP // 2, TOP_WIDE, x + STRIP // 2, TOP_Y1)
+        cv.box("pSD.drawing", x - STRIP // 2 - c1, TOP_WIDE - c1, x + STRIP // 2 + c1, TOP_Y1 + c1)
+        cv.box("Metal1.drawing", x - M1W // 2, 0, x + M1W // 2, ptop)
+        cont(cv, x, TOP_CY)
+        got.append(x)
+    # reach along the strip: from its contacts, and from the corners (the rail's contacts up the
+    # edge leg, along the stub and up the side)
+    corner = TOP_Y1 - P_STUB_Y0 + SIDE_X0 + P_STUB_Y1 + SITE // 2
+    reach = RING_REACH - STRIP
+    lo, hi = SIDE_X0, Wc - SIDE_X0
+    pts = [(x, 0) for x in got] + [(lo, corner), (hi, corner)]
+    x = lo
+    while x <= hi:
+        if min(abs(x - a) + d for a, d in pts) > reach:
+            raise RingReach(f"{cv.cell.name}: the P+ top strip at x = {x} nm lies farther than {reach} nm "
+                            f"from its VSS contacts {got}")
+        x += 100
+    return got
 
 
 def nstvb(cell):
     n = cell.params["fingers"]
     nb = cell.params["booster_fingers"]
     p = plan(n, nb, *_check_drawn(cell, n, nb))
-    cv = Canvas(cell.name)
-    _core(cv, p, p.W, ("A", "Y"), vdd1_y=cell.params["vdd1_y"])
+    for more in range(4):
+        cv = Canvas(cell.name)
+        try:
+            _core(cv, p, p.W, ("A", "Y"), vdd1_y=cell.params["vdd1_y"])
+            break
+        except RingReach:
+            if more == 3:
+                raise
+            p.W += SITE
     _supply_labels(cv, p.W // SITE)
     return cv
 
 
+def merge_part(cv, part, x0):
+    """Copy every shape of the Canvas part (a row-template cell drawn on its own) into cv at x0,
+    except its boundary (the part abuts the core at x0 as a neighbour would)."""
+    skip = cv.li("prBoundary.boundary")
+    for li in part.layout.layer_indexes():
+        info = part.layout.get_info(li)
+        tgt = cv.layout.layer(info)
+        if tgt == skip:
+            continue
+        cv.cell.shapes(tgt).insert(part.cell.shapes(li), kdb.Trans(x0, 0))
+
+
 def nstvb_buf(cell):
     """NST-VB buffer: the NST-VB inverter (n1 -> Y) on the left, so that VDD1 keeps its track at
-    x = 0.24 um, and a CMOS stage 1 (A -> n1) on the right, drawn in the row template as an
-    abutting CMOS cell would be (its NWell band then keeps NW.b1 from the VDD1 island, as the
-    core's floorplan guarantees for any neighbour). n1: Metal2 at the ny bus level (free right of
-    the core's L part) from the core's last straight input column to stage 1's last drain."""
+    x = 0.24 um, and a CMOS stage 1 (A -> n1) on the right, drawn as an abutting row-template cell
+    (its own rails, wells, mid strips and their contacts; the core's right edge pieces close its
+    rings there). n1: Metal2 at the ny bus level from the core's last straight input column to
+    stage 1's last drain."""
     n, nb, f1 = cell.params["fingers"], cell.params["booster_fingers"], cell.params["stage1"]
     dev = {d.name: d for d in cell.devices}
     p = plan(n, nb, *_check_drawn(cell, n, nb))
     s1 = sites_for(f1 + 1)
-    cols = [p.W + x for x in _cols(s1, f1 + 1, [(0, PADM1 // 2)])]
+    for more in range(4):
+        cols = _cols(s1, f1 + 1, [(0, PADM1 // 2)])
+        part = Canvas(cell.name + "_stage1")
+        W1 = template(part, s1)
+        drains, _, _ = _stage(part, cols, dev["MN0"].w, dev["MP0"].w)
+        x0, pn, pp = cols[0], pad_y(False), pad_y(True)
+        m1_pin(part, "A", x0 - PADM1 // 2, pn - M1W // 2, x0 + PADM1 // 2, pp + M1W // 2)
+        try:
+            ring_contacts(part, W1, cols)
+        except RingReach:
+            s1 += 1
+            continue
+        break
     W = p.W + s1 * SITE
-    cv = Canvas(cell.name)
-    cand = _core(cv, p, W, ("Y",), {"Y": "X"}, cell.params["vdd1_y"])     # the buffer's output pin is X
-    wells(cv, p.W, W)
-    drains, _, _ = _stage(cv, cols, dev["MN0"].w, dev["MP0"].w)
-    x0, pn, pp = cols[0], pad_y(False), pad_y(True)
-    m1_pin(cv, "A", x0 - PADM1 // 2, pn - PADM1 // 2, x0 + PADM1 // 2, pp + PADM1 // 2)
-    m2_join(cv, [max(x for x, _, _ in cand["A"]), drains[-1]], Y_NY)
+    for more in range(4):
+        cv = Canvas(cell.name)
+        try:
+            cand = _core(cv, p, p.W + s1 * SITE, ("Y",), {"Y": "X"}, cell.params["vdd1_y"])
+            break
+        except RingReach:
+            if more == 3:
+                raise
+            p.W += SITE
+    W = p.W + s1 * SITE
+    merge_part(cv, part, p.W)
+    m2_join(cv, [max(x for x, _, _ in cand["A"]), p.W + drains[-1]], Y_NY)
     _supply_labels(cv, W // SITE)
     return cv
 
@@ -272,16 +435,18 @@ ROW_ABOVE_NW_Y = NWTOP_Y      # the flipped row above: VDD NWell down to y = 465
 
 
 def island_problems(W, island, band, pact, thin_band):
-    """NW.b1 around the VDD1 island (kdb.Box) of a cell W wide: from a neighbour's NWell, from the
-    VDD NWell band (kdb.Region; thin_band: an inverter's, only under the rail), from the flipped
-    rows' NWells; the P+ Activ (kdb.Region, the VSS ring strip aside) in the island (a buffer's
-    stage-1 PMOS: in the band). One line per broken distance."""
+    """NW.b1 around the VDD1 island (kdb.Box) of a cell W wide: from a neighbour's NWell and the
+    edge legs' NWell (ISLAND_EDGE), from the cell's VDD NWell (kdb.Region band: the edge legs, the
+    band under the rail; thin_band: an inverter's, which reaches below y 4650 only at the edge
+    legs), from the flipped rows' NWells; the P+ device Activ (kdb.Region pact) in the island.
+    One line per broken distance."""
     b, nwb1, p = island, R["NW_b1"], []
     if b.left < ISLAND_EDGE or b.right > W - ISLAND_EDGE:
         p.append(f"NW.b1: island x {b.left}..{b.right} nearer than {ISLAND_EDGE} to a cell edge")
-    if thin_band and band.bbox().bottom < ROW_ABOVE_NW_Y:
-        p.append(f"VDD band down to y {band.bbox().bottom} < {ROW_ABOVE_NW_Y}: an inverter's is thin")
-    if not thin_band and not kdb.Region(b).separation_check(band, nwb1).is_empty():
+    mid = band & kdb.Region(kdb.Box(LEG_NW, -H, W - LEG_NW, 2 * H))
+    if thin_band and not mid.is_empty() and mid.bbox().bottom < ROW_ABOVE_NW_Y:
+        p.append(f"VDD band down to y {mid.bbox().bottom} < {ROW_ABOVE_NW_Y}: an inverter's is thin")
+    if not kdb.Region(b).separation_check(band, nwb1).is_empty():
         p.append(f"NW.b1: island nearer than {nwb1} to the VDD NWell")
     if b.top > ROW_ABOVE_NW_Y - nwb1:
         p.append(f"NW.b1: island top {b.top} > {ROW_ABOVE_NW_Y - nwb1} (the flipped row above)")
@@ -311,15 +476,14 @@ def floorplan_problems(cv, thin_band, max_sites):
     width against max_sites; [] when every one holds."""
     W = cv.region("prBoundary.boundary").bbox().width()
     p = [] if W // SITE <= max_sites else [f"{W // SITE} sites > {max_sites}"]
-    nw, act, psd = (cv.region(n).merged() for n in ("NWell.drawing", "Activ.drawing", "pSD.drawing"))
+    nw, act = cv.region("NWell.drawing").merged(), cv.region("Activ.drawing").merged()
+    psd = cv.region("pSD.drawing").merged()
     band = [q for q in nw.each() if q.bbox().top >= H]            # the VDD NWell under the rail
     islands = [q for q in nw.each() if q.bbox().top < H]
     if len(band) != 1 or len(islands) != 1:
         return p + [f"{len(band)} VDD NWells under the rail and {len(islands)} islands, want 1 and 1"]
-    pact = (act & psd) - kdb.Region(kdb.Box(-1000, -1000, W + 1000, 200))
-    p += island_problems(W, islands[0].bbox(), kdb.Region(band[0]), pact, thin_band)
-    rings = kdb.Region(kdb.Box(-10, -200, W + 10, 200)) + kdb.Region(kdb.Box(-10, H - 200, W + 10, H + 200))
-    devices = act - rings
+    devices = act.interacting(cv.region("GatPoly.drawing") & act)
+    p += island_problems(W, islands[0].bbox(), kdb.Region(band[0]), devices & psd, thin_band)
     return p + nmos_problems(W, devices, devices - psd - nw, nw)
 
 
@@ -329,28 +493,25 @@ def floorplan_problems(cv, thin_band, max_sites):
 
 def _route(cv, p, isl, track_right, pins=("A", "Y"), labels=None):
     labels = labels or {}
-    attach = {"ny": [], "Y": [], "nx": [], "bb": []}
+    attach = {"ny": [], "Y": [], "nx": [], "bb": [], "A": []}
     segs = []    # (x, y0, y1, net) vertical Metal1 pieces in the middle band, for the clash check
-    ks = sorted(set(p.B) | set(p.T))
+    ks = sorted(set(p.B) | set(p.T) | set(p.Bpad))
     mn7_cols = set(p.qks)
-    nx_in = set()
-    if p.nx_lo:
-        nx_in = {k for k in p.xks if p.B[k] == "nx" and p.nx_lo[0] <= k < p.nx_lo[1]}
     pin_cands = {}
     for k in ks:
         x = G(k)
         bn = p.B.get(k)
         tn = p.T.get(k)
-        t_top = T7_TOP if k in mn7_cols else T_TOP
+        t_bot = contact_span(T7Y0 if k in mn7_cols else TY1 - p.tw.get(k, W0), TY1)[0]
+        t_top = contact_span(T7Y0 if k in mn7_cols else TY1 - p.tw.get(k, W0), TY1)[1]
         if tn == "VDD":
             tn = p.Tpad.get(k)
-            if tn == "b" and not (isl["loop"][0] <= x <= isl["loop"][1]):
-                tn = None
-            t_top = tbar(p.tw[k]) + PAD_H // 2 + PADM1 // 2
+            t_bot = tbar(p.tw[k]) + PAD_H // 2 - M1W // 2
+            t_top = t_bot + M1W
         if bn == "VSS" or k in p.Bpad:
             bn = "A" if k in p.Bpad else None
         # straight verticals
-        if bn is not None and bn == tn and k not in nx_in:
+        if bn is not None and bn == tn:
             y0 = BPAD_BOT if bn == "A" else B_BOT
             column_m1(cv, x, y0, t_top)
             segs.append((x, y0, t_top, bn))
@@ -360,41 +521,35 @@ def _route(cv, p, isl, track_right, pins=("A", "Y"), labels=None):
                 pin_cands.setdefault(bn, []).append((x, y0, t_top))
             continue
         if bn is not None:
-            if bn == "b" or k in nx_in:
+            y0 = B_BOT
+            if bn == "b":
                 top = Y_LO + LO_HALF
             elif bn in BUS_Y:
                 top = BUS_Y[bn] + V1_END
                 attach[bn].append(x)
+                if bn == "A":
+                    y0 = BPAD_BOT
+                    pin_cands.setdefault("A", []).append((x, y0, top))
             else:
                 raise RuntimeError(f"B column {k} net {bn}: no route")
-            column_m1(cv, x, B_BOT, top)
-            segs.append((x, B_BOT, top, bn))
+            column_m1(cv, x, y0, top)
+            segs.append((x, y0, top, bn))
         if tn is not None:
             if tn == "b":
                 bot = Y_LOOP - LO_HALF
             elif tn == "bb":
                 bot = Y_BB - V1_END
                 attach["bb"].append(x)
+            elif tn == "A":
+                bot = min(t_bot, Y_A - V1_END)
+                attach["A"].append(x)
             elif tn in BUS_Y:
-                bot = BUS_Y[tn] - V1_END
+                bot = min(t_bot, BUS_Y[tn] - V1_END)
                 attach[tn].append(x)
             else:
                 raise RuntimeError(f"T column {k} net {tn}: no route")
             column_m1(cv, x, t_top, bot)
             segs.append((x, bot, t_top, tn))
-    # the nx_lo line and its exit
-    if p.nx_lo:
-        k0, ke = p.nx_lo
-        x0, xe = G(k0), G(ke)
-        cv.box("Metal1.drawing", x0 - M1W // 2, Y_LO - LO_HALF, xe + M1W // 2, Y_LO + LO_HALF)
-        if p.T.get(ke) == "nx":
-            column_m1(cv, xe, Y_LO - LO_HALF, T_TOP)
-            segs.append((xe, Y_LO - LO_HALF, T_TOP, "nx"))
-            attach["nx"] = [a for a in attach["nx"] if a != xe] + [xe]
-        else:
-            column_m1(cv, xe, Y_LO - LO_HALF, Y_NX + V1_END)
-            segs.append((xe, Y_LO - LO_HALF, Y_NX + V1_END, "nx"))
-            attach["nx"].append(xe)
     # the b_lo line: left island pad down to MN8's b columns
     bcols = [G(k) for k in p.B if p.B[k] == "b"]
     cv.box("Metal1.drawing", min(bcols + [isl["xp0"]]) - M1W // 2, Y_LO - LO_HALF,
@@ -413,7 +568,7 @@ def _route(cv, p, isl, track_right, pins=("A", "Y"), labels=None):
             continue
         m2_join(cv, xs, BUS_Y[net])
         assert xs[0] - V1_END >= track_right + R["M2_b"], f"{net} bus too close to VDD1"
-    # VDD1: from the track to the last tie contact
+    # VDD1: from the track to the last contact on VDD1
     cv.box("Metal2.drawing", tech.VDD1_M2_X, Y_VDD1 - M2_HALF, max(isl["c1s"]) + V1_END, Y_VDD1 + M2_HALF)
     # clash check: vertical pieces of different nets at one x must keep M1.b
     byx = {}

@@ -1,49 +1,50 @@
 """NST-VB inverter floorplan (ogris_nstvb_inv_x1/x2/x4/x8, the core of the NST-VB buffers and latch):
-all-NMOS core plus a VDD1 NWell island. The columns and the island are planned here (plan()),
-drawn and routed by nstvb.py.
+all-NMOS core inside a P+ guard ring, plus a VDD1 NWell island inside its own N+ ring. The columns
+and the island are planned here (plan()), drawn and routed by nstvb.py.
 
-The booster PMOS MP9/MP10 sit with source and bulk on VDD1 (> VDD), so they need an NWell of
-their own, 1.8 um (NW.b1) from every VDD NWell. The neighbours' NWell band reaches 240 nm into
-this cell at y >= 2430 and the flipped row above has VDD NWell down to y = 4650; an NST-VB cell
-in the flipped row below puts its own island at y <= -1090. So this cell carries no NWell band
-except a thin one under the VDD rail (it keeps the top N+ ring strip continuous), and the island
-sits at x in [2040, W-2040], y in [1090, 2570].
+Guard rings. The island interrupts the row template's mid strips, so the cell closes its
+neighbours' rings at both edges and carries its own:
+  edge pieces  at each edge a P+ leg from the VSS rail strip up to the P+ mid strip level and a
+               P+ stub at that level (1900..2200) from the edge inwards, joining a neighbour's P+
+               mid strip to VSS; an N+ leg from the N+ mid strip level (2680..2980) up to the VDD
+               rail strip in a VDD NWell piece (x < LEG_NW), joining a neighbour's N+ mid strip
+               to VDD. Both legs are Act.a wide and part of their rail strip's Activ (contacted at
+               every site), so every point of them lies within 2.5 um of a rail contact.
+  P+ loop      the VSS rail strip, the edge legs and stubs, a P+ side NW.f inside the N+ leg's
+               NWell (SIDE_X) up to the top strip (TOP_Y0..TOP_Y1, NW.f below the VDD NWell that
+               the flipped row above brings down to y 4650): every NMOS of the cell lies in its
+               hole. The top strip takes VSS contacts where a Metal1 line from the VSS rail fits
+               (nstvb.py, top_contacts).
+  N+ loop      around the booster PMOS in the island (VDD1), contacted at its bottom right corner
+               and in rungs between units (every RUNG_EVERY units); no poly crosses it.
 
-Floorplan (nm; G(k) = 255 + 510 k is the contact-column grid, pitch 510 = row.GATE_PITCH, the
-first column Act.b/2 + its Activ half width from the edge):
+Floorplan (nm; G(k) = X0 + 510 k is the contact-column grid, pitch 510 = row.GATE_PITCH):
 
-  B row, NMOS Activ 480..780 under one poly bar (940..1240) that carries A to every B gate:
-      L:   VSS ny Y ny VSS ny Y ...   MN4/MN3 (2 columns per finger)
-      MN8: ... b VSS b ...             under the island; b up to a Metal1 line at y 1050
-      X:   VSS nx VSS nx ...           MN6; right of the island, or under it (nx on a Metal1 line)
-  T row, NMOS Activ 3900..4200 (MN7: 3600..4200), gate pads below (VDD columns) or above (MN7):
-      L-T: ny VDD ny                   MN5 over L (Y pad on the VDD column, straight to B's Y)
-      M:   Y nx VDD nx Y ...           MN2/MN1, T-only: over the island
-      MN7: A bb A ...                  gate on VDD (pad above, to the rail); A straight to a B pad
-  Island (nb units [bb] MP10 [VDD1] MP9 [b], mirrored alternately, gate pads beside the Activ):
-      N+ tie strip 1330..1630 (VDD1), P Activ 1960..2260, b loop Metal1 at 2515, bb Metal2 at 2110.
+  B row, NMOS Activ 480..780 under poly bars (940..1240) that carry A to every B gate:
+      L:   VSS ny Y ny VSS ny Y ny VSS ...   MN4/MN3 (2 columns per finger)
+      MN8: ... b VSS b ...                   right of L; b on a Metal1 line at Y_LO to the island
+      X:   VSS nx VSS nx ...                 MN6, right of the island (no NMOS under it)
+  T row, NMOS Activ up to TY1 = 3930, gate bars below:
+      L-T: ny VDD ny                         MN5 over L (Y pad on the VDD column, straight to B's Y)
+      M:   Y nx VDD nx Y ...                 MN2/MN1, over the island (b pads straight to its loop)
+      MN7: A bb A ...                        gate on VDD (pad beside the run, Metal1 to the rail);
+                                             A straight to a B pad
+  Island (900..2640): NWell, N+ ring (Act.a), booster units [bb] MP10 [VDD1] MP9 [b] mirrored
+      alternately, gate bars Gat.d above the Activ to pads beside it, b loop (Metal1) above.
 
-Per-finger widths (issue 10): the T-row devices MN1/MN2 (pull-up) and MN5 (feedback) take any
-width from 300 to TW_MAX = 900 nm; their Activ grows downwards from 4200, the poly bar and its
-pads with it (at 1000 nm the bar comes 170 nm from the island's gate bar, Gat.b 180). The B row
-(MN3/MN4, MN6, MN8) and the island stay 300 nm: the island lies right above the B row. Width
-costs no area (the row height is fixed), so the sizing study widens the T row first.
-
-What sets the area: the island keeps 2040 nm (NW.b1 1800 + the neighbours' 240 nm NWell
-overhang) from both cell edges, so no NST-VB is narrower than 4080 nm + the island (1940 nm with
-one booster unit): 13 sites (31.45 um2) at x1, where the core fits under and beside the island.
-Beyond two core fingers the columns set it: the core needs about 4n + nb columns of 510 nm in
-each row (L, M, X, MN7), twice the ST's 2s + 2fb + 3 in its single row pair. Other island
-places were considered: next to the VSS rail it would have to stay 1800 nm below the
-neighbours' NWell band (y >= 2440), leaving 640 nm, less than an island needs (about 1480); at a
-cell edge the neighbour's NWell is 240 nm away. So the island stays in the middle band, centred.
+Why there: the island keeps NW.b1 from every VDD NWell: the edge legs' NWell (LEG_NW), the
+neighbours' (240 nm past the edge), the row above (y >= 4650: island top <= 2850) and a flipped
+NST-VB below (its island mirrored: island bottom >= 900). Its height (1740: NW.e, ring, pSD.d1,
+pSD.i, Activ, pSD.i, pSD.d1, ring, NW.e) leaves no room for a B-row device under it (that needs
+its bottom at 1090), but the T row's 900 nm devices fit above it (NW.d: top <= 2720).
 
 Every column connects by a straight Metal1 vertical (same net in B and T) or by a Metal1 stub to
-a Metal2 bus: ny 2520, Y 2930, nx 3340; VDD1 Metal2 1480 from the VDD1 track (x = 240) to the
-tie; bb Metal2 2110 from the island to MN7.
+a Metal2 bus: VDD1 1290 (from the VDD1 track at x = 240), bb 1770 (island to MN7), ny 2180,
+Y 2600, nx 3010, A 3420.
 """
 from .. import tech
-from .row import CH, COL_HALF, EDGE, GATE_PITCH, M1W, NY0, PAD_H, PIN_TRACK_MARGIN, STRIP
+from .row import (CH, COL_HALF, GATE_PITCH, M1W, NSTRIP_Y, NW_Y, NY0, PAD_H, PIN_TRACK_MARGIN, PSTRIP_Y,
+                  STRIP)
 
 R = tech.RULES
 H = tech.ROW_H
@@ -51,67 +52,138 @@ SITE = tech.SITE_W
 W0 = 300                                  # per-finger width of the B row and the island (MN7: 2 * W0)
 BAR_GAP = 160                             # Activ to the poly bar that carries its gate pads
 
-# y levels
+# ---- guard-ring frame (x measured from the left edge; the right edge mirrors it) -------------
+NWTOP_Y = H - STRIP // 2 - R["NW_e"]      # 4650: the thin VDD band (and the flipped row above's NWell)
+TOP_Y1 = NWTOP_Y - R["NW_f"]              # 4410: P+ top strip, NW.f below that NWell
+TOP_Y0 = TOP_Y1 - R["Act_a"]              # 4260
+TOP_WIDE = TOP_Y1 - STRIP                 # 4110: the top strip widened under a contact
+TOP_CY = TOP_Y1 - STRIP // 2              # 4260: its contact centre
+P_LEG_PSD = (R["pSD_b"] + 1) // 2         # 155: the P+ leg's pSD from the edge (two legs abut, as tap legs)
+P_LEG_X0 = P_LEG_PSD + R["pSD_c1"]        # 185: P+ leg Activ
+P_LEG_X1 = P_LEG_X0 + R["Act_a"]          # 335
+N_LEG_X0 = R["Act_b"] // 2                # 105: N+ leg Activ (Act.b/2 from the edge)
+N_LEG_X1 = N_LEG_X0 + R["Act_a"]          # 255
+LEG_NW = N_LEG_X1 + R["NW_e"]             # 495: the leg's NWell
+SIDE_X0 = LEG_NW + R["NW_f"]              # 735: the P+ loop's side
+SIDE_X1 = SIDE_X0 + R["Act_a"]            # 885
+P_LEG_PSD1 = P_LEG_PSD + R["pSD_a"]        # 465: its pSD's inner edge (pSD.a wide)
+B_EDGE = P_LEG_PSD1 + R["pSD_d"]          # 645: B-row N+ Activ from the edge
+T_EDGE = SIDE_X1 + R["pSD_c1"] + R["pSD_d"]    # 1095: T-row N+ Activ from the edge
+ISLAND_EDGE = LEG_NW + R["NW_b1"]         # 2295: island NWell from the edge
+P_STUB_Y0, P_STUB_Y1 = PSTRIP_Y, PSTRIP_Y + STRIP      # 1900, 2200 (the template's P+ mid strip)
+N_STUB_Y0, N_STUB_Y1 = NSTRIP_Y, NSTRIP_Y + STRIP      # 2680, 2980 (the template's N+ mid strip)
+
+# ---- B row -----------------------------------------------------------------------------------
 BY0 = NY0                                 # 480: B row Activ, the row template's NMOS Activ bottom
 BY1 = BY0 + W0                            # 780
 BBAR = BY1 + BAR_GAP                      # 940: B poly bar (A), pads at BBAR + PAD_H / 2
 BPADY = BBAR + PAD_H // 2                 # 1090
-TY1 = 4200                                # T row Activ top; a 300 nm run starts at TY0
-TY0 = TY1 - W0                            # 3900
-T7Y0 = TY1 - 2 * W0                       # 3600: MN7 Activ bottom (600 wide)
-TW_MAX = 900                              # widest T-row finger: at 1000 nm the T bar comes 170 nm from the
-                                          # island gate bar (Gat.b 180) and its pads 165 nm from the b loop (M1.b)
+
+# ---- T row -----------------------------------------------------------------------------------
+TY1 = TOP_Y0 - R["pSD_c1"] - R["pSD_j"]   # 3930: T row Activ top, pSD.j below the top strip's pSD
+TY0 = TY1 - W0                            # 3630
+T7Y0 = TY1 - 2 * W0                       # 3330: MN7 Activ bottom (600 wide)
+TW_MAX = 900                              # widest T-row finger: its Activ keeps NW.d above the island
 
 
 def tbar(w):
-    """Bottom of the poly bar under a T run of Activ width w (300 nm: 3440)."""
+    """Bottom of the poly bar under a T run of Activ width w (300 nm: 3170)."""
     return TY1 - w - BAR_GAP - PAD_H
 
 
-T7BAR = TY1 + BAR_GAP                     # 4360: MN7 bar above
-T7PADY = T7BAR + PAD_H // 2               # 4510
-# thin top NWell band: the flipped row above has VDD NWell down to y = 4650 anyway (its band
-# reaches NW.e past the top N+ strip), so this band adds no VDD NWell closer to the island
-NWTOP_Y = H - STRIP // 2 - R["NW_e"]      # 4650
+T7BAR = tbar(2 * W0)                      # 2870: MN7's bar, pad beside the run
+T7PADY = T7BAR + PAD_H // 2               # 3020
 
-# island
-IY0 = 1090
-TIE_Y0 = IY0 + R["NW_e"]                  # 1330
-TIE_Y1 = TIE_Y0 + STRIP                   # 1630
-Y_TIE = (TIE_Y0 + TIE_Y1) // 2            # 1480
-PA_Y0 = TIE_Y1 + R["pSD_i"] + R["pSD_d1"]  # 1960
-PA_Y1 = PA_Y0 + W0                        # 2260
-Y_C = (PA_Y0 + PA_Y1) // 2                # 2110
-IY1 = PA_Y1 + R["NW_c"]                   # 2570
-PBAR0 = PA_Y1 + R["Gat_c"]                # 2440: island gate bar
-PBAR1 = IY1                               # 2570
-Y_LOOP = Y_C + 405                        # 2515: b loop (Metal1)
+# ---- island ----------------------------------------------------------------------------------
+IY0 = R["NW_b1"] // 2                     # 900: the mirrored island of a flipped row below keeps NW.b1
+RING_B0 = IY0 + R["NW_e"]                 # 1140: N+ ring, bottom side
+RING_B1 = RING_B0 + R["Act_a"]            # 1290
+PA_Y0 = RING_B1 + R["pSD_d1"] + R["pSD_i"]  # 1620: P Activ
+PA_Y1 = PA_Y0 + W0                        # 1920
+Y_C = (PA_Y0 + PA_Y1) // 2                # 1770
+PBAR0 = PA_Y1 + R["Gat_d"]                # 1990: island gate bar (Gat.d above the Activ)
+PBAR1 = PBAR0 + R["Gat_a"]                # 2120
+RING_T0 = max(PBAR1 + R["Gat_d"], PA_Y1 + R["pSD_i"] + R["pSD_d1"])   # 2250: ring, top side
+RING_T1 = RING_T0 + R["Act_a"]            # 2400
+IY1 = RING_T1 + R["NW_e"]                 # 2640
+assert IY1 + R["NW_d"] <= TY1 - TW_MAX and IY1 + R["NW_b1"] <= NWTOP_Y, IY1
+BULGE_Y1 = RING_B0 + STRIP                # 1440: a contacted bulge of the bottom side
 UNIT_A = 2 * COL_HALF + 2 * GATE_PITCH    # 1320: one unit's P Activ
-UNIT_GAP = 2 * (R["Cnt_e"] + CH)          # 440: Activ gap around a shared pad
 PAD_OFF = R["Cnt_e"] + CH                 # 220: pad centre to Activ edge
-XPAD0 = R["NW_c"] - PAD_OFF               # 90: the island's left gate pad (b), right of its left edge
+PAD_RING = PAD_OFF + PAD_H // 2 + R["Gat_d"]   # 440: Activ edge to the ring's inner edge (pad between)
+UNIT_GAP = 2 * PAD_OFF                    # 440: Activ gap around a shared pad
+RUNG_GAP = 2 * PAD_RING + STRIP           # 1180: Activ gap around a contacted rung (a pad each side)
+RUNG_EVERY = 3                            # a rung after units 0, 3, 6, ...
+ISLAND_IN = R["NW_e"] + R["Act_a"] + PAD_RING  # 830: NWell edge to the first unit's Activ
+RIGHT_SIDE = R["Act_a"] + R["M1_b"]       # 330: the ring's right side, wide enough for its contact's Via1
+#                                           to keep M1.b from the last pad's bb Via1 (and its M1.d tail)
+ISLAND_OUT = ISLAND_IN - R["Act_a"] + RIGHT_SIDE   # 1010: the last unit's Activ to the NWell edge
 
-# buses (Metal2 centre lines) and low Metal1 lines
-Y_NY, Y_Y, Y_NX = 2520, 2930, 3340
-Y_BB, Y_VDD1 = Y_C, Y_TIE
-Y_LO = 1050                               # b_lo / nx_lo Metal1 lines under the island
-LO_HALF = M1W // 2                        # 80: their half width, and the b loop's
+# ---- buses (Metal2 centre lines) and Metal1 lines ---------------------------------------------
+Y_VDD1 = (RING_B0 + BULGE_Y1) // 2        # 1290: VDD1, on the ring contacts and the VDD1 columns
+Y_BB = Y_C                                # 1770: bb, on the island's bb columns and pads
+Y_NY, Y_Y, Y_NX, Y_A = 2180, 2600, 3010, 3420
+Y_LO = 1050                               # b_lo Metal1 line (MN8's b columns to the island's left pad)
+Y_LOOP = 2175                             # b loop (Metal1) over the island's gate bar, M1.b above a bb via
+LO_HALF = M1W // 2                        # 80: their half width
+assert Y_NY - Y_BB >= R["M2_a"] + R["M2_b"] and Y_BB - Y_VDD1 >= R["M2_a"] + R["M2_b"]
 
 # x clearances
-ISLAND_EDGE = R["NW_b1"] + R["NW_e"]      # 2040: island to a cell edge (a neighbour's NWell reaches NW.e in)
-T_EDGE = R["NW_e"] + R["NW_d"]            # 550: T-row (N+) Activ to the right edge, NW.d from that NWell
+B_ISLAND = 290                            # B Activ to the island NWell (NW.d, 120 nm lower)
 LO_CLEAR = LO_HALF + R["M1_b"] + M1W // 2  # 340: a rising column to the end of the b_lo line
 PIN_WIDEN = 105                           # a pin's Metal1 widens at most this much towards its track
-PIN_REACH = PIN_WIDEN + M1W // 2 - PIN_TRACK_MARGIN  # 165: a pin column this near a track reaches it (see _route)
-KEEP_L, KEEP_R = 275, 300                 # middle-band verticals (via pads incl.) clear of the island Metal1
+PIN_REACH = PIN_WIDEN + M1W // 2 - PIN_TRACK_MARGIN  # 165: a pin column this near a track reaches it
+KEEP = 260                                # T stubs reaching below ISLAND_M1_TOP + M1.b stay this far off the island
+X0 = max(T_EDGE + COL_HALF - GATE_PITCH, B_EDGE + COL_HALF)   # 795: G(0) the first B column, G(1) the first T one
 
 
 def G(k):
-    return EDGE + COL_HALF + GATE_PITCH * k
+    return X0 + GATE_PITCH * k
+
+
+def island_layout(nb):
+    """x (from the island's NWell edge) of each unit's Activ, pads [(x, net)], rungs [x] and the
+    NWell width, for nb booster units (every other unit mirrored)."""
+    a = ISLAND_IN
+    acts, pads, rungs = [], [(a - PAD_OFF, "b")], []
+    for u in range(nb):
+        acts.append(a)
+        a += UNIT_A
+        right = ("bb", "b")[u % 2]
+        if u == nb - 1:
+            pads.append((a + PAD_OFF, right))
+            break
+        if u % RUNG_EVERY == 0:
+            pads.append((a + PAD_OFF, right))
+            rungs.append(a + PAD_RING + STRIP // 2)
+            a += RUNG_GAP
+            pads.append((a - PAD_OFF, right))
+        else:
+            pads.append((a + PAD_OFF, right))
+            a += UNIT_GAP
+    return acts, pads, rungs, a + ISLAND_OUT
 
 
 def island_width(nb):
-    return 2 * R["NW_c"] + nb * UNIT_A + (nb - 1) * UNIT_GAP
+    return island_layout(nb)[3]
+
+
+def units(IL, nb):
+    """The nb booster units of an island whose NWell starts at IL, [(Activ left, [(x, net) of its
+    three columns])], the gate pads [(x, net)] and the rungs [x]."""
+    acts, pads, rungs, _ = island_layout(nb)
+    out = []
+    for u, a in enumerate(acts):
+        xs = [IL + a + COL_HALF + i * GATE_PITCH for i in range(3)]
+        nets = ("bb", "VDD1", "b") if u % 2 == 0 else ("b", "VDD1", "bb")
+        out.append((IL + a, list(zip(xs, nets))))
+    return out, [(IL + x, n) for x, n in pads], [IL + x for x in rungs]
+
+
+def island_cols(IL, nb, net):
+    """x of the island's columns and pads on net (b: they join on the b loop; bb: on the bb bus)."""
+    us, pads, _ = units(IL, nb)
+    return [x for _, cols in us for x, n in cols if n == net] + [x for x, n in pads if n == net]
 
 
 def plan(n, nb, wu=W0, w5=W0):
@@ -137,7 +209,8 @@ class Plan:
         self.tgates = {}     # k -> (gate net, kind) between T columns k and k+1; kind below | mn7
         self.Tpad = {}       # k -> net of a gate pad below a T VDD column
         self.IL = self.W = None
-        self.nx_lo = None    # (first X nx column under the island, exit column)
+        self.a_lines = []    # k of A lines from a B bar up to the A bus (a bar with no MN7 A column)
+        self.k7pad = None    # k of MN7's gate pad (beside its run)
 
 
 def _base_plan(n, nb, wu=W0, w5=W0):
@@ -157,19 +230,19 @@ def _base_plan(n, nb, wu=W0, w5=W0):
         for k in grp[:-1]:
             p.tgates[k] = ("Y", "below")
     kL = 2 * n
-    # MN8 under the island: b VSS b ..., sharing L's last VSS when n is even
+    # MN8 right of L: b VSS b ..., sharing L's last VSS when n is even (else a run of its own)
     k = kL if n % 2 == 0 else kL + 1
     p.B[k] = "VSS" if n % 2 == 0 else "b"
     first_b = n % 2 == 1
+    k8 = k
     for i in range(nb):
         p.bgates.add(k)
         k += 1
-        # alternate b / VSS starting from the first column's net
         p.B[k] = ("b", "VSS")[i % 2] if not first_b else ("VSS", "b")[i % 2]
-    p.k8 = [kk for kk in range(kL if n % 2 == 0 else kL + 1, k + 1)]
+    p.k8 = list(range(k8, k + 1))
     p.kB_end = k
-    # M: MN2/MN1, T only: Y nx VDD nx Y nx VDD ...
-    m0 = kL if n % 2 == 0 else kL + 1
+    # M: MN2/MN1, T only: Y nx VDD nx Y nx VDD ..., right after L-T
+    m0 = max(p.T) + 1
     p.m = list(range(m0, m0 + 2 * n + 1))
     for i, kk in enumerate(p.m):
         p.T[kk] = ("Y", "nx", "VDD", "nx")[i % 4]
@@ -181,88 +254,94 @@ def _base_plan(n, nb, wu=W0, w5=W0):
     return p
 
 
+# stub reach of a B column of each net (top of its Metal1), for the MN7 pad column
+_B_TOP = {"VSS": 760, "b": Y_LO + LO_HALF, "ny": Y_NY + 145, "Y": Y_Y + 145}
+
+
+def _loop_span(p, IL):
+    """x span of the island's b loop (Metal1 at Y_LOOP), reaching the nearest VDD column of M whose
+    pad joins it, or None when no such column can be reached."""
+    bxs = island_cols(IL, p.nb, "b")
+    lo, hi = min(bxs), max(bxs)
+    for k in sorted((k for k in p.m if p.T[k] == "VDD"), key=lambda k: max(lo - G(k), G(k) - hi, 0)):
+        a, b = min(lo, G(k)), max(hi, G(k))
+        if all(net in ("VSS", "b") for kk, net in p.B.items() if a - LO_CLEAR < G(kk) < b + LO_CLEAR) and \
+                all(kk in p.m for kk in p.T if a - KEEP < G(kk) < b + KEEP):
+            return a, b
+    return None
+
+
 def _place(p):
     """Island, X (MN6) and MN7: the smallest width that satisfies the column rules."""
     n, nb = p.n, p.nb
     iw = island_width(nb)
-    kL = 2 * n
-    last_vert = kL - 1 if n % 2 == 0 else kL     # L's last straight vertical
-    il_min = max(ISLAND_EDGE, G(last_vert) + KEEP_L)
     b_cols = [k for k in p.k8 if p.B[k] == "b"]
-    m_end = p.m[-1]
+    m_lo, m_hi = G(p.m[0]) - COL_HALF, G(p.m[-1]) + COL_HALF
     best = None
-    for IL in range(il_min, il_min + 2500, 10):
+    il_min = max(ISLAND_EDGE, G(p.kB_end) + COL_HALF + B_ISLAND)
+    for IL in range(il_min, il_min + 3000, 10):
         IR = IL + iw
-        ko0, ko1 = IL - KEEP_L, IR + KEEP_R
-
-        def inko(k):
-            return ko0 < G(k) < ko1
-        # the b_lo line (left island pad .. MN8's b columns) crosses no other rising B column
-        lo_span = (min([G(k) for k in b_cols] + [IL + XPAD0]), max([G(k) for k in b_cols] + [IL + XPAD0]))
+        # the island lies under M only (no other T column's stub may reach into it)
+        if any(IL - KEEP < G(k) < IR + KEEP for k in p.T if k not in p.m):
+            continue
+        # M's b pads must find the loop: a VDD column of M over it, or one the loop reaches
+        # (over B columns that stay below it and T columns of M only)
+        loop = _loop_span(p, IL)
+        if loop is None:
+            continue
+        # the b_lo line from MN8's b columns to the left pad crosses no other rising B column
+        lo_span = (min(G(k) for k in b_cols), IL + ISLAND_IN - PAD_OFF)
         if any(lo_span[0] - LO_CLEAR < G(k) < lo_span[1] + LO_CLEAR and net not in ("VSS", "b")
                for k, net in p.B.items()):
             continue
-        # M's b pads must find the loop: at least one VDD column of M inside the loop span
-        loop_hi = max(island_cols(IL, nb, "b"))
-        if not any(IL + XPAD0 <= G(k) <= loop_hi for k in p.m if p.T[k] == "VDD"):
-            continue
-        # M's signal columns: stubs are fine anywhere; L's verticals are outside by il_min
-        x_start = p.kB_end if p.B[p.kB_end] == "VSS" else p.kB_end + 1
-        for x0 in range(x_start, x_start + 3 * n + 12):
+        kx = next(k for k in range(200) if G(k) - COL_HALF >= IR + B_ISLAND)
+        found = None
+        for x0 in range(kx, kx + n + 8):
             B = dict(p.B)
             xks = list(range(x0, x0 + n + 1))
             for i, kk in enumerate(xks):
                 B[kk] = ("VSS", "nx")[i % 2]
-            nx_cols = [kk for kk in xks if B[kk] == "nx"]
-            nx_in = [kk for kk in nx_cols if inko(kk)]
-            nx_out = [kk for kk in nx_cols if not inko(kk)]
-            if any(p.T.get(kk) not in (None, "nx") for kk in nx_out):
+            if any(p.T.get(kk) not in (None, "nx") for kk in xks if B[kk] == "nx"):
                 continue
-            if any(G(kk) < ko0 for kk in nx_cols):
-                continue
-            nx_lo = None
-            if nx_in:
-                # under the island: a Metal1 line at Y_LO to an exit column right of the keep-out
-                ke = None
-                for kk in range(max(nx_in) + 1, max(nx_in) + 14):
-                    if inko(kk):
-                        if B.get(kk) not in (None, "VSS"):
-                            break
-                        continue
-                    if B.get(kk) in (None, "nx") and p.T.get(kk) in (None, "nx"):
-                        ke = kk
-                    break
-                if ke is None:
-                    continue
-                if G(min(nx_in)) - (G(max(b_cols)) if b_cols else 0) < 2 * LO_HALF + R["M1_b"] + 20:
-                    continue
-                nx_lo = (min(nx_in), ke)
-            q_first = m_end + 1
-            for q0 in range(q_first, q_first + 3 * n + 14):
+            for q0 in range(max(p.m[-1] + 1, 0), x0 + n + 2 * nb + 12):
                 qks = list(range(q0, q0 + nb + 1))
-                if any(inko(kk) or B.get(kk) not in (None, "VSS") or p.T.get(kk) is not None
-                       for kk in qks):
+                if any(IL - KEEP - COL_HALF < G(kk) < IR + KEEP + COL_HALF for kk in qks):
                     continue
-                if nx_lo and any(nx_lo[0] <= kk <= nx_lo[1] for kk in qks):
+                if any(B.get(kk) not in (None, "VSS") or p.T.get(kk) is not None for kk in qks):
+                    continue
+                kp = next((kk for kk in (qks[-1] + 1, q0 - 1) if p.T.get(kk) is None
+                           and _B_TOP.get(B.get(kk), 0 if B.get(kk) is None else 10 ** 6) <= T7PADY - 80 - R["M1_b"]
+                           and kk not in p.Bpad), None)
+                if kp is None:
                     continue
                 # the A pin (_route) needs an A column within PIN_REACH of a routing track
-                if not any(abs(G(kk) - round(G(kk) / SITE) * SITE) <= PIN_REACH for kk in qks[::2]):
+                a_cols = qks[::2]
+                if not any(abs(G(kk) - round(G(kk) / SITE) * SITE) <= PIN_REACH for kk in a_cols):
                     continue
-                t_last = max(qks[-1], m_end)
+                t_last = max(qks[-1], p.m[-1], kp)
                 b_last = max(xks[-1], p.kB_end)
-                W = max(G(t_last) + COL_HALF + T_EDGE, G(b_last) + COL_HALF + EDGE, IR + ISLAND_EDGE)
+                W = max(G(t_last) + COL_HALF + T_EDGE, G(b_last) + COL_HALF + B_EDGE, IR + ISLAND_EDGE)
                 sites = -(-W // SITE)
-                key = (sites, abs((IL + IR) / 2 - sites * SITE / 2))
-                if best is None or key < best[0]:
-                    best = (key, IL, xks, qks, nx_lo, B)
+                found = (sites, x0, q0, kp, B)
                 break
+            if found:
+                break
+        if found is None:
+            continue
+        sites, x0, q0, kp, B = found
+        key = (sites, IL)
+        if best is None or key < best[0]:
+            best = (key, IL, x0, q0, kp, B)
     if best is None:
         raise RuntimeError(f"ogris_nstvb_inv_x{n}: no floorplan found")
-    (sites, _), IL, xks, qks, nx_lo, B = best
-    p.IL, p.W, p.B, p.xks, p.qks, p.nx_lo = IL, sites * SITE, B, xks, qks, nx_lo
-    loop_hi = max(island_cols(IL, nb, "b"))
+    (sites, _), IL, x0, q0, kp, B = best
+    xks = list(range(x0, x0 + n + 1))
+    qks = list(range(q0, q0 + nb + 1))
+    p.IL, p.W, p.B, p.xks, p.qks, p.k7pad = IL, sites * SITE, B, xks, qks, kp
+    p.IR = IL + iw
+    p.loop = _loop_span(p, p.IL)
     for k in [k for k, net in p.Tpad.items() if net == "b"]:
-        if not IL + XPAD0 <= G(k) <= loop_hi:     # only pads over the b loop; the poly bar joins the rest
+        if not p.loop[0] <= G(k) <= p.loop[1]:     # only pads over the b loop; the poly bar joins the rest
             del p.Tpad[k]
     for kk in xks[:-1]:
         p.bgates.add(kk)
@@ -272,28 +351,18 @@ def _place(p):
             p.Bpad.add(kk)
         if i < nb:
             p.tgates[kk] = ("VDD", "mn7")
+    # every B bar (left of the island: L, MN8; right: X) reaches A: a pad under an MN7 A column, or
+    # else a straight line from a pad over one of its VSS columns, through a T gap, to the A bus
+    p.a_lines = []
+    for side in (lambda x: x < p.IL, lambda x: x > p.IL):
+        bar = [k for k in p.bgates if side(G(k))]
+        if not bar or any(side(G(k)) for k in p.Bpad):
+            continue
+        gaps = [k for k in range(min(bar), max(bar) + 2) if p.B.get(k) == "VSS" and p.T.get(k) is None
+                and all(p.T.get(kk) != "VDD" or kk in p.Tpad for kk in (k - 1, k + 1))]
+        if not gaps:
+            raise RuntimeError(f"ogris_nstvb_inv_x{n}: no T gap for an A line")
+        k = gaps[0]                    # the first: the later T gaps take the top strip's VSS lines
+        p.a_lines.append(k)
+        p.Bpad.add(k)
     return p
-
-
-# ----------------------------------------------------------------------------------------------
-# island geometry
-# ----------------------------------------------------------------------------------------------
-
-def units(IL, nb):
-    """The nb booster units of an island whose NWell starts at IL, [(Activ left, [(x, net) of its
-    three columns])] (every other unit mirrored), and the gate pads between and beside them [(x, net)]."""
-    A0 = IL + R["NW_c"]
-    out = []
-    for u in range(nb):
-        a = A0 + u * (UNIT_A + UNIT_GAP)
-        xs = [a + COL_HALF + i * GATE_PITCH for i in range(3)]
-        nets = ("bb", "VDD1", "b") if u % 2 == 0 else ("b", "VDD1", "bb")
-        out.append((a, list(zip(xs, nets))))
-    pads = [(A0 - PAD_OFF + j * (UNIT_A + UNIT_GAP), ("b", "bb")[j % 2]) for j in range(nb + 1)]
-    return out, pads
-
-
-def island_cols(IL, nb, net):
-    """x of the island's columns and pads on net (b: they join on the b loop; bb: on the bb bus)."""
-    us, pads = units(IL, nb)
-    return [x for _, cols in us for x, n in cols if n == net] + [x for x, n in pads if n == net]
