@@ -20,10 +20,10 @@ from .nstvb_plan import (P_LEG_PSD1, RIGHT_SIDE, B_EDGE, BBAR, BPADY, BULGE_Y1, 
                          N_LEG_X0, N_LEG_X1, N_STUB_Y0, N_STUB_Y1, NWTOP_Y, P_LEG_PSD, P_LEG_X0, P_LEG_X1,
                          P_STUB_Y0, P_STUB_Y1, PA_Y0, PA_Y1, PAD_OFF, PBAR0, PBAR1, PIN_WIDEN, RING_B0, RING_B1,
                          RING_T0, RING_T1, SIDE_X0, SIDE_X1, T7BAR, T7PADY, T7Y0, TOP_CY, TOP_WIDE, TOP_Y0, TOP_Y1,
-                         TW_MAX, TY0, TY1, UNIT_A, W0, Y_A, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_VDD1, Y_Y,
+                         TW_MAX, TY0, TY1, UNIT_A, W0, Y_A, Y_RC, Y_STRAP, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_VDD1, Y_Y,
                          island_cols, plan, tbar, units)
 from .row import (CH, COL_HALF, EDGE, GATE_OFF, GATE_PITCH, M1_EDGE, M1W, PAD_H, PADM1, PIN_TRACK_MARGIN, PSD_TIE_OV,
-                  RING_REACH, STRIP, RingReach, column_contacts, column_m1, contact_span, nwell_band, pad_y,
+                  RING_REACH, STRIP, TRACK_MID, RingReach, column_contacts, column_m1, contact_span, nwell_band, pad_y,
                   ring_contacts, sites_for, template, wells)
 
 R = tech.RULES
@@ -178,6 +178,10 @@ def _draw_t(cv, p):
                     lo, hi = min(lo, G(k) - PAD_H // 2), max(hi, G(k) + PAD_H // 2)
                     _pad(cv, G(k), tb + PAD_H // 2)
         cv.box("GatPoly.drawing", lo, tb, hi, tb + PAD_H)
+    # M's runs share one bar (b), bridged under the empty column between them
+    mr = [r for r in _runs(p.T, set(p.tgates)) if r[0] in p.m]
+    for a, b in zip(mr, mr[1:]):
+        cv.box("GatPoly.drawing", G(a[-1]) - GATE_OFF - GL, tbar(p.wu), G(b[0]) + GATE_OFF + GL, tbar(p.wu) + PAD_H)
     for k, net in p.T.items():
         if net == "VDD":
             column_m1(cv, G(k), contact_span(TY1 - p.tw[k], TY1)[0], H)
@@ -198,13 +202,13 @@ def _draw_island(cv, p):
     cv.box("Activ.drawing", IR - e - RIGHT_SIDE, RING_B0, IR - e, RING_T1)
     c1s = []
     xb = IR - e - STRIP // 2                 # the right side's contact
-    cont(cv, xb, Y_VDD1)
+    cont(cv, xb, Y_RC)
     via1(cv, xb, Y_VDD1)
-    column_m1(cv, xb, Y_VDD1, Y_VDD1 + V1_END - _m1d_h(), 2 * V1_SIDE)     # M1.d: down, off the pad above
+    column_m1(cv, xb, Y_VDD1 - V1_END, Y_VDD1 - V1_END + _m1d_h(), 2 * V1_SIDE)     # M1.d
     c1s.append(xb)
     for xr in rungs:
         cv.box("Activ.drawing", xr - STRIP // 2, RING_B0, xr + STRIP // 2, RING_T1)
-        ys = [Y_VDD1 + i * (R["Cnt_a"] + R["Cnt_b"]) for i in range(2)]
+        ys = [Y_RC + i * (R["Cnt_a"] + R["Cnt_b"]) for i in range(2)]
         for y in ys:
             cont(cv, xr, y)
         column_m1(cv, xr, Y_VDD1 - V1_END, ys[-1] + CH + R["M1_c1"])
@@ -313,12 +317,13 @@ def top_contacts(cv, Wc):
     nact = act.interacting(gate)
     cands = sorted({i * SITE + SITE // 2 for i in range(Wc // SITE)} |
                    {G(k) for k in range(Wc // GATE_PITCH + 1)})
-    got = []
+    got, full, strap = [], [], []
     c1, ptop = R["pSD_c1"], TOP_CY + CH + R["M1_c1"]
+    edge_keep = SIDE_X1 + c1 + R["pSD_b"] + STRIP // 2 + c1     # widened pieces keep pSD.b from the sides' implant
     for x in cands:
-        if x - STRIP // 2 < SIDE_X0 or x + STRIP // 2 > Wc - SIDE_X0:
+        if abs(x - Wc / 2) > Wc / 2 - edge_keep:
             continue
-        if got and x - got[-1] < R["Cnt_a"] + R["Cnt_b"]:
+        if got and x - got[-1] < STRIP + 2 * c1 + R["pSD_b"]:     # widened pieces keep pSD.b
             continue
         wide = kdb.Region(kdb.Box(x - STRIP // 2, TOP_WIDE, x + STRIP // 2, TOP_Y1))
         psd = wide.sized(c1)
@@ -328,19 +333,33 @@ def top_contacts(cv, Wc):
             continue
         m1 = cv.region("Metal1.drawing").merged()
         net = m1.interacting(kdb.Region(kdb.Box(0, -half, Wc, half)))
-        line = kdb.Region(kdb.Box(x - M1W // 2, 0, x + M1W // 2, ptop))
-        if not (line.sized(R["M1_b"] - 1) & (m1 - net)).is_empty():
-            continue
-        after = (m1 + line).merged()
-        near = line.sized(R["M1_b"] + M1W)
-        if not after.space_check(R["M1_b"]).polygons().interacting(near).is_empty() or \
-                not after.width_check(R["M1_a"]).polygons().interacting(near).is_empty():
+        for y0 in (0, Y_STRAP - V1_END):     # a line from the rail, else down to the strap
+            line = kdb.Region(kdb.Box(x - M1W // 2, y0, x + M1W // 2, ptop))
+            if not (line.sized(R["M1_b"] - 1) & (m1 - net)).is_empty():
+                continue
+            after = (m1 + line).merged()
+            near = line.sized(R["M1_b"] + M1W)
+            if not after.space_check(R["M1_b"]).polygons().interacting(near).is_empty() or \
+                    not after.width_check(R["M1_a"]).polygons().interacting(near).is_empty():
+                continue
+            m2 = cv.region("Metal2.drawing")
+            if y0 and not (m2 & kdb.Region(kdb.Box(x - V1_END - R["M2_b"], Y_STRAP - M2_HALF - R["M2_b"],
+                                                   x + V1_END + R["M2_b"], Y_STRAP + M2_HALF + R["M2_b"]))).is_empty():
+                continue
+            break
+        else:
             continue
         cv.box("Activ.drawing", x - STRIP // 2, TOP_WIDE, x + STRIP // 2, TOP_Y1)
         cv.box("pSD.drawing", x - STRIP // 2 - c1, TOP_WIDE - c1, x + STRIP // 2 + c1, TOP_Y1 + c1)
-        cv.box("Metal1.drawing", x - M1W // 2, 0, x + M1W // 2, ptop)
+        cv.box("Metal1.drawing", x - M1W // 2, y0, x + M1W // 2, ptop)
         cont(cv, x, TOP_CY)
         got.append(x)
+        (strap if y0 else full).append(x)
+    if strap:       # the strapped contacts reach VSS through the lines from the rail
+        if not full:
+            raise RingReach(f"{cv.cell.name}: no VSS line from the rail to the P+ top strip")
+        xs = sorted(strap + full)
+        m2_join(cv, xs, Y_STRAP)
     # reach along the strip: from its contacts, and from the corners (the rail's contacts up the
     # edge leg, along the stub and up the side)
     corner = TOP_Y1 - P_STUB_Y0 + SIDE_X0 + P_STUB_Y1 + SITE // 2
@@ -420,7 +439,10 @@ def nstvb_buf(cell):
             p.W += SITE
     W = p.W + s1 * SITE
     merge_part(cv, part, p.W)
-    m2_join(cv, [max(x for x, _, _ in cand["A"]), p.W + drains[-1]], Y_NY)
+    xd = p.W + drains[-1]
+    m2_join(cv, [max(x for x, _, _ in cand["A"]), xd], Y_NY)
+    # the via's Metal1 and stage 1's drain line (TRACK_MID) as one piece (no notch between them)
+    cv.box("Metal1.drawing", xd - V1_SIDE, Y_NY - V1_END, xd + V1_SIDE, TRACK_MID + M1W // 2)
     _supply_labels(cv, W // SITE)
     return cv
 

@@ -40,7 +40,8 @@ its bottom at 1090), but the T row's 900 nm devices fit above it (NW.d: top <= 2
 
 Every column connects by a straight Metal1 vertical (same net in B and T) or by a Metal1 stub to
 a Metal2 bus: VDD1 1290 (from the VDD1 track at x = 240), bb 1770 (island to MN7), ny 2180,
-Y 2600, nx 3010, A 3420.
+Y 2600, nx 3010, A 3420; the top strip's VSS strap 3830 (its contacts over M's gaps to those
+over a VSS line from the rail).
 """
 from .. import tech
 from .row import (CH, COL_HALF, GATE_PITCH, M1W, NSTRIP_Y, NW_Y, NY0, PAD_H, PIN_TRACK_MARGIN, PSTRIP_Y,
@@ -120,9 +121,11 @@ RIGHT_SIDE = R["Act_a"] + R["M1_b"]       # 330: the ring's right side, wide eno
 ISLAND_OUT = ISLAND_IN - R["Act_a"] + RIGHT_SIDE   # 1010: the last unit's Activ to the NWell edge
 
 # ---- buses (Metal2 centre lines) and Metal1 lines ---------------------------------------------
-Y_VDD1 = (RING_B0 + BULGE_Y1) // 2        # 1290: VDD1, on the ring contacts and the VDD1 columns
+Y_RC = (RING_B0 + BULGE_Y1) // 2          # 1290: the ring's lowest contacts (right side, rungs)
+Y_VDD1 = 1150                             # VDD1 Metal2: its Via1 M1.b below a bb pad's Metal1 (M1.d tail)
 Y_BB = Y_C                                # 1770: bb, on the island's bb columns and pads
 Y_NY, Y_Y, Y_NX, Y_A = 2180, 2600, 3010, 3420
+Y_STRAP = 3830                            # VSS Metal2 strap of the top strip's contacts
 Y_LO = 1050                               # b_lo Metal1 line (MN8's b columns to the island's left pad)
 Y_LOOP = 2175                             # b loop (Metal1) over the island's gate bar, M1.b above a bb via
 LO_HALF = M1W // 2                        # 80: their half width
@@ -133,6 +136,7 @@ B_ISLAND = 290                            # B Activ to the island NWell (NW.d, 1
 LO_CLEAR = LO_HALF + R["M1_b"] + M1W // 2  # 340: a rising column to the end of the b_lo line
 PIN_WIDEN = 105                           # a pin's Metal1 widens at most this much towards its track
 PIN_REACH = PIN_WIDEN + M1W // 2 - PIN_TRACK_MARGIN  # 165: a pin column this near a track reaches it
+M_RUN = 8                                 # M's runs: at most this many gates (a top-strip contact between)
 KEEP = 260                                # T stubs reaching below ISLAND_M1_TOP + M1.b stay this far off the island
 X0 = max(T_EDGE + COL_HALF - GATE_PITCH, B_EDGE + COL_HALF)   # 795: G(0) the first B column, G(1) the first T one
 
@@ -241,16 +245,25 @@ def _base_plan(n, nb, wu=W0, w5=W0):
         p.B[k] = ("b", "VSS")[i % 2] if not first_b else ("VSS", "b")[i % 2]
     p.k8 = list(range(k8, k + 1))
     p.kB_end = k
-    # M: MN2/MN1, T only: Y nx VDD nx Y nx VDD ..., right after L-T
+    # M: MN2/MN1, T only: Y nx VDD nx Y nx VDD ..., right after L-T, in runs of at most M_RUN gates
+    # with an empty column between them (a VSS contact on the top strip, strapped on Metal2)
     m0 = max(p.T) + 1
-    p.m = list(range(m0, m0 + 2 * n + 1))
-    for i, kk in enumerate(p.m):
+    p.m = []
+    kk = m0
+    for i in range(2 * n + 1):
+        if i and i % M_RUN == 0 and i < 2 * n:
+            p.T[kk] = "Y"
+            p.tw[kk] = wu
+            p.m.append(kk)
+            kk += 2
         p.T[kk] = ("Y", "nx", "VDD", "nx")[i % 4]
         p.tw[kk] = wu
+        p.m.append(kk)
         if i < 2 * n:
             p.tgates[kk] = ("b", "below")
         if i % 4 == 2:
             p.Tpad[kk] = "b"
+        kk += 1
     return p
 
 
