@@ -19,9 +19,11 @@ NSTVB = sorted(n for n, c in CELLS.items() if c.topology == "nstvb")
 assert NSTVB
 # widths reached by ogris/layout/nstvb.py (sites of 0.48 um); a regression makes a cell wider
 # (issue 10 sizes: core/booster fingers x1 4/1, x2 6/3, x4 12/6, x8 24/12; ogris/cells_hardened.py NSTVB_SIZE)
-MAX_SITES = {"inv": {1: 23, 2: 32, 4: 61, 8: 118},
-             "buf": {1: 26, 2: 36, 4: 67, 8: 128}, "clkbuf": {1: 26, 2: 36, 4: 67, 8: 128},
-             "lat": {1: 30}}
+# (guard rings, nstvb_plan.py: no NMOS under the island; before them: inv 23/32/61/118, buf and
+# clkbuf 26/36/67/128, lat 30)
+MAX_SITES = {"inv": {1: 28, 2: 49, 4: 88, 8: 164},
+             "buf": {1: 32, 2: 53, 4: 94, 8: 174}, "clkbuf": {1: 32, 2: 53, 4: 94, 8: 174},
+             "lat": {1: 41}}
 
 
 def _floorplan(name, cv):
@@ -48,17 +50,16 @@ def test_width_in_whole_sites(drawn):
 
 def test_floorplan_keeps_every_distance(drawn):
     """NW.b1 around the VDD1 island, NW.d and Act.b/2 of the NMOS, the width in sites
-    (several sit exactly at their limit: the inverters' band bottom, the device Activ at 105 nm
-    from the left edge, every cell at MAX_SITES)."""
+    (several sit exactly at their limit: every cell at MAX_SITES)."""
     name, cv = drawn
     assert _floorplan(name, cv) == []
 
 
 # a cell W wide whose island, band and P+ Activ sit clear of every limit (ogris_nstvb_inv_x1's)
-W1 = 11040
-ISLAND = kdb.Box(4550, 1090, 6490, 2570)
+W1 = 13440
+ISLAND = kdb.Box(6505, 900, 9665, 2640)
 THIN_BAND = kdb.Region(kdb.Box(-240, NV.ROW_ABOVE_NW_Y, W1 + 240, H + 390))
-PACT = kdb.Region(kdb.Box(4860, 1960, 6180, 2260))
+PACT = kdb.Region(kdb.Box(7335, 1620, 8655, 1920))
 NWB1 = R["NW_b1"]
 
 
@@ -74,7 +75,7 @@ def _one(problems, what):
 def test_island_distances_at_and_past_their_limits():
     """Each NW.b1 distance of the island at its limit passes and one grid step past it fails."""
     assert _island() == []
-    edge = NV.NEIGHBOUR_NW_IN + NWB1                       # a neighbour's NWell reaches NW.e in
+    edge = NV.ISLAND_EDGE                                  # the edge legs' NWell (and a neighbour's)
     assert _island(left=edge) == [] and _island(right=W1 - edge) == []
     _one(_island(left=edge - 5), "cell edge")
     _one(_island(right=W1 - edge + 5), "cell edge")
@@ -87,6 +88,8 @@ def test_island_distances_at_and_past_their_limits():
     _one(_island(band=(THIN_BAND + low).merged()), "thin")
     # a buffer's band joins its stage-1 NWell: NW.b1 from the island (and the stage-1 PMOS in it)
     stage1 = kdb.Region(kdb.Box(ISLAND.right + NWB1, 2440, W1 + 240, H + 390))
+    _one(_island(band=(THIN_BAND + kdb.Region(kdb.Box(ISLAND.right + NWB1 - 5, 2440, W1, H))).merged(),
+                 thin=False), "VDD NWell")
     band = (THIN_BAND + stage1).merged()
     pact = PACT + kdb.Region(kdb.Box(ISLAND.right + NWB1 + 400, 3340, W1 - 500, 4460))
     assert _island(band=band, pact=pact, thin=False) == []
@@ -95,6 +98,10 @@ def test_island_distances_at_and_past_their_limits():
     # P+ Activ: to the island's edge passes, 5 nm past it fails
     assert _island(pact=kdb.Region(kdb.Box(ISLAND.left, 1960, ISLAND.right, 2260))) == []
     _one(_island(pact=kdb.Region(kdb.Box(ISLAND.left - 5, 1960, ISLAND.right, 2260))), "P+")
+    # an edge leg's NWell (down to the N+ mid strip's level) is no thin-band fault, one past it is
+    leg = kdb.Region(kdb.Box(-240, 2440, NV.LEG_NW, H))
+    assert _island(band=(THIN_BAND + leg).merged()) == []
+    _one(_island(band=(THIN_BAND + kdb.Region(kdb.Box(-240, 2440, NV.LEG_NW + 5, H))).merged()), "thin")
 
 
 def _nmos(box, nwell=kdb.Region(ISLAND)):
@@ -111,8 +118,8 @@ def test_nmos_distances_at_and_past_their_limits():
     assert _nmos(kdb.Box(x - 300, 1500, x, 1800)) == []
     _one(_nmos(kdb.Box(x - 295, 1500, x + 5, 1800)), "NW.d")
     y = ISLAND.bottom - nwd
-    assert _nmos(kdb.Box(5000, y - 300, 5300, y)) == []
-    _one(_nmos(kdb.Box(5000, y - 295, 5300, y + 5)), "NW.d")
+    assert _nmos(kdb.Box(7000, y - 300, 7300, y)) == []
+    _one(_nmos(kdb.Box(7000, y - 295, 7300, y + 5)), "NW.d")
     x = W1 - NV.NEIGHBOUR_NW_IN - nwd                      # a right neighbour's NWell
     assert _nmos(kdb.Box(x - 300, 3600, x, 4200)) == []
     _one(_nmos(kdb.Box(x - 295, 3600, x + 5, 4200)), "NW.d")
@@ -122,6 +129,9 @@ def test_nmos_distances_at_and_past_their_limits():
     y = NV.NEIGHBOUR_NW_Y - nwd                            # below a neighbour's band
     assert _nmos(kdb.Box(edge, y - 300, 400, y)) == []
     _one(_nmos(kdb.Box(edge, y - 295, 400, y + 5)), "NW.d")
+    y = ISLAND.top + nwd                                   # a T-row device over the island
+    assert _nmos(kdb.Box(7000, y, 8000, y + 900)) == []
+    _one(_nmos(kdb.Box(7000, y - 5, 8000, y + 895)), "NW.d")
     assert _nmos(kdb.Box(edge, 480, 1000, 780)) == [] and _nmos(kdb.Box(W1 - 1000, 480, W1 - edge, 780)) == []
     _one(_nmos(kdb.Box(edge - 5, 480, 1000, 780)), "Act.b/2")
     _one(_nmos(kdb.Box(W1 - 1000, 480, W1 - edge + 5, 780)), "Act.b/2")

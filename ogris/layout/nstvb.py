@@ -460,7 +460,8 @@ def island_problems(W, island, band, pact, thin_band):
     """NW.b1 around the VDD1 island (kdb.Box) of a cell W wide: from a neighbour's NWell and the
     edge legs' NWell (ISLAND_EDGE), from the cell's VDD NWell (kdb.Region band: the edge legs, the
     band under the rail; thin_band: an inverter's, which reaches below y 4650 only at the edge
-    legs), from the flipped rows' NWells; the P+ device Activ (kdb.Region pact) in the island.
+    legs, whose distance ISLAND_EDGE covers), from the flipped rows' NWells; the P+ device Activ
+    (kdb.Region pact) in the island.
     One line per broken distance."""
     b, nwb1, p = island, R["NW_b1"], []
     if b.left < ISLAND_EDGE or b.right > W - ISLAND_EDGE:
@@ -468,7 +469,7 @@ def island_problems(W, island, band, pact, thin_band):
     mid = band & kdb.Region(kdb.Box(LEG_NW, -H, W - LEG_NW, 2 * H))
     if thin_band and not mid.is_empty() and mid.bbox().bottom < ROW_ABOVE_NW_Y:
         p.append(f"VDD band down to y {mid.bbox().bottom} < {ROW_ABOVE_NW_Y}: an inverter's is thin")
-    if not kdb.Region(b).separation_check(band, nwb1).is_empty():
+    if not thin_band and not kdb.Region(b).separation_check(band, nwb1).is_empty():
         p.append(f"NW.b1: island nearer than {nwb1} to the VDD NWell")
     if b.top > ROW_ABOVE_NW_Y - nwb1:
         p.append(f"NW.b1: island top {b.top} > {ROW_ABOVE_NW_Y - nwb1} (the flipped row above)")

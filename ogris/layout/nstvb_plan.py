@@ -378,4 +378,9 @@ def _place(p):
         k = gaps[0]                    # the first: the later T gaps take the top strip's VSS lines
         p.a_lines.append(k)
         p.Bpad.add(k)
+    # the top strip needs a VSS line from the rail: an L gap (over a VSS column), else room right of
+    # every column (two more sites)
+    if not any(p.T.get(k) is None and k not in p.a_lines and G(k) - COL_HALF >= T_EDGE + GATE_PITCH
+               for k in range(0, 2 * n + 1, 4)):
+        p.W += 2 * SITE
     return p
