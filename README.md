@@ -233,7 +233,7 @@ for numbers; a limit written "≥"/"≤" passes on the limit itself).
 | XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 |
 | pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks (6 real pins sit at 20 nm) | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` |
 | cell boundary | width k x 480 nm, height 5040 nm | `row.boundary_problems` | every cell | width or height 5 nm off either way; a copy with its boundary 5 nm wider | test_03 `test_boundary_one_grid_step_off_the_sites_is_caught`; test_08 |
-| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + NW.e (2040 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650; buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` |
+| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + the edge leg's NWell (2295 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650 (the edge legs aside); buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` |
 | VDD1 span and clear of rails | Metal2 of the track from y0 ≥ 430 nm to y1 ≤ 4610 nm, none outside it in its x band | `nstvb.vdd1_span_problems` (the generator refuses too), `vdd1_clear_of_rails` | span (430, 4610); a bar starting exactly at y0 or ending at y1 | (425, 4610), (430, 4615); a bar from y0 - 5 or to y1 + 5 nm | test_08 `test_vdd1_span_at_and_past_its_limits`, `test_vdd1_bar_over_a_rail_is_caught`; test_13 |
 | LEF pin on its shape | both RECT corners inside the layout pin shape | `lef.check` | the committed RECTs (edges on the shape) | each edge 5 nm outward; a pin missing | test_09 `test_pin_edge_one_grid_step_out_is_caught`, `test_missing_pin_is_caught` |
 | committed LEF | byte equality with the regenerated files | `lef.stale` | a fresh copy | one changed character; a missing file | test_09 `test_one_changed_character_is_stale` |
@@ -290,6 +290,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   cell height except Mn.b around each rail's footprint (0.43 µm to 4.61 µm), so that no Metal2 a
   power grid drops on a rail can touch it. VDD1 per corner and the oxide stress it causes: `reports/vdd1.md` (the stress
   margins are negative: the booster PMOS see about 2 V).
+- NST-VB guard rings (`ogris/layout/nstvb_plan.py`): the island interrupts the row template's mid
+  strips, so each NST-VB cell closes its neighbours' rings at both edges (a P+ leg and stub to the
+  VSS rail strip, an N+ leg in a VDD NWell piece to the VDD rail strip), encloses its NMOS in a P+
+  loop (rail strip, sides, a top strip at 4.26-4.41 µm contacted to VSS through T-row gaps) and its
+  booster PMOS in an N+ loop on VDD1 inside the island. No NMOS sits under the island (it needs
+  its bottom at 0.9 µm), which sets the widths: inverters 28/49/88/164 sites (x1/x2/x4/x8, before
+  the rings 23/32/61/118), buffers and clock buffers 32/53/94/174 (before 26/36/67/128).
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
