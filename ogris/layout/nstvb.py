@@ -2,14 +2,18 @@
 the core also serves ogris_nstvb_lat_x1): the floorplan of nstvb_plan.py (its docstring explains
 it) drawn and routed.
 
-Frame: the row template without its VDD NWell band and PMOS implant (the island keeps NW.b1 from
-every VDD NWell), a thin NWell band under the VDD rail for the top N+ strip, and the VDD1 Metal2
-track at x = 0.24 um. Devices: the B and T rows and the island as planned; every gate pad a poly
-contact, under a Metal1 square in the rows, and in the island on Metal1 straight up to the b
-loop or under a Via1 to the bb bus. Routing: straight verticals and stubs to the Metal2 buses as
-planned; b, and the nx columns under the island, on Metal1 lines at Y_LO; a check that no two
-nets' verticals at one x come closer than M1.b. Pins: a straight A or Y column that a vertical
-routing track reaches.
+Frame: the row template's rails and rail strips without its wells and mid strips, a thin NWell
+band under the VDD rail, the guard-ring frame (edge pieces at both core edges, the P+ loop with its
+top strip, contacted last by top_contacts), and the VDD1 Metal2 track at x = 0.24 um. Devices: the
+B and T rows and the island as planned; every gate pad a poly contact under a Metal1 pad. Routing:
+straight verticals and stubs to the Metal2 buses as planned; b on the island's loop and on a
+Metal1 line at Y_LO to MN8; a check that no two nets' verticals at one x come closer than M1.b.
+Pins: a straight A or Y column that a vertical routing track reaches.
+
+A part drawn right of the core (a buffer's stage 1, the latch's CMOS part) is a row-template cell
+abutting the core at x = p.W: _core draws the rails over the whole width and the template's mid
+strips right of p.W, the core's right edge pieces close that part's rings at p.W; the buffer draws
+its stage 1 on a Canvas of its own (with its ring_contacts) and merges it (merge_part).
 """
 import klayout.db as kdb
 
