@@ -16,8 +16,13 @@ Metal2 line per pad level. Order and levels:
              I1 INV(nq->n2) INV(nq->Q); n1 and nq at the NMOS pad level PN (the ST core's Y line),
              clkb one step (M1_PITCH >= Mn.a + Mn.b) above, n2 one step above the PMOS pad level
              PP (above the ST core's lines), clk on its pads (PN and PP)
-  NST-VB:    the same row mirrored, I1 (the NST-VB core, VDD1 track at x = 0.24 um) leftmost;
-             n1 2520 and nq 2930 (the core's ny and Y bus levels), clk 1790, clkb 3040, n2 3600.
+  NST-VB:    the same row mirrored, I1 (the NST-VB core, VDD1 track at x = 0.24 um) leftmost, the
+             rest a row-template part abutting it; nq on the core's Y bus level Y_Y (from its last
+             Y column), n1 one step below on its ny level Y_NY (the x1 core's ny needs no bus), from
+             its last A column; clk on its pads (PN and PP), so that both lone pad columns take a
+             mid-strip contact; clkb at Y_Y (its line begins right of nq's end), n2 one step
+             above PP. Right of the core's last A column its other buses (nx, A, the top strip's
+             VSS strap) lie at other levels.
 Ring contacts (row.ring_contacts, called last): a Metal1 line from VDD to a contact on the N+
 strip fits on a column whose other Metal1 stays M1.b below the line (a pad column with the NMOS
 pad alone and its Via1 at or below it; a DICE storage source column, its NMOS pad's run going
@@ -30,8 +35,9 @@ from dataclasses import replace
 
 from .. import tech
 from . import row
-from .draw import M2_HALF, V1_END, V1_SIDE, Canvas, m1_pin, m2_join
+from .draw import M2_HALF, V1_END, V1_SIDE, Canvas, m1_pin, m2_join, m2_line, via1
 from .gen import _cols, _st_columns, _st_core, _supply_labels
+from .nstvb_plan import Y_NY, Y_Y
 from .row import (GATE_PITCH, H, M1W, PADM1, PADM1_H, RingReach, column_m1, contact_span, mos_row, pad_y,
                   ring_contacts, sites_for, template)
 
@@ -46,8 +52,9 @@ PADS = None                                           # level of a net routed on
 
 LEVELS = {
     "fwd": {"n1": PN, "nq": PN, "clkb": PN + STEP, "clk": PADS, "n2": PP + STEP},
-    "mirror": {"n1": 2520, "nq": 2930, "clk": 1790, "clkb": 3040, "n2": 3600},
+    "mirror": {"n1": Y_NY, "nq": Y_Y, "clk": PADS, "clkb": Y_Y, "n2": PP + STEP},
 }
+assert min(Y_NY - PN, Y_Y - Y_NY, PP - Y_Y) >= STEP
 
 
 def _blocks(dev, kind):
@@ -264,34 +271,44 @@ def _pin_columns(groups, st_dev=None):
 
 
 def _nstvb_latch(cell, blocks, st_dev):
-    """The NST-VB core (n1 -> nq) on the left, the rest of the latch mirrored to its right."""
+    """The NST-VB core (n1 -> nq) on the left, the rest of the latch mirrored to its right as a
+    row-template part abutting the core at x = p.W (nstvb.py): drawn on a Canvas of its own with its
+    wells, mid strips and their contacts (ring_contacts over the part alone, a ring block added by
+    _fit where needed), then merged; n1 and nq reach the core's last A and Y columns on Metal2
+    at their levels (LEVELS["mirror"])."""
     from . import nstvb as NV
     from .nstvb_plan import plan
-    from .row import sites_for, wells
     NV._check_drawn(_AsCell(cell.name, [replace(d, name=k) for k, d in st_dev.items()]), 1, 1)
     p = plan(1, 1)
-    ncols = sum(_ncols(b, st_dev) for b in blocks)
-    s1 = sites_for(ncols)
-    for more in range(3):
+    levels = LEVELS["mirror"]
+
+    def draw(groups, sites, cols):
+        part = Canvas(cell.name + "_cmos")
+        W1 = template(part, sites)
+        nets, pins = _Net(), {}
+        _draw_blocks(part, groups[0][0], cols, True, st_dev, nets, pins)
+        _route(part, nets, levels)
+        _pins(part, pins, ("D", "GATE", "Q"))
+        ring_contacts(part, W1, cols)
+        part.sites, part.at = sites, nets.at
+        return part
+    part = _fit([[(v, True)] for v in _with_ring(blocks)], draw, st_dev)
+    for more in range(4):      # the core one site wider when its P+ top strip is out of reach
+        cv = Canvas(cell.name)
         try:
-            rel = _cols(s1 + more, ncols, _pin_columns([(blocks, True)], st_dev))
-            s1 += more
+            cand = NV._core(cv, p, p.W + part.sites * tech.SITE_W, (), {}, vdd1_y=cell.params["vdd1_y"])
             break
-        except ValueError:
-            continue
-    else:
-        raise ValueError(f"{cell.name}: no column placement puts D, GATE, Q on tracks")
-    cols = [p.W + x for x in rel]
-    W = p.W + s1 * tech.SITE_W
-    cv = Canvas(cell.name)
-    cand = NV._core(cv, p, W, (), {}, vdd1_y=cell.params["vdd1_y"])
-    wells(cv, p.W, W)
-    nets, pins = _Net(), {}
-    nets.add("n1", max(x for x, _, _ in cand["A"]))
-    nets.add("nq", max(x for x, _, _ in cand["Y"]))
-    _draw_blocks(cv, blocks, cols, True, st_dev, nets, pins)
-    _route(cv, nets, LEVELS["mirror"])
-    _pins(cv, pins, ("D", "GATE", "Q"))
+        except RingReach:
+            if more == 3:
+                raise
+            p.W += tech.SITE_W
+    W = p.W + part.sites * tech.SITE_W
+    NV.merge_part(cv, part, p.W)
+    # n1 from the core's last A column, nq from its last Y column, to their first columns in the part
+    for net, core in (("n1", "A"), ("nq", "Y")):
+        x = max(x for x, _, _ in cand[core])
+        via1(cv, x, levels[net])
+        m2_line(cv, x, p.W + min(part.at[net]), levels[net])
     _supply_labels(cv, W // tech.SITE_W)
     return cv
 
