@@ -320,6 +320,11 @@ def _place(p):
                 qks = list(range(q0, q0 + nb + 1))
                 if any(IL - KEEP - COL_HALF < G(kk) < IR + KEEP + COL_HALF for kk in qks):
                     continue
+                # MN7's columns cross the b loop's height (A up from its B pad, bb down to Y_BB),
+                # its A pads the b_lo line's: they keep off both lines' spans, as the rules above
+                if any(loop[0] - KEEP < G(kk) < loop[1] + KEEP for kk in qks) or \
+                        any(lo_span[0] - LO_CLEAR < G(kk) < lo_span[1] + LO_CLEAR for kk in qks[::2]):
+                    continue
                 if any(B.get(kk) not in (None, "VSS") or p.T.get(kk) is not None for kk in qks):
                     continue
                 kp = next((kk for kk in (qks[-1] + 1, q0 - 1) if p.T.get(kk) is None
