@@ -1,4 +1,6 @@
-"""The cell pipeline: netlist -> layout -> lvs, then drc (one run for all cells and the abutment array).
+"""The cell pipeline: netlist -> layout -> lvs, then the library QA layout (every cell alone between
+end caps, and with --all the QA rows): drc (one kit run for all of it) and rings (the guard-ring
+check of every placement, and each cell's own GDS by the per-cell rule).
 
 A stage that fails stops its cell; nothing downstream is written from a cell that failed.
 """
@@ -74,15 +76,66 @@ def front(name):
     return rep
 
 
-def drc_stage(names, abutment):
-    from .verify.drc import check_many, qa_layout
+def qa_stage(names, abutment):
+    """The library QA layout (verify.drc.qa_layout) of the cells built and the QA cells:
+    (layout, top name, placements)."""
+    from .verify.drc import qa_layout
     paths = [gds_path(n) for n in sorted(set(names) | set(QA_CELLS))]
     missing = [str(p) for p in paths if not p.exists()]
     if missing:
-        raise RuntimeError(f"DRC needs layouts that were not built: {', '.join(missing)}")
-    ly, top, placements = qa_layout(paths, abutment=abutment)
-    tag = "all" if abutment else _tag(names)
+        raise RuntimeError(f"the QA layout needs layouts that were not built: {', '.join(missing)}")
+    return qa_layout(paths, abutment=abutment)
+
+
+def drc_stage(qa, tag):
+    from .verify.drc import check_many
+    ly, top, placements = qa
     return check_many(ly, top, placements, BUILD / "drc" / tag)
+
+
+def rings_stage(qa):
+    """The ring check of the QA layout (verify.rings, framed: closed rings and contacts in every
+    placement) and of the own GDS of every cell placed in it (the per-cell rule: its contacts reach
+    every point of its ties). Returns (own, by_place, members): own {cell: [(kind, line)], or the
+    one-line error of a check that could not run}, by_place {placement: [(kind, line)]},
+    members {placement: cells placed in it}."""
+    from .verify import rings
+    from .verify.drc import members
+    ly, top, placements = qa
+    _, by_place = rings.check_many(ly, top, placements)
+    held = members(ly, top, placements)
+    own = {}
+    for n in sorted(set().union(*held.values())):
+        try:
+            r = rings.check_gds(gds_path(n), framed=False)
+            own[n] = [(kind, line) for (kind, _), line in zip(r.markers, r.problems)]
+        except Exception as e:      # a check that cannot run is a failure, never a pass
+            own[n] = f"ring check of {gds_path(n).name} failed: {str(e).splitlines()[0]}"
+    return own, by_place, held
+
+
+def ring_steps(names, own, by_place, held):
+    """{cell: (ok, figure)} of the rings stage: the cell's own GDS (own) and every QA placement
+    that holds it (by_place, held), one figure. A cell whose own check could not run, or that no
+    placement holds, fails (it was never checked)."""
+    from .verify.rings import figure
+    out = {}
+    for n in names:
+        places = sorted(p for p, cs in held.items() if n in cs)
+        if n not in own or isinstance(own[n], str):
+            out[n] = (False, own.get(n, "own GDS not checked"))
+            continue
+        if not places:
+            out[n] = (False, "not placed in the QA layout")
+            continue
+        found = [("own GDS", k, line) for k, line in own[n]] + \
+                [(p, k, line) for p in places for k, line in by_place.get(p, [])]
+        fig = f"{figure(k for _, k, _ in found)} (own GDS and {len(places)} QA placement{'s' * (len(places) != 1)})"
+        if found:
+            bad = sorted({w for w, _, _ in found})
+            fig += f"; in {', '.join(bad)}: {found[0][2]}"
+        out[n] = (not found, fig)
+    return out
 
 
 def _tag(names):
@@ -112,7 +165,8 @@ def _write_record(rep):
 def require_clean(names):
     """Refuse views for cells without a clean build on record for their current sources
     (librecell's rule): the layout and netlist regenerated now must hash to what was judged
-    LVS match and DRC 0. Returns nothing; ValueError naming every refused cell otherwise."""
+    LVS match, DRC 0 and rings closed and contacted. Returns nothing; ValueError naming every
+    refused cell otherwise."""
     from .layout import build_gds
     bad = []
     for n in names:
@@ -122,7 +176,7 @@ def require_clean(names):
             continue
         rec = json.loads(p.read_text())
         stages = {s[0] for s in rec["steps"]}
-        if not rec["ok"] or not {"lvs", "drc"} <= stages:
+        if not rec["ok"] or not {"lvs", "drc", "rings"} <= stages:
             bad.append(f"{n} (build failed or incomplete)")
         elif _sha(build_gds(n, BUILD / "gds")) != rec["gds_sha256"]:
             bad.append(f"{n} (layout changed since its build)")
@@ -164,18 +218,35 @@ def build(names, jobs=None, abutment=True, echo=print):
             from .layout import build_gds
             build_gds(n, BUILD / "gds")
     built = [n for n, r in reports.items() if any(s[0] == "layout" and s[1] for s in r.steps)]
-    drc = None
+    drc = rings = None
+    tag = "all" if abutment else _tag(names)
     if built:
         try:
-            drc = drc_stage(built, abutment)
+            qa = qa_stage(built, abutment)
         except Exception as e:
+            qa = None
             for n in names:
                 reports[n].add("drc", False, str(e).splitlines()[0])
+                reports[n].add("rings", False, str(e).splitlines()[0])
+        if qa is not None:
+            try:
+                drc = drc_stage(qa, tag)
+            except Exception as e:
+                for n in names:
+                    reports[n].add("drc", False, str(e).splitlines()[0])
+            try:
+                rings = rings_stage(qa)
+            except Exception as e:      # a ring check that cannot run fails every cell, never passes
+                for n in names:
+                    reports[n].add("rings", False, f"ring check failed: {str(e).splitlines()[0]}")
     if drc is not None:
         for n, (dok, fig) in drc_steps(built, drc.by_cell).items():
             reports[n].add("drc", dok, fig)
+    if rings is not None:
+        for n, (rok, fig) in ring_steps(built, *rings).items():
+            reports[n].add("rings", rok, fig)
     ok = all(reports[n].ok for n in names)
-    for n in names:        # on record only when every stage ran (DRC included)
+    for n in names:        # on record only when every stage ran (DRC and rings included)
         if any(s[0] == "layout" and s[1] for s in reports[n].steps):
             _write_record(reports[n])
     for n in names:
@@ -188,11 +259,25 @@ def build(names, jobs=None, abutment=True, echo=print):
                 continue
             echo(f"{k:24s} {'drc':8s} {'ok  ' if not v else 'FAIL'} {_fmt(v)}")
             ok = ok and not v
+    if rings is not None:
+        from .verify.rings import figure
+        own, by_place, held = rings
+        qa_cells = [n for n in QA_CELLS if n not in names]
+        for n, (rok, fig) in ring_steps(qa_cells, own, by_place, held).items():
+            echo(f"{n:24s} {'rings':8s} {'ok  ' if rok else 'FAIL'} {fig}")   # the QA cells hold every row
+            ok = ok and rok
+        for k, v in by_place.items():
+            if k in names or k in QA_CELLS or (k == "(elsewhere)" and not v):
+                continue
+            echo(f"{k:24s} {'rings':8s} {'ok  ' if not v else 'FAIL'} {figure(kind for kind, _ in v)}"
+                 + (f"; {v[0][1]}" if v else ""))
+            ok = ok and not v
     echo(f"{'total':24s} {len(names)} cells, {'ok' if ok else 'FAILED'}, {time.time() - t0:.0f} s on {jobs} jobs")
     summary = {n: {"ok": reports[n].ok, "steps": reports[n].steps} for n in names}
     if drc is not None:
         summary["_drc"] = drc.by_cell
+    if rings is not None:
+        summary["_rings"] = {k: [line for _, line in v] for k, v in rings[1].items()}
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
-    tag = "all" if abutment else _tag(names)
     (BUILD / "results" / f"build_{tag}.json").write_text(json.dumps(summary, indent=1))
     return ok, reports

@@ -100,14 +100,21 @@ def check_many(layout, top, placements, run_dir):
 
 # Library QA as a placer sees it. The placement rule (README): cells of the ogris12t site abut in
 # any order and orientation, with fill cells of any width between them, rows alternately
-# flipped; no tap cell is needed (every cell ties substrate and well under its own rails).
+# flipped, any row width, and an end cap (the tap cell) at each row end, which closes the rows'
+# guard rings. Every QA row starts and ends with one.
 QA_SEED = 2026          # the random rows' seed (printed in their placement names)
 QA_RANDOM_ROWS = 8
+END_CAP = "ogris_tap"
 FILLS = ("ogris_fill_1", "ogris_fill_2", "ogris_fill_4")
-# rows a placer made that once failed (issue 8): (name, [(cell, mirrored), ...])
-DIRECTED = [("row_nstvb_fill1_nstvb", [("ogris_tap", False), ("ogris_nstvb_inv_x1", False),
+# rows a placer made that once failed (issue 8): (name, [(cell, mirrored), ...]), end caps included
+DIRECTED = [("row_nstvb_fill1_nstvb", [(END_CAP, False), ("ogris_nstvb_inv_x1", False),
                                        ("ogris_fill_1", False), ("ogris_nstvb_inv_x1", True),
-                                       ("ogris_tap", False)])]
+                                       (END_CAP, False)])]
+
+
+def capped(row):
+    """A row (list of (cell, mirrored)) with an end cap at each end."""
+    return [(END_CAP, False)] + list(row) + [(END_CAP, False)]
 
 
 def _boundary(cell):
@@ -118,7 +125,8 @@ def _boundary(cell):
 
 def random_rows(names, seed=QA_SEED, rows=QA_RANDOM_ROWS):
     """Seeded random rows: each holds every cell once (fill and tap cells included) in random
-    order, each cell mirrored or not at random, a fill cell of random width between some pairs."""
+    order, each cell mirrored or not at random, a fill cell of random width between some pairs,
+    and an end cap at each end."""
     import random
     rng = random.Random(seed)
     fills = [f for f in FILLS if f in names]
@@ -131,19 +139,22 @@ def random_rows(names, seed=QA_SEED, rows=QA_RANDOM_ROWS):
             row.append((n, rng.random() < 0.5))
             if fills and rng.random() < 0.3:
                 row.append((rng.choice(fills), False))
-        out.append(row)
+        out.append(capped(row))
     return out
 
 
 def qa_layout(gds_paths, top="ogris_qa", abutment=True, seed=QA_SEED, rows=QA_RANDOM_ROWS,
               directed=DIRECTED):
-    """The library QA layout. Placements (name -> box), each checked for zero markers:
-    - every cell alone, spaced apart (placement named after the cell);
+    """The library QA layout. Placements (name -> box), each checked for zero markers and closed,
+    contacted rings:
+    - every cell alone between two end caps, spaced apart (placement named after the cell);
     - "abutment": one row per cell in which it stands beside every cell, as drawn and mirrored;
     - "fill_sandwich": per cell, fill | cell | fill | cell mirrored | fill for each fill width;
     - "random_s<seed>_r<k>": seeded random rows (random_rows);
-    - the directed rows (DIRECTED).
-    Rows of each group are stacked alternately flipped, so that neighbouring rows share rails."""
+    - the directed rows (DIRECTED, as given: their end caps are part of them).
+    Every row but the directed ones starts and ends with an end cap (END_CAP, which must be among
+    the layouts); rows of each group are stacked alternately flipped, so that neighbouring rows
+    share rails."""
     ly = kdb.Layout()
     ly.dbu = tech.DBU_UM
     topc = ly.create_cell(top)
@@ -168,15 +179,20 @@ def qa_layout(gds_paths, top="ogris_qa", abutment=True, seed=QA_SEED, rows=QA_RA
         topc.insert(kdb.DCellInstArray(c.cell_index(), t))
         return w
 
+    if END_CAP not in cells:
+        raise ValueError(f"the QA rows need the end cap {END_CAP}: no layout of it among {sorted(cells)}")
     placements = {}
     x = 0.0
     names = sorted(cells)
     for n in names:
-        w = place(n, x, 0)
-        placements[n] = kdb.DBox(x, -0.5, x + w, H + 0.5)
-        x += w + 6.0
+        x0 = x
+        for name, _ in capped([(n, False)]):
+            x += place(name, x, 0)
+        placements[n] = kdb.DBox(x0, -0.5, x, H + 0.5)
+        x += 6.0
     if not abutment:
         return ly, top, placements
+
     y = [2 * H + 6.0]
 
     def group(label, row_list):
@@ -191,16 +207,27 @@ def qa_layout(gds_paths, top="ogris_qa", abutment=True, seed=QA_SEED, rows=QA_RA
         placements[label] = kdb.DBox(0, y0 - 0.5, width, y[0] + 0.5)
         y[0] += H + 6.0
 
-    group("abutment", [[(n, False)] + [p for k, o in enumerate(names)
-                                        for p in ((o, k % 3 == 1), (n, k % 2 == 0))]
+    group("abutment", [capped([(n, False)] + [p for k, o in enumerate(names)
+                                               for p in ((o, k % 3 == 1), (n, k % 2 == 0))])
                        for n in names])
     fills = [f for f in FILLS if f in cells]
     if fills:
-        group("fill_sandwich", [[p for f in fills for p in ((f, False), (n, False), (f, False), (n, True))]
-                                + [(fills[0], False)] for n in names])
+        group("fill_sandwich", [capped([p for f in fills for p in ((f, False), (n, False), (f, False), (n, True))]
+                                       + [(fills[0], False)]) for n in names])
     for k, row in enumerate(random_rows(names, seed, rows)):
         group(f"random_s{seed}_r{k}", [row, row[::-1]])
     for label, row in directed:
         if all(n in cells for n, _ in row):
             group(label, [row])
     return ly, top, placements
+
+
+def members(ly, top, placements):
+    """{placement: the names of the cells placed in it} (by the centre of each instance)."""
+    out = {name: set() for name in placements}
+    for inst in ly.cell(top).each_inst():
+        c = inst.dbbox().center()
+        for name, box in placements.items():
+            if box.contains(c):
+                out[name].add(inst.cell.name)
+    return out

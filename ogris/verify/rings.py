@@ -17,8 +17,13 @@ Verdicts, each a list of one-line problems (empty: the rings hold):
              contact is uncontacted
 A lone cell's rings are open by design (the end caps close a row's): its contacts are judged
 alone (framed=False), its enclosure between two end caps (framed=True).
+
+A layout without the check's input (no Activ, Cont or Metal1 shapes) raises ValueError, and one
+without a P+ or an N+ tie is uncontacted: never a pass. check_many judges a layout of many
+placements (the library QA) once and gives each placement the problems that lie in it.
 """
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as kdb
 
@@ -29,6 +34,8 @@ REACH = row.RING_REACH          # 6000 nm
 STEP = 200                      # growth step, nm (< Act.b: a step never crosses to another tie)
 assert REACH % STEP == 0 and STEP < tech.RULES["Act_b"]
 RAILS = {"P": ("VSS",), "N": ("VDD", "VDD1")}
+REQUIRED = ("Activ.drawing", "Cont.drawing", "Metal1.drawing")   # no check without them
+OPEN, UNCONTACTED, REACH_KIND = ("NMOS", "PMOS"), "uncontacted", "reach"
 
 
 @dataclass
@@ -52,6 +59,10 @@ def _um(b):
 def shapes(ly, top):
     """Flat merged regions of the check's layers, and the ring contacts by rail (nets from labels,
     extracted on a flattened copy: a row's rails and rings are one net across its cells)."""
+    for name in REQUIRED:
+        li = ly.find_layer(*tech.layer(name))
+        if li is None or top.bbox_per_layer(li).empty():
+            raise ValueError(f"{top.name}: no {name} shapes ({tech.layer(name)}): nothing for the ring check")
     ly = ly.dup()
     top = ly.cell(top.cell_index())
     top.flatten(True)
@@ -99,19 +110,22 @@ def enclosure_problems(devices, ties, kind):
 
 def reach_problems(ties, contacts, strip, reach=REACH, step=STEP):
     """Tie Activ (Region) farther than reach from its contacts (Region), grown inside it: one line per
-    uncovered piece (naming the tie), and one per tie with no contact at all."""
+    uncovered piece (naming the tie), one per tie with no contact at all, and one when there is no
+    tie of this kind at all."""
     out = []
     good = contacts & ties
     bare = ties.not_interacting(good)
     for p in bare.each():
-        out.append(("uncontacted", p.bbox(), f"{strip}+ tie at {_um(p.bbox())} has no contact to "
+        out.append((UNCONTACTED, p.bbox(), f"{strip}+ tie at {_um(p.bbox())} has no contact to "
                                              f"{' or '.join(RAILS[strip])}"))
+    if ties.is_empty():
+        out.append((UNCONTACTED, kdb.Box(), f"no {strip}+ tie Activ at all"))
     reached = ties.interacting(good)
     grown = good.dup()
     for _ in range(reach // step):
         grown = (grown.sized(step) & reached).merged()
     for p in (reached - grown).each():
-        out.append(("reach", p.bbox(), f"{strip}+ tie Activ at {_um(p.bbox())} lies farther than "
+        out.append((REACH_KIND, p.bbox(), f"{strip}+ tie Activ at {_um(p.bbox())} lies farther than "
                                        f"{reach} nm from a contact to {' or '.join(RAILS[strip])}"))
     return out
 
@@ -131,12 +145,39 @@ def check(ly, top, framed=True):
     if framed:
         found += enclosure_problems(s["nmos"], s["ptie"], "NMOS")
         found += enclosure_problems(s["pmos"], s["ntie"], "PMOS")
+    everywhere = top.bbox()             # a problem of the whole layout (no tie at all) lies everywhere
     res.problems = [line for _, _, line in found]
-    res.markers = [(kind, box) for kind, box, _ in found]
+    res.markers = [(kind, box if not box.empty() else everywhere) for kind, box, _ in found]
     return res
 
 
 def check_gds(path, framed=True):
+    """check() on the top cell of a GDS file (a missing or unreadable file raises)."""
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"no layout {path} for the ring check")
     ly = kdb.Layout()
     ly.read(str(path))
     return check(ly, ly.top_cell(), framed)
+
+
+def figure(kinds):
+    """The ring verdict in one figure, from the problems' kinds: open rings (devices outside a
+    closed ring), ties without a contact to their rail, tie pieces out of reach."""
+    kinds = list(kinds)
+    return (f"{sum(k in OPEN for k in kinds)} open, {kinds.count(UNCONTACTED)} uncontacted, "
+            f"{kinds.count(REACH_KIND)} out of reach")
+
+
+def check_many(ly, top, placements, framed=True):
+    """One check of a layout whose top cell (its name) holds `placements` (name -> kdb.DBox, um),
+    as the library QA lays them out (drc.qa_layout); returns (RingResult, {placement: [(kind,
+    line)]}). A problem belongs to every placement whose box holds it, "(elsewhere)" when none does."""
+    res = check(ly, ly.cell(top), framed)
+    out = {name: [] for name in placements}
+    out["(elsewhere)"] = []
+    for (kind, box), line in zip(res.markers, res.problems):
+        b = box.to_dtype(ly.dbu)
+        hits = [n for n, pb in placements.items() if pb.overlaps(b) or pb.contains(b.center())]
+        for name in hits or ["(elsewhere)"]:
+            out[name].append((kind, line))
+    return res, out
