@@ -32,11 +32,13 @@ def test_cell_drc_and_lvs(built_library, name):
     steps = {s: (okk, fig) for s, okk, fig in reports[name].steps}
     assert steps["lvs"][0], steps["lvs"][1]
     assert steps["drc"] == (True, "0 errors")
+    assert steps["rings"][0] and steps["rings"][1].startswith("0 open, 0 uncontacted, 0 out of reach"), steps["rings"]
 
 
 def test_abutment_array_clean(built_library):
     ok, _, lines = built_library
-    assert any(l.startswith("abutment") and " ok " in l for l in lines), lines
+    for stage in ("drc", "rings"):
+        assert any(re.match(rf"abutment\s+{stage}\s+ok ", l) for l in lines), lines
 
 
 def _boundary(gds):
@@ -338,33 +340,12 @@ def test_crashing_klayout_fails_drc_and_lvs(tmp_path):
     assert re.search(r"drc\s+FAIL kit DRC crashed", p.stdout), p.stdout
 
 
-def test_qa_rows_catch_a_broken_strip(built_library, tmp_path):
-    """Planted fault: a one-site fill cell that carries a piece of an Activ strip ending at its
-    edges (as the phase-1 template's inner ring strips did). Between two NST-VB inverters, as a
-    placer's fill insertion puts it, the QA row reports the sliver (Act.d, pSD.k)."""
-    from ogris.layout import row
-
-    def strip(ly, top):
-        y = row.PSTRIP_Y
-        top.shapes(ly.layer(*tech.layer("Activ.drawing"))).insert(kdb.Box(0, y, tech.SITE_W, y + 150))
-        top.shapes(ly.layer(*tech.layer("pSD.drawing"))).insert(
-            kdb.Box(-30, y - 80, tech.SITE_W + 30, y - 80 + 310))
-    bad = _faulty_copy("ogris_fill_1", "fault_fill_1", strip, tmp_path)
-    paths = [gds_path(n) for n in ("ogris_nstvb_inv_x1", "ogris_fill_1", "ogris_fill_2", "ogris_tap")] + [bad]
-    directed = [("planted", [("ogris_nstvb_inv_x1", False), ("fault_fill_1", False),
-                             ("ogris_nstvb_inv_x1", True)])]
-    ly, top, pl = qa_layout(paths, rows=2, directed=directed)
-    res = check_many(ly, top, pl, tmp_path / "drc")
-    assert res.by_cell["planted"].get("Act.d", 0) >= 1, res.by_cell
-    assert res.by_cell["planted"].get("pSD.k", 0) >= 1, res.by_cell
-    assert not res.by_cell["ogris_nstvb_inv_x1"], res.by_cell     # the cell alone stays clean
-
-
 def test_qa_rows_hold_every_cell(built_library):
     """The seeded random rows hold every cell of the library (fill and tap cells too), both
-    orientations occur, and the directed row of issue 8 is among the QA placements."""
+    orientations occur, each row starts and ends with the end cap, the directed row of issue 8
+    is among the QA placements, and every random row is DRC clean with closed, contacted rings."""
     from ogris.build import QA_CELLS
-    from ogris.verify.drc import DIRECTED, QA_RANDOM_ROWS, QA_SEED, random_rows
+    from ogris.verify.drc import DIRECTED, END_CAP, QA_RANDOM_ROWS, QA_SEED, random_rows
     names = sorted(set(ALL) | set(QA_CELLS))
     rows = random_rows(names, QA_SEED, QA_RANDOM_ROWS)
     assert len(rows) == QA_RANDOM_ROWS
@@ -376,6 +357,10 @@ def test_qa_rows_hold_every_cell(built_library):
     for label, _ in DIRECTED:
         assert any(l.startswith(label) and " ok " in l and "0 errors" in l for l in lines), lines
     assert sum(l.startswith(f"random_s{QA_SEED}_r") and "0 errors" in l for l in lines) == QA_RANDOM_ROWS
+    assert sum(bool(re.match(rf"random_s{QA_SEED}_r\d+\s+rings\s+ok\s+0 open, 0 uncontacted, 0 out of reach$", l))
+               for l in lines) == QA_RANDOM_ROWS, lines
+    for r in rows:                      # every row between two end caps
+        assert r[0] == r[-1] == (END_CAP, False), r
 
 
 def test_views_refused_without_a_clean_build(built_library, tmp_path):
@@ -423,3 +408,290 @@ def test_latch_with_d_and_gate_swapped_fails_lvs(built_library, tmp_path):
     assert run_lvs(gds_path(name), netlist_path(name), name, tmp_path / "lvs_ok").match
     res = run_lvs(gds, netlist_path(name), name, tmp_path / "lvs")
     assert not res.match and res.problems
+
+
+# ---- guard rings (ogris.verify.rings): the library QA's ring check and its planted faults ----
+# These tests draw the layouts they need (no LVS or DRC), so they run on the cells of the finished
+# generators (ogris/layout/gen.py) whatever the state of the other families.
+
+def _gen_cells():
+    from ogris.layout import gen
+    return [n for n in ALL if cells.CELLS[n].generator in gen.GENERATORS]
+
+
+@pytest.fixture(scope="module")
+def ring_gds(tmp_path_factory):
+    """{cell: GDS} of every cell of ogris/layout/gen.py, drawn into a private folder."""
+    from ogris.layout import build_gds
+    out = tmp_path_factory.mktemp("ring_gds")
+    return {n: build_gds(n, out) for n in _gen_cells()}
+
+
+def _copy(ring_gds, src, new_name, edit, tmp_path):
+    """A copy of a drawn cell, renamed and edited (edit(ly, top))."""
+    ly = kdb.Layout()
+    ly.read(str(ring_gds[src]))
+    top = ly.top_cell()
+    top.name = new_name
+    edit(ly, top)
+    out = tmp_path / f"{new_name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def _untouched(ly, top):
+    """No edit: the control copy."""
+
+
+def _drop_activ(pred):
+    def edit(ly, top):
+        hit = [s for s in _shapes(ly, top, "Activ.drawing") if pred(s.bbox())]
+        assert len(hit) == 1, [s.bbox() for s in hit]
+        for s in hit:
+            s.delete()
+    return edit
+
+
+def fault_tap_without_p_leg(ly, top):
+    """Deliberate test fault: the end cap's P+ leg (the Activ from the VSS rail strip up through
+    the P+ mid strip) removed."""
+    _drop_activ(lambda b: b.bottom == 0 and b.top == row.PSTRIP_Y + row.STRIP)(ly, top)
+
+
+def fault_tap_without_n_leg(ly, top):
+    """Deliberate test fault: the end cap's N+ leg (the Activ from the N+ mid strip up to the VDD
+    rail strip) removed."""
+    _drop_activ(lambda b: b.bottom == row.NSTRIP_Y and b.top == tech.ROW_H)(ly, top)
+
+
+def fault_fill_without_p_strip(ly, top):
+    """Deliberate test fault: the fill cell's P+ mid strip removed (its Activ and the contacts on it)."""
+    _drop_activ(lambda b: b.bottom == row.PSTRIP_Y and b.top == row.PSTRIP_Y + row.STRIP)(ly, top)
+    for s in _shapes(ly, top, "Cont.drawing"):
+        if s.bbox().center().y == row.PC_Y:
+            s.delete()
+
+
+def fault_no_p_strip_contact(ly, top):
+    """Deliberate test fault: the only contact of the cell's P+ mid strip removed."""
+    hit = [s for s in _shapes(ly, top, "Cont.drawing") if s.bbox().center().y == row.PC_Y]
+    assert len(hit) == 1, [s.bbox() for s in hit]
+    hit[0].delete()
+
+
+def _rows(paths, directed):
+    """The QA layout of `paths` with the directed rows only (no random rows); ring problems by placement."""
+    from ogris.verify import rings
+    ly, top, pl = qa_layout(paths, rows=0, directed=directed)
+    assert all(label in pl for label, _ in directed), sorted(pl)
+    _, by = rings.check_many(ly, top, pl)
+    return {k: [kind for kind, _ in v] for k, v in by.items()}
+
+
+def _row(left_cap, middle, right_cap="ogris_tap"):
+    return [(left_cap, False), ("ogris_cmos_inv_x1", False), (middle, False), ("ogris_cmos_inv_x2", True),
+            (right_cap, False)]
+
+
+def test_rings_of_the_finished_cells(ring_gds):
+    """Every cell of gen.py: its own contacts reach every point of its ties (per-cell rule), and
+    every QA placement of them (each alone between end caps, abutment, fill sandwiches, random
+    rows) has closed, contacted rings."""
+    from ogris.verify import rings
+    for n, p in ring_gds.items():
+        r = rings.check_gds(p, framed=False)
+        assert r.ok and r.ties >= 2 and r.contacts, (n, r.problems)
+    ly, top, pl = qa_layout(list(ring_gds.values()), rows=2)
+    res, by = rings.check_many(ly, top, pl)
+    assert res.nmos and res.pmos and res.problems == [], res.problems[:5]
+    assert set(by) == set(pl) | {"(elsewhere)"}
+
+
+def test_a_removed_ring_side_opens_the_row(ring_gds, tmp_path):
+    """An end cap without its P+ leg leaves the row's NMOS outside a closed P+ ring, one without its
+    N+ leg the row's PMOS outside a closed N+ ring (one problem per device Activ: ogris_cmos_inv_x1
+    and _x2 each have one NMOS and one PMOS Activ); an untouched copy of the cap closes both."""
+    paths = [ring_gds[n] for n in ("ogris_tap", "ogris_fill_2", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")]
+    paths += [_copy(ring_gds, "ogris_tap", n, e, tmp_path) for n, e in
+              (("copy_tap", _untouched), ("fault_tap_p", fault_tap_without_p_leg),
+               ("fault_tap_n", fault_tap_without_n_leg))]
+    got = _rows(paths, [("intact", _row("copy_tap", "ogris_fill_2")),
+                        ("no_p_leg", _row("fault_tap_p", "ogris_fill_2")),
+                        ("no_n_leg", _row("ogris_tap", "ogris_fill_2", "fault_tap_n"))])
+    assert got["intact"] == []
+    assert got["no_p_leg"] == ["NMOS", "NMOS"]
+    assert got["no_n_leg"] == ["PMOS", "PMOS"]
+    # alone between two end caps (no devices) the faulty caps hold: only a row shows them
+    assert got["fault_tap_p"] == got["fault_tap_n"] == got["copy_tap"] == []
+
+
+def test_a_removed_ring_contact_leaves_the_strip_uncontacted(ring_gds, tmp_path):
+    """Per-cell rule: ogris_cmos_inv_x1 without the only contact of its P+ mid strip has a P+ tie
+    with no contact to VSS; the untouched copy passes."""
+    from ogris.verify import rings
+    ok = rings.check_gds(_copy(ring_gds, "ogris_cmos_inv_x1", "ogris_cmos_inv_x1", _untouched, tmp_path), framed=False)
+    assert ok.ok, ok.problems
+    bad = rings.check_gds(_copy(ring_gds, "ogris_cmos_inv_x1", "fault_inv", fault_no_p_strip_contact, tmp_path),
+                          framed=False)
+    assert [k for k, _ in bad.markers] == ["uncontacted"], bad.problems
+    assert bad.problems[0].startswith("P+ tie at (0.000, 1.900)-(1.920, 2.200) um has no contact to VSS"), bad.problems
+    assert bad.contacts == ok.contacts - 1
+
+
+def test_a_fill_without_its_strip_opens_the_row(ring_gds, tmp_path):
+    """A copy of ogris_fill_2 without its P+ mid strip between two logic cells: the row's NMOS are
+    no longer inside a closed P+ ring; with the real ogris_fill_2 they are. The copy alone is
+    clean by the per-cell rule (what it lacks is a side of its neighbours' rings)."""
+    from ogris.verify import rings
+    bad = _copy(ring_gds, "ogris_fill_2", "fault_fill_2", fault_fill_without_p_strip, tmp_path)
+    paths = [ring_gds[n] for n in ("ogris_tap", "ogris_fill_2", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")] + [bad]
+    got = _rows(paths, [("with_fill", _row("ogris_tap", "ogris_fill_2")),
+                        ("with_fault_fill", _row("ogris_tap", "fault_fill_2"))])
+    assert got["with_fill"] == []
+    assert got["with_fault_fill"] == ["NMOS", "NMOS"]
+    assert rings.check_gds(bad, framed=False).ok
+
+
+def _strip_layout(strip, length, net=None, other_length=1000):
+    """Synthetic layout: a P+ tie strip (Activ, pSD) and an N+ tie strip (Activ in NWell), each
+    STRIP high, starting at x=0, with one contact whose left edge is at x=100 under Metal1
+    labelled with its rail (or `net` for the strip under test); the strip under test (P or N)
+    ends `length` nm right of its contact's right edge, the other `other_length`."""
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU_UM
+    top = ly.create_cell("strips")
+
+    def box(layer, *b):
+        top.shapes(ly.layer(*tech.layer(layer))).insert(kdb.Box(*b))
+    x0 = 100
+    for s, y0, rail in (("P", 0, "VSS"), ("N", 2000, "VDD")):
+        end = x0 + row.CNT + (length if s == strip else other_length)
+        box("Activ.drawing", 0, y0, end, y0 + row.STRIP)
+        if s == "P":
+            box("pSD.drawing", -tech.RULES["pSD_c1"], y0 - tech.RULES["pSD_c1"], end + tech.RULES["pSD_c1"],
+                y0 + row.STRIP + tech.RULES["pSD_c1"])
+        else:
+            box("NWell.drawing", -tech.RULES["NW_e"], y0 - tech.RULES["NW_e"], end + tech.RULES["NW_e"],
+                y0 + row.STRIP + tech.RULES["NW_e"])
+        yc = y0 + row.STRIP // 2
+        box("Cont.drawing", x0, yc - row.CH, x0 + row.CNT, yc + row.CH)
+        box("Metal1.drawing", x0 - 50, yc - row.CH - 50, x0 + row.CNT + 50, yc + row.CH + 50)
+        label = net if (s == strip and net) else rail
+        top.shapes(ly.layer(*tech.layer("Metal1.text"))).insert(kdb.Text(label, x0 + row.CH, yc))
+    return ly, top
+
+
+@pytest.mark.parametrize("strip", ["P", "N"])
+def test_reach_limit_just_inside_and_past(strip):
+    """A tie strip whose far end lies exactly RING_REACH (6000 nm) from its only contact's edge
+    passes; 5 nm farther, exactly one problem: that strip out of reach."""
+    from ogris.verify import rings
+    assert rings.REACH == row.RING_REACH == 6000
+    ly, top = _strip_layout(strip, rings.REACH)
+    res = rings.check(ly, top, framed=False)
+    assert res.ok and res.contacts == 2, res.problems
+    ly, top = _strip_layout(strip, rings.REACH + 5)
+    res = rings.check(ly, top, framed=False)
+    assert [k for k, _ in res.markers] == ["reach"], res.problems
+    assert res.problems[0].startswith(f"{strip}+ tie Activ at") and "farther than 6000 nm" in res.problems[0]
+    assert res.markers[0][1].width() == 5
+
+
+def test_a_tie_contacted_to_the_wrong_net_is_uncontacted():
+    """A P+ strip whose contact's Metal1 is on VDD, and an N+ strip whose contact's is on VSS, are
+    uncontacted (each tie counts only contacts to its own rail); on their rails both pass."""
+    from ogris.verify import rings
+    ly, top = _strip_layout("P", 1000)
+    assert rings.check(ly, top, framed=False).ok
+    for strip, wrong, rail in (("P", "VDD", "VSS"), ("N", "VSS", "VDD or VDD1")):
+        ly, top = _strip_layout(strip, 1000, net=wrong)
+        res = rings.check(ly, top, framed=False)
+        assert [k for k, _ in res.markers] == ["uncontacted"], res.problems
+        assert res.problems[0].startswith(f"{strip}+ tie at") and res.problems[0].endswith(f"has no contact to {rail}")
+
+
+def test_a_ring_check_without_its_input_fails_loudly(ring_gds, tmp_path):
+    """No Activ layer, Activ on another datatype, no Cont, no Metal1: ValueError; an unreadable or
+    missing GDS raises; without NWell (no N+ tie) or without the rail labels the check fails. In
+    the build, a check that raised fails the cell's rings stage."""
+    from ogris.build import ring_steps
+    from ogris.verify import rings
+    src = "ogris_cmos_inv_x1"
+
+    def remove(layer):
+        def edit(ly, top):
+            ly.clear_layer(ly.layer(*tech.layer(layer)))
+        return edit
+
+    def garble(ly, top):
+        li = ly.layer(*tech.layer("Activ.drawing"))
+        ly.set_info(li, kdb.LayerInfo(tech.layer("Activ.drawing")[0], 99))
+
+    def unlabel(ly, top):
+        for s in _shapes(ly, top, "Metal1.text"):
+            if s.text.string in ("VDD", "VSS"):
+                s.delete()
+    for name, edit in (("no_activ", remove("Activ.drawing")), ("garbled", garble),
+                       ("no_cont", remove("Cont.drawing")), ("no_metal1", remove("Metal1.drawing"))):
+        with pytest.raises(ValueError, match="nothing for the ring check"):
+            rings.check_gds(_copy(ring_gds, src, name, edit, tmp_path))
+    junk = tmp_path / "junk.gds"
+    junk.write_bytes(b"not a GDS file at all" * 10)
+    with pytest.raises(RuntimeError):
+        rings.check_gds(junk)
+    with pytest.raises(FileNotFoundError):
+        rings.check_gds(tmp_path / "missing.gds")
+    res = rings.check_gds(_copy(ring_gds, src, "no_nwell", remove("NWell.drawing"), tmp_path), framed=False)
+    assert "no N+ tie Activ at all" in res.problems, res.problems
+    res = rings.check_gds(_copy(ring_gds, src, "unlabelled", unlabel, tmp_path), framed=False)
+    assert not res.ok and {k for k, _ in res.markers} == {"uncontacted"}, res.problems
+    steps = ring_steps(["a", "b", "c", "d"], {"a": [], "b": "ring check of b.gds failed: boom", "c": []},
+                       {"row": [], "bad_row": [("NMOS", "NMOS Activ at x is not inside a closed P+ ring")]},
+                       {"row": {"a", "d"}, "bad_row": {"a"}})
+    assert steps["a"][0] is False and steps["a"][1].startswith("1 open, 0 uncontacted, 0 out of reach")
+    assert "in bad_row: NMOS Activ at x" in steps["a"][1]
+    assert steps["b"] == (False, "ring check of b.gds failed: boom")
+    assert steps["c"] == (False, "not placed in the QA layout")
+    assert steps["d"] == (False, "own GDS not checked")
+    assert ring_steps(["a"], {"a": []}, {"row": []}, {"row": {"a"}}) == \
+        {"a": (True, "0 open, 0 uncontacted, 0 out of reach (own GDS and 1 QA placement)")}
+
+
+def test_a_garbled_gds_fails_the_rings_stage(ring_gds, tmp_path, monkeypatch):
+    """build.rings_stage with one cell's GDS unreadable and another's missing: both cells' rings
+    stage fails with one line; the others pass."""
+    from ogris import build as b
+    names = ("ogris_tap", "ogris_fill_1", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")
+    qa = qa_layout([ring_gds[n] for n in names], abutment=False)
+    d = tmp_path / "gds"
+    d.mkdir()
+    for n in names:
+        shutil.copy(ring_gds[n], d / f"{n}.gds")
+    (d / "ogris_cmos_inv_x1.gds").write_bytes(b"garbage")
+    (d / "ogris_fill_1.gds").unlink()
+    monkeypatch.setattr(b, "gds_path", lambda n: d / f"{n}.gds")
+    steps = b.ring_steps(names, *b.rings_stage(qa))
+    assert steps["ogris_cmos_inv_x1"][0] is False and "ring check of ogris_cmos_inv_x1.gds failed" in steps["ogris_cmos_inv_x1"][1]
+    assert steps["ogris_fill_1"][0] is False and "no layout" in steps["ogris_fill_1"][1]
+    assert steps["ogris_cmos_inv_x2"][0] and steps["ogris_tap"][0], steps
+
+
+def test_one_bad_row_among_good_rows_is_reported_alone(ring_gds, tmp_path):
+    """Among the QA placements (each cell alone, abutment, fill sandwiches, two random rows and three
+    directed rows), only the directed row whose left end cap lacks its P+ leg has ring problems."""
+    from ogris.verify import rings
+    paths = [ring_gds[n] for n in ("ogris_tap", "ogris_fill_1", "ogris_fill_2", "ogris_cmos_inv_x1",
+                                   "ogris_cmos_inv_x2", "ogris_st_inv_x1")]
+    paths.append(_copy(ring_gds, "ogris_tap", "fault_tap_p", fault_tap_without_p_leg, tmp_path))
+    directed = [("good_1", _row("ogris_tap", "ogris_fill_1")), ("bad", _row("fault_tap_p", "ogris_fill_2")),
+                ("good_2", _row("ogris_tap", "ogris_st_inv_x1"))]
+    ly, top, pl = qa_layout(paths, rows=2, directed=directed)
+    assert {"abutment", "fill_sandwich", "random_s2026_r0", "random_s2026_r1", "good_1", "bad", "good_2"} <= set(pl)
+    _, by = rings.check_many(ly, top, pl)
+    assert {k: [kind for kind, _ in v] for k, v in by.items() if v} == {"bad": ["NMOS", "NMOS"]}
+
+
+def test_qa_needs_its_end_cap(ring_gds):
+    """Without the end cap's layout no QA layout is made (its rows could not be closed)."""
+    with pytest.raises(ValueError, match="end cap ogris_tap"):
+        qa_layout([ring_gds["ogris_cmos_inv_x1"]], abutment=False)
