@@ -1,0 +1,192 @@
+"""The cost of closing the guard rings in every cell (option a) against end caps (option b, built).
+
+Option (b), the library as built: the rings' mid strips run edge to edge through every cell and
+the tap cell closes them at each row end; device Activ comes Act.b/2 (105 nm) from a cell edge.
+Option (a), not drawn: every cell closes its own rings with P+ and N+ columns at both of its
+edges, no end caps. Each column is half of a contacted strip (row.STRIP / 2 = 150 nm) inside the
+edge, shared with the neighbour as the rails are; device Activ keeps Act.b from it, and the
+implant rules hold (the column's pSD past it by pSD.c1, then pSD.d to N+ Activ; a PMOS's pSD
+past it by pSD.c, then pSD.d1 to the N+ column), so device Activ comes at least MARGIN (360 nm)
+from each edge. The option (a) width is COMPUTED from the drawn device extents of the built GDS
+(span of the Activ that GatPoly crosses, plus 2 x MARGIN, rounded up to whole sites, and at
+least the width as built); it is not drawn and not DRC-checked.
+
+Per cell of the registry with a layout: sites as built (b), sites option (a) needs, sites before
+the rings (lib/lef/<cell>.lef SIZE at BASE, the commit before the ring rework), and the kit cell
+of the same logic function and drive where one exists (sg13g2_inv_N, sg13g2_buf_N, sg13g2_dlhq_1;
+the kit has no clock buffer, so a clkbuf is set against sg13g2_buf_N) with its width from the
+kit's LEF (its site is 0.48 um wide too, its row 3.78 um high against 5.04). A cell counts as
+built only when its build record (build/results/cells/<cell>.json) is ok and holds the SHA-256
+of the GDS in build/gds; any other cell is listed as not built, with no figure.
+
+    .venv/bin/python bench/ring_options.py --report reports/ring-options.md
+"""
+import argparse
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import klayout.db as kdb  # noqa: E402
+
+from ogris import cells, tech  # noqa: E402
+from ogris.build import gds_path, record_path  # noqa: E402
+from ogris.layout import row  # noqa: E402
+
+R = tech.RULES
+BASE = "008b897"
+COLUMN = row.STRIP // 2                                          # 150: edge column inside the cell
+MARGIN = COLUMN + max(R["Act_b"], R["pSD_c1"] + R["pSD_d"], R["pSD_d1"] + R["pSD_c"])   # 360
+assert 2 * (COLUMN + R["pSD_c1"]) >= R["pSD_a"]                  # the shared column's pSD is wide enough
+KIT = {"inv": "sg13g2_inv_{d}", "buf": "sg13g2_buf_{d}", "clkbuf": "sg13g2_buf_{d}", "lat": "sg13g2_dlhq_{d}"}
+
+
+def kit_lef():
+    return tech.pdk_root() / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+
+def lef_sizes(text):
+    """{macro: (width, height) in um} from LEF text (MACRO ... SIZE w BY h)."""
+    out, macro = {}, None
+    for line in text.splitlines():
+        m = re.match(r"\s*MACRO\s+(\S+)", line)
+        if m:
+            macro = m.group(1)
+        m = re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", line)
+        if m and macro:
+            out.setdefault(macro, (float(m.group(1)), float(m.group(2))))
+    return out
+
+
+def sites(width_um):
+    """Whole sites of a width in um (a LEF width is a whole number of sites)."""
+    return round(width_um * 1000 / tech.SITE_W)
+
+
+def before_sites(name):
+    """Sites of a cell at BASE (its committed LEF), None when it had none."""
+    p = subprocess.run(["git", "-C", str(ROOT), "show", f"{BASE}:lib/lef/{name}.lef"], capture_output=True, text=True)
+    if p.returncode != 0:
+        return None
+    size = lef_sizes(p.stdout).get(name)
+    return sites(size[0]) if size is not None else None
+
+
+def built(name):
+    """The built GDS of a cell, or the reason it does not count as built."""
+    rec, gds = record_path(name), gds_path(name)
+    if not rec.exists() or not gds.exists():
+        return None, "not built"
+    r = json.loads(rec.read_text())
+    if not r.get("ok"):
+        return None, "build failed"
+    if hashlib.sha256(gds.read_bytes()).hexdigest() != r.get("gds_sha256"):
+        return None, "GDS differs from its build record"
+    return gds, ""
+
+
+def measure(gds):
+    """(sites as built, device Activ span in nm or 0) of a GDS."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    w = top.bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary"))).width()
+
+    def reg(name):
+        return kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layer(name)))).merged()
+    dev = reg("Activ.drawing").overlapping(reg("GatPoly.drawing"))
+    return w // tech.SITE_W, dev.bbox().width() if not dev.is_empty() else 0
+
+
+def option_a(today, span):
+    """Sites option (a) needs: the device span plus MARGIN at each edge, whole sites, >= today."""
+    if not span:
+        return today
+    return max(today, math.ceil((span + 2 * MARGIN) / tech.SITE_W))
+
+
+def family(cell):
+    return "latch" if cell.function == "lat" else cell.topology
+
+
+def rows_of(names):
+    kit = lef_sizes(kit_lef().read_text())
+    out = []
+    for n in names:
+        c = cells.CELLS[n]
+        k = KIT.get(c.function, "").format(d=c.drive) or None
+        r = {"cell": n, "family": family(c), "before": before_sites(n), "kit": k if k in kit else None,
+             "kit_sites": sites(kit[k][0]) if k in kit else None, "kit_h": kit[k][1] if k in kit else None}
+        gds, why = built(n)
+        if gds is None:
+            r.update(status=why, today=None, a=None, span=None)
+        else:
+            today, span = measure(gds)
+            r.update(status="built", today=today, a=option_a(today, span), span=span)
+        out.append(r)
+    return out
+
+
+def _f(v):
+    return "-" if v is None else str(v)
+
+
+def _ratio(a, b):
+    return f"{a / b:.2f}" if b else "-"
+
+
+def table(rows):
+    L = ["# Guard rings: closed in every cell (option a) or by end caps (option b, built)", "",
+         f"Widths in sites of {tech.SITE_W} nm. `b` = as built ({row.H} nm rows, end caps close the rings); "
+         f"`a` = every cell closing its own rings: device Activ span + 2 x {MARGIN} nm, whole sites, at least `b` "
+         "(COMPUTED from the drawn device extents, not drawn, not DRC-checked); `before` = lib/lef at "
+         f"{BASE} (before the rings); `kit` = the kit cell of the same logic function and drive "
+         "(its rows are lower: `b/kit area` = width ratio x row heights). Generated by `bench/ring_options.py`.", "",
+         "| cell | status | device span nm | before | b (built) | a | a/b | kit cell | kit |",
+         "|---|---|---:|---:|---:|---:|---:|---|---:|"]
+    for r in rows:
+        L.append(f"| {r['cell']} | {r['status']} | {_f(r['span'])} | {_f(r['before'])} | {_f(r['today'])} | {_f(r['a'])} | "
+                 f"{_ratio(r['a'], r['today']) if r['today'] else '-'} | {r['kit'] or '-'} | {_f(r['kit_sites'])} |")
+    L += ["", "## Per family (built cells only)", "",
+          "| family | built / cells | before | b (built) | a | a/b | b/before | kit cells | b (those) | kit | b/kit width | b/kit area |",
+          "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for fam in sorted({r["family"] for r in rows}):
+        rs = [r for r in rows if r["family"] == fam]
+        b = [r for r in rs if r["today"] is not None]
+        tb, ta = sum(r["today"] for r in b), sum(r["a"] for r in b)
+        wb = [r for r in b if r["before"] is not None]
+        tbefore, tb_wb = sum(r["before"] for r in wb), sum(r["today"] for r in wb)
+        wk = [r for r in b if r["kit_sites"] is not None]
+        tk, tb_wk = sum(r["kit_sites"] for r in wk), sum(r["today"] for r in wk)
+        ka = sum(r["kit_sites"] * r["kit_h"] * 1000 for r in wk)
+        L.append(f"| {fam} | {len(b)} / {len(rs)} | {tbefore if wb else '-'} | {tb if b else '-'} | {ta if b else '-'} | "
+                 f"{_ratio(ta, tb)} | {_ratio(tb_wb, tbefore)} | {len(wk)} | {tb_wk if wk else '-'} | {tk if wk else '-'} | "
+                 f"{_ratio(tb_wk, tk)} | {_ratio(tb_wk * tech.ROW_H, ka)} |")
+    missing = [r["cell"] for r in rows if r["today"] is None]
+    L += ["", f"Not counted (no clean build on record for the GDS in build/gds): {', '.join(missing) or 'none'}.",
+          "`b/before` sums only cells with a LEF at the base commit; `b/kit` only cells with a kit counterpart."]
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--report", required=True, help="Markdown file to write")
+    ap.add_argument("cells", nargs="*", help="cells (default: every cell with a layout)")
+    a = ap.parse_args(argv)
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    names = [cells.resolve(n).name for n in a.cells] if a.cells else cells.with_layout()
+    text = table(rows_of(names))
+    Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(a.report).write_text(text)
+    print(text)
+
+
+if __name__ == "__main__":
+    main()
