@@ -67,21 +67,36 @@ half-written file is left (netlists and GDS are written to a temporary name and 
 12 Metal1 tracks of 0.42 µm: 5.04 µm high, on the site `ogris12t` of 0.48 µm. Metal1 rails
 0.44 µm wide centred on the cell edges (VSS at the bottom, VDD at the top), so flipped rows share
 them. Under the VSS rail a P+ substrate tie strip and under the VDD rail an N+ NWell tie strip
-run edge to edge through every cell, contacted at every site (as in the kit's own cells). No other
-Activ comes nearer than Act.b/2 (0.105 µm) to a cell edge; the NWell (VDD band), the PMOS implant
-and the tie implant run past the edges, so abutting cells merge them.
+run edge to edge through every cell, contacted at every site (as in the kit's own cells), and so do
+the two mid strips of the guard rings (below). No other Activ comes nearer than Act.b/2
+(0.105 µm) to a cell edge; the NWell (VDD band), the PMOS implant and the tie implant run past the
+edges, so abutting cells merge them.
 
-**Placement rule.** Any placement of OGRIS cells on `ogris12t` rows is legal: cells in any
-order, each as drawn or mirrored, fill cells (`ogris_fill_1/2/4`) of any width between them,
-rows alternately flipped to share rails, and **no tap cell** — every cell ties substrate and
-well under its own rails (LU.a/LU.b: every device lies within 5 µm of a tie; LU.d/LU.d1: a tie
-contact every 0.48 µm), so no cell has a width limit. `ogris_tap` (contacted tie legs, 2 sites)
-remains for flows that insert one (OpenROAD `tapcell` at any distance). The kit's DRC decks stay
-the authority: the library QA below checks the rule with them.
+**Placement rule.** Any placement of OGRIS cells on `ogris12t` rows is legal when each row ends
+in an end cap: cells in any order, each as drawn or mirrored, fill cells (`ogris_fill_1/2/4`) of
+any width between them, rows alternately flipped to share rails, any row width, and an end cap
+(`ogris_tap`, 2 sites; OpenROAD `tapcell -endcap_master`) at each row end. The guard rings are the
+rail strips, the mid strips that run edge to edge through every cell and fill cell (P+ at
+y 1.90-2.20 µm, N+ at 2.68-2.98 µm in the VDD NWell), and the end caps' contacted P+ and N+ legs
+that join them at the row ends: every NMOS lies inside a closed P+ ring (substrate tie, VSS) and
+every PMOS inside a closed N+ ring (NWell tie, VDD). A tap cell inside a row ties the strips once
+more and is legal anywhere. An NST-VB cell closes its rings at its own edges (its VDD1 island
+interrupts the strips).
+
+**Ring contact rule.** Every point of every ring lies within 6 µm of a contact to its rail (VSS
+for P+, VDD or VDD1 for N+), the kit's LU.d/LU.d1 reach (`row.RING_REACH`): the rail strips carry
+a contact at every site, and each cell contacts its own mid strips (`row.ring_contacts`) so that
+its own contacts reach every point of them (the per-cell rule). So no cell and no row has a width
+limit, and fill cells may be of any width. The kit's DRC decks and the ring check
+(`ogris/verify/rings.py`) check both rules in the library QA below.
 
 (Phase 1 had inner ring strips contacted only in tap legs; with them a filler between two cells
 that broke the strips left an Activ sliver, and cells wider than 11 µm could not sit between
-`tapcell` taps. See issue 8.)
+`tapcell` taps. See issue 8. The other option for closed rings, every cell closing its own with
+P+ and N+ columns at both edges and no end caps, keeps device Activ 360 nm from each edge instead
+of 105 nm; `bench/ring_options.py --report FILE` tabulates the widths it would take, computed
+from the built cells' device extents, beside the widths as built, before the rings and of the
+kit's cells.)
 
 Utility cells: `ogris_tap`, `ogris_tiehi`/`ogris_tielo` (output from a transistor drain held by
 a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
@@ -90,8 +105,9 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 
 - Every cell with a layout is rebuilt from source; one kit DRC run (`run_drc.py --no_density`,
   main and maximal decks, nothing disabled) checks the library QA layout (`ogris/verify/drc.py`),
-  and zero markers are required on each of its placements:
-  - every cell alone;
+  and zero markers are required on each of its placements. Every row of it, and every cell
+  alone, stands between two end caps (`ogris_tap`):
+  - every cell alone (`tap | cell | tap`);
   - `abutment`: every cell beside every cell, as drawn and mirrored, rows alternately flipped;
   - `fill_sandwich`: per cell, `fill | cell | fill | cell mirrored | fill` for each fill width;
   - `random_s2026_r0..7`: 8 seeded random rows (seed 2026), each holding every cell (fill and tap
@@ -99,6 +115,18 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
     reversed in the flipped row above;
   - `row_nstvb_fill1_nstvb`: `tap | nstvb_inv_x1 | fill_1 | nstvb_inv_x1 mirrored | tap`, the row
     that failed on the phase-1 template (Act.d 2, pSD.g 2, pSD.k 1).
+- The guard rings (`ogris/verify/rings.py`, build stage `rings`): on the same QA layout, one check
+  (framed) judges every placement: every NMOS Activ inside a hole of the merged P+ tie Activ,
+  every PMOS inside a hole of the merged N+ tie Activ, and every point of every tie Activ within
+  6 µm (grown inside the tie) of a contact whose Metal1 net is its rail (VSS; VDD or VDD1);
+  problems are attributed to placements by position, as DRC markers are. Each cell's own GDS is
+  judged by the per-cell rule (framed=False: contacts only, a lone cell's rings being open by
+  design). A cell's `rings` stage ("0 open, 0 uncontacted, 0 out of reach") covers its own GDS
+  and every QA placement that holds it, so a broken row fails every cell in it; a placement of
+  its own (abutment, a random or directed row) gets a line too, and any problem fails the build
+  and the cell's record (`ogris lib` and `ogris datasheet` require `lvs`, `drc` and `rings` on
+  record). A check that cannot run (no Activ, Cont or Metal1 shapes, an unreadable or missing
+  GDS, an exception) fails, never passes.
   A DRC deck whose klayout crashes (the kit script then writes a traceback and no merged
   `_full.lyrdb`) fails with one line, as does a signal-killed LVS. KLayout 0.30.8 crashed (SIGSEGV)
   in the maximal deck on the QA layout with one thread per core, so DRC runs with one thread.
@@ -228,6 +256,7 @@ for numbers; a limit written "≥"/"≤" passes on the limit itself).
 | gate | limit | decided in | just inside (passes) | just past (fails) | tests |
 |---|---|---|---|---|---|
 | kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails` |
+| guard rings | every NMOS (PMOS) Activ inside a hole of the merged P+ (N+) tie Activ; every tie Activ point within 6000 nm (LU.d/LU.d1) of a contact on its rail's net, grown inside the tie; per QA placement and per cell's own GDS (contacts only) | `rings.check` (`enclosure_problems`, `reach_problems`), `rings.check_many` → `build.ring_steps` | a P+ and an N+ strip ending exactly 6000 nm from its only contact's edge; a row closed by an untouched copy of the end cap; the built cells alone and in every QA row | 6005 nm: exactly one out-of-reach problem (a 5 nm piece), for P+ and N+; an end cap without its P+ (N+) leg: each NMOS (PMOS) of its row open; a copy of `ogris_fill_2` without its P+ strip between two cells: the row's NMOS open; the only P+ mid-strip contact of `ogris_cmos_inv_x1` removed, or a strip contacted on the other rail: uncontacted; no Activ, Cont or Metal1, Activ on another datatype, an unreadable or missing GDS: raises, the cell's stage fails; one bad row among good rows: only it reported | test_03 `test_reach_limit_just_inside_and_past`, `test_a_removed_ring_side_opens_the_row`, `test_a_fill_without_its_strip_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage`, `test_one_bad_row_among_good_rows_is_reported_alone`, `test_rings_of_the_finished_cells`, `test_cell_drc_and_lvs` |
 | kit LVS, device parameters | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match) | `lvs.parse` | the reference netlist as written: match | MN0 W +5 / -5 nm, L +5 / -5 nm: mismatch named at the device | test_03 `test_changed_reference_width_fails_lvs` |
 | rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` |
 | XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 |
