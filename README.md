@@ -40,9 +40,9 @@ Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m
 accepted wherever a corner is asked for (one table: `ogris/sim/spice.py`).
 
 `ogris build` prints one line per stage with its figure (devices netlisted, LVS match or the
-mismatches, DRC errors by rule) and exits non-zero if any stage fails. Bad input (unknown cell,
-missing `PDK_ROOT`, a tool that fails) gives one line on stderr and exit code 2, and no
-half-written file is left (netlists and GDS are written to a temporary name and moved into place).
+mismatches, DRC errors by rule, guard rings open, uncontacted or out of reach) and exits non-zero
+if any stage fails. Bad input (unknown cell, missing `PDK_ROOT`, a tool that fails) gives one line
+on stderr and exit code 2, and no half-written file is left (netlists and GDS are written to a temporary name and moved into place).
 
 ## Layout of the repository
 
