@@ -152,10 +152,12 @@ def table(rows):
          "| cell | status | device span nm | before | b (built) | a | a/b | kit cell | kit |",
          "|---|---|---:|---:|---:|---:|---:|---|---:|"]
     for r in rows:
-        L.append(f"| {r['cell']} | {r['status']} | {_f(r['span'])} | {_f(r['before'])} | {_f(r['today'])} | {_f(r['a'])} | "
-                 f"{_ratio(r['a'], r['today']) if r['today'] else '-'} | {r['kit'] or '-'} | {_f(r['kit_sites'])} |")
+        L.append(f"| {r['cell']} | {r['status']} | {_f(r['span'])} | {_f(r['before'])} | {_f(r['today'])} | "
+                 f"{_f(r['a'])} | {_ratio(r['a'], r['today']) if r['today'] else '-'} | {r['kit'] or '-'} | "
+                 f"{_f(r['kit_sites'])} |")
     L += ["", "## Per family (built cells only)", "",
-          "| family | built / cells | before | b (built) | a | a/b | b/before | kit cells | b (those) | kit | b/kit width | b/kit area |",
+          "| family | built / cells | before | b (built) | a | a/b | b/before | kit cells | b (those) | kit "
+          "| b/kit width | b/kit area |",
           "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for fam in sorted({r["family"] for r in rows}):
         rs = [r for r in rows if r["family"] == fam]
@@ -166,9 +168,10 @@ def table(rows):
         wk = [r for r in b if r["kit_sites"] is not None]
         tk, tb_wk = sum(r["kit_sites"] for r in wk), sum(r["today"] for r in wk)
         ka = sum(r["kit_sites"] * r["kit_h"] * 1000 for r in wk)
-        L.append(f"| {fam} | {len(b)} / {len(rs)} | {tbefore if wb else '-'} | {tb if b else '-'} | {ta if b else '-'} | "
-                 f"{_ratio(ta, tb)} | {_ratio(tb_wb, tbefore)} | {len(wk)} | {tb_wk if wk else '-'} | {tk if wk else '-'} | "
-                 f"{_ratio(tb_wk, tk)} | {_ratio(tb_wk * tech.ROW_H, ka)} |")
+        L.append(f"| {fam} | {len(b)} / {len(rs)} | {tbefore if wb else '-'} | {tb if b else '-'} | "
+                 f"{ta if b else '-'} | {_ratio(ta, tb)} | {_ratio(tb_wb, tbefore)} | {len(wk)} | "
+                 f"{tb_wk if wk else '-'} | {tk if wk else '-'} | {_ratio(tb_wk, tk)} | "
+                 f"{_ratio(tb_wk * tech.ROW_H, ka)} |")
     missing = [r["cell"] for r in rows if r["today"] is None]
     L += ["", f"Not counted (no clean build on record for the GDS in build/gds): {', '.join(missing) or 'none'}.",
           "`b/before` sums only cells with a LEF at the base commit; `b/kit` only cells with a kit counterpart."]

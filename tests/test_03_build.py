@@ -444,6 +444,7 @@ def _untouched(ly, top):
 
 
 def _drop_activ(pred):
+    """Deliberate test fault (maker): an edit that removes the one Activ box of a copy matching pred."""
     def edit(ly, top):
         hit = [s for s in _shapes(ly, top, "Activ.drawing") if pred(s.bbox())]
         assert len(hit) == 1, [s.bbox() for s in hit]
@@ -619,15 +620,18 @@ def test_a_ring_check_without_its_input_fails_loudly(ring_gds, tmp_path):
     src = "ogris_cmos_inv_x1"
 
     def remove(layer):
+        """Deliberate test fault (maker): an edit that empties one layer of a copy."""
         def edit(ly, top):
             ly.clear_layer(ly.layer(*tech.layer(layer)))
         return edit
 
     def garble(ly, top):
+        """Deliberate test fault: the copy's Activ moved to datatype 99."""
         li = ly.layer(*tech.layer("Activ.drawing"))
         ly.set_info(li, kdb.LayerInfo(tech.layer("Activ.drawing")[0], 99))
 
     def unlabel(ly, top):
+        """Deliberate test fault: the copy's VDD and VSS labels removed."""
         for s in _shapes(ly, top, "Metal1.text"):
             if s.text.string in ("VDD", "VSS"):
                 s.delete()
@@ -671,7 +675,8 @@ def test_a_garbled_gds_fails_the_rings_stage(ring_gds, tmp_path, monkeypatch):
     (d / "ogris_fill_1.gds").unlink()
     monkeypatch.setattr(b, "gds_path", lambda n: d / f"{n}.gds")
     steps = b.ring_steps(names, *b.rings_stage(qa))
-    assert steps["ogris_cmos_inv_x1"][0] is False and "ring check of ogris_cmos_inv_x1.gds failed" in steps["ogris_cmos_inv_x1"][1]
+    inv = steps["ogris_cmos_inv_x1"]
+    assert inv[0] is False and "ring check of ogris_cmos_inv_x1.gds failed" in inv[1], inv
     assert steps["ogris_fill_1"][0] is False and "no layout" in steps["ogris_fill_1"][1]
     assert steps["ogris_cmos_inv_x2"][0] and steps["ogris_tap"][0], steps
 
