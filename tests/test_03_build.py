@@ -539,6 +539,32 @@ def test_a_removed_ring_contact_leaves_the_strip_uncontacted(ring_gds, tmp_path)
     assert bad.contacts == ok.contacts - 1
 
 
+def fault_first_p_strip_contact_only(ly, top):
+    """Deliberate test fault: every contact of the cell's P+ mid strip removed but the leftmost."""
+    hit = sorted((s for s in _shapes(ly, top, "Cont.drawing") if s.bbox().center().y == row.PC_Y),
+                 key=lambda s: s.bbox().left)
+    assert len(hit) > 1
+    for s in hit[1:]:
+        s.delete()
+
+
+def test_a_wide_cell_with_one_strip_contact_is_out_of_reach(ring_gds, tmp_path):
+    """Per-cell rule on ogris_st_inv_x8 (46 sites): with only the leftmost contact of its P+ mid
+    strip left, the strip is contacted but its part beyond RING_REACH from that contact's edge is
+    out of reach (one problem, starting exactly 6000 nm right of the contact)."""
+    from ogris.verify import rings
+    name = "ogris_st_inv_x8"
+    assert rings.check_gds(ring_gds[name], framed=False).ok
+    bad = rings.check_gds(_copy(ring_gds, name, "fault_st_inv", fault_first_p_strip_contact_only, tmp_path),
+                          framed=False)
+    assert [k for k, _ in bad.markers] == ["reach"], bad.problems
+    ly = kdb.Layout()
+    ly.read(str(ring_gds[name]))
+    first = min(s.bbox().right for s in _shapes(ly, ly.top_cell(), "Cont.drawing") if s.bbox().center().y == row.PC_Y)
+    piece = bad.markers[0][1]
+    assert (piece.left, piece.bottom, piece.top) == (first + row.RING_REACH, row.PSTRIP_Y, row.PSTRIP_Y + row.STRIP)
+
+
 def test_a_fill_without_its_strip_opens_the_row(ring_gds, tmp_path):
     """A copy of ogris_fill_2 without its P+ mid strip between two logic cells: the row's NMOS are
     no longer inside a closed P+ ring; with the real ogris_fill_2 they are. The copy alone is
