@@ -21,6 +21,7 @@ BUILD = Path(os.environ.get("OGRIS_BUILD", ROOT / "build"))
 TAP = "ogris_tap"
 # cells every QA run places beside the cells built (tap and fill cells, as a placer inserts them)
 QA_CELLS = (TAP, "ogris_fill_1", "ogris_fill_2", "ogris_fill_4")
+RING_LINES = 50         # ring problems kept per placement in build_<tag>.json (all are counted)
 
 
 @dataclass
@@ -277,7 +278,8 @@ def build(names, jobs=None, abutment=True, echo=print):
     if drc is not None:
         summary["_drc"] = drc.by_cell
     if rings is not None:
-        summary["_rings"] = {k: [line for _, line in v] for k, v in rings[1].items()}
+        summary["_rings"] = {k: {"figure": figure(kind for kind, _ in v), "first": [line for _, line in v[:RING_LINES]]}
+                             for k, v in rings[1].items()}
     (BUILD / "results").mkdir(parents=True, exist_ok=True)
     (BUILD / "results" / f"build_{tag}.json").write_text(json.dumps(summary, indent=1))
     return ok, reports
