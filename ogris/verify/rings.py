@@ -117,7 +117,7 @@ def reach_problems(ties, contacts, strip, reach=REACH, step=STEP):
     bare = ties.not_interacting(good)
     for p in bare.each():
         out.append((UNCONTACTED, p.bbox(), f"{strip}+ tie at {_um(p.bbox())} has no contact to "
-                                             f"{' or '.join(RAILS[strip])}"))
+                                           f"{' or '.join(RAILS[strip])}"))
     if ties.is_empty():
         out.append((UNCONTACTED, kdb.Box(), f"no {strip}+ tie Activ at all"))
     reached = ties.interacting(good)
@@ -126,7 +126,7 @@ def reach_problems(ties, contacts, strip, reach=REACH, step=STEP):
         grown = (grown.sized(step) & reached).merged()
     for p in (reached - grown).each():
         out.append((REACH_KIND, p.bbox(), f"{strip}+ tie Activ at {_um(p.bbox())} lies farther than "
-                                       f"{reach} nm from a contact to {' or '.join(RAILS[strip])}"))
+                                          f"{reach} nm from a contact to {' or '.join(RAILS[strip])}"))
     return out
 
 
