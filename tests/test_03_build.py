@@ -342,10 +342,10 @@ def test_crashing_klayout_fails_drc_and_lvs(tmp_path):
 
 def test_qa_rows_hold_every_cell(built_library):
     """The seeded random rows hold every cell of the library (fill and tap cells too), both
-    orientations occur, each row starts and ends with the end cap, the directed row of issue 8
-    is among the QA placements, and every random row is DRC clean with closed, contacted rings."""
+    orientations occur, the directed row of issue 8 is among the QA placements, and every random
+    row is DRC clean with closed, contacted rings."""
     from ogris.build import QA_CELLS
-    from ogris.verify.drc import DIRECTED, END_CAP, QA_RANDOM_ROWS, QA_SEED, random_rows
+    from ogris.verify.drc import DIRECTED, QA_RANDOM_ROWS, QA_SEED, random_rows
     names = sorted(set(ALL) | set(QA_CELLS))
     rows = random_rows(names, QA_SEED, QA_RANDOM_ROWS)
     assert len(rows) == QA_RANDOM_ROWS
@@ -359,8 +359,6 @@ def test_qa_rows_hold_every_cell(built_library):
     assert sum(l.startswith(f"random_s{QA_SEED}_r") and "0 errors" in l for l in lines) == QA_RANDOM_ROWS
     assert sum(bool(re.match(rf"random_s{QA_SEED}_r\d+\s+rings\s+ok\s+0 open, 0 uncontacted, 0 out of reach$", l))
                for l in lines) == QA_RANDOM_ROWS, lines
-    for r in rows:                      # every row between two end caps
-        assert r[0] == r[-1] == (END_CAP, False), r
 
 
 def test_views_refused_without_a_clean_build(built_library, tmp_path):
@@ -720,6 +718,34 @@ def test_one_bad_row_among_good_rows_is_reported_alone(ring_gds, tmp_path):
     assert {"abutment", "fill_sandwich", "random_s2026_r0", "random_s2026_r1", "good_1", "bad", "good_2"} <= set(pl)
     _, by = rings.check_many(ly, top, pl)
     assert {k: [kind for kind, _ in v] for k, v in by.items() if v} == {"bad": ["NMOS", "NMOS"]}
+
+
+def test_every_qa_row_between_end_caps(ring_gds):
+    """The placement rule in the QA layout: every random row of the whole library, and every cell
+    alone, abutment row and fill sandwich row of the drawn cells, starts and ends with the end cap
+    (the first and last instance of each run of abutting cells is ogris_tap)."""
+    from ogris.build import QA_CELLS
+    from ogris.verify.drc import END_CAP, random_rows
+    for r in random_rows(sorted(set(ALL) | set(QA_CELLS))):
+        assert r[0] == r[-1] == (END_CAP, False), r
+    ly, top, pl = qa_layout(list(ring_gds.values()), rows=2)
+    li = ly.layer(*tech.layer("prBoundary.boundary"))
+    by_y = {}
+    for inst in ly.cell(top).each_inst():
+        b = inst.bbox_per_layer(li)
+        by_y.setdefault(b.center().y, []).append((b.left, b.right, inst.cell.name))
+    runs = []
+    for r in by_y.values():
+        r.sort()
+        for i, (left, right, name) in enumerate(r):
+            if i and r[i - 1][1] == left:
+                runs[-1].append(name)
+            else:
+                runs.append([name])
+    # every cell alone, one abutment and one sandwich row per cell, two random rows and their reversal
+    assert len(runs) == 3 * len(ring_gds) + 4, len(runs)
+    for run in runs:
+        assert run[0] == run[-1] == END_CAP and len(run) >= 3, run
 
 
 def test_qa_needs_its_end_cap(ring_gds):
