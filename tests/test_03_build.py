@@ -78,50 +78,87 @@ def _faulty_copy(src_name, new_name, edit, tmp_path):
     return out
 
 
+def _gen_cells():
+    from ogris.layout import gen
+    return [n for n in ALL if cells.CELLS[n].generator in gen.GENERATORS]
+
+
+@pytest.fixture(scope="module")
+def drawn_gds(tmp_path_factory):
+    """{cell: GDS} of every cell of ogris/layout/gen.py, drawn into a private folder."""
+    from ogris.layout import build_gds
+    out = tmp_path_factory.mktemp("drawn_gds")
+    return {n: build_gds(n, out) for n in _gen_cells()}
+
+
+def _copy(drawn_gds, src, new_name, edit, tmp_path):
+    """A copy of a drawn cell, renamed and edited (edit(ly, top))."""
+    ly = kdb.Layout()
+    ly.read(str(drawn_gds[src]))
+    top = ly.top_cell()
+    top.name = new_name
+    edit(ly, top)
+    out = tmp_path / f"{new_name}.gds"
+    ly.write(str(out))
+    return out
+
+
 def _shapes(ly, top, layer):
     return list(top.shapes(ly.layer(*tech.layer(layer))).each())
 
 
 def _m1_column(ly, top):
-    """The right output column of ogris_cmos_inv_x4 (nothing but its own drains to its right)."""
-    return max((b.bbox() for b in _shapes(ly, top, "Metal1.drawing") if b.bbox().height() > 3000),
+    """The rightmost Metal1 column from the VSS rail of ogris_cmos_inv_x4 (a source column and its
+    ring line): between it and the cell edge there is nothing but room for one Metal1 line."""
+    return max((b for b in (s.bbox() for s in _shapes(ly, top, "Metal1.drawing")) if b.bottom == 0),
                key=lambda b: b.right)
 
 
 def _m1_space(gap):
-    def edit(ly, top):    # a Metal1 stub `gap` right of the output column
+    def edit(ly, top):
+        """Deliberate test fault: a Metal1 stub (M1.a wide, 600 nm tall) `gap` right of the column."""
         col = _m1_column(ly, top)
-        x, y = col.right + gap, col.center().y
-        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y - 600, x + 200, y))
+        x, y = col.right + gap, row.NY0
+        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y, x + tech.RULES["M1_a"], y + 600))
     return edit
 
 
 def _m1_width(w):
-    def edit(ly, top):    # a free Metal1 line `w` wide right of the output column
+    def edit(ly, top):
+        """Deliberate test fault: a free Metal1 line `w` wide, 800 nm tall, M1.b right of the column."""
         col = _m1_column(ly, top)
-        x, y = col.right + 400, col.center().y
-        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y - 800, x + w, y + 600))
+        x, y = col.right + tech.RULES["M1_b"], row.NY0
+        top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y, x + w, y + 800))
     return edit
 
 
 def _gat_space(gap):
-    def edit(ly, top):    # a GatPoly stub `gap` left of the PMOS gate bar's free end
-        bar = max((b.bbox() for b in _shapes(ly, top, "GatPoly.drawing")), key=lambda b: (b.width(), b.bottom))
-        x = bar.left - gap
-        top.shapes(ly.layer(*tech.layer("GatPoly.drawing"))).insert(kdb.Box(x - 200, bar.top - 600, x, bar.top))
+    def edit(ly, top):
+        """Deliberate test fault: a GatPoly stub `gap` right of the rightmost NMOS gate: an arm from
+        Gat.d above the NMOS Activ to Gat.d below the gate-pad bar (so that it faces the gate alone)
+        and, for Gat.e's area, a leg down beside the Activ (Gat.d from it and from the rail strip)."""
+        R = tech.RULES
+        nmos = next(b for b in (s.bbox() for s in _shapes(ly, top, "Activ.drawing")) if b.bottom == row.NY0)
+        gate = max((b for b in (s.bbox() for s in _shapes(ly, top, "GatPoly.drawing")) if b.bottom < row.NY0),
+                   key=lambda b: b.right)
+        leg = nmos.right + R["Gat_d"], nmos.right + R["Gat_d"] + 160
+        y0, y1 = nmos.top + R["Gat_d"], row.NPAD - R["Gat_d"]
+        gp = top.shapes(ly.layer(*tech.layer("GatPoly.drawing")))
+        gp.insert(kdb.Box(gate.right + gap, y0, leg[1], y1))
+        gp.insert(kdb.Box(leg[0], row.STRIP // 2 + R["Gat_d"], leg[1], y1))
     return edit
 
 
-def test_planted_spacing_faults_fail_drc(built_library, tmp_path):
+def test_planted_spacing_faults_fail_drc(drawn_gds, tmp_path):
     """Copies of ogris_cmos_inv_x4 with a Metal1 stub (M1.b), a GatPoly stub (Gat.b) and a Metal1
     line (M1.a) at exactly the rule value are clean; one grid step (5 nm) under it, each gives
-    exactly one marker of that rule (one DRC run for all six)."""
+    exactly one marker of that rule (one DRC run for all six, each copy between two end caps)."""
     R = tech.RULES
     planted = {"m1b_at": (_m1_space(R["M1_b"]), {}), "m1b_past": (_m1_space(R["M1_b"] - 5), {"M1.b": 1}),
                "gatb_at": (_gat_space(R["Gat_b"]), {}), "gatb_past": (_gat_space(R["Gat_b"] - 5), {"Gat.b": 1}),
                "m1a_at": (_m1_width(R["M1_a"]), {}), "m1a_past": (_m1_width(R["M1_a"] - 5), {"M1.a": 1})}
-    paths = [_faulty_copy("ogris_cmos_inv_x4", n, edit, tmp_path) for n, (edit, _) in planted.items()]
-    ly, top, pl = qa_layout(paths + [gds_path("ogris_tap")], abutment=False)
+    paths = [_copy(drawn_gds, "ogris_cmos_inv_x4", n, edit, tmp_path) for n, (edit, _) in planted.items()]
+    ly, top, pl = qa_layout(paths + [drawn_gds["ogris_tap"]], abutment=False)
     res = check_many(ly, top, pl, tmp_path / "drc")
     assert {n: res.by_cell[n] for n in planted} == {n: want for n, (_, want) in planted.items()}, res.by_cell
     assert res.by_cell["(elsewhere)"] == {} and res.by_cell["ogris_tap"] == {}
@@ -148,7 +185,7 @@ def test_removed_contact_fails_lvs(built_library, tmp_path):
     assert not res.match and res.problems
 
 
-def test_rails_check_catches_a_short(built_library, tmp_path):
+def test_rails_check_catches_a_short(drawn_gds, tmp_path):
     """The check that stands in for LVS on device-less cells: a Metal1 bar from the VDD rail that
     overlaps the VSS rail by 5 nm, or touches it, shorts them; 5 nm short of it, it is VDD metal
     (clean); a bar 5 nm short of both rails is Metal1 on an unlabelled net; without its label the
@@ -156,11 +193,14 @@ def test_rails_check_catches_a_short(built_library, tmp_path):
     from ogris.verify.rails import check
     top_of_vss, bottom_of_vdd = tech.RAIL_W // 2, tech.ROW_H - tech.RAIL_W // 2
 
+    x = tech.SITE_W - row.M1W // 2       # between the two ring-contact lines of ogris_fill_2
+
     def bar(y0, y1):
         def edit(ly, top):
-            top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(100, y0, 260, y1))
-        return check(_faulty_copy("ogris_fill_2", "ogris_fill_2", edit, tmp_path))
-    assert check(gds_path("ogris_fill_2")) == []
+            """Deliberate test fault: a Metal1 bar from y0 to y1 between the ring-contact lines."""
+            top.shapes(ly.layer(*tech.layer("Metal1.drawing"))).insert(kdb.Box(x, y0, x + row.M1W, y1))
+        return check(_copy(drawn_gds, "ogris_fill_2", "ogris_fill_2", edit, tmp_path))
+    assert check(drawn_gds["ogris_fill_2"]) == []
     assert bar(0, tech.ROW_H) == ["VDD and VSS are shorted"]
     assert bar(top_of_vss - 5, bottom_of_vdd) == ["VDD and VSS are shorted"]
     assert bar(top_of_vss, bottom_of_vdd) == ["VDD and VSS are shorted"]
@@ -169,10 +209,11 @@ def test_rails_check_catches_a_short(built_library, tmp_path):
     assert len(p) == 1 and p[0].startswith("Metal1 on unlabelled nets"), p
 
     def unlabel(ly, top):
+        """Deliberate test fault: the VSS label removed."""
         for s in _shapes(ly, top, "Metal1.text"):
             if s.is_text() and s.text.string == "VSS":
                 s.delete()
-    p = check(_faulty_copy("ogris_fill_2", "ogris_fill_2", unlabel, tmp_path))
+    p = check(_copy(drawn_gds, "ogris_fill_2", "ogris_fill_2", unlabel, tmp_path))
     assert p[0] == "no net labelled VSS" and p[1:] == ["Metal1 on unlabelled nets: $1"], p   # the VSS rail
 
 
@@ -409,33 +450,8 @@ def test_latch_with_d_and_gate_swapped_fails_lvs(built_library, tmp_path):
 
 
 # ---- guard rings (ogris.verify.rings): the library QA's ring check and its planted faults ----
-# These tests draw the layouts they need (no LVS or DRC), so they run on the cells of the finished
-# generators (ogris/layout/gen.py) whatever the state of the other families.
-
-def _gen_cells():
-    from ogris.layout import gen
-    return [n for n in ALL if cells.CELLS[n].generator in gen.GENERATORS]
-
-
-@pytest.fixture(scope="module")
-def ring_gds(tmp_path_factory):
-    """{cell: GDS} of every cell of ogris/layout/gen.py, drawn into a private folder."""
-    from ogris.layout import build_gds
-    out = tmp_path_factory.mktemp("ring_gds")
-    return {n: build_gds(n, out) for n in _gen_cells()}
-
-
-def _copy(ring_gds, src, new_name, edit, tmp_path):
-    """A copy of a drawn cell, renamed and edited (edit(ly, top))."""
-    ly = kdb.Layout()
-    ly.read(str(ring_gds[src]))
-    top = ly.top_cell()
-    top.name = new_name
-    edit(ly, top)
-    out = tmp_path / f"{new_name}.gds"
-    ly.write(str(out))
-    return out
-
+# These tests draw the layouts they need (drawn_gds: no LVS or DRC), so they run on the cells of
+# the finished generators (ogris/layout/gen.py) whatever the state of the other families.
 
 def _untouched(ly, top):
     """No edit: the control copy."""
@@ -492,26 +508,26 @@ def _row(left_cap, middle, right_cap="ogris_tap"):
             (right_cap, False)]
 
 
-def test_rings_of_the_finished_cells(ring_gds):
+def test_rings_of_the_finished_cells(drawn_gds):
     """Every cell of gen.py: its own contacts reach every point of its ties (per-cell rule), and
     every QA placement of them (each alone between end caps, abutment, fill sandwiches, random
     rows) has closed, contacted rings."""
     from ogris.verify import rings
-    for n, p in ring_gds.items():
+    for n, p in drawn_gds.items():
         r = rings.check_gds(p, framed=False)
         assert r.ok and r.ties >= 2 and r.contacts, (n, r.problems)
-    ly, top, pl = qa_layout(list(ring_gds.values()), rows=2)
+    ly, top, pl = qa_layout(list(drawn_gds.values()), rows=2)
     res, by = rings.check_many(ly, top, pl)
     assert res.nmos and res.pmos and res.problems == [], res.problems[:5]
     assert set(by) == set(pl) | {"(elsewhere)"}
 
 
-def test_a_removed_ring_side_opens_the_row(ring_gds, tmp_path):
+def test_a_removed_ring_side_opens_the_row(drawn_gds, tmp_path):
     """An end cap without its P+ leg leaves the row's NMOS outside a closed P+ ring, one without its
     N+ leg the row's PMOS outside a closed N+ ring (one problem per device Activ: ogris_cmos_inv_x1
     and _x2 each have one NMOS and one PMOS Activ); an untouched copy of the cap closes both."""
-    paths = [ring_gds[n] for n in ("ogris_tap", "ogris_fill_2", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")]
-    paths += [_copy(ring_gds, "ogris_tap", n, e, tmp_path) for n, e in
+    paths = [drawn_gds[n] for n in ("ogris_tap", "ogris_fill_2", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")]
+    paths += [_copy(drawn_gds, "ogris_tap", n, e, tmp_path) for n, e in
               (("copy_tap", _untouched), ("fault_tap_p", fault_tap_without_p_leg),
                ("fault_tap_n", fault_tap_without_n_leg))]
     got = _rows(paths, [("intact", _row("copy_tap", "ogris_fill_2")),
@@ -524,13 +540,13 @@ def test_a_removed_ring_side_opens_the_row(ring_gds, tmp_path):
     assert got["fault_tap_p"] == got["fault_tap_n"] == got["copy_tap"] == []
 
 
-def test_a_removed_ring_contact_leaves_the_strip_uncontacted(ring_gds, tmp_path):
+def test_a_removed_ring_contact_leaves_the_strip_uncontacted(drawn_gds, tmp_path):
     """Per-cell rule: ogris_cmos_inv_x1 without the only contact of its P+ mid strip has a P+ tie
     with no contact to VSS; the untouched copy passes."""
     from ogris.verify import rings
-    ok = rings.check_gds(_copy(ring_gds, "ogris_cmos_inv_x1", "ogris_cmos_inv_x1", _untouched, tmp_path), framed=False)
+    ok = rings.check_gds(_copy(drawn_gds, "ogris_cmos_inv_x1", "ogris_cmos_inv_x1", _untouched, tmp_path), framed=False)
     assert ok.ok, ok.problems
-    bad = rings.check_gds(_copy(ring_gds, "ogris_cmos_inv_x1", "fault_inv", fault_no_p_strip_contact, tmp_path),
+    bad = rings.check_gds(_copy(drawn_gds, "ogris_cmos_inv_x1", "fault_inv", fault_no_p_strip_contact, tmp_path),
                           framed=False)
     assert [k for k, _ in bad.markers] == ["uncontacted"], bad.problems
     assert bad.problems[0].startswith("P+ tie at (0.000, 1.900)-(1.920, 2.200) um has no contact to VSS"), bad.problems
@@ -546,30 +562,30 @@ def fault_first_p_strip_contact_only(ly, top):
         s.delete()
 
 
-def test_a_wide_cell_with_one_strip_contact_is_out_of_reach(ring_gds, tmp_path):
+def test_a_wide_cell_with_one_strip_contact_is_out_of_reach(drawn_gds, tmp_path):
     """Per-cell rule on ogris_st_inv_x8 (46 sites): with only the leftmost contact of its P+ mid
     strip left, the strip is contacted but its part beyond RING_REACH from that contact's edge is
     out of reach (one problem, starting exactly 6000 nm right of the contact)."""
     from ogris.verify import rings
     name = "ogris_st_inv_x8"
-    assert rings.check_gds(ring_gds[name], framed=False).ok
-    bad = rings.check_gds(_copy(ring_gds, name, "fault_st_inv", fault_first_p_strip_contact_only, tmp_path),
+    assert rings.check_gds(drawn_gds[name], framed=False).ok
+    bad = rings.check_gds(_copy(drawn_gds, name, "fault_st_inv", fault_first_p_strip_contact_only, tmp_path),
                           framed=False)
     assert [k for k, _ in bad.markers] == ["reach"], bad.problems
     ly = kdb.Layout()
-    ly.read(str(ring_gds[name]))
+    ly.read(str(drawn_gds[name]))
     first = min(s.bbox().right for s in _shapes(ly, ly.top_cell(), "Cont.drawing") if s.bbox().center().y == row.PC_Y)
     piece = bad.markers[0][1]
     assert (piece.left, piece.bottom, piece.top) == (first + row.RING_REACH, row.PSTRIP_Y, row.PSTRIP_Y + row.STRIP)
 
 
-def test_a_fill_without_its_strip_opens_the_row(ring_gds, tmp_path):
+def test_a_fill_without_its_strip_opens_the_row(drawn_gds, tmp_path):
     """A copy of ogris_fill_2 without its P+ mid strip between two logic cells: the row's NMOS are
     no longer inside a closed P+ ring; with the real ogris_fill_2 they are. The copy alone is
     clean by the per-cell rule (what it lacks is a side of its neighbours' rings)."""
     from ogris.verify import rings
-    bad = _copy(ring_gds, "ogris_fill_2", "fault_fill_2", fault_fill_without_p_strip, tmp_path)
-    paths = [ring_gds[n] for n in ("ogris_tap", "ogris_fill_2", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")] + [bad]
+    bad = _copy(drawn_gds, "ogris_fill_2", "fault_fill_2", fault_fill_without_p_strip, tmp_path)
+    paths = [drawn_gds[n] for n in ("ogris_tap", "ogris_fill_2", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")] + [bad]
     got = _rows(paths, [("with_fill", _row("ogris_tap", "ogris_fill_2")),
                         ("with_fault_fill", _row("ogris_tap", "fault_fill_2"))])
     assert got["with_fill"] == []
@@ -635,7 +651,7 @@ def test_a_tie_contacted_to_the_wrong_net_is_uncontacted():
         assert res.problems[0].startswith(f"{strip}+ tie at") and res.problems[0].endswith(f"has no contact to {rail}")
 
 
-def test_a_ring_check_without_its_input_fails_loudly(ring_gds, tmp_path):
+def test_a_ring_check_without_its_input_fails_loudly(drawn_gds, tmp_path):
     """No Activ layer, Activ on another datatype, no Cont, no Metal1: ValueError; an unreadable or
     missing GDS raises; without NWell (no N+ tie) or without the rail labels the check fails. In
     the build, a check that raised fails the cell's rings stage."""
@@ -662,16 +678,16 @@ def test_a_ring_check_without_its_input_fails_loudly(ring_gds, tmp_path):
     for name, edit in (("no_activ", remove("Activ.drawing")), ("garbled", garble),
                        ("no_cont", remove("Cont.drawing")), ("no_metal1", remove("Metal1.drawing"))):
         with pytest.raises(ValueError, match="nothing for the ring check"):
-            rings.check_gds(_copy(ring_gds, src, name, edit, tmp_path))
+            rings.check_gds(_copy(drawn_gds, src, name, edit, tmp_path))
     junk = tmp_path / "junk.gds"
     junk.write_bytes(b"not a GDS file at all" * 10)
     with pytest.raises(RuntimeError):
         rings.check_gds(junk)
     with pytest.raises(FileNotFoundError):
         rings.check_gds(tmp_path / "missing.gds")
-    res = rings.check_gds(_copy(ring_gds, src, "no_nwell", remove("NWell.drawing"), tmp_path), framed=False)
+    res = rings.check_gds(_copy(drawn_gds, src, "no_nwell", remove("NWell.drawing"), tmp_path), framed=False)
     assert "no N+ tie Activ at all" in res.problems, res.problems
-    res = rings.check_gds(_copy(ring_gds, src, "unlabelled", unlabel, tmp_path), framed=False)
+    res = rings.check_gds(_copy(drawn_gds, src, "unlabelled", unlabel, tmp_path), framed=False)
     assert not res.ok and {k for k, _ in res.markers} == {"uncontacted"}, res.problems
     steps = ring_steps(["a", "b", "c", "d"], {"a": [], "b": "ring check of b.gds failed: boom", "c": []},
                        {"row": [], "bad_row": [("NMOS", "NMOS Activ at x is not inside a closed P+ ring")]},
@@ -685,16 +701,16 @@ def test_a_ring_check_without_its_input_fails_loudly(ring_gds, tmp_path):
         {"a": (True, "0 open, 0 uncontacted, 0 out of reach (own GDS and 1 QA placement)")}
 
 
-def test_a_garbled_gds_fails_the_rings_stage(ring_gds, tmp_path, monkeypatch):
+def test_a_garbled_gds_fails_the_rings_stage(drawn_gds, tmp_path, monkeypatch):
     """build.rings_stage with one cell's GDS unreadable and another's missing: both cells' rings
     stage fails with one line; the others pass."""
     from ogris import build as b
     names = ("ogris_tap", "ogris_fill_1", "ogris_cmos_inv_x1", "ogris_cmos_inv_x2")
-    qa = qa_layout([ring_gds[n] for n in names], abutment=False)
+    qa = qa_layout([drawn_gds[n] for n in names], abutment=False)
     d = tmp_path / "gds"
     d.mkdir()
     for n in names:
-        shutil.copy(ring_gds[n], d / f"{n}.gds")
+        shutil.copy(drawn_gds[n], d / f"{n}.gds")
     (d / "ogris_cmos_inv_x1.gds").write_bytes(b"garbage")
     (d / "ogris_fill_1.gds").unlink()
     monkeypatch.setattr(b, "gds_path", lambda n: d / f"{n}.gds")
@@ -705,13 +721,13 @@ def test_a_garbled_gds_fails_the_rings_stage(ring_gds, tmp_path, monkeypatch):
     assert steps["ogris_cmos_inv_x2"][0] and steps["ogris_tap"][0], steps
 
 
-def test_one_bad_row_among_good_rows_is_reported_alone(ring_gds, tmp_path):
+def test_one_bad_row_among_good_rows_is_reported_alone(drawn_gds, tmp_path):
     """Among the QA placements (each cell alone, abutment, fill sandwiches, two random rows and three
     directed rows), only the directed row whose left end cap lacks its P+ leg has ring problems."""
     from ogris.verify import rings
-    paths = [ring_gds[n] for n in ("ogris_tap", "ogris_fill_1", "ogris_fill_2", "ogris_cmos_inv_x1",
+    paths = [drawn_gds[n] for n in ("ogris_tap", "ogris_fill_1", "ogris_fill_2", "ogris_cmos_inv_x1",
                                    "ogris_cmos_inv_x2", "ogris_st_inv_x1")]
-    paths.append(_copy(ring_gds, "ogris_tap", "fault_tap_p", fault_tap_without_p_leg, tmp_path))
+    paths.append(_copy(drawn_gds, "ogris_tap", "fault_tap_p", fault_tap_without_p_leg, tmp_path))
     directed = [("good_1", _row("ogris_tap", "ogris_fill_1")), ("bad", _row("fault_tap_p", "ogris_fill_2")),
                 ("good_2", _row("ogris_tap", "ogris_st_inv_x1"))]
     ly, top, pl = qa_layout(paths, rows=2, directed=directed)
@@ -720,7 +736,7 @@ def test_one_bad_row_among_good_rows_is_reported_alone(ring_gds, tmp_path):
     assert {k: [kind for kind, _ in v] for k, v in by.items() if v} == {"bad": ["NMOS", "NMOS"]}
 
 
-def test_every_qa_row_between_end_caps(ring_gds):
+def test_every_qa_row_between_end_caps(drawn_gds):
     """The placement rule in the QA layout: every random row of the whole library, and every cell
     alone, abutment row and fill sandwich row of the drawn cells, starts and ends with the end cap
     (the first and last instance of each run of abutting cells is ogris_tap)."""
@@ -728,7 +744,7 @@ def test_every_qa_row_between_end_caps(ring_gds):
     from ogris.verify.drc import END_CAP, random_rows
     for r in random_rows(sorted(set(ALL) | set(QA_CELLS))):
         assert r[0] == r[-1] == (END_CAP, False), r
-    ly, top, pl = qa_layout(list(ring_gds.values()), rows=2)
+    ly, top, pl = qa_layout(list(drawn_gds.values()), rows=2)
     li = ly.layer(*tech.layer("prBoundary.boundary"))
     by_y = {}
     for inst in ly.cell(top).each_inst():
@@ -743,12 +759,12 @@ def test_every_qa_row_between_end_caps(ring_gds):
             else:
                 runs.append([name])
     # every cell alone, one abutment and one sandwich row per cell, two random rows and their reversal
-    assert len(runs) == 3 * len(ring_gds) + 4, len(runs)
+    assert len(runs) == 3 * len(drawn_gds) + 4, len(runs)
     for run in runs:
         assert run[0] == run[-1] == END_CAP and len(run) >= 3, run
 
 
-def test_qa_needs_its_end_cap(ring_gds):
+def test_qa_needs_its_end_cap(drawn_gds):
     """Without the end cap's layout no QA layout is made (its rows could not be closed)."""
     with pytest.raises(ValueError, match="end cap ogris_tap"):
-        qa_layout([ring_gds["ogris_cmos_inv_x1"]], abutment=False)
+        qa_layout([drawn_gds["ogris_cmos_inv_x1"]], abutment=False)
