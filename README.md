@@ -80,15 +80,15 @@ rail strips, the mid strips that run edge to edge through every cell and fill ce
 y 1.90-2.20 µm, N+ at 2.68-2.98 µm in the VDD NWell), and the end caps' contacted P+ and N+ legs
 that join them at the row ends: every NMOS lies inside a closed P+ ring (substrate tie, VSS) and
 every PMOS inside a closed N+ ring (NWell tie, VDD). A tap cell inside a row ties the strips once
-more and is legal anywhere. An NST-VB cell closes its rings at its own edges (its VDD1 island
-interrupts the strips).
+more and is legal anywhere.
 
 **Ring contact rule.** Every point of every ring lies within 6 µm of a contact to its rail (VSS
 for P+, VDD or VDD1 for N+), the kit's LU.d/LU.d1 reach (`row.RING_REACH`): the rail strips carry
 a contact at every site, and each cell contacts its own mid strips (`row.ring_contacts`) so that
 its own contacts reach every point of them (the per-cell rule). So no cell and no row has a width
-limit, and fill cells may be of any width. The kit's DRC decks and the ring check
-(`ogris/verify/rings.py`) check both rules in the library QA below.
+limit, and fill cells may be of any width. The ring check (`ogris/verify/rings.py`) checks both
+rules in the library QA below, beside the kit's DRC decks, which do not see an open ring (a row
+whose fill cell lacks its P+ strip: 0 DRC markers, 2 open NMOS).
 
 (Phase 1 had inner ring strips contacted only in tap legs; with them a filler between two cells
 that broke the strips left an Activ sliver, and cells wider than 11 µm could not sit between
@@ -115,6 +115,9 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
     reversed in the flipped row above;
   - `row_nstvb_fill1_nstvb`: `tap | nstvb_inv_x1 | fill_1 | nstvb_inv_x1 mirrored | tap`, the row
     that failed on the phase-1 template (Act.d 2, pSD.g 2, pSD.k 1).
+  A DRC deck whose klayout crashes (the kit script then writes a traceback and no merged
+  `_full.lyrdb`) fails with one line, as does a signal-killed LVS. KLayout 0.30.8 crashed (SIGSEGV)
+  in the maximal deck on the QA layout with one thread per core, so DRC runs with one thread.
 - The guard rings (`ogris/verify/rings.py`, build stage `rings`): on the same QA layout, one check
   (framed) judges every placement: every NMOS Activ inside a hole of the merged P+ tie Activ,
   every PMOS inside a hole of the merged N+ tie Activ, and every point of every tie Activ within
@@ -127,9 +130,6 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   and the cell's record (`ogris lib` and `ogris datasheet` require `lvs`, `drc` and `rings` on
   record). A check that cannot run (no Activ, Cont or Metal1 shapes, an unreadable or missing
   GDS, an exception) fails, never passes.
-  A DRC deck whose klayout crashes (the kit script then writes a traceback and no merged
-  `_full.lyrdb`) fails with one line, as does a signal-killed LVS. KLayout 0.30.8 crashed (SIGSEGV)
-  in the maximal deck on the QA layout with one thread per core, so DRC runs with one thread.
 - Views only from clean builds: `ogris build` keeps a record per cell (`build/results/cells/<cell>.json`:
   its stages and the SHA-256 of the GDS and netlist they judged). `ogris lib` and `ogris datasheet`
   regenerate the layout and netlist and refuse, with one line naming the cells, any cell whose
