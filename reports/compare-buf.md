@@ -2,7 +2,7 @@
 
 Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled internal nets carry their extraction names ($N). Two diffusions on one Activ strip are separated by a gate, so a stacked pair gives the gate length.
 
-Wall time of `python -m ogris.compare --function buf --corner tt -j 3` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 52 re-run lines: extraction, bench, Qcrit; one corner): **322 s** on 8 cores.
+Wall time of `python -m ogris.compare --function buf --corner tt -j 3` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 52 re-run lines: extraction, bench, Qcrit; one corner): **941 s** on 8 cores.
 
 ## tt
 
@@ -10,18 +10,18 @@ corner tt: mos_tt, VDD 1.20 V, 25 C; post-layout (kpex 2.5D, coupling C); input 
 
 | cell | drive | delay rise [ps] | delay fall [ps] | delay avg [ps] | slew rise [ps] | slew fall [ps] | P_dyn [uW] | leakage per input state [pW] | area [um2] | worst-node Qcrit [fC] | node spacing [um] | QPAR [fC/(uW*ps*um2)] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_buf_x1 | 1 | 97.0 | 96.0 | 96.5 | 92.1 | 70.0 | 3.796 | 120.2 / 94.8 (A=0, A=1) | 12.10 | 17.96 (out, A=1) | 0.68 ($2-X) | 0.00405 |
-| ogris_cmos_buf_x2 | 2 | 107.4 | 111.3 | 109.4 | 90.5 | 72.9 | 6.959 | 199.7 / 135.4 (A=0, A=1) | 14.52 | 25.75 (n1, A=0) | 0.68 ($2-X) | 0.00233 |
-| ogris_cmos_buf_x4 | 4 | 104.8 | 108.1 | 106.4 | 91.0 | 72.9 | 13.778 | 399.4 / 270.8 (A=0, A=1) | 21.77 | 49.18 (n1, A=0) | 1.15 ($4-X) | 0.00154 |
-| ogris_cmos_buf_x8 | 8 | 113.1 | 119.4 | 116.2 | 91.6 | 75.9 | 27.035 | 758.2 / 487.6 (A=0, A=1) | 36.29 | 80.07 (n1, A=0) | 0.68 ($3-X) | 0.000702 |
-| ogris_st_buf_x1 | 1 | 171.0 | 173.1 | 172.1 | 121.6 | 91.4 | 7.057 | 203.3 / 168.6 (A=0, A=1) | 29.03 | 19.75 (out, A=1) | 0.13 ($5-X) | 0.00056 |
-| ogris_st_buf_x2 | 2 | 208.0 | 224.5 | 216.3 | 121.9 | 99.9 | 12.828 | 356.6 / 266.2 (A=0, A=1) | 41.13 | 36.81 (out, A=1) | 0.13 ($5-X) | 0.000323 |
-| ogris_st_buf_x4 | 4 | 205.1 | 220.3 | 212.7 | 122.0 | 99.7 | 25.403 | 713.1 / 532.5 (A=0, A=1) | 67.74 | 70.50 (out, A=1) | 0.13 ($5-X) | 0.000193 |
-| ogris_st_buf_x8 | 8 | 232.9 | 257.3 | 245.1 | 125.2 | 107.4 | 50.246 | 1385.6 / 1010.8 (A=0, A=1) | 123.38 | 139.11 (out, A=1) | 0.13 ($5-X) | 9.16e-05 |
-| ogris_nstvb_buf_x1 | 1 | 329.2 | 145.0 | 237.1 | 111.8 | 74.4 | 16.423 | 338.3 / 221.8 (A=0, A=1) | 62.90 | 21.25 (out, A=1) | 0.13 ($2-$6) | 8.67e-05 |
-| ogris_nstvb_buf_x2 | 2 | 364.0 | 149.6 | 256.8 | 105.7 | 104.6 | 37.799 | 777.7 / 538.2 (A=0, A=1) | 87.09 | 39.93 (out, A=1) | 0.13 ($2-$7) | 4.72e-05 |
-| ogris_nstvb_buf_x4 | 4 | 356.3 | 148.1 | 252.2 | 105.4 | 105.5 | 74.159 | 1555.5 / 1076.5 (A=0, A=1) | 162.09 | 76.47 (out, A=1) | 0.13 ($3-$7) | 2.52e-05 |
-| ogris_nstvb_buf_x8 | 8 | 354.0 | 139.8 | 246.9 | 102.5 | 93.2 | 144.060 | 2658.1 / 2148.1 (A=0, A=1) | 309.66 | 136.50 (out, A=1) | 0.13 ($3-$7) | 1.24e-05 |
+| ogris_cmos_buf_x1 | 1 | 97.2 | 96.3 | 96.7 | 92.3 | 70.1 | 3.805 | 120.2 / 94.8 (A=0, A=1) | 14.52 | 18.01 (out, A=1) | 0.68 ($2-X) | 0.00337 |
+| ogris_cmos_buf_x2 | 2 | 107.6 | 111.5 | 109.5 | 90.6 | 73.0 | 6.969 | 199.7 / 135.4 (A=0, A=1) | 14.52 | 25.75 (n1, A=0) | 0.68 ($2-X) | 0.00232 |
+| ogris_cmos_buf_x4 | 4 | 105.0 | 108.3 | 106.6 | 91.1 | 73.0 | 13.805 | 399.4 / 270.8 (A=0, A=1) | 21.77 | 49.18 (n1, A=0) | 1.15 ($2-X) | 0.00153 |
+| ogris_cmos_buf_x8 | 8 | 113.3 | 119.6 | 116.4 | 91.9 | 76.0 | 27.127 | 758.2 / 487.6 (A=0, A=1) | 36.29 | 80.29 (n1, A=0) | 0.68 ($2-X) | 0.0007 |
+| ogris_st_buf_x1 | 1 | 170.3 | 172.6 | 171.4 | 121.7 | 91.6 | 7.067 | 203.3 / 168.6 (A=0, A=1) | 29.03 | 19.75 (out, A=1) | 0.13 ($4-X) | 0.000561 |
+| ogris_st_buf_x2 | 2 | 207.1 | 223.6 | 215.3 | 122.1 | 99.9 | 12.845 | 356.6 / 266.2 (A=0, A=1) | 41.13 | 36.81 (out, A=1) | 0.13 ($5-X) | 0.000324 |
+| ogris_st_buf_x4 | 4 | 204.2 | 219.5 | 211.8 | 122.1 | 99.7 | 25.448 | 713.1 / 532.5 (A=0, A=1) | 67.74 | 70.50 (out, A=1) | 0.13 ($4-X) | 0.000193 |
+| ogris_st_buf_x8 | 8 | 231.8 | 256.3 | 244.0 | 125.4 | 107.4 | 50.320 | 1385.6 / 1010.8 (A=0, A=1) | 123.38 | 139.11 (out, A=1) | 0.13 ($4-X) | 9.18e-05 |
+| ogris_nstvb_buf_x1 | 1 | 356.6 | 162.1 | 259.3 | 112.0 | 78.3 | 17.626 | 336.8 / 221.8 (A=0, A=1) | 77.41 | 21.89 (out, A=1) | 0.13 ($10-X) | 6.19e-05 |
+| ogris_nstvb_buf_x2 | 2 | 421.5 | 171.4 | 296.4 | 106.8 | 111.5 | 42.675 | 774.8 / 538.2 (A=0, A=1) | 128.22 | 41.58 (out, A=1) | 0.13 ($10-X) | 2.56e-05 |
+| ogris_nstvb_buf_x4 | 4 | 414.9 | 168.3 | 291.6 | 107.0 | 111.6 | 84.025 | 1549.6 / 1076.5 (A=0, A=1) | 227.40 | 79.64 (out, A=1) | 0.13 ($10-X) | 1.43e-05 |
+| ogris_nstvb_buf_x8 | 8 | 411.3 | 159.0 | 285.1 | 104.0 | 99.1 | 163.055 | 2646.4 / 2148.1 (A=0, A=1) | 420.94 | 143.70 (out, A=1) | 0.13 ($10-X) | 7.34e-06 |
 | sg13g2_buf_1 (kit) | 1 | 102.4 | 101.9 | 102.1 | 92.9 | 71.6 | 3.696 | 108.2 / 83.7 (A=0, A=1) | 7.26 | 18.16 (out, A=1) | 0.68 ($2-X) | 0.00663 |
 | sg13g2_buf_2 (kit) | 2 | 113.5 | 116.9 | 115.2 | 91.5 | 74.7 | 6.967 | 193.9 / 130.7 (A=0, A=1) | 9.07 | 24.06 (net1, A=0) | 0.64 ($4-X) | 0.0033 |
 | sg13g2_buf_4 (kit) | 4 | 132.3 | 117.7 | 125.0 | 96.2 | 76.1 | 13.525 | 368.4 / 248.7 (A=0, A=1) | 14.52 | 37.82 (net1, A=1) | 0.64 ($2-X) | 0.00154 |
@@ -33,29 +33,29 @@ Every OGRIS cell against the kit's sg13g2_buf_N of its drive at tt:
 
 | cell | kit cell | area ratio | delay ratio | rise/fall mismatch | worst-node Qcrit ours / kit [fC] |
 |---|---|---|---|---|---|
-| ogris_cmos_buf_x1 | sg13g2_buf_1 | 1.67 | 0.94 | +1.0 % | 17.96 / 18.16 |
+| ogris_cmos_buf_x1 | sg13g2_buf_1 | 2.00 | 0.95 | +0.9 % | 18.01 / 18.16 |
 | ogris_cmos_buf_x2 | sg13g2_buf_2 | 1.60 | 0.95 | -3.6 % | 25.75 / 24.06 |
 | ogris_cmos_buf_x4 | sg13g2_buf_4 | 1.50 | 0.85 | -3.1 % | 49.18 / 37.82 |
-| ogris_cmos_buf_x8 | sg13g2_buf_8 | 1.54 | 1.00 | -5.4 % | 80.07 / 79.85 |
-| ogris_st_buf_x1 | sg13g2_buf_1 | 4.00 | 1.68 | -1.2 % | 19.75 / 18.16 |
-| ogris_st_buf_x2 | sg13g2_buf_2 | 4.53 | 1.88 | -7.6 % | 36.81 / 24.06 |
-| ogris_st_buf_x4 | sg13g2_buf_4 | 4.67 | 1.70 | -7.1 % | 70.50 / 37.82 |
-| ogris_st_buf_x8 | sg13g2_buf_8 | 5.23 | 2.12 | -10.0 % | 139.11 / 79.85 |
-| ogris_nstvb_buf_x1 | sg13g2_buf_1 | 8.67 | 2.32 | +77.7 % | 21.25 / 18.16 |
-| ogris_nstvb_buf_x2 | sg13g2_buf_2 | 9.60 | 2.23 | +83.5 % | 39.93 / 24.06 |
-| ogris_nstvb_buf_x4 | sg13g2_buf_4 | 11.17 | 2.02 | +82.6 % | 76.47 / 37.82 |
-| ogris_nstvb_buf_x8 | sg13g2_buf_8 | 13.13 | 2.13 | +86.8 % | 136.50 / 79.85 |
+| ogris_cmos_buf_x8 | sg13g2_buf_8 | 1.54 | 1.01 | -5.4 % | 80.29 / 79.85 |
+| ogris_st_buf_x1 | sg13g2_buf_1 | 4.00 | 1.68 | -1.3 % | 19.75 / 18.16 |
+| ogris_st_buf_x2 | sg13g2_buf_2 | 4.53 | 1.87 | -7.7 % | 36.81 / 24.06 |
+| ogris_st_buf_x4 | sg13g2_buf_4 | 4.67 | 1.69 | -7.2 % | 70.50 / 37.82 |
+| ogris_st_buf_x8 | sg13g2_buf_8 | 5.23 | 2.11 | -10.0 % | 139.11 / 79.85 |
+| ogris_nstvb_buf_x1 | sg13g2_buf_1 | 10.67 | 2.54 | +75.0 % | 21.89 / 18.16 |
+| ogris_nstvb_buf_x2 | sg13g2_buf_2 | 14.13 | 2.57 | +84.4 % | 41.58 / 24.06 |
+| ogris_nstvb_buf_x4 | sg13g2_buf_4 | 15.67 | 2.33 | +84.6 % | 79.64 / 37.82 |
+| ogris_nstvb_buf_x8 | sg13g2_buf_8 | 17.85 | 2.46 | +88.5 % | 143.70 / 79.85 |
 
 OGRIS CMOS against the kit cell of the same drive at tt (goal: delay within 5 %, leakage not higher in any input state, to 0.1 %):
 
 | drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within 5 % | leakage per state ours / kit [pW] | leakage not higher |
 |---|---|---|---|---|---|---|---|
-| 1 | ogris_cmos_buf_x1 | sg13g2_buf_1 | 96.5 / 102.1 | -5.5 % | NO | 120.2 / 94.8 / 108.2 / 83.7 | NO |
-| 2 | ogris_cmos_buf_x2 | sg13g2_buf_2 | 109.4 / 115.2 | -5.1 % | NO | 199.7 / 135.4 / 193.9 / 130.7 | NO |
-| 4 | ogris_cmos_buf_x4 | sg13g2_buf_4 | 106.4 / 125.0 | -14.8 % | NO | 399.4 / 270.8 / 368.4 / 248.7 | NO |
-| 8 | ogris_cmos_buf_x8 | sg13g2_buf_8 | 116.2 / 115.7 | +0.5 % | yes | 758.2 / 487.6 / 758.2 / 487.6 | yes |
+| 1 | ogris_cmos_buf_x1 | sg13g2_buf_1 | 96.7 / 102.1 | -5.3 % | NO | 120.2 / 94.8 / 108.2 / 83.7 | NO |
+| 2 | ogris_cmos_buf_x2 | sg13g2_buf_2 | 109.5 / 115.2 | -4.9 % | yes | 199.7 / 135.4 / 193.9 / 130.7 | NO |
+| 4 | ogris_cmos_buf_x4 | sg13g2_buf_4 | 106.6 / 125.0 | -14.7 % | NO | 399.4 / 270.8 / 368.4 / 248.7 | NO |
+| 8 | ogris_cmos_buf_x8 | sg13g2_buf_8 | 116.4 / 115.7 | +0.6 % | yes | 758.2 / 487.6 / 758.2 / 487.6 | yes |
 
-(this corner's table took 228 s in build/, re-running what was not cached)
+(this corner's table took 787 s in build/, re-running what was not cached)
 
 ## ss
 
@@ -63,18 +63,18 @@ corner ss: mos_ss, VDD 1.08 V, 125 C; post-layout (kpex 2.5D, coupling C); input
 
 | cell | drive | delay rise [ps] | delay fall [ps] | delay avg [ps] | slew rise [ps] | slew fall [ps] | P_dyn [uW] | leakage per input state [pW] | area [um2] | worst-node Qcrit [fC] | node spacing [um] | QPAR [fC/(uW*ps*um2)] |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_buf_x1 | 1 | 137.3 | 137.4 | 137.3 | 137.9 | 109.9 | 2.992 | 608.3 / 603.7 (A=0, A=1) | 12.10 | 12.03 (out, A=1) | 0.68 ($2-X) | 0.00242 |
-| ogris_cmos_buf_x2 | 2 | 153.5 | 159.8 | 156.6 | 135.1 | 114.2 | 5.444 | 1083.7 / 736.4 (A=0, A=1) | 14.52 | 18.51 (n1, A=0) | 0.68 ($2-X) | 0.0015 |
-| ogris_cmos_buf_x4 | 4 | 148.9 | 154.4 | 151.6 | 135.9 | 114.3 | 10.764 | 2167.1 / 1472.8 (A=0, A=1) | 21.77 | 34.97 (n1, A=0) | 1.15 ($4-X) | 0.000984 |
-| ogris_cmos_buf_x8 | 8 | 162.2 | 171.4 | 166.8 | 136.9 | 118.6 | 21.087 | 4201.5 / 2474.9 (A=0, A=1) | 36.29 | 57.55 (n1, A=0) | 0.68 ($3-X) | 0.000451 |
-| ogris_st_buf_x1 | 1 | 252.3 | 255.6 | 253.9 | 182.5 | 144.0 | 5.506 | 1225.4 / 770.8 (A=0, A=1) | 29.03 | 13.74 (out, A=1) | 0.13 ($5-X) | 0.000338 |
-| ogris_st_buf_x2 | 2 | 311.6 | 332.3 | 321.9 | 183.0 | 155.9 | 9.949 | 2190.7 / 958.0 (A=0, A=1) | 41.13 | 25.13 (out, A=1) | 0.13 ($5-X) | 0.000191 |
-| ogris_st_buf_x4 | 4 | 306.4 | 325.3 | 315.8 | 183.1 | 155.5 | 19.687 | 4380.9 / 1915.8 (A=0, A=1) | 67.74 | 47.74 (out, A=1) | 0.13 ($5-X) | 0.000113 |
-| ogris_st_buf_x8 | 8 | 351.0 | 381.0 | 366.0 | 188.3 | 166.8 | 38.846 | 8629.1 / 3360.8 (A=0, A=1) | 123.38 | 93.69 (out, A=1) | 0.13 ($5-X) | 5.34e-05 |
-| ogris_nstvb_buf_x1 | 1 | 837.6 | 215.5 | 526.5 | 154.5 | 123.7 | 19.013 | 1304.2 / 1124.2 (A=0, A=1) | 62.90 | 16.61 (out, A=1) | 0.13 ($2-$6) | 2.64e-05 |
-| ogris_nstvb_buf_x2 | 2 | 1416.6 | 221.9 | 819.2 | 146.0 | 156.4 | 62.870 | 3248.4 / 2469.3 (A=0, A=1) | 87.09 | 30.62 (out, A=1) | 0.13 ($2-$7) | 6.83e-06 |
-| ogris_nstvb_buf_x4 | 4 | 1384.9 | 219.2 | 802.0 | 145.8 | 157.8 | 123.083 | 6496.5 / 4938.0 (A=0, A=1) | 162.09 | 58.49 (out, A=1) | 0.13 ($3-$7) | 3.66e-06 |
-| ogris_nstvb_buf_x8 | 8 | 1385.7 | 205.5 | 795.6 | 142.0 | 139.0 | 243.176 | 9920.8 / 9835.3 (A=0, A=1) | 309.66 | 103.84 (out, A=1) | 0.13 ($3-$7) | 1.73e-06 |
+| ogris_cmos_buf_x1 | 1 | 137.7 | 137.8 | 137.7 | 138.1 | 110.1 | 2.999 | 608.3 / 603.7 (A=0, A=1) | 14.52 | 12.03 (out, A=1) | 0.68 ($2-X) | 0.00201 |
+| ogris_cmos_buf_x2 | 2 | 153.7 | 160.0 | 156.8 | 135.2 | 114.4 | 5.452 | 1083.7 / 736.4 (A=0, A=1) | 14.52 | 18.51 (n1, A=0) | 0.68 ($2-X) | 0.00149 |
+| ogris_cmos_buf_x4 | 4 | 149.1 | 154.6 | 151.8 | 136.2 | 114.5 | 10.785 | 2167.1 / 1472.8 (A=0, A=1) | 21.77 | 35.06 (n1, A=0) | 1.15 ($2-X) | 0.000983 |
+| ogris_cmos_buf_x8 | 8 | 162.6 | 171.7 | 167.1 | 137.4 | 118.9 | 21.160 | 4201.5 / 2474.9 (A=0, A=1) | 36.29 | 57.70 (n1, A=0) | 0.68 ($2-X) | 0.00045 |
+| ogris_st_buf_x1 | 1 | 251.3 | 254.7 | 253.0 | 182.8 | 144.2 | 5.514 | 1225.4 / 770.8 (A=0, A=1) | 29.03 | 13.74 (out, A=1) | 0.13 ($4-X) | 0.000339 |
+| ogris_st_buf_x2 | 2 | 310.0 | 330.7 | 320.3 | 183.3 | 156.1 | 9.963 | 2190.7 / 958.0 (A=0, A=1) | 41.13 | 25.13 (out, A=1) | 0.13 ($5-X) | 0.000191 |
+| ogris_st_buf_x4 | 4 | 304.8 | 323.7 | 314.2 | 183.4 | 155.6 | 19.723 | 4380.9 / 1915.8 (A=0, A=1) | 67.74 | 47.74 (out, A=1) | 0.13 ($4-X) | 0.000114 |
+| ogris_st_buf_x8 | 8 | 349.1 | 379.1 | 364.1 | 188.4 | 166.8 | 38.906 | 8629.1 / 3360.8 (A=0, A=1) | 123.38 | 93.69 (out, A=1) | 0.13 ($4-X) | 5.36e-05 |
+| ogris_nstvb_buf_x1 | 1 | 966.4 | 242.6 | 604.5 | 155.0 | 129.5 | 21.051 | 1294.0 / 1124.2 (A=0, A=1) | 77.41 | 17.06 (out, A=1) | 0.13 ($10-X) | 1.73e-05 |
+| ogris_nstvb_buf_x2 | 2 | 1776.2 | 256.1 | 1016.1 | 148.0 | 166.2 | 75.609 | 3228.0 / 2469.6 (A=0, A=1) | 128.22 | 31.89 (out, A=1) | 0.13 ($10-X) | 3.24e-06 |
+| ogris_nstvb_buf_x4 | 4 | 1757.2 | 251.1 | 1004.1 | 148.3 | 166.4 | 149.487 | 6455.7 / 4938.6 (A=0, A=1) | 227.40 | 61.08 (out, A=1) | 0.13 ($10-X) | 1.79e-06 |
+| ogris_nstvb_buf_x8 | 8 | 1751.0 | 235.7 | 993.4 | 144.5 | 147.5 | 294.672 | 9839.1 / 9836.8 (A=0, A=1) | 420.94 | 109.62 (out, A=1) | 0.13 ($10-X) | 8.9e-07 |
 | sg13g2_buf_1 (kit) | 1 | 146.3 | 146.2 | 146.2 | 139.2 | 112.3 | 2.911 | 564.3 / 486.7 (A=0, A=1) | 7.26 | 12.20 (out, A=1) | 0.68 ($2-X) | 0.00395 |
 | sg13g2_buf_2 (kit) | 2 | 163.7 | 168.3 | 166.0 | 136.7 | 116.8 | 5.449 | 1060.1 / 686.7 (A=0, A=1) | 9.07 | 17.39 (net1, A=0) | 0.64 ($4-X) | 0.00212 |
 | sg13g2_buf_4 (kit) | 4 | 193.5 | 168.6 | 181.0 | 144.5 | 118.9 | 10.542 | 2037.2 / 1238.7 (A=0, A=1) | 14.52 | 26.38 (net1, A=1) | 0.64 ($2-X) | 0.000952 |
@@ -86,26 +86,26 @@ Every OGRIS cell against the kit's sg13g2_buf_N of its drive at ss:
 
 | cell | kit cell | area ratio | delay ratio | rise/fall mismatch | worst-node Qcrit ours / kit [fC] |
 |---|---|---|---|---|---|
-| ogris_cmos_buf_x1 | sg13g2_buf_1 | 1.67 | 0.94 | -0.1 % | 12.03 / 12.20 |
+| ogris_cmos_buf_x1 | sg13g2_buf_1 | 2.00 | 0.94 | -0.1 % | 12.03 / 12.20 |
 | ogris_cmos_buf_x2 | sg13g2_buf_2 | 1.60 | 0.94 | -4.0 % | 18.51 / 17.39 |
-| ogris_cmos_buf_x4 | sg13g2_buf_4 | 1.50 | 0.84 | -3.6 % | 34.97 / 26.38 |
-| ogris_cmos_buf_x8 | sg13g2_buf_8 | 1.54 | 1.01 | -5.5 % | 57.55 / 57.24 |
-| ogris_st_buf_x1 | sg13g2_buf_1 | 4.00 | 1.74 | -1.3 % | 13.74 / 12.20 |
-| ogris_st_buf_x2 | sg13g2_buf_2 | 4.53 | 1.94 | -6.4 % | 25.13 / 17.39 |
+| ogris_cmos_buf_x4 | sg13g2_buf_4 | 1.50 | 0.84 | -3.6 % | 35.06 / 26.38 |
+| ogris_cmos_buf_x8 | sg13g2_buf_8 | 1.54 | 1.01 | -5.4 % | 57.70 / 57.24 |
+| ogris_st_buf_x1 | sg13g2_buf_1 | 4.00 | 1.73 | -1.3 % | 13.74 / 12.20 |
+| ogris_st_buf_x2 | sg13g2_buf_2 | 4.53 | 1.93 | -6.5 % | 25.13 / 17.39 |
 | ogris_st_buf_x4 | sg13g2_buf_4 | 4.67 | 1.74 | -6.0 % | 47.74 / 26.38 |
-| ogris_st_buf_x8 | sg13g2_buf_8 | 5.23 | 2.21 | -8.2 % | 93.69 / 57.24 |
-| ogris_nstvb_buf_x1 | sg13g2_buf_1 | 8.67 | 3.60 | +118.1 % | 16.61 / 12.20 |
-| ogris_nstvb_buf_x2 | sg13g2_buf_2 | 9.60 | 4.94 | +145.8 % | 30.62 / 17.39 |
-| ogris_nstvb_buf_x4 | sg13g2_buf_4 | 11.17 | 4.43 | +145.3 % | 58.49 / 26.38 |
-| ogris_nstvb_buf_x8 | sg13g2_buf_8 | 13.13 | 4.80 | +148.3 % | 103.84 / 57.24 |
+| ogris_st_buf_x8 | sg13g2_buf_8 | 5.23 | 2.19 | -8.2 % | 93.69 / 57.24 |
+| ogris_nstvb_buf_x1 | sg13g2_buf_1 | 10.67 | 4.13 | +119.7 % | 17.06 / 12.20 |
+| ogris_nstvb_buf_x2 | sg13g2_buf_2 | 14.13 | 6.12 | +149.6 % | 31.89 / 17.39 |
+| ogris_nstvb_buf_x4 | sg13g2_buf_4 | 15.67 | 5.55 | +150.0 % | 61.08 / 26.38 |
+| ogris_nstvb_buf_x8 | sg13g2_buf_8 | 17.85 | 5.99 | +152.5 % | 109.62 / 57.24 |
 
 OGRIS CMOS against the kit cell of the same drive at ss (goal: delay within 5 %, leakage not higher in any input state, to 0.1 %):
 
 | drive | cell | kit cell | delay avg ours / kit [ps] | delay diff | within 5 % | leakage per state ours / kit [pW] | leakage not higher |
 |---|---|---|---|---|---|---|---|
-| 1 | ogris_cmos_buf_x1 | sg13g2_buf_1 | 137.3 / 146.2 | -6.1 % | NO | 608.3 / 603.7 / 564.3 / 486.7 | NO |
-| 2 | ogris_cmos_buf_x2 | sg13g2_buf_2 | 156.6 / 166.0 | -5.6 % | NO | 1083.7 / 736.4 / 1060.1 / 686.7 | NO |
-| 4 | ogris_cmos_buf_x4 | sg13g2_buf_4 | 151.6 / 181.0 | -16.2 % | NO | 2167.1 / 1472.8 / 2037.2 / 1238.7 | NO |
-| 8 | ogris_cmos_buf_x8 | sg13g2_buf_8 | 166.8 / 165.9 | +0.5 % | yes | 4201.5 / 2474.9 / 4201.5 / 2474.9 | yes |
+| 1 | ogris_cmos_buf_x1 | sg13g2_buf_1 | 137.7 / 146.2 | -5.8 % | NO | 608.3 / 603.7 / 564.3 / 486.7 | NO |
+| 2 | ogris_cmos_buf_x2 | sg13g2_buf_2 | 156.8 / 166.0 | -5.5 % | NO | 1083.7 / 736.4 / 1060.1 / 686.7 | NO |
+| 4 | ogris_cmos_buf_x4 | sg13g2_buf_4 | 151.8 / 181.0 | -16.1 % | NO | 2167.1 / 1472.8 / 2037.2 / 1238.7 | NO |
+| 8 | ogris_cmos_buf_x8 | sg13g2_buf_8 | 167.1 / 165.9 | +0.8 % | yes | 4201.5 / 2474.9 / 4201.5 / 2474.9 | yes |
 
-(this corner's table took 267 s in build/, re-running what was not cached)
+(this corner's table took 828 s in build/, re-running what was not cached)
