@@ -36,6 +36,7 @@ sys.path.insert(0, str(ROOT))
 
 from ogris import cells as registry            # noqa: E402
 from ogris.build import BUILD, build, gds_path, netlist_path, require_clean   # noqa: E402
+from ogris.verify import rings                  # noqa: E402
 from ogris.verify.drc import run_drc           # noqa: E402
 from ogris.verify.lvs import parse as parse_lvs   # noqa: E402
 from ogris.verify.tools import fresh_dir, kit_python, run_tool   # noqa: E402
@@ -144,6 +145,9 @@ def signoff_problems(s, want):
         p.append(f"DRC {sum(s['drc'].values())} markers: " + ", ".join(f"{k} {v}" for k, v in sorted(s["drc"].items())))
     if not s["lvs_match"]:
         p.append("LVS mismatch: " + "; ".join(s["lvs_problems"][:3]))
+    if s["rings"]["problems"] or not s["rings"]["nmos"] or not s["rings"]["pmos"]:
+        p.append(f"rings: {s['rings']['figure']} ({s['rings']['nmos']} NMOS, {s['rings']['pmos']} PMOS judged)"
+                 + "".join(f"; {q}" for q in s["rings"]["problems"][:2]))
     p += [f"power grid {n}: {s['power_grid'].get(n, 'not checked')}" for n in PG_NETS if s["power_grid"].get(n) != "OK"]
     cells = s["cells"]
     lat = {m: cells.get(m, 0) for m in LATCHES}
@@ -316,6 +320,15 @@ exit
             "ogris_rows": len(re.findall(r"^OGRISROW ", out, re.M)),
             "area_um2": round(area, 2), "core_um2": round(core, 1), "util": round(area / core, 4),
             "lvs_netlist": str(lvs_cdl)}
+
+
+def ring_check(gds):
+    """The guard rings of the routed block (verify.rings, framed: every OGRIS row closed by its end
+    caps, every tie within reach of a contact to its rail); in the hybrid block the devices of the
+    OGRIS cells only (the kit's rows have no rings). {figure, problems (the first 20), nmos, pmos}."""
+    r = rings.check_gds(gds, framed=True, prefix="ogris_" if HYBRID else None)
+    return {"figure": rings.figure(k for k, _ in r.markers), "problems": r.problems[:20],
+            "nmos": r.nmos, "pmos": r.pmos}
 
 
 def run_lvs_deep(gds, cdl, run_dir):
@@ -720,6 +733,9 @@ def main(argv=None):
     drc = run_drc(res / "6_final.gds", TOP, OUT / "drc")
     t_drc = time.time() - t
     lvs, t_lvs = run_lvs_deep(res / "6_final.gds", info["lvs_netlist"], OUT / "lvs")
+    t = time.time()
+    ring = ring_check(res / "6_final.gds")
+    t_rings = time.time() - t
     spefs = corner_spefs(res)
     timing = {c: sta(res, c) for c in CORNERS}
     spec_p = spec_problems(res, spefs)
@@ -734,12 +750,12 @@ def main(argv=None):
             f"{timing_text(timing)}, {clock_text(cts, timing)}, "
             f"SDC/STA/RC {'as the spec' if not spec_p else f'{len(spec_p)} differences from the spec'}, "
             f"power grid {' '.join(f'{k} {v}' for k, v in info['power_grid'].items())}, "
-            f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, "
-            f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f})")
+            f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, rings {ring['figure']}, "
+            f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f}, rings {t_rings:.0f})")
     summary = {"line": line, "cells": info["cells"], "ogris_rows": info["ogris_rows"],
                "area_um2": info["area_um2"], "util": info["util"],
                "timing": timing, "cts": cts, "power_grid": info["power_grid"], "drc": drc.counts, "lvs_match": lvs.match,
-               "lvs_problems": lvs.problems[:20], "spec_problems": spec_p, "wall_s": round(wall, 1),
+               "lvs_problems": lvs.problems[:20], "rings": ring, "spec_problems": spec_p, "wall_s": round(wall, 1),
                "flow_s": round(t_flow, 1), "drc_s": round(t_drc, 1), "lvs_s": round(t_lvs, 1), "cells_from": how}
     problems = signoff_problems(summary, expect())
     summary["problems"] = problems

@@ -88,10 +88,11 @@ def qa_stage(names, abutment):
     return qa_layout(paths, abutment=abutment)
 
 
-def drc_stage(qa, tag):
+def drc_stage(qa, tag, jobs=1):
+    """The kit DRC of the QA layout, in parts run by `jobs` workers (verify.drc.check_many)."""
     from .verify.drc import check_many
     ly, top, placements = qa
-    return check_many(ly, top, placements, BUILD / "drc" / tag)
+    return check_many(ly, top, placements, BUILD / "drc" / tag, jobs)
 
 
 def rings_stage(qa):
@@ -231,7 +232,7 @@ def build(names, jobs=None, abutment=True, echo=print):
                 reports[n].add("rings", False, str(e).splitlines()[0])
         if qa is not None:
             try:
-                drc = drc_stage(qa, tag)
+                drc = drc_stage(qa, tag, jobs)
             except Exception as e:
                 for n in names:
                     reports[n].add("drc", False, str(e).splitlines()[0])

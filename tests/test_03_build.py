@@ -768,3 +768,68 @@ def test_qa_needs_its_end_cap(drawn_gds):
     """Without the end cap's layout no QA layout is made (its rows could not be closed)."""
     with pytest.raises(ValueError, match="end cap ogris_tap"):
         qa_layout([drawn_gds["ogris_cmos_inv_x1"]], abutment=False)
+
+
+# --- the QA's kit DRC in parallel parts (verify.drc.pieces, partition, check_many with jobs > 1)
+
+def test_row_pieces_hold_every_pair_of_neighbouring_rows():
+    """A placement of n rows is cut into pieces of PART_ROWS + 1 rows, each sharing its last row with
+    the next: every row and every pair of neighbouring rows lies whole in one piece; a placement of
+    PART_ROWS + 1 rows or fewer stays whole."""
+    from ogris.verify import drc as D
+    H = tech.ROW_H * tech.DBU_UM
+    for n in (1, D.PART_ROWS + 1, D.PART_ROWS + 2, 46):
+        box = kdb.DBox(0, 10 - 0.5, 100, 10 + n * H + 0.5)
+        ps = [b for _, b in D.pieces({"p": box})]
+        assert (len(ps) == 1) == (n <= D.PART_ROWS + 1), (n, len(ps))
+        rows = lambda b: {round((b.bottom + 0.5 - 10) / H + k) for k in range(round((b.height() - 1) / H))}
+        assert set().union(*(rows(b) for b in ps)) == set(range(n))
+        for i in range(n - 1):
+            assert any({i, i + 1} <= rows(b) for b in ps), (n, i)
+        assert all(round((b.height() - 1) / H) <= D.PART_ROWS + 1 for b in ps)
+
+
+def test_partition_places_every_instance_and_refuses_a_stray_one(built_library):
+    """Every instance of the QA layout lies in some part (the parts' instances add up at least to
+    the layout's); an instance outside every placement is an error, never left unchecked."""
+    from ogris.verify import drc as D
+    paths = [gds_path(n) for n in ("ogris_cmos_inv_x1", "ogris_st_inv_x1", "ogris_tap", "ogris_fill_1")]
+    ly, top, pl = qa_layout(paths, rows=1)
+    n = sum(1 for _ in ly.cell(top).each_inst())
+    parts = D.partition(ly, top, pl, 3)
+    assert len(parts) == 3 and sum(k for _, _, k in parts) >= n
+    stray = ly.cell(top)
+    stray.insert(kdb.CellInstArray(ly.cell("ogris_fill_1").cell_index(), kdb.Trans(-10_000_000, 0)))
+    with pytest.raises(RuntimeError, match="lie in no placement"):
+        D.partition(ly, top, pl, 3)
+
+
+def test_parallel_drc_finds_what_one_run_finds(built_library, tmp_path):
+    """The same QA layout, with a deliberate M1.b fault in one cell of a placement of 8 rows (so cut
+    into two pieces that share a row) and the faulty cell in that shared row: jobs=2 gives the
+    same markers per placement as one run (the shared row's marker once)."""
+    from ogris.verify import drc as D
+    bad = _faulty_copy("ogris_cmos_inv_x4", "fault_m1b", _m1_space(tech.RULES["M1_b"] - 5), tmp_path)
+    rows = [[(D.END_CAP, False), ("ogris_cmos_inv_x4", k % 2 == 1), (D.END_CAP, False)] for k in range(8)]
+    rows[D.PART_ROWS][1] = ("fault_m1b", False)
+    paths = [gds_path(n) for n in ("ogris_cmos_inv_x4", "ogris_tap", "ogris_fill_1")] + [bad]
+    ly, top, pl = qa_layout(paths, abutment=False)
+    y = max(b.top for b in pl.values()) + 6.0
+    x = 0.0
+    H = tech.ROW_H * tech.DBU_UM
+    for r, rw in enumerate(rows):           # the 8 rows, alternately flipped, as qa_layout stacks a group
+        x = 0.0
+        for name, mirror in rw:
+            c = ly.cell(name)
+            w = c.dbbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary"))).width()
+            flip = r % 2 == 1
+            t = kdb.DCplxTrans(1, 0, flip, x, y + r * H + (H if flip else 0)) if not mirror else \
+                kdb.DCplxTrans(1, 180, not flip, x + w, y + r * H + (H if flip else 0))
+            ly.cell(top).insert(kdb.DCellInstArray(c.cell_index(), t))
+            x += w
+    pl["tall"] = kdb.DBox(0, y - 0.5, x, y + len(rows) * H + 0.5)
+    assert len(D.pieces({"tall": pl["tall"]})) == 2
+    one = check_many(ly, top, pl, tmp_path / "one", jobs=1)
+    two = check_many(ly, top, pl, tmp_path / "two", jobs=2)
+    assert two.by_cell == one.by_cell and two.counts == one.counts, (one.by_cell, two.by_cell)
+    assert one.by_cell["fault_m1b"] == {"M1.b": 1} and one.by_cell["tall"] == {}

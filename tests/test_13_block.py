@@ -158,6 +158,7 @@ def _good():
     nets = {c: {"sinks": 0} for c in run.CLOCKS}
     nets[run.CLOCKS[0]]["sinks"] = n
     return {"drc": {}, "lvs_match": True, "lvs_problems": [], "spec_problems": [], "ogris_rows": ROWS,
+            "rings": {"figure": "0 open, 0 uncontacted, 0 out of reach", "problems": [], "nmos": 1, "pmos": 1},
             "power_grid": {n: "OK" for n in run.PG_NETS},
             "cells": cells, "cts": {"nets": nets, "buffers": {WANT["cts_buffers"][0]: 1}},
             "timing": {c: copy.deepcopy(t) for c in run.CORNERS}}
@@ -176,7 +177,11 @@ def _latches(s, lat):
 def _past():
     """(id, change, a word of the one problem it must give): each limit one unit past."""
     cases = [("drc", lambda s: s["drc"].update({"M1.b": run.DRC_MAX + 1}), "DRC"),
-             ("lvs", lambda s: s.update(lvs_match=False), "LVS")]
+             ("lvs", lambda s: s.update(lvs_match=False), "LVS"),
+             ("rings-open", lambda s: s["rings"].update(figure="1 open, 0 uncontacted, 0 out of reach",
+                                                        problems=["NMOS Activ at (1, 2)-(3, 4) um is not inside a closed P+ ring"]), "rings"),
+             ("rings-no-nmos", lambda s: s["rings"].update(nmos=0), "rings"),
+             ("rings-no-pmos", lambda s: s["rings"].update(pmos=0), "rings")]
     cases += [(f"pg-{n}", lambda s, n=n: s["power_grid"].update({n: "FAIL"}), f"power grid {n}") for n in run.PG_NETS]
     cases += [(f"pg-{n}-missing", lambda s, n=n: s["power_grid"].pop(n), f"power grid {n}") for n in run.PG_NETS]
     for m, k in run.CHAIN_MIN.items():

@@ -78,13 +78,104 @@ def run_drc(gds, top, run_dir):
     return DrcResult(top, counts, markers)
 
 
-def check_many(layout, top, placements, run_dir):
-    """DRC one layout whose top cell holds `placements` (name -> DBox); markers by cell."""
+# The QA layout is checked in parts, one kit DRC run per worker, in parallel: the kit DRC runs one
+# thread (DRC_THREADS) and its time grows with the rows' length (the maximal deck's LU rules grow
+# every contact 6 um inside the Activ, in 29 steps, along the rows' ring strips), so one run over
+# the whole QA takes the sum of all. Each run also costs a fixed time for the cells it holds (about
+# 100 s for every cell of the library, measured on the QA's parts), so there are no more parts than
+# workers. A placement of many rows is cut into pieces of PART_ROWS rows that overlap by one row, so
+# that every pair of neighbouring rows (the flipped rows' shared rails and wells) lies whole in one
+# piece; a marker two pieces both report (same rule, same box) counts once.
+PART_ROWS = 6
+
+
+def pieces(placements, rows=PART_ROWS):
+    """[(placement, DBox)]: each placement whole, or, when it holds more than rows + 1 rows of the
+    row template, cut into pieces of rows + 1 rows, each sharing its last row with the next."""
+    H = tech.ROW_H * tech.DBU_UM
+    out = []
+    for name, box in placements.items():
+        n = round((box.height() - 1.0) / H)
+        if n <= rows + 1:
+            out.append((name, box))
+            continue
+        y0 = box.bottom + 0.5
+        for i in range(0, n - 1, rows):
+            top = y0 + min(i + rows + 1, n) * H
+            out.append((name, kdb.DBox(box.left, y0 + i * H - 0.5, box.right, top + 0.5)))
+    return out
+
+
+def partition(layout, top, placements, parts):
+    """The QA layout split into at most `parts` layouts of whole pieces (pieces(): placements, or
+    row pieces of a tall one), balanced by the width of the instances they hold (longest first).
+    Every instance of the top cell lies in at least one part; an instance outside every placement
+    is an error (it would go unchecked). Returns [(kdb.Layout, top name, instances)]."""
+    topc = layout.cell(top) if isinstance(top, str) else top
+    insts = list(topc.each_inst())
+    centres = [i.dbbox().center() for i in insts]
+    work = []
+    for name, box in pieces(placements):
+        sel = [k for k, c in enumerate(centres) if box.contains(c)]
+        work.append((sum(insts[k].dbbox().width() for k in sel), sel))
+    placed = {k for _, sel in work for k in sel}
+    lost = [insts[k] for k in range(len(insts)) if k not in placed]
+    if lost:
+        raise RuntimeError(f"{len(lost)} QA instances lie in no placement (first: "
+                           f"{layout.cell(lost[0].cell_index).name} at {lost[0].dbbox().center()})")
+    bins = [[0.0, []] for _ in range(max(1, min(parts, len(work))))]
+    for w, sel in sorted(work, key=lambda t: -t[0]):
+        b = min(bins, key=lambda t: t[0])
+        b[0] += w
+        b[1] += sel
+    out = []
+    for _, sel in bins:
+        ly = kdb.Layout()
+        ly.dbu = layout.dbu
+        t = ly.create_cell(topc.name)
+        made = {}
+        for i in (insts[k] for k in sel):
+            c = layout.cell(i.cell_index)
+            if c.name not in made:
+                made[c.name] = ly.create_cell(c.name)
+                made[c.name].copy_tree(c)
+            a = i.cell_inst.dup()
+            a.cell_index = made[c.name].cell_index()
+            t.insert(a)
+        out.append((ly, t.name, len(sel)))
+    return out
+
+
+def check_many(layout, top, placements, run_dir, jobs=1):
+    """DRC one layout whose top cell holds `placements` (name -> DBox) and attribute each marker to
+    the placement (or the cell) that holds it: with jobs > 1, in parts (partition) run in parallel,
+    each marker once."""
+    from concurrent.futures import ThreadPoolExecutor
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    gds = run_dir / f"{top}.gds"
-    layout.write(str(gds))
-    res = run_drc(gds, top, run_dir / "drc")
+    top = layout.cell(top).name if not isinstance(top, str) else top
+    parts = partition(layout, top, placements, jobs) if jobs > 1 else [(layout, top, None)]
+
+    def one(k):
+        ly, t, _ = parts[k]
+        d = run_dir / (f"part{k}" if len(parts) > 1 else "")
+        d.mkdir(parents=True, exist_ok=True)
+        gds = d / f"{t}.gds"
+        ly.write(str(gds))
+        return run_drc(gds, t, d / "drc")
+
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        results = list(ex.map(one, range(len(parts))))
+    seen, markers, counts = set(), [], {}
+    for r in results:
+        for rule, box, cname in r.markers:
+            key = (rule, round(box.left, 4), round(box.bottom, 4), round(box.right, 4), round(box.top, 4), cname)
+            if key in seen:
+                continue
+            seen.add(key)
+            markers.append((rule, box, cname))
+            counts[rule] = counts.get(rule, 0) + 1
+    res = DrcResult(top, counts, markers)
     res.by_cell = {name: {} for name in placements}
     res.by_cell["(elsewhere)"] = {}
     for rule, box, cname in res.markers:

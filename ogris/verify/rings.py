@@ -130,9 +130,13 @@ def reach_problems(ties, contacts, strip, reach=REACH, step=STEP):
     return out
 
 
-def check(ly, top, framed=True):
-    """The verdict on one layout (kdb.Layout, top cell): enclosure (when framed) and contacts."""
+def check(ly, top, framed=True, within=None):
+    """The verdict on one layout (kdb.Layout, top cell): enclosure (when framed) and contacts.
+    within (kdb.Region, database units): judge only the devices inside it (a block that holds
+    cells of another library too, whose rows have no rings); every tie is judged."""
     s = shapes(ly, top)
+    if within is not None:
+        s["nmos"], s["pmos"] = s["nmos"].inside(within), s["pmos"].inside(within)
     res = RingResult(nmos=s["nmos"].count(), pmos=s["pmos"].count(),
                      ties=s["ptie"].count() + s["ntie"].count())
     found = []
@@ -151,13 +155,20 @@ def check(ly, top, framed=True):
     return res
 
 
-def check_gds(path, framed=True):
-    """check() on the top cell of a GDS file (a missing or unreadable file raises)."""
+def check_gds(path, framed=True, prefix=None):
+    """check() on the top cell of a GDS file (a missing or unreadable file raises); prefix: judge
+    only the devices of the top cell's instances of cells named so (e.g. "ogris_")."""
     if not Path(path).is_file():
         raise FileNotFoundError(f"no layout {path} for the ring check")
     ly = kdb.Layout()
     ly.read(str(path))
-    return check(ly, ly.top_cell(), framed)
+    top = ly.top_cell()
+    within = None
+    if prefix is not None:
+        within = kdb.Region([i.bbox() for i in top.each_inst() if ly.cell(i.cell_index).name.startswith(prefix)])
+        if within.is_empty():
+            raise ValueError(f"{path}: no instance of a cell named {prefix}*: nothing for the ring check")
+    return check(ly, top, framed, within)
 
 
 def figure(kinds):
