@@ -106,3 +106,23 @@ def test_extracted_netlist_order_is_canonical():
     assert pex.canonical(ports, wrong) != ref
     # planted: a capacitor value changed
     assert pex.canonical(ports, [l.replace("0.2f", "0.3f") for l in CHAIN]) != ref
+
+
+GDS_HASHES = ("import hashlib, sys\nfrom ogris.cells import with_layout\nfrom ogris.layout import build_gds\n"
+              "for n in with_layout():\n"
+              "    print(n, hashlib.sha256(build_gds(n, sys.argv[1]).read_bytes()).hexdigest())\n")
+
+
+def test_every_layout_is_the_same_bytes_in_another_process(tmp_path):
+    """The same sources give the same GDS, byte for byte (build records hash it), whatever order
+    Python's string hashing gives to sets: every cell's layout written by two processes with
+    different PYTHONHASHSEED values. (A latch once drew its Metal2 nets in set order.)"""
+    procs = [subprocess.Popen([sys.executable, "-c", GDS_HASHES, str(tmp_path / seed)], cwd=ROOT, text=True,
+                              env=dict(os.environ, PYTHONHASHSEED=seed), stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+             for seed in ("1", "2")]
+    out = []
+    for p in procs:
+        stdout, stderr = p.communicate()
+        assert p.returncode == 0, stderr[-500:]
+        out.append(stdout.split("\n"))
+    assert len(out[0]) > 40 and out[0] == out[1], [a for a, b in zip(*out) if a != b][:5]

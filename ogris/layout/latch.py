@@ -171,7 +171,7 @@ def _route(cv, nets, levels):
     """One Metal2 line per net at its level, a pad-only column joined to it by Metal1 from its pad
     (Via1 on the pad, on a lone pad's Metal1, when the level is the pad's own); a net at PADS takes
     one line per pad level, over its pads and its other columns."""
-    for net in set(nets.at) | set(nets.pads):
+    for net in sorted(set(nets.at) | set(nets.pads)):
         if net not in levels:
             continue
         y = levels[net]
