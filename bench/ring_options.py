@@ -19,7 +19,14 @@ kit's LEF (its site is 0.48 um wide too, its row 3.78 um high against 5.04). A c
 built only when its build record (build/results/cells/<cell>.json) is ok and holds the SHA-256
 of the GDS in build/gds; any other cell is listed as not built, with no figure.
 
-    .venv/bin/python bench/ring_options.py --report reports/ring-options.md
+It also sets beside each cell its delay and worst-node Qcrit at tt before and after the rings
+(the committed reports at BASE and now: reports/compare-{inv,buf,clkbuf}.md, tt table, "delay avg"
+and "worst-node Qcrit"; reports/qcrit-lat.md for the latches, tt benches' D->Q and the worst node),
+the end caps' cost in the routed demonstrator (build/block/summary.json), and the library QA's
+verdicts from the last full build (build/results/build_all.json: kit DRC markers and ring figures
+per placement).
+
+    .venv/bin/python bench/ring_options.py --report reports/rings.md
 """
 import argparse
 import hashlib
@@ -178,6 +185,115 @@ def table(rows):
     return "\n".join(L) + "\n"
 
 
+REPORTS = {"inv": "compare-inv.md", "buf": "compare-buf.md", "clkbuf": "compare-clkbuf.md"}
+
+
+def _report_text(name, base):
+    """A committed report's text at BASE (base) or in the working tree, None when missing."""
+    if base:
+        p = subprocess.run(["git", "-C", str(ROOT), "show", f"{BASE}:reports/{name}"], capture_output=True, text=True)
+        return p.stdout if p.returncode == 0 else None
+    f = ROOT / "reports" / name
+    return f.read_text() if f.is_file() else None
+
+
+def _num(cell):
+    m = re.match(r"\s*\**([-+]?\d+(?:\.\d+)?)", cell)
+    return float(m.group(1)) if m else None
+
+
+def tt_figures(base):
+    """{cell: (delay [ps], worst-node Qcrit [fC])} at tt from the reports (BASE's or today's)."""
+    from ogris.verify.reportparse import tables
+    out = {}
+    for rep in REPORTS.values():
+        text = _report_text(rep, base)
+        for heads, head, rows in tables(text or ""):
+            if heads.get(2) != "tt" or "delay avg [ps]" not in head:
+                continue
+            d, q = head.index("delay avg [ps]"), head.index("worst-node Qcrit [fC]")
+            for r in rows:
+                out[r[0]] = (_num(r[d]), _num(r[q]))
+    text = _report_text("qcrit-lat.md", base) or ""
+    worst = {}
+    for heads, head, rows in tables(text):
+        if heads.get(2) == "Worst node per latch" and "tt worst (node, state)" in head:
+            k = head.index("tt worst (node, state)")
+            worst = {r[0]: _num(r[k]) for r in rows}
+        if heads.get(3) == "tt" and "D->Q rise / fall [ps]" in head:
+            k = head.index("D->Q rise / fall [ps]")
+            for r in rows:
+                rise, fall = (_num(v) for v in r[k].split("/"))
+                out[r[0]] = ((rise + fall) / 2 if rise is not None and fall is not None else None, worst.get(r[0]))
+    return out
+
+
+def _pct(a, b):
+    return f"{100 * (b / a - 1):+.1f} %" if a and b is not None else "-"
+
+
+def effect(rows):
+    """Markdown: delay and worst-node Qcrit at tt before and after, per cell."""
+    old, new = tt_figures(True), tt_figures(False)
+    L = ["## Effect at tt: delay and worst-node Qcrit before and after the rings", "",
+         f"Before: the committed reports at {BASE}; after: the reports of this tree (tt = mos_tt, 1.20 V, 25 C; "
+         "extracted with klayout-pex 2.5D; each report states its bench). Delay = the compare report's "
+         "`delay avg` (inverters, buffers, clock buffers: FO4 of the kit inverter of the drive, 60 ps slew) "
+         "or the mean of D->Q rise and fall (latches: FO4, 60 ps); Qcrit = the worst node's (eq. 1, 1/50 ps).", "",
+         "| cell | delay before [ps] | after [ps] | change | worst Qcrit before [fC] | after [fC] | change |",
+         "|---|---:|---:|---:|---:|---:|---:|"]
+    for r in rows:
+        n = r["cell"]
+        if n not in old and n not in new:
+            continue
+        (d0, q0), (d1, q1) = old.get(n, (None, None)), new.get(n, (None, None))
+        L.append(f"| {n} | {_f(d0)} | {_f(d1)} | {_pct(d0, d1)} | {_f(q0)} | {_f(q1)} | {_pct(q0, q1)} |")
+    return "\n".join(L) + "\n"
+
+
+def block_cost():
+    """Markdown: the end caps in the routed demonstrator, from its last summary."""
+    f = ROOT / "build" / "block" / "summary.json"
+    if not f.is_file():
+        return "## End caps in the demonstrator\n\nNot measured: no build/block/summary.json (run `make block`).\n"
+    s = json.loads(f.read_text())
+    kit = lef_sizes((ROOT / "lib" / "lef" / "ogris_tap.lef").read_text())["ogris_tap"]
+    n = s["cells"].get("ogris_tap", 0)
+    a = n * kit[0] * kit[1]
+    return ("## End caps in the demonstrator\n\n"
+            f"`make block` (build/block/summary.json): {s['ogris_rows']} OGRIS rows, {n} end caps "
+            f"(ogris_tap, {kit[0]:g} x {kit[1]:g} um), {a:.1f} um2 = {100 * a / s['area_um2']:.1f} % of the "
+            f"block's cell area ({s['area_um2']} um2); rings {s['rings']['figure']} "
+            f"({s['rings']['nmos']} NMOS, {s['rings']['pmos']} PMOS judged).\n")
+
+
+def qa_verdicts():
+    """Markdown: the library QA's verdicts (kit DRC markers, ring figures) per placement."""
+    from ogris.verify import drc
+    f = ROOT / "build" / "results" / "build_all.json"
+    if not f.is_file():
+        return "## Library QA\n\nNot measured: no build/results/build_all.json (run `ogris build --all`).\n"
+    s = json.loads(f.read_text())
+    cellsn = [k for k in s if not k.startswith("_")]
+    dm, rg = s.get("_drc", {}), s.get("_rings", {})
+    groups = [k for k in rg if k not in cellsn and k != "(elsewhere)"]
+    L = ["## Library QA (the last full build)", "",
+         f"`ogris build --all`: {len(cellsn)} cells, each alone between two end caps, and the groups "
+         f"{', '.join(groups)} (random rows: seed {drc.QA_SEED}, {drc.QA_RANDOM_ROWS} rows, each with its "
+         "reverse flipped above it), every row between end caps; the kit DRC (both decks, --no_density) and "
+         "the ring check (verify.rings, framed) on every placement, the per-cell ring rule on each cell's own GDS.",
+         "", "| placement | kit DRC markers | rings |", "|---|---:|---|"]
+    for k in groups + ["(elsewhere)"]:
+        if k in dm or k in rg:
+            r = rg.get(k)
+            L.append(f"| {k} | {sum(dm.get(k, {}).values())} | {r['figure'] if isinstance(r, dict) else '-'} |")
+    ok = sum(1 for k in cellsn if s[k]["ok"])
+    bad = [k for k in cellsn if not s[k]["ok"]]
+    L += ["", f"Cells with every stage clean (netlist, layout, LVS, DRC, rings): {ok} of {len(cellsn)}"
+          + (f"; not clean: {', '.join(bad)}" if bad else "") + "."]
+    return "\n".join(L) + "\n"
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--report", required=True, help="Markdown file to write")
@@ -185,7 +301,10 @@ def main(argv=None):
     a = ap.parse_args(argv)
     os.environ.setdefault("PDK_ROOT", "/opt/pdk")
     names = [cells.resolve(n).name for n in a.cells] if a.cells else cells.with_layout()
-    text = table(rows_of(names))
+    rows = rows_of(names)
+    head = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    text = (table(rows) + "\n" + effect(rows) + "\n" + block_cost() + "\n" + qa_verdicts() +
+            f"\n(generated by `bench/ring_options.py --report`, tree at {head}, {__import__('datetime').date.today()})\n")
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(text)
     print(text)
