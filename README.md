@@ -26,13 +26,14 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C)
 .venv/bin/ogris datasheet stinv_x1       # build/datasheets/<cell>.md
 .venv/bin/python -m ogris.sim.vdd1 --report reports/vdd1.md   # VDD1 per corner, oxide stress, hysteresis
-make block                               # the demonstrator through ORFS, kit DRC + LVS, OpenSTA at 3 corners (block/spec.toml): one summary line
+make block                               # the demonstrator through ORFS (end caps at every row end), kit DRC + LVS, ring check, OpenSTA at 3 corners (block/spec.toml): one summary line
 make block HYBRID=1                      # the hybrid block: kit cells, only the latches OGRIS (ROWPATTERN site)
 .venv/bin/python -m ogris.verify.libcheck lib/liberty/ogris_typ_1p20V_25C.lib -j 8   # independent check of a library
 make libcheck                            # that check on every cell of the three libraries + planted faults: reports/libcheck.md
 .venv/bin/ogris goals                    # every goal of goals.toml, met or NOT MET, with the value its report holds
 make release VERSION=1.0.0               # tags a release, refused while any goal is NOT MET
 .venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md   # CI's wall time on 2 cores
+.venv/bin/python bench/ring_options.py --report reports/rings.md       # the guard rings' cost: widths, delay, Qcrit, end caps, QA
 ```
 
 Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, and
@@ -96,17 +97,26 @@ that broke the strips left an Activ sliver, and cells wider than 11 µm could no
 P+ and N+ columns at both edges and no end caps, keeps device Activ 360 nm from each edge instead
 of 105 nm; `bench/ring_options.py --report FILE` tabulates the widths it would take, computed
 from the built cells' device extents, beside the widths as built, before the rings and of the
-kit's cells.)
+kit's cells. `reports/rings.md` is its report: the two options' widths, the area per family against
+the kit, the delay and worst-node Qcrit at tt before and after, the end caps in the demonstrator and
+the QA's verdicts.)
 
 Utility cells: `ogris_tap`, `ogris_tiehi`/`ogris_tielo` (output from a transistor drain held by
 a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 
 ## Verification (run by `make test`)
 
-- Every cell with a layout is rebuilt from source; one kit DRC run (`run_drc.py --no_density`,
-  main and maximal decks, nothing disabled) checks the library QA layout (`ogris/verify/drc.py`),
-  and zero markers are required on each of its placements. Every row of it, and every cell
-  alone, stands between two end caps (`ogris_tap`):
+- Every cell with a layout is rebuilt from source; the kit DRC (`run_drc.py --no_density`, main
+  and maximal decks, nothing disabled) checks the library QA layout (`ogris/verify/drc.py`), and
+  zero markers are required on each of its placements. With N workers (`ogris build -j N`) the
+  layout is checked in N parts in parallel (`drc.partition`): whole placements, and the tall ones
+  cut into pieces of 7 rows that share a row with the next, so every pair of neighbouring rows is
+  checked whole; a marker two parts report counts once (test_03 `test_parallel_drc_finds_what_one_run_finds`).
+  The guard rings made the QA's kit DRC about 2.7 times longer: one run over the 46 cells' QA
+  layout took 691 s at 008b897 and 1845 s with the rings (the QA rows not yet between end caps),
+  most of it the maximal deck's LU rules, which grow every contact inside the Activ in 29 steps
+  (`run_drc.py` with one thread, this machine, 2026-12-17). Every row of the QA, and every cell alone, stands between two
+  end caps (`ogris_tap`):
   - every cell alone (`tap | cell | tap`);
   - `abutment`: every cell beside every cell, as drawn and mirrored, rows alternately flipped;
   - `fill_sandwich`: per cell, `fill | cell | fill | cell mirrored | fill` for each fill width;
