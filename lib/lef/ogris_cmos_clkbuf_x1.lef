@@ -6,7 +6,7 @@ MACRO ogris_cmos_clkbuf_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ogris_cmos_clkbuf_x1 0 0 ;
-  SIZE 2.4 BY 5.04 ;
+  SIZE 2.88 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ogris_cmos_clkbuf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.305 1.66 0.565 3.18 ;
+        RECT 0.72 1.6 0.98 3.28 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO ogris_cmos_clkbuf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.885 0.55 2.045 4.37 ;
+        RECT 2.3 0.55 2.46 4.47 ;
     END
   END X
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ogris_cmos_clkbuf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 2.4 5.26 ;
+        RECT 0 4.82 2.88 5.26 ;
     END
   END VDD
   PIN VSS
@@ -40,20 +40,22 @@ MACRO ogris_cmos_clkbuf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.4 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.355 0.22 0.515 1.15 ;
-      RECT 0.355 3.43 0.515 4.82 ;
-      RECT 0.865 0.55 1.025 2.12 ;
-      RECT 0.865 2.12 1.585 2.28 ;
-      RECT 0.865 2.28 1.025 4.37 ;
-      RECT 1.325 1.66 1.585 2.12 ;
-      RECT 1.325 2.28 1.585 3.18 ;
-      RECT 1.375 0.22 1.535 1.15 ;
-      RECT 1.375 3.43 1.535 4.82 ;
+      RECT 0.16 0.22 0.32 2.18 ;
+      RECT 0.16 2.7 0.32 4.82 ;
+      RECT 0.77 0.22 0.93 1.15 ;
+      RECT 0.77 3.53 0.93 4.82 ;
+      RECT 1.28 0.55 1.44 1.94 ;
+      RECT 1.28 1.94 2 2.1 ;
+      RECT 1.28 2.1 1.44 4.47 ;
+      RECT 1.74 1.6 2 1.94 ;
+      RECT 1.74 2.1 2 3.28 ;
+      RECT 1.79 0.22 1.95 1.15 ;
+      RECT 1.79 3.53 1.95 4.82 ;
   END
 END ogris_cmos_clkbuf_x1
 

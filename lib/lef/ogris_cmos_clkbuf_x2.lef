@@ -14,7 +14,7 @@ MACRO ogris_cmos_clkbuf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.29 1.66 0.55 3.18 ;
+        RECT 0.29 1.6 0.55 3.28 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO ogris_cmos_clkbuf_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.87 0.55 2.03 4.37 ;
+        RECT 1.87 0.55 2.03 4.47 ;
     END
   END X
   PIN VDD
@@ -46,16 +46,16 @@ MACRO ogris_cmos_clkbuf_x2
   OBS
     LAYER Metal1 ;
       RECT 0.34 0.22 0.5 1.15 ;
-      RECT 0.34 3.43 0.5 4.82 ;
-      RECT 0.85 0.55 1.01 2.12 ;
-      RECT 0.85 2.12 1.57 2.28 ;
-      RECT 0.85 2.28 1.01 4.37 ;
-      RECT 1.31 1.66 1.57 2.12 ;
-      RECT 1.31 2.28 1.57 3.18 ;
+      RECT 0.34 3.53 0.5 4.82 ;
+      RECT 0.85 0.55 1.01 1.94 ;
+      RECT 0.85 1.94 1.57 2.1 ;
+      RECT 0.85 2.1 1.01 4.47 ;
+      RECT 1.31 1.6 1.57 1.94 ;
+      RECT 1.31 2.1 1.57 3.28 ;
       RECT 1.36 0.22 1.52 1.15 ;
-      RECT 1.36 3.43 1.52 4.82 ;
-      RECT 2.38 0.22 2.54 1.15 ;
-      RECT 2.38 3.43 2.54 4.82 ;
+      RECT 1.36 3.53 1.52 4.82 ;
+      RECT 2.38 0.22 2.54 2.18 ;
+      RECT 2.38 2.7 2.54 4.82 ;
   END
 END ogris_cmos_clkbuf_x2
 

@@ -14,7 +14,7 @@ MACRO ogris_cmos_clkbuf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.245 1.66 0.505 3.18 ;
+        RECT 0.245 1.6 0.505 3.28 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO ogris_cmos_clkbuf_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.335 0.55 2.495 4.37 ;
+        RECT 2.335 0.55 2.495 4.47 ;
     END
   END X
   PIN VDD
@@ -46,23 +46,23 @@ MACRO ogris_cmos_clkbuf_x4
   OBS
     LAYER Metal1 ;
       RECT 0.295 0.22 0.455 1.15 ;
-      RECT 0.295 3.43 0.455 4.82 ;
-      RECT 0.805 0.55 0.965 2.12 ;
-      RECT 0.805 2.12 2.035 2.28 ;
-      RECT 0.805 2.28 0.965 4.37 ;
+      RECT 0.295 3.53 0.455 4.82 ;
+      RECT 0.805 0.55 0.965 1.94 ;
+      RECT 0.805 1.94 2.035 2.1 ;
+      RECT 0.805 2.1 0.965 4.47 ;
       RECT 1.315 0.22 1.475 1.15 ;
-      RECT 1.315 3.43 1.475 4.82 ;
-      RECT 1.775 1.66 2.035 2.12 ;
-      RECT 1.775 2.28 2.035 3.18 ;
+      RECT 1.315 2.7 1.475 4.82 ;
+      RECT 1.775 1.6 2.035 1.94 ;
+      RECT 1.775 2.1 2.035 3.28 ;
       RECT 1.825 0.22 1.985 1.15 ;
-      RECT 1.825 3.43 1.985 4.82 ;
-      RECT 2.495 2.54 3.515 2.7 ;
-      RECT 2.845 0.22 3.005 1.15 ;
-      RECT 2.845 3.43 3.005 4.82 ;
-      RECT 3.355 0.55 3.515 2.54 ;
-      RECT 3.355 2.7 3.515 4.37 ;
-      RECT 3.865 0.22 4.025 1.15 ;
-      RECT 3.865 3.43 4.025 4.82 ;
+      RECT 1.825 3.53 1.985 4.82 ;
+      RECT 2.495 2.36 3.515 2.52 ;
+      RECT 2.845 0.22 3.005 2.18 ;
+      RECT 2.845 2.7 3.005 4.82 ;
+      RECT 3.355 0.55 3.515 2.36 ;
+      RECT 3.355 2.52 3.515 4.47 ;
+      RECT 3.865 0.22 4.025 2.18 ;
+      RECT 3.865 2.7 4.025 4.82 ;
   END
 END ogris_cmos_clkbuf_x4
 

@@ -6,7 +6,7 @@ MACRO ogris_cmos_inv_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ogris_cmos_inv_x1 0 0 ;
-  SIZE 1.44 BY 5.04 ;
+  SIZE 1.92 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ogris_cmos_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.335 1.66 0.595 3.18 ;
+        RECT 0.74 1.6 1 3.28 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_cmos_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 0.55 1.055 4.37 ;
+        RECT 1.3 0.55 1.46 4.47 ;
     END
   END Y
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ogris_cmos_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 1.44 5.26 ;
+        RECT 0 4.82 1.92 5.26 ;
     END
   END VDD
   PIN VSS
@@ -40,13 +40,15 @@ MACRO ogris_cmos_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 1.44 0.22 ;
+        RECT 0 -0.22 1.92 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 0.22 0.545 1.15 ;
-      RECT 0.385 3.43 0.545 4.82 ;
+      RECT 0.16 0.22 0.32 2.18 ;
+      RECT 0.16 2.7 0.32 4.82 ;
+      RECT 0.79 0.22 0.95 1.15 ;
+      RECT 0.79 3.53 0.95 4.82 ;
   END
 END ogris_cmos_inv_x1
 

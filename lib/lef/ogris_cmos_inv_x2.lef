@@ -14,7 +14,7 @@ MACRO ogris_cmos_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.32 1.66 0.58 3.18 ;
+        RECT 0.32 1.6 0.58 3.28 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_cmos_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 0.55 1.04 4.37 ;
+        RECT 0.88 0.55 1.04 4.47 ;
     END
   END Y
   PIN VDD
@@ -46,9 +46,9 @@ MACRO ogris_cmos_inv_x2
   OBS
     LAYER Metal1 ;
       RECT 0.37 0.22 0.53 1.15 ;
-      RECT 0.37 3.43 0.53 4.82 ;
-      RECT 1.39 0.22 1.55 1.15 ;
-      RECT 1.39 3.43 1.55 4.82 ;
+      RECT 0.37 3.53 0.53 4.82 ;
+      RECT 1.39 0.22 1.55 2.18 ;
+      RECT 1.39 2.7 1.55 4.82 ;
   END
 END ogris_cmos_inv_x2
 

@@ -14,7 +14,7 @@ MACRO ogris_cmos_inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.29 1.66 0.55 3.18 ;
+        RECT 0.29 1.6 0.55 3.28 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_cmos_inv_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.85 0.55 1.01 4.37 ;
+        RECT 0.85 0.55 1.01 4.47 ;
     END
   END Y
   PIN VDD
@@ -46,14 +46,14 @@ MACRO ogris_cmos_inv_x4
   OBS
     LAYER Metal1 ;
       RECT 0.34 0.22 0.5 1.15 ;
-      RECT 0.34 3.43 0.5 4.82 ;
-      RECT 1.01 2.54 2.03 2.7 ;
-      RECT 1.36 0.22 1.52 1.15 ;
-      RECT 1.36 3.43 1.52 4.82 ;
-      RECT 1.87 0.55 2.03 2.54 ;
-      RECT 1.87 2.7 2.03 4.37 ;
-      RECT 2.38 0.22 2.54 1.15 ;
-      RECT 2.38 3.43 2.54 4.82 ;
+      RECT 0.34 3.53 0.5 4.82 ;
+      RECT 1.01 2.36 2.03 2.52 ;
+      RECT 1.36 0.22 1.52 2.18 ;
+      RECT 1.36 2.7 1.52 4.82 ;
+      RECT 1.87 0.55 2.03 2.36 ;
+      RECT 1.87 2.52 2.03 4.47 ;
+      RECT 2.38 0.22 2.54 2.18 ;
+      RECT 2.38 2.7 2.54 4.82 ;
   END
 END ogris_cmos_inv_x4
 

@@ -14,7 +14,7 @@ MACRO ogris_cmos_inv_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.26 1.66 0.52 3.18 ;
+        RECT 0.26 1.6 0.52 3.28 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_cmos_inv_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.82 0.55 0.98 4.37 ;
+        RECT 0.82 0.55 0.98 4.47 ;
     END
   END Y
   PIN VDD
@@ -46,22 +46,22 @@ MACRO ogris_cmos_inv_x8
   OBS
     LAYER Metal1 ;
       RECT 0.31 0.22 0.47 1.15 ;
-      RECT 0.31 3.43 0.47 4.82 ;
-      RECT 0.98 2.54 4.04 2.7 ;
-      RECT 1.33 0.22 1.49 1.15 ;
-      RECT 1.33 3.43 1.49 4.82 ;
-      RECT 1.84 0.55 2 2.54 ;
-      RECT 1.84 2.7 2 4.37 ;
-      RECT 2.35 0.22 2.51 1.15 ;
-      RECT 2.35 3.43 2.51 4.82 ;
-      RECT 2.86 0.55 3.02 2.54 ;
-      RECT 2.86 2.7 3.02 4.37 ;
-      RECT 3.37 0.22 3.53 1.15 ;
-      RECT 3.37 3.43 3.53 4.82 ;
-      RECT 3.88 0.55 4.04 2.54 ;
-      RECT 3.88 2.7 4.04 4.37 ;
-      RECT 4.39 0.22 4.55 1.15 ;
-      RECT 4.39 3.43 4.55 4.82 ;
+      RECT 0.31 3.53 0.47 4.82 ;
+      RECT 0.98 2.36 4.04 2.52 ;
+      RECT 1.33 0.22 1.49 2.18 ;
+      RECT 1.33 2.7 1.49 4.82 ;
+      RECT 1.84 0.55 2 2.36 ;
+      RECT 1.84 2.52 2 4.47 ;
+      RECT 2.35 0.22 2.51 2.18 ;
+      RECT 2.35 2.7 2.51 4.82 ;
+      RECT 2.86 0.55 3.02 2.36 ;
+      RECT 2.86 2.52 3.02 4.47 ;
+      RECT 3.37 0.22 3.53 2.18 ;
+      RECT 3.37 2.7 3.53 4.82 ;
+      RECT 3.88 0.55 4.04 2.36 ;
+      RECT 3.88 2.52 4.04 4.47 ;
+      RECT 4.39 0.22 4.55 2.18 ;
+      RECT 4.39 2.7 4.55 4.82 ;
   END
 END ogris_cmos_inv_x8
 

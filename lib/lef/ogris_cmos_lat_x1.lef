@@ -6,7 +6,7 @@ MACRO ogris_cmos_lat_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ogris_cmos_lat_x1 0 0 ;
-  SIZE 9.12 BY 5.04 ;
+  SIZE 9.6 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN D
@@ -14,7 +14,7 @@ MACRO ogris_cmos_lat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.86 0.55 3.11 4.31 ;
+        RECT 2.86 0.55 3.095 4.41 ;
     END
   END D
   PIN GATE
@@ -22,7 +22,7 @@ MACRO ogris_cmos_lat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 1.66 0.61 3.18 ;
+        RECT 0.335 1.6 0.595 3.28 ;
     END
   END GATE
   PIN Q
@@ -30,7 +30,7 @@ MACRO ogris_cmos_lat_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 8.56 0.55 8.72 4.37 ;
+        RECT 9.055 0.55 9.215 4.47 ;
     END
   END Q
   PIN VDD
@@ -39,7 +39,7 @@ MACRO ogris_cmos_lat_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 9.12 5.26 ;
+        RECT 0 4.82 9.6 5.26 ;
     END
   END VDD
   PIN VSS
@@ -48,60 +48,65 @@ MACRO ogris_cmos_lat_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 9.12 0.22 ;
+        RECT 0 -0.22 9.6 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.4 0.22 0.56 1.15 ;
-      RECT 0.4 3.46 0.56 4.82 ;
-      RECT 0.885 2.055 1.095 2.345 ;
-      RECT 0.91 0.55 1.07 2.055 ;
-      RECT 0.91 2.345 1.07 4.06 ;
-      RECT 1.37 1.66 1.63 3.18 ;
-      RECT 1.42 0.22 1.58 1.15 ;
-      RECT 1.42 3.46 1.58 4.82 ;
-      RECT 1.905 2.475 2.115 2.765 ;
-      RECT 1.93 0.55 2.09 2.475 ;
-      RECT 1.93 2.765 2.09 4.06 ;
-      RECT 2.39 1.61 2.65 1.97 ;
-      RECT 2.415 1.97 2.625 2.765 ;
-      RECT 3.435 1.645 3.645 1.935 ;
-      RECT 3.46 0.55 3.62 1.645 ;
-      RECT 3.46 1.935 3.62 4.31 ;
-      RECT 3.92 1.66 4.18 3.18 ;
-      RECT 3.945 1.645 4.155 1.66 ;
-      RECT 3.945 3.18 4.155 3.195 ;
-      RECT 4.455 1.645 4.665 1.935 ;
-      RECT 4.48 0.56 4.64 1.645 ;
-      RECT 4.48 1.935 4.64 3.68 ;
-      RECT 4.965 3.455 5.175 3.745 ;
-      RECT 4.99 0.56 5.15 3.455 ;
-      RECT 5.45 2.87 5.71 3.23 ;
-      RECT 5.475 2.475 5.685 2.87 ;
-      RECT 5.96 1.66 6.22 3.18 ;
-      RECT 5.985 1.645 6.195 1.66 ;
-      RECT 6.01 0.22 6.17 1.15 ;
-      RECT 6.01 3.43 6.17 4.82 ;
-      RECT 6.495 1.645 6.705 1.935 ;
-      RECT 6.52 0.55 6.68 1.645 ;
-      RECT 6.52 1.935 6.68 4.37 ;
-      RECT 6.98 1.66 7.24 3.18 ;
-      RECT 7.005 1.645 7.215 1.66 ;
-      RECT 7.03 0.22 7.19 0.82 ;
-      RECT 7.03 3.42 7.19 4.82 ;
-      RECT 7.515 3.455 7.725 3.745 ;
-      RECT 7.54 0.56 7.7 3.455 ;
-      RECT 8 1.66 8.26 3.18 ;
-      RECT 8.025 1.645 8.235 1.66 ;
-      RECT 8.05 0.22 8.21 1.15 ;
-      RECT 8.05 3.43 8.21 4.82 ;
+      RECT 0.385 0.22 0.545 1.15 ;
+      RECT 0.385 3.56 0.545 4.82 ;
+      RECT 0.87 1.955 1.08 2.245 ;
+      RECT 0.895 0.55 1.055 1.955 ;
+      RECT 0.895 2.245 1.055 4.16 ;
+      RECT 1.355 1.6 1.615 3.28 ;
+      RECT 1.405 0.22 1.565 1.15 ;
+      RECT 1.405 3.56 1.565 4.82 ;
+      RECT 1.89 1.535 2.1 1.825 ;
+      RECT 1.89 3.055 2.1 3.345 ;
+      RECT 1.915 0.55 2.075 1.535 ;
+      RECT 1.915 1.825 2.075 3.055 ;
+      RECT 1.915 3.345 2.075 4.16 ;
+      RECT 2.375 1.5 2.635 1.86 ;
+      RECT 2.425 2.7 2.585 4.82 ;
+      RECT 3.42 1.535 3.63 1.825 ;
+      RECT 3.445 0.55 3.605 1.535 ;
+      RECT 3.445 1.825 3.605 4.41 ;
+      RECT 3.905 1.6 4.165 3.28 ;
+      RECT 4.44 1.535 4.65 1.825 ;
+      RECT 4.465 0.56 4.625 1.535 ;
+      RECT 4.465 1.825 4.625 3.78 ;
+      RECT 4.95 3.475 5.16 3.765 ;
+      RECT 4.975 0.56 5.135 3.475 ;
+      RECT 4.975 3.765 5.135 3.78 ;
+      RECT 5.435 3.02 5.695 3.38 ;
+      RECT 5.44 0.22 5.6 2.18 ;
+      RECT 5.92 0.22 6.08 2.18 ;
+      RECT 5.92 2.7 6.08 4.82 ;
+      RECT 6.455 1.6 6.715 3.28 ;
+      RECT 6.48 1.535 6.69 1.6 ;
+      RECT 6.505 0.22 6.665 1.15 ;
+      RECT 6.505 3.53 6.665 4.82 ;
+      RECT 6.99 1.535 7.2 1.825 ;
+      RECT 7.015 0.55 7.175 1.535 ;
+      RECT 7.015 1.825 7.175 4.47 ;
+      RECT 7.475 1.6 7.735 3.28 ;
+      RECT 7.5 1.535 7.71 1.6 ;
+      RECT 7.525 0.22 7.685 0.82 ;
+      RECT 7.525 3.52 7.685 4.82 ;
+      RECT 8.01 3.475 8.22 3.765 ;
+      RECT 8.035 0.56 8.195 3.475 ;
+      RECT 8.035 3.765 8.195 3.78 ;
+      RECT 8.495 1.6 8.755 3.28 ;
+      RECT 8.52 1.535 8.73 1.6 ;
+      RECT 8.545 0.22 8.705 1.15 ;
+      RECT 8.545 3.53 8.705 4.82 ;
     LAYER Metal2 ;
-      RECT 0.845 2.1 4.195 2.3 ;
-      RECT 1.865 2.52 5.725 2.72 ;
-      RECT 3.395 1.69 6.235 1.89 ;
-      RECT 4.925 3.5 7.765 3.7 ;
-      RECT 6.455 1.69 8.275 1.89 ;
+      RECT 0.83 2 4.18 2.2 ;
+      RECT 1.85 1.58 2.65 1.78 ;
+      RECT 1.85 3.1 5.71 3.3 ;
+      RECT 3.38 1.58 6.73 1.78 ;
+      RECT 4.91 3.52 8.26 3.72 ;
+      RECT 6.95 1.58 8.77 1.78 ;
   END
 END ogris_cmos_lat_x1
 

@@ -28,6 +28,9 @@ MACRO ogris_fill_1
     END
   END VSS
   OBS
+    LAYER Metal1 ;
+      RECT 0.16 0.22 0.32 2.18 ;
+      RECT 0.16 2.7 0.32 4.82 ;
   END
 END ogris_fill_1
 

@@ -6,7 +6,7 @@ MACRO ogris_nstvb_clkbuf_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ogris_nstvb_clkbuf_x1 0 0 ;
-  SIZE 12.48 BY 5.04 ;
+  SIZE 15.36 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ogris_nstvb_clkbuf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 11.375 1.66 11.635 3.18 ;
+        RECT 13.9 1.6 14.16 3.28 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO ogris_nstvb_clkbuf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.46 3.72 ;
+        RECT 1.735 0.5 1.94 3.4 ;
     END
   END X
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ogris_nstvb_clkbuf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 12.48 5.26 ;
+        RECT 0 4.82 15.36 5.26 ;
     END
   END VDD
   PIN VSS
@@ -40,7 +40,7 @@ MACRO ogris_nstvb_clkbuf_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 12.48 0.22 ;
+        RECT 0 -0.22 15.36 0.22 ;
     END
   END VSS
   PIN VDD1
@@ -54,83 +54,100 @@ MACRO ogris_nstvb_clkbuf_x1
   END VDD1
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.22 0.335 0.76 ;
-      RECT 0.66 2.375 0.87 2.665 ;
-      RECT 0.685 0.5 0.845 2.375 ;
-      RECT 0.685 2.665 0.845 4.18 ;
-      RECT 1.145 3.46 1.195 3.72 ;
-      RECT 1.17 2.785 1.195 3.075 ;
-      RECT 1.195 3.92 1.355 4.82 ;
-      RECT 1.68 2.375 1.89 2.665 ;
-      RECT 1.705 0.5 1.865 2.375 ;
-      RECT 1.705 2.665 1.865 4.18 ;
-      RECT 2.215 0.22 2.375 0.76 ;
-      RECT 2.7 2.375 2.91 2.665 ;
-      RECT 2.725 0.5 2.885 2.375 ;
-      RECT 2.725 2.665 2.885 4.18 ;
-      RECT 3.185 3.46 3.445 3.72 ;
-      RECT 3.21 2.785 3.42 3.075 ;
-      RECT 3.235 0.5 3.395 2.785 ;
-      RECT 3.235 3.075 3.395 3.46 ;
-      RECT 3.235 3.92 3.395 4.82 ;
-      RECT 3.72 2.375 3.93 2.665 ;
-      RECT 3.745 0.5 3.905 2.375 ;
-      RECT 3.745 2.665 3.905 4.18 ;
-      RECT 4.23 2.785 4.44 3.075 ;
-      RECT 4.255 0.22 4.415 0.76 ;
-      RECT 4.255 3.075 4.415 4.18 ;
-      RECT 4.56 0.97 4.925 1.13 ;
-      RECT 4.56 1.13 4.72 2.435 ;
-      RECT 4.56 2.435 6.11 2.595 ;
-      RECT 4.74 3.195 4.95 3.485 ;
-      RECT 4.765 0.5 4.925 0.97 ;
-      RECT 4.765 3.485 4.925 4.18 ;
-      RECT 4.905 1.825 5.115 2.255 ;
-      RECT 5.225 2.86 5.485 3.12 ;
-      RECT 5.275 0.22 5.435 0.76 ;
-      RECT 5.275 2.595 5.435 2.86 ;
-      RECT 5.275 3.45 5.435 4.82 ;
-      RECT 5.415 1.335 5.625 1.625 ;
-      RECT 5.44 1.625 5.6 2.24 ;
-      RECT 5.76 3.195 5.97 3.485 ;
-      RECT 5.785 0.5 5.945 0.97 ;
-      RECT 5.785 0.97 6.965 1.13 ;
-      RECT 5.785 3.485 5.945 4.18 ;
-      RECT 5.95 1.98 6.11 2.435 ;
-      RECT 6.27 2.785 6.48 3.075 ;
-      RECT 6.295 0.22 6.455 0.76 ;
-      RECT 6.295 1.825 6.505 2.255 ;
-      RECT 6.295 3.075 6.455 4.18 ;
-      RECT 6.78 3.195 6.99 3.485 ;
-      RECT 6.805 0.5 6.965 0.97 ;
-      RECT 6.805 1.13 6.965 3.195 ;
-      RECT 6.805 3.485 6.965 4.18 ;
-      RECT 7.315 0.22 7.475 0.76 ;
-      RECT 7.315 3.45 7.475 4.82 ;
-      RECT 7.8 3.195 8.01 3.485 ;
-      RECT 7.825 3.485 7.985 4.18 ;
-      RECT 8.31 2.785 8.52 3.075 ;
-      RECT 8.335 3.075 8.495 4.18 ;
-      RECT 9.305 0.96 9.565 1.22 ;
-      RECT 9.305 4.38 9.565 4.64 ;
-      RECT 9.33 2.375 9.54 2.665 ;
-      RECT 9.355 1.22 9.515 2.375 ;
-      RECT 9.355 2.665 9.515 4.03 ;
-      RECT 9.355 4.64 9.515 4.82 ;
-      RECT 9.84 1.965 10.05 2.255 ;
-      RECT 9.865 2.255 10.025 4.03 ;
-      RECT 11.425 0.22 11.585 1.45 ;
-      RECT 11.425 3.46 11.585 4.82 ;
-      RECT 11.91 2.375 12.12 2.665 ;
-      RECT 11.935 0.51 12.095 2.375 ;
-      RECT 11.935 2.665 12.095 3.72 ;
+      RECT 0.665 1.01 0.925 1.17 ;
+      RECT 0.69 3.275 0.9 3.565 ;
+      RECT 0.715 0.22 0.875 0.76 ;
+      RECT 0.715 1.17 0.875 3.275 ;
+      RECT 1.2 2.035 1.41 2.325 ;
+      RECT 1.225 0.5 1.385 2.035 ;
+      RECT 1.225 2.325 1.385 3.91 ;
+      RECT 1.685 3.24 1.735 3.4 ;
+      RECT 1.71 2.455 1.735 2.745 ;
+      RECT 1.735 3.65 1.895 4.82 ;
+      RECT 1.94 3.24 1.945 3.4 ;
+      RECT 2.22 2.035 2.43 2.325 ;
+      RECT 2.245 0.5 2.405 2.035 ;
+      RECT 2.245 2.325 2.405 3.91 ;
+      RECT 2.73 3.685 2.94 3.975 ;
+      RECT 2.755 0.22 2.915 3.685 ;
+      RECT 2.755 3.975 2.915 4.39 ;
+      RECT 3.24 2.035 3.45 2.325 ;
+      RECT 3.265 0.5 3.425 2.035 ;
+      RECT 3.265 2.325 3.425 3.91 ;
+      RECT 3.725 3.24 3.985 3.4 ;
+      RECT 3.75 2.455 3.96 2.745 ;
+      RECT 3.775 0.5 3.935 2.455 ;
+      RECT 3.775 2.745 3.935 3.24 ;
+      RECT 3.775 3.65 3.935 4.82 ;
+      RECT 4.26 2.035 4.47 2.325 ;
+      RECT 4.285 0.5 4.445 2.035 ;
+      RECT 4.285 2.325 4.445 3.91 ;
+      RECT 4.77 2.455 4.98 2.745 ;
+      RECT 4.795 0.22 4.955 0.76 ;
+      RECT 4.795 2.745 4.955 3.78 ;
+      RECT 5.28 2.865 5.49 3.155 ;
+      RECT 5.305 0.5 5.465 0.97 ;
+      RECT 5.305 0.97 7.075 1.13 ;
+      RECT 5.305 3.155 5.465 3.78 ;
+      RECT 5.815 3.18 5.975 4.82 ;
+      RECT 6.3 2.865 6.51 3.155 ;
+      RECT 6.325 3.155 6.485 3.78 ;
+      RECT 6.81 2.455 7.02 2.745 ;
+      RECT 6.835 2.745 6.995 3.78 ;
+      RECT 6.915 1.13 7.075 2.095 ;
+      RECT 6.915 2.095 8.465 2.255 ;
+      RECT 7.26 1.485 7.47 1.915 ;
+      RECT 7.32 2.865 7.53 3.155 ;
+      RECT 7.345 3.155 7.505 3.78 ;
+      RECT 7.77 1.005 7.98 1.295 ;
+      RECT 7.795 1.295 7.955 1.9 ;
+      RECT 7.805 2.64 8.065 2.8 ;
+      RECT 7.855 2.255 8.015 2.64 ;
+      RECT 7.855 3.18 8.015 4.82 ;
+      RECT 8.305 1.64 8.465 2.095 ;
+      RECT 8.34 2.865 8.55 3.155 ;
+      RECT 8.365 3.155 8.525 3.78 ;
+      RECT 8.65 1.485 8.86 1.915 ;
+      RECT 8.85 2.455 9.06 2.745 ;
+      RECT 8.875 2.745 9.035 3.78 ;
+      RECT 9.05 1.005 9.26 1.435 ;
+      RECT 9.335 2.94 9.595 3.1 ;
+      RECT 9.385 3.1 9.545 4.82 ;
+      RECT 9.845 1.01 10.105 1.17 ;
+      RECT 9.87 2.035 10.08 2.325 ;
+      RECT 9.87 3.275 10.08 3.565 ;
+      RECT 9.895 1.17 10.055 2.035 ;
+      RECT 9.895 2.325 10.055 3.275 ;
+      RECT 9.895 3.565 10.055 3.76 ;
+      RECT 10.38 1.625 10.59 1.915 ;
+      RECT 10.405 0.22 10.565 0.76 ;
+      RECT 10.405 1.915 10.565 3.76 ;
+      RECT 10.89 2.865 11.1 3.155 ;
+      RECT 10.89 3.685 11.1 3.975 ;
+      RECT 10.915 0.5 11.075 2.865 ;
+      RECT 10.915 3.975 11.075 4.39 ;
+      RECT 11.425 0.22 11.585 0.76 ;
+      RECT 11.655 3.685 11.865 3.975 ;
+      RECT 11.68 3.975 11.84 4.39 ;
+      RECT 11.91 2.865 12.12 3.155 ;
+      RECT 11.935 0.5 12.095 2.865 ;
+      RECT 12.445 0.22 12.605 0.76 ;
+      RECT 13.95 0.22 14.11 1.26 ;
+      RECT 13.95 3.56 14.11 4.82 ;
+      RECT 14.435 2.035 14.645 2.52 ;
+      RECT 14.46 0.66 14.62 2.035 ;
+      RECT 14.46 2.52 14.62 3.82 ;
+      RECT 15.04 0.22 15.2 2.18 ;
+      RECT 15.04 2.7 15.2 4.82 ;
     LAYER Metal2 ;
-      RECT 0.375 1.38 5.665 1.58 ;
-      RECT 0.62 2.42 3.97 2.62 ;
-      RECT 1.13 2.83 8.56 3.03 ;
-      RECT 4.7 3.24 8.05 3.44 ;
-      RECT 4.865 2.01 10.09 2.21 ;
-      RECT 9.29 2.42 12.16 2.62 ;
+      RECT 0.375 1.05 9.3 1.25 ;
+      RECT 0.65 3.32 10.12 3.52 ;
+      RECT 1.16 2.08 4.51 2.28 ;
+      RECT 1.67 2.5 9.1 2.7 ;
+      RECT 2.69 3.73 11.905 3.93 ;
+      RECT 5.24 2.91 12.16 3.11 ;
+      RECT 7.22 1.67 10.63 1.87 ;
+      RECT 9.83 2.08 14.685 2.28 ;
   END
 END ogris_nstvb_clkbuf_x1
 

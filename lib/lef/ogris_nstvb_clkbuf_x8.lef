@@ -6,7 +6,7 @@ MACRO ogris_nstvb_clkbuf_x8
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ogris_nstvb_clkbuf_x8 0 0 ;
-  SIZE 61.44 BY 5.04 ;
+  SIZE 83.52 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ogris_nstvb_clkbuf_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 56.88 1.66 57.14 3.18 ;
+        RECT 78.96 1.6 79.22 3.28 ;
     END
   END A
   PIN X
@@ -22,7 +22,7 @@ MACRO ogris_nstvb_clkbuf_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.46 3.72 ;
+        RECT 1.735 0.5 1.94 3.4 ;
     END
   END X
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ogris_nstvb_clkbuf_x8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 61.44 5.26 ;
+        RECT 0 4.82 83.52 5.26 ;
     END
   END VDD
   PIN VSS
@@ -40,7 +40,7 @@ MACRO ogris_nstvb_clkbuf_x8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 61.44 0.22 ;
+        RECT 0 -0.22 83.52 0.22 ;
     END
   END VSS
   PIN VDD1
@@ -54,414 +54,538 @@ MACRO ogris_nstvb_clkbuf_x8
   END VDD1
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.22 0.335 0.76 ;
-      RECT 0.66 2.375 0.87 2.665 ;
-      RECT 0.685 0.5 0.845 2.375 ;
-      RECT 0.685 2.665 0.845 4.18 ;
-      RECT 1.145 3.46 1.195 3.72 ;
-      RECT 1.17 2.785 1.195 3.075 ;
-      RECT 1.195 3.92 1.355 4.82 ;
-      RECT 1.68 2.375 1.89 2.665 ;
-      RECT 1.705 0.5 1.865 2.375 ;
-      RECT 1.705 2.665 1.865 4.18 ;
-      RECT 2.215 0.22 2.375 0.76 ;
-      RECT 2.7 2.375 2.91 2.665 ;
-      RECT 2.725 0.5 2.885 2.375 ;
-      RECT 2.725 2.665 2.885 4.18 ;
-      RECT 3.185 3.46 3.445 3.72 ;
-      RECT 3.21 2.785 3.42 3.075 ;
-      RECT 3.235 0.5 3.395 2.785 ;
-      RECT 3.235 3.075 3.395 3.46 ;
-      RECT 3.235 3.92 3.395 4.82 ;
-      RECT 3.72 2.375 3.93 2.665 ;
-      RECT 3.745 0.5 3.905 2.375 ;
-      RECT 3.745 2.665 3.905 4.18 ;
-      RECT 4.255 0.22 4.415 0.76 ;
-      RECT 4.74 2.375 4.95 2.665 ;
-      RECT 4.765 0.5 4.925 2.375 ;
-      RECT 4.765 2.665 4.925 4.18 ;
-      RECT 5.225 3.46 5.485 3.72 ;
-      RECT 5.25 2.785 5.46 3.075 ;
-      RECT 5.275 0.5 5.435 2.785 ;
-      RECT 5.275 3.075 5.435 3.46 ;
-      RECT 5.275 3.92 5.435 4.82 ;
-      RECT 5.76 2.375 5.97 2.665 ;
-      RECT 5.785 0.5 5.945 2.375 ;
-      RECT 5.785 2.665 5.945 4.18 ;
-      RECT 6.295 0.22 6.455 0.76 ;
-      RECT 6.78 2.375 6.99 2.665 ;
-      RECT 6.805 0.5 6.965 2.375 ;
-      RECT 6.805 2.665 6.965 4.18 ;
-      RECT 7.265 3.46 7.525 3.72 ;
-      RECT 7.29 2.785 7.5 3.075 ;
-      RECT 7.315 0.5 7.475 2.785 ;
-      RECT 7.315 3.075 7.475 3.46 ;
-      RECT 7.315 3.92 7.475 4.82 ;
-      RECT 7.8 2.375 8.01 2.665 ;
-      RECT 7.825 0.5 7.985 2.375 ;
-      RECT 7.825 2.665 7.985 4.18 ;
-      RECT 8.335 0.22 8.495 0.76 ;
-      RECT 8.82 2.375 9.03 2.665 ;
-      RECT 8.845 0.5 9.005 2.375 ;
-      RECT 8.845 2.665 9.005 4.18 ;
-      RECT 9.305 3.46 9.565 3.72 ;
-      RECT 9.33 2.785 9.54 3.075 ;
-      RECT 9.355 0.5 9.515 2.785 ;
-      RECT 9.355 3.075 9.515 3.46 ;
-      RECT 9.355 3.92 9.515 4.82 ;
-      RECT 9.84 2.375 10.05 2.665 ;
-      RECT 9.865 0.5 10.025 2.375 ;
-      RECT 9.865 2.665 10.025 4.18 ;
-      RECT 10.375 0.22 10.535 0.76 ;
-      RECT 10.86 2.375 11.07 2.665 ;
-      RECT 10.885 0.5 11.045 2.375 ;
-      RECT 10.885 2.665 11.045 4.18 ;
-      RECT 11.345 3.46 11.605 3.72 ;
-      RECT 11.37 2.785 11.58 3.075 ;
-      RECT 11.395 0.5 11.555 2.785 ;
-      RECT 11.395 3.075 11.555 3.46 ;
-      RECT 11.395 3.92 11.555 4.82 ;
-      RECT 11.88 2.375 12.09 2.665 ;
-      RECT 11.905 0.5 12.065 2.375 ;
-      RECT 11.905 2.665 12.065 4.18 ;
-      RECT 12.415 0.22 12.575 0.76 ;
-      RECT 12.9 2.375 13.11 2.665 ;
-      RECT 12.925 0.5 13.085 2.375 ;
-      RECT 12.925 2.665 13.085 4.18 ;
-      RECT 13.385 3.46 13.645 3.72 ;
-      RECT 13.41 2.785 13.62 3.075 ;
-      RECT 13.435 0.5 13.595 2.785 ;
-      RECT 13.435 3.075 13.595 3.46 ;
-      RECT 13.435 3.92 13.595 4.82 ;
-      RECT 13.92 2.375 14.13 2.665 ;
-      RECT 13.945 0.5 14.105 2.375 ;
-      RECT 13.945 2.665 14.105 4.18 ;
-      RECT 14.455 0.22 14.615 0.76 ;
-      RECT 14.94 2.375 15.15 2.665 ;
-      RECT 14.965 0.5 15.125 2.375 ;
-      RECT 14.965 2.665 15.125 4.18 ;
-      RECT 15.425 3.46 15.685 3.72 ;
-      RECT 15.45 2.785 15.66 3.075 ;
-      RECT 15.475 0.5 15.635 2.785 ;
-      RECT 15.475 3.075 15.635 3.46 ;
-      RECT 15.475 3.92 15.635 4.82 ;
-      RECT 15.96 2.375 16.17 2.665 ;
-      RECT 15.985 0.5 16.145 2.375 ;
-      RECT 15.985 2.665 16.145 4.18 ;
-      RECT 16.495 0.22 16.655 0.76 ;
-      RECT 16.98 2.375 17.19 2.665 ;
-      RECT 17.005 0.5 17.165 2.375 ;
-      RECT 17.005 2.665 17.165 4.18 ;
-      RECT 17.465 3.46 17.725 3.72 ;
-      RECT 17.49 2.785 17.7 3.075 ;
-      RECT 17.515 0.5 17.675 2.785 ;
-      RECT 17.515 3.075 17.675 3.46 ;
-      RECT 17.515 3.92 17.675 4.82 ;
-      RECT 18 2.375 18.21 2.665 ;
-      RECT 18.025 0.5 18.185 2.375 ;
-      RECT 18.025 2.665 18.185 4.18 ;
-      RECT 18.535 0.22 18.695 0.76 ;
-      RECT 19.02 2.375 19.23 2.665 ;
-      RECT 19.045 0.5 19.205 2.375 ;
-      RECT 19.045 2.665 19.205 4.18 ;
-      RECT 19.505 3.46 19.765 3.72 ;
-      RECT 19.53 2.785 19.74 3.075 ;
-      RECT 19.555 0.5 19.715 2.785 ;
-      RECT 19.555 3.075 19.715 3.46 ;
-      RECT 19.555 3.92 19.715 4.82 ;
-      RECT 20.04 2.375 20.25 2.665 ;
-      RECT 20.065 0.5 20.225 2.375 ;
-      RECT 20.065 2.665 20.225 4.18 ;
-      RECT 20.575 0.22 20.735 0.76 ;
-      RECT 21.06 2.375 21.27 2.665 ;
-      RECT 21.085 0.5 21.245 2.375 ;
-      RECT 21.085 2.665 21.245 4.18 ;
-      RECT 21.545 3.46 21.805 3.72 ;
-      RECT 21.57 2.785 21.78 3.075 ;
-      RECT 21.595 0.5 21.755 2.785 ;
-      RECT 21.595 3.075 21.755 3.46 ;
-      RECT 21.595 3.92 21.755 4.82 ;
-      RECT 22.08 2.375 22.29 2.665 ;
-      RECT 22.105 0.5 22.265 2.375 ;
-      RECT 22.105 2.665 22.265 4.18 ;
-      RECT 22.615 0.22 22.775 0.76 ;
-      RECT 23.1 2.375 23.31 2.665 ;
-      RECT 23.125 0.5 23.285 2.375 ;
-      RECT 23.125 2.665 23.285 4.18 ;
-      RECT 23.585 3.46 23.845 3.72 ;
-      RECT 23.61 2.785 23.82 3.075 ;
-      RECT 23.635 0.5 23.795 2.785 ;
-      RECT 23.635 3.075 23.795 3.46 ;
-      RECT 23.635 3.92 23.795 4.82 ;
-      RECT 24.12 2.375 24.33 2.665 ;
-      RECT 24.145 0.5 24.305 2.375 ;
-      RECT 24.145 2.665 24.305 4.18 ;
-      RECT 24.57 0.97 30.425 1.13 ;
-      RECT 24.57 1.13 24.73 2.435 ;
-      RECT 24.57 2.435 45.85 2.595 ;
-      RECT 24.63 2.785 24.84 3.075 ;
-      RECT 24.655 0.22 24.815 0.76 ;
-      RECT 24.655 3.075 24.815 4.18 ;
-      RECT 24.915 1.825 25.125 2.255 ;
-      RECT 25.14 3.195 25.35 3.485 ;
-      RECT 25.165 0.5 25.325 0.97 ;
-      RECT 25.165 3.485 25.325 4.18 ;
-      RECT 25.425 1.335 25.635 1.625 ;
-      RECT 25.45 1.625 25.61 2.24 ;
-      RECT 25.625 2.86 25.885 3.12 ;
-      RECT 25.675 0.22 25.835 0.76 ;
-      RECT 25.675 2.595 25.835 2.86 ;
-      RECT 25.675 3.45 25.835 4.82 ;
-      RECT 25.96 1.98 26.12 2.435 ;
-      RECT 26.16 3.195 26.37 3.485 ;
-      RECT 26.185 0.5 26.345 0.97 ;
-      RECT 26.185 3.485 26.345 4.18 ;
-      RECT 26.305 1.825 26.515 2.255 ;
-      RECT 26.67 2.785 26.88 3.075 ;
-      RECT 26.695 0.22 26.855 0.76 ;
-      RECT 26.695 3.075 26.855 4.18 ;
-      RECT 26.7 1.98 26.86 2.435 ;
-      RECT 27.18 3.195 27.39 3.485 ;
-      RECT 27.185 1.335 27.395 1.625 ;
-      RECT 27.205 0.5 27.365 0.97 ;
-      RECT 27.205 3.485 27.365 4.18 ;
-      RECT 27.21 1.625 27.37 2.24 ;
-      RECT 27.665 2.86 27.925 3.12 ;
-      RECT 27.695 1.825 27.905 2.255 ;
-      RECT 27.715 0.22 27.875 0.76 ;
-      RECT 27.715 2.595 27.875 2.86 ;
-      RECT 27.715 3.45 27.875 4.82 ;
-      RECT 28.09 1.98 28.25 2.435 ;
-      RECT 28.2 3.195 28.41 3.485 ;
-      RECT 28.225 0.5 28.385 0.97 ;
-      RECT 28.225 3.485 28.385 4.18 ;
-      RECT 28.435 1.825 28.645 2.255 ;
-      RECT 28.71 2.785 28.92 3.075 ;
-      RECT 28.735 0.22 28.895 0.76 ;
-      RECT 28.735 3.075 28.895 4.18 ;
-      RECT 28.945 1.335 29.155 1.625 ;
-      RECT 28.97 1.625 29.13 2.24 ;
-      RECT 29.22 3.195 29.43 3.485 ;
-      RECT 29.245 0.5 29.405 0.97 ;
-      RECT 29.245 3.485 29.405 4.18 ;
-      RECT 29.48 1.98 29.64 2.435 ;
-      RECT 29.705 2.86 29.965 3.12 ;
-      RECT 29.755 0.22 29.915 0.76 ;
-      RECT 29.755 2.595 29.915 2.86 ;
-      RECT 29.755 3.45 29.915 4.82 ;
-      RECT 29.825 1.825 30.035 2.255 ;
-      RECT 30.22 1.98 30.38 2.435 ;
-      RECT 30.24 3.195 30.45 3.485 ;
-      RECT 30.265 0.5 30.425 0.97 ;
-      RECT 30.265 3.485 30.425 4.18 ;
-      RECT 30.705 1.335 30.915 1.625 ;
-      RECT 30.73 1.625 30.89 2.24 ;
-      RECT 30.75 2.785 30.96 3.075 ;
-      RECT 30.775 0.22 30.935 0.76 ;
-      RECT 30.775 3.075 30.935 4.18 ;
-      RECT 31.215 1.825 31.425 2.255 ;
-      RECT 31.26 3.195 31.47 3.485 ;
-      RECT 31.285 0.5 31.445 0.97 ;
-      RECT 31.285 0.97 46.745 1.13 ;
-      RECT 31.285 3.485 31.445 4.18 ;
-      RECT 31.61 1.98 31.77 2.435 ;
-      RECT 31.745 2.86 32.005 3.12 ;
-      RECT 31.795 0.22 31.955 0.76 ;
-      RECT 31.795 2.595 31.955 2.86 ;
-      RECT 31.795 3.45 31.955 4.82 ;
-      RECT 31.955 1.825 32.165 2.255 ;
-      RECT 32.28 3.195 32.49 3.485 ;
-      RECT 32.305 0.5 32.465 0.97 ;
-      RECT 32.305 3.485 32.465 4.18 ;
-      RECT 32.465 1.335 32.675 1.625 ;
-      RECT 32.49 1.625 32.65 2.24 ;
-      RECT 32.79 2.785 33 3.075 ;
-      RECT 32.815 0.22 32.975 0.76 ;
-      RECT 32.815 3.075 32.975 4.18 ;
-      RECT 33 1.98 33.16 2.435 ;
-      RECT 33.3 3.195 33.51 3.485 ;
-      RECT 33.325 0.5 33.485 0.97 ;
-      RECT 33.325 3.485 33.485 4.18 ;
-      RECT 33.345 1.825 33.555 2.255 ;
-      RECT 33.74 1.98 33.9 2.435 ;
-      RECT 33.785 2.86 34.045 3.12 ;
-      RECT 33.835 0.22 33.995 0.76 ;
-      RECT 33.835 2.595 33.995 2.86 ;
-      RECT 33.835 3.45 33.995 4.82 ;
-      RECT 34.225 1.335 34.435 1.625 ;
-      RECT 34.25 1.625 34.41 2.24 ;
-      RECT 34.32 3.195 34.53 3.485 ;
-      RECT 34.345 0.5 34.505 0.97 ;
-      RECT 34.345 3.485 34.505 4.18 ;
-      RECT 34.735 1.825 34.945 2.255 ;
-      RECT 34.83 2.785 35.04 3.075 ;
-      RECT 34.855 0.22 35.015 0.76 ;
-      RECT 34.855 3.075 35.015 4.18 ;
-      RECT 35.13 1.98 35.29 2.435 ;
-      RECT 35.34 3.195 35.55 3.485 ;
-      RECT 35.365 0.5 35.525 0.97 ;
-      RECT 35.365 3.485 35.525 4.18 ;
-      RECT 35.475 1.825 35.685 2.255 ;
-      RECT 35.825 2.86 36.085 3.12 ;
-      RECT 35.875 0.22 36.035 0.76 ;
-      RECT 35.875 2.595 36.035 2.86 ;
-      RECT 35.875 3.45 36.035 4.82 ;
-      RECT 35.985 1.335 36.195 1.625 ;
-      RECT 36.01 1.625 36.17 2.24 ;
-      RECT 36.36 3.195 36.57 3.485 ;
-      RECT 36.385 0.5 36.545 0.97 ;
-      RECT 36.385 3.485 36.545 4.18 ;
-      RECT 36.52 1.98 36.68 2.435 ;
-      RECT 36.865 1.825 37.075 2.255 ;
-      RECT 36.87 2.785 37.08 3.075 ;
-      RECT 36.895 0.22 37.055 0.76 ;
-      RECT 36.895 3.075 37.055 4.18 ;
-      RECT 37.26 1.98 37.42 2.435 ;
-      RECT 37.38 3.195 37.59 3.485 ;
-      RECT 37.405 0.5 37.565 0.97 ;
-      RECT 37.405 3.485 37.565 4.18 ;
-      RECT 37.745 1.335 37.955 1.625 ;
-      RECT 37.77 1.625 37.93 2.24 ;
-      RECT 37.865 2.86 38.125 3.12 ;
-      RECT 37.915 0.22 38.075 0.76 ;
-      RECT 37.915 2.595 38.075 2.86 ;
-      RECT 37.915 3.45 38.075 4.82 ;
-      RECT 38.255 1.825 38.465 2.255 ;
-      RECT 38.4 3.195 38.61 3.485 ;
-      RECT 38.425 0.5 38.585 0.97 ;
-      RECT 38.425 3.485 38.585 4.18 ;
-      RECT 38.65 1.98 38.81 2.435 ;
-      RECT 38.91 2.785 39.12 3.075 ;
-      RECT 38.935 0.22 39.095 0.76 ;
-      RECT 38.935 3.075 39.095 4.18 ;
-      RECT 38.995 1.825 39.205 2.255 ;
-      RECT 39.42 3.195 39.63 3.485 ;
-      RECT 39.445 0.5 39.605 0.97 ;
-      RECT 39.445 3.485 39.605 4.18 ;
-      RECT 39.505 1.335 39.715 1.625 ;
-      RECT 39.53 1.625 39.69 2.24 ;
-      RECT 39.905 2.86 40.165 3.12 ;
-      RECT 39.955 0.22 40.115 0.76 ;
-      RECT 39.955 2.595 40.115 2.86 ;
-      RECT 39.955 3.45 40.115 4.82 ;
-      RECT 40.04 1.98 40.2 2.435 ;
-      RECT 40.385 1.825 40.595 2.255 ;
-      RECT 40.44 3.195 40.65 3.485 ;
-      RECT 40.465 0.5 40.625 0.97 ;
-      RECT 40.465 3.485 40.625 4.18 ;
-      RECT 40.78 1.98 40.94 2.435 ;
-      RECT 40.95 2.785 41.16 3.075 ;
-      RECT 40.975 0.22 41.135 0.76 ;
-      RECT 40.975 3.075 41.135 4.18 ;
-      RECT 41.265 1.335 41.475 1.625 ;
-      RECT 41.29 1.625 41.45 2.24 ;
-      RECT 41.46 3.195 41.67 3.485 ;
-      RECT 41.485 0.5 41.645 0.97 ;
-      RECT 41.485 3.485 41.645 4.18 ;
-      RECT 41.775 1.825 41.985 2.255 ;
-      RECT 41.945 2.86 42.205 3.12 ;
-      RECT 41.995 0.22 42.155 0.76 ;
-      RECT 41.995 2.595 42.155 2.86 ;
-      RECT 41.995 3.45 42.155 4.82 ;
-      RECT 42.17 1.98 42.33 2.435 ;
-      RECT 42.48 3.195 42.69 3.485 ;
-      RECT 42.505 0.5 42.665 0.97 ;
-      RECT 42.505 3.485 42.665 4.18 ;
-      RECT 42.515 1.825 42.725 2.255 ;
-      RECT 42.99 2.785 43.2 3.075 ;
-      RECT 43.015 0.22 43.175 0.76 ;
-      RECT 43.015 3.075 43.175 4.18 ;
-      RECT 43.025 1.335 43.235 1.625 ;
-      RECT 43.05 1.625 43.21 2.24 ;
-      RECT 43.5 3.195 43.71 3.485 ;
-      RECT 43.525 3.485 43.685 4.18 ;
-      RECT 43.56 1.98 43.72 2.435 ;
-      RECT 43.905 1.825 44.115 2.255 ;
-      RECT 43.985 2.86 44.245 3.12 ;
-      RECT 44.035 2.595 44.195 2.86 ;
-      RECT 44.035 3.45 44.195 4.82 ;
-      RECT 44.3 1.98 44.46 2.435 ;
-      RECT 44.52 3.195 44.73 3.485 ;
-      RECT 44.545 3.485 44.705 4.18 ;
-      RECT 44.785 1.335 44.995 1.625 ;
-      RECT 44.81 1.625 44.97 2.24 ;
-      RECT 45.03 2.785 45.24 3.075 ;
-      RECT 45.055 3.075 45.215 4.18 ;
-      RECT 45.295 1.825 45.505 2.255 ;
-      RECT 45.54 3.195 45.75 3.485 ;
-      RECT 45.565 3.485 45.725 4.18 ;
-      RECT 45.69 1.98 45.85 2.435 ;
-      RECT 46.075 3.45 46.235 4.82 ;
-      RECT 46.56 3.195 46.77 3.485 ;
-      RECT 46.585 1.13 46.745 3.195 ;
-      RECT 46.585 3.485 46.745 4.18 ;
-      RECT 47.07 2.785 47.28 3.075 ;
-      RECT 47.095 3.075 47.255 4.18 ;
-      RECT 47.58 3.195 47.79 3.485 ;
-      RECT 47.605 3.485 47.765 4.18 ;
-      RECT 48.115 3.45 48.275 4.82 ;
-      RECT 48.6 3.195 48.81 3.485 ;
-      RECT 48.625 3.485 48.785 4.18 ;
-      RECT 49.11 2.785 49.32 3.075 ;
-      RECT 49.135 3.075 49.295 4.18 ;
-      RECT 49.595 0.96 49.855 1.22 ;
-      RECT 49.595 4.38 49.855 4.64 ;
-      RECT 49.645 1.22 49.805 4.03 ;
-      RECT 49.645 4.64 49.805 4.82 ;
-      RECT 50.13 1.965 50.34 2.255 ;
-      RECT 50.155 2.255 50.315 4.03 ;
-      RECT 50.615 0.96 50.875 1.22 ;
-      RECT 50.665 1.22 50.825 4.03 ;
-      RECT 51.15 1.965 51.36 2.255 ;
-      RECT 51.175 2.255 51.335 4.03 ;
-      RECT 51.635 0.96 51.895 1.22 ;
-      RECT 51.685 1.22 51.845 4.03 ;
-      RECT 52.17 1.965 52.38 2.255 ;
-      RECT 52.195 2.255 52.355 4.03 ;
-      RECT 52.655 0.96 52.915 1.22 ;
-      RECT 52.705 1.22 52.865 4.03 ;
-      RECT 53.19 1.965 53.4 2.255 ;
-      RECT 53.215 2.255 53.375 4.03 ;
-      RECT 53.675 0.96 53.935 1.22 ;
-      RECT 53.725 1.22 53.885 4.03 ;
-      RECT 54.21 1.965 54.42 2.255 ;
-      RECT 54.235 2.255 54.395 4.03 ;
-      RECT 54.695 0.96 54.955 1.22 ;
-      RECT 54.745 1.22 54.905 4.03 ;
-      RECT 55.23 1.965 55.44 2.255 ;
-      RECT 55.255 2.255 55.415 4.03 ;
-      RECT 55.715 0.96 55.975 1.22 ;
-      RECT 55.74 2.375 55.95 2.665 ;
-      RECT 55.765 1.22 55.925 2.375 ;
-      RECT 55.765 2.665 55.925 4.03 ;
-      RECT 56.93 0.22 57.09 1.45 ;
-      RECT 56.93 3.46 57.09 4.82 ;
-      RECT 57.44 0.51 57.6 2.54 ;
-      RECT 57.44 2.54 60.685 2.665 ;
-      RECT 57.44 2.665 60.66 2.7 ;
-      RECT 57.44 2.7 57.6 3.72 ;
-      RECT 57.95 0.22 58.11 1.45 ;
-      RECT 57.95 3.46 58.11 4.82 ;
-      RECT 58.46 0.51 58.62 2.54 ;
-      RECT 58.46 2.7 58.62 3.72 ;
-      RECT 58.97 0.22 59.13 1.45 ;
-      RECT 58.97 3.46 59.13 4.82 ;
-      RECT 59.48 0.51 59.64 2.54 ;
-      RECT 59.48 2.7 59.64 3.72 ;
-      RECT 59.99 0.22 60.15 1.45 ;
-      RECT 59.99 3.46 60.15 4.82 ;
-      RECT 60.475 2.375 60.685 2.54 ;
-      RECT 60.5 0.51 60.66 2.375 ;
-      RECT 60.5 2.7 60.66 3.72 ;
-      RECT 61.01 0.22 61.17 1.45 ;
-      RECT 61.01 3.46 61.17 4.82 ;
+      RECT 0.665 1.01 0.925 1.17 ;
+      RECT 0.69 3.275 0.9 3.565 ;
+      RECT 0.715 0.22 0.875 0.76 ;
+      RECT 0.715 1.17 0.875 3.275 ;
+      RECT 1.2 2.035 1.41 2.325 ;
+      RECT 1.225 0.5 1.385 2.035 ;
+      RECT 1.225 2.325 1.385 3.91 ;
+      RECT 1.685 3.24 1.735 3.4 ;
+      RECT 1.71 2.455 1.735 2.745 ;
+      RECT 1.735 3.65 1.895 4.82 ;
+      RECT 1.94 3.24 1.945 3.4 ;
+      RECT 2.22 2.035 2.43 2.325 ;
+      RECT 2.245 0.5 2.405 2.035 ;
+      RECT 2.245 2.325 2.405 3.91 ;
+      RECT 2.73 3.685 2.94 3.975 ;
+      RECT 2.755 0.22 2.915 3.685 ;
+      RECT 2.755 3.975 2.915 4.39 ;
+      RECT 3.24 2.035 3.45 2.325 ;
+      RECT 3.265 0.5 3.425 2.035 ;
+      RECT 3.265 2.325 3.425 3.91 ;
+      RECT 3.725 3.24 3.985 3.4 ;
+      RECT 3.75 2.455 3.96 2.745 ;
+      RECT 3.775 0.5 3.935 2.455 ;
+      RECT 3.775 2.745 3.935 3.24 ;
+      RECT 3.775 3.65 3.935 4.82 ;
+      RECT 4.26 2.035 4.47 2.325 ;
+      RECT 4.285 0.5 4.445 2.035 ;
+      RECT 4.285 2.325 4.445 3.91 ;
+      RECT 4.77 3.685 4.98 3.975 ;
+      RECT 4.795 0.22 4.955 3.685 ;
+      RECT 4.795 3.975 4.955 4.39 ;
+      RECT 5.28 2.035 5.49 2.325 ;
+      RECT 5.305 0.5 5.465 2.035 ;
+      RECT 5.305 2.325 5.465 3.91 ;
+      RECT 5.765 3.24 6.025 3.4 ;
+      RECT 5.79 2.455 6 2.745 ;
+      RECT 5.815 0.5 5.975 2.455 ;
+      RECT 5.815 2.745 5.975 3.24 ;
+      RECT 5.815 3.65 5.975 4.82 ;
+      RECT 6.3 2.035 6.51 2.325 ;
+      RECT 6.325 0.5 6.485 2.035 ;
+      RECT 6.325 2.325 6.485 3.91 ;
+      RECT 6.81 3.685 7.02 3.975 ;
+      RECT 6.835 0.22 6.995 3.685 ;
+      RECT 6.835 3.975 6.995 4.39 ;
+      RECT 7.32 2.035 7.53 2.325 ;
+      RECT 7.345 0.5 7.505 2.035 ;
+      RECT 7.345 2.325 7.505 3.91 ;
+      RECT 7.805 3.24 8.065 3.4 ;
+      RECT 7.83 2.455 8.04 2.745 ;
+      RECT 7.855 0.5 8.015 2.455 ;
+      RECT 7.855 2.745 8.015 3.24 ;
+      RECT 7.855 3.65 8.015 4.82 ;
+      RECT 8.34 2.035 8.55 2.325 ;
+      RECT 8.365 0.5 8.525 2.035 ;
+      RECT 8.365 2.325 8.525 3.91 ;
+      RECT 8.85 3.685 9.06 3.975 ;
+      RECT 8.875 0.22 9.035 3.685 ;
+      RECT 8.875 3.975 9.035 4.39 ;
+      RECT 9.36 2.035 9.57 2.325 ;
+      RECT 9.385 0.5 9.545 2.035 ;
+      RECT 9.385 2.325 9.545 3.91 ;
+      RECT 9.845 3.24 10.105 3.4 ;
+      RECT 9.87 2.455 10.08 2.745 ;
+      RECT 9.895 0.5 10.055 2.455 ;
+      RECT 9.895 2.745 10.055 3.24 ;
+      RECT 9.895 3.65 10.055 4.82 ;
+      RECT 10.38 2.035 10.59 2.325 ;
+      RECT 10.405 0.5 10.565 2.035 ;
+      RECT 10.405 2.325 10.565 3.91 ;
+      RECT 10.89 3.685 11.1 3.975 ;
+      RECT 10.915 0.22 11.075 3.685 ;
+      RECT 10.915 3.975 11.075 4.39 ;
+      RECT 11.4 2.035 11.61 2.325 ;
+      RECT 11.425 0.5 11.585 2.035 ;
+      RECT 11.425 2.325 11.585 3.91 ;
+      RECT 11.885 3.24 12.145 3.4 ;
+      RECT 11.91 2.455 12.12 2.745 ;
+      RECT 11.935 0.5 12.095 2.455 ;
+      RECT 11.935 2.745 12.095 3.24 ;
+      RECT 11.935 3.65 12.095 4.82 ;
+      RECT 12.42 2.035 12.63 2.325 ;
+      RECT 12.445 0.5 12.605 2.035 ;
+      RECT 12.445 2.325 12.605 3.91 ;
+      RECT 12.93 3.685 13.14 3.975 ;
+      RECT 12.955 0.22 13.115 3.685 ;
+      RECT 12.955 3.975 13.115 4.39 ;
+      RECT 13.44 2.035 13.65 2.325 ;
+      RECT 13.465 0.5 13.625 2.035 ;
+      RECT 13.465 2.325 13.625 3.91 ;
+      RECT 13.925 3.24 14.185 3.4 ;
+      RECT 13.95 2.455 14.16 2.745 ;
+      RECT 13.975 0.5 14.135 2.455 ;
+      RECT 13.975 2.745 14.135 3.24 ;
+      RECT 13.975 3.65 14.135 4.82 ;
+      RECT 14.46 2.035 14.67 2.325 ;
+      RECT 14.485 0.5 14.645 2.035 ;
+      RECT 14.485 2.325 14.645 3.91 ;
+      RECT 14.97 3.685 15.18 3.975 ;
+      RECT 14.995 0.22 15.155 3.685 ;
+      RECT 14.995 3.975 15.155 4.39 ;
+      RECT 15.48 2.035 15.69 2.325 ;
+      RECT 15.505 0.5 15.665 2.035 ;
+      RECT 15.505 2.325 15.665 3.91 ;
+      RECT 15.965 3.24 16.225 3.4 ;
+      RECT 15.99 2.455 16.2 2.745 ;
+      RECT 16.015 0.5 16.175 2.455 ;
+      RECT 16.015 2.745 16.175 3.24 ;
+      RECT 16.015 3.65 16.175 4.82 ;
+      RECT 16.5 2.035 16.71 2.325 ;
+      RECT 16.525 0.5 16.685 2.035 ;
+      RECT 16.525 2.325 16.685 3.91 ;
+      RECT 17.01 3.685 17.22 3.975 ;
+      RECT 17.035 0.22 17.195 3.685 ;
+      RECT 17.035 3.975 17.195 4.39 ;
+      RECT 17.52 2.035 17.73 2.325 ;
+      RECT 17.545 0.5 17.705 2.035 ;
+      RECT 17.545 2.325 17.705 3.91 ;
+      RECT 18.005 3.24 18.265 3.4 ;
+      RECT 18.03 2.455 18.24 2.745 ;
+      RECT 18.055 0.5 18.215 2.455 ;
+      RECT 18.055 2.745 18.215 3.24 ;
+      RECT 18.055 3.65 18.215 4.82 ;
+      RECT 18.54 2.035 18.75 2.325 ;
+      RECT 18.565 0.5 18.725 2.035 ;
+      RECT 18.565 2.325 18.725 3.91 ;
+      RECT 19.05 3.685 19.26 3.975 ;
+      RECT 19.075 0.22 19.235 3.685 ;
+      RECT 19.075 3.975 19.235 4.39 ;
+      RECT 19.56 2.035 19.77 2.325 ;
+      RECT 19.585 0.5 19.745 2.035 ;
+      RECT 19.585 2.325 19.745 3.91 ;
+      RECT 20.045 3.24 20.305 3.4 ;
+      RECT 20.07 2.455 20.28 2.745 ;
+      RECT 20.095 0.5 20.255 2.455 ;
+      RECT 20.095 2.745 20.255 3.24 ;
+      RECT 20.095 3.65 20.255 4.82 ;
+      RECT 20.58 2.035 20.79 2.325 ;
+      RECT 20.605 0.5 20.765 2.035 ;
+      RECT 20.605 2.325 20.765 3.91 ;
+      RECT 21.09 3.685 21.3 3.975 ;
+      RECT 21.115 0.22 21.275 3.685 ;
+      RECT 21.115 3.975 21.275 4.39 ;
+      RECT 21.6 2.035 21.81 2.325 ;
+      RECT 21.625 0.5 21.785 2.035 ;
+      RECT 21.625 2.325 21.785 3.91 ;
+      RECT 22.085 3.24 22.345 3.4 ;
+      RECT 22.11 2.455 22.32 2.745 ;
+      RECT 22.135 0.5 22.295 2.455 ;
+      RECT 22.135 2.745 22.295 3.24 ;
+      RECT 22.135 3.65 22.295 4.82 ;
+      RECT 22.62 2.035 22.83 2.325 ;
+      RECT 22.645 0.5 22.805 2.035 ;
+      RECT 22.645 2.325 22.805 3.91 ;
+      RECT 23.13 3.685 23.34 3.975 ;
+      RECT 23.155 0.22 23.315 3.685 ;
+      RECT 23.155 3.975 23.315 4.39 ;
+      RECT 23.64 2.035 23.85 2.325 ;
+      RECT 23.665 0.5 23.825 2.035 ;
+      RECT 23.665 2.325 23.825 3.91 ;
+      RECT 24.125 3.24 24.385 3.4 ;
+      RECT 24.15 2.455 24.36 2.745 ;
+      RECT 24.175 0.5 24.335 2.455 ;
+      RECT 24.175 2.745 24.335 3.24 ;
+      RECT 24.175 3.65 24.335 4.82 ;
+      RECT 24.66 2.035 24.87 2.325 ;
+      RECT 24.685 0.5 24.845 2.035 ;
+      RECT 24.685 2.325 24.845 3.91 ;
+      RECT 25.17 2.455 25.38 2.745 ;
+      RECT 25.195 0.22 25.355 0.76 ;
+      RECT 25.195 2.745 25.355 3.78 ;
+      RECT 25.68 2.865 25.89 3.155 ;
+      RECT 25.705 0.5 25.865 0.97 ;
+      RECT 25.705 0.97 32.525 1.13 ;
+      RECT 25.705 3.155 25.865 3.78 ;
+      RECT 26.215 0.22 26.375 0.76 ;
+      RECT 26.215 3.18 26.375 4.82 ;
+      RECT 26.7 2.865 26.91 3.155 ;
+      RECT 26.725 0.5 26.885 0.97 ;
+      RECT 26.725 3.155 26.885 3.78 ;
+      RECT 27.21 2.455 27.42 2.745 ;
+      RECT 27.235 0.22 27.395 0.76 ;
+      RECT 27.235 2.745 27.395 3.78 ;
+      RECT 27.72 2.865 27.93 3.155 ;
+      RECT 27.745 0.5 27.905 0.97 ;
+      RECT 27.745 3.155 27.905 3.78 ;
+      RECT 28.255 0.22 28.415 0.76 ;
+      RECT 28.255 3.18 28.415 4.82 ;
+      RECT 28.74 2.865 28.95 3.155 ;
+      RECT 28.765 0.5 28.925 0.97 ;
+      RECT 28.765 3.155 28.925 3.78 ;
+      RECT 29.25 2.455 29.46 2.745 ;
+      RECT 29.275 0.22 29.435 0.76 ;
+      RECT 29.275 2.745 29.435 3.78 ;
+      RECT 29.76 3.685 29.97 3.975 ;
+      RECT 29.785 0.5 29.945 0.97 ;
+      RECT 29.785 3.975 29.945 4.39 ;
+      RECT 30.27 2.455 30.48 2.745 ;
+      RECT 30.295 0.22 30.455 0.76 ;
+      RECT 30.295 2.745 30.455 3.78 ;
+      RECT 30.78 2.865 30.99 3.155 ;
+      RECT 30.805 0.5 30.965 0.97 ;
+      RECT 30.805 3.155 30.965 3.78 ;
+      RECT 31.315 0.22 31.475 0.76 ;
+      RECT 31.315 3.18 31.475 4.82 ;
+      RECT 31.8 2.865 32.01 3.155 ;
+      RECT 31.825 3.155 31.985 3.78 ;
+      RECT 32.31 2.455 32.52 2.745 ;
+      RECT 32.335 2.745 32.495 3.78 ;
+      RECT 32.365 1.13 32.525 2.095 ;
+      RECT 32.365 2.095 56.605 2.255 ;
+      RECT 32.71 1.485 32.92 1.915 ;
+      RECT 32.82 2.865 33.03 3.155 ;
+      RECT 32.845 3.155 33.005 3.78 ;
+      RECT 33.22 1.005 33.43 1.295 ;
+      RECT 33.245 1.295 33.405 1.9 ;
+      RECT 33.305 2.64 33.565 2.8 ;
+      RECT 33.355 2.255 33.515 2.64 ;
+      RECT 33.355 3.18 33.515 4.82 ;
+      RECT 33.755 1.64 33.915 2.095 ;
+      RECT 33.84 2.865 34.05 3.155 ;
+      RECT 33.865 3.155 34.025 3.78 ;
+      RECT 34.1 1.485 34.31 1.915 ;
+      RECT 34.35 2.455 34.56 2.745 ;
+      RECT 34.375 2.745 34.535 3.78 ;
+      RECT 34.47 1.005 34.68 1.295 ;
+      RECT 34.495 1.295 34.655 1.76 ;
+      RECT 34.84 1.485 35.05 1.915 ;
+      RECT 34.86 3.685 35.07 3.975 ;
+      RECT 34.885 3.975 35.045 4.39 ;
+      RECT 35.235 1.64 35.395 2.095 ;
+      RECT 35.37 2.455 35.58 2.745 ;
+      RECT 35.395 2.745 35.555 3.78 ;
+      RECT 35.72 1.005 35.93 1.295 ;
+      RECT 35.745 1.295 35.905 1.9 ;
+      RECT 35.88 2.865 36.09 3.155 ;
+      RECT 35.905 3.155 36.065 3.78 ;
+      RECT 36.23 1.485 36.44 1.915 ;
+      RECT 36.365 2.64 36.625 2.8 ;
+      RECT 36.415 2.255 36.575 2.64 ;
+      RECT 36.415 3.18 36.575 4.82 ;
+      RECT 36.625 1.64 36.785 2.095 ;
+      RECT 36.9 2.865 37.11 3.155 ;
+      RECT 36.925 3.155 37.085 3.78 ;
+      RECT 36.97 1.485 37.18 1.915 ;
+      RECT 37.41 2.455 37.62 2.745 ;
+      RECT 37.435 2.745 37.595 3.78 ;
+      RECT 37.48 1.005 37.69 1.295 ;
+      RECT 37.505 1.295 37.665 1.9 ;
+      RECT 37.92 2.865 38.13 3.155 ;
+      RECT 37.945 3.155 38.105 3.78 ;
+      RECT 38.015 1.64 38.175 2.095 ;
+      RECT 38.36 1.485 38.57 1.915 ;
+      RECT 38.405 2.64 38.665 2.8 ;
+      RECT 38.455 2.255 38.615 2.64 ;
+      RECT 38.455 3.18 38.615 4.82 ;
+      RECT 38.755 1.64 38.915 2.095 ;
+      RECT 38.94 2.865 39.15 3.155 ;
+      RECT 38.965 3.155 39.125 3.78 ;
+      RECT 39.24 1.005 39.45 1.295 ;
+      RECT 39.265 1.295 39.425 1.9 ;
+      RECT 39.45 2.455 39.66 2.745 ;
+      RECT 39.475 2.745 39.635 3.78 ;
+      RECT 39.75 1.485 39.96 1.915 ;
+      RECT 39.96 3.685 40.17 3.975 ;
+      RECT 39.985 3.975 40.145 4.39 ;
+      RECT 40.145 1.64 40.305 2.095 ;
+      RECT 40.47 2.455 40.68 2.745 ;
+      RECT 40.49 1.005 40.7 1.295 ;
+      RECT 40.495 2.745 40.655 3.78 ;
+      RECT 40.515 1.295 40.675 1.76 ;
+      RECT 40.885 1.64 41.045 2.095 ;
+      RECT 40.98 2.865 41.19 3.155 ;
+      RECT 41.005 3.155 41.165 3.78 ;
+      RECT 41.23 1.485 41.44 1.915 ;
+      RECT 41.465 2.64 41.725 2.8 ;
+      RECT 41.515 2.255 41.675 2.64 ;
+      RECT 41.515 3.18 41.675 4.82 ;
+      RECT 41.74 1.005 41.95 1.295 ;
+      RECT 41.765 1.295 41.925 1.9 ;
+      RECT 42 2.865 42.21 3.155 ;
+      RECT 42.025 3.155 42.185 3.78 ;
+      RECT 42.275 1.64 42.435 2.095 ;
+      RECT 42.51 2.455 42.72 2.745 ;
+      RECT 42.535 2.745 42.695 3.78 ;
+      RECT 42.62 1.485 42.83 1.915 ;
+      RECT 43.015 1.64 43.175 2.095 ;
+      RECT 43.02 2.865 43.23 3.155 ;
+      RECT 43.045 3.155 43.205 3.78 ;
+      RECT 43.5 1.005 43.71 1.295 ;
+      RECT 43.505 2.64 43.765 2.8 ;
+      RECT 43.525 1.295 43.685 1.9 ;
+      RECT 43.555 2.255 43.715 2.64 ;
+      RECT 43.555 3.18 43.715 4.82 ;
+      RECT 44.01 1.485 44.22 1.915 ;
+      RECT 44.04 2.865 44.25 3.155 ;
+      RECT 44.065 3.155 44.225 3.78 ;
+      RECT 44.405 1.64 44.565 2.095 ;
+      RECT 44.55 2.455 44.76 2.745 ;
+      RECT 44.575 2.745 44.735 3.78 ;
+      RECT 44.75 1.485 44.96 1.915 ;
+      RECT 45.06 3.685 45.27 3.975 ;
+      RECT 45.085 3.975 45.245 4.39 ;
+      RECT 45.26 1.005 45.47 1.295 ;
+      RECT 45.285 1.295 45.445 1.9 ;
+      RECT 45.57 2.455 45.78 2.745 ;
+      RECT 45.595 2.745 45.755 3.78 ;
+      RECT 45.795 1.64 45.955 2.095 ;
+      RECT 46.08 2.865 46.29 3.155 ;
+      RECT 46.105 3.155 46.265 3.78 ;
+      RECT 46.14 1.485 46.35 1.915 ;
+      RECT 46.51 1.005 46.72 1.295 ;
+      RECT 46.535 1.295 46.695 1.76 ;
+      RECT 46.565 2.64 46.825 2.8 ;
+      RECT 46.615 2.255 46.775 2.64 ;
+      RECT 46.615 3.18 46.775 4.82 ;
+      RECT 46.88 1.485 47.09 1.915 ;
+      RECT 47.1 2.865 47.31 3.155 ;
+      RECT 47.125 3.155 47.285 3.78 ;
+      RECT 47.275 1.64 47.435 2.095 ;
+      RECT 47.61 2.455 47.82 2.745 ;
+      RECT 47.635 2.745 47.795 3.78 ;
+      RECT 47.76 1.005 47.97 1.295 ;
+      RECT 47.785 1.295 47.945 1.9 ;
+      RECT 48.12 2.865 48.33 3.155 ;
+      RECT 48.145 3.155 48.305 3.78 ;
+      RECT 48.27 1.485 48.48 1.915 ;
+      RECT 48.605 2.64 48.865 2.8 ;
+      RECT 48.655 2.255 48.815 2.64 ;
+      RECT 48.655 3.18 48.815 4.82 ;
+      RECT 48.665 1.64 48.825 2.095 ;
+      RECT 49.01 1.485 49.22 1.915 ;
+      RECT 49.14 2.865 49.35 3.155 ;
+      RECT 49.165 3.155 49.325 3.78 ;
+      RECT 49.52 1.005 49.73 1.295 ;
+      RECT 49.545 1.295 49.705 1.9 ;
+      RECT 49.65 2.455 49.86 2.745 ;
+      RECT 49.675 2.745 49.835 3.78 ;
+      RECT 50.055 1.64 50.215 2.095 ;
+      RECT 50.16 3.685 50.37 3.975 ;
+      RECT 50.185 3.975 50.345 4.39 ;
+      RECT 50.4 1.485 50.61 1.915 ;
+      RECT 50.67 2.455 50.88 2.745 ;
+      RECT 50.695 2.745 50.855 3.78 ;
+      RECT 50.795 1.64 50.955 2.095 ;
+      RECT 51.18 2.865 51.39 3.155 ;
+      RECT 51.205 3.155 51.365 3.78 ;
+      RECT 51.28 1.005 51.49 1.295 ;
+      RECT 51.305 1.295 51.465 1.9 ;
+      RECT 51.665 2.64 51.925 2.8 ;
+      RECT 51.715 2.255 51.875 2.64 ;
+      RECT 51.715 3.18 51.875 4.82 ;
+      RECT 51.79 1.485 52 1.915 ;
+      RECT 52.185 1.64 52.345 2.095 ;
+      RECT 52.2 2.865 52.41 3.155 ;
+      RECT 52.225 3.155 52.385 3.78 ;
+      RECT 52.53 1.005 52.74 1.295 ;
+      RECT 52.555 1.295 52.715 1.76 ;
+      RECT 52.71 2.455 52.92 2.745 ;
+      RECT 52.735 2.745 52.895 3.78 ;
+      RECT 52.925 1.64 53.085 2.095 ;
+      RECT 53.22 2.865 53.43 3.155 ;
+      RECT 53.245 3.155 53.405 3.78 ;
+      RECT 53.27 1.485 53.48 1.915 ;
+      RECT 53.705 2.64 53.965 2.8 ;
+      RECT 53.755 2.255 53.915 2.64 ;
+      RECT 53.755 3.18 53.915 4.82 ;
+      RECT 53.78 1.005 53.99 1.295 ;
+      RECT 53.805 1.295 53.965 1.9 ;
+      RECT 54.24 2.865 54.45 3.155 ;
+      RECT 54.265 3.155 54.425 3.78 ;
+      RECT 54.315 1.64 54.475 2.095 ;
+      RECT 54.66 1.485 54.87 1.915 ;
+      RECT 54.75 2.455 54.96 2.745 ;
+      RECT 54.775 2.745 54.935 3.78 ;
+      RECT 55.055 1.64 55.215 2.095 ;
+      RECT 55.26 3.685 55.47 3.975 ;
+      RECT 55.285 3.975 55.445 4.39 ;
+      RECT 55.54 1.005 55.75 1.295 ;
+      RECT 55.565 1.295 55.725 1.9 ;
+      RECT 56.05 1.485 56.26 1.915 ;
+      RECT 56.28 3.685 56.49 3.975 ;
+      RECT 56.305 3.975 56.465 4.39 ;
+      RECT 56.445 1.64 56.605 2.095 ;
+      RECT 56.82 1.005 57.03 1.435 ;
+      RECT 57.255 3.685 57.465 3.975 ;
+      RECT 57.28 0.22 57.44 3.685 ;
+      RECT 57.28 3.975 57.44 4.39 ;
+      RECT 57.835 0.22 57.995 0.76 ;
+      RECT 58.215 3.685 58.425 3.975 ;
+      RECT 58.24 3.975 58.4 4.39 ;
+      RECT 58.32 2.865 58.53 3.155 ;
+      RECT 58.345 0.5 58.505 2.865 ;
+      RECT 58.855 0.22 59.015 0.76 ;
+      RECT 59.175 3.685 59.385 3.975 ;
+      RECT 59.2 3.975 59.36 4.39 ;
+      RECT 59.34 2.865 59.55 3.155 ;
+      RECT 59.365 0.5 59.525 2.865 ;
+      RECT 59.85 3.685 60.06 3.975 ;
+      RECT 59.875 0.22 60.035 3.685 ;
+      RECT 59.875 3.975 60.035 4.39 ;
+      RECT 60.36 2.865 60.57 3.155 ;
+      RECT 60.385 0.5 60.545 2.865 ;
+      RECT 60.615 3.685 60.825 3.975 ;
+      RECT 60.64 3.975 60.8 4.39 ;
+      RECT 60.895 0.22 61.055 0.76 ;
+      RECT 61.38 2.865 61.59 3.155 ;
+      RECT 61.38 3.685 61.59 3.975 ;
+      RECT 61.405 0.5 61.565 2.865 ;
+      RECT 61.405 3.975 61.565 4.39 ;
+      RECT 61.915 0.22 62.075 0.76 ;
+      RECT 62.055 3.685 62.265 3.975 ;
+      RECT 62.08 3.975 62.24 4.39 ;
+      RECT 62.4 2.865 62.61 3.155 ;
+      RECT 62.425 0.5 62.585 2.865 ;
+      RECT 62.91 3.685 63.12 3.975 ;
+      RECT 62.935 0.22 63.095 3.685 ;
+      RECT 62.935 3.975 63.095 4.39 ;
+      RECT 63.42 2.865 63.63 3.155 ;
+      RECT 63.445 0.5 63.605 2.865 ;
+      RECT 63.93 3.685 64.14 3.975 ;
+      RECT 63.955 0.22 64.115 3.685 ;
+      RECT 63.955 3.975 64.115 4.39 ;
+      RECT 64.44 2.865 64.65 3.155 ;
+      RECT 64.465 0.5 64.625 2.865 ;
+      RECT 64.935 3.685 65.145 3.975 ;
+      RECT 64.96 0.22 65.135 0.76 ;
+      RECT 64.96 0.76 65.12 3.685 ;
+      RECT 64.96 3.975 65.12 4.39 ;
+      RECT 65.46 2.865 65.67 3.155 ;
+      RECT 65.485 0.5 65.645 2.865 ;
+      RECT 65.895 3.685 66.105 3.975 ;
+      RECT 65.92 0.22 66.155 0.76 ;
+      RECT 65.92 0.76 66.08 3.685 ;
+      RECT 65.92 3.975 66.08 4.39 ;
+      RECT 66.48 2.865 66.69 3.155 ;
+      RECT 66.505 0.5 66.665 2.865 ;
+      RECT 66.855 3.685 67.065 3.975 ;
+      RECT 66.88 0.22 67.175 0.76 ;
+      RECT 66.88 0.76 67.04 3.685 ;
+      RECT 66.88 3.975 67.04 4.39 ;
+      RECT 67.5 2.865 67.71 3.155 ;
+      RECT 67.525 0.5 67.685 2.865 ;
+      RECT 67.815 3.685 68.025 3.975 ;
+      RECT 67.84 3.975 68 4.39 ;
+      RECT 68.035 0.22 68.195 0.76 ;
+      RECT 68.52 2.865 68.73 3.155 ;
+      RECT 68.52 3.685 68.73 3.975 ;
+      RECT 68.545 0.5 68.705 2.865 ;
+      RECT 68.545 3.975 68.705 4.39 ;
+      RECT 69.055 0.22 69.215 0.76 ;
+      RECT 69.255 3.685 69.465 3.975 ;
+      RECT 69.28 3.975 69.44 4.39 ;
+      RECT 69.54 2.865 69.75 3.155 ;
+      RECT 69.565 0.5 69.725 2.865 ;
+      RECT 70.025 1.01 70.285 1.17 ;
+      RECT 70.05 3.275 70.26 3.565 ;
+      RECT 70.075 0.22 70.235 0.76 ;
+      RECT 70.075 1.17 70.235 3.275 ;
+      RECT 70.075 3.565 70.235 3.76 ;
+      RECT 70.56 1.625 70.77 1.915 ;
+      RECT 70.585 1.915 70.745 3.76 ;
+      RECT 71.045 1.01 71.305 1.17 ;
+      RECT 71.07 3.275 71.28 3.565 ;
+      RECT 71.095 1.17 71.255 3.275 ;
+      RECT 71.095 3.565 71.255 3.76 ;
+      RECT 71.58 1.625 71.79 1.915 ;
+      RECT 71.605 1.915 71.765 3.76 ;
+      RECT 72.065 1.01 72.325 1.17 ;
+      RECT 72.09 3.275 72.3 3.565 ;
+      RECT 72.115 1.17 72.275 3.275 ;
+      RECT 72.115 3.565 72.275 3.76 ;
+      RECT 72.6 1.625 72.81 1.915 ;
+      RECT 72.625 1.915 72.785 3.76 ;
+      RECT 73.085 1.01 73.345 1.17 ;
+      RECT 73.11 3.275 73.32 3.565 ;
+      RECT 73.135 1.17 73.295 3.275 ;
+      RECT 73.135 3.565 73.295 3.76 ;
+      RECT 73.62 1.625 73.83 1.915 ;
+      RECT 73.645 1.915 73.805 3.76 ;
+      RECT 74.105 1.01 74.365 1.17 ;
+      RECT 74.13 3.275 74.34 3.565 ;
+      RECT 74.155 1.17 74.315 3.275 ;
+      RECT 74.155 3.565 74.315 3.76 ;
+      RECT 74.64 1.625 74.85 1.915 ;
+      RECT 74.665 1.915 74.825 3.76 ;
+      RECT 75.125 1.01 75.385 1.17 ;
+      RECT 75.15 3.275 75.36 3.565 ;
+      RECT 75.175 1.17 75.335 3.275 ;
+      RECT 75.175 3.565 75.335 3.76 ;
+      RECT 75.66 1.625 75.87 1.915 ;
+      RECT 75.685 1.915 75.845 3.76 ;
+      RECT 76.145 1.01 76.405 1.17 ;
+      RECT 76.17 2.035 76.38 2.325 ;
+      RECT 76.17 3.275 76.38 3.565 ;
+      RECT 76.195 1.17 76.355 2.035 ;
+      RECT 76.195 2.325 76.355 3.275 ;
+      RECT 76.195 3.565 76.355 3.76 ;
+      RECT 76.655 2.94 76.915 3.1 ;
+      RECT 76.705 3.1 76.865 4.82 ;
+      RECT 77.19 3.685 77.4 3.975 ;
+      RECT 77.215 0.22 77.375 3.685 ;
+      RECT 77.215 3.975 77.375 4.39 ;
+      RECT 79.01 0.22 79.17 1.26 ;
+      RECT 79.01 3.56 79.17 4.82 ;
+      RECT 79.52 0.66 79.68 2.36 ;
+      RECT 79.52 2.36 82.765 2.52 ;
+      RECT 79.52 2.52 79.68 3.82 ;
+      RECT 80.03 0.22 80.19 2.18 ;
+      RECT 80.03 2.7 80.19 4.82 ;
+      RECT 80.54 0.66 80.7 2.36 ;
+      RECT 80.54 2.52 80.7 3.82 ;
+      RECT 81.05 0.22 81.21 2.18 ;
+      RECT 81.05 2.7 81.21 4.82 ;
+      RECT 81.56 0.66 81.72 2.36 ;
+      RECT 81.56 2.52 81.72 3.82 ;
+      RECT 82.07 0.22 82.23 2.18 ;
+      RECT 82.07 2.7 82.23 4.82 ;
+      RECT 82.555 2.035 82.765 2.36 ;
+      RECT 82.58 0.66 82.74 2.035 ;
+      RECT 82.58 2.52 82.74 3.82 ;
+      RECT 83.09 0.22 83.25 2.18 ;
+      RECT 83.09 2.7 83.25 4.82 ;
     LAYER Metal2 ;
-      RECT 0.375 1.38 45.035 1.58 ;
-      RECT 0.62 2.42 24.37 2.62 ;
-      RECT 1.13 2.83 49.36 3.03 ;
-      RECT 24.875 2.01 55.48 2.21 ;
-      RECT 25.1 3.24 48.85 3.44 ;
-      RECT 55.7 2.42 60.725 2.62 ;
+      RECT 0.375 1.05 57.07 1.25 ;
+      RECT 0.65 3.32 76.42 3.52 ;
+      RECT 1.16 2.08 24.91 2.28 ;
+      RECT 1.67 2.5 55 2.7 ;
+      RECT 2.69 3.73 77.44 3.93 ;
+      RECT 25.64 2.91 69.79 3.11 ;
+      RECT 32.67 1.67 75.91 1.87 ;
+      RECT 76.13 2.08 82.805 2.28 ;
   END
 END ogris_nstvb_clkbuf_x8
 

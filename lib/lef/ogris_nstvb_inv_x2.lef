@@ -6,7 +6,7 @@ MACRO ogris_nstvb_inv_x2
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ogris_nstvb_inv_x2 0 0 ;
-  SIZE 15.36 BY 5.04 ;
+  SIZE 23.52 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ogris_nstvb_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.925 0.96 13.085 4.03 ;
+        RECT 0.715 1.01 0.98 3.565 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_nstvb_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.5 1.46 3.12 ;
+        RECT 1.735 0.5 1.94 2.8 ;
     END
   END Y
   PIN VDD
@@ -31,7 +31,7 @@ MACRO ogris_nstvb_inv_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 15.36 5.26 ;
+        RECT 0 4.82 23.52 5.26 ;
     END
   END VDD
   PIN VSS
@@ -40,7 +40,7 @@ MACRO ogris_nstvb_inv_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 15.36 0.22 ;
+        RECT 0 -0.22 23.52 0.22 ;
     END
   END VSS
   PIN VDD1
@@ -54,112 +54,147 @@ MACRO ogris_nstvb_inv_x2
   END VDD1
   OBS
     LAYER Metal1 ;
-      RECT 0.175 0.22 0.335 0.76 ;
-      RECT 0.66 2.375 0.87 2.665 ;
-      RECT 0.685 0.5 0.845 2.375 ;
-      RECT 0.685 2.665 0.845 4.18 ;
-      RECT 1.145 2.86 1.195 3.12 ;
-      RECT 1.17 2.785 1.195 2.86 ;
-      RECT 1.195 3.45 1.355 4.82 ;
-      RECT 1.68 2.375 1.89 2.665 ;
-      RECT 1.705 0.5 1.865 2.375 ;
-      RECT 1.705 2.665 1.865 4.18 ;
-      RECT 2.215 0.22 2.375 0.76 ;
-      RECT 2.7 2.375 2.91 2.665 ;
-      RECT 2.725 0.5 2.885 2.375 ;
-      RECT 2.725 2.665 2.885 4.18 ;
-      RECT 3.185 2.86 3.445 3.12 ;
-      RECT 3.21 2.785 3.42 2.86 ;
-      RECT 3.235 0.5 3.395 2.785 ;
-      RECT 3.235 3.45 3.395 4.82 ;
-      RECT 3.72 2.375 3.93 2.665 ;
-      RECT 3.745 0.5 3.905 2.375 ;
-      RECT 3.745 2.665 3.905 4.18 ;
-      RECT 4.255 0.22 4.415 0.76 ;
-      RECT 4.74 2.375 4.95 2.665 ;
-      RECT 4.765 0.5 4.925 2.375 ;
-      RECT 4.765 2.665 4.925 4.18 ;
-      RECT 5.225 2.86 5.485 3.12 ;
-      RECT 5.25 2.785 5.46 2.86 ;
-      RECT 5.275 0.5 5.435 2.785 ;
-      RECT 5.275 3.45 5.435 4.82 ;
-      RECT 5.76 2.375 5.97 2.665 ;
-      RECT 5.785 0.5 5.945 2.375 ;
-      RECT 5.785 2.665 5.945 4.18 ;
-      RECT 6.15 0.97 7.985 1.13 ;
-      RECT 6.15 1.13 6.31 2.435 ;
-      RECT 6.15 2.435 11.22 2.595 ;
-      RECT 6.27 2.785 6.48 3.075 ;
-      RECT 6.295 0.22 6.455 0.76 ;
-      RECT 6.295 3.075 6.455 4.18 ;
-      RECT 6.495 1.825 6.705 2.255 ;
-      RECT 6.78 3.195 6.99 3.485 ;
-      RECT 6.805 0.5 6.965 0.97 ;
-      RECT 6.805 3.485 6.965 4.18 ;
-      RECT 7.005 1.335 7.215 1.625 ;
-      RECT 7.03 1.625 7.19 2.24 ;
-      RECT 7.265 2.86 7.525 3.12 ;
-      RECT 7.315 0.22 7.475 0.76 ;
-      RECT 7.315 2.595 7.475 2.86 ;
-      RECT 7.315 3.45 7.475 4.82 ;
-      RECT 7.54 1.98 7.7 2.435 ;
-      RECT 7.8 3.195 8.01 3.485 ;
-      RECT 7.825 0.5 7.985 0.97 ;
-      RECT 7.825 3.485 7.985 4.18 ;
-      RECT 7.885 1.825 8.095 2.255 ;
-      RECT 8.28 1.98 8.44 2.435 ;
-      RECT 8.31 2.785 8.52 3.075 ;
-      RECT 8.335 0.22 8.495 0.76 ;
-      RECT 8.335 3.075 8.495 4.18 ;
-      RECT 8.765 1.335 8.975 1.625 ;
-      RECT 8.79 1.625 8.95 2.24 ;
-      RECT 8.82 3.195 9.03 3.485 ;
-      RECT 8.845 0.5 9.005 0.97 ;
-      RECT 8.845 0.97 12.065 1.13 ;
-      RECT 8.845 3.485 9.005 4.18 ;
-      RECT 9.275 1.825 9.485 2.255 ;
-      RECT 9.305 2.86 9.565 3.12 ;
-      RECT 9.355 0.22 9.515 0.76 ;
-      RECT 9.355 2.595 9.515 2.86 ;
-      RECT 9.355 3.45 9.515 4.82 ;
-      RECT 9.67 1.98 9.83 2.435 ;
-      RECT 9.84 3.195 10.05 3.485 ;
-      RECT 9.865 0.5 10.025 0.97 ;
-      RECT 9.865 3.485 10.025 4.18 ;
-      RECT 10.015 1.825 10.225 2.255 ;
-      RECT 10.35 2.785 10.56 3.075 ;
-      RECT 10.375 0.22 10.535 0.76 ;
-      RECT 10.375 3.075 10.535 4.18 ;
-      RECT 10.525 1.335 10.735 1.625 ;
-      RECT 10.55 1.625 10.71 2.24 ;
-      RECT 10.86 3.195 11.07 3.485 ;
-      RECT 10.885 0.5 11.045 0.97 ;
-      RECT 10.885 3.485 11.045 4.18 ;
-      RECT 11.06 1.98 11.22 2.435 ;
-      RECT 11.395 0.22 11.555 0.76 ;
-      RECT 11.395 3.45 11.555 4.82 ;
-      RECT 11.405 1.825 11.615 2.255 ;
-      RECT 11.88 3.195 12.09 3.485 ;
-      RECT 11.905 1.13 12.065 3.195 ;
-      RECT 11.905 3.485 12.065 4.18 ;
-      RECT 12.39 2.785 12.6 3.075 ;
-      RECT 12.415 3.075 12.575 4.18 ;
-      RECT 12.875 0.96 12.925 1.22 ;
-      RECT 12.875 4.38 13.135 4.64 ;
-      RECT 12.925 4.64 13.085 4.82 ;
-      RECT 13.085 0.96 13.135 1.22 ;
-      RECT 13.41 1.965 13.62 2.255 ;
-      RECT 13.435 2.255 13.595 4.03 ;
-      RECT 13.895 0.96 14.155 1.22 ;
-      RECT 13.945 1.22 14.105 4.03 ;
-      RECT 14.43 1.965 14.64 2.255 ;
-      RECT 14.455 2.255 14.615 4.03 ;
+      RECT 0.665 1.01 0.715 1.17 ;
+      RECT 0.69 3.275 0.715 3.565 ;
+      RECT 0.715 0.22 0.875 0.76 ;
+      RECT 1.2 2.035 1.41 2.325 ;
+      RECT 1.225 0.5 1.385 2.035 ;
+      RECT 1.225 2.325 1.385 3.78 ;
+      RECT 1.685 2.64 1.735 2.8 ;
+      RECT 1.71 2.455 1.735 2.64 ;
+      RECT 1.735 3.18 1.895 4.82 ;
+      RECT 1.94 2.64 1.945 2.8 ;
+      RECT 2.22 2.035 2.43 2.325 ;
+      RECT 2.245 0.5 2.405 2.035 ;
+      RECT 2.245 2.325 2.405 3.78 ;
+      RECT 2.73 3.685 2.94 3.975 ;
+      RECT 2.755 0.22 2.915 3.685 ;
+      RECT 2.755 3.975 2.915 4.39 ;
+      RECT 3.24 2.035 3.45 2.325 ;
+      RECT 3.265 0.5 3.425 2.035 ;
+      RECT 3.265 2.325 3.425 3.78 ;
+      RECT 3.725 2.64 3.985 2.8 ;
+      RECT 3.75 2.455 3.96 2.64 ;
+      RECT 3.775 0.5 3.935 2.455 ;
+      RECT 3.775 3.18 3.935 4.82 ;
+      RECT 4.26 2.035 4.47 2.325 ;
+      RECT 4.285 0.5 4.445 2.035 ;
+      RECT 4.285 2.325 4.445 3.78 ;
+      RECT 4.77 3.685 4.98 3.975 ;
+      RECT 4.795 0.22 4.955 3.685 ;
+      RECT 4.795 3.975 4.955 4.39 ;
+      RECT 5.28 2.035 5.49 2.325 ;
+      RECT 5.305 0.5 5.465 2.035 ;
+      RECT 5.305 2.325 5.465 3.78 ;
+      RECT 5.765 2.64 6.025 2.8 ;
+      RECT 5.79 2.455 6 2.64 ;
+      RECT 5.815 0.5 5.975 2.455 ;
+      RECT 5.815 3.18 5.975 4.82 ;
+      RECT 6.3 2.035 6.51 2.325 ;
+      RECT 6.325 0.5 6.485 2.035 ;
+      RECT 6.325 2.325 6.485 3.78 ;
+      RECT 6.81 2.455 7.02 2.745 ;
+      RECT 6.835 0.22 6.995 0.76 ;
+      RECT 6.835 2.745 6.995 3.78 ;
+      RECT 7.32 2.865 7.53 3.155 ;
+      RECT 7.345 0.5 7.505 0.97 ;
+      RECT 7.345 0.97 9.575 1.13 ;
+      RECT 7.345 3.155 7.505 3.78 ;
+      RECT 7.855 0.22 8.015 0.76 ;
+      RECT 7.855 3.18 8.015 4.82 ;
+      RECT 8.34 2.865 8.55 3.155 ;
+      RECT 8.365 0.5 8.525 0.97 ;
+      RECT 8.365 3.155 8.525 3.78 ;
+      RECT 8.85 2.455 9.06 2.745 ;
+      RECT 8.875 2.745 9.035 3.78 ;
+      RECT 9.36 2.865 9.57 3.155 ;
+      RECT 9.385 3.155 9.545 3.78 ;
+      RECT 9.415 1.13 9.575 2.095 ;
+      RECT 9.415 2.095 15.225 2.255 ;
+      RECT 9.76 1.485 9.97 1.915 ;
+      RECT 9.845 2.64 10.105 2.8 ;
+      RECT 9.895 2.255 10.055 2.64 ;
+      RECT 9.895 3.18 10.055 4.82 ;
+      RECT 10.27 1.005 10.48 1.295 ;
+      RECT 10.295 1.295 10.455 1.9 ;
+      RECT 10.38 2.865 10.59 3.155 ;
+      RECT 10.405 3.155 10.565 3.78 ;
+      RECT 10.805 1.64 10.965 2.095 ;
+      RECT 10.89 2.455 11.1 2.745 ;
+      RECT 10.915 2.745 11.075 3.78 ;
+      RECT 11.15 1.485 11.36 1.915 ;
+      RECT 11.4 3.685 11.61 3.975 ;
+      RECT 11.425 3.975 11.585 4.39 ;
+      RECT 11.52 1.005 11.73 1.295 ;
+      RECT 11.545 1.295 11.705 1.76 ;
+      RECT 11.89 1.485 12.1 1.915 ;
+      RECT 11.91 2.455 12.12 2.745 ;
+      RECT 11.935 2.745 12.095 3.78 ;
+      RECT 12.285 1.64 12.445 2.095 ;
+      RECT 12.42 2.865 12.63 3.155 ;
+      RECT 12.445 3.155 12.605 3.78 ;
+      RECT 12.77 1.005 12.98 1.295 ;
+      RECT 12.795 1.295 12.955 1.9 ;
+      RECT 12.905 2.64 13.165 2.8 ;
+      RECT 12.955 2.255 13.115 2.64 ;
+      RECT 12.955 3.18 13.115 4.82 ;
+      RECT 13.28 1.485 13.49 1.915 ;
+      RECT 13.44 2.865 13.65 3.155 ;
+      RECT 13.465 3.155 13.625 3.78 ;
+      RECT 13.675 1.64 13.835 2.095 ;
+      RECT 13.95 2.455 14.16 2.745 ;
+      RECT 13.975 2.745 14.135 3.78 ;
+      RECT 14.02 1.485 14.23 1.915 ;
+      RECT 14.46 3.685 14.67 3.975 ;
+      RECT 14.485 3.975 14.645 4.39 ;
+      RECT 14.53 1.005 14.74 1.295 ;
+      RECT 14.555 1.295 14.715 1.9 ;
+      RECT 15.065 1.64 15.225 2.095 ;
+      RECT 15.41 1.485 15.62 1.915 ;
+      RECT 15.48 3.685 15.69 3.975 ;
+      RECT 15.505 3.975 15.665 4.39 ;
+      RECT 15.81 1.005 16.02 1.435 ;
+      RECT 16.455 3.685 16.665 3.975 ;
+      RECT 16.48 0.22 16.64 3.685 ;
+      RECT 16.48 3.975 16.64 4.39 ;
+      RECT 17.035 0.22 17.195 0.76 ;
+      RECT 17.415 3.685 17.625 3.975 ;
+      RECT 17.44 3.975 17.6 4.39 ;
+      RECT 17.52 2.865 17.73 3.155 ;
+      RECT 17.545 0.5 17.705 2.865 ;
+      RECT 18.055 0.22 18.215 0.76 ;
+      RECT 18.375 3.685 18.585 3.975 ;
+      RECT 18.4 3.975 18.56 4.39 ;
+      RECT 18.54 2.865 18.75 3.155 ;
+      RECT 18.565 0.5 18.725 2.865 ;
+      RECT 19.05 3.685 19.26 3.975 ;
+      RECT 19.075 0.22 19.235 3.685 ;
+      RECT 19.075 3.975 19.235 4.39 ;
+      RECT 19.56 2.865 19.77 3.155 ;
+      RECT 19.585 0.5 19.745 2.865 ;
+      RECT 20.045 1.01 20.305 1.17 ;
+      RECT 20.07 3.275 20.28 3.565 ;
+      RECT 20.095 0.22 20.255 0.76 ;
+      RECT 20.095 1.17 20.255 3.275 ;
+      RECT 20.095 3.565 20.255 3.76 ;
+      RECT 20.58 1.625 20.79 1.915 ;
+      RECT 20.605 1.915 20.765 3.76 ;
+      RECT 21.065 1.01 21.325 1.17 ;
+      RECT 21.09 3.275 21.3 3.565 ;
+      RECT 21.115 1.17 21.275 3.275 ;
+      RECT 21.115 3.565 21.275 3.76 ;
+      RECT 21.6 1.625 21.81 1.915 ;
+      RECT 21.625 1.915 21.785 3.76 ;
+      RECT 22.085 2.94 22.345 3.1 ;
+      RECT 22.135 3.1 22.295 4.82 ;
     LAYER Metal2 ;
-      RECT 0.375 1.38 10.775 1.58 ;
-      RECT 0.62 2.42 6.01 2.62 ;
-      RECT 1.13 2.83 12.64 3.03 ;
-      RECT 6.455 2.01 14.68 2.21 ;
-      RECT 6.74 3.24 12.13 3.44 ;
+      RECT 0.375 1.05 16.06 1.25 ;
+      RECT 0.65 3.32 21.34 3.52 ;
+      RECT 1.16 2.08 6.55 2.28 ;
+      RECT 1.67 2.5 14.2 2.7 ;
+      RECT 2.69 3.73 19.3 3.93 ;
+      RECT 7.28 2.91 19.81 3.11 ;
+      RECT 9.72 1.67 21.85 1.87 ;
   END
 END ogris_nstvb_inv_x2
 

@@ -14,7 +14,7 @@ MACRO ogris_st_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.35 1.66 0.61 3.18 ;
+        RECT 0.35 1.6 0.61 3.28 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO ogris_st_inv_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.42 0.66 1.58 4.11 ;
+        RECT 1.42 0.66 1.58 4.21 ;
     END
   END Y
   PIN VDD
@@ -46,51 +46,54 @@ MACRO ogris_st_inv_x2
   OBS
     LAYER Metal1 ;
       RECT 0.4 0.22 0.56 0.92 ;
-      RECT 0.4 3.51 0.56 4.82 ;
-      RECT 0.845 2.095 1.135 2.305 ;
-      RECT 0.845 2.515 1.135 2.725 ;
-      RECT 0.91 0.66 1.07 2.095 ;
-      RECT 0.91 2.725 1.07 4.11 ;
-      RECT 1.355 1.685 1.42 1.895 ;
-      RECT 1.58 1.685 1.645 1.895 ;
-      RECT 1.865 2.095 2.155 2.305 ;
-      RECT 1.865 2.515 2.155 2.725 ;
-      RECT 1.93 0.66 2.09 2.095 ;
-      RECT 1.93 2.725 2.09 4.11 ;
-      RECT 2.44 0.22 2.6 0.92 ;
-      RECT 2.44 3.51 2.6 4.82 ;
-      RECT 2.885 2.095 3.175 2.305 ;
-      RECT 2.885 2.515 3.175 2.725 ;
-      RECT 2.95 0.66 3.11 2.095 ;
-      RECT 2.95 2.725 3.11 4.11 ;
-      RECT 3.395 1.685 3.685 1.895 ;
-      RECT 3.395 2.945 3.685 3.155 ;
-      RECT 3.46 0.66 3.62 1.685 ;
-      RECT 3.46 1.895 3.62 2.945 ;
-      RECT 3.46 3.155 3.62 4.11 ;
-      RECT 3.905 2.095 4.195 2.305 ;
-      RECT 3.905 2.515 4.195 2.725 ;
-      RECT 3.97 0.66 4.13 2.095 ;
-      RECT 3.97 2.725 4.13 4.11 ;
-      RECT 4.48 0.22 4.64 0.92 ;
-      RECT 4.48 3.51 4.64 4.82 ;
-      RECT 4.925 2.095 5.215 2.305 ;
-      RECT 4.925 2.945 5.215 3.155 ;
-      RECT 4.94 2.87 5.2 2.945 ;
-      RECT 4.94 3.155 5.2 3.23 ;
-      RECT 4.99 0.5 5.15 2.095 ;
-      RECT 5.5 0.5 5.66 4.82 ;
-      RECT 5.945 1.685 6.235 1.895 ;
-      RECT 5.945 2.515 6.235 2.725 ;
-      RECT 5.96 1.61 6.22 1.685 ;
-      RECT 5.96 1.895 6.22 1.97 ;
-      RECT 6.01 2.725 6.17 3.62 ;
-      RECT 6.52 0.22 6.68 3.62 ;
+      RECT 0.4 3.61 0.56 4.82 ;
+      RECT 0.845 1.995 1.135 2.205 ;
+      RECT 0.845 2.675 1.135 2.885 ;
+      RECT 0.91 0.66 1.07 1.995 ;
+      RECT 0.91 2.885 1.07 4.21 ;
+      RECT 1.355 1.575 1.42 1.785 ;
+      RECT 1.58 1.575 1.645 1.785 ;
+      RECT 1.865 1.995 2.155 2.205 ;
+      RECT 1.865 2.675 2.155 2.885 ;
+      RECT 1.93 0.66 2.09 1.995 ;
+      RECT 1.93 2.885 2.09 4.21 ;
+      RECT 2.44 0.22 2.6 2.18 ;
+      RECT 2.44 2.7 2.6 4.82 ;
+      RECT 2.885 1.995 3.175 2.205 ;
+      RECT 2.885 2.675 3.175 2.885 ;
+      RECT 2.95 0.66 3.11 1.995 ;
+      RECT 2.95 2.885 3.11 4.21 ;
+      RECT 3.395 1.575 3.685 1.785 ;
+      RECT 3.395 3.095 3.685 3.305 ;
+      RECT 3.46 0.66 3.62 1.575 ;
+      RECT 3.46 1.785 3.62 3.095 ;
+      RECT 3.46 3.305 3.62 4.21 ;
+      RECT 3.905 1.995 4.195 2.205 ;
+      RECT 3.905 2.675 4.195 2.885 ;
+      RECT 3.97 0.66 4.13 1.995 ;
+      RECT 3.97 2.885 4.13 4.21 ;
+      RECT 4.48 0.22 4.64 2.18 ;
+      RECT 4.48 2.7 4.64 4.82 ;
+      RECT 4.925 1.995 5.215 2.205 ;
+      RECT 4.925 3.095 5.215 3.305 ;
+      RECT 4.94 3.02 5.2 3.095 ;
+      RECT 4.94 3.305 5.2 3.38 ;
+      RECT 4.99 0.5 5.15 1.995 ;
+      RECT 5.44 2.7 5.66 4.82 ;
+      RECT 5.5 0.5 5.66 2.7 ;
+      RECT 5.945 1.575 6.235 1.785 ;
+      RECT 5.945 2.675 6.235 2.885 ;
+      RECT 5.96 1.5 6.22 1.575 ;
+      RECT 5.96 1.785 6.22 1.86 ;
+      RECT 6.01 2.885 6.17 3.72 ;
+      RECT 6.52 0.22 6.68 3.72 ;
+      RECT 6.88 0.22 7.04 2.18 ;
+      RECT 6.88 2.7 7.04 4.82 ;
     LAYER Metal2 ;
-      RECT 0.845 2.1 5.215 2.3 ;
-      RECT 0.845 2.52 6.235 2.72 ;
-      RECT 1.355 1.69 6.235 1.89 ;
-      RECT 3.395 2.95 5.215 3.15 ;
+      RECT 0.845 2 5.215 2.2 ;
+      RECT 0.845 2.68 6.235 2.88 ;
+      RECT 1.355 1.58 6.235 1.78 ;
+      RECT 3.395 3.1 5.215 3.3 ;
   END
 END ogris_st_inv_x2
 

@@ -29,7 +29,7 @@ MACRO ogris_tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.4 0.22 0.56 2.035 ;
+      RECT 0.4 0.22 0.56 2.04 ;
       RECT 0.4 2.75 0.56 4.82 ;
   END
 END ogris_tap

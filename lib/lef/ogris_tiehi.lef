@@ -6,7 +6,7 @@ MACRO ogris_tiehi
   CLASS CORE TIEHIGH ;
   ORIGIN 0 0 ;
   FOREIGN ogris_tiehi 0 0 ;
-  SIZE 1.92 BY 5.04 ;
+  SIZE 2.4 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN HI
@@ -14,7 +14,7 @@ MACRO ogris_tiehi
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.39 1.79 1.55 2.7 ;
+        RECT 1.78 1.68 1.94 2.94 ;
     END
   END HI
   PIN VDD
@@ -23,7 +23,7 @@ MACRO ogris_tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 1.92 5.26 ;
+        RECT 0 4.82 2.4 5.26 ;
     END
   END VDD
   PIN VSS
@@ -32,22 +32,24 @@ MACRO ogris_tiehi
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0 -0.22 2.4 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.32 2.92 0.58 3.18 ;
-      RECT 0.37 0.22 0.53 0.82 ;
-      RECT 0.37 2.12 1.04 2.28 ;
-      RECT 0.37 2.28 0.53 2.92 ;
-      RECT 0.37 3.42 0.53 4.82 ;
-      RECT 0.88 0.56 1.04 2.12 ;
-      RECT 0.88 2.54 1.39 2.7 ;
-      RECT 0.88 2.7 1.04 3.68 ;
-      RECT 1.34 1.66 1.6 1.79 ;
-      RECT 1.34 1.79 1.39 1.92 ;
-      RECT 1.55 1.79 1.6 1.92 ;
+      RECT 0.16 0.22 0.32 2.18 ;
+      RECT 0.16 2.7 0.32 4.82 ;
+      RECT 0.71 3.12 0.97 3.28 ;
+      RECT 0.76 0.22 0.92 0.82 ;
+      RECT 0.76 1.94 1.43 2.1 ;
+      RECT 0.76 2.1 0.92 3.12 ;
+      RECT 0.76 3.52 0.92 4.82 ;
+      RECT 1.27 0.56 1.43 1.94 ;
+      RECT 1.27 2.78 1.78 2.94 ;
+      RECT 1.27 2.94 1.43 3.78 ;
+      RECT 1.73 1.6 1.99 1.68 ;
+      RECT 1.73 1.68 1.78 1.76 ;
+      RECT 1.94 1.68 1.99 1.76 ;
   END
 END ogris_tiehi
 

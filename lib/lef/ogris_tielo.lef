@@ -6,7 +6,7 @@ MACRO ogris_tielo
   CLASS CORE TIELOW ;
   ORIGIN 0 0 ;
   FOREIGN ogris_tielo 0 0 ;
-  SIZE 1.92 BY 5.04 ;
+  SIZE 2.4 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ogris12t ;
   PIN LO
@@ -14,7 +14,7 @@ MACRO ogris_tielo
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.88 0.56 1.04 2.28 ;
+        RECT 0.94 0.56 1.1 2.1 ;
     END
   END LO
   PIN VDD
@@ -23,7 +23,7 @@ MACRO ogris_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 4.82 1.92 5.26 ;
+        RECT 0 4.82 2.4 5.26 ;
     END
   END VDD
   PIN VSS
@@ -32,20 +32,22 @@ MACRO ogris_tielo
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 1.92 0.22 ;
+        RECT 0 -0.22 2.4 0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.32 2.92 0.58 3.18 ;
-      RECT 0.37 0.22 0.53 0.82 ;
-      RECT 0.37 2.12 0.88 2.28 ;
-      RECT 0.37 2.28 0.53 2.92 ;
-      RECT 0.37 3.42 0.53 4.82 ;
-      RECT 0.88 2.54 1.55 2.7 ;
-      RECT 0.88 2.7 1.04 3.68 ;
-      RECT 1.34 1.66 1.6 1.92 ;
-      RECT 1.39 1.92 1.55 2.54 ;
+      RECT 0.38 3.12 0.64 3.28 ;
+      RECT 0.43 0.22 0.59 0.82 ;
+      RECT 0.43 1.94 0.94 2.1 ;
+      RECT 0.43 2.1 0.59 3.12 ;
+      RECT 0.43 3.52 0.59 4.82 ;
+      RECT 0.94 2.78 1.61 2.94 ;
+      RECT 0.94 2.94 1.1 3.78 ;
+      RECT 1.4 1.6 1.66 1.76 ;
+      RECT 1.45 1.76 1.61 2.78 ;
+      RECT 2.08 0.22 2.24 2.18 ;
+      RECT 2.08 2.7 2.24 4.82 ;
   END
 END ogris_tielo
 

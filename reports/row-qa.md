@@ -36,3 +36,30 @@ DRC runs with one thread (completes every time so far).
 
 Every placement above: **0 markers** (26 cells, 135 s for `ogris build --all` on 8 cores,
 of which the single-threaded QA DRC about 2 minutes).
+
+## Guard-ring template (P+ and N+ mid strips edge to edge, rows closed by end caps), 2026-12-17
+
+Every cell carries, besides the rail ties, a P+ strip (pSD Activ, y 1.90–2.20 µm) above its NMOS
+and an N+ strip (y 2.68–2.98 µm) below its PMOS, edge to edge; the end cap `ogris_tap` at each row
+end joins the rail tie and the mid strip of each well with a contacted leg, so every NMOS Activ
+lies in a hole of the merged P+ tie Activ and every PMOS Activ in a hole of the merged N+ tie
+Activ (the NST-VB booster PMOS in its own N+ ring on VDD1). The QA above, now with an end cap at
+both ends of every row and every cell alone as `tap | cell | tap`, on 46 cells (seed 2026, 8
+random rows), checked by the kit DRC and by the ring check of `ogris/verify/rings.py` (closed
+rings; every tie piece within 6 µm, LU.d/LU.d1, of a contact on its rail net):
+
+| placement | kit DRC markers | ring check |
+|---|---|---|
+| every cell alone (46) | 0 | 0 open, 0 uncontacted, 0 out of reach |
+| abutment | 0 | 0 open, 0 uncontacted, 0 out of reach |
+| fill_sandwich | 0 | 0 open, 0 uncontacted, 0 out of reach |
+| random_s2026_r0..r7 | 0 | 0 open, 0 uncontacted, 0 out of reach |
+| `tap \| nstvb_inv_x1 \| fill_1 \| nstvb_inv_x1 mirrored \| tap` | 0 | 0 open, 0 uncontacted, 0 out of reach |
+
+Run: `.venv/bin/ogris build --all -j 8` at 2274f51, 2026-12-17, 8 cores: 618 s wall (47 min CPU),
+the QA DRC in 8 parts run in parallel (the tall placements cut into pieces of 6 rows sharing a row
+with the next). The maximal deck's LU rules dominate: one single-threaded run over the same QA
+layout before the end caps took 1845 s against 691 s for the template without rings (008b897).
+The planted ring faults (test_03: an end cap without its P+ or N+ leg, `ogris_fill_2` without its
+P+ strip, `ogris_cmos_inv_x1` without its only P+ strip contact, a tie 6000/6005 nm from its
+contact, a contact on the wrong net, one bad row among good ones, a garbled layout) each fail.
