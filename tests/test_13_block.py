@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "block"))
 import run  # noqa: E402
 
 from ogris import tech  # noqa: E402
+from ogris.verify import rings  # noqa: E402
 from ogris.cells import CELLS  # noqa: E402
 
 TECH_LEF = (tech.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef").read_text()
@@ -470,6 +471,52 @@ def test_block_lvs_catches_vdd1_fault(block, fault):
     f = subprocess.run([sys.executable, str(RUN), "--fault", fault], capture_output=True, text=True,
                        env=_env(), cwd=ROOT)
     assert f.returncode == 0 and "mismatch (caught)" in f.stdout, f.stdout + f.stderr
+
+
+def test_routed_block_without_one_end_cap_has_open_rings(block, tmp_path):
+    """The ring check of the routed block reads its layout: 6_final.gds as routed has no open ring
+    (the sign-off line). A copy without one end cap: the lowest row's end cap whose nearest logic
+    cell is not an NST-VB cell (an NST-VB cell closes its neighbours' rings itself, so a cap beside
+    one, or beside fill only, opens nothing): open rings, every one of them in that row. A copy
+    without any end cap: more open rings."""
+    import klayout.db as kdb
+    p, out = block
+    gds = _res(out) / "6_final.gds"
+    assert run.ring_check(gds)["figure"] == "0 open, 0 uncontacted, 0 out of reach"
+
+    def opened(edit, name):
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        band = edit(ly, ly.cell(run.TOP))
+        f = tmp_path / f"{name}.gds"
+        ly.write(str(f))
+        r = rings.check_gds(f, framed=True)
+        return [box for kind, box in r.markers if kind in rings.OPEN], band
+
+    def one_cap(ly, top):
+        rows = {}
+        for i in top.each_inst():
+            if i.cell.name.startswith("ogris_") and not run.is_fill(i.cell.name):
+                rows.setdefault(i.bbox().bottom, []).append(i)
+        for y in sorted(rows):
+            seq = sorted(rows[y], key=lambda i: i.bbox().left)
+            for cap, nxt in ((seq[0], seq[1]), (seq[-1], seq[-2])):
+                if cap.cell.name == run.ENDCAP and nxt.cell.name != run.ENDCAP and "nstvb" not in nxt.cell.name:
+                    band = (cap.bbox().bottom, cap.bbox().top)
+                    cap.delete()
+                    return band
+        raise AssertionError("no row end beside a CMOS/ST/DICE cell")
+
+    def every_cap(ly, top):
+        n = sum(1 for i in top.each_inst() if i.cell.name == run.ENDCAP)
+        assert n == 2 * _summary(out)["ogris_rows"]
+        ly.delete_cell(ly.cell_by_name(run.ENDCAP))
+
+    one, (y0, y1) = opened(one_cap, "no_endcap_one")
+    every, _ = opened(every_cap, "no_endcap_every")
+    assert one and all(y0 <= b.bottom and b.top <= y1 for b in one), (len(one), (y0, y1), one[:3])
+    assert len(every) > len(one), (len(one), len(every))
+    print(f"open rings: {len(one)} without one end cap, {len(every)} without any")
 
 
 def _openroad(tcl, tmp_path):

@@ -223,6 +223,33 @@ latches slow 3.187/1.582 ns, 1833 fill, wall 319 s on 2 loaded cores.
   `-dont_use_dummy_load`; the OGRIS block keeps its dummy loads, since every OGRIS cell is
   instantiated there with its output used.
 
+## Guard rings: end caps and the routed block's ring check
+
+Every OGRIS row now ends in an end cap (`ogris_tap`, `block/platform/tapcell.tcl`: `cut_rows` and
+`place_endcaps -left_edge/-right_edge ogris_tap`, the platform's `TAPCELL_TCL` in both branches);
+the sign-off asks for exactly two end caps per OGRIS row and runs the ring check
+(`ogris/verify/rings.py`, framed) on `6_final.gds` (in the hybrid block on the OGRIS cells' devices
+only: the kit's rows have no rings). Both blocks on the guard-ring library at a715ae7
+(2026-12-17, 8-core machine, other runs sharing it):
+
+```
+block ogris_demo: 91 cells (42 masters + 779 fill + 46 end caps), area 6575.39 um2, util 47.46 %,
+WNS setup/hold typ 3.318/1.069, slow -6.637/1.144, fast 3.510/1.029 ns, ..., DRC 0, LVS match,
+rings 0 open, 0 uncontacted, 0 out of reach, wall 359 s (flow 185, DRC 103, LVS 13, rings 1)
+NOT SIGNED OFF: slow WNS setup slack -6.6368 ns, not above 0.0 ns (a[2] -> y[2])
+block ogris_hybrid: 161 cells (24 masters + 1768 fill + 24 end caps), area 3594.93 um2, util 27.44 %,
+WNS setup/hold typ 1.845/1.328, slow 0.095/1.529, fast 2.558/1.206 ns, ..., DRC 0, LVS match,
+rings 0 open, 0 uncontacted, 0 out of reach, wall 208 s (flow 97, DRC 89, LVS 17, rings 2)
+```
+
+The demonstrator's slow setup miss (the NST-VB chain `a[2] -> y[2]`, listed as `block_demo_setup`)
+grew from -3.968 ns to -6.637 ns: the re-floorplanned NST-VB buffers are slower at
+slow_1p08V_125C (Liberty middle point, rise +25 %, fall +11 % for x2-x8; at typ +13 % / +11 %).
+Planted (test_13 `test_routed_block_without_one_end_cap_has_open_rings`): a copy of the routed
+demonstrator without the left end cap of its row at y 34.89 µm (the lowest row end beside a CMOS
+cell; an NST-VB cell closes its neighbours' rings itself) has 4 open device Activ, all in that row;
+a copy without any end cap, 636.
+
 ## Not done
 
 - The hybrid block is not in CI (about 5 min more on 2 cores).
