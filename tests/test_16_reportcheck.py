@@ -52,15 +52,15 @@ def _row_sub(text, cell, old, new, header=None):
 
 
 FAULTS = [  # (report, cell, old, new, section header, figure that must miss)
-    ("compare-inv.md", "ogris_cmos_inv_x2", "| 67.6 |", "| 135.2 |", "## tt", "delay rise"),
-    ("compare-inv.md", "ogris_st_inv_x2", "| 77.2 |", "| 38.6 |", "## tt", "slew fall"),
-    ("compare-inv.md", "ogris_nstvb_inv_x2", "| 156.5 | 77.1 |", "| 77.1 | 156.5 |", "## tt", "delay rise"),
+    ("compare-inv.md", "ogris_cmos_inv_x2", "| 67.7 |", "| 135.4 |", "## tt", "delay rise"),
+    ("compare-inv.md", "ogris_st_inv_x2", "| 77.4 |", "| 38.7 |", "## tt", "slew fall"),
+    ("compare-inv.md", "ogris_nstvb_inv_x2", "| 160.7 | 82.6 |", "| 82.6 | 160.7 |", "## tt", "delay rise"),
     ("compare-inv.md", "ogris_cmos_inv_x2", "81.3 / 108.2 (A=0", "108.2 / 81.3 (A=0", "## tt", "leakage A=0"),
-    ("compare-buf.md", "ogris_cmos_buf_x2", "| 6.959 |", "| 13.918 |", "## tt", "P_dyn"),
-    ("qcrit-inv.md", "x2", "**30.456 fC**", "**60.912 fC**", "| drive |", "Qcrit out A=0"),
-    ("qcrit-lat.md", "ogris_cmos_lat_x1", "**10.57 fC**", "**5.285 fC**", "## Worst node", "Qcrit n1 Q=1"),
-    ("qcrit-lat.md", "ogris_cmos_lat_x1", "| 136.1 / 133.1 |", "| 133.1 / 136.1 |", "### tt", "D->Q rise"),
-    ("qcrit-lat.md", "ogris_cmos_lat_x1", "| 13.7 / -38.1 |", "| 27.4 / -38.1 |", "### tt", "setup D rise"),
+    ("compare-buf.md", "ogris_cmos_buf_x2", "| 6.969 |", "| 13.938 |", "## tt", "P_dyn"),
+    ("qcrit-inv.md", "x2", "**30.539 fC**", "**61.078 fC**", "| drive |", "Qcrit out A=0"),
+    ("qcrit-lat.md", "ogris_cmos_lat_x1", "**10.71 fC**", "**5.355 fC**", "## Worst node", "Qcrit n1 Q=1"),
+    ("qcrit-lat.md", "ogris_cmos_lat_x1", "| 136.9 / 133.4 |", "| 133.4 / 136.9 |", "### tt", "D->Q rise"),
+    ("qcrit-lat.md", "ogris_cmos_lat_x1", "| 14.6 / -37.1 |", "| 29.2 / -37.1 |", "### tt", "setup D rise"),
     ("qcrit-lat.md", "ogris_st_lat_x1", "| 128.2 |", "| 64.1 |", "### tt", "min GATE pulse"),
     ("vdd1.md", "ogris_st_inv_x2", "| 0.659 V | 0.579 V |", "| 0.579 V | 0.659 V |", "DC:", "VT+"),
 ]

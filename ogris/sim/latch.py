@@ -273,6 +273,9 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
             src = ["vx x 0 0", f"bin_{en.lower()} {en.lower()}_n 0 v={{vdd}} * {close}",
                    f"bin_{data.lower()} {data.lower()}_n 0 v={{vdd}} * {dv}"]
             body, node = bench._deck(cell, net, None, vdd1, src, 0)
+            # rshunt as in _sim: without it the ST latch's extracted netlist (guard-ring layout, tt,
+            # Q = 0) gave a DC sweep with i(vvdd) of 1e22 A at every point while Q read right
+            body = ".option rshunt=1e15\n" + body
             ctl = ["dc vx 0 1 0.01", "meas dc i0 find i(vvdd) at=1", 'echo "@@ i0 $&i0"',
                    f"meas dc vq find v({node(out)}) at=1", 'echo "@@ vq $&vq"']
             if cell.has_vdd1:

@@ -52,10 +52,10 @@ Every latch is struck at its own nominal critical charge (the bisection's smalle
 | cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | hold (D rise / fall) [ps] | min GATE pulse [ps] | P_dyn [uW] | leakage Q0D0 / Q0D1 / Q1D0 / Q1D1 [pW] | worst Qcrit [fC] | function / D-GATE swap |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ogris_cmos_lat_x1 | 48.38 | 136.9 / 133.4 | 190.1 / 204.9 | 14.6 / -37.1 | 37.5 / -13.8 | 101.0 | 4.502 | 272 / 271 / 316 / 247 | 10.71 | match / fails as it must (8 of 16 steps wrong) |
-| ogris_st_lat_x1 | 62.90 | 214.0 / 204.0 | 281.5 / 277.2 | 59.6 / -2.9 | 3.9 / -59.0 | 128.2 | -11333700000000001352335884288.000 | 22667400000000001653362730561699840 / 22667400000000001653362730561699840 / 431 / 362 | 23.42 | match / fails as it must (7 of 16 steps wrong) |
+| ogris_st_lat_x1 | 62.90 | 214.0 / 204.0 | 281.5 / 277.2 | 59.6 / -2.9 | 3.9 / -59.0 | 128.2 | 5.491 | 367 / 366 / 431 / 362 | 23.42 | match / fails as it must (7 of 16 steps wrong) |
 | ogris_nstvb_lat_x1 | 104.03 | 308.1 / 513.5 | 368.6 / 588.2 | 71.3 / 158.2 | -157.2 / -70.6 | 232.7 | 7.988 | 362 / 360 / 356 / 287 | 20.13 | match / fails as it must (8 of 16 steps wrong) |
 | ogris_dice_lat_x1 | 94.35 | 193.9 / 203.1 | 252.2 / 299.6 | 30.3 / -51.8 | 52.1 / -29.1 | 122.1 | 8.799 | 334 / 481 / 566 / 307 | 34.12 | match / fails as it must (8 of 16 steps wrong) |
-| sg13g2_dlhq_1 | 30.84 | 249.2 / 218.0 | 227.5 / 233.7 | 111.3 / 40.0 | -39.4 / -110.8 | 103.6 | 5.223 | 332 / 378 / 317 / 311 | 9.61 | match / fails as it must (8 of 16 steps wrong) |
+| sg13g2_dlhq_1 | 30.84 | 249.2 / 218.0 | 227.5 / 233.7 | 111.3 / 40.0 | -39.4 / -110.8 | 103.6 | 5.223 | 333 / 378 / 317 / 311 | 9.61 | match / fails as it must (8 of 16 steps wrong) |
 
 ### ss
 
@@ -242,4 +242,4 @@ Every latch is struck at its own nominal critical charge (the bisection's smalle
 | sg13g2_dlhq_1 | ss | qint_b | Q=0 | high | NMOS | 32.413 fC |
 | sg13g2_dlhq_1 | ss | qint_b | Q=1 | low | PMOS | 27.628 fC |
 
-Compute time recorded with the cached results: charge study 681 s, Monte Carlo 331 s, on 6 processes (this rendering: 1404 s).
+Compute time recorded with the cached results: charge study 681 s, Monte Carlo 331 s, on 5 processes (this rendering: 117 s).
