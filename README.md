@@ -380,7 +380,9 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   dynamic power and leakage, and picks the smallest area that keeps CMOS < ST < NST-VB (5 % steps,
   tt and ss). Result: the ordering holds at every drive, but only beyond 6x the CMOS area;
   `reports/sizing-inv.md`. 60 candidates; the last full run about 65 minutes wall on 2 processes (results
-  cached in build/sizing/).
+  cached in build/sizing/). That study was run on the layouts before the guard rings and has not
+  been re-run on the ring generators: the registered sizes are its choice, their areas and
+  figures in the compare reports are the guard-ring layouts'.
 - Block (issue 14): `make block` places and routes every logic cell and tie cell with fill cells,
   VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; planted VDD1
   short/open fail its LVS (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
