@@ -335,7 +335,8 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   loop (rail strip, sides, a top strip at 4.26-4.41 µm contacted to VSS through T-row gaps) and its
   booster PMOS in an N+ loop on VDD1 inside the island. No NMOS sits under the island (it needs
   its bottom at 0.9 µm), which sets the widths: inverters 28/49/88/164 sites (x1/x2/x4/x8, before
-  the rings 23/32/61/118), buffers and clock buffers 32/53/94/174 (before 26/36/67/128).
+  the rings 23/32/61/118), buffers and clock buffers 32/53/94/174 (before 26/36/67/128), the
+  NST-VB latch 43 (before 30).
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
