@@ -6,6 +6,11 @@ A fresh clone of 17859eafa06e, `.ci/run` (venvs from scratch, `make test` with a
 |---|---|---|---|---|
 | 2 | 6677 | 2 | 1 failed, 892 passed | 6564.35 |
 
+Conditions not as the goal asks: during this run two other `.ci/run` on clean clones held cores 2-7
+(`taskset -c 2-7`, 00:56-02:02 and from 02:11 UTC; the run here went from 00:54 to 02:46), so the
+2-core figure shares memory and caches with them and is an upper bound of a quiet run. The 6-core
+run at 17859ea alongside took 3788 s of pytest (1 failed, 892 passed: the same test_08 failure).
+
 Slowest tests (pytest --durations):
 
 | seconds | phase | test |
