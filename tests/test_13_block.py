@@ -494,6 +494,8 @@ def test_routed_block_without_one_end_cap_has_open_rings(block, tmp_path):
         return [box for kind, box in r.markers if kind in rings.OPEN], band
 
     def one_cap(ly, top):
+        """Deliberate test fault (on a copy of the routed GDS): one end cap deleted; the ring check
+        must report open rings in its row. Returns that row's y span (dbu)."""
         rows = {}
         for i in top.each_inst():
             if i.cell.name.startswith("ogris_") and not run.is_fill(i.cell.name):
@@ -508,6 +510,8 @@ def test_routed_block_without_one_end_cap_has_open_rings(block, tmp_path):
         raise AssertionError("no row end beside a CMOS/ST/DICE cell")
 
     def every_cap(ly, top):
+        """Deliberate test fault (on a copy of the routed GDS): every end cap deleted; the ring check
+        must report more open rings than with one deleted."""
         n = sum(1 for i in top.each_inst() if i.cell.name == run.ENDCAP)
         assert n == 2 * _summary(out)["ogris_rows"]
         ly.delete_cell(ly.cell_by_name(run.ENDCAP))
