@@ -67,9 +67,9 @@ def study(name, corner, pulse, jobs, nodes=None):
     return _cache(f"qcrit_{name}_{corner}_{pulse.kind}", key, run)
 
 
-def worst(rows):
-    ok = [r for r in rows if r["status"] == "ok"]
-    return min(ok, key=lambda r: r["q"]) if ok else None
+def results(name, corner, rows):
+    """The cached rows of a charge study (``study``) as qcrit Results, for ``Q.worst``."""
+    return [Q.Result(name, corner, **{k: v for k, v in r.items() if k != "text"}) for r in rows]
 
 
 def monte_carlo(name, corner, samples, seed, jobs):
@@ -79,11 +79,8 @@ def monte_carlo(name, corner, samples, seed, jobs):
     key = _key(MC.__name__, corner, net.read_text(), samples, seed)
 
     def run():
-        tasks, _, _ = Q.strikes(cell, corner, None, netlist=nl, vth=True)
-        res = Q.pool_map(Q.solve, tasks, jobs)
-        flat = [(r["q"], t, r) for t, rs in zip(tasks, res) for r in rs if r["status"] == "ok"]
-        _, task, r = min(flat, key=lambda x: x[0])
-        nominal = Q.to_result(name, corner, task.label, nl.nets[task.label], r)
+        res, _ = Q.qcrit(cell, corner, None, jobs=jobs, netlist=nl, vth=True)
+        nominal = Q.worst(res)
         m = MC.mc(cell, corner, samples, seed, jobs=jobs, nominal=nominal, extracted=True)
         return {"node": m.node, "state": m.state, "q_fc": m.q_fc, "q_nominal": nominal.q, "flips": m.flips,
                 "samples": m.samples, "p": m.p, "ci": list(m.ci), "seed": m.seed, "seconds": m.seconds}
@@ -104,8 +101,8 @@ def report(path, jobs, samples, seed):
     t0 = time.time()
     de, dde = Q.Pulse(), Q.Pulse.make("dde")
     qc = {(n, c): study(n, c, de, jobs) for c in CORNERS for n in CELLS_LAT}
-    wq = {k: worst(v["rows"]) for k, v in qc.items()}
-    qd = {n: study(n, "tt", dde, jobs, [wq[(n, "tt")]["node"]]) for n in CELLS_LAT if wq[(n, "tt")]}
+    wq = {(n, c): Q.worst(results(n, c, v["rows"])) for (n, c), v in qc.items()}
+    qd = {n: study(n, "tt", dde, jobs, [wq[(n, "tt")].node]) for n in CELLS_LAT if wq[(n, "tt")]}
     mcs = {n: monte_carlo(n, "tt", samples, seed, jobs) for n in CELLS_LAT}
     jobs_b = [("measure", n, c, False) for c in CORNERS for n in CELLS_LAT] + \
              [("functional", n, c, s) for c in CORNERS for n in CELLS_LAT for s in (False, True)]
@@ -148,17 +145,17 @@ def report(path, jobs, samples, seed):
         cells = []
         for c in CORNERS:
             w = wq[(n, c)]
-            cells.append(f"**{w['q']:.2f} fC** ({w['node']}, {w['state']})" if w else "no flip")
-        d = worst(qd[n]["rows"]) if n in qd else None
-        cells.append(f"{d['q']:.2f} fC ({d['node']}, {d['state']})" if d else "-")
+            cells.append(f"**{w.q:.2f} fC** ({w.node}, {w.state})" if w else "no flip")
+        d = Q.worst(results(n, "tt", qd[n]["rows"])) if n in qd else None
+        cells.append(f"{d.q:.2f} fC ({d.node}, {d.state})" if d else "-")
         L.append(f"| {n} | {' | '.join(cells)} |")
     L.append("")
     for c in CORNERS:
-        q = [wq[(n, c)]["q"] if wq[(n, c)] else None for n in CELLS_LAT[:3]]
+        q = [wq[(n, c)].q if wq[(n, c)] else None for n in CELLS_LAT[:3]]
         holds = Q.ordered(q)
         L.append(f"- {c}: reference < ST < NST-VB **{'holds' if holds else 'does NOT hold'}** "
                  f"({' < '.join(f'{x:.2f}' for x in q if x is not None)} fC as ordered reference, ST, NST-VB); "
-                 f"sg13g2_dlhq_1 {wq[('sg13g2_dlhq_1', c)]['q']:.2f} fC.")
+                 f"sg13g2_dlhq_1 {wq[('sg13g2_dlhq_1', c)].q:.2f} fC.")
     L += ["", "I1 of each latch is the family's x1 inverter as registered in ogris/cells_hardened.py (the sizing "
           "study of reports/sizing-inv.md has not been applied to the cells yet), so the ordering is at the cells' "
           "current sizes.", "",
@@ -208,7 +205,7 @@ def report(path, jobs, samples, seed):
                      f"{p('g_q_rise'):.1f} / {p('g_q_fall'):.1f} | {p('setup_rise'):.1f} / {p('setup_fall'):.1f} | "
                      f"{p('hold_rise'):.1f} / {p('hold_fall'):.1f} | {p('pulse'):.1f} | {r['power_dyn'] * 1e6:.3f} | "
                      f"{leak} | "
-                     f"{w['q']:.2f} | {'match' if f_ok['ok'] else 'MISMATCH'} / "
+                     f"{w.q:.2f} | {'match' if f_ok['ok'] else 'MISMATCH'} / "
                      f"{'fails as it must (' + str(sw_wrong) + ' of ' + str(len(f_sw['rows'])) + ' steps wrong)' if not f_sw['ok'] else 'NOT DETECTED'} |")
         L.append("")
     for (n, c), f in slow.items():

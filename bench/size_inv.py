@@ -197,14 +197,13 @@ def worst_by_cell(cells, nets, jobs):
             tasks += ts
             owners += [(c.name, corner, nl)] * len(ts)
     res = Q.pool_map(Q.solve, tasks, jobs)
+    table = {}
     for (name, corner, nl), task, rs in zip(owners, tasks, res, strict=True):
-        for r in rs:
-            rr = Q.to_result(name, corner, task.label, nl.nets[task.label], r)
-            cur = out.get((name, corner))
-            if rr.status == "ok" and (cur is None or cur[0] is None or rr.q < cur[0]):
-                out[(name, corner)] = (rr.q, rr.node, rr.state)
-            elif cur is None:
-                out[(name, corner)] = (None, "", "")
+        table.setdefault((name, corner), []).extend(Q.to_result(name, corner, task.label, nl.nets[task.label], r)
+                                                    for r in rs)
+    for k, rs in table.items():
+        w = Q.worst(rs)
+        out[k] = (w.q, w.node, w.state) if w else (None, "", "")
     for c in todo:
         atomic.write_text(_cache(c, nets), json.dumps({k: out[(c.name, k)] for k in CORNERS}))
     return out

@@ -415,6 +415,27 @@ def test_ordering_at_the_limit_and_just_past():
     assert Q.ordered([10.0, None, 11.0]) is None
 
 
+def _res(node, q, state="A=0", status="ok"):
+    return Q.Result("c", "tt", node, node.upper(), state, "high", "NMOS", status, q, qmax=Q.Q_MAX)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_node_is_the_least_qcrit_in_both_orders(order):
+    """qcrit.worst, the one worst-node selector (Liberty's ogris_qcrit_fc, compare, the orderings,
+    Monte Carlo's node, the latch report, the sizing study): the smallest Qcrit among the nodes that
+    flip, whichever order the nodes come in; nodes that do not flip or cannot be struck never win;
+    nothing flips: None. The latch report's cached rows go through the same selector."""
+    rs = [_res("out", 21.5), _res("x", 9.75, "A=1"), _res("y", None, status="noflip"), _res("b", 33.0),
+          _res("bb", None, status="NA")][::order]
+    assert Q.worst(rs) is rs[[r.node for r in rs].index("x")]
+    assert Q.worst([r for r in rs if r.status != "ok"]) is None
+    from bench import latch_report
+    keys = ("node", "net", "state", "stored", "strike", "status", "q", "qmax")
+    rows = [{k: getattr(r, k) for k in keys} | {"text": r.text()} for r in rs]
+    w = Q.worst(latch_report.results("c", "tt", rows))
+    assert (w.node, w.state, w.q) == ("x", "A=1", 9.75)
+
+
 def _size_inv():
     from bench import size_inv
     return size_inv

@@ -121,15 +121,10 @@ def mc(cell, corner="tt", samples=200, seed=SEED, spread=SPREAD, extracted=True,
     tasks, nl, paths = Q.strikes(cell, corner, None, pulse=pulse, qmax=qmax, extracted=extracted, vdd1=vdd1, vth=True)
     if nominal is None:
         res = Q.pool_map(Q.solve, tasks, jobs)
-        flat = []
-        for t, rs in zip(tasks, res):
-            for r in rs:
-                if r["status"] == "ok":
-                    flat.append((r["q"], t, r))
-        if not flat:
+        nominal = Q.worst([Q.to_result(cell.name, corner, t.label, nl.nets[t.label], r)
+                           for t, rs in zip(tasks, res) for r in rs])
+        if nominal is None:
             raise RuntimeError(f"{cell.name} at {corner}: no node flips below {qmax:g} fC; nothing to sample")
-        _, task, r = min(flat, key=lambda x: x[0])
-        nominal = Q.to_result(cell.name, corner, task.label, nl.nets[task.label], r)
     task = next(t for t in tasks if t.label == nominal.node)
     vth = np.array(nominal.vth)
     if len(vth) != len(paths):
