@@ -69,6 +69,23 @@ def test_dc_limits_just_inside_and_just_past():
         assert len(bad) == 1 and word in bad[0], (r, bad)
 
 
+def test_largest_input_current_in_both_orders():
+    """The datasheet's input-current note is decided on dc.largest_input_current: the largest of both
+    sweeps of every corner, whichever sweep and corner hold it."""
+    recs = [{"iin_up": 2e-6, "iin_down": 5e-8}, {"iin_up": 1e-8, "iin_down": 7e-6}]
+    for rs in (recs, recs[::-1], [{"iin_up": r["iin_down"], "iin_down": r["iin_up"]} for r in recs]):
+        assert dc.largest_input_current(rs) == 7e-6, rs
+
+
+def test_sweep_current_is_the_largest_in_both_sweep_directions():
+    """dc.largest_current, the ngspice line behind iin_up and iin_down: on a 1 kOhm resistor the
+    current grows along the upward sweep and shrinks along the downward one; both give VDD / 1 kOhm."""
+    vdd = spice.CORNERS["tt"][1]
+    for sweep in ("0 {vdd} 0.1", "{vdd} 0 -0.1"):
+        r = spice.run("va a 0 0\nr1 a 0 1k\n", "tt", f"dc va {sweep}\n{dc.largest_current('i')}\necho \"@@ i $&i\"")
+        assert r["i"] == pytest.approx(vdd / 1e3, rel=1e-6), (sweep, r)
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_voh_margin_just_inside_and_just_past(corner):
     """VDD - VOH <= VOH_MARGIN at each corner's VDD: 29.7 mV low passes, 30.3 mV low fails; a VOH
@@ -101,7 +118,7 @@ def test_nstvb_voh_and_planted_fault(corner):
     vdd = spice.CORNERS[corner][1]
     assert vdd1.static_ok(op), {k: op[k] for k in vdd1.STATIC_CURRENTS}
     # the fixed point, re-measured at the VDD1 returned (stated to 1 mV, so half of that added)
-    again = max(vdd1.vth_op(corner, v1)[f"vth_{d}"] for d in vdd1.DRIVEN)
+    again = vdd1.driven_vth(vdd1.vth_op(corner, v1))
     assert vdd1.converged(vdd, again, v1, vdd1.VDD1_TOL + 0.5 * 10 ** -vdd1.VDD1_DIGITS), (v1, again)
     for name in ("ogris_nstvb_inv_x1", "ogris_nstvb_inv_x8"):
         ok, voh, _ = dc.voh_check(CELLS[name], corner, vdd1=v1)
@@ -126,11 +143,20 @@ def test_vdd1_fixed_point_just_inside_and_just_past():
         vdd1.vdd1_for("tt", tol=0.0, iterations=3)
 
 
+def test_vdd1_takes_the_larger_driven_vth_in_both_orders():
+    """VDD1 = VDD + the larger vth of the booster-driven devices (the one that needs the most
+    gate overdrive), whichever device holds it."""
+    assert vdd1.DRIVEN == ("MN1", "MN2")
+    for vths in ((0.552, 0.581), (0.581, 0.552)):
+        op = {"vth_MN1": vths[0], "vth_MN2": vths[1], "vds_MN1": 0.9, "vds_MN2": 0.9}
+        assert vdd1.driven_vth(op) == 0.581, op
+
+
 def test_static_current_just_inside_and_just_past():
     ok = dict.fromkeys(vdd1.STATIC_CURRENTS, 0.99 * vdd1.STATIC_MAX)
     assert vdd1.static_ok(ok)
     for k in vdd1.STATIC_CURRENTS:
-        assert not vdd1.static_ok({**ok, k: 1.01 * vdd1.STATIC_MAX}), k
+        assert not vdd1.static_ok({**ok, k: 1.01 * vdd1.STATIC_MAX}), k   # the largest current, at every place
 
 
 def test_oxide_stress_limits_just_inside_and_just_past():
@@ -142,6 +168,18 @@ def test_oxide_stress_limits_just_inside_and_just_past():
         x = list(inside["M"])
         x[k] = v
         assert vdd1.over_limit({"M": tuple(x), "N": inside["M"]}) == ["M"], (k, v)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_oxide_worst_device_in_both_orders(order):
+    """vdd1.worst (the oxide goals' figures, the datasheet's stress): the device with the largest of
+    |VGS| and |VGD| and the one with the largest |VDS|, with their margins to the ratings, whichever
+    order the devices come in; MP1's smaller gate voltage is larger than MN1's, so taking the
+    smaller of VGS/VGD names the wrong device."""
+    st = dict(list({"MN1": (1.2, 1.7, 0.3), "MP1": (1.5, 1.4, 1.45), "MN2": (0.1, 0.2, 1.49)}.items())[::order])
+    gv, g, sv, s, gm, sm = vdd1.worst(st)
+    assert (g, gv, s, sv) == ("MN1", 1.7, "MN2", 1.49)
+    assert (gm, sm) == pytest.approx((spice.VGS_MAX - 1.7, spice.VDS_MAX - 1.49))
 
 
 def test_unknown_corner():

@@ -34,6 +34,16 @@ def dc_problems(r, hyst_min=HYST_MIN, vol_max=VOL_MAX):
     return bad
 
 
+def largest_current(var, source="va"):
+    """The ngspice line that sets ``var`` to the largest |current| through ``source`` over the last sweep."""
+    return f"let {var} = vecmax(abs(i({source})))"
+
+
+def largest_input_current(records):
+    """The largest DC input current (A) of DC records (``dc``), over both sweeps of each."""
+    return max(max(r["iin_up"], r["iin_down"]) for r in records)
+
+
 def dc(cell, corner, vdd1=None, tie_vdd1=False):
     """{'vtp','vtm','hyst','vol','voh','vdd','iin_up','iin_down'} of a cell at a corner.
 
@@ -63,14 +73,14 @@ def dc(cell, corner, vdd1=None, tie_vdd1=False):
     ctl = f"""dc va 0 {vdd} {STEP}
 meas dc vtp find v(a) when v(y)={h} {up}=1
 let {hi_end} = v(y)[length(v(y))-1]
-let iu = vecmax(abs(i(va)))
+{largest_current("iu")}
 echo "@@ vtp $&vtp"
 echo "@@ {hi_end} $&{hi_end}"
 echo "@@ iin_up $&iu"
 dc va {vdd} 0 -{STEP}
 meas dc vtm find v(a) when v(y)={h} {down}=1
 let {lo_end} = v(y)[length(v(y))-1]
-let id = vecmax(abs(i(va)))
+{largest_current("id")}
 echo "@@ vtm $&vtm"
 echo "@@ {lo_end} $&{lo_end}"
 echo "@@ iin_down $&id"

@@ -65,13 +65,18 @@ def fixed_point(vth_at, vdd, v0, tol=VDD1_TOL, iterations=ITERATIONS):
     raise RuntimeError(f"VDD1 did not converge to {tol * 1e3:g} mV in {iterations} steps (last {v1:.6f} V)")
 
 
+def driven_vth(op):
+    """The vth that sets VDD1: the larger of the booster-driven devices' (DRIVEN) in an op-point record."""
+    return max(op[f"vth_{d}"] for d in DRIVEN)
+
+
 def vdd1_for(corner, tol=VDD1_TOL, iterations=ITERATIONS):
     """(VDD1, vth, op-point record) with VDD1 = VDD + vth at the fixed point, rounded to VDD1_DIGITS."""
     vdd = spice.corner(corner)[1]
 
     def vth_at(v1):
         r = vth_op(corner, v1)
-        return max(r[f"vth_{d}"] for d in DRIVEN), r
+        return driven_vth(r), r
     _, vth, r = fixed_point(vth_at, vdd, vdd + 0.5, tol, iterations)
     return round(vdd + vth, VDD1_DIGITS), vth, r
 

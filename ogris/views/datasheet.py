@@ -189,7 +189,7 @@ def datasheet(cell, extracted=True, samples=200, seed=MC.SEED, qs=Q.QS_FC, depth
             r = dcs[c]
             L.append(f"| {c} | {r['vdd']:.2f} V | {r['vtp']:.3f} V | {r['vtm']:.3f} V | {r['hyst'] * 1e3:.0f} mV "
                      f"| {r['vol']:.4f} V | {r['voh']:.4f} V | {r['iin_up'] * 1e6:.3g} / {r['iin_down'] * 1e6:.3g} uA |")
-        if max(max(dcs[c]["iin_up"], dcs[c]["iin_down"]) for c in CORNERS) > INPUT_DC_NOTE:
+        if dc.largest_input_current(dcs.values()) > INPUT_DC_NOTE:
             L += ["", "The input is not purely capacitive: while it falls through the booster's threshold the "
                   "booster's pass transistor connects its VDD1-held node to the input pin, and a DC current flows "
                   "out of the pin into whatever drives it (the largest value above, schematic netlist, DC sweep "
