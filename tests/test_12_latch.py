@@ -73,6 +73,15 @@ def test_state_that_is_not_held_is_refused():
         Q.pool_map(Q.solve, [t], 1)
 
 
+def test_latch_constraint_is_the_stricter_edge_in_both_orders():
+    """Setup, hold and minimum pulse width (the bench's setup/hold/pulse and Liberty's min_pulse_width)
+    are the larger over both data values (nldm_latch.stricter), whichever edge holds it; a hold that
+    may leave before the edge (negative) is the one nearer zero, not the larger magnitude."""
+    from ogris.sim.nldm_latch import stricter
+    for rise, fall, want in ((35e-12, 52e-12, 52e-12), (-12e-12, -30e-12, -12e-12), (0.21, 0.18, 0.21)):
+        assert stricter((rise, fall)) == want and stricter((fall, rise)) == want, (rise, fall)
+
+
 def test_held_just_inside_and_just_past():
     """strike.held: the watched node 1 mV on the written side of VDD/2 in hold is held, 1 mV (or
     exactly VDD/2, which reads low) on the other side is not; for a written 1 and a written 0."""

@@ -44,6 +44,7 @@ import tempfile
 from pathlib import Path
 
 from . import bench, spice
+from .nldm_latch import stricter
 from .. import atomic, provenance
 from .. import build as B
 from ..verify import pex
@@ -260,7 +261,7 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
                 res[f"{kind}_{'rise' if v else 'fall'}"] = _bisect(f, lo, hi, s["res"])
             except RuntimeError as e:
                 raise RuntimeError(f"{cell.name} at {corner}: {kind} with D {'rising' if v else 'falling'}: {e}") from None
-        res[kind] = max(res[f"{kind}_rise"], res[f"{kind}_fall"])
+        res[kind] = stricter((res[f"{kind}_rise"], res[f"{kind}_fall"]))
     # leakage per stored value and D level, in hold, the cell alone: a DC sweep of one parameter x
     # (continuation keeps the written state): x 0 -> 0.5 closes the enable, 0.5 -> 1 moves D to its level
     leak = []

@@ -42,6 +42,12 @@ def threshold(ok, guess, lo_lim, hi_lim, what, both=False):
     return (lo, hi) if both else hi
 
 
+def stricter(values):
+    """A latch's setup, hold or minimum pulse width over both data values (rise, fall): the larger,
+    the one that every value meets."""
+    return max(values)
+
+
 class Latch:
     """Benches of a transparent-high latch by role: data D, enable G (active high), output Q."""
 
@@ -158,7 +164,7 @@ class Latch:
                           f"{self.b.spec.name}: {self.g} pulse writing {new} into {self.q} (slew {g_slew} ns)")
             out.append(x)
             g = x
-        return max(out) * 1e9
+        return stricter(out) * 1e9
 
     def leakage(self):
         """[(state {D, GATE, Q}, W)]: every reachable state, held, supply power at its end."""
