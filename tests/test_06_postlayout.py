@@ -148,6 +148,15 @@ def test_read_level_at_the_thresholds():
     assert bench.read_level(None, 1.2) is None
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arc_is_the_slowest_in_both_orders(order):
+    """bench.worst_arc gives a cell's delay, slews and energy: the arc with the largest rise + fall
+    delay, whichever order the arcs come in (A->Y has the single slowest edge, B->Y the larger sum)."""
+    arcs = {"A->Y": {"delay_rise": 30e-12, "delay_fall": 50e-12}, "B->Y": {"delay_rise": 40e-12, "delay_fall": 45e-12},
+            "C->Y": {"delay_rise": 10e-12, "delay_fall": 12e-12}}
+    assert bench.worst_arc(dict(list(arcs.items())[::order])) == "B->Y"
+
+
 def _goal_row(cell, kit, delay, leak, drive=1):
     return {"cell": cell, "kit": kit, "drive": drive, "layout": True, "delay": delay, "leak": leak,
             "leak_states": [f"A={k}" for k in range(len(leak))]}

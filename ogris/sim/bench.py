@@ -220,11 +220,16 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
     res["leakage"] = leak
     res["leak_mean"] = sum(x["power"] for x in leak) / len(leak)
     if res["arcs"]:
-        worst = max(res["arcs"].values(), key=lambda a: (a["delay_rise"] + a["delay_fall"]))
+        worst = res["arcs"][worst_arc(res["arcs"])]
         res.update({k: worst[k] for k in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "energy_cycle")})
         res["delay"] = (worst["delay_rise"] + worst["delay_fall"]) / 2
         res["power_dyn"] = worst["energy_cycle"] * s["freq"] - res["leak_mean"]
     return res
+
+
+def worst_arc(arcs):
+    """The name of the slowest arc (largest delay_rise + delay_fall): the cell's delay, slews and energy."""
+    return max(arcs, key=lambda k: arcs[k]["delay_rise"] + arcs[k]["delay_fall"])
 
 
 def read_level(v, vdd, vlo=SETTINGS["vlo"], vhi=SETTINGS["vhi"]):
