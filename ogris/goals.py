@@ -193,6 +193,14 @@ def _row_value(expr, header, rows, row):
         raise GoalError(f"value '{expr}': {e}") from None
 
 
+def reduce_rows(found, how):
+    """(value, row label) a goal is judged on, of [(value, label)] over its rows: the largest
+    (``max``), the smallest (``min``) or the largest magnitude, given as that magnitude (``maxabs``)."""
+    key = {"max": lambda x: x[0], "min": lambda x: -x[0], "maxabs": lambda x: abs(x[0])}[how]
+    v, lab = max(found, key=key)
+    return (abs(v) if how == "maxabs" else v), lab
+
+
 def measure(goal, root=ROOT):
     """(value, where) of a goal from its report."""
     s = goal.source
@@ -236,9 +244,7 @@ def measure(goal, root=ROOT):
         texts = [(v, lab) for v, lab in found if isinstance(v, str)]
         if texts:
             return texts[0]
-        key = {"max": lambda x: x[0], "min": lambda x: -x[0], "maxabs": lambda x: abs(x[0])}[s["reduce"]]
-        v, lab = max(found, key=key)
-        return (abs(v) if s["reduce"] == "maxabs" else v), lab
+        return reduce_rows(found, s["reduce"])
     except GoalError as e:
         raise GoalError(f"goal {goal.name}: {s['report']}: {e}") from None
 

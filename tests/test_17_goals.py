@@ -116,6 +116,15 @@ def test_rows_filter_and_max(tmp_path):
     assert not _verdict(tmp_path, goal, m1="5.01").met
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_reduce_picks_the_right_row_in_both_orders(order):
+    """goals.reduce_rows: max, min and maxabs name the row they took, whichever order the rows come in."""
+    found = [(1.5, "a_x1"), (-4.0, "a_x2"), (3.0, "a_x4")][::order]
+    assert G.reduce_rows(found, "max") == (3.0, "a_x4")
+    assert G.reduce_rows(found, "min") == (-4.0, "a_x2")
+    assert G.reduce_rows(found, "maxabs") == (4.0, "a_x2")
+
+
 def test_count_not(tmp_path):
     goal = _goal(section='["tt", "ss"]', value='"{function}"', count_not='"match"', limit=0.0)
     assert _verdict(tmp_path, goal).met
