@@ -89,6 +89,19 @@ def test_each_tolerance_has_a_case_just_inside_and_just_past(entry):
             assert not libcheck.within(entry, meas + sgn * tol * 1.01 * scale, meas, scale)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_names_the_worst_point_in_both_orders(order):
+    """The summary's worst is the point with the largest |difference| (reportcompare.worst_diff, the
+    report check's selector too), whichever order the points come in and whatever its sign; a
+    point without a measurement is left out."""
+    P = lambda cell, lib, meas: libcheck.Point("cell_rise", cell, "Y", "A->Y", "[0,0]", lib, meas)
+    ps = [P("c_x1", 1.02, 1.0), P("c_x2", 0.95, 1.0), P("c_x4", 1.03, 1.0), P("c_x8", 9.0, None)][::order]
+    d, w = libcheck.worst_diff(ps)
+    assert w is ps[[p.cell for p in ps].index("c_x2")] and d == pytest.approx(0.05)
+    (line,) = libcheck.summary(ps)[1:]
+    assert line.split()[4:6] == ["5.000", "%"] and line.endswith("c_x2 A->Y [0,0]"), line
+
+
 
 def test_scan_boundaries_are_gated_like_the_tables(tmp_path):
     """A setup and a min_pulse_width just inside / just past their tolerance around the boundary

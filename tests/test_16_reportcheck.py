@@ -127,6 +127,19 @@ def test_value_tolerance_edges(kind):
         assert not C.value_point(_fig(kind, meas + side * 1.01 * step), meas).ok, (kind, side)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_names_the_worst_figure_in_both_orders(order):
+    """The summary's worst is the figure with the largest |difference| (C.worst_diff), whichever order
+    the figures come in and whatever its sign; a figure without a measurement is left out."""
+    def pt(cell, value, meas):
+        return C.Point(P.Fig("t.md", "t", cell, "tt", "delay", "delay rise", value, ("delay",)), meas)
+    ps = [pt("c_x1", 102.0, 100.0), pt("c_x2", 95.0, 100.0), pt("c_x4", 103.0, 100.0), pt("c_x8", 900.0, None)][::order]
+    d, w = C.worst_diff(ps)
+    assert w is ps[[p.fig.cell for p in ps].index("c_x2")] and d == pytest.approx(0.05)
+    line = C.summary(ps)[1]
+    assert line.split()[-7:-2] == ["5.000", "%", "t.md", "c_x2", "tt"], line
+
+
 def _edge_value(kind, theta, side):
     """The figure whose lower (side +1) or upper (side -1) check point lies on the threshold."""
     lo, hi = theta / 10 if theta > 0 else theta * 10, theta * 10 if theta > 0 else theta / 10

@@ -46,6 +46,7 @@ from . import reportdecks as R
 from . import libparse
 from . import libdecks as D
 from .libmodel import cells_of, evaluate, verilog_model
+from .reportcompare import worst_diff
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "build" / "netlist"       # the xschem netlists: node names of the charge study
@@ -545,13 +546,13 @@ def summary(points):
     lines = [f"{'entry':22s} {'points':>6s} {'median':>10s} {'worst':>10s}  worst at"]
     for e in sorted(by):
         ps = by[e]
-        ds = [(abs(p.diff()), p) for p in ps if p.diff() is not None]
+        ds = [abs(p.diff()) for p in ps if p.diff() is not None]
         if ds:
             kind = TOL[e][0]
             f = (lambda x: f"{x * 100:.3f} %") if kind == "rel" else (lambda x: f"{x * 1e3:.2f} ps")
-            worst = max(ds, key=lambda t: t[0])
-            lines.append(f"{e:22s} {len(ps):6d} {f(statistics.median([d for d, _ in ds])):>10s} "
-                         f"{f(worst[0]):>10s}  {worst[1].cell} {worst[1].arc} {worst[1].where}")
+            d, w = worst_diff(ps)
+            lines.append(f"{e:22s} {len(ps):6d} {f(statistics.median(ds)):>10s} "
+                         f"{f(d):>10s}  {w.cell} {w.arc} {w.where}")
         else:
             bad = sum(not p.ok for p in ps)
             lines.append(f"{e:22s} {len(ps):6d} {'-':>10s} {'-':>10s}  {len(ps) - bad} agree, {bad} do not")

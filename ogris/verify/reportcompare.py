@@ -170,6 +170,13 @@ def fact_point(fig, ok, note):
     return Point(fig, None, ok=ok, note=note)
 
 
+def worst_diff(points):
+    """(|difference|, point) of the point farthest from its measurement (the largest |diff()|), or None
+    when no point has a number; the summaries of this check and of the Liberty check (libcheck) name it."""
+    ds = [(abs(p.diff()), p) for p in points if p.diff() is not None]
+    return max(ds, key=lambda z: z[0]) if ds else None
+
+
 def summary(points):
     """Lines: per figure type its tolerance, the number of figures and of misses, the median and worst
     |difference| (over the figures with a number) and where the worst is."""
@@ -180,7 +187,7 @@ def summary(points):
              "worst at"]
     for k in sorted(by):
         ps = by[k]
-        ds = [(abs(p.diff()), p) for p in ps if p.diff() is not None]
+        ds = [abs(p.diff()) for p in ps if p.diff() is not None]
         bad = sum(not p.ok for p in ps)
         if k in TOL:
             t, x = TOL[k]
@@ -190,9 +197,9 @@ def summary(points):
             ts = "-"
         if ds:
             fmt = (lambda v: f"{v * 100:.3f} %") if TOL[k][0] == "rel" else (lambda v: f"{v:.4g} {DUNIT[k]}")
-            w = max(ds, key=lambda z: z[0])
-            lines.append(f"{k:14s} {ts:>14s} {len(ps):7d} {bad:6d} {fmt(statistics.median(d for d, _ in ds)):>11s} "
-                         f"{fmt(w[0]):>11s}  {w[1].fig.report} {w[1].fig.cell} {w[1].fig.corner} {w[1].fig.what}")
+            d, w = worst_diff(ps)
+            lines.append(f"{k:14s} {ts:>14s} {len(ps):7d} {bad:6d} {fmt(statistics.median(ds)):>11s} "
+                         f"{fmt(d):>11s}  {w.fig.report} {w.fig.cell} {w.fig.corner} {w.fig.what}")
         else:
             lines.append(f"{k:14s} {ts:>14s} {len(ps):7d} {bad:6d} {'-':>11s} {'-':>11s}")
     return lines
