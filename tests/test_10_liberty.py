@@ -306,6 +306,14 @@ def test_let_rounding_bound_just_inside_and_just_past():
             assert not liberty.let_consistent(q, let + side * 1.01 * bound)
 
 
+def test_max_capacitance_is_the_largest_load_in_both_orders():
+    """max_capacitance is the largest load a pin's tables hold, whichever order the loads are given in."""
+    ld = liberty.loads(cells.CELLS["ogris_cmos_inv_x2"])
+    assert ld == tuple(sorted(ld)) and len(set(ld)) == len(ld) > 2
+    for x in (ld, ld[::-1]):
+        assert liberty.max_capacitance(x) == ld[-1] == 2 * liberty.LOADS_PF_X1[-1], x
+
+
 def _worst_node_rows(rep):
     """{latch: (tt q, node, state, ss q, node, state)} from the worst-node table of reports/qcrit-lat.md."""
     start = rep.index("## Worst node per latch\n")

@@ -59,6 +59,11 @@ def loads(cell):
     return tuple(round(c * max(1, cell.drive), 6) for c in LOADS_PF_X1)
 
 
+def max_capacitance(loads_pf):
+    """An output pin's max_capacitance (pF): the largest load its tables hold (their last index)."""
+    return max(loads_pf)
+
+
 def roles(cell):
     """{data, enable, output} pins of a latch (cell.params['roles'] or the default pin names), or {}."""
     r = cell.params.get("roles") if cell.params else None
@@ -315,7 +320,7 @@ def cell_text(cell, res, area):
             else:
                 L.append(f'      function : "{_function(cell, pin)}" ;')
             if res["arcs"]:
-                L.append(f"      max_capacitance : {_num(res['loads'][-1])} ;")
+                L.append(f"      max_capacitance : {_num(max_capacitance(res['loads']))} ;")
             for arc, t in res["arcs"].items():
                 i, o = arc.split("->")
                 if o != pin:
