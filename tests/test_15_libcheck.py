@@ -102,6 +102,33 @@ def test_summary_names_the_worst_point_in_both_orders(order):
     assert line.split()[4:6] == ["5.000", "%"] and line.endswith("c_x2 A->Y [0,0]"), line
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_energy_scale_is_the_larger_edge_in_both_orders(order):
+    """libexp.energy_scale (the settling tail of the edge decks and the power tolerance of libcheck):
+    the largest |edge energy| of a point, whichever edge holds it; an edge with no energy counts 0."""
+    from ogris.verify import libexp
+    edges = dict(list({"r": {"energy_pj": 0.002}, "f": {"energy_pj": -0.03}, "x": {"energy_pj": None}}.items())[::order])
+    assert libexp.energy_scale(edges) == 0.03 and libexp.energy_scale({}) == 0.0
+
+
+def test_relative_reference_is_the_larger_in_both_orders():
+    """A 'rel' entry's difference is relative to the larger of |measured| and the scale (libcheck.rel_ref)."""
+    for meas, scale, want in ((-0.001, 0.02, 0.02), (0.5, 0.02, 0.5), (-0.5, 0.02, 0.5), (0.0, 0.0, 0.0)):
+        assert libcheck.rel_ref(meas, scale) == want, (meas, scale)
+    assert libcheck.Point("rise_power", "c", "Y", "A->Y", "", 0.019, -0.001, scale=0.02).diff() == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_constraint_point_is_the_largest_magnitude_in_both_orders(flip):
+    """The setup/hold point whose boundary is simulated is the table entry of largest |value|
+    (libcheck.largest_entry), wherever it stands, negative or not."""
+    rows = [[0.1, -0.25, 0.0], [0.2, 0.05, 0.12]]
+    if flip:
+        rows = [r[::-1] for r in rows[::-1]]
+    i, j = libcheck.largest_entry(rows)
+    assert rows[i][j] == -0.25 and (i, j) == ((1, 1) if flip else (0, 1))
+
+
 
 def test_scan_boundaries_are_gated_like_the_tables(tmp_path):
     """A setup and a min_pulse_width just inside / just past their tolerance around the boundary

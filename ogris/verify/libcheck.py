@@ -88,7 +88,7 @@ class Point:
         kind = TOL.get(self.entry, ("rel", 0))[0]
         if kind == "abs":
             return self.lib - self.meas
-        ref = max(abs(self.meas), self.scale)
+        ref = rel_ref(self.meas, self.scale)
         return (self.lib - self.meas) / ref if ref else float("inf")
 
     def line(self):
@@ -101,13 +101,18 @@ class Point:
                 f"measured {m}{ds}{' ' + self.note if self.note else ''}")
 
 
+def rel_ref(meas, scale=0.0):
+    """What a 'rel' entry's difference is relative to: the larger of |measured| and ``scale``."""
+    return max(abs(meas), scale)
+
+
 def within(entry, lib, meas, scale=0.0):
     """True when the library value is within TOL[entry] of the measured one (relative: of
     max(|measured|, scale))."""
     kind, tol = TOL[entry]
     if kind == "abs":
         return abs(lib - meas) <= tol
-    return abs(lib - meas) <= tol * max(abs(meas), scale)
+    return abs(lib - meas) <= tol * rel_ref(meas, scale)
 
 
 def level_ok(level, want, tol=LEVEL_TOL):
@@ -140,6 +145,11 @@ def _points(arc):
     i1, i2, _ = arc.tables[next(iter(arc.tables))]
     m1 = len(i1) // 2
     return [(0, 0), (m1, len(i2) // 2), (len(i1) - 1, len(i2) - 1), (m1, 0)]
+
+
+def largest_entry(rows):
+    """(i, j) of a constraint table's entry of largest magnitude: the point whose boundary is checked."""
+    return max(((i, j) for i in range(len(rows)) for j in range(len(rows[i]))), key=lambda ij: abs(rows[ij[0]][ij[1]]))
 
 
 def _job(task):
@@ -181,8 +191,7 @@ def plan(lc, cond):
             si, li = _points(arc)[-1]
             out.append((("enable_close_cin", c, cond, lc.latch, i1[si], i2[li]), {"what": "close_cin"}))
         for (kind, edge), (i1, i2, rows) in sorted(lc.constraints.items()):
-            si, sj = max(((a, b) for a in range(len(i1)) for b in range(len(i2))),
-                         key=lambda ab: abs(rows[ab[0]][ab[1]]))
+            si, sj = largest_entry(rows)
             y = -rows[si][sj] if kind.startswith("setup") else rows[si][sj]
             t = ("constraint_boundary", c, cond, lc.latch, i1[si], i2[sj], 1 if edge == "rise" else 0, y * 1e-9)
             out.append((t, {"what": "constraint", "kind": kind, "edge": edge, "point": (si, sj),
@@ -351,7 +360,7 @@ def edge_points(lc, arc, res, point):
             # one edge's internal energy is a difference of supply charges: where it is near zero (an
             # inverter's falling output takes its charge from the load), it is known only as well as
             # the larger edge's energy at that point: the tolerance is that energy's part
-            scale = max(abs(x.get("energy_pj") or 0.0) for x in res.values())
+            scale = E.energy_scale(res)
             out.append(compare(pk, lc.name, arc.pin, name, where, lib, r.get("energy_pj"), scale=scale))
         else:
             out.append(fact(pk, lc.name, arc.pin, name, where, False, "no internal_power table"))

@@ -85,6 +85,12 @@ def _edge_meas(d, tag, pin_in, pin_out, nodes, t1, tr, tend):
     d.power_meas(tag, f"e5_{tag}", tend - 0.2 * w, tend)
 
 
+def energy_scale(edges):
+    """The largest |internal energy| (pJ) of one point's edges {edge: {'energy_pj'}}: what a
+    near-zero edge energy is known to (its settling tail here, its tolerance in libcheck)."""
+    return max((abs(o.get("energy_pj") or 0.0) for o in edges.values()), default=0.0)
+
+
 def _edge_result(d, res, tag, load_pf, t1, tend, in_rising):
     v = d.cond.vdd
     g = lambda k: res.get(f"{k}_{tag}")
@@ -176,7 +182,7 @@ def _run_edges(cell, cond, copies, pin_in, pin_out, slew_ns, load_pf, t1, title)
         out = {tag: _edge_result(d, res, tag, load_pf, t1, tend, rising) for tag, (_, rising) in copies.items()}
         if runs > DOUBLINGS + 4:
             return out
-        scale = max((abs(o.get("energy_pj", 0)) for o in out.values()), default=0) * 1e-12
+        scale = energy_scale(out) * 1e-12
         if not all(o.get("settled") and o.get("tail", 1) <= TAIL * scale and "delay" in o for o in out.values()):
             if tend - t1 > (2 ** DOUBLINGS) * (0.5e-9 + 2 * tr):
                 return out
