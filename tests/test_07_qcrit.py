@@ -128,6 +128,18 @@ def test_charge_proof_limits_just_inside_and_just_past(strike):
         {**_solved(want, strike), "status": "noflip"}, want, strike)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_charge_error_and_excursion_in_both_orders(order):
+    """strike.largest_error (a strike's q_err, the reports' largest delivered-charge error): the
+    largest magnitude, whichever simulation holds it, a stopped one (None) left out; strike.excursion
+    (what the flip is judged on): the lowest voltage of a node holding high, the highest of one
+    holding low, wherever in the window it falls."""
+    from ogris.sim import strike
+    assert Q.largest_error([1e-4, None, -4e-4, 2e-4][::order]) == 4e-4 and Q.largest_error([None]) is None
+    hi, lo = np.array([1.2, 1.19, 0.35, 0.9, 1.2, 1.2]), np.array([0.0, 0.02, 0.85, 0.3, 0.0, 0.0])
+    assert strike.excursion(hi[::order], True) == 0.35 and strike.excursion(lo[::order], False) == 0.85
+
+
 def _latch(c, corner="tt"):
     lib, vdd, temp = spice.corner(corner)
     inv = spice.subckt(CELLS["ogris_cmos_inv_x1"]).strip().splitlines()

@@ -64,8 +64,9 @@ from .ngspice import engine, jobs_default, pool_map  # noqa: F401
 from .pulse import (DDE_PLATEAU, DEPTH_UM, QS_FC, T_STRIKE, TAIL_TF, TF, TR, Pulse,  # noqa: F401
                     fc_per_um_per_let, let_threshold, serr)
 from .strike import (CHARGE_TOL, LINEAR_SPREAD, OUT_NET, Q_ERR_MAX, Q_MAX, RECEIVER,  # noqa: F401
-                     SETTLE_LATCH, TOL, Strike, bracketed, cell_bench, charge_problems, enter_state, held, solve,
-                     storage_pair, study_states, swing_bounds_cell, swing_bounds_pair, swing_problems, vdd1_at)
+                     SETTLE_LATCH, TOL, Strike, bracketed, cell_bench, charge_problems, enter_state, held,
+                     largest_error, solve, storage_pair, study_states, swing_bounds_cell, swing_bounds_pair,
+                     swing_problems, vdd1_at)
 
 # ---------------------------------------------------------------- cell-level API
 @dataclass
@@ -191,7 +192,7 @@ def report(path, corners=spice.STUDY, extracted=True, jobs=None, qmax=Q_MAX):
         for r in rs:
             table.setdefault((name, corner), []).append(to_result(name, corner, task.label, nl.nets[task.label], r))
     sims = sum(r.sims for rs in table.values() for r in rs)
-    qerr = max((r.q_err for rs in table.values() for r in rs if r.q_err is not None), default=0.0)
+    qerr = largest_error(r.q_err for rs in table.values() for r in rs) or 0.0
     def w_out(c):   # total width of the devices with a drain or source on the output
         o = cell_nets(c)["out"]
         return sum(d.w * d.ng for d in c.devices if o in (d.d, d.s)) / 1000
@@ -322,7 +323,7 @@ def run(args):
         print(f"{r.node:5s} {r.net:10s} {r.state:5s} {r.stored:6s} {r.strike:6s} {r.text():>26s} {ipk} {let} "
               f"{r.sims}")
     w = worst(res)
-    qe = max((r.q_err for r in res if r.q_err is not None), default=0.0)
+    qe = largest_error(r.q_err for r in res) or 0.0
     print(f"LET_th in MeV cm2/mg for a {args.depth:g} um collection depth ({fc_per_um_per_let():.3f} fC/um per "
           f"MeV cm2/mg); largest delivered-charge error {qe * 100:.3f} %; {time.time() - t0:.1f} s")
     if w and cell.reference and set(nodes) == set(node_names(cell)):

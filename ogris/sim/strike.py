@@ -213,11 +213,10 @@ class _Run:
         q = abs(np.trapezoid(i, t))
         qa = p.charge_until(t[-1], ipk)
         err = None if stopped else (q - qa) / qa if qa > 0 else 0.0
+        ext = excursion(v, self.high)
         if self.high:
-            ext = float(v.min())
             flip = ext < h if s.mode == "cross" else v[-1] < h
         else:
-            ext = float(v.max())
             flip = ext > h if s.mode == "cross" else v[-1] > h
         if s.pair and flip:     # the stored state is lost only if the storage pair crossed as well
             a, b = (float(self.e.vec(f"v({n})")[-1]) for n in s.pair)
@@ -231,8 +230,15 @@ class _Run:
         return flip, err, ext, w
 
 
-def _maxerr(errs):
+def largest_error(errs):
+    """The largest |delivered-charge error| of the simulations that ran their whole window (None: none did)."""
     return max((abs(x) for x in errs if x is not None), default=None)
+
+
+def excursion(v, high):
+    """The watched node's farthest swing from its stored level: its lowest voltage when it holds
+    high, its highest when it holds low."""
+    return float(v.min()) if high else float(v.max())
 
 
 def solve(s):
@@ -274,7 +280,7 @@ def solve(s):
         fl, err, _, _ = run.sim(s.qmax, direction)
         errs.append(err)
         if not fl:
-            r.update(status="noflip", qmax=s.qmax, sims=run.sims, q_err=_maxerr(errs),
+            r.update(status="noflip", qmax=s.qmax, sims=run.sims, q_err=largest_error(errs),
                      seconds=time.time() - ts)
             out.append(r)
             continue
@@ -297,7 +303,7 @@ def solve(s):
             step(math.sqrt(lo * hi))
         qc = (lo + hi) / 2
         r.update(status="ok", q=qc, q_lo=lo, q_hi=hi, ipk_hi=s.pulse.ipk(hi * 1e-15),
-                 ipk=s.pulse.ipk(qc * 1e-15), sims=run.sims, q_err=_maxerr(errs),
+                 ipk=s.pulse.ipk(qc * 1e-15), sims=run.sims, q_err=largest_error(errs),
                  seconds=time.time() - ts, direction=direction)
         if s.trace_q:
             r["traces"] = []
