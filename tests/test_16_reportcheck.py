@@ -140,6 +140,17 @@ def test_summary_names_the_worst_figure_in_both_orders(order):
     assert line.split()[-7:-2] == ["5.000", "%", "t.md", "c_x2", "tt"], line
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_scan_bracket_and_worst_row_in_both_orders(order):
+    """C.bracket: the largest charge (or time) that does not flip (capture) and the smallest that does,
+    whichever order the scan comes in; S.worst_row: a datasheet's worst node is its least-Qcrit row."""
+    from ogris.verify import reportsheets as S
+    scan = [(10.0, False), (11.5, False), (12.0, True), (14.0, True), (9.0, False)]
+    assert C.bracket(scan[::order]) == (11.5, 12.0)
+    rows = [(21.5, "out", "A=0", "high", "NMOS"), (9.75, "x", "A=1", "low", "PMOS"), (33.0, "y", "A=0", "high", "NMOS")]
+    assert S.worst_row(rows[::order]) == rows[1]
+
+
 def _edge_value(kind, theta, side):
     """The figure whose lower (side +1) or upper (side -1) check point lies on the threshold."""
     lo, hi = theta / 10 if theta > 0 else theta * 10, theta * 10 if theta > 0 else theta / 10

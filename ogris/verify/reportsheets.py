@@ -36,6 +36,12 @@ def dc_table(path):
     return out
 
 
+def worst_row(rows):
+    """The worst node of a page's critical-charge table at one corner: the row (Qcrit fC, node, state,
+    stored, strike) of the least Qcrit (this check reads the page; it does not share ogris.sim's selector)."""
+    return min(rows)
+
+
 def datasheet(path, corners):
     """(conditions {corner: dict}, figures) of a datasheet page: its DC table, the worst node of its
     critical-charge table per corner (Qcrit and stored / strike). `corners`: the corner table of
@@ -59,7 +65,7 @@ def datasheet(path, corners):
                 if q:
                     rows.setdefault(r[0], []).append((float(q.group(1)), r[1], r[3], r[4], r[5]))
     for c, rs in rows.items():
-        q, node, st, stored, strike = min(rs)
+        q, node, st, stored, strike = worst_row(rs)
         key = ("qcrit", cell, c, node, st, "de")
         figs.append(Fig(rep, "critical-charge table", cell, c, "qcrit", f"Qcrit {node} {st}", q, key, "q"))
         figs.append(Fig(rep, "critical-charge table", cell, c, "polarity", f"{node} {st} stored/strike", 0.0, key,
