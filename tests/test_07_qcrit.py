@@ -467,6 +467,21 @@ def test_sizing_step_and_area_at_the_limit_and_just_past():
     assert not S.within_area(1.01 * S.AREA_MAX * 7.26, 7.26)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_sizing_choice_in_both_orders(order):
+    """bench/size_inv.choose, whichever order the candidates come in: the ST with the least area that
+    steps above CMOS (equal areas: the smaller Qcrit), then the NST-VB with the least area that steps
+    above that ST (equal areas: the larger Qcrit); a candidate too close to the step below never wins."""
+    S = _size_inv()
+    row = lambda name, top, area, tt, ss: {"cell": name, "topology": top, "area": area, "q": {"tt": tt, "ss": ss}}
+    rows = [row("st_a", "st", 5.0, 12.0, 10.0), row("st_b", "st", 4.0, 13.0, 11.0), row("st_c", "st", 4.0, 12.5, 10.5),
+            row("st_d", "st", 3.0, 10.1, 8.1), row("nst_e", "nstvb", 6.0, 15.0, 13.0),
+            row("nst_f", "nstvb", 6.0, 16.0, 14.0), row("nst_g", "nstvb", 7.0, 20.0, 18.0),
+            row("nst_h", "nstvb", 5.0, 13.0, 11.0)][::order]
+    st, nst = S.choose(rows, {"tt": 10.0, "ss": 8.0}, 1.0)
+    assert (st["cell"], nst["cell"]) == ("st_c", "nst_f")
+
+
 def test_committed_orderings_are_the_decision_functions():
     """The ordering verdicts of reports/qcrit-inv.md and reports/qcrit-lat.md are what qcrit.ordered
     says of the figures printed beside them (no two printed figures equal, so the rounding decides nothing)."""
