@@ -13,15 +13,17 @@ import datetime
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
 from ogris import atomic
+from ogris.verify.tools import run_stopped
 
 ROOT = Path(__file__).resolve().parents[1]
+CI_STOP_S = 6 * 3600     # the CI run's stop: only against a hang (6677 s measured on 2 cores, reports/ci.md)
+GIT_STOP_S = 300         # each git command's (a local clone among them)
 
 
 def main(argv=None):
@@ -29,6 +31,8 @@ def main(argv=None):
     ap.add_argument("--cores", default="0,1", help="taskset core list (default 0,1)")
     ap.add_argument("--report", default=None, help="write the report here (e.g. reports/ci.md)")
     ap.add_argument("--keep", action="store_true", help="keep the clone")
+    ap.add_argument("--stop", type=float, default=CI_STOP_S,
+                    help=f"seconds after which the CI run is stopped, a failure (default {CI_STOP_S}: only against a hang)")
     a = ap.parse_args(argv)
     try:
         cores = sorted({int(c) for c in a.cores.split(",")})
@@ -38,16 +42,21 @@ def main(argv=None):
     if not set(cores) <= os.sched_getaffinity(0):
         print(f"ci_time: error: --cores {a.cores}: this process may use {sorted(os.sched_getaffinity(0))}", file=sys.stderr)
         return 2
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, cwd=ROOT).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                           cwd=ROOT).stdout.strip()
+    git = lambda *args, **kw: run_stopped(["git", *args], "ci_time", GIT_STOP_S, capture_output=True, text=True, **kw)
+    commit = git("rev-parse", "HEAD", cwd=ROOT).stdout.strip()
+    dirty = git("status", "--porcelain", "--untracked-files=no", cwd=ROOT).stdout.strip()
     work = Path(tempfile.mkdtemp(prefix="ogris_ci_"))
     clone = work / "repo"
-    subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
+    git("clone", "-q", str(ROOT), str(clone), check=True)
     load0 = os.getloadavg()
     t0 = time.time()
-    p = subprocess.run(["taskset", "-c", ",".join(map(str, cores)), "bash", ".ci/run"], cwd=clone,
-                       capture_output=True, text=True)
+    try:
+        p = run_stopped(["taskset", "-c", ",".join(map(str, cores)), "bash", ".ci/run"], "CI run", a.stop,
+                        cwd=clone, capture_output=True, text=True)
+    except RuntimeError as e:
+        print(f"ci_time: {e}", file=sys.stderr)
+        shutil.rmtree(work, ignore_errors=True)
+        return 1
     wall = time.time() - t0
     load1 = os.getloadavg()
     out = p.stdout + p.stderr

@@ -10,11 +10,13 @@ min_pulse_width in ps.
 import argparse
 import re
 import statistics
-import subprocess
 import sys
 
 from ogris.build import ROOT
+from ogris.verify.tools import run_stopped
 from ogris.views import liberty, liberty_read
+
+GIT_STOP_S = 60     # the stop of each git command: only against a hang
 
 KIND = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition", "fall_transition": "transition",
         "rise_power": "internal energy", "fall_power": "internal energy"}
@@ -94,7 +96,8 @@ def main():
     if a.git:
         for c in liberty.LIB_CORNERS:
             p = f"lib/liberty/ogris_{liberty.LIB_NAME[c]}.lib"
-            old = subprocess.run(["git", "show", f"{a.git}:{p}"], cwd=ROOT, capture_output=True, text=True, check=True).stdout
+            old = run_stopped(["git", "show", f"{a.git}:{p}"], "liberty engine compare", GIT_STOP_S, cwd=ROOT,
+                              capture_output=True, text=True, check=True).stdout
             pairs.append((liberty.LIB_NAME[c], old, (ROOT / p).read_text()))
     elif len(a.files) == 2:
         pairs.append((a.files[1], open(a.files[0]).read(), open(a.files[1]).read()))

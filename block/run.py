@@ -39,7 +39,7 @@ from ogris.build import BUILD, build, gds_path, netlist_path, require_clean   # 
 from ogris.verify import rings                  # noqa: E402
 from ogris.verify.drc import run_drc           # noqa: E402
 from ogris.verify.lvs import parse as parse_lvs   # noqa: E402
-from ogris.verify.tools import fresh_dir, kit_python, run_tool   # noqa: E402
+from ogris.verify.tools import fresh_dir, kit_python, run_stopped, run_tool   # noqa: E402
 from ogris import tech                          # noqa: E402
 sys.path.insert(0, str(ROOT / "block"))
 import spec as blockspec                        # noqa: E402
@@ -71,6 +71,8 @@ DRV_KINDS = ("slew", "capacitance", "fanout")
 BORROW_NS = 0.0         # a latch whose actual time borrow is above this borrows
 BORROW_MAX = 0          # latches borrowing per corner
 DRC_MAX = 0             # kit DRC markers
+# the stop of the ORFS flow (about a minute on 8 cores): only against a hang, far above any run
+FLOW_STOP_S = 7200
 # the demonstrator's latch chain: at least so many of each latch, and in all
 CHAIN_MIN = {"ogris_cmos_lat_x1": 10, "ogris_st_lat_x1": 10, "ogris_nstvb_lat_x1": 10, "ogris_dice_lat_x1": 1}
 CHAIN_TOTAL_MIN = 32
@@ -248,14 +250,16 @@ def flow_env(names, lef):
     return flow, env, args
 
 
-def run_flow(flow, env, args):
+def run_flow(flow, env, args, timeout=FLOW_STOP_S):
+    """ORFS `make` to the routed block; BlockError when it fails, RuntimeError naming `make` when
+    it is stopped after `timeout` seconds."""
     orfs = OUT / "orfs"
     if orfs.exists():
         shutil.rmtree(orfs)
     log = OUT / "flow.log"
     with open(log, "w") as f:
-        p = subprocess.run(["make", "-f", f"{flow}/Makefile", *args], stdout=f, stderr=subprocess.STDOUT,
-                           env=env, cwd=OUT)
+        p = run_stopped(["make", "-f", f"{flow}/Makefile", *args], f"ORFS flow (log {log})", timeout,
+                        stdout=f, stderr=subprocess.STDOUT, env=env, cwd=OUT)
     if p.returncode:
         tail = [ln for ln in log.read_text(errors="replace").splitlines() if "ERROR" in ln or "Error" in ln]
         raise BlockError(f"ORFS flow failed (exit {p.returncode}): {(tail or ['see log'])[-1][:200]} ({log})")

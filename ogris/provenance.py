@@ -159,11 +159,12 @@ def code(*starts):
 
 # ---------------------------------------------------------------- tools, kit, libm
 @functools.lru_cache(maxsize=None)
-def tool_version(*cmd):
-    """The output of a version command (e.g. ngspice --version), stripped; ValueError naming the
-    tool when it cannot be run (a required tool missing is an error, never an empty version)."""
+def tool_version(*cmd, timeout=60):
+    """The output of a command that describes a tool (ngspice --version, ldconfig -p), stripped;
+    ValueError naming the tool when it cannot be run or is stopped after `timeout` seconds (a
+    required tool missing is an error, never an empty version)."""
     try:
-        p = subprocess.run(list(cmd), capture_output=True, text=True, timeout=60)
+        p = subprocess.run(list(cmd), capture_output=True, text=True, timeout=timeout)
     except (OSError, subprocess.SubprocessError) as e:
         raise ValueError(f"{cmd[0]}: cannot run it for its version ({e})") from None
     text = (p.stdout + p.stderr).strip()
@@ -187,7 +188,7 @@ def libngspice():
     found = [Path(d) / name for d in os.environ.get("LD_LIBRARY_PATH", "").split(":") if d]
     ldconfig = shutil.which("ldconfig") or "/sbin/ldconfig"
     if Path(ldconfig).exists():
-        out = subprocess.run([ldconfig, "-p"], capture_output=True, text=True).stdout
+        out = tool_version(ldconfig, "-p")
         found += [Path(p) for p in re.findall(rf"^\s*{re.escape(name)} .*=> (\S+)$", out, re.M)]
     for f in found:
         if f.is_file():

@@ -5,14 +5,15 @@ netlist(cell, outdir) runs xschem on cells/<cell>/<cell>.sch and checks the resu
 """
 import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
 from . import spicefile
+from .verify.tools import run_stopped
 
 REPO = Path(__file__).resolve().parent.parent
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\n"
+XSCHEM_STOP_S = 120     # the stop of one xschem netlisting (0.07 s measured): only against a hang
 PINSYM = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 # pin offsets at rotation 0 (x, y): D, G, S, B
 OFFS = {"sg13_lv_nmos": ((20, -30), (-20, 0), (20, 30), (20, 0)),
@@ -81,8 +82,9 @@ def write_schematic(cell, folder):
     return folder / f"{cell.name}.sch"
 
 
-def netlist(cell, outdir, lvs=True, sch=None):
-    """Netlist the cell's schematic with xschem into outdir/<name>.cdl (or .spice); return the path."""
+def netlist(cell, outdir, lvs=True, sch=None, timeout=XSCHEM_STOP_S):
+    """Netlist the cell's schematic with xschem into outdir/<name>.cdl (or .spice); return the path.
+    RuntimeError when xschem cannot run, is stopped after `timeout` seconds or fails."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not Path(pdk).is_dir():
         raise RuntimeError(f"{cell.name}: PDK_ROOT is not set or missing; cannot netlist")
@@ -101,10 +103,10 @@ def netlist(cell, outdir, lvs=True, sch=None):
         # the user's HOME.
         env = dict(os.environ, HOME=tmp)
         try:
-            r = subprocess.run(["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "-o", tmp,
-                                "-N", fname, "--tcl", tcl, str(sch)],
-                               capture_output=True, text=True, timeout=120, cwd=tmp, env=env)
-        except (OSError, subprocess.TimeoutExpired) as e:
+            r = run_stopped(["xschem", "--rcfile", str(rc), "-n", "-s", "-q", "-x", "-o", tmp,
+                             "-N", fname, "--tcl", tcl, str(sch)], cell.name, timeout,
+                            capture_output=True, text=True, cwd=tmp, env=env)
+        except OSError as e:
             raise RuntimeError(f"{cell.name}: xschem failed to run: {e}") from None
         if r.returncode:
             msg = (r.stderr.strip().splitlines() or ["no message"])[-1]

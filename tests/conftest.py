@@ -30,3 +30,15 @@ def import_graph():
     same graph the cache keys follow."""
     from ogris import provenance
     return provenance
+
+
+def hanging_tools(tmp_path, monkeypatch, *names, finish=()):
+    """Tiny stand-ins for external tools, first on PATH: each of `names` hangs (sleeps a minute),
+    each of `finish` exits 0 at once. Test scaffolding for the stops of external runs, not a tool."""
+    d = tmp_path / "hanging_bin"
+    d.mkdir(exist_ok=True)
+    for n, body in [(n, "exec sleep 60") for n in names] + [(n, "exit 0") for n in finish]:
+        (d / n).write_text(f"#!/bin/sh\n{body}\n")
+        (d / n).chmod(0o755)
+    monkeypatch.setenv("PATH", f"{d}{os.pathsep}{os.environ['PATH']}")
+    return d

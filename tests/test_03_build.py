@@ -237,7 +237,7 @@ def test_changed_reference_width_fails_lvs(built_library, tmp_path, w, l):
 
 def _ogris(*args, env=None):
     return subprocess.run([sys.executable, "-m", "ogris.cli", *args], capture_output=True, text=True,
-                          env=env or dict(os.environ))
+                          env=env or dict(os.environ), timeout=1800)     # a stop against a hang: fails the test
 
 
 def test_unknown_cell_is_one_line_error():
@@ -358,7 +358,7 @@ def test_xschem_in_parallel_with_a_fresh_home(tmp_path):
                       f"    with ProcessPoolExecutor({len(names)}) as ex:\n"
                       f"        print(len(list(ex.map(f, {names!r}))))\n")
     p = subprocess.run([sys.executable, str(script), str(tmp_path / "out")], capture_output=True,
-                       text=True, env=env)
+                       text=True, env=env, timeout=600)
     assert p.returncode == 0 and p.stdout.strip() == str(len(names)), p.stderr[-2000:]
     assert sorted(f.name for f in (tmp_path / "out").glob("*.cdl")) == sorted(f"{n}.cdl" for n in names)
     assert list(home.iterdir()) == []

@@ -10,7 +10,6 @@
 - a copy of ogris_cmos_inv_x1 whose output Metal1 column is cut away from the drain contacts fails.
 """
 import os
-import subprocess
 from concurrent.futures import ProcessPoolExecutor
 
 import klayout.db as kdb
@@ -21,7 +20,9 @@ from conftest import require
 from ogris import cells
 from ogris.cells import CELLS, Cell
 from ogris.sim import bench
+from ogris.sim.latch import VERILOG_STOP_S
 from ogris.verify import pex
+from ogris.verify.tools import run_stopped
 from ogris.views import verilog
 
 LOGIC = [n for n in cells.with_layout() if CELLS[n].combinational]   # latches: tests below
@@ -248,6 +249,16 @@ def test_nstvb_buffer_with_a_weak_stage1_fails_functional(tmp_path):
     assert good["ok"], good
 
 
+def _icarus(tb, tmp_path, timeout=VERILOG_STOP_S):
+    """vvp's output of the testbench lines tb, compiled by iverilog: each run with its stop (a
+    stopped run fails naming the tool), a non-zero exit fails."""
+    (tmp_path / "tb.v").write_text("\n".join(tb))
+    for cmd in (["iverilog", "-o", str(tmp_path / "tb"), str(tmp_path / "tb.v")], ["vvp", str(tmp_path / "tb")]):
+        p = run_stopped(cmd, "the Verilog model test", timeout, capture_output=True, text=True)
+        assert p.returncode == 0, f"{cmd[0]} exit {p.returncode}: {p.stderr[-1000:]}"
+    return p.stdout
+
+
 @pytest.mark.parametrize("name", COMBINATIONAL)
 def test_verilog_model_committed_and_simulates(tmp_path, name):
     """lib/verilog/<cell>.v equals the generated model, and iverilog agrees with its truth table."""
@@ -263,10 +274,7 @@ def test_verilog_model_committed_and_simulates(tmp_path, name):
         tb += [f"    {p} = {v};" for p, v in env.items()]
         tb += ["    #1;", f'    $display("ROW{"".join(" %b" for _ in outs)}"{"".join(", " + o for o in outs)});']
     tb += ["  end", "endmodule", ""]
-    (tmp_path / "tb.v").write_text("\n".join(tb))
-    subprocess.run(["iverilog", "-o", str(tmp_path / "tb"), str(tmp_path / "tb.v")], check=True)
-    p = subprocess.run(["vvp", str(tmp_path / "tb")], capture_output=True, text=True, check=True)
-    got = [l.split()[1:] for l in p.stdout.splitlines() if l.startswith("ROW")]
+    got = [l.split()[1:] for l in _icarus(tb, tmp_path).splitlines() if l.startswith("ROW")]
     assert rows and got == [[str(res[o]) for o in outs] for _, res in rows]
 
 
@@ -284,10 +292,7 @@ def _simulate_latch(text, name, tmp_path):
     for env in LATCH_STEPS:
         tb += [f"    GATE = {env['GATE']}; D = {env['D']};", "    #1;", '    $display("ROW %b", Q);']
     tb += ["  end", "endmodule", ""]
-    (tmp_path / "tb.v").write_text("\n".join(tb))
-    subprocess.run(["iverilog", "-o", str(tmp_path / "tb"), str(tmp_path / "tb.v")], check=True)
-    p = subprocess.run(["vvp", str(tmp_path / "tb")], capture_output=True, text=True, check=True)
-    return [l.split()[1] for l in p.stdout.splitlines() if l.startswith("ROW")]
+    return [l.split()[1] for l in _icarus(tb, tmp_path).splitlines() if l.startswith("ROW")]
 
 
 @pytest.mark.parametrize("name", SEQUENTIAL)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import require
+from conftest import hanging_tools, require
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "block" / "run.py"
@@ -32,6 +32,8 @@ UNIT = 1e-4             # the last digit OpenSTA prints of a slack, a borrow, a 
 SKEW_MAX = run.block_spec()["clock_skew_max_ns"]
 CHECKED = [(c, k) for c, v in run.SPEC["corner"].items() for k in v["checks"]]      # (corner, setup|hold)
 LATCH_UNIT = 1e-6       # the last digit of get_property slack (LATCH_SETUP/LATCH_HOLD lines)
+# the stop of a whole `make block` run from the test (cells, flow, sign-off): only against a hang
+BLOCK_STOP_S = run.FLOW_STOP_S + 3600
 
 
 def _env():
@@ -44,7 +46,8 @@ def block(built_library):
         require(tool)
     ok, _, lines = built_library
     assert ok, "the library must build clean first:\n" + "\n".join(lines[-10:])
-    p = subprocess.run([sys.executable, str(RUN)], capture_output=True, text=True, env=_env(), cwd=ROOT)
+    p = subprocess.run([sys.executable, str(RUN)], capture_output=True, text=True, env=_env(), cwd=ROOT,
+                       timeout=BLOCK_STOP_S)
     from ogris.build import BUILD
     out = BUILD / "block"
     return p, out
@@ -133,6 +136,17 @@ def test_block_sdc_sta_scripts_and_rc_are_the_spec(block, tmp_path):
     swapped["corner"]["slow"]["rc"] = run.SPEC["corner"]["fast"]["rc"]
     p = blockspec.rc_problems(swapped, "slow", blockspec.rc_ratio(typ, spefs["slow"].read_text()))
     assert len(p) == 2 and all("slow: SPEF" in q for q in p), p
+
+
+def test_a_hanging_orfs_flow_is_stopped(tmp_path, monkeypatch):
+    """The ORFS `make` has its stop (run.FLOW_STOP_S, made small here): a flow that hangs fails
+    naming make and the stop."""
+    hanging_tools(tmp_path, monkeypatch, "make")
+    monkeypatch.setattr(run, "OUT", tmp_path / "block")
+    (tmp_path / "block").mkdir()
+    with pytest.raises(RuntimeError, match=r"^ORFS flow \(log .*flow\.log\): make stopped after 1 s"):
+        run.run_flow(str(tmp_path), dict(os.environ), [], timeout=1)
+    assert run.FLOW_STOP_S >= 3600
 
 
 # --- signoff_problems on synthetic summaries: every value at or one unit inside its limit
@@ -305,9 +319,13 @@ def test_the_hybrid_block_is_judged_by_its_own_chain(monkeypatch):
 N = run.CHAIN_TOTAL_MIN      # latches in _good()
 
 
+LATENCY = ("0.1819", "0.1862", "0.0043")     # a clock's insertion min, max and skew as sta() prints them
+
+
 def _sta_text(setup="0.0001", hold="0.0001", latch_setup="0.000001", latch_hold="0.000001", borrow=None,
-              drv=(), drv_kind="slew", timing_violated=False):
-    """OpenSTA output as sta() prints it for N latches; borrow: {latch index: actual time borrow}."""
+              drv=(), drv_kind="slew", timing_violated=False, latency=None):
+    """OpenSTA output as sta() prints it for N latches; borrow: {latch index: actual time borrow};
+    latency: {clock: (insertion min, max, skew)}, LATENCY for the others."""
     paths = "".join(f"""Startpoint: lat[{i}].u (positive level-sensitive latch clocked by phi2)
 Endpoint: lat[{i + 1}].u (positive level-sensitive latch clocked by clk)
 Path Type: max
@@ -325,13 +343,13 @@ actual time borrow                      {(borrow or {}).get(i, "0.0000")}
 rise -> rise
     min     max
  0.0000  0.0000 source latency
- 0.1819         network latency lat[8].u/GATE
-         0.1862 network latency lat[30].u/GATE
+ {lo:>6}         network latency lat[8].u/GATE
+         {hi:>6} network latency lat[30].u/GATE
 ---------------
- 0.1819  0.1862 latency
-         0.0043 skew
+ {lo:>6}  {hi:>6} latency
+         {skew:>6} skew
 
-""" for c in run.CLOCKS)
+""" for c in run.CLOCKS for lo, hi, skew in [(latency or {}).get(c, LATENCY)])
     viol = "            -0.0100   slack (VIOLATED)\n" if timing_violated else ""
     rows = "".join(f"{p:<39}0.05    0.29   -0.24 (VIOLATED)\n" for p in drv)
     sections = "".join(f"BEGIN_DRV_{k}\n" + (f"max {k}\n\nPin   Limit    Slew   Slack\n{rows}" if drv and k == drv_kind else "")
@@ -383,6 +401,43 @@ def test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line(corner, kind):
     assert _judged(corner, text) == [f"{corner} 1 max {kind} violations, at most {run.DRV_MAX}"]
 
 
+def _latency_cases():
+    """(id, (insertion min, max, skew) as printed, passes): each term of a clock's verdict (0 < min,
+    min <= max, 0 <= skew <= the spec's clock_skew_max_ns) on its limit or one printed digit inside
+    it, and one printed digit past it on each side."""
+    lim, past = f"{SKEW_MAX:.4f}", f"{SKEW_MAX + UNIT:.4f}"
+    return [("skew-on-limit", ("0.1819", "0.1862", lim), True), ("skew-past-limit", ("0.1819", "0.1862", past), False),
+            ("skew-zero", ("0.1862", "0.1862", "0.0000"), True),
+            ("min-one-digit", ("0.0001", "0.0044", "0.0043"), True), ("min-zero", ("0.0000", "0.0043", "0.0043"), False),
+            ("min-on-max", ("0.1862", "0.1862", "0.0043"), True), ("min-past-max", ("0.1863", "0.1862", "0.0043"), False),
+            ("max-under-min", ("0.1819", "0.1818", "0.0043"), False)]
+
+
+@pytest.mark.parametrize("case,latency,passes", _latency_cases(), ids=[c[0] for c in _latency_cases()])
+@pytest.mark.parametrize("clock", run.CLOCKS)
+@pytest.mark.parametrize("corner", list(run.CORNERS))
+def test_one_clock_alone_past_its_skew_or_insertion_limit_is_named(corner, clock, case, latency, passes):
+    """One clock's insertion delay or skew, in the OpenSTA text of one corner, on or one digit
+    inside a limit passes; one digit past it is exactly one problem, naming that corner and that
+    clock, while the other clock (and every other corner) passes."""
+    problems = _judged(corner, _sta_text(latency={clock: latency}))
+    if passes:
+        assert problems == [], problems
+    else:
+        other = next(c for c in run.CLOCKS if c != clock)
+        assert len(problems) == 1 and problems[0].startswith(f"{corner} clock {clock}: "), problems
+        assert f"clock {other}" not in problems[0]
+
+
+def test_a_negative_skew_or_latency_in_the_log_is_refused_naming_the_clock():
+    """A latency line OpenSTA would not print (a negative skew or insertion) is no figure read as
+    a pass: parse_sta fails naming the clock."""
+    for clock in run.CLOCKS:
+        for latency in (("0.1819", "0.1862", "-0.0001"), ("-0.0001", "0.1862", "0.0043")):
+            with pytest.raises(run.BlockError, match=f"no latency/skew of clock {clock} "):
+                run.parse_sta(_sta_text(latency={clock: latency}), "synthetic")
+
+
 def test_parse_sta_refuses_a_log_without_its_sections():
     text = _sta_text()
     for cut in ("BEGIN_DRV_fanout", "END_LATCH_PATHS", "PATH_HOLD"):
@@ -403,7 +458,7 @@ def _wns_full(res, corner, tmp_path):
     tcl = tmp_path / f"probe_{corner}.tcl"
     tcl.write_text(run.sta_load(res, corner) +
                    'puts "WNS [sta::format_time [sta::worst_slack_cmd max] 9] [sta::format_time [sta::worst_slack_cmd min] 9]"\n')
-    p = subprocess.run([require("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True)
+    p = subprocess.run([require("sta"), "-no_splash", "-exit", str(tcl)], capture_output=True, text=True, timeout=600)
     m = re.search(r"^WNS (\S+) (\S+)$", p.stdout, re.M)
     assert m, p.stdout[-1500:] + p.stderr[-1500:]
     return {"setup": float(m.group(1)), "hold": float(m.group(2))}
@@ -469,7 +524,7 @@ def test_block_lvs_catches_vdd1_fault(block, fault):
     p, out = block
     assert _summary(out)["lvs_match"]
     f = subprocess.run([sys.executable, str(RUN), "--fault", fault], capture_output=True, text=True,
-                       env=_env(), cwd=ROOT)
+                       env=_env(), cwd=ROOT, timeout=BLOCK_STOP_S)
     assert f.returncode == 0 and "mismatch (caught)" in f.stdout, f.stdout + f.stderr
 
 
@@ -527,7 +582,7 @@ def _openroad(tcl, tmp_path):
     script = tmp_path / "t.tcl"
     script.write_text(tcl)
     p = subprocess.run([require("openroad"), "-no_splash", "-exit", str(script)], capture_output=True,
-                       text=True, cwd=ROOT)
+                       text=True, cwd=ROOT, timeout=600)
     return p.stdout + p.stderr
 
 

@@ -23,12 +23,13 @@ def _bits(env_tunables):
     env = {k: v for k, v in os.environ.items() if k != "GLIBC_TUNABLES"}
     if env_tunables:
         env["GLIBC_TUNABLES"] = env_tunables
-    return subprocess.run([sys.executable, "-c", BITS], env=env, capture_output=True, text=True, check=True).stdout.strip()
+    return subprocess.run([sys.executable, "-c", BITS], env=env, capture_output=True, text=True, check=True,
+                          timeout=300).stdout.strip()
 
 
 def _worker(_):
     return os.environ.get("GLIBC_TUNABLES", ""), subprocess.run(
-        [sys.executable, "-c", BITS], capture_output=True, text=True, check=True).stdout.strip(), _inproc()
+        [sys.executable, "-c", BITS], capture_output=True, text=True, check=True, timeout=300).stdout.strip(), _inproc()
 
 
 def _inproc():
@@ -122,7 +123,7 @@ def test_every_layout_is_the_same_bytes_in_another_process(tmp_path):
              for seed in ("1", "2")]
     out = []
     for p in procs:
-        stdout, stderr = p.communicate()
+        stdout, stderr = p.communicate(timeout=1800)     # a stop against a hang: fails the test
         assert p.returncode == 0, stderr[-500:]
         out.append(stdout.split("\n"))
     assert len(out[0]) > 40 and out[0] == out[1], [a for a, b in zip(*out) if a != b][:5]

@@ -164,7 +164,8 @@ def test_a_wrong_verilog_model_fails_the_function_checks(tmp_path):
 
 
 def _cli(*args):
-    p = subprocess.run([sys.executable, "-m", "ogris.verify.libcheck", *args], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", "ogris.verify.libcheck", *args], capture_output=True, text=True, cwd=ROOT,
+                       timeout=3600)     # a stop against a hang: fails the test
     return p.returncode, p.stdout, p.stderr
 
 

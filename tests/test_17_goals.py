@@ -185,18 +185,21 @@ def test_planted_change_in_a_committed_report_flips_its_goal(tmp_path):
 
 # ----------------------------------------------------------------------------- command, CI, release
 def test_command_prints_the_list_and_strict_fails():
-    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--not-met"], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--not-met"], capture_output=True, text=True, cwd=ROOT,
+                       timeout=120)
     assert p.returncode == 0 and p.stdout.startswith("NOT MET (")
     miss = G.not_met(G.evaluate(GOALS))
     assert len([ln for ln in p.stdout.splitlines() if ln.startswith("  - ")]) == len(miss) > 0
-    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--strict"], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--strict"], capture_output=True, text=True, cwd=ROOT,
+                       timeout=120)
     assert p.returncode == 1
 
 
 def test_bad_goals_file_is_one_line_and_exit_2(tmp_path):
     (tmp_path / "g.toml").write_text("[[goal\n")
     for f in (tmp_path / "g.toml", tmp_path / "nokit.toml"):
-        p = subprocess.run([sys.executable, "-m", "ogris.goals", "--file", str(f)], capture_output=True, text=True, cwd=ROOT)
+        p = subprocess.run([sys.executable, "-m", "ogris.goals", "--file", str(f)], capture_output=True, text=True, cwd=ROOT,
+                           timeout=120)
         assert p.returncode == 2 and p.stdout == "" and len(p.stderr.strip().splitlines()) == 1, p.stderr
 
 
@@ -207,11 +210,11 @@ def test_ci_prints_the_not_met_list_after_the_tests():
 
 def test_release_refuses_while_a_goal_is_not_met():
     assert G.not_met(G.evaluate(GOALS))
-    tags = subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout
-    p = subprocess.run(["make", "-s", "release", "VERSION=0.0.1"], capture_output=True, text=True, cwd=ROOT)
+    tags = subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT, timeout=60).stdout
+    p = subprocess.run(["make", "-s", "release", "VERSION=0.0.1"], capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert p.returncode != 0 and "NOT MET (" in p.stdout, p.stdout + p.stderr
-    assert subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout == tags
-    p = subprocess.run(["make", "-s", "release"], capture_output=True, text=True, cwd=ROOT)
+    assert subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT, timeout=60).stdout == tags
+    p = subprocess.run(["make", "-s", "release"], capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert p.returncode != 0 and "VERSION" in p.stderr and len(p.stderr.strip().splitlines()) <= 2, p.stderr
 
 

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import require
+from conftest import hanging_tools, require
 
 from ogris import cli, command, provenance
 from ogris.cells import CELLS
@@ -92,7 +92,7 @@ def test_libcheck_decks_run_with_one_thread(tmp_path, monkeypatch):
         if cmd[:2] == ["ngspice", "-b"]:
             runs.append(p)
         return p
-    monkeypatch.setattr(D.subprocess, "run", spy)
+    monkeypatch.setattr(subprocess, "run", spy)     # libdecks runs ngspice by tools.run_stopped
     d = D.Deck(D.Conditions("typ_1p20V_25C", "mos_tt", 1.2, 25.0), "threads")
     for line in ("vs a 0 1.2", "r1 a b 1k", "xm1 b b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1",
                  f".control\nrun\nshell sh {probe}\n.endc"):
@@ -389,7 +389,7 @@ def test_failed_or_partial_results_are_not_cached(tmp_path, monkeypatch):
     d.dc()
     d.m("x find v(ndcdummy) at=0")
     for rc, err in ((1, "run simulation(s) aborted"), (0, "")):
-        monkeypatch.setattr(D.subprocess, "run", lambda *a, rc=rc, err=err, **k:
+        monkeypatch.setattr(subprocess, "run", lambda *a, rc=rc, err=err, **k:
                             subprocess.CompletedProcess(a, rc, "x = 1.5e+00\n", err))
         assert D.run(d) == {"x": 1.5}
         assert len(list((tmp_path / "libcheck" / "cache").rglob("*.json"))) == (rc == 0)
@@ -406,3 +406,109 @@ def test_failed_or_partial_results_are_not_cached(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "measure", broken)
     assert si.perf(CELLS[INV], net) == (INV, {"error": "output never switched"})
     assert not (tmp_path / "sizing").exists()
+
+
+# ----------------------------------------------------------------------------- stops of external runs
+# Every external run has a stop, far above any run that finishes (only against a hang); a stopped
+# run is a failure that names the tool and the stop. Each stop below is made small by its timeout
+# parameter and the tool replaced by one that hangs (conftest.hanging_tools).
+
+
+def test_a_run_inside_its_stop_passes_and_a_hanging_one_fails(tmp_path, monkeypatch):
+    from ogris.verify import tools
+    hanging_tools(tmp_path, monkeypatch, "hangs", "sta", finish=("quick",))
+    assert tools.run_stopped(["quick"], "a quick tool", 30).returncode == 0
+    with pytest.raises(RuntimeError, match=r"^a hanging tool: hangs stopped after 1 s without finishing$"):
+        tools.run_stopped(["hangs", "-x"], "a hanging tool", 1)
+    # run_tool (kit DRC and LVS, kpex, openroad, OpenSTA, OpenRCX): its log named too
+    with pytest.raises(RuntimeError, match=r"^OpenSTA typ: sta stopped after 1 s .*\(log .*sta\.log\)$"):
+        tools.run_tool(["sta", "x.tcl"], tmp_path / "sta.log", "OpenSTA typ", timeout=1)
+
+
+def test_batch_ngspice_is_stopped(tmp_path, monkeypatch):
+    """spice.run (the deck benches) and libdecks.run (the independent Liberty check)."""
+    provenance.stamp(D.__name__)       # the cache key's ngspice --version, taken before ngspice hangs
+    hanging_tools(tmp_path, monkeypatch, "ngspice")
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "sim")
+    with pytest.raises(RuntimeError, match=r"ngspice stopped after 1 s"):
+        spice.run(BODY, "tt", "op", timeout=1)
+    monkeypatch.setattr(D, "CACHE", tmp_path / "libcheck")
+    d = D.Deck(D.Conditions("typ_1p20V_25C", "mos_tt", 1.2, 25.0), "a hanging deck")
+    d.dc()
+    d.m("x find v(ndcdummy) at=0")
+    with pytest.raises(RuntimeError, match=r"^a hanging deck: deck .* ngspice stopped after 1 s"):
+        D.run(d, cache=False, timeout=1)
+    assert not (tmp_path / "libcheck" / "cache").exists()        # nothing kept of a stopped run
+
+
+@pytest.mark.parametrize("tool", ["iverilog", "vvp"])
+def test_icarus_verilog_is_stopped(tmp_path, monkeypatch, tool):
+    hanging_tools(tmp_path, monkeypatch, tool, finish=({"iverilog", "vvp"} - {tool}))
+    monkeypatch.setattr(latch.B, "BUILD", tmp_path)
+    cell = CELLS["ogris_cmos_lat_x1"]
+    with pytest.raises(RuntimeError, match=rf"ogris_cmos_lat_x1's Verilog model: {tool} stopped after 1 s"):
+        latch.verilog_expect(cell, latch.FUNC_STEPS, 1e-9, timeout=1)
+
+
+def test_xschem_is_stopped(tmp_path, monkeypatch):
+    from ogris.schematic import netlist
+    hanging_tools(tmp_path, monkeypatch, "xschem")
+    with pytest.raises(RuntimeError, match=r"^ogris_cmos_inv_x1: xschem stopped after 1 s"):
+        netlist(CELLS["ogris_cmos_inv_x1"], tmp_path / "out", timeout=1)
+    assert list((tmp_path / "out").iterdir()) == []               # nothing half-written
+
+
+def test_creating_the_extraction_venv_is_stopped(tmp_path, monkeypatch):
+    d = hanging_tools(tmp_path, monkeypatch, "python3.12")
+    monkeypatch.setattr(pex, "ROOT", tmp_path)
+    monkeypatch.setattr(pex, "PEX_VENV", tmp_path / ".venv-pex")
+    monkeypatch.setattr(pex, "KPEX", tmp_path / ".venv-pex" / "bin" / "kpex")
+    monkeypatch.setattr(pex, "PY312", str(d / "python3.12"))
+    with pytest.raises(RuntimeError, match=r"^creating \.venv-pex: python3\.12 stopped after 1 s"):
+        pex.ensure_kpex(timeout=1)
+
+
+def test_a_tool_version_is_stopped(tmp_path, monkeypatch):
+    """provenance.tool_version: ngspice --version, iverilog -V, ldconfig -p (libngspice's path)."""
+    d = hanging_tools(tmp_path, monkeypatch, "ldconfig")
+    with pytest.raises(ValueError, match=r"ldconfig: cannot run it .*timed out after 1 seconds"):
+        provenance.tool_version(str(d / "ldconfig"), "-p", timeout=1)
+
+
+def test_the_clean_compare_run_of_the_report_is_stopped(tmp_path, monkeypatch):
+    from ogris import compare
+    d = hanging_tools(tmp_path, monkeypatch, "python")
+    monkeypatch.setattr(compare.sys, "executable", str(d / "python"))
+    monkeypatch.setattr(compare.B, "BUILD", tmp_path)
+    with pytest.raises(RuntimeError, match=r"^clean compare run: python stopped after 1 s"):
+        compare.report(tmp_path / "compare-inv.md", jobs=1, timeout=1)
+    assert not (tmp_path / "compare-inv.md").exists()
+
+
+def _bench(name):
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "bench" / f"{name}.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_the_ci_run_and_the_bench_git_commands_are_stopped(tmp_path, monkeypatch, capsys):
+    """bench/ci_time.py: the CI run (--stop) fails with one line and exit 1, no report written;
+    bench/ring_options.py and bench/liberty_engine_compare.py: each git command."""
+    ci = _bench("ci_time")
+    hanging_tools(tmp_path, monkeypatch, "taskset")
+    report = tmp_path / "ci.md"
+    assert ci.main(["--cores", "0", "--stop", "1", "--report", str(report)]) == 1
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and re.search(r"^ci_time: CI run: taskset stopped after 1 s", err[0]), err
+    assert not report.exists()
+    hanging_tools(tmp_path, monkeypatch, "git")
+    rings = _bench("ring_options")
+    monkeypatch.setattr(rings, "GIT_STOP_S", 1)
+    with pytest.raises(RuntimeError, match=r"^ring options: git stopped after 1 s"):
+        rings.before_sites("ogris_cmos_inv_x1")
+    engine = _bench("liberty_engine_compare")
+    monkeypatch.setattr(engine, "GIT_STOP_S", 1)
+    monkeypatch.setattr(sys, "argv", ["liberty_engine_compare.py", "--git", "HEAD"])
+    with pytest.raises(RuntimeError, match=r"^liberty engine compare: git stopped after 1 s"):
+        engine.main()

@@ -285,6 +285,6 @@ def test_a_broken_spec_is_one_line_naming_the_key(tmp_path, old, new, word):
     with pytest.raises(S.SpecError, match=re.escape(word)):
         S.load(path)
     p = subprocess.run([sys.executable, str(ROOT / "block" / "run.py")], capture_output=True, text=True,
-                       env=dict(os.environ, OGRIS_BLOCK_SPEC=str(path)), cwd=tmp_path)
+                       env=dict(os.environ, OGRIS_BLOCK_SPEC=str(path)), cwd=tmp_path, timeout=300)
     assert p.returncode == 2 and p.stdout == "" and len(p.stderr.strip().splitlines()) == 1, p.stderr
     assert p.stderr.startswith("block: ") and word in p.stderr

@@ -39,7 +39,6 @@ values, VDD1, Icarus Verilog's version for the function, klayout's for the area,
 import json
 import os
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
@@ -47,6 +46,7 @@ from . import bench, spice
 from .. import atomic, provenance
 from .. import build as B
 from ..verify import pex
+from ..verify.tools import run_stopped
 
 SETTINGS = {"slew": 60e-12, "fanout": 4, "tstep": 1e-12, "step": 1e-9, "vlo": 0.2, "vhi": 0.8,
             "freq": 100e6, "capture": 1.5e-9, "res": 1e-12, "version": 2}
@@ -54,6 +54,7 @@ SETTINGS = {"slew": 60e-12, "fanout": 4, "tstep": 1e-12, "step": 1e-9, "vlo": 0.
 # D toggling, write 0 by the enable, hold 0 with D toggling, write 1, follow D while transparent
 FUNC_STEPS = ((0, 1), (1, 1), (1, 0), (0, 0), (1, 0), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (1, 0),
               (1, 1), (0, 1), (1, 1), (1, 0), (0, 0))
+VERILOG_STOP_S = 300     # the stop of iverilog and of vvp on the functional walk: only against a hang
 KIT_VERILOG = Path(spice.PDK_ROOT) / spice.PDK / "libs.ref/sg13g2_stdcell/verilog"
 
 
@@ -116,8 +117,9 @@ def _read(node, out, times):
 
 
 # ---------------------------------------------------------------- function
-def verilog_expect(cell, steps, step):
-    """Output level at the end of each step from the cell's Verilog model under Icarus Verilog."""
+def verilog_expect(cell, steps, step, timeout=VERILOG_STOP_S):
+    """Output level at the end of each step from the cell's Verilog model under Icarus Verilog;
+    RuntimeError naming iverilog or vvp when either is stopped after `timeout` seconds."""
     en, _, data, out = roles(cell)
     if not shutil.which("iverilog") or not shutil.which("vvp"):
         raise RuntimeError("iverilog/vvp not on PATH: the functional bench needs Icarus Verilog")
@@ -139,11 +141,12 @@ def verilog_expect(cell, steps, step):
     d = Path(tempfile.mkdtemp(prefix="iverilog_", dir=B.BUILD))
     try:
         (d / "tb.v").write_text("\n".join(tb))
-        p = subprocess.run(["iverilog", "-o", str(d / "a.out"), str(d / "tb.v"), *map(str, srcs)],
-                           capture_output=True, text=True)
+        p = run_stopped(["iverilog", "-o", str(d / "a.out"), str(d / "tb.v"), *map(str, srcs)],
+                        f"{cell.name}'s Verilog model", timeout, capture_output=True, text=True)
         if p.returncode:
             raise RuntimeError(f"iverilog failed on {cell.name}'s model: {(p.stderr.strip().splitlines() or ['?'])[-1]}")
-        p = subprocess.run(["vvp", "-n", str(d / "a.out")], capture_output=True, text=True)
+        p = run_stopped(["vvp", "-n", str(d / "a.out")], f"{cell.name}'s Verilog model", timeout,
+                        capture_output=True, text=True)
         got = [l.split()[1] for l in p.stdout.splitlines() if l.startswith("@@")]
     finally:
         shutil.rmtree(d, ignore_errors=True)

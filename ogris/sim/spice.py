@@ -6,9 +6,10 @@ A deck reports results by printing lines ``@@ <name> <value>`` from its ``.contr
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
+
+from ..verify.tools import run_stopped
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "sim"
@@ -33,6 +34,7 @@ LIBRARY = ("tt", "ss", "ff")     # the kit's three 1.2 V-family Liberty corners
 VGS_MAX = 1.65   # V, at 125 C
 VDS_MAX = 1.5    # V
 
+STOP_S = 600     # the stop of one batch deck: only against a hang
 _RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
 
 
@@ -73,7 +75,7 @@ def subckt(cell):
     return "\n".join([f".subckt {cell.name} {pins}", *device_lines(cell), ".ends"]) + "\n"
 
 
-def run(body, corner_name, control, keep=False):
+def run(body, corner_name, control, keep=False, timeout=STOP_S):
     """Simulate ``body`` (netlist lines) at a corner and run ``control`` (.control lines).
 
     Batch ngspice (one thread) in a subprocess, beside the libngspice session of
@@ -82,7 +84,8 @@ def run(body, corner_name, control, keep=False):
     it, and libngspice's global state must not be copied into every worker).
 
     ``{vdd}`` in body/control is replaced by the corner's VDD. Returns {name: float} from the
-    ``@@`` lines; RuntimeError with the log tail when ngspice printed none.
+    ``@@`` lines; RuntimeError with the log tail when ngspice printed none, RuntimeError naming
+    ngspice when it is stopped after ``timeout`` seconds.
     """
     lib, vdd, temp = corner(corner_name)
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -97,7 +100,8 @@ def run(body, corner_name, control, keep=False):
     (d / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK=PDK, OMP_NUM_THREADS="1",
                OMP_WAIT_POLICY="PASSIVE")  # OpenMP ngspice: one thread, no busy-wait
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=600)
+    p = run_stopped(["ngspice", "-b", "deck.sp"], f"deck {d / 'deck.sp'}", timeout, cwd=d, env=env,
+                    capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
     res = {k: float(v) for k, v in _RESULT.findall(p.stdout)}

@@ -23,11 +23,11 @@ import json
 import os
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import atomic, provenance
+from .tools import run_stopped
 
 ROOT = Path(__file__).resolve().parents[2]
 CACHE = Path(os.environ.get("OGRIS_LIBCHECK_CACHE") or Path(os.environ.get("OGRIS_BUILD", ROOT / "build")) / "libcheck")
@@ -37,6 +37,7 @@ MODELS = NGSPICE_KIT / "models" / "cornerMOSlv.lib"
 # the kit's corner names start with the process corner; its model section in cornerMOSlv.lib
 SECTIONS = {"typ": "mos_tt", "slow": "mos_ss", "fast": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 VERSION = 1            # part of every cache key: bump when the meaning of a deck changes
+DECK_STOP_S = 1800     # the stop of one deck run: only against a hang
 
 
 class DeckError(RuntimeError):
@@ -252,9 +253,10 @@ def workdir():
     return d
 
 
-def run(deck, cache=True):
+def run(deck, cache=True, timeout=DECK_STOP_S):
     """{measurement name: float} of a deck (lower-case names). DeckError when ngspice produced
-    no output at all (it crashed or could not read the deck), with the tail of its log."""
+    no output at all (it crashed or could not read the deck), with the tail of its log;
+    RuntimeError naming ngspice when it is stopped after `timeout` seconds."""
     text = deck.text()
     key = _key(text, deck.includes)
     f = CACHE / "cache" / key[:2] / f"{key}.json"
@@ -263,7 +265,8 @@ def run(deck, cache=True):
     d = workdir()
     (d / "deck.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True)
+    p = run_stopped(["ngspice", "-b", "deck.sp"], f"{deck.title}: deck {d / 'deck.sp'}", timeout,
+                    cwd=d, env=env, capture_output=True, text=True)
     out = p.stdout
     if "Measurements for" not in out and not _MEAS.search(out):
         tail = "\n".join((out + p.stderr).splitlines()[-15:])

@@ -11,13 +11,12 @@ import hashlib
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from .. import atomic, provenance, spicefile
 from ..spicefile import SWAP_DS
-from .tools import run_tool
+from .tools import run_stopped, run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 PEX_VENV = ROOT / ".venv-pex"
@@ -25,11 +24,13 @@ KPEX = PEX_VENV / "bin" / "kpex"
 PY312 = os.environ.get("PY312", "/root/.pyenv/versions/3.12.1/bin/python")
 # the versions the committed extracted figures and Liberty were made with
 KPEX_PKGS = ("klayout-pex==0.6.12", "klayout==0.30.12")
+VENV_STOP_S = 1800     # the stop of each step that creates .venv-pex (venv, pip install): only against a hang
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
-def ensure_kpex():
-    """Path of kpex; creates .venv-pex (Python 3.12 + klayout-pex) when missing, under a lock."""
+def ensure_kpex(timeout=VENV_STOP_S):
+    """Path of kpex; creates .venv-pex (Python 3.12 + klayout-pex) when missing, under a lock;
+    RuntimeError when a step fails or is stopped after `timeout` seconds."""
     if KPEX.exists():
         return KPEX
     with open(ROOT / ".venv-pex.lock", "w") as lock:
@@ -39,7 +40,7 @@ def ensure_kpex():
                 raise RuntimeError(f"kpex missing and Python 3.12 not found at {PY312} (set PY312)")
             for cmd in ([PY312, "-m", "venv", str(PEX_VENV)],
                         [str(PEX_VENV / "bin" / "pip"), "install", "-q", *KPEX_PKGS]):
-                p = subprocess.run(cmd, capture_output=True, text=True)
+                p = run_stopped(cmd, "creating .venv-pex", timeout, capture_output=True, text=True)
                 if p.returncode:
                     raise RuntimeError(f"creating .venv-pex failed: {' '.join(cmd)}: "
                                        + (p.stderr.strip().splitlines() or ["?"])[-1])

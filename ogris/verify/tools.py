@@ -27,18 +27,28 @@ def tool_env(home=None):
     return env
 
 
+def run_stopped(cmd, what, timeout, **kw):
+    """subprocess.run(cmd, **kw) with its stop: a run still going after `timeout` seconds (a stop
+    far above any run that finishes, only against a hang) is killed, and that is a failure:
+    RuntimeError naming `what`, the tool and the stop, never a result."""
+    try:
+        return subprocess.run(cmd, timeout=timeout, **kw)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{what}: {Path(cmd[0]).name} stopped after {timeout:g} s without finishing") from None
+
+
 def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=3600):
-    """Run cmd with its output in `log`; RuntimeError with one line if it cannot run or exits badly."""
+    """Run cmd with its output in `log`; RuntimeError with one line if it cannot run, is stopped
+    after `timeout` seconds or exits badly."""
     if shutil.which(cmd[0]) is None and not Path(cmd[0]).exists():
         raise RuntimeError(f"{what}: '{cmd[0]}' not found")
     Path(log).parent.mkdir(parents=True, exist_ok=True)
     home = Path(log).parent / ".home"
     with open(log, "w") as f:
         try:
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=tool_env(home),
-                               timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise RuntimeError(f"{what}: timed out after {timeout} s (log {log})")
+            p = run_stopped(cmd, what, timeout, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, env=tool_env(home))
+        except RuntimeError as e:
+            raise RuntimeError(f"{e} (log {log})") from None
     sig = -p.returncode if p.returncode < 0 else p.returncode - 128 if p.returncode > 128 else 0
     if sig:   # killed by a signal, or a shell passing on the code of a child killed so
         raise RuntimeError(f"{what} crashed: signal {sig} (log {log})")
