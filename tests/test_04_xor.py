@@ -2,18 +2,20 @@
 
 The limit: an XOR area of exactly 0 is a copy (flagged); the smallest difference, one shape
 moved by one grid step (5 nm), is not."""
+import re
+
 import klayout.db as kdb
 import pytest
 
 from ogris import tech
-from ogris.verify.xor import BOUNDARY, KIT_GDS, _read, closest, main, xor_against_kit
+from ogris.verify.xor import BOUNDARY, KIT_GDS, LAYERS, _read, closest, main, xor_against_kit
 
 NAME = "ogris_cmos_inv_x1"
 
 
-def _copy_inv(tmp_path, mirror=False, move_m1=0, wider=0):
-    """The kit's sg13g2_inv_1, flattened into a tmp GDS as NAME, optionally mirrored, one Metal1
-    shape moved right by move_m1 nm, its boundary wider by |wider| nm (on the right if wider > 0,
+def _copy_inv(tmp_path, mirror=False, move=0, wider=0, layer="Metal1"):
+    """The kit's sg13g2_inv_1, flattened into a tmp GDS as NAME, optionally mirrored, one shape of
+    `layer` moved right by `move` nm, its boundary wider by |wider| nm (on the right if wider > 0,
     on the left if < 0)."""
     src = kdb.Layout()
     src.read(str(KIT_GDS))
@@ -29,9 +31,9 @@ def _copy_inv(tmp_path, mirror=False, move_m1=0, wider=0):
         b.box = kdb.Box(box.left - d * (wider < 0), box.bottom, box.right + d * (wider > 0), box.top)
     if mirror:
         cell.transform(kdb.Trans(kdb.Trans.M90))
-    if move_m1:
-        shape = next(iter(cell.shapes(ly.layer(8, 0)).each()))
-        shape.transform(kdb.Trans(round(move_m1 / (ly.dbu * 1000)), 0))
+    if move:
+        shape = next(iter(cell.shapes(ly.layer(*LAYERS[layer])).each()))
+        shape.transform(kdb.Trans(round(move / (ly.dbu * 1000)), 0))
     path = tmp_path / f"{NAME}.gds"
     ly.write(str(path))
     return path
@@ -49,13 +51,17 @@ def test_copy_of_kit_cell_is_flagged(tmp_path, mirror, wider, capsys):
     assert "sg13g2_inv_1" in capsys.readouterr().out
 
 
-def test_moved_rectangle_is_not_flagged(tmp_path):
-    """Just past the limit: one Metal1 shape moved by one grid step (5 nm) differs."""
-    path = _copy_inv(tmp_path, move_m1=5)
+@pytest.mark.parametrize("layer", list(LAYERS))
+def test_moved_rectangle_is_not_flagged(tmp_path, layer, capsys):
+    """Just past the limit, on each layer the XOR compares: one shape of that layer moved by one
+    grid step (5 nm), the other layers equal, differs, and the XOR is on that layer alone."""
+    path = _copy_inv(tmp_path, move=5, layer=layer)
     best = closest(xor_against_kit([path]))[NAME]
     assert best.kit_cell == "sg13g2_inv_1" and not best.equal
-    assert best.areas["Metal1"] > 0 and best.areas["Activ"] == 0 and best.areas["GatPoly"] == 0
+    assert best.areas[layer] > 0 and all(a == 0 for n, a in best.areas.items() if n != layer), best.areas
     assert main([str(path)]) == 0
+    shown = re.search(r"\[(.*)\]", capsys.readouterr().out).group(1).split()
+    assert [s for s in shown if not s.endswith("=0.0000")] == [f"{layer}={best.areas[layer]:.4f}"]
 
 
 def test_ogris_cells_differ_from_kit(tmp_path):

@@ -36,27 +36,32 @@ def test_one_changed_character_is_stale(built_library, tmp_path):
     assert lef.stale(fresh, committed) == [f"{INV}.lef"]
 
 
-def _pin_a(moved):
-    """The committed LEF of INV with the first RECT of pin A edited by moved(x1, y1, x2, y2)."""
+PINS = ("A", "Y", "VDD", "VSS")       # INV's pins, each with one RECT
+
+
+def _pin_a(moved, pin="A"):
+    """The committed LEF of INV with the first RECT of `pin` edited by moved(x1, y1, x2, y2)."""
     text = (ROOT / "lib" / "lef" / f"{INV}.lef").read_text()
-    m = re.search(r"PIN A.*?RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", text, re.S)
+    m = re.search(rf"PIN {pin}\n.*?RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", text, re.S)
     rect = " ".join(f"{v:.3f}".rstrip("0").rstrip(".") for v in moved(*(float(g) for g in m.groups())))
     return text[:m.start(1)] + rect + text[m.end(4):]
 
 
+@pytest.mark.parametrize("pin", PINS)
 @pytest.mark.parametrize("edge", range(4))
-def test_pin_edge_one_grid_step_out_is_caught(built_library, tmp_path, edge):
-    """The LEF rectangle on its pin shape (edges coinciding) passes; one edge 5 nm outward fails."""
+def test_pin_edge_one_grid_step_out_is_caught(built_library, tmp_path, edge, pin):
+    """The LEF rectangle on its pin shape (edges coinciding) passes; one edge of one pin 5 nm
+    outward, the other pins untouched, fails naming that pin alone."""
     def out(*r):
         return [v + (0.005 if k == edge and k >= 2 else -0.005 if k == edge else 0) for k, v in enumerate(r)]
     same = tmp_path / "same.lef"
-    same.write_text(_pin_a(lambda *r: r))
+    same.write_text(_pin_a(lambda *r: r, pin))
     assert same.read_text() == (ROOT / "lib" / "lef" / f"{INV}.lef").read_text()
     assert lef.check(same, gds_path(INV)) == []
     bad = tmp_path / f"{INV}.lef"
-    bad.write_text(_pin_a(out))
+    bad.write_text(_pin_a(out, pin))
     problems = lef.check(bad, gds_path(INV))
-    assert len(problems) == 1 and "pin A" in problems[0], problems
+    assert len(problems) == 1 and f"pin {pin} " in problems[0], problems
 
 
 def test_moved_pin_is_caught(built_library, tmp_path):

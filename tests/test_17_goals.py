@@ -103,6 +103,45 @@ def test_maxabs_over_sections_just_inside_and_past(tmp_path, side):
     assert not v.met and v.value == pytest.approx(5.01) and v.where == "a_x2 (tt)"
 
 
+ROWS_REPORT = """# t
+
+## tt
+
+| cell | delay diff |
+|---|---|
+| `a_x1` | {0} % |
+| `a_x2` | {1} % |
+| `a_x4` | {2} % |
+"""
+
+
+def _rows_verdict(tmp_path, goal, values):
+    (tmp_path / "r.md").write_text(ROWS_REPORT.format(*values))
+    (tmp_path / "g.toml").write_text(goal)
+    (v,) = G.evaluate(G.load(tmp_path / "g.toml"), tmp_path)
+    return v
+
+
+@pytest.mark.parametrize("bad", range(3))
+@pytest.mark.parametrize("sense,reduce", [("<=", "max"), ("<", "max"), (">=", "min"), (">", "min"), ("<=", "maxabs")])
+def test_one_row_alone_past_the_goal_among_rows_that_meet_it(tmp_path, sense, reduce, bad):
+    """min/max/maxabs over a table's rows: with the other rows well inside the goal, one row (each
+    position in turn) a step of 1 % of the limit inside it meets the goal; the same row a step past
+    it (on the limit for < and >) misses, the verdict's value and row being that row's."""
+    limit = 5.0
+    step = 0.01 * limit
+    good = {"max": 1.0, "min": 9.0, "maxabs": -1.0}[reduce]
+    inside, past = {"<=": (limit - step, limit + step), "<": (limit - step, limit), ">=": (limit + step, limit - step),
+                    ">": (limit + step, limit)}[sense]
+    goal = _goal(section='"tt"', value='"{delay diff}"', reduce=f'"{reduce}"', sense=sense, limit=limit)
+    for value, met in [(inside, True), (past, False)] + ([(-inside, True), (-past, False)] if reduce == "maxabs" else []):
+        values = [good] * 3
+        values[bad] = value
+        v = _rows_verdict(tmp_path, goal, values)
+        assert v.met is met and v.where == f"a_x{2 ** bad}" and v.value == pytest.approx(abs(value) if reduce == "maxabs" else value), \
+            (sense, reduce, values, v.line())
+
+
 def test_expression_with_row_references(tmp_path):
     goal = _goal(section='"tt"', value='"100 * ({delay diff@a_x2} / {delay diff@a_x1} - 1)"',
                  rows='{ cell = "a_x1" }', reduce='"min"', sense='>=', limit=0.0)
