@@ -191,8 +191,8 @@ def test_a_miss_names_cell_pin_arc_and_entry(tmp_path):
     assert re.search(r"MISS ogris_cmos_inv_x1 pin Y arc A->Y cell_rise \[0,0\]", out), out
 
 
-# one value of one cell off, the rest of the library untouched: checked on two cells at typ, whose
-# decks the committed library's check has cached (a damaged copy re-uses every simulation)
+# one value of one cell off at one corner, the rest of the library untouched: checked on two cells,
+# whose decks the committed library's check has cached (a damaged copy re-uses every simulation)
 TWO = ["ogris_cmos_inv_x1", "ogris_cmos_inv_x2"]
 ONE_OFF = [  # (cell, entry, what the point's where starts with, pattern of the value in the cell's text)
     ("ogris_cmos_inv_x2", "cell_rise", "[0,0]", r"cell_rise \(\w+\) \{.*?values \(\"([-\d.e]+)"),
@@ -202,17 +202,22 @@ ONE_OFF = [  # (cell, entry, what the point's where starts with, pattern of the 
 ]
 
 
-@pytest.fixture(scope="module")
-def two_cells(tmp_path_factory):
-    """The committed typ library's points on TWO (every one agrees)."""
-    points, _, cond = libcheck.check(LIBS["typ"], TWO, 2, ROOT / "build" / "pex")
-    assert cond.corner == "typ_1p20V_25C" and all(p.ok for p in points), [p.line() for p in points if not p.ok]
-    return points
+_TWO = {}
 
 
-def _one_value(cell, pattern, value):
-    """The committed typ library with the first match of `pattern`'s group in `cell` set to value."""
-    text = LIBS["typ"].read_text()
+def _two_cells(corner):
+    """The committed library's points on TWO at a corner (every one agrees), once per session."""
+    if corner not in _TWO:
+        points, _, cond = libcheck.check(LIBS[corner], TWO, 2, ROOT / "build" / "pex")
+        assert LIBS[corner].name == f"ogris_{cond.corner}.lib" and all(p.ok for p in points), \
+            [p.line() for p in points if not p.ok]
+        _TWO[corner] = points
+    return _TWO[corner]
+
+
+def _one_value(corner, cell, pattern, value):
+    """The committed library of a corner with the first match of `pattern`'s group in `cell` set to value."""
+    text = LIBS[corner].read_text()
     start = text.index(f"  cell ({cell}) {{")
     end = text.index("\n  cell (", start + 1)
     m = re.compile(pattern, re.S).search(text, start, end)
@@ -221,20 +226,22 @@ def _one_value(cell, pattern, value):
 
 
 @pytest.mark.parametrize("cell,entry,where,pattern", ONE_OFF, ids=[f"{c}:{e}" for c, e, _, _ in ONE_OFF])
-def test_one_value_of_one_cell_just_past_its_tolerance_is_the_one_miss(two_cells, tmp_path, cell, entry, where, pattern):
-    """A copy of the typ library with one value of one cell at 0.99 x its tolerance from what the
-    check measures, on either side, agrees; at 1.01 x on either side it is exactly one miss, naming
-    that cell, entry and point, at the library's corner, while the other cell and every other entry
-    of this one agree."""
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_one_value_of_one_cell_just_past_its_tolerance_is_the_one_miss(tmp_path, corner, cell, entry, where, pattern):
+    """A copy of one corner's library with one value of one cell at 0.99 x its tolerance from what
+    the check measures, on either side, agrees; at 1.01 x on either side it is exactly one miss,
+    naming that cell, entry and point, at that library's corner, while the other cell and every
+    other entry of this one agree."""
     kind, tol = libcheck.TOL[entry]
+    two_cells = _two_cells(corner)
     meas = next(p.meas for p in two_cells if p.cell == cell and p.entry == entry and p.where.startswith(where))
     for side in (1, -1):
         for f, ok in ((0.99, True), (1.01, False)):
             lib = tmp_path / f"one_off_{side}_{f}.lib"
-            lib.write_text(_one_value(cell, pattern, meas * (1 + side * f * tol)))
+            lib.write_text(_one_value(corner, cell, pattern, meas * (1 + side * f * tol)))
             points, _, cond = libcheck.check(lib, TWO, 2, ROOT / "build" / "pex")
             bad = [p for p in points if not p.ok]
-            assert cond.corner == "typ_1p20V_25C" and len(points) == len(two_cells)
+            assert LIBS[corner].name == f"ogris_{cond.corner}.lib" and len(points) == len(two_cells)
             if ok:
                 assert not bad, [p.line() for p in bad]
             else:
