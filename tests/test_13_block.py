@@ -244,8 +244,9 @@ def _past():
                       ("insertion-min>max", {"insertion_min_ns": 2 * UNIT + SKEW_MAX}),
                       ("skew<0", {"skew_ns": -UNIT}),
                       ("skew>limit", {"skew_ns": round(SKEW_MAX + UNIT, 4)})):
-            cases.append((f"{c}-{k}", lambda s, c=c, kv=kv: s["timing"][c]["clocks"][run.CLOCKS[0]].update(kv),
-                          f"{c} clock {run.CLOCKS[0]}"))
+            for clk in run.CLOCKS:        # each clock on its own, the other at its limits
+                cases.append((f"{c}-{clk}-{k}", lambda s, c=c, kv=kv, clk=clk: s["timing"][c]["clocks"][clk].update(kv),
+                              f"{c} clock {clk}:"))
     return cases
 
 
