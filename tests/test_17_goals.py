@@ -103,6 +103,45 @@ def test_maxabs_over_sections_just_inside_and_past(tmp_path, side):
     assert not v.met and v.value == pytest.approx(5.01) and v.where == "a_x2 (tt)"
 
 
+ROWS_REPORT = """# t
+
+## tt
+
+| cell | delay diff |
+|---|---|
+| `a_x1` | {0} % |
+| `a_x2` | {1} % |
+| `a_x4` | {2} % |
+"""
+
+
+def _rows_verdict(tmp_path, goal, values):
+    (tmp_path / "r.md").write_text(ROWS_REPORT.format(*values))
+    (tmp_path / "g.toml").write_text(goal)
+    (v,) = G.evaluate(G.load(tmp_path / "g.toml"), tmp_path)
+    return v
+
+
+@pytest.mark.parametrize("bad", range(3))
+@pytest.mark.parametrize("sense,reduce", [("<=", "max"), ("<", "max"), (">=", "min"), (">", "min"), ("<=", "maxabs")])
+def test_one_row_alone_past_the_goal_among_rows_that_meet_it(tmp_path, sense, reduce, bad):
+    """min/max/maxabs over a table's rows: with the other rows well inside the goal, one row (each
+    position in turn) a step of 1 % of the limit inside it meets the goal; the same row a step past
+    it (on the limit for < and >) misses, the verdict's value and row being that row's."""
+    limit = 5.0
+    step = 0.01 * limit
+    good = {"max": 1.0, "min": 9.0, "maxabs": -1.0}[reduce]
+    inside, past = {"<=": (limit - step, limit + step), "<": (limit - step, limit), ">=": (limit + step, limit - step),
+                    ">": (limit + step, limit)}[sense]
+    goal = _goal(section='"tt"', value='"{delay diff}"', reduce=f'"{reduce}"', sense=sense, limit=limit)
+    for value, met in [(inside, True), (past, False)] + ([(-inside, True), (-past, False)] if reduce == "maxabs" else []):
+        values = [good] * 3
+        values[bad] = value
+        v = _rows_verdict(tmp_path, goal, values)
+        assert v.met is met and v.where == f"a_x{2 ** bad}" and v.value == pytest.approx(abs(value) if reduce == "maxabs" else value), \
+            (sense, reduce, values, v.line())
+
+
 def test_expression_with_row_references(tmp_path):
     goal = _goal(section='"tt"', value='"100 * ({delay diff@a_x2} / {delay diff@a_x1} - 1)"',
                  rows='{ cell = "a_x1" }', reduce='"min"', sense='>=', limit=0.0)
@@ -194,18 +233,21 @@ def test_planted_change_in_a_committed_report_flips_its_goal(tmp_path):
 
 # ----------------------------------------------------------------------------- command, CI, release
 def test_command_prints_the_list_and_strict_fails():
-    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--not-met"], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--not-met"], capture_output=True, text=True, cwd=ROOT,
+                       timeout=120)
     assert p.returncode == 0 and p.stdout.startswith("NOT MET (")
     miss = G.not_met(G.evaluate(GOALS))
     assert len([ln for ln in p.stdout.splitlines() if ln.startswith("  - ")]) == len(miss) > 0
-    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--strict"], capture_output=True, text=True, cwd=ROOT)
+    p = subprocess.run([sys.executable, "-m", "ogris.goals", "--strict"], capture_output=True, text=True, cwd=ROOT,
+                       timeout=120)
     assert p.returncode == 1
 
 
 def test_bad_goals_file_is_one_line_and_exit_2(tmp_path):
     (tmp_path / "g.toml").write_text("[[goal\n")
     for f in (tmp_path / "g.toml", tmp_path / "nokit.toml"):
-        p = subprocess.run([sys.executable, "-m", "ogris.goals", "--file", str(f)], capture_output=True, text=True, cwd=ROOT)
+        p = subprocess.run([sys.executable, "-m", "ogris.goals", "--file", str(f)], capture_output=True, text=True, cwd=ROOT,
+                           timeout=120)
         assert p.returncode == 2 and p.stdout == "" and len(p.stderr.strip().splitlines()) == 1, p.stderr
 
 
@@ -216,11 +258,11 @@ def test_ci_prints_the_not_met_list_after_the_tests():
 
 def test_release_refuses_while_a_goal_is_not_met():
     assert G.not_met(G.evaluate(GOALS))
-    tags = subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout
-    p = subprocess.run(["make", "-s", "release", "VERSION=0.0.1"], capture_output=True, text=True, cwd=ROOT)
+    tags = subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT, timeout=60).stdout
+    p = subprocess.run(["make", "-s", "release", "VERSION=0.0.1"], capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert p.returncode != 0 and "NOT MET (" in p.stdout, p.stdout + p.stderr
-    assert subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT).stdout == tags
-    p = subprocess.run(["make", "-s", "release"], capture_output=True, text=True, cwd=ROOT)
+    assert subprocess.run(["git", "tag", "--list"], capture_output=True, text=True, cwd=ROOT, timeout=60).stdout == tags
+    p = subprocess.run(["make", "-s", "release"], capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert p.returncode != 0 and "VERSION" in p.stderr and len(p.stderr.strip().splitlines()) <= 2, p.stderr
 
 
