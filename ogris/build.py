@@ -70,7 +70,7 @@ def front(name):
             rep.add("lvs", not problems, "no devices; rails connected, VDD/VSS apart" if not problems
                     else "; ".join(problems))
             return rep
-        res = run_lvs(gds, cdl, name, BUILD / "lvs" / name)
+        res = run_lvs(gds, cdl, name, BUILD / "lvs" / name, [p for p, _ in cell.pins])
         rep.add("lvs", res.match, res.summary())
     except Exception as e:
         rep.add("lvs", False, str(e).splitlines()[0])

@@ -17,6 +17,13 @@ def built_library():
     return ok, reports, lines
 
 
+def pins(name):
+    """The pin names of a registered cell in its declared order (the order LVS requires of the
+    reference's `.subckt` line)."""
+    from ogris import cells
+    return [p for p, _ in cells.CELLS[name].pins]
+
+
 def require(tool):
     """A tool the project requires: its path, or a failure that names it (never a skip)."""
     path = shutil.which(tool) or (tool if Path(tool).is_file() and os.access(tool, os.X_OK) else None)

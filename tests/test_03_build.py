@@ -16,6 +16,8 @@ from ogris.layout import row
 from ogris.verify.drc import check_many, qa_layout
 from ogris.verify.lvs import run_lvs
 
+from conftest import pins
+
 ALL = cells.with_layout()
 assert ALL
 
@@ -181,7 +183,8 @@ def test_removed_contact_fails_lvs(built_library, tmp_path):
             if s.bbox().center().y == pad_y:
                 s.delete()
     gds = _faulty_copy("ogris_cmos_inv_x1", "ogris_cmos_inv_x1", drop, tmp_path)
-    res = run_lvs(gds, netlist_path("ogris_cmos_inv_x1"), "ogris_cmos_inv_x1", tmp_path / "lvs")
+    name = "ogris_cmos_inv_x1"
+    res = run_lvs(gds, netlist_path(name), name, tmp_path / "lvs", pins(name))
     assert not res.match and res.problems
 
 
@@ -217,17 +220,82 @@ def test_rails_check_catches_a_short(drawn_gds, tmp_path):
     assert p[0] == "no net labelled VSS" and p[1:] == ["Metal1 on unlabelled nets: $1"], p   # the VSS rail
 
 
-@pytest.mark.parametrize("w, l", [("0.74u", "0.13u"), ("0.745u", "0.13u"), ("0.735u", "0.13u"),
-                                  ("0.74u", "0.135u"), ("0.74u", "0.125u")])
+def _reference_copy(name, tmp_path, edit):
+    """A copy of the cell's reference netlist with ``edit`` (text -> text) applied."""
+    cdl = tmp_path / f"{name}.cdl"
+    cdl.write_text(edit(netlist_path(name).read_text()))
+    return cdl
+
+
+def _swap_ports(name, a, b):
+    """Deliberate test bug: ports ``a`` and ``b`` exchanged in the `.subckt` line only (the body, so
+    every net name, is untouched): the kit's LVS pairs pins by name and still says match; the port
+    order check of ogris.verify.lvs must fail it."""
+    def edit(text):
+        def header(m):
+            toks = m.group(0).split()
+            i, j = toks.index(a), toks.index(b)
+            toks[i], toks[j] = toks[j], toks[i]
+            return " ".join(toks)
+        out, n = re.subn(rf"^\.subckt {name} .*$", header, text, count=1, flags=re.M | re.I)
+        assert n == 1
+        return out
+    return edit
+
+
+@pytest.mark.parametrize("name, swap", [
+    ("ogris_cmos_inv_x1", None), ("ogris_cmos_inv_x1", ("A", "Y")), ("ogris_cmos_inv_x1", ("A", "VDD")),
+    ("ogris_st_lat_x1", None), ("ogris_st_lat_x1", ("D", "Q")), ("ogris_st_lat_x1", ("Q", "VSS")),
+    ("ogris_st_lat_x1", ("D", "GATE")),
+    ("ogris_nstvb_inv_x1", None), ("ogris_nstvb_inv_x1", ("A", "Y")), ("ogris_nstvb_inv_x1", ("Y", "VDD1"))])
+def test_a_port_order_swap_fails_lvs(built_library, tmp_path, name, swap):
+    """The reference as written matches; two signal ports, a signal and a supply, or the latch's D and
+    GATE exchanged in its `.subckt` line fail LVS with one port-order line, the kit's own comparison
+    (pins paired by name) finding nothing else."""
+    cdl = _reference_copy(name, tmp_path, _swap_ports(name, *swap) if swap else (lambda t: t))
+    res = run_lvs(gds_path(name), cdl, name, tmp_path / "lvs", pins(name))
+    if swap is None:
+        assert res.match and res.problems == [], res.problems
+        return
+    order = pins(name)
+    i, j = order.index(swap[0]), order.index(swap[1])
+    order[i], order[j] = order[j], order[i]
+    want = f"port order: reference .subckt {name} {' '.join(order)}; the cell declares {' '.join(pins(name))}"
+    assert not res.match and res.problems == [want], res.problems
+
+
+def test_port_order_check_on_its_own(tmp_path):
+    """The port-order check: equal names in the declared order (case-blind, as SPICE) pass; one port
+    moved, missing or added fails; a netlist without the cell's `.subckt`, or none at all, raises
+    naming the file."""
+    from ogris.verify.lvs import port_order_problems
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".subckt ogris_cmos_inv_x1 A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n")
+    assert port_order_problems(cdl, "ogris_cmos_inv_x1", ["A", "Y", "VDD", "VSS"]) == []
+    assert port_order_problems(cdl, "OGRIS_CMOS_INV_X1", ["a", "y", "vdd", "vss"]) == []
+    for declared in (["Y", "A", "VDD", "VSS"], ["A", "Y", "VDD"], ["A", "Y", "VDD", "VSS", "VDD1"]):
+        p = port_order_problems(cdl, "ogris_cmos_inv_x1", declared)
+        assert len(p) == 1 and p[0].startswith("port order: reference .subckt ogris_cmos_inv_x1 A Y VDD VSS"), p
+    with pytest.raises(RuntimeError, match=f"{cdl}: no .subckt ogris_st_inv_x1"):
+        port_order_problems(cdl, "ogris_st_inv_x1", ["A", "Y", "VDD", "VSS"])
+    cdl.write_text("")
+    with pytest.raises(RuntimeError, match=f"{cdl}: no .subckt ogris_cmos_inv_x1"):
+        port_order_problems(cdl, "ogris_cmos_inv_x1", ["A", "Y", "VDD", "VSS"])
+    with pytest.raises(FileNotFoundError):
+        port_order_problems(tmp_path / "missing.cdl", "ogris_cmos_inv_x1", ["A", "Y", "VDD", "VSS"])
+
+
+@pytest.mark.parametrize("w, l", [("0.74u", "0.13u"), ("0.741u", "0.13u"), ("0.739u", "0.13u"),
+                                  ("0.74u", "0.131u"), ("0.74u", "0.129u")])
 def test_changed_reference_width_fails_lvs(built_library, tmp_path, w, l):
-    """MN0 of the reference netlist (0.74u/0.13u) as drawn matches; its W or L one grid step
-    (5 nm) off fails, named at the device (the kit deck compares MOS W and L exactly)."""
-    text = netlist_path("ogris_cmos_inv_x1").read_text()
-    ref, n = re.subn(r"(sg13_lv_nmos w=)0\.74u l=0\.13u", rf"\g<1>{w} l={l}", text)
-    assert n == 1
-    cdl = tmp_path / "ogris_cmos_inv_x1.cdl"
-    cdl.write_text(ref)
-    res = run_lvs(gds_path("ogris_cmos_inv_x1"), cdl, "ogris_cmos_inv_x1", tmp_path / "lvs")
+    """MN0 of the reference netlist (0.74u/0.13u) as drawn matches; its W or L 1 nm off either way
+    fails, named at the device (the kit deck compares MOS W and L exactly)."""
+    def edit(text):
+        out, n = re.subn(r"(sg13_lv_nmos w=)0\.74u l=0\.13u", rf"\g<1>{w} l={l}", text)
+        assert n == 1
+        return out
+    name = "ogris_cmos_inv_x1"
+    res = run_lvs(gds_path(name), _reference_copy(name, tmp_path, edit), name, tmp_path / "lvs", pins(name))
     if (w, l) == ("0.74u", "0.13u"):
         assert res.match and res.problems == [], res.problems
     else:
@@ -335,10 +403,10 @@ def test_moved_contact_of_st_inner_node_fails_lvs(built_library, tmp_path):
         only = [s for s in conts if s.bbox().center().x == left]
         assert len(only) == 1, "the ny diffusion of MN5 should have exactly one contact"
         only[0].transform(kdb.Trans(0, mn5.height() + 200))      # off the Activ, still under its metal
-    gds = _faulty_copy("ogris_st_inv_x1", "ogris_st_inv_x1", move, tmp_path)
-    assert run_lvs(gds_path("ogris_st_inv_x1"), netlist_path("ogris_st_inv_x1"), "ogris_st_inv_x1",
-                   tmp_path / "lvs_ok").match
-    res = run_lvs(gds, netlist_path("ogris_st_inv_x1"), "ogris_st_inv_x1", tmp_path / "lvs")
+    name = "ogris_st_inv_x1"
+    gds = _faulty_copy(name, name, move, tmp_path)
+    assert run_lvs(gds_path(name), netlist_path(name), name, tmp_path / "lvs_ok", pins(name)).match
+    res = run_lvs(gds, netlist_path(name), name, tmp_path / "lvs", pins(name))
     assert not res.match and res.problems
 
 
@@ -444,8 +512,8 @@ def test_latch_with_d_and_gate_swapped_fails_lvs(built_library, tmp_path):
             t.string = "GATE" if t.string == "D" else "D"
             s.text = t
     gds = _faulty_copy(name, name, swap, tmp_path)
-    assert run_lvs(gds_path(name), netlist_path(name), name, tmp_path / "lvs_ok").match
-    res = run_lvs(gds, netlist_path(name), name, tmp_path / "lvs")
+    assert run_lvs(gds_path(name), netlist_path(name), name, tmp_path / "lvs_ok", pins(name)).match
+    res = run_lvs(gds, netlist_path(name), name, tmp_path / "lvs", pins(name))
     assert not res.match and res.problems
 
 

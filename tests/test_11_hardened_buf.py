@@ -10,6 +10,8 @@ from ogris.build import gds_path, netlist_path
 from ogris.layout import nstvb, row
 from ogris.verify.lvs import run_lvs
 
+from conftest import pins
+
 BUFS = sorted(n for n, c in cells.CELLS.items() if c.generator in ("st_buf", "nstvb_buf"))
 
 
@@ -58,5 +60,5 @@ def test_cut_inner_node_fails_lvs(built_library, tmp_path, name):
     _, reports, _ = built_library
     assert dict((s, ok) for s, ok, _ in reports[name].steps)["lvs"], f"{name}: intact layout must match"
     bad = _cut_n1(name, tmp_path)
-    res = run_lvs(bad, netlist_path(name), name, tmp_path / "lvs")
+    res = run_lvs(bad, netlist_path(name), name, tmp_path / "lvs", pins(name))
     assert not res.match and res.problems

@@ -2,17 +2,24 @@
 
 run_lvs.py exits 0 on a mismatch, so the exit code proves nothing: a cell matches only when
 the log says the netlists match AND the lvsdb cross-reference has every circuit, pin, net and
-device pair in state Match AND every schematic pin is paired with a layout pin of its name.
+device pair in state Match AND every schematic pin is paired with a layout pin of its name AND the reference lists its ports in
+the cell's declared order.
 (KLayout pairs a device whose W or L differs by any amount, 0.1 nm measured, as
 MatchWithWarning: a device pair must be Match; nets may be MatchWithWarning, an ambiguous
 pairing of symmetric nets.)
+
+KLayout pairs pins by name, so a reference whose `.subckt` line lists the cell's ports in another
+order still matches the layout; every bench, the Verilog model, the Liberty pins and any netlist that
+instantiates the cell read that order by position. The adapter therefore also compares the reference's
+port order with the cell's pin order as its family module declares it (``Cell.pins``): another order is
+a mismatch, whatever the kit says.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import tech
+from .. import spicefile, tech
 from .tools import fresh_dir, kit_python, run_tool
 
 CONGRATS = "Congratulations! Netlists match."
@@ -83,12 +90,24 @@ def parse(run_dir, top):
     return LvsResult(top, not problems, problems, logs[0])
 
 
-def run_lvs(gds, netlist, top, run_dir):
+def port_order_problems(netlist, top, pins):
+    """One line when the reference's `.subckt top` ports are not ``pins`` in that order, else []."""
+    ports = spicefile.read(Path(netlist), top).ports
+    if [p.upper() for p in ports] == [p.upper() for p in pins]:
+        return []
+    return [f"port order: reference .subckt {top} {' '.join(ports)}; the cell declares {' '.join(pins)}"]
+
+
+def run_lvs(gds, netlist, top, run_dir, pins):
+    """The kit LVS of ``gds`` against the reference ``netlist``, and the reference's port order
+    against ``pins`` (the cell's declared order): an LvsResult that matches only when both do."""
+    order = port_order_problems(netlist, top, pins)
     run_dir = fresh_dir(run_dir)
     script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
     run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
               f"--topcell={top}", f"--run_dir={run_dir}"], run_dir / "lvs.out", "kit LVS", ok=(0, 1))
     out = (run_dir / "lvs.out").read_text(errors="replace")
     if "Traceback" in out or "execution failed" in out:
-        return LvsResult(top, False, [f"kit LVS crashed (see {run_dir / 'lvs.out'})"])
-    return parse(run_dir, top)
+        return LvsResult(top, False, order + [f"kit LVS crashed (see {run_dir / 'lvs.out'})"])
+    res = parse(run_dir, top)
+    return LvsResult(top, res.match and not order, order + res.problems, res.log)

@@ -267,7 +267,7 @@ for numbers; a limit written "≥"/"≤" passes on the limit itself).
 |---|---|---|---|---|---|
 | kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails` |
 | guard rings | every NMOS (PMOS) Activ inside a hole of the merged P+ (N+) tie Activ; every tie Activ point within 6000 nm (LU.d/LU.d1) of a contact on its rail's net, grown inside the tie; per QA placement and per cell's own GDS (contacts only) | `rings.check` (`enclosure_problems`, `reach_problems`), `rings.check_many` → `build.ring_steps` | a P+ and an N+ strip ending exactly 6000 nm from its only contact's edge; a row closed by an untouched copy of the end cap; the built cells alone and in every QA row | 6005 nm: exactly one out-of-reach problem (a 5 nm piece), for P+ and N+; an end cap without its P+ (N+) leg: each NMOS (PMOS) of its row open; a copy of `ogris_fill_2` without its P+ strip between two cells: the row's NMOS open; the only P+ mid-strip contact of `ogris_cmos_inv_x1` removed, or a strip contacted on the other rail: uncontacted; `ogris_st_inv_x8` with only its leftmost P+ strip contact: the strip out of reach from exactly 6000 nm past it; no Activ, Cont or Metal1, Activ on another datatype, an unreadable or missing GDS: raises, the cell's stage fails; one bad row among good rows: only it reported; the routed demonstrator without one end cap beside a CMOS cell: open rings in that row only, without any end cap more | test_13 `test_routed_block_without_one_end_cap_has_open_rings`; test_03 `test_reach_limit_just_inside_and_past`, `test_a_removed_ring_side_opens_the_row`, `test_a_fill_without_its_strip_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`, `test_a_wide_cell_with_one_strip_contact_is_out_of_reach`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage`, `test_one_bad_row_among_good_rows_is_reported_alone`, `test_rings_of_the_finished_cells`, `test_every_qa_row_between_end_caps`, `test_cell_drc_and_lvs` |
-| kit LVS, device parameters | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match) | `lvs.parse` | the reference netlist as written: match | MN0 W +5 / -5 nm, L +5 / -5 nm: mismatch named at the device | test_03 `test_changed_reference_width_fails_lvs` |
+| kit LVS, device parameters and port order | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match); the reference's `.subckt` ports in the order the cell's family module declares (`Cell.pins`, the order of the Verilog model, the Liberty pins and every bench: KLayout pairs pins by name) | `lvs.parse`, `lvs.port_order_problems` (`lvs.run_lvs`) | the reference netlist as written: match (ogris_cmos_inv_x1, ogris_st_lat_x1, ogris_nstvb_inv_x1) | MN0 W +1 / -1 nm, L +1 / -1 nm: mismatch named at the device; two ports exchanged in the `.subckt` line only, A/Y and A/VDD (ogris_cmos_inv_x1), D/Q, Q/VSS and D/GATE (ogris_st_lat_x1), A/Y and Y/VDD1 (ogris_nstvb_inv_x1): exactly one port-order line, the kit's comparison finding nothing; one port moved, missing or added; no `.subckt` of the cell, an empty netlist, no netlist: raises naming the file | test_03 `test_changed_reference_width_fails_lvs`, `test_a_port_order_swap_fails_lvs`, `test_port_order_check_on_its_own` |
 | rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` |
 | XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 |
 | pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks (6 real pins sit at 20 nm) | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` |
