@@ -2,8 +2,8 @@
 
 run_lvs.py exits 0 on a mismatch, so the exit code proves nothing: a cell matches only when
 the log says the netlists match AND the lvsdb cross-reference has every circuit, pin, net and
-device pair in state Match AND every schematic pin is paired with a layout pin of its name AND the reference lists its ports in
-the cell's declared order.
+device pair in state Match AND every schematic pin is paired with a layout pin of its name AND
+the reference lists its ports in the cell's declared order.
 (KLayout pairs a device whose W or L differs by any amount, 0.1 nm measured, as
 MatchWithWarning: a device pair must be Match; nets may be MatchWithWarning, an ambiguous
 pairing of symmetric nets.)
