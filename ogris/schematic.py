@@ -130,7 +130,8 @@ def _check(cell, text, lvs):
 
 
 def parse_devices(text):
-    """{instance: (model, d, g, s, b, w_total_nm, l_nm, ng)} from an xschem netlist (ogris.spicefile)."""
+    """{instance: (model, d, g, s, b, w_total_nm, l_nm, ng)} from an xschem netlist's text or file
+    (ogris.spicefile)."""
     return {d.inst: (d.model, d.d, d.g, d.s, d.b, d.w_nm, d.l_nm, d.ng) for d in spicefile.read(text).devices}
 
 
@@ -141,8 +142,12 @@ def expected_devices(cell, lvs=True):
 
 
 def compare(cell, netlist_path, lvs=True):
-    """List of differences between a netlist and the registry (empty when equal)."""
-    got = parse_devices(Path(netlist_path).read_text())
+    """List of differences between a netlist and the registry (empty when equal); a netlist that
+    is missing, has no .subckt or a device without a readable w or l raises one line naming it."""
+    try:
+        got = parse_devices(Path(netlist_path))
+    except ValueError as e:
+        raise ValueError(f"{netlist_path}: {e}") from None
     want = expected_devices(cell, lvs)
     return [f"{k}: netlist {got.get(k)} registry {want.get(k)}"
             for k in sorted(set(got) | set(want)) if got.get(k) != want.get(k)]

@@ -53,14 +53,22 @@ class Device:
     def ng(self):
         return int(value(self.params.get("ng", "1")))
 
+    def _nm(self, key):
+        if key not in self.params:
+            raise ValueError(f"device {self.inst} has no {key}= value")
+        try:
+            return round(value(self.params[key]) * 1e9)
+        except ValueError as e:
+            raise ValueError(f"device {self.inst}: {key}= {e}") from None
+
     @property
     def w_nm(self):
         """Total width (all fingers), nm."""
-        return round(value(self.params["w"]) * 1e9)
+        return self._nm("w")
 
     @property
     def l_nm(self):
-        return round(value(self.params["l"]) * 1e9)
+        return self._nm("l")
 
     @property
     def kind(self):
@@ -117,8 +125,12 @@ def read(text, name=None, where="netlist"):
                     raise RuntimeError(f"{where}: cannot read device line '{l[:80]}' (expected 4 terminals)")
                 kv = dict(tok.lower().split("=", 1) for tok in w[6:] if "=" in tok)
                 devs.append(Device(w[0], w[5].lower(), *w[1:5], kv))
-        elif key[0] == "c" and len(w) >= 4:
+        elif key[0] == "c":
+            try:
+                c = value(w[3]) * 1e15
+            except (IndexError, ValueError):
+                raise RuntimeError(f"{where}: cannot read capacitor line '{l[:80]}' (want C<name> n1 n2 value)") from None
             k = tuple(sorted(w[1:3]))
-            caps[k] = caps.get(k, 0.0) + value(w[3]) * 1e15
+            caps[k] = caps.get(k, 0.0) + c
     return Subckt(t[1], [x for x in t[2:] if "=" not in x], [x for x in t[2:] if "=" in x], devs, caps, body,
                   lines, hdr)

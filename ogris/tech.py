@@ -5,6 +5,7 @@ Each rule value is keyed by its SG13G2 rule-manual ID; ``tests/test_01_tech.py``
 checks every value against the kit's ``sg13g2_tech_default.json`` and every
 layer number against the kit's ``sg13g2.lyp``, so nothing here is retyped blindly.
 """
+import math
 import os
 from pathlib import Path
 
@@ -89,15 +90,34 @@ LV_L = 130               # sg13_lv_* channel length
 
 
 def kit_rule_problems(table):
-    """Rule values that differ from the kit DRC deck's table (sg13g2_tech_default.json
-    "drc_rules": um, um^2 for area rules), exactly to the nm (nm^2); one line each."""
+    """Rule values that differ from the kit DRC deck's table (``kit_rules``: um, um^2 for area
+    rules), exactly to the nm (nm^2); a rule the table lacks or holds as no number is one too."""
     out = []
     for key, nm in RULES.items():
         kit_key = KIT_KEY.get(key, key)
         scale = 1e6 if key in AREA_RULES else 1e3
-        if kit_key not in table or round(table[kit_key] * scale) != nm:
-            out.append(f"{key}: ours {nm}, kit {table.get(kit_key)}")
+        v = table.get(kit_key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            out.append(f"{key}: ours {nm}, kit {v!r}: {kit_key} is no number in the kit's table")
+        elif round(v * scale) != nm:
+            out.append(f"{key}: ours {nm}, kit {v}")
     return out
+
+
+def kit_rules(path=None):
+    """The "drc_rules" table of the kit DRC deck's sg13g2_tech_default.json (or of ``path``); a
+    missing file, one that is no JSON or one without that section raises one line naming it."""
+    import json
+    path = Path(path or techdir() / "klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+    if not path.is_file():
+        raise FileNotFoundError(f"no kit rule table {path}")
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as e:
+        raise ValueError(f"kit rule table {path} is no JSON ({e})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("drc_rules"), dict):
+        raise ValueError(f'kit rule table {path} has no "drc_rules" section')
+    return data["drc_rules"]
 
 
 def pdk_root() -> Path:

@@ -280,20 +280,12 @@ def test_help_lists_commands():
 def test_signal_pins_on_routing_tracks(built_library):
     """Every signal pin is a Metal1 pin shape labelled with its net, holds a vertical (Metal2)
     track x = k*0.48 um and crosses at least two horizontal Metal1 tracks y = k*0.42 um."""
+    from ogris.views.lef import track_problems
     for name in ALL:
         cell = cells.CELLS[name]
         signals = {p for p, _ in cell.pins} - {"VDD", "VSS", "VDD1"}
         assert signals or not cell.devices, f"{name}: a cell with devices and no signal pin"
-        ly = kdb.Layout()
-        ly.read(str(gds_path(name)))
-        top = ly.top_cell()
-        texts = [(s.text.string, s.text.position()) for s in _shapes(ly, top, "Metal1.text")]
-        pins = [s.bbox() for s in _shapes(ly, top, "Metal1.pin")]
-        for sig in signals:
-            # a pin may have several labelled shapes (the DICE GATE's Metal1 escape): one must hold the tracks
-            boxes = [b for b in pins if any(t == sig and b.contains(p) for t, p in texts)]
-            assert boxes, f"{name}: no labelled pin shape {sig}"
-            assert any(row.pin_on_tracks(b) for b in boxes), f"{name}.{sig}: pin {boxes} off the routing tracks"
+        assert track_problems(cell, gds_path(name)) == [], name
 
 
 def test_pin_on_tracks_at_and_past_its_limits():

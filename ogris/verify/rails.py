@@ -4,12 +4,11 @@ piece of Metal1 must belong to a labelled net."""
 import klayout.db as kdb
 
 from .. import tech
+from ..layout import read_gds
 
 
 def check(gds, labels=("VDD", "VSS")):
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
+    ly, top = read_gds(gds)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
 
     def reg(name):

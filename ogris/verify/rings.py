@@ -23,12 +23,11 @@ without a P+ or an N+ tie is uncontacted: never a pass. check_many judges a layo
 placements (the library QA) once and gives each placement the problems that lie in it.
 """
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 
 from .. import tech
-from ..layout import row
+from ..layout import read_gds, row
 
 REACH = row.RING_REACH          # 6000 nm
 STEP = 200                      # growth step, nm (< Act.b: a step never crosses to another tie)
@@ -158,11 +157,7 @@ def check(ly, top, framed=True, within=None):
 def check_gds(path, framed=True, prefix=None):
     """check() on the top cell of a GDS file (a missing or unreadable file raises); prefix: judge
     only the devices of the top cell's instances of cells named so (e.g. "ogris_")."""
-    if not Path(path).is_file():
-        raise FileNotFoundError(f"no layout {path} for the ring check")
-    ly = kdb.Layout()
-    ly.read(str(path))
-    top = ly.top_cell()
+    ly, top = read_gds(path)
     within = None
     if prefix is not None:
         within = kdb.Region([i.bbox() for i in top.each_inst() if ly.cell(i.cell_index).name.startswith(prefix)])

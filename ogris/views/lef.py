@@ -8,6 +8,7 @@ import klayout.db as kdb
 from .. import atomic
 from .. import cells as registry
 from .. import tech
+from ..layout import boundary, read_gds, row
 
 CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "tiehi": "CORE TIEHIGH", "tielo": "CORE TIELOW"}
 DIRECTION = {"in": "INPUT", "out": "OUTPUT", "inout": "INOUT"}
@@ -26,9 +27,7 @@ def _rect(b):
 
 def pin_shapes(gds):
     """{net: [(lef layer, Box)]} from the pin shapes that hold a label of that net; plus the top cell."""
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.top_cell()
+    ly, top = read_gds(gds)
     pins = {}
     for lname, (_, pin, text) in LAYER.items():
         li_p, li_t = ly.find_layer(*tech.layer(pin)), ly.find_layer(*tech.layer(text))
@@ -43,6 +42,23 @@ def pin_shapes(gds):
     return ly, top, pins
 
 
+def track_problems(cell, gds):
+    """Signal pins off the routing tracks, one line each: every signal pin of the cell needs a
+    labelled Metal1 pin shape, and one of its shapes on the tracks (layout.row.pin_on_tracks; a pin
+    may have several, as the DICE GATE's Metal1 escape)."""
+    pins = pin_shapes(gds)[2]
+    out = []
+    for net, _ in cell.pins:
+        boxes = [b for lname, b in pins.get(net, []) if lname == "Metal1"]
+        if net in USE:
+            continue
+        if not boxes:
+            out.append(f"{Path(gds).name}: signal pin {net} has no Metal1 pin shape labelled {net}")
+        elif not any(row.pin_on_tracks(b) for b in boxes):
+            out.append(f"{Path(gds).name}: pin {net} {[str(b) for b in boxes]} is off the routing tracks")
+    return out
+
+
 def site_lef():
     w, h = tech.SITE_W * tech.DBU_UM, tech.ROW_H * tech.DBU_UM
     return (f"VERSION 5.8 ;\nSITE {tech.SITE_NAME}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
@@ -51,7 +67,7 @@ def site_lef():
 
 def macro_lef(cell, gds):
     ly, top, pins = pin_shapes(gds)
-    bnd = top.bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary")))
+    bnd = boundary(ly, top)
     out = [f"MACRO {cell.name}", f"  CLASS {CLASS.get(cell.function, 'CORE')} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {cell.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
            "  SYMMETRY X Y ;", f"  SITE {tech.SITE_NAME} ;"]
@@ -95,7 +111,6 @@ def write(names, gds_path, outdir):
 
 
 _PIN = re.compile(r"PIN (\S+)(.*?)END \1", re.S)
-_RECT = re.compile(r"LAYER (\S+) ;((?:\s+RECT [-\d. ]+;)+)")
 
 
 def stale(fresh, committed_dir):
@@ -107,18 +122,33 @@ def stale(fresh, committed_dir):
 
 def check(lef_path, gds):
     """Problems (one line each) where a LEF pin rectangle is not on the layout's pin shape of its
-    net (the rectangle's corners inside it, edges on its edges allowed), or a labelled layout pin
-    has no PIN in the LEF."""
+    net (the rectangle's corners inside it, edges on its edges allowed), a PIN has no RECT or a line
+    of its PORT no readable `RECT x1 y1 x2 y2 ;`, or a labelled layout pin has no PIN in the LEF."""
     _, _, pins = pin_shapes(gds)
     problems = []
+    name = Path(lef_path).name
     text = Path(lef_path).read_text()
     in_lef = {net for net, _ in _PIN.findall(text)}
-    problems += [f"{Path(lef_path).name}: layout pin {n} is not in the LEF" for n in sorted(set(pins) - in_lef)]
+    problems += [f"{name}: layout pin {n} is not in the LEF" for n in sorted(set(pins) - in_lef)]
     for net, body in _PIN.findall(text):
-        for lname, rects in _RECT.findall(body.split("PORT", 1)[-1]):
-            for r in re.findall(r"RECT ([-\d. ]+);", rects):
-                x1, y1, x2, y2 = (round(float(v) / tech.DBU_UM) for v in r.split())
-                box = kdb.Box(x1, y1, x2, y2)
-                if not any(l == lname and b.contains(box.p1) and b.contains(box.p2) for l, b in pins.get(net, [])):
-                    problems.append(f"{Path(lef_path).name}: pin {net} {lname} rect {r.strip()} is not on its layout pin shape")
+        layer, rects = None, 0
+        for line in body.split("PORT", 1)[-1].splitlines():
+            w = line.split()
+            if w[:1] == ["LAYER"]:
+                layer = w[1] if len(w) > 1 else None
+            if w[:1] != ["RECT"]:
+                continue
+            rects += 1
+            try:
+                if len(w) != 6 or w[5] != ";":
+                    raise ValueError
+                x1, y1, x2, y2 = (round(float(v) / tech.DBU_UM) for v in w[1:5])
+            except ValueError:
+                problems.append(f"{name}: pin {net}: unreadable line '{line.strip()}' (want RECT x1 y1 x2 y2 ;)")
+                continue
+            box = kdb.Box(x1, y1, x2, y2)
+            if not any(l == layer and b.contains(box.p1) and b.contains(box.p2) for l, b in pins.get(net, [])):
+                problems.append(f"{name}: pin {net} {layer} rect {' '.join(w[1:5])} is not on its layout pin shape")
+        if not rects:
+            problems.append(f"{name}: pin {net} has no RECT (every PIN needs its shape)")
     return problems
