@@ -42,9 +42,8 @@ def test_abutment_array_clean(built_library):
 
 
 def _boundary(gds):
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return ly.top_cell().bbox_per_layer(ly.layer(*tech.layer("prBoundary.boundary")))
+    from ogris.layout import boundary, read_gds
+    return boundary(*read_gds(gds))
 
 
 def test_cell_widths_are_whole_sites(built_library):
@@ -825,3 +824,228 @@ def test_parallel_drc_finds_what_one_run_finds(built_library, tmp_path):
     two = check_many(ly, top, pl, tmp_path / "two", jobs=2)
     assert two.by_cell == one.by_cell and two.counts == one.counts, (one.by_cell, two.by_cell)
     assert one.by_cell["fault_m1b"] == {"M1.b": 1} and one.by_cell["tall"] == {}
+
+
+# ---- removed and garbled input of the kit DRC, kit LVS, rails, pin and boundary checks ----
+
+def _fake_kit_python(tmp_path, monkeypatch, report=None):
+    """A stand-in for the kit's Python ($PYTHON_EXE) that runs no DRC: it copies `report` (if any)
+    into the run folder as the merged report, exits 0."""
+    fake = tmp_path / "kit_python"
+    fake.write_text("#!/bin/sh\nfor a in \"$@\"; do case \"$a\" in --run_dir=*) d=\"${a#--run_dir=}\";; esac; done\n"
+                    + (f"cp {report} \"$d/ogris_qa_ogris_qa_full.lyrdb\"\n" if report else "") + "exit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PYTHON_EXE", str(fake))
+
+
+def _drc_report(path, rules, marker=None):
+    """A kit DRC report listing `rules` (each a category, as the kit's decks list every rule they
+    ran) and one marker of rule `marker` in ogris_qa."""
+    import klayout.rdb as krdb
+    db = krdb.ReportDatabase("drc")
+    db.top_cell_name = "ogris_qa"
+    cell = db.create_cell("ogris_qa")
+    cats = {r: db.create_category(r) for r in rules}
+    if marker:
+        db.create_item(cell.rdb_id(), cats[marker].rdb_id()).add_value(kdb.DBox(0, 0, 0.1, 0.1))
+    db.save(str(path))
+    return path
+
+
+def test_a_drc_run_without_its_report_or_a_deck_fails(tmp_path, monkeypatch):
+    """The kit DRC (run_drc, the QA's and the block's) with no merged report, or with a report that
+    lists none of the main deck's or none of the maximal deck's rules (a deck that never ran, or
+    whose report the kit's merge skipped): one line naming the report, never 0 markers. The report
+    with both decks' rules is read: its one marker counts."""
+    from ogris.verify.drc import run_drc
+    gds = tmp_path / "ogris_qa.gds"
+    _fake_kit_python(tmp_path, monkeypatch)
+    with pytest.raises(RuntimeError, match=r"kit DRC wrote no merged report \(\*_full.lyrdb\)"):
+        run_drc(gds, "ogris_qa", tmp_path / "none")
+    for rules, deck in ((["M1.b", "Gat.b"], "maximal"), (["M1.c1", "LU.d"], "main")):
+        _fake_kit_python(tmp_path, monkeypatch, _drc_report(tmp_path / f"{deck}.lyrdb", rules))
+        with pytest.raises(RuntimeError, match=rf"full.lyrdb lists none of the {deck} deck's \d+ rules"):
+            run_drc(gds, "ogris_qa", tmp_path / deck)
+    _fake_kit_python(tmp_path, monkeypatch, _drc_report(tmp_path / "both.lyrdb", ["M1.b", "M1.c1"], "M1.b"))
+    assert run_drc(gds, "ogris_qa", tmp_path / "both").counts == {"M1.b": 1}
+
+
+@pytest.mark.parametrize("garble", ["empty", "truncated", "junk"])
+def test_a_garbled_drc_report_fails(tmp_path, monkeypatch, garble):
+    """An empty, truncated or non-XML merged DRC report: one line naming it, never 0 markers."""
+    from ogris.verify.drc import run_drc
+    good = _drc_report(tmp_path / "good.lyrdb", ["M1.b", "M1.c1"], "M1.b").read_text()
+    bad = tmp_path / "bad.lyrdb"
+    bad.write_text({"empty": "", "truncated": good[:len(good) // 2], "junk": "M1.b 0 errors\n"}[garble])
+    _fake_kit_python(tmp_path, monkeypatch, bad)
+    with pytest.raises(RuntimeError, match=r"kit DRC report .*ogris_qa_ogris_qa_full.lyrdb unreadable: "):
+        run_drc(tmp_path / "ogris_qa.gds", "ogris_qa", tmp_path / "drc")
+
+
+LVS_CASE = os.path.join(os.path.dirname(__file__), "cases", "lvs_ogris_cmos_inv_x1")
+
+
+def _lvs_run(tmp_path, drop=None, edit=None):
+    """A copy of a kit LVS run of ogris_cmos_inv_x1 (its log's last lines and its lvsdb, in
+    tests/cases): without the file named `drop`, or with the file `edit` = (name, text)."""
+    from ogris.verify.lvs import parse
+    d = tmp_path / "lvs"
+    shutil.copytree(LVS_CASE, d)
+    if drop:
+        (d / drop).unlink()
+    if edit:
+        (d / edit[0]).write_text(edit[1])
+    return parse(d, "ogris_cmos_inv_x1")
+
+
+def test_an_lvs_run_without_its_log_or_report_fails(tmp_path):
+    """The LVS run as it was matches; without its log or its lvsdb, or with a log that does not say
+    the netlists match, it is a mismatch with one line naming the missing file (never a match)."""
+    assert _lvs_run(tmp_path / "a").match
+    for drop, what in (("ogris_cmos_inv_x1.log", "log (*.log)"), ("ogris_cmos_inv_x1.lvsdb", "report (*.lvsdb)")):
+        res = _lvs_run(tmp_path / drop, drop=drop)
+        assert not res.match and res.problems == [f"LVS wrote no {what} in {tmp_path / drop / 'lvs'}"], res.problems
+    res = _lvs_run(tmp_path / "c", edit=("ogris_cmos_inv_x1.log", "INFO : Netlists don't match.\n"))
+    assert not res.match and res.problems == ["log ogris_cmos_inv_x1.log does not say the netlists match"]
+
+
+@pytest.mark.parametrize("garble", ["empty", "truncated", "no_xref"])
+def test_a_garbled_lvs_report_fails(tmp_path, garble):
+    """An empty lvsdb, one cut in half, one without its cross-reference: a mismatch with one line
+    naming the lvsdb (never a match, never an AttributeError)."""
+    text = open(os.path.join(LVS_CASE, "ogris_cmos_inv_x1.lvsdb")).read()
+    bad = {"empty": "", "truncated": text[:len(text) // 2], "no_xref": text[:text.index(" Z(")] + ")\n"}[garble]
+    res = _lvs_run(tmp_path, edit=("ogris_cmos_inv_x1.lvsdb", bad))
+    assert not res.match and len(res.problems) == 1, res.problems
+    assert re.fullmatch(r"LVS report .*ogris_cmos_inv_x1.lvsdb (unreadable: .*|holds no cross-reference)", res.problems[0])
+
+
+def _drawn_copy(name, tmp_path, edit=_untouched):
+    """A copy of a freshly drawn cell (no build), edited by edit(ly, top)."""
+    from ogris.layout import build_gds
+    return _copy({name: build_gds(name, tmp_path / "drawn")}, name, name, edit, tmp_path)
+
+
+def _clear(*layers):
+    def edit(ly, top):
+        """Deliberate test fault (maker): the copy without these layers' shapes."""
+        for layer in layers:
+            ly.clear_layer(ly.layer(*tech.layer(layer)))
+    return edit
+
+
+def _retype(layer, datatype=99):
+    def edit(ly, top):
+        """Deliberate test fault (maker): the copy's shapes of a layer moved to another datatype."""
+        ly.set_info(ly.layer(*tech.layer(layer)), kdb.LayerInfo(tech.layer(layer)[0], datatype))
+    return edit
+
+
+def _junk(tmp_path, name):
+    """A file named as a cell's GDS that holds no GDS."""
+    p = tmp_path / f"{name}.gds"
+    p.write_bytes(b"not a GDS file at all")
+    return p
+
+
+def _no_cell(tmp_path):
+    """A GDS file that holds no cell."""
+    p = tmp_path / "no_cell.gds"
+    kdb.Layout().write(str(p))
+    return p
+
+
+def test_a_rails_check_without_its_layout_metal_or_labels_fails(tmp_path):
+    """The rails check of ogris_fill_2 with no GDS file, without Metal1 or without its rail labels:
+    one line naming the file, or a problem naming the missing net (never an empty list)."""
+    from ogris.verify.rails import check
+    assert check(_drawn_copy("ogris_fill_2", tmp_path)) == []
+    with pytest.raises(FileNotFoundError, match="no layout .*missing.gds"):
+        check(tmp_path / "missing.gds")
+    assert check(_drawn_copy("ogris_fill_2", tmp_path, _clear("Metal1.drawing"))) == \
+        ["no net labelled VDD", "no net labelled VSS"]
+    assert check(_drawn_copy("ogris_fill_2", tmp_path, _clear("Metal1.text")))[:2] == \
+        ["no net labelled VDD", "no net labelled VSS"]
+
+
+def test_a_garbled_layout_fails_the_rails_check(tmp_path):
+    """A file that is no GDS, a GDS truncated or holding no cell: one line naming the file; the rail
+    labels on another datatype: no labelled net."""
+    from ogris.verify.rails import check
+    with pytest.raises(RuntimeError, match="unreadable layout .*ogris_fill_2.gds"):
+        check(_junk(tmp_path, "ogris_fill_2"))
+    good = _drawn_copy("ogris_fill_2", tmp_path).read_bytes()
+    cut = tmp_path / "cut.gds"
+    cut.write_bytes(good[:len(good) // 2])
+    with pytest.raises(RuntimeError, match="unreadable layout .*cut.gds: Unexpected end-of-file"):
+        check(cut)
+    with pytest.raises(ValueError, match="layout .*no_cell.gds holds 0 top cells, one allowed"):
+        check(_no_cell(tmp_path))
+    assert check(_drawn_copy("ogris_fill_2", tmp_path, _retype("Metal1.text")))[:2] == \
+        ["no net labelled VDD", "no net labelled VSS"]
+
+
+def test_pins_on_tracks_without_the_layout_pin_or_label_fail(tmp_path):
+    """lef.track_problems (row.pin_on_tracks over the signal pins of a GDS): no GDS raises naming
+    it; without the Metal1 pin shapes each signal pin, without A's label pin A, is one line."""
+    from ogris.views.lef import track_problems
+    cell = cells.CELLS["ogris_cmos_inv_x2"]
+    assert track_problems(cell, _drawn_copy(cell.name, tmp_path)) == []
+    with pytest.raises(FileNotFoundError, match="no layout .*missing.gds"):
+        track_problems(cell, tmp_path / "missing.gds")
+    assert track_problems(cell, _drawn_copy(cell.name, tmp_path, _clear("Metal1.pin"))) == \
+        [f"{cell.name}.gds: signal pin {p} has no Metal1 pin shape labelled {p}" for p in ("A", "Y")]
+
+    def unlabel_a(ly, top):
+        """Deliberate test fault: the label of pin A removed."""
+        for s in _shapes(ly, top, "Metal1.text"):
+            if s.text.string == "A":
+                s.delete()
+    assert track_problems(cell, _drawn_copy(cell.name, tmp_path, unlabel_a)) == \
+        [f"{cell.name}.gds: signal pin A has no Metal1 pin shape labelled A"]
+
+
+def test_pins_on_tracks_of_a_garbled_layout_fail(tmp_path):
+    """A file that is no GDS or holds no cell raises naming it; the pin shapes on another datatype:
+    each signal pin is one line."""
+    from ogris.views.lef import track_problems
+    cell = cells.CELLS["ogris_cmos_inv_x2"]
+    with pytest.raises(RuntimeError, match="unreadable layout"):
+        track_problems(cell, _junk(tmp_path, cell.name))
+    with pytest.raises(ValueError, match="holds 0 top cells"):
+        track_problems(cell, _no_cell(tmp_path))
+    assert len(track_problems(cell, _drawn_copy(cell.name, tmp_path, _retype("Metal1.pin")))) == 2
+
+
+def test_a_cell_without_its_boundary_fails(tmp_path):
+    """A cell's boundary (layout.boundary, what row.boundary_problems and the LEF's SIZE read) from
+    a GDS without prBoundary, or no GDS: one line naming the cell or file, and no LEF is written."""
+    from ogris.views import lef
+    name = "ogris_cmos_inv_x2"
+    assert row.boundary_problems(_boundary(_drawn_copy(name, tmp_path))) == []
+    bad = _drawn_copy(name, tmp_path, _clear("prBoundary.boundary"))
+    with pytest.raises(ValueError, match=rf"{name}: no prBoundary shape"):
+        _boundary(bad)
+    with pytest.raises(ValueError, match=rf"{name}: no prBoundary shape"):
+        lef.write([name], lambda n: bad, tmp_path / "lef")
+    assert not (tmp_path / "lef").exists()
+    with pytest.raises(FileNotFoundError, match="no layout"):
+        _boundary(tmp_path / "missing.gds")
+
+
+def test_a_garbled_boundary_fails(tmp_path):
+    """The boundary on another datatype, a GDS with two top cells or none, a file that is no GDS:
+    one line naming the cell or the file; a boundary 5 nm off the sites, one problem."""
+    name = "ogris_cmos_inv_x2"
+    with pytest.raises(ValueError, match=rf"{name}: no prBoundary shape"):
+        _boundary(_drawn_copy(name, tmp_path, _retype("prBoundary.boundary", 0)))
+
+    def second_top(ly, top):
+        """Deliberate test fault: a second top cell beside the cell."""
+        ly.create_cell("stray")
+    with pytest.raises(ValueError, match="holds 2 top cells, one allowed"):
+        _boundary(_drawn_copy(name, tmp_path, second_top))
+    with pytest.raises(ValueError, match="holds 0 top cells"):
+        _boundary(_no_cell(tmp_path))
+    with pytest.raises(RuntimeError, match="unreadable layout"):
+        _boundary(_junk(tmp_path, name))

@@ -4,6 +4,7 @@ The verdict comes from counting the markers in the .lyrdb, never from the exit c
 Many cells are checked in one run: they are placed apart in one layout and each marker
 is attributed to the cell whose placement holds it.
 """
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -30,9 +31,30 @@ class DrcResult:
         return self.errors == 0
 
 
+def deck_rules():
+    """{deck: the rule names its output() calls report} of the kit's main deck (ihp-sg13g2.drc and
+    its rule_decks/<chapter>/*.drc) and its maximal deck (rule_decks/sg13g2_maximal.drc)."""
+    d = tech.techdir() / "klayout/tech/drc"
+    name = re.compile(r"""output\(\s*["']([^"']+)["']""")
+    decks = {"main": [d / "ihp-sg13g2.drc", *sorted(d.glob("rule_decks/*/*.drc"))],
+             "maximal": [d / "rule_decks/sg13g2_maximal.drc"]}
+    return {k: {r for f in files for r in name.findall(f.read_text())} for k, files in decks.items()}
+
+
 def parse_lyrdb(path):
+    """(rule -> markers, [(rule, DBox, cell)]) of a kit DRC report. An unreadable report, or one that
+    lists none of a deck's rules (a deck that did not run, or whose report was lost in the merge)
+    raises one line naming the report and the deck: never 0 markers."""
     db = krdb.ReportDatabase("drc")
-    db.load(str(path))
+    try:
+        db.load(str(path))
+    except RuntimeError as e:
+        raise RuntimeError(f"kit DRC report {path} unreadable: {str(e).splitlines()[0]}") from None
+    listed = {c.name() for c in db.each_category()}
+    for deck, rules in deck_rules().items():
+        if not listed & rules:
+            raise RuntimeError(f"kit DRC report {path} lists none of the {deck} deck's {len(rules)} rules "
+                               f"(a report lists every rule its deck ran)")
     counts, markers = {}, []
     for item in db.each_item():
         rule = db.category_by_id(item.category_id()).name()

@@ -51,13 +51,18 @@ def parse(run_dir, top):
     lvsdbs = sorted(run_dir.glob("*.lvsdb"))
     problems = []
     if not logs or not lvsdbs:
-        return LvsResult(top, False, [f"LVS wrote no log/lvsdb in {run_dir}"])
+        return LvsResult(top, False, [f"LVS wrote no {'log (*.log)' if not logs else 'report (*.lvsdb)'} in {run_dir}"])
     text = logs[0].read_text(errors="replace")
     if CONGRATS not in text:
-        problems.append("log does not say the netlists match")
+        problems.append(f"log {logs[0].name} does not say the netlists match")
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(lvsdbs[0]))
+    try:
+        lvs.read(str(lvsdbs[0]))
+    except RuntimeError as e:
+        return LvsResult(top, False, problems + [f"LVS report {lvsdbs[0]} unreadable: {str(e).splitlines()[0]}"], logs[0])
     xref = lvs.xref()
+    if xref is None:
+        return LvsResult(top, False, problems + [f"LVS report {lvsdbs[0]} holds no cross-reference"], logs[0])
     ok = {kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning}
     npairs = 0
     for cp in xref.each_circuit_pair():
