@@ -75,3 +75,47 @@ def test_ogris_cells_differ_from_kit(tmp_path):
     best = closest(res)
     equal = [f"{r.cell}={r.kit_cell}" for r in best.values() if r.equal]
     assert not equal, f"cells equal to kit cells: {equal}"
+
+
+def _no_cell(tmp_path):
+    p = tmp_path / "no_cell.gds"
+    kdb.Layout().write(str(p))
+    return p
+
+
+def test_xor_without_the_kit_layout_or_ours_fails(tmp_path, monkeypatch, capsys):
+    """The kit's GDS missing, or one of our GDS files missing: exit 2 with one line naming the file
+    (never "no kit cell to compare" and exit 0)."""
+    from ogris.verify import xor
+    ours = _copy_inv(tmp_path, move_m1=5)
+    assert main([str(ours)]) == 0
+    capsys.readouterr()
+    monkeypatch.setattr(xor, "KIT_GDS", tmp_path / "no_kit.gds")
+    assert main([str(ours)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "unreadable kit layout" in err[0] and "no_kit.gds" in err[0], err
+    monkeypatch.undo()
+    assert main([str(ours), str(tmp_path / "missing.gds")]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "unreadable layout" in err[0] and "missing.gds" in err[0], err
+
+
+@pytest.mark.parametrize("which", ["kit", "ours"])
+@pytest.mark.parametrize("garble", ["junk", "truncated", "no_cell"])
+def test_xor_with_a_garbled_layout_fails(tmp_path, monkeypatch, capsys, which, garble):
+    """The kit's GDS or ours not a GDS, cut in half, or holding no cell: exit 2 with one line naming
+    the file, never a pass."""
+    from ogris.verify import xor
+    ours = _copy_inv(tmp_path, move_m1=5)
+    bad = tmp_path / "bad.gds"
+    if garble == "no_cell":
+        bad = _no_cell(tmp_path)
+    else:
+        data = ours.read_bytes()
+        bad.write_bytes(b"not a GDS file" if garble == "junk" else data[:len(data) // 2])
+    if which == "kit":
+        monkeypatch.setattr(xor, "KIT_GDS", bad)
+    assert main([str(ours) if which == "kit" else str(bad)]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and bad.name in err[0], err
+    assert ("kit layout" in err[0]) == (which == "kit"), err

@@ -71,3 +71,89 @@ def test_missing_pin_is_caught(built_library, tmp_path):
     bad = tmp_path / f"{INV}.lef"
     bad.write_text(re.sub(r"  PIN A\n.*?  END A\n", "", text, flags=re.S))
     assert lef.check(bad, gds_path(INV)) == [f"{INV}.lef: layout pin A is not in the LEF"]
+
+
+@pytest.fixture
+def drawn(tmp_path):
+    """INV drawn afresh (no build) and its committed LEF copied beside it: (gds, lef)."""
+    from ogris.layout import build_gds
+    gds = build_gds(INV, tmp_path / "gds")
+    lef_copy = tmp_path / f"{INV}.lef"
+    shutil.copy(ROOT / "lib" / "lef" / f"{INV}.lef", lef_copy)
+    assert lef.check(lef_copy, gds) == []
+    return gds, lef_copy
+
+
+def test_lef_check_without_its_lef_layout_or_rect_fails(drawn, tmp_path):
+    """lef.check with the LEF or the GDS missing raises one line naming it; a PIN whose RECTs are
+    removed is one problem naming the pin (never a pass)."""
+    gds, good = drawn
+    with pytest.raises(FileNotFoundError, match="missing.lef"):
+        lef.check(tmp_path / "missing.lef", gds)
+    with pytest.raises(FileNotFoundError, match="no layout .*missing.gds"):
+        lef.check(good, tmp_path / "missing.gds")
+    good.write_text(re.sub(r"(  PIN A\n.*?PORT\n).*?(    END\n)", r"\1\2", good.read_text(), flags=re.S))
+    assert lef.check(good, gds) == [f"{INV}.lef: pin A has no RECT (every PIN needs its shape)"]
+
+
+@pytest.mark.parametrize("garble, want", [
+    (lambda t: "", ["layout pin A is not in the LEF", "layout pin VDD is not in the LEF",
+                    "layout pin VSS is not in the LEF", "layout pin Y is not in the LEF"]),
+    (lambda t: t[:t.index("  PIN Y")], ["layout pin VDD is not in the LEF", "layout pin VSS is not in the LEF",
+                                         "layout pin Y is not in the LEF"]),
+    (lambda t: re.sub(r"(PIN A.*?RECT \S+) \S+", r"\1 x", t, count=1, flags=re.S), ["pin A: unreadable line 'RECT "]),
+    (lambda t: re.sub(r"(PIN A.*?RECT \S+ \S+ \S+) \S+", r"\1", t, count=1, flags=re.S), ["pin A: unreadable line 'RECT "]),
+])
+def test_a_garbled_lef_fails_the_pin_check(drawn, garble, want):
+    """An empty LEF, one cut short before a PIN, a RECT with a value that is not a number or with
+    three values: one problem per lost pin or unreadable line, naming it (never a pass)."""
+    gds, good = drawn
+    good.write_text(garble(good.read_text()))
+    problems = lef.check(good, gds)
+    assert len(problems) == len(want) and all(p.startswith(f"{INV}.lef: {w}") for p, w in zip(problems, want)), problems
+
+
+def test_a_lef_without_its_committed_copy_or_layout_is_refused(drawn, tmp_path):
+    """lef.stale: no committed folder, or the committed file removed: stale. lef.write from a missing
+    GDS, or one without a pin's label: one line naming it, and nothing is written."""
+    gds, _ = drawn
+    fresh = lef.write([INV], lambda n: gds, tmp_path / "fresh")
+    assert lef.stale(fresh, ROOT / "lib" / "lef") == []
+    assert lef.stale(fresh, tmp_path / "no_such_folder") == ["ogris_site.lef", f"{INV}.lef"]
+    committed = tmp_path / "committed"
+    shutil.copytree(ROOT / "lib" / "lef", committed)
+    (committed / f"{INV}.lef").unlink()
+    assert lef.stale(fresh, committed) == [f"{INV}.lef"]
+    with pytest.raises(FileNotFoundError, match="no layout .*missing.gds"):
+        lef.write([INV], lambda n: tmp_path / "missing.gds", tmp_path / "out")
+    import klayout.db as kdb
+    from ogris import tech
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    for s in list(ly.top_cell().shapes(ly.layer(*tech.layer("Metal1.text"))).each()):
+        if s.text.string == "A":
+            s.delete()
+    unlabelled = tmp_path / "unlabelled.gds"
+    ly.write(str(unlabelled))
+    with pytest.raises(RuntimeError, match=f"{INV}: pin A has no labelled pin shape in .*unlabelled.gds"):
+        lef.write([INV], lambda n: unlabelled, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("garble", ["empty", "truncated", "junk_gds"])
+def test_a_garbled_committed_lef_or_layout_is_refused(drawn, tmp_path, garble):
+    """A committed LEF emptied or cut in half: stale; a GDS that is no GDS: lef.write raises one line
+    naming it and writes nothing."""
+    gds, _ = drawn
+    if garble == "junk_gds":
+        gds.write_bytes(b"not a GDS file")
+        with pytest.raises(RuntimeError, match=f"unreadable layout .*{INV}.gds"):
+            lef.write([INV], lambda n: gds, tmp_path / "out")
+        assert not (tmp_path / "out").exists()
+        return
+    fresh = lef.write([INV], lambda n: gds, tmp_path / "fresh")
+    committed = tmp_path / "committed"
+    shutil.copytree(ROOT / "lib" / "lef", committed)
+    p = committed / f"{INV}.lef"
+    p.write_bytes(b"" if garble == "empty" else p.read_bytes()[:len(p.read_bytes()) // 2])
+    assert lef.stale(fresh, committed) == [f"{INV}.lef"]

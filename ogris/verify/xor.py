@@ -7,9 +7,9 @@ cells of the same width (the closest is reported) and against any kit cell whose
 layer equals ours; for every other pair the difference of the layer areas, a lower bound of the
 XOR area and more than 0, already proves them different. Usage:
     python -m ogris.verify.xor a.gds b.gds ...
-exits 1 if any cell equals a kit cell.
+exits 1 if any cell equals a kit cell, 2 with one line when a layout (ours or the kit's) is missing,
+unreadable or holds no cell.
 """
-import math
 import os
 import sys
 from dataclasses import dataclass, field
@@ -31,7 +31,7 @@ ALIGN = ("boundary", "shapes")   # which lower-left corners are put on each othe
 @dataclass
 class XorResult:
     cell: str                 # our cell
-    kit_cell: str | None      # kit cell compared (None: no kit cell to compare)
+    kit_cell: str             # kit cell compared
     orient: str = ""          # orientation and alignment of our cell giving the smallest XOR
     areas: dict = field(default_factory=dict)  # layer name -> XOR area, um^2
     width: float = 0.0        # boundary width, um
@@ -39,11 +39,11 @@ class XorResult:
 
     @property
     def total(self) -> float:
-        return sum(self.areas.values()) if self.kit_cell else math.inf
+        return sum(self.areas.values())
 
     @property
     def equal(self) -> bool:
-        return self.kit_cell is not None and self.total == 0
+        return self.total == 0
 
 
 class _Cell:
@@ -81,22 +81,26 @@ class _Cell:
         return {n: r.area() for n, r in self.regions.items()}
 
 
-def _read(path) -> list[_Cell]:
+def _read(path, what="layout") -> list[_Cell]:
+    """The top cells of a GDS; a missing or unreadable file, or one with no cell, raises one line."""
     ly = kdb.Layout()
-    ly.read(str(path))
+    try:
+        ly.read(str(path))
+    except RuntimeError as e:
+        raise RuntimeError(f"unreadable {what} {path}: {str(e).splitlines()[0]}") from None
+    if not ly.top_cells():
+        raise ValueError(f"{what} {path} holds no cell: nothing to compare")
     return [_Cell(ly, c) for c in ly.top_cells()]
 
 
 def xor_against_kit(gds_paths: list[Path], kit_gds=None) -> list[XorResult]:
     """One result per (our top cell, kit cell), whatever their widths, with the orientation and
-    alignment of the smallest XOR; a result with kit_cell=None when the kit holds no cell."""
-    kit = _read(kit_gds or KIT_GDS)
+    alignment of the smallest XOR (``_read``: a layout that cannot be compared raises)."""
+    kit = _read(kit_gds or KIT_GDS, "kit layout")
     kit_placed = {(k.name, a): k.placed("r0", a) for k in kit for a in ALIGN}
     results = []
     for path in gds_paths:
         for ours in _read(path):
-            if not kit:
-                results.append(XorResult(ours.name, None, width=ours.width * NM))
             placed = {(o, a): ours.placed(o, a) for o in ORIENTS for a in ALIGN}
             mine = ours.areas()
             for k in kit:
@@ -128,14 +132,15 @@ def main(argv=None) -> int:
     if not paths:
         print("usage: python -m ogris.verify.xor a.gds b.gds ...", file=sys.stderr)
         return 2
-    best = closest(xor_against_kit(paths))
+    try:
+        best = closest(xor_against_kit(paths))
+    except (RuntimeError, ValueError) as e:
+        print(f"python -m ogris.verify.xor: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
     for r in best.values():
-        if r.kit_cell is None:
-            print(f"{r.cell}: no kit cell to compare")
-        else:
-            per = " ".join(f"{n}={a:.4f}" for n, a in r.areas.items())
-            what = f"({r.orient}) XOR" if r.exact else "XOR >= layer area difference"
-            print(f"{r.cell}: closest {r.kit_cell} {what} {r.total:.4f} um^2 [{per}]")
+        per = " ".join(f"{n}={a:.4f}" for n, a in r.areas.items())
+        what = f"({r.orient}) XOR" if r.exact else "XOR >= layer area difference"
+        print(f"{r.cell}: closest {r.kit_cell} {what} {r.total:.4f} um^2 [{per}]")
     equal = [r for r in best.values() if r.equal]
     if equal:
         print("FAIL: " + ", ".join(f"{r.cell} equals kit cell {r.kit_cell} ({r.orient})" for r in equal))
