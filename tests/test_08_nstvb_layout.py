@@ -3,6 +3,7 @@
 The kit DRC and LVS of these cells run in test_03 (between tap cells and in the abutment array);
 these checks are fast and say which floorplan rule broke.
 """
+import re
 from dataclasses import replace
 
 import klayout.db as kdb
@@ -210,3 +211,79 @@ def test_t_row_widths_drawn_and_limited():
     for wu, w5 in ((NV.TW_MAX + 100, 300), (300, 290)):
         with pytest.raises(ValueError, match=r"w=\d+, the generator draws 300\.\.900"):
             generators()["nstvb"](nstvb_cell(1, 1, 1, wu, w5))
+
+
+def _move_layer(cv, name, datatype=99):
+    """Deliberate test fault (maker): the drawn cell's shapes of a layer moved to another datatype."""
+    cv.layout.move_layer(cv.li(name), cv.layout.layer(tech.layer(name)[0], datatype))
+
+
+@pytest.mark.parametrize("layer, what", [("prBoundary.boundary", "no prBoundary"),
+                                         ("NWell.drawing", "0 VDD NWells under the rail and 0 islands"),
+                                         ("Activ.drawing", "P+ Activ outside the island (or none in it)"),
+                                         ("pSD.drawing", "P+ Activ outside the island (or none in it)"),
+                                         ("GatPoly.drawing", "P+ Activ outside the island (or none in it)")])
+def test_a_floorplan_without_a_layer_fails(layer, what):
+    """floorplan_problems of ogris_nstvb_inv_x1 with one of the layers it reads removed: a problem
+    naming what is missing (never [])."""
+    cv = generate("ogris_nstvb_inv_x1")
+    cv.layout.clear_layer(cv.li(layer))
+    problems = _floorplan("ogris_nstvb_inv_x1", cv)
+    assert problems and any(what in p for p in problems), problems
+
+
+@pytest.mark.parametrize("garble, what", [
+    ("band_cut", "2 VDD NWells under the rail and 1 islands"),
+    ("second_island", "1 VDD NWells under the rail and 2 islands"),
+    ("nwell_datatype", "0 VDD NWells under the rail and 0 islands"),
+    ("activ_datatype", "P+ Activ outside the island (or none in it)"),
+])
+def test_a_garbled_floorplan_fails(garble, what):
+    """The VDD NWell cut in two, a stray second island, the NWell or the Activ on another datatype:
+    a problem naming it (never [])."""
+    cv = generate("ogris_nstvb_inv_x1")
+    if garble == "band_cut":
+        nw = cv.region("NWell.drawing").merged()
+        band = next(q.bbox() for q in nw.each() if q.bbox().top >= H)
+        cut = kdb.Region(kdb.Box(band.center().x - 5, band.bottom - 10, band.center().x + 5, band.top + 10))
+        cv.layout.clear_layer(cv.li("NWell.drawing"))
+        cv.cell.shapes(cv.li("NWell.drawing")).insert(nw - cut)
+    elif garble == "second_island":
+        cv.box("NWell.drawing", 13000, 900, 13400, 1300)
+    else:
+        _move_layer(cv, "NWell.drawing" if garble == "nwell_datatype" else "Activ.drawing")
+    problems = _floorplan("ogris_nstvb_inv_x1", cv)
+    assert problems and any(what in p for p in problems), problems
+
+
+def test_a_vdd1_track_without_its_metal2_or_span_fails():
+    """The VDD1 track's Metal2 removed: the clear-of-rails check raises naming the cell (never
+    'clear'); a span of one value: the generator refuses it."""
+    name = "ogris_nstvb_inv_x1"
+    y0, y1 = CELLS[name].params["vdd1_y"]
+    cv = generate(name)
+    cv.layout.clear_layer(cv.li("Metal2.drawing"))
+    with pytest.raises(ValueError, match=f"{name}: no VDD1 Metal2 track at x {tech.VDD1_M2_X} over {y0}..{y1}"):
+        NV.vdd1_clear_of_rails(cv, y0, y1)
+    cell = CELLS[name]
+    with pytest.raises(ValueError, match=r"VDD1 span \(430,\): want \(y0, y1\)"):
+        generators()["nstvb"](replace(cell, params={**cell.params, "vdd1_y": (430,)}))
+
+
+@pytest.mark.parametrize("span", [("430", 4610), (4610, 430), (430, 4610.5), (430, None)])
+def test_a_garbled_vdd1_span_fails(span):
+    """A span value that is not a whole number of nm, or a span reversed: one line naming it, from
+    the check and from the generator; the track cut short (a 10 nm gap): the clear-of-rails check
+    raises."""
+    want = f"VDD1 span {span[0]!r}..{span[1]!r}: want two whole nm values y0 < y1"
+    assert NV.vdd1_span_problems(*span) == [want]
+    cell = CELLS["ogris_nstvb_inv_x1"]
+    with pytest.raises(ValueError, match=re.escape(want)):
+        generators()["nstvb"](replace(cell, params={**cell.params, "vdd1_y": span}))
+    cv = generate(cell.name)
+    y0, y1 = cell.params["vdd1_y"]
+    m2 = cv.region("Metal2.drawing") - kdb.Region(kdb.Box(0, 2000, 1000, 2010))
+    cv.layout.clear_layer(cv.li("Metal2.drawing"))
+    cv.cell.shapes(cv.li("Metal2.drawing")).insert(m2)
+    with pytest.raises(ValueError, match="no VDD1 Metal2 track"):
+        NV.vdd1_clear_of_rails(cv, y0, y1)

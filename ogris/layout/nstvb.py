@@ -65,15 +65,21 @@ VDD1_Y_MIN = tech.RAIL_W // 2 + R["M2_b"]                             # 430 (and
 
 
 def vdd1_span_problems(y0, y1):
-    """[] when the VDD1 track's span [y0, y1] keeps Mn.b from both rails' Metal2, else one line."""
+    """[] when the VDD1 track's span [y0, y1] (whole nm, y0 < y1) keeps Mn.b from both rails' Metal2,
+    else one line."""
+    if not all(isinstance(v, int) and not isinstance(v, bool) for v in (y0, y1)) or y0 >= y1:
+        return [f"VDD1 span {y0!r}..{y1!r}: want two whole nm values y0 < y1"]
     if y0 < VDD1_Y_MIN or y1 > H - VDD1_Y_MIN:
         return [f"VDD1 span {y0}..{y1} nm: Mn.b from the rails needs {VDD1_Y_MIN}..{H - VDD1_Y_MIN}"]
     return []
 
 
 def vdd1_clear_of_rails(cv, y0, y1):
-    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear)."""
+    """No Metal2 at the VDD1 track's x below y0 or above y1 (the rails' Metal2 area kept clear). A
+    cell without the track's Metal2 over [y0, y1] has nothing to check: ValueError naming it."""
     x = tech.VDD1_M2_X
+    if not (kdb.Region(kdb.Box(x - VDD1_HW, y0, x + VDD1_HW, y1)) - cv.region("Metal2.drawing")).is_empty():
+        raise ValueError(f"{cv.cell.name}: no VDD1 Metal2 track at x {x} over {y0}..{y1}")
     outside = kdb.Region(kdb.Box(x - VDD1_HW, -H, x + VDD1_HW, y0)) + \
         kdb.Region(kdb.Box(x - VDD1_HW, y1, x + VDD1_HW, 2 * H))
     return (cv.region("Metal2.drawing") & outside).is_empty()
@@ -103,8 +109,10 @@ def _frame(cv, W, Wc, vdd1_y=None):
         ring_strips(cv, Wc, W)
     hw, x = VDD1_HW, tech.VDD1_M2_X
     vdd1_y = vdd1_y or (VDD1_Y_MIN, H - VDD1_Y_MIN)
-    if vdd1_span_problems(*vdd1_y):
-        raise ValueError(f"{cv.cell.name}: {vdd1_span_problems(*vdd1_y)[0]}")
+    bad = vdd1_span_problems(*vdd1_y) if isinstance(vdd1_y, (tuple, list)) and len(vdd1_y) == 2 else \
+        [f"VDD1 span {vdd1_y!r}: want (y0, y1)"]
+    if bad:
+        raise ValueError(f"{cv.cell.name}: {bad[0]}")
     cv.box("Metal2.drawing", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
     cv.box("Metal2.pin", x - hw, vdd1_y[0], x + hw, vdd1_y[1])
     cv.label("Metal2.text", "VDD1", x, H // 2)
@@ -501,7 +509,10 @@ def nmos_problems(W, devices, nact, nwell):
 def floorplan_problems(cv, thin_band, max_sites):
     """The NST-VB floorplan distances of a drawn cell (island_problems, nmos_problems) and its
     width against max_sites; [] when every one holds."""
-    W = cv.region("prBoundary.boundary").bbox().width()
+    bnd = cv.region("prBoundary.boundary").bbox()
+    if bnd.empty():
+        return [f"{cv.cell.name}: no prBoundary: no cell edges to keep the floorplan distances from"]
+    W = bnd.width()
     p = [] if W // SITE <= max_sites else [f"{W // SITE} sites > {max_sites}"]
     nw, act = cv.region("NWell.drawing").merged(), cv.region("Activ.drawing").merged()
     psd = cv.region("pSD.drawing").merged()
