@@ -30,3 +30,15 @@ def import_graph():
     same graph the cache keys follow."""
     from ogris import provenance
     return provenance
+
+
+def fake_ngspice(folder, monkeypatch, results):
+    """Put on PATH a deliberate test stand-in for batch ngspice: it simulates nothing and prints the
+    result lines ``@@ <name> <value>`` of `results` ({name: value text}, or the raw text to print)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    text = results if isinstance(results, str) else "".join(f"@@ {k} {v}\n" for k, v in results.items())
+    (folder / "results.txt").write_text(text)
+    exe = folder / "ngspice"
+    exe.write_text(f"#!/bin/sh\ncat {folder / 'results.txt'}\n")
+    exe.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")

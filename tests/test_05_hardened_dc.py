@@ -149,3 +149,138 @@ def test_unknown_corner():
         spice.corner("typical")
     with pytest.raises(ValueError):
         dc.dc(CELLS["ogris_st_inv_x1"], "zz")
+
+
+# ---- removed and garbled measurements: ngspice's result lines (a stand-in ngspice prints them) ----
+
+NSTVB1 = CELLS["ogris_nstvb_inv_x1"]
+DC_LINES = {"vtp": 0.70, "vtm": 0.50, "vol": 0.001, "voh": 1.19, "iin_up": 1e-9, "iin_down": 1e-9}
+
+
+def _dc(tmp_path, monkeypatch, results):
+    from conftest import fake_ngspice
+    fake_ngspice(tmp_path / "bin", monkeypatch, results)
+    return dc.dc(NSTVB1, "tt", vdd1=1.34)
+
+
+def _without(d, key):
+    return {k: v for k, v in d.items() if k != key}
+
+
+def test_voh_check_without_its_measurement_fails(tmp_path, monkeypatch):
+    """No VOH line from ngspice, a VOH line without its value, or no result at all: one line naming
+    it, never a VOH check that passes."""
+    assert dc.voh_ok(1.2, _dc(tmp_path, monkeypatch, DC_LINES)["voh"])
+    for results in (_without(DC_LINES, "voh"), {**DC_LINES, "voh": ""}):
+        with pytest.raises(RuntimeError, match=r"no 'voh'"):
+            _dc(tmp_path, monkeypatch, results)
+    with pytest.raises(RuntimeError, match="ngspice printed no results"):
+        _dc(tmp_path, monkeypatch, "")
+
+
+def test_a_garbled_voh_measurement_fails(tmp_path, monkeypatch):
+    """A VOH value that is not a number raises one line naming it; NaN fails the check."""
+    with pytest.raises(RuntimeError, match=r"ngspice result 'voh' is not a number \('1.19.2'"):
+        _dc(tmp_path, monkeypatch, {**DC_LINES, "voh": "1.19.2"})
+    r = _dc(tmp_path, monkeypatch, {**DC_LINES, "voh": "nan"})
+    assert not dc.voh_ok(r["vdd"], r["voh"])
+
+
+def test_dc_check_without_its_measurement_fails(tmp_path, monkeypatch):
+    """No VT- line (so no hysteresis) or no VOL line: one line naming it; a DC record without its
+    hysteresis or VOL is one problem, never none."""
+    assert dc.dc_problems(_dc(tmp_path, monkeypatch, DC_LINES)) == []
+    for k in ("vtm", "vol"):
+        with pytest.raises(RuntimeError, match=rf"no '{k}'"):
+            _dc(tmp_path, monkeypatch, _without(DC_LINES, k))
+    assert dc.dc_problems({"hyst": 0.2}) == ["no vol in the DC record: the DC check cannot be judged"]
+    assert dc.dc_problems({}) == ["no hyst and no vol in the DC record: the DC check cannot be judged"]
+
+
+def test_a_garbled_dc_measurement_fails(tmp_path, monkeypatch):
+    """A VOL that is not a number raises one line naming it; a NaN VT- or VOL is a problem."""
+    with pytest.raises(RuntimeError, match=r"ngspice result 'vol' is not a number \('1mV'"):
+        _dc(tmp_path, monkeypatch, {**DC_LINES, "vol": "1mV"})
+    for k, what in (("vtm", "hysteresis"), ("vol", "VOL")):
+        bad = dc.dc_problems(_dc(tmp_path, monkeypatch, {**DC_LINES, k: "nan"}))
+        assert len(bad) == 1 and bad[0].startswith(what), bad
+
+
+OP_LINES = {"y_a0": 1.2, **dict.fromkeys(vdd1.STATIC_CURRENTS, 1e-12),
+            "vth_MN1": 0.55, "vds_MN1": 1e-3, "vth_MN2": 0.56, "vds_MN2": 1e-3}
+
+
+def _op(tmp_path, monkeypatch, results):
+    from conftest import fake_ngspice
+    fake_ngspice(tmp_path / "bin", monkeypatch, results)
+    return vdd1.vth_op("tt", 1.76)
+
+
+def test_vdd1_without_its_vth_fails(tmp_path, monkeypatch):
+    """The op point without a driven device's vth: one line naming it (the VDD1 fixed point is
+    never taken from the other device alone)."""
+    assert _op(tmp_path, monkeypatch, OP_LINES)["vth_MN2"] == 0.56
+    with pytest.raises(RuntimeError, match="ngspice printed no vth_MN2"):
+        _op(tmp_path, monkeypatch, _without(OP_LINES, "vth_MN2"))
+    with pytest.raises(RuntimeError, match="ngspice printed no vth_MN2"):
+        vdd1.vdd1_for("tt")
+
+
+def test_a_garbled_vth_fails(tmp_path, monkeypatch):
+    """A vth that is not a number: one line naming it; a NaN vth never converges (raises)."""
+    with pytest.raises(RuntimeError, match=r"ngspice result 'vth_MN1' is not a number \('0.55V0'"):
+        _op(tmp_path, monkeypatch, {**OP_LINES, "vth_MN1": "0.55V0"})
+    _op(tmp_path, monkeypatch, {**OP_LINES, "vth_MN1": "nan", "vth_MN2": "nan"})
+    with pytest.raises(RuntimeError, match="did not converge"):
+        vdd1.vdd1_for("tt")
+
+
+def test_static_current_without_its_measurement_fails(tmp_path, monkeypatch):
+    """A supply current missing from ngspice's lines, or from the record: one line naming it."""
+    assert vdd1.static_ok(_op(tmp_path, monkeypatch, OP_LINES))
+    for k in vdd1.STATIC_CURRENTS:
+        with pytest.raises(RuntimeError, match=f"ngspice printed no {k}"):
+            _op(tmp_path, monkeypatch, _without(OP_LINES, k))
+        with pytest.raises(ValueError, match=f"no static current {k} in the op-point record"):
+            vdd1.static_ok(_without(OP_LINES, k))
+
+
+def test_a_garbled_static_current_fails(tmp_path, monkeypatch):
+    """A current that is not a number: one line naming it; a NaN in any of the four currents fails
+    the check (max() over a NaN would not)."""
+    with pytest.raises(RuntimeError, match=r"ngspice result 'ivdd1_a1' is not a number \('1e-12A'"):
+        _op(tmp_path, monkeypatch, {**OP_LINES, "ivdd1_a1": "1e-12A"})
+    for k in vdd1.STATIC_CURRENTS:
+        assert not vdd1.static_ok(_op(tmp_path, monkeypatch, {**OP_LINES, k: "nan"})), k
+
+
+def _stress_lines():
+    cell = vdd1.H.nstvb_inv(1)
+    return {**{f"{d.name}.{k}": 1.0 for d in cell.devices for k in ("vgs", "vgd", "vds")}, "yh": 1.2, "yl": 0.0}
+
+
+def _stress(tmp_path, monkeypatch, results):
+    from conftest import fake_ngspice
+    fake_ngspice(tmp_path / "bin", monkeypatch, results)
+    return vdd1.stress("tt", 1.76)[0]
+
+
+def test_oxide_stress_without_its_measurement_fails(tmp_path, monkeypatch):
+    """A device's |VGD| missing from ngspice's lines: one line naming it; an empty stress record is
+    refused (never 'no device over a limit')."""
+    lines = _stress_lines()
+    assert vdd1.over_limit(_stress(tmp_path, monkeypatch, lines)) == []
+    with pytest.raises(RuntimeError, match="ngspice printed no MN1.vgd"):
+        _stress(tmp_path, monkeypatch, _without(lines, "MN1.vgd"))
+    with pytest.raises(ValueError, match="empty stress record"):
+        vdd1.over_limit({})
+
+
+def test_a_garbled_oxide_stress_fails(tmp_path, monkeypatch):
+    """A stress value that is not a number: one line naming it; a NaN |VGS|, |VGD| or |VDS| is over
+    its rating."""
+    lines = _stress_lines()
+    with pytest.raises(RuntimeError, match=r"ngspice result 'MN2.vds' is not a number \('x'"):
+        _stress(tmp_path, monkeypatch, {**lines, "MN2.vds": "x"})
+    for k in ("vgs", "vgd", "vds"):
+        assert vdd1.over_limit(_stress(tmp_path, monkeypatch, {**lines, f"MN1.{k}": "nan"})) == ["MN1"], k

@@ -25,7 +25,10 @@ def voh_ok(vdd, voh, margin=VOH_MARGIN):
 
 def dc_problems(r, hyst_min=HYST_MIN, vol_max=VOL_MAX):
     """Problems (one line each) of a hardened inverter's DC record (``dc``): hysteresis above
-    ``hyst_min``, VOL below ``vol_max`` (both strict)."""
+    ``hyst_min``, VOL below ``vol_max`` (both strict); a record without them is one problem."""
+    missing = [k for k in ("hyst", "vol") if k not in r]
+    if missing:
+        return [f"no {' and no '.join(missing)} in the DC record: the DC check cannot be judged"]
     bad = []
     if not r["hyst"] > hyst_min:
         bad.append(f"hysteresis {r['hyst'] * 1e3:.1f} mV, not above {hyst_min * 1e3:g} mV")

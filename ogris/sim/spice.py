@@ -33,7 +33,7 @@ LIBRARY = ("tt", "ss", "ff")     # the kit's three 1.2 V-family Liberty corners
 VGS_MAX = 1.65   # V, at 125 C
 VDS_MAX = 1.5    # V
 
-_RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
+_RESULT = re.compile(r"^@@[ \t]+(\S+)[ \t]+(\S+)", re.M)   # one line each: "@@ name" alone is no result
 
 
 def canonical(name):
@@ -73,7 +73,7 @@ def subckt(cell):
     return "\n".join([f".subckt {cell.name} {pins}", *device_lines(cell), ".ends"]) + "\n"
 
 
-def run(body, corner_name, control, keep=False):
+def run(body, corner_name, control, keep=False, want=()):
     """Simulate ``body`` (netlist lines) at a corner and run ``control`` (.control lines).
 
     Batch ngspice (one thread) in a subprocess, beside the libngspice session of
@@ -82,7 +82,8 @@ def run(body, corner_name, control, keep=False):
     it, and libngspice's global state must not be copied into every worker).
 
     ``{vdd}`` in body/control is replaced by the corner's VDD. Returns {name: float} from the
-    ``@@`` lines; RuntimeError with the log tail when ngspice printed none.
+    ``@@`` lines; RuntimeError with the log tail when ngspice printed none, and one line naming the
+    result when one is not a number or one of ``want`` is missing (the run folder is kept).
     """
     lib, vdd, temp = corner(corner_name)
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -100,9 +101,17 @@ def run(body, corner_name, control, keep=False):
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, env=env, capture_output=True, text=True, timeout=600)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
-    res = {k: float(v) for k, v in _RESULT.findall(p.stdout)}
+    res = {}
+    for k, v in _RESULT.findall(p.stdout):
+        try:
+            res[k] = float(v)
+        except ValueError:
+            raise RuntimeError(f"ngspice result '{k}' is not a number ('{v}'; log {d / 'ngspice.log'})") from None
     if not res:
         raise RuntimeError(f"ngspice printed no results in {d}:\n" + "\n".join(log.splitlines()[-30:]))
+    missing = [k for k in want if k not in res]
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(missing)} (log {d / 'ngspice.log'})")
     if not keep:
         shutil.rmtree(d, ignore_errors=True)
     return res

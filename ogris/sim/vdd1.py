@@ -45,7 +45,8 @@ def vth_op(corner, vdd1, cell=None):
     for d in DRIVEN:
         ctl += [f"let t = @n.x{d.lower()}.nsg13_lv_nmos[vth]", f'echo "@@ vth_{d} $&t"',
                 f"let t = @n.x{d.lower()}.nsg13_lv_nmos[vds]", f'echo "@@ vds_{d} $&t"']
-    return spice.run(_bench(cell, vdd1, "va a 0 0"), corner, "\n".join(ctl))
+    want = ("y_a0", *STATIC_CURRENTS, *(f"{k}_{d}" for d in DRIVEN for k in ("vth", "vds")))
+    return spice.run(_bench(cell, vdd1, "va a 0 0"), corner, "\n".join(ctl), want=want)
 
 
 def converged(vdd, vth, v1, tol=VDD1_TOL):
@@ -77,8 +78,12 @@ def vdd1_for(corner, tol=VDD1_TOL, iterations=ITERATIONS):
 
 
 def static_ok(op, limit=STATIC_MAX):
-    """No static current: every supply current of the op-point record (``vth_op``) below ``limit``."""
-    return max(op[k] for k in STATIC_CURRENTS) < limit
+    """No static current: every supply current of the op-point record (``vth_op``) below ``limit``
+    (a NaN is not); ValueError naming a current the record lacks."""
+    missing = [k for k in STATIC_CURRENTS if k not in op]
+    if missing:
+        raise ValueError(f"no static current {', '.join(missing)} in the op-point record")
+    return all(op[k] < limit for k in STATIC_CURRENTS)
 
 
 @functools.lru_cache(maxsize=None)
@@ -101,14 +106,18 @@ def stress(corner, vdd1, cell=None, period=4e-9, load=5e-15):
     # Y at the end of the second A-low half period and of the second A-high half period
     ctl += [f"meas tran yh find v(y) at={period * 1.49}", f"meas tran yl find v(y) at={period * 1.99}",
             'echo "@@ yh $&yh"', 'echo "@@ yl $&yl"']
-    r = spice.run(_bench(cell, vdd1, src), corner, "\n".join(ctl))
+    keys = [f"{d.name}.{k}" for d in cell.devices for k in ("vgs", "vgd", "vds")]
+    r = spice.run(_bench(cell, vdd1, src), corner, "\n".join(ctl), want=keys + ["yh", "yl"])
     out = {d.name: tuple(r[f"{d.name}.{k}"] for k in ("vgs", "vgd", "vds")) for d in cell.devices}
     return out, r["yh"], r["yl"]
 
 
 def over_limit(st, vgs_max=spice.VGS_MAX, vds_max=spice.VDS_MAX):
-    """Devices of a stress record (``stress``) over a rating: max(|VGS|, |VGD|) > vgs_max or |VDS| > vds_max."""
-    return [n for n, (a, b, d) in st.items() if max(a, b) > vgs_max or d > vds_max]
+    """Devices of a stress record (``stress``) over a rating: |VGS| or |VGD| > vgs_max, |VDS| > vds_max
+    (a NaN is over); ValueError for an empty record (nothing was judged)."""
+    if not st:
+        raise ValueError("empty stress record: no device to judge against the oxide ratings")
+    return [n for n, (a, b, d) in st.items() if not (a <= vgs_max and b <= vgs_max and d <= vds_max)]
 
 
 def worst(st):
