@@ -320,3 +320,124 @@ def test_unknown_corner_and_function_errors():
         bench.cached("measure", "ogris_cmos_inv_x1", "xx")
     assert compare.main(["--function", "inv", "--corner", "xx"]) == 2
     assert compare.main(["--function", "nand9"]) == 2
+
+
+# ---- removed and garbled input of the RC proof, the read level and the output parasitic ----
+
+RC_CELL = Cell("rc_inv", "test", "inv", 1, (("A", "in"), ("Y", "out"), ("VDD", "inout"), ("VSS", "inout")),
+               logic="Y = ~A")
+RC_NET = """.subckt rc_inv A Y VDD VSS
+.model swm sw vt=0.6 vh=0 ron=10000.0 roff=1000000000.0
+sp Y VDD VDD A swm
+sn Y VSS A VSS swm
+cl Y VSS 1e-14
+.ends rc_inv
+"""
+# result lines of the RC bench's decks (measure: the arc, then the leakage of both input states),
+# values of no importance: the stand-in ngspice prints them for every deck
+RC_LINES = {"t_in_r": 1.26e-8, "t_in_f": 1.76e-8, "t_out_r": 1.77e-8, "t_out_f": 1.27e-8, "t_r20": 1.765e-8,
+            "t_r80": 1.78e-8, "t_f80": 1.265e-8, "t_f20": 1.28e-8, "q_vdd": -1.44e-14, "q_in": 0.0,
+            "ivdd_0": 1.44e-9, "ivdd_1": 1.44e-9}
+
+
+def _rc_measure(tmp_path, monkeypatch, results, kind="measure"):
+    from conftest import fake_ngspice
+    fake_ngspice(tmp_path / "bin", monkeypatch, results)
+    net = tmp_path / "rc_inv.spice"
+    net.write_text(RC_NET)
+    return getattr(bench, kind)(RC_CELL, net, "tt", settings={"fanout": 0})
+
+
+def _without(d, key):
+    return {k: v for k, v in d.items() if k != key}
+
+
+def test_rc_proof_without_its_measurement_fails(tmp_path, monkeypatch):
+    """The RC bench with a leakage state's line or an output crossing missing from ngspice's lines:
+    one line naming it; a result without a figure or without leakage states: one problem each
+    (never a pass)."""
+    want = bench.rc_expected(10e3, 10e-15, 1e9, 1.2, bench.SETTINGS["freq"])
+    r = _rc_measure(tmp_path, monkeypatch, RC_LINES)
+    assert len(r["leakage"]) == 2
+    with pytest.raises(RuntimeError, match="ngspice printed no ivdd_1"):
+        _rc_measure(tmp_path, monkeypatch, _without(RC_LINES, "ivdd_1"))
+    with pytest.raises(RuntimeError, match=r"output never switched on arc A->Y \(missing \['t_out_r'\]\)"):
+        _rc_measure(tmp_path, monkeypatch, _without(RC_LINES, "t_out_r"))
+    exact = {**{k: v for k, v in want.items() if k != "leakage"},
+             "leakage": [{"state": {"A": a}, "power": want["leakage"]} for a in (0, 1)]}
+    assert bench.rc_problems(exact, want) == []
+    assert bench.rc_problems(_without(exact, "delay_rise"), want) == ["delay_rise not measured"]
+    assert bench.rc_problems(_without(exact, "leakage"), want) == ["no leakage state"]
+
+
+def test_a_garbled_rc_measurement_fails(tmp_path, monkeypatch):
+    """A leakage current that is not a number: one line naming it; a figure or a state's power that
+    is NaN or text: one problem each."""
+    want = bench.rc_expected(10e3, 10e-15, 1e9, 1.2, bench.SETTINGS["freq"])
+    with pytest.raises(RuntimeError, match=r"ngspice result 'ivdd_0' is not a number \('1.44e-9A0'"):
+        _rc_measure(tmp_path, monkeypatch, {**RC_LINES, "ivdd_0": "1.44e-9A0"})
+    exact = {**{k: v for k, v in want.items() if k != "leakage"},
+             "leakage": [{"state": {"A": a}, "power": want["leakage"]} for a in (0, 1)]}
+    for bad, shown in ((float("nan"), "nan"), ("1.2e-11", "'1.2e-11'")):
+        assert bench.rc_problems({**exact, "slew_fall": bad}, want) == \
+            [f"slew_fall {shown}, closed form {want['slew_fall']:.5g}"]
+        leak = [exact["leakage"][0], {"state": {"A": 1}, "power": bad}]
+        p = bench.rc_problems({**exact, "leakage": leak}, want)
+        assert len(p) == 1 and p[0].startswith("leakage {'A': 1}"), p
+
+
+V_LINES = {"v_Y_0": 1.2, "v_Y_1": 0.0, "v_Y_2": 1.2}     # the walk A = 0, 1, 0 of an inverter
+
+
+def test_functional_walk_without_a_read_level_fails(tmp_path, monkeypatch):
+    """The truth-table walk with one output level missing from ngspice's lines, or none at all: the
+    walk fails (that state reads nothing), with the error line when ngspice printed nothing."""
+    assert _rc_measure(tmp_path, monkeypatch, V_LINES, "functional")["ok"]
+    r = _rc_measure(tmp_path, monkeypatch, _without(V_LINES, "v_Y_1"), "functional")
+    assert not r["ok"] and r["rows"][1][1]["Y"] == (0, None, None), r["rows"]
+    r = _rc_measure(tmp_path, monkeypatch, "", "functional")
+    assert not r["ok"] and r["error"].startswith("ngspice printed no results"), r
+
+
+def test_a_garbled_read_level_fails(tmp_path, monkeypatch):
+    """An output level that is not a number: the walk fails with one line naming it; NaN reads as
+    nothing (the walk fails) and read_level of NaN is X."""
+    r = _rc_measure(tmp_path, monkeypatch, {**V_LINES, "v_Y_1": "0.0.1"}, "functional")
+    assert not r["ok"] and r["error"].startswith("ngspice result 'v_Y_1' is not a number ('0.0.1'"), r
+    r = _rc_measure(tmp_path, monkeypatch, {**V_LINES, "v_Y_1": "nan"}, "functional")
+    assert not r["ok"] and r["rows"][1][1]["Y"][2] is None, r["rows"]
+    assert bench.read_level(float("nan"), 1.2) == "X"
+
+
+def _cap_net(tmp_path, text):
+    net = tmp_path / "c.spice"
+    net.write_text(text)
+    return net
+
+
+CAP_NET = ".subckt c A Y VDD VSS\nC1 Y VSS 0.03f\nC2 VDD Y 0.03f\nC3 A VSS 1f\n.ends\n"
+
+
+def test_output_cap_without_its_netlist_pin_or_caps_fails(tmp_path):
+    """output_cap_problems with the netlist missing (raises naming it), the output pin missing from
+    its .subckt, or no capacitor on the output: one problem naming it."""
+    assert bench.output_cap_problems(_cap_net(tmp_path, CAP_NET), "Y") == []
+    with pytest.raises(FileNotFoundError, match="missing.spice"):
+        bench.output_cap_problems(tmp_path / "missing.spice", "Y")
+    net = _cap_net(tmp_path, CAP_NET.replace("A Y VDD", "A VDD"))
+    assert bench.output_cap_problems(net, "Y") == [f"{net}: no pin Y in its .subckt (ports A VDD VSS)"]
+    net = _cap_net(tmp_path, "".join(l + "\n" for l in CAP_NET.splitlines() if not l.startswith(("C1", "C2"))))
+    assert bench.output_cap_problems(net, "Y") == ["parasitic C on Y = 0 fF, not above 0.05 fF"]
+
+
+@pytest.mark.parametrize("text, error", [
+    ("", r"no \.subckt"),
+    (CAP_NET[:CAP_NET.index("C2") + 7], "cannot read capacitor line 'C2 VDD'"),
+    (CAP_NET.replace("0.03f", "0.03ff0"), "cannot read capacitor line 'C1 Y VSS 0.03ff0'"),
+])
+def test_a_garbled_output_cap_netlist_fails(tmp_path, text, error):
+    """An empty netlist, one cut inside a capacitor line, a capacitance that is not a number: one
+    line naming the netlist, never a sum without it."""
+    net = _cap_net(tmp_path, text)
+    with pytest.raises(RuntimeError, match=rf"{net}: {error}"):
+        bench.output_cap_problems(net, "Y")

@@ -206,13 +206,15 @@ def measure(cell, net, corner, load_net=None, settings=None, vdd1=None):
     # leakage in every input state
     src = [f"vin_{p.lower()} {p.lower()}_n 0 0" for p in ins]
     body, node = _deck(cell, net, load_net, vdd1, src, 0)   # the cell alone: no receivers' gate leakage
-    ctl = []
+    ctl, keys = [], []
     for n, (env, _) in enumerate(rows):
         ctl += [f"alter vin_{p.lower()} = {vdd * v}" for p, v in env.items()]
         ctl += ["op", f"let l{n} = -i(vvdd)", f'echo "@@ ivdd_{n} $&l{n}"']
+        keys.append(f"ivdd_{n}")
         if cell.has_vdd1:
             ctl += [f"let m{n} = -i(vvdd1)", f'echo "@@ ivdd1_{n} $&m{n}"']
-    r = spice.run(body, corner, "\n".join(ctl))
+            keys.append(f"ivdd1_{n}")
+    r = spice.run(body, corner, "\n".join(ctl), want=keys)
     leak = []
     for n, (env, _) in enumerate(rows):
         i0, i1 = r[f"ivdd_{n}"], r.get(f"ivdd1_{n}", 0.0)
@@ -245,19 +247,27 @@ def rc_expected(r_on, c, r_off, vdd, freq):
 
 def rc_problems(r, want, tol=RC_TOL):
     """Problems (one line each) of a ``measure`` result against ``rc_expected``: every figure and the
-    leakage of every input state within tol of its closed form, either side."""
-    bad = [f"{k} {r[k]:.5g}, closed form {v:.5g}" for k, v in want.items()
-           if k != "leakage" and not abs(r[k] - v) <= tol * abs(v)]
-    if not r["leakage"]:
+    leakage of every input state within tol of its closed form, either side; a figure or state that
+    is missing or no number is one too."""
+    def off(x, v):
+        return not (isinstance(x, (int, float)) and abs(x - v) <= tol * abs(v))
+
+    def fig(x):
+        return f"{x:.5g}" if isinstance(x, (int, float)) else repr(x)
+    bad = [f"{k} not measured" if k not in r else f"{k} {fig(r[k])}, closed form {v:.5g}"
+           for k, v in want.items() if k != "leakage" and (k not in r or off(r[k], v))]
+    if not r.get("leakage"):
         bad.append("no leakage state")
-    bad += [f"leakage {x['state']} {x['power']:.5g} W, closed form {want['leakage']:.5g} W" for x in r["leakage"]
-            if not abs(x["power"] - want["leakage"]) <= tol * abs(want["leakage"])]
+    bad += [f"leakage {x.get('state')} {fig(x.get('power'))} W, closed form {want['leakage']:.5g} W"
+            for x in r.get("leakage") or [] if off(x.get("power"), want["leakage"])]
     return bad
 
 
 def output_cap_problems(net, pin, c_min=C_OUT_MIN):
     """Problems of an extracted netlist's parasitics: the C elements on a pin's net add up to more
-    than c_min fF."""
+    than c_min fF; a pin the netlist's .subckt lacks is one problem."""
+    if pin not in pex.pins(net):
+        return [f"{net}: no pin {pin} in its .subckt (ports {' '.join(pex.pins(net))})"]
     c = sum(v for k, v in pex.caps(net).items() if pin in k)
     return [] if c > c_min else [f"parasitic C on {pin} = {c:.4g} fF, not above {c_min:g} fF"]
 
