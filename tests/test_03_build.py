@@ -1049,3 +1049,30 @@ def test_a_garbled_boundary_fails(tmp_path):
         _boundary(_no_cell(tmp_path))
     with pytest.raises(RuntimeError, match="unreadable layout"):
         _boundary(_junk(tmp_path, name))
+
+
+def test_lvs_without_its_layout_or_reference_netlist_fails(tmp_path):
+    """run_lvs with the GDS or the reference netlist missing: a mismatch with one line naming it,
+    before the kit's script runs."""
+    from ogris.layout import build_gds
+    gds = build_gds("ogris_cmos_inv_x1", tmp_path)
+    res = run_lvs(tmp_path / "missing.gds", tmp_path / "x.cdl", "ogris_cmos_inv_x1", tmp_path / "lvs")
+    assert not res.match and res.problems == [f"no layout {tmp_path / 'missing.gds'} for LVS"]
+    res = run_lvs(gds, tmp_path / "missing.cdl", "ogris_cmos_inv_x1", tmp_path / "lvs")
+    assert not res.match and len(res.problems) == 1 and "missing.cdl" in res.problems[0], res.problems
+
+
+@pytest.mark.parametrize("text, error", [
+    ("", r"no \.subckt ogris_cmos_inv_x1"),
+    (".subckt ogris_cmos_inv_x2 A Y VDD VSS\n.ends\n", r"no \.subckt ogris_cmos_inv_x1"),
+    (".subckt ogris_cmos_inv_x1 A Y VDD VSS\nMMN0 Y A VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n",
+     "cannot read device line"),
+])
+def test_lvs_with_a_garbled_reference_netlist_fails(tmp_path, text, error):
+    """An empty reference netlist, one without the cell's .subckt, one with a device line of three
+    terminals: a mismatch with one line naming the file, before the kit's script runs."""
+    from ogris.layout import build_gds
+    cdl = tmp_path / "ogris_cmos_inv_x1.cdl"
+    cdl.write_text(text)
+    res = run_lvs(build_gds("ogris_cmos_inv_x1", tmp_path), cdl, "ogris_cmos_inv_x1", tmp_path / "lvs")
+    assert not res.match and len(res.problems) == 1 and re.search(rf"{cdl}: {error}", res.problems[0]), res.problems

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .. import tech
+from .. import spicefile, tech
 from .tools import fresh_dir, kit_python, run_tool
 
 CONGRATS = "Congratulations! Netlists match."
@@ -89,6 +89,15 @@ def parse(run_dir, top):
 
 
 def run_lvs(gds, netlist, top, run_dir):
+    """The kit LVS of cell `top` of a GDS against its reference netlist. A layout or netlist that is
+    missing, or a netlist without a readable .subckt `top`, is a mismatch with one line naming it
+    (the kit's script is not run)."""
+    if not Path(gds).is_file():
+        return LvsResult(top, False, [f"no layout {gds} for LVS"])
+    try:
+        spicefile.read(Path(netlist), top)
+    except (OSError, RuntimeError, ValueError) as e:
+        return LvsResult(top, False, [f"reference netlist for LVS: {str(e).splitlines()[0]}"])
     run_dir = fresh_dir(run_dir)
     script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
     run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
