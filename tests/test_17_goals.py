@@ -242,9 +242,30 @@ def test_goal_limits_are_the_limits_the_code_decides_with():
             assert sorted(corners) == sorted(c for c, v in block_run.SPEC["corner"].items() if kind in v["checks"]), g
 
 
+# how the last column's test names say what they do to the gate's input
+REMOVED_WORDS = ("without", "missing", "removed")
+GARBLED_WORDS = ("garbled",)
+
+
+def _named_tests(column, tests, row):
+    """(files, names) a gate-table column names in the form "test_NN `name`, `name2`; test_MM
+    `name3`"; each name must be a test function of the file named before it."""
+    files, names = [], []
+    for tok in re.findall(r"test_(\d\d)\b|`(test_\w+)`", column):
+        if tok[0]:
+            files.append(tok[0])
+        else:
+            assert files, row
+            assert re.search(rf"^def {tok[1]}\b", tests[files[-1]], re.M), f"README gate table: no {tok[1]} in test_{files[-1]}"
+            names.append(tok[1])
+    return files, names
+
+
 def test_readme_gate_table_names_tests_and_functions_that_exist():
-    """Every row of the README's gate table names its decision function and its tests; each name
-    exists (a renamed or removed test or function shows here)."""
+    """Every row of the README's gate table names its decision function, its tests and, in its last
+    column, at least one test that removes its input and one that garbles it (named so: "without",
+    "missing" or "removed"; "garbled"); each name exists (a renamed or removed test or function
+    shows here)."""
     text = (ROOT / "README.md").read_text()
     start = text.index("### Gates:")
     rows = [r for r in text[start:text.index("\n## ", start)].splitlines() if r.startswith("| ") and "---" not in r]
@@ -253,6 +274,7 @@ def test_readme_gate_table_names_tests_and_functions_that_exist():
     sources = "\n".join(p.read_text() for d in ("ogris", "block", "bench") for p in (ROOT / d).rglob("*")
                         if p.suffix in (".py", ".tcl"))
     tests = {p.stem.split("_")[1]: p.read_text() for p in (ROOT / "tests").glob("test_*.py")}
+    bad = []
     for r in rows:
         cells = [c.strip() for c in re.split(r"(?<!\\)\|", r.strip().strip("|"))]
         decided, named_tests = cells[2], cells[5]
@@ -261,11 +283,8 @@ def test_readme_gate_table_names_tests_and_functions_that_exist():
         assert funcs, r
         for f in funcs:
             assert re.search(rf"^\s*(def|proc) {f}\b", sources, re.M), f"README gate table: no function {f} ({r[:60]})"
-        current = None
-        for tok in re.findall(r"test_(\d\d)\b|`(test_\w+)`", named_tests):
-            if tok[0]:
-                current = tok[0]
-            else:
-                assert current, r
-                assert re.search(rf"^def {tok[1]}\b", tests[current], re.M), f"README gate table: no {tok[1]} in test_{current}"
-        assert current, f"README gate table: a row without tests ({r[:60]})"
+        assert _named_tests(named_tests, tests, r)[0], f"README gate table: a row without tests ({r[:60]})"
+        names = _named_tests(cells[6], tests, r)[1] if len(cells) == 7 else []
+        if not (any(w in n for n in names for w in REMOVED_WORDS) and any(w in n for n in names for w in GARBLED_WORDS)):
+            bad.append(cells[0])
+    assert not bad, f"README gate table: no removed and garbled input test named in the last column of: {bad}"

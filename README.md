@@ -261,31 +261,34 @@ Each gate below is one named limit and one decision function, used by the code t
 by its tests. Every gate has, beside its normal case, a case just inside its limit that must pass
 and one just past it that must fail, on each side and for each kind it judges ("just": one grid
 step of 5 nm for geometry, one unit of the last printed digit for tool text, 1 % of the tolerance
-for numbers; a limit written "≥"/"≤" passes on the limit itself).
+for numbers; a limit written "≥"/"≤" passes on the limit itself). The last column names the tests
+that remove each input the gate reads (a file, section, layer or value missing) and that garble it
+(empty, truncated, an unparsable line, a value that is no number): each must fail with one line
+naming that input, never pass, count 0 or skip.
 
-| gate | limit | decided in | just inside (passes) | just past (fails) | tests |
-|---|---|---|---|---|---|
-| kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails` |
-| guard rings | every NMOS (PMOS) Activ inside a hole of the merged P+ (N+) tie Activ; every tie Activ point within 6000 nm (LU.d/LU.d1) of a contact on its rail's net, grown inside the tie; per QA placement and per cell's own GDS (contacts only) | `rings.check` (`enclosure_problems`, `reach_problems`), `rings.check_many` → `build.ring_steps` | a P+ and an N+ strip ending exactly 6000 nm from its only contact's edge; a row closed by an untouched copy of the end cap; the built cells alone and in every QA row | 6005 nm: exactly one out-of-reach problem (a 5 nm piece), for P+ and N+; an end cap without its P+ (N+) leg: each NMOS (PMOS) of its row open; a copy of `ogris_fill_2` without its P+ strip between two cells: the row's NMOS open; the only P+ mid-strip contact of `ogris_cmos_inv_x1` removed, or a strip contacted on the other rail: uncontacted; `ogris_st_inv_x8` with only its leftmost P+ strip contact: the strip out of reach from exactly 6000 nm past it; no Activ, Cont or Metal1, Activ on another datatype, an unreadable or missing GDS: raises, the cell's stage fails; one bad row among good rows: only it reported; the routed demonstrator without one end cap beside a CMOS cell: open rings in that row only, without any end cap more | test_13 `test_routed_block_without_one_end_cap_has_open_rings`; test_03 `test_reach_limit_just_inside_and_past`, `test_a_removed_ring_side_opens_the_row`, `test_a_fill_without_its_strip_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`, `test_a_wide_cell_with_one_strip_contact_is_out_of_reach`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage`, `test_one_bad_row_among_good_rows_is_reported_alone`, `test_rings_of_the_finished_cells`, `test_every_qa_row_between_end_caps`, `test_cell_drc_and_lvs` |
-| kit LVS, device parameters | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match) | `lvs.parse` | the reference netlist as written: match | MN0 W +5 / -5 nm, L +5 / -5 nm: mismatch named at the device | test_03 `test_changed_reference_width_fails_lvs` |
-| rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` |
-| XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 |
-| pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks (6 real pins sit at 20 nm) | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` |
-| cell boundary | width k x 480 nm, height 5040 nm | `row.boundary_problems` | every cell | width or height 5 nm off either way; a copy with its boundary 5 nm wider | test_03 `test_boundary_one_grid_step_off_the_sites_is_caught`; test_08 |
-| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + the edge leg's NWell (2295 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650 (the edge legs aside); buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` |
-| VDD1 span and clear of rails | Metal2 of the track from y0 ≥ 430 nm to y1 ≤ 4610 nm, none outside it in its x band | `nstvb.vdd1_span_problems` (the generator refuses too), `vdd1_clear_of_rails` | span (430, 4610); a bar starting exactly at y0 or ending at y1 | (425, 4610), (430, 4615); a bar from y0 - 5 or to y1 + 5 nm | test_08 `test_vdd1_span_at_and_past_its_limits`, `test_vdd1_bar_over_a_rail_is_caught`; test_13 |
-| LEF pin on its shape | both RECT corners inside the layout pin shape | `lef.check` | the committed RECTs (edges on the shape) | each edge 5 nm outward; a pin missing | test_09 `test_pin_edge_one_grid_step_out_is_caught`, `test_missing_pin_is_caught` |
-| committed LEF | byte equality with the regenerated files | `lef.stale` | a fresh copy | one changed character; a missing file | test_09 `test_one_changed_character_is_stale` |
-| rule values vs the kit | equal to 1 nm (1 nm² for areas) | `tech.kit_rule_problems` | the committed values | one rule 1 nm (or 1 nm²) off either way | test_01 `test_a_rule_one_nm_off_fails` |
-| schematic devices | equal device list | `schematic.compare` | the registry's netlist | MN0 5 nm wider or narrower | test_02 `test_altered_width_is_detected` |
-| NST-VB output high | VDD - VOH ≤ `VOH_MARGIN` (30 mV) | `dc.voh_ok` (`voh_check`, the vdd1 report) | 29.7 mV low at tt and ss VDD; real: VDD1 1.3407 V (tt, 29.51 mV) and 1.2125 V (ss, 29.22 mV) | 30.3 mV low; real: VDD1 1.3375 V (tt, 31.26 mV), 1.2093 V (ss, 30.78 mV); VDD1 tied to VDD | test_05 `test_voh_margin_just_inside_and_just_past`, `test_voh_check_flips_at_the_margin` |
-| hysteresis, VOL | VT+ - VT- > `HYST_MIN` (50 mV); VOL < `VOL_MAX` (50 mV), the 8 hardened inverters at tt and ss | `dc.dc_problems` | 50.5 mV; 49.5 mV | 50.0 and 49.5 mV; 50.0 and 50.5 mV | test_05 `test_dc_limits_just_inside_and_just_past` |
-| VDD1 fixed point | \|VDD + Vth - VDD1\| < `VDD1_TOL` (0.5 mV), re-measured at the returned VDD1 | `vdd1.converged`, `fixed_point` | 0.99 x tol either way | 1.01 x tol either way; an oscillating map; an unreachable tolerance raises | test_05 `test_vdd1_fixed_point_just_inside_and_just_past` |
-| booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current | test_05 `test_static_current_just_inside_and_just_past` |
-| oxide stress (report) | \|VGS\|, \|VGD\| ≤ `VGS_MAX` (1.65 V); \|VDS\| ≤ `VDS_MAX` (1.5 V) | `vdd1.over_limit` | 1.6499 V, 1.4999 V, and on the limits | 1.6501 V, 1.5001 V, each quantity | test_05 `test_oxide_stress_limits_just_inside_and_just_past` |
-| RC bench proof | ±`RC_TOL` (1 %) of the hand calculation | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_hand_calculation` |
-| functional read level | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, else X (combinational and latch walks) | `bench.read_level` | on each threshold, at 1.2 and 1.08 V | 2.4 mV on the wrong side: X | test_06 `test_read_level_at_the_thresholds` |
-| output parasitic | extracted C on the output > `C_OUT_MIN` (0.05 fF) | `bench.output_cap_problems` | 0.0505 fF | 0.0495 fF | test_06 `test_output_cap_limit_just_inside_and_just_past` |
+| gate | limit | decided in | just inside (passes) | just past (fails) | tests | removed / garbled input |
+|---|---|---|---|---|---|---|
+| kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails` | test_03 `test_a_drc_run_without_its_report_or_a_deck_fails`, `test_a_garbled_drc_report_fails` |
+| guard rings | every NMOS (PMOS) Activ inside a hole of the merged P+ (N+) tie Activ; every tie Activ point within 6000 nm (LU.d/LU.d1) of a contact on its rail's net, grown inside the tie; per QA placement and per cell's own GDS (contacts only) | `rings.check` (`enclosure_problems`, `reach_problems`), `rings.check_many` → `build.ring_steps` | a P+ and an N+ strip ending exactly 6000 nm from its only contact's edge; a row closed by an untouched copy of the end cap; the built cells alone and in every QA row | 6005 nm: exactly one out-of-reach problem (a 5 nm piece), for P+ and N+; an end cap without its P+ (N+) leg: each NMOS (PMOS) of its row open; a copy of `ogris_fill_2` without its P+ strip between two cells: the row's NMOS open; the only P+ mid-strip contact of `ogris_cmos_inv_x1` removed, or a strip contacted on the other rail: uncontacted; `ogris_st_inv_x8` with only its leftmost P+ strip contact: the strip out of reach from exactly 6000 nm past it; no Activ, Cont or Metal1, Activ on another datatype, an unreadable or missing GDS: raises, the cell's stage fails; one bad row among good rows: only it reported; the routed demonstrator without one end cap beside a CMOS cell: open rings in that row only, without any end cap more | test_13 `test_routed_block_without_one_end_cap_has_open_rings`; test_03 `test_reach_limit_just_inside_and_past`, `test_a_removed_ring_side_opens_the_row`, `test_a_fill_without_its_strip_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`, `test_a_wide_cell_with_one_strip_contact_is_out_of_reach`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage`, `test_one_bad_row_among_good_rows_is_reported_alone`, `test_rings_of_the_finished_cells`, `test_every_qa_row_between_end_caps`, `test_cell_drc_and_lvs` | test_03 `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage` |
+| kit LVS, device parameters | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match) | `lvs.parse` | the reference netlist as written: match | MN0 W +5 / -5 nm, L +5 / -5 nm: mismatch named at the device | test_03 `test_changed_reference_width_fails_lvs` | test_03 `test_an_lvs_run_without_its_log_or_report_fails`, `test_a_garbled_lvs_report_fails`, `test_lvs_without_its_layout_or_reference_netlist_fails`, `test_lvs_with_a_garbled_reference_netlist_fails` |
+| rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` | test_03 `test_a_rails_check_without_its_layout_metal_or_labels_fails`, `test_a_garbled_layout_fails_the_rails_check` |
+| XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 | test_04 `test_xor_without_the_kit_layout_or_ours_fails`, `test_xor_with_a_garbled_layout_fails` |
+| pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks (6 real pins sit at 20 nm) | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` | test_03 `test_pins_on_tracks_without_the_layout_pin_or_label_fail`, `test_pins_on_tracks_of_a_garbled_layout_fail` |
+| cell boundary | width k x 480 nm, height 5040 nm | `row.boundary_problems` | every cell | width or height 5 nm off either way; a copy with its boundary 5 nm wider | test_03 `test_boundary_one_grid_step_off_the_sites_is_caught`; test_08 | test_03 `test_a_cell_without_its_boundary_fails`, `test_a_garbled_boundary_fails` |
+| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + the edge leg's NWell (2295 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650 (the edge legs aside); buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` | test_08 `test_a_floorplan_without_a_layer_fails`, `test_a_garbled_floorplan_fails` |
+| VDD1 span and clear of rails | Metal2 of the track from y0 ≥ 430 nm to y1 ≤ 4610 nm, none outside it in its x band | `nstvb.vdd1_span_problems` (the generator refuses too), `vdd1_clear_of_rails` | span (430, 4610); a bar starting exactly at y0 or ending at y1 | (425, 4610), (430, 4615); a bar from y0 - 5 or to y1 + 5 nm | test_08 `test_vdd1_span_at_and_past_its_limits`, `test_vdd1_bar_over_a_rail_is_caught`; test_13 | test_08 `test_a_vdd1_track_without_its_metal2_or_span_fails`, `test_a_garbled_vdd1_span_fails` |
+| LEF pin on its shape | both RECT corners inside the layout pin shape | `lef.check` | the committed RECTs (edges on the shape) | each edge 5 nm outward; a pin missing | test_09 `test_pin_edge_one_grid_step_out_is_caught`, `test_missing_pin_is_caught` | test_09 `test_lef_check_without_its_lef_layout_or_rect_fails`, `test_a_garbled_lef_fails_the_pin_check` |
+| committed LEF | byte equality with the regenerated files | `lef.stale` | a fresh copy | one changed character; a missing file | test_09 `test_one_changed_character_is_stale` | test_09 `test_a_lef_without_its_committed_copy_or_layout_is_refused`, `test_a_garbled_committed_lef_or_layout_is_refused` |
+| rule values vs the kit | equal to 1 nm (1 nm² for areas) | `tech.kit_rule_problems` | the committed values | one rule 1 nm (or 1 nm²) off either way | test_01 `test_a_rule_one_nm_off_fails` | test_01 `test_a_rule_table_without_its_file_section_or_value_fails`, `test_a_garbled_rule_table_fails` |
+| schematic devices | equal device list | `schematic.compare` | the registry's netlist | MN0 5 nm wider or narrower | test_02 `test_altered_width_is_detected` | test_02 `test_a_schematic_netlist_without_its_file_subckt_device_or_width_fails`, `test_a_garbled_schematic_netlist_fails` |
+| NST-VB output high | VDD - VOH ≤ `VOH_MARGIN` (30 mV) | `dc.voh_ok` (`voh_check`, the vdd1 report) | 29.7 mV low at tt and ss VDD; real: VDD1 1.3407 V (tt, 29.51 mV) and 1.2125 V (ss, 29.22 mV) | 30.3 mV low; real: VDD1 1.3375 V (tt, 31.26 mV), 1.2093 V (ss, 30.78 mV); VDD1 tied to VDD | test_05 `test_voh_margin_just_inside_and_just_past`, `test_voh_check_flips_at_the_margin` | test_05 `test_voh_check_without_its_measurement_fails`, `test_a_garbled_voh_measurement_fails` |
+| hysteresis, VOL | VT+ - VT- > `HYST_MIN` (50 mV); VOL < `VOL_MAX` (50 mV), the 8 hardened inverters at tt and ss | `dc.dc_problems` | 50.5 mV; 49.5 mV | 50.0 and 49.5 mV; 50.0 and 50.5 mV | test_05 `test_dc_limits_just_inside_and_just_past` | test_05 `test_dc_check_without_its_measurement_fails`, `test_a_garbled_dc_measurement_fails` |
+| VDD1 fixed point | \|VDD + Vth - VDD1\| < `VDD1_TOL` (0.5 mV), re-measured at the returned VDD1 | `vdd1.converged`, `fixed_point` | 0.99 x tol either way | 1.01 x tol either way; an oscillating map; an unreachable tolerance raises | test_05 `test_vdd1_fixed_point_just_inside_and_just_past` | test_05 `test_vdd1_without_its_vth_fails`, `test_a_garbled_vth_fails` |
+| booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current | test_05 `test_static_current_just_inside_and_just_past` | test_05 `test_static_current_without_its_measurement_fails`, `test_a_garbled_static_current_fails` |
+| oxide stress (report) | \|VGS\|, \|VGD\| ≤ `VGS_MAX` (1.65 V); \|VDS\| ≤ `VDS_MAX` (1.5 V) | `vdd1.over_limit` | 1.6499 V, 1.4999 V, and on the limits | 1.6501 V, 1.5001 V, each quantity | test_05 `test_oxide_stress_limits_just_inside_and_just_past` | test_05 `test_oxide_stress_without_its_measurement_fails`, `test_a_garbled_oxide_stress_fails` |
+| RC bench proof | ±`RC_TOL` (1 %) of the hand calculation | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_hand_calculation` | test_06 `test_rc_proof_without_its_measurement_fails`, `test_a_garbled_rc_measurement_fails` |
+| functional read level | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, else X (combinational and latch walks) | `bench.read_level` | on each threshold, at 1.2 and 1.08 V | 2.4 mV on the wrong side: X | test_06 `test_read_level_at_the_thresholds` | test_06 `test_functional_walk_without_a_read_level_fails`, `test_a_garbled_read_level_fails` |
+| output parasitic | extracted C on the output > `C_OUT_MIN` (0.05 fF) | `bench.output_cap_problems` | 0.0505 fF | 0.0495 fF | test_06 `test_output_cap_limit_just_inside_and_just_past` | test_06 `test_output_cap_without_its_netlist_pin_or_caps_fails`, `test_a_garbled_output_cap_netlist_fails` |
 | capacitor charge proof | Qcrit = C x VDD/2 within `CHARGE_TOL` (2 %); bracket ≤ `TOL`; delivered-charge error < `Q_ERR_MAX` (0.2 %) | `strike.charge_problems`, `bracketed` | ±1.98 %, 0.99 x TOL, ±0.99 x Q_ERR_MAX, strikes down and up | ±2.02 %, 1.01 x TOL, ±1.01 x Q_ERR_MAX; wrong polarity | test_07 `test_charge_proof_limits_just_inside_and_just_past`, `test_capacitor_charge_is_c_times_swing` |
 | latch slopes | dQ/dC in (0.5 VDD - 50 mV, VDD), spread < `LINEAR_SPREAD` (10 %); N1 in (0.4, 1.1) x VDD x C | `strike.swing_problems` | 1 % inside each bound; 0.99 x spread | on each bound and 1 % past; 1.01 x spread | test_07 `test_swing_limits_just_inside_and_just_past`; test_12 |
 | latch state held | the hold level on the written side of VDD/2 | `strike.held` | 1 mV on the written side, 1 and 0 written | 1 mV across; exactly VDD/2 | test_12 `test_held_just_inside_and_just_past` |
