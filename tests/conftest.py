@@ -34,8 +34,11 @@ def import_graph():
 
 def fake_ngspice(folder, monkeypatch, results):
     """Put on PATH a deliberate test stand-in for batch ngspice: it simulates nothing and prints the
-    result lines ``@@ <name> <value>`` of `results` ({name: value text}, or the raw text to print)."""
+    result lines ``@@ <name> <value>`` of `results` ({name: value text}, or the raw text to print).
+    The run folders (kept by ogris.sim.spice.run when a run fails) go to `folder` too."""
+    from ogris.sim import spice
     folder.mkdir(parents=True, exist_ok=True)
+    monkeypatch.setattr(spice, "BUILD", folder / "sim")
     text = results if isinstance(results, str) else "".join(f"@@ {k} {v}\n" for k, v in results.items())
     (folder / "results.txt").write_text(text)
     exe = folder / "ngspice"
