@@ -5,6 +5,7 @@ Each rule value is keyed by its SG13G2 rule-manual ID; ``tests/test_01_tech.py``
 checks every value against the kit's ``sg13g2_tech_default.json`` and every
 layer number against the kit's ``sg13g2.lyp``, so nothing here is retyped blindly.
 """
+import json
 import math
 import os
 from pathlib import Path
@@ -107,7 +108,6 @@ def kit_rule_problems(table):
 def kit_rules(path=None):
     """The "drc_rules" table of the kit DRC deck's sg13g2_tech_default.json (or of ``path``); a
     missing file, one that is no JSON or one without that section raises one line naming it."""
-    import json
     path = Path(path or techdir() / "klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
     if not path.is_file():
         raise FileNotFoundError(f"no kit rule table {path}")
