@@ -35,7 +35,7 @@ VGS_MAX = 1.65   # V, at 125 C
 VDS_MAX = 1.5    # V
 
 STOP_S = 600     # the stop of one batch deck: only against a hang
-_RESULT = re.compile(r"^@@\s+(\S+)\s+(\S+)", re.M)
+_RESULT = re.compile(r"^@@[ \t]+(\S+)[ \t]+(\S+)", re.M)   # one line each: "@@ name" alone is no result
 
 
 def canonical(name):
@@ -75,7 +75,7 @@ def subckt(cell):
     return "\n".join([f".subckt {cell.name} {pins}", *device_lines(cell), ".ends"]) + "\n"
 
 
-def run(body, corner_name, control, keep=False, timeout=STOP_S):
+def run(body, corner_name, control, keep=False, want=(), timeout=STOP_S):
     """Simulate ``body`` (netlist lines) at a corner and run ``control`` (.control lines).
 
     Batch ngspice (one thread) in a subprocess, beside the libngspice session of
@@ -84,8 +84,9 @@ def run(body, corner_name, control, keep=False, timeout=STOP_S):
     it, and libngspice's global state must not be copied into every worker).
 
     ``{vdd}`` in body/control is replaced by the corner's VDD. Returns {name: float} from the
-    ``@@`` lines; RuntimeError with the log tail when ngspice printed none, RuntimeError naming
-    ngspice when it is stopped after ``timeout`` seconds.
+    ``@@`` lines; RuntimeError with the log tail when ngspice printed none, one line naming the
+    result when one is not a number or one of ``want`` is missing (the run folder is kept), and
+    RuntimeError naming ngspice when it is stopped after ``timeout`` seconds.
     """
     lib, vdd, temp = corner(corner_name)
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -104,9 +105,17 @@ def run(body, corner_name, control, keep=False, timeout=STOP_S):
                     capture_output=True, text=True)
     log = p.stdout + p.stderr
     (d / "ngspice.log").write_text(log)
-    res = {k: float(v) for k, v in _RESULT.findall(p.stdout)}
+    res = {}
+    for k, v in _RESULT.findall(p.stdout):
+        try:
+            res[k] = float(v)
+        except ValueError:
+            raise RuntimeError(f"ngspice result '{k}' is not a number ('{v}'; log {d / 'ngspice.log'})") from None
     if not res:
         raise RuntimeError(f"ngspice printed no results in {d}:\n" + "\n".join(log.splitlines()[-30:]))
+    missing = [k for k in want if k not in res]
+    if missing:
+        raise RuntimeError(f"ngspice printed no {', '.join(missing)} (log {d / 'ngspice.log'})")
     if not keep:
         shutil.rmtree(d, ignore_errors=True)
     return res

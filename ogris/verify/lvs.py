@@ -58,13 +58,18 @@ def parse(run_dir, top):
     lvsdbs = sorted(run_dir.glob("*.lvsdb"))
     problems = []
     if not logs or not lvsdbs:
-        return LvsResult(top, False, [f"LVS wrote no log/lvsdb in {run_dir}"])
+        return LvsResult(top, False, [f"LVS wrote no {'log (*.log)' if not logs else 'report (*.lvsdb)'} in {run_dir}"])
     text = logs[0].read_text(errors="replace")
     if CONGRATS not in text:
-        problems.append("log does not say the netlists match")
+        problems.append(f"log {logs[0].name} does not say the netlists match")
     lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(lvsdbs[0]))
+    try:
+        lvs.read(str(lvsdbs[0]))
+    except RuntimeError as e:
+        return LvsResult(top, False, problems + [f"LVS report {lvsdbs[0]} unreadable: {str(e).splitlines()[0]}"], logs[0])
     xref = lvs.xref()
+    if xref is None:
+        return LvsResult(top, False, problems + [f"LVS report {lvsdbs[0]} holds no cross-reference"], logs[0])
     ok = {kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning}
     npairs = 0
     for cp in xref.each_circuit_pair():
@@ -99,9 +104,16 @@ def port_order_problems(netlist, top, pins):
 
 
 def run_lvs(gds, netlist, top, run_dir, pins):
-    """The kit LVS of ``gds`` against the reference ``netlist``, and the reference's port order
-    against ``pins`` (the cell's declared order): an LvsResult that matches only when both do."""
-    order = port_order_problems(netlist, top, pins)
+    """The kit LVS of cell `top` of a GDS against its reference netlist, and the reference's port order
+    against ``pins`` (the cell's declared order): an LvsResult that matches only when both do. A layout
+    or netlist that is missing, or a netlist without a readable .subckt `top`, is a mismatch with one
+    line naming it (the kit's script is not run)."""
+    if not Path(gds).is_file():
+        return LvsResult(top, False, [f"no layout {gds} for LVS"])
+    try:
+        order = port_order_problems(netlist, top, pins)
+    except (OSError, RuntimeError, ValueError) as e:
+        return LvsResult(top, False, [f"reference netlist for LVS: {str(e).splitlines()[0]}"])
     run_dir = fresh_dir(run_dir)
     script = tech.techdir() / "klayout/tech/lvs/run_lvs.py"
     run_tool([kit_python(), str(script), f"--layout={gds}", f"--netlist={netlist}",
