@@ -46,6 +46,7 @@ from ogris import atomic, build as B
 from ogris import cells_hardened as H
 from ogris.cells import CELLS, DRIVES, Cell
 from ogris.command import Parser, add_jobs, cores
+from ogris.goals import number
 from ogris.layout import generators
 from ogris.sim import qcrit as Q
 from ogris.verify import pex
@@ -218,13 +219,23 @@ def cmos_ref(d, jobs):
 
 
 def step_ok(q, q_ref, margin=MARGIN):
-    """One step of the ordering: worst-node Qcrit {corner: fC or None} at least (1 + margin) x the
-    step below's at every corner of CORNERS."""
-    return all(q[k] is not None and q[k] >= (1 + margin) * q_ref[k] for k in CORNERS)
+    """One step of the ordering: worst-node Qcrit {corner: fC or None (no flip)} at least (1 + margin)
+    x the step below's at every corner of CORNERS. ValueError naming a corner missing from either,
+    or a figure that is not a number (the step below must have one)."""
+    for k in CORNERS:
+        if k not in q or k not in q_ref:
+            raise ValueError(f"worst-node Qcrit at {k}: missing (corners {', '.join(CORNERS)} required)")
+    ref = {k: number(q_ref[k], f"worst-node Qcrit of the step below at {k}") for k in CORNERS}
+    return all(q[k] is not None and number(q[k], f"worst-node Qcrit at {k}") >= (1 + margin) * ref[k]
+               for k in CORNERS)
 
 
 def within_area(area, ref_area, cap=AREA_MAX):
-    """The area goal: at most cap x the CMOS area of the same drive."""
+    """The area goal: at most cap x the CMOS area of the same drive. ValueError naming an area that
+    is missing or not a positive number."""
+    for a, what in ((area, "area"), (ref_area, "CMOS area")):
+        if not number(a, what) > 0:
+            raise ValueError(f"{what}: {a}; a positive number is required")
     return area <= cap * ref_area
 
 

@@ -24,6 +24,7 @@ from pathlib import Path
 
 from . import atomic
 from .command import Parser, add_jobs, cores, one_line_errors, workers
+from .goals import number
 from . import build as B
 from . import cells as registry
 from .sim import bench, spice
@@ -297,39 +298,50 @@ def run(args):
 
 
 def delay_ok(ours, kit, tol=DELAY_TOL):
-    """The delay goal: |ours / kit - 1| <= tol."""
+    """The delay goal: |ours / kit - 1| <= tol. ValueError naming a delay that is missing or not a
+    positive number."""
+    ours, kit = number(ours, "delay avg of our cell"), number(kit, "delay avg of the kit cell")
+    if not kit > 0:
+        raise ValueError(f"delay avg of the kit cell: {kit}; a positive number is required")
     return abs(ours / kit - 1) <= tol
 
 
 def leak_ok(ours, kit, tol=LEAK_TOL):
     """The leakage goal: ours <= kit x (1 + tol) in every input state (lists in the same state
-    order); ValueError when the lists differ in length."""
-    if len(ours) != len(kit):
-        raise ValueError(f"leakage of {len(ours)} states against the kit's {len(kit)}")
+    order); ValueError when the lists differ in length, are empty or hold a value that is not a number."""
+    if len(ours) != len(kit) or not ours:
+        raise ValueError(f"leakage of {len(ours)} states against the kit's {len(kit)} (equal, at least one)")
+    ours = [number(a, f"leakage of our cell, state {k + 1}") for k, a in enumerate(ours)]
+    kit = [number(b, f"leakage of the kit cell, state {k + 1}") for k, b in enumerate(kit)]
     return all(a <= b * (1 + tol) for a, b in zip(ours, kit, strict=True))
 
 
 def qcrit_agrees(ours, kit, tol=KIT_QCRIT_TOL):
-    """A kit cell with our cell's device widths: |kit - ours| <= tol x ours."""
+    """A kit cell with our cell's device widths: |kit - ours| <= tol x ours. ValueError naming a
+    worst-node Qcrit that is missing (no flip) or not a number."""
+    ours, kit = number(ours, "worst-node Qcrit of our cell"), number(kit, "worst-node Qcrit of the kit cell")
     return abs(kit - ours) <= tol * abs(ours)
 
 
 def goal_verdicts(rows):
     """[{drive, cell, kit, delay_ok, leak_ok}]: ogris_cmos_<f>_xN against sg13g2_<f>_N, one per
-    reference cell with a layout; kit None (and both verdicts None) when the kit has no such cell."""
+    reference cell with a layout; ValueError naming the kit cell when the rows hold none of that
+    drive (the kit has every drive the registry has: a missing one is lost input, never a skip)."""
     by = {r["cell"]: r for r in rows if r["layout"]}
     refs = {c.reference for c in registry.CELLS.values()}     # the cells others are hardened against
     out = []
     for r in rows:
         if not r["layout"] or r["cell"] not in refs:
             continue
-        k = by.get(kit_name(r["cell"].split("_")[2], r["drive"]))
-        v = {"drive": r["drive"], "cell": r["cell"], "kit": k and k["cell"], "delay_ok": None, "leak_ok": None}
-        if k:
-            if r["leak_states"] != k["leak_states"]:
-                raise ValueError(f"{r['cell']} states {r['leak_states']}, {k['cell']} states {k['leak_states']}")
-            v.update(delay_ok=delay_ok(r["delay"], k["delay"]), leak_ok=leak_ok(r["leak"], k["leak"]))
-        out.append(v)
+        want = kit_name(r["cell"].split("_")[2], r["drive"])
+        k = by.get(want)
+        if not k:
+            raise ValueError(f"no kit cell {want} to compare {r['cell']} with (kit cells in the table: "
+                             f"{', '.join(n for n in by if n.startswith('sg13g2_')) or 'none'})")
+        if r["leak_states"] != k["leak_states"]:
+            raise ValueError(f"{r['cell']} states {r['leak_states']}, {k['cell']} states {k['leak_states']}")
+        out.append({"drive": r["drive"], "cell": r["cell"], "kit": k["cell"], "delay_ok": delay_ok(r["delay"], k["delay"]),
+                    "leak_ok": leak_ok(r["leak"], k["leak"])})
     return out
 
 
@@ -341,11 +353,7 @@ def goal(rows):
          "| leakage per state ours / kit [pW] | leakage not higher |",
          "|---|---|---|---|---|---|---|---|"]
     for v in goal_verdicts(rows):
-        r, k = by[v["cell"]], by.get(v["kit"])
-        if not k:
-            L.append(f"| {v['drive']} | {v['cell']} | no kit cell "
-                     f"{kit_name(v['cell'].split('_')[2], v['drive'])} | - | - | not compared | - | not compared |")
-            continue
+        r, k = by[v["cell"]], by[v["kit"]]
         d = (r["delay"] / k["delay"] - 1) * 100
         L.append(f"| {r['drive']} | {r['cell']} | {k['cell']} | {r['delay']:.1f} / {k['delay']:.1f} | {d:+.1f} % "
                  f"| {yes(v['delay_ok'])} | {' / '.join(f'{x:.1f}' for x in r['leak'])} / "

@@ -73,10 +73,23 @@ class Verdict:
                 f"{g.condition}")
 
 
+def finite(value):
+    """A finite number (int or float, not a bool, not NaN or infinite)."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def number(value, what):
+    """A value a gate decides on, as a float; ValueError naming ``what`` when it is missing (None)
+    or not a finite number (a text, NaN, a bool): never a pass, a zero or a skip."""
+    if not finite(value):
+        raise ValueError(f"{what}: {'missing' if value is None else repr(value)}; a finite number is required")
+    return float(value)
+
+
 def judge(sense, value, limit):
     """THE decision of a goal: the measured value against the limit in the goal's sense. A value
     that is not a finite number never meets a goal."""
-    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+    if not finite(value):
         return False
     return {"<=": value <= limit, "<": value < limit, ">=": value >= limit, ">": value > limit}[sense]
 

@@ -155,8 +155,7 @@ def _goal_row(cell, kit, delay, leak, drive=1):
 
 def test_cmos_kit_goal_just_inside_and_just_past():
     """compare.goal_verdicts: delay within DELAY_TOL either side (1 % of it inside passes, past
-    fails), leakage at most kit x (1 + LEAK_TOL) in each state; unequal state lists refused; a drive
-    with no kit cell is a row that is not compared, never left out."""
+    fails), leakage at most kit x (1 + LEAK_TOL) in each state; unequal state lists refused."""
     from ogris import compare
     t, lt = compare.DELAY_TOL, compare.LEAK_TOL
     kit = _goal_row("sg13g2_inv_1", True, 100.0, [50.0, 80.0])
@@ -175,9 +174,36 @@ def test_cmos_kit_goal_just_inside_and_just_past():
         compare.leak_ok([50.0], [50.0, 80.0])
     with pytest.raises(ValueError):
         verdict(100.0, [50.0, 80.0, 1.0])
-    (v,) = compare.goal_verdicts([_goal_row("ogris_cmos_inv_x2", False, 100.0, [1.0, 1.0], drive=2), kit])
-    assert v == {"drive": 2, "cell": "ogris_cmos_inv_x2", "kit": None, "delay_ok": None, "leak_ok": None}
-    assert "not compared" in compare.goal([_goal_row("ogris_cmos_inv_x2", False, 100.0, [1.0, 1.0], drive=2), kit])
+
+
+def test_cmos_kit_goal_without_its_kit_cell_or_a_figure_fails_naming_it():
+    """Removed input: a drive whose kit cell is not among the rows (the kit has every drive), an
+    empty leakage list, a delay missing: one ValueError naming it, never a row 'not compared'."""
+    from ogris import compare
+    kit = _goal_row("sg13g2_inv_1", True, 100.0, [50.0, 80.0])
+    ours = _goal_row("ogris_cmos_inv_x2", False, 100.0, [1.0, 1.0], drive=2)
+    for call in (lambda: compare.goal_verdicts([ours, kit]), lambda: compare.goal([ours, kit])):
+        with pytest.raises(ValueError, match="no kit cell sg13g2_inv_2 to compare ogris_cmos_inv_x2"):
+            call()
+    with pytest.raises(ValueError, match="leakage of 0 states"):
+        compare.leak_ok([], [])
+    with pytest.raises(ValueError, match="delay avg of our cell: missing"):
+        compare.delay_ok(None, 100.0)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), "12.5 ps", float("inf"), True])
+def test_cmos_kit_goal_with_a_figure_not_a_number_fails_naming_it(bad):
+    """Garbled input: a delay or a leakage that is not a finite number (or a kit delay of 0), in
+    either cell: one ValueError naming the figure, never a verdict."""
+    from ogris import compare
+    for call, word in ((lambda: compare.delay_ok(bad, 100.0), "delay avg of our cell"),
+                       (lambda: compare.delay_ok(100.0, bad), "delay avg of the kit cell"),
+                       (lambda: compare.leak_ok([50.0, bad], [50.0, 80.0]), "leakage of our cell, state 2"),
+                       (lambda: compare.leak_ok([50.0, 80.0], [bad, 80.0]), "leakage of the kit cell, state 1")):
+        with pytest.raises(ValueError, match=word):
+            call()
+    with pytest.raises(ValueError, match="a positive number"):
+        compare.delay_ok(100.0, 0.0)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])

@@ -128,6 +128,26 @@ def test_charge_proof_limits_just_inside_and_just_past(strike):
         {**_solved(want, strike), "status": "noflip"}, want, strike)
 
 
+@pytest.mark.parametrize("key", ["q", "q_lo", "q_hi", "q_err"])
+def test_charge_proof_with_a_figure_removed_fails_naming_it(key):
+    """Removed input: a solved strike without its Qcrit, a bracket end or its delivered-charge error
+    (none ran the whole window): one ValueError naming the figure, never a pass."""
+    r = _solved(2.4, "NMOS")
+    for gone in ({k: v for k, v in r.items() if k != key}, {**r, key: None}):
+        with pytest.raises(ValueError, match=f"{key}: missing"):
+            Q.charge_problems(gone, 2.4, "NMOS")
+    assert Q.charge_problems({"q": 2.4}, 2.4, "NMOS")      # no status: a problem line, no KeyError
+
+
+@pytest.mark.parametrize("key", ["q", "q_lo", "q_hi", "q_err"])
+@pytest.mark.parametrize("bad", [float("nan"), "2.4 fC", float("inf")])
+def test_charge_proof_with_a_figure_not_a_number_fails_naming_it(key, bad):
+    """Garbled input: a figure of the solved strike that is not a finite number (a NaN Qcrit passed
+    the 2 % check before): one ValueError naming it."""
+    with pytest.raises(ValueError, match=f"{key}: "):
+        Q.charge_problems({**_solved(2.4, "NMOS"), key: bad}, 2.4, "NMOS")
+
+
 def _latch(c, corner="tt"):
     lib, vdd, temp = spice.corner(corner)
     inv = spice.subckt(CELLS["ogris_cmos_inv_x1"]).strip().splitlines()
@@ -164,6 +184,21 @@ def test_swing_limits_just_inside_and_just_past(bounds):
     assert Q.swing_problems([m, m * (1 - 0.99 * k)], (lo * 0.5, hi), k) == []
     assert len(Q.swing_problems([m, m * (1 - 1.01 * k)], (lo * 0.5, hi), k)) == 1
     assert Q.swing_problems([], (lo, hi)) == ["no slopes"]
+
+
+def test_swing_check_without_slopes_fails():
+    """Removed input: no slopes (none measured, or None) is a problem line, never a pass."""
+    for slopes in ([], None, ()):
+        assert Q.swing_problems(slopes, Q.swing_bounds_pair(1.2), Q.LINEAR_SPREAD) == ["no slopes"]
+
+
+@pytest.mark.parametrize("bad", [float("nan"), None, "0.7 V", float("inf")])
+def test_swing_check_with_a_slope_not_a_number_fails_naming_it(bad):
+    """Garbled input: one slope among good ones that is not a finite number (a Qcrit of no flip
+    turned into a slope): one ValueError naming the slope, never a pass."""
+    lo, hi = Q.swing_bounds_pair(1.2)
+    with pytest.raises(ValueError, match="dQ/dC slope 2 of 3"):
+        Q.swing_problems([(lo + hi) / 2, bad, (lo + hi) / 2], (lo, hi), Q.LINEAR_SPREAD)
 
 
 # ---------------------------------------------------------------- cells
@@ -406,6 +441,40 @@ def test_kit_qcrit_agreement_just_inside_and_just_past():
         assert not compare.qcrit_agrees(17.44, 17.44 * (1 + side * 1.01 * t))
 
 
+def test_kit_qcrit_agreement_without_a_qcrit_fails_naming_it():
+    """Removed input: either worst-node Qcrit missing (None: the charge study found no flip, or
+    no result): one ValueError naming it, never a verdict."""
+    from ogris import compare
+    for args, word in (((None, 17.44), "of our cell"), ((17.44, None), "of the kit cell")):
+        with pytest.raises(ValueError, match=f"worst-node Qcrit {word}: missing"):
+            compare.qcrit_agrees(*args)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), "17.44 fC", float("inf"), True])
+def test_kit_qcrit_agreement_with_a_qcrit_not_a_number_fails_naming_it(bad):
+    from ogris import compare
+    for args, word in (((bad, 17.44), "of our cell"), ((17.44, bad), "of the kit cell")):
+        with pytest.raises(ValueError, match=f"worst-node Qcrit {word}: "):
+            compare.qcrit_agrees(*args)
+
+
+def test_ordering_without_its_figures_fails():
+    """Removed input: fewer than two worst-node figures (an empty or one-cell ordering was True
+    before): ValueError naming the count."""
+    for qs in ([], [10.0]):
+        with pytest.raises(ValueError, match=f"at least two cells \\(got {len(qs)}\\)"):
+            Q.ordered(qs)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), "10.5", float("inf")])
+def test_ordering_with_a_figure_not_a_number_fails_naming_it(bad):
+    for k in range(3):
+        qs = [10.0, 11.0, 12.0]
+        qs[k] = bad
+        with pytest.raises(ValueError, match=f"worst-node Qcrit {k + 1} of 3"):
+            Q.ordered(qs)
+
+
 def test_ordering_at_the_limit_and_just_past():
     """qcrit.ordered (CMOS < ST < NST-VB, strict): equal neighbours fail, 0.01 % above passes; None
     when a cell never flips."""
@@ -432,6 +501,40 @@ def test_sizing_step_and_area_at_the_limit_and_just_past():
         assert not S.step_ok({**at, k: None}, ref), k
     assert S.within_area(S.AREA_MAX * 7.26, 7.26) and S.within_area(0.99 * S.AREA_MAX * 7.26, 7.26)
     assert not S.within_area(1.01 * S.AREA_MAX * 7.26, 7.26)
+
+
+def test_sizing_step_and_area_without_a_figure_fail_naming_it():
+    """Removed input: a corner missing from a candidate's or the step below's figures, the step
+    below without a Qcrit, an area missing: ValueError naming it (a candidate's None is its no
+    flip: it fails the step, as before)."""
+    S = _size_inv()
+    ref = {"tt": 17.44, "ss": 11.58}
+    at = {k: 2 * v for k, v in ref.items()}
+    for k in S.CORNERS:
+        with pytest.raises(ValueError, match=f"Qcrit at {k}: missing"):
+            S.step_ok({c: v for c, v in at.items() if c != k}, ref)
+        with pytest.raises(ValueError, match=f"Qcrit at {k}: missing"):
+            S.step_ok(at, {c: v for c, v in ref.items() if c != k})
+        with pytest.raises(ValueError, match=f"step below at {k}: missing"):
+            S.step_ok(at, {**ref, k: None})
+    for args, word in (((None, 7.26), "area"), ((40.0, None), "CMOS area")):
+        with pytest.raises(ValueError, match=f"{word}: missing"):
+            S.within_area(*args)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), "17.4", float("inf")])
+def test_sizing_step_and_area_with_a_figure_not_a_number_fail_naming_it(bad):
+    S = _size_inv()
+    ref = {"tt": 17.44, "ss": 11.58}
+    at = {k: 2 * v for k, v in ref.items()}
+    for k in S.CORNERS:
+        with pytest.raises(ValueError, match=f"worst-node Qcrit at {k}"):
+            S.step_ok({**at, k: bad}, ref)
+        with pytest.raises(ValueError, match=f"step below at {k}"):
+            S.step_ok(at, {**ref, k: bad})
+    for args, word in (((bad, 7.26), "area"), ((40.0, bad), "CMOS area"), ((40.0, 0.0), "CMOS area")):
+        with pytest.raises(ValueError, match=word):
+            S.within_area(*args)
 
 
 def test_committed_orderings_are_the_decision_functions():

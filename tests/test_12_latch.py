@@ -80,3 +80,19 @@ def test_held_just_inside_and_just_past():
         h = vdd / 2
         assert Q.held(vdd, h + 1e-3, vdd) and not Q.held(vdd, h - 1e-3, vdd) and not Q.held(vdd, h, vdd)
         assert Q.held(0.0, h - 1e-3, vdd) and Q.held(0.0, h, vdd) and not Q.held(0.0, h + 1e-3, vdd)
+
+
+def test_held_without_a_level_fails_naming_it():
+    """Removed input: the written or the hold level missing (no operating point): one ValueError
+    naming it, never a held state."""
+    for args, word in (((None, 1.2, 1.2), "written level"), ((1.2, None, 1.2), "hold level"), ((1.2, 1.2, None), "VDD")):
+        with pytest.raises(ValueError, match=f"latch {word}: missing"):
+            Q.held(*args)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), "1.2", float("inf")])
+def test_held_with_a_level_not_a_number_fails_naming_it(bad):
+    """Garbled input: a level that is not a finite number (NaN on both sides read as held before)."""
+    for args, word in (((bad, 1.2, 1.2), "written level"), ((1.2, bad, 1.2), "hold level"), ((1.2, 1.2, bad), "VDD")):
+        with pytest.raises(ValueError, match=f"latch {word}: "):
+            Q.held(*args)

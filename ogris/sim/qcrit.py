@@ -58,6 +58,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..command import Parser, add_jobs, one_line_errors, workers
+from ..goals import number
 from . import spice
 from .netlist import cell_nets, extracted_path, netlist_for, netlist_from_text  # noqa: F401
 from .ngspice import engine, jobs_default, pool_map  # noqa: F401
@@ -159,9 +160,13 @@ def worst(results):
 
 def ordered(qs):
     """The ordering of the study (CMOS < ST < NST-VB, or reference < ST < NST-VB for latches): each
-    worst-node Qcrit strictly above the one before it; None (undecided) when one is missing."""
+    worst-node Qcrit strictly above the one before it; None (undecided) when a cell never flips.
+    ValueError for fewer than two cells or a figure that is not a number."""
+    if len(qs) < 2:
+        raise ValueError(f"an ordering needs the worst-node Qcrit of at least two cells (got {len(qs)})")
     if any(q is None for q in qs):
         return None
+    qs = [number(q, f"worst-node Qcrit {k + 1} of {len(qs)}") for k, q in enumerate(qs)]
     return all(a < b for a, b in zip(qs, qs[1:]))
 
 

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..goals import number
 from . import spice
 from .netlist import IN_NET, OUT_NET, SUBSTRATE, SUPPLIES, cell_nets, input_nets, pin_nets  # noqa: F401
 from .ngspice import engine
@@ -30,9 +31,12 @@ def bracketed(lo, hi, tol=TOL):
 def charge_problems(r, want_fc, strike, tol=CHARGE_TOL):
     """Problems (one line each) of a solved strike (``solve``) whose critical charge is known (the
     harness proofs): status ok with the expected strike polarity, Qcrit within tol of want_fc
-    (either side), the final bracket within TOL, the delivered charge within Q_ERR_MAX."""
-    if r["status"] != "ok" or r["strike"] != strike:
-        return [f"status {r['status']}, strike {r['strike']} (expected ok, {strike})"]
+    (either side), the final bracket within TOL, the delivered charge within Q_ERR_MAX. ValueError
+    naming the figure when one is missing or not a number."""
+    if r.get("status") != "ok" or r.get("strike") != strike:
+        return [f"status {r.get('status')}, strike {r.get('strike')} (expected ok, {strike})"]
+    for k in ("q", "q_lo", "q_hi", "q_err"):
+        number(r.get(k), f"solved strike {r.get('label', '')} {r.get('state', '')}: {k}")
     bad = []
     if abs(r["q"] - want_fc) > tol * abs(want_fc):
         bad.append(f"Qcrit {r['q']:.4f} fC, expected {want_fc:.4f} fC within {tol * 100:g} %")
@@ -60,9 +64,10 @@ LINEAR_SPREAD = 0.1     # the slopes dQ/dC of one latch agree to this part of th
 
 def swing_problems(slopes, bounds, spread=None):
     """Problems of added-charge slopes dQ/dC (V): each strictly inside ``bounds`` (lo, hi); with
-    ``spread``, max - min below spread x max."""
+    ``spread``, max - min below spread x max. ValueError naming a slope that is not a number."""
     if not slopes:
         return ["no slopes"]
+    slopes = [number(x, f"dQ/dC slope {k + 1} of {len(slopes)}") for k, x in enumerate(slopes)]
     lo, hi = bounds
     bad = [f"dQ/dC {x:.4f} V outside ({lo:.4f}, {hi:.4f}) V" for x in slopes if not lo < x < hi]
     if spread is not None and not max(slopes) - min(slopes) < spread * max(slopes):
@@ -173,7 +178,10 @@ def enter_state(e, s, state, loaded=False):
 
 
 def held(v_written, v_hold, vdd):
-    """A written level is held: the watched node on the same side of VDD/2 in hold as when written."""
+    """A written level is held: the watched node on the same side of VDD/2 in hold as when written.
+    ValueError naming a level that is missing or not a number."""
+    v_written, v_hold, vdd = (number(v, f"latch {k}") for v, k in ((v_written, "written level"),
+                                                                    (v_hold, "hold level"), (vdd, "VDD")))
     return (v_hold > vdd / 2) == (v_written > vdd / 2)
 
 
