@@ -23,6 +23,7 @@ OGRIS, on ogris12t rows of one ROWPATTERN site), into build/block_hybrid.
 """
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -134,12 +135,60 @@ def expect():
     return {"latches": CHAIN_MIN, "total": CHAIN_TOTAL_MIN, "cells": cells, "prefix": "ogris_", "cts_buffers": bufs.split()}
 
 
+NUMBER = (int, float)
+# what signoff_problems reads from a summary, by kind (a summary missing one, or holding another
+# kind, is refused: BlockError naming it)
+SUMMARY = {"drc": dict, "lvs_match": bool, "lvs_problems": list, "rings": dict, "power_grid": dict,
+           "cells": dict, "ogris_rows": int, "cts": dict, "spec_problems": list, "timing": dict}
+TIMED = {"setup_ns": NUMBER, "hold_ns": NUMBER, "latch_setup_ns": NUMBER, "latch_hold_ns": NUMBER,
+         "drv": dict, "latches_borrowing": int, "latches": int, "clocks": dict}
+
+
+def _need(v, kind, where):
+    """v, when it is of this kind (a bool is no number; a number is finite); BlockError naming where."""
+    ok = isinstance(v, kind) and (kind is bool or not isinstance(v, bool))
+    if ok and kind in (int, NUMBER):
+        ok = math.isfinite(v)
+    if not ok:
+        name = {bool: "true or false", int: "a whole number", NUMBER: "a number"}.get(kind, getattr(kind, "__name__", kind))
+        raise BlockError(f"summary: {where} is {'missing' if v is None else repr(v)}; {name} required")
+    return v
+
+
+def check_summary(s):
+    """Refuse a summary that lacks a figure signoff_problems reads or holds one of another kind
+    (BlockError naming it): a check that cannot read its input fails, never passes."""
+    _need(s, dict, "the summary")
+    for k, kind in SUMMARY.items():
+        _need(s.get(k), kind, k)
+    for k, v in s["drc"].items():
+        _need(v, int, f"drc {k}")
+    for m, v in s["cells"].items():
+        _need(v, int, f"cells {m}")
+    for k, kind in (("figure", str), ("problems", list), ("nmos", int), ("pmos", int)):
+        _need(s["rings"].get(k), kind, f"rings {k}")
+    for k in ("nets", "buffers"):
+        _need(s["cts"].get(k), dict, f"cts {k}")
+    for n, v in s["cts"]["nets"].items():
+        _need(_need(v, dict, f"cts nets {n}").get("sinks"), int, f"cts nets {n} sinks")
+    for c, t in s["timing"].items():
+        for k, kind in TIMED.items():
+            _need(_need(t, dict, f"timing {c}").get(k), kind, f"timing {c} {k}")
+        for k in DRV_KINDS:
+            _need(t["drv"].get(k), int, f"timing {c} drv {k}")
+        for n, v in t["clocks"].items():
+            for k in ("insertion_min_ns", "insertion_max_ns", "skew_ns"):
+                _need(_need(v, dict, f"timing {c} clock {n}").get(k), NUMBER, f"timing {c} clock {n} {k}")
+
+
 def signoff_problems(s, want):
     """Every reason the block's summary `s` (summary.json) does not sign off, one line each; []
     when it does. `want`: expect(). DRC markers, LVS, the power grid of each net; the cells, the
     latch chain and its clock trees; per corner the WNS and the latch chain's setup and hold slack
     (strictly above SLACK_MIN_NS), max slew/capacitance violators, latches borrowing, insertion
-    delay and skew per clock."""
+    delay and skew per clock. BlockError when the summary lacks a figure or holds one that is not
+    of its kind (check_summary)."""
+    check_summary(s)
     p = []
     if sum(s["drc"].values()) > DRC_MAX:
         p.append(f"DRC {sum(s['drc'].values())} markers: " + ", ".join(f"{k} {v}" for k, v in sorted(s["drc"].items())))
@@ -463,21 +512,44 @@ def _section(out, name, log):
     return m.group(1)
 
 
+def _sta_number(text, what, log, kind=float):
+    """A number OpenSTA printed: BlockError naming the line and the log when it is not one."""
+    try:
+        v = kind(text)
+    except (TypeError, ValueError):
+        v = None
+    if v is None or v != v or v in (float("inf"), float("-inf")):
+        raise BlockError(f"OpenSTA: {what} '{text}' is not a number ({log})")
+    return v
+
+
+def _sta_line(out, key, log, n):
+    """The first n fields after `key` on its line of the log; BlockError naming the line when it is
+    missing or shorter."""
+    m = re.search(rf"^{key}[ \t]+(.*)$", out, re.M)
+    if not m or len(m.group(1).split()) < n:
+        raise BlockError(f"OpenSTA: no '{key}' line with {n} fields ({log})")
+    return m.group(1).split()[:n]
+
+
 def parse_sta(out, log):
-    setup = float(re.search(r"^SETUP (\S+)", out, re.M).group(1))
-    hold = float(re.search(r"^HOLD (\S+)", out, re.M).group(1))
+    setup = _sta_number(_sta_line(out, "SETUP", log, 1)[0], "SETUP", log)
+    hold = _sta_number(_sta_line(out, "HOLD", log, 1)[0], "HOLD", log)
     paths = {k: re.search(rf"^PATH_{k} (\S+) (\S+)$", out, re.M) for k in ("SETUP", "HOLD")}
     if not all(paths.values()):
         raise BlockError(f"OpenSTA: no worst setup or hold path ({log})")
-    nlat = int(re.search(r"^LATCHES (\d+)", out, re.M).group(1))
-    lat = {k: re.search(rf"^LATCH_{k} (\d+) (\S+) (\S+)", out, re.M) for k in ("SETUP", "HOLD")}
-    for k, m in lat.items():
-        if not m or int(m.group(1)) != nlat:
-            raise BlockError(f"OpenSTA: {m.group(1) if m else 'no'} {k.lower()} paths to the {nlat} latches ({log})")
+    nlat = _sta_number(_sta_line(out, "LATCHES", log, 1)[0], "LATCHES", log, int)
+    lat = {k: _sta_line(out, f"LATCH_{k}", log, 3) for k in ("SETUP", "HOLD")}
+    for k, (n, slack, _) in lat.items():
+        if _sta_number(n, f"LATCH_{k} count", log, int) != nlat:
+            raise BlockError(f"OpenSTA: {n} {k.lower()} paths to the {nlat} latches ({log})")
+        _sta_number(slack, f"LATCH_{k} slack", log)
     lpaths = _section(out, "LATCH_PATHS", log)
     if lpaths.count("Startpoint:") != nlat:
         raise BlockError(f"OpenSTA: {lpaths.count('Startpoint:')} setup paths reported for {nlat} latches ({log})")
-    borrow = [float(v) for v in re.findall(r"^actual time borrow\s+(-?\d+\.\d+)", lpaths, re.M)]
+    borrow = [float(v) for v in re.findall(r"^actual time borrow\s+(-?\d+\.\d+)$", lpaths, re.M)]
+    if len(borrow) != nlat:         # one per latch path: a missing or unreadable one is no zero
+        raise BlockError(f"OpenSTA: {len(borrow)} 'actual time borrow' figures for {nlat} latch paths ({log})")
     # report_check_types only: a violated timing path is no DRV
     drv = {k: _section(out, f"DRV_{k}", log).count("(VIOLATED)") for k in DRV_KINDS}
     clocks = {}
@@ -491,8 +563,8 @@ def parse_sta(out, log):
             "setup_path": " -> ".join(paths["SETUP"].groups()), "hold_path": " -> ".join(paths["HOLD"].groups()),
             "outputs": {m[0]: float(m[1]) for m in re.findall(r"^OUTPUT (\S+) (\S+)$", out, re.M)},
             "latches": nlat,
-            "latch_setup_ns": float(lat["SETUP"].group(2)), "latch_setup_at": lat["SETUP"].group(3),
-            "latch_hold_ns": float(lat["HOLD"].group(2)), "latch_hold_at": lat["HOLD"].group(3),
+            "latch_setup_ns": float(lat["SETUP"][1]), "latch_setup_at": lat["SETUP"][2],
+            "latch_hold_ns": float(lat["HOLD"][1]), "latch_hold_at": lat["HOLD"][2],
             "latches_borrowing": sum(1 for b in borrow if b > BORROW_NS), "clocks": clocks,
             "drv": drv, "log": str(log)}
 
@@ -504,16 +576,29 @@ def spec_problems(res, spefs):
     ports = blockspec.verilog_ports(rtl().read_text(), TOP)
     p = []
     for sdc in (sdc_path(), res / "6_final.sdc"):
-        p += [f"{sdc.name}: {q}" for q in blockspec.sdc_problems(sdc.read_text(), SPEC, TOP, ports)]
-    typ = next(v for c, v in spefs.items() if blockspec.rc_of(SPEC, c)[1]["source"] == "flow").read_text()
+        p += [f"{sdc.name}: {q}" for q in blockspec.sdc_problems(signoff_text(sdc, "SDC"), SPEC, TOP, ports)]
+    typ_path = next(v for c, v in spefs.items() if blockspec.rc_of(SPEC, c)[1]["source"] == "flow")
+    typ = signoff_text(typ_path, "typ SPEF")
     for c in CORNERS:
-        p += blockspec.script_problems((OUT / "sta" / f"{c}.tcl").read_text(), SPEC, c, liberties(c), spefs[c],
-                                       sdc_path())
+        p += blockspec.script_problems(signoff_text(OUT / "sta" / f"{c}.tcl", f"STA script {c}"), SPEC, c,
+                                       liberties(c), spefs[c], sdc_path())
         try:
-            p += blockspec.rc_problems(SPEC, c, blockspec.rc_ratio(typ, spefs[c].read_text()))
+            p += blockspec.rc_problems(SPEC, c, blockspec.rc_ratio(typ, signoff_text(spefs[c], f"SPEF {c}")))
         except blockspec.SpecError as e:
-            p.append(f"{c}: {e}")
+            p.append(f"{c}: {e} ({typ_path.name} over {spefs[c].name})")
     return p
+
+
+def signoff_text(path, what):
+    """The text of a file the sign-off reads (an SDC, an STA script, a SPEF); BlockError naming it
+    when it is missing or empty: a check without its input fails, never passes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{what}: no {path}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise BlockError(f"{what}: {path} is empty")
+    return text
 
 
 def cts_report(res):
@@ -682,9 +767,13 @@ def write_report(path):
         f = d / "summary.json"
         if not f.exists():
             raise BlockError(f"--report needs both blocks' summaries: no {f} (run `make block` and `make block HYBRID=1`)")
-        summaries[top] = json.loads(f.read_text())
+        try:
+            summaries[top] = json.loads(f.read_text())
+        except json.JSONDecodeError as e:
+            raise BlockError(f"{f}: not JSON ({e})") from None
         if "spec_problems" not in summaries[top]:
             raise BlockError(f"{f} predates the block spec: run the block again")
+        check_summary(summaries[top])
     text = timing_report(summaries)
     tmp = Path(path).with_suffix(".tmp")
     tmp.write_text(text)

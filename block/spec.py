@@ -268,6 +268,8 @@ def read_sdc(text, ports):
         if cmd == "create_clock":
             wf = [_f(v, w) for v in opts.get("waveform", [])]
             port = names[0] if names else None
+            if not isinstance(opts.get("name"), (str, list)) or not opts["name"]:
+                raise SpecError(f"SDC: create_clock without -name in '{_text(w)[:80]}'")
             r["clocks"][opts["name"] if isinstance(opts.get("name"), str) else opts["name"][0]] = (
                 port, _f(opts.get("period"), w), *(wf or [0.0, _f(opts.get("period"), w) / 2]))
         elif cmd == "set_clock_uncertainty":
@@ -405,23 +407,29 @@ def spef_totals(text):
     ru = re.search(r"^\*R_UNIT\s+(\S+)\s+(\S+)", text, re.M)
     if not cu or not ru:
         raise SpecError("SPEF without *C_UNIT or *R_UNIT")
-    cs = float(cu.group(1)) * unit[cu.group(2).upper()]
-    rs = float(ru.group(1)) * unit[ru.group(2).upper()]
+    for m in (cu, ru):
+        if m.group(2).upper() not in unit:
+            raise SpecError(f"SPEF unit '{m.group(0)}' (allowed: {', '.join(unit)})")
+    cs = _f(cu.group(1), [cu.group(0)])
+    rs = _f(ru.group(1), [ru.group(0)])
     c = r = 0.0
     nets = res = 0
     section = None
-    for line in text.splitlines():
-        if line.startswith("*D_NET"):
-            c += float(line.split()[2])
-            nets += 1
-            section = None
-        elif line.startswith("*RES"):
-            section = "res"
-        elif line.startswith("*"):
-            section = None
-        elif section == "res" and line.strip():
-            r += float(line.split()[3])
-            res += 1
+    for k, line in enumerate(text.splitlines(), 1):
+        try:
+            if line.startswith("*D_NET"):
+                c += float(line.split()[2])
+                nets += 1
+                section = None
+            elif line.startswith("*RES"):
+                section = "res"
+            elif line.startswith("*"):
+                section = None
+            elif section == "res" and line.strip():
+                r += float(line.split()[3])
+                res += 1
+        except (ValueError, IndexError):
+            raise SpecError(f"SPEF line {k}: no number where one belongs in '{line[:60]}'") from None
     return c * cs, r * rs, nets, res
 
 

@@ -392,6 +392,175 @@ def test_parse_sta_refuses_a_log_without_its_sections():
         run.parse_sta(text.replace(f"LATCH_SETUP {N}", f"LATCH_SETUP {N - 1}"), "synthetic")
 
 
+def _summary_places(s):
+    """Every figure check_summary asks of a summary: (where, getter of its container, key)."""
+    out = [(k, lambda s: s, k) for k in run.SUMMARY]
+    out += [(f"rings {k}", lambda s: s["rings"], k) for k in ("figure", "problems", "nmos", "pmos")]
+    out += [(f"cts {k}", lambda s: s["cts"], k) for k in ("nets", "buffers")]
+    out += [(f"cts nets {n} sinks", lambda s, n=n: s["cts"]["nets"][n], "sinks") for n in run.CLOCKS]
+    for c in run.CORNERS:
+        out += [(f"timing {c} {k}", lambda s, c=c: s["timing"][c], k) for k in run.TIMED]
+        out += [(f"timing {c} drv {k}", lambda s, c=c: s["timing"][c]["drv"], k) for k in run.DRV_KINDS]
+        out += [(f"timing {c} clock {n} {k}", lambda s, c=c, n=n: s["timing"][c]["clocks"][n], k)
+                for n in run.CLOCKS for k in ("insertion_min_ns", "insertion_max_ns", "skew_ns")]
+    return out
+
+
+PLACES = _summary_places(None)
+
+
+@pytest.mark.parametrize("where,get,key", PLACES, ids=[p[0] for p in PLACES])
+def test_signoff_refuses_a_summary_without_a_figure(where, get, key):
+    """Removed input: each figure signoff_problems reads taken out of a passing summary: one
+    BlockError naming it (a KeyError before), never a pass."""
+    s = _good()
+    get(s).pop(key)
+    with pytest.raises(run.BlockError, match=f"^summary: {re.escape(where)} is missing; "):
+        run.signoff_problems(s, WANT)
+
+
+@pytest.mark.parametrize("where,get,key", PLACES, ids=[p[0] for p in PLACES])
+def test_signoff_refuses_a_summary_figure_of_another_kind(where, get, key):
+    """Garbled input: each figure replaced by a text (a text by a number), and each number by NaN (a NaN skew and a
+    text 'false' for the LVS match passed before): one BlockError naming it."""
+    v = get(_good())[key]
+    for bad in ("x", float("nan")) if isinstance(v, (int, float)) else (3.0,) if isinstance(v, str) else ("x",):
+        s = _good()
+        get(s)[key] = bad
+        with pytest.raises(run.BlockError, match=f"^summary: {re.escape(where)} is "):
+            run.signoff_problems(s, WANT)
+    s = _good()
+    s["lvs_match"] = "false"
+    with pytest.raises(run.BlockError, match="lvs_match is 'false'; true or false required"):
+        run.signoff_problems(s, WANT)
+
+
+def test_timing_report_refuses_a_garbled_or_partial_summary(tmp_path, monkeypatch):
+    """The timing report reads both blocks' summary.json: missing, not JSON, or without a figure:
+    one BlockError naming the file or the figure."""
+    dirs = {top: tmp_path / top for top in run.BLOCKS}
+    monkeypatch.setattr(run, "BLOCKS", {top: (what, dirs[top]) for top, (what, _) in run.BLOCKS.items()})
+    for d in dirs.values():
+        d.mkdir()
+    top = next(iter(dirs))
+    with pytest.raises(run.BlockError, match=f"no {re.escape(str(dirs[top] / 'summary.json'))}"):
+        run.write_report(tmp_path / "r.md")
+    for d in dirs.values():
+        (d / "summary.json").write_text(json.dumps(_good())[:-40])
+    with pytest.raises(run.BlockError, match="summary.json: not JSON"):
+        run.write_report(tmp_path / "r.md")
+    s = _good()
+    s["timing"][next(iter(run.CORNERS))].pop("hold_ns")
+    for d in dirs.values():
+        (d / "summary.json").write_text(json.dumps(s))
+    with pytest.raises(run.BlockError, match="hold_ns is missing"):
+        run.write_report(tmp_path / "r.md")
+    assert not (tmp_path / "r.md").exists()
+
+
+@pytest.mark.parametrize("cut", ["SETUP", "HOLD", "LATCHES", "LATCH_SETUP", "LATCH_HOLD", "actual time borrow",
+                                 "empty", "truncated"])
+def test_parse_sta_refuses_a_log_without_a_figure(cut):
+    """Removed input: each figure line of the OpenSTA log taken out (the SETUP/HOLD/LATCHES lines
+    raised AttributeError; a missing borrow line counted as no borrowing), an empty log, the log
+    cut in half: one BlockError naming the line."""
+    text = _sta_text()
+    if cut == "empty":
+        text, word = "", "no 'SETUP' line"
+    elif cut == "truncated":
+        text, word = text[:len(text) // 2], "LATCH_PATHS"
+    else:
+        lines = text.splitlines(keepends=True)
+        k = next(i for i, ln in enumerate(lines) if ln.startswith(cut + " "))
+        text, word = "".join(lines[:k] + lines[k + 1:]), cut
+    with pytest.raises(run.BlockError, match=f"OpenSTA: .*{word}.*synthetic"):
+        run.parse_sta(text, "synthetic")
+
+
+@pytest.mark.parametrize("line,bad,word", [("SETUP 0.0001", "SETUP x", "SETUP 'x'"), ("HOLD 0.0001", "HOLD nan", "HOLD 'nan'"),
+                                           (f"LATCHES {N}", "LATCHES 3x", "LATCHES '3x'"),
+                                           (f"LATCH_SETUP {N} 0.000001", f"LATCH_SETUP {N} slack", "LATCH_SETUP slack 'slack'"),
+                                           (f"LATCH_HOLD {N}", "LATCH_HOLD n", "LATCH_HOLD count 'n'"),
+                                           ("actual time borrow                      0.0000", "actual time borrow  0.00x0",
+                                            "'actual time borrow' figures")])
+def test_parse_sta_refuses_a_figure_that_is_not_a_number(line, bad, word):
+    """Garbled input: a figure of the log that is not a number (a float() ValueError before, a
+    borrow that did not read counted as none): one BlockError naming the line and the log."""
+    text = _sta_text()
+    assert line in text
+    with pytest.raises(run.BlockError, match=f"OpenSTA: .*{re.escape(word)}.*synthetic"):
+        run.parse_sta(text.replace(line, bad, 1), "synthetic")
+
+
+def _spec_inputs(tmp_path, monkeypatch):
+    """(res, spefs) of a block whose SDCs, STA scripts and SPEFs are the spec's (written here, no
+    flow): the SDC written from the spec and a copy as 6_final.sdc, each corner's script as sta()
+    writes it, hand-made SPEFs whose R and C are each corner's factors times typ's."""
+    from test_19_block_spec import _spef
+    monkeypatch.setattr(run, "OUT", tmp_path / "block")
+    res = tmp_path / "res"
+    res.mkdir()
+    (res / "6_final.sdc").write_text(run.write_block_sdc().read_text())
+    spefs = {}
+    for c in run.CORNERS:
+        rc = run.blockspec.rc_of(run.SPEC, c)[1]
+        spefs[c] = run.spef_path(res, c)
+        spefs[c].parent.mkdir(parents=True, exist_ok=True)
+        spefs[c].write_text(_spef(rc["c_factor"], rc["r_factor"]))
+        (run.OUT / "sta").mkdir(parents=True, exist_ok=True)
+        (run.OUT / "sta" / f"{c}.tcl").write_text(run.sta_load(res, c))
+    assert run.spec_problems(res, spefs) == []
+    return res, spefs
+
+
+def _spec_files(res, spefs):
+    """{what the error names: path} of every file spec_problems reads."""
+    files = {"SDC": run.sdc_path(), "SDC ": res / "6_final.sdc"}
+    files |= {f"STA script {c}": run.OUT / "sta" / f"{c}.tcl" for c in run.CORNERS}
+    files |= {("typ SPEF" if p == res / "6_final.spef" else f"SPEF {c}"): p for c, p in spefs.items()}
+    return files
+
+
+@pytest.mark.parametrize("how", ["missing", "empty"])
+def test_spec_check_without_an_input_file_fails_naming_it(tmp_path, monkeypatch, how):
+    """Removed input: the written SDC, the flow's 6_final.sdc, an STA script or a corner SPEF taken
+    away, or left empty: one BlockError naming the file (FileNotFoundError, or an empty SPEF read
+    as 'no units' at another corner, before)."""
+    res, spefs = _spec_inputs(tmp_path, monkeypatch)
+    for what, f in _spec_files(res, spefs).items():
+        keep = f.read_text()
+        f.unlink() if how == "missing" else f.write_text("\n")
+        with pytest.raises(run.BlockError, match=f"^{re.escape(what.strip())}: .*{re.escape(f.name)}"):
+            run.spec_problems(res, spefs)
+        f.write_text(keep)
+    assert run.spec_problems(res, spefs) == []
+
+
+def test_spec_check_with_a_garbled_input_file_fails_naming_it(tmp_path, monkeypatch):
+    """Garbled input: 6_final.sdc cut in the middle of a bracket, or with a period that is not a
+    number; a corner SPEF cut in half (at a line's end, in a line), or with a resistance that is not a number: each a failure
+    naming the file or its line, never a pass."""
+    res, spefs = _spec_inputs(tmp_path, monkeypatch)
+    sdc = res / "6_final.sdc"
+    text = sdc.read_text()
+    k = text.index("[get_ports")
+    for bad, word in ((text[:k + 5], "unbalanced"), (re.sub(r"-period \S+", "-period ten", text, count=1), "not a number")):
+        sdc.write_text(bad)
+        with pytest.raises(run.blockspec.SpecError, match=word):
+            run.spec_problems(res, spefs)
+    sdc.write_text(text)
+    slow = spefs["slow"]
+    good = slow.read_text()
+    half = "".join(good.splitlines(keepends=True)[:good.count("\n") // 2])
+    for bad, word in ((half, "differ in extent"), (good[:len(good) // 2], "SPEF line"),
+                      (good.replace("*RES\n1 ", "*RES\n1 x ", 1), "SPEF line")):
+        slow.write_text(bad)
+        p = run.spec_problems(res, spefs)
+        assert len(p) == 1 and p[0].startswith("slow: ") and word in p[0] and slow.name in p[0], p
+    slow.write_text(good)
+    assert run.spec_problems(res, spefs) == []
+
+
 # --- the routed block's own timing, planted at the limits
 
 def _res(out):

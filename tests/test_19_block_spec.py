@@ -206,6 +206,39 @@ def test_one_value_changed_in_the_written_sdc_is_caught(cid, old, new, word):
     assert len(p) == (2 if cid == "derate" else 1) and p[0].startswith(word), p
 
 
+@pytest.mark.parametrize("cmd", ["create_clock", "set_clock_uncertainty", "set_timing_derate", "set_input_delay",
+                                 "set_output_delay", "set_input_transition", "set_load", "set_max_transition",
+                                 "set_max_capacitance", "set_max_fanout"])
+def test_an_sdc_without_one_of_its_commands_fails(cmd):
+    """Removed input: every line of one command taken out of the written SDC (and the SDC emptied):
+    a problem naming what is missing, never a pass."""
+    ports = S.verilog_ports(RTL["ogris_demo"].read_text(), "ogris_demo")
+    text = S.write_sdc(SPEC, "ogris_demo")
+    cut = "\n".join(ln for ln in text.splitlines() if not ln.startswith(cmd + " "))
+    assert cut != text
+    assert S.sdc_problems(cut, SPEC, "ogris_demo", ports), cmd
+    assert len(S.sdc_problems("", SPEC, "ogris_demo", ports)) >= len(ports)
+
+
+@pytest.mark.parametrize("old,new,word", [
+    ("-period 10.0000", "-period ten", "not a number ('ten')"),
+    ("set_load -pin_load 0.0100 [get_ports {q}]", "set_load -pin_load 0.01O0 [get_ports {q}]", "not a number (['0.01O0']) in 'set_load"),
+    ("set_max_fanout 16.0000", "set_max_fanout sixteen", "not a number (['sixteen']) in 'set_max_fanout"),
+    ("set_clock_uncertainty -hold 0.0500 phi2", "set_clock_uncertainty -hold phi2", "not a number"),
+    ("create_clock -name phi2 -period", "create_clock -period", "create_clock without -name"),
+    ("[get_ports {q}]", "[get_ports {q}", "unbalanced"),
+])
+def test_a_garbled_sdc_is_refused_naming_its_line(old, new, word):
+    """Garbled input: a value that is not a number, a value left out, a clock without its name, a
+    bracket left open (a file cut short): SpecError naming the command's text (a KeyError for the
+    nameless clock before)."""
+    ports = S.verilog_ports(RTL["ogris_hybrid"].read_text(), "ogris_hybrid")
+    text = WRITTEN.read_text()
+    assert old in text
+    with pytest.raises(S.SpecError, match=re.escape(word)):
+        S.sdc_problems(text.replace(old, new, 1), _spec_of_the_fixture(), "ogris_hybrid", ports)
+
+
 # ---------------------------------------------------------------- RC pairs and STA scripts
 
 def _spef(c=1.0, r=1.0, nets=2):
@@ -243,6 +276,29 @@ def test_rc_ratio_at_and_past_its_tolerance(corner):
         assert len(p) == 2 and f"{corner}: SPEF R is 1.00000 x typ" in p[0], p
     with pytest.raises(S.SpecError):
         S.rc_ratio(typ, _spef(nets=3))
+
+
+@pytest.mark.parametrize("which", ["typ", "corner"])
+def test_a_spef_without_its_units_or_nets_is_refused(which):
+    """Removed input: a SPEF without *C_UNIT or *R_UNIT, without its nets, or empty: SpecError,
+    never a ratio."""
+    good = _spef()
+    for bad in (good.replace("*C_UNIT 1 FF\n", ""), good.replace("*R_UNIT 1 OHM\n", ""), good.split("*D_NET")[0], ""):
+        with pytest.raises(S.SpecError, match="SPEF"):
+            S.rc_ratio(*((bad, good) if which == "typ" else (good, bad)))
+
+
+@pytest.mark.parametrize("old,new,word", [
+    ("*D_NET *0 0.500000", "*D_NET *0 0.5OOOOO", "SPEF line 7"), ("*D_NET *1 1.000000", "*D_NET *1", "SPEF line 17"),
+    ("1 *0:1 *0:2 10.000000", "1 *0:1 *0:2", "SPEF line 13"), ("*C_UNIT 1 FF", "*C_UNIT 1 XF", "SPEF unit '*C_UNIT 1 XF'"),
+    ("*R_UNIT 1 OHM", "*R_UNIT one OHM", "not a number ('one')")])
+def test_a_garbled_spef_is_refused_naming_its_line(old, new, word):
+    """Garbled input: a total, a resistance or a unit that is not a number (or not a unit), a
+    value left out: SpecError naming the line (a float() ValueError or KeyError before)."""
+    good = _spef()
+    assert good.count(old) == 1, old
+    with pytest.raises(S.SpecError, match=re.escape(word)):
+        S.rc_ratio(good, good.replace(old, new))
 
 
 def test_sta_script_reading_another_corners_liberty_or_rc_is_caught(tmp_path):
