@@ -809,6 +809,71 @@ def test_vdd1_gap_on_each_side(tmp_path):
     assert _procs(calls, tmp_path) == [str(s)] * 4 + [str(s - d)] * 4 + ["-100"]
 
 
+def _proc_errors(calls, tmp_path):
+    """Each call to a proc of vdd1_check.tcl, its error message (or its result when it has none)."""
+    log = _openroad(f"source {ROOT / 'block/platform/vdd1_check.tcl'}\n" + "".join(
+        f'if {{[catch {{{c}}} e]}} {{ puts "E $e" }} else {{ puts "R $e" }}\n' for c in calls), tmp_path)
+    return re.findall(r"^([ER] .*)$", log, re.M)
+
+
+@pytest.mark.parametrize("proc", ["vdd1_gap", "vdd1_within"])
+def test_vdd1_guard_refuses_a_box_without_a_corner(tmp_path, proc):
+    """Removed input: a shape's or a bar's box with a coordinate missing, or empty (a gap from an
+    empty coordinate, or a 'within' that read it as 0, before): the proc stops with one line naming
+    the box, never a gap or a 1."""
+    bar = _tcl_box(*_bar())
+    calls = [f"{proc} {{100 200 300}} {bar}", f"{proc} {bar} {{100 200 300}}", f"{proc} {{}} {bar}"]
+    got = _proc_errors(calls, tmp_path)
+    assert got == ["E VDD1 guard: box {100 200 300} is not x0 y0 x1 y1"] * 2 + ["E VDD1 guard: box {} is not x0 y0 x1 y1"], got
+
+
+@pytest.mark.parametrize("proc", ["vdd1_gap", "vdd1_within"])
+def test_vdd1_guard_refuses_a_box_not_in_whole_numbers(tmp_path, proc):
+    """Garbled input: a coordinate that is a text, a fraction of a dbu, or corners swapped: one
+    line naming the box and the value."""
+    bar = _tcl_box(*_bar())
+    calls = [f"{proc} {{100 2x0 300 400}} {bar}", f"{proc} {bar} {{100 200 300.5 400}}", f"{proc} {{300 200 100 400}} {bar}"]
+    got = _proc_errors(calls, tmp_path)
+    assert got == ["E VDD1 guard: box {100 2x0 300 400}: '2x0' is not a whole number of dbu",
+                   "E VDD1 guard: box {100 200 300.5 400}: '300.5' is not a whole number of dbu",
+                   "E VDD1 guard: box {300 200 100 400} has x0 > x1 or y0 > y1"], got
+    assert _proc_errors([f"{proc} {{100 200 300 400}} {bar}"], tmp_path)[0][0] == "R"
+
+
+def _tiny_block(tmp_path, stripes):
+    """vdd1.tcl on a block made here (no flow): one ogris12t row holding ogris_nstvb_inv_x1, VDD
+    and VSS special nets with these Metal2 stripes {net: (x0, y0, x1, y1) dbu}; the guard's line."""
+    lef = tech.pdk_root() / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    add = "".join(f"""set w [odb::dbSWire_create [$block findNet {n}] ROUTED]
+odb::dbSBox_create $w [$tech findLayer Metal2] {' '.join(map(str, box))} STRIPE
+""" for n, box in stripes.items())
+    log = _openroad(f"""read_lef {lef}
+read_lef {ROOT / 'lib/lef/ogris_site.lef'}
+read_lef {ROOT / 'lib/lef/ogris_nstvb_inv_x1.lef'}
+set db [ord::get_db]
+set tech [$db getTech]
+set block [odb::dbBlock_create [odb::dbChip_create $db $tech] top]
+$block setDefUnits [$tech getDbUnitsPerMicron]
+$block setDieArea [odb::Rect x 0 0 40000 20000]
+odb::dbRow_create $block row0 [[$db findLib ogris_site] findSite ogris12t] 10000 5040 R0 HORIZONTAL 20 480
+set i [odb::dbInst_create $block [$db findMaster ogris_nstvb_inv_x1] u1]
+$i setLocation 12000 5040
+$i setPlacementStatus PLACED
+foreach n {{VDD VSS}} {{ [odb::dbNet_create $block $n] setSpecial }}
+{add}if {{[catch {{source {ROOT / 'block/platform/vdd1.tcl'}}} e]}} {{ puts "GUARD: $e" }} else {{ puts "GUARD SILENT" }}
+""", tmp_path)
+    return re.search(r"^GUARD.*$", log, re.M).group(0) if re.search(r"^GUARD.*$", log, re.M) else log[-1500:]
+
+
+def test_vdd1_guard_without_power_shapes_fails(tmp_path):
+    """Removed input: a block whose VDD and VSS nets hold no Metal2/Metal3 shape (the guard checked
+    0 shapes and was silent before) stops the flow with one line; the same block with one VDD
+    stripe 1 um below the bar passes."""
+    assert _tiny_block(tmp_path, {}) == ("GUARD: VDD1: the guard found 2 VDD1 shapes and 0 VDD/VSS Metal2/Metal3 "
+                                         "shapes to check: nothing to judge")
+    assert _tiny_block(tmp_path, {"VDD": (10000, 3000, 20000, 4470)}) == "GUARD SILENT"
+
+
 def test_vdd1_strap_via_within_the_bar(tmp_path):
     """vdd1_within (vdd1.tcl: the strap's Via2_YX Metal2 within the cell's VDD1 bar): the via's
     Metal2 edge on the bar's edge passes, one grid step beyond fails, on each of the four sides."""

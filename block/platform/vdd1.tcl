@@ -118,5 +118,8 @@ foreach pname {VDD VSS} {
     }
   }
 }
+if {$n_checked == 0 || [llength $bars] == 0} {
+  error "VDD1: the guard found [llength $bars] VDD1 shapes and $n_checked VDD/VSS Metal2/Metal3 shapes to check: nothing to judge"
+}
 puts "VDD1: [llength $ys] row straps, $n_cells NST-VB pins with a Via2; $n_checked VDD/VSS Metal2/Metal3 shapes keep >= [expr {double($space)/$dbu}] um from VDD1"
 if {$min_gap ne ""} { puts "VDD1: smallest gap [format %.3f [expr {double($min_gap)/$dbu}]] um, $min_at" }
