@@ -315,12 +315,6 @@ def _worst_node_rows(rep):
     return {r[0]: (float(r[1]), r[2], r[3], float(r[4]), r[5], r[6]) for r in rows}
 
 
-def _latch_attrs(text, n):
-    b = liberty_read.block(text, n)
-    q = re.search(r"ogris_qcrit_fc : ([\d.]+) ;", b)
-    node = re.search(r'ogris_qcrit_node : "(\w+) (Q=\d)" ;', b)
-    let = re.search(r"ogris_let_th_mev_cm2_mg : ([\d.]+) ;", b)
-    return (float(q.group(1)), node.group(1), node.group(2), float(let.group(1))) if q and node and let else None
 
 
 LATCHES = [n for n in liberty.lib_cells() if liberty.roles(cells.CELLS[n])]
@@ -336,7 +330,7 @@ def test_latch_qcrit_attributes_match_the_charge_study_report():
     assert not missing, f"reports/qcrit-lat.md has no worst-node row for {missing} (bench/latch_report.py CELLS_LAT)"
     for n in LATCHES:
         for c in sorted(LIBS):
-            a = _latch_attrs(LIBS[c].read_text(), n)
+            a = liberty_read.qcrit_attrs(LIBS[c].read_text(), n)
             assert a, f"{n} {c}: no Qcrit attributes"
             assert liberty.let_consistent(a[0], a[3]), (n, c, a)
             if c in ("tt", "ss"):
@@ -360,7 +354,7 @@ def test_latch_qcrit_attributes_regenerate_at_ff():
     against reports/qcrit-lat.md above.)"""
     assert LATCHES
     text = LIBS["ff"].read_text()
-    stated = {n: _latch_attrs(text, n) for n in LATCHES}
+    stated = {n: liberty_read.qcrit_attrs(text, n) for n in LATCHES}
     assert all(stated.values()), stated
     res = qcrit.pool_map(_stated_node, [(n, "ff", stated[n][1]) for n in LATCHES], JOBS)
     for n, rs in zip(LATCHES, res, strict=True):
@@ -370,6 +364,97 @@ def test_latch_qcrit_attributes_regenerate_at_ff():
         assert round(qcrit.let_threshold(r.q), liberty.LET_DIGITS) == let, (n, r.q, let)
         others = [x for x in rs if x.state != state and x.status == "ok"]
         assert all(x.q >= r.q for x in others), (n, [(x.state, x.q) for x in others])
+
+
+# ---------------------------------------------------------------- removed and garbled library input
+def _cut_block(text, name, old, new):
+    """The library text with `old` (a regex, first match inside a cell's block) replaced by `new`."""
+    s = text.index(f"cell ({name})")
+    e = text.find("\n  cell (", s + 1)
+    blk, n = re.subn(old, new, text[s:e], count=1, flags=re.S)
+    assert n == 1, old
+    return text[:s] + blk + text[e:]
+
+
+RESIM_REMOVED = [("cell", r"^cell \(ogris_cmos_inv_x2\)", "cell (ogris_cmos_inv_x2_gone)", "no cell (ogris_cmos_inv_x2)"),
+                 ("cell_fall-values", r"(cell_fall \(\w+\) \{[^}]*?)values \([^;]+\) ;", r"\1", "cell_fall related to A: no values"),
+                 ("rise_transition", r"rise_transition \(", "rise_transitionx (", "no rise_transition table"),
+                 ("index_2", r'(cell_rise \(\w+\) \{[^}]*?)index_2 \("[^"]*"\) ;', r"\1", "no index_2"),
+                 ("last-row", r'(cell_rise \(\w+\) \{[^}]*?values \(.*?), \\\n\s*"[^"]*"\) ;', r"\1) ;", "6 x 7 values for its 7 x 7 index")]
+
+
+@pytest.mark.parametrize("what,old,new,word", RESIM_REMOVED, ids=[r[0] for r in RESIM_REMOVED])
+def test_resimulation_without_its_table_fails_naming_it(tmp_path, what, old, new, word):
+    """Removed input: the cell's block, one of its four delay tables' values, a table, its load
+    index, the table's last row: one ValueError naming it, raised before any simulation (an
+    AttributeError or an IndexError before)."""
+    lib = tmp_path / "cut.lib"
+    lib.write_text(_cut_block(LIBS["tt"].read_text(), "ogris_cmos_inv_x2", old, new))
+    with pytest.raises(ValueError, match=re.escape(word)):
+        liberty_read.resimulate((str(lib), "ogris_cmos_inv_x2", "tt", 3, 3))
+    with pytest.raises(ValueError, match="no re-simulated points"):
+        liberty_read.resim_problems("ogris_cmos_inv_x2", "tt", [])
+
+
+RESIM_GARBLED = [("value", r'(cell_rise \(\w+\) \{[^}]*?values \(")([\d.]+)', r"\g<1>0.0x1", "cell_rise related to A values"),
+                 ("nan", r'(fall_transition \(\w+\) \{[^}]*?values \(")([\d.]+)', r"\g<1>nan", "fall_transition related to A values"),
+                 ("index", r'(cell_rise \(\w+\) \{[^}]*?index_1 \(")([\d.]+)', r"\g<1>fast", "cell_rise related to A index_1")]
+
+
+@pytest.mark.parametrize("what,old,new,word", RESIM_GARBLED, ids=[r[0] for r in RESIM_GARBLED])
+def test_resimulation_with_a_table_value_not_a_number_fails_naming_it(tmp_path, what, old, new, word):
+    """Garbled input: a table value or an index entry that is not a number (a float() ValueError
+    naming no table, or a NaN that passed the 10 % check, before): one ValueError naming the table."""
+    lib = tmp_path / "garbled.lib"
+    lib.write_text(_cut_block(LIBS["tt"].read_text(), "ogris_cmos_inv_x2", old, new))
+    with pytest.raises(ValueError, match=f"ogris_cmos_inv_x2 {re.escape(word)}"):
+        liberty_read.resimulate((str(lib), "ogris_cmos_inv_x2", "tt", 3, 3))
+    for pts in ([("A->Y", "cell_rise", float("nan"), 0.05)], [("A->Y", "cell_rise", 0.05, "0.05")]):
+        with pytest.raises(ValueError, match="A->Y cell_rise"):
+            liberty_read.resim_problems("c", "tt", pts)
+
+
+def test_byte_equality_without_the_committed_library_fails_naming_it(tmp_path):
+    """Removed input: the committed library missing, or emptied: ValueError naming it (the
+    --check of main read a missing file before testing that it exists)."""
+    text = LIBS["tt"].read_text()
+    for ref, word in ((tmp_path / "ogris_typ_1p20V_25C.lib", "missing"), (tmp_path / "empty.lib", "empty")):
+        if word == "empty":
+            ref.write_text("\n")
+        with pytest.raises(ValueError, match=f"committed library {re.escape(str(ref))}: {word}"):
+            liberty_read.committed_differences(ref, text)
+    assert liberty_read.committed_differences(LIBS["tt"], text) == []
+
+
+def test_a_truncated_or_garbled_committed_library_is_a_difference():
+    """Garbled input: the committed library cut in half, one line replaced by an unparsable one, or
+    its charge-study attributes removed: differences, never equal."""
+    text = LIBS["tt"].read_text()
+    k = text.index("cell_rise")
+    for bad in (text[:len(text) // 2], text[:k] + "@@ garbled @@" + text[k + 9:], liberty_read.without_qcrit(text)):
+        assert liberty_read.differences(bad, text) and liberty_read.differences(text, bad)
+
+
+def test_qcrit_attributes_removed_fail_naming_them():
+    """Removed input: each charge-study attribute line of a cell taken out: ValueError naming the
+    cell and the attribute (the reader gave None, and let_consistent a TypeError, before)."""
+    text, name = LIBS["tt"].read_text(), "ogris_cmos_inv_x1"
+    assert liberty_read.qcrit_attrs(text, name)
+    for attr in ("ogris_qcrit_fc", "ogris_qcrit_node", "ogris_let_th_mev_cm2_mg"):
+        with pytest.raises(ValueError, match=f"{name}: no readable '{attr}'"):
+            liberty_read.qcrit_attrs(_cut_block(text, name, rf"\n\s*{attr} : [^\n]*", ""), name)
+
+
+@pytest.mark.parametrize("attr,old,new", [("ogris_qcrit_fc", r"(ogris_qcrit_fc : )[\d.]+", r"\g<1>4.3x"),
+                                          ("ogris_let_th_mev_cm2_mg", r"(ogris_let_th_mev_cm2_mg : )[\d.]+", r"\g<1>nan"),
+                                          ("ogris_qcrit_node", r'(ogris_qcrit_node : )"(\w+) ', r'\g<1>"\2-')])
+def test_qcrit_attributes_garbled_fail_naming_them(attr, old, new):
+    """Garbled input: a Qcrit or LET that is not a number, a node without its state: ValueError
+    naming the attribute; a NaN never agrees in let_consistent."""
+    text, name = LIBS["tt"].read_text(), "ogris_cmos_inv_x1"
+    with pytest.raises(ValueError, match=f"{name}.*{attr}"):
+        liberty_read.qcrit_attrs(_cut_block(text, name, old, new), name)
+    assert not liberty.let_consistent(float("nan"), 0.4) and not liberty.let_consistent(4.37, float("nan"))
 
 
 def test_planted_change_in_a_library_is_a_difference():
