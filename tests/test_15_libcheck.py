@@ -182,6 +182,42 @@ def test_bad_input_gets_one_line_and_exit_2(tmp_path):
         assert rc == 2 and len(err.strip().splitlines()) == 1 and words in err, (args, rc, out, err)
 
 
+def _inv_x1_table(text):
+    """(start, end) of the first values (...) ; of ogris_cmos_inv_x1 (its cell_rise) in a library text."""
+    k = text.index("values (", text.index("cell (ogris_cmos_inv_x1)"))
+    return k, text.index(") ;", k) + 3
+
+
+def test_a_library_without_a_table_s_values_is_one_line_and_exit_2(tmp_path):
+    """Removed input: the values of one table taken out (a KeyError traceback before): one line
+    naming the file, the line and the table, exit 2, before any deck runs."""
+    text = LIBS["typ"].read_text()
+    k, e = _inv_x1_table(text)
+    bad = tmp_path / "novalues.lib"
+    bad.write_text(text[:k] + text[e:])
+    rc, out, err = _cli(str(bad), "--cells", "ogris_cmos_inv_x1", "-j", "1")
+    line = text[:k].count("\n") + 1
+    assert rc == 2 and err.strip() == f"{bad}: line {line - 3}: cell_rise without values", (rc, out, err)
+
+
+@pytest.mark.parametrize("what", ["table value", "attribute"])
+def test_a_library_value_not_a_number_is_one_line_and_exit_2(tmp_path, what):
+    """Garbled input: a table value, or a numeric attribute (cell_leakage_power), that is not a
+    number (a float() message naming no line before): one line naming the file and the line, exit 2."""
+    text = LIBS["typ"].read_text()
+    if what == "table value":
+        k, _ = _inv_x1_table(text)
+        text = text[:k + 9] + "0.0x1" + text[k + 9 + 7:]
+        word = "' is not numbers"
+    else:
+        text = re.sub(r"(cell \(ogris_cmos_inv_x1\) \{.*?cell_leakage_power : )[^ ;]+", r"\g<1>abc", text, count=1, flags=re.S)
+        word = "cell_leakage_power 'abc' is not a number"
+    bad = tmp_path / "garbled.lib"
+    bad.write_text(text)
+    rc, out, err = _cli(str(bad), "--cells", "ogris_cmos_inv_x1", "-j", "1")
+    assert rc == 2 and len(err.strip().splitlines()) == 1 and err.startswith(f"{bad}: line ") and word in err, (rc, out, err)
+
+
 def test_a_miss_names_cell_pin_arc_and_entry(tmp_path):
     bad = tmp_path / "bad.lib"
     bad.write_text(libfaults.plant(LIBS["typ"].read_text(), "cell_rise x 2"))

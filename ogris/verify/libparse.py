@@ -39,8 +39,15 @@ class Group:
         return self.attrs.get(name, default)
 
     def num(self, name, default=None):
+        """A numeric attribute (default when absent); LibertySyntaxError naming it and the group's
+        line when it is not a number."""
         v = self.attrs.get(name)
-        return default if v is None else float(v)
+        if v is None:
+            return default
+        try:
+            return float(v)
+        except ValueError:
+            raise LibertySyntaxError(f"line {self.line}: {self.kind} {name} '{v}' is not a number") from None
 
 
 def _tokens(text):
@@ -121,15 +128,25 @@ def parse(text):
     return libs[0]
 
 
-def numbers(s):
-    return [float(v) for v in s.replace(",", " ").split()]
+def numbers(s, line=None):
+    """The numbers of a comma- or space-separated text; with ``line`` (where it stands), a text that
+    is not numbers is a LibertySyntaxError naming that line."""
+    try:
+        return [float(v) for v in s.replace(",", " ").split()]
+    except ValueError:
+        if line is None:
+            raise
+        raise LibertySyntaxError(f"line {line}: '{s[:40]}' is not numbers") from None
 
 
 def table(group):
-    """(index_1, index_2 or None, values as rows) of a table group (lu_table / power / constraint)."""
-    i1 = numbers(group.complex["index_1"][0][0]) if "index_1" in group.complex else []
-    i2 = numbers(group.complex["index_2"][0][0]) if "index_2" in group.complex else None
-    rows = [numbers(r) for r in group.complex["values"][0]]
+    """(index_1, index_2 or None, values as rows) of a table group (lu_table / power / constraint);
+    LibertySyntaxError naming the group's line when its values are missing or not numbers."""
+    if not group.complex.get("values"):
+        raise LibertySyntaxError(f"line {group.line}: {group.kind} without values")
+    i1 = numbers(group.complex["index_1"][0][0], group.line) if "index_1" in group.complex else []
+    i2 = numbers(group.complex["index_2"][0][0], group.line) if "index_2" in group.complex else None
+    rows = [numbers(r, group.line) for r in group.complex["values"][0]]
     if i2 is None and len(rows) == 1:
         return i1, None, rows[0]
     if len(rows) != len(i1) or any(len(r) != len(i2 or ()) for r in rows):
