@@ -201,6 +201,29 @@ def test_bad_input_is_one_line_and_exit_2(tmp_path):
     assert p.returncode == 2 and "ogris_nand2_x1" in p.stderr
 
 
+@pytest.mark.parametrize("report,old,new,word", [
+    ("compare-inv.md", "| 66.9 | 2.775 | 40.7 / 54.1 (A=0, A=1) |", "| 66.9 | 2.7x5 | 40.7 / 54.1 (A=0, A=1) |",
+     "ogris_cmos_inv_x1: '2.7x5' in column 'P_dyn [uW]' is not a number"),
+    ("compare-inv.md", "| 66.9 | 2.775 | 40.7 / 54.1 (A=0, A=1) |", "| 66.9 | 2.775 | 40.7 (A=0, A=1) |",
+     "ogris_cmos_inv_x1: leakage"),
+    ("qcrit-lat.md", None, None, "is not 2 numbers")])
+def test_a_report_figure_not_a_number_is_one_line_and_exit_2(tmp_path, report, old, new, word):
+    """Garbled input: a figure of a report table that is not a number (a float() traceback before),
+    a leakage list one state short, a rise/fall pair with one figure gone (dropped silently before):
+    one line naming the report, the row and the column, exit 2, before any deck runs."""
+    d = tmp_path / "reports"
+    shutil.copytree(ROOT / "reports", d)
+    t = (d / report).read_text()
+    if old is None:         # the setup pair of the first latch row of the bench table cut to one figure
+        m = re.search(r"^\| ogris_cmos_lat_x1 \| [\d.]+ \| [^|]+\| [^|]+\| ([-\d.]+) / ([-\d.]+) \|", t, re.M)
+        old, new = m.group(0), m.group(0).replace(f"{m.group(1)} / {m.group(2)}", m.group(1))
+    assert t.count(old) == 1, old
+    (d / report).write_text(t.replace(old, new))
+    p = subprocess.run(CHECK + ["--reports", str(d)], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 2 and len(p.stderr.strip().splitlines()) == 1, (p.returncode, p.stderr[-2000:])
+    assert report in p.stderr and word in p.stderr, p.stderr
+
+
 def test_the_check_imports_no_simulation_code():
     """Not even through another module: nothing the check imports reaches ogris.sim, ogris.compare or
     ogris.views (the extraction adapter ogris.verify.pex and the Liberty check's decks are shared)."""

@@ -119,6 +119,16 @@ def _col(head, name, report):
     raise ReportError(f"{report}: table has no column '{name}'")
 
 
+def _cell_num(row, head, name, report):
+    """The number in a row's column; ReportError naming the report, the row and the column when the
+    cell holds something else."""
+    text = row[_col(head, name, report)]
+    try:
+        return float(text)
+    except ValueError:
+        raise ReportError(f"{report}: {row[0]}: '{text}' in column '{name}' is not a number") from None
+
+
 # ----------------------------------------------------------------------------- compare-*.md
 def compare(path, vdd1_default):
     """(conditions per corner, figures) of a reports/compare-<function>.md; VDD1 (which these reports
@@ -165,9 +175,9 @@ def _compare_main(rep, c, head, rows):
         for col, kind, part in (("delay rise [ps]", "delay", "delay_rise"), ("delay fall [ps]", "delay", "delay_fall"),
                                 ("delay avg [ps]", "delay", "delay_avg"), ("slew rise [ps]", "slew", "slew_rise"),
                                 ("slew fall [ps]", "slew", "slew_fall")):
-            out.append(Fig(rep, "main table", cell, c, kind, part.replace("_", " "), float(r[_col(head, col, rep)]),
+            out.append(Fig(rep, "main table", cell, c, kind, part.replace("_", " "), _cell_num(r, head, col, rep),
                            E, part))
-        out.append(Fig(rep, "main table", cell, c, "p_dyn", "P_dyn", float(r[_col(head, "P_dyn [uW]", rep)]),
+        out.append(Fig(rep, "main table", cell, c, "p_dyn", "P_dyn", _cell_num(r, head, "P_dyn [uW]", rep),
                        E, "p_dyn"))
         vals, labels = _split(r[_col(head, "leakage per input state [pW]", rep)])
         if len(vals) != len(labels):
@@ -332,12 +342,15 @@ def _bench_rows(rep, c, head, rows, worst):
             continue
         for col, kind, whats, exp, parts in pairs:
             vals = [float(x) for x in re.findall(_NUM, r[_col(head, col, rep)])]
+            if len(vals) != len(whats):
+                raise ReportError(f"{rep}: {cell}: '{r[_col(head, col, rep)]}' in column '{col}' is not "
+                                  f"{len(whats)} numbers")
             for v, w, part in zip(vals, whats, parts):
                 key = ("ldelay", cell, c) if exp == "ldelay" else (exp, cell, c, part)
                 out.append(Fig(rep, "bench table", cell, c, kind, w, v, key, part if exp == "ldelay" else "t"))
         out.append(Fig(rep, "bench table", cell, c, "min_pulse", "min GATE pulse",
-                       float(r[_col(head, "min GATE pulse [ps]", rep)]), ("pulse", cell, c), "w"))
-        out.append(Fig(rep, "bench table", cell, c, "p_dyn", "P_dyn", float(r[_col(head, "P_dyn [uW]", rep)]),
+                       _cell_num(r, head, "min GATE pulse [ps]", rep), ("pulse", cell, c), "w"))
+        out.append(Fig(rep, "bench table", cell, c, "p_dyn", "P_dyn", _cell_num(r, head, "P_dyn [uW]", rep),
                        ("lpower", cell, c), "p_dyn"))
         lk = next(h for h in head if h.startswith("leakage "))
         labels = lk.split("[")[0].split(None, 1)[1].split(" / ")
