@@ -150,6 +150,18 @@ def test_a_missing_place_is_an_error_never_a_pass(tmp_path, source, msg):
         G.evaluate(G.load(tmp_path / "g.toml"), tmp_path)
 
 
+def test_a_goal_without_its_report_is_an_error_never_a_pass(tmp_path):
+    """Removed input: the report a goal reads missing, or emptied: GoalError naming the goal and
+    the report, never a verdict."""
+    (tmp_path / "g.toml").write_text(_goal(section='"tt"', value='"{delay diff}"', reduce='"max"'))
+    goals = G.load(tmp_path / "g.toml")
+    with pytest.raises(G.GoalError, match=re.escape(f"goal {goals[0].name}: r.md: no report r.md")):
+        G.evaluate(goals, tmp_path)
+    (tmp_path / "r.md").write_text("")
+    with pytest.raises(G.GoalError, match=re.escape("r.md: 0 tables under 'tt'")):
+        G.evaluate(goals, tmp_path)
+
+
 @pytest.mark.parametrize("text,msg", [
     ('[[goal]]\nname = "g"\n', "missing field"),
     (_goal(value='"{a}"', reduce='"max"').replace('origin = "o"', 'origin = "o"\nvalue = 3.0'), "unknown field(s) value"),

@@ -104,6 +104,59 @@ def test_libcheck_decks_run_with_one_thread(tmp_path, monkeypatch):
     assert _threads(runs[0].stdout) == 1
 
 
+def _kit_ngspice(tmp_path, spiceinit, name="ngspice"):
+    """The kit's ngspice folder as the batch runners see it (models and osdi linked) with this
+    .spiceinit text (None: none)."""
+    d = tmp_path / name
+    d.mkdir()
+    for sub in ("models", "osdi"):
+        (d / sub).symlink_to(spice.NGSPICE_DIR / sub)
+    if spiceinit is not None:
+        (d / ".spiceinit").write_text(spiceinit)
+    return d
+
+
+def _thread_deck():
+    d = D.Deck(D.Conditions("typ_1p20V_25C", "mos_tt", 1.2, 25.0), "threads")
+    for line in ("vs a 0 1.2", "r1 a b 1k", "xm1 b b 0 0 sg13_lv_nmos w=1u l=0.13u ng=1"):
+        d.add(line)
+    d.sweep("s", 0, 1.2, 0.6)
+    d.m("vb find v(b) at=1.2")
+    return d
+
+
+def test_batch_ngspice_without_the_kit_spiceinit_fails_naming_it(tmp_path, monkeypatch):
+    """Removed input: the kit's .spiceinit, which the one-thread line is added to, missing: both
+    batch runners (spice.run, libdecks.workdir) stop naming it before ngspice starts."""
+    kit = _kit_ngspice(tmp_path, None)
+    monkeypatch.setattr(spice, "NGSPICE_DIR", kit)
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    with pytest.raises(OSError, match=re.escape(str(kit / ".spiceinit"))):
+        spice.run(BODY, "tt", "op\necho @@ vb $&v(b)")
+    monkeypatch.setattr(D, "NGSPICE_KIT", kit)
+    monkeypatch.setattr(D, "CACHE", tmp_path / "libcheck")
+    with pytest.raises(OSError, match=re.escape(str(kit / ".spiceinit"))):
+        D.run(_thread_deck(), cache=False)
+
+
+def test_batch_ngspice_with_a_garbled_kit_spiceinit_fails(tmp_path, monkeypatch):
+    """Garbled input: the kit's .spiceinit cut before its osdi lines (the models' devices never
+    load): each batch runner fails (no results, no measurement), never a pass with no figures."""
+    require("ngspice")
+    text = (spice.NGSPICE_DIR / ".spiceinit").read_text()
+    monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
+    monkeypatch.setattr(spice, "NGSPICE_DIR", _kit_ngspice(tmp_path, text, "whole"))
+    assert 0 < spice.run(BODY, "tt", "op\necho @@ vb $&v(b)")["vb"] < 1.2       # the copy whole: it runs
+    kit = _kit_ngspice(tmp_path, text[:text.index("osdi")])
+    monkeypatch.setattr(spice, "NGSPICE_DIR", kit)
+    with pytest.raises(RuntimeError, match="ngspice printed no results"):
+        spice.run(BODY, "tt", "op\necho @@ vb $&v(b)")
+    monkeypatch.setattr(D, "NGSPICE_KIT", kit)
+    monkeypatch.setattr(D, "CACHE", tmp_path / "libcheck")
+    with pytest.raises(D.DeckError, match="threads: ngspice gave no measurement"):
+        D.run(_thread_deck(), cache=False)
+
+
 def test_mc_seed_is_fixed_and_printed():
     ap = command.Parser(prog="t")
     sub = ap.add_subparsers(dest="cmd")
@@ -174,6 +227,25 @@ def test_every_jobs_option_refuses_fewer_than_one(tmp_path):
         lines = p.stderr.strip().splitlines()
         assert p.returncode == 2 and len(lines) == 1 and "--jobs" in lines[0] and f"(got {j})" in lines[0], (c, j, p.stderr)
         assert p.stdout == "", (c, j, p.stdout)
+    assert _files(*watched) == before
+
+
+@pytest.mark.parametrize("value", [None, "x"])
+def test_every_jobs_option_refuses_a_missing_or_garbled_value(tmp_path, value):
+    """Removed input: -j with no value; garbled: a text where the number belongs: every command
+    prints one line naming --jobs, exits 2 and writes nothing."""
+    env = dict(os.environ, OGRIS_BUILD=str(tmp_path / "build"), OGRIS_LIBCHECK_CACHE=str(tmp_path / "libcheck"))
+    watched = (ROOT / "lib", ROOT / "reports", tmp_path)
+    before = _files(*watched)
+    tail = ["-j"] if value is None else ["-j", value]
+    with ThreadPoolExecutor(2) as ex:
+        done = list(ex.map(lambda c: subprocess.run([PY, *[a.format(tmp=tmp_path) for a in c], *tail], capture_output=True,
+                                                    text=True, cwd=ROOT, env=env, timeout=300), JOBS_COMMANDS))
+    for c, p in zip(JOBS_COMMANDS, done):
+        lines = p.stderr.strip().splitlines()
+        want = "expected one argument" if value is None else f"(got '{value}')"
+        assert p.returncode == 2 and len(lines) == 1 and "--jobs" in lines[0] and want in lines[0], (c, value, p.stderr)
+        assert p.stdout == "", (c, value, p.stdout)
     assert _files(*watched) == before
 
 
