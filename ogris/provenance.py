@@ -57,7 +57,11 @@ def imports(m, f, mods):
     out = set()
     pkg = m if f.name == "__init__.py" else m.rsplit(".", 1)[0]
     top = pkg.split(".")[0]
-    for node in _statements(ast.parse(f.read_text()).body):
+    try:
+        tree = ast.parse(f.read_text(), filename=str(f))
+    except SyntaxError as e:
+        raise ValueError(f"{f}: does not parse ({e.msg}, line {e.lineno}); its cache keys cannot be made") from None
+    for node in _statements(tree.body):
         targets = []
         if isinstance(node, ast.Import):
             targets = [a.name for a in node.names]
@@ -221,8 +225,14 @@ def model_files():
             raise ValueError(f"kit model file {f} not found (PDK_ROOT={KIT.parent})")
         seen.add(f)
         todo += [models / name for name in _INCLUDE.findall(f.read_text(errors="replace"))]
-    seen |= {NGSPICE_KIT / ".spiceinit", *(NGSPICE_KIT / "osdi").glob("*.osdi")}
-    seen |= {*(STDCELL / "cdl").glob("*.cdl"), *(STDCELL / "verilog").glob("*.v")}
+    parts = {"the ngspice .spiceinit": [f for f in [NGSPICE_KIT / ".spiceinit"] if f.is_file()],
+             "osdi/*.osdi": list((NGSPICE_KIT / "osdi").glob("*.osdi")),
+             "the standard cells' CDL": list((STDCELL / "cdl").glob("*.cdl")),
+             "the standard cells' Verilog": list((STDCELL / "verilog").glob("*.v"))}
+    for what, found in parts.items():
+        if not found:       # a kit file missing is an error, never a key made without it
+            raise ValueError(f"kit: no {what} (PDK_ROOT={KIT.parent})")
+        seen |= set(found)
     return sorted(seen)
 
 

@@ -127,15 +127,17 @@ def _thread_deck():
 
 def test_batch_ngspice_without_the_kit_spiceinit_fails_naming_it(tmp_path, monkeypatch):
     """Removed input: the kit's .spiceinit, which the one-thread line is added to, missing: both
-    batch runners (spice.run, libdecks.workdir) stop naming it before ngspice starts."""
+    batch runners (spice.run, libdecks.workdir) stop with one line naming it before ngspice starts
+    (a FileNotFoundError traceback through the commands' one-line errors before)."""
     kit = _kit_ngspice(tmp_path, None)
     monkeypatch.setattr(spice, "NGSPICE_DIR", kit)
     monkeypatch.setattr(spice, "BUILD", tmp_path / "build")
-    with pytest.raises(OSError, match=re.escape(str(kit / ".spiceinit"))):
+    want = f"the kit's ngspice .spiceinit {kit / '.spiceinit'} is missing"
+    with pytest.raises(RuntimeError, match=re.escape(want)):
         spice.run(BODY, "tt", "op\necho @@ vb $&v(b)")
     monkeypatch.setattr(D, "NGSPICE_KIT", kit)
     monkeypatch.setattr(D, "CACHE", tmp_path / "libcheck")
-    with pytest.raises(OSError, match=re.escape(str(kit / ".spiceinit"))):
+    with pytest.raises(D.DeckError, match=re.escape(want)):
         D.run(_thread_deck(), cache=False)
 
 
@@ -432,6 +434,56 @@ def test_stamp_is_memoized_and_follows_the_kit_includes(keys_env):
     provenance.clear()
     with pytest.raises(ValueError, match="nothere.lib"):
         provenance.kit()
+
+
+def test_stamp_without_a_kit_file_or_tool_fails_naming_it(keys_env, tmp_path):
+    """Removed input: the kit's .spiceinit, its osdi models, the standard cells' CDL or Verilog
+    missing (the stamp was made without them, or a FileNotFoundError, before), a version command
+    that is not installed, a klayout-pex venv without site-packages: ValueError naming it."""
+    tmp, mp = keys_env
+    kit = tmp_path / "kit"
+    (kit / "osdi").mkdir(parents=True)
+    (kit / "models").symlink_to(provenance.NGSPICE_KIT / "models")
+    cells = tmp_path / "stdcell"
+    for sub, name in (("cdl", "c.cdl"), ("verilog", "c.v")):
+        (cells / sub).mkdir(parents=True)
+    mp.setattr(provenance, "NGSPICE_KIT", kit)
+    mp.setattr(provenance, "STDCELL", cells)
+    steps = ((None, "the ngspice .spiceinit"), (kit / ".spiceinit", "osdi/\\*.osdi"),
+             (kit / "osdi" / "m.osdi", "the standard cells' CDL"), (cells / "cdl" / "c.cdl", "the standard cells' Verilog"),
+             (cells / "verilog" / "c.v", None))
+    for made, word in steps:            # each part added in turn: the next missing one is named
+        if made:
+            made.write_text("x\n")
+        if word is None:
+            assert {f.name for f in provenance.model_files()} >= {".spiceinit", "m.osdi", "c.cdl", "c.v"}
+        else:
+            with pytest.raises(ValueError, match=f"kit: no {word}"):
+                provenance.model_files()
+    with pytest.raises(ValueError, match="nokit-ngspice: cannot run it"):
+        provenance.tool_version("nokit-ngspice", "--version")
+    with pytest.raises(ValueError, match="no site-packages"):
+        provenance.kpex(str(tmp_path / "venv"))
+
+
+def test_stamp_with_a_garbled_module_or_tool_fails_naming_it(keys_env, tmp_path):
+    """Garbled input: a module of the closure that does not parse (a SyntaxError naming no file
+    before), a version command that prints nothing, a klayout-pex venv with two klayout versions:
+    ValueError naming it."""
+    pkg = tmp_path / "pkg"
+    pkg.mkdir()
+    (pkg / "__init__.py").write_text("")
+    (pkg / "bad.py").write_text("def cut(:\n")
+    mods = provenance.modules(pkg)
+    with pytest.raises(ValueError, match=f"{re.escape(str(pkg / 'bad.py'))}: does not parse"):
+        provenance.imports("pkg.bad", mods["pkg.bad"], mods)
+    with pytest.raises(ValueError, match="printed no version"):
+        provenance.tool_version("true")
+    site = tmp_path / "venv" / "lib" / "python3.11" / "site-packages"
+    for d in ("klayout_pex-0.1.dist-info", "klayout-0.29.dist-info", "klayout-0.30.dist-info"):
+        (site / d).mkdir(parents=True)
+    with pytest.raises(ValueError, match="2 installed versions of klayout"):
+        provenance.kpex(str(tmp_path / "venv"))
 
 
 # ---------------------------------------------------------------- failed results are not kept

@@ -89,7 +89,10 @@ def run(body, corner_name, control, keep=False):
     d = Path(tempfile.mkdtemp(prefix=f"{corner_name}_", dir=BUILD))
     # the kit's .spiceinit, and one thread: ngspice's OpenMP team is 2 threads whatever
     # OMP_NUM_THREADS says unless num_threads is set (measured: tests/test_18_hygiene.py)
-    (d / ".spiceinit").write_text((NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
+    kit_init = NGSPICE_DIR / ".spiceinit"
+    if not kit_init.is_file():
+        raise RuntimeError(f"the kit's ngspice .spiceinit {kit_init} is missing (PDK_ROOT={PDK_ROOT})")
+    (d / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
     deck = (f"* ogris deck, corner {corner_name}\n"
             f".lib {NGSPICE_DIR}/models/cornerMOSlv.lib {lib}\n"
             f".temp {temp}\n.option gmin=1e-15\n"

@@ -246,6 +246,8 @@ def workdir():
     (rewritten whenever it differs: a reused pid's folder may hold an older kit's)."""
     d = CACHE / "run" / f"w{os.getpid()}"
     init = d / ".spiceinit"
+    if not (NGSPICE_KIT / ".spiceinit").is_file():
+        raise DeckError(f"the kit's ngspice .spiceinit {NGSPICE_KIT / '.spiceinit'} is missing (PDK_ROOT={PDK_ROOT})")
     text = (NGSPICE_KIT / ".spiceinit").read_text() + "\nset num_threads=1\n"
     if not init.exists() or init.read_text() != text:
         atomic.write_text(init, text)
