@@ -150,7 +150,7 @@ def _need(v, kind, where):
     if ok and kind in (int, NUMBER):
         ok = math.isfinite(v)
     if not ok:
-        name = {bool: "true or false", int: "a whole number", NUMBER: "a number"}.get(kind, getattr(kind, "__name__", kind))
+        name = {bool: "true or false", int: "a whole number", NUMBER: "a number"}.get(kind) or kind.__name__
         raise BlockError(f"summary: {where} is {'missing' if v is None else repr(v)}; {name} required")
     return v
 

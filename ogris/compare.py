@@ -340,8 +340,8 @@ def goal_verdicts(rows):
                              f"{', '.join(n for n in by if n.startswith('sg13g2_')) or 'none'})")
         if r["leak_states"] != k["leak_states"]:
             raise ValueError(f"{r['cell']} states {r['leak_states']}, {k['cell']} states {k['leak_states']}")
-        out.append({"drive": r["drive"], "cell": r["cell"], "kit": k["cell"], "delay_ok": delay_ok(r["delay"], k["delay"]),
-                    "leak_ok": leak_ok(r["leak"], k["leak"])})
+        out.append({"drive": r["drive"], "cell": r["cell"], "kit": k["cell"],
+                    "delay_ok": delay_ok(r["delay"], k["delay"]), "leak_ok": leak_ok(r["leak"], k["leak"])})
     return out
 
 
