@@ -549,6 +549,21 @@ def test_a_run_inside_its_stop_passes_and_a_hanging_one_fails(tmp_path, monkeypa
         tools.run_tool(["sta", "x.tcl"], tmp_path / "sta.log", "OpenSTA typ", timeout=1)
 
 
+def test_a_run_without_its_tool_or_with_a_garbled_stop_fails(tmp_path, monkeypatch):
+    """The stop's inputs: the tool (removed: not on PATH) and the stop itself (garbled: not a number,
+    0, negative, infinite): one line naming the tool, never a run without a stop."""
+    from ogris.verify import tools
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(RuntimeError, match=r"^a missing tool: 'nokit-tool' not found$"):
+        tools.run_stopped(["nokit-tool"], "a missing tool", 30)
+    with pytest.raises(RuntimeError, match=r"^OpenSTA typ: 'sta' not found$"):
+        tools.run_tool(["sta", "x.tcl"], tmp_path / "sta.log", "OpenSTA typ", timeout=1)
+    hanging_tools(tmp_path, monkeypatch, finish=("quick",))
+    for stop in ("600", 0, -1, float("inf"), float("nan"), None, True):
+        with pytest.raises(ValueError, match=r"^a quick tool: the stop of quick must be a number of seconds above 0 "):
+            tools.run_stopped(["quick"], "a quick tool", stop)
+
+
 def test_batch_ngspice_is_stopped(tmp_path, monkeypatch):
     """spice.run (the deck benches) and libdecks.run (the independent Liberty check)."""
     provenance.stamp(D.__name__)       # the cache key's ngspice --version, taken before ngspice hangs

@@ -31,8 +31,13 @@ def run_stopped(cmd, what, timeout, **kw):
     """subprocess.run(cmd, **kw) with its stop: a run still going after `timeout` seconds (a stop
     far above any run that finishes, only against a hang) is killed, and that is a failure:
     RuntimeError naming `what`, the tool and the stop, never a result."""
+    if isinstance(timeout, bool) or not isinstance(timeout, (int, float)) or not 0 < timeout < float("inf"):
+        raise ValueError(f"{what}: the stop of {Path(cmd[0]).name} must be a number of seconds above 0 "
+                         f"(got {timeout!r})")
     try:
         return subprocess.run(cmd, timeout=timeout, **kw)
+    except FileNotFoundError:
+        raise RuntimeError(f"{what}: '{cmd[0]}' not found") from None
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"{what}: {Path(cmd[0]).name} stopped after {timeout:g} s without finishing") from None
 

@@ -305,7 +305,7 @@ naming that input, never pass, count 0 or skip.
 | `--jobs` | ≥ 1 worker | `command.jobs`, `command.workers` (every command, `pool_map`) | `-j 1` | `-j 0`, `-j -1`: one line naming `--jobs`, exit 2, nothing written | test_18 `test_every_jobs_option_refuses_fewer_than_one`, `test_pool_and_workers_refuse_fewer_than_one` | test_18 `test_every_jobs_option_refuses_a_missing_or_garbled_value` |
 | one ngspice thread | 1 thread per batch run (measured in /proc) | `spice.run`, `libdecks.workdir` | 1 thread | the kit's `.spiceinit` alone: 2 threads | test_18 `test_batch_ngspice_runs_with_one_thread`, `test_libcheck_decks_run_with_one_thread` | test_18 `test_batch_ngspice_without_the_kit_spiceinit_fails_naming_it`, `test_batch_ngspice_with_a_garbled_kit_spiceinit_fails` |
 | cache provenance | a cached result is reused only under an equal stamp | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` | test_18 `test_stamp_without_a_kit_file_or_tool_fails_naming_it`, `test_stamp_is_memoized_and_follows_the_kit_includes`, `test_stamp_with_a_garbled_module_or_tool_fails_naming_it` |
-| external run stop | every external run ends within its stop, a time-out far above any run that finishes (only against a hang): ORFS `make` `FLOW_STOP_S` (7200 s); batch ngspice of the deck benches `STOP_S` (600 s) and of the independent Liberty check `DECK_STOP_S` (1800 s); iverilog and vvp `VERILOG_STOP_S` (300 s); xschem `XSCHEM_STOP_S` (120 s); the kit's DRC/LVS, kpex, openroad, OpenSTA, OpenRCX (`run_tool`, 3600 s; kpex 900 s); the extraction venv `VENV_STOP_S` (1800 s); version commands and ldconfig (60 s); the report's clean compare run `REPORT_STOP_S` (4 h); the bench scripts' git (60/300 s) and CI run (`--stop`, 6 h); a stopped run is a failure naming the tool and the stop, nothing kept | `tools.run_stopped` (`run_tool`), `provenance.tool_version` | a tool that finishes inside its stop: its result | a stand-in that hangs (on PATH) against the stop made 1 s: RuntimeError (ValueError for a version) naming the tool and the stop, for each run above; `bench/ci_time.py` one line, exit 1, no report | test_18 `test_a_run_inside_its_stop_passes_and_a_hanging_one_fails`, `test_batch_ngspice_is_stopped`, `test_icarus_verilog_is_stopped`, `test_xschem_is_stopped`, `test_creating_the_extraction_venv_is_stopped`, `test_a_tool_version_is_stopped`, `test_the_clean_compare_run_of_the_report_is_stopped`, `test_the_ci_run_and_the_bench_git_commands_are_stopped`; test_13 `test_a_hanging_orfs_flow_is_stopped` |
+| external run stop | every external run ends within its stop, a time-out far above any run that finishes (only against a hang): ORFS `make` `FLOW_STOP_S` (7200 s); batch ngspice of the deck benches `STOP_S` (600 s) and of the independent Liberty check `DECK_STOP_S` (1800 s); iverilog and vvp `VERILOG_STOP_S` (300 s); xschem `XSCHEM_STOP_S` (120 s); the kit's DRC/LVS, kpex, openroad, OpenSTA, OpenRCX (`run_tool`, 3600 s; kpex 900 s); the extraction venv `VENV_STOP_S` (1800 s); version commands and ldconfig (60 s); the report's clean compare run `REPORT_STOP_S` (4 h); the bench scripts' git (60/300 s) and CI run (`--stop`, 6 h); a stopped run is a failure naming the tool and the stop, nothing kept | `tools.run_stopped` (`run_tool`), `provenance.tool_version` | a tool that finishes inside its stop: its result | a stand-in that hangs (on PATH) against the stop made 1 s: RuntimeError (ValueError for a version) naming the tool and the stop, for each run above; `bench/ci_time.py` one line, exit 1, no report | test_18 `test_a_run_inside_its_stop_passes_and_a_hanging_one_fails`, `test_batch_ngspice_is_stopped`, `test_icarus_verilog_is_stopped`, `test_xschem_is_stopped`, `test_creating_the_extraction_venv_is_stopped`, `test_a_tool_version_is_stopped`, `test_the_clean_compare_run_of_the_report_is_stopped`, `test_the_ci_run_and_the_bench_git_commands_are_stopped`; test_13 `test_a_hanging_orfs_flow_is_stopped` | test_18 `test_a_run_without_its_tool_or_with_a_garbled_stop_fails` |
 | block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every logic and tie cell, a fill, no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_logic_and_tie_cell` | test_13 `test_signoff_refuses_a_summary_without_a_figure`, `test_signoff_refuses_a_summary_figure_of_another_kind` |
 | block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup and hold at typ, slow and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where a copy of the spec drops that check | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` | test_13 `test_parse_sta_refuses_a_log_without_a_figure`, `test_parse_sta_refuses_a_log_without_its_sections`, `test_parse_sta_refuses_a_figure_that_is_not_a_number`, `test_timing_report_refuses_a_garbled_or_partial_summary` |
 | block SDC against the spec | every value of the SDC (clocks, uncertainty, derates, IO delays and clocks per port, input transition, load, max transition/capacitance/fanout) equal to `block/spec.toml` at the 4th decimal (`DIGITS`, what write_sdc prints); no command outside the spec | `spec.sdc_problems` (`run.spec_problems`: the SDC written from the spec and the flow's 6_final.sdc) | the written SDC of both blocks; the routed block's 6_final.sdc; write_sdc's form (fixture) | each value one digit (0.0001) off either way, a fanout ±1, a clock on another port, an IO on another clock, a derate or limit missing, an extra command; real: one period, one derate changed in 6_final.sdc | test_19 `test_each_sdc_value_one_digit_off_is_caught`, `test_one_value_changed_in_the_written_sdc_is_caught`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_an_sdc_without_one_of_its_commands_fails`, `test_a_garbled_sdc_is_refused_naming_its_line` |
