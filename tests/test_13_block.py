@@ -476,7 +476,7 @@ def test_signoff_refuses_a_summary_without_a_figure(where, get, key):
 
 
 @pytest.mark.parametrize("where,get,key", PLACES, ids=[p[0] for p in PLACES])
-def test_signoff_refuses_a_summary_figure_of_another_kind(where, get, key):
+def test_signoff_refuses_a_garbled_summary_figure(where, get, key):
     """Garbled input: each figure replaced by a text (a text by a number), and each number by NaN (a NaN skew and a
     text 'false' for the LVS match passed before): one BlockError naming it."""
     v = get(_good())[key]
@@ -884,7 +884,7 @@ def test_vdd1_guard_refuses_a_box_without_a_corner(tmp_path, proc):
 
 
 @pytest.mark.parametrize("proc", ["vdd1_gap", "vdd1_within"])
-def test_vdd1_guard_refuses_a_box_not_in_whole_numbers(tmp_path, proc):
+def test_vdd1_guard_refuses_a_garbled_box(tmp_path, proc):
     """Garbled input: a coordinate that is a text, a fraction of a dbu, or corners swapped: one
     line naming the box and the value."""
     bar = _tcl_box(*_bar())

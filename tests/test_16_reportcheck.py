@@ -210,7 +210,7 @@ def test_dc_thresholds_agree_with_the_datasheet_function():
 
 
 # ----------------------------------------------------------------------------- bad input, independence
-def test_bad_input_is_one_line_and_exit_2(tmp_path):
+def test_a_missing_report_or_garbled_condition_is_one_line_and_exit_2(tmp_path):
     d = tmp_path / "reports"
     shutil.copytree(ROOT / "reports", d)
     (d / "qcrit-lat.md").unlink()

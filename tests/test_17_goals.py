@@ -307,7 +307,7 @@ def test_goal_limits_are_the_limits_the_code_decides_with():
 
 # how the last column's test names say what they do to the gate's input
 REMOVED_WORDS = ("without", "missing", "removed")
-GARBLED_WORDS = ("garbled",)
+GARBLED_WORDS = ("garbled", "not_a_number", "malformed")
 
 
 def _named_tests(column, tests, row):
@@ -327,7 +327,7 @@ def _named_tests(column, tests, row):
 def test_readme_gate_table_names_tests_and_functions_that_exist():
     """Every row of the README's gate table names its decision function, its tests and, in its last
     column, at least one test that removes its input and one that garbles it (named so: "without",
-    "missing" or "removed"; "garbled"); each name exists (a renamed or removed test or function
+    "missing" or "removed"; "garbled", "not_a_number" or "malformed"); each name exists (a renamed or removed test or function
     shows here)."""
     text = (ROOT / "README.md").read_text()
     start = text.index("### Gates:")

@@ -300,17 +300,17 @@ naming that input, never pass, count 0 or skip.
 | Liberty byte equality | regenerated = committed (Qcrit lines apart) | `liberty_read.differences` | the committed files | one digit changed | test_10 `test_planted_change_in_a_library_is_a_difference`, `test_committed_libraries_equal_the_regenerated_ones` | test_10 `test_byte_equality_without_the_committed_library_fails_naming_it`, `test_a_truncated_or_garbled_committed_library_is_a_difference` |
 | Qcrit and LET attributes | \|LET - LET_th(Qcrit)\| within the rounding bound of the stated digits | `liberty.let_consistent` | 0.99 x bound either way | 1.01 x bound either way | test_10 `test_let_rounding_bound_just_inside_and_just_past` | test_10 `test_qcrit_attributes_removed_fail_naming_them`, `test_qcrit_attributes_garbled_fail_naming_them` |
 | independent Liberty check | per entry type (`libcheck.TOL`): delay 2 %, transition 3 %, power 5 %, leakage 2 %, capacitance 3 %, setup/hold 3 ps, min_pulse_width 3 %, Qcrit 1 %; DC levels within `LEVEL_TOL` (0.1 VDD); max_capacitance = last load ± `CAP_INDEX_TOL` | `libcheck.within`, `level_ok`, `max_cap_ok` | 0.99 x each tolerance, both signs; ±0.099 VDD; ±0.99e-9 pF | 1.01 x each tolerance, both signs; ±0.101 VDD; ±1.01e-9 pF; 38 planted faults per library | test_15 | test_15 `test_bad_input_gets_one_line_and_exit_2`, `test_a_library_without_a_table_s_values_is_one_line_and_exit_2`, `test_a_library_value_not_a_number_is_one_line_and_exit_2` |
-| independent report check | per figure type (`reportcompare.TOL`) | `reportcompare.value_point`, `bracket_point` | 0.99 x each tolerance, both sides | 1.01 x each tolerance, both sides; planted report faults | test_16 | test_16 `test_bad_input_is_one_line_and_exit_2`, `test_a_report_figure_not_a_number_is_one_line_and_exit_2` |
+| independent report check | per figure type (`reportcompare.TOL`) | `reportcompare.value_point`, `bracket_point` | 0.99 x each tolerance, both sides | 1.01 x each tolerance, both sides; planted report faults | test_16 | test_16 `test_a_missing_report_or_garbled_condition_is_one_line_and_exit_2`, `test_a_report_figure_not_a_number_is_one_line_and_exit_2` |
 | goals | each goal's limit in its sense (`<=`, `<`, `>=`, `>`) | `goals.judge` | a step of 1 % of the limit on the good side; on the limit for ≤, ≥ | a step on the bad side; on the limit for <, >; a text or NaN | test_17 `test_goal_decision_just_inside_and_just_past`, `test_maxabs_over_sections_just_inside_and_past`, `test_planted_change_in_a_committed_report_flips_its_goal` | test_17 `test_a_goal_without_its_report_is_an_error_never_a_pass`, `test_a_missing_place_is_an_error_never_a_pass`, `test_bad_goals_file_is_one_line_and_exit_2`, `test_a_text_where_a_figure_belongs_is_a_miss`, `test_a_malformed_goals_file_is_refused` |
 | `--jobs` | ≥ 1 worker | `command.jobs`, `command.workers` (every command, `pool_map`) | `-j 1` | `-j 0`, `-j -1`: one line naming `--jobs`, exit 2, nothing written | test_18 `test_every_jobs_option_refuses_fewer_than_one`, `test_pool_and_workers_refuse_fewer_than_one` | test_18 `test_every_jobs_option_refuses_a_missing_or_garbled_value` |
 | one ngspice thread | 1 thread per batch run (measured in /proc) | `spice.run`, `libdecks.workdir` | 1 thread | the kit's `.spiceinit` alone: 2 threads | test_18 `test_batch_ngspice_runs_with_one_thread`, `test_libcheck_decks_run_with_one_thread` | test_18 `test_batch_ngspice_without_the_kit_spiceinit_fails_naming_it`, `test_batch_ngspice_with_a_garbled_kit_spiceinit_fails` |
 | cache provenance | a cached result is reused only under an equal stamp | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` | test_18 `test_stamp_without_a_kit_file_or_tool_fails_naming_it`, `test_stamp_is_memoized_and_follows_the_kit_includes`, `test_stamp_with_a_garbled_module_or_tool_fails_naming_it` |
 | external run stop | every external run ends within its stop, a time-out far above any run that finishes (only against a hang): ORFS `make` `FLOW_STOP_S` (7200 s); batch ngspice of the deck benches `STOP_S` (600 s) and of the independent Liberty check `DECK_STOP_S` (1800 s); iverilog and vvp `VERILOG_STOP_S` (300 s); xschem `XSCHEM_STOP_S` (120 s); the kit's DRC/LVS, kpex, openroad, OpenSTA, OpenRCX (`run_tool`, 3600 s; kpex 900 s); the extraction venv `VENV_STOP_S` (1800 s); version commands and ldconfig (60 s); the report's clean compare run `REPORT_STOP_S` (4 h); the bench scripts' git (60/300 s) and CI run (`--stop`, 6 h); a stopped run is a failure naming the tool and the stop, nothing kept | `tools.run_stopped` (`run_tool`), `provenance.tool_version` | a tool that finishes inside its stop: its result | a stand-in that hangs (on PATH) against the stop made 1 s: RuntimeError (ValueError for a version) naming the tool and the stop, for each run above; `bench/ci_time.py` one line, exit 1, no report | test_18 `test_a_run_inside_its_stop_passes_and_a_hanging_one_fails`, `test_batch_ngspice_is_stopped`, `test_icarus_verilog_is_stopped`, `test_xschem_is_stopped`, `test_creating_the_extraction_venv_is_stopped`, `test_a_tool_version_is_stopped`, `test_the_clean_compare_run_of_the_report_is_stopped`, `test_the_ci_run_and_the_bench_git_commands_are_stopped`; test_13 `test_a_hanging_orfs_flow_is_stopped` | test_18 `test_a_run_without_its_tool_or_with_a_garbled_stop_fails` |
-| block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every logic and tie cell, a fill, no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_logic_and_tie_cell` | test_13 `test_signoff_refuses_a_summary_without_a_figure`, `test_signoff_refuses_a_summary_figure_of_another_kind` |
+| block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every logic and tie cell, a fill, no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_logic_and_tie_cell` | test_13 `test_signoff_refuses_a_summary_without_a_figure`, `test_signoff_refuses_a_garbled_summary_figure` |
 | block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup and hold at typ, slow and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where a copy of the spec drops that check | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` | test_13 `test_parse_sta_refuses_a_log_without_a_figure`, `test_parse_sta_refuses_a_log_without_its_sections`, `test_parse_sta_refuses_a_figure_that_is_not_a_number`, `test_timing_report_refuses_a_garbled_or_partial_summary` |
 | block SDC against the spec | every value of the SDC (clocks, uncertainty, derates, IO delays and clocks per port, input transition, load, max transition/capacitance/fanout) equal to `block/spec.toml` at the 4th decimal (`DIGITS`, what write_sdc prints); no command outside the spec | `spec.sdc_problems` (`run.spec_problems`: the SDC written from the spec and the flow's 6_final.sdc) | the written SDC of both blocks; the routed block's 6_final.sdc; write_sdc's form (fixture) | each value one digit (0.0001) off either way, a fanout ±1, a clock on another port, an IO on another clock, a derate or limit missing, an extra command; real: one period, one derate changed in 6_final.sdc | test_19 `test_each_sdc_value_one_digit_off_is_caught`, `test_one_value_changed_in_the_written_sdc_is_caught`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_an_sdc_without_one_of_its_commands_fails`, `test_a_garbled_sdc_is_refused_naming_its_line` |
 | block RC corners | each corner's SPEF: total R and C over the typ extraction within `RC_TOL` (0.1 %) of its RC set's factors (R: the kit's Rparasitic TC1 over the temperature; C: the kit's cap_cpara); each STA script reads its corner's Liberty, SPEF and the spec's SDC | `spec.rc_problems`, `rc_ratio`, `script_problems` | R and C at 0.999 x the tolerance either side; the routed block's three SPEFs | 1.001 x the tolerance either side; the typ SPEF timed at slow; the spec pairing slow with the fast RC set; a script reading another Liberty, SPEF or SDC | test_19 `test_rc_ratio_at_and_past_its_tolerance`, `test_sta_script_reading_another_corners_liberty_or_rc_is_caught`, `test_rc_factors_are_the_kits_parasitic_corners`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_a_spef_without_its_units_or_nets_is_refused`, `test_a_garbled_spef_is_refused_naming_its_line` |
-| VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` | test_13 `test_vdd1_guard_refuses_a_box_without_a_corner`, `test_vdd1_guard_without_power_shapes_fails`, `test_vdd1_guard_refuses_a_box_not_in_whole_numbers` |
+| VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` | test_13 `test_vdd1_guard_refuses_a_box_without_a_corner`, `test_vdd1_guard_without_power_shapes_fails`, `test_vdd1_guard_refuses_a_garbled_box` |
 
 ## Status
 
