@@ -6,8 +6,8 @@ For ogris_cmos/st/nstvb_lat_x1, the DICE latch ogris_dice_lat_x1 and the kit's s
 extracted netlists (klayout-pex 2.5D): every node's Qcrit in both stored states in hold
 (ogris.sim.qcrit, eq. 1 pulse) at tt and ss, the worst node at tt with the eq. 2 (DDE) pulse too,
 Monte Carlo at tt on the worst node
-(ogris.sim.mc), the benches of ogris.sim.latch at tt and ss (function with the D/GATE-swap fault,
-timing, power, leakage) and the area (prBoundary). Results are cached in build/latch_report/.
+(ogris.sim.mc), the benches of ogris.sim.latch at tt and ss (function, timing, power, leakage)
+and the area (prBoundary). Results are cached in build/latch_report/.
 """
 import argparse
 import datetime
@@ -96,8 +96,8 @@ def area(name):
 
 
 def _bench(job):
-    kind, n, c, swap = job
-    return latch.cached(kind, n, c, swap=swap, echo=print)
+    kind, n, c = job
+    return latch.cached(kind, n, c, echo=print)
 
 
 def report(path, jobs, samples, seed):
@@ -107,15 +107,14 @@ def report(path, jobs, samples, seed):
     wq = {k: worst(v["rows"]) for k, v in qc.items()}
     qd = {n: study(n, "tt", dde, jobs, [wq[(n, "tt")]["node"]]) for n in CELLS_LAT if wq[(n, "tt")]}
     mcs = {n: monte_carlo(n, "tt", samples, seed, jobs) for n in CELLS_LAT}
-    jobs_b = [("measure", n, c, False) for c in CORNERS for n in CELLS_LAT] + \
-             [("functional", n, c, s) for c in CORNERS for n in CELLS_LAT for s in (False, True)]
+    jobs_b = [(kind, n, c) for kind in ("measure", "functional") for c in CORNERS for n in CELLS_LAT]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         got = dict(zip(jobs_b, ex.map(_bench, jobs_b)))
-    ben = {(n, c): got[("measure", n, c, False)] for c in CORNERS for n in CELLS_LAT}
-    fun = {(n, c, s): got[("functional", n, c, s)] for c in CORNERS for n in CELLS_LAT for s in (False, True)}
+    ben = {(n, c): got[("measure", n, c)] for c in CORNERS for n in CELLS_LAT}
+    fun = {(n, c): got[("functional", n, c)] for c in CORNERS for n in CELLS_LAT}
     # a walk that mismatches at the default step is re-run with steps of 2 ns: timing or function?
     slow = {(n, c): latch.cached("functional", n, c, settings={"step": 2e-9}, echo=print)
-            for (n, c, s), f in fun.items() if not s and not f["ok"]}
+            for (n, c), f in fun.items() if not f["ok"]}
     ar = {n: area(n) for n in CELLS_LAT}
     cors = "; ".join(f"{c} = {spice.CORNERS[c][0]}, VDD {spice.CORNERS[c][1]:.2f} V, {spice.CORNERS[c][2]:g} C"
                      for c in CORNERS)
@@ -191,29 +190,29 @@ def report(path, jobs, samples, seed):
           f"tried still writes. P_dyn: GATE clocked at {S['freq'] / 1e6:g} MHz, D changing once per period while "
           "GATE is low, so Q toggles once per period; supply energy of two periods over their time minus the mean "
           "leakage. Leakage: the cell alone, GATE = 0, per stored Q and D, at the DC operating point (a DC sweep "
-          "writes the value, closes GATE, then moves D); NST-VB counts VDD and VDD1.", ""]
+          "writes the value, closes GATE, then moves D); NST-VB counts VDD and VDD1. Function: the "
+          f"{len(latch.FUNC_STEPS)}-step walk against the Verilog model under Icarus; that the walk fails with D and "
+          "GATE exchanged (the statement of work's proof) is a test on a copy of each netlist, tests/test_12_latch.py "
+          "`test_dgate_swapped_copy_fails_the_function`, not a column here.", ""]
     for c in CORNERS:
         L += [f"### {c}", "",
               "| cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | "
               "hold (D rise / fall) [ps] | min GATE pulse [ps] | P_dyn [uW] | leakage Q0D0 / Q0D1 / Q1D0 / Q1D1 [pW] | "
-              "worst Qcrit [fC] | function / D-GATE swap |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "worst Qcrit [fC] | function |", "|---|---|---|---|---|---|---|---|---|---|---|"]
         for n in CELLS_LAT:
             r = ben[(n, c)]
             p = lambda k: r[k] * 1e12
-            f_ok, f_sw = fun[(n, c, False)], fun[(n, c, True)]
-            sw_wrong = sum(1 for x in f_sw["rows"] if x[4] != x[2])
             leak = " / ".join(f"{x['power'] * 1e12:.0f}" for x in r["leakage"])
             w = wq[(n, c)]
             L.append(f"| {n} | {ar[n]:.2f} | {p('d_q_rise'):.1f} / {p('d_q_fall'):.1f} | "
                      f"{p('g_q_rise'):.1f} / {p('g_q_fall'):.1f} | {p('setup_rise'):.1f} / {p('setup_fall'):.1f} | "
                      f"{p('hold_rise'):.1f} / {p('hold_fall'):.1f} | {p('pulse'):.1f} | {r['power_dyn'] * 1e6:.3f} | "
                      f"{leak} | "
-                     f"{w['q']:.2f} | {'match' if f_ok['ok'] else 'MISMATCH'} / "
-                     f"{'fails as it must (' + str(sw_wrong) + ' of ' + str(len(f_sw['rows'])) + ' steps wrong)' if not f_sw['ok'] else 'NOT DETECTED'} |")
+                     f"{w['q']:.2f} | {'match' if fun[(n, c)]['ok'] else 'MISMATCH'} |")
         L.append("")
     for (n, c), f in slow.items():
-        bad = [k for k, x in enumerate(fun[(n, c, False)]["rows"]) if x[4] != x[2]]
-        rows = fun[(n, c, False)]["rows"]
+        bad = [k for k, x in enumerate(fun[(n, c)]["rows"]) if x[4] != x[2]]
+        rows = fun[(n, c)]["rows"]
         L.append(f"- {n} at {c}: with {S['step'] * 1e9:g} ns steps the walk mismatches at step(s) "
                  + ", ".join(f"{k} (D={rows[k][0]}, GATE={rows[k][1]}: model Q={rows[k][2]}, netlist "
                              f"{rows[k][3]:.3f} V)" for k in bad)

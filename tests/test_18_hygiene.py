@@ -251,7 +251,7 @@ def cache_keys(tmp):
     inv = CELLS[INV]
     return {
         "bench.cached": bench.cache_key("ogris.sim.bench", "measure", NET, NET, "{}", "model", None, corner="tt"),
-        "latch.cached": bench.cache_key("ogris.sim.latch", "latch", "measure", NET, NET, False, "{}", "", None,
+        "latch.cached": bench.cache_key("ogris.sim.latch", "latch", "measure", NET, NET, "{}", "", None,
                                         provenance.klayout(), corner="tt"),
         "compare.qcrit": bench.cache_key("ogris.sim.qcrit", "qcrit", NET, None, corner="tt"),
         "liberty.char": liberty.char_key(NET, "tt", (1.0, 2.0), None),

@@ -10,8 +10,7 @@ inverters sg13g2_inv_1 (their supply not counted). Every time is taken at 50 % o
   write 1 and 0 while transparent, follow D while transparent, hold across the enable falling
   with D toggling twice. At the end of each step the output must read as the Verilog model says
   (simulated with Icarus Verilog: the committed model lib/verilog/<cell>.v, the kit's model for
-  kit cells), 1 above vhi*VDD, 0 below vlo*VDD. ``swap=True`` exchanges the data and enable pins
-  of the netlist under test (the planted fault).
+  kit cells), 1 above vhi*VDD, 0 below vlo*VDD.
 - D->Q: enable active, D rises and falls: D 50 % to Q 50 %, rise (Q rising) and fall.
 - GATE->Q: D set to the opposite of the stored value while the enable is inactive, then the
   enable rises: enable 50 % to Q 50 %, Q rising and Q falling.
@@ -91,18 +90,13 @@ def _pwl(events, vdd, tr):
     return f"pwl({' '.join(pts)})"
 
 
-def _sim(cell, net, corner, waves, tstop, ctl, s, load_net=None, vdd1=None, swap=False, fanout=None):
+def _sim(cell, net, corner, waves, tstop, ctl, s, load_net=None, vdd1=None, fanout=None):
     """One transient: waves = {pin: [(t, level)]}; ctl = .control lines after tran. Returns the @@ dict."""
     vdd = spice.corner(corner)[1]
     tr = s["slew"] / 0.6
     src = [f"vin_{p.lower()} {p.lower()}_n 0 {_pwl(ev, vdd, tr)}" for p, ev in waves.items()]
     fo = s["fanout"] if fanout is None else fanout
     body, node = bench._deck(cell, net, load_net, vdd1, src, fo)
-    if swap:        # planted fault: data and enable pins exchanged at the netlist under test
-        en, _, data, _ = roles(cell)
-        a, b = node(data), node(en)
-        body = "\n".join(" ".join({a: b, b: a}.get(t, t) for t in l.split()) if l.startswith("xdut ") else l
-                         for l in body.splitlines()) + "\n"
     body = ".option rshunt=1e15\n" + body
     full = [f"tran {s['tstep'] * 5:g} {tstop:.5e} 0 {s['tstep'] * 10:g}", *ctl]
     return bench._run(body, corner, full), node
@@ -152,7 +146,7 @@ def verilog_expect(cell, steps, step):
     return [int(g) for g in got]
 
 
-def functional(cell, net, corner, load_net=None, settings=None, vdd1=None, swap=False, steps=FUNC_STEPS):
+def functional(cell, net, corner, load_net=None, settings=None, vdd1=None, steps=FUNC_STEPS):
     """{'ok', 'rows': [(data, enable, expected, volts, read)], 'error'} of the step walk."""
     s = {**SETTINGS, **(settings or {})}
     en, _, data, out = roles(cell)
@@ -163,7 +157,7 @@ def functional(cell, net, corner, load_net=None, settings=None, vdd1=None, swap=
     times = [(k + 1) * T - 10e-12 for k in range(len(steps))]
     try:
         r, node = _sim(cell, net, corner, waves, len(steps) * T, _read(lambda p: p.lower() + "_n", out, times), s,
-                       load_net, vdd1, swap)
+                       load_net, vdd1)
     except RuntimeError as e:
         return {"ok": False, "rows": [], "error": str(e).splitlines()[0]}
     rows, ok = [], True
@@ -309,7 +303,7 @@ def vdd1_for(cell, corner):
     return bench.vdd1_for(cell, corner)
 
 
-def cached(kind, name, corner, settings=None, extracted=True, swap=False, echo=print):
+def cached(kind, name, corner, settings=None, extracted=True, echo=print):
     """measure() or functional() of a latch's netlist, cached in build/bench/<cell>/."""
     cell = bench.cell_record(name)
     roles(cell)
@@ -325,9 +319,9 @@ def cached(kind, name, corner, settings=None, extracted=True, swap=False, echo=p
             f = verilog.VDIR / f"{cell.name}.v"
             model += "\n" + (f.read_text() if f.exists() else "")
     v1 = vdd1_for(cell, corner)
-    key = bench.cache_key(__name__, "latch", kind, Path(net).read_text(), load and Path(load).read_text(), swap,
+    key = bench.cache_key(__name__, "latch", kind, Path(net).read_text(), load and Path(load).read_text(),
                           json.dumps(s, sort_keys=True), model, v1, provenance.klayout(), corner=corner)
-    f = B.BUILD / "bench" / name / f"latch_{kind}_{corner}{'_swap' if swap else ''}_{key}.json"
+    f = B.BUILD / "bench" / name / f"latch_{kind}_{corner}_{key}.json"
     if f.exists():
         echo(f"{name:24s} {kind:10s} {corner} cached")
         return json.loads(f.read_text())
@@ -338,7 +332,7 @@ def cached(kind, name, corner, settings=None, extracted=True, swap=False, echo=p
             gds = pex.KIT_GDS if cell.topology == "kit" else B.gds_path(name)
             res["area"] = pex.area(gds, name)
     else:
-        res = functional(cell, net, corner, load, s, v1, swap)
+        res = functional(cell, net, corner, load, s, v1)
     res["netlist"] = str(net)
     if not res.get("error"):          # a walk whose simulation failed is returned, not kept
         atomic.write_text(f, json.dumps(res, indent=1))

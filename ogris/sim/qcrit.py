@@ -123,7 +123,7 @@ def check_nodes(cell, nodes):
 
 
 def strikes(cell, corner, nodes=None, pulse=Pulse(), qmax=Q_MAX, tol=TOL, extracted=True, vdd1=None,
-            netlist=None, extra=(), vth=False, trace_q=()):
+            netlist=None, vth=False, trace_q=()):
     """The Strike tasks of a cell (one per node) and the netlist used."""
     nodes = check_nodes(cell, nodes)
     if qmax <= 0:
@@ -131,7 +131,7 @@ def strikes(cell, corner, nodes=None, pulse=Pulse(), qmax=Q_MAX, tol=TOL, extrac
     if not 0 < tol < 0.5:
         raise ValueError(f"tolerance must be in (0, 0.5) (got {tol})")
     nl = netlist or netlist_for(cell, corner, extracted)
-    lines, where, paths = cell_bench(cell, nl, corner, vdd1, extra)
+    lines, where, paths = cell_bench(cell, nl, corner, vdd1)
     vdd = spice.corner(corner)[1]
     kinds = nl.kinds
     states, kw = study_states(cell, vdd, where)

@@ -80,7 +80,7 @@ def _receiver_text():
     return spice.subckt(CELLS[RECEIVER]).replace(f".subckt {RECEIVER} ", ".subckt ogris_rx ")
 
 
-def cell_bench(cell, nl, corner, vdd1=None, extra=()):
+def cell_bench(cell, nl, corner, vdd1=None):
     """(lines, struck net per user node, device alter paths) of the DUT + receiver bench.
 
     Internal nets are exposed as extra subckt ports so the source sits on exactly that net."""
@@ -103,7 +103,7 @@ def cell_bench(cell, nl, corner, vdd1=None, extra=()):
              *_receiver_text().strip().splitlines(),
              f"xdut {' '.join(conns)} {nl.name}",
              f"xrx {OUT_NET} rxo vdd 0 ogris_rx",
-             f"vvdd vdd 0 {vdd:g}", *(f"{src} {net} 0 0" for net, src in input_nets(cell).values()), *extra]
+             f"vvdd vdd 0 {vdd:g}", *(f"{src} {net} 0 0" for net, src in input_nets(cell).values())]
     if cell.has_vdd1:
         v1 = vdd1 if vdd1 is not None else vdd1_at(corner)
         lines.append(f"vvdd1 vdd1 0 {v1:.4f}")

@@ -45,27 +45,27 @@ Every latch is struck at its own nominal critical charge (the bisection's smalle
 
 ## Benches
 
-`ogris/sim/latch.py`: input slew 60 ps (20-80 %), Q loaded by 4 extracted sg13g2_inv_1 (FO4, their supply not counted), times at 50 % of VDD. Setup/hold/minimum GATE pulse by bisection on the data edge (pulse: its width) to 1 ps; **failure criterion**: Q not on the side of VDD/2 of the value to capture 1.5 ns after GATE falls. Setup: the opposite value stored, D moves to the new value t before GATE falls; hold: D holds the value, leaves t after GATE falls (negative: may leave before); both D edges, the larger given first. A minimum pulse equal to the bracket floor (101 ps, the 0-100 % ramp) means the narrowest pulse tried still writes. P_dyn: GATE clocked at 100 MHz, D changing once per period while GATE is low, so Q toggles once per period; supply energy of two periods over their time minus the mean leakage. Leakage: the cell alone, GATE = 0, per stored Q and D, at the DC operating point (a DC sweep writes the value, closes GATE, then moves D); NST-VB counts VDD and VDD1.
+`ogris/sim/latch.py`: input slew 60 ps (20-80 %), Q loaded by 4 extracted sg13g2_inv_1 (FO4, their supply not counted), times at 50 % of VDD. Setup/hold/minimum GATE pulse by bisection on the data edge (pulse: its width) to 1 ps; **failure criterion**: Q not on the side of VDD/2 of the value to capture 1.5 ns after GATE falls. Setup: the opposite value stored, D moves to the new value t before GATE falls; hold: D holds the value, leaves t after GATE falls (negative: may leave before); both D edges, the larger given first. A minimum pulse equal to the bracket floor (101 ps, the 0-100 % ramp) means the narrowest pulse tried still writes. P_dyn: GATE clocked at 100 MHz, D changing once per period while GATE is low, so Q toggles once per period; supply energy of two periods over their time minus the mean leakage. Leakage: the cell alone, GATE = 0, per stored Q and D, at the DC operating point (a DC sweep writes the value, closes GATE, then moves D); NST-VB counts VDD and VDD1. Function: the 16-step walk against the Verilog model under Icarus; that the walk fails with D and GATE exchanged (the statement of work's proof) is a test on a copy of each netlist, tests/test_12_latch.py `test_dgate_swapped_copy_fails_the_function`, not a column here.
 
 ### tt
 
-| cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | hold (D rise / fall) [ps] | min GATE pulse [ps] | P_dyn [uW] | leakage Q0D0 / Q0D1 / Q1D0 / Q1D1 [pW] | worst Qcrit [fC] | function / D-GATE swap |
+| cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | hold (D rise / fall) [ps] | min GATE pulse [ps] | P_dyn [uW] | leakage Q0D0 / Q0D1 / Q1D0 / Q1D1 [pW] | worst Qcrit [fC] | function |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_lat_x1 | 48.38 | 136.9 / 133.4 | 190.1 / 204.9 | 14.6 / -37.1 | 37.5 / -13.8 | 101.0 | 4.502 | 272 / 271 / 316 / 247 | 10.71 | match / fails as it must (8 of 16 steps wrong) |
-| ogris_st_lat_x1 | 62.90 | 214.0 / 204.0 | 281.5 / 277.2 | 59.6 / -2.9 | 3.9 / -59.0 | 128.2 | 5.491 | 367 / 366 / 431 / 362 | 23.42 | match / fails as it must (7 of 16 steps wrong) |
-| ogris_nstvb_lat_x1 | 104.03 | 308.1 / 513.5 | 368.6 / 588.2 | 71.3 / 158.2 | -157.2 / -70.6 | 232.7 | 7.988 | 362 / 360 / 356 / 287 | 20.13 | match / fails as it must (8 of 16 steps wrong) |
-| ogris_dice_lat_x1 | 94.35 | 193.9 / 203.1 | 252.2 / 299.6 | 30.3 / -51.8 | 52.1 / -29.1 | 122.1 | 8.799 | 334 / 481 / 566 / 307 | 34.12 | match / fails as it must (8 of 16 steps wrong) |
-| sg13g2_dlhq_1 | 30.84 | 249.2 / 218.0 | 227.5 / 233.7 | 111.3 / 40.0 | -39.4 / -110.8 | 103.6 | 5.223 | 333 / 378 / 317 / 311 | 9.61 | match / fails as it must (8 of 16 steps wrong) |
+| ogris_cmos_lat_x1 | 48.38 | 136.9 / 133.4 | 190.1 / 204.9 | 14.6 / -37.1 | 37.5 / -13.8 | 101.0 | 4.502 | 272 / 271 / 316 / 247 | 10.71 | match |
+| ogris_st_lat_x1 | 62.90 | 214.0 / 204.0 | 281.5 / 277.2 | 59.6 / -2.9 | 3.9 / -59.0 | 128.2 | 5.491 | 367 / 366 / 431 / 362 | 23.42 | match |
+| ogris_nstvb_lat_x1 | 104.03 | 308.1 / 513.5 | 368.6 / 588.2 | 71.3 / 158.2 | -157.2 / -70.6 | 232.7 | 7.988 | 362 / 360 / 356 / 287 | 20.13 | match |
+| ogris_dice_lat_x1 | 94.35 | 193.9 / 203.1 | 252.2 / 299.6 | 30.3 / -51.8 | 52.1 / -29.1 | 122.1 | 8.799 | 334 / 481 / 566 / 307 | 34.12 | match |
+| sg13g2_dlhq_1 | 30.84 | 249.2 / 218.0 | 227.5 / 233.7 | 111.3 / 40.0 | -39.4 / -110.8 | 103.6 | 5.223 | 333 / 378 / 317 / 311 | 9.61 | match |
 
 ### ss
 
-| cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | hold (D rise / fall) [ps] | min GATE pulse [ps] | P_dyn [uW] | leakage Q0D0 / Q0D1 / Q1D0 / Q1D1 [pW] | worst Qcrit [fC] | function / D-GATE swap |
+| cell | area [um2] | D->Q rise / fall [ps] | GATE->Q rise / fall [ps] | setup (D rise / fall) [ps] | hold (D rise / fall) [ps] | min GATE pulse [ps] | P_dyn [uW] | leakage Q0D0 / Q0D1 / Q1D0 / Q1D1 [pW] | worst Qcrit [fC] | function |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ogris_cmos_lat_x1 | 48.38 | 201.4 / 197.4 | 285.2 / 311.2 | 20.5 / -54.7 | 55.2 / -19.9 | 124.7 | 3.578 | 1572 / 1464 / 1709 / 1162 | 8.74 | match / fails as it must (7 of 16 steps wrong) |
-| ogris_st_lat_x1 | 62.90 | 323.6 / 309.2 | 425.3 / 423.8 | 87.9 / -4.9 | 5.7 / -87.6 | 191.4 | 4.354 | 1789 / 1680 / 2513 / 1966 | 19.33 | match / fails as it must (8 of 16 steps wrong) |
-| ogris_nstvb_lat_x1 | 104.03 | 472.5 / 1303.3 | 567.4 / 1417.4 | 100.6 / 770.5 | -769.4 / -99.9 | 885.0 | 9.748 | 1871 / 1762 / 1596 / 1048 | 15.65 | MISMATCH / fails as it must (6 of 16 steps wrong) |
-| ogris_dice_lat_x1 | 94.35 | 295.1 / 309.6 | 386.7 / 462.2 | 48.8 / -73.2 | 73.5 / -48.0 | 179.1 | 6.980 | 1993 / 3206 / 3405 / 1987 | 26.74 | match / fails as it must (8 of 16 steps wrong) |
-| sg13g2_dlhq_1 | 30.84 | 376.8 / 331.4 | 344.4 / 358.1 | 168.9 / 64.5 | -63.2 / -167.6 | 150.2 | 4.172 | 1632 / 2104 / 1374 / 1545 | 7.70 | match / fails as it must (8 of 16 steps wrong) |
+| ogris_cmos_lat_x1 | 48.38 | 201.4 / 197.4 | 285.2 / 311.2 | 20.5 / -54.7 | 55.2 / -19.9 | 124.7 | 3.578 | 1572 / 1464 / 1709 / 1162 | 8.74 | match |
+| ogris_st_lat_x1 | 62.90 | 323.6 / 309.2 | 425.3 / 423.8 | 87.9 / -4.9 | 5.7 / -87.6 | 191.4 | 4.354 | 1789 / 1680 / 2513 / 1966 | 19.33 | match |
+| ogris_nstvb_lat_x1 | 104.03 | 472.5 / 1303.3 | 567.4 / 1417.4 | 100.6 / 770.5 | -769.4 / -99.9 | 885.0 | 9.748 | 1871 / 1762 / 1596 / 1048 | 15.65 | MISMATCH |
+| ogris_dice_lat_x1 | 94.35 | 295.1 / 309.6 | 386.7 / 462.2 | 48.8 / -73.2 | 73.5 / -48.0 | 179.1 | 6.980 | 1993 / 3206 / 3405 / 1987 | 26.74 | match |
+| sg13g2_dlhq_1 | 30.84 | 376.8 / 331.4 | 344.4 / 358.1 | 168.9 / 64.5 | -63.2 / -167.6 | 150.2 | 4.172 | 1632 / 2104 / 1374 / 1545 | 7.70 | match |
 
 - ogris_nstvb_lat_x1 at ss: with 1 ns steps the walk mismatches at step(s) 6 (D=0, GATE=1: model Q=0, netlist 1.081 V), 12 (D=0, GATE=1: model Q=0, netlist 1.109 V); with 2 ns steps it matches: the output is slower than one step there (see its D->Q and GATE->Q fall times), not a wrong function.
 
