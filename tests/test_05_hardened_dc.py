@@ -1,8 +1,8 @@
 """DC proof of the hardened inverters (issue 3) on the netlist written from the Cell records.
 
 Every hardened inverter shows hysteresis above dc.HYST_MIN and VOL below dc.VOL_MAX at tt and ss;
-the NST-VB output high reaches VDD within dc.VOH_MARGIN with the measured VDD1 applied; the
-planted fault (VDD1 tied to VDD) fails that check, and so does a VDD1 that leaves VOH 0.3-2 mV
+the NST-VB output high reaches VDD within dc.VOH_MARGIN with the measured VDD1 applied; a copy of
+the netlist with VDD1 tied to VDD (tests/faults/netlists.py) fails that check, and so does a VDD1 that leaves VOH 0.3-2 mV
 past the margin, while one that leaves it 0.3-2 mV inside passes; VDD1 is a fixed point that a
 re-measurement confirms; an unknown corner is refused. Each decision (dc.dc_problems, dc.voh_ok,
 vdd1.converged, vdd1.static_ok, vdd1.over_limit) has synthetic cases just inside and just past.
@@ -10,6 +10,7 @@ vdd1.converged, vdd1.static_ok, vdd1.over_limit) has synthetic cases just inside
 import pytest
 
 from conftest import require
+from faults import netlists
 
 from ogris.cells import CELLS
 from ogris.layout import row
@@ -96,7 +97,9 @@ def test_voh_check_flips_at_the_margin(corner):
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
-def test_nstvb_voh_and_planted_fault(corner):
+def test_nstvb_voh_and_vdd1_tied_copy(corner):
+    """The statement of work's proof: VOH within the margin at the measured VDD1, and the unchanged
+    check on a copy of the netlist with VDD1 tied to VDD fails (VOH more than 0.1 V lower)."""
     v1, vth, op = vdd1.vdd1_for(corner)
     vdd = spice.CORNERS[corner][1]
     assert vdd1.static_ok(op), {k: op[k] for k in vdd1.STATIC_CURRENTS}
@@ -106,8 +109,9 @@ def test_nstvb_voh_and_planted_fault(corner):
     for name in ("ogris_nstvb_inv_x1", "ogris_nstvb_inv_x8"):
         ok, voh, _ = dc.voh_check(CELLS[name], corner, vdd1=v1)
         assert ok, f"{name} {corner}: VOH {voh:.4f} V with VDD1 {v1} V"
-        bad, voh_tied, _ = dc.voh_check(CELLS[name], corner, tie_vdd1=True)
-        assert not bad, f"planted fault not caught: VOH {voh_tied:.4f} V with VDD1 tied to VDD"
+        bad, voh_tied, _ = dc.voh_check(netlists.vdd1_tied(CELLS[name]), corner, vdd1=v1)
+        print(f"{name} {corner}: VOH {voh:.4f} V, with VDD1 tied to VDD {voh_tied:.4f} V")
+        assert not bad, f"deliberate test bug not caught: VOH {voh_tied:.4f} V with VDD1 tied to VDD"
         assert voh - voh_tied > 0.1
 
 

@@ -34,11 +34,10 @@ def dc_problems(r, hyst_min=HYST_MIN, vol_max=VOL_MAX):
     return bad
 
 
-def dc(cell, corner, vdd1=None, tie_vdd1=False):
+def dc(cell, corner, vdd1=None):
     """{'vtp','vtm','hyst','vol','voh','vdd','iin_up','iin_down'} of a cell at a corner.
 
-    NST-VB cells need VDD1: ``vdd1`` in V, or ``tie_vdd1=True`` to tie the VDD1 pin to VDD
-    (the planted fault)."""
+    NST-VB cells need VDD1: ``vdd1`` in V."""
     vdd = spice.corner(corner)[1]
     ins = [p for p, d in cell.pins if d == "in"]
     outs = [p for p, d in cell.pins if d == "out"]
@@ -47,13 +46,10 @@ def dc(cell, corner, vdd1=None, tie_vdd1=False):
     nets = {ins[0]: "a", outs[0]: "y", "VDD": "vdd", "VSS": "0"}
     src = ""
     if cell.has_vdd1:
-        if tie_vdd1:
-            nets["VDD1"] = "vdd"
-        elif vdd1 is None:
-            raise ValueError(f"{cell.name} needs vdd1 (or tie_vdd1=True)")
-        else:
-            nets["VDD1"] = "vdd1"
-            src = f"vvdd1 vdd1 0 {vdd1:.4f}\n"
+        if vdd1 is None:
+            raise ValueError(f"{cell.name} needs vdd1")
+        nets["VDD1"] = "vdd1"
+        src = f"vvdd1 vdd1 0 {vdd1:.4f}\n"
     pins = " ".join(nets[p] for p, _ in cell.pins)
     body = spice.subckt(cell) + f"xdut {pins} {cell.name}\nvvdd vdd 0 {{vdd}}\nva a 0 0\n" + src
     h = vdd / 2
@@ -84,9 +80,9 @@ echo "@@ iin_down $&id"
     return r
 
 
-def voh_check(cell, corner, vdd1=None, tie_vdd1=False, margin=VOH_MARGIN):
+def voh_check(cell, corner, vdd1=None, margin=VOH_MARGIN):
     """(ok, voh, vdd): the output-high check, ok when VDD - VOH <= margin."""
-    r = dc(cell, corner, vdd1, tie_vdd1)
+    r = dc(cell, corner, vdd1)
     return voh_ok(r["vdd"], r["voh"], margin), r["voh"], r["vdd"]
 
 
@@ -96,6 +92,5 @@ if __name__ == "__main__":
     ap.add_argument("cell")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--vdd1", type=float)
-    ap.add_argument("--tie-vdd1", action="store_true")
     a = ap.parse_args()
-    print(dc(resolve(a.cell), a.corner, a.vdd1, a.tie_vdd1))
+    print(dc(resolve(a.cell), a.corner, a.vdd1))

@@ -149,21 +149,17 @@ def report(path):
         L.append(f"- {c}: " + ("; ".join(bad) if bad else "none"))
     L += ["", f"DC: VT+ / VT- = input where Y crosses VDD/2 sweeping A up / down (step {dc.STEP * 1e3:g} mV), "
           f"no load; VOH = Y at A = 0. NST-VB with the VDD1 above; the VOH check passes when "
-          f"VDD - VOH <= {dc.VOH_MARGIN * 1e3:g} mV. 'VDD1 tied' is the planted fault (VDD1 pin on VDD).", "",
-          "| cell | corner | VT+ | VT- | hysteresis | VOL | VOH | VOH check | VOH, VDD1 tied to VDD | check |",
-          "|" + "---|" * 10]
+          f"VDD - VOH <= {dc.VOH_MARGIN * 1e3:g} mV. That it fails with VDD1 tied to VDD (the statement of work's "
+          "proof) is a test on a copy of the netlist, tests/test_05_hardened_dc.py "
+          "`test_nstvb_voh_and_vdd1_tied_copy`, not a column here.", "",
+          "| cell | corner | VT+ | VT- | hysteresis | VOL | VOH | VOH check |",
+          "|" + "---|" * 8]
     for cell in H.cells():
         for c in spice.STUDY:
             r = dc.dc(cell, c, vdd1s[c] if cell.has_vdd1 else None)
-            ok = "pass" if dc.voh_ok(r["vdd"], r["voh"]) else "FAIL"
-            tied = ""
-            if cell.has_vdd1:
-                okt, voht, _ = dc.voh_check(cell, c, tie_vdd1=True)
-                tied = f"{voht:.4f} V | {'pass' if okt else 'FAIL'}"
-            else:
-                tied, ok = "n/a | n/a", "n/a"
+            ok = ("pass" if dc.voh_ok(r["vdd"], r["voh"]) else "FAIL") if cell.has_vdd1 else "n/a"
             L.append(f"| {cell.name} | {c} | {r['vtp']:.3f} V | {r['vtm']:.3f} V | {r['hyst'] * 1e3:.0f} mV "
-                     f"| {r['vol']:.4f} V | {r['voh']:.4f} V | {ok} | {tied} |")
+                     f"| {r['vol']:.4f} V | {r['voh']:.4f} V | {ok} |")
     text = "\n".join(L) + "\n"
     if path:
         with open(path, "w") as f:

@@ -18,55 +18,55 @@ Devices over a limit (all corners):
 - sf: MN5 (VGS 0.795, VGD 1.353, VDS 1.511 V); MN8 (VGS 1.200, VGD 1.858, VDS 1.858 V); MP9 (VGS 1.793, VGD 1.858, VDS 1.935 V); MP10 (VGS 1.935, VGD 1.858, VDS 1.793 V)
 - fs: MN8 (VGS 1.200, VGD 1.801, VDS 1.801 V); MP9 (VGS 1.740, VGD 1.801, VDS 1.886 V); MP10 (VGS 1.886, VGD 1.801, VDS 1.740 V)
 
-DC: VT+ / VT- = input where Y crosses VDD/2 sweeping A up / down (step 2 mV), no load; VOH = Y at A = 0. NST-VB with the VDD1 above; the VOH check passes when VDD - VOH <= 30 mV. 'VDD1 tied' is the planted fault (VDD1 pin on VDD).
+DC: VT+ / VT- = input where Y crosses VDD/2 sweeping A up / down (step 2 mV), no load; VOH = Y at A = 0. NST-VB with the VDD1 above; the VOH check passes when VDD - VOH <= 30 mV. That it fails with VDD1 tied to VDD (the statement of work's proof) is a test on a copy of the netlist, tests/test_05_hardened_dc.py `test_nstvb_voh_and_vdd1_tied_copy`, not a column here.
 
-| cell | corner | VT+ | VT- | hysteresis | VOL | VOH | VOH check | VOH, VDD1 tied to VDD | check |
-|---|---|---|---|---|---|---|---|---|---|
-| ogris_st_inv_x1 | tt | 0.697 V | 0.547 V | 150 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x1 | ss | 0.629 V | 0.493 V | 136 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_inv_x2 | tt | 0.659 V | 0.579 V | 80 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x2 | ss | 0.599 V | 0.521 V | 78 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_inv_x4 | tt | 0.659 V | 0.579 V | 80 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x4 | ss | 0.599 V | 0.521 V | 78 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_inv_x8 | tt | 0.659 V | 0.579 V | 80 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_inv_x8 | ss | 0.599 V | 0.521 V | 78 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_nstvb_inv_x1 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_inv_x1 | ss | 0.704 V | 0.293 V | 411 mV | 0.0000 V | 1.0800 V | pass | 0.9603 V | FAIL |
-| ogris_nstvb_inv_x2 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_inv_x2 | ss | 0.705 V | 0.293 V | 412 mV | 0.0000 V | 1.0800 V | pass | 0.9604 V | FAIL |
-| ogris_nstvb_inv_x4 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_inv_x4 | ss | 0.705 V | 0.293 V | 412 mV | 0.0000 V | 1.0800 V | pass | 0.9604 V | FAIL |
-| ogris_nstvb_inv_x8 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_inv_x8 | ss | 0.704 V | 0.293 V | 411 mV | 0.0000 V | 1.0800 V | pass | 0.9605 V | FAIL |
-| ogris_st_buf_x1 | tt | 0.609 V | 0.601 V | 8 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_buf_x1 | ss | 0.549 V | 0.539 V | 10 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_buf_x2 | tt | 0.607 V | 0.603 V | 4 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_buf_x2 | ss | 0.547 V | 0.541 V | 6 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_buf_x4 | tt | 0.607 V | 0.603 V | 4 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_buf_x4 | ss | 0.547 V | 0.541 V | 6 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_buf_x8 | tt | 0.607 V | 0.603 V | 4 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_buf_x8 | ss | 0.547 V | 0.541 V | 6 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x1 | tt | 0.609 V | 0.601 V | 8 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x1 | ss | 0.549 V | 0.539 V | 10 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x2 | tt | 0.615 V | 0.611 V | 4 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x2 | ss | 0.555 V | 0.549 V | 6 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x4 | tt | 0.615 V | 0.611 V | 4 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x4 | ss | 0.555 V | 0.549 V | 6 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x8 | tt | 0.615 V | 0.611 V | 4 mV | 0.0000 V | 1.2000 V | n/a | n/a | n/a |
-| ogris_st_clkbuf_x8 | ss | 0.555 V | 0.549 V | 6 mV | 0.0000 V | 1.0800 V | n/a | n/a | n/a |
-| ogris_nstvb_buf_x1 | tt | 0.773 V | 0.581 V | 192 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_buf_x1 | ss | 0.723 V | 0.521 V | 202 mV | 0.0000 V | 1.0800 V | pass | 0.9603 V | FAIL |
-| ogris_nstvb_buf_x2 | tt | 0.843 V | 0.581 V | 262 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_buf_x2 | ss | 0.789 V | 0.521 V | 268 mV | 0.0000 V | 1.0800 V | pass | 0.9604 V | FAIL |
-| ogris_nstvb_buf_x4 | tt | 0.843 V | 0.581 V | 262 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_buf_x4 | ss | 0.789 V | 0.521 V | 268 mV | 0.0000 V | 1.0800 V | pass | 0.9604 V | FAIL |
-| ogris_nstvb_buf_x8 | tt | 0.843 V | 0.581 V | 262 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_buf_x8 | ss | 0.789 V | 0.521 V | 268 mV | 0.0000 V | 1.0800 V | pass | 0.9605 V | FAIL |
-| ogris_nstvb_clkbuf_x1 | tt | 0.771 V | 0.537 V | 234 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_clkbuf_x1 | ss | 0.723 V | 0.481 V | 242 mV | 0.0000 V | 1.0800 V | pass | 0.9603 V | FAIL |
-| ogris_nstvb_clkbuf_x2 | tt | 0.843 V | 0.537 V | 306 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_clkbuf_x2 | ss | 0.789 V | 0.481 V | 308 mV | 0.0000 V | 1.0800 V | pass | 0.9604 V | FAIL |
-| ogris_nstvb_clkbuf_x4 | tt | 0.843 V | 0.537 V | 306 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_clkbuf_x4 | ss | 0.789 V | 0.481 V | 308 mV | 0.0000 V | 1.0800 V | pass | 0.9604 V | FAIL |
-| ogris_nstvb_clkbuf_x8 | tt | 0.843 V | 0.537 V | 306 mV | 0.0000 V | 1.2000 V | pass | 1.0676 V | FAIL |
-| ogris_nstvb_clkbuf_x8 | ss | 0.789 V | 0.481 V | 308 mV | 0.0000 V | 1.0800 V | pass | 0.9605 V | FAIL |
+| cell | corner | VT+ | VT- | hysteresis | VOL | VOH | VOH check |
+|---|---|---|---|---|---|---|---|
+| ogris_st_inv_x1 | tt | 0.697 V | 0.547 V | 150 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_inv_x1 | ss | 0.629 V | 0.493 V | 136 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_inv_x2 | tt | 0.659 V | 0.579 V | 80 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_inv_x2 | ss | 0.599 V | 0.521 V | 78 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_inv_x4 | tt | 0.659 V | 0.579 V | 80 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_inv_x4 | ss | 0.599 V | 0.521 V | 78 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_inv_x8 | tt | 0.659 V | 0.579 V | 80 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_inv_x8 | ss | 0.599 V | 0.521 V | 78 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_nstvb_inv_x1 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_inv_x1 | ss | 0.704 V | 0.293 V | 411 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_inv_x2 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_inv_x2 | ss | 0.705 V | 0.293 V | 412 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_inv_x4 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_inv_x4 | ss | 0.705 V | 0.293 V | 412 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_inv_x8 | tt | 0.756 V | 0.345 V | 411 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_inv_x8 | ss | 0.704 V | 0.293 V | 411 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_st_buf_x1 | tt | 0.609 V | 0.601 V | 8 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_buf_x1 | ss | 0.549 V | 0.539 V | 10 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_buf_x2 | tt | 0.607 V | 0.603 V | 4 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_buf_x2 | ss | 0.547 V | 0.541 V | 6 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_buf_x4 | tt | 0.607 V | 0.603 V | 4 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_buf_x4 | ss | 0.547 V | 0.541 V | 6 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_buf_x8 | tt | 0.607 V | 0.603 V | 4 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_buf_x8 | ss | 0.547 V | 0.541 V | 6 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_clkbuf_x1 | tt | 0.609 V | 0.601 V | 8 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_clkbuf_x1 | ss | 0.549 V | 0.539 V | 10 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_clkbuf_x2 | tt | 0.615 V | 0.611 V | 4 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_clkbuf_x2 | ss | 0.555 V | 0.549 V | 6 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_clkbuf_x4 | tt | 0.615 V | 0.611 V | 4 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_clkbuf_x4 | ss | 0.555 V | 0.549 V | 6 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_st_clkbuf_x8 | tt | 0.615 V | 0.611 V | 4 mV | 0.0000 V | 1.2000 V | n/a |
+| ogris_st_clkbuf_x8 | ss | 0.555 V | 0.549 V | 6 mV | 0.0000 V | 1.0800 V | n/a |
+| ogris_nstvb_buf_x1 | tt | 0.773 V | 0.581 V | 192 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_buf_x1 | ss | 0.723 V | 0.521 V | 202 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_buf_x2 | tt | 0.843 V | 0.581 V | 262 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_buf_x2 | ss | 0.789 V | 0.521 V | 268 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_buf_x4 | tt | 0.843 V | 0.581 V | 262 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_buf_x4 | ss | 0.789 V | 0.521 V | 268 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_buf_x8 | tt | 0.843 V | 0.581 V | 262 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_buf_x8 | ss | 0.789 V | 0.521 V | 268 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_clkbuf_x1 | tt | 0.771 V | 0.537 V | 234 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_clkbuf_x1 | ss | 0.723 V | 0.481 V | 242 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_clkbuf_x2 | tt | 0.843 V | 0.537 V | 306 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_clkbuf_x2 | ss | 0.789 V | 0.481 V | 308 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_clkbuf_x4 | tt | 0.843 V | 0.537 V | 306 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_clkbuf_x4 | ss | 0.789 V | 0.481 V | 308 mV | 0.0000 V | 1.0800 V | pass |
+| ogris_nstvb_clkbuf_x8 | tt | 0.843 V | 0.537 V | 306 mV | 0.0000 V | 1.2000 V | pass |
+| ogris_nstvb_clkbuf_x8 | ss | 0.789 V | 0.481 V | 308 mV | 0.0000 V | 1.0800 V | pass |
