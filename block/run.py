@@ -1,6 +1,6 @@
 """`make block`: the OGRIS demonstrator through OpenROAD-flow-scripts, signed off with the kit's decks.
 
-  python block/run.py [--hybrid] [--fault vdd1-short|vdd1-open]
+  python block/run.py [--hybrid]
 
 Cells (ogris build, unless a clean build is on record) -> the block's SDC written from the spec
 (block/spec.toml, block/spec.py) -> merged library LEF in build/block -> ORFS (platform
@@ -9,15 +9,14 @@ VDD/VSS/VDD1 and write_cdl -> kit DRC (--no_density, nothing disabled) and kit L
 merged GDS -> the corner SPEFs (the spec's RC sets: the flow's extraction at typ, OpenRCX
 re-extraction scaled by adjust_rc at slow and fast) -> OpenSTA at every corner of the spec, each
 with its Liberty and its RC -> one summary line, also written to build/block/summary.json.
---fault plants a fault in a copy of the routed GDS and runs only LVS on it (the flow must have
-run): the summary then says whether LVS caught it.
 Exit 0 only when signoff_problems finds nothing: DRC 0 markers, LVS match, the power grid of
 VDD/VSS/VDD1 OK, the block's cells, latch chain and clock trees; the SDC the flow ended with, the
 STA scripts and the corner SPEFs as the spec says; at each corner the checks the spec names for
 it (setup: WNS setup and the latch chain's setup slack; hold: WNS hold and the latch chain's hold
 slack; all strictly above 0) and at every corner no max slew/capacitance/fanout violation, no
 latch borrowing, each clock's skew within the spec's limit. Each problem is printed as a NOT
-SIGNED OFF line and kept in summary.json (with --fault: exit 0 only when LVS does NOT match).
+SIGNED OFF line and kept in summary.json. (The VDD1 faults its LVS must catch are planted by
+tests/test_13_block.py in copies of the routed GDS: tests/faults/block_vdd1.py.)
 --hybrid: the hybrid block instead (block/hybrid: kit cells on CoreSite rows, only the latches
 OGRIS, on ogris12t rows of one ROWPATTERN site), into build/block_hybrid.
 """
@@ -535,63 +534,6 @@ def cts_report(res):
     return {"nets": nets, "buffers": bufs, "dummy_loads": loads}
 
 
-def plant(gds, kind, site):
-    """A copy of the routed GDS with one fault at the first NST-VB cell (by name), LVS only.
-    vdd1-short: the cell's VDD1 bar extended on Metal2 over its VDD rail with a Via1 onto it (the
-    short a power grid's via stack pad would make); vdd1-open: the Via2 joining the cell's VDD1 bar
-    to its row strap removed (the pin left floating)."""
-    import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(TOP)
-    x, y, rail_y = (round(v / ly.dbu) for v in site)
-    if kind == "vdd1-short":
-        m2 = ly.layer(*tech.LAYERS["Metal2.drawing"])
-        v1 = ly.layer(*tech.LAYERS["Via1.drawing"])
-        top.shapes(m2).insert(kdb.Box(x - 135, min(y, rail_y) - 145, x + 135, max(y, rail_y) + 145))
-        top.shapes(v1).insert(kdb.Box(x - 95, rail_y - 95, x + 95, rail_y + 95))
-    else:
-        hit = [i for i in top.each_inst() if i.cell.name.startswith("VIA_Via2")
-               and (i.trans.disp.x, i.trans.disp.y) == (x, y)]
-        if len(hit) != 1:
-            raise BlockError(f"vdd1-open: {len(hit)} Via2 at the NST-VB cell's strap crossing, expected 1")
-        hit[0].delete()
-    out = OUT / "fault" / f"{kind}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
-
-
-def fault_site(res):
-    """(x, y, VDD rail y) in um of the first NST-VB cell's Via2 on its VDD1 bar."""
-    d = OUT / "signoff"
-    tcl = d / "site.tcl"
-    tcl.write_text(f"""
-read_db {res / '6_final.odb'}
-set block [ord::get_db_block]
-set dbu [$block getDefUnits]
-foreach inst [lsort -command {{apply {{{{a b}} {{string compare [$a getName] [$b getName]}}}}}} [$block getInsts]] {{
-  set it [$inst findITerm VDD1]
-  if {{$it == "NULL"}} {{ continue }}
-  set b [$it getBBox]
-  set ib [$inst getBBox]
-  set x [expr {{([$b xMin] + [$b xMax]) / 2.0 / $dbu}}]
-  set y [expr {{[$ib yMin] / double($dbu) + 2.52}}]
-  set o [$inst getOrient]
-  set rail [expr {{$o eq "R0" || $o eq "MY" ? [$ib yMax] / double($dbu) : [$ib yMin] / double($dbu)}}]
-  puts "SITE [$inst getName] $x $y $rail"
-  break
-}}
-exit
-""")
-    log = d / "site.log"
-    run_tool(["openroad", "-no_splash", "-exit", str(tcl)], log, "openroad fault site")
-    m = re.search(r"^SITE (\S+) (\S+) (\S+) (\S+)", log.read_text(), re.M)
-    if not m:
-        raise BlockError("no NST-VB cell in the block to plant a VDD1 fault in")
-    return m.group(1), (float(m.group(2)), float(m.group(3)), float(m.group(4)))
-
-
 def clock_text(cts, timing):
     """CTS's trees (sinks, buffers, levels) and per clock insertion delay and skew at each corner."""
     bufs = " + ".join(f"{n} {m}" for m, n in sorted(cts["buffers"].items()))
@@ -696,29 +638,15 @@ def write_report(path):
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="block/run.py", description=__doc__.splitlines()[0])
     ap.add_argument("--hybrid", action="store_true", help="the hybrid block (kit cells, OGRIS latches)")
-    ap.add_argument("--fault", choices=("vdd1-short", "vdd1-open"), help="plant a fault in the routed GDS, LVS only")
     ap.add_argument("--report", metavar="FILE", help="write the timing report of both blocks from their summaries")
     args = ap.parse_args(argv)
     if args.report:
         return write_report(args.report)
     if args.hybrid:
-        if args.fault:
-            raise BlockError("--fault plants faults in the OGRIS block only, not with --hybrid")
         global TOP, OUT, DESIGN, HYBRID
         TOP, OUT, DESIGN, HYBRID = "ogris_hybrid", BUILD / "block_hybrid", BLOCK / "hybrid" / "config.mk", True
     t0 = time.time()
     names = cells_needed()
-    res = OUT / "orfs" / "results" / "ihp-sg13g2" / TOP / "base"
-    if args.fault:
-        summ = OUT / "summary.json"
-        if not summ.exists() or not (res / "6_final.gds").exists():
-            raise BlockError("--fault needs a routed block: run `make block` first")
-        inst, site = fault_site(res)
-        gds = plant(res / "6_final.gds", args.fault, site)
-        r, _ = run_lvs_deep(gds, OUT / "signoff" / f"{TOP}.cdl", OUT / "fault" / f"lvs_{args.fault}")
-        print(f"block fault {args.fault} at {inst}: LVS {'match (FAULT NOT CAUGHT)' if r.match else 'mismatch (caught)'}"
-              + ("" if r.match else ": " + "; ".join(r.problems[:3])))
-        return 1 if r.match else 0
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "summary.json").unlink(missing_ok=True)     # no stale verdict if this run stops early
     how = ensure_cells(names)

@@ -1,6 +1,6 @@
 """`make block` (issue 14): the demonstrator placed, routed and signed off, and its checkers shown
-to fail on planted faults (VDD1 shorted to VDD, one VDD1 pin left open, a power-grid pad near a
-VDD1 bar). The sign-off verdict is run.signoff_problems, the one run.py's exit code comes from;
+to fail on planted faults (VDD1 shorted to VDD and one VDD1 pin left open, in copies of the routed
+GDS by tests/faults/block_vdd1.py; a power-grid pad near a VDD1 bar). The sign-off verdict is run.signoff_problems, the one run.py's exit code comes from;
 each of its limits has a case just inside and just past, on synthetic summaries and OpenSTA text
 and, where the routed block makes it cheap, on the block itself."""
 import copy
@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from conftest import require
+from faults import block_vdd1
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "block" / "run.py"
@@ -464,13 +465,18 @@ def test_drv_check_counts_the_real_report(block, tmp_path):
     assert f"slow {t['drv']['capacitance']} max capacitance violations, at most {run.DRV_MAX}" in problems
 
 
-@pytest.mark.parametrize("fault", ["vdd1-short", "vdd1-open"])
-def test_block_lvs_catches_vdd1_fault(block, fault):
+@pytest.mark.parametrize("fault", block_vdd1.KINDS)
+def test_block_lvs_catches_vdd1_fault(block, fault, tmp_path):
+    """The block's sign-off LVS (run.run_lvs_deep, the reference netlist of the sign-off) on a copy
+    of the routed GDS with the deliberate test bug `fault` planted at the first NST-VB cell."""
     p, out = block
     assert _summary(out)["lvs_match"]
-    f = subprocess.run([sys.executable, str(RUN), "--fault", fault], capture_output=True, text=True,
-                       env=_env(), cwd=ROOT)
-    assert f.returncode == 0 and "mismatch (caught)" in f.stdout, f.stdout + f.stderr
+    res = _res(out)
+    inst, at = block_vdd1.site(res / "6_final.odb", tmp_path)
+    gds = block_vdd1.plant(res / "6_final.gds", run.TOP, fault, at, tmp_path / f"{fault}.gds")
+    r, _ = run.run_lvs_deep(gds, out / "signoff" / f"{run.TOP}.cdl", tmp_path / f"lvs_{fault}")
+    print(f"block fault {fault} at {inst}: LVS {'match' if r.match else 'mismatch: ' + '; '.join(r.problems[:3])}")
+    assert not r.match, f"{fault} at {inst}: the block's LVS matches the faulty copy"
 
 
 def test_routed_block_without_one_end_cap_has_open_rings(block, tmp_path):
