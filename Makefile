@@ -61,10 +61,12 @@ export FLOW_HOME
 block: $(VENV)/.ok
 	$(VENV)/bin/python block/run.py $(if $(filter 1,$(HYBRID)),--hybrid)
 
-# issue 19: the independent Liberty check, every cell of every library, planted faults: reports/libcheck.md
+# the independent Liberty check, every cell of every library: reports/libcheck.md; the test harness's
+# planted faults (damaged copies of each library) through the same check: reports/libcheck-faults.md
 JOBS ?= $(shell nproc)
 libcheck: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/python bench/libcheck_report.py -j $(JOBS) --report reports/libcheck.md
+	$(VENV)/bin/python tests/faults/libfaults.py -j $(JOBS) --report reports/libcheck-faults.md
 
 # the goals (goals.toml): every one met or NOT MET, with the value its report holds
 goals: $(VENV)/.ok

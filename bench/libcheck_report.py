@@ -1,10 +1,10 @@
-"""The independent Liberty check on every cell of every committed library, with the planted-fault
-table: reports/libcheck.md (`make libcheck`).
+"""The independent Liberty check on every cell of every committed library: reports/libcheck.md
+(`make libcheck`; its planted faults are the test harness's, tests/faults/libfaults.py).
 
     .venv/bin/python bench/libcheck_report.py [-j N] [--fresh] [--report reports/libcheck.md]
 
 --fresh runs with an empty simulation cache (a temporary OGRIS_LIBCHECK_CACHE), for the wall time.
-Exit status 1 when a library has a miss or a planted fault goes uncaught.
+Exit status 1 when a library has a miss.
 """
 import datetime
 import os
@@ -30,20 +30,18 @@ def main(argv=None):
     tmp = tempfile.mkdtemp(prefix="libcheck_") if a.fresh else None
     if tmp:
         os.environ["OGRIS_LIBCHECK_CACHE"] = tmp
-    from ogris.verify import libcheck, libfaults    # after the cache folder is chosen
+    from ogris.verify import libcheck    # after the cache folder is chosen
     out, bad = [], 0
-    per_entry, faults, times = {}, {}, {}
+    per_entry, times = {}, {}
     for name in LIBS:
         lib = ROOT / "lib" / "liberty" / name
         t0 = time.time()
-        points, rows = libfaults.run_faults(lib, None, a.jobs, ROOT / "build" / "pex")
+        points, _, _ = libcheck.check(lib, None, a.jobs, ROOT / "build" / "pex")
         times[name] = time.time() - t0
-        bad += sum(not p.ok for p in points) + sum(not r[1] for r in rows)
-        faults[name] = (rows, {p.cell for p in points})
+        bad += sum(not p.ok for p in points)
         for p in points:
             per_entry.setdefault(p.entry, {}).setdefault(name, []).append(p)
-        print(f"{name}: {len(points)} checks, {sum(not p.ok for p in points)} misses, "
-              f"{sum(r[1] for r in rows)}/{len(rows)} faults caught, {times[name]:.0f} s", flush=True)
+        print(f"{name}: {len(points)} checks, {sum(not p.ok for p in points)} misses, {times[name]:.0f} s", flush=True)
         for p in points:
             if not p.ok:
                 print("  MISS " + p.line())
@@ -54,7 +52,8 @@ def main(argv=None):
             "runner ogris/verify/libdecks.py, reader libparse.py/libmodel.py): its own SPICE decks with `.meas`, "
             "batch ngspice (one thread, one run folder per worker), reading only the library, the extracted "
             "netlists (klayout-pex 2.5D, identical parallel fingers merged), the Verilog models and the kit's "
-            "models. Every cell, every corner. Tolerances: " +
+            "models. Every cell, every corner. The damaged copies of each library it must reject are the "
+            "test harness's: reports/libcheck-faults.md (`tests/faults/libfaults.py`). Tolerances: " +
             ", ".join(f"{e} {t * 100:g} %" if k == "rel" else f"{e} {t * 1e3:g} ps"
                       for e, (k, t) in sorted(libcheck.TOL.items())) + ".", "",
             f"Wall time ({'empty simulation cache' if a.fresh else 'simulation cache as found'}, {host}): " +
@@ -76,25 +75,6 @@ def main(argv=None):
             else:
                 cols += [str(len(ps)), f"{sum(p.ok for p in ps)} agree", "-"]
         out.append(f"| {e} | " + " | ".join(cols) + " |")
-    out += ["", "## Planted faults", "",
-            "Each fault applied to a copy of the committed library, checked like the library itself; caught = "
-            "the copy has a miss the library has not.", "",
-            "| fault | " + " | ".join(f"{n.split('_')[1]}: caught by (cells)" for n in LIBS) + " |",
-            "|---|" + "---|" * len(LIBS)]
-    names = [r[0] for r in faults[LIBS[0]][0]]
-    for k, fname in enumerate(names):
-        cols = []
-        for n in LIBS:
-            _, caught, entries, where, err = faults[n][0][k]
-            cols.append(f"{'yes' if caught else '**NO**'}: {', '.join(sorted(entries)) or err} ({len(where)})")
-        out.append(f"| {fname} | " + " | ".join(cols) + " |")
-    for n in LIBS:
-        rows, cells = faults[n]
-        for fname, caught, entries, where, err in rows:
-            if fname.endswith("swapped"):
-                same = sorted(cells - where - {c for c in cells if "fill" in c or "tap" in c or "tie" in c})
-                out.append(f"- {n}, {fname}: rise and fall within tolerance at every point checked in "
-                           f"{len(same)} cells{': ' + ', '.join(same) if same else ''}.")
     text = "\n".join(out) + "\n"
     if a.report:
         Path(a.report).write_text(text)

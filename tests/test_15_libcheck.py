@@ -10,9 +10,10 @@ import sys
 import pytest
 
 from conftest import import_graph
+from faults import libfaults
 
 from ogris.build import ROOT
-from ogris.verify import libcheck, libdecks, libfaults, libmodel, libparse
+from ogris.verify import libcheck, libdecks, libmodel, libparse
 
 LIBDIR = ROOT / "lib" / "liberty"
 LIBS = {"typ": LIBDIR / "ogris_typ_1p20V_25C.lib", "slow": LIBDIR / "ogris_slow_1p08V_125C.lib",
@@ -50,9 +51,10 @@ def test_committed_library_agrees_with_the_independent_check(corner):
 
 @pytest.mark.parametrize("corner", list(LIBS))
 def test_every_planted_fault_fails_the_check(corner):
-    """Each fault of libfaults.FAULTS on a copy of the committed library must give a miss the
-    library itself does not have. Where a swap leaves a cell within tolerance at every point
-    checked (rise and fall alike), the cell is named, not hidden by a wider tolerance."""
+    """Each fault of libfaults.FAULTS (tests/faults/libfaults.py, deliberate test bugs) on a copy of
+    the committed library must give a miss the library itself does not have. Where a swap leaves a
+    cell within tolerance at every point checked (rise and fall alike), the cell is named, not
+    hidden by a wider tolerance."""
     points, rows = _run(corner)
     cells = {p.cell for p in points}
     print(f"\n{LIBS[corner].name}: planted faults")
@@ -109,7 +111,9 @@ def test_the_checker_shares_no_code_with_the_engine():
     g = import_graph()
     mods = g.modules()
     edges = g.edges(mods)
-    for start in ("ogris.verify.libcheck", "ogris.verify.libfaults"):
+    starts = [m for m in mods if m.startswith("ogris.verify.lib")]
+    assert "ogris.verify.libcheck" in starts, starts
+    for start in starts:
         seen, todo = set(), [start]
         while todo:
             m = todo.pop()
