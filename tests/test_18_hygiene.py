@@ -10,6 +10,8 @@
 - Every cache key holds ogris.provenance's stamp: it changes when a module of its import closure,
   the ngspice version or a kit model file changes (extractions: klayout-pex and its tech files),
   and is the same in another process; failed or partial results are not kept.
+- No product module (ogris/, block/, bench/) takes a fault switch: planted faults are functions
+  under tests/faults applied by the tests to copies.
 """
 import importlib.util
 import json
@@ -406,3 +408,63 @@ def test_failed_or_partial_results_are_not_cached(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "measure", broken)
     assert si.perf(CELLS[INV], net) == (INV, {"error": "output never switched"})
     assert not (tmp_path / "sizing").exists()
+
+
+# a fault switch in the product: a parameter or option that plants a fault, or the test harness's
+# faults imported (each pattern with the switch it stands for)
+FAULT_SWITCHES = (
+    (re.compile(r"\bswap\s*="), "a swap= parameter (D/GATE exchanged by the bench)"),
+    (re.compile(r"\btie_vdd1\b|--tie-vdd1\b"), "tie_vdd1 (VDD1 tied to VDD by the DC bench)"),
+    (re.compile(r"[\"']--fault\b"), "a --fault option"),
+    (re.compile(r"^\s*def (plant|fault)\w*\("), "a fault planter"),
+    (re.compile(r"\bextra\s*=\s*\(\)"), "extra=() bench lines (a deck changed through the product)"),
+    (re.compile(r"^\s*(from|import)\s+(tests\.)?faults\b|\blibfaults\.(?!py\b)\w|\bimport\s+libfaults\b"
+                r"|\bfrom\s+\S*libfaults\s+import\b"), "the test harness's faults imported"),
+)
+PRODUCT = ("ogris", "block", "bench")
+SUFFIXES = {".py", ".tcl", ".mk", ".sh"}
+
+
+def fault_switches(root):
+    """'file:line: what' for every line of the product trees under root that takes a fault switch."""
+    hits = []
+    for tree in PRODUCT:
+        if not (root / tree).is_dir():
+            raise FileNotFoundError(f"no product tree {root / tree}")
+        for f in sorted((root / tree).rglob("*")):
+            if f.suffix not in SUFFIXES or "__pycache__" in f.parts or not f.is_file():
+                continue
+            for k, line in enumerate(f.read_text(errors="replace").splitlines(), 1):
+                hits += [f"{f.relative_to(root)}:{k}: {what}: {line.strip()}" for rx, what in FAULT_SWITCHES
+                         if rx.search(line)]
+    return hits
+
+
+def test_no_fault_switch_in_the_product(tmp_path):
+    """The product trees hold no fault switch. Each pattern finds its switch planted in a copy of a
+    product module (named by file and line) and passes the legitimate words beside it."""
+    hits = fault_switches(ROOT)
+    assert not hits, "fault switches in the product:\n" + "\n".join(hits)
+    planted = {"def functional(cell, net, swap=False):": 1, "def dc(cell, corner, tie_vdd1=False):": 1,
+               '    ap.add_argument("--tie-vdd1", action="store_true")': 1,
+               '    ap.add_argument("--fault", choices=("vdd1-short",))': 1, "def plant(gds, kind, site):": 1,
+               "def fault_site(res):": 1, "def strikes(cell, corner, extra=()):": 1, "from faults import netlists": 1,
+               "from ogris.verify import libfaults": 1, "    bad = libfaults.plant(text, name)": 1,
+               # legitimate words: none of these is a switch
+               'p.add_argument("--corner", default="tt")': 0, "def _place(ncols, pins, extra=0):": 0,
+               "# the storage pair in swapped order": 0, "swapped = copy.deepcopy(SPEC)": 0,
+               '"test harness\'s: reports/libcheck-faults.md (`tests/faults/libfaults.py`)."': 0,
+               "def default_faultless(x):": 0}
+    for line, n in planted.items():
+        shutil.rmtree(tmp_path / "ogris", ignore_errors=True)
+        f = tmp_path / "ogris" / "sim" / "latch.py"
+        f.parent.mkdir(parents=True)
+        for tree in PRODUCT[1:]:
+            (tmp_path / tree).mkdir(exist_ok=True)
+        f.write_text((ROOT / "ogris" / "sim" / "latch.py").read_text() + line + "\n")
+        got = fault_switches(tmp_path)
+        assert len(got) == n, (line, got)
+        assert all(g.startswith(f"ogris/sim/latch.py:{len(f.read_text().splitlines())}: ") for g in got), got
+    (tmp_path / "bench").rmdir()
+    with pytest.raises(FileNotFoundError, match="bench"):
+        fault_switches(tmp_path)

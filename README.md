@@ -29,7 +29,8 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 make block                               # the demonstrator through ORFS (end caps at every row end), kit DRC + LVS, ring check, OpenSTA at 3 corners (block/spec.toml): one summary line
 make block HYBRID=1                      # the hybrid block: kit cells, only the latches OGRIS (ROWPATTERN site)
 .venv/bin/python -m ogris.verify.libcheck lib/liberty/ogris_typ_1p20V_25C.lib -j 8   # independent check of a library
-make libcheck                            # that check on every cell of the three libraries + planted faults: reports/libcheck.md
+make libcheck                            # that check on every cell of the three libraries: reports/libcheck.md;
+                                        # the test harness's planted faults through it: reports/libcheck-faults.md
 .venv/bin/ogris goals                    # every goal of goals.toml, met or NOT MET, with the value its report holds
 make release VERSION=1.0.0               # tags a release, refused while any goal is NOT MET
 .venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md   # CI's wall time on 2 cores
@@ -60,7 +61,8 @@ on stderr and exit code 2, and no half-written file is left (netlists and GDS ar
 | `ogris/verify/` | `drc.py` (kit `run_drc.py`, parsed from the .lyrdb, markers attributed to cells), `lvs.py` (kit `run_lvs.py`, judged from the log and the lvsdb cross-reference), `rails.py` (connectivity of device-less cells), `xor.py` (XOR against every kit cell) |
 | `ogris/sim/` | ngspice: `spice.py` (THE corner table, deck runner), `ngspice.py` (libngspice session, process pool), benches (`bench.py`, `latch.py`), the Liberty engine (`nldm.py` with its conditions, `nldm_comb.py`, `nldm_latch.py`; `nldm_kit.py` the kit's cells for its calibration), DC hysteresis/VOH, VDD1 and oxide stress; the charge study in `pulse.py` (eq. 1-7), `netlist.py` (netlist + node mapping), `strike.py` (bench + bisection solver), `qcrit.py` (cell API, report, CLI), `mc.py` |
 | `ogris/build.py`, `ogris/cli.py` | the pipeline and the `ogris` command |
-| `block/` | `make block`: ORFS platform for the `ogris12t` site (`platform/`, used through `PLATFORM_DIR`), demonstrator RTL/config (`design/`), the hybrid block (`hybrid/`), the timing spec of both (`spec.toml`: clocks, uncertainty, derates, IO, limits, corner-RC pairs; `spec.py` writes the SDC and checks what the flow used), `run.py` (flow, sign-off, RC corners, STA at three corners, planted VDD1 faults); `reports/block.md`, `reports/block-timing.md` |
+| `block/` | `make block`: ORFS platform for the `ogris12t` site (`platform/`, used through `PLATFORM_DIR`), demonstrator RTL/config (`design/`), the hybrid block (`hybrid/`), the timing spec of both (`spec.toml`: clocks, uncertainty, derates, IO, limits, corner-RC pairs; `spec.py` writes the SDC and checks what the flow used), `run.py` (flow, sign-off, RC corners, STA at three corners); `reports/block.md`, `reports/block-timing.md` |
+| `tests/faults/` | the planted faults: deliberate test bugs that the tests apply to copies (`netlists.py`: a latch's D and GATE exchanged, VDD1 tied to VDD; `block_vdd1.py`: VDD1 shorted or open in the routed block's GDS; `libfaults.py`: damaged Liberty texts); no product module takes a fault switch (test_18 `test_no_fault_switch_in_the_product`) |
 | `reports/` | short committed reports (`vdd1.md`) |
 
 ## The row template (`ogris/layout/row.py`)
@@ -179,8 +181,8 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   VSS rail of a fill cell shorts VDD to VSS (rails check), 5 nm short of it does not; a copy of a
   kit cell is flagged by the XOR, also mirrored and in a boundary a site wider, one Metal1 shape
   moved 5 nm is not; a LEF pin rectangle 5 nm outside its pin shape fails. Other planted faults:
-  the only contact of the PMOS gate removed (LVS mismatch); VDD1 tied to VDD (NST-VB output-high
-  check fails).
+  the only contact of the PMOS gate removed (LVS mismatch); a copy of the NST-VB netlist with VDD1
+  tied to VDD (`tests/faults/netlists.py`: the output-high check fails).
 - XOR of Activ, GatPoly and Metal1 of every cell against every kit cell, whatever its width: none
   equal (a pair whose layer areas differ is different without an XOR).
 - Cached results never outlive what made them (`ogris/provenance.py`): every cache key (benches,
@@ -219,13 +221,15 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   min_pulse_width 3 %, Qcrit 1 %; each has a case just inside and just past it on both sides. CI
   runs it on every cell at `typ_1p20V_25C` and on one cell per family (`ogris_cmos_inv_x1`,
   `ogris_st_buf_x4`, `ogris_nstvb_clkbuf_x8`, `ogris_dice_lat_x1`) at the slow and fast corners,
-  and applies 38 planted faults (`ogris/verify/libfaults.py`: cell_rise/cell_fall swapped,
+  and applies 38 planted faults (`tests/faults/libfaults.py`: cell_rise/cell_fall swapped,
   transitions swapped, each of 16 entry types x2 and x0.5, unateness exchanged, setup given the
   hold values, min_pulse_width given its table's smallest value, max_capacitance at the first
   load index) to a copy of each library: every one must fail. `make libcheck` checks every cell
-  of the three libraries with the faults and writes `reports/libcheck.md` (per entry type and
-  corner: points, median and worst difference; the fault table; wall time): 161 s from an empty
-  simulation cache on 8 cores, 639 s on 2 (`taskset -c 0,1`, -j 2).
+  of the three libraries and writes `reports/libcheck.md` (per entry type and corner: points,
+  median and worst difference; wall time), then runs the faults through the same check and writes
+  their table, `reports/libcheck-faults.md` (`tests/faults/libfaults.py`). Checks and faults
+  together took 161 s from an empty simulation cache on 8 cores, 639 s on 2 (`taskset -c 0,1`,
+  -j 2).
 - An independent check of the reports (`ogris/verify/reportcheck.py`, `tests/test_16_reportcheck.py`):
   every figure of `reports/compare-*.md`, `qcrit-inv.md`, `qcrit-lat.md` and the DC rows of
   `vdd1.md` for one cell per function and topology (inv, buf, clkbuf x2 in CMOS, ST, NST-VB; the
@@ -278,7 +282,7 @@ for numbers; a limit written "≥"/"≤" passes on the limit itself).
 | committed LEF | byte equality with the regenerated files | `lef.stale` | a fresh copy | one changed character; a missing file | test_09 `test_one_changed_character_is_stale` |
 | rule values vs the kit | equal to 1 nm (1 nm² for areas) | `tech.kit_rule_problems` | the committed values | one rule 1 nm (or 1 nm²) off either way | test_01 `test_a_rule_one_nm_off_fails` |
 | schematic devices | equal device list | `schematic.compare` | the registry's netlist | MN0 5 nm wider or narrower | test_02 `test_altered_width_is_detected` |
-| NST-VB output high | VDD - VOH ≤ `VOH_MARGIN` (30 mV) | `dc.voh_ok` (`voh_check`, the vdd1 report) | 29.7 mV low at tt and ss VDD; real: VDD1 1.3407 V (tt, 29.51 mV) and 1.2125 V (ss, 29.22 mV) | 30.3 mV low; real: VDD1 1.3375 V (tt, 31.26 mV), 1.2093 V (ss, 30.78 mV); VDD1 tied to VDD | test_05 `test_voh_margin_just_inside_and_just_past`, `test_voh_check_flips_at_the_margin` |
+| NST-VB output high | VDD - VOH ≤ `VOH_MARGIN` (30 mV) | `dc.voh_ok` (`voh_check`, the vdd1 report) | 29.7 mV low at tt and ss VDD; real: VDD1 1.3407 V (tt, 29.51 mV) and 1.2125 V (ss, 29.22 mV) | 30.3 mV low; real: VDD1 1.3375 V (tt, 31.26 mV), 1.2093 V (ss, 30.78 mV); a copy of the netlist with VDD1 tied to VDD | test_05 `test_voh_margin_just_inside_and_just_past`, `test_voh_check_flips_at_the_margin`, `test_nstvb_voh_and_vdd1_tied_copy` |
 | hysteresis, VOL | VT+ - VT- > `HYST_MIN` (50 mV); VOL < `VOL_MAX` (50 mV), the 8 hardened inverters at tt and ss | `dc.dc_problems` | 50.5 mV; 49.5 mV | 50.0 and 49.5 mV; 50.0 and 50.5 mV | test_05 `test_dc_limits_just_inside_and_just_past` |
 | VDD1 fixed point | \|VDD + Vth - VDD1\| < `VDD1_TOL` (0.5 mV), re-measured at the returned VDD1 | `vdd1.converged`, `fixed_point` | 0.99 x tol either way | 1.01 x tol either way; an oscillating map; an unreachable tolerance raises | test_05 `test_vdd1_fixed_point_just_inside_and_just_past` |
 | booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current | test_05 `test_static_current_just_inside_and_just_past` |
@@ -385,8 +389,9 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   been re-run on the ring generators: the registered sizes are its choice, their areas and
   figures in the compare reports are the guard-ring layouts'.
 - Block (issue 14): `make block` places and routes every logic cell and tie cell with fill cells,
-  VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; planted VDD1
-  short/open fail its LVS (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
+  VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; VDD1 short
+  and open planted in copies of the routed GDS (`tests/faults/block_vdd1.py`) fail its LVS
+  (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
   The block holds a two-phase chain of 37 latches (12 each of the reference, ST and NST-VB latch,
   one DICE), timed at typ and slow with the latches' Liberty (`reports/block.md`).
 - Block timing spec (issue 21): `block/spec.toml` holds, for the demonstrator and the hybrid block,
@@ -400,7 +405,8 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   NST-VB chain misses at slow and stands in the goals list (`block_demo_setup`).
   `block/run.py --report reports/block-timing.md` tabulates both blocks.
 - Latch benches and charge study (issue 12): `ogris/sim/latch.py` (function against the Verilog model
-  under Icarus, with the D/GATE-swap fault; D->Q, GATE->Q, setup/hold/minimum GATE pulse by
+  under Icarus, failed by a copy of each latch's netlist with D and GATE exchanged, test_12
+  `test_dgate_swapped_copy_fails_the_function`; D->Q, GATE->Q, setup/hold/minimum GATE pulse by
   bisection, power, leakage per stored state); the charge study takes latches from their data
   (`Cell.sequential`; storage pair N1/NQ from `params['storage']` or the netlist): stored states written,
   then held with D opposite, flip = stored state lost. `reports/qcrit-lat.md`.
