@@ -163,7 +163,7 @@ The VDD1 guard (`vdd1.tcl`, its space 0.21 µm = Mn.b and the strap's place name
 (lat\[26\].genblk1.genblk1.nstvb.u)`. The strap check requires the Via2_YX's Metal2 (from the kit
 tech LEF) within the cell's VDD1 bar, in x and y (before: the strap's y ± 0.145 µm, y only).
 
-## Planted faults (tests/test_13_block.py)
+## Planted faults (tests/test_13_block.py; the VDD1 short and open: tests/faults/block_vdd1.py, on a copy of the routed GDS)
 
 | fault | checker | result |
 |---|---|---|
