@@ -93,7 +93,7 @@ def test_xor_without_the_kit_layout_or_ours_fails(tmp_path, monkeypatch, capsys)
     """The kit's GDS missing, or one of our GDS files missing: exit 2 with one line naming the file
     (never "no kit cell to compare" and exit 0)."""
     from ogris.verify import xor
-    ours = _copy_inv(tmp_path, move_m1=5)
+    ours = _copy_inv(tmp_path, move=5)
     assert main([str(ours)]) == 0
     capsys.readouterr()
     monkeypatch.setattr(xor, "KIT_GDS", tmp_path / "no_kit.gds")
@@ -112,7 +112,7 @@ def test_xor_with_a_garbled_layout_fails(tmp_path, monkeypatch, capsys, which, g
     """The kit's GDS or ours not a GDS, cut in half, or holding no cell: exit 2 with one line naming
     the file, never a pass."""
     from ogris.verify import xor
-    ours = _copy_inv(tmp_path, move_m1=5)
+    ours = _copy_inv(tmp_path, move=5)
     bad = tmp_path / "bad.gds"
     if garble == "no_cell":
         bad = _no_cell(tmp_path)
