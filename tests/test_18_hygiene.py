@@ -639,7 +639,8 @@ def test_the_ci_run_and_the_bench_git_commands_are_stopped(tmp_path, monkeypatch
     ci = _bench("ci_time")
     hanging_tools(tmp_path, monkeypatch, "taskset")
     report = tmp_path / "ci.md"
-    assert ci.main(["--cores", "0", "--stop", "1", "--report", str(report)]) == 1
+    core = str(min(os.sched_getaffinity(0)))          # a core this process may use (CI may run under taskset)
+    assert ci.main(["--cores", core, "--stop", "1", "--report", str(report)]) == 1
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and re.search(r"^ci_time: CI run: taskset stopped after 1 s", err[0]), err
     assert not report.exists()
