@@ -96,7 +96,7 @@ def nstvb_candidates(d):
     # second refinement (after the first pass): 3d and 4d core fingers at wu = 900 with the base booster
     for n in ((3 * d, 4 * d) if d <= 4 else ()):
         out.add((n, nb0, 900, 300))
-    # third refinement (this session): between the last failing and the first passing point --
+    # third refinement (the third search): between the last failing and the first passing point --
     # booster fingers and a wide MN5 at fewer core fingers (x1 n = 2, x2 n = 4/6, x4 n = 8/12) --
     # and, at x8 (where nothing above reached the ST), 3d and 4d core fingers at wu = 900
     for k in {1: [(2, 2, 900, 900), (2, 2, 900, 300), (3, 1, 900, 900)],

@@ -950,15 +950,25 @@ def test_a_garbled_drc_report_fails(tmp_path, monkeypatch, garble):
         run_drc(tmp_path / "ogris_qa.gds", "ogris_qa", tmp_path / "drc")
 
 
-LVS_CASE = os.path.join(os.path.dirname(__file__), "cases", "lvs_ogris_cmos_inv_x1")
+@pytest.fixture(scope="module")
+def lvs_case(tmp_path_factory):
+    """One kit LVS run of a freshly drawn and netlisted ogris_cmos_inv_x1 (no build): its run folder,
+    which must match (the removed and garbled cases below work on copies of it)."""
+    from ogris.layout import build_gds
+    from ogris.schematic import netlist
+    d = tmp_path_factory.mktemp("lvs_case")
+    name = "ogris_cmos_inv_x1"
+    res = run_lvs(build_gds(name, d), netlist(cells.CELLS[name], d), name, d / "lvs", pins(name))
+    assert res.match, res.problems
+    return d / "lvs"
 
 
-def _lvs_run(tmp_path, drop=None, edit=None):
-    """A copy of a kit LVS run of ogris_cmos_inv_x1 (its log's last lines and its lvsdb, in
-    tests/cases): without the file named `drop`, or with the file `edit` = (name, text)."""
+def _lvs_run(case, tmp_path, drop=None, edit=None):
+    """A copy of the LVS run `case` of ogris_cmos_inv_x1: without the file named `drop`, or with the
+    file `edit` = (name, text)."""
     from ogris.verify.lvs import parse
     d = tmp_path / "lvs"
-    shutil.copytree(LVS_CASE, d)
+    shutil.copytree(case, d)
     if drop:
         (d / drop).unlink()
     if edit:
@@ -966,24 +976,24 @@ def _lvs_run(tmp_path, drop=None, edit=None):
     return parse(d, "ogris_cmos_inv_x1")
 
 
-def test_an_lvs_run_without_its_log_or_report_fails(tmp_path):
+def test_an_lvs_run_without_its_log_or_report_fails(lvs_case, tmp_path):
     """The LVS run as it was matches; without its log or its lvsdb, or with a log that does not say
     the netlists match, it is a mismatch with one line naming the missing file (never a match)."""
-    assert _lvs_run(tmp_path / "a").match
+    assert _lvs_run(lvs_case, tmp_path / "a").match
     for drop, what in (("ogris_cmos_inv_x1.log", "log (*.log)"), ("ogris_cmos_inv_x1.lvsdb", "report (*.lvsdb)")):
-        res = _lvs_run(tmp_path / drop, drop=drop)
+        res = _lvs_run(lvs_case, tmp_path / drop, drop=drop)
         assert not res.match and res.problems == [f"LVS wrote no {what} in {tmp_path / drop / 'lvs'}"], res.problems
-    res = _lvs_run(tmp_path / "c", edit=("ogris_cmos_inv_x1.log", "INFO : Netlists don't match.\n"))
+    res = _lvs_run(lvs_case, tmp_path / "c", edit=("ogris_cmos_inv_x1.log", "INFO : Netlists don't match.\n"))
     assert not res.match and res.problems == ["log ogris_cmos_inv_x1.log does not say the netlists match"]
 
 
 @pytest.mark.parametrize("garble", ["empty", "truncated", "no_xref"])
-def test_a_garbled_lvs_report_fails(tmp_path, garble):
+def test_a_garbled_lvs_report_fails(lvs_case, tmp_path, garble):
     """An empty lvsdb, one cut in half, one without its cross-reference: a mismatch with one line
     naming the lvsdb (never a match, never an AttributeError)."""
-    text = open(os.path.join(LVS_CASE, "ogris_cmos_inv_x1.lvsdb")).read()
+    text = (lvs_case / "ogris_cmos_inv_x1.lvsdb").read_text()
     bad = {"empty": "", "truncated": text[:len(text) // 2], "no_xref": text[:text.index(" Z(")] + ")\n"}[garble]
-    res = _lvs_run(tmp_path, edit=("ogris_cmos_inv_x1.lvsdb", bad))
+    res = _lvs_run(lvs_case, tmp_path, edit=("ogris_cmos_inv_x1.lvsdb", bad))
     assert not res.match and len(res.problems) == 1, res.problems
     assert re.fullmatch(r"LVS report .*ogris_cmos_inv_x1.lvsdb (unreadable: .*|holds no cross-reference)", res.problems[0])
 

@@ -40,9 +40,9 @@ Method (stated once, used by every command):
 Derived figures:
 - SERR (eq. 4-6): SERR = SER_cell / SER_ref = exp((Qcrit_ref - Qcrit_cell) / Qs), the reference
   being the plain CMOS inverter of the same drive at the same corner, worst nodes on both sides.
-  Eq. 6 as printed is this with Qs = 1 fC (the exponent is a difference of charges in fC); we use
-  Qs = 1 fC by default so the figures read like the document's, and offer ``--qs``: we have no
-  measured charge-collection efficiency for SG13G2.
+  Eq. 6 as printed is this with Qs = 1 fC (the exponent is a difference of charges in fC); Qs is
+  1 fC by default so the figures read like the document's, and ``--qs`` sets another: the project
+  has no measured charge-collection efficiency for SG13G2.
 - LET threshold (eq. 7): LET_th = Qcrit / (rho e / X * T), rho = 2.32 g/cm3, X = 3.6 eV per pair,
   collection depth T = 1 um by default (``--depth``). rho e / X = 10.32 fC/um per MeV cm2/mg.
 
