@@ -132,7 +132,7 @@ def expect():
         kinds = {n: 1 for n in LATCHES if n != "ogris_cmos_lat_x1"}
         return {"latches": kinds, "total": len(kinds), "cells": [], "prefix": "", "cts_buffers": bufs.split()}
     bufs = re.search(r"^export CTS_BUF_LIST \?= (.*)$", (BLOCK / "platform" / "config.mk").read_text(), re.M).group(1)
-    cells = [n for n in cells_needed() if not is_physical(n) and n not in LATCHES]
+    cells = [n for n in cells_needed() if n != ENDCAP and n not in LATCHES]     # end caps: one per row end
     return {"latches": CHAIN_MIN, "total": CHAIN_TOTAL_MIN, "cells": cells, "prefix": "ogris_", "cts_buffers": bufs.split()}
 
 

@@ -417,6 +417,21 @@ def test_qcrit_command_prints_each_state(capsys):
 
 
 @ngspice
+def test_mc_command_on_the_st_latch(capsys):
+    """The statement of work's command `ogris mc stlat_x1`, on the extracted ST latch at tt (2 samples
+    here, 200 in the report's Monte Carlo table): the worst node and state of the nominal study, the
+    bounded Vth draws with the seed, and the flip probability with its interval."""
+    a = _args(MC.add_parser, ["mc", "stlat_x1", "--samples", "2", "-j", str(JOBS)])
+    assert MC.run(a) == 0
+    out = capsys.readouterr().out
+    print(out)
+    assert "ogris_st_lat_x1 at tt (mos_tt, VDD 1.20 V, 25 C); netlist: extracted netlist (klayout-pex" in out
+    assert re.search(r"^worst node \w+ Q=[01] \(nominal Qcrit [\d.]+ fC\)", out, re.M), out
+    assert "bounded at +/-10 %" in out and "seed 1" in out
+    assert re.search(r"^flip probability [\d.]+ % \([0-2]/2 samples\), 95 % CI \[", out, re.M), out
+
+
+@ngspice
 def test_datasheet(tmp_path):
     from ogris.views import datasheet as D
     page = D.datasheet(CELLS["ogris_cmos_inv_x1"], extracted=False, samples=8, jobs=JOBS, out=tmp_path)

@@ -284,7 +284,12 @@ def _qcrit(arg):
     return liberty.qcrit_attr(*arg, cache=False)
 
 
-@pytest.mark.parametrize("name", ["ogris_cmos_inv_x1", "ogris_nstvb_inv_x1"])
+# the cells whose Qcrit and LET attributes CI re-derives at every corner (README's statement-of-work
+# table counts them against the cells that carry the attributes: goal liberty_qcrit_regenerated)
+QCRIT_REGENERATED = ("ogris_cmos_inv_x1", "ogris_nstvb_inv_x1")
+
+
+@pytest.mark.parametrize("name", QCRIT_REGENERATED)
 def test_qcrit_attributes_regenerate(name):
     """Worst-node Qcrit and LET threshold of a cell, re-derived at every corner, equal the library's."""
     res = qcrit.pool_map(_qcrit, [(name, c) for c in sorted(LIBS)], JOBS)

@@ -163,7 +163,7 @@ def _good():
     lat = dict(run.CHAIN_MIN)
     lat["ogris_cmos_lat_x1"] += max(0, run.CHAIN_TOTAL_MIN - sum(lat.values()))
     n = sum(lat.values())
-    cells = {m: 1 for m in WANT["cells"]} | lat | {"ogris_fill_1": 1, run.ENDCAP: 2 * ROWS}
+    cells = {m: 1 for m in WANT["cells"]} | lat | {run.ENDCAP: 2 * ROWS}
     clock = {"insertion_min_ns": UNIT, "insertion_max_ns": UNIT + SKEW_MAX}
     clock["skew_ns"] = SKEW_MAX
     t = {"setup_ns": run.SLACK_MIN_NS + UNIT, "hold_ns": run.SLACK_MIN_NS + UNIT, "latches": n,
@@ -255,11 +255,11 @@ PAST = _past()
 assert PAST
 
 
-def test_expect_asks_for_every_logic_and_tie_cell():
-    """The demonstrator's required cells, from the registry independently of run.cells_needed."""
-    logic = [n for n in CELLS if any(f"_{k}_x" in n for k in ("inv", "buf", "clkbuf"))
-             and n.startswith(("ogris_cmos_", "ogris_st_", "ogris_nstvb_"))]
-    assert logic and sorted(WANT["cells"]) == sorted(logic + ["ogris_tiehi", "ogris_tielo"])
+def test_expect_asks_for_every_cell():
+    """The statement of work, CI: a block that uses every cell. The demonstrator's required cells
+    (each placed at least once), its latches (counted) and the end cap (one per row end) are every
+    cell of the registry, read here independently of run.cells_needed."""
+    assert len(CELLS) >= 46 and sorted(WANT["cells"] + list(run.LATCHES) + [run.ENDCAP]) == sorted(CELLS)
     assert WANT["prefix"] == "ogris_" and WANT["cts_buffers"] and set(run.CHAIN_MIN) == set(run.LATCHES)
 
 

@@ -25,7 +25,7 @@ def test_every_goal_is_measured_from_its_report():
         assert isinstance(v.value, float) or not v.met, v.line()
         assert v.met == G.judge(v.goal.sense, v.value, v.goal.limit)
     names = {v.goal.name for v in G.not_met(verdicts)}
-    # the misses the project knows of stay visible until they are met (issue 20's list)
+    # the misses the project knows of stay visible until they are met
     for known in ("nstvb_inv_area_at_ordering", "nstvb_oxide_vgs", "nstvb_oxide_vds", "nstvb_clkbuf_rise_fall",
                   "liberty_calibration_input_cap_median", "liberty_calibration_delay_worst", "latch_function_walk"):
         assert known in names, f"{known} is met: say so in the note and drop it from this list"
@@ -351,3 +351,147 @@ def test_readme_gate_table_names_tests_and_functions_that_exist():
         if not (any(w in n for n in names for w in REMOVED_WORDS) and any(w in n for n in names for w in GARBLED_WORDS)):
             bad.append(cells[0])
     assert not bad, f"README gate table: no removed and garbled input test named in the last column of: {bad}"
+
+
+# ---------------------------------------------------------------- the statement of work, row by row
+SOW_HEADING = "## The statement of work, requirement by requirement"
+SOW_COLS = ["id", "part", "requirement", "shown by", "not met (goal)", "built"]
+SOW_PARTS = ("What the group will type", "What stands behind the commands", "Cells", "Phase 1", "Phase 2",
+             "Method for the charge studies", "Proof", "Deliverables", "CI")
+
+
+def _split(row):
+    return [c.strip() for c in re.split(r"(?<!\\)\|", row.strip().strip("|"))]
+
+
+def sow_rows(text):
+    """{id: {column: text}} of the README's statement-of-work table, and the problems of reading it."""
+    if SOW_HEADING not in text:
+        return {}, [f"README: no section '{SOW_HEADING}'"]
+    start = text.index(SOW_HEADING) + len(SOW_HEADING)
+    end = text.find("\n## ", start)
+    lines = [r for r in text[start:end if end > 0 else None].splitlines() if r.startswith("|")]
+    if len(lines) < 3 or _split(lines[0]) != SOW_COLS:
+        return {}, [f"README {SOW_HEADING[3:]}: no table with the columns {', '.join(SOW_COLS)}"]
+    rows, problems = {}, []
+    for r in lines[2:]:
+        cells = _split(r)
+        if len(cells) != len(SOW_COLS) or not cells[0]:
+            problems.append(f"README statement-of-work table: a garbled row ({r[:60]})")
+        elif cells[0] in rows:
+            problems.append(f"README statement-of-work table: id {cells[0]} twice")
+        else:
+            rows[cells[0]] = dict(zip(SOW_COLS, cells))
+    return rows, problems
+
+
+def sow_table_problems(text, tests, goal_names):
+    """Every problem of the statement-of-work table: a garbled row; a part of the statement of work with
+    no row; a row that names no test and no goal; a test or goal that does not exist; a goal of goals.toml
+    in no row; a `built` figure not "<n> of <m>" with n <= m; a row built for fewer than asked that names
+    no goal."""
+    rows, problems = sow_rows(text)
+    if not rows:
+        return problems or ["README statement-of-work table: no rows"]
+    named = set()
+    for rid, r in rows.items():
+        if r["part"] not in SOW_PARTS:
+            problems.append(f"{rid}: part '{r['part']}' is not one of the statement of work's")
+        files, names = [], 0
+        for tok in re.findall(r"test_(\d\d)\b|`(test_\w+)`", r["shown by"]):
+            if tok[0]:
+                files.append(tok[0])
+            elif not files or files[-1] not in tests:
+                problems.append(f"{rid}: {tok[1]} named without its test file")
+            elif not re.search(rf"^def {tok[1]}\b", tests[files[-1]], re.M):
+                problems.append(f"{rid}: no {tok[1]} in test_{files[-1]}")
+            else:
+                names += 1
+        goals_here = [g.strip() for g in r["not met (goal)"].split(",") if g.strip()]
+        problems += [f"{rid}: no goal {g} in goals.toml" for g in goals_here if g not in goal_names]
+        named.update(goals_here)
+        if not names and not goals_here:
+            problems.append(f"{rid}: names no test and no goal")
+        if r["built"]:
+            m = re.fullmatch(r"(\d+) of (\d+)", r["built"])
+            if not m or int(m.group(1)) > int(m.group(2)):
+                problems.append(f"{rid}: built '{r['built']}' is not '<n> of <m>' with n <= m")
+            elif int(m.group(1)) < int(m.group(2)) and not goals_here:
+                problems.append(f"{rid}: built {r['built']} and no goal lists it")
+    problems += [f"no row for the part '{p}'" for p in SOW_PARTS if p not in {r["part"] for r in rows.values()}]
+    problems += [f"goal {g} stands in no row of the statement-of-work table" for g in sorted(goal_names - named)]
+    return problems
+
+
+def _tests_text():
+    return {p.stem.split("_")[1]: p.read_text() for p in (ROOT / "tests").glob("test_*.py")}
+
+
+def test_sow_table_names_tests_and_goals_that_exist():
+    """The README walks the statement of work requirement by requirement: every row names tests that
+    exist or a goal that does, every part of the statement of work has rows, every goal stands in one."""
+    text = (ROOT / "README.md").read_text()
+    rows, _ = sow_rows(text)
+    assert len(rows) >= 40
+    assert sow_table_problems(text, _tests_text(), {g.name for g in GOALS}) == []
+
+
+def _sow_damage():
+    """(name, change of the README text, a word the problem names)."""
+    first = "| cmd-build | What the group will type |"
+    return [
+        ("section-removed", lambda t: t.replace(SOW_HEADING, "## Another section"), "no section"),
+        ("garbled-row", lambda t: t.replace("| proof-contact | Proof |", "| proof-contact Proof |"), "garbled row"),
+        ("test-renamed", lambda t: t.replace("`test_moved_contact_of_st_inner_node_fails_lvs`",
+                                             "`test_moved_contact_of_st_inner_node_fails_drc`"), "proof-contact"),
+        ("goal-unknown", lambda t: t.replace("| datasheet_per_cell |", "| datasheet_for_every_cell |"), "no goal"),
+        ("goal-dropped", lambda t: t.replace("| latch_function_walk |", "| |"), "latch_function_walk"),
+        ("part-missing", lambda t: "\n".join(l for l in t.splitlines() if "| Proof |" not in l), "Proof"),
+        ("built-over", lambda t: t.replace("| 12 of 46 |", "| 47 of 46 |"), "47 of 46"),
+        ("built-garbled", lambda t: t.replace("| 12 of 46 |", "| twelve of 46 |"), "twelve of 46"),
+        ("built-short-no-goal", lambda t: t.replace("| datasheet_per_cell | 12 of 46 |", "| | 12 of 46 |"),
+         "no goal lists it"),
+        ("no-test-no-goal", lambda t: t.replace(t[t.index(first):t.index("\n", t.index(first))],
+                                                first + " x | | | |"), "names no test and no goal"),
+    ]
+
+
+@pytest.mark.parametrize("name, change, word", _sow_damage(), ids=[d[0] for d in _sow_damage()])
+def test_sow_table_check_fails_on_each_damage(name, change, word):
+    """Each damage of the README's table alone is one problem that names it (the table as committed
+    has none, test above); a removed section and a garbled row are problems, never an empty pass."""
+    text = (ROOT / "README.md").read_text()
+    bad = change(text)
+    assert bad != text, name
+    problems = sow_table_problems(bad, _tests_text(), {g.name for g in GOALS})
+    assert problems and any(word in p for p in problems), (name, problems)
+
+
+def _built(rid):
+    rows, _ = sow_rows((ROOT / "README.md").read_text())
+    return tuple(int(x) for x in rows[rid]["built"].split(" of "))
+
+
+def test_sow_table_counts_are_the_codes():
+    """The `built` figures the goals read are the code's: the datasheets `make` writes (Makefile
+    DATASHEET_CELLS) of the registry's cells; the cells test_10 re-derives Qcrit attributes for, of the
+    cells that carry them in the committed typ library; the cells with no input that test_06 gives a
+    DC test (the tie cells' one-state walk), of the cells with no input pin (tie, tap, fill)."""
+    from ogris import cells
+    from ogris.cells import CELLS
+    out = subprocess.run(["make", "-s", "-C", str(ROOT), "--eval", "print-ds:\n\t@echo $(DATASHEET_CELLS)", "print-ds"],
+                         capture_output=True, text=True, timeout=60)
+    assert out.returncode == 0, out.stderr
+    ds = out.stdout.split()
+    assert ds and all(n in CELLS for n in ds), ds
+    assert _built("deliver-datasheets") == (len(ds), len(CELLS))
+    regen = re.search(r"^QCRIT_REGENERATED = \(([^)]*)\)", (ROOT / "tests" / "test_10_liberty.py").read_text(), re.M)
+    assert regen, "tests/test_10_liberty.py: no QCRIT_REGENERATED"
+    regen = re.findall(r'"(\w+)"', regen.group(1))
+    lib = (ROOT / "lib" / "liberty" / "ogris_typ_1p20V_25C.lib").read_text()
+    carry = set(re.findall(r"cell \((\w+)\)\s*\{(?:(?!\bcell \().)*?ogris_qcrit_fc", lib, re.S))
+    assert regen and set(regen) <= carry, (regen, sorted(carry))
+    assert _built("ci-views") == (len(regen), len(carry))
+    no_input = [n for n, c in CELLS.items() if not any(d == "in" for _, d in c.pins)]
+    dc = [n for n in cells.with_layout() if CELLS[n].combinational and n in no_input]
+    assert _built("ci-no-logic") == (len(dc), len(no_input)), (dc, no_input)

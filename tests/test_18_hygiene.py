@@ -714,3 +714,62 @@ def test_no_fault_switch_in_the_product(tmp_path):
     (tmp_path / "bench").rmdir()
     with pytest.raises(FileNotFoundError, match="bench"):
         fault_switches(tmp_path)
+
+
+# ---------------------------------------------------------------- what the repository holds
+# the statement of work: no committed GDS, extraction files, waveforms or routed results
+GENERATED = (".gds", ".gds2", ".gdsii", ".oas", ".lvsdb", ".l2n", ".pex.spice", ".spef", ".def", ".odb",
+             ".raw", ".vcd", ".fst", ".tr0")
+TEST_FILES = ("tests/cases/", "tests/fixtures/", "tests/faults/")
+
+
+def tracked_problems(paths):
+    """One line per tracked path the statement of work keeps out: a generated layout, extraction,
+    waveform or routed file; a test file outside tests/cases (inputs the project writes), tests/fixtures
+    (files from elsewhere) and tests/faults (the planted faults), the test modules and conftest aside."""
+    out = [f"{p}: a generated file (layout, extraction, waveform or routed result) is tracked"
+           for p in paths if p.lower().endswith(GENERATED)]
+    out += [f"{p}: a test file outside {', '.join(TEST_FILES)}" for p in paths
+            if p.startswith("tests/") and not p.startswith(TEST_FILES)
+            and not re.fullmatch(r"tests/(test_\w+|conftest)\.py", p)]
+    return out
+
+
+def _tracked():
+    p = subprocess.run(["git", "-C", str(ROOT), "ls-files"], capture_output=True, text=True, timeout=60)
+    assert p.returncode == 0 and p.stdout.strip(), f"git ls-files did not run: {p.stderr.strip()}"
+    return p.stdout.split("\n")[:-1]
+
+
+def test_no_generated_file_is_tracked():
+    paths = _tracked()
+    assert len(paths) > 100 and "README.md" in paths
+    assert [q for q in tracked_problems(paths) if "generated" in q] == []
+
+
+def test_test_files_live_in_cases_fixtures_or_faults():
+    paths = _tracked()
+    assert any(p.startswith("tests/cases/") for p in paths) and any(p.startswith("tests/fixtures/") for p in paths)
+    assert tracked_problems([p for p in paths if p.startswith("tests/")]) == []
+
+
+@pytest.mark.parametrize("planted, word", [
+    ("build/gds/ogris_cmos_inv_x1.gds", "generated"), ("lib/ogris_cmos_inv_x1.GDS", "generated"),
+    ("tests/cases/ogris_cmos_inv_x1.lvsdb", "generated"), ("reports/x.pex.spice", "generated"),
+    ("block/6_final.def", "generated"), ("block/6_final.spef", "generated"), ("bench/tran.raw", "generated"),
+    ("tests/inv.spice", "outside"), ("tests/data/inv.spice", "outside"), ("tests/test_x.txt", "outside")])
+def test_a_planted_tracked_file_is_named(planted, word):
+    """Each kind alone among the repository's own paths is one problem naming it; the neighbours that
+    are allowed (a test module, a case, a fixture, a fault) pass."""
+    ok = ["tests/test_03_build.py", "tests/conftest.py", "tests/cases/reader_mix.spice",
+          "tests/fixtures/block_spec/ogris_hybrid_6_final.sdc", "tests/faults/netlists.py", "lib/lef/x.lef"]
+    assert tracked_problems(ok) == []
+    (problem,) = tracked_problems(ok + [planted])
+    assert problem.startswith(planted) and word in problem
+
+
+def test_tracked_files_without_git_fail(monkeypatch):
+    """The list comes from git: a git that is not there fails the check, never an empty pass."""
+    monkeypatch.setenv("PATH", "/nonexistent")
+    with pytest.raises((AssertionError, FileNotFoundError)):
+        _tracked()

@@ -310,11 +310,74 @@ naming that input, never pass, count 0 or skip.
 | one ngspice thread | 1 thread per batch run (measured in /proc) | `spice.run`, `libdecks.workdir` | 1 thread | the kit's `.spiceinit` alone: 2 threads | test_18 `test_batch_ngspice_runs_with_one_thread`, `test_libcheck_decks_run_with_one_thread` | test_18 `test_batch_ngspice_without_the_kit_spiceinit_fails_naming_it`, `test_batch_ngspice_with_a_garbled_kit_spiceinit_fails` |
 | cache provenance | a cached result is reused only under an equal stamp | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` | test_18 `test_stamp_without_a_kit_file_or_tool_fails_naming_it`, `test_stamp_is_memoized_and_follows_the_kit_includes`, `test_stamp_with_a_garbled_module_or_tool_fails_naming_it` |
 | external run stop | every external run ends within its stop, a time-out far above any run that finishes (only against a hang): ORFS `make` `FLOW_STOP_S` (7200 s); batch ngspice of the deck benches `STOP_S` (600 s) and of the independent Liberty check `DECK_STOP_S` (1800 s); iverilog and vvp `VERILOG_STOP_S` (300 s); xschem `XSCHEM_STOP_S` (120 s); the kit's DRC/LVS, kpex, openroad, OpenSTA, OpenRCX (`run_tool`, 3600 s; kpex 900 s); the extraction venv `VENV_STOP_S` (1800 s); version commands and ldconfig (60 s); the report's clean compare run `REPORT_STOP_S` (4 h); the bench scripts' git (60/300 s) and CI run (`--stop`, 6 h); a stopped run is a failure naming the tool and the stop, nothing kept | `tools.run_stopped` (`run_tool`), `provenance.tool_version` | a tool that finishes inside its stop: its result | a stand-in that hangs (on PATH) against the stop made 1 s: RuntimeError (ValueError for a version) naming the tool and the stop, for each run above; `bench/ci_time.py` one line, exit 1, no report | test_18 `test_a_run_inside_its_stop_passes_and_a_hanging_one_fails`, `test_batch_ngspice_is_stopped`, `test_icarus_verilog_is_stopped`, `test_xschem_is_stopped`, `test_creating_the_extraction_venv_is_stopped`, `test_a_tool_version_is_stopped`, `test_the_clean_compare_run_of_the_report_is_stopped`, `test_the_ci_run_and_the_bench_git_commands_are_stopped`; test_13 `test_a_hanging_orfs_flow_is_stopped` | test_18 `test_a_run_without_its_tool_or_with_a_garbled_stop_fails` |
-| block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every logic and tie cell, a fill, no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_logic_and_tie_cell` | test_13 `test_signoff_refuses_a_summary_without_a_figure`, `test_signoff_refuses_a_garbled_summary_figure` |
+| block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every cell of the library (the latches counted, the end cap at each row end), no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_cell` | test_13 `test_signoff_refuses_a_summary_without_a_figure`, `test_signoff_refuses_a_garbled_summary_figure` |
 | block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup and hold at typ, slow and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where a copy of the spec drops that check | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` | test_13 `test_parse_sta_refuses_a_log_without_a_figure`, `test_parse_sta_refuses_a_log_without_its_sections`, `test_parse_sta_refuses_a_figure_that_is_not_a_number`, `test_timing_report_refuses_a_garbled_or_partial_summary` |
 | block SDC against the spec | every value of the SDC (clocks, uncertainty, derates, IO delays and clocks per port, input transition, load, max transition/capacitance/fanout) equal to `block/spec.toml` at the 4th decimal (`DIGITS`, what write_sdc prints); no command outside the spec | `spec.sdc_problems` (`run.spec_problems`: the SDC written from the spec and the flow's 6_final.sdc) | the written SDC of both blocks; the routed block's 6_final.sdc; write_sdc's form (fixture) | each value one digit (0.0001) off either way, a fanout ±1, a clock on another port, an IO on another clock, a derate or limit missing, an extra command; real: one period, one derate changed in 6_final.sdc | test_19 `test_each_sdc_value_one_digit_off_is_caught`, `test_one_value_changed_in_the_written_sdc_is_caught`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_an_sdc_without_one_of_its_commands_fails`, `test_a_garbled_sdc_is_refused_naming_its_line` |
 | block RC corners | each corner's SPEF: total R and C over the typ extraction within `RC_TOL` (0.1 %) of its RC set's factors (R: the kit's Rparasitic TC1 over the temperature; C: the kit's cap_cpara); each STA script reads its corner's Liberty, SPEF and the spec's SDC | `spec.rc_problems`, `rc_ratio`, `script_problems` | R and C at 0.999 x the tolerance either side; the routed block's three SPEFs | 1.001 x the tolerance either side; the typ SPEF timed at slow; the spec pairing slow with the fast RC set; a script reading another Liberty, SPEF or SDC | test_19 `test_rc_ratio_at_and_past_its_tolerance`, `test_sta_script_reading_another_corners_liberty_or_rc_is_caught`, `test_rc_factors_are_the_kits_parasitic_corners`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_a_spef_without_its_units_or_nets_is_refused`, `test_a_garbled_spef_is_refused_naming_its_line` |
 | VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` | test_13 `test_vdd1_guard_refuses_a_box_without_a_corner`, `test_vdd1_guard_without_power_shapes_fails`, `test_vdd1_guard_refuses_a_garbled_box` |
+
+## The statement of work, requirement by requirement
+
+Each requirement of the statement of work, by its part (What the group will type; What stands behind
+the commands; Cells; Phase 1; Phase 2; Method for the charge studies; Proof; Deliverables; CI), with
+the tests that show it and, where it is not met or not built, the goal of `goals.toml` that lists it
+(`ogris goals`; the list is empty only when every row here is met). The `built` column counts, for a
+requirement built for only some cells, what is built of what is asked; test_17
+`test_sow_table_counts_are_the_codes` counts the same from the code (the Makefile, the registry, the
+tests, the committed Liberty), and `test_sow_table_names_tests_and_goals_that_exist` checks that
+every named test and goal exists and that every goal of `goals.toml` stands in a row here.
+
+| id | part | requirement | shown by | not met (goal) | built |
+|---|---|---|---|---|---|
+| cmd-build | What the group will type | `ogris build stinv_x4`: xschem netlist, klayout.db layout, kit DRC, KLayout LVS against the xschem netlist | test_03 `test_cell_drc_and_lvs`, `test_help_lists_commands`, `test_unknown_cell_is_one_line_error` | | |
+| cmd-build-all | What the group will type | `ogris build --all` builds every cell | test_03 `test_library_builds_clean` | | |
+| cmd-qcrit | What the group will type | `ogris qcrit nstvb_inv_x2 --node out --corner tt`: Qcrit in fC per stored state | test_07 `test_qcrit_command_prints_each_state`, `test_bad_input_is_one_line_error` | | |
+| cmd-compare | What the group will type | `ogris compare --function clkbuf --corner ss`: one row per topology and drive, delay, dynamic power, leakage, area, worst-node Qcrit, node spacing, QPAR | test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt`; test_06 `test_worst_arc_is_the_slowest_in_both_orders` | | |
+| cmd-mc | What the group will type | `ogris mc stlat_x1 --samples 200`: flip probability at the nominal critical current | test_07 `test_mc_command_on_the_st_latch`, `test_mc_repeatable_with_a_seed`, `test_mc_zero_spread_returns_the_nominal_answer` | | |
+| cmd-lib | What the group will type | `ogris lib`: per-cell LEF and per-corner Liberty | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_18 `test_lib_writes_lef_and_liberty_together_or_not_at_all` | | |
+| cmd-block | What the group will type | `make block` places and routes the demonstrator | test_13 `test_block_signs_off_but_for_the_listed_misses` | block_demo_setup, block_demo_hold, block_hybrid_setup, block_hybrid_hold | |
+| src-schematic | What stands behind the commands | every cell's source is an xschem schematic of sg13_lv_nmos and sg13_lv_pmos | test_02 `test_netlist_matches_registry`, `test_altered_width_is_detected` | | |
+| src-lvs-reference | What stands behind the commands | the netlist xschem writes is the LVS reference | test_03 `test_changed_reference_width_fails_lvs`, `test_a_port_order_swap_fails_lvs` | | |
+| src-layout | What stands behind the commands | layout from Python scripts on klayout.db that follow the kit's rule values | test_01 `test_rules_match_kit_deck`, `test_a_rule_one_nm_off_fails`; test_14 `test_every_layout_is_the_same_bytes_in_another_process` | | |
+| src-topologies | What stands behind the commands | each function in three topologies of the document (plain CMOS, six-transistor ST, NST-VB), resized for 1.2 V devices | test_05 `test_registry`, `test_hysteresis_and_vol`; test_11 `test_registry`; test_07 `test_sizing_choice_in_both_orders` | inv_qcrit_ordering | |
+| src-vdd1 | What stands behind the commands | VDD1 = VDD + Vth,n from the Vth ngspice reports for the sized device at each corner | test_05 `test_vdd1_fixed_point_just_inside_and_just_past`, `test_vdd1_takes_the_larger_driven_vth_in_both_orders` | | |
+| src-vdd1-record | What stands behind the commands | VDD1's value and its oxide-stress margin recorded in the datasheet | test_07 `test_datasheet`; test_05 `test_oxide_stress_limits_just_inside_and_just_past` | nstvb_oxide_vgs, nstvb_oxide_vds | |
+| src-vdd1-track | What stands behind the commands | VDD1 enters on its own Metal2 track, never on the shared rails | test_08 `test_vdd1_track`, `test_vdd1_bar_over_a_rail_is_caught` | | |
+| cells-set | Cells | inverters, buffers and clock buffers at drives 1, 2, 4 and 8 in each topology | test_06 `test_functional_match_postlayout`; test_13 `test_expect_asks_for_every_cell` | cmos_clkbuf_rise_fall, st_clkbuf_rise_fall, nstvb_clkbuf_rise_fall | |
+| cells-row | Cells | a 12-track row, 5.04 um high on a 0.48 um site, its own SITE | test_01 `test_row_is_twelve_tracks_of_sites`; test_03 `test_cell_widths_are_whole_sites`, `test_boundary_one_grid_step_off_the_sites_is_caught` | | |
+| cells-rings | Cells | a P+ guard ring around NMOS and an N+ ring around PMOS | test_03 `test_rings_of_the_finished_cells`, `test_a_removed_ring_side_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`; test_13 `test_routed_block_without_one_end_cap_has_open_rings` | | |
+| cells-physical | Cells | its own tie, tap and fill cells | test_03 `test_qa_needs_its_end_cap`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_fill_without_its_strip_opens_the_row` | | |
+| cells-rails-pins | Cells | Metal1 rails and pins | test_03 `test_rails_check_catches_a_short`, `test_signal_pins_on_routing_tracks`, `test_pin_on_tracks_at_and_past_its_limits` | | |
+| cells-kit | Cells | each cell compared with the sg13g2_inv and sg13g2_buf cell of the same drive | test_06 `test_cmos_kit_goal_just_inside_and_just_past`; test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt` | cmos_inv_delay_vs_kit, cmos_buf_delay_vs_kit, cmos_clkbuf_delay_vs_kit, cmos_inv_leakage_vs_kit, cmos_buf_leakage_vs_kit, cmos_clkbuf_leakage_vs_kit | |
+| phase1 | Phase 1 | the inverter cells usable alone: DRC, LVS, extracted ngspice benches, the qcrit and compare commands | test_03 `test_cell_drc_and_lvs`; test_06 `test_extracted_netlist_nontrivial`, `test_bench_reproduces_rc_hand_calculation`; test_07 `test_extracted_netlist_qcrit` | | |
+| phase2-latches | Phase 2 | the reference, ST and NST-VB latches of the document, inverter I1 swapped for each variant | test_12 `test_latch_qcrit_storage_node_and_criterion`; test_03 `test_latch_with_d_and_gate_swapped_fails_lvs` | | |
+| phase2-dlhq | Phase 2 | the latches compared beside sg13g2_dlhq_1 | test_10 `test_latch_from_roles_on_kit_dlhq`; test_12 `test_dgate_swapped_copy_fails_the_function` | latch_qcrit_ordering | |
+| phase2-liberty | Phase 2 | Liberty tables from the project's own ngspice runs | test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_calibration_delay_median, liberty_calibration_delay_worst, liberty_calibration_transition_median, liberty_calibration_transition_worst, liberty_calibration_input_cap_median, liberty_calibration_input_cap_worst, liberty_step_accuracy | |
+| phase2-demo | Phase 2 | the demonstrator: a clock-buffer tree driving a chain of the latches | test_13 `test_block_signs_off_but_for_the_listed_misses`; test_19 `test_the_demonstrators_chains_are_timed_by_the_real_clock` | block_demo_setup | |
+| method-pulse | Method for the charge studies | double-exponential current pulses (equation 1) on each node | test_07 `test_pulse_charge_matches_numeric_integral`, `test_inverter_qcrit_states_and_polarity` | | |
+| method-bisection | Method for the charge studies | Qcrit by bisection on I_peak on the extracted netlist | test_07 `test_extracted_netlist_qcrit`, `test_extracted_style_netlist_gives_the_schematic_answer` | | |
+| method-dde | Method for the charge studies | the dual double-exponential model as an option | test_07 `test_dde_shape_is_equation_2` | | |
+| method-serr-let | Method for the charge studies | SERR (equation 6) against the plain cell, LET (equation 7) with a stated collection depth | test_07 `test_let_constant_and_serr` | | |
+| method-mc | Method for the charge studies | Monte Carlo as the document did, a normal Vth shift bounded at ±10 % on each device | test_07 `test_truncated_draws`, `test_mc_repeatable_with_a_seed` | | |
+| method-area | Method for the charge studies | the smallest area that keeps the hardened ordering measured here | test_07 `test_sizing_step_and_area_at_the_limit_and_just_past`, `test_ordering_at_the_limit_and_just_past` | nstvb_inv_area_at_ordering, st_inv_area, nstvb_inv_area, latch_qcrit_ordering | |
+| proof-capacitor | Proof | the bisection reproduces a plain capacitor node's charge, C times the swing, within 2 % | test_07 `test_capacitor_charge_is_c_times_swing`, `test_charge_proof_limits_just_inside_and_just_past` | | |
+| proof-contact | Proof | moving the only contact of the ST inverter's inner stacked node fails LVS | test_03 `test_moved_contact_of_st_inner_node_fails_lvs` | | |
+| proof-d-clk | Proof | swapping D and CLK in a latch fails the Verilog match | test_12 `test_dgate_swapped_copy_fails_the_function`; test_06 `test_latch_model_with_swapped_d_and_gate_fails` | | |
+| proof-vdd1 | Proof | tying VDD1 to VDD fails the NST-VB output-high check | test_05 `test_nstvb_voh_and_vdd1_tied_copy`; test_13 `test_block_lvs_catches_vdd1_fault` | | |
+| deliver-datasheets | Deliverables | a datasheet per cell | test_07 `test_datasheet` | datasheet_per_cell | 12 of 46 |
+| deliver-inputs | Deliverables | test inputs the project writes in tests/cases/, files from elsewhere in tests/fixtures/; no committed GDS, extraction files, waveforms or routed results | test_18 `test_no_generated_file_is_tracked`, `test_test_files_live_in_cases_fixtures_or_faults` | | |
+| ci-rebuild | CI | every cell rebuilt from source | test_03 `test_library_builds_clean`, `test_failing_xschem_leaves_no_netlist` | | |
+| ci-drc | CI | the kit's run_drc.py --no_density: zero errors on each cell (tapless cells between tap cells) and on an abutment array | test_03 `test_cell_drc_and_lvs`, `test_every_qa_row_between_end_caps`, `test_abutment_array_clean` | | |
+| ci-lvs | CI | LVS (the kit's KLayout deck) matches a schematic not derived from the layout | test_03 `test_cell_drc_and_lvs`, `test_changed_reference_width_fails_lvs` | | |
+| ci-verilog | CI | ngspice on a netlist with klayout-pex parasitics matches the Verilog model at a typical and a slow corner, the latches included | test_06 `test_functional_match_postlayout` | latch_function_walk | |
+| ci-no-logic | CI | cells with no logic get a stated DC test instead | test_06 `test_functional_match_postlayout` (the tie cells: output level at 20 %/80 % of VDD) | no_logic_cells_dc_test | 2 of 6 |
+| ci-sta | CI | OpenSTA reads the Liberty file | test_10 `test_opensta_reads_library_without_warning` | | |
+| ci-block | CI | OpenROAD places and routes a block that uses every cell; its merged GDS passes DRC and LVS | test_13 `test_block_signs_off_but_for_the_listed_misses`, `test_expect_asks_for_every_cell`, `test_signoff_fails_just_past_each_limit` | | |
+| ci-views | CI | the committed LEF and Liberty equal the regenerated ones | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`, `test_qcrit_attributes_regenerate` | liberty_qcrit_regenerated, liberty_regeneration_8_cores | 2 of 40 |
+| ci-arc | CI | one arc a cell re-simulates within 10 % of its table | test_10 `test_one_arc_per_cell_resimulates_within_10_percent`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_resimulation | |
+| ci-xor | CI | a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell | test_04 `test_ogris_cells_differ_from_kit`, `test_copy_of_kit_cell_is_flagged` | | |
+| ci-faults | CI | damaged copies caught: a spacing cut below the rule, the only contact of a node removed, two inputs of an asymmetric cell swapped or an inner node cut, a LEF pin moved off its shape, a Liberty delay halved | test_03 `test_planted_spacing_faults_fail_drc`, `test_removed_contact_fails_lvs`, `test_latch_with_d_and_gate_swapped_fails_lvs`; test_11 `test_cut_inner_node_fails_lvs`; test_09 `test_moved_pin_is_caught`; test_10 `test_halved_delay_is_caught` | | |
+| ci-time | CI | CI ends within 60 minutes | test_17 `test_ci_prints_the_not_met_list_after_the_tests` | ci_wall_2_cores | |
 
 ## Status
 
