@@ -12,6 +12,8 @@
   and is the same in another process; failed or partial results are not kept.
 - No product module (ogris/, block/, bench/) takes a fault switch: planted faults are functions
   under tests/faults applied by the tests to copies.
+- The installed tools meet the versions the statement of work gives (ogris.verify.tools.versions):
+  compared by the parts it states; a tool missing, crashing, stopped or printing no version fails.
 """
 import importlib.util
 import json
@@ -32,7 +34,7 @@ from ogris import cli, command, provenance
 from ogris.cells import CELLS
 from ogris.sim import bench, latch, mc as MC, ngspice, spice
 from ogris.verify import libdecks as D
-from ogris.verify import libexp, pex
+from ogris.verify import libexp, pex, tools
 from ogris.views import datasheet, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -714,3 +716,91 @@ def test_no_fault_switch_in_the_product(tmp_path):
     (tmp_path / "bench").rmdir()
     with pytest.raises(FileNotFoundError, match="bench"):
         fault_switches(tmp_path)
+
+
+# ---------------------------------------------------------------- tool versions (statement of work)
+def test_installed_tool_versions_meet_the_statement_of_work():
+    found = tools.versions()
+    assert [v.tool for v in found] == [row[0] for row in tools.SOW_TOOLS] and len(found) == 12
+    assert all(v.ok for v in found), "\n".join(v.line for v in found if not v.ok)
+    asked = {v.tool: v.asked for v in found}
+    assert (asked["xschem"], asked["ngspice"], asked["Python (.venv)"]) == ("3.4", "45", "3.11")
+
+
+def fake_versions(folder, monkeypatch, text, code=0):
+    """Deliberate test stand-ins for every version command of tools.SOW_TOOLS, first on PATH: each
+    prints `text` and exits `code`. Returns the keyword arguments that point tools.versions at them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "version.txt").write_text(text)
+    for name in {row[2][0].strip("{}") for row in tools.SOW_TOOLS}:
+        (folder / name).write_text(f"#!/bin/sh\ncat {folder / 'version.txt'}\nexit {code}\n")
+        (folder / name).chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return {"python": folder / "python", "kpex": folder / "kpex"}
+
+
+# (tool, its version command's output, the version read, passes): just inside and just past each side
+# of the version the statement of work gives, compared by the parts it states
+VERSION_LIMITS = (
+    ("xschem", "XSCHEM V3.4.0\nCopyright (C) 1998-2024", "3.4.0", True), ("xschem", "XSCHEM V3.4.99", "3.4.99", True),
+    ("xschem", "XSCHEM V3.3.9", "3.3.9", False), ("xschem", "XSCHEM V3.5.0", "3.5.0", False),
+    ("xschem", "XSCHEM V3", "3", False),        # fewer parts than the statement of work gives
+    ("ngspice", "******\n** ngspice-45 : Circuit level simulation program", "45", True),
+    ("ngspice", "** ngspice-45.2 : Circuit level simulation program", "45.2", True),
+    ("ngspice", "** ngspice-44.2 : Circuit level simulation program", "44.2", False),
+    ("ngspice", "** ngspice-46 : Circuit level simulation program", "46", False),
+    ("Python (.venv)", "Python 3.11.0", "3.11.0", True), ("Python (.venv)", "Python 3.11.99", "3.11.99", True),
+    ("Python (.venv)", "Python 3.10.16", "3.10.16", False), ("Python (.venv)", "Python 3.12.0", "3.12.0", False),
+)
+
+
+@pytest.mark.parametrize("tool,text,found,passes", VERSION_LIMITS)
+def test_tool_version_just_inside_and_just_past(tmp_path, monkeypatch, tool, text, found, passes):
+    [v] = tools.versions(**fake_versions(tmp_path / "bin", monkeypatch, text), only=(tool,))
+    assert (v.ok, v.found) == (passes, found), v
+    assert v.problem == ("" if passes else f"{tool}: version {found}, the statement of work asks {v.asked}")
+
+
+def test_a_removed_tool_version_command_fails_naming_it(tmp_path, monkeypatch):
+    """Removed input: every tool off PATH (the venvs' Pythons and kpex missing), then a stand-in
+    that exits 127 as a shell does for a missing command: each tool fails with one line naming it."""
+    monkeypatch.setenv("PATH", str(tmp_path))
+    gone = tools.versions(python=tmp_path / "python", kpex=tmp_path / "kpex")
+    assert len(gone) == 12 and not any(v.ok or v.found for v in gone)
+    for v in gone:
+        assert re.fullmatch(rf"{re.escape(v.tool)}: '\S+' not found", v.problem), v.problem
+    monkeypatch.setenv("PATH", os.defpath)          # the stand-ins' cat
+    missing = tools.versions(**fake_versions(tmp_path / "bin", monkeypatch, "sh: 1: tool: not found", 127))
+    assert len(missing) == 12
+    for v in missing:
+        assert not v.ok and re.fullmatch(rf"{re.escape(v.tool)}: \w+ -\S+ exit code 127 \(sh: 1: tool: not found\)",
+                                         v.problem), v.problem
+    with pytest.raises(ValueError, match=r"^no tool nokit-tool in the statement of work's list \(allowed: Python"):
+        tools.versions(only=("nokit-tool",))
+
+
+@pytest.mark.parametrize("text", ["", "garbled\nversion: unknown", "XSCHEM V\n** ngspice- : Python kpex KLayout v"])
+def test_a_garbled_tool_version_fails_naming_it(tmp_path, monkeypatch, text):
+    """Garbled input: a version command printing nothing, or a text without a version where the
+    version belongs: each tool fails with one line naming it, never a pass."""
+    got = tools.versions(**fake_versions(tmp_path / "bin", monkeypatch, text))
+    assert len(got) == 12
+    for v in got:
+        want = "printed nothing" if not text else f"printed no version \\('{re.escape(text.splitlines()[0])}'\\)"
+        assert not v.ok and v.found == "", v
+        assert re.fullmatch(rf"{re.escape(v.tool)}: \w+ -\S+ {want}", v.problem), v.problem
+
+
+def test_a_crashing_or_hanging_version_command_fails_naming_it(tmp_path, monkeypatch):
+    """A version command killed by a signal (its version printed first) or stopped: a failure naming it."""
+    crash = tmp_path / "crash" / "ngspice"
+    crash.parent.mkdir()
+    crash.write_text("#!/bin/sh\necho '** ngspice-45 : Circuit level simulation program'\nkill -SEGV $$\n")
+    crash.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{crash.parent}{os.pathsep}{os.environ['PATH']}")
+    [v] = tools.versions(only=("ngspice",))
+    assert not v.ok and v.problem == "ngspice: ngspice --version crashed: signal 11", v
+    hanging_tools(tmp_path, monkeypatch, "xschem")
+    monkeypatch.setattr(tools, "VERSION_STOP_S", 1)
+    [v] = tools.versions(only=("xschem",))
+    assert not v.ok and v.problem == "xschem: xschem stopped after 1 s without finishing", v
