@@ -46,6 +46,48 @@ mismatches, DRC errors by rule, guard rings open, uncontacted or out of reach) a
 if any stage fails. Bad input (unknown cell, missing `PDK_ROOT`, a tool that fails) gives one line
 on stderr and exit code 2, and no half-written file is left (netlists and GDS are written to a temporary name and moved into place).
 
+## Tools and versions
+
+The statement of work (Deliverables) names the tools: "Python 3.11 with klayout, numpy, scipy,
+matplotlib and pytest; xschem 3.4; ngspice 45; klayout-pex; OpenROAD and OpenSTA". Every one is
+installed here under its own name; none was replaced by a nearest one. `ogris.verify.tools.versions`
+runs each one's version command (stopped after 60 s) and judges what it prints: a version the
+statement of work gives is compared by the parts it states (xschem 3.4: 3.4.0 and 3.4.99 pass,
+3.3.9, 3.5.0 and 3 (fewer parts) fail; ngspice 45: 45 and 45.2 pass, 44.2 and 46 fail; Python
+3.11: 3.11.0 and 3.11.99 pass, 3.10.16 and 3.12.0 fail); a tool it names without a version passes
+when its command prints one. A tool missing, a command that exits non-zero, crashes, is stopped or
+prints no version is a failure with one line naming the tool, never a pass.
+
+| tool | the statement of work | found here | how checked (command; test_18 test) |
+|---|---|---|---|
+| Python of the project venv `.venv` | 3.11 | 3.11.7 | `.venv/bin/python -V`; `test_installed_tool_versions_meet_the_statement_of_work`, `test_tool_version_just_inside_and_just_past` |
+| klayout, numpy, scipy, matplotlib, pytest in `.venv` | named, no version | 0.30.12, 2.4.6, 1.17.1, 3.11.2, 9.2.0 | `importlib.metadata.version` run by `.venv/bin/python`; `test_installed_tool_versions_meet_the_statement_of_work` |
+| xschem | 3.4 | 3.4.7 | `xschem --version`; `test_installed_tool_versions_meet_the_statement_of_work`, `test_tool_version_just_inside_and_just_past` |
+| ngspice | 45 | 45 | `ngspice --version`; `test_installed_tool_versions_meet_the_statement_of_work`, `test_tool_version_just_inside_and_just_past` |
+| klayout-pex | named, no version | 0.6.12 (in `.venv-pex`, Python 3.12.1) | `.venv-pex/bin/kpex --version`; `test_installed_tool_versions_meet_the_statement_of_work` |
+| OpenROAD | named, no version | 26Q2 | `openroad -version`; `test_installed_tool_versions_meet_the_statement_of_work` |
+| OpenSTA | named, no version | 3.1.0 | `sta -version`; `test_installed_tool_versions_meet_the_statement_of_work` |
+| KLayout program on `PATH` | named, no version (klayout) | 0.30.8 | `klayout -v`; `test_installed_tool_versions_meet_the_statement_of_work` |
+
+The limits of xschem, ngspice and Python are tested by stand-ins printing the versions listed
+above. Every row's version command removed (off `PATH`, or a stand-in exiting 127) or garbled
+(printing nothing, or no version) fails naming its tool: test_18
+`test_a_removed_tool_version_command_fails_naming_it`, `test_a_garbled_tool_version_fails_naming_it`;
+ngspice's killed by a signal and xschem's hanging past the stop:
+`test_a_crashing_or_hanging_version_command_fails_naming_it`.
+
+Deviation: klayout-pex runs in its own venv `.venv-pex` on Python 3.12 (3.12.1), because klayout-pex
+0.6.12 needs Python 3.12 (its package metadata: `Requires-Python: >=3.12,<4.0`), while the project
+is Python 3.11 (the statement of work's). The klayout module is 0.30.12 in both venvs; the KLayout
+program on `PATH` is 0.30.8 (the statement of work gives no KLayout version).
+
+The "found here" figures come from
+`.venv/bin/python -c "from ogris.verify import tools; [print(v.line) for v in tools.versions()]"`
+(and `.venv-pex/bin/python -V` for klayout-pex's Python) at commit b4ccd0b on 2026-12-18: every
+row ok. The tests above were run at the same commit, `.venv/bin/python -m pytest -q
+tests/test_18_hygiene.py -k "installed_tool_versions or tool_version_just_inside or
+removed_tool_version or garbled_tool_version or crashing_or_hanging_version"`: 19 passed in 3 s.
+
 ## Layout of the repository
 
 | path | what |
