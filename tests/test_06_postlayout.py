@@ -19,7 +19,7 @@ from conftest import require
 
 from ogris import cells
 from ogris.cells import CELLS, Cell
-from ogris.sim import bench
+from ogris.sim import bench, dc, spice
 from ogris.sim.latch import VERILOG_STOP_S
 from ogris.verify import pex
 from ogris.verify.tools import run_stopped
@@ -226,6 +226,68 @@ def test_functional_match_postlayout(functional, name, corner):
     assert ins or CELLS[name].function in ("tiehi", "tielo"), name
     for p in ins:   # the walk took every input through both values
         assert {row[0][p] for row in res["rows"]} == {0, 1}
+
+
+# cells with no logic and no pin but the rails (tap, fill): the stated DC test instead of the walk
+RAILS_ONLY = [n for n in cells.with_layout() if not CELLS[n].combinational and not CELLS[n].sequential]
+assert len(RAILS_ONLY) >= 4 and all(not CELLS[n].devices for n in RAILS_ONLY), RAILS_ONLY
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("name", RAILS_ONLY)
+def test_no_logic_cell_draws_no_rail_current(name, corner):
+    """The statement of work's stated DC test for a cell with no logic: on its extracted netlist
+    (klayout-pex, no device in it: the extraction refuses one), at most dc.RAIL_CURRENT_MAX (1 pA)
+    flows from VDD to VSS at the corner's VDD."""
+    net = bench.extracted(name, echo=lambda *a: None)
+    i = dc.rail_current(net, name, corner)
+    print(f"{name} {corner}: {i * 1e12:.4g} pA")
+    assert dc.rail_current_problems(i) == []
+
+
+@pytest.mark.parametrize("side, passes", [(0.99, True), (1.01, False)])
+def test_rail_current_just_inside_and_just_past(tmp_path, side, passes):
+    """A resistor between the rails of a copy of the extracted fill cell that draws 0.99 x the limit
+    at tt passes the DC test, one that draws 1.01 x fails it (the simulation and the limit together)."""
+    name = "ogris_fill_1"
+    text = bench.extracted(name, echo=lambda *a: None).read_text()
+    r = spice.corner("tt")[1] / (side * dc.RAIL_CURRENT_MAX)
+    copy = tmp_path / f"{name}.pex.spice"
+    copy.write_text(text.replace(f".ends {name}", f"Rleak VDD VSS {r:.6e}\n.ends {name}"))
+    i = dc.rail_current(copy, name, "tt")
+    assert i == pytest.approx(side * dc.RAIL_CURRENT_MAX, rel=1e-3)
+    assert (dc.rail_current_problems(i) == []) is passes
+
+
+@pytest.mark.parametrize("name, devices, word", [("ogris_fill_1", True, "has no devices"),
+                                                  ("ogris_cmos_inv_x1", False, "the cell has none")])
+def test_extraction_refuses_a_netlist_unlike_the_cell(tmp_path, name, devices, word):
+    """The extraction judges the device count: a cell with devices whose extracted netlist has none
+    (a fill told it has devices), and one without whose netlist has some, are errors."""
+    gds, _ = pex.gds_for(name)
+    with pytest.raises(RuntimeError, match=word):
+        pex.extract(gds, name, tmp_path, devices=devices)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "0.5 pA", None])
+def test_rail_current_not_a_number_fails_naming_it(bad):
+    (p,) = dc.rail_current_problems(bad)
+    assert "not a number" in p
+
+
+def test_rail_current_without_its_netlist_or_subckt_fails(tmp_path):
+    """A netlist that is not there, or one without the cell's .subckt, is an error naming it; a
+    garbled netlist (a line ngspice cannot read) fails the run, never a zero."""
+    with pytest.raises((RuntimeError, ValueError, FileNotFoundError)):
+        dc.rail_current(tmp_path / "missing.pex.spice", "ogris_fill_1", "tt")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt ogris_fill_2 VDD VSS\nC1 VDD VSS 1f\n.ends ogris_fill_2\n")
+    with pytest.raises((RuntimeError, ValueError), match="ogris_fill_1"):
+        dc.rail_current(other, "ogris_fill_1", "tt")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt ogris_fill_1 VDD VSS\nR1 VDD VSS not_a_number\n.ends ogris_fill_1\n")
+    with pytest.raises(RuntimeError):
+        dc.rail_current(garbled, "ogris_fill_1", "tt")
 
 
 def test_cut_output_fails_functional(tmp_path):

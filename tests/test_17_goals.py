@@ -476,8 +476,8 @@ def test_sow_table_counts_are_the_codes():
     """The `built` figures the goals read are the code's: the datasheets `make` writes (Makefile
     DATASHEET_CELLS) of the registry's cells; the cells test_10 re-derives Qcrit attributes for, of the
     cells that carry them in the committed typ library; the cells with no input that test_06 gives a
-    DC test (the tie cells' one-state walk), of the cells with no input pin (tie, tap, fill)."""
-    from ogris import cells
+    DC test (the tie cells' one-state walk, the tap and fill cells' rail current), of the cells with
+    no input pin (tie, tap, fill)."""
     from ogris.cells import CELLS
     out = subprocess.run(["make", "-s", "-C", str(ROOT), "--eval", "print-ds:\n\t@echo $(DATASHEET_CELLS)", "print-ds"],
                          capture_output=True, text=True, timeout=60)
@@ -492,6 +492,37 @@ def test_sow_table_counts_are_the_codes():
     carry = set(re.findall(r"cell \((\w+)\)\s*\{(?:(?!\bcell \().)*?ogris_qcrit_fc", lib, re.S))
     assert regen and set(regen) <= carry, (regen, sorted(carry))
     assert _built("ci-views") == (len(regen), len(carry))
+    import test_06_postlayout as t06
     no_input = [n for n, c in CELLS.items() if not any(d == "in" for _, d in c.pins)]
-    dc = [n for n in cells.with_layout() if CELLS[n].combinational and n in no_input]
+    dc = [n for n in t06.LOGIC if n in no_input] + t06.RAILS_ONLY
     assert _built("ci-no-logic") == (len(dc), len(no_input)), (dc, no_input)
+
+
+def origin_problems(goals):
+    """A goal's origin cites the statement of work by its part ("statement of work, <part> (...)"), and
+    a limit of the project's own is a "project goal" with its reason after a colon; an origin naming a
+    report, the README or a person's list instead is a problem."""
+    out = []
+    for g in goals:
+        m = re.match(r"statement of work, (.+?) \(", g.origin)
+        if not m or not any(m.group(1).startswith(p) for p in SOW_PARTS):
+            out.append(f"{g.name}: origin does not cite a part of the statement of work: {g.origin[:60]}")
+        if "project goal" in g.origin and not re.search(r"project goal[^:;]*: \S", g.origin):
+            out.append(f"{g.name}: a project goal without its reason")
+    return out
+
+
+def test_every_goal_origin_cites_the_statement_of_work_by_part():
+    assert GOALS and origin_problems(GOALS) == []
+
+
+@pytest.mark.parametrize("origin, word", [
+    ("reports/compare-inv.md (goal: delay within 5 %)", "does not cite"),
+    ("statement of work (CI ends within 60 minutes)", "does not cite"),
+    ("statement of work, Chapter 9 (none)", "does not cite"),
+    ("statement of work, CI (ends within 60 minutes); project goal 45 minutes", "without its reason")])
+def test_an_origin_without_its_part_or_reason_is_named(origin, word):
+    import dataclasses
+    bad = [dataclasses.replace(GOALS[0], origin=origin)] + GOALS[1:]
+    (p,) = origin_problems(bad)
+    assert p.startswith(GOALS[0].name) and word in p

@@ -7,6 +7,7 @@ inverter VOH is Y at A = 0 (end of the downward sweep) and VOL is Y at A = VDD (
 upward one); for a buffer the other way round.
 """
 import argparse
+import math
 
 from . import spice
 
@@ -14,6 +15,32 @@ STEP = 0.002       # V, DC sweep step
 VOH_MARGIN = 0.03  # V: the NST-VB output-high check passes when VDD - VOH <= this
 HYST_MIN = 0.05    # V: a hardened inverter's VT+ - VT- must exceed this
 VOL_MAX = 0.05     # V: and its VOL stay below this
+
+
+RAIL_CURRENT_MAX = 1e-12   # A: a cell with no logic (tap, fill) draws at most this from VDD to VSS
+
+
+def rail_current(netlist, name, corner):
+    """|I(VDD)| in A of a cell with no logic and no pin but its rails, at a corner's VDD (VSS at 0),
+    from an operating point on its netlist (the extracted one: its parasitics): the stated DC test
+    that stands for the Verilog match of a cell with logic."""
+    from ..verify import pex
+    pins = pex.pins(netlist, name)
+    if sorted(pins) != ["VDD", "VSS"]:
+        raise ValueError(f"{netlist}: .subckt {name} has pins {pins}; the rail current takes a cell with VDD and VSS only")
+    nodes = {"VDD": "vdd", "VSS": "0"}
+    body = f".include {netlist}\nxdut {' '.join(nodes[p] for p in pins)} {name}\nvvdd vdd 0 {{vdd}}\n"
+    return spice.run(body, corner, 'op\nlet irail = abs(i(vvdd))\necho "@@ irail $&irail"', want=("irail",))["irail"]
+
+
+def rail_current_problems(i, limit=RAIL_CURRENT_MAX):
+    """The stated DC test of a cell with no logic: at most ``limit`` from VDD to VSS (no DC path
+    between the rails); a current that is not a number is one problem."""
+    if not isinstance(i, float) or not math.isfinite(i):
+        return [f"rail current {i!r} is not a number: the DC test cannot be judged"]
+    if not abs(i) <= limit:
+        return [f"{abs(i) * 1e12:.3g} pA from VDD to VSS, above {limit * 1e12:g} pA: a DC path between the rails"]
+    return []
 
 
 def voh_ok(vdd, voh, margin=VOH_MARGIN):

@@ -171,8 +171,10 @@ def gds_cells(gds):
     return {c.name for c in ly.each_cell()}
 
 
-def extract(gds, cell, outdir):
-    """Extract ``cell`` of ``gds`` into ``outdir``; return the path of ``<cell>.pex.spice``."""
+def extract(gds, cell, outdir, devices=True):
+    """Extract ``cell`` of ``gds`` into ``outdir``; return the path of ``<cell>.pex.spice``. A cell
+    with devices (``devices``) whose netlist has none, or one without (tap, fill) whose netlist has
+    some, is an error."""
     gds, outdir = Path(gds), Path(outdir)
     if not gds.is_file():
         raise RuntimeError(f"extract: GDS {gds} not found")
@@ -189,8 +191,9 @@ def extract(gds, cell, outdir):
     if len(found) != 1:
         raise RuntimeError(f"kpex on {cell}: no extracted netlist in {run} (log {log})")
     p, body = canonical(*parse(found[0].read_text(), cell))
-    if not any(l[0] in "Xx" for l in body):
-        raise RuntimeError(f"kpex on {cell}: extracted netlist has no devices (log {log})")
+    if any(l[0] in "Xx" for l in body) != devices:
+        what = "has no devices" if devices else "has devices, the cell has none"
+        raise RuntimeError(f"kpex on {cell}: extracted netlist {what} (log {log})")
     text = (f"* {cell}: kpex 2.5D (coupling C) from {gds}\n.subckt {cell} {' '.join(p)}\n"
             + "\n".join(body) + f"\n.ends {cell}\n")
     out = outdir / f"{cell}.pex.spice"
@@ -245,7 +248,8 @@ def extracted(name, echo=print):
             return net
         echo(f"{name:24s} extract  re-run (kpex 2.5D: {'GDS or extraction changed' if stamp.exists() else 'no cached extraction'})")
         stamp.unlink(missing_ok=True)
-        net = extract(gds, name, out)
+        from ..cells import CELLS
+        net = extract(gds, name, out, devices=name not in CELLS or bool(CELLS[name].devices))
         atomic.write_text(stamp, key)
         return net
 

@@ -357,6 +357,8 @@ naming that input, never pass, count 0 or skip.
 | block SDC against the spec | every value of the SDC (clocks, uncertainty, derates, IO delays and clocks per port, input transition, load, max transition/capacitance/fanout) equal to `block/spec.toml` at the 4th decimal (`DIGITS`, what write_sdc prints); no command outside the spec | `spec.sdc_problems` (`run.spec_problems`: the SDC written from the spec and the flow's 6_final.sdc) | the written SDC of both blocks; the routed block's 6_final.sdc; write_sdc's form (fixture) | each value one digit (0.0001) off either way, a fanout ±1, a clock on another port, an IO on another clock, a derate or limit missing, an extra command; real: one period, one derate changed in 6_final.sdc | test_19 `test_each_sdc_value_one_digit_off_is_caught`, `test_one_value_changed_in_the_written_sdc_is_caught`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_an_sdc_without_one_of_its_commands_fails`, `test_a_garbled_sdc_is_refused_naming_its_line` |
 | block RC corners | each corner's SPEF: total R and C over the typ extraction within `RC_TOL` (0.1 %) of its RC set's factors (R: the kit's Rparasitic TC1 over the temperature; C: the kit's cap_cpara); each STA script reads its corner's Liberty, SPEF and the spec's SDC | `spec.rc_problems`, `rc_ratio`, `script_problems` | R and C at 0.999 x the tolerance either side; the routed block's three SPEFs | 1.001 x the tolerance either side; the typ SPEF timed at slow; the spec pairing slow with the fast RC set; a script reading another Liberty, SPEF or SDC | test_19 `test_rc_ratio_at_and_past_its_tolerance`, `test_sta_script_reading_another_corners_liberty_or_rc_is_caught`, `test_rc_factors_are_the_kits_parasitic_corners`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_a_spef_without_its_units_or_nets_is_refused`, `test_a_garbled_spef_is_refused_naming_its_line` |
 | VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` | test_13 `test_vdd1_guard_refuses_a_box_without_a_corner`, `test_vdd1_guard_without_power_shapes_fails`, `test_vdd1_guard_refuses_a_garbled_box` |
+| rail current of a cell with no logic | at most `RAIL_CURRENT_MAX` (1 pA) from VDD to VSS on the extracted netlist of the tap and fill cells, tt and ss | `dc.rail_current_problems` | a resistor between the rails drawing 0.99 pA | 1.01 pA | test_06 `test_no_logic_cell_draws_no_rail_current`, `test_rail_current_just_inside_and_just_past` | test_06 `test_rail_current_without_its_netlist_or_subckt_fails`, `test_rail_current_not_a_number_fails_naming_it` |
+| tool versions | each version the statement of work gives, by its stated parts: xschem 3.4, ngspice 45, Python 3.11 (`.venv`); the named tools without a version print one | `tools.tool_version` (`tools.versions`) | 3.4.0 and 3.4.99; 45 and 45.2; 3.11.0 and 3.11.99 | 3.3.9, 3.5.0, 3 (fewer parts); 44.2, 46; 3.10.16, 3.12.0 | test_18 `test_installed_tool_versions_meet_the_statement_of_work`, `test_tool_version_just_inside_and_just_past` | test_18 `test_a_removed_tool_version_command_fails_naming_it`, `test_a_garbled_tool_version_fails_naming_it` |
 
 ## The statement of work, requirement by requirement
 
@@ -394,7 +396,7 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | phase1 | Phase 1 | the inverter cells usable alone: DRC, LVS, extracted ngspice benches, the qcrit and compare commands | test_03 `test_cell_drc_and_lvs`; test_06 `test_extracted_netlist_nontrivial`, `test_bench_reproduces_rc_hand_calculation`; test_07 `test_extracted_netlist_qcrit` | | |
 | phase2-latches | Phase 2 | the reference, ST and NST-VB latches of the document, inverter I1 swapped for each variant | test_12 `test_latch_qcrit_storage_node_and_criterion`; test_03 `test_latch_with_d_and_gate_swapped_fails_lvs` | | |
 | phase2-dlhq | Phase 2 | the latches compared beside sg13g2_dlhq_1 | test_10 `test_latch_from_roles_on_kit_dlhq`; test_12 `test_dgate_swapped_copy_fails_the_function` | latch_qcrit_ordering | |
-| phase2-liberty | Phase 2 | Liberty tables from the project's own ngspice runs | test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_calibration_delay_median, liberty_calibration_delay_worst, liberty_calibration_transition_median, liberty_calibration_transition_worst, liberty_calibration_input_cap_median, liberty_calibration_input_cap_worst, liberty_step_accuracy | |
+| phase2-liberty | Phase 2 | Liberty tables from the project's own ngspice runs | test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_calibration_delay_median, liberty_calibration_delay_worst, liberty_calibration_transition_median, liberty_calibration_transition_worst, liberty_calibration_input_cap_median, liberty_calibration_input_cap_worst, liberty_calibration_constraint_worst, liberty_step_accuracy | |
 | phase2-demo | Phase 2 | the demonstrator: a clock-buffer tree driving a chain of the latches | test_13 `test_block_signs_off_but_for_the_listed_misses`; test_19 `test_the_demonstrators_chains_are_timed_by_the_real_clock` | block_demo_setup | |
 | method-pulse | Method for the charge studies | double-exponential current pulses (equation 1) on each node | test_07 `test_pulse_charge_matches_numeric_integral`, `test_inverter_qcrit_states_and_polarity` | | |
 | method-bisection | Method for the charge studies | Qcrit by bisection on I_peak on the extracted netlist | test_07 `test_extracted_netlist_qcrit`, `test_extracted_style_netlist_gives_the_schematic_answer` | | |
@@ -406,13 +408,15 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | proof-contact | Proof | moving the only contact of the ST inverter's inner stacked node fails LVS | test_03 `test_moved_contact_of_st_inner_node_fails_lvs` | | |
 | proof-d-clk | Proof | swapping D and CLK in a latch fails the Verilog match | test_12 `test_dgate_swapped_copy_fails_the_function`; test_06 `test_latch_model_with_swapped_d_and_gate_fails` | | |
 | proof-vdd1 | Proof | tying VDD1 to VDD fails the NST-VB output-high check | test_05 `test_nstvb_voh_and_vdd1_tied_copy`; test_13 `test_block_lvs_catches_vdd1_fault` | | |
+| deliver-python | Deliverables | Python 3.11 with klayout, numpy, scipy, matplotlib and pytest | test_18 `test_installed_tool_versions_meet_the_statement_of_work`, `test_tool_version_just_inside_and_just_past` | | |
+| deliver-tools | Deliverables | xschem 3.4; ngspice 45; klayout-pex; OpenROAD and OpenSTA (a package not served: the nearest one, said in the README; klayout-pex's own Python 3.12 is said in "Tools and versions") | test_18 `test_installed_tool_versions_meet_the_statement_of_work`, `test_a_removed_tool_version_command_fails_naming_it` | | |
 | deliver-datasheets | Deliverables | a datasheet per cell | test_07 `test_datasheet` | datasheet_per_cell | 12 of 46 |
 | deliver-inputs | Deliverables | test inputs the project writes in tests/cases/, files from elsewhere in tests/fixtures/; no committed GDS, extraction files, waveforms or routed results | test_18 `test_no_generated_file_is_tracked`, `test_test_files_live_in_cases_fixtures_or_faults` | | |
 | ci-rebuild | CI | every cell rebuilt from source | test_03 `test_library_builds_clean`, `test_failing_xschem_leaves_no_netlist` | | |
 | ci-drc | CI | the kit's run_drc.py --no_density: zero errors on each cell (tapless cells between tap cells) and on an abutment array | test_03 `test_cell_drc_and_lvs`, `test_every_qa_row_between_end_caps`, `test_abutment_array_clean` | | |
 | ci-lvs | CI | LVS (the kit's KLayout deck) matches a schematic not derived from the layout | test_03 `test_cell_drc_and_lvs`, `test_changed_reference_width_fails_lvs` | | |
 | ci-verilog | CI | ngspice on a netlist with klayout-pex parasitics matches the Verilog model at a typical and a slow corner, the latches included | test_06 `test_functional_match_postlayout` | latch_function_walk | |
-| ci-no-logic | CI | cells with no logic get a stated DC test instead | test_06 `test_functional_match_postlayout` (the tie cells: output level at 20 %/80 % of VDD) | no_logic_cells_dc_test | 2 of 6 |
+| ci-no-logic | CI | cells with no logic get a stated DC test instead | test_06 `test_functional_match_postlayout` (the tie cells: output level at 20 %/80 % of VDD), `test_no_logic_cell_draws_no_rail_current` (tap and fill: at most 1 pA from VDD to VSS at tt and ss), `test_rail_current_just_inside_and_just_past` | no_logic_cells_dc_test | 6 of 6 |
 | ci-sta | CI | OpenSTA reads the Liberty file | test_10 `test_opensta_reads_library_without_warning` | | |
 | ci-block | CI | OpenROAD places and routes a block that uses every cell; its merged GDS passes DRC and LVS | test_13 `test_block_signs_off_but_for_the_listed_misses`, `test_expect_asks_for_every_cell`, `test_signoff_fails_just_past_each_limit` | | |
 | ci-views | CI | the committed LEF and Liberty equal the regenerated ones | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`, `test_qcrit_attributes_regenerate` | liberty_qcrit_regenerated, liberty_regeneration_8_cores | 2 of 40 |
