@@ -4,7 +4,11 @@ klayout-pex output, the kit's CDL) goes through ``read``.
 A file is cut into logical lines (``+`` continuations joined, ``*`` comments dropped); a subcircuit
 is its header (ports, parameters), its MOS devices (M lines, or X lines calling sg13_lv_nmos/pmos
 with four terminals) and its capacitors. Values keep SPICE's scale suffixes (``value``).
-tests/test_00_model.py checks the reader against klayout.db's NetlistSpiceReader on every kind of file.
+tests/test_00_model.py checks the reader against klayout.db's NetlistSpiceReader (ports, MOS devices
+and their nets, capacitance per net pair) on two files: the kit's standard-cell CDL (all its
+subcircuits, M devices, no continuation lines) and tests/cases/reader_mix.spice, a case written in this
+project in klayout-pex's form (X calls of sg13_lv_nmos/pmos, ``+`` continuations, capacitors with
+scale suffixes, M devices). No xschem netlist and no output of a klayout-pex run is among them.
 """
 import re
 from dataclasses import dataclass, field

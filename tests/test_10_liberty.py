@@ -3,12 +3,18 @@ every table carries the slews and loads that were simulated; one point of every 
 latch's D->Q and GATE->Q) at every corner re-simulates within liberty_read.RESIM_TOL (10 %) of
 its four delay tables, and a value 1 % of that tolerance past it is caught; a halved delay and a
 wrong load index are caught; the Qcrit attributes regenerate (latches: tt and ss are the charge
-study report's, ff re-derived); the latch path (proved on the kit's sg13g2_dlhq_1) reads in
-OpenSTA and is timed."""
+study report's, ff re-derived); the latch path, run on the kit's sg13g2_dlhq_1 on a 2x2 grid,
+gives a library with its latch group and arcs that OpenSTA reads and times (its values checked
+only in loose ranges: first D->Q rise delay 0.05-0.5 ns, first setup 0-0.3 ns); one cell's
+characterization is the same at full precision whatever its pool worker ran before, with 2
+workers and at two numpy SIMD levels."""
+import json
+import math
 import os
 import re
 import statistics
 import subprocess
+import sys
 
 import pytest
 
@@ -278,6 +284,50 @@ def test_committed_libraries_equal_the_regenerated_ones(tmp_path):
     diffs = {p.name: liberty_read.differences(liberty_read.without_qcrit(LIBS[c].read_text()), p.read_text())
              for c, p in zip(REGEN_CORNERS, paths)}
     assert not any(diffs.values()), "\n".join(f"{k}: {len(d)} lines differ, e.g. {d[:4]}" for k, d in diffs.items() if d)
+
+
+# full precision: one cell on a 2x2 grid, characterized in different workers and at two numpy SIMD levels
+FULL = ("ogris_cmos_inv_x1", "tt")
+BEFORE = ("ogris_st_inv_x1", "ss")        # what a worker simulates first (another cell and corner)
+FULL_GRID = ((0.01, 0.16), (0.001, 0.01))
+SIMD_OFF = "X86_V3"                       # numpy's AVX2/FMA3 dispatch group; X86_V2 loops without it
+FULL_SCRIPT = ("import json, sys\nfrom numpy._core._multiarray_umath import __cpu_features__ as f\n"
+               "sys.path.insert(0, sys.argv[1])\nimport test_10_liberty as t\n"
+               f"print(json.dumps([f[{SIMD_OFF!r}], t._full(t.FULL)]))\n")
+
+
+def _full(arg):
+    """The characterization of (cell, corner) on FULL_GRID with no rounding to the library's digits
+    (liberty.FORMAT "{!r}": float(repr(x)) == x), its timing fields left out."""
+    name, corner = arg
+    liberty.FORMAT = "{!r}"
+    c = cells.CELLS[name]
+    res = liberty.characterize_spec(liberty.spec_of(c), corner, *FULL_GRID,
+                                    vdd1=liberty.vdd1_at(corner) if c.has_vdd1 else None)
+    return {k: v for k, v in res.items() if k not in ("seconds", "cpu_seconds")}
+
+
+def test_characterization_is_the_same_whatever_the_worker_did_before():
+    """Every number of FULL's characterization, at full precision, is the same in a fresh pool worker,
+    in one worker after it characterized BEFORE, with 2 workers at once (BEFORE and FULL twice each),
+    and in a process whose numpy runs without the X86_V3 (AVX2/FMA3) loops. One value moved by one
+    unit of the last place is a difference (the comparison is exact)."""
+    from numpy._core._multiarray_umath import __cpu_features__
+    (ref,) = qcrit.pool_map(_full, [FULL], 1)
+    after = qcrit.pool_map(_full, [BEFORE, FULL], 1)[1]
+    two = qcrit.pool_map(_full, [BEFORE, FULL, BEFORE, FULL], 2)[1::2]
+    assert ref["arcs"] and ref["leakage"] and ref["cin"] and ref["sims"] > 0, ref
+    assert after == ref and two == [ref, ref], (after, two)
+    moved = {**ref, "cin": {p: [math.nextafter(v[0], 1.0), *v[1:]] for p, v in ref["cin"].items()}}
+    assert moved != ref
+    assert __cpu_features__[SIMD_OFF], f"this CPU has no {SIMD_OFF}: numpy runs one SIMD level here, so " \
+                                       "nothing shows that the level changes no digit"
+    p = subprocess.run([sys.executable, "-c", FULL_SCRIPT, str(ROOT / "tests")], capture_output=True, text=True,
+                       timeout=600, cwd=ROOT, env=dict(os.environ, NPY_DISABLE_CPU_FEATURES=SIMD_OFF))
+    assert p.returncode == 0, p.stderr[-2000:]
+    simd, low = json.loads(p.stdout.splitlines()[-1])
+    assert simd is False, f"NPY_DISABLE_CPU_FEATURES={SIMD_OFF} left {SIMD_OFF} on"
+    assert low == json.loads(json.dumps(ref)), "numpy without X86_V3 changed a number"
 
 
 def _qcrit(arg):

@@ -1,6 +1,8 @@
 """Specs of the kit's own cells (sg13g2_inv_N, sg13g2_buf_N, sg13g2_dlhq_N) for the NLDM engine
-(``ogris.sim.nldm``): the calibration against the kit's Liberty (bench/liberty_calibration.py)
-and the latch path proved on sg13g2_dlhq_1 (tests/test_10_liberty.py)."""
+(``ogris.sim.nldm``): the calibration against the kit's Liberty (bench/liberty_calibration.py,
+reports/liberty-calibration.md: setup differs from the kit's by up to -116.6 ps) and the latch
+path run on sg13g2_dlhq_1 (tests/test_10_liberty.py: a 2x2 grid, the library's latch group and
+arcs, D->Q delay and setup in loose ranges, OpenSTA timing a path through it)."""
 import re
 from pathlib import Path
 

@@ -1,9 +1,16 @@
 """The report check's comparisons (``ogris.verify.reportcheck``): tolerances per figure type, a figure
 against a measured value or a measured bracket, the summary. Pure arithmetic: no simulation.
 
-Tolerances (TOL), never widened to pass. Each catches a factor of 2 and of 0.5 on every checked
-figure, and two figures swapped (rise/fall, VT+/VT-, two states) wherever they differ by more than
-it. The check's decks and the reports' benches run the same netlists, models and conditions; what
+Tolerances (TOL, per kind below), never widened to pass. A figure passes when it lies within its
+kind's tolerance of the check's own measurement and fails past it (0.99 and 1.01 times each
+tolerance, both sides: tests/test_16_reportcheck.py). So a figure off by less than its tolerance
+passes (a delay 0.5 % off, a DC threshold 1 mV off, a mismatch 0.8 points off). A figure of a
+relative kind doubled or halved fails; one of an absolute kind (mismatch, DC) fails only where the
+change exceeds its tolerance (a mismatch of 0.4 % doubled passes); two figures swapped (rise/fall,
+VT+/VT-, two states) fail only where they differ by more than the tolerance. Planted in copies of
+the reports (test_16): a delay, a P_dyn, a Qcrit and a setup doubled, a slew, a Qcrit and a pulse
+halved, a rise/fall pair, two leakage states and VT+/VT- swapped. The check's decks and the
+reports' benches run the same netlists, models and conditions; what
 is left is the time step (reports: 1 ps combinational, 10 ps latch benches; check: 2 ps), the
 reports' bisections and their rounding. Largest differences seen on fresh figures (both corners):
 delay 0.30 %, slew 0.09 %, P_dyn 0.24 %, leakage 0.16 %, Qcrit within the 0.25 % bracket, setup /

@@ -55,7 +55,7 @@ on stderr and exit code 2, and no half-written file is left (netlists and GDS ar
 | `ogris/model.py` | the cell model: `Dev`, `Cell` (pins with directions, devices, generator, logic or `sequential` latch behaviour, `reference` = the cell it is hardened against, family data in `params`: storage pair, strike nodes, VDD1 bar) |
 | `ogris/cells_cmos.py`, `ogris/cells_hardened.py`, `ogris/cells_latch.py` | one module per cell family: its devices and sizes, the cells it contributes (`cells()`). **A new family** = one module here added to `FAMILIES` in `ogris/cells.py`, its generator in `ogris/layout/` (added to `generators()`), and its cells' folders under `cells/`; no edit to qcrit, benches, Liberty, Verilog or datasheet code |
 | `ogris/cells.py` | the registry: collects the families' cells, short names, `resolve` |
-| `ogris/spicefile.py` | the one SPICE reader (xschem, klayout-pex, kit CDL); checked against klayout.db's reader (`tests/test_00_model.py`) |
+| `ogris/spicefile.py` | the one SPICE reader (xschem, klayout-pex, kit CDL); checked against klayout.db's reader on the kit's CDL and a case in klayout-pex's form (`tests/test_00_model.py`; no xschem or real klayout-pex netlist among them) |
 | `ogris/schematic.py` | writes the xschem schematics; netlists them with xschem (the LVS reference) |
 | `ogris/layout/` | `draw.py` primitives, `row.py` the 12-track row template and MOS row, `gen.py` one generator per topology, `nstvb_plan.py` the NST-VB floorplan and `nstvb.py` its drawing and routing, `latch.py` the latches |
 | `ogris/verify/` | `drc.py` (kit `run_drc.py`, parsed from the .lyrdb, markers attributed to cells), `lvs.py` (kit `run_lvs.py`, judged from the log and the lvsdb cross-reference), `rails.py` (connectivity of device-less cells), `xor.py` (XOR against every kit cell) |
@@ -95,7 +95,7 @@ whose fill cell lacks its P+ strip: 0 DRC markers, 2 open NMOS).
 
 (Phase 1 had inner ring strips contacted only in tap legs; with them a filler between two cells
 that broke the strips left an Activ sliver, and cells wider than 11 µm could not sit between
-`tapcell` taps. See issue 8. The other option for closed rings, every cell closing its own with
+`tapcell` taps: the row QA, `reports/row-qa.md`. The other option for closed rings, every cell closing its own with
 P+ and N+ columns at both edges and no end caps, keeps device Activ 360 nm from each edge instead
 of 105 nm; `bench/ring_options.py --report FILE` tabulates the widths it would take, computed
 from the built cells' device extents, beside the widths as built, before the rings and of the
@@ -157,8 +157,12 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   x86-64 CPU), `ogris` sets it for every subprocess, and the simulation pool spawns its workers
   with it when the calling process did not start with it (`ogris/__init__.py`,
   `tests/test_14_repro.py`). klayout-pex and klayout are pinned to the versions the committed
-  figures were made with. The worker's history (which cells and corners it simulated before),
-  the number of workers and numpy's SIMD level change no digit (checked at full precision).
+  figures were made with. A cell's characterization, at full precision (before the libraries'
+  4 digits), is the same in a fresh pool worker, in a worker that characterized another cell at
+  another corner before, with 2 workers at once, and with numpy's SIMD dispatch lowered from
+  X86_V3 (AVX2/FMA3) to X86_V2 (test_10 `test_characterization_is_the_same_whatever_the_worker_did_before`:
+  `ogris_cmos_inv_x1` at typ on a 2x2 grid, after `ogris_st_inv_x1` at slow); the libraries
+  themselves are compared at their 4 digits (`test_committed_libraries_equal_the_regenerated_ones`).
 - Extracted netlists in a canonical order (`ogris.verify.pex.canonical`): klayout-pex numbers
   devices and internal nets in the order its threads finish (its LVS step runs the kit deck with
   22 threads whatever `--threads` says), so the same GDS extracted twice on a loaded machine came
@@ -247,7 +251,7 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 
 ### Goals: the one list of figures not yet met
 
-`goals.toml` holds every goal the project has set itself (the statement of work, the issues, the
+`goals.toml` holds every goal the project has set itself (the statement of work, the
 README and the reports): its limit, the sense of the comparison, the condition it is measured at,
 where it was set, and the report place that holds the measured figure (never a number written in
 the file: `ogris/goals.py` reads it from the report each time; a missing report, table, row or
@@ -323,7 +327,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 `ogris_cmos_clkbuf_x1/2/4/8`, `ogris_st_inv_x1/2/4/8`, `ogris_nstvb_inv_x1/2/4/8`,
 `ogris_st_buf/clkbuf_x1/2/4/8`, `ogris_nstvb_buf/clkbuf_x1/2/4/8`.
 
-- Sizes (issue 10, `ogris/cells_hardened.py` ST_SIZE / NSTVB_SIZE, chosen by `bench/size_inv.py`):
+- Sizes (the sizing study below, `ogris/cells_hardened.py` ST_SIZE / NSTVB_SIZE, chosen by `bench/size_inv.py`):
   the ST inverter of drive n has 2n stacked fingers of 620/940 nm and max(1, n/2) feedback
   fingers of 300 nm (the narrowest stack searched that stays 5 % above CMOS at tt and ss). The
   NST-VB's T-row pull-up MN1/MN2 is 900 nm (the generator draws MN1/MN2 and MN5 at 300..900 nm);
@@ -348,7 +352,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
-- Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; issue 13):
+- Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; statement of work, Phase 2: Liberty tables from the project's own ngspice runs):
   `ogris/sim/nldm.py` (with `nldm_comb.py` and `nldm_latch.py`) characterizes the extracted
   netlists in one libngspice session per cell and corner (its docstring states every condition:
   internal power is the supply energy until the edge has settled, i.e. the output within 1 % of
@@ -363,7 +367,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   threshold (`ogris_qcrit_fc`, `ogris_qcrit_node`, `ogris_let_th_mev_cm2_mg`; cached in
   build/liberty/qcrit). Latches are characterized from pin roles (data D, enable GATE, output Q;
   `liberty.roles`): latch group, D->Q and GATE->Q arcs, setup/hold_falling, min_pulse_width, as
-  the kit's sg13g2_dlhq_1 (proved on that cell: `tests/test_10_liberty.py`); latches carry the
+  the kit's sg13g2_dlhq_1 (test_10 `test_latch_from_roles_on_kit_dlhq` runs that path on the
+  kit's own netlist of sg13g2_dlhq_1, slews 0.03/0.32 ns x loads 2/20 fF: the library holds the
+  latch group and those arcs, its first D->Q rise delay lies in 0.05-0.5 ns and its first setup in
+  0-0.3 ns, and OpenSTA times a path through it with a setup check; against the kit's own
+  Liberty, `reports/liberty-calibration.md`, its setup differs by up to -116.6 ps and hold by up
+  to -11.1 ps, which no goal row holds yet: the `liberty_calibration_*` rows judge delay,
+  transition and input capacitance); latches carry the
   Qcrit attributes too (worst stored-state loss, e.g. `"n1 Q=1"`), tie cells none (no input, no
   stored state). **Regenerate** (after any change to cells, sizes or the engine): `make`, then
   `.venv/bin/ogris lib -j N` (LEF + the three libraries; the characterization is cached per cell
@@ -377,13 +387,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   Qcrit attributes apart: they are re-derived for two cells and checked against
   reports/qcrit-lat.md for the latches), re-simulates one point of every arc at every corner, and
   plants a halved delay, a wrong load index and a changed digit.
-- Hardened buffers and clock buffers (issue 11): a small CMOS stage 1 (A -> n1) and the family's
+- Hardened buffers and clock buffers (statement of work, Cells: buffers and clock buffers in each topology): a small CMOS stage 1 (A -> n1) and the family's
   inverter as the output stage (n1 -> X; the output pin is X on every buffer, as on the kit's); the clock buffers' stage-1 P/N widths balance the
   rise and fall delays (`tools/clkbuf_balance.py`). Why, sizes and measurements:
   `cells/ogris_st_buf_x1/README.md`, `cells/ogris_nstvb_buf_x1/README.md`. Post-layout beside the
   kit's `sg13g2_buf_N` (clock buffers too: the kit has no clock buffer), with every node's Qcrit
   and the rise/fall mismatch: `reports/compare-buf.md`, `reports/compare-clkbuf.md`.
-- Sizing study of the inverters (issue 10): `.venv/bin/python bench/size_inv.py -j 3 --report
+- Sizing study of the inverters (statement of work, Method: the smallest area that keeps the hardened ordering measured here): `.venv/bin/python bench/size_inv.py -j 3 --report
   reports/sizing-inv.md` generates, extracts and strikes ST and NST-VB sizings per drive (1-D
   sweeps per device group, then refinements; the docstring says what was searched), with delay,
   dynamic power and leakage, and picks the smallest area that keeps CMOS < ST < NST-VB (5 % steps,
@@ -392,13 +402,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   cached in build/sizing/). That study was run on the layouts before the guard rings and has not
   been re-run on the ring generators: the registered sizes are its choice, their areas and
   figures in the compare reports are the guard-ring layouts'.
-- Block (issue 14): `make block` places and routes every logic cell and tie cell with fill cells,
+- Block (statement of work, Phase 2: the demonstrator; CI: a block that uses every cell, its merged GDS through DRC and LVS): `make block` places and routes every logic cell and tie cell with fill cells,
   VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; VDD1 short
   and open planted in copies of the routed GDS (`tests/faults/block_vdd1.py`) fail its LVS
   (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
   The block holds a two-phase chain of 37 latches (12 each of the reference, ST and NST-VB latch,
   one DICE), timed at typ and slow with the latches' Liberty (`reports/block.md`).
-- Block timing spec (issue 21): `block/spec.toml` holds, for the demonstrator and the hybrid block,
+- Block timing spec (the goals `block_demo_setup`/`_hold` and `block_hybrid_setup`/`_hold`: every corner signed off): `block/spec.toml` holds, for the demonstrator and the hybrid block,
   the clocks, setup/hold uncertainty, cell and net derates, IO delays, input transition, output
   load, max transition/capacitance/fanout, the skew limit and the corner-RC pairs (typ with the
   flow's extraction; slow with C x 1.1 and R x 1.353, fast with C x 0.9 and R x 0.77055: the kit's
@@ -408,13 +418,13 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   skew at all three. The demonstrator's cell chains are timed by `clk` (no virtual clock): the
   NST-VB chain misses at slow and stands in the goals list (`block_demo_setup`).
   `block/run.py --report reports/block-timing.md` tabulates both blocks.
-- Latch benches and charge study (issue 12): `ogris/sim/latch.py` (function against the Verilog model
+- Latch benches and charge study (statement of work, Phase 2: the latches beside sg13g2_dlhq_1; Proof: swapping D and the clock must fail the Verilog match): `ogris/sim/latch.py` (function against the Verilog model
   under Icarus, failed by a copy of each latch's netlist with D and GATE exchanged, test_12
   `test_dgate_swapped_copy_fails_the_function`; D->Q, GATE->Q, setup/hold/minimum GATE pulse by
   bisection, power, leakage per stored state); the charge study takes latches from their data
   (`Cell.sequential`; storage pair N1/NQ from `params['storage']` or the netlist): stored states written,
   then held with D opposite, flip = stored state lost. `reports/qcrit-lat.md`.
-- Latches (issue 12), built and verified like the cells above (kit DRC 0, LVS match, QA rows, LEF,
+- Latches (statement of work, Phase 2), built and verified like the cells above (kit DRC 0, LVS match, QA rows, LEF,
   Verilog model with an always block): `ogris_cmos_lat_x1`, `ogris_st_lat_x1`, `ogris_nstvb_lat_x1`
   (the document's reference, ST and NST-VB latches: only I1 swapped) and `ogris_dice_lat_x1`
   (DICE, beyond the document). Pins D, GATE (transparent while 1), Q, VDD, VSS (+ VDD1); the clock
