@@ -442,7 +442,7 @@ def test_crashing_klayout_fails_drc_and_lvs(tmp_path):
 
 def test_qa_rows_hold_every_cell(built_library):
     """The seeded random rows hold every cell of the library (fill and tap cells too), both
-    orientations occur, the directed row of issue 8 is among the QA placements, and every random
+    orientations occur, the directed row of the row QA (reports/row-qa.md) is among the QA placements, and every random
     row is DRC clean with closed, contacted rings."""
     from ogris.build import QA_CELLS
     from ogris.verify.drc import DIRECTED, QA_RANDOM_ROWS, QA_SEED, random_rows

@@ -1,4 +1,5 @@
-"""DC proof of the hardened inverters (issue 3) on the netlist written from the Cell records.
+"""DC proof of the hardened inverters (statement of work, Proof: tying VDD1 to VDD must fail the NST-VB
+output-high check) on the netlist written from the Cell records.
 
 Every hardened inverter shows hysteresis above dc.HYST_MIN and VOL below dc.VOL_MAX at tt and ss;
 the NST-VB output high reaches VDD within dc.VOH_MARGIN with the measured VDD1 applied; a copy of

@@ -1,4 +1,4 @@
-"""Charge injection, bisection, Monte Carlo and datasheet (issue 5).
+"""Charge injection, bisection, Monte Carlo and datasheet (statement of work, Method and Proof).
 
 Proofs: the harness finds C x swing on a bare capacitor (2 %) for several C and both polarities;
 a latch of two cross-coupled project inverters needs more charge by about C x dV for a capacitor
@@ -241,7 +241,7 @@ def test_nstvb_output_low_cannot_be_struck():
 @ngspice
 def test_no_flip_is_reported_not_a_number():
     # the NST-VB x1 at its phase-2 sizes (one 300 nm core finger: the latches' I1): b high, pulled
-    # down, MN1/MN2 go off and Y floats high. (At the issue-10 size, 4 fingers of 900 nm, the b
+    # down, MN1/MN2 go off and Y floats high. (At the sizing study's size, 4 fingers of 900 nm, the b
     # strike couples Y down through MN2's gate and flips it at 39 fC, tt.)
     from dataclasses import replace
     from ogris import cells_hardened as H

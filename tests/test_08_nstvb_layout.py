@@ -19,7 +19,7 @@ H = tech.ROW_H
 NSTVB = sorted(n for n, c in CELLS.items() if c.topology == "nstvb")
 assert NSTVB
 # widths reached by ogris/layout/nstvb.py (sites of 0.48 um); a regression makes a cell wider
-# (issue 10 sizes: core/booster fingers x1 4/1, x2 6/3, x4 12/6, x8 24/12; ogris/cells_hardened.py NSTVB_SIZE)
+# (the sizing study's sizes: core/booster fingers x1 4/1, x2 6/3, x4 12/6, x8 24/12; ogris/cells_hardened.py NSTVB_SIZE)
 # (guard rings, nstvb_plan.py: no NMOS under the island; before them: inv 23/32/61/118, buf and
 # clkbuf 26/36/67/128, lat 30; the latch 43 since its CMOS part is an abutting row-template part
 # with its own ring contacts, e3eead6)

@@ -1,4 +1,4 @@
-"""Hardened buffers and clock buffers (issue 11): two stages, the output stage hardened.
+"""Hardened buffers and clock buffers (statement of work, Cells): two stages, the output stage hardened.
 
 Planted fault: the inner node n1 cut between the stages in the layout (the Metal1 link of the ST
 buffers, the Metal2 line of the NST-VB buffers) must fail LVS."""

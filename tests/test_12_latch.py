@@ -1,4 +1,5 @@
-"""Latch benches and charge study (issue 12).
+"""Latch benches and charge study (statement of work, Phase 2 and Proof: swapping D and the clock must
+fail the Verilog match).
 
 Proofs: the extracted ogris_cmos_lat_x1 matches its Verilog model (Icarus) over the step walk at tt
 (write 0/1, transparent, hold across GATE falling with D toggling), and for every latch of the

@@ -1,4 +1,4 @@
-"""`make block` (issue 14): the demonstrator placed, routed and signed off, and its checkers shown
+"""`make block` (statement of work, Phase 2 and CI): the demonstrator placed, routed and signed off, and its checkers shown
 to fail on planted faults (VDD1 shorted to VDD and one VDD1 pin left open, in copies of the routed
 GDS by tests/faults/block_vdd1.py; a power-grid pad near a VDD1 bar). The sign-off verdict is run.signoff_problems, the one run.py's exit code comes from;
 each of its limits has a case just inside and just past, on synthetic summaries and OpenSTA text
@@ -279,8 +279,9 @@ def test_signoff_fails_just_past_each_limit(change, word):
 
 
 def test_every_corner_signs_off_setup_and_hold():
-    """The spec signs setup and hold off at typ, slow and fast (the issue asks setup at typ and slow,
-    hold at typ and fast; the judgement before the spec took both at typ and slow)."""
+    """The spec signs setup and hold off at typ, slow and fast (block/spec.toml; the goals
+    block_demo_setup/_hold and block_hybrid_setup/_hold: every corner signed off; the judgement
+    before the spec took both at typ and slow)."""
     assert sorted(CHECKED) == sorted((c, k) for c in run.CORNERS for k in ("setup", "hold"))
 
 

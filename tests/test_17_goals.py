@@ -25,7 +25,7 @@ def test_every_goal_is_measured_from_its_report():
         assert isinstance(v.value, float) or not v.met, v.line()
         assert v.met == G.judge(v.goal.sense, v.value, v.goal.limit)
     names = {v.goal.name for v in G.not_met(verdicts)}
-    # the misses the project knows of stay visible until they are met (issue 20's list)
+    # the misses the project knows of stay visible until they are met (the goals NOT MET when this list was written)
     for known in ("nstvb_inv_area_at_ordering", "nstvb_oxide_vgs", "nstvb_oxide_vds", "nstvb_clkbuf_rise_fall",
                   "liberty_calibration_input_cap_median", "liberty_calibration_delay_worst", "latch_function_walk"):
         assert known in names, f"{known} is met: say so in the note and drop it from this list"

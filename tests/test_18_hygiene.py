@@ -1,4 +1,4 @@
-"""Hygiene of runs, commands and caches (issue 20).
+"""Hygiene of runs, commands, caches and words.
 
 - Batch ngspice runs with one thread: measured while it runs, by a shell script the deck calls that
   reads Threads from /proc/<ngspice>/status (the kit's .spiceinit alone gives ngspice's OpenMP team

@@ -1,4 +1,4 @@
-"""The blocks' timing spec (issue 21, block/spec.toml, block/spec.py) without running the flow: the
+"""The blocks' timing spec (block/spec.toml, block/spec.py) without running the flow: the
 spec's RC factors against the kit's own parasitic corners, the SDC written from the spec read back
 by the checker's own reader, and each kind of difference (a period, a derate, an uncertainty, an
 IO delay, a limit, a corner's RC pair, a corner's Liberty) caught at the digit the SDC carries.
@@ -80,9 +80,9 @@ def test_limits_are_the_sources_the_spec_names(top):
 
 
 def test_corner_pairs_and_checks_are_explicit():
-    """The three 1.2 V kit corners, each with its RC set; setup and hold signed off at each (the
-    issue asks setup at typ and slow, hold at typ and fast: none of those may be missing); worst C
-    with slow, best with fast."""
+    """The three 1.2 V kit corners, each with its RC set; setup and hold signed off at each (at
+    least setup at typ and slow, hold at typ and fast, where each is worst: none of those may be
+    missing); worst C with slow, best with fast."""
     pairs = {c: (v["liberty"], v["rc"]) for c, v in SPEC["corner"].items()}
     assert pairs == {"typ": ("typ_1p20V_25C", "typ"), "slow": ("slow_1p08V_125C", "wcs_125C"),
                      "fast": ("fast_1p32V_m40C", "bcs_m40C")}
