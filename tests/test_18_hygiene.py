@@ -12,6 +12,9 @@
   and is the same in another process; failed or partial results are not kept.
 - No product module (ogris/, block/, bench/) takes a fault switch: planted faults are functions
   under tests/faults applied by the tests to copies.
+- No tracked text file (tests/faults, tests/cases and tests/fixtures apart) cites an issue by its
+  number or refers to an issue or a brief with "the": a limit names the statement of work's
+  section or a project goal with its reason.
 """
 import importlib.util
 import json
@@ -714,3 +717,65 @@ def test_no_fault_switch_in_the_product(tmp_path):
     (tmp_path / "bench").rmdir()
     with pytest.raises(FileNotFoundError, match="bench"):
         fault_switches(tmp_path)
+
+
+# ----------------------------------------------------------------------------- words
+# an issue by its number (also with a hyphen or #), an issue or a brief with "the", the developers' one
+TRACKER_WORDS = re.compile(r"\bissues?[ -]#?\d+|\bthe (?:issue|brief)\b|\bdevelopers'? brief\b", re.I)
+WORDS_EXEMPT = ("tests/faults/", "tests/cases/", "tests/fixtures/")
+
+
+def tracker_words(root):
+    """'file:line: text' for every line of a file git tracks under root (tests/faults, tests/cases and
+    tests/fixtures apart; files holding a NUL byte are not text) that matches TRACKER_WORDS. A root
+    git cannot list and a tracked file missing from the tree raise, naming them."""
+    p = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, text=True, timeout=60)
+    if p.returncode:
+        raise RuntimeError(f"git ls-files in {root}: {(p.stderr.strip().splitlines() or ['no message'])[-1]}")
+    hits = []
+    for name in sorted(n for n in p.stdout.split("\0") if n and not n.startswith(WORDS_EXEMPT)):
+        if not (root / name).is_file():
+            raise FileNotFoundError(f"{name}: tracked by git but missing from {root}")
+        data = (root / name).read_bytes()
+        if b"\0" in data:
+            continue
+        hits += [f"{name}:{k}: {line.strip()}" for k, line in enumerate(data.decode(errors="replace").splitlines(), 1)
+                 if TRACKER_WORDS.search(line)]
+    return hits
+
+
+def test_no_tracked_file_cites_an_issue_or_a_brief():
+    """The repository's tracked files hold none of TRACKER_WORDS (each hit named by file and line)."""
+    hits = tracker_words(ROOT)
+    assert not hits, f"{len(hits)} lines cite an issue or a brief:\n" + "\n".join(hits)
+
+
+def test_tracker_words_are_found_where_planted(tmp_path):
+    """On a temporary repository: each form planted in a tracked file is found by file and line, also
+    among bytes that are not UTF-8; the same line under tests/faults, tests/cases or tests/fixtures,
+    in an untracked file or in a binary file is not; the legitimate words beside it are not caught;
+    a tracked file removed from the tree and a folder git cannot list fail, naming them."""
+    iss, brf = "iss" + "ue", "bri" + "ef"      # split, so that this file does not hold the words it plants
+    planted = {f"see {iss} 12": 1, f"before {iss}-10's sizes": 1, f"{iss.title()} #3": 1, f"{iss}s 8 and 9": 1,
+               f"as the {iss} asks": 1, f"The {brf.upper()} says": 1, f"the developers' {brf}": 1,
+               # legitimate words
+               f"ngspice {iss}s a warning": 0, f"an {iss} of the kit": 0, "tissue 12": 0,
+               f"the {brf}est run": 0, f"{iss}d 3 times": 0, f"the {iss}d command": 0}
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True, timeout=60)
+    (tmp_path / "img.png").write_bytes(b"\x89PNG\0" + f"see {iss} 12".encode())
+    for d in ("ogris", *WORDS_EXEMPT):
+        (tmp_path / d).mkdir(parents=True, exist_ok=True)
+    for line, n in planted.items():
+        for d in WORDS_EXEMPT:
+            (tmp_path / d / "x.py").write_text(line + "\n")
+        (tmp_path / "ogris" / "m.py").write_bytes(b"x = 1\n\xff\xfe garbled\n" + line.encode() + b"\n")
+        (tmp_path / "untracked.md").write_text(line + "\n")
+        subprocess.run(["git", "add", "ogris", "img.png", *WORDS_EXEMPT], cwd=tmp_path, check=True, timeout=60)
+        got = tracker_words(tmp_path)
+        assert got == [f"ogris/m.py:3: {line}"] * n, (line, got)
+    (tmp_path / "ogris" / "m.py").unlink()
+    with pytest.raises(FileNotFoundError, match="ogris/m.py"):
+        tracker_words(tmp_path)
+    shutil.rmtree(tmp_path / ".git")
+    with pytest.raises(RuntimeError, match="git ls-files"):
+        tracker_words(tmp_path)
