@@ -178,10 +178,10 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   every circuit and net pair in the lvsdb is in state Match (a net also MatchWithWarning, an
   ambiguous pairing), every device pair is Match (KLayout pairs a device whose W or L differs, by
   as little as 0.1 nm, as MatchWithWarning) and every pin is paired with its name.
-- Every gate has a case at its limit that passes and one a grid step (5 nm) past it that fails:
-  Metal1 and GatPoly stubs at M1.b and Gat.b and a Metal1 line at M1.a are clean, 5 nm under
-  each gives exactly one marker of that rule (one DRC run); the reference netlist's W 5 nm wider
-  or narrower, or L 5 nm longer or shorter, fails LVS; a Metal1 bar overlapping or touching the
+- The layout gates have a case at their limit that passes and one just past it that fails (all
+  gates: the Gates table below): Metal1 and GatPoly stubs at M1.b and Gat.b and a Metal1 line at
+  M1.a are clean, 5 nm under each gives exactly one marker of that rule (one DRC run); the
+  reference netlist's W or L 1 nm off either way fails LVS; a Metal1 bar overlapping or touching the
   VSS rail of a fill cell shorts VDD to VSS (rails check), 5 nm short of it does not; a copy of a
   kit cell is flagged by the XOR, also mirrored and in a boundary a site wider, one Metal1 shape
   moved 5 nm is not; a LEF pin rectangle 5 nm outside its pin shape fails. Other planted faults:
@@ -189,14 +189,16 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   tied to VDD (`tests/faults/netlists.py`: the output-high check fails).
 - XOR of Activ, GatPoly and Metal1 of every cell against every kit cell, whatever its width: none
   equal (a pair whose layer areas differ is different without an XOR).
-- Cached results never outlive what made them (`ogris/provenance.py`): every cache key (benches,
+- A cached result is reused only under the key of what made it (`ogris/provenance.py`): every cache key (benches,
   latch benches, the charge study of `ogris compare`, the Liberty characterization and Qcrit
   attributes, the independent check's decks and boundaries, extractions, the bench/ scripts)
   holds the source of every ogris module the cache's module reaches by its imports, the
   `ngspice --version` text and the libngspice bytes, sha256 of the kit files the decks read
   (`cornerMOSlv.lib` and every file it includes, `osdi/*.osdi`, the kit `.spiceinit`, the stdcell
   CDL/Verilog), the libm pin, and for extractions the installed klayout-pex/klayout and kpex's
-  SG13G2 tech files; besides the corner's values and VDD1. Written atomically; a failed or
+  SG13G2 tech files; besides the corner's values and VDD1 (test_18
+  `test_cache_keys_change_with_what_made_them` changes each of these; the Python, numpy and scipy
+  versions are not in the key). Written atomically; a failed or
   aborted run is never kept. Batch ngspice runs with one thread (`set num_threads=1`: with the
   kit's `.spiceinit` alone ngspice runs 2 OpenMP threads whatever OMP_NUM_THREADS says; measured
   in /proc by `tests/test_18_hygiene.py`). `-j/--jobs` of every command takes 1 or more (0 and
@@ -239,7 +241,8 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   `vdd1.md` for one cell per function and topology (inv, buf, clkbuf x2 in CMOS, ST, NST-VB; the
   four latches) re-measured by decks of its own under the conditions each report states (delay,
   slew, P_dyn, leakage per state, the worst node's Qcrit by strikes on the net mapped from the
-  schematic, the latches' bench table); `python -m ogris.verify.reportcheck [--corner tt|ss]`.
+  schematic, the latches' bench table); `python -m ogris.verify.reportcheck [--corner tt|ss]`
+  (test_16 runs it at tt; ss only by the command).
 - NST-VB inverter inputs are not purely capacitive: a falling input, until the booster flips,
   takes the booster's VDD1-held node through the pass transistor MN7, a DC current out of the pin
   (DC sweep, extracted netlists, typ: 58.8 uA at x1, 0.71 mA at x8; ss 34 uA / 0.41 mA; ff 99 uA /
@@ -258,15 +261,16 @@ the file: `ogris/goals.py` reads it from the report each time; a missing report,
 column is an error, a text where a figure belongs a miss). `ogris goals` prints each goal as met or
 NOT MET with its measured value; `.ci/run` prints the NOT MET list after the tests, whatever they
 gave; `make release VERSION=x.y.z` refuses while the list has a row. A goal that is met stays in
-the file. CI's own wall time on 2 cores is one of them (`bench/ci_time.py` writes `reports/ci.md`:
-4376 s for 730 tests at 3cf34b9, against the 45 minutes CI is allowed). Nothing else is skipped: no test skips or xfails, an empty parametrize list fails at
-collection (`pyproject.toml`), and every loop that asserts first asserts that it has something to
-loop over.
+the file. CI's own wall time on 2 cores is one of them (`ci_wall_2_cores`: `bench/ci_time.py`
+writes `reports/ci.md`, against the 45 minutes the project allows CI, a margin under the statement
+of work's 60). Nothing else is skipped: no test calls skip or xfail, and an empty parametrize list
+fails at collection (`pyproject.toml`); a loop that asserts is meant to assert first that it has
+something to loop over (kept by review: no test checks these two).
 
 ### Gates: every limit, with a case just inside and one just past it
 
 Each gate below is one named limit and one decision function, used by the code that decides and
-by its tests. Every gate has, beside its normal case, a case just inside its limit that must pass
+by its tests. Each gate below has, beside its normal case, a case just inside its limit that must pass
 and one just past it that must fail, on each side and for each kind it judges ("just": one grid
 step of 5 nm for geometry, one unit of the last printed digit for tool text, 1 % of the tolerance
 for numbers; a limit written "≥"/"≤" passes on the limit itself). The last column names the tests
@@ -354,11 +358,12 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   `reports/compare-inv.md`.
 - Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; statement of work, Phase 2: Liberty tables from the project's own ngspice runs):
   `ogris/sim/nldm.py` (with `nldm_comb.py` and `nldm_latch.py`) characterizes the extracted
-  netlists in one libngspice session per cell and corner (its docstring states every condition:
+  netlists in one libngspice session per cell and corner (its docstring states the conditions:
   internal power is the supply energy until the edge has settled, i.e. the output within 1 % of
   its rail and the supply energy of the window's last two fifths flat to 0.1 %; min_pulse_width is
-  the GATE pulse that writes both 0 and 1; the time step resolves every delay and transition
-  within 1 % of 0.25 ps steps, `bench/liberty_step_accuracy.py`);
+  the GATE pulse that writes both 0 and 1; the time step puts delay and transition within 1 % of
+  0.25 ps steps at the points `bench/liberty_step_accuracy.py` runs: the cells of `reports/liberty-engine.md`'s
+  step-control table, the table's corners and middle, typ and slow, goal `liberty_step_accuracy`);
   `ogris/views/liberty.py` writes 7x7 delay, transition and internal-power tables over input
   slew 0.01-1.28 ns (20-80 %) x load 1-150 fF
   times the drive (each cell's tables carry the loads it was simulated at; max_capacitance is the
