@@ -464,7 +464,7 @@ def nstvb_buf(cell):
 # ----------------------------------------------------------------------------------------------
 
 NEIGHBOUR_NW_IN = R["NW_e"]   # a neighbour's VDD NWell reaches NW.e into the cell ...
-NEIGHBOUR_NW_Y = 2430         # ... at y >= 2430 (the row template's band starts at NW_Y = 2440)
+NEIGHBOUR_NW_Y = 2430         # ... checked from y = 2430, 10 nm below the row template's band (NW_Y = 2440)
 ROW_ABOVE_NW_Y = NWTOP_Y      # the flipped row above: VDD NWell down to y = 4650
 
 

@@ -39,7 +39,7 @@ pSD.i, Activ, pSD.i, pSD.d1, ring, NW.e) leaves no room for a B-row device under
 its bottom at 1090), but the T row's 900 nm devices fit above it (NW.d: top <= 2720).
 
 Every column connects by a straight Metal1 vertical (same net in B and T) or by a Metal1 stub to
-a Metal2 bus: VDD1 1290 (from the VDD1 track at x = 240), bb 1770 (island to MN7), ny 2180,
+a Metal2 bus: VDD1 1150 (from the VDD1 track at x = 240), bb 1770 (island to MN7), ny 2180,
 Y 2600, nx 3010, A 3420; the top strip's VSS strap 3830 (its contacts over M's gaps to those
 over a VSS line from the rail).
 """
@@ -137,7 +137,8 @@ LO_CLEAR = LO_HALF + R["M1_b"] + M1W // 2  # 340: a rising column to the end of 
 PIN_WIDEN = 105                           # a pin's Metal1 widens at most this much towards its track
 PIN_REACH = PIN_WIDEN + M1W // 2 - PIN_TRACK_MARGIN  # 165: a pin column this near a track reaches it
 M_RUN = 8                                 # M's runs: at most this many gates (a top-strip contact between)
-KEEP = 260                                # T stubs reaching below ISLAND_M1_TOP + M1.b stay this far off the island
+KEEP = 260                                # M1W/2 + M1.b: a T column outside M keeps this x distance from the
+#                                           island and the b loop's span (MN7's from the island: plus COL_HALF)
 X0 = max(T_EDGE + COL_HALF - GATE_PITCH, B_EDGE + COL_HALF)   # 795: G(0) the first B column, G(1) the first T one
 
 

@@ -27,8 +27,9 @@ width between them, rows flipped, any row width, and an end cap at each row end.
 Activ comes nearer than Act.b/2 to a cell edge, and no Metal1 but the rails nearer than
 M1_EDGE (M1.b/2), so that neighbours keep Act.b and M1.b.
 
-The NWell band stays 2.99 um tall (NW_Y to NW.e past the VDD strip): the deck derives nBuLay
-from NWell sized by -1.5 um (NBL.a 1 um), so a lone band between 3 and 4 um would fail.
+The NWell band stays 2.99 um tall (NW_Y to NW.e past the VDD strip): the kit's maximal deck derives
+nBuLay from NWell shrunk by 1.5 um on each side (then grown by 0.5 um), so a lone band under 3 um
+derives none and no NBL rule applies to it.
 """
 from .. import tech
 from .draw import cont, cont_positions
