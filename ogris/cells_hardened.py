@@ -9,7 +9,7 @@ voltage booster on VDD1 = VDD + Vth,n (a pass-transistor level shifter), so Y re
   booster: MN7 A-bb pass (gate VDD), MN8 b-VSS (gate A), MP9 VDD1-b (gate bb), MP10 VDD1-bb (gate b).
 SPICE is case-blind, so the document's x and y are the nets nx and ny here (y would merge
 with the output pin Y); reports and the CLI give them as x and y.
-Drive N = N fingers of every x1 device (per-finger widths below, nm). See cells/<cell>/README.md.
+Drive N: the fingers and per-finger widths (nm) of ST_SIZE / NSTVB_SIZE below. See cells/<cell>/README.md.
 """
 from dataclasses import replace
 
@@ -36,7 +36,7 @@ ST_W = {"MP1": 1120, "MP2": 1120, "MN3": 740, "MN4": 740, "MN5": 300, "MP6": 300
 ST_STACK = 2
 NSTVB_W = {"MN1": 300, "MN2": 300, "MN3": 300, "MN4": 300, "MN5": 300, "MN6": 300,
            "MN7": 600, "MN8": 300, "MP9": 300, "MP10": 300}
-# Sizing per drive (issue 10, bench/size_inv.py, reports/sizing-inv.md): the smallest-area
+# Sizing per drive (bench/size_inv.py, reports/sizing-inv.md): the smallest-area
 # candidates that keep worst-node Qcrit(CMOS) < Qcrit(ST) < Qcrit(NST-VB) by 5 % at tt and ss.
 # ST: drive -> (stacked fingers, feedback fingers, {per-finger widths that differ from ST_W}).
 # NST-VB: drive -> (core fingers, booster fingers, {per-finger widths that differ from NSTVB_W}).
@@ -95,7 +95,7 @@ def st_inv(n, w=None):
 
 
 # The VDD1 Metal2 bar of every NST-VB cell (y span, nm) stops Metal2 space short of the rails' 0.44 um
-# footprint: Metal2 a power grid puts on a rail (via stack pads) can never touch it (issue 14).
+# footprint: Metal2 a power grid puts on a rail (via stack pads) can never touch it.
 VDD1_Y = (tech.RAIL_W // 2 + tech.RULES["M2_b"], tech.ROW_H - tech.RAIL_W // 2 - tech.RULES["M2_b"])
 
 
@@ -114,11 +114,12 @@ def cells():
 
 
 # ------------------------------------------------------------------------------------------------
-# Hardened buffers and clock buffers (issue 11): Y = A in two stages.
+# Hardened buffers and clock buffers: Y = A in two stages.
 # Stage 2 (the output stage: the net other cells see) is the hardened inverter of the family,
 # exactly the devices of ogris_<family>_inv_xN with its input A renamed n1; stage 1 is a small
 # CMOS inverter A -> n1 (MN0/MP0) with the first-stage fingers of ogris_cmos_<function>_xN
-# (cells.BUF_STAGE1). n1 is a CMOS node; see cells/<cell>/README.md for why.
+# (cells_cmos.BUF_STAGE1), an NST-VB buffer's at least nstvb_stage1_fingers. n1 is a CMOS node;
+# see cells/<cell>/README.md for why.
 # Clock buffers: stage 1's per-finger widths (BUF_W1) set its P/N ratio so that the rise and
 # fall delays of Y match (ngspice on the schematic netlist, tt 1.2 V 25 C: tools/clkbuf_balance.py).
 # ------------------------------------------------------------------------------------------------
@@ -128,8 +129,8 @@ def cells():
 # ogris_cmos_inv_x<drive>, schematic netlists), rise/fall delay mismatch (rise-fall)/mean:
 #   ST    740/1120: -2.2 % (x1), -9.1..-8.9 % (x2..x8); 740/1230: +2.0 %, -3.8..-3.6 %;
 #         700/1230: +4.3 % (x1), -0.7..-0.5 % (x2..x8); 640/1120: +3.8 % (x1), -0.9..-0.8 % (x2, x8)
-#         -> x1 740/1120, x2..x8 640/1120 (a 1230 nm PMOS finger, row.WP_MAX, fails pSD.i by 10 nm
-#            in the kit DRC: the gate ends 290 nm under the implant's top edge)
+#         -> x1 740/1120, x2..x8 640/1120 (a 1230 nm PMOS finger is 110 nm past row.WP_MAX, 1120 nm:
+#            from row.PY0 its gate would end 190 nm under the PMOS implant's top edge, pSD.i is 300 nm)
 #   NST-VB 1000/1120: +17.6..+23.1 %; 1000/740: +9.6..+13.0 %; 1000/500: -1.3..+0.5 %;
 #         1000/300: -20.2..-17.1 %                            -> 1000/500
 # (the NST-VB output stage pulls up through NMOS driven by the booster: slow rise; a weaker
@@ -152,9 +153,9 @@ BUF_W1 = {
 def nstvb_stage1_fingers(n):
     """Stage-1 fingers an NST-VB buffer of drive n needs at least: stage 1 sinks, through the nb
     booster pass devices MN7, the current of the nb booster PMOS MP10 until the booster flips.
-    With the issue-10 booster fingers the CMOS buffer's stage 1 (1, 1, 2, 3 fingers) lost that
-    fight at x2/x4 (nb = 4/8 at the time: n1 and X stuck in the post-layout functional walk);
-    the x8 buffer with 3 fingers against nb = 4 worked. So stage 1 gets ceil(2 nb / 3) fingers."""
+    With the booster fingers of the first NSTVB_SIZE the CMOS buffer's stage 1 (1, 1, 2, 3
+    fingers) lost that fight at x2/x4 (nb = 4/8 at the time: n1 and X stuck in the post-layout
+    functional walk); the x8 buffer with 3 fingers against nb = 4 worked. So stage 1 gets ceil(2 nb / 3) fingers."""
     nb = nstvb_fingers(n)[1]
     return -(-2 * nb // 3)
 
@@ -198,6 +199,10 @@ def buf_readme(cell):
     inv, what = _FAMILY[cell.topology]
     dev = {d.name: d for d in cell.devices}
     clk = cell.function == "clkbuf"
+    f1, nb = BUF_STAGE1[cell.function][cell.drive], cell.params.get("booster_fingers")
+    stage1 = (f"the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}" if dev['MN0'].ng == f1 else
+              f"more than the {f1} first-stage finger(s) of ogris_cmos_{cell.function}_x{cell.drive}: "
+              f"ceil(2 nb / 3) for its nb = {nb} booster fingers (nstvb_stage1_fingers)")
     rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} | "
                      f"{'stage 1' if d.name in ('MN0', 'MP0') else 'stage 2 (' + inv + '_x' + str(cell.drive) + ')'} |"
                      for d in cell.devices)
@@ -207,7 +212,7 @@ def buf_readme(cell):
 Hardened {'clock ' if clk else ''}buffer, logic X = A, pins {pins}. Two stages:
 
 - stage 1: CMOS inverter A -> n1 (MN0/MP0), {dev['MN0'].ng} finger(s) of {dev['MN0'].w}/{dev['MP0'].w} nm
-  (NMOS/PMOS per finger), the first-stage fingers of ogris_cmos_{cell.function}_x{cell.drive}{f'''; the NMOS
+  (NMOS/PMOS per finger), {stage1}{f'''; the NMOS
   fingers are the row template's widest, {dev['MN0'].w} nm, because stage 1 also sinks the booster current (MP10
   through MN7) until the booster flips: with 740 nm the extracted x8 buffer rose too late at ss (ogris/cells_hardened.py, BUF_W1)''' if cell.topology == 'nstvb' and not clk else ''};
 - stage 2: the output stage n1 -> X, exactly the devices of {inv}_x{cell.drive}: {what}.
@@ -216,11 +221,11 @@ Hardened {'clock ' if clk else ''}buffer, logic X = A, pins {pins}. Two stages:
 and clock buffer).** The output stage. X is the net every receiver sees, so its upset tolerance is what
 the hardened topology is for; a strike on n1 reaches X only through the hardened stage's input, whose
 hysteresis (VT+ > VT-) must be crossed for X to move. Stage 1 stays a small CMOS inverter so
-that the cell presents the input of ogris_cmos_{cell.function}_x{cell.drive} to its driver
-instead of the hardened stage's ({'the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS' if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
+that the cell presents the input of a CMOS inverter (stage 1 above) to its driver
+instead of the hardened stage's ({f"the four stacked input devices of the ST have {dev['MN3'].ng} fingers each, {dev['MN3'].w} nm NMOS and {dev['MP1'].w} nm PMOS" if cell.topology == 'st' else 'the NST-VB input is also the source of the booster pass device MN7, which the driver would have to pull against MP10'}) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
-node (n1) that no other cell sees. Measured on the x1 buffer only, at the phase-2 sizes (before issue 10's
-resizing; not re-run) (`ogris qcrit <family>_buf_x1 --schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = X crossing VDD/2): {_QC[cell.topology]}.
+node (n1) that no other cell sees. Measured on the x1 buffer only, at the phase-2 sizes (before the
+resizing to ST_SIZE/NSTVB_SIZE; not re-run) (`ogris qcrit <family>_buf_x1 --schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = X crossing VDD/2): {_QC[cell.topology]}.
 A strike on n1 needed more charge to move X than a strike on X itself; x2..x8 not run.
 {('''
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that

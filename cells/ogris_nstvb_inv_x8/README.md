@@ -1,7 +1,7 @@
 # ogris_nstvb_inv_x8
 
 NMOS-only Schmitt trigger with voltage booster (NST-VB, document Fig. 5(b)). The document gives no
-netlist; this topology is designed from its text (Sect. 3-4) and is ours, not the authors' drawing:
+netlist; this topology is designed in this project from its text (Sect. 3-4), not drawn by its authors:
 - The pull-up PMOS M1, M2, M6 of the ST inverter become NMOS (MN1, MN2, MN6). MN1/MN2 need a gate above
   VDD to pass VDD, so their gate is node `b` of the booster, which swings 0..VDD1.
 - The booster is a pass-transistor level shifter on VDD1: pass device MN7 (gate VDD) copies A=0 onto bb;
@@ -16,22 +16,22 @@ netlist; this topology is designed from its text (Sect. 3-4) and is ours, not th
   margins are negative and measured per corner in reports/vdd1.md.
 Pins: A, Y, VDD, VSS, VDD1 (own pin). Logic: Y = ~A. Bulks: NMOS on VSS, PMOS on VDD1.
 
-Drive x8: every x1 device has 8 finger(s) (booster MN7, MN8, MP9, MP10: 4); per-finger widths are the smallest that kept the cell working at tt/ss/ff/sf/fs (ogris/cells_hardened.py). L = 130 nm.
+Drive x8: the core devices MN1..MN6 have 24 fingers each, the booster MN7, MN8, MP9, MP10 12; per-finger widths in the table below. L = 130 nm.
 
-**Sizes (issue 10).** The devices, widths and finger counts of this cell are those of `ogris/cells_hardened.py` (ST_SIZE / NSTVB_SIZE, chosen by `bench/size_inv.py`, reports/sizing-inv.md) and of its schematic; the W/finger and ng columns below are the phase-1 sizes, kept for the roles and references.
+**Sizes.** The devices, widths and finger counts below are those of `ogris/cells_hardened.py` (ST_SIZE / NSTVB_SIZE, chosen by `bench/size_inv.py`, reports/sizing-inv.md) and of this cell's schematic.
 
 | device | type | D | G | S | B | W/finger | ng | role | document |
 |---|---|---|---|---|---|---|---|---|---|
-| MN1 | sg13_lv_nmos | VDD | b | x | VSS | 300 nm | 8 | NMOS pull-up, outer device (VDD-x), gate on booster node b | Sect. 3: "replacing the PMOS transistors from the pull-up network (PUN), which are M1, M2, and M6". |
-| MN2 | sg13_lv_nmos | x | b | Y | VSS | 300 nm | 8 | NMOS pull-up, inner device (x-Y), gate on b; source at Y, so VDD1 = VDD + Vth(VSB=VDD) lets Y reach VDD | Sect. 3: the NMOS inverter's "reduced maximum output voltage (VDD - Vth,n)"; Fig. 5 caption: "VDD1 = VDD + Vth,n". |
-| MN3 | sg13_lv_nmos | Y | A | y | VSS | 300 nm | 8 | pull-down, NMOS next to Y (Y-y), gate A | Sect. 3: "when the input is logic '1' ... the transistors M4 and M3 are in the ON state". |
-| MN4 | sg13_lv_nmos | y | A | VSS | VSS | 300 nm | 8 | pull-down, outer NMOS (y-VSS), gate A | as MN3. |
-| MN5 | sg13_lv_nmos | VDD | Y | y | VSS | 300 nm | 8 | NMOS feedback VDD-y, gate Y: charges y while Y is high, raises VT+ (the booster latch, which flips back only near A = 0.23-0.33 V, sets VT-) | Sect. 4: "NQ is logically high, which sets transistor M5 in its ON state, and charges node y". |
-| MN6 | sg13_lv_nmos | x | A | VSS | VSS | 300 nm | 8 | NMOS replacing PMOS M6: discharges x to VSS while A is high (Y low), so x holds no charge in that state; off (A below Vth) by the time the booster turns MN1 on | Sect. 3: M6 is replaced by NMOS; "the only potential sensitive region is the drain junction of M6 ... the drain and substrate are both held at ground potential". |
-| MN7 | sg13_lv_nmos | bb | VDD | A | VSS | 600 nm | 4 | booster pass transistor A-bb, gate VDD: pulls bb to 0 when A=0; cuts off when A=VDD and bb=VDD1 (VGS=0), so VDD1 never drives the input | Fig. 5 caption: "The voltage booster is the pass transistor logic with a slightly higher supply voltage VDD1". |
-| MN8 | sg13_lv_nmos | b | A | VSS | VSS | 300 nm | 4 | booster pull-down of b, gate A: b=0 when A=1, pull-up network off | Sect. 3: "a voltage booster (VB) is utilized to control the PUN ... overcome the direct current problem". |
-| MP9 | sg13_lv_pmos | b | bb | VDD1 | VDD1 | 300 nm | 4 | booster pull-up of b to VDD1, gate bb (cross-coupled with MP10): b = VDD1 exactly, no static current | Sect. 3: "the voltage booster's supply voltage ... is intentionally selected higher than the Vdd, which provides the complete voltage swing". |
-| MP10 | sg13_lv_pmos | bb | b | VDD1 | VDD1 | 300 nm | 4 | booster keeper of bb at VDD1 while b=0, so MP9 is fully off | as MP9; bulk of MP9/MP10 on VDD1 (own NWell). |
+| MN1 | sg13_lv_nmos | VDD | b | x | VSS | 900 nm | 24 | NMOS pull-up, outer device (VDD-x), gate on booster node b | Sect. 3: "replacing the PMOS transistors from the pull-up network (PUN), which are M1, M2, and M6". |
+| MN2 | sg13_lv_nmos | x | b | Y | VSS | 900 nm | 24 | NMOS pull-up, inner device (x-Y), gate on b; source at Y, so VDD1 = VDD + Vth(VSB=VDD) lets Y reach VDD | Sect. 3: the NMOS inverter's "reduced maximum output voltage (VDD - Vth,n)"; Fig. 5 caption: "VDD1 = VDD + Vth,n". |
+| MN3 | sg13_lv_nmos | Y | A | y | VSS | 300 nm | 24 | pull-down, NMOS next to Y (Y-y), gate A | Sect. 3: "when the input is logic '1' ... the transistors M4 and M3 are in the ON state". |
+| MN4 | sg13_lv_nmos | y | A | VSS | VSS | 300 nm | 24 | pull-down, outer NMOS (y-VSS), gate A | as MN3. |
+| MN5 | sg13_lv_nmos | VDD | Y | y | VSS | 300 nm | 24 | NMOS feedback VDD-y, gate Y: charges y while Y is high, raises VT+ (the booster latch, which flips back only near A = 0.23-0.33 V, sets VT-) | Sect. 4: "NQ is logically high, which sets transistor M5 in its ON state, and charges node y". |
+| MN6 | sg13_lv_nmos | x | A | VSS | VSS | 300 nm | 24 | NMOS replacing PMOS M6: discharges x to VSS while A is high (Y low), so x holds no charge in that state; off (A below Vth) by the time the booster turns MN1 on | Sect. 3: M6 is replaced by NMOS; "the only potential sensitive region is the drain junction of M6 ... the drain and substrate are both held at ground potential". |
+| MN7 | sg13_lv_nmos | bb | VDD | A | VSS | 600 nm | 12 | booster pass transistor A-bb, gate VDD: pulls bb to 0 when A=0; cuts off when A=VDD and bb=VDD1 (VGS=0), so VDD1 never drives the input | Fig. 5 caption: "The voltage booster is the pass transistor logic with a slightly higher supply voltage VDD1". |
+| MN8 | sg13_lv_nmos | b | A | VSS | VSS | 300 nm | 12 | booster pull-down of b, gate A: b=0 when A=1, pull-up network off | Sect. 3: "a voltage booster (VB) is utilized to control the PUN ... overcome the direct current problem". |
+| MP9 | sg13_lv_pmos | b | bb | VDD1 | VDD1 | 300 nm | 12 | booster pull-up of b to VDD1, gate bb (cross-coupled with MP10): b = VDD1 exactly, no static current | Sect. 3: "the voltage booster's supply voltage ... is intentionally selected higher than the Vdd, which provides the complete voltage swing". |
+| MP10 | sg13_lv_pmos | bb | b | VDD1 | VDD1 | 300 nm | 12 | booster keeper of bb at VDD1 while b=0, so MP9 is fully off | as MP9; bulk of MP9/MP10 on VDD1 (own NWell). |
 
-Document: A. P. Shah, N. Gupta, M. Waltl, "High-performance radiation hardened NMOS only Schmitt Trigger based latch designs", 2021 (shared/seeds).
+Document: A. P. Shah, N. Gupta, M. Waltl, "High-performance radiation hardened NMOS only Schmitt Trigger based latch designs", 2021.
 Measured DC figures (VT+, VT-, hysteresis, VOH): reports/vdd1.md, regenerated by `python -m ogris.sim.vdd1 --report reports/vdd1.md`.

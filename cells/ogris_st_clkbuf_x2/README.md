@@ -10,11 +10,11 @@ Hardened clock buffer, logic X = A, pins A, X, VDD, VSS. Two stages:
 and clock buffer).** The output stage. X is the net every receiver sees, so its upset tolerance is what
 the hardened topology is for; a strike on n1 reaches X only through the hardened stage's input, whose
 hysteresis (VT+ > VT-) must be crossed for X to move. Stage 1 stays a small CMOS inverter so
-that the cell presents the input of ogris_cmos_clkbuf_x2 to its driver
-instead of the hardened stage's (the four stacked input devices of the ST have 2N fingers each, 740 nm NMOS and 1120 nm PMOS) and so that
+that the cell presents the input of a CMOS inverter (stage 1 above) to its driver
+instead of the hardened stage's (the four stacked input devices of the ST have 4 fingers each, 620 nm NMOS and 940 nm PMOS) and so that
 the cell grows by one CMOS stage only. Hardening both stages would double the hardened area for a
-node (n1) that no other cell sees. Measured on the x1 buffer only, at the phase-2 sizes (before issue 10's
-resizing; not re-run) (`ogris qcrit <family>_buf_x1 --schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = X crossing VDD/2): X 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
+node (n1) that no other cell sees. Measured on the x1 buffer only, at the phase-2 sizes (before the
+resizing to ST_SIZE/NSTVB_SIZE; not re-run) (`ogris qcrit <family>_buf_x1 --schematic`, schematic netlist, tt, eq. 1 pulse 1/50 ps, flip = X crossing VDD/2): X 20.9 fC (A=1), 28.0 fC (A=0); n1 35.2 fC (A=0), 39.8 fC (A=1); ogris_cmos_buf_x1 worst 17.4 fC.
 A strike on n1 needed more charge to move X than a strike on X itself; x2..x8 not run.
 
 **Clock buffer sizing.** Stage 2 is fixed (the family's inverter); stage 1's P/N ratio is set so that
