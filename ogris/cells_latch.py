@@ -1,4 +1,4 @@
-"""The latch family (issue 12): the reference latch of the document (Shah, Gupta, Waltl 2021,
+"""The latch family: the reference latch of the document (Shah, Gupta, Waltl 2021,
 Fig. 1a) and its two hardened variants, in which only the forward inverter I1 is swapped:
 the ST latch (Fig. 2c, I1 = the six-transistor Schmitt-trigger inverter) and the NST-VB latch
 (Fig. 7, I1 = the NMOS-only Schmitt trigger with voltage booster on VDD1).
@@ -14,11 +14,12 @@ holding while GATE = 0, as the kit's sg13g2_dlhq_1. Nets (SPICE is case-blind: l
   TG2:     n2 <-> n1, on while GATE = 0 (MTG2N gate clkb, MTG2P gate clk)
   I3:      nq -> Q, the output buffer (MI3N/MI3P): the storage nodes never see the load
 
-Sizes (nm per finger, l = 130 nm): I1 = the x1 inverter of its family (ogris_cmos_inv_x1,
-ogris_st_inv_x1, ogris_nstvb_inv_x1); the rest close to sg13g2_dlhq_1 (kit CDL): clock
-inverters 740/840 (its GATE_B/GATE_BB inverters), input transmission gate 740/1000 (its input
-path MN3/MP4 widths), feedback inverter and feedback transmission gate 420/420 (its keeper
-MN5/MN6/MP5/MP6), output inverter 740/1120 (its MN8/MP8). See cells/<cell>/README.md.
+Sizes (nm per finger, l = 130 nm): I1 = the x1 inverter of its family, for CMOS the devices of
+ogris_cmos_inv_x1, for ST and NST-VB the x1 sizes before ST_SIZE/NSTVB_SIZE (see _i1); the rest
+close to sg13g2_dlhq_1 (kit CDL): clock inverters 740/840 (its GATE_B/GATE_BB inverters), input
+transmission gate 740/1000 (its input path MN3/MP4 widths), feedback inverter and feedback
+transmission gate 420/420 (its keeper MN5/MN6/MP5/MP6), output inverter 740/1120 (its MN8/MP8).
+See cells/<cell>/README.md.
 """
 from dataclasses import replace
 
@@ -58,8 +59,8 @@ def _i1(kind):
         return (Dev("MI1N", N, "nq", "n1", "VSS", "VSS", WN1),
                 Dev("MI1P", P, "nq", "n1", "VDD", "VDD", WP1))
     # I1 keeps the phase-2 x1 sizes (ST: 2 stacked fingers of 740/1120 nm, 1 feedback finger of 300 nm;
-    # NST-VB: one core finger of 300 nm, one booster finger), not the issue-10 inverter sizes
-    # (ST_SIZE/NSTVB_SIZE): the latch layouts and reports/qcrit-lat.md were measured at these.
+    # NST-VB: one core finger of 300 nm, MN7 600 nm, one booster finger), not the inverter sizes of
+    # ST_SIZE/NSTVB_SIZE: the latch layouts and reports/qcrit-lat.md were measured at these.
     devs = (hard.st_devices(1, hard.ST_W, (hard.ST_STACK, 1)) if kind == "st"
             else hard.nstvb_devices(1, hard.NSTVB_W, (1, 1)))
     devs = hard._rename(hard._rename(devs, "A", "n1"), "Y", "nq")
@@ -93,12 +94,13 @@ def latch(kind):
 
 
 # ------------------------------------------------------------------------------------------------
-# Beyond the document: the DICE latch (dual interlocked storage cell, Calin, Nicolaidis, Velazco
-# 1996). Four storage nodes x1..x4; node i is pulled up by MSPi (gate x(i-1)) and pulled down by
-# MSNi (gate x(i+1)), so x1 = x3 and x2 = x4 = not x1: a strike on one node is restored by the
-# other three. While GATE = 1 four transmission gates write x1, x3 from D and x2, x4 from db = not D
-# (MDN/MDP); Q = not x2 (the output inverter). Its weakness: charge collected by two nodes of the
-# same value (x1 and x3, or x2 and x4), so the layout puts those pairs at the two ends of the cell.
+# Beyond the document: the DICE latch (dual interlocked storage cell; T. Calin, M. Nicolaidis,
+# R. Velazco, "Upset hardened memory design for submicron CMOS technology", 1996). Four storage
+# nodes x1..x4; node i is pulled up by MSPi (gate x(i-1)) and pulled down by MSNi (gate x(i+1)),
+# so x1 = x3 and x2 = x4 = not x1: a strike on one node is restored by the other three. While
+# GATE = 1 four transmission gates write x1, x3 from D and x2, x4 from db = not D (MDN/MDP);
+# Q = not x2 (the output inverter). Its weakness: charge collected by two nodes of the same value
+# (x1 and x3, or x2 and x4), so the layout puts those pairs at the two ends of the cell.
 # ------------------------------------------------------------------------------------------------
 
 DICE_NAME = "ogris_dice_lat_x1"
@@ -139,34 +141,39 @@ def cells():
 
 
 _I1_TEXT = {
-    "cmos": ("the reference latch of Fig. 1(a)", "a plain CMOS inverter, the devices of ogris_cmos_inv_x1 (740/1120 nm)"),
-    "st": ("the ST latch of Fig. 2(c) (from the document's ref. [16])",
-           "the six-transistor Schmitt-trigger inverter, the devices of ogris_st_inv_x1 (stacks 2 x 740/1120 nm, feedback 300 nm)"),
+    "cmos": ("the reference latch of Fig. 1(a)", "a plain CMOS inverter, the devices of ogris_cmos_inv_x1 (740/1120 nm)", ""),
+    "st": ("the ST latch of Fig. 2(c)",
+           "the six-transistor Schmitt-trigger inverter at the x1 sizes of ogris_st_inv_x1 before ST_SIZE (stacks "
+           "2 x 740/1120 nm, feedback 300 nm)",
+           "\nThe document's Section 1 takes this latch from S. Lin, Y.-B. Kim, F. Lombardi, \"Design and performance "
+           "evaluation of radiation\nhardened latches for nanoscale CMOS\", IEEE Transactions on Very Large Scale "
+           "Integration (VLSI) Systems, 2010.\n"),
     "nstvb": ("the NST-VB latch of Fig. 7",
-              "the NMOS-only Schmitt trigger with voltage booster, the devices of ogris_nstvb_inv_x1 "
-              "(core 300 nm, MN7 600 nm, booster PMOS on VDD1)"),
+              "the NMOS-only Schmitt trigger with voltage booster at the x1 sizes of ogris_nstvb_inv_x1 before "
+              "NSTVB_SIZE (one core finger of 300 nm, MI1_MN7 600 nm, one booster finger, booster PMOS on VDD1)", ""),
 }
 
 
 def readme(cell):
     """cells/<cell>/README.md of a latch (written by tools/mkschematics.py)."""
     kind = cell.params["i1"]
-    fig, i1 = _I1_TEXT[kind]
+    fig, i1, origin = _I1_TEXT[kind]
     rows = "\n".join(f"| {d.name} | {d.model} | {d.d} | {d.g} | {d.s} | {d.b} | {d.w} nm | {d.ng} |" for d in cell.devices)
     inner = {"cmos": "",
              "st": "- `nx`, `ny`: I1's PMOS and NMOS stack inner nodes (the document's x, y; Fig. 5a).\n",
              "nstvb": "- `nx`, `ny`: I1's pull-up and pull-down stack inner nodes (the document's x, y).\n"
-                      "- `b`, `bb`: the booster nodes (b drives MN1/MN2 of I1; bb is the MN7 pass node, "
-                      "MP10 drain).\n"}[kind]
+                      "- `b`, `bb`: the booster nodes (b drives MI1_MN1/MI1_MN2; bb is the MI1_MN7 pass node, "
+                      "MI1_MP10 drain).\n"}[kind]
     vdd1 = ("\nVDD1 (booster supply, about VDD + Vth,n; `reports/vdd1.md`) enters on its own Metal2 track, as in "
             "the NST-VB inverters; in this cell the VDD1 Metal2 bar stops short of the rails' Metal2 area "
             "(reached from Metal3 straps over the cell).\n" if kind == "nstvb" else "")
     return f"""# {cell.name}
 
-{fig.capitalize()} of Shah, Gupta, Waltl 2021 (seed 000), as a library latch: pins
+{fig[0].upper() + fig[1:]} of A. P. Shah, N. Gupta, M. Waltl,
+"High-performance radiation hardened NMOS only Schmitt Trigger based latch designs" (2021), as a library latch: pins
 {', '.join(p for p, _ in cell.pins)}; transparent while GATE = 1, holding while GATE = 0 (as the kit's
 sg13g2_dlhq_1). Q = D while transparent. {len(cell.devices)} devices.
-{vdd1}
+{origin}{vdd1}
 ## What the document's text states
 - Fig. 1(a): the reference latch has input D, output Q, internal nodes N1, N2 and NQ, and the clock
   signals CLK and CLKB; N1, N2 and NQ are the sensitive nodes studied (N1 the most sensitive, Fig. 12).
@@ -185,7 +192,7 @@ sg13g2_dlhq_1). Q = D while transparent. {len(cell.devices)} devices.
 - The clock: the library pin GATE; CLKB = not GATE and CLK = not CLKB are made inside the cell by two
   inverters (as sg13g2_dlhq_1 makes GATE_B and GATE_BB), so the cell has one clock pin.
 - Q is buffered (I3) so that the load never sits on a storage node; D enters the transmission gate
-  directly, as in the document (sg13g2_dlhq_1 buffers D; we do not, to keep the document's N1).
+  directly, as in the document (sg13g2_dlhq_1 buffers D; the OGRIS latches do not, to keep the document's N1).
 - The document's "inverter added to the transparent path" of Fig. 7 is not added: the statement of
   work says only I1 is swapped, and the three latches differ in I1 only.
 - Sizes: I1 is {i1}; every other device is the same in the three latches, near sg13g2_dlhq_1's
@@ -225,8 +232,9 @@ def dice_readme(cell, dist):
     pairs = "\n".join(f"- {a} / {b}: {v / 1000:.2f} um" for (a, b), v in dist.items())
     return f"""# {cell.name}
 
-Beyond the document: a latch on the dual interlocked storage cell (DICE; Calin, Nicolaidis,
-Velazco 1996), with the same pins as the other OGRIS latches: {', '.join(p for p, _ in cell.pins)};
+Beyond the document: a latch on the dual interlocked storage cell (DICE; T. Calin, M. Nicolaidis,
+R. Velazco, "Upset hardened memory design for submicron CMOS technology", IEEE Transactions on
+Nuclear Science, 1996), with the same pins as the other OGRIS latches: {', '.join(p for p, _ in cell.pins)};
 transparent while GATE = 1, holding while GATE = 0. {len(cell.devices)} devices.
 
 - Storage: four nodes `x1`..`x4`; node i is pulled up by MSPi (gate x(i-1)) and pulled down by MSNi

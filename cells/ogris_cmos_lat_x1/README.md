@@ -1,6 +1,7 @@
 # ogris_cmos_lat_x1
 
-The reference latch of fig. 1(a) of Shah, Gupta, Waltl 2021 (seed 000), as a library latch: pins
+The reference latch of Fig. 1(a) of A. P. Shah, N. Gupta, M. Waltl,
+"High-performance radiation hardened NMOS only Schmitt Trigger based latch designs" (2021), as a library latch: pins
 D, GATE, Q, VDD, VSS; transparent while GATE = 1, holding while GATE = 0 (as the kit's
 sg13g2_dlhq_1). Q = D while transparent. 14 devices.
 
@@ -22,7 +23,7 @@ sg13g2_dlhq_1). Q = D while transparent. 14 devices.
 - The clock: the library pin GATE; CLKB = not GATE and CLK = not CLKB are made inside the cell by two
   inverters (as sg13g2_dlhq_1 makes GATE_B and GATE_BB), so the cell has one clock pin.
 - Q is buffered (I3) so that the load never sits on a storage node; D enters the transmission gate
-  directly, as in the document (sg13g2_dlhq_1 buffers D; we do not, to keep the document's N1).
+  directly, as in the document (sg13g2_dlhq_1 buffers D; the OGRIS latches do not, to keep the document's N1).
 - The document's "inverter added to the transparent path" of Fig. 7 is not added: the statement of
   work says only I1 is swapped, and the three latches differ in I1 only.
 - Sizes: I1 is a plain CMOS inverter, the devices of ogris_cmos_inv_x1 (740/1120 nm); every other device is the same in the three latches, near sg13g2_dlhq_1's

@@ -1,7 +1,8 @@
 # ogris_dice_lat_x1
 
-Beyond the document: a latch on the dual interlocked storage cell (DICE; Calin, Nicolaidis,
-Velazco 1996), with the same pins as the other OGRIS latches: D, GATE, Q, VDD, VSS;
+Beyond the document: a latch on the dual interlocked storage cell (DICE; T. Calin, M. Nicolaidis,
+R. Velazco, "Upset hardened memory design for submicron CMOS technology", IEEE Transactions on
+Nuclear Science, 1996), with the same pins as the other OGRIS latches: D, GATE, Q, VDD, VSS;
 transparent while GATE = 1, holding while GATE = 0. 24 devices.
 
 - Storage: four nodes `x1`..`x4`; node i is pulled up by MSPi (gate x(i-1)) and pulled down by MSNi

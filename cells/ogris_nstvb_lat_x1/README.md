@@ -1,6 +1,7 @@
 # ogris_nstvb_lat_x1
 
-The nst-vb latch of fig. 7 of Shah, Gupta, Waltl 2021 (seed 000), as a library latch: pins
+The NST-VB latch of Fig. 7 of A. P. Shah, N. Gupta, M. Waltl,
+"High-performance radiation hardened NMOS only Schmitt Trigger based latch designs" (2021), as a library latch: pins
 D, GATE, Q, VDD, VSS, VDD1; transparent while GATE = 1, holding while GATE = 0 (as the kit's
 sg13g2_dlhq_1). Q = D while transparent. 22 devices.
 
@@ -24,10 +25,10 @@ VDD1 (booster supply, about VDD + Vth,n; `reports/vdd1.md`) enters on its own Me
 - The clock: the library pin GATE; CLKB = not GATE and CLK = not CLKB are made inside the cell by two
   inverters (as sg13g2_dlhq_1 makes GATE_B and GATE_BB), so the cell has one clock pin.
 - Q is buffered (I3) so that the load never sits on a storage node; D enters the transmission gate
-  directly, as in the document (sg13g2_dlhq_1 buffers D; we do not, to keep the document's N1).
+  directly, as in the document (sg13g2_dlhq_1 buffers D; the OGRIS latches do not, to keep the document's N1).
 - The document's "inverter added to the transparent path" of Fig. 7 is not added: the statement of
   work says only I1 is swapped, and the three latches differ in I1 only.
-- Sizes: I1 is the NMOS-only Schmitt trigger with voltage booster, the devices of ogris_nstvb_inv_x1 (core 300 nm, MN7 600 nm, booster PMOS on VDD1); every other device is the same in the three latches, near sg13g2_dlhq_1's
+- Sizes: I1 is the NMOS-only Schmitt trigger with voltage booster at the x1 sizes of ogris_nstvb_inv_x1 before NSTVB_SIZE (one core finger of 300 nm, MI1_MN7 600 nm, one booster finger, booster PMOS on VDD1); every other device is the same in the three latches, near sg13g2_dlhq_1's
   drive (kit CDL, 18 devices): clock inverters 740/840 nm, input transmission gate
   740/1000 nm, feedback inverter and feedback transmission gate 420/420 nm
   (its keeper), output inverter 740/1120 nm (NMOS/PMOS per finger, l = 130 nm).
@@ -36,7 +37,7 @@ VDD1 (booster supply, about VDD + Vth,n; `reports/vdd1.md`) enters on its own Me
 - `n1`, `n2`, `nq`: the document's N1, N2, NQ; `Q` the output pin.
 - `clkb` = not GATE, `clk` = not clkb: the document's CLKB and CLK.
 - `nx`, `ny`: I1's pull-up and pull-down stack inner nodes (the document's x, y).
-- `b`, `bb`: the booster nodes (b drives MN1/MN2 of I1; bb is the MN7 pass node, MP10 drain).
+- `b`, `bb`: the booster nodes (b drives MI1_MN1/MI1_MN2; bb is the MI1_MN7 pass node, MI1_MP10 drain).
 - In hold (GATE = 0) with Q = 1: n1 = 1, nq = 0, n2 = 1; with Q = 0 the opposite.
 
 | device | type | D | G | S | B | W/finger | ng |

@@ -1,8 +1,12 @@
 # ogris_st_lat_x1
 
-The st latch of fig. 2(c) (from the document's ref. [16]) of Shah, Gupta, Waltl 2021 (seed 000), as a library latch: pins
+The ST latch of Fig. 2(c) of A. P. Shah, N. Gupta, M. Waltl,
+"High-performance radiation hardened NMOS only Schmitt Trigger based latch designs" (2021), as a library latch: pins
 D, GATE, Q, VDD, VSS; transparent while GATE = 1, holding while GATE = 0 (as the kit's
 sg13g2_dlhq_1). Q = D while transparent. 18 devices.
+
+The document's Section 1 takes this latch from S. Lin, Y.-B. Kim, F. Lombardi, "Design and performance evaluation of radiation
+hardened latches for nanoscale CMOS", IEEE Transactions on Very Large Scale Integration (VLSI) Systems, 2010.
 
 ## What the document's text states
 - Fig. 1(a): the reference latch has input D, output Q, internal nodes N1, N2 and NQ, and the clock
@@ -22,10 +26,10 @@ sg13g2_dlhq_1). Q = D while transparent. 18 devices.
 - The clock: the library pin GATE; CLKB = not GATE and CLK = not CLKB are made inside the cell by two
   inverters (as sg13g2_dlhq_1 makes GATE_B and GATE_BB), so the cell has one clock pin.
 - Q is buffered (I3) so that the load never sits on a storage node; D enters the transmission gate
-  directly, as in the document (sg13g2_dlhq_1 buffers D; we do not, to keep the document's N1).
+  directly, as in the document (sg13g2_dlhq_1 buffers D; the OGRIS latches do not, to keep the document's N1).
 - The document's "inverter added to the transparent path" of Fig. 7 is not added: the statement of
   work says only I1 is swapped, and the three latches differ in I1 only.
-- Sizes: I1 is the six-transistor Schmitt-trigger inverter, the devices of ogris_st_inv_x1 (stacks 2 x 740/1120 nm, feedback 300 nm); every other device is the same in the three latches, near sg13g2_dlhq_1's
+- Sizes: I1 is the six-transistor Schmitt-trigger inverter at the x1 sizes of ogris_st_inv_x1 before ST_SIZE (stacks 2 x 740/1120 nm, feedback 300 nm); every other device is the same in the three latches, near sg13g2_dlhq_1's
   drive (kit CDL, 18 devices): clock inverters 740/840 nm, input transmission gate
   740/1000 nm, feedback inverter and feedback transmission gate 420/420 nm
   (its keeper), output inverter 740/1120 nm (NMOS/PMOS per finger, l = 130 nm).
