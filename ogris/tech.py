@@ -74,7 +74,7 @@ RULES = {
     "M2_a": 200,    # Metal2 width (Mn.a)
     "M2_b": 210,    # Metal2 space (Mn.b)
 }
-# Kit keys that differ from ours (Metal2 rules are the generic Mn rules there).
+# Kit keys that differ from the keys here (Metal2 rules are the generic Mn rules there).
 KIT_KEY = {"M2_a": "Mn_a", "M2_b": "Mn_b"}
 AREA_RULES = {"M1_d", "pSD_k"}  # values in nm^2
 

@@ -2,7 +2,7 @@
 
 - every extracted netlist is non-trivial: the registry's devices (total width per model and gate
   node) and a named parasitic capacitance on the output above zero;
-- the bench reproduces hand calculations on a known RC load (ideal switches, R = 10 kOhm,
+- the bench reproduces closed-form calculations on a known RC load (ideal switches, R = 10 kOhm,
   C = 10 fF): delay tau*ln2, 20-80 % slew tau*ln4, dynamic power C*VDD^2*f, leakage VDD^2/Roff;
 - every cell with a layout and logic matches its Verilog model at tt and ss, post-layout, FO4 of
   sg13g2_inv_<drive> on each output (tie cells: a one-state walk, i.e. a DC check of the output

@@ -1,4 +1,4 @@
-// OGRIS block demonstrator (issue 14), written by hand.
+// OGRIS block demonstrator, written in this project.
 // Every OGRIS logic cell once at least: per family a chain inv x8..x1 -> buf x1..x8 -> clkbuf
 // x1..x8 from an input to an output, IO paths timed against clk (inverters in falling drive:
 // each drives no more than its Liberty max_capacitance); tie cells on outputs.

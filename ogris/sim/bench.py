@@ -34,7 +34,7 @@ from ..verify import pex
 from ..views import verilog
 
 # ngspice is built with OpenMP; its busy-waiting threads made two decks in parallel on 2 cores
-# 25x slower (216 s instead of 8 s for the functional walks). Passive waiting, for the decks we start.
+# 25x slower (216 s instead of 8 s for the functional walks). Passive waiting, for the decks OGRIS starts.
 os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
 
 SETTINGS = {"slew": 60e-12, "freq": 100e6, "fanout": 4, "tstep": 1e-12, "hold": 2e-9,
@@ -50,7 +50,7 @@ KIT_CDL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg
 
 def kit_devices(name):
     """The devices of a kit cell from the kit's CDL (per-finger width in nm, fingers), so that the
-    charge study names and strikes its nodes as it does for ours."""
+    charge study names and strikes its nodes as it does for the OGRIS cells."""
     from ..model import Dev
     try:
         sub = spicefile.read(KIT_CDL, name)

@@ -5,7 +5,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-TR, TF = 1e-12, 50e-12          # s, eq. 1 time constants (document, after [32])
+TR, TF = 1e-12, 50e-12          # s, eq. 1 time constants (the document's Section 2.1, which takes them from
+#                                 I. Alouani, W. M. Elsharkasy, A. M. Eltawil, F. J. Kurdahi, S. Niar, "As8-static
+#                                 random access memory (SRAM): Asymmetric SRAM architecture for soft error
+#                                 hardening enhancement", 2017)
 T_STRIKE = 20e-12               # s, onset of the DE pulse (td); default td1 of the DDE pulse
 DDE_PLATEAU = 20e-12            # s, default td2 - td1 of the DDE pulse
 TAIL_TF = 12                    # the window ends TAIL_TF * tf after td2

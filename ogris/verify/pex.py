@@ -216,7 +216,7 @@ def gds_hash(path, name):
 
 
 def gds_for(name):
-    """(gds path, hash): ours regenerated from source into build/gds (deterministic), kit from the kit."""
+    """(gds path, hash): an OGRIS cell's regenerated from source into build/gds (deterministic), kit from the kit."""
     from ..build import BUILD
     from ..cells import CELLS
     if name in CELLS:

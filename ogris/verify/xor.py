@@ -4,10 +4,10 @@ No OGRIS cell may equal a kit cell (also not mirrored, nor inside a boundary of 
 equal means an XOR area of exactly 0 (on a 1 nm grid) in some orientation, with either the
 boundaries' or the drawn shapes' lower-left corners aligned. The XOR is taken against the kit
 cells of the same width (the closest is reported) and against any kit cell whose area on each
-layer equals ours; for every other pair the difference of the layer areas, a lower bound of the
+layer equals the OGRIS cell's; for every other pair the difference of the layer areas, a lower bound of the
 XOR area and more than 0, already proves them different. Usage:
     python -m ogris.verify.xor a.gds b.gds ...
-exits 1 if any cell equals a kit cell, 2 with one line when a layout (ours or the kit's) is missing,
+exits 1 if any cell equals a kit cell, 2 with one line when a layout (an OGRIS one or the kit's) is missing,
 unreadable or holds no cell.
 """
 import os
@@ -21,7 +21,7 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 BOUNDARY = (189, 4)  # prBoundary; the kit cells carry it too
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 NM = 0.001  # common grid (um) all regions are scaled to
-# Orientations our cell is tried in: as drawn, mirrored in x (x -> -x), mirrored in y, rotated 180.
+# Orientations the OGRIS cell is tried in: as drawn, mirrored in x (x -> -x), mirrored in y, rotated 180.
 ORIENTS = {"r0": kdb.Trans.R0, "mx": kdb.Trans.M90, "my": kdb.Trans.M0, "r180": kdb.Trans.R180}
 
 
@@ -30,9 +30,9 @@ ALIGN = ("boundary", "shapes")   # which lower-left corners are put on each othe
 
 @dataclass
 class XorResult:
-    cell: str                 # our cell
+    cell: str                 # the OGRIS cell
     kit_cell: str             # kit cell compared
-    orient: str = ""          # orientation and alignment of our cell giving the smallest XOR
+    orient: str = ""          # orientation and alignment of the OGRIS cell giving the smallest XOR
     areas: dict = field(default_factory=dict)  # layer name -> XOR area, um^2
     width: float = 0.0        # boundary width, um
     exact: bool = True        # areas are XOR areas (False: differences of the layer areas, a lower bound)
@@ -94,7 +94,7 @@ def _read(path, what="layout") -> list[_Cell]:
 
 
 def xor_against_kit(gds_paths: list[Path], kit_gds=None) -> list[XorResult]:
-    """One result per (our top cell, kit cell), whatever their widths, with the orientation and
+    """One result per (OGRIS top cell, kit cell), whatever their widths, with the orientation and
     alignment of the smallest XOR (``_read``: a layout that cannot be compared raises)."""
     kit = _read(kit_gds or KIT_GDS, "kit layout")
     kit_placed = {(k.name, a): k.placed("r0", a) for k in kit for a in ALIGN}
@@ -119,7 +119,7 @@ def xor_against_kit(gds_paths: list[Path], kit_gds=None) -> list[XorResult]:
 
 
 def closest(results: list[XorResult]) -> dict[str, XorResult]:
-    """Per our cell, the result with the minimal XOR area (exact XORs before lower bounds)."""
+    """Per OGRIS cell, the result with the minimal XOR area (exact XORs before lower bounds)."""
     out = {}
     for r in results:
         if r.cell not in out or (not r.exact, r.total) < (not out[r.cell].exact, out[r.cell].total):
