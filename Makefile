@@ -45,7 +45,7 @@ $(PEX)/.ok:
 clean:
 	rm -rf build
 
-# issue 4: post-layout comparison report (kpex extraction + benches, cached in build/) and Verilog models
+# post-layout comparison report (kpex extraction + benches, cached in build/) and Verilog models
 .PHONY: compare-report verilog
 compare-report: $(VENV)/.ok $(PEX)/.ok
 	$(VENV)/bin/python -m ogris.compare --function inv --report reports/compare-inv.md
@@ -53,8 +53,9 @@ compare-report: $(VENV)/.ok $(PEX)/.ok
 verilog: $(VENV)/.ok
 	$(VENV)/bin/python -m ogris.views.verilog
 
-# issue 14: the demonstrator through OpenROAD-flow-scripts ($FLOW_HOME), kit DRC and LVS on the
-# merged GDS, OpenSTA typ/slow; one summary line (build/block/summary.json).
+# the demonstrator through OpenROAD-flow-scripts ($FLOW_HOME), kit DRC and LVS on the merged GDS,
+# OpenSTA at typ, slow and fast (block/spec.toml: each with its Liberty and RC corner, setup and
+# hold); one summary line (build/block/summary.json).
 # HYBRID=1: the hybrid block instead (kit cells, OGRIS latches; build/block_hybrid).
 FLOW_HOME ?= /opt/orfs/flow
 export FLOW_HOME
@@ -72,7 +73,7 @@ libcheck: $(VENV)/.ok $(PEX)/.ok
 goals: $(VENV)/.ok
 	$(VENV)/bin/ogris goals
 
-# a release is tagged only while no goal is NOT MET (a miss is listed, never hidden: issue 20)
+# a release is tagged only while no goal is NOT MET (goals.toml: a miss is listed, never hidden)
 release: $(VENV)/.ok
 	@echo "$(VERSION)" | grep -Eq '^[0-9]+[.][0-9]+[.][0-9]+$$' || { echo "make release: VERSION must be MAJOR.MINOR.PATCH (got '$(VERSION)')" >&2; exit 2; }
 	$(VENV)/bin/ogris goals --strict --not-met

@@ -34,8 +34,8 @@ export FAST_LIB_FILES = $(OGRIS_LIBERTY)/ogris_fast_1p32V_m40C.lib
 export GDS_FILES = $(OGRIS_GDS_FILES)
 
 # utility cells, and the hardened cells (placed only where the RTL names them), never used by
-# synthesis or the resizer; the tap cell is not needed (README,
-# "Placement rule": every cell ties substrate and well under its own rails)
+# synthesis or the resizer; the tap cell goes only at the row ends, as the end cap that closes the
+# rows' guard rings (tapcell.tcl; README, "Placement rule")
 export DONT_USE_CELLS = ogris_tap ogris_fill_1 ogris_fill_2 ogris_fill_4 ogris_st_* ogris_nstvb_*
 export FILL_CELLS = ogris_fill_4 ogris_fill_2 ogris_fill_1
 export TIEHI_CELL_AND_PORT = ogris_tiehi HI
