@@ -12,6 +12,8 @@
   and is the same in another process; failed or partial results are not kept.
 - No product module (ogris/, block/, bench/) takes a fault switch: planted faults are functions
   under tests/faults applied by the tests to copies.
+- No tracked text file cites a document by a file, a folder or a reference-list number, or says the
+  work was written by hand: documents are cited by authors, title and section.
 """
 import importlib.util
 import json
@@ -33,6 +35,7 @@ from ogris.cells import CELLS
 from ogris.sim import bench, latch, mc as MC, ngspice, spice
 from ogris.verify import libdecks as D
 from ogris.verify import libexp, pex
+from ogris.verify.tools import run_stopped
 from ogris.views import datasheet, liberty
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -714,3 +717,87 @@ def test_no_fault_switch_in_the_product(tmp_path):
     (tmp_path / "bench").rmdir()
     with pytest.raises(FileNotFoundError, match="bench"):
         fault_switches(tmp_path)
+
+
+# ---------------------------------------------------------------- documents cited by title
+# A document is cited by its authors, title and section. Each pattern names one by a file, a folder
+# or its number in another document's reference list, or names a person as the doer (with what it
+# stands for); tracked text of TEXT_TREES, but this test (it holds the patterns) and tests/faults.
+CITATIONS = (
+    (re.compile(r"\(seed \d{3}\b"), "a document by its seed number"),
+    (re.compile(r"shared/seeds"), "a document by its folder"),
+    (re.compile(r"\bref\. \[\d+\](?!\[)", re.I), "a document by its number in a reference list"),
+    (re.compile(r"\bafter \[\d+\](?!\[)", re.I), "a document by its number in a reference list"),
+    (re.compile(r"written by hand", re.I), "a person as the doer"),
+)
+TEXT_TREES = ("README.md", "reports", "ogris", "cells", "bench", "block", "tests")
+NOT_CITING = ("tests/test_18_hygiene.py", "tests/faults/")
+GIT_STOP_S = 60     # the stop of git ls-files: only against a hang
+
+
+def citation_hits(root):
+    """'file:line: what: text' for every line of a tracked text file of TEXT_TREES under the git work
+    tree root (NOT_CITING aside) that cites a document by file or number or names a person as the doer.
+    A tree without a tracked file, or a root git cannot list, raises naming it."""
+    p = run_stopped(["git", "-C", str(root), "ls-files", "-z", "--", *TEXT_TREES], "tracked text files",
+                    GIT_STOP_S, capture_output=True)
+    if p.returncode:
+        raise RuntimeError(f"tracked text files: git ls-files in {root} failed: "
+                           f"{(p.stderr.decode(errors='replace').strip().splitlines() or ['no message'])[0]}")
+    files = [f for f in p.stdout.decode().split("\0") if f]
+    for tree in TEXT_TREES:
+        if not any(f == tree or f.startswith(tree + "/") for f in files):
+            raise FileNotFoundError(f"tracked text files: nothing tracked under {root / tree}")
+    hits = []
+    for f in sorted(f for f in files if not f.startswith(NOT_CITING)):
+        data = (root / f).read_bytes()
+        if b"\0" in data:           # not a text file
+            continue
+        for k, line in enumerate(data.decode(errors="replace").splitlines(), 1):
+            hits += [f"{f}:{k}: {what}: {line.strip()}" for rx, what in CITATIONS if rx.search(line)]
+    return hits
+
+
+def test_no_document_cited_by_file_or_number():
+    """No tracked text cites a document by a file, a folder or a reference-list number, or says it
+    was written by hand (the hits name file and line)."""
+    hits = citation_hits(ROOT)
+    assert not hits, "documents cited by file or number, or a person as the doer:\n" + "\n".join(hits)
+
+
+def test_a_planted_citation_is_caught(tmp_path):
+    """Each pattern finds its line planted in a tracked file of a temporary work tree (named by file
+    and line) and passes the legitimate words beside it; this test and tests/faults are not read; a
+    tree without tracked files and a folder git cannot list fail naming them."""
+    repo = tmp_path / "repo"
+    for tree in TEXT_TREES:
+        f = repo / tree if tree.endswith(".md") else repo / tree / "x.md"
+        f.parent.mkdir(parents=True, exist_ok=True)
+        f.write_text("# clean\n")
+    for f in NOT_CITING:
+        g = repo / f if f.endswith(".py") else repo / f / "netlists.py"
+        g.parent.mkdir(parents=True, exist_ok=True)
+        g.write_text("# (seed 000), shared/seeds, ref. [16], after [32], written by hand\n")
+    assert run_stopped(["git", "init", "-q", str(repo)], "git init", GIT_STOP_S).returncode == 0
+    add = lambda: run_stopped(["git", "-C", str(repo), "add", "-A"], "git add", GIT_STOP_S).returncode
+    assert add() == 0 and citation_hits(repo) == []
+    planted = {"The latch of Fig. 7 of Shah, Gupta, Waltl 2021 (seed 000), as a library latch": 1,
+               "Document: the document, 2021 (shared/seeds).": 1, "from the document's ref. [16]": 1,
+               "TR, TF = 1e-12, 50e-12  # eq. 1 time constants (document, after [32])": 1,
+               "// OGRIS block demonstrator, written by hand.": 1, "Ref. [3] and AFTER [4]": 2,
+               # legitimate words: none of these cites a document by file or number
+               "8 seeded random rows (seed 2026), each holding every cell": 0,
+               "| cell | delay before [ps] | after [ps] | change |": 0, "after [3][3] of the table": 0,
+               "written in this project": 0, "see ref. Fig. 2(c) and the seeds of the random rows": 0}
+    for line, n in planted.items():
+        f = repo / "cells" / "x.md"
+        f.write_text("# clean\n" + line + "\n")
+        got = citation_hits(repo)
+        assert len(got) == n and all(g.startswith("cells/x.md:2: ") for g in got), (line, got)
+    (repo / "bench" / "x.md").unlink()
+    assert add() == 0
+    with pytest.raises(FileNotFoundError, match=f"^tracked text files: nothing tracked under {re.escape(str(repo))}/bench$"):
+        citation_hits(repo)
+    (tmp_path / "nogit").mkdir()
+    with pytest.raises(RuntimeError, match=f"^tracked text files: git ls-files in {re.escape(str(tmp_path))}/nogit failed: "):
+        citation_hits(tmp_path / "nogit")
