@@ -59,7 +59,7 @@ def _runs(cols, gates):
 
 # VDD1: its own Metal2 track, lined up across abutting and flipped cells. Width: at most
 # 2*(x - Mn.b/2), so that a mirrored neighbour's track keeps Mn.b. Its y span keeps Mn.b from the
-# rails' Metal2 footprint, so that Metal2 a power grid puts on a rail never touches it (issue 14).
+# rails' Metal2 footprint, so that Metal2 a power grid puts on a rail never touches it.
 VDD1_HW = min(tech.VDD1_M2_W, 2 * tech.VDD1_M2_X - R["M2_b"]) // 2     # 135
 VDD1_Y_MIN = tech.RAIL_W // 2 + R["M2_b"]                             # 430 (and H - 430 at the top)
 

@@ -219,7 +219,7 @@ QA_SEED = 2026          # the random rows' seed (printed in their placement name
 QA_RANDOM_ROWS = 8
 END_CAP = "ogris_tap"
 FILLS = ("ogris_fill_1", "ogris_fill_2", "ogris_fill_4")
-# rows a placer made that once failed (issue 8): (name, [(cell, mirrored), ...]), end caps included
+# rows a placer made that once failed: (name, [(cell, mirrored), ...]), end caps included
 DIRECTED = [("row_nstvb_fill1_nstvb", [(END_CAP, False), ("ogris_nstvb_inv_x1", False),
                                        ("ogris_fill_1", False), ("ogris_nstvb_inv_x1", True),
                                        (END_CAP, False)])]
