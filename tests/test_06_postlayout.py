@@ -93,7 +93,7 @@ def test_output_cap_limit_just_inside_and_just_past(tmp_path):
         assert (bench.output_cap_problems(net, "Y") == []) == ok, (f, bench.output_cap_problems(net, "Y"))
 
 
-def test_bench_reproduces_rc_hand_calculation(tmp_path):
+def test_bench_reproduces_rc_closed_form(tmp_path):
     """Ideal switches (Ron = R, Roff) charge and discharge C: every figure has a closed form."""
     R, C, roff = 10e3, 10e-15, 1e9
     net = tmp_path / "rc_inv.spice"

@@ -553,7 +553,7 @@ def test_parse_sta_refuses_a_figure_that_is_not_a_number(line, bad, word):
 def _spec_inputs(tmp_path, monkeypatch):
     """(res, spefs) of a block whose SDCs, STA scripts and SPEFs are the spec's (written here, no
     flow): the SDC written from the spec and a copy as 6_final.sdc, each corner's script as sta()
-    writes it, hand-made SPEFs whose R and C are each corner's factors times typ's."""
+    writes it, SPEFs the test writes whose R and C are each corner's factors times typ's."""
     from test_19_block_spec import _spef
     monkeypatch.setattr(run, "OUT", tmp_path / "block")
     res = tmp_path / "res"

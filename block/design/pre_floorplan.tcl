@@ -1,4 +1,4 @@
-# Keep every hand-instantiated OGRIS cell and the nets between them as written: the flow would
+# Keep every OGRIS cell the RTL instantiates by name and the nets between them as written: the flow would
 # remove buffers, resize inverters and buffer the ST inverters' large inputs (RSZ-3006 on a
 # dont_touch load). The clock nets stay free for CTS.
 # Supplies are connected first: a dont_touch instance keeps unconnected supply pins (ODB-0383).

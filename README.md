@@ -304,8 +304,7 @@ column is an error, a text where a figure belongs a miss). `ogris goals` prints 
 NOT MET with its measured value; `.ci/run` prints the NOT MET list after the tests, whatever they
 gave; `make release VERSION=x.y.z` refuses while the list has a row. A goal that is met stays in
 the file. CI's own wall time on 2 cores is one of them (`ci_wall_2_cores`: `bench/ci_time.py`
-writes `reports/ci.md`, against the 45 minutes the project allows CI, a margin under the statement
-of work's 60). Nothing else is skipped: no test calls skip or xfail, and an empty parametrize list
+writes `reports/ci.md`, against the statement of work's 60 minutes). Nothing else is skipped: no test calls skip or xfail, and an empty parametrize list
 fails at collection (`pyproject.toml`); a loop that asserts is meant to assert first that it has
 something to loop over (kept by review: no test checks these two).
 
@@ -340,7 +339,7 @@ naming that input, never pass, count 0 or skip.
 | VDD1 fixed point | \|VDD + Vth - VDD1\| < `VDD1_TOL` (0.5 mV), re-measured at the returned VDD1 | `vdd1.converged`, `fixed_point` | 0.99 x tol either way | 1.01 x tol either way; an oscillating map; an unreachable tolerance raises | test_05 `test_vdd1_fixed_point_just_inside_and_just_past` | test_05 `test_vdd1_without_its_vth_fails`, `test_a_garbled_vth_fails` |
 | booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current | test_05 `test_static_current_just_inside_and_just_past` | test_05 `test_static_current_without_its_measurement_fails`, `test_a_garbled_static_current_fails` |
 | oxide stress (report) | \|VGS\|, \|VGD\| ≤ `VGS_MAX` (1.65 V); \|VDS\| ≤ `VDS_MAX` (1.5 V) | `vdd1.over_limit` | 1.6499 V, 1.4999 V, and on the limits | 1.6501 V, 1.5001 V, each quantity | test_05 `test_oxide_stress_limits_just_inside_and_just_past` | test_05 `test_oxide_stress_without_its_measurement_fails`, `test_a_garbled_oxide_stress_fails` |
-| RC bench proof | ±`RC_TOL` (1 %) of the hand calculation | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_hand_calculation` | test_06 `test_rc_proof_without_its_measurement_fails`, `test_a_garbled_rc_measurement_fails` |
+| RC bench proof | ±`RC_TOL` (1 %) of the closed-form calculation | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_closed_form` | test_06 `test_rc_proof_without_its_measurement_fails`, `test_a_garbled_rc_measurement_fails` |
 | functional read level | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, else X (combinational and latch walks) | `bench.read_level` | on each threshold, at 1.2 and 1.08 V | 2.4 mV on the wrong side: X | test_06 `test_read_level_at_the_thresholds` | test_06 `test_functional_walk_without_a_read_level_fails`, `test_a_garbled_read_level_fails` |
 | output parasitic | extracted C on the output > `C_OUT_MIN` (0.05 fF) | `bench.output_cap_problems` | 0.0505 fF | 0.0495 fF | test_06 `test_output_cap_limit_just_inside_and_just_past` | test_06 `test_output_cap_without_its_netlist_pin_or_caps_fails`, `test_a_garbled_output_cap_netlist_fails` |
 | capacitor charge proof | Qcrit = C x VDD/2 within `CHARGE_TOL` (2 %); bracket ≤ `TOL`; delivered-charge error < `Q_ERR_MAX` (0.2 %) | `strike.charge_problems`, `bracketed` | ±1.98 %, 0.99 x TOL, ±0.99 x Q_ERR_MAX, strikes down and up | ±2.02 %, 1.01 x TOL, ±1.01 x Q_ERR_MAX; wrong polarity | test_07 `test_charge_proof_limits_just_inside_and_just_past`, `test_capacitor_charge_is_c_times_swing` | test_07 `test_charge_proof_with_a_figure_removed_fails_naming_it`, `test_charge_proof_with_a_figure_not_a_number_fails_naming_it` |
@@ -401,7 +400,7 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | cells-physical | Cells | its own tie, tap and fill cells | test_03 `test_qa_needs_its_end_cap`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_fill_without_its_strip_opens_the_row` | | |
 | cells-rails-pins | Cells | Metal1 rails and pins | test_03 `test_rails_check_catches_a_short`, `test_signal_pins_on_routing_tracks`, `test_pin_on_tracks_at_and_past_its_limits` | | |
 | cells-kit | Cells | each cell compared with the sg13g2_inv and sg13g2_buf cell of the same drive | test_06 `test_cmos_kit_goal_just_inside_and_just_past`; test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt` | cmos_inv_delay_vs_kit, cmos_buf_delay_vs_kit, cmos_clkbuf_delay_vs_kit, cmos_inv_leakage_vs_kit, cmos_buf_leakage_vs_kit, cmos_clkbuf_leakage_vs_kit | |
-| phase1 | Phase 1 | the inverter cells usable alone: DRC, LVS, extracted ngspice benches, the qcrit and compare commands | test_03 `test_cell_drc_and_lvs`; test_06 `test_extracted_netlist_nontrivial`, `test_bench_reproduces_rc_hand_calculation`; test_07 `test_extracted_netlist_qcrit` | | |
+| phase1 | Phase 1 | the inverter cells usable alone: DRC, LVS, extracted ngspice benches, the qcrit and compare commands | test_03 `test_cell_drc_and_lvs`; test_06 `test_extracted_netlist_nontrivial`, `test_bench_reproduces_rc_closed_form`; test_07 `test_extracted_netlist_qcrit` | | |
 | phase2-latches | Phase 2 | the reference, ST and NST-VB latches of the document, inverter I1 swapped for each variant | test_12 `test_latch_qcrit_storage_node_and_criterion`; test_03 `test_latch_with_d_and_gate_swapped_fails_lvs` | | |
 | phase2-dlhq | Phase 2 | the latches compared beside sg13g2_dlhq_1 | test_10 `test_latch_from_roles_on_kit_dlhq`; test_12 `test_dgate_swapped_copy_fails_the_function` | latch_qcrit_ordering | |
 | phase2-liberty | Phase 2 | Liberty tables from the project's own ngspice runs | test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_calibration_delay_median, liberty_calibration_delay_worst, liberty_calibration_transition_median, liberty_calibration_transition_worst, liberty_calibration_input_cap_median, liberty_calibration_input_cap_worst, liberty_calibration_constraint_worst, liberty_step_accuracy | |
@@ -516,12 +515,12 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   cached in build/sizing/). That study was run on the layouts before the guard rings and has not
   been re-run on the ring generators: the registered sizes are its choice, their areas and
   figures in the compare reports are the guard-ring layouts'.
-- Block (statement of work, Phase 2: the demonstrator; CI: a block that uses every cell, its merged GDS through DRC and LVS): `make block` places and routes every logic cell and tie cell with fill cells,
+- Block (statement of work, Phase 2: the demonstrator; CI: a block that uses every cell, its merged GDS through DRC and LVS): `make block` places and routes every cell of the library (each logic, tie and fill cell at least once, the latches in their chain, an end cap at each row end: `run.expect`),
   VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; VDD1 short
   and open planted in copies of the routed GDS (`tests/faults/block_vdd1.py`) fail its LVS
   (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
   The block holds a two-phase chain of 37 latches (12 each of the reference, ST and NST-VB latch,
-  one DICE), timed at typ and slow with the latches' Liberty (`reports/block.md`).
+  one DICE), timed at typ, slow and fast (block/spec.toml) with the latches' Liberty (`reports/block.md`).
 - Block timing spec (the goals `block_demo_setup`/`_hold` and `block_hybrid_setup`/`_hold`: every corner signed off): `block/spec.toml` holds, for the demonstrator and the hybrid block,
   the clocks, setup/hold uncertainty, cell and net derates, IO delays, input transition, output
   load, max transition/capacitance/fanout, the skew limit and the corner-RC pairs (typ with the
