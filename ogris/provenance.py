@@ -294,3 +294,39 @@ def clear():
     """Forget every memoized part (tests that change an input)."""
     for f in (_mods, _imports, code, tool_version, libngspice, kit, kpex, klayout):
         f.cache_clear()
+
+
+# ---------------------------------------------------------------- the run line of a report
+GIT_STOP_S = 60     # the stop of a git command: only against a hang
+
+
+def _git(*args):
+    """The output of one git command in the repository, stripped; ValueError in one line when git is
+    missing, stopped, or fails (a run line without its commit is never written)."""
+    cmd = ["git", "-C", str(PKG.parent), *args]
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=GIT_STOP_S)
+    except (OSError, subprocess.SubprocessError) as e:
+        raise ValueError(f"git: cannot read the commit of {PKG.parent} for the report's run line ({e})") from None
+    if p.returncode:
+        last = (p.stderr.strip().splitlines() or ["no message"])[-1]
+        raise ValueError(f"git {' '.join(args)} failed in {PKG.parent} ({last}): the report's run line needs the commit")
+    return p.stdout.strip()
+
+
+def run_line(command, corners, cores):
+    """The line under a report's title that names the run that made its figures: the command, the
+    commit of the tree it ran on ("+ uncommitted changes" when a tracked or new file outside reports/
+    differs from it), the date (UTC), the corners (none: "no simulation corner") and the worker
+    processes against the cores of the machine, e.g. "Run: `python -m ogris.compare --function inv
+    -j 6`, commit 1a2b3c4, 2026-12-17, corners tt and ss, 6 worker processes on an 8-core machine"."""
+    import time
+    commit = _git("rev-parse", "--short", "HEAD")
+    if _git("status", "--porcelain", "--", ".", ":(exclude)reports"):
+        commit += " + uncommitted changes"
+    corners = list(corners)
+    where = ("no simulation corner" if not corners else f"corner {corners[0]}" if len(corners) == 1
+             else f"corners {', '.join(corners[:-1])} and {corners[-1]}")
+    n = os.cpu_count() or 1
+    return (f"Run: `{command}`, commit {commit}, {time.strftime('%Y-%m-%d', time.gmtime())}, {where}, "
+            f"{cores} worker process{'es' * (cores != 1)} on a{'n' * str(n).startswith('8')} {n}-core machine")
