@@ -46,6 +46,7 @@ from ogris import atomic, build as B
 from ogris import cells_hardened as H
 from ogris.cells import CELLS, DRIVES, Cell
 from ogris.command import Parser, add_jobs, cores
+from ogris.provenance import run_line
 from ogris.goals import number
 from ogris.layout import generators
 from ogris.sim import qcrit as Q
@@ -265,6 +266,8 @@ def main(argv=None):
     if bad:
         print(f"size_inv: unknown drive {bad[0]}; drives: {', '.join(map(str, DRIVES))}", file=sys.stderr)
         return 2
+    run = run_line(f"python bench/size_inv.py -j {a.jobs} --drives {a.drives}" + (f" --report {a.report}" if a.report else "")
+                   + (" --note '...'" if a.note else ""), CORNERS, a.jobs)
     t0 = time.time()
     allc = {d: candidates(d) for d in sorted(drives)}
     flat = list({c.name: c for d in drives for c in allc[d]}.values())
@@ -282,7 +285,7 @@ def main(argv=None):
         part = [c for c in drawn if c.drive == d]
         worst.update(worst_by_cell(part, {c.name: ext[c.name][0] for c in part}, a.jobs))
         print(f"x{d}: {len(part)} candidates struck, {time.time() - t0:.0f} s", flush=True)
-    result = {"drives": {}, "seconds": None, "candidates": len(flat), "jobs": a.jobs, "note": a.note}
+    result = {"drives": {}, "seconds": None, "candidates": len(flat), "jobs": a.jobs, "note": a.note, "run": run}
     for d in drives:
         ref_q, ref_a = cmos_ref(d, a.jobs)
         rows = []

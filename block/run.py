@@ -36,6 +36,7 @@ sys.path.insert(0, str(ROOT))
 
 from ogris import cells as registry            # noqa: E402
 from ogris.build import BUILD, build, gds_path, netlist_path, require_clean   # noqa: E402
+from ogris.provenance import run_line            # noqa: E402
 from ogris.verify import rings                  # noqa: E402
 from ogris.verify.drc import run_drc           # noqa: E402
 from ogris.verify.lvs import parse as parse_lvs   # noqa: E402
@@ -660,7 +661,8 @@ def timing_report(summaries):
     """reports/block-timing.md from each block's summary.json: the spec's values, per block and
     corner the sign-off figures (a figure in parentheses is not signed off at that corner), the
     setup slack at each output, the sign-off verdict."""
-    out = ["# The blocks' timing against their spec (issue 21)", "",
+    out = ["# The blocks' timing against their spec", "",
+           *(f"{s['run']}; {BLOCKS[top][0]} `{top}`" for top, s in summaries.items()), "",
            "Written by `block/run.py --report reports/block-timing.md` from `build/block/summary.json` and",
            "`build/block_hybrid/summary.json` (`make block`, `make block HYBRID=1`); the spec is `block/spec.toml`.",
            "A figure in parentheses is timed but not signed off at that corner (the spec's `checks`).", "",
@@ -720,6 +722,8 @@ def write_report(path):
         if "spec_problems" not in summaries[top]:
             raise BlockError(f"{f} predates the block spec: run the block again")
         check_summary(summaries[top])
+        if not isinstance(summaries[top].get("run"), str):
+            raise BlockError(f"{f} names no run (a block run before the reports' run lines): run the block again")
     text = timing_report(summaries)
     tmp = Path(path).with_suffix(".tmp")
     tmp.write_text(text)
@@ -738,6 +742,9 @@ def main(argv=None):
     if args.hybrid:
         global TOP, OUT, DESIGN, HYBRID
         TOP, OUT, DESIGN, HYBRID = "ogris_hybrid", BUILD / "block_hybrid", BLOCK / "hybrid" / "config.mk", True
+    n = len(os.sched_getaffinity(0))
+    run = run_line("python block/run.py" + " --hybrid" * HYBRID, list(CORNERS),
+                   f"the flow on {n} threads (ORFS NUM_CORES = nproc), the cells' builds on {min(3, n)} worker processes")
     t0 = time.time()
     names = cells_needed()
     OUT.mkdir(parents=True, exist_ok=True)
@@ -773,7 +780,7 @@ def main(argv=None):
             f"power grid {' '.join(f'{k} {v}' for k, v in info['power_grid'].items())}, "
             f"DRC {drc_txt}, LVS {'match' if lvs.match else 'MISMATCH'}, rings {ring['figure']}, "
             f"wall {wall:.0f} s (flow {t_flow:.0f}, DRC {t_drc:.0f}, LVS {t_lvs:.0f}, rings {t_rings:.0f})")
-    summary = {"line": line, "cells": info["cells"], "ogris_rows": info["ogris_rows"],
+    summary = {"line": line, "run": run, "cells": info["cells"], "ogris_rows": info["ogris_rows"],
                "area_um2": info["area_um2"], "util": info["util"],
                "timing": timing, "cts": cts, "power_grid": info["power_grid"], "drc": drc.counts, "lvs_match": lvs.match,
                "lvs_problems": lvs.problems[:20], "rings": ring, "spec_problems": spec_p, "wall_s": round(wall, 1),

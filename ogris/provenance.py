@@ -314,19 +314,24 @@ def _git(*args):
     return p.stdout.strip()
 
 
-def run_line(command, corners, cores):
+def run_line(command, corners, cores, clone=False):
     """The line under a report's title that names the run that made its figures: the command, the
     commit of the tree it ran on ("+ uncommitted changes" when a tracked or new file outside reports/
-    differs from it), the date (UTC), the corners (none: "no simulation corner") and the worker
-    processes against the cores of the machine, e.g. "Run: `python -m ogris.compare --function inv
+    differs from it; clone: the run worked on a clone of the commit), the date (UTC), the corners (a
+    list of names, none: "no simulation corner"; or a text that says what they are) and the worker
+    processes (or a text that says what ran on how many cores) against the cores of the machine, e.g. "Run: `python -m ogris.compare --function inv
     -j 6`, commit 1a2b3c4, 2026-12-17, corners tt and ss, 6 worker processes on an 8-core machine"."""
     import time
     commit = _git("rev-parse", "--short", "HEAD")
-    if _git("status", "--porcelain", "--", ".", ":(exclude)reports"):
+    if not clone and _git("status", "--porcelain", "--", ".", ":(exclude)reports"):
         commit += " + uncommitted changes"
-    corners = list(corners)
-    where = ("no simulation corner" if not corners else f"corner {corners[0]}" if len(corners) == 1
-             else f"corners {', '.join(corners[:-1])} and {corners[-1]}")
+    if isinstance(corners, str):
+        where = corners
+    else:
+        c = list(corners)
+        where = ("no simulation corner" if not c else f"corner {c[0]}" if len(c) == 1
+                 else f"corners {', '.join(c[:-1])} and {c[-1]}")
     n = os.cpu_count() or 1
     return (f"Run: `{command}`, commit {commit}, {time.strftime('%Y-%m-%d', time.gmtime())}, {where}, "
-            f"{cores} worker process{'es' * (cores != 1)} on a{'n' * str(n).startswith('8')} {n}-core machine")
+            f"{cores if isinstance(cores, str) else f'{cores} worker process' + 'es' * (cores != 1)} "
+            f"on a{'n' * str(n).startswith('8')} {n}-core machine")
