@@ -46,7 +46,8 @@ def main(argv=None):
     commit = git("rev-parse", "HEAD", cwd=ROOT).stdout.strip()
     dirty = git("status", "--porcelain", "--untracked-files=no", cwd=ROOT).stdout.strip()
     line = run_line(f"python bench/ci_time.py --cores {a.cores}" + (f" --report {a.report}" if a.report else ""),
-                    "corners as each test sets them", len(cores), clone=True)
+                    "corners as each test sets them",
+                    f"the tests on {len(cores)} cores (taskset -c {','.join(map(str, cores))})", clone=True)
     work = Path(tempfile.mkdtemp(prefix="ogris_ci_"))
     clone = work / "repo"
     git("clone", "-q", str(ROOT), str(clone), check=True)

@@ -1,4 +1,7 @@
-# The blocks' timing against their spec (issue 21)
+# The blocks' timing against their spec
+
+Run: `python block/run.py`, commit a715ae7, 2026-12-17 (as reports/block.md records it; the commit is dated 2026-12-18 00:00 UTC), corners typ, slow and fast, cores not recorded (an 8-core machine other runs shared); demonstrator `ogris_demo`
+Run: `python block/run.py --hybrid`, commit a715ae7, 2026-12-17 (as reports/block.md records it; the commit is dated 2026-12-18 00:00 UTC), corners typ, slow and fast, cores not recorded (an 8-core machine other runs shared); hybrid `ogris_hybrid`
 
 Written by `block/run.py --report reports/block-timing.md` from `build/block/summary.json` and
 `build/block_hybrid/summary.json` (`make block`, `make block HYBRID=1`); the spec is `block/spec.toml`.

@@ -1,4 +1,9 @@
-# `make block`: the OGRIS demonstrator, placed, routed and signed off (issue 14)
+# `make block`: the OGRIS demonstrator, placed and routed (NOT SIGNED OFF at slow: a listed setup miss)
+
+Run: `python block/run.py`, commit a715ae7, 2026-12-17 (as the section 'Guard rings' records it; the commit is dated 2026-12-18 00:00 UTC), corners typ, slow and fast, cores not recorded (an 8-core machine other runs shared); demonstrator `ogris_demo`
+Run: `python block/run.py --hybrid`, commit a715ae7, 2026-12-17 (as the section 'Guard rings' records it; the commit is dated 2026-12-18 00:00 UTC), corners typ, slow and fast, cores not recorded (an 8-core machine other runs shared); hybrid `ogris_hybrid`
+
+Those two runs made the figures of the section 'Guard rings' and of reports/block-timing.md; every other section names the run of its own figures. The demonstrator is timed at typ, slow and fast: it is DRC and LVS clean and meets timing at typ and fast; at slow its NST-VB cell chain misses setup, WNS -6.637 ns (a test structure, not a design sized for 100 MHz; the goal `block_demo_setup` lists the miss), so `make block` prints NOT SIGNED OFF and exits 1. The hybrid block signs off.
 
 `make block` (`block/run.py`): cells (`ogris build`, skipped when a clean build of the current
 sources is on record) → merged library LEF (`build/block/lib/ogris_merged.lef`, site + `lib/lef`)
@@ -7,11 +12,11 @@ LEF read unchanged from `$PDK_ROOT`; every output under `build/block/orfs`) → 
 VDD/VSS/VDD1 and `write_cdl` → kit DRC (`run_drc.py --no_density`, main + maximal decks, nothing
 disabled) and kit LVS (`run_lvs.py --run_mode=deep`, against `write_cdl` with the cells' xschem
 CDLs in front; judged from the log and the lvsdb) on the merged `6_final.gds` → OpenSTA at typ,
-slow and fast, each with its Liberty and its RC set (issue 21, below) → one line, and
+slow and fast, each with its Liberty and its RC set (the timing spec, below) → one line, and
 `build/block/summary.json`. `make block HYBRID=1` builds the hybrid block (below) into
 `build/block_hybrid`.
 
-## Timing spec (issue 21): `block/spec.toml`, figures in `reports/block-timing.md`
+## Timing spec: `block/spec.toml`, figures in `reports/block-timing.md`
 
 Both blocks' SDC is written from `block/spec.toml` (`block/spec.py`): clocks `clk` and `phi2`,
 10 ns, high 0–4 and 5–9 ns; clock uncertainty 0.10 ns setup, 0.05 ns hold; derates 0.95 early,
@@ -30,16 +35,19 @@ corner) over the corner's temperature from 25 °C. Setup and hold are signed off
 (the block's summary line says `SDC/STA/RC as the spec`, or how many differences).
 
 The cell chains are timed by the real clock `clk` again (the virtual 20 ns clock `vchain` that
-issue 10's resizing had brought in is gone). With the spec's uncertainty, derates and the slow RC,
-the NST-VB chain `a[2] → y[2]` misses at slow by 3.968 ns (it missed by 3.24 ns before, without
-them). The demonstrator is a test structure that puts every OGRIS cell in series, not a design
+the resizing of the hardened cells (the sizing study's sizes) had brought in is gone). With the spec's uncertainty,
+derates and the slow RC, the NST-VB chain `a[2] → y[2]` misses at slow: by 6.637 ns on the guard-ring
+library (the runs named at the top), by 3.968 ns in the first run with the spec (`python block/run.py` at
+d99eee8 with the changes committed as 33521cb, 2026-12-17, cores not recorded), by 3.24 ns before the spec. The demonstrator is a test structure that puts every OGRIS cell in series, not a design
 sized to meet 100 MHz; the miss stands in the goals list (`block_demo_setup`) and `make block`
 prints it as `NOT SIGNED OFF` and exits 1. tests/test_13 accepts no other problem, and that one
 only while `block_demo_setup` is NOT MET in `ogris goals` and the committed `reports/block-timing.md` holds the run's figures.
 
-## Result on main after the issue-10 resizing (2026-12-16, tests/test_13, taskset -c 2-7, loaded machine; before the spec)
+## Result on main after the resizing of the hardened cells (before the spec)
 
-The ST/NST-VB cells grew (issue 10); the cell chains (12 cells in series per family, a test structure)
+Run: `pytest tests/test_13_block.py`, commit 86aac38, 2026-12-16, corners typ and slow, the flow on 6 cores (`taskset -c 2-7`) of an 8-core machine other jobs loaded; the block through `block/run.py`
+
+The ST/NST-VB cells grew (the sizing study's sizes); the cell chains (12 cells in series per family, a test structure)
 are now timed against a virtual 20 ns clock `vchain`: with `clk` (8 ns between the IO delays) the
 NST-VB chain failed at slow by 3.24 ns (setup WNS -3.239 ns, measured). The latch chain stays on
 `clk`/`phi2` (10 ns).
@@ -54,7 +62,9 @@ insertion/skew typ clk 0.181-0.186/0.004 phi2 0.178-0.181/0.003 ns, insertion/sk
 wall 274 s (flow 140, DRC 103, LVS 18)
 ```
 
-## Result (branch `block`, 2026-12-16, `taskset -c 0,1`, machine shared with 3 other engineers)
+## Result on branch `block`, with the latch chain (before the resizing)
+
+Run: `python block/run.py`, commit b59bba4, 2026-12-16, corners typ and slow, the flow on 2 cores (`taskset -c 0,1`) of an 8-core machine other jobs shared
 
 ```
 block ogris_demo: 91 cells (42 masters + 1022 fill), area 4499.71 um2, util 32.48 %, WNS setup/hold
@@ -108,6 +118,8 @@ machine's load average at about 5.
 
 ## The DICE latch had no pin access (fixed in the cell)
 
+Figures from the tree of b59bba4 (2026-12-16, branch `block`); the commands and cores of the re-characterisation were not recorded.
+
 In the first routed run with `ogris_dice_lat_x1`, global routing stopped with `DRT-0073: No access
 point for .../GATE`: all eight DICE nets cross the cell on Metal2 between y = 0.6 and 3.74 µm, and the
 GATE pad (1.66–3.18 µm) lies between its inverter's VSS and VDD straps, so no Via1 with its Metal2
@@ -138,7 +150,7 @@ predate the change (noted there).
   and via-stack pads) must keep 0.21 µm from every VDD1 bar and strap, or the flow stops. No cell
   may be added after this step (`SKIP_INCREMENTAL_REPAIR`, `SKIP_LAST_GASP`).
 
-## Sign-off verdict (issue 20)
+## Sign-off verdict
 
 `block/run.py` exits 0 only when `signoff_problems(summary, expect())` returns nothing; each problem
 is printed as a `NOT SIGNED OFF:` line after the summary line and kept in `summary.json`
@@ -146,20 +158,20 @@ is printed as a `NOT SIGNED OFF:` line after the summary line and kept in `summa
 markers = 0 (`DRC_MAX`); LVS match; `check_power_grid` OK for VDD, VSS and VDD1; every OGRIS logic
 and tie cell placed, a fill cell, no other than `ogris_*` cells; the latch chain (≥ 10 each of the
 CMOS, ST and NST-VB latch, ≥ 1 DICE, ≥ 32 in all: `CHAIN_MIN`, `CHAIN_TOTAL_MIN`); CTS trees for
-`clk` and `phi2` whose sinks are the latches, built from the platform's `CTS_BUF_LIST`; and at typ
-and slow: WNS setup and hold and the latch chain's setup and hold slack strictly above 0
+`clk` and `phi2` whose sinks are the latches, built from the platform's `CTS_BUF_LIST`; and at each
+corner the spec signs off (typ, slow and fast, `block/spec.toml` `checks`): WNS setup and hold and the latch chain's setup and hold slack strictly above 0
 (`SLACK_MIN_NS`), max slew/capacitance violators = 0 (`DRV_MAX`), latches borrowing = 0
 (`BORROW_MAX`; a latch borrows when its `actual time borrow` is above 0.0000), every latch timed,
 0 < insertion min ≤ max and skew ≥ 0 per clock. The hybrid block is judged by the same function
 with its own chain (each of its three latch kinds at least once, kit cells allowed, CTS buffers
-from its `-buf_list`). Before issue 20 the exit code looked at DRC, LVS and the power grid only:
+from its `-buf_list`). Before this verdict (420c6f5) the exit code looked at DRC, LVS and the power grid only:
 timing was judged by test_13 alone, and the max slew/capacitance count was judged by nothing and
 counted every `(VIOLATED)` in the OpenSTA log, violated timing paths included; it now counts the
 rows of `report_check_types` only (between `BEGIN_DRV`/`END_DRV`). The summary line is unchanged.
 
 The VDD1 guard (`vdd1.tcl`, its space 0.21 µm = Mn.b and the strap's place named once in
-`block/platform/vdd1_check.tcl`) now also prints the smallest gap it measured; on branch `i20-d`
-(again 23 row straps, 24 NST-VB pins, 336 shapes): `VDD1: smallest gap 0.285 um, VDD Metal2 to VDD1
+`block/platform/vdd1_check.tcl`) now also prints the smallest gap it measured; on branch `i20-d` (`python block/run.py` at
+420c6f5, 2026-12-17, corners typ and slow, cores not recorded; again 23 row straps, 24 NST-VB pins, 336 shapes): `VDD1: smallest gap 0.285 um, VDD Metal2 to VDD1
 (lat\[26\].genblk1.genblk1.nstvb.u)`. The strap check requires the Via2_YX's Metal2 (from the kit
 tech LEF) within the cell's VDD1 bar, in x and y (before: the strap's y ± 0.145 µm, y only).
 
@@ -172,18 +184,21 @@ tech LEF) within the cell's VDD1 bar, in x and y (before: the strap's y ± 0.145
 | one VDD1 Via2 removed in the odb | `check_power_grid -net VDD1` | PSM-0069, "Unconnected instance …/VDD1" |
 | a VDD Metal2 shape 0.205 µm below and one 0.205 µm left of a VDD1 bar, a VSS Metal3 shape 0.205 µm above a row strap | guard in `vdd1.tcl` | flow stops: "VDD1-VDD (VSS) short risk"; the same shapes at 0.210 µm pass, smallest gap printed 0.210 um |
 | `d` constrained against `clk` again (first latch borrows) | `parse_sta`, `signoff_problems` | borrowing ≥ 1, latch setup slack 0: not signed off |
-| clock uncertainty = the block's WNS + 0.0001 ns (typ and slow, setup and hold) | `parse_sta`, `signoff_problems` | WNS -0.0001: not signed off; uncertainty = WNS - 0.0001 ns leaves 0.0001: signs off |
+| clock uncertainty = the block's WNS + 0.0001 ns (typ, slow and fast, setup and hold) | `parse_sta`, `signoff_problems` | WNS -0.0001: not signed off; uncertainty = WNS - 0.0001 ns leaves 0.0001: signs off |
 | max capacitance 0.0001 pF on the design (slow) | `report_check_types`, `signoff_problems` | violators counted: not signed off |
 
 ## CI time (tests/test_13_block.py)
 
-On 2 cores (`taskset -c 0,1`), with the machine's load average at 5–7 from other engineers:
+Run: `pytest tests/test_13_block.py`, commit da18c14, 2026-12-16, corners typ and slow, 2 cores (`taskset -c 0,1`) of an 8-core machine other jobs shared (load average 5–7); in a worktree
+Run: `.ci/run`, commit b59bba4, 2026-12-16, corners as each test sets them, 2 cores (`taskset -c 0,1`) of an 8-core machine other jobs shared (load average 5–7); a fresh clone with a fresh HOME
+
+On 2 cores (`taskset -c 0,1`) of a machine other jobs shared, load average 5–7:
 - in the worktree: the block 395 s, the two fault LVS runs 28 + 18 s, the other tests < 2 s: 443 s;
 - in `.ci/run` on a fresh clone with a fresh HOME (commit b59bba4): the block 370 s (flow 218, DRC
   122, LVS 20; the same summary line as above), the fault runs 39 s: about 411 s (6.9 min).
 Without load the block took 257 s (≈ 5 min for the file). Before this change (no latches) the file
-took about 4.7 min quiet. The cell build test_13 needs is the session's `built_library` fixture,
-shared with other tests.
+took about 4.7 min quiet. The cell build test_13 needs is pytest's session-scoped `built_library`
+fixture, shared with other tests.
 
 The whole `.ci/run` at b59bba4 took 44:10 (pytest 42:26, 407 passed, 1 failed: test_03's
 pin-on-track check, which read only the last label of the DICE GATE and so judged the new Metal1
@@ -191,6 +206,8 @@ escape instead of the pad; fixed in da18c14, after which test_03 passed on the s
 23.5 min. The whole-suite figure on a quiet 2-core machine is not measured here.
 
 ## Hybrid block (`make block HYBRID=1`; not in CI)
+
+Run: `python block/run.py --hybrid`, commit 8bb285c, 2026-12-16, corners typ and slow, the flow on 6 cores (`taskset -c 2-7`) of an 8-core machine while a CI run held cores 0-1
 
 Kit cells and OGRIS cells in one block: only the latches are hardened. Site `ogris_hybrid`
 (`block/platform/ogris_hybrid_site.lef`, LEF 5.8 `ROWPATTERN CoreSite N ogris12t FS`, 8.82 µm): a kit
@@ -211,7 +228,7 @@ typ 3.848/1.380 ns, slow 3.212/1.588 ns, borrowing 0/0, CTS 6 sg13g2_buf_4 (dumm
 VDD OK VSS OK VDD1 OK, DRC 0, LVS match, wall 153 s (flow 78, DRC 62, LVS 11)
 ```
 
-Measured at 8bb285c (the issue-10 sizes, the Liberty regenerated under the libm pin), `taskset -c 2-7`
+Measured at 8bb285c (the sizing study's sizes, the Liberty regenerated under the libm pin), `taskset -c 2-7`
 while a CI run held cores 0-1. The earlier line (before the resizing): WNS slow 0.592/1.582 ns,
 latches slow 3.187/1.582 ns, 1833 fill, wall 319 s on 2 loaded cores.
 
@@ -230,7 +247,7 @@ Every OGRIS row now ends in an end cap (`ogris_tap`, `block/platform/tapcell.tcl
 the sign-off asks for exactly two end caps per OGRIS row and runs the ring check
 (`ogris/verify/rings.py`, framed) on `6_final.gds` (in the hybrid block on the OGRIS cells' devices
 only: the kit's rows have no rings). Both blocks on the guard-ring library at a715ae7
-(2026-12-17, 8-core machine, other runs sharing it):
+(2026-12-17, 8-core machine, other runs sharing it; the runs named at the top):
 
 ```
 block ogris_demo: 91 cells (42 masters + 779 fill + 46 end caps), area 6575.39 um2, util 47.46 %,
@@ -258,5 +275,5 @@ a copy without any end cap, 636.
   spacing table asks 0.24 µm between shapes of which one is ≥ 0.39 µm wide over a parallel run
   ≥ 1 µm; the VDD1 bars (0.27 µm) and straps (0.30 µm) are narrower, so only a wide VDD/VSS shape
   could need it, and the kit DRC on the routed GDS would report it. The guard does not.
-- The hybrid block's verdict now includes timing and its chain (above); it was not re-run for
-  issue 20 (its last line, above, has positive slacks, 0 violations, 0 borrowing).
+- (Done since: the hybrid block's verdict includes timing and its chain, and its run on the guard-ring
+  library, named at the top, signs off.)

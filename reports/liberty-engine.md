@@ -1,10 +1,14 @@
-# Liberty engine: where the time went, what changed, what it costs in accuracy (issue 13)
+# Liberty engine: where the time went, what changed, what it costs in accuracy
+
+Run: `python -m ogris.views.liberty_read -j 8`, commit 220fd6d + the changes committed as 56a179b, 2026-12-17, corners typ, slow and fast, 8 worker processes on an 8-core machine (the libraries as committed, regenerated with the constraint step of the last section); the report's other figures come from several runs, each named in its section (or "run not recorded" where the history cannot tell)
 
 Engine: `ogris/sim/nldm.py` (conditions in its docstring); libraries: `ogris/views/liberty.py`;
 benchmarks: `bench/liberty_bench.py`, `bench/liberty_engine_compare.py`. Figures measured on
-the shared 8-core machine of this session (load average 6-7 from other jobs).
+an 8-core machine other jobs shared (load average 6-7).
 
 ## Where the time went (old engine, profiled)
+
+Figures of the engine before and after the change committed as 20930cc (commit c7d8664 + the changes committed as 20930cc, 2026-12-16); the profiling and timing commands, corners and cores: run not recorded.
 
 One ngspice transient costs a fixed ~4-12 ms (DC operating point, set-up) plus, per time point,
 0.2 ms (ogris_st_inv_x1) to 1.2 ms (ogris_nstvb_buf_x8, 70 MOS instances): the PSP model
@@ -56,6 +60,8 @@ the same slopes), which had given near-0 widths at slow GATE edges.
 
 ## Accuracy against 0.25 ps steps (7x7 tables, worst point)
 
+On the tree of commit c7d8664 + the changes committed as 20930cc, 2026-12-16; the command, corner and cores: run not recorded.
+
 (The engine as first built; the figures after the fixes of the independent check are at the end
 of this report: delay and transition within 1 % of 0.25 ps steps.)
 
@@ -71,15 +77,17 @@ of this report: delay and transition within 1 % of 0.25 ps steps.)
 
 ## Regeneration time (all 46 cells, three corners, 138 tasks, from an empty cache)
 
+Run: `taskset -c 0,1 pytest tests/test_10_liberty.py`, commit c7d8664 + the changes committed as 20930cc, 2026-12-16, corners typ, slow and fast, 2 worker processes on an 8-core machine (cores 0 and 1, other jobs sharing them); its regeneration test; the 8-worker columns are scheduled from that run's task times, not measured
+
 (The engine as first built; the fixes at the end of this report cost 1.8x its CPU time.)
 
 Measured in CI's way (`taskset -c 0,1`, 2 worker processes) inside `test_10`'s regeneration
-test, final engine: **818 s wall**, on two cores that other jobs of this session shared (the
+test, final engine: **818 s wall**, on two cores that other jobs shared (the
 tasks got 1177 s of CPU in 1603 s of wall inside them). 20 929 simulations.
 
 | | 2 workers | 8 workers |
 |---|---|---|
-| measured wall, shared cores (the test) | 818 s | not measured (this session's limit was 2 processes) |
+| measured wall, shared cores (the test) | 818 s | not measured (the run was limited to 2 processes) |
 | scheduled from the tasks' measured wall times (pool order) | 806 s | 209 s |
 | scheduled from the tasks' CPU times (an unshared machine) | 593 s | 156 s |
 
@@ -92,7 +100,9 @@ on 2 cores), and all three corners were estimated at ~35 min on 2 cores; new lat
 `test_10_liberty.py` as a whole on 2 shared cores: 935 s (15.6 min; the regeneration 818 s, the
 re-simulation of one point per arc per corner 75 s, the Qcrit re-derivation 27 s).
 
-## Qcrit attributes of the latches (issue 13, item 2)
+## Qcrit attributes of the latches
+
+Figures: the libraries committed as 20930cc (commit c7d8664 + the changes committed as 20930cc, 2026-12-16, corners tt, ss and ff); the regeneration's command and cores: run not recorded.
 
 Latches now carry `ogris_qcrit_fc`, `ogris_qcrit_node` ("node state") and
 `ogris_let_th_mev_cm2_mg` like the combinational cells: the worst node of `ogris.sim.qcrit`'s
@@ -114,6 +124,8 @@ has no state to set, and they store nothing (the keeper pair restores the output
 strike); a glitch Qcrit for them is not computed.
 
 ## Old engine against new: the committed libraries of 6911bbf against these
+
+Run: `python bench/liberty_engine_compare.py --git 6911bbf`, commit c7d8664 + the changes committed as 20930cc, 2026-12-16, corners typ, slow and fast, 1 worker process (a comparison of library texts, no simulation); cores not recorded
 
 `bench/liberty_engine_compare.py --git 6911bbf`; every table value over the same indices.
 Delay: median 0.04-0.11 %, worst 4.7 % (an NST-VB x1 light-load rise, where the old 20 ps step was coarse).
@@ -162,10 +174,12 @@ GATE's falling ramp, like every other arc and pin); min_pulse_width changed by t
 
 ## Defects found by the independent check, fixed (min_pulse_width, internal power, time step)
 
+Figures of this section and its subsections: commit 220fd6d + the changes committed as 56a179b, 2026-12-17, on an 8-core machine other jobs shared; each subsection names its command where the history records it.
+
 The independent check (`ogris/verify/libcheck*.py`) found three defects; all are fixed in the
 engine (`ogris/sim/nldm.py` states the conditions, `nldm_comb.py`, `nldm_latch.py`), two more
-were found on the way, and the three libraries are regenerated. Figures measured on the shared
-8-core machine of this session, 3 or 2 worker processes.
+were found on the way, and the three libraries are regenerated. Figures measured on an 8-core
+machine other jobs shared, 3 or 2 worker processes.
 
 1. **min_pulse_width** was the shortest GATE pulse that writes a 1. It is now the pulse that writes
    both values: the larger of the shortest pulse writing 1 (from D=Q=0, D rises, then the pulse)
@@ -221,7 +235,7 @@ were found on the way, and the three libraries are regenerated. Figures measured
 
 4. **Found on the way: ngspice cuts a command at 1024 characters**, silently. The breakpoint comb
    was one `alter` of one source; a comb of more than ~59 corners (the NST-VB cells at slow,
-   whose rise comes 1.5 ns after the ramp) was cut, and what ngspice read then depended on the
+   whose rise comes 1.5 ns after the ramp) was cut, and what ngspice read then depended on the ngspice
    session's earlier commands: tables differed by up to 0.8 % from run to run (the committed
    slow library differed from a regeneration in 94 lines of six NST-VB buffers, and one run
    failed with "missing }"). The comb is now spread over 8 sources of at most 40 corners
@@ -230,6 +244,8 @@ were found on the way, and the three libraries are regenerated. Figures measured
    and leakage (414 of 414 compared).
 
 ### Step control against 0.25 ps steps of the same engine
+
+Run: `python bench/liberty_step_accuracy.py -j 3 --points "0,0 0,6 3,3 6,0 6,6"`, commit 220fd6d + the changes committed as 56a179b, 2026-12-17, corners typ and slow (the second set: typ, slow and fast), 3 worker processes on an 8-core machine
 
 `bench/liberty_step_accuracy.py -j 3 --points "0,0 0,6 3,3 6,0 6,6"`: the engine runs the whole
 7x7 grid as the library does; the reference re-runs the table's corners and middle with a
@@ -261,6 +277,8 @@ delay, 0.88 % transition).
 
 ### Cost
 
+commit 220fd6d + the changes committed as 56a179b, 2026-12-17; the from-scratch runs' command: run not recorded (2 worker processes, as the text says); `liberty_read -j 3`: 3 worker processes.
+
 Every cell and corner from scratch, 2 worker processes, back to back on the same machine
 (CPU of the characterization tasks; time points counted in the engine, deterministic):
 
@@ -276,6 +294,8 @@ rises creep over their last percent for ns, at 8 ps steps up to 0.08 ns slews), 
 (2 shared cores), the regeneration takes about 1490 s, about 11 minutes more.
 
 ### What moved in the libraries (committed -> regenerated)
+
+Run: `python bench/liberty_engine_compare.py --git HEAD`, commit 220fd6d + the changes committed as 56a179b, 2026-12-17, corners typ, slow and fast, 1 worker process (a comparison of library texts); cores not recorded
 
 Changed lines: typ 1928, slow 1920, fast 1908 of 5120 each (the Qcrit attributes, re-derived,
 are unchanged). Largest move per entry type (`bench/liberty_engine_compare.py --git HEAD`, and
@@ -299,6 +319,8 @@ inverter's fall_power -1.1e-05 -> 0.00055 pJ, ogris_st_lat_x1 D->Q rise_power 0.
 its storage loop settles after Q's 90 %).
 
 ### Constraint step (TMAX_C 20 -> 5 ps), after the independent check
+
+Run: `python -m ogris.views.liberty_read -j 8`, commit 220fd6d + the changes committed as 56a179b, 2026-12-17, corners typ, slow and fast, 8 worker processes on an 8-core machine (the single-point figures below: run not recorded)
 
 The independent check (`ogris/verify/libcheck.py`, `reports/libcheck.md`) found two constraint
 figures at the fast corner off by more than its tolerance with the 20 ps step of the setup/hold and
