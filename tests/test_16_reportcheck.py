@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -262,3 +263,146 @@ def test_the_check_imports_no_simulation_code():
                 seen.add(dep)
                 todo.append(dep)
     assert not [m for m in seen if m.startswith(("ogris.sim", "ogris.compare", "ogris.views"))]
+
+
+# ----------------------------------------------------------------------------- every report names its run
+# The line under a report's title (ogris.provenance.run_line, or written from the report's git history
+# for the reports no generator writes): "Run: `<command>`, commit <hash>[ + ...], <date>[ (...)],
+# <corners>, <workers or cores> on an N-core machine" or "..., cores not recorded". A section made by
+# another run names it in a "Run:" line under its heading; every "Run:" line is held to the same form.
+RUN_HEAD = 5
+RUN = re.compile(r"^Run: `(?P<cmd>[^`]+)`, commit (?P<commit>[0-9a-f]{7,40})(?: \+ [^,]*)?, "
+                 r"(?P<date>\d{4}-\d{2}-\d{2})(?: \([^)]*\))?, (?P<rest>.+)$")
+CORNERS = re.compile(r"^(?:corners? \S|no simulation corner)")
+CORES = re.compile(r"cores not recorded|\b\d+ (?:worker process(?:es)?|cores|threads)\b.*\b(?:on|of) an? \d+-core machine")
+
+
+def run_line_problems(path, root=ROOT):
+    """'<report>: what is wrong' for a report with no run line in its first RUN_HEAD lines and for
+    every "Run:" line of it that lacks its command, commit, date, corners or cores, or names a
+    commit the repository's history does not hold (`git cat-file -e`); [] when all are there."""
+    import datetime
+    lines = Path(path).read_text().splitlines()
+    runs = [(k, ln) for k, ln in enumerate(lines, 1) if ln.startswith("Run:")]
+    out = [] if any(k <= RUN_HEAD for k, _ in runs) else [f"{Path(path).name}: no run line in its first {RUN_HEAD} lines"]
+    for k, ln in runs:
+        m = RUN.match(ln)
+        where = f"{Path(path).name}:{k}"
+        if not m:
+            out.append(f"{where}: not a run line (Run: `command`, commit <hash>, <date>, <corners>, <cores>): {ln[:80]}")
+            continue
+        try:
+            datetime.date.fromisoformat(m["date"])
+        except ValueError:
+            out.append(f"{where}: no such date {m['date']}")
+        if not CORNERS.match(m["rest"]):
+            out.append(f"{where}: names no corners")
+        if not CORES.search(m["rest"]):
+            out.append(f"{where}: names no cores (or 'cores not recorded')")
+        p = subprocess.run(["git", "-C", str(root), "cat-file", "-e", f"{m['commit']}^{{commit}}"],
+                           capture_output=True, text=True, timeout=60)
+        if p.returncode:
+            out.append(f"{where}: commit {m['commit']} is not in the repository's history")
+    return out
+
+
+def test_every_report_names_the_run_that_made_it():
+    reports = sorted((ROOT / "reports").glob("*.md"))
+    assert len(reports) >= 17
+    problems = [q for r in reports for q in run_line_problems(r)]
+    assert not problems, "\n".join(problems)
+
+
+def _report(tmp_path, line, at=3):
+    """A copy of reports/vdd1.md with its run line replaced by `line` (None: removed), moved to line `at`."""
+    lines = (ROOT / "reports" / "vdd1.md").read_text().splitlines()
+    assert lines[2].startswith("Run: ")
+    good = lines.pop(2)
+    if line is not None:
+        lines.insert(at - 1, good if line == "good" else line)
+    p = tmp_path / "vdd1.md"
+    p.write_text("\n".join(lines) + "\n")
+    return p
+
+
+def test_a_run_line_at_line_5_passes_at_line_6_fails(tmp_path):
+    """The limit (the first RUN_HEAD lines): just inside passes, just past fails naming the report."""
+    assert run_line_problems(_report(tmp_path, "good", at=RUN_HEAD)) == []
+    assert run_line_problems(_report(tmp_path, "good", at=RUN_HEAD + 1)) == [f"vdd1.md: no run line in its first {RUN_HEAD} lines"]
+
+
+GOOD = "Run: `python -m ogris.sim.vdd1 --report reports/vdd1.md`, commit 829c5b1, 2026-12-18, corners tt and ss, 1 worker process on an 8-core machine"
+
+
+@pytest.mark.parametrize("case,line,word", [
+    ("removed", None, "no run line in its first 5 lines"),
+    ("garbled commit", GOOD.replace("829c5b1", "829c5b0"), "commit 829c5b0 is not in the repository's history"),
+    ("commit not hex", GOOD.replace("829c5b1", "829x5b1"), "not a run line"),
+    ("no command", GOOD.replace("`python -m ogris.sim.vdd1 --report reports/vdd1.md`", "python -m ogris.sim.vdd1"), "not a run line"),
+    ("no date", GOOD.replace(", 2026-12-18", ""), "not a run line"),
+    ("no such date", GOOD.replace("2026-12-18", "2026-13-18"), "no such date 2026-13-18"),
+    ("no corners", GOOD.replace("corners tt and ss, ", ""), "names no corners"),
+    ("no cores", GOOD.replace(", 1 worker process on an 8-core machine", ""), "names no cores"),
+    ("workers without the machine", GOOD.replace(" on an 8-core machine", ""), "names no cores"),
+])
+def test_a_report_without_its_run_line_or_with_a_part_garbled_fails_naming_it(tmp_path, case, line, word):
+    assert run_line_problems(_report(tmp_path, GOOD)) == []
+    got = run_line_problems(_report(tmp_path, line))
+    assert got and all(g.startswith("vdd1.md") for g in got) and any(word in g for g in got), got
+
+
+def test_a_section_run_line_is_checked_too(tmp_path):
+    """A section's own run (a "Run:" line under its heading) with a commit the history lacks fails."""
+    p = _report(tmp_path, "good")
+    p.write_text(p.read_text() + "\n## A later run\n\n" + GOOD.replace("829c5b1", "0000000") + "\n")
+    got = run_line_problems(p)
+    assert len(got) == 1 and "commit 0000000 is not in the repository's history" in got[0], got
+    assert got[0].startswith(f"vdd1.md:{len(p.read_text().splitlines())}: ")
+
+
+def _git(repo, *args):
+    subprocess.run(["git", "-C", str(repo), "-c", "user.name=t", "-c", "user.email=t@t", *args],
+                   check=True, capture_output=True, timeout=60)
+
+
+def test_run_line_names_the_commit_and_an_uncommitted_change(tmp_path, monkeypatch):
+    """provenance.run_line in a repository of its own: the commit of HEAD, "+ uncommitted changes"
+    when a source differs from it (a changed report under reports/ does not count), and a line the
+    check above accepts; without git it fails with one line naming git."""
+    from ogris import provenance
+    repo = tmp_path / "repo"
+    (repo / "pkg").mkdir(parents=True)
+    (repo / "reports").mkdir()
+    (repo / "pkg" / "m.py").write_text("x = 1\n")
+    (repo / "reports" / "r.md").write_text("# r\n")
+    _git(repo, "init", "-q")
+    _git(repo, "add", ".")
+    _git(repo, "commit", "-q", "-m", "one")
+    head = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"], capture_output=True,
+                          text=True, timeout=60).stdout.strip()
+    monkeypatch.setattr(provenance, "PKG", repo / "pkg")
+    line = provenance.run_line("python -m pkg.m --report reports/r.md -j 2", ["tt", "ss"], 2)
+    assert re.match(rf"^Run: `python -m pkg.m --report reports/r.md -j 2`, commit {head}, \d{{4}}-\d\d-\d\d, "
+                    r"corners tt and ss, 2 worker processes on an? \d+-core machine$", line), line
+    (repo / "reports" / "r.md").write_text(f"# r\n\n{line}\n")
+    assert run_line_problems(repo / "reports" / "r.md", root=repo) == []
+    assert "uncommitted" not in provenance.run_line("c", [], 1)
+    (repo / "pkg" / "m.py").write_text("x = 2\n")
+    assert f"commit {head} + uncommitted changes, " in provenance.run_line("c", [], 1)
+    assert "no simulation corner, 1 worker process" in provenance.run_line("c", [], 1)
+    monkeypatch.setenv("PATH", str(tmp_path / "no_bin"))
+    with pytest.raises(ValueError, match=r"^git: cannot read the commit") as e:
+        provenance.run_line("c", [], 1)
+    assert len(str(e.value).splitlines()) == 1
+
+
+# the generators of reports/*.md: each writes its run line itself (provenance.run_line)
+GENERATORS = ("ogris/compare.py", "ogris/sim/qcrit.py", "ogris/sim/vdd1.py", "block/run.py", "bench/latch_report.py",
+              "bench/calibration_residuals.py", "bench/liberty_calibration.py", "bench/ci_time.py",
+              "bench/libcheck_report.py", "bench/ring_options.py", "bench/size_inv.py", "bench/row_qa.py",
+              "tests/faults/libfaults.py")
+
+
+def test_every_report_generator_writes_the_run_line():
+    missing = [g for g in GENERATORS if "run_line(" not in (ROOT / g).read_text()]
+    assert not missing, f"report generators without provenance.run_line: {missing}"

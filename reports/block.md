@@ -3,7 +3,7 @@
 Run: `python block/run.py`, commit a715ae7, 2026-12-17 (as the section 'Guard rings' records it; the commit is dated 2026-12-18 00:00 UTC), corners typ, slow and fast, cores not recorded (an 8-core machine other runs shared); demonstrator `ogris_demo`
 Run: `python block/run.py --hybrid`, commit a715ae7, 2026-12-17 (as the section 'Guard rings' records it; the commit is dated 2026-12-18 00:00 UTC), corners typ, slow and fast, cores not recorded (an 8-core machine other runs shared); hybrid `ogris_hybrid`
 
-Those two runs made the figures of the section 'Guard rings' and of reports/block-timing.md; every other section names the run of its own figures. The demonstrator is timed at typ, slow and fast: it is DRC and LVS clean and meets timing at typ and fast; at slow its NST-VB cell chain misses setup, WNS -6.637 ns (a test structure, not a design sized for 100 MHz; the goal `block_demo_setup` lists the miss), so `make block` prints NOT SIGNED OFF and exits 1. The hybrid block signs off.
+Those two runs made the figures of the section 'Guard rings' and of reports/block-timing.md; every other section names the run of its own figures. The demonstrator is timed at typ, slow and fast: it is DRC and LVS clean and meets timing at typ and fast; at slow its NST-VB cell chain misses setup, WNS -6.637 ns (a test structure, not a design sized for 100 MHz; `ogris goals` lists the miss as `block_demo_setup`), so `make block` prints NOT SIGNED OFF and exits 1. The hybrid block signs off.
 
 `make block` (`block/run.py`): cells (`ogris build`, skipped when a clean build of the current
 sources is on record) → merged library LEF (`build/block/lib/ogris_merged.lef`, site + `lib/lef`)

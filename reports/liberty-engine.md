@@ -29,6 +29,8 @@ stopping early; see below.)
 
 ## What changed
 
+Figures in this list: the tree of commit c7d8664 + the changes committed as 20930cc (2026-12-16); the commands, corners and cores: run not recorded.
+
 1. **Time points where the output moves.** A comb of PWL breakpoints over the output edge
    (2.5 intervals per 20-80 % transition, ngspice puts ~4 points in each; since the fixes at the
    end of this report 4, from 4 transitions before the edge's 50 %), placed from the
@@ -102,7 +104,7 @@ re-simulation of one point per arc per corner 75 s, the Qcrit re-derivation 27 s
 
 ## Qcrit attributes of the latches
 
-Figures: the libraries committed as 20930cc (commit c7d8664 + the changes committed as 20930cc, 2026-12-16, corners tt, ss and ff); the regeneration's command and cores: run not recorded.
+Figures: the libraries committed as 20930cc (regenerated on commit c7d8664 with the changes committed there, 2026-12-16, corners tt, ss and ff); the regeneration's command and cores: run not recorded.
 
 Latches now carry `ogris_qcrit_fc`, `ogris_qcrit_node` ("node state") and
 `ogris_let_th_mev_cm2_mg` like the combinational cells: the worst node of `ogris.sim.qcrit`'s
