@@ -406,3 +406,34 @@ GENERATORS = ("ogris/compare.py", "ogris/sim/qcrit.py", "ogris/sim/vdd1.py", "bl
 def test_every_report_generator_writes_the_run_line():
     missing = [g for g in GENERATORS if "run_line(" not in (ROOT / g).read_text()]
     assert not missing, f"report generators without provenance.run_line: {missing}"
+
+
+def test_row_qa_refuses_gds_that_are_not_the_current_library(tmp_path, monkeypatch, capsys):
+    """bench/row_qa.py (reports/row-qa.md): a GDS folder without a cell's layout, or with a layout that
+    differs from what the sources generate (one byte garbled), is one line naming the cell, exit 2,
+    and no DRC runs."""
+    import importlib.util
+    from ogris import cells
+    from ogris.layout import build_gds
+    from ogris.verify import drc
+    spec = importlib.util.spec_from_file_location("row_qa", ROOT / "bench" / "row_qa.py")
+    rq = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rq)
+    names = ["ogris_tap", "ogris_cmos_inv_x1"]
+    monkeypatch.setattr(cells, "with_layout", lambda: names)
+    monkeypatch.setattr(drc, "check_many", lambda *a, **k: pytest.fail("the kit DRC ran on a refused GDS folder"))
+    gds = tmp_path / "gds"
+    for n in names:
+        build_gds(n, gds)
+    assert rq.current(gds, names) == [gds / f"{n}.gds" for n in names]      # the current library passes
+    (gds / "ogris_cmos_inv_x1.gds").unlink()
+    assert rq.main(["--gds", str(gds), "-j", "1"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "ogris_cmos_inv_x1 (no " in err[0], err
+    build_gds("ogris_cmos_inv_x1", gds)
+    b = bytearray((gds / "ogris_cmos_inv_x1.gds").read_bytes())
+    b[len(b) // 2] ^= 0xFF
+    (gds / "ogris_cmos_inv_x1.gds").write_bytes(bytes(b))
+    assert rq.main(["--gds", str(gds), "-j", "1"]) == 2
+    err = capsys.readouterr().err.strip().splitlines()
+    assert len(err) == 1 and "ogris_cmos_inv_x1 (differs from the layout of the current sources)" in err[0], err
