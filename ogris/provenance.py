@@ -334,4 +334,4 @@ def run_line(command, corners, cores, clone=False):
     n = os.cpu_count() or 1
     return (f"Run: `{command}`, commit {commit}, {time.strftime('%Y-%m-%d', time.gmtime())}, {where}, "
             f"{cores if isinstance(cores, str) else f'{cores} worker process' + 'es' * (cores != 1)} "
-            f"on a{'n' * str(n).startswith('8')} {n}-core machine")
+            f"on a{'n' * (str(n)[0] == '8' or n in (11, 18))} {n}-core machine")
