@@ -308,7 +308,7 @@ def main(argv=None):
     rows = rows_of(names)
     line = run_line(f"python bench/ring_options.py --report {a.report}" + "".join(f" {n}" for n in a.cells),
                     "corner tt (delay and Qcrit read from the committed reports)", 1)
-    text = table(rows, line) + "\n" + effect(rows) + "\n" + block_cost() + "\n" + qa_verdicts() + "\n"
+    text = table(rows, line) + "\n" + effect(rows) + "\n" + block_cost() + "\n" + qa_verdicts()
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(text)
     print(text)

@@ -137,4 +137,3 @@ Before: the committed reports at 008b897; after: the reports of this tree (tt = 
 | (elsewhere) | 0 | 0 open, 0 uncontacted, 0 out of reach |
 
 Cells with every stage clean (netlist, layout, LVS, DRC, rings): 46 of 46.
-
