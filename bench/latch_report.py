@@ -1,4 +1,4 @@
-"""The latches' charge study and benches in one note (issue 12): reports/qcrit-lat.md.
+"""The latches' charge study and benches in one note: reports/qcrit-lat.md.
 
     .venv/bin/python bench/latch_report.py [-j 3] [--samples 200] [--seed 1] [--report reports/qcrit-lat.md]
 

@@ -1,4 +1,4 @@
-"""Sizing study of the hardened inverters (issue 10): the smallest area that keeps the ordering
+"""Sizing study of the hardened inverters: the smallest area that keeps the ordering
 worst-node Qcrit(CMOS) < Qcrit(ST) < Qcrit(NST-VB) at tt and ss, per drive.
 
     .venv/bin/python bench/size_inv.py [-j N] [--drives 1,2,4,8] [--report reports/sizing-inv.md]

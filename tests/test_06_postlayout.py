@@ -1,4 +1,4 @@
-"""Post-layout (issue 4): kpex 2.5D netlists of every cell, benches on them, Verilog models.
+"""Post-layout (statement of work, Phase 1 and CI): kpex 2.5D netlists of every cell, benches on them, Verilog models.
 
 - every extracted netlist is non-trivial: the registry's devices (total width per model and gate
   node) and a named parasitic capacitance on the output above zero;
@@ -6,7 +6,8 @@
   C = 10 fF): delay tau*ln2, 20-80 % slew tau*ln4, dynamic power C*VDD^2*f, leakage VDD^2/Roff;
 - every cell with a layout and logic matches its Verilog model at tt and ss, post-layout, FO4 of
   sg13g2_inv_<drive> on each output (tie cells: a one-state walk, i.e. a DC check of the output
-  level against 20 %/80 % of VDD); tap and fill cells have no logic and are left out;
+  level against 20 %/80 % of VDD); the tap and fill cells, with no logic and no device, get the
+  stated DC test instead: at most 1 pA from VDD to VSS on their extracted netlists at tt and ss;
 - a copy of ogris_cmos_inv_x1 whose output Metal1 column is cut away from the drain contacts fails.
 """
 import os
@@ -325,7 +326,7 @@ def test_cut_output_fails_functional(tmp_path):
 
 
 def test_nstvb_buffer_with_a_weak_stage1_fails_functional(tmp_path):
-    """The fault found in issue 10: the NST-VB x2 buffer with the CMOS buffer's one stage-1 finger
+    """A fault the sizing study once made: the NST-VB x2 buffer with the CMOS buffer's one stage-1 finger
     against its 3 booster fingers cannot pull the booster over (X stays low): the post-layout walk
     fails it, while the registry's cell (ogris_cells_hardened.nstvb_stage1_fingers) passes."""
     from dataclasses import replace

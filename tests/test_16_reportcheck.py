@@ -1,4 +1,4 @@
-"""The report check (ogris.verify.reportcheck, issue 19): every figure of the committed reports for one
+"""The report check (ogris.verify.reportcheck): every figure of the committed reports for one
 cell per function and topology agrees at tt with the check's own decks; planted faults on copies of
 the reports fail (pure comparisons against the committed run's measurements, and once through the
 command); each tolerance passes a figure just inside it and fails one just past it, on both sides;

@@ -1,4 +1,4 @@
-// OGRIS hybrid demonstrator (issue 14, beyond): kit sg13g2 cells on 3.78 um rows for everything
+// OGRIS hybrid demonstrator (beyond the statement of work, Phase 2): kit sg13g2 cells on 3.78 um rows for everything
 // but the latches, which are OGRIS hardened latches on 5.04 um rows (one ROWPATTERN site).
 // A two-phase chain of 24 latches (even ones open on clk, odd ones on phi2): inferred latches
 // mapped by LATCH_MAP_FILE to ogris_st_lat_x1, the NST-VB and DICE latches by name; the logic
