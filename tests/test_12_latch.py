@@ -1,19 +1,30 @@
-"""Latch benches and charge study (issue 12).
+"""Latch benches and charge study.
 
-Proofs: the extracted ogris_cmos_lat_x1 matches its Verilog model (Icarus) over the step walk at tt
-(write 0/1, transparent, hold across GATE falling with D toggling), and for every latch of the
-report a copy of its extracted netlist with D and GATE exchanged (tests/faults/netlists.py, a
-deliberate test bug) fails the match while the netlist itself matches. The latch Qcrit harness: a
+Proofs: the extracted netlist (klayout-pex) of every latch of the registry (Cell.sequential)
+matches its Verilog model (Icarus) over the step walk at tt and ss (write 0/1, transparent, hold
+across GATE falling with D toggling), the statement of work's CI proof at a typical and a slow
+corner. Each verdict agrees with the latch's `function` row of reports/qcrit-lat.md (walk_verdict):
+a mismatch where the row says match, a match where it says MISMATCH (a stale row), a walk that did
+not run, a report without the row or with a garbled cell, each fails; a row MISMATCH stays in as a
+listed miss only while the walk still fails and goal latch_function_walk is NOT MET listing it (the
+NST-VB latch at ss). The judgement is also tested on made-up rows. For every latch of the report at
+tt and ss, a copy of its extracted netlist with D and GATE exchanged (tests/faults/netlists.py, a
+deliberate test bug) fails the match while the netlist itself matches; where the netlist itself
+is the listed miss the copy is not judged, and the case says so. The latch Qcrit harness: a
 capacitor added on N1 (in a copy of the bench) raises Qcrit by about C x dV (so the bench strikes the storage node and judges the stored state),
 a strike on the buffered output Q never loses the state (the flip criterion reads the stored state,
 not the output glitch), and a state that cannot be held is refused.
 """
 import dataclasses
+import re
+from pathlib import Path
 
 import pytest
 
 from conftest import require
 from faults import netlists
+from ogris import goals
+from ogris.build import ROOT
 from ogris.cells import CELLS
 from ogris.sim import bench
 from ogris.sim import latch as L
@@ -30,38 +41,214 @@ def _tools():
     require("vvp")
 
 
+# the latches of the registry (Cell.sequential), and those of reports/qcrit-lat.md: the registry's and
+# the kit's sg13g2_dlhq_1 (bench/latch_report.py CELLS_LAT)
+OGRIS_LATCHES = tuple(n for n, c in CELLS.items() if getattr(c, "sequential", ()))
+LATCHES = (*OGRIS_LATCHES, "sg13g2_dlhq_1")
+CORNERS = ("tt", "ss")          # the statement of work's typical and slow corner
+REPORT = "reports/qcrit-lat.md"
+GOAL = "latch_function_walk"
+
+
+def report_function(root, name, corner):
+    """The `function` cell of the latch's row in the bench table under '### <corner>' of
+    reports/qcrit-lat.md: 'match' or 'MISMATCH'; ValueError (one line) naming the report, the
+    table, the row or the cell when it is missing or holds anything else."""
+    p = Path(root) / REPORT
+    if not p.is_file():
+        raise ValueError(f"{REPORT}: no report (bench/latch_report.py writes it); the walks are judged against it")
+    found = [(h, rs) for hs, h, rs in goals.tables(p.read_text()) if corner in hs and h[0] == "cell" and "function" in h]
+    if len(found) != 1:
+        raise ValueError(f"{REPORT}: {len(found)} tables with a 'function' column under '### {corner}'; expected one")
+    header, rows = found[0]
+    rows = [r for r in rows if r[0] == name]
+    if len(rows) != 1:
+        raise ValueError(f"{REPORT} ### {corner}: {len(rows)} rows of {name}; expected one")
+    k = header.index("function")
+    said = rows[0][k] if k < len(rows[0]) else ""
+    if said not in ("match", "MISMATCH"):
+        raise ValueError(f"{REPORT} ### {corner} {name}: function cell {said!r}; allowed: match, MISMATCH")
+    return said
+
+
+def walk_verdict(name, corner, walk, root=ROOT, goals_file=goals.GOALS_FILE):
+    """(verdict, line) of a latch's walk (L.functional's result) against its row of the report:
+    'match' (the report says match and the walk matches), 'listed miss' (the report says MISMATCH,
+    the walk still fails, and the goal latch_function_walk is NOT MET with this row among its
+    misses) or 'fail': a mismatch where the report says match, a match where it says MISMATCH
+    (the report row is stale), a miss the goal does not list, a walk that did not run."""
+    said = report_function(root, name, corner)
+    row = f"{REPORT} ### {corner} {name} ({said})"
+    rows = walk.get("rows") or []
+    if walk.get("error") or len(rows) != len(L.FUNC_STEPS):
+        why = walk.get("error") or f"{len(rows)} of {len(L.FUNC_STEPS)} steps"
+        return "fail", f"{name} at {corner}: the walk did not run ({why}): neither a match nor a listed miss ({row})"
+    wrong = [k for k, r in enumerate(rows) if r[4] != r[2]]
+    if walk.get("ok") and not wrong:
+        if said == "match":
+            return "match", f"{name} at {corner}: matches the Verilog model, as {row}"
+        return "fail", f"{name} at {corner}: matches the Verilog model: the report row is stale ({row}); re-run bench/latch_report.py"
+    if said == "match":
+        return "fail", f"{name} at {corner}: the extracted netlist does not match the Verilog model at step(s) {wrong}; {row}"
+    goal = [g for g in goals.load(goals_file) if g.name == GOAL]
+    if len(goal) != 1:
+        raise ValueError(f"{Path(goals_file).name}: no goal {GOAL} to list the miss of {name} at {corner}")
+    (v,) = goals.evaluate(goal, root)
+    if v.met or f"{name} ({corner})" not in v.where.split(", "):
+        return "fail", (f"{name} at {corner}: the walk fails at step(s) {wrong} as {row}, but goal {GOAL} does not "
+                        f"list it ({'met' if v.met else 'NOT MET for ' + v.where})")
+    return "listed miss", (f"{name} at {corner}: listed miss: the walk fails at step(s) {wrong} as {row}; goal {GOAL} "
+                           f"NOT MET ({v.where})")
+
+
+def test_the_latches_come_from_the_registry():
+    assert OGRIS_LATCHES, "the registry holds no latch (no Cell.sequential)"
+    assert all(L.roles(CELLS[n]) and CELLS[n].topology != "kit" for n in OGRIS_LATCHES)
+
+
 @pytest.mark.usefixtures("_tools")
-def test_functional_match():
-    cell = CELLS["ogris_cmos_lat_x1"]
-    good = L.cached("functional", cell.name, "tt", echo=print)
-    for d, g, want, v, read in good["rows"]:
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", OGRIS_LATCHES)
+def test_functional_match(name, corner):
+    """The statement of work's CI proof: ngspice on the extracted netlist (klayout-pex) matches
+    the Verilog model (Icarus) over the step walk, at tt and ss, for every latch of the registry.
+    The verdict agrees with the committed report row; a row that says MISMATCH stays in as a
+    listed miss while the walk still fails and the goal latch_function_walk is NOT MET."""
+    walk = L.cached("functional", name, corner, echo=print)
+    for d, g, want, v, read in walk["rows"]:
         print(f"D={d} GATE={g} model Q={want} netlist Q={v:.3f} V -> {read}")
-    assert good["ok"] and len(good["rows"]) == len(L.FUNC_STEPS)
+    verdict, line = walk_verdict(name, corner, walk)
+    print(line)
+    assert verdict in ("match", "listed miss"), line
     # the walk holds across GATE falling with D toggling, and follows D while transparent
-    assert {(d, g, x) for d, g, x, _, _ in good["rows"]} >= {(0, 0, 1), (1, 0, 0), (1, 1, 1), (0, 1, 0)}
-
-
-# the latches of reports/qcrit-lat.md (bench/latch_report.py CELLS_LAT)
-LATCHES = ("ogris_cmos_lat_x1", "ogris_st_lat_x1", "ogris_nstvb_lat_x1", "ogris_dice_lat_x1", "sg13g2_dlhq_1")
+    assert {(d, g, x) for d, g, x, _, _ in walk["rows"]} >= {(0, 0, 1), (1, 0, 0), (1, 1, 1), (0, 1, 0)}
 
 
 @pytest.mark.usefixtures("_tools")
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", LATCHES)
-def test_dgate_swapped_copy_fails_the_function(name, tmp_path):
+def test_dgate_swapped_copy_fails_the_function(name, corner, tmp_path):
     """The statement of work's proof: the walk of the unchanged bench against the Verilog model, at
-    tt, passes on the extracted netlist and fails on a copy of it with D and GATE exchanged
-    (netlists.dgate_swapped). A walk whose simulation failed is not a caught fault."""
+    tt and ss, passes on the extracted netlist and fails on a copy of it with D and GATE exchanged
+    (netlists.dgate_swapped). A walk whose simulation failed is not a caught fault. A copy that
+    fails where the netlist itself fails proves nothing: where the netlist's own walk is a listed
+    miss (walk_verdict: the report row MISMATCH, goal latch_function_walk NOT MET; the NST-VB latch
+    at ss) the copy is not judged, and the case says so; for any other reason it fails."""
     cell = bench.cell_record(name)
-    assert L.cached("functional", name, "tt", echo=print)["ok"], f"{name}: the netlist itself does not match"
+    verdict, line = walk_verdict(name, corner, L.cached("functional", name, corner, echo=print))
+    print(line)
+    assert verdict in ("match", "listed miss"), line
+    if verdict == "listed miss":
+        print(f"{name} at {corner}: not judged: the netlist itself fails at {corner}, listed miss {GOAL}")
+        return
     net = L.netlist(name)
     copy = tmp_path / net.name
     copy.write_text(netlists.dgate_swapped(net.read_text(), cell))
     load = bench.extracted(bench.load_name(cell), echo=lambda *a: None)
-    bad = L.functional(cell, copy, "tt", load, None, L.vdd1_for(cell, "tt"))
-    assert not bad["error"], f"{name}: the walk on the copy did not run: {bad['error']}"
+    bad = L.functional(cell, copy, corner, load, None, L.vdd1_for(cell, corner))
+    assert not bad["error"], f"{name} at {corner}: the walk on the copy did not run: {bad['error']}"
     wrong = [r for r in bad["rows"] if r[4] != r[2]]
-    print(f"{name}: D/GATE exchanged, {len(wrong)} of {len(bad['rows'])} steps read wrong")
+    print(f"{name} at {corner}: D/GATE exchanged, {len(wrong)} of {len(bad['rows'])} steps read wrong")
     assert len(bad["rows"]) == len(L.FUNC_STEPS) and not bad["ok"] and wrong
+
+
+# ---------------------------------------------------------------- the agreement judgement, made-up rows
+def _made_up_report(root, said):
+    """A made-up reports/qcrit-lat.md under root: the bench tables of tt and ss with only a Qcrit
+    and the function column; said = {(latch, corner): function cell} (the rest 'match')."""
+    lines = ["# Latches (made-up rows for the test)", "", "## Benches", ""]
+    for c in CORNERS:
+        lines += [f"### {c}", "", "| cell | worst Qcrit [fC] | function |", "|---|---|---|"]
+        lines += [f"| {n} | 10.00 | {said.get((n, c), 'match')} |" for n in LATCHES] + [""]
+    (root / "reports").mkdir(parents=True, exist_ok=True)
+    (root / REPORT).write_text("\n".join(lines))
+    return root
+
+
+def _made_up_walk(wrong=()):
+    """A made-up walk result: the Verilog latch's levels over FUNC_STEPS, the steps `wrong` read
+    the other level."""
+    rows, q = [], 0
+    for k, (d, g) in enumerate(L.FUNC_STEPS):
+        q = d if g else q
+        read = 1 - q if k in wrong else q
+        rows.append((d, g, q, 1.2 * read, read))
+    return {"ok": not wrong, "rows": rows, "error": ""}
+
+
+def test_walk_verdict_one_latch_alone_past(tmp_path):
+    """Every row says match and every walk matches but one, which alone fails, naming its steps;
+    for each latch and corner in turn."""
+    root = _made_up_report(tmp_path, {})
+    for name in LATCHES:
+        for corner in CORNERS:
+            got = {(n, c): walk_verdict(n, c, _made_up_walk([5] if (n, c) == (name, corner) else []), root)
+                   for n in LATCHES for c in CORNERS}
+            assert [k for k, (v, _) in got.items() if v != "match"] == [(name, corner)]
+            assert "does not match the Verilog model at step(s) [5]" in got[(name, corner)][1]
+
+
+def test_walk_verdict_each_side(tmp_path):
+    """Report match, CI mismatch: fails. Report MISMATCH, CI mismatch: a listed miss (the made-up
+    row is what the goal counts). Report MISMATCH, CI match: fails naming the stale report row."""
+    name, corner = OGRIS_LATCHES[-1], "ss"
+    root = _made_up_report(tmp_path, {(name, corner): "MISMATCH"})
+    assert walk_verdict(name, "tt", _made_up_walk([6]), root)[0] == "fail"
+    v, line = walk_verdict(name, corner, _made_up_walk([6, 12]), root)
+    assert v == "listed miss" and f"goal {GOAL} NOT MET ({name} ({corner}))" in line, line
+    v, line = walk_verdict(name, corner, _made_up_walk(), root)
+    assert v == "fail" and f"the report row is stale ({REPORT} ### {corner} {name} (MISMATCH))" in line, line
+
+
+def test_walk_verdict_a_miss_the_goal_does_not_list_fails(tmp_path):
+    """Report MISMATCH and the walk failing pass only while the goal is NOT MET: with a copy of
+    goals.toml whose latch_function_walk allows one miss (met), the same case fails."""
+    name, corner = OGRIS_LATCHES[0], "ss"
+    root = _made_up_report(tmp_path, {(name, corner): "MISMATCH"})
+    text = goals.GOALS_FILE.read_text()
+    at = text.index(f'name = "{GOAL}"')
+    loose = text[:at] + text[at:].replace("limit = 0.0", "limit = 1.0", 1)
+    assert loose != text
+    (tmp_path / "goals.toml").write_text(loose)
+    assert walk_verdict(name, corner, _made_up_walk([6]), root)[0] == "listed miss"
+    v, line = walk_verdict(name, corner, _made_up_walk([6]), root, tmp_path / "goals.toml")
+    assert v == "fail" and f"goal {GOAL} does not list it (met)" in line, line
+
+
+def test_walk_verdict_a_walk_that_did_not_run_fails(tmp_path):
+    """A walk whose simulation failed, or with steps missing, is neither a match nor a listed miss."""
+    name = OGRIS_LATCHES[0]
+    root = _made_up_report(tmp_path, {(name, "ss"): "MISMATCH"})
+    short = _made_up_walk()
+    short["rows"] = short["rows"][:-1]
+    for walk in ({"ok": False, "rows": [], "error": "ngspice: no convergence"}, short):
+        for corner in CORNERS:
+            v, line = walk_verdict(name, corner, walk, root)
+            assert v == "fail" and "the walk did not run" in line, line
+
+
+def test_walk_verdict_without_the_report_or_its_row_fails(tmp_path):
+    """Removed input: no report, no bench table of the corner, no row of the latch: one line naming it."""
+    name = OGRIS_LATCHES[0]
+    with pytest.raises(ValueError, match=f"^{REPORT}: no report"):
+        walk_verdict(name, "tt", _made_up_walk(), tmp_path)
+    root = _made_up_report(tmp_path, {})
+    text = (root / REPORT).read_text()
+    for cut, corner, want in ((text.split("### ss")[0], "ss", "0 tables with a 'function' column under '### ss'"),
+                              (text.replace(f"| {name} |", "| gone |"), "tt", f"### tt: 0 rows of {name}")):
+        (root / REPORT).write_text(cut)
+        with pytest.raises(ValueError, match=re.escape(want)) as e:
+            walk_verdict(name, corner, _made_up_walk(), root)
+        assert "\n" not in str(e.value)
+
+
+@pytest.mark.parametrize("cell", ["matc", "", "match?", "Mismatch", "1"])
+def test_walk_verdict_with_a_garbled_function_cell_fails(tmp_path, cell):
+    """Garbled input: a function cell other than match or MISMATCH fails naming the row and the cell."""
+    name = OGRIS_LATCHES[0]
+    root = _made_up_report(tmp_path, {(name, "tt"): cell})
+    with pytest.raises(ValueError, match=re.escape(f"{REPORT} ### tt {name}: function cell {cell!r}")):
+        walk_verdict(name, "tt", _made_up_walk(), root)
 
 
 def test_dgate_swapped_exchanges_d_and_gate_inside_the_subckt():
