@@ -47,59 +47,8 @@ def _tools():
 OGRIS_LATCHES = tuple(n for n, c in CELLS.items() if getattr(c, "sequential", ()))
 LATCHES = (*OGRIS_LATCHES, "sg13g2_dlhq_1")
 CORNERS = ("tt", "ss")          # the statement of work's typical and slow corner
-REPORT = "reports/qcrit-lat.md"
-GOAL = "latch_function_walk"
-
-
-def report_function(root, name, corner):
-    """The `function` cell of the latch's row in the bench table under '### <corner>' of
-    reports/qcrit-lat.md: 'match' or 'MISMATCH'; ValueError (one line) naming the report, the
-    table, the row or the cell when it is missing or holds anything else."""
-    p = Path(root) / REPORT
-    if not p.is_file():
-        raise ValueError(f"{REPORT}: no report (bench/latch_report.py writes it); the walks are judged against it")
-    found = [(h, rs) for hs, h, rs in goals.tables(p.read_text()) if corner in hs and h[0] == "cell" and "function" in h]
-    if len(found) != 1:
-        raise ValueError(f"{REPORT}: {len(found)} tables with a 'function' column under '### {corner}'; expected one")
-    header, rows = found[0]
-    rows = [r for r in rows if r[0] == name]
-    if len(rows) != 1:
-        raise ValueError(f"{REPORT} ### {corner}: {len(rows)} rows of {name}; expected one")
-    k = header.index("function")
-    said = rows[0][k] if k < len(rows[0]) else ""
-    if said not in ("match", "MISMATCH"):
-        raise ValueError(f"{REPORT} ### {corner} {name}: function cell {said!r}; allowed: match, MISMATCH")
-    return said
-
-
-def walk_verdict(name, corner, walk, root=ROOT, goals_file=goals.GOALS_FILE):
-    """(verdict, line) of a latch's walk (L.functional's result) against its row of the report:
-    'match' (the report says match and the walk matches), 'listed miss' (the report says MISMATCH,
-    the walk still fails, and the goal latch_function_walk is NOT MET with this row among its
-    misses) or 'fail': a mismatch where the report says match, a match where it says MISMATCH
-    (the report row is stale), a miss the goal does not list, a walk that did not run."""
-    said = report_function(root, name, corner)
-    row = f"{REPORT} ### {corner} {name} ({said})"
-    rows = walk.get("rows") or []
-    if walk.get("error") or len(rows) != len(L.FUNC_STEPS):
-        why = walk.get("error") or f"{len(rows)} of {len(L.FUNC_STEPS)} steps"
-        return "fail", f"{name} at {corner}: the walk did not run ({why}): neither a match nor a listed miss ({row})"
-    wrong = [k for k, r in enumerate(rows) if r[4] != r[2]]
-    if walk.get("ok") and not wrong:
-        if said == "match":
-            return "match", f"{name} at {corner}: matches the Verilog model, as {row}"
-        return "fail", f"{name} at {corner}: matches the Verilog model: the report row is stale ({row}); re-run bench/latch_report.py"
-    if said == "match":
-        return "fail", f"{name} at {corner}: the extracted netlist does not match the Verilog model at step(s) {wrong}; {row}"
-    goal = [g for g in goals.load(goals_file) if g.name == GOAL]
-    if len(goal) != 1:
-        raise ValueError(f"{Path(goals_file).name}: no goal {GOAL} to list the miss of {name} at {corner}")
-    (v,) = goals.evaluate(goal, root)
-    if v.met or f"{name} ({corner})" not in v.where.split(", "):
-        return "fail", (f"{name} at {corner}: the walk fails at step(s) {wrong} as {row}, but goal {GOAL} does not "
-                        f"list it ({'met' if v.met else 'NOT MET for ' + v.where})")
-    return "listed miss", (f"{name} at {corner}: listed miss: the walk fails at step(s) {wrong} as {row}; goal {GOAL} "
-                           f"NOT MET ({v.where})")
+REPORT, GOAL = L.WALK_REPORT, L.WALK_GOAL
+report_function, walk_verdict = L.report_function, L.walk_verdict
 
 
 def test_the_latches_come_from_the_registry():

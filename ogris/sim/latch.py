@@ -43,7 +43,7 @@ from pathlib import Path
 
 from . import bench, spice
 from .nldm_latch import stricter
-from .. import atomic, provenance
+from .. import atomic, goals, provenance
 from .. import build as B
 from ..verify import pex
 from ..verify.tools import run_stopped
@@ -174,6 +174,65 @@ def functional(cell, net, corner, load_net=None, settings=None, vdd1=None, steps
 
 
 # ---------------------------------------------------------------- timing
+# CI judges each latch walk against the `function` row of the charge-study report: a row MISMATCH
+# passes only as a miss the goals list (goals.toml latch_function_walk)
+WALK_REPORT = "reports/qcrit-lat.md"
+WALK_GOAL = "latch_function_walk"
+
+
+
+
+def report_function(root, name, corner):
+    """The `function` cell of the latch's row in the bench table under '### <corner>' of
+    reports/qcrit-lat.md: 'match' or 'MISMATCH'; ValueError (one line) naming the report, the
+    table, the row or the cell when it is missing or holds anything else."""
+    p = Path(root) / WALK_REPORT
+    if not p.is_file():
+        raise ValueError(f"{WALK_REPORT}: no report (bench/latch_report.py writes it); the walks are judged against it")
+    found = [(h, rs) for hs, h, rs in goals.tables(p.read_text()) if corner in hs and h[0] == "cell" and "function" in h]
+    if len(found) != 1:
+        raise ValueError(f"{WALK_REPORT}: {len(found)} tables with a 'function' column under '### {corner}'; expected one")
+    header, rows = found[0]
+    rows = [r for r in rows if r[0] == name]
+    if len(rows) != 1:
+        raise ValueError(f"{WALK_REPORT} ### {corner}: {len(rows)} rows of {name}; expected one")
+    k = header.index("function")
+    said = rows[0][k] if k < len(rows[0]) else ""
+    if said not in ("match", "MISMATCH"):
+        raise ValueError(f"{WALK_REPORT} ### {corner} {name}: function cell {said!r}; allowed: match, MISMATCH")
+    return said
+
+
+def walk_verdict(name, corner, walk, root=B.ROOT, goals_file=goals.GOALS_FILE):
+    """(verdict, line) of a latch's walk (L.functional's result) against its row of the report:
+    'match' (the report says match and the walk matches), 'listed miss' (the report says MISMATCH,
+    the walk still fails, and the goal latch_function_walk is NOT MET with this row among its
+    misses) or 'fail': a mismatch where the report says match, a match where it says MISMATCH
+    (the report row is stale), a miss the goal does not list, a walk that did not run."""
+    said = report_function(root, name, corner)
+    row = f"{WALK_REPORT} ### {corner} {name} ({said})"
+    rows = walk.get("rows") or []
+    if walk.get("error") or len(rows) != len(FUNC_STEPS):
+        why = walk.get("error") or f"{len(rows)} of {len(FUNC_STEPS)} steps"
+        return "fail", f"{name} at {corner}: the walk did not run ({why}): neither a match nor a listed miss ({row})"
+    wrong = [k for k, r in enumerate(rows) if r[4] != r[2]]
+    if walk.get("ok") and not wrong:
+        if said == "match":
+            return "match", f"{name} at {corner}: matches the Verilog model, as {row}"
+        return "fail", f"{name} at {corner}: matches the Verilog model: the report row is stale ({row}); re-run bench/latch_report.py"
+    if said == "match":
+        return "fail", f"{name} at {corner}: the extracted netlist does not match the Verilog model at step(s) {wrong}; {row}"
+    goal = [g for g in goals.load(goals_file) if g.name == WALK_GOAL]
+    if len(goal) != 1:
+        raise ValueError(f"{Path(goals_file).name}: no goal {WALK_GOAL} to list the miss of {name} at {corner}")
+    (v,) = goals.evaluate(goal, root)
+    if v.met or f"{name} ({corner})" not in v.where.split(", "):
+        return "fail", (f"{name} at {corner}: the walk fails at step(s) {wrong} as {row}, but goal {WALK_GOAL} does not "
+                        f"list it ({'met' if v.met else 'NOT MET for ' + v.where})")
+    return "listed miss", (f"{name} at {corner}: listed miss: the walk fails at step(s) {wrong} as {row}; goal {WALK_GOAL} "
+                           f"NOT MET ({v.where})")
+
+
 def _delays(cell, net, corner, s, load_net, vdd1):
     en, act, data, out = roles(cell)
     vdd = spice.corner(corner)[1]

@@ -341,7 +341,7 @@ naming that input, never pass, count 0 or skip.
 | oxide stress (report) | \|VGS\|, \|VGD\| ≤ `VGS_MAX` (1.65 V); \|VDS\| ≤ `VDS_MAX` (1.5 V) | `vdd1.over_limit` | 1.6499 V, 1.4999 V, and on the limits | 1.6501 V, 1.5001 V, each quantity | test_05 `test_oxide_stress_limits_just_inside_and_just_past` | test_05 `test_oxide_stress_without_its_measurement_fails`, `test_a_garbled_oxide_stress_fails` |
 | RC bench proof | ±`RC_TOL` (1 %) of the closed-form calculation | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_closed_form` | test_06 `test_rc_proof_without_its_measurement_fails`, `test_a_garbled_rc_measurement_fails` |
 | functional read level | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, else X (combinational and latch walks) | `bench.read_level` | on each threshold, at 1.2 and 1.08 V | 2.4 mV on the wrong side: X | test_06 `test_read_level_at_the_thresholds` | test_06 `test_functional_walk_without_a_read_level_fails`, `test_a_garbled_read_level_fails` |
-| latch function walk | every latch of the registry (`Cell.sequential`): its klayout-pex netlist under ngspice matches its Verilog model (Icarus) over the 16-step walk, read at the end of each 1 ns step, at tt and ss (statement of work, CI: a typical and a slow corner); the verdict agrees with the latch's `function` row of reports/qcrit-lat.md; a row MISMATCH is a listed miss only while the walk still fails and goal `latch_function_walk` is NOT MET with that row among its misses | test_12 `walk_verdict` (`report_function`, `ogris.goals`) | every walk matching where its row says match; a walk failing where its row says MISMATCH and the goal lists it (today the NST-VB latch at ss; made-up rows too) | made-up rows: one latch alone one step wrong at one corner while the rest match; a match where the row says MISMATCH (the stale row named); a miss the goal does not list (a copy of goals.toml allowing one); a walk that did not run or lost a step; each latch's netlist (and sg13g2_dlhq_1's) with D and GATE exchanged, at tt and ss, where the netlist's own walk matches (where it is the listed miss the copy is not judged, and the case says so) | test_12 `test_functional_match`, `test_walk_verdict_one_latch_alone_past`, `test_walk_verdict_each_side`, `test_walk_verdict_a_miss_the_goal_does_not_list_fails`, `test_walk_verdict_a_walk_that_did_not_run_fails`, `test_dgate_swapped_copy_fails_the_function` | test_12 `test_walk_verdict_without_the_report_or_its_row_fails`, `test_walk_verdict_with_a_garbled_function_cell_fails` |
+| latch function walk | every latch of the registry (`Cell.sequential`): its klayout-pex netlist under ngspice matches its Verilog model (Icarus) over the 16-step walk, read at the end of each 1 ns step, at tt and ss (statement of work, CI: a typical and a slow corner); the verdict agrees with the latch's `function` row of reports/qcrit-lat.md; a row MISMATCH is a listed miss only while the walk still fails and goal `latch_function_walk` is NOT MET with that row among its misses | `latch.walk_verdict` (`latch.report_function`, and the goal list of goals.toml) | every walk matching where its row says match; a walk failing where its row says MISMATCH and the goal lists it (today the NST-VB latch at ss; made-up rows too) | made-up rows: one latch alone one step wrong at one corner while the rest match; a match where the row says MISMATCH (the stale row named); a miss the goal does not list (a copy of goals.toml allowing one); a walk that did not run or lost a step; each latch's netlist (and sg13g2_dlhq_1's) with D and GATE exchanged, at tt and ss, where the netlist's own walk matches (where it is the listed miss the copy is not judged, and the case says so) | test_12 `test_functional_match`, `test_walk_verdict_one_latch_alone_past`, `test_walk_verdict_each_side`, `test_walk_verdict_a_miss_the_goal_does_not_list_fails`, `test_walk_verdict_a_walk_that_did_not_run_fails`, `test_dgate_swapped_copy_fails_the_function` | test_12 `test_walk_verdict_without_the_report_or_its_row_fails`, `test_walk_verdict_with_a_garbled_function_cell_fails` |
 | output parasitic | extracted C on the output > `C_OUT_MIN` (0.05 fF) | `bench.output_cap_problems` | 0.0505 fF | 0.0495 fF | test_06 `test_output_cap_limit_just_inside_and_just_past` | test_06 `test_output_cap_without_its_netlist_pin_or_caps_fails`, `test_a_garbled_output_cap_netlist_fails` |
 | capacitor charge proof | Qcrit = C x VDD/2 within `CHARGE_TOL` (2 %); bracket ≤ `TOL`; delivered-charge error < `Q_ERR_MAX` (0.2 %) | `strike.charge_problems`, `bracketed` | ±1.98 %, 0.99 x TOL, ±0.99 x Q_ERR_MAX, strikes down and up | ±2.02 %, 1.01 x TOL, ±1.01 x Q_ERR_MAX; wrong polarity | test_07 `test_charge_proof_limits_just_inside_and_just_past`, `test_capacitor_charge_is_c_times_swing` | test_07 `test_charge_proof_with_a_figure_removed_fails_naming_it`, `test_charge_proof_with_a_figure_not_a_number_fails_naming_it` |
 | latch slopes | dQ/dC in (0.5 VDD - 50 mV, VDD), spread < `LINEAR_SPREAD` (10 %); N1 in (0.4, 1.1) x VDD x C | `strike.swing_problems` | 1 % inside each bound; 0.99 x spread | on each bound and 1 % past; 1.01 x spread | test_07 `test_swing_limits_just_inside_and_just_past`; test_12 | test_07 `test_swing_check_without_slopes_fails`, `test_swing_check_with_a_slope_not_a_number_fails_naming_it` |
