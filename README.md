@@ -86,7 +86,8 @@ The "found here" figures come from
 (and `.venv-pex/bin/python -V` for klayout-pex's Python) at commit b4ccd0b on 2026-12-18: every
 row ok. The tests above were run at the same commit, `.venv/bin/python -m pytest -q
 tests/test_18_hygiene.py -k "installed_tool_versions or tool_version_just_inside or
-removed_tool_version or garbled_tool_version or crashing_or_hanging_version"`: 19 passed in 3 s.
+removed_tool_version or garbled_tool_version or crashing_or_hanging_version"`: 19 passed in 3 s
+(cores not recorded).
 
 ## Layout of the repository
 
@@ -133,7 +134,8 @@ a contact at every site, and each cell contacts its own mid strips (`row.ring_co
 its own contacts reach every point of them (the per-cell rule). So no cell and no row has a width
 limit, and fill cells may be of any width. The ring check (`ogris/verify/rings.py`) checks both
 rules in the library QA below, beside the kit's DRC decks, which do not see an open ring (a row
-whose fill cell lacks its P+ strip: 0 DRC markers, 2 open NMOS).
+whose fill cell lacks its P+ strip: 2 open NMOS, test_03 `test_a_fill_without_its_strip_opens_the_row`;
+0 kit DRC markers, run not recorded).
 
 (Phase 1 had inner ring strips contacted only in tap legs; with them a filler between two cells
 that broke the strips left an Activ sliver, and cells wider than 11 µm could not sit between
@@ -157,9 +159,10 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   cut into pieces of 7 rows that share a row with the next, so every pair of neighbouring rows is
   checked whole; a marker two parts report counts once (test_03 `test_parallel_drc_finds_what_one_run_finds`).
   The guard rings made the QA's kit DRC about 2.7 times longer: one run over the 46 cells' QA
-  layout took 691 s at 008b897 and 1845 s with the rings (the QA rows not yet between end caps),
-  most of it the maximal deck's LU rules, which grow every contact inside the Activ in 29 steps
-  (`run_drc.py` with one thread, this machine, 2026-12-17). Every row of the QA, and every cell alone, stands between two
+  layout took 691 s on the layouts of 008b897 and 1845 s on the ring layouts before the QA rows
+  had end caps (their commit not recorded), most of it the maximal deck's LU rules, which grow
+  every contact inside the Activ in 29 steps (the kit's `run_drc.py --no_density` with one thread,
+  2026-12-17, an 8-core machine; `reports/row-qa.md`, section 'Guard-ring template'). Every row of the QA, and every cell alone, stands between two
   end caps (`ogris_tap`):
   - every cell alone (`tap | cell | tap`);
   - `abutment`: every cell beside every cell, as drawn and mirrored, rows alternately flipped;
@@ -168,10 +171,12 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
     cells included) in random order and orientation with random fill cells, and the same row
     reversed in the flipped row above;
   - `row_nstvb_fill1_nstvb`: `tap | nstvb_inv_x1 | fill_1 | nstvb_inv_x1 mirrored | tap`, the row
-    that failed on the phase-1 template (Act.d 2, pSD.g 2, pSD.k 1).
+    that failed on the phase-1 template (Act.d 2, pSD.g 2, pSD.k 1: `reports/row-qa.md`, section
+    'Phase-1 template', which names what is recorded of its run).
   A DRC deck whose klayout crashes (the kit script then writes a traceback and no merged
   `_full.lyrdb`) fails with one line, as does a signal-killed LVS. KLayout 0.30.8 crashed (SIGSEGV)
-  in the maximal deck on the QA layout with one thread per core, so DRC runs with one thread.
+  in the maximal deck on the QA layout with one thread per core (2 of 2 runs on the phase-1
+  layouts, the same section of `reports/row-qa.md`), so DRC runs with one thread.
 - The guard rings (`ogris/verify/rings.py`, build stage `rings`): on the same QA layout, one check
   (framed) judges every placement: every NMOS Activ inside a hole of the merged P+ tie Activ,
   every PMOS inside a hole of the merged N+ tie Activ, and every point of every tie Activ within
@@ -193,8 +198,8 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   variants round some results differently in the last bit), and a last-bit difference now and
   then flips a step decision of a transient, so another machine gave other 4-digit table values
   (CI's fast-corner Liberty differed from the committed one in 10 lines of `ogris_st_buf_x4`;
-  measured here: native vs baseline libm moved 30 of 312 values of `ogris_nstvb_inv_x2` at ss
-  by up to 1.5e-4, the others by under 1e-11). `make` exports
+  native vs baseline libm moved 30 of 312 values of `ogris_nstvb_inv_x2` at ss by up to 1.5e-4,
+  the others by under 1e-11; both runs not recorded). `make` exports
   `GLIBC_TUNABLES=glibc.cpu.hwcaps=-AVX,-AVX2,-FMA,-FMA4` (glibc's baseline paths, on every
   x86-64 CPU), `ogris` sets it for every subprocess, and the simulation pool spawns its workers
   with it when the calling process did not start with it (`ogris/__init__.py`,
@@ -210,7 +215,7 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   22 threads whatever `--threads` says), so the same GDS extracted twice on a loaded machine came
   out reordered in 9 of 42 cells, and a reordered netlist moved table values by about 1e-6
   (`ogris_nstvb_clkbuf_x2` typ: 0.0717750 vs 0.0717749, one side of a 4-digit rounding each; this
-  failed the byte-for-byte Liberty check on a fresh clone). Named nets keep their names, internal
+  failed the byte-for-byte Liberty check on a fresh clone; these runs not recorded). Named nets keep their names, internal
   nets are named by colour refinement of what they connect, devices and capacitors are sorted;
   reordered, renamed and drain/source-swapped copies give one text, a moved gate or a changed
   capacitor another (test_14).
@@ -276,8 +281,11 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   of the three libraries and writes `reports/libcheck.md` (per entry type and corner: points,
   median and worst difference; wall time), then runs the faults through the same check and writes
   their table, `reports/libcheck-faults.md` (`tests/faults/libfaults.py`). Checks and faults
-  together took 161 s from an empty simulation cache on 8 cores, 639 s on 2 (`taskset -c 0,1`,
-  -j 2).
+  together took 161 s from an empty simulation cache with -j 8 on 8 cores, 639 s with -j 2 on 2
+  (`taskset -c 0,1`) (`bench/libcheck_report.py`, commit ba53da7 + the changes committed as
+  c0d21c4, 2026-12-17, the three corners, on the libraries before the guard rings); the run of
+  the committed `reports/libcheck.md` (its run line: -j 2 on an 8-core machine, commit 39674ad) took 1977 s
+  with the simulation cache as found.
 - An independent check of the reports (`ogris/verify/reportcheck.py`, `tests/test_16_reportcheck.py`):
   every figure of `reports/compare-*.md`, `qcrit-inv.md`, `qcrit-lat.md` and the DC rows of
   `vdd1.md` for one cell per function and topology (inv, buf, clkbuf x2 in CMOS, ST, NST-VB; the
@@ -288,9 +296,9 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 - NST-VB inverter inputs are not purely capacitive: a falling input, until the booster flips,
   takes the booster's VDD1-held node through the pass transistor MN7, a DC current out of the pin
   (DC sweep, extracted netlists, typ: 58.8 uA at x1, 0.71 mA at x8; ss 34 uA / 0.41 mA; ff 99 uA /
-  1.19 mA). An NLDM pin holds a capacitance only: the Liberty lists the charge of the middle
+  1.19 mA; on the layouts before the guard rings, run not recorded). An NLDM pin holds a capacitance only: the Liberty lists the charge of the middle
   slew's ramp (0.16 ns), and a slower falling input draws more (at 1.28 ns the falling ramp's
-  charge is about 3.4x the listed fall capacitance of `ogris_nstvb_inv_x1` at typ). The datasheet's DC table
+  charge is about 3.4x the listed fall capacitance of `ogris_nstvb_inv_x1` at typ; run not recorded). The datasheet's DC table
   gives the input current per corner and says so. The buffers' inputs drive a CMOS stage: gate
   leakage only.
 
@@ -326,7 +334,7 @@ naming that input, never pass, count 0 or skip.
 | kit LVS, device parameters and port order | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match); the reference's `.subckt` ports in the order the cell's family module declares (`Cell.pins`, the order of the Verilog model, the Liberty pins and every bench: KLayout pairs pins by name) | `lvs.parse`, `lvs.port_order_problems` (`lvs.run_lvs`) | the reference netlist as written: match (ogris_cmos_inv_x1, ogris_st_lat_x1, ogris_nstvb_inv_x1) | MN0 W +1 / -1 nm, L +1 / -1 nm: mismatch named at the device; two ports exchanged in the `.subckt` line only, A/Y and A/VDD (ogris_cmos_inv_x1), D/Q, Q/VSS and D/GATE (ogris_st_lat_x1), A/Y and Y/VDD1 (ogris_nstvb_inv_x1): exactly one port-order line, the kit's comparison finding nothing; one port moved, missing or added; no `.subckt` of the cell, an empty netlist, no netlist: raises naming the file | test_03 `test_changed_reference_width_fails_lvs`, `test_a_port_order_swap_fails_lvs`, `test_port_order_check_on_its_own` | test_03 `test_an_lvs_run_without_its_log_or_report_fails`, `test_a_garbled_lvs_report_fails`, `test_lvs_without_its_layout_or_reference_netlist_fails`, `test_lvs_with_a_garbled_reference_netlist_fails` |
 | rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` | test_03 `test_a_rails_check_without_its_layout_metal_or_labels_fails`, `test_a_garbled_layout_fails_the_rails_check` |
 | XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 | test_04 `test_xor_without_the_kit_layout_or_ours_fails`, `test_xor_with_a_garbled_layout_fails` |
-| pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks (6 real pins sit at 20 nm) | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` | test_03 `test_pins_on_tracks_without_the_layout_pin_or_label_fail`, `test_pins_on_tracks_of_a_garbled_layout_fail` |
+| pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` | test_03 `test_pins_on_tracks_without_the_layout_pin_or_label_fail`, `test_pins_on_tracks_of_a_garbled_layout_fail` |
 | cell boundary | width k x 480 nm, height 5040 nm | `row.boundary_problems` | every cell | width or height 5 nm off either way; a copy with its boundary 5 nm wider | test_03 `test_boundary_one_grid_step_off_the_sites_is_caught`; test_08 | test_03 `test_a_cell_without_its_boundary_fails`, `test_a_garbled_boundary_fails` |
 | NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + the edge leg's NWell (2295 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650 (the edge legs aside); buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` | test_08 `test_a_floorplan_without_a_layer_fails`, `test_a_garbled_floorplan_fails` |
 | VDD1 span and clear of rails | Metal2 of the track from y0 ≥ 430 nm to y1 ≤ 4610 nm, none outside it in its x band | `nstvb.vdd1_span_problems` (the generator refuses too), `vdd1_clear_of_rails` | span (430, 4610); a bar starting exactly at y0 or ending at y1 | (425, 4610), (430, 4615); a bar from y0 - 5 or to y1 + 5 nm | test_08 `test_vdd1_span_at_and_past_its_limits`, `test_vdd1_bar_over_a_rail_is_caught`; test_13 | test_08 `test_a_vdd1_track_without_its_metal2_or_span_fails`, `test_a_garbled_vdd1_span_fails` |
@@ -360,7 +368,7 @@ naming that input, never pass, count 0 or skip.
 | cache provenance | a cached result is reused only under an equal stamp | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` | test_18 `test_stamp_without_a_kit_file_or_tool_fails_naming_it`, `test_stamp_is_memoized_and_follows_the_kit_includes`, `test_stamp_with_a_garbled_module_or_tool_fails_naming_it` |
 | external run stop | every external run ends within its stop, a time-out far above any run that finishes (only against a hang): ORFS `make` `FLOW_STOP_S` (7200 s); batch ngspice of the deck benches `STOP_S` (600 s) and of the independent Liberty check `DECK_STOP_S` (1800 s); iverilog and vvp `VERILOG_STOP_S` (300 s); xschem `XSCHEM_STOP_S` (120 s); the kit's DRC/LVS, kpex, openroad, OpenSTA, OpenRCX (`run_tool`, 3600 s; kpex 900 s); the extraction venv `VENV_STOP_S` (1800 s); version commands and ldconfig (60 s); the report's clean compare run `REPORT_STOP_S` (4 h); the bench scripts' git (60/300 s) and CI run (`--stop`, 6 h); a stopped run is a failure naming the tool and the stop, nothing kept | `tools.run_stopped` (`run_tool`), `provenance.tool_version` | a tool that finishes inside its stop: its result | a stand-in that hangs (on PATH) against the stop made 1 s: RuntimeError (ValueError for a version) naming the tool and the stop, for each run above; `bench/ci_time.py` one line, exit 1, no report | test_18 `test_a_run_inside_its_stop_passes_and_a_hanging_one_fails`, `test_batch_ngspice_is_stopped`, `test_icarus_verilog_is_stopped`, `test_xschem_is_stopped`, `test_creating_the_extraction_venv_is_stopped`, `test_a_tool_version_is_stopped`, `test_the_clean_compare_run_of_the_report_is_stopped`, `test_the_ci_run_and_the_bench_git_commands_are_stopped`; test_13 `test_a_hanging_orfs_flow_is_stopped` | test_18 `test_a_run_without_its_tool_or_with_a_garbled_stop_fails` |
 | block sign-off | DRC markers ≤ `DRC_MAX` (0); LVS match; power grid OK for VDD, VSS, VDD1; every cell of the library (the latches counted, the end cap at each row end), no kit cell; the latch chain ≥ `CHAIN_MIN` per kind and `CHAIN_TOTAL_MIN` (32); CTS nets, sinks and buffers; latches timed at each corner; 0 < insertion min ≤ max, skew ≥ 0 | `run.signoff_problems` (`make block`'s exit code, test_13) | each figure on its limit (chain counts exactly at the minimum, latency min = max) | each one unit past: a marker, a mismatch, a net FAIL or missing, a cell missing, a kind one short, a sink or a timed latch ±1, skew -0.0001; the SDC/STA/RC one difference from the spec | test_13 `test_signoff_fails_just_past_each_limit`, `test_expect_asks_for_every_cell` | test_13 `test_signoff_refuses_a_summary_without_a_figure`, `test_signoff_refuses_a_garbled_summary_figure` |
-| block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup and hold at typ, slow and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where a copy of the spec drops that check | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` | test_13 `test_parse_sta_refuses_a_log_without_a_figure`, `test_parse_sta_refuses_a_log_without_its_sections`, `test_parse_sta_refuses_a_figure_that_is_not_a_number`, `test_timing_report_refuses_a_garbled_or_partial_summary` |
+| block timing | at each corner the checks the spec signs off there (`block/spec.toml` `checks`: setup and hold at typ, slow and fast): WNS and latch setup/hold slack > `SLACK_MIN_NS` (0 ns); at every corner max slew/capacitance/fanout violators ≤ `DRV_MAX` (0) each, latches borrowing ≤ `BORROW_MAX` (0), each clock's skew ≤ the spec's `clock_skew_max_ns` (0.1 ns) | `run.parse_sta`, `signoff_problems` | 0.0001 ns as OpenSTA prints it; real: the routed block's WNS shifted to +0.0001 by the clock uncertainty, each checked corner and kind; borrow 0.0000; skew on the limit; a negative slack where a copy of the spec drops that check | 0.0000 and -0.0001; real: -0.0001; one `(VIOLATED)` row of each kind in `report_check_types`; borrow 0.0001; skew limit + 0.0001; real: the first latch borrowing 0.919 ns (`reports/block.md`, the latch trial on main; run not recorded) | test_13 `test_parse_sta_slack_at_the_printed_digit`, `test_block_wns_at_the_printed_limit`, `test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line`, `test_parse_sta_borrow_at_the_printed_digit`, `test_signoff_fails_just_past_each_limit`, `test_a_check_the_spec_leaves_out_at_a_corner_is_reported_not_judged` | test_13 `test_parse_sta_refuses_a_log_without_a_figure`, `test_parse_sta_refuses_a_log_without_its_sections`, `test_parse_sta_refuses_a_figure_that_is_not_a_number`, `test_timing_report_refuses_a_garbled_or_partial_summary` |
 | block SDC against the spec | every value of the SDC (clocks, uncertainty, derates, IO delays and clocks per port, input transition, load, max transition/capacitance/fanout) equal to `block/spec.toml` at the 4th decimal (`DIGITS`, what write_sdc prints); no command outside the spec | `spec.sdc_problems` (`run.spec_problems`: the SDC written from the spec and the flow's 6_final.sdc) | the written SDC of both blocks; the routed block's 6_final.sdc; write_sdc's form (fixture) | each value one digit (0.0001) off either way, a fanout ±1, a clock on another port, an IO on another clock, a derate or limit missing, an extra command; real: one period, one derate changed in 6_final.sdc | test_19 `test_each_sdc_value_one_digit_off_is_caught`, `test_one_value_changed_in_the_written_sdc_is_caught`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_an_sdc_without_one_of_its_commands_fails`, `test_a_garbled_sdc_is_refused_naming_its_line` |
 | block RC corners | each corner's SPEF: total R and C over the typ extraction within `RC_TOL` (0.1 %) of its RC set's factors (R: the kit's Rparasitic TC1 over the temperature; C: the kit's cap_cpara); each STA script reads its corner's Liberty, SPEF and the spec's SDC | `spec.rc_problems`, `rc_ratio`, `script_problems` | R and C at 0.999 x the tolerance either side; the routed block's three SPEFs | 1.001 x the tolerance either side; the typ SPEF timed at slow; the spec pairing slow with the fast RC set; a script reading another Liberty, SPEF or SDC | test_19 `test_rc_ratio_at_and_past_its_tolerance`, `test_sta_script_reading_another_corners_liberty_or_rc_is_caught`, `test_rc_factors_are_the_kits_parasitic_corners`; test_13 `test_block_sdc_sta_scripts_and_rc_are_the_spec` | test_13 `test_spec_check_without_an_input_file_fails_naming_it`, `test_spec_check_with_a_garbled_input_file_fails_naming_it`; test_19 `test_a_spef_without_its_units_or_nets_is_refused`, `test_a_garbled_spef_is_refused_naming_its_line` |
 | VDD1 guard in the flow | VDD/VSS Metal2/Metal3 ≥ 0.21 µm (Mn.b) from a VDD1 bar or strap; each strap's Via2 within its bar | `vdd1_check.tcl`: `vdd1_gap`, `vdd1_within` | a VDD shape exactly 0.210 µm below or beside a bar, a VSS shape 0.210 µm above a strap (real, on the placed block); the via's edges on the bar's | 0.205 µm: the flow stops; the via 5 nm outside on each side | test_13 `test_vdd1_guard_at_the_space_and_one_grid_step_under`, `test_vdd1_strap_via_within_the_bar` | test_13 `test_vdd1_guard_refuses_a_box_without_a_corner`, `test_vdd1_guard_without_power_shapes_fails`, `test_vdd1_guard_refuses_a_garbled_box` |
@@ -445,7 +453,8 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   NST-VB's T-row pull-up MN1/MN2 is 900 nm (the generator draws MN1/MN2 and MN5 at 300..900 nm);
   core / booster fingers x1 4/1, x2 6/3, x4 12/6, x8 24/12, and MN5 900 nm at x2 and x4 (the
   smallest searched that keep CMOS < ST < NST-VB by 5 % at tt and ss: 7.7x, 8.0x, 10.2x, 11.8x the
-  CMOS area, none within 6x). The NST-VB buffers' stage 1 has at least ceil(2 nb / 3) fingers (nb
+  CMOS area, none within 6x, on the layouts before the guard rings: `reports/sizing-inv.md`, whose
+  run line names the run). The NST-VB buffers' stage 1 has at least ceil(2 nb / 3) fingers (nb
   booster fingers): it sinks the booster PMOS MP10's current through MN7 until the booster flips.
   The latches' I1 keeps the phase-2 x1 sizes (see `ogris/cells_latch.py`).
 - The NST-VB's booster PMOS sit on VDD1 in an NWell island of their own, 1.8 µm (NW.b1) from
@@ -460,7 +469,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   booster PMOS in an N+ loop on VDD1 inside the island. No NMOS sits under the island (it needs
   its bottom at 0.9 µm), which sets the widths: inverters 28/49/88/164 sites (x1/x2/x4/x8, before
   the rings 23/32/61/118), buffers and clock buffers 32/53/94/174 (before 26/36/67/128), the
-  NST-VB latch 43 (before 30).
+  NST-VB latch 43 (before 30) (`reports/rings.md`: before = the LEF of 008b897).
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
   `reports/compare-inv.md`.
@@ -484,7 +493,7 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   kit's own netlist of sg13g2_dlhq_1, slews 0.03/0.32 ns x loads 2/20 fF: the library holds the
   latch group and those arcs, its first D->Q rise delay lies in 0.05-0.5 ns and its first setup in
   0-0.3 ns, and OpenSTA times a path through it with a setup check; against the kit's own
-  Liberty, `reports/liberty-calibration.md`, its setup differs by up to -116.6 ps and hold by up
+  Liberty, `reports/liberty-calibration.md`, whose run line names the run, its setup differs by up to -116.6 ps and hold by up
   to -11.1 ps, which no goal row holds yet: the `liberty_calibration_*` rows judge delay,
   transition and input capacitance); latches carry the
   Qcrit attributes too (worst stored-state loss, e.g. `"n1 Q=1"`), tie cells none (no input, no
@@ -511,14 +520,16 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   sweeps per device group, then refinements; the docstring says what was searched), with delay,
   dynamic power and leakage, and picks the smallest area that keeps CMOS < ST < NST-VB (5 % steps,
   tt and ss). Result: the ordering holds at every drive, but only beyond 6x the CMOS area;
-  `reports/sizing-inv.md`. 60 candidates; the last full run about 65 minutes wall on 2 processes (results
-  cached in build/sizing/). That study was run on the layouts before the guard rings and has not
+  `reports/sizing-inv.md`. 60 candidates; the study run that filled the cache took 3911 s (about
+  65 minutes) wall on 2 processes (results cached in build/sizing/; `reports/sizing-inv.md` names
+  that run and the one that wrote it). That study was run on the layouts before the guard rings and has not
   been re-run on the ring generators: the registered sizes are its choice, their areas and
   figures in the compare reports are the guard-ring layouts'.
 - Block (statement of work, Phase 2: the demonstrator; CI: a block that uses every cell, its merged GDS through DRC and LVS): `make block` places and routes every cell of the library (each logic, tie and fill cell at least once, the latches in their chain, an end cap at each row end: `run.expect`),
   VDD1 on a Metal3 strap per row, kit DRC 0 and kit LVS match on the merged GDS; VDD1 short
   and open planted in copies of the routed GDS (`tests/faults/block_vdd1.py`) fail its LVS
-  (`reports/block.md`, `tests/test_13_block.py`, ~5 min on 2 cores).
+  (`reports/block.md`, `tests/test_13_block.py`; the block took 296 s on 2 cores in the CI run
+  of `reports/ci.md`, whose run line names it).
   The block holds a two-phase chain of 37 latches (12 each of the reference, ST and NST-VB latch,
   one DICE), timed at typ, slow and fast (block/spec.toml) with the latches' Liberty (`reports/block.md`).
 - Block timing spec (the goals `block_demo_setup`/`_hold` and `block_hybrid_setup`/`_hold`: every corner signed off): `block/spec.toml` holds, for the demonstrator and the hybrid block,
