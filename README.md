@@ -224,7 +224,7 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
 - LVS with the kit's KLayout deck against the xschem netlist: match only when the log says so,
   every circuit and net pair in the lvsdb is in state Match (a net also MatchWithWarning, an
   ambiguous pairing), every device pair is Match (KLayout pairs a device whose W or L differs, by
-  as little as 0.1 nm, as MatchWithWarning) and every pin is paired with its name.
+  as little as 0.1 nm, as MatchWithWarning; that run not recorded) and every pin is paired with its name.
 - The layout gates have a case at their limit that passes and one just past it that fails (all
   gates: the Gates table below): Metal1 and GatPoly stubs at M1.b and Gat.b and a Metal1 line at
   M1.a are clean, 5 nm under each gives exactly one marker of that rule (one DRC run); the
