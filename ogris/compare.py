@@ -134,38 +134,63 @@ def collect(function, corner, jobs=None, echo=None):
             rows.append({"cell": n, "drive": registry.CELLS[n].drive, "layout": False})
             continue
         r = res[n]
-        if "d_q_rise" in r:        # a latch's figures (ogris.sim.latch)
-            rows.append(_latch_row(n, n in kit, r, *qcrit(n, corner, jobs, echo)))
-            continue
         gds = pex.KIT_GDS if n in kit else B.gds_path(n)
-        sp, pair = pex.node_spacing(gds, n)
-        qc, qwhy = qcrit(n, corner, jobs, echo)
+        hard = (*qcrit(n, corner, jobs, echo), pex.node_spacing(gds, n))
+        if "d_q_rise" in r:        # a latch's figures (ogris.sim.latch)
+            rows.append(_latch_row(n, n in kit, r, *hard))
+            continue
         a = pex.area(gds, n)
         row = {"cell": n, "drive": bench.cell_record(n).drive, "layout": True, "kit": n in kit,
                "delay_rise": r["delay_rise"] * 1e12, "delay_fall": r["delay_fall"] * 1e12,
                "delay": r["delay"] * 1e12, "slew_rise": r["slew_rise"] * 1e12, "slew_fall": r["slew_fall"] * 1e12,
                "p_dyn": r["power_dyn"] * 1e6, "leak": [x["power"] * 1e12 for x in r["leakage"]],
                "leak_states": [" ".join(f"{k}={v}" for k, v in x["state"].items()) for x in r["leakage"]],
-               "area": a, "qcrit": qc, "qcrit_note": qwhy, "spacing": sp, "spacing_nets": pair}
-        row["qpar"] = qc / (row["p_dyn"] * row["delay"] * a) if qc is not None else None
-        rows.append(row)
+               "area": a}
+        rows.append(_hardness(row, row["delay"], *hard))
     return rows
+
+
+def qpar(qc, p_dyn, delay, area):
+    """QPAR of Shah, Gupta, Waltl, "High-performance radiation hardened NMOS only Schmitt Trigger
+    based latch designs" (eq. 9): Qcrit / (P_dyn x delay x area), in fC/(uW*ps*um2) from fC, uW,
+    ps and um2 (the document's is per ns: 1000 x ours); None without a Qcrit."""
+    return None if qc is None else qc / (p_dyn * delay * area)
+
+
+def _hardness(row, delay, qc, qwhy, spacing):
+    """The row with its worst-node Qcrit, node spacing ((um, (net, net)) of pex.node_spacing) and
+    QPAR over `delay` [ps]."""
+    return {**row, "qcrit": qc, "qcrit_note": qwhy, "spacing": spacing[0], "spacing_nets": spacing[1],
+            "qpar": qpar(qc, row["p_dyn"], delay, row["area"])}
+
+
+def _hardness_cells(r):
+    """The row's Qcrit, node spacing and QPAR as table cells."""
+    sp = "n/a (one sensitive node)" if r["spacing"] is None else f"{r['spacing']:.2f} ({'-'.join(r['spacing_nets'])})"
+    return [r["qcrit_note"] if r["qcrit"] is None else f"{r['qcrit']:.2f} ({r['qcrit_note']})", sp,
+            "missing (no Qcrit)" if r["qpar"] is None else f"{r['qpar']:.3g}"]
 
 
 LAT_COLS = ["cell", "D->Q rise/fall [ps]", "GATE->Q rise/fall [ps]", "setup rise/fall [ps]",
             "hold rise/fall [ps]", "min GATE pulse [ps]", "P_dyn [uW]", "leakage per stored state [pW]",
-            "area [um2]", "worst-node Qcrit [fC]"]
+            "area [um2]", "worst-node Qcrit [fC]", "node spacing [um]", "QPAR [fC/(uW*ps*um2)]"]
 
 
-def _latch_row(n, kit, r, qc, qwhy):
+def latch_delay(setup, g_q):
+    """t_delay [ps] of a latch's QPAR: t_setup + t_CLK-Q (Shah, Gupta, Waltl, eq. 8), ours the
+    larger of setup rise/fall plus the larger of GATE->Q rise/fall ((rise, fall) pairs in ps)."""
+    return max(setup) + max(g_q)
+
+
+def _latch_row(n, kit, r, qc, qwhy, spacing):
     ps = lambda k: r[k] * 1e12
-    return {"cell": n, "drive": bench.cell_record(n).drive, "layout": True, "kit": kit, "latch": True,
-            "d_q": (ps("d_q_rise"), ps("d_q_fall")), "g_q": (ps("g_q_rise"), ps("g_q_fall")),
-            "setup": (ps("setup_rise"), ps("setup_fall")), "hold": (ps("hold_rise"), ps("hold_fall")),
-            "pulse": ps("pulse"), "p_dyn": r["power_dyn"] * 1e6, "leak": [x["power"] * 1e12 for x in r["leakage"]],
-            "leak_states": [" ".join(f"{k}={v}" for k, v in x["state"].items()) for x in r["leakage"]],
-            "area": r["area"], "qcrit": qc, "qcrit_note": qwhy,
-            "delay": (r["d_q_rise"] + r["d_q_fall"]) / 2 * 1e12}        # plot: the D->Q mean
+    row = {"cell": n, "drive": bench.cell_record(n).drive, "layout": True, "kit": kit, "latch": True,
+           "d_q": (ps("d_q_rise"), ps("d_q_fall")), "g_q": (ps("g_q_rise"), ps("g_q_fall")),
+           "setup": (ps("setup_rise"), ps("setup_fall")), "hold": (ps("hold_rise"), ps("hold_fall")),
+           "pulse": ps("pulse"), "p_dyn": r["power_dyn"] * 1e6, "leak": [x["power"] * 1e12 for x in r["leakage"]],
+           "leak_states": [" ".join(f"{k}={v}" for k, v in x["state"].items()) for x in r["leakage"]],
+           "area": r["area"], "delay": (r["d_q_rise"] + r["d_q_fall"]) / 2 * 1e12}     # plot: the D->Q mean
+    return _hardness(row, latch_delay(row["setup"], row["g_q"]), qc, qwhy, spacing)
 
 
 def _latch_cells(r):
@@ -174,8 +199,7 @@ def _latch_cells(r):
     two = lambda t: f"{t[0]:.1f} / {t[1]:.1f}"
     leak = " / ".join(f"{v:.0f}" for v in r["leak"]) + f" ({', '.join(r['leak_states'])})"
     return [r["cell"] + (" (kit)" if r["kit"] else ""), two(r["d_q"]), two(r["g_q"]), two(r["setup"]),
-            two(r["hold"]), f"{r['pulse']:.1f}", f"{r['p_dyn']:.3f}", leak, f"{r['area']:.2f}",
-            r["qcrit_note"] if r["qcrit"] is None else f"{r['qcrit']:.2f} ({r['qcrit_note']})"]
+            two(r["hold"]), f"{r['pulse']:.1f}", f"{r['p_dyn']:.3f}", leak, f"{r['area']:.2f}", *_hardness_cells(r)]
 
 
 def header(corner, rows=()):
@@ -191,7 +215,9 @@ def header(corner, rows=()):
                 f"after GATE falls; P_dyn: GATE clocked at {L['freq'] / 1e6:g} MHz, D changing once per period "
                 f"while GATE is low (Q toggles every period), supply energy minus leakage; leakage = supply power "
                 f"in hold (GATE=0) per stored Q and D; NST-VB: VDD and VDD1 counted; Qcrit: worst node, both "
-                f"stored states in hold, flip = stored state lost (ogris/sim/qcrit.py)")
+                f"stored states in hold, flip = stored state lost (ogris/sim/qcrit.py); QPAR = Qcrit / (P_dyn x "
+                f"t_delay x area), t_delay = max(setup rise, setup fall) + max(GATE->Q rise, GATE->Q fall) [ps] "
+                f"(the document's t_setup + t_CLK-Q)")
     return (f"corner {corner}: {lib}, VDD {vdd:.2f} V, {t:g} C; post-layout (kpex 2.5D, coupling C); "
             f"input slew {s['slew'] * 1e12:g} ps (20-80 %, linear ramp); load: {s['fanout']} x extracted "
             f"sg13g2_inv_<drive> inputs (FO{s['fanout']}); P_dyn at {s['freq'] / 1e6:g} MHz, activity 1 "
@@ -204,12 +230,9 @@ def _cells(r):
         return [r["cell"], str(r["drive"])] + ["no layout"] * (len(COLS) - 2)
     f = lambda x, p=1: f"{x:.{p}f}"
     leak = " / ".join(f"{v:.1f}" for v in r["leak"]) + f" ({', '.join(r['leak_states'])})"
-    sp = "n/a (one sensitive node)" if r["spacing"] is None else f"{r['spacing']:.2f} ({'-'.join(r['spacing_nets'])})"
     name = r["cell"] + (" (kit)" if r["kit"] else "")
     return [name, str(r["drive"]), f(r["delay_rise"]), f(r["delay_fall"]), f(r["delay"]), f(r["slew_rise"]),
-            f(r["slew_fall"]), f(r["p_dyn"], 3), leak, f(r["area"], 2),
-            r["qcrit_note"] if r["qcrit"] is None else f"{r['qcrit']:.2f} ({r['qcrit_note']})", sp,
-            "missing (no Qcrit)" if r["qpar"] is None else f"{r['qpar']:.3g}"]
+            f(r["slew_fall"]), f(r["p_dyn"], 3), leak, f(r["area"], 2), *_hardness_cells(r)]
 
 
 def _columns(rows):

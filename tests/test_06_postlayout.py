@@ -9,6 +9,7 @@
   level against 20 %/80 % of VDD); tap and fill cells have no logic and are left out;
 - a copy of ogris_cmos_inv_x1 whose output Metal1 column is cut away from the drain contacts fails.
 """
+import math
 import os
 from concurrent.futures import ProcessPoolExecutor
 
@@ -214,6 +215,144 @@ def test_cmos_kit_goal_with_a_figure_not_a_number_fails_naming_it(bad):
             call()
     with pytest.raises(ValueError, match="a positive number"):
         compare.delay_ok(100.0, 0.0)
+
+
+# ---- the latch rows of `ogris compare`: QPAR and node spacing ----
+
+# Shah, Gupta, Waltl, "High-performance radiation hardened NMOS only Schmitt Trigger based latch
+# designs", Table 2, the reference latch: Qcrit 4.755 fC, dynamic power 6.425 uW, t_setup 0.750 ns,
+# t_CLK-Q 0.166 ns, area 2.295 um2, QPAR 0.352 fC/(uW ns um2) = 0.352e-3 fC/(uW ps um2)
+REF_LATCH = {"qcrit": 4.755, "p_dyn": 6.425e-6, "setup": 750e-12, "g_q": 166e-12, "area": 2.295}
+
+
+def _latch_result(setup=(750e-12, 750e-12), g_q=(166e-12, 166e-12), p_dyn=6.425e-6, area=2.295):
+    """Figures of ogris.sim.latch's measure (SI units, area in um2); D->Q, hold, pulse and leakage
+    of no importance here."""
+    return {"d_q_rise": 100e-12, "d_q_fall": 110e-12, "g_q_rise": g_q[0], "g_q_fall": g_q[1],
+            "setup_rise": setup[0], "setup_fall": setup[1], "hold_rise": 10e-12, "hold_fall": 20e-12,
+            "pulse": 90e-12, "power_dyn": p_dyn, "leakage": [{"power": 1e-10, "state": {"Q": 0, "D": 0}}],
+            "area": area}
+
+
+def _latch_row(r, qc=4.755, spacing=(0.5, ("X", "Y"))):
+    from ogris import compare
+    return compare._latch_row("ogris_cmos_lat_x1", False, r, qc, "n1, Q=0" if qc else "no flip below Q_max", spacing)
+
+
+def test_latch_qpar_reproduces_the_documents_reference_latch():
+    """The QPAR of a latch row on the document's reference latch (Table 2): 0.352 per ns, so
+    0.352e-3 fC/(uW*ps*um2), to the table's three digits; each term doubled (Qcrit, power, setup,
+    GATE->Q, area) moves it out; the table shows it in the QPAR column."""
+    from ogris import compare
+    row = _latch_row(_latch_result())
+    assert row["qpar"] * 1000 == pytest.approx(0.352, abs=5e-4)
+    cells_ = compare._latch_cells(row)
+    assert len(cells_) == len(compare.LAT_COLS) and compare.LAT_COLS[-1] == "QPAR [fC/(uW*ps*um2)]"
+    assert cells_[-2:] == ["0.50 (X-Y)", "0.000352"]
+    for twice in (_latch_row(_latch_result(), qc=2 * 4.755), _latch_row(_latch_result(p_dyn=2 * 6.425e-6)),
+                  _latch_row(_latch_result(setup=(1500e-12, 1500e-12))),
+                  _latch_row(_latch_result(g_q=(332e-12, 332e-12))), _latch_row(_latch_result(area=2 * 2.295))):
+        assert twice["qpar"] * 1000 != pytest.approx(0.352, abs=5e-4)
+
+
+@pytest.mark.parametrize("setup_order", [1, -1])
+@pytest.mark.parametrize("g_q_order", [1, -1])
+def test_latch_qpar_delay_is_the_larger_setup_plus_the_larger_gate_to_q(setup_order, g_q_order):
+    """t_delay of a latch's QPAR = max(setup rise, fall) + max(GATE->Q rise, fall), whichever of
+    rise and fall is the larger (the document's t_setup + t_CLK-Q): 750 + 166 ps, never a smaller one."""
+    from ogris import compare
+    setup, g_q = (750e-12, 600e-12)[::setup_order], (166e-12, 120e-12)[::g_q_order]
+    row = _latch_row(_latch_result(setup=setup, g_q=g_q))
+    assert compare.latch_delay(row["setup"], row["g_q"]) == pytest.approx(916.0)
+    assert row["qpar"] * 1000 == pytest.approx(0.352, abs=5e-4)
+    assert ("t_delay = max(setup rise, setup fall) + max(GATE->Q rise, GATE->Q fall) [ps]"
+            in compare.header("tt", [row]))
+
+
+def test_latch_row_without_a_qcrit_or_a_second_sensitive_net_states_it(tmp_path):
+    """Removed input: no Qcrit (no flip) gives QPAR 'missing (no Qcrit)'; a layout with one
+    sensitive net (pex.node_spacing: none) gives the node spacing 'n/a (one sensitive node)'."""
+    from ogris import compare
+    gds = _spacing_gds(tmp_path, second=False)
+    row = _latch_row(_latch_result(), qc=None, spacing=pex.node_spacing(gds, "SPACING"))
+    assert row["qpar"] is None
+    assert compare._latch_cells(row)[-3:] == ["no flip below Q_max", "n/a (one sensitive node)", "missing (no Qcrit)"]
+
+
+def _spacing_gds(tmp_path, second=True):
+    """A deliberate test layout (not a cell): strip A, a gate between VSS and net X; strip B (with
+    `second`), 300 nm right of and 400 nm above X, a gate between net Y and VDD; a diffusion without
+    a gate 150 nm right of X. Sensitive nets: X and Y, 500 nm apart (Euclidean); VSS is 130 nm from
+    X across its gate and the ungated diffusion 150 nm from it, neither sensitive."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("SPACING")
+    L = {k: ly.layer(*v) for k, v in (("activ", (1, 0)), ("gatpoly", (5, 0)), ("cont", (6, 0)), ("m1", (8, 0)),
+                                      ("lbl", (8, 25)))}
+
+    def strip(x, y, left, right):        # Activ 1000 x 400 nm, a 130 nm gate at 450 nm, both sides named
+        top.shapes(L["activ"]).insert(kdb.Box(x, y, x + 1000, y + 400))
+        top.shapes(L["gatpoly"]).insert(kdb.Box(x + 450, y - 200, x + 580, y + 600))
+        for cx, name in ((x + 150, left), (x + 750, right)):
+            top.shapes(L["cont"]).insert(kdb.Box(cx, y + 120, cx + 160, y + 280))
+            top.shapes(L["m1"]).insert(kdb.Box(cx - 50, y + 70, cx + 210, y + 330))
+            top.shapes(L["lbl"]).insert(kdb.Text(name, kdb.Trans(cx + 80, y + 200)))
+
+    strip(0, 0, "VSS", "X")                                   # X: x 580..1000, y 0..400
+    top.shapes(L["activ"]).insert(kdb.Box(1150, 0, 1250, 400))
+    if second:
+        strip(1300, 800, "Y", "VDD")                          # Y: x 1300..1750, y 800..1200
+    ly.write(str(tmp_path / "spacing.gds"))
+    return tmp_path / "spacing.gds"
+
+
+def test_node_spacing_of_a_layout_with_a_known_distance(tmp_path):
+    """pex.node_spacing on the test layout above: 0.5 um between X and Y (Euclidean, not the
+    projection 0.3 or 0.4), supplies and the ungated diffusion left out; a cell not in the GDS is
+    one RuntimeError naming it."""
+    gds = _spacing_gds(tmp_path)
+    d, pair = pex.node_spacing(gds, "SPACING")
+    assert d == pytest.approx(0.5, abs=1e-6) and pair == ("X", "Y")
+    with pytest.raises(RuntimeError, match="cell 'ogris_cmos_lat_x1' not in"):
+        pex.node_spacing(gds, "ogris_cmos_lat_x1")
+
+
+def _lvs_spacing(lvsdb, top):
+    """An independent node spacing: the kit LVS's devices (its deck's recognition and connectivity),
+    the source/drain terminal boxes of every net not a supply, the smallest Euclidean box-to-box
+    distance between two different nets (um)."""
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    boxes = {}
+    for dev in lvs.netlist().circuit_by_name(top).each_device():
+        for t in ("S", "D"):
+            tid = dev.device_class().terminal_id(t)
+            net = dev.net_for_terminal(tid).expanded_name()
+            for region in lvs.shapes_of_terminal(dev.terminal_ref(tid)).values():
+                assert all(p.is_box() for p in region.each()), (top, dev.expanded_name(), t)
+                if net not in pex.SUPPLY_NETS:
+                    boxes.setdefault(net, []).extend(p.bbox() for p in region.each())
+    gap = lambda a, b: math.hypot(max(0, b.left - a.right, a.left - b.right),
+                                  max(0, b.bottom - a.top, a.bottom - b.top))
+    names = sorted(boxes)
+    assert len(names) >= 2, (top, names)
+    d = min(gap(a, b) for i, m in enumerate(names) for n in names[i + 1:] for a in boxes[m] for b in boxes[n])
+    return d * lvs.internal_layout().dbu
+
+
+@pytest.mark.parametrize("name", [n for n in SEQUENTIAL if CELLS[n].has_layout])
+def test_latch_node_spacing_against_the_kit_lvs(tmp_path, name):
+    """The node spacing of each latch's layout (drawn afresh) equals the independent measurement on
+    the kit LVS's own devices of that layout (the LVS must match)."""
+    from conftest import pins
+    from ogris.layout import build_gds
+    from ogris.schematic import netlist
+    from ogris.verify.lvs import run_lvs
+    gds = build_gds(name, tmp_path)
+    res = run_lvs(gds, netlist(CELLS[name], tmp_path), name, tmp_path / "lvs", pins(name))
+    assert res.match, res.problems
+    d, pair = pex.node_spacing(gds, name)
+    assert d == pytest.approx(_lvs_spacing(tmp_path / "lvs" / f"{name}.lvsdb", name), abs=1e-6), (d, pair)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
