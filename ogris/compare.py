@@ -433,13 +433,15 @@ def report(path, function="inv", jobs=None, timeout=REPORT_STOP_S):
         t1 = time.time()
         rows = collect(function, corner, jobs, echo=lambda s: None)
         png = Path(path).with_name(f"{Path(path).stem}-{corner}.png")
-        plot(rows, png, header(corner))
-        L += [f"## {corner}", "", header(corner), "", markdown(rows), "", f"![{corner}]({png.name})", "",
-              f"Every OGRIS cell against the kit's {kit_name(function, 'N')} of its drive at {corner}:", "",
-              ratios(rows, function), "",
-              f"OGRIS CMOS against the kit cell of the same drive at {corner} (goal: delay within {DELAY_TOL * 100:g} %, "
-              f"leakage not higher in any input state, to {LEAK_TOL * 100:g} %):", "", goal(rows), "",
-              f"(this corner's table took {time.time() - t1:.0f} s in build/, re-running what was not cached)", ""]
+        plot(rows, png, header(corner, rows))
+        L += [f"## {corner}", "", header(corner, rows), "", markdown(rows), "", f"![{corner}]({png.name})", ""]
+        if not any(r.get("latch") for r in rows):     # ratios and the kit goal: the inverters' and buffers'
+            L += [f"Every OGRIS cell against the kit's {kit_name(function, 'N')} of its drive at {corner}:", "",
+                  ratios(rows, function), "",
+                  f"OGRIS CMOS against the kit cell of the same drive at {corner} (goal: delay within "
+                  f"{DELAY_TOL * 100:g} %, leakage not higher in any input state, to {LEAK_TOL * 100:g} %):", "",
+                  goal(rows), ""]
+        L += [f"(this corner's table took {time.time() - t1:.0f} s in build/, re-running what was not cached)", ""]
     text = "\n".join(L)
     atomic.write_text(path, text)
     print(text)

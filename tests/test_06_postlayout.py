@@ -279,6 +279,22 @@ def test_latch_row_without_a_qcrit_or_a_second_sensitive_net_states_it(tmp_path)
     assert compare._latch_cells(row)[-3:] == ["no flip below Q_max", "n/a (one sensitive node)", "missing (no Qcrit)"]
 
 
+def test_latch_report_holds_the_latch_tables_and_no_kit_goal(tmp_path, monkeypatch):
+    """compare.report for the latches (its clean run and the rows stood in for): per corner the
+    latch header and table with node spacing and QPAR, no inverter ratios and no kit goal (the
+    goals hold none for latches)."""
+    import subprocess
+    from ogris import build, compare
+    monkeypatch.setattr(build, "BUILD", tmp_path)
+    monkeypatch.setattr(compare, "run_stopped", lambda *a, **k: subprocess.CompletedProcess(a, 0, "", "x re-run\n"))
+    monkeypatch.setattr(compare, "collect", lambda *a, **k: [_latch_row(_latch_result())])
+    compare.report(tmp_path / "compare-lat.md", "lat", jobs=1)
+    text = (tmp_path / "compare-lat.md").read_text()
+    assert text.count("| " + " | ".join(compare.LAT_COLS) + " |") == 2 and text.count("| 0.50 (X-Y) | 0.000352 |") == 2
+    assert text.count("t_delay = max(setup rise, setup fall) + max(GATE->Q rise, GATE->Q fall) [ps]") == 2
+    assert "goal" not in text.lower() and "area ratio" not in text
+
+
 def _spacing_gds(tmp_path, second=True):
     """A deliberate test layout (not a cell): strip A, a gate between VSS and net X; strip B (with
     `second`), 300 nm right of and 400 nm above X, a gate between net Y and VDD; a diffusion without
