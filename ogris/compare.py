@@ -271,15 +271,16 @@ def plot(rows, path, title):
     if not q:
         a1.text(0.5, 0.5, "worst-node Qcrit missing\n(ogris.sim.qcrit not available)", ha="center",
                 transform=a1.transAxes)
-    a1.set_title("kit cells: no Qcrit (the charge study covers registry cells)" if any(r["kit"] for r in laid)
-                  else "", fontsize=7)
+    a1.set_title("kit cells: no Qcrit (the charge study covers registry cells)"
+                 if any(r["kit"] and r["qcrit"] is None for r in laid)
+                 else "", fontsize=7)
     a1.set_xlabel("worst-node Qcrit [fC]")
     a1.set_ylabel("area [um2]")
     for r in laid:
         a2.scatter(r["p_dyn"], r["delay"], marker="s" if r["kit"] else "o", color="k" if r["kit"] else "C0")
         a2.annotate(r["cell"], (r["p_dyn"], r["delay"]), fontsize=7)
     a2.set_xlabel("P_dyn [uW]")
-    a2.set_ylabel("delay avg [ps]")
+    a2.set_ylabel("D->Q rise/fall mean [ps]" if any(r.get("latch") for r in laid) else "delay avg [ps]")
     a2.scatter([], [], marker="s", color="k", label="kit cell")
     a2.scatter([], [], marker="o", color="C0", label="OGRIS cell")
     a2.legend(loc="best")
