@@ -21,7 +21,7 @@ generate goes into `build/` (ignored): GDS, netlists, DRC/LVS run directories.
 .venv/bin/ogris compare --function inv --corner ss --csv t.csv --plot t.png
 .venv/bin/ogris mc stinv_x1 --samples 200 --seed 1
 .venv/bin/ogris qcrit stlat_x1 --corner ss               # latches too (stored states in hold), and sg13g2_dlhq_1
-.venv/bin/ogris compare --function lat --corner tt       # the latches and sg13g2_dlhq_1: timing, power, leakage, Qcrit
+.venv/bin/ogris compare --function lat --corner tt       # the latches and sg13g2_dlhq_1: timing, power, leakage, Qcrit, node spacing, QPAR
 .venv/bin/python bench/latch_report.py -j 3              # reports/qcrit-lat.md (charge study, MC, benches, area)
 .venv/bin/ogris lib                      # lib/lef/*.lef and lib/liberty/ogris_<corner>.lib (typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C)
 .venv/bin/ogris datasheet stinv_x1       # build/datasheets/<cell>.md
@@ -347,7 +347,12 @@ tap/tie/fill cells, `ogris_cmos_inv_x1/2/4/8`, `ogris_cmos_buf_x1/2/4/8`,
   NST-VB latch 43 (before 30).
 - Charge study on extracted netlists: `ogris qcrit`, `ogris mc`, `ogris datasheet`,
   `reports/qcrit-inv.md`. Post-layout comparison beside the kit: `ogris compare`,
-  `reports/compare-inv.md`.
+  `reports/compare-inv.md`; every row with its node spacing and QPAR (the figure of merit of
+  Shah, Gupta, Waltl, "High-performance radiation hardened NMOS only Schmitt Trigger based latch
+  designs", eq. 9) = Qcrit / (P_dyn x delay x area) in fC/(uW*ps*um2): delay avg for inverters and
+  buffers; for the latches (`--function lat`, beside sg13g2_dlhq_1, `reports/compare-lat.md`)
+  t_delay = max(setup rise, setup fall) + max(GATE->Q rise, GATE->Q fall), the document's
+  t_setup + t_CLK-Q (its QPAR is per ns, 1000 x ours).
 - Liberty (`lib/liberty/`, typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C; issue 13):
   `ogris/sim/nldm.py` (with `nldm_comb.py` and `nldm_latch.py`) characterizes the extracted
   netlists in one libngspice session per cell and corner (its docstring states every condition:
