@@ -4,7 +4,7 @@ Run: `python -m ogris.compare --function buf --report reports/compare-buf.md -j 
 
 Every figure: the cell's GDS extracted with klayout-pex 2.5D (coupling capacitance, no resistance), simulated with ngspice and the kit's models (`ogris/sim/bench.py`). Node spacing = the smallest Euclidean distance between the source/drain diffusions (Activ minus GatPoly) of two different sensitive nets, a sensitive net being one that holds a transistor source/drain and is not VDD, VSS or VDD1 (the output and the internal nodes); unlabelled internal nets carry their extraction names ($N). Two diffusions on one Activ strip are separated by a gate, so a stacked pair gives the gate length.
 
-Wall time of `python -m ogris.compare --function buf --corner tt -j 3` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 52 re-run lines: extraction, bench, Qcrit; one corner): **941 s** on 8 cores.
+Wall time of `python -m ogris.compare --function buf --corner tt -j 3` from an empty build directory (OGRIS_BUILD pointing to a new one; GDS generation, 52 re-run lines: extraction, bench, Qcrit; one corner): **941 s**, 3 worker processes on a machine of 8 cores.
 
 ## tt
 
