@@ -392,7 +392,7 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | cmd-build | What the group will type | `ogris build stinv_x4`: xschem netlist, klayout.db layout, kit DRC, KLayout LVS against the xschem netlist | test_03 `test_cell_drc_and_lvs`, `test_help_lists_commands`, `test_unknown_cell_is_one_line_error` | | |
 | cmd-build-all | What the group will type | `ogris build --all` builds every cell | test_03 `test_library_builds_clean` | | |
 | cmd-qcrit | What the group will type | `ogris qcrit nstvb_inv_x2 --node out --corner tt`: Qcrit in fC per stored state | test_07 `test_qcrit_command_prints_each_state`, `test_bad_input_is_one_line_error` | | |
-| cmd-compare | What the group will type | `ogris compare --function clkbuf --corner ss`: one row per topology and drive, delay, dynamic power, leakage, area, worst-node Qcrit, node spacing, QPAR | test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt`; test_06 `test_worst_arc_is_the_slowest_in_both_orders` | | |
+| cmd-compare | What the group will type | `ogris compare --function clkbuf --corner ss`: one row per topology and drive, delay, dynamic power, leakage, area, worst-node Qcrit, node spacing, QPAR | test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt`; test_06 `test_worst_arc_is_the_slowest_in_both_orders`, `test_latch_qpar_reproduces_the_documents_reference_latch`, `test_latch_qpar_delay_is_the_larger_setup_plus_the_larger_gate_to_q`, `test_node_spacing_of_a_layout_with_a_known_distance`, `test_latch_node_spacing_against_the_kit_lvs` | | |
 | cmd-mc | What the group will type | `ogris mc stlat_x1 --samples 200`: flip probability at the nominal critical current | test_07 `test_mc_command_on_the_st_latch`, `test_mc_repeatable_with_a_seed`, `test_mc_zero_spread_returns_the_nominal_answer` | | |
 | cmd-lib | What the group will type | `ogris lib`: per-cell LEF and per-corner Liberty | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_18 `test_lib_writes_lef_and_liberty_together_or_not_at_all` | | |
 | cmd-block | What the group will type | `make block` places and routes the demonstrator | test_13 `test_block_signs_off_but_for_the_listed_misses` | block_demo_setup, block_demo_hold, block_hybrid_setup, block_hybrid_hold | |
@@ -411,7 +411,7 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | cells-kit | Cells | each cell compared with the sg13g2_inv and sg13g2_buf cell of the same drive | test_06 `test_cmos_kit_goal_just_inside_and_just_past`; test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt` | cmos_inv_delay_vs_kit, cmos_buf_delay_vs_kit, cmos_clkbuf_delay_vs_kit, cmos_inv_leakage_vs_kit, cmos_buf_leakage_vs_kit, cmos_clkbuf_leakage_vs_kit | |
 | phase1 | Phase 1 | the inverter cells usable alone: DRC, LVS, extracted ngspice benches, the qcrit and compare commands | test_03 `test_cell_drc_and_lvs`; test_06 `test_extracted_netlist_nontrivial`, `test_bench_reproduces_rc_closed_form`; test_07 `test_extracted_netlist_qcrit` | | |
 | phase2-latches | Phase 2 | the reference, ST and NST-VB latches of the document, inverter I1 swapped for each variant | test_12 `test_latch_qcrit_storage_node_and_criterion`; test_03 `test_latch_with_d_and_gate_swapped_fails_lvs` | | |
-| phase2-dlhq | Phase 2 | the latches compared beside sg13g2_dlhq_1 | test_10 `test_latch_from_roles_on_kit_dlhq`; test_12 `test_dgate_swapped_copy_fails_the_function` | latch_qcrit_ordering | |
+| phase2-dlhq | Phase 2 | the latches compared beside sg13g2_dlhq_1 (`ogris compare --function lat`, `reports/compare-lat.md`; `reports/qcrit-lat.md`) | test_06 `test_latch_report_holds_the_latch_tables_and_no_kit_goal`; test_10 `test_latch_from_roles_on_kit_dlhq`; test_12 `test_dgate_swapped_copy_fails_the_function` | latch_qcrit_ordering | |
 | phase2-liberty | Phase 2 | Liberty tables from the project's own ngspice runs | test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_calibration_delay_median, liberty_calibration_delay_worst, liberty_calibration_transition_median, liberty_calibration_transition_worst, liberty_calibration_input_cap_median, liberty_calibration_input_cap_worst, liberty_calibration_constraint_worst, liberty_step_accuracy | |
 | phase2-demo | Phase 2 | the demonstrator: a clock-buffer tree driving a chain of the latches | test_13 `test_block_signs_off_but_for_the_listed_misses`; test_19 `test_the_demonstrators_chains_are_timed_by_the_real_clock` | block_demo_setup | |
 | method-pulse | Method for the charge studies | double-exponential current pulses (equation 1) on each node | test_07 `test_pulse_charge_matches_numeric_integral`, `test_inverter_qcrit_states_and_polarity` | | |
