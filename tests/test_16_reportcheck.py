@@ -437,3 +437,15 @@ def test_row_qa_refuses_gds_that_are_not_the_current_library(tmp_path, monkeypat
     assert rq.main(["--gds", str(gds), "-j", "1"]) == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "ogris_cmos_inv_x1 (differs from the layout of the current sources)" in err[0], err
+
+
+def test_reports_the_check_leaves_out_are_counted():
+    """The README's count of the reports of measured cell figures that the check does not cover (goal
+    reportcheck_coverage reads it) is the repository's: reports/compare-*.md, qcrit-*.md and vdd1.md
+    against reportcheck.REPORTS; every report the check names exists."""
+    figures = {p.name for p in (ROOT / "reports").glob("*.md") if re.match(r"(compare-|qcrit-|vdd1\.md)", p.name)}
+    assert figures and set(K.REPORTS) <= figures, sorted(set(K.REPORTS) - figures)
+    m = re.search(r"Reports of figures the report check does not\s+cover: (\d+) \(([^)]*)\)", (ROOT / "README.md").read_text())
+    assert m, "README.md: no count of the reports the report check does not cover"
+    left = sorted(figures - set(K.REPORTS))
+    assert int(m.group(1)) == len(left) and all(f"reports/{n}" in m.group(2) for n in left), (m.group(0), left)

@@ -287,12 +287,15 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   the committed `reports/libcheck.md` (its run line: -j 2 on an 8-core machine, commit 39674ad) took 1977 s
   with the simulation cache as found.
 - An independent check of the reports (`ogris/verify/reportcheck.py`, `tests/test_16_reportcheck.py`):
-  every figure of `reports/compare-*.md`, `qcrit-inv.md`, `qcrit-lat.md` and the DC rows of
+  every figure of `reports/compare-inv.md`, `compare-buf.md`, `compare-clkbuf.md`, `qcrit-inv.md`, `qcrit-lat.md` and the DC rows of
   `vdd1.md` for one cell per function and topology (inv, buf, clkbuf x2 in CMOS, ST, NST-VB; the
   four latches) re-measured by decks of its own under the conditions each report states (delay,
   slew, P_dyn, leakage per state, the worst node's Qcrit by strikes on the net mapped from the
   schematic, the latches' bench table); `python -m ogris.verify.reportcheck [--corner tt|ss]`
-  (test_16 runs it at tt; ss only by the command).
+  (test_16 runs it at tt; ss only by the command). Reports of figures the report check does not
+  cover: 1 (`reports/compare-lat.md`: the latches' bench figures there come from the engine whose
+  figures in `qcrit-lat.md` it does check; its node spacing and QPAR are tested by test_06; goal
+  `reportcheck_coverage`, counted by test_16 `test_reports_the_check_leaves_out_are_counted`).
 - NST-VB inverter inputs are not purely capacitive: a falling input, until the booster flips,
   takes the booster's VDD1-held node through the pass transistor MN7, a DC current out of the pin
   (DC sweep, extracted netlists, typ: 58.8 uA at x1, 0.71 mA at x8; ss 34 uA / 0.41 mA; ff 99 uA /
@@ -392,7 +395,7 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | cmd-build | What the group will type | `ogris build stinv_x4`: xschem netlist, klayout.db layout, kit DRC, KLayout LVS against the xschem netlist | test_03 `test_cell_drc_and_lvs`, `test_help_lists_commands`, `test_unknown_cell_is_one_line_error` | | |
 | cmd-build-all | What the group will type | `ogris build --all` builds every cell | test_03 `test_library_builds_clean` | | |
 | cmd-qcrit | What the group will type | `ogris qcrit nstvb_inv_x2 --node out --corner tt`: Qcrit in fC per stored state | test_07 `test_qcrit_command_prints_each_state`, `test_bad_input_is_one_line_error` | | |
-| cmd-compare | What the group will type | `ogris compare --function clkbuf --corner ss`: one row per topology and drive, delay, dynamic power, leakage, area, worst-node Qcrit, node spacing, QPAR | test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt`; test_06 `test_worst_arc_is_the_slowest_in_both_orders`, `test_latch_qpar_reproduces_the_documents_reference_latch`, `test_latch_qpar_delay_is_the_larger_setup_plus_the_larger_gate_to_q`, `test_node_spacing_of_a_layout_with_a_known_distance`, `test_latch_node_spacing_against_the_kit_lvs` | | |
+| cmd-compare | What the group will type | `ogris compare --function clkbuf --corner ss`: one row per topology and drive, delay, dynamic power, leakage, area, worst-node Qcrit, node spacing, QPAR | test_16 `test_every_figure_of_the_committed_reports_agrees_at_tt`; test_06 `test_worst_arc_is_the_slowest_in_both_orders`, `test_latch_qpar_reproduces_the_documents_reference_latch`, `test_latch_qpar_delay_is_the_larger_setup_plus_the_larger_gate_to_q`, `test_node_spacing_of_a_layout_with_a_known_distance`, `test_latch_node_spacing_against_the_kit_lvs` | reportcheck_coverage | |
 | cmd-mc | What the group will type | `ogris mc stlat_x1 --samples 200`: flip probability at the nominal critical current | test_07 `test_mc_command_on_the_st_latch`, `test_mc_repeatable_with_a_seed`, `test_mc_zero_spread_returns_the_nominal_answer` | | |
 | cmd-lib | What the group will type | `ogris lib`: per-cell LEF and per-corner Liberty | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`; test_18 `test_lib_writes_lef_and_liberty_together_or_not_at_all` | | |
 | cmd-block | What the group will type | `make block` places and routes the demonstrator | test_13 `test_block_signs_off_but_for_the_listed_misses` | block_demo_setup, block_demo_hold, block_hybrid_setup, block_hybrid_hold | |
