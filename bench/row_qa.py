@@ -9,7 +9,7 @@ The GDS are read from --gds (default: build/gds); each must be the layout the cu
 generate (regenerated into a temporary folder and compared byte for byte), else it is refused.
 The kit DRC runs go to $OGRIS_BUILD/drc/row_qa.
 
-    .venv/bin/python bench/row_qa.py --gds /work/main/build/gds -j 2
+    .venv/bin/python bench/row_qa.py --gds build/gds -j 2
 """
 import argparse
 import hashlib
