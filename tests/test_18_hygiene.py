@@ -21,8 +21,8 @@
   section or a project goal with its reason.
 
 
-- No tracked text file cites a document by a file, a folder or a reference-list number, or says the
-  work was written by hand: documents are cited by authors, title and section.
+- No tracked text file cites a document by a file, a folder or a reference-list number, or names a
+  person as the doer: documents are cited by authors, title and section.
 """
 import importlib.util
 import json
@@ -731,6 +731,36 @@ def test_no_fault_switch_in_the_product(tmp_path):
         fault_switches(tmp_path)
 
 
+# ---------------------------------------------------------------- tracked files (one reader for the checks below)
+GIT_STOP_S = 60     # the stop of git ls-files: only against a hang
+
+
+def tracked_files(root, trees=()):
+    """The files git tracks in the work tree root (under ``trees`` when given, each of which must hold
+    one). A root git cannot list (or no git) and nothing tracked raise, naming them."""
+    p = run_stopped(["git", "-C", str(root), "ls-files", "-z", "--", *trees], "tracked text files", GIT_STOP_S,
+                    capture_output=True)
+    if p.returncode:
+        raise RuntimeError(f"tracked text files: git ls-files in {root} failed: "
+                           f"{(p.stderr.decode(errors='replace').strip().splitlines() or ['no message'])[0]}")
+    files = [f for f in p.stdout.decode().split("\0") if f]
+    for tree in trees or (".",):
+        if not any(tree == "." or f == tree or f.startswith(tree + "/") for f in files):
+            raise FileNotFoundError(f"tracked text files: nothing tracked under {root / tree}")
+    return files
+
+
+def text_lines(root, files):
+    """(file, line number, line) of every line of the files that hold text (no NUL byte; bytes that are
+    not UTF-8 replaced); a tracked file missing from the work tree raises, naming it."""
+    for f in sorted(files):
+        if not (root / f).is_file():
+            raise FileNotFoundError(f"{f}: tracked by git but missing from {root}")
+        data = (root / f).read_bytes()
+        if b"\0" not in data:
+            yield from ((f, k, line) for k, line in enumerate(data.decode(errors="replace").splitlines(), 1))
+
+
 # ---------------------------------------------------------------- what the repository holds
 # the statement of work: no committed GDS, extraction files, waveforms or routed results
 GENERATED = (".gds", ".gds2", ".gdsii", ".oas", ".lvsdb", ".l2n", ".pex.spice", ".spef", ".def", ".odb",
@@ -750,20 +780,14 @@ def tracked_problems(paths):
     return out
 
 
-def _tracked():
-    p = subprocess.run(["git", "-C", str(ROOT), "ls-files"], capture_output=True, text=True, timeout=60)
-    assert p.returncode == 0 and p.stdout.strip(), f"git ls-files did not run: {p.stderr.strip()}"
-    return p.stdout.split("\n")[:-1]
-
-
 def test_no_generated_file_is_tracked():
-    paths = _tracked()
+    paths = tracked_files(ROOT)
     assert len(paths) > 100 and "README.md" in paths
     assert [q for q in tracked_problems(paths) if "generated" in q] == []
 
 
 def test_test_files_live_in_cases_fixtures_or_faults():
-    paths = _tracked()
+    paths = tracked_files(ROOT)
     assert any(p.startswith("tests/cases/") for p in paths) and any(p.startswith("tests/fixtures/") for p in paths)
     assert tracked_problems([p for p in paths if p.startswith("tests/")]) == []
 
@@ -786,8 +810,8 @@ def test_a_planted_tracked_file_is_named(planted, word):
 def test_tracked_files_without_git_fail(monkeypatch):
     """The list comes from git: a git that is not there fails the check, never an empty pass."""
     monkeypatch.setenv("PATH", "/nonexistent")
-    with pytest.raises((AssertionError, FileNotFoundError)):
-        _tracked()
+    with pytest.raises(RuntimeError, match="git"):
+        tracked_files(ROOT)
 
 
 # ---------------------------------------------------------------- tool versions (statement of work)
@@ -885,22 +909,10 @@ WORDS_EXEMPT = ("tests/faults/", "tests/cases/", "tests/fixtures/")
 
 
 def tracker_words(root):
-    """'file:line: text' for every line of a file git tracks under root (tests/faults, tests/cases and
-    tests/fixtures apart; files holding a NUL byte are not text) that matches TRACKER_WORDS. A root
-    git cannot list and a tracked file missing from the tree raise, naming them."""
-    p = subprocess.run(["git", "ls-files", "-z"], cwd=root, capture_output=True, text=True, timeout=60)
-    if p.returncode:
-        raise RuntimeError(f"git ls-files in {root}: {(p.stderr.strip().splitlines() or ['no message'])[-1]}")
-    hits = []
-    for name in sorted(n for n in p.stdout.split("\0") if n and not n.startswith(WORDS_EXEMPT)):
-        if not (root / name).is_file():
-            raise FileNotFoundError(f"{name}: tracked by git but missing from {root}")
-        data = (root / name).read_bytes()
-        if b"\0" in data:
-            continue
-        hits += [f"{name}:{k}: {line.strip()}" for k, line in enumerate(data.decode(errors="replace").splitlines(), 1)
-                 if TRACKER_WORDS.search(line)]
-    return hits
+    """'file:line: text' for every line of a text file git tracks under root (tests/faults, tests/cases and
+    tests/fixtures apart) that matches TRACKER_WORDS (tracked_files, text_lines: what they refuse)."""
+    files = [f for f in tracked_files(root) if not f.startswith(WORDS_EXEMPT)]
+    return [f"{f}:{k}: {line.strip()}" for f, k, line in text_lines(root, files) if TRACKER_WORDS.search(line)]
 
 
 def test_no_tracked_file_cites_an_issue_or_a_brief():
@@ -949,39 +961,22 @@ CITATIONS = (
     (re.compile(r"shared/seeds"), "a document by its folder"),
     (re.compile(r"\bref\. \[\d+\](?!\[)", re.I), "a document by its number in a reference list"),
     (re.compile(r"\bafter \[\d+\](?!\[)", re.I), "a document by its number in a reference list"),
-    (re.compile(r"written by hand", re.I), "a person as the doer"),
+    (re.compile(r"written\s+by\s+hand", re.I), "a person as the doer"),
 )
 TEXT_TREES = ("README.md", "reports", "ogris", "cells", "bench", "block", "tests")
 NOT_CITING = ("tests/test_18_hygiene.py", "tests/faults/")
-GIT_STOP_S = 60     # the stop of git ls-files: only against a hang
-
-
 def citation_hits(root):
     """'file:line: what: text' for every line of a tracked text file of TEXT_TREES under the git work
-    tree root (NOT_CITING aside) that cites a document by file or number or names a person as the doer.
-    A tree without a tracked file, or a root git cannot list, raises naming it."""
-    p = run_stopped(["git", "-C", str(root), "ls-files", "-z", "--", *TEXT_TREES], "tracked text files",
-                    GIT_STOP_S, capture_output=True)
-    if p.returncode:
-        raise RuntimeError(f"tracked text files: git ls-files in {root} failed: "
-                           f"{(p.stderr.decode(errors='replace').strip().splitlines() or ['no message'])[0]}")
-    files = [f for f in p.stdout.decode().split("\0") if f]
-    for tree in TEXT_TREES:
-        if not any(f == tree or f.startswith(tree + "/") for f in files):
-            raise FileNotFoundError(f"tracked text files: nothing tracked under {root / tree}")
-    hits = []
-    for f in sorted(f for f in files if not f.startswith(NOT_CITING)):
-        data = (root / f).read_bytes()
-        if b"\0" in data:           # not a text file
-            continue
-        for k, line in enumerate(data.decode(errors="replace").splitlines(), 1):
-            hits += [f"{f}:{k}: {what}: {line.strip()}" for rx, what in CITATIONS if rx.search(line)]
-    return hits
+    tree root (NOT_CITING aside) that cites a document by file or number or names a person as the doer
+    (tracked_files, text_lines: what they refuse)."""
+    files = [f for f in tracked_files(root, TEXT_TREES) if not f.startswith(NOT_CITING)]
+    return [f"{f}:{k}: {what}: {line.strip()}" for f, k, line in text_lines(root, files)
+            for rx, what in CITATIONS if rx.search(line)]
 
 
 def test_no_document_cited_by_file_or_number():
-    """No tracked text cites a document by a file, a folder or a reference-list number, or says it
-    was written by hand (the hits name file and line)."""
+    """No tracked text cites a document by a file, a folder or a reference-list number, or names a
+    person as the doer (the hits name file and line)."""
     hits = citation_hits(ROOT)
     assert not hits, "documents cited by file or number, or a person as the doer:\n" + "\n".join(hits)
 
@@ -990,6 +985,7 @@ def test_a_planted_citation_is_caught(tmp_path):
     """Each pattern finds its line planted in a tracked file of a temporary work tree (named by file
     and line) and passes the legitimate words beside it; this test and tests/faults are not read; a
     tree without tracked files and a folder git cannot list fail naming them."""
+    doer = "written by " + "hand"      # split, so that this file does not hold the words it plants
     repo = tmp_path / "repo"
     for tree in TEXT_TREES:
         f = repo / tree if tree.endswith(".md") else repo / tree / "x.md"
@@ -998,14 +994,14 @@ def test_a_planted_citation_is_caught(tmp_path):
     for f in NOT_CITING:
         g = repo / f if f.endswith(".py") else repo / f / "netlists.py"
         g.parent.mkdir(parents=True, exist_ok=True)
-        g.write_text("# (seed 000), shared/seeds, ref. [16], after [32], written by hand\n")
+        g.write_text(f"# (seed 000), shared/seeds, ref. [16], after [32], {doer}\n")
     assert run_stopped(["git", "init", "-q", str(repo)], "git init", GIT_STOP_S).returncode == 0
     add = lambda: run_stopped(["git", "-C", str(repo), "add", "-A"], "git add", GIT_STOP_S).returncode
     assert add() == 0 and citation_hits(repo) == []
     planted = {"The latch of Fig. 7 of Shah, Gupta, Waltl 2021 (seed 000), as a library latch": 1,
                "Document: the document, 2021 (shared/seeds).": 1, "from the document's ref. [16]": 1,
                "TR, TF = 1e-12, 50e-12  # eq. 1 time constants (document, after [32])": 1,
-               "// OGRIS block demonstrator, written by hand.": 1, "Ref. [3] and AFTER [4]": 2,
+               f"// OGRIS block demonstrator, {doer}.": 1, "Ref. [3] and AFTER [4]": 2,
                # legitimate words: none of these cites a document by file or number
                "8 seeded random rows (seed 2026), each holding every cell": 0,
                "| cell | delay before [ps] | after [ps] | change |": 0, "after [3][3] of the table": 0,
