@@ -1156,3 +1156,63 @@ def test_lvs_with_a_garbled_reference_netlist_fails(tmp_path, text, error):
     name = "ogris_cmos_inv_x1"
     res = run_lvs(build_gds(name, tmp_path), cdl, name, tmp_path / "lvs", pins(name))
     assert not res.match and len(res.problems) == 1 and re.search(rf"{cdl}: {error}", res.problems[0]), res.problems
+
+
+def test_drc_result_is_clean_only_with_no_marker():
+    """DrcResult.clean: no rule with a marker is clean; one marker of one rule, or several, is not."""
+    from ogris.verify.drc import DrcResult
+    assert DrcResult("t").clean and DrcResult("t", {"M1.b": 0}).clean
+    for counts in ({"M1.b": 1}, {"M1.b": 0, "Gat.b": 1}, {"M1.b": 2, "Gat.b": 3}):
+        assert not DrcResult("t", counts).clean, counts
+
+
+def test_a_marker_between_two_placements_counts_for_both(tmp_path, monkeypatch):
+    """A marker in the top cell that spans two placements belongs to both (its centre lies in one);
+    a marker of no area (a point) belongs to the placement that holds it; one outside every placement
+    is "(elsewhere)"; a marker reported inside a cell is that cell's. The kit's script is stood in for
+    by its parsed result."""
+    from ogris.verify import drc
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.create_cell("qa")
+    placements = {"left": kdb.DBox(0, 0, 10, 5.04), "right": kdb.DBox(10, 0, 20, 5.04), "far": kdb.DBox(30, 0, 40, 5.04)}
+    markers = [("M1.b", kdb.DBox(8, 1, 11, 2), "qa"), ("Gat.b", kdb.DBox(15, 3, 15, 3), "qa"),
+               ("M1.a", kdb.DBox(50, 0, 51, 1), "qa"), ("Cnt.a", kdb.DBox(31, 1, 32, 2), "ogris_tap")]
+    monkeypatch.setattr(drc, "run_drc", lambda gds, top, run_dir: drc.DrcResult(top, {}, markers))
+    res = drc.check_many(ly, "qa", placements, tmp_path)
+    assert res.by_cell == {"left": {"M1.b": 1}, "right": {"M1.b": 1, "Gat.b": 1}, "far": {},
+                           "(elsewhere)": {"M1.a": 1}, "ogris_tap": {"Cnt.a": 1}}, res.by_cell
+
+
+def test_a_ring_problem_spanning_two_placements_counts_for_both(monkeypatch):
+    """rings.check_many attributes a problem as DRC markers are: one spanning two placements to both,
+    one of no area to the placement that holds it, one outside every placement to "(elsewhere)". The
+    check itself is stood in for by its result."""
+    import types
+    from ogris.verify import rings
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    ly.create_cell("qa")
+    placements = {"left": kdb.DBox(0, 0, 10, 5.04), "right": kdb.DBox(10, 0, 20, 5.04), "far": kdb.DBox(30, 0, 40, 5.04)}
+    res = types.SimpleNamespace(markers=[("open", kdb.Box(8000, 1000, 11000, 2000)), ("reach", kdb.Box(15000, 3000, 15000, 3000)),
+                                         ("open", kdb.Box(50000, 0, 51000, 1000))], problems=["p1", "p2", "p3"])
+    monkeypatch.setattr(rings, "check", lambda ly_, cell, framed=True: res)
+    _, out = rings.check_many(ly, "qa", placements)
+    assert out == {"left": [("open", "p1")], "right": [("open", "p1"), ("reach", "p2")], "far": [],
+                   "(elsewhere)": [("open", "p3")]}, out
+
+
+def test_a_layout_pin_without_its_label_is_a_port_mismatch(tmp_path):
+    """ogris_cmos_inv_x1 drawn afresh with the label of its pin A removed: the kit's LVS pairs the
+    schematic pin A with no layout pin; lvs.parse names that pin pair (a mismatch, never a crash)."""
+    from ogris.layout import build_gds
+    from ogris.schematic import netlist
+    name = "ogris_cmos_inv_x1"
+    ly = kdb.Layout()
+    ly.read(str(build_gds(name, tmp_path)))
+    labels = [s for s in ly.top_cell().shapes(ly.layer(*tech.layer("Metal1.text"))).each() if s.text.string == "A"]
+    assert len(labels) == 1
+    labels[0].delete()
+    ly.write(str(tmp_path / "unlabelled.gds"))
+    res = run_lvs(tmp_path / "unlabelled.gds", netlist(cells.CELLS[name], tmp_path), name, tmp_path / "lvs", pins(name))
+    assert not res.match and "port mismatch: layout pin None / schematic pin A" in res.problems, res.problems

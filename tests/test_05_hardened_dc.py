@@ -327,3 +327,12 @@ def test_a_garbled_oxide_stress_fails(tmp_path, monkeypatch):
         _stress(tmp_path, monkeypatch, {**lines, "MN2.vds": "x"})
     for k in ("vgs", "vgd", "vds"):
         assert vdd1.over_limit(_stress(tmp_path, monkeypatch, {**lines, f"MN1.{k}": "nan"})) == ["MN1"], k
+
+
+def test_static_current_exactly_on_the_limit_fails():
+    """'No static current' is strict: each supply current exactly at the stated 1 nA fails, alone
+    among currents of 0.5 nA; all four at 0.5 nA pass."""
+    ok = dict.fromkeys(vdd1.STATIC_CURRENTS, 0.5e-9)
+    assert vdd1.static_ok(ok)
+    for k in vdd1.STATIC_CURRENTS:
+        assert not vdd1.static_ok({**ok, k: 1e-9}), k

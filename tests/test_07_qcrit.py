@@ -511,6 +511,36 @@ def test_ordering_at_the_limit_and_just_past():
     assert Q.ordered([10.0, None, 11.0]) is None
 
 
+def test_strike_arguments_at_their_bounds(monkeypatch):
+    """qcrit.strikes refuses a bracket tolerance outside (0, 0.5) and a largest charge <= 0 before it
+    builds anything: 0.5 and 0 refused, 0.499 and 0.001 accepted (the run then reaches the netlist,
+    stood in for here); Q_max 0 and -1 fC refused, 0.001 fC accepted."""
+    class Reached(Exception):
+        pass
+
+    def reached(*a, **k):
+        raise Reached()
+    monkeypatch.setattr(Q, "netlist_for", reached)
+    cell = CELLS["ogris_cmos_inv_x1"]
+    for tol in (0.5, 0.0, -0.1, 0.6):
+        with pytest.raises(ValueError, match=r"tolerance must be in \(0, 0.5\)"):
+            Q.strikes(cell, "tt", ["out"], tol=tol)
+    for qmax in (0.0, -1.0):
+        with pytest.raises(ValueError, match="Q_max must be > 0 fC"):
+            Q.strikes(cell, "tt", ["out"], qmax=qmax)
+    for kw in ({"tol": 0.499}, {"tol": 0.001}, {"qmax": 0.001}):
+        with pytest.raises(Reached):
+            Q.strikes(cell, "tt", ["out"], **kw)
+
+
+def test_an_ordering_of_exactly_two_figures_is_judged():
+    """Two cells (a reference and one hardened cell) are the smallest ordering: judged, never refused:
+    10 < 10.001 holds, equal or reversed figures do not; one that never flips is undecided."""
+    assert Q.ordered([10.0, 10.001]) is True
+    assert Q.ordered([10.0, 10.0]) is False and Q.ordered([10.001, 10.0]) is False
+    assert Q.ordered([10.0, None]) is None
+
+
 def _res(node, q, state="A=0", status="ok"):
     return Q.Result("c", "tt", node, node.upper(), state, "high", "NMOS", status, q, qmax=Q.Q_MAX)
 

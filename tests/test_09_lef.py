@@ -108,10 +108,14 @@ def test_lef_check_without_its_lef_layout_or_rect_fails(drawn, tmp_path):
                                          "layout pin Y is not in the LEF"]),
     (lambda t: re.sub(r"(PIN A.*?RECT \S+) \S+", r"\1 x", t, count=1, flags=re.S), ["pin A: unreadable line 'RECT "]),
     (lambda t: re.sub(r"(PIN A.*?RECT \S+ \S+ \S+) \S+", r"\1", t, count=1, flags=re.S), ["pin A: unreadable line 'RECT "]),
+    (lambda t: re.sub(r"(PIN A.*?LAYER Metal1) ;", r"\1", t, count=1, flags=re.S), ["pin A: unreadable line 'LAYER Metal1' "]),
+    (lambda t: re.sub(r"(PIN A.*?LAYER) Metal1 ;", r"\1 ;", t, count=1, flags=re.S), ["pin A: unreadable line 'LAYER ;' "]),
 ])
 def test_a_garbled_lef_fails_the_pin_check(drawn, garble, want):
     """An empty LEF, one cut short before a PIN, a RECT with a value that is not a number or with
-    three values: one problem per lost pin or unreadable line, naming it (never a pass)."""
+    three values, a LAYER line without its `;` or without its name: one problem per lost pin or
+    unreadable line, naming it (never a pass; the RECTs under an unreadable LAYER line are not
+    judged again)."""
     gds, good = drawn
     good.write_text(garble(good.read_text()))
     problems = lef.check(good, gds)

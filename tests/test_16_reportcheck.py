@@ -191,6 +191,47 @@ def test_pulse_at_the_floor():
     assert not C.bracket_point(f, [(fl, False), (fl + 1.01 * t, False), (fl + 2 * t, True)], fl).ok
 
 
+@pytest.mark.parametrize("kind", ["setup", "hold", "min_pulse"])
+@pytest.mark.parametrize("value, tol", [(100.0, 3.0), (-100.0, 3.0), (-38.1, 2.381), (0.0, 2.0)])
+def test_ps_tolerance_is_the_stated_one_for_either_sign(kind, value, tol):
+    """Setup, hold and pulse figures: 2 ps + 1 % of the figure's magnitude (the stated tolerance,
+    written here as numbers): a negative figure gets the same tolerance as a positive one."""
+    assert C.tol_of(kind, value) == pytest.approx(tol, rel=1e-12, abs=1e-12)
+
+
+@pytest.mark.parametrize("value, theta_in, theta_past", [(-38.1, -35.739, -35.709), (-38.1, -40.471, -40.491),
+                                                         (100.0, 102.97, 103.03), (100.0, 97.03, 96.97)])
+def test_a_negative_setup_figure_against_literal_thresholds(value, theta_in, theta_past):
+    """A setup figure -38.1 ps (tolerance 2.381 ps) and 100 ps (3 ps) against a scan x >= theta whose
+    threshold lies 2.371 / 2.97 ps away (passes) or 2.391 / 3.03 ps away (fails), above and below."""
+    def point(theta):
+        pts = [(value - 10.0, False), (theta - 1e-4, False), (theta, True), (value + 10.0, True)]
+        return C.bracket_point(_fig("setup", value), [(x, x >= theta) for x, _ in pts])
+    assert point(theta_in).ok, point(theta_in).line()
+    assert not point(theta_past).ok, point(theta_past).line()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_cluster_of_two_figures_is_checked_at_its_strictest_ends(order):
+    """Two figures of one measurement printed with different digits (one cluster): the scan's ends are
+    the larger figure - its tolerance and the smaller figure + its tolerance, whichever order they
+    come in (setup 100 / 100.5 ps: 97.495 and 103.0; Qcrit 10 / 10.02 fC: 9.9198 and 10.1)."""
+    pts = C.scan_points("setup", [100.0, 100.5][::order])
+    assert min(pts) == pytest.approx(97.495) and max(pts) == pytest.approx(103.0), pts
+    pts = C.scan_points("qcrit", [10.0, 10.02][::order])
+    assert min(pts) == pytest.approx(9.9198) and max(pts) == pytest.approx(10.1), pts
+
+
+def test_a_point_line_prints_a_relative_difference_in_percent_and_an_absolute_one_in_its_unit():
+    """The printed line of a figure: a relative kind's difference in % (with the bracket's half width),
+    an absolute kind's in the figure's unit."""
+    assert C.Point(_fig("delay", 101.0), 100.0).line() == "t.md c tt delay (t): report 101 ps, measured 100 (+1.00 %)"
+    assert C.Point(_fig("qcrit", 10.1), 10.0, 0.02).line() == \
+        "t.md c tt qcrit (t): report 10.1 fC, measured 10 (+1.00 % +- 0.20 %)"
+    assert C.Point(_fig("dc_level", 0.602), 0.6).line() == \
+        "t.md c tt dc_level (t): report 0.602 V, measured 0.6 (+0.002 V)"
+
+
 # ----------------------------------------------------------------------------- DC and datasheets
 def test_dc_thresholds_agree_with_the_datasheet_function():
     """VT+ / VT- of ogris_st_inv_x2 and ogris_nstvb_inv_x2 by the check's DC sweeps against

@@ -164,6 +164,26 @@ def test_reduce_picks_the_right_row_in_both_orders(order):
     assert G.reduce_rows(found, "maxabs") == (4.0, "a_x2")
 
 
+NO_CELL_REPORT = """# t
+
+| corner | kind | slack |
+|---|---|---|
+| typ | setup | {0} ns |
+| slow | hold | {1} ns |
+"""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_table_without_a_cell_column_names_its_worst_row_by_the_first_column(tmp_path, order):
+    """A goal over a table with no `cell` column names the row it judged by the row's first cell (the
+    corner here, never the last column's figure), whichever row is the worst."""
+    vals = ("-0.2", "0.3")[::order]
+    (tmp_path / "r.md").write_text(NO_CELL_REPORT.format(*vals))
+    (tmp_path / "g.toml").write_text(_goal(value='"{slack}"', reduce='"min"', sense=">=", limit=0.0))
+    (v,) = G.evaluate(G.load(tmp_path / "g.toml"), tmp_path)
+    assert not v.met and v.value == -0.2 and v.where == ("typ" if order == 1 else "slow"), v
+
+
 def test_count_not(tmp_path):
     goal = _goal(section='["tt", "ss"]', value='"{function}"', count_not='"match"', limit=0.0)
     assert _verdict(tmp_path, goal).met

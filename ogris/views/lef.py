@@ -122,8 +122,9 @@ def stale(fresh, committed_dir):
 
 def check(lef_path, gds):
     """Problems (one line each) where a LEF pin rectangle is not on the layout's pin shape of its
-    net (the rectangle's corners inside it, edges on its edges allowed), a PIN has no RECT or a line
-    of its PORT no readable `RECT x1 y1 x2 y2 ;`, or a labelled layout pin has no PIN in the LEF."""
+    net (the rectangle's corners inside it, edges on its edges allowed), a PIN has no RECT, a line
+    of its PORT no readable `LAYER name ;` or `RECT x1 y1 x2 y2 ;`, or a labelled layout pin has no
+    PIN in the LEF."""
     _, _, pins = pin_shapes(gds)
     problems = []
     name = Path(lef_path).name
@@ -135,10 +136,14 @@ def check(lef_path, gds):
         for line in body.split("PORT", 1)[-1].splitlines():
             w = line.split()
             if w[:1] == ["LAYER"]:
-                layer = w[1] if len(w) > 1 else None
+                layer = w[1] if len(w) == 3 and w[2] == ";" else ""
+                if not layer:
+                    problems.append(f"{name}: pin {net}: unreadable line '{line.strip()}' (want LAYER name ;)")
             if w[:1] != ["RECT"]:
                 continue
             rects += 1
+            if layer == "":          # its LAYER line is unreadable (one problem already)
+                continue
             try:
                 if len(w) != 6 or w[5] != ";":
                     raise ValueError
