@@ -162,8 +162,11 @@ def code(*starts):
 
 
 # ---------------------------------------------------------------- tools, kit, libm
+VERSION_STOP_S = 60     # the stop of tool_version (ngspice --version, ldconfig -p): only against a hang
+
+
 @functools.lru_cache(maxsize=None)
-def tool_version(*cmd, timeout=60):
+def tool_version(*cmd, timeout=VERSION_STOP_S):
     """The output of a command that describes a tool (ngspice --version, ldconfig -p), stripped;
     ValueError naming the tool when it cannot be run or is stopped after `timeout` seconds (a
     required tool missing is an error, never an empty version)."""

@@ -49,14 +49,19 @@ def charge_problems(r, want_fc, strike, tol=CHARGE_TOL):
 
 # harness proofs on latches: a capacitor C added on the struck node raises Qcrit by C x a swing (V)
 # strictly between these bounds
+PAIR_TRIP_MARGIN = 0.05     # V: a cross-coupled pair's swing exceeds the half swing to the trip point less this
+CELL_SWING = (0.4, 1.1)     # x VDD: the swing of a latch cell's storage node N1 lies between these
+
+
 def swing_bounds_pair(vdd):
-    """Two cross-coupled inverters: more than the half swing to the trip point (less 50 mV), less than VDD."""
-    return 0.5 * vdd - 0.05, vdd
+    """Two cross-coupled inverters: more than the half swing to the trip point (less PAIR_TRIP_MARGIN),
+    less than VDD."""
+    return 0.5 * vdd - PAIR_TRIP_MARGIN, vdd
 
 
 def swing_bounds_cell(vdd):
-    """The storage node N1 of a latch cell (a transmission gate and the input stage on it)."""
-    return 0.4 * vdd, 1.1 * vdd
+    """The storage node N1 of a latch cell (a transmission gate and the input stage on it): CELL_SWING x VDD."""
+    return CELL_SWING[0] * vdd, CELL_SWING[1] * vdd
 
 
 LINEAR_SPREAD = 0.1     # the slopes dQ/dC of one latch agree to this part of the largest (linear in C)

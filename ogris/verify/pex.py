@@ -25,6 +25,7 @@ PY312 = os.environ.get("PY312", "/root/.pyenv/versions/3.12.1/bin/python")
 # the versions the committed extracted figures and Liberty were made with
 KPEX_PKGS = ("klayout-pex==0.6.12", "klayout==0.30.12")
 VENV_STOP_S = 1800     # the stop of each step that creates .venv-pex (venv, pip install): only against a hang
+KPEX_STOP_S = 900      # the stop of one cell's extraction (kpex): only against a hang
 KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
 
 
@@ -186,7 +187,7 @@ def extract(gds, cell, outdir, devices=True):
     shutil.rmtree(run, ignore_errors=True)
     log = outdir / "kpex.log"
     run_tool([str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell, "--2.5D",
-              "--threads", "1", "--out-dir", str(run)], log, f"kpex on {cell}", timeout=900)
+              "--threads", "1", "--out-dir", str(run)], log, f"kpex on {cell}", timeout=KPEX_STOP_S)
     found = list(run.glob(f"*__{cell}/{cell}_k25d_pex_netlist.spice"))
     if len(found) != 1:
         raise RuntimeError(f"kpex on {cell}: no extracted netlist in {run} (log {log})")

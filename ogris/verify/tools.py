@@ -53,7 +53,10 @@ def signal_of(returncode):
     return -returncode if returncode < 0 else returncode - 128 if returncode > 128 else 0
 
 
-def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=3600):
+TOOL_STOP_S = 3600     # the stop of run_tool (DRC, LVS, openroad, OpenSTA, OpenRCX): only against a hang
+
+
+def run_tool(cmd, log, what, ok=(0,), cwd=None, timeout=TOOL_STOP_S):
     """Run cmd with its output in `log`; RuntimeError with one line if it cannot run, is stopped
     after `timeout` seconds or exits badly."""
     if shutil.which(cmd[0]) is None and not Path(cmd[0]).exists():
@@ -90,12 +93,13 @@ def fresh_dir(path):
 NAMED = "named, no version"
 VERSION_STOP_S = 60    # the stop of a version command: only against a hang
 PACKAGE = "import importlib.metadata as m, sys; print(m.version(sys.argv[1]))"
+ASKED = {"Python (.venv)": "3.11", "xschem": "3.4", "ngspice": "45"}     # the versions the statement of work gives
 SOW_TOOLS = (
-    ("Python (.venv)", "3.11", ("{python}", "-V"), r"^Python (\d\S*)"),
+    ("Python (.venv)", ASKED["Python (.venv)"], ("{python}", "-V"), r"^Python (\d\S*)"),
     *((f"{pkg} (.venv)", NAMED, ("{python}", "-c", PACKAGE, pkg), r"^(\d\S*)")
       for pkg in ("klayout", "numpy", "scipy", "matplotlib", "pytest")),
-    ("xschem", "3.4", ("xschem", "--version"), r"^XSCHEM V(\d\S*)"),
-    ("ngspice", "45", ("ngspice", "--version"), r"ngspice-(\d\S*)"),
+    ("xschem", ASKED["xschem"], ("xschem", "--version"), r"^XSCHEM V(\d\S*)"),
+    ("ngspice", ASKED["ngspice"], ("ngspice", "--version"), r"ngspice-(\d\S*)"),
     ("klayout-pex", NAMED, ("{kpex}", "--version"), r"^kpex (\d\S*)"),
     ("OpenROAD", NAMED, ("openroad", "-version"), r"^v?(\d\S*)"),
     ("OpenSTA", NAMED, ("sta", "-version"), r"^(\d\S*)"),
