@@ -1,11 +1,17 @@
 """The goals (goals.toml, ogris.goals): every goal is measured from its report, the NOT MET list is
 printed, `make release` refuses while it has a row; the goal decision has a case just inside and
 just past its limit for each sense and side; every way a source can be wrong is an error, never a
-pass; a report that states a goal has one in the file."""
+pass; a report that states a goal has one in the file; the README's gate table states every limit
+as the code holds it."""
+import ast
+import importlib
+import importlib.util
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -329,28 +335,204 @@ def test_readme_gate_table_names_tests_and_functions_that_exist():
     column, at least one test that removes its input and one that garbles it (named so: "without",
     "missing" or "removed"; "garbled", "not_a_number" or "malformed"); each name exists (a renamed or removed test or function
     shows here)."""
-    text = (ROOT / "README.md").read_text()
-    start = text.index("### Gates:")
-    rows = [r for r in text[start:text.index("\n## ", start)].splitlines() if r.startswith("| ") and "---" not in r]
-    rows = rows[1:]                                      # the header
-    assert len(rows) >= 30
+    rows, problems = gate_rows((ROOT / "README.md").read_text())
+    assert not problems and len(rows) >= 30, problems
     sources = "\n".join(p.read_text() for d in ("ogris", "block", "bench") for p in (ROOT / d).rglob("*")
                         if p.suffix in (".py", ".tcl"))
     tests = {p.stem.split("_")[1]: p.read_text() for p in (ROOT / "tests").glob("test_*.py")}
     bad = []
     for r in rows:
-        cells = [c.strip() for c in re.split(r"(?<!\\)\|", r.strip().strip("|"))]
-        decided, named_tests = cells[2], cells[5]
-        funcs = [n.split(".")[-1].split("(")[0] for n in re.findall(r"`([\w.]+)`", decided)]
+        gate = r["gate"]
+        funcs = [n.split(".")[-1].split("(")[0] for n in re.findall(r"`([\w.]+)`", r["decided in"])]
         funcs = [f for f in funcs if not f.isupper() and not f.endswith("tcl")]
-        assert funcs, r
+        assert funcs, gate
         for f in funcs:
-            assert re.search(rf"^\s*(def|proc) {f}\b", sources, re.M), f"README gate table: no function {f} ({r[:60]})"
-        assert _named_tests(named_tests, tests, r)[0], f"README gate table: a row without tests ({r[:60]})"
-        names = _named_tests(cells[6], tests, r)[1] if len(cells) == 7 else []
+            assert re.search(rf"^\s*(def|proc) {f}\b", sources, re.M), f"README gate table: no function {f} ({gate})"
+        assert _named_tests(r["tests"], tests, gate)[0], f"README gate table: a row without tests ({gate})"
+        names = _named_tests(r["removed / garbled input"], tests, gate)[1]
         if not (any(w in n for n in names for w in REMOVED_WORDS) and any(w in n for n in names for w in GARBLED_WORDS)):
-            bad.append(cells[0])
+            bad.append(gate)
     assert not bad, f"README gate table: no removed and garbled input test named in the last column of: {bad}"
+
+
+# ---------------------------------------------------------------- the gate table's limits, as the code holds them
+GATE_HEADING = "### Gates: every limit, with a case just inside and one just past it"
+STATED_COL = "stated (code = value)"
+GATE_COLS = ("gate", "limit", STATED_COL, "source", "decided in", "tests", "removed / garbled input")
+STATED = re.compile(r"^([\w./-]+\.(?:py|toml|tcl)):(.+?) = (.+)$")      # `FILE:NAME = LITERAL`
+CONSTANT = re.compile(r"^(?:(\w+)\.)?([A-Z][A-Z0-9]*(?:_[A-Z0-9]+)+|[A-Z]{2,})$")     # `NAME` or `module.NAME`
+
+
+def gate_rows(text):
+    """[{column: text}] of the README's gate table (its header names the columns), and the problems
+    of reading it: the section, a column or the rows missing, a row with another number of cells."""
+    if GATE_HEADING not in text:
+        return [], [f"README: no section '{GATE_HEADING}'"]
+    start = text.index(GATE_HEADING) + len(GATE_HEADING)
+    end = re.search(r"\n#{1,3} |$", text[start:]).start() + start
+    lines = [r for r in text[start:end].splitlines() if r.startswith("|")]
+    header = _split(lines[0]) if lines else []
+    missing = [c for c in GATE_COLS if c not in header]
+    if missing:
+        return [], [f"README gate table: no column '{c}'" for c in missing]
+    rows, problems = [], []
+    for r in lines[2:]:
+        cells = _split(r)
+        if len(cells) != len(header):
+            problems.append(f"README gate table: a row of {len(cells)} cells, not {len(header)} ({r[:60]})")
+        else:
+            rows.append(dict(zip(header, cells)))
+    return rows, problems or ([] if rows else ["README gate table: no rows"])
+
+
+def _module(file):
+    """The module of a Python file of the repository: ogris/ by its dotted name, block/ and bench/ the
+    module already loaded from that file, else loaded from it."""
+    if file.startswith("ogris/"):
+        return importlib.import_module(file[:-3].replace("/", "."))
+    path = (ROOT / file).resolve()
+    for mod in list(sys.modules.values()):
+        if getattr(mod, "__file__", None) and Path(mod.__file__).resolve() == path:
+            return mod
+    name = "stated_" + re.sub(r"\W", "_", file[:-3])
+    spec = importlib.util.spec_from_file_location(name, path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def code_value(file, name):
+    """The value the code uses for `FILE:NAME`: a Python module's constant (a dict or tuple entry by
+    its key), a dotted key of a TOML file, the VALUE of a Tcl `set ::NAME VALUE` line; LookupError
+    naming what is missing."""
+    path = ROOT / file
+    if not path.is_file():
+        raise LookupError(f"no file {file}")
+    if file.endswith(".toml"):
+        v = tomllib.loads(path.read_text())
+        for k in name.split("."):
+            if not isinstance(v, dict) or k not in v:
+                raise LookupError(f"no key {name}")
+            v = v[k]
+        return v
+    if file.endswith(".tcl"):
+        found = re.findall(rf"^set ::{re.escape(name)}[ \t]+(\S+)[ \t]*$", path.read_text(), re.M)
+        if len(found) != 1:
+            raise LookupError(f"{len(found)} lines 'set ::{name} VALUE'")
+        try:
+            return ast.literal_eval(found[0])
+        except (ValueError, SyntaxError):
+            return found[0]
+    try:
+        expr, keys = ast.parse(name, mode="eval").body, []
+        while isinstance(expr, ast.Subscript):
+            keys.insert(0, ast.literal_eval(expr.slice))
+            expr = expr.value
+    except (ValueError, SyntaxError):
+        raise LookupError(f"{name} is not NAME or NAME[key]") from None
+    if not isinstance(expr, ast.Name):
+        raise LookupError(f"{name} is not NAME or NAME[key]")
+    mod = _module(file)
+    if not hasattr(mod, expr.id):
+        raise LookupError(f"no {expr.id} in {mod.__name__}")
+    v = getattr(mod, expr.id)
+    for k in keys:
+        try:
+            v = v[k]
+        except (LookupError, TypeError):
+            raise LookupError(f"no entry {k!r} in {expr.id}") from None
+    return v
+
+
+def _same(stated, code):
+    """Equal in value and kind, element by element (floats exactly; a tuple is no list, 0 no 0.0)."""
+    if isinstance(stated, (tuple, list)):
+        return type(stated) is type(code) and len(stated) == len(code) and all(map(_same, stated, code))
+    return type(stated) is type(code) and stated == code
+
+
+def gate_table_problems(text):
+    """Every problem of the gate table's stated limits, one line each naming the row: a stated value
+    that is not the code's, a reference stated twice, one that cannot be resolved, a literal that
+    cannot be parsed, a reference not of the form FILE:NAME = LITERAL, an empty stated column, an
+    UPPER_CASE constant of the limit column that its row does not state."""
+    rows, problems = gate_rows(text)
+    first = {}
+    for r in rows:
+        gate, stated = r["gate"], r[STATED_COL]
+        if not stated:
+            problems.append(f"{gate}: the stated column is empty")
+        names = set()
+        for ref in (s for s in re.findall(r"`([^`]*)`", stated) if re.search(r"\.(?:py|toml|tcl)\b", s)):
+            m = STATED.match(ref)
+            if not m:
+                problems.append(f"{gate}: `{ref}` is not FILE:NAME = LITERAL")
+                continue
+            file, name, lit = m.groups()
+            names.add((Path(file).stem, re.match(r"[\w.]*", name).group(0)))
+            key = (file, re.sub(r"\s", "", name).replace("'", '"'))
+            if key in first:
+                problems.append(f"{gate}: {file}:{name} stated twice (first in {first[key]})")
+                continue
+            first[key] = gate
+            try:
+                want = ast.literal_eval(lit)
+            except (ValueError, SyntaxError):
+                problems.append(f"{gate}: {file}:{name}: literal '{lit}' cannot be parsed")
+                continue
+            try:
+                got = code_value(file, name)
+            except LookupError as e:
+                problems.append(f"{gate}: {file}:{name} cannot be resolved ({e})")
+                continue
+            if not _same(want, got):
+                problems.append(f"{gate}: {file}:{name} stated {lit}, the code holds {got!r}")
+        for tok in re.findall(r"`([^`]*)`", r["limit"]):
+            m = CONSTANT.match(tok)
+            if m and not any(n == m.group(2) and m.group(1) in (None, stem) for stem, n in names):
+                problems.append(f"{gate}: `{tok}` of the limit column is not stated")
+    return problems
+
+
+def test_gate_table_states_each_limit_as_the_code_does():
+    """Every limit of the README's gate table is stated once, as `FILE:NAME = LITERAL`, and equals the
+    value the code uses (a float exactly, a tuple element by element); every row states its limits
+    or says why none is named; every constant its limit column names is stated in its row."""
+    text = (ROOT / "README.md").read_text()
+    rows, _ = gate_rows(text)
+    assert len(rows) >= 40 and len(re.findall(r"`[\w./-]+\.(?:py|toml|tcl):", text)) >= 100
+    problems = gate_table_problems(text)
+    assert not problems, f"{len(problems)} problems of the README gate table:\n" + "\n".join(problems)
+
+
+def test_gate_table_check_catches_one_planted_disagreement(monkeypatch):
+    """One damage of the README text, or the code's value changed alone, is exactly one problem that
+    names it (the table as committed has none, test above)."""
+    from ogris.sim import dc
+    text = (ROOT / "README.md").read_text()
+    vol, rise = "`ogris/sim/dc.py:VOL_MAX = 0.05`", '`ogris/verify/libcheck.py:TOL["cell_rise"] = ("rel", 0.02)`'
+    fixed = "`ogris/sim/vdd1.py:ITERATIONS = 10` steps"
+    assert text.count(vol) == text.count(rise) == text.count(fixed) == 1
+
+    def planted(old, new):
+        bad = text.replace(old, new)
+        assert bad != text, old
+        return gate_table_problems(bad)
+    assert planted(vol, vol.replace("0.05", "0.0495")) == [
+        "hysteresis, VOL: ogris/sim/dc.py:VOL_MAX stated 0.0495, the code holds 0.05"]
+    assert planted(rise, rise.replace("0.02", "0.0198")) == [
+        'independent Liberty check: ogris/verify/libcheck.py:TOL["cell_rise"] stated ("rel", 0.0198), '
+        "the code holds ('rel', 0.02)"]
+    assert planted(fixed, f"{fixed}; {vol} V") == [
+        "VDD1 fixed point: ogris/sim/dc.py:VOL_MAX stated twice (first in hysteresis, VOL)"]
+    assert planted(vol, f"{vol} V; `ogris/sim/dc.py:NO_SUCH_LIMIT = 0.05`") == [
+        "hysteresis, VOL: ogris/sim/dc.py:NO_SUCH_LIMIT cannot be resolved (no NO_SUCH_LIMIT in ogris.sim.dc)"]
+    assert planted(GATE_HEADING, "### Another section") == [f"README: no section '{GATE_HEADING}'"]
+    assert planted(vol, vol.replace("0.05", "0.0x5")) == [
+        "hysteresis, VOL: ogris/sim/dc.py:VOL_MAX: literal '0.0x5' cannot be parsed"]
+    monkeypatch.setattr(dc, "VOL_MAX", 0.0495)
+    assert gate_table_problems(text) == ["hysteresis, VOL: ogris/sim/dc.py:VOL_MAX stated 0.05, the code holds 0.0495"]
 
 
 # ---------------------------------------------------------------- the statement of work, row by row
