@@ -35,6 +35,7 @@ make libcheck                            # that check on every cell of the three
 make release VERSION=1.0.0               # tags a release, refused while any goal is NOT MET
 .venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md   # CI's wall time on 2 cores
 .venv/bin/python bench/ring_options.py --report reports/rings.md       # the guard rings' cost: widths, delay, Qcrit, end caps, QA
+.venv/bin/python bench/mutation_review.py -j 4     # the mutation review's pins, each mutant applied to a copy: reports/mutation-review.md
 ```
 
 Corners carry the kit's names (`typ_1p20V_25C`, `slow_1p08V_125C`, `fast_1p32V_m40C`, and
@@ -304,6 +305,12 @@ a cross-coupled pair, never a gate on a rail), `ogris_fill_1/2/4`.
   charge is about 3.4x the listed fall capacitance of `ogris_nstvb_inv_x1` at typ; run not recorded). The datasheet's DC table
   gives the input current per corner and says so. The buffers' inputs drive a CMOS stage: gate
   leakage only.
+- The mutation review (`reports/mutation-review.md`): single-line changes of the judging code drawn at
+  review with a fixed seed (a score, never a gate), and each survivor written as a deliberate test bug,
+  `tests/faults/mutants/<id>.patch`, with the tests that pin it. `bench/mutation_review.py` applies each
+  to a fresh copy of the tracked files and runs its tests there (they must pass unchanged and fail on
+  the change); test_20 checks that the report, the patches and the named tests agree, and the goal
+  `mutation_survivors_unpinned` counts the survivors not pinned yet. `make test` applies no mutant.
 
 ### Goals: the one list of figures not yet met
 
@@ -446,7 +453,7 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | ci-views | CI | the committed LEF and Liberty equal the regenerated ones | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`, `test_qcrit_attributes_regenerate` | liberty_qcrit_regenerated, liberty_regeneration_8_cores | 2 of 40 |
 | ci-arc | CI | one arc a cell re-simulates within 10 % of its table | test_10 `test_one_arc_per_cell_resimulates_within_10_percent`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_resimulation | |
 | ci-xor | CI | a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell | test_04 `test_ogris_cells_differ_from_kit`, `test_copy_of_kit_cell_is_flagged` | | |
-| ci-faults | CI | damaged copies caught: a spacing cut below the rule, the only contact of a node removed, two inputs of an asymmetric cell swapped or an inner node cut, a LEF pin moved off its shape, a Liberty delay halved | test_03 `test_planted_spacing_faults_fail_drc`, `test_removed_contact_fails_lvs`, `test_latch_with_d_and_gate_swapped_fails_lvs`; test_11 `test_cut_inner_node_fails_lvs`; test_09 `test_moved_pin_is_caught`; test_10 `test_halved_delay_is_caught` | | |
+| ci-faults | CI | damaged copies caught: a spacing cut below the rule, the only contact of a node removed, two inputs of an asymmetric cell swapped or an inner node cut, a LEF pin moved off its shape, a Liberty delay halved | test_03 `test_planted_spacing_faults_fail_drc`, `test_removed_contact_fails_lvs`, `test_latch_with_d_and_gate_swapped_fails_lvs`; test_11 `test_cut_inner_node_fails_lvs`; test_09 `test_moved_pin_is_caught`; test_10 `test_halved_delay_is_caught`; test_20 `test_the_report_agrees_with_its_mutants_and_pins`, `test_the_goal_counts_the_rows_not_pinned` | mutation_survivors_unpinned | |
 | ci-time | CI | CI ends within 60 minutes | test_17 `test_ci_prints_the_not_met_list_after_the_tests` | ci_wall_2_cores | |
 
 ## Status
