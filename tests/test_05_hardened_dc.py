@@ -62,11 +62,13 @@ def test_hysteresis_and_vol(name, corner, vdd1_tt, vdd1_ss):
 
 
 def test_dc_limits_just_inside_and_just_past():
-    """Hysteresis above HYST_MIN and VOL below VOL_MAX (both strict): 1 % of the limit either side."""
-    ok = {"hyst": dc.HYST_MIN * 1.01, "vol": dc.VOL_MAX * 0.99}
+    """Hysteresis above HYST_MIN and VOL below VOL_MAX (both strict, both the stated 50 mV), written
+    as literal volts 1 % of the limit either side: hysteresis 50.5 mV passes, 50.0 and 49.5 mV fail;
+    VOL 49.5 mV passes, 50.0 and 50.5 mV fail."""
+    ok = {"hyst": 0.0505, "vol": 0.0495}
     assert dc.dc_problems(ok) == []
-    for r, word in (({**ok, "hyst": dc.HYST_MIN * 0.99}, "hysteresis"), ({**ok, "hyst": dc.HYST_MIN}, "hysteresis"),
-                    ({**ok, "vol": dc.VOL_MAX * 1.01}, "VOL"), ({**ok, "vol": dc.VOL_MAX}, "VOL")):
+    for r, word in (({**ok, "hyst": 0.0495}, "hysteresis"), ({**ok, "hyst": 0.05}, "hysteresis"),
+                    ({**ok, "vol": 0.0505}, "VOL"), ({**ok, "vol": 0.05}, "VOL")):
         bad = dc.dc_problems(r)
         assert len(bad) == 1 and word in bad[0], (r, bad)
 
@@ -90,12 +92,11 @@ def test_sweep_current_is_the_largest_in_both_sweep_directions():
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_voh_margin_just_inside_and_just_past(corner):
-    """VDD - VOH <= VOH_MARGIN at each corner's VDD: 29.7 mV low passes, 30.3 mV low fails; a VOH
-    above VDD passes (dc.voh_ok says why it cannot happen in DC)."""
+    """VDD - VOH <= VOH_MARGIN (the stated 30 mV) at each corner's VDD, as literal volts: 29.7 mV low
+    passes, 30.3 mV low fails; a VOH 30 mV above VDD passes (dc.voh_ok says why it cannot happen in DC)."""
     vdd = spice.CORNERS[corner][1]
-    m = dc.VOH_MARGIN
-    assert dc.voh_ok(vdd, vdd - 0.99 * m) and not dc.voh_ok(vdd, vdd - 1.01 * m)
-    assert dc.voh_ok(vdd, vdd) and dc.voh_ok(vdd, vdd + m)
+    assert dc.voh_ok(vdd, vdd - 0.0297) and not dc.voh_ok(vdd, vdd - 0.0303)
+    assert dc.voh_ok(vdd, vdd) and dc.voh_ok(vdd, vdd + 0.03)
 
 
 # VDD1 (V) that leaves the NST-VB x1 output high just inside / just past the margin (found by
@@ -105,12 +106,12 @@ VOH_EDGE = {"tt": (1.3407, 1.3375), "ss": (1.2125, 1.2093)}
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_voh_check_flips_at_the_margin(corner):
-    """The real check, 0.3-2 mV either side of VDD - VOH_MARGIN: passes inside, fails past."""
+    """The real check, 0.3-2 mV either side of VDD - VOH_MARGIN (the stated 30 mV): VDD - VOH from 28
+    to 29.7 mV passes, from 30.3 to 32 mV fails."""
     cell = CELLS["ogris_nstvb_inv_x1"]
     (ok_in, voh_in, vdd), (ok_out, voh_out, _) = (dc.voh_check(cell, corner, vdd1=v) for v in VOH_EDGE[corner])
     print(f"{corner}: VDD1 {VOH_EDGE[corner]} V -> VDD - VOH {(vdd - voh_in) * 1e3:.2f} / {(vdd - voh_out) * 1e3:.2f} mV")
-    m = dc.VOH_MARGIN
-    assert m - 0.002 <= vdd - voh_in <= 0.99 * m and 1.01 * m <= vdd - voh_out <= m + 0.002, (voh_in, voh_out)
+    assert 0.028 <= vdd - voh_in <= 0.0297 and 0.0303 <= vdd - voh_out <= 0.032, (voh_in, voh_out)
     assert ok_in and not ok_out
 
 
@@ -121,9 +122,11 @@ def test_nstvb_voh_and_vdd1_tied_copy(corner):
     v1, vth, op = vdd1.vdd1_for(corner)
     vdd = spice.CORNERS[corner][1]
     assert vdd1.static_ok(op), {k: op[k] for k in vdd1.STATIC_CURRENTS}
-    # the fixed point, re-measured at the VDD1 returned (stated to 1 mV, so half of that added)
+    # the fixed point, re-measured at the VDD1 returned: the stated 0.5 mV, and VDD1 is stated to
+    # 1 mV (vdd1.VDD1_DIGITS 3), so half of that added
+    assert vdd1.VDD1_DIGITS == 3
     again = vdd1.driven_vth(vdd1.vth_op(corner, v1))
-    assert vdd1.converged(vdd, again, v1, vdd1.VDD1_TOL + 0.5 * 10 ** -vdd1.VDD1_DIGITS), (v1, again)
+    assert vdd1.converged(vdd, again, v1, 5e-4 + 0.5e-3), (v1, again)
     for name in ("ogris_nstvb_inv_x1", "ogris_nstvb_inv_x8"):
         ok, voh, _ = dc.voh_check(CELLS[name], corner, vdd1=v1)
         assert ok, f"{name} {corner}: VOH {voh:.4f} V with VDD1 {v1} V"
@@ -134,11 +137,13 @@ def test_nstvb_voh_and_vdd1_tied_copy(corner):
 
 
 def test_vdd1_fixed_point_just_inside_and_just_past():
-    """The convergence test (strict <), the iteration on a contracting map, and one that oscillates
-    (never within the tolerance: it raises), and a tolerance the real iteration cannot reach."""
-    t = vdd1.VDD1_TOL
-    assert vdd1.converged(1.2, 0.568, 1.768 + 0.99 * t) and vdd1.converged(1.2, 0.568, 1.768 - 0.99 * t)
-    assert not vdd1.converged(1.2, 0.568, 1.768 + 1.01 * t) and not vdd1.converged(1.2, 0.568, 1.768 - 1.01 * t)
+    """The convergence test (strict <) at the stated VDD1_TOL of 0.5 mV, as literal volts: a residual
+    of 0.495 mV either way passes, 0.505 mV either way fails; the iteration on a contracting map, and
+    one that oscillates (never within the tolerance: it raises), and a tolerance the real iteration
+    cannot reach."""
+    t = 5e-4
+    assert vdd1.converged(1.2, 0.568, 1.768495) and vdd1.converged(1.2, 0.568, 1.767505)
+    assert not vdd1.converged(1.2, 0.568, 1.768505) and not vdd1.converged(1.2, 0.568, 1.767495)
     # vth = 0.568 + 0.02 (v - 1.7): the fixed point v = 1.2 + vth is (1.768 - 0.034) / 0.98
     v1, vth, _ = vdd1.fixed_point(lambda v: (0.568 + 0.02 * (v - 1.7), None), 1.2, 1.7)
     assert vdd1.converged(1.2, vth, v1) and v1 == pytest.approx((1.768 - 0.034) / 0.98, abs=t)
@@ -158,10 +163,14 @@ def test_vdd1_takes_the_larger_driven_vth_in_both_orders():
 
 
 def test_static_current_just_inside_and_just_past():
-    ok = dict.fromkeys(vdd1.STATIC_CURRENTS, 0.99 * vdd1.STATIC_MAX)
+    """No static current: below STATIC_MAX (the stated 1 nA) in I(VDD) and I(VDD1) at A = 0 and 1, as
+    literal amperes: 0.99 nA in every current passes, 1.01 nA in any one of them fails."""
+    currents = ("ivdd_a0", "ivdd_a1", "ivdd1_a0", "ivdd1_a1")
+    assert set(vdd1.STATIC_CURRENTS) == set(currents)
+    ok = dict.fromkeys(currents, 0.99e-9)
     assert vdd1.static_ok(ok)
-    for k in vdd1.STATIC_CURRENTS:
-        assert not vdd1.static_ok({**ok, k: 1.01 * vdd1.STATIC_MAX}), k   # the largest current, at every place
+    for k in currents:
+        assert not vdd1.static_ok({**ok, k: 1.01e-9}), k   # the largest current, at every place
 
 
 def test_oxide_stress_limits_just_inside_and_just_past():
@@ -184,7 +193,7 @@ def test_oxide_worst_device_in_both_orders(order):
     st = dict(list({"MN1": (1.2, 1.7, 0.3), "MP1": (1.5, 1.4, 1.45), "MN2": (0.1, 0.2, 1.49)}.items())[::order])
     gv, g, sv, s, gm, sm = vdd1.worst(st)
     assert (g, gv, s, sv) == ("MN1", 1.7, "MN2", 1.49)
-    assert (gm, sm) == pytest.approx((spice.VGS_MAX - 1.7, spice.VDS_MAX - 1.49))
+    assert (gm, sm) == pytest.approx((1.65 - 1.7, 1.5 - 1.49))   # the ratings 1.65 V and 1.5 V
 
 
 def test_unknown_corner():
