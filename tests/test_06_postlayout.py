@@ -86,13 +86,13 @@ def test_extracted_netlist_nontrivial(netlists, name):
 
 
 def test_output_cap_limit_just_inside_and_just_past(tmp_path):
-    """output_cap_problems on a netlist whose output carries C_OUT_MIN x 1.01 (passes) or x 0.99
-    (fails), in two capacitors; the capacitance of other nets does not count."""
-    for f, ok in ((1.01, True), (0.99, False)):
-        net = tmp_path / f"c{f}.spice"
-        c = bench.C_OUT_MIN * f
+    """output_cap_problems on a netlist whose output carries 0.0505 fF (passes) or 0.0495 fF (fails),
+    1 % either side of the stated C_OUT_MIN of 0.05 fF, in two capacitors; the capacitance of other
+    nets does not count."""
+    for c, ok in ((0.0505, True), (0.0495, False)):
+        net = tmp_path / f"c{c}.spice"
         net.write_text(f".subckt c A Y VDD VSS\nC1 Y VSS {c / 2:.6g}f\nC2 VDD Y {c / 2:.6g}f\nC3 A VSS 1f\n.ends\n")
-        assert (bench.output_cap_problems(net, "Y") == []) == ok, (f, bench.output_cap_problems(net, "Y"))
+        assert (bench.output_cap_problems(net, "Y") == []) == ok, (c, bench.output_cap_problems(net, "Y"))
 
 
 def test_bench_reproduces_rc_closed_form(tmp_path):
@@ -117,21 +117,21 @@ cl Y VSS {C}
 
 
 def test_rc_limits_just_inside_and_just_past():
-    """rc_problems: each figure and each state's leakage 0.99 % off passes, 1.01 % off fails, above and below."""
+    """rc_problems at the stated RC_TOL of 1 %: each figure and each state's leakage 0.99 % off passes,
+    1.01 % off fails, above and below (literal fractions 0.0099 and 0.0101)."""
     want = bench.rc_expected(10e3, 10e-15, 1e9, 1.2, bench.SETTINGS["freq"])
     exact = {**{k: v for k, v in want.items() if k != "leakage"},
              "leakage": [{"state": {"A": a}, "power": want["leakage"]} for a in (0, 1)]}
     assert bench.rc_problems(exact, want) == []
-    t = bench.RC_TOL
     for side in (1, -1):
         for k in ("delay_rise", "delay_fall", "slew_rise", "slew_fall", "power_dyn"):
-            assert bench.rc_problems({**exact, k: want[k] * (1 + side * 0.99 * t)}, want) == [], k
-            bad = bench.rc_problems({**exact, k: want[k] * (1 + side * 1.01 * t)}, want)
+            assert bench.rc_problems({**exact, k: want[k] * (1 + side * 0.0099)}, want) == [], k
+            bad = bench.rc_problems({**exact, k: want[k] * (1 + side * 0.0101)}, want)
             assert len(bad) == 1 and bad[0].startswith(k), bad
         for i in (0, 1):
-            for f, n in ((0.99, 0), (1.01, 1)):
+            for f, n in ((0.0099, 0), (0.0101, 1)):
                 leak = [dict(x) for x in exact["leakage"]]
-                leak[i]["power"] = want["leakage"] * (1 + side * f * t)
+                leak[i]["power"] = want["leakage"] * (1 + side * f)
                 bad = bench.rc_problems({**exact, "leakage": leak}, want)
                 assert len(bad) == n and (not n or f"'A': {i}" in bad[0]), (i, f, bad)
     assert bench.rc_problems({**exact, "leakage": []}, want) == ["no leakage state"]
@@ -166,20 +166,21 @@ def _goal_row(cell, kit, delay, leak, drive=1):
 
 
 def test_cmos_kit_goal_just_inside_and_just_past():
-    """compare.goal_verdicts: delay within DELAY_TOL either side (1 % of it inside passes, past
-    fails), leakage at most kit x (1 + LEAK_TOL) in each state; unequal state lists refused."""
+    """compare.goal_verdicts: delay within DELAY_TOL (the stated 5 %) either side, leakage at most
+    kit x (1 + LEAK_TOL) (the stated 0.1 %) in each state, as literal figures 1 % of the tolerance
+    inside and past: a delay of 104.95 / 95.05 ps against the kit's 100 ps passes, 105.05 / 94.95 ps
+    fails; a leakage of kit x 1.00099 passes, kit x 1.00101 fails; unequal state lists refused."""
     from ogris import compare
-    t, lt = compare.DELAY_TOL, compare.LEAK_TOL
     kit = _goal_row("sg13g2_inv_1", True, 100.0, [50.0, 80.0])
     verdict = lambda delay, leak: compare.goal_verdicts([_goal_row("ogris_cmos_inv_x1", False, delay, leak), kit])
-    for side in (1, -1):
-        assert verdict(100 * (1 + side * 0.99 * t), [50.0, 80.0])[0]["delay_ok"] is True
-        assert verdict(100 * (1 + side * 1.01 * t), [50.0, 80.0])[0]["delay_ok"] is False
+    for inside, past in ((104.95, 105.05), (95.05, 94.95)):
+        assert verdict(inside, [50.0, 80.0])[0]["delay_ok"] is True
+        assert verdict(past, [50.0, 80.0])[0]["delay_ok"] is False
     for i in (0, 1):
         leak = [50.0, 80.0]
-        leak[i] *= 1 + 0.99 * lt
+        leak[i] *= 1.00099
         assert verdict(100.0, leak)[0]["leak_ok"] is True
-        leak[i] = kit["leak"][i] * (1 + 1.01 * lt)
+        leak[i] = kit["leak"][i] * 1.00101
         assert verdict(100.0, leak)[0]["leak_ok"] is False
     assert verdict(100.0, [10.0, 10.0])[0]["leak_ok"] is True
     with pytest.raises(ValueError):
@@ -401,17 +402,18 @@ def test_no_logic_cell_draws_no_rail_current(name, corner):
     assert dc.rail_current_problems(i) == []
 
 
-@pytest.mark.parametrize("side, passes", [(0.99, True), (1.01, False)])
-def test_rail_current_just_inside_and_just_past(tmp_path, side, passes):
-    """A resistor between the rails of a copy of the extracted fill cell that draws 0.99 x the limit
-    at tt passes the DC test, one that draws 1.01 x fails it (the simulation and the limit together)."""
+@pytest.mark.parametrize("amps, passes", [(0.99e-12, True), (1.01e-12, False)])
+def test_rail_current_just_inside_and_just_past(tmp_path, amps, passes):
+    """A resistor between the rails of a copy of the extracted fill cell that draws 0.99 pA at tt
+    passes the DC test, one that draws 1.01 pA fails it, 1 % either side of the stated
+    RAIL_CURRENT_MAX of 1 pA (the simulation and the limit together)."""
     name = "ogris_fill_1"
     text = bench.extracted(name, echo=lambda *a: None).read_text()
-    r = spice.corner("tt")[1] / (side * dc.RAIL_CURRENT_MAX)
+    r = spice.corner("tt")[1] / amps
     copy = tmp_path / f"{name}.pex.spice"
     copy.write_text(text.replace(f".ends {name}", f"Rleak VDD VSS {r:.6e}\n.ends {name}"))
     i = dc.rail_current(copy, name, "tt")
-    assert i == pytest.approx(side * dc.RAIL_CURRENT_MAX, rel=1e-3)
+    assert i == pytest.approx(amps, rel=1e-3)
     assert (dc.rail_current_problems(i) == []) is passes
 
 
