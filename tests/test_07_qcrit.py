@@ -102,7 +102,7 @@ def test_capacitor_charge_is_c_times_swing():
         assert not bad, bad
 
 
-def _solved(q, strike, tol=Q.TOL / 2, q_err=0.0):
+def _solved(q, strike, tol=0.0025, q_err=0.0):
     """A solved strike as ``solve`` returns it: Qcrit q at the middle of a bracket of relative width tol."""
     hi = 2 * q / (2 - tol)
     return {"status": "ok", "strike": strike, "q": q, "q_lo": hi * (1 - tol), "q_hi": hi, "q_err": q_err}
@@ -110,18 +110,20 @@ def _solved(q, strike, tol=Q.TOL / 2, q_err=0.0):
 
 @pytest.mark.parametrize("strike", ["NMOS", "PMOS"])
 def test_charge_proof_limits_just_inside_and_just_past(strike):
-    """charge_problems, for each strike direction: Qcrit 1.98 % off passes and 2.02 % off fails,
-    above and below; the bracket (TOL) and the delivered charge (Q_ERR_MAX) at 1 % either side."""
-    want, t = 2.4, Q.CHARGE_TOL
+    """charge_problems, for each strike direction, at the stated limits as literal fractions: Qcrit
+    1.98 % off passes and 2.02 % off fails (CHARGE_TOL 2 %), above and below; a bracket of relative
+    width 0.00495 passes and 0.00505 fails (TOL 0.005); a delivered-charge error of ±0.00198 passes
+    and ±0.00202 fails (Q_ERR_MAX 0.002)."""
+    want = 2.4
     for side in (1, -1):
-        assert Q.charge_problems(_solved(want * (1 + side * 0.99 * t), strike), want, strike) == []
-        bad = Q.charge_problems(_solved(want * (1 + side * 1.01 * t), strike), want, strike)
+        assert Q.charge_problems(_solved(want * (1 + side * 0.0198), strike), want, strike) == []
+        bad = Q.charge_problems(_solved(want * (1 + side * 0.0202), strike), want, strike)
         assert len(bad) == 1 and "Qcrit" in bad[0], bad
-        assert Q.charge_problems(_solved(want, strike, q_err=side * 0.99 * Q.Q_ERR_MAX), want, strike) == []
-        bad = Q.charge_problems(_solved(want, strike, q_err=side * 1.01 * Q.Q_ERR_MAX), want, strike)
+        assert Q.charge_problems(_solved(want, strike, q_err=side * 0.00198), want, strike) == []
+        bad = Q.charge_problems(_solved(want, strike, q_err=side * 0.00202), want, strike)
         assert len(bad) == 1 and "delivered" in bad[0], bad
-    assert Q.charge_problems(_solved(want, strike, tol=0.99 * Q.TOL), want, strike) == []
-    bad = Q.charge_problems(_solved(want, strike, tol=1.01 * Q.TOL), want, strike)
+    assert Q.charge_problems(_solved(want, strike, tol=0.00495), want, strike) == []
+    bad = Q.charge_problems(_solved(want, strike, tol=0.00505), want, strike)
     assert len(bad) == 1 and "bracket" in bad[0], bad
     other = "PMOS" if strike == "NMOS" else "NMOS"
     assert Q.charge_problems(_solved(want, other), want, strike) and Q.charge_problems(
@@ -184,17 +186,27 @@ def test_latch_qcrit_grows_by_c_dv():
     assert not bad, bad
 
 
-@pytest.mark.parametrize("bounds", [Q.swing_bounds_pair, Q.swing_bounds_cell])
-def test_swing_limits_just_inside_and_just_past(bounds):
-    """swing_problems: a slope 1 % of the bound inside each bound passes (strict), 1 % past fails;
-    slopes that spread by 0.99 / 1.01 x LINEAR_SPREAD of the largest pass / fail."""
+# the bounds at VDD 1.2 V as stated, in V: two inverters (0.5 VDD - 50 mV, VDD), N1 (0.4, 1.1) x VDD;
+# 1 % inside and 1 % past each bound, as literal slopes
+SWING_CASES = {"pair": ((0.55, 1.2), (0.5555, 1.188), (0.5445, 1.212)),
+               "cell": ((0.48, 1.32), (0.4848, 1.3068), (0.4752, 1.3332))}
+
+
+@pytest.mark.parametrize("bounds, kind", [(Q.swing_bounds_pair, "pair"), (Q.swing_bounds_cell, "cell")])
+def test_swing_limits_just_inside_and_just_past(bounds, kind):
+    """swing_problems with the code's bounds at 1.2 V, as the charge studies call it: a slope 1 %
+    of the bound inside each bound passes (strict), on the bound and 1 % past fails (literal slopes
+    of SWING_CASES); slopes that spread by 0.099 of the largest pass and by 0.101 fail (the stated
+    LINEAR_SPREAD of 10 %, passed in as the studies pass it)."""
+    (lo_at, hi_at), inside, past = SWING_CASES[kind]
     lo, hi = bounds(1.2)
-    assert Q.swing_problems([lo * 1.01, hi * 0.99], (lo, hi)) == []
-    for x in (lo * 0.99, lo, hi, hi * 1.01):
+    assert (lo, hi) == pytest.approx((lo_at, hi_at), abs=1e-12)
+    assert Q.swing_problems(list(inside), (lo, hi)) == []
+    for x in (past[0], lo, hi, past[1]):
         assert len(Q.swing_problems([x], (lo, hi))) == 1, x
-    m, k = (lo + hi) / 2, Q.LINEAR_SPREAD
-    assert Q.swing_problems([m, m * (1 - 0.99 * k)], (lo * 0.5, hi), k) == []
-    assert len(Q.swing_problems([m, m * (1 - 1.01 * k)], (lo * 0.5, hi), k)) == 1
+    m = (lo_at + hi_at) / 2
+    assert Q.swing_problems([m, m * (1 - 0.099)], (lo * 0.5, hi), Q.LINEAR_SPREAD) == []
+    assert len(Q.swing_problems([m, m * (1 - 0.101)], (lo * 0.5, hi), Q.LINEAR_SPREAD)) == 1
     assert Q.swing_problems([], (lo, hi)) == ["no slopes"]
 
 
@@ -222,7 +234,7 @@ def test_inverter_qcrit_states_and_polarity():
     for r in res:
         assert r.status == "ok" and 1.0 < r.q < Q.Q_MAX
         assert Q.bracketed(r.q_lo, r.q_hi) and r.q_lo < r.q < r.q_hi
-        assert abs(r.q_err) < Q.Q_ERR_MAX
+        assert abs(r.q_err) < 0.002     # Q_ERR_MAX as stated
         assert r.q == pytest.approx(Q.Pulse().charge(r.ipk) * 1e15)
 
 
@@ -310,7 +322,7 @@ def test_extracted_style_netlist_gives_the_schematic_answer():
     for x, y in zip(a, b, strict=True):
         assert (x.node, x.state, x.status) == (y.node, y.state, y.status)
         if x.status == "ok":
-            assert x.q == pytest.approx(y.q, rel=Q.TOL)
+            assert x.q == pytest.approx(y.q, rel=0.005)     # the bracket's stated width TOL
 
 
 @ngspice
@@ -461,11 +473,12 @@ def test_kit_cells_in_the_same_charge_study():
 
 
 def test_kit_qcrit_agreement_just_inside_and_just_past():
+    """qcrit_agrees at the stated KIT_QCRIT_TOL of 10 % of ours, as literal fractions: the kit's
+    Qcrit 9.9 % above or below ours passes, 10.1 % above or below fails."""
     from ogris import compare
-    t = compare.KIT_QCRIT_TOL
     for side in (1, -1):
-        assert compare.qcrit_agrees(17.44, 17.44 * (1 + side * 0.99 * t))
-        assert not compare.qcrit_agrees(17.44, 17.44 * (1 + side * 1.01 * t))
+        assert compare.qcrit_agrees(17.44, 17.44 * (1 + side * 0.099))
+        assert not compare.qcrit_agrees(17.44, 17.44 * (1 + side * 0.101))
 
 
 def test_kit_qcrit_agreement_without_a_qcrit_fails_naming_it():
@@ -538,17 +551,20 @@ def _size_inv():
 
 
 def test_sizing_step_and_area_at_the_limit_and_just_past():
-    """bench/size_inv.step_ok (each step >= (1 + MARGIN) x the one below at tt and ss) and
-    within_area (<= AREA_MAX x CMOS): at the limit passes, 1 % of the margin past fails."""
+    """bench/size_inv.step_ok (each step >= (1 + MARGIN) x the one below at tt and ss, the stated
+    MARGIN 5 %) and within_area (<= AREA_MAX x CMOS, the stated 6), as literal factors: a step of
+    1.05x and 1.0505x passes, 1.0495x at either corner fails; an area of 6.0x and 5.94x passes,
+    6.06x fails."""
     S = _size_inv()
     ref = {"tt": 17.44, "ss": 11.58}
-    at = {k: (1 + S.MARGIN) * v for k, v in ref.items()}
-    assert S.step_ok(at, ref) and S.step_ok({k: (1 + 1.01 * S.MARGIN) * v for k, v in ref.items()}, ref)
-    for k in S.CORNERS:
-        assert not S.step_ok({**at, k: (1 + 0.99 * S.MARGIN) * ref[k]}, ref), k
+    assert S.CORNERS == ("tt", "ss")
+    at = {k: 1.05 * v for k, v in ref.items()}
+    assert S.step_ok(at, ref) and S.step_ok({k: 1.0505 * v for k, v in ref.items()}, ref)
+    for k in ref:
+        assert not S.step_ok({**at, k: 1.0495 * ref[k]}, ref), k
         assert not S.step_ok({**at, k: None}, ref), k
-    assert S.within_area(S.AREA_MAX * 7.26, 7.26) and S.within_area(0.99 * S.AREA_MAX * 7.26, 7.26)
-    assert not S.within_area(1.01 * S.AREA_MAX * 7.26, 7.26)
+    assert S.within_area(6.0 * 7.26, 7.26) and S.within_area(5.94 * 7.26, 7.26)
+    assert not S.within_area(6.06 * 7.26, 7.26)
 
 
 @pytest.mark.parametrize("order", [1, -1])
