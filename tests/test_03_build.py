@@ -54,8 +54,9 @@ def test_cell_widths_are_whole_sites(built_library):
 
 
 def test_boundary_one_grid_step_off_the_sites_is_caught(built_library, tmp_path):
-    """Whole sites and one row: 5 nm wider or narrower, 5 nm higher or lower, each fails."""
-    W, H = 3 * tech.SITE_W, tech.ROW_H
+    """Whole sites and one row, as literal nm: 1440 x 5040 (3 sites of 480 nm, the 5040 nm row)
+    passes; 5 nm wider or narrower, 5 nm higher or lower, each fails."""
+    W, H = 1440, 5040
     assert row.boundary_problems(kdb.Box(0, 0, W, H)) == []
     for w, h in ((W + 5, H), (W - 5, H), (W, H + 5), (W, H - 5)):
         assert len(row.boundary_problems(kdb.Box(0, 0, w, h))) == 1, (w, h)
@@ -356,14 +357,14 @@ def test_signal_pins_on_routing_tracks(built_library):
 
 
 def test_pin_on_tracks_at_and_past_its_limits():
-    """A vertical track PIN_TRACK_MARGIN inside a pin's left or right edge passes, 5 nm less fails;
-    a pin over PIN_Y_TRACKS horizontal tracks passes, over one fewer fails."""
-    m, t, p = row.PIN_TRACK_MARGIN, 2 * tech.SITE_W, tech.M1_PITCH
-    y0, y1 = 3 * p, (3 + row.PIN_Y_TRACKS - 1) * p             # exactly PIN_Y_TRACKS tracks
-    assert row.pin_on_tracks(kdb.Box(t - m, y0, t + 200, y1))
-    assert not row.pin_on_tracks(kdb.Box(t - m + 5, y0, t + 200, y1))
-    assert row.pin_on_tracks(kdb.Box(t - 200, y0, t + m, y1))
-    assert not row.pin_on_tracks(kdb.Box(t - 200, y0, t + m - 5, y1))
+    """As literal nm: the vertical track at x = 960 (2 sites of 480 nm) 20 nm inside a pin's left or
+    right edge passes (PIN_TRACK_MARGIN), 15 nm fails; a pin over the 2 horizontal tracks at
+    y = 1260 and 1680 (pitch 420 nm) passes (PIN_Y_TRACKS), over 1 track fails."""
+    t, y0, y1 = 960, 1260, 1680                                    # exactly 2 tracks
+    assert row.pin_on_tracks(kdb.Box(t - 20, y0, t + 200, y1))
+    assert not row.pin_on_tracks(kdb.Box(t - 15, y0, t + 200, y1))
+    assert row.pin_on_tracks(kdb.Box(t - 200, y0, t + 20, y1))
+    assert not row.pin_on_tracks(kdb.Box(t - 200, y0, t + 15, y1))
     assert not row.pin_on_tracks(kdb.Box(t - 200, y0 + 5, t + 200, y1))
     assert not row.pin_on_tracks(kdb.Box(t - 200, y0, t + 200, y1 - 5))
 
@@ -635,7 +636,7 @@ def test_a_wide_cell_with_one_strip_contact_is_out_of_reach(drawn_gds, tmp_path)
     ly.read(str(drawn_gds[name]))
     first = min(s.bbox().right for s in _shapes(ly, ly.top_cell(), "Cont.drawing") if s.bbox().center().y == row.PC_Y)
     piece = bad.markers[0][1]
-    assert (piece.left, piece.bottom, piece.top) == (first + row.RING_REACH, row.PSTRIP_Y, row.PSTRIP_Y + row.STRIP)
+    assert (piece.left, piece.bottom, piece.top) == (first + 6000, row.PSTRIP_Y, row.PSTRIP_Y + row.STRIP)
 
 
 def test_a_fill_without_its_strip_opens_the_row(drawn_gds, tmp_path):
@@ -683,14 +684,13 @@ def _strip_layout(strip, length, net=None, other_length=1000):
 
 @pytest.mark.parametrize("strip", ["P", "N"])
 def test_reach_limit_just_inside_and_past(strip):
-    """A tie strip whose far end lies exactly RING_REACH (6000 nm) from its only contact's edge
-    passes; 5 nm farther, exactly one problem: that strip out of reach."""
+    """A tie strip whose far end lies exactly 6000 nm (RING_REACH) from its only contact's edge
+    passes; at 6005 nm, exactly one problem: that strip out of reach, a 5 nm piece."""
     from ogris.verify import rings
-    assert rings.REACH == row.RING_REACH == 6000
-    ly, top = _strip_layout(strip, rings.REACH)
+    ly, top = _strip_layout(strip, 6000)
     res = rings.check(ly, top, framed=False)
     assert res.ok and res.contacts == 2, res.problems
-    ly, top = _strip_layout(strip, rings.REACH + 5)
+    ly, top = _strip_layout(strip, 6005)
     res = rings.check(ly, top, framed=False)
     assert [k for k, _ in res.markers] == ["reach"], res.problems
     assert res.problems[0].startswith(f"{strip}+ tie Activ at") and "farther than 6000 nm" in res.problems[0]
