@@ -57,12 +57,16 @@ def test_floorplan_keeps_every_distance(drawn):
     assert _floorplan(name, cv) == []
 
 
-# a cell W wide whose island, band and P+ Activ sit clear of every limit (ogris_nstvb_inv_x1's)
+# a cell W wide whose island, band and P+ Activ sit clear of every limit (ogris_nstvb_inv_x1's);
+# the limits as literal nm: NW.b1 1800; the island 2295 from each edge (NW.b1 + the edge leg's
+# NWell to 495), its top at most 4650 - NW.b1 (the flipped row above: VDD NWell down to 4650),
+# 2 x its bottom at least NW.b1; NMOS 310 (NW.d) from every NWell, a neighbour's NWell 240 (NW.e)
+# into the cell from each edge and from y = 2430 up; device Activ 105 (Act.b/2) from the edges
 W1 = 13440
 ISLAND = kdb.Box(6505, 900, 9665, 2640)
-THIN_BAND = kdb.Region(kdb.Box(-240, NV.ROW_ABOVE_NW_Y, W1 + 240, H + 390))
+THIN_BAND = kdb.Region(kdb.Box(-240, 4650, W1 + 240, H + 390))
 PACT = kdb.Region(kdb.Box(7335, 1620, 8655, 1920))
-NWB1 = R["NW_b1"]
+NWB1 = 1800
 
 
 def _island(left=ISLAND.left, bottom=ISLAND.bottom, right=ISLAND.right, top=ISLAND.top,
@@ -75,18 +79,21 @@ def _one(problems, what):
 
 
 def test_island_distances_at_and_past_their_limits():
-    """Each NW.b1 distance of the island at its limit passes and one grid step past it fails."""
+    """Each NW.b1 distance of the island at its limit passes and one grid step past it fails, as
+    literal nm: 2295 from each edge (2290 fails), top 2850 (2855 fails), bottom 900 (895 fails),
+    the band from 4650 (from 4645 fails), a buffer's band NW.b1 (1800) from the island, the edge
+    leg's NWell to 495 (500 fails)."""
     assert _island() == []
-    edge = NV.ISLAND_EDGE                                  # the edge legs' NWell (and a neighbour's)
+    edge = 2295                                            # the edge legs' NWell (and a neighbour's)
     assert _island(left=edge) == [] and _island(right=W1 - edge) == []
     _one(_island(left=edge - 5), "cell edge")
     _one(_island(right=W1 - edge + 5), "cell edge")
-    top = NV.ROW_ABOVE_NW_Y - NWB1                         # the flipped row above
+    top = 4650 - 1800                                      # the flipped row above
     assert _island(top=top) == []
     _one(_island(top=top + 5), "island top")
-    assert _island(bottom=NWB1 // 2) == []                 # the mirrored island of the row below
-    _one(_island(bottom=NWB1 // 2 - 5), "island bottom")
-    low = kdb.Region(kdb.Box(0, NV.ROW_ABOVE_NW_Y - 5, W1, NV.ROW_ABOVE_NW_Y))
+    assert _island(bottom=900) == []                       # the mirrored island of the row below
+    _one(_island(bottom=895), "island bottom")
+    low = kdb.Region(kdb.Box(0, 4645, W1, 4650))
     _one(_island(band=(THIN_BAND + low).merged()), "thin")
     # a buffer's band joins its stage-1 NWell: NW.b1 from the island (and the stage-1 PMOS in it)
     stage1 = kdb.Region(kdb.Box(ISLAND.right + NWB1, 2440, W1 + 240, H + 390))
@@ -101,9 +108,9 @@ def test_island_distances_at_and_past_their_limits():
     assert _island(pact=kdb.Region(kdb.Box(ISLAND.left, 1960, ISLAND.right, 2260))) == []
     _one(_island(pact=kdb.Region(kdb.Box(ISLAND.left - 5, 1960, ISLAND.right, 2260))), "P+")
     # an edge leg's NWell (down to the N+ mid strip's level) is no thin-band fault, one past it is
-    leg = kdb.Region(kdb.Box(-240, 2440, NV.LEG_NW, H))
+    leg = kdb.Region(kdb.Box(-240, 2440, 495, H))
     assert _island(band=(THIN_BAND + leg).merged()) == []
-    _one(_island(band=(THIN_BAND + kdb.Region(kdb.Box(-240, 2440, NV.LEG_NW + 5, H))).merged()), "thin")
+    _one(_island(band=(THIN_BAND + kdb.Region(kdb.Box(-240, 2440, 500, H))).merged()), "thin")
 
 
 def _nmos(box, nwell=kdb.Region(ISLAND)):
@@ -113,22 +120,23 @@ def _nmos(box, nwell=kdb.Region(ISLAND)):
 
 
 def test_nmos_distances_at_and_past_their_limits():
-    """NW.d from the island and from both neighbours' NWell, Act.b/2 from both edges: at the limit
-    passes, one grid step past fails."""
-    nwd, edge = R["NW_d"], R["Act_b"] // 2
+    """NW.d (310 nm) from the island and from both neighbours' NWell (240 nm into the cell, and from
+    y = 2430 up), Act.b/2 (105 nm) from both edges, as literal nm: at the limit passes, one grid step
+    past fails."""
+    nwd, edge = 310, 105
     x = ISLAND.left - nwd
     assert _nmos(kdb.Box(x - 300, 1500, x, 1800)) == []
     _one(_nmos(kdb.Box(x - 295, 1500, x + 5, 1800)), "NW.d")
     y = ISLAND.bottom - nwd
     assert _nmos(kdb.Box(7000, y - 300, 7300, y)) == []
     _one(_nmos(kdb.Box(7000, y - 295, 7300, y + 5)), "NW.d")
-    x = W1 - NV.NEIGHBOUR_NW_IN - nwd                      # a right neighbour's NWell
+    x = W1 - 240 - nwd                                     # a right neighbour's NWell
     assert _nmos(kdb.Box(x - 300, 3600, x, 4200)) == []
     _one(_nmos(kdb.Box(x - 295, 3600, x + 5, 4200)), "NW.d")
-    x = NV.NEIGHBOUR_NW_IN + nwd                           # a left neighbour's
+    x = 240 + nwd                                          # a left neighbour's
     assert _nmos(kdb.Box(x, 3600, x + 300, 4200)) == []
     _one(_nmos(kdb.Box(x - 5, 3600, x + 295, 4200)), "NW.d")
-    y = NV.NEIGHBOUR_NW_Y - nwd                            # below a neighbour's band
+    y = 2430 - nwd                                         # below a neighbour's band
     assert _nmos(kdb.Box(edge, y - 300, 400, y)) == []
     _one(_nmos(kdb.Box(edge, y - 295, 400, y + 5)), "NW.d")
     y = ISLAND.top + nwd                                   # a T-row device over the island
@@ -170,9 +178,9 @@ def test_vdd1_track(drawn):
 
 
 def test_vdd1_span_at_and_past_its_limits():
-    """The span keeps Mn.b from the rails' Metal2: 430 and H - 430 pass, 5 nm nearer fails, and
-    the generator refuses a cell drawn past it."""
-    lo, hi = NV.VDD1_Y_MIN, H - NV.VDD1_Y_MIN
+    """The span keeps Mn.b from the rails' Metal2, as literal nm: (430, 4610) passes, (425, 4610)
+    and (430, 4615) fail, and the generator refuses a cell drawn from 425."""
+    lo, hi = 430, 4610
     assert NV.vdd1_span_problems(lo, hi) == []
     assert len(NV.vdd1_span_problems(lo - 5, hi)) == 1 and len(NV.vdd1_span_problems(lo, hi + 5)) == 1
     cell = CELLS["ogris_nstvb_inv_x1"]
