@@ -158,16 +158,21 @@ def test_one_arc_per_cell_resimulates_within_10_percent():
     assert not problems, "\n".join(problems)
 
 
+# the four delay tables re-simulated (liberty_read.RESIM_KEYS), written out
+RESIM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 @pytest.mark.parametrize("corner", sorted(LIBS))
-@pytest.mark.parametrize("key", [k for k, _, _ in liberty_read.RESIM_KEYS])
+@pytest.mark.parametrize("key", RESIM_TABLES)
 def test_resimulation_tolerance_just_inside_and_just_past(corner, key):
     """resim_problems on a library value of each table and corner as the simulation, the table
-    1 % of the tolerance inside it (passes) and past it (fails), above and below."""
+    1 % of the stated RESIM_TOL (10 %) inside it, x(1 ± 0.099), passes and past it, x(1 ± 0.101),
+    fails, above and below; the tables are the ones the code re-simulates."""
+    assert {k for k, _, _ in liberty_read.RESIM_KEYS} == set(RESIM_TABLES)
     s = liberty_read.table(LIBS[corner].read_text(), "ogris_cmos_inv_x2", key)[3][3]
-    tol = liberty_read.RESIM_TOL
     for side in (1, -1):
-        assert liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 0.99 * tol), s)]) == []
-        bad = liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 1.01 * tol), s)])
+        assert liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 0.099), s)]) == []
+        bad = liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 0.101), s)])
         assert len(bad) == 1 and key in bad[0], bad
 
 
@@ -351,9 +356,10 @@ def test_qcrit_attributes_regenerate(name):
 
 
 def test_let_rounding_bound_just_inside_and_just_past():
-    """let_consistent: the bound is what rounding Qcrit and LET_th can make of one charge; 1 % of
-    it inside passes and 1 % past fails, above and below, at a small and a large Qcrit."""
-    bound = qcrit.let_threshold(0.5 * 10 ** -liberty.QCRIT_DIGITS) + 0.5 * 10 ** -liberty.LET_DIGITS
+    """let_consistent: the bound is what rounding Qcrit and LET_th can make of one charge, at the
+    stated digits (Qcrit to 0.01 fC, LET_th to 0.001): LET_th(0.005 fC) + 0.0005; 1 % of it inside
+    passes and 1 % past fails, above and below, at a small and a large Qcrit."""
+    bound = qcrit.let_threshold(0.005) + 0.0005
     for q in (4.37, 109.91):
         let = qcrit.let_threshold(q)
         for side in (1, -1):
