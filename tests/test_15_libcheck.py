@@ -22,6 +22,19 @@ LIBS = {"typ": LIBDIR / "ogris_typ_1p20V_25C.lib", "slow": LIBDIR / "ogris_slow_
 # whose GATE pulse width was the smaller of its two values before the check)
 FAMILY_CELLS = ["ogris_cmos_inv_x1", "ogris_st_buf_x4", "ogris_nstvb_clkbuf_x8", "ogris_dice_lat_x1"]
 CI_CELLS = {"typ": None, "slow": FAMILY_CELLS, "fast": FAMILY_CELLS}
+# the stated tolerance of each entry type (README, gate table): (kind, tolerance); 'rel' of the
+# measured value, 'abs' in ns; the cases below are written from these, never from libcheck.TOL
+STATED_TOL = {
+    "cell_rise": ("rel", 0.02), "cell_fall": ("rel", 0.02),
+    "rise_transition": ("rel", 0.03), "fall_transition": ("rel", 0.03),
+    "rise_power": ("rel", 0.05), "fall_power": ("rel", 0.05),
+    "leakage_power": ("rel", 0.02), "cell_leakage_power": ("rel", 0.02),
+    "rise_capacitance": ("rel", 0.03), "fall_capacitance": ("rel", 0.03), "capacitance": ("rel", 0.03),
+    "setup_rising": ("abs", 0.003), "setup_falling": ("abs", 0.003),
+    "hold_rising": ("abs", 0.003), "hold_falling": ("abs", 0.003),
+    "min_pulse_width": ("rel", 0.03),
+    "ogris_qcrit_fc": ("rel", 0.01),
+}
 JOBS = len(os.sched_getaffinity(0))
 _RUNS = {}
 
@@ -70,9 +83,23 @@ def test_every_planted_fault_fails_the_check(corner):
     assert len(rows) == len(libfaults.FAULTS)
 
 
-@pytest.mark.parametrize("entry", sorted(libcheck.TOL))
+def test_the_stated_tolerances_cover_every_entry_type_of_the_check():
+    """The written table STATED_TOL has exactly the entry types libcheck judges (one added to or
+    removed from libcheck.TOL is seen here)."""
+    assert set(STATED_TOL) == set(libcheck.TOL)
+
+
+@pytest.mark.parametrize("entry", sorted(STATED_TOL))
 def test_each_tolerance_has_a_case_just_inside_and_just_past(entry):
-    kind, tol = libcheck.TOL[entry]
+    """libcheck.within, as the check calls it (its own tolerance): a library value 0.99 x the stated
+    tolerance of STATED_TOL from the measured one passes, 1.01 x fails, above and below, for a
+    positive and a negative measurement (and, for the power entries, against the edge-energy scale);
+    on the limit itself (<=) it passes, above and below: a library value of ± the tolerance against
+    a measurement of 0 (with a reference scale of 1 for a 'rel' entry), where the difference is exact."""
+    assert entry in libcheck.TOL
+    kind, tol = STATED_TOL[entry]
+    for lib in (tol, -tol):
+        assert libcheck.within(entry, lib, 0.0, 1.0 if kind == "rel" else 0.0), (entry, lib)
     for meas in (0.1234, -0.0567):
         if kind == "rel":
             inside = [meas * (1 + s * tol * 0.99) for s in (1, -1)]
@@ -133,12 +160,12 @@ def test_constraint_point_is_the_largest_magnitude_in_both_orders(flip):
 
 
 def test_scan_boundaries_are_gated_like_the_tables(tmp_path):
-    """A setup and a min_pulse_width just inside / just past their tolerance around the boundary
-    the decks measured (the boundary cache: no new simulation)."""
+    """A setup and a min_pulse_width 0.99 x / 1.01 x their stated tolerance (STATED_TOL: 3 ps, 3 %)
+    around the boundary the decks measured (the boundary cache: no new simulation)."""
     points, _ = _run("typ")
     for entry in ("setup_falling", "min_pulse_width"):
         p = next(p for p in points if p.entry == entry and p.meas is not None)
-        kind, tol = libcheck.TOL[entry]
+        kind, tol = STATED_TOL[entry]
         d = tol * (abs(p.meas) if kind == "rel" else 1)
         for s in (1, -1):
             assert libcheck.compare(entry, p.cell, p.pin, p.arc, p.where, p.meas + s * 0.99 * d, p.meas).ok
@@ -308,11 +335,11 @@ def _one_value(corner, cell, pattern, value):
 @pytest.mark.parametrize("cell,entry,where,pattern", ONE_OFF, ids=[f"{c}:{e}" for c, e, _, _ in ONE_OFF])
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_one_value_of_one_cell_just_past_its_tolerance_is_the_one_miss(tmp_path, corner, cell, entry, where, pattern):
-    """A copy of one corner's library with one value of one cell at 0.99 x its tolerance from what
-    the check measures, on either side, agrees; at 1.01 x on either side it is exactly one miss,
-    naming that cell, entry and point, at that library's corner, while the other cell and every
-    other entry of this one agree."""
-    kind, tol = libcheck.TOL[entry]
+    """A copy of one corner's library with one value of one cell at 0.99 x its stated tolerance
+    (STATED_TOL) from what the check measures, on either side, agrees; at 1.01 x on either side it
+    is exactly one miss, naming that cell, entry and point, at that library's corner, while the
+    other cell and every other entry of this one agree."""
+    kind, tol = STATED_TOL[entry]
     two_cells = _two_cells(corner)
     meas = next(p.meas for p in two_cells if p.cell == cell and p.entry == entry and p.where.startswith(where))
     for side in (1, -1):
@@ -331,16 +358,19 @@ def test_one_value_of_one_cell_just_past_its_tolerance_is_the_one_miss(tmp_path,
 
 def test_level_and_max_capacitance_limits_just_inside_and_just_past():
     """libcheck.level_ok (a DC level or a held latch output within LEVEL_TOL x VDD of the model's 0
-    or 1) and max_cap_ok (max_capacitance the one last load index, to CAP_INDEX_TOL pF): 1 % of the
-    tolerance inside passes, past fails, on each side."""
-    t = libcheck.LEVEL_TOL
+    or 1, the stated 0.1) and max_cap_ok (max_capacitance the one last load index, to CAP_INDEX_TOL,
+    the stated 1e-9 pF), as literal figures 1 % of the tolerance inside and past, on each side:
+    ±0.099 VDD passes, ±0.101 VDD fails; ±0.99e-9 pF passes, ±1.01e-9 pF fails; on the limit itself
+    (<=) each passes: ±0.1 from 0, ±1e-9 pF from a last load of 0 pF (differences that are exact)."""
+    for side in (1, -1):
+        assert libcheck.level_ok(side * 0.1, 0) and libcheck.max_cap_ok(side * 1e-9, {0.0})
     for want in (0, 1):
         for side in (1, -1):
-            assert libcheck.level_ok(want + side * 0.99 * t, want)
-            assert not libcheck.level_ok(want + side * 1.01 * t, want)
+            assert libcheck.level_ok(want + side * 0.099, want)
+            assert not libcheck.level_ok(want + side * 0.101, want)
         assert not libcheck.level_ok(None, want)
-    c, t = 0.3, libcheck.CAP_INDEX_TOL
+    c = 0.3
     for side in (1, -1):
-        assert libcheck.max_cap_ok(c + side * 0.99 * t, {c})
-        assert not libcheck.max_cap_ok(c + side * 1.01 * t, {c})
+        assert libcheck.max_cap_ok(c + side * 0.99e-9, {c})
+        assert not libcheck.max_cap_ok(c + side * 1.01e-9, {c})
     assert not libcheck.max_cap_ok(None, {c}) and not libcheck.max_cap_ok(c, {c, 0.15}) and not libcheck.max_cap_ok(c, set())
