@@ -87,9 +87,9 @@ def test_extracted_netlist_nontrivial(netlists, name):
 
 def test_output_cap_limit_just_inside_and_just_past(tmp_path):
     """output_cap_problems on a netlist whose output carries 0.0505 fF (passes) or 0.0495 fF (fails),
-    1 % either side of the stated C_OUT_MIN of 0.05 fF, in two capacitors; the capacitance of other
-    nets does not count."""
-    for c, ok in ((0.0505, True), (0.0495, False)):
+    1 % either side of the stated C_OUT_MIN of 0.05 fF, or 0.05 fF itself (fails: strictly above),
+    in two capacitors; the capacitance of other nets does not count."""
+    for c, ok in ((0.0505, True), (0.0495, False), (0.05, False)):
         net = tmp_path / f"c{c}.spice"
         net.write_text(f".subckt c A Y VDD VSS\nC1 Y VSS {c / 2:.6g}f\nC2 VDD Y {c / 2:.6g}f\nC3 A VSS 1f\n.ends\n")
         assert (bench.output_cap_problems(net, "Y") == []) == ok, (c, bench.output_cap_problems(net, "Y"))
@@ -169,7 +169,8 @@ def test_cmos_kit_goal_just_inside_and_just_past():
     """compare.goal_verdicts: delay within DELAY_TOL (the stated 5 %) either side, leakage at most
     kit x (1 + LEAK_TOL) (the stated 0.1 %) in each state, as literal figures 1 % of the tolerance
     inside and past: a delay of 104.95 / 95.05 ps against the kit's 100 ps passes, 105.05 / 94.95 ps
-    fails; a leakage of kit x 1.00099 passes, kit x 1.00101 fails; unequal state lists refused."""
+    fails; a leakage of kit x 1.00099 passes, kit x 1.00101 fails, kit x (1 + 0.001) on the limit
+    (<=) passes; unequal state lists refused."""
     from ogris import compare
     kit = _goal_row("sg13g2_inv_1", True, 100.0, [50.0, 80.0])
     verdict = lambda delay, leak: compare.goal_verdicts([_goal_row("ogris_cmos_inv_x1", False, delay, leak), kit])
@@ -179,6 +180,8 @@ def test_cmos_kit_goal_just_inside_and_just_past():
     for i in (0, 1):
         leak = [50.0, 80.0]
         leak[i] *= 1.00099
+        assert verdict(100.0, leak)[0]["leak_ok"] is True
+        leak[i] = kit["leak"][i] * (1 + 0.001)
         assert verdict(100.0, leak)[0]["leak_ok"] is True
         leak[i] = kit["leak"][i] * 1.00101
         assert verdict(100.0, leak)[0]["leak_ok"] is False
@@ -406,7 +409,8 @@ def test_no_logic_cell_draws_no_rail_current(name, corner):
 def test_rail_current_just_inside_and_just_past(tmp_path, amps, passes):
     """A resistor between the rails of a copy of the extracted fill cell that draws 0.99 pA at tt
     passes the DC test, one that draws 1.01 pA fails it, 1 % either side of the stated
-    RAIL_CURRENT_MAX of 1 pA (the simulation and the limit together)."""
+    RAIL_CURRENT_MAX of 1 pA (the simulation and the limit together); 1 pA itself (at most) passes."""
+    assert dc.rail_current_problems(1e-12) == []
     name = "ogris_fill_1"
     text = bench.extracted(name, echo=lambda *a: None).read_text()
     r = spice.corner("tt")[1] / amps

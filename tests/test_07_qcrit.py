@@ -113,7 +113,9 @@ def test_charge_proof_limits_just_inside_and_just_past(strike):
     """charge_problems, for each strike direction, at the stated limits as literal fractions: Qcrit
     1.98 % off passes and 2.02 % off fails (CHARGE_TOL 2 %), above and below; a bracket of relative
     width 0.00495 passes and 0.00505 fails (TOL 0.005); a delivered-charge error of ±0.00198 passes
-    and ±0.00202 fails (Q_ERR_MAX 0.002)."""
+    and ±0.00202 fails (Q_ERR_MAX 0.002). On the limits, where the figures are exact: Qcrit 51 and
+    49 fC against 50 fC pass (<= 2 %), a bracket 199-200 fC passes (<= 0.005), a delivered-charge
+    error of ±0.002 fails (strict <)."""
     want = 2.4
     for side in (1, -1):
         assert Q.charge_problems(_solved(want * (1 + side * 0.0198), strike), want, strike) == []
@@ -122,6 +124,13 @@ def test_charge_proof_limits_just_inside_and_just_past(strike):
         assert Q.charge_problems(_solved(want, strike, q_err=side * 0.00198), want, strike) == []
         bad = Q.charge_problems(_solved(want, strike, q_err=side * 0.00202), want, strike)
         assert len(bad) == 1 and "delivered" in bad[0], bad
+    for q in (51.0, 49.0):
+        assert Q.charge_problems(_solved(q, strike), 50.0, strike) == [], q
+    for q_err in (0.002, -0.002):
+        bad = Q.charge_problems(_solved(want, strike, q_err=q_err), want, strike)
+        assert len(bad) == 1 and "delivered" in bad[0], bad
+    on = {"status": "ok", "strike": strike, "q": 199.5, "q_lo": 199.0, "q_hi": 200.0, "q_err": 0.0}
+    assert Q.charge_problems(on, 199.5, strike) == []
     assert Q.charge_problems(_solved(want, strike, tol=0.00495), want, strike) == []
     bad = Q.charge_problems(_solved(want, strike, tol=0.00505), want, strike)
     assert len(bad) == 1 and "bracket" in bad[0], bad
@@ -197,7 +206,8 @@ def test_swing_limits_just_inside_and_just_past(bounds, kind):
     """swing_problems with the code's bounds at 1.2 V, as the charge studies call it: a slope 1 %
     of the bound inside each bound passes (strict), on the bound and 1 % past fails (literal slopes
     of SWING_CASES); slopes that spread by 0.099 of the largest pass and by 0.101 fail (the stated
-    LINEAR_SPREAD of 10 %, passed in as the studies pass it)."""
+    LINEAR_SPREAD of 10 %, passed in as the studies pass it), and by exactly 0.1 (0.625 and 0.5625 V,
+    strict) fail."""
     (lo_at, hi_at), inside, past = SWING_CASES[kind]
     lo, hi = bounds(1.2)
     assert (lo, hi) == pytest.approx((lo_at, hi_at), abs=1e-12)
@@ -207,6 +217,7 @@ def test_swing_limits_just_inside_and_just_past(bounds, kind):
     m = (lo_at + hi_at) / 2
     assert Q.swing_problems([m, m * (1 - 0.099)], (lo * 0.5, hi), Q.LINEAR_SPREAD) == []
     assert len(Q.swing_problems([m, m * (1 - 0.101)], (lo * 0.5, hi), Q.LINEAR_SPREAD)) == 1
+    assert len(Q.swing_problems([0.625, 0.5625], (lo * 0.5, hi), Q.LINEAR_SPREAD)) == 1
     assert Q.swing_problems([], (lo, hi)) == ["no slopes"]
 
 
@@ -474,11 +485,13 @@ def test_kit_cells_in_the_same_charge_study():
 
 def test_kit_qcrit_agreement_just_inside_and_just_past():
     """qcrit_agrees at the stated KIT_QCRIT_TOL of 10 % of ours, as literal fractions: the kit's
-    Qcrit 9.9 % above or below ours passes, 10.1 % above or below fails."""
+    Qcrit 9.9 % above or below ours passes, 10.1 % above or below fails; on the limit (<=), 11 and
+    9 fC against our 10 fC, it passes."""
     from ogris import compare
     for side in (1, -1):
         assert compare.qcrit_agrees(17.44, 17.44 * (1 + side * 0.099))
         assert not compare.qcrit_agrees(17.44, 17.44 * (1 + side * 0.101))
+    assert compare.qcrit_agrees(10.0, 11.0) and compare.qcrit_agrees(10.0, 9.0)
 
 
 def test_kit_qcrit_agreement_without_a_qcrit_fails_naming_it():

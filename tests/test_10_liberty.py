@@ -167,13 +167,15 @@ RESIM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 def test_resimulation_tolerance_just_inside_and_just_past(corner, key):
     """resim_problems on a library value of each table and corner as the simulation, the table
     1 % of the stated RESIM_TOL (10 %) inside it, x(1 ± 0.099), passes and past it, x(1 ± 0.101),
-    fails, above and below; the tables are the ones the code re-simulates."""
+    fails, above and below; on the limit (<=), 11 and 9 ns against 10 ns, it passes; the tables are
+    the ones the code re-simulates."""
     assert {k for k, _, _ in liberty_read.RESIM_KEYS} == set(RESIM_TABLES)
     s = liberty_read.table(LIBS[corner].read_text(), "ogris_cmos_inv_x2", key)[3][3]
     for side in (1, -1):
         assert liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 0.099), s)]) == []
         bad = liberty_read.resim_problems("c", corner, [("A->Y", key, s * (1 + side * 0.101), s)])
         assert len(bad) == 1 and key in bad[0], bad
+    assert liberty_read.resim_problems("c", corner, [("A->Y", key, 11.0, 10.0), ("A->Y", key, 9.0, 10.0)]) == []
 
 
 def _with_value(text, name, key, value, si=3, li=3):
