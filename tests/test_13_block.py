@@ -33,6 +33,12 @@ UNIT = 1e-4             # the last digit OpenSTA prints of a slack, a borrow, a 
 SKEW_MAX = run.block_spec()["clock_skew_max_ns"]
 CHECKED = [(c, k) for c, v in run.SPEC["corner"].items() for k in v["checks"]]      # (corner, setup|hold)
 LATCH_UNIT = 1e-6       # the last digit of get_property slack (LATCH_SETUP/LATCH_HOLD lines)
+# the sign-off limits as stated (README, block sign-off and block timing), written out so that a
+# limit moved in block/run.py fails the cases built from them: 0 DRC markers, 0 DRV violators of
+# each kind, 0 latches borrowing, slack strictly above 0 ns, at least so many latches of each kind
+# and 32 in all
+CHAIN = {"ogris_cmos_lat_x1": 10, "ogris_st_lat_x1": 10, "ogris_nstvb_lat_x1": 10, "ogris_dice_lat_x1": 1}
+DRV_KINDS = ("slew", "capacitance", "fanout")
 # the stop of a whole `make block` run from the test (cells, flow, sign-off): only against a hang
 BLOCK_STOP_S = run.FLOW_STOP_S + 3600
 
@@ -159,17 +165,19 @@ ROWS = 23       # OGRIS rows of the synthetic summary: an end cap at each end of
 
 
 def _good():
-    """A summary that signs off with every figure at its limit or one printed unit inside it."""
-    lat = dict(run.CHAIN_MIN)
-    lat["ogris_cmos_lat_x1"] += max(0, run.CHAIN_TOTAL_MIN - sum(lat.values()))
+    """A summary that signs off with every figure at its limit or one printed unit inside it: no DRC
+    marker, CHAIN's latches with the CMOS latch topped up to 32 in all, slack 0.0001 ns (latch slack
+    0.000001 ns), no latch borrowing, no DRV violator."""
+    lat = dict(CHAIN)
+    lat["ogris_cmos_lat_x1"] += max(0, 32 - sum(lat.values()))
     n = sum(lat.values())
     cells = {m: 1 for m in WANT["cells"]} | lat | {run.ENDCAP: 2 * ROWS}
     clock = {"insertion_min_ns": UNIT, "insertion_max_ns": UNIT + SKEW_MAX}
     clock["skew_ns"] = SKEW_MAX
-    t = {"setup_ns": run.SLACK_MIN_NS + UNIT, "hold_ns": run.SLACK_MIN_NS + UNIT, "latches": n,
+    t = {"setup_ns": 0.0001, "hold_ns": 0.0001, "latches": n,
          "setup_path": "a[2] -> y[2]", "hold_path": "d -> lat[0].u/D",
-         "latch_setup_ns": run.SLACK_MIN_NS + LATCH_UNIT, "latch_hold_ns": run.SLACK_MIN_NS + LATCH_UNIT,
-         "latches_borrowing": run.BORROW_MAX, "drv": {k: run.DRV_MAX for k in run.DRV_KINDS},
+         "latch_setup_ns": 0.000001, "latch_hold_ns": 0.000001,
+         "latches_borrowing": 0, "drv": {k: 0 for k in DRV_KINDS},
          "clocks": {c: dict(clock) for c in run.CLOCKS}}
     nets = {c: {"sinks": 0} for c in run.CLOCKS}
     nets[run.CLOCKS[0]]["sinks"] = n
@@ -191,8 +199,10 @@ def _latches(s, lat):
 
 
 def _past():
-    """(id, change, a word of the one problem it must give): each limit one unit past."""
-    cases = [("drc", lambda s: s["drc"].update({"M1.b": run.DRC_MAX + 1}), "DRC"),
+    """(id, change, a word of the one problem it must give): each limit one unit past (1 DRC marker,
+    one latch of a kind under CHAIN, 31 latches, slack 0 and one printed unit under it, 1 DRV
+    violator of a kind, 1 latch borrowing, ...)."""
+    cases = [("drc", lambda s: s["drc"].update({"M1.b": 1}), "DRC"),
              ("lvs", lambda s: s.update(lvs_match=False), "LVS"),
              ("rings-open", lambda s: s["rings"].update(figure="1 open, 0 uncontacted, 0 out of reach",
                                                         problems=["NMOS Activ at (1, 2)-(3, 4) um is not inside a closed P+ ring"]), "rings"),
@@ -200,13 +210,13 @@ def _past():
              ("rings-no-pmos", lambda s: s["rings"].update(pmos=0), "rings")]
     cases += [(f"pg-{n}", lambda s, n=n: s["power_grid"].update({n: "FAIL"}), f"power grid {n}") for n in run.PG_NETS]
     cases += [(f"pg-{n}-missing", lambda s, n=n: s["power_grid"].pop(n), f"power grid {n}") for n in run.PG_NETS]
-    for m, k in run.CHAIN_MIN.items():
-        other = next(o for o in run.CHAIN_MIN if o != m)
+    for m, k in CHAIN.items():
+        other = next(o for o in CHAIN if o != m)
         cases.append((f"{m}-{k - 1}", lambda s, m=m, k=k, o=other:
                       _latches(s, {m: k - 1, o: s["cells"][o] + s["cells"][m] - (k - 1)}), m))
-    total = {m: k for m, k in run.CHAIN_MIN.items()}
-    total["ogris_cmos_lat_x1"] += run.CHAIN_TOTAL_MIN - 1 - sum(total.values())
-    cases.append(("latches-total", lambda s: _latches(s, total), f"{run.CHAIN_TOTAL_MIN - 1} latches"))
+    total = dict(CHAIN)
+    total["ogris_cmos_lat_x1"] += 31 - sum(total.values())
+    cases.append(("latches-total", lambda s: _latches(s, total), "31 latches"))
     cases += [(f"no-{m}", lambda s, m=m: s["cells"].pop(m), m) for m in WANT["cells"]]
     cases += [("no-fill", lambda s: s["cells"].pop("ogris_fill_1"), "fill"),
               ("endcaps-1", lambda s: s["cells"].update({run.ENDCAP: 2 * ROWS - 1}), "end caps"),
@@ -227,13 +237,13 @@ def _past():
                               ("latch_hold_ns", "latch hold", LATCH_UNIT)):
             if (c, k.replace("latch_", "")[:-3]) not in CHECKED:
                 continue
-            for v in (run.SLACK_MIN_NS, run.SLACK_MIN_NS - unit):
+            for v in (0.0, -unit):
                 cases.append((f"{c}-{k}-{v:+.6f}", lambda s, at=at, k=k, v=v: at(s, **{k: v}), f"{c} {what} slack"))
-        for kind in run.DRV_KINDS:
-            cases.append((f"{c}-drv-{kind}", lambda s, c=c, kind=kind: s["timing"][c]["drv"].update({kind: run.DRV_MAX + 1}),
-                          f"{c} {run.DRV_MAX + 1} max {kind} violations"))
-        cases += [(f"{c}-borrow", lambda s, at=at: at(s, latches_borrowing=run.BORROW_MAX + 1),
-                   f"{c} {run.BORROW_MAX + 1} latches borrow"),
+        for kind in DRV_KINDS:
+            cases.append((f"{c}-drv-{kind}", lambda s, c=c, kind=kind: s["timing"][c]["drv"].update({kind: 1}),
+                          f"{c} 1 max {kind} violations"))
+        cases += [(f"{c}-borrow", lambda s, at=at: at(s, latches_borrowing=1),
+                   f"{c} 1 latches borrow"),
                   (f"{c}-timed+1", lambda s, c=c: s["timing"][c].update(latches=s["timing"][c]["latches"] + 1),
                    "latches timed"),
                   (f"{c}-timed-1", lambda s, c=c: s["timing"][c].update(latches=s["timing"][c]["latches"] - 1),
@@ -264,10 +274,13 @@ def test_expect_asks_for_every_cell():
 
 
 def test_signoff_passes_just_inside_every_limit():
+    """_good() signs off; its latches are 32 in all and each kind but the topped-up CMOS latch at
+    its CHAIN count; CHAIN and DRV_KINDS name the latch kinds and DRV kinds the sign-off judges."""
+    assert set(CHAIN) == set(run.CHAIN_MIN) and set(DRV_KINDS) == set(run.DRV_KINDS)
     s = _good()
     assert run.signoff_problems(s, WANT) == []
-    assert sum(s["cells"][m] for m in run.LATCHES) == run.CHAIN_TOTAL_MIN
-    assert all(s["cells"][m] == k for m, k in run.CHAIN_MIN.items() if m != "ogris_cmos_lat_x1")
+    assert sum(s["cells"][m] for m in run.LATCHES) == 32
+    assert all(s["cells"][m] == k for m, k in CHAIN.items() if m != "ogris_cmos_lat_x1")
 
 
 @pytest.mark.parametrize("change,word", [c[1:] for c in PAST], ids=[c[0] for c in PAST])
@@ -319,7 +332,7 @@ def test_the_hybrid_block_is_judged_by_its_own_chain(monkeypatch):
 
 # --- parse_sta on synthetic OpenSTA text, in the layout of the real log (block/run.py sta())
 
-N = run.CHAIN_TOTAL_MIN      # latches in _good()
+N = 32      # latches in _good()
 
 
 LATENCY = ("0.1819", "0.1862", "0.0043")     # a clock's insertion min, max and skew as sta() prints them
@@ -356,7 +369,7 @@ rise -> rise
     viol = "            -0.0100   slack (VIOLATED)\n" if timing_violated else ""
     rows = "".join(f"{p:<39}0.05    0.29   -0.24 (VIOLATED)\n" for p in drv)
     sections = "".join(f"BEGIN_DRV_{k}\n" + (f"max {k}\n\nPin   Limit    Slew   Slack\n{rows}" if drv and k == drv_kind else "")
-                       + f"END_DRV_{k}\n" for k in run.DRV_KINDS)
+                       + f"END_DRV_{k}\n" for k in DRV_KINDS)
     return (f"SETUP {setup}\nHOLD {hold}\nPATH_SETUP a[2] y[2]\nPATH_HOLD d lat[0].u/D\nOUTPUT y[2] {setup}\n"
             f"LATCHES {N}\nLATCH_SETUP {N} {latch_setup} lat[0].u/D\n"
             f"LATCH_HOLD {N} {latch_hold} lat[1].u/D\nBEGIN_LATCH_PATHS\n{paths}END_LATCH_PATHS\n{viol}{clocks}{sections}")
@@ -389,19 +402,19 @@ def test_parse_sta_borrow_at_the_printed_digit(corner):
     assert run.parse_sta(text, "synthetic")["latches_borrowing"] == 0 and _judged(corner, text) == []
     text = _sta_text(borrow={N - 1: "0.0001"})
     assert run.parse_sta(text, "synthetic")["latches_borrowing"] == 1
-    assert _judged(corner, text) == [f"{corner} 1 latches borrow time, at most {run.BORROW_MAX}"]
+    assert _judged(corner, text) == [f"{corner} 1 latches borrow time, at most 0"]
 
 
-@pytest.mark.parametrize("kind", run.DRV_KINDS)
+@pytest.mark.parametrize("kind", DRV_KINDS)
 @pytest.mark.parametrize("corner", list(run.CORNERS))
 def test_parse_sta_counts_a_violated_max_slew_cap_or_fanout_line(corner, kind):
     """One (VIOLATED) row of report_check_types fails; none passes; a violated timing path outside
     the DRV sections is no DRV (the old count took every (VIOLATED) in the log)."""
-    assert run.parse_sta(_sta_text(timing_violated=True), "synthetic")["drv"] == {k: 0 for k in run.DRV_KINDS}
+    assert run.parse_sta(_sta_text(timing_violated=True), "synthetic")["drv"] == {k: 0 for k in DRV_KINDS}
     assert _judged(corner, _sta_text()) == []
     text = _sta_text(drv=("u1/A",), drv_kind=kind)
-    assert run.parse_sta(text, "synthetic")["drv"] == {k: int(k == kind) for k in run.DRV_KINDS}
-    assert _judged(corner, text) == [f"{corner} 1 max {kind} violations, at most {run.DRV_MAX}"]
+    assert run.parse_sta(text, "synthetic")["drv"] == {k: int(k == kind) for k in DRV_KINDS}
+    assert _judged(corner, text) == [f"{corner} 1 max {kind} violations, at most 0"]
 
 
 def _latency_cases():
@@ -654,7 +667,7 @@ def test_block_wns_at_the_printed_limit(block, tmp_path, corner, kind):
         got[name] = (s["timing"][corner][f"{kind}_ns"],
                      [q for q in problems if q.startswith(f"{corner} ") and f" {kind} slack" in q])
     assert got["inside"] == (UNIT, []), got
-    assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above {run.SLACK_MIN_NS} ns" in got["past"][1][0], got
+    assert got["past"][0] == -UNIT and f"{corner} WNS {kind} slack {-UNIT} ns, not above 0.0 ns" in got["past"][1][0], got
 
 
 def _timed_with(out, corner, extra, outdir):
@@ -678,7 +691,7 @@ def test_latch_timing_check_fails_when_the_first_latch_borrows(block, tmp_path):
     t = s["timing"]["typ"]
     assert t["latches_borrowing"] >= 1 and t["latch_setup_ns"] == 0, t
     assert "typ latch setup slack 0.0 ns, not above 0.0 ns" in problems
-    assert f"typ {t['latches_borrowing']} latches borrow time, at most {run.BORROW_MAX}" in problems
+    assert f"typ {t['latches_borrowing']} latches borrow time, at most 0" in problems
 
 
 def test_drv_check_counts_the_real_report(block, tmp_path):
@@ -688,7 +701,7 @@ def test_drv_check_counts_the_real_report(block, tmp_path):
     s, problems = _timed_with(out, "slow", "set_max_capacitance 0.0001 [current_design]", tmp_path)
     t = s["timing"]["slow"]
     assert t["drv"]["capacitance"] >= 1, t
-    assert f"slow {t['drv']['capacitance']} max capacitance violations, at most {run.DRV_MAX}" in problems
+    assert f"slow {t['drv']['capacitance']} max capacitance violations, at most 0" in problems
 
 
 @pytest.mark.parametrize("fault", block_vdd1.KINDS)
