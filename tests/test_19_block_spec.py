@@ -21,7 +21,7 @@ from ogris.verify import libparse  # noqa: E402
 SPEC = S.load()
 MODELS = tech.pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 RTL = {"ogris_demo": ROOT / "block" / "design" / "ogris_demo.v", "ogris_hybrid": ROOT / "block" / "hybrid" / "ogris_hybrid.v"}
-STEP = 10 ** -S.DIGITS          # the last digit an SDC value carries
+STEP = 1e-4          # the last digit an SDC value carries: 4 decimals, as write_sdc prints (spec.DIGITS)
 
 
 def _lib_param(path, section, name):
@@ -258,16 +258,17 @@ def _spef(c=1.0, r=1.0, nets=2):
 
 @pytest.mark.parametrize("corner", list(SPEC["corner"]))
 def test_rc_ratio_at_and_past_its_tolerance(corner):
-    """A corner SPEF whose R and C are its factors times typ passes; each within RC_TOL (0.999 x and
-    1.001 x the tolerance) on either side passes / fails; the typ SPEF timed at slow or fast (the
-    pair swapped) fails; SPEFs of different extent are refused."""
+    """A corner SPEF whose R and C are its factors times typ passes; each off its factor by 0.0999 %
+    passes and by 0.1001 % fails (0.999 x and 1.001 x the stated RC_TOL of 0.1 %), on either side;
+    the typ SPEF timed at slow or fast (the pair swapped) fails; SPEFs of different extent are
+    refused."""
     rc = S.rc_of(SPEC, corner)[1]
     typ = _spef()
     assert S.rc_problems(SPEC, corner, S.rc_ratio(typ, _spef(rc["c_factor"], rc["r_factor"]))) == []
     for which in ("R", "C"):
         for sign in (+1, -1):
-            for k, ok in ((0.999, True), (1.001, False)):
-                f = 1 + sign * k * S.RC_TOL
+            for k, ok in ((0.000999, True), (0.001001, False)):
+                f = 1 + sign * k
                 cf, rf = (rc["c_factor"] * f, rc["r_factor"]) if which == "C" else (rc["c_factor"], rc["r_factor"] * f)
                 p = S.rc_problems(SPEC, corner, S.rc_ratio(typ, _spef(cf, rf)))
                 assert (p == []) == ok and all(f"SPEF {which} is" in q for q in p), (which, sign, k, p)
