@@ -4,6 +4,7 @@ GDS by tests/faults/block_vdd1.py; a power-grid pad near a VDD1 bar). The sign-o
 each of its limits has a case just inside and just past, on synthetic summaries and OpenSTA text
 and, where the routed block makes it cheap, on the block itself."""
 import copy
+import inspect
 import json
 import os
 import re
@@ -147,13 +148,13 @@ def test_block_sdc_sta_scripts_and_rc_are_the_spec(block, tmp_path):
 
 def test_a_hanging_orfs_flow_is_stopped(tmp_path, monkeypatch):
     """The ORFS `make` has its stop (run.FLOW_STOP_S, made small here): a flow that hangs fails
-    naming make and the stop."""
+    naming make and the stop; the stop run_flow takes by default is the stated 7200 s."""
     hanging_tools(tmp_path, monkeypatch, "make")
     monkeypatch.setattr(run, "OUT", tmp_path / "block")
     (tmp_path / "block").mkdir()
     with pytest.raises(RuntimeError, match=r"^ORFS flow \(log .*flow\.log\): make stopped after 1 s"):
         run.run_flow(str(tmp_path), dict(os.environ), [], timeout=1)
-    assert run.FLOW_STOP_S >= 3600
+    assert inspect.signature(run.run_flow).parameters["timeout"].default == 7200
 
 
 # --- signoff_problems on synthetic summaries: every value at or one unit inside its limit

@@ -25,6 +25,7 @@
   person as the doer: documents are cited by authors, title and section.
 """
 import importlib.util
+import inspect
 import json
 import os
 import re
@@ -555,8 +556,24 @@ def test_failed_or_partial_results_are_not_cached(tmp_path, monkeypatch):
 # parameter and the tool replaced by one that hangs (conftest.hanging_tools).
 
 
+# each external run's stop as stated (README, external run stop), in seconds: the default of the
+# timeout its function is called with in production
+STATED_STOPS = {"spice.run": 600, "libdecks.run": 1800, "latch.verilog_expect": 300, "schematic.netlist": 120,
+                "tools.run_tool": 3600, "pex.ensure_kpex": 1800, "provenance.tool_version": 60,
+                "compare.report": 4 * 3600}
+
+
 def test_a_run_inside_its_stop_passes_and_a_hanging_one_fails(tmp_path, monkeypatch):
+    """A tool that finishes inside its stop gives its result; one that hangs is stopped, naming the
+    tool and the stop; each run's stop, its timeout's default, is the stated one (STATED_STOPS;
+    version commands: 60 s)."""
+    from ogris import compare, schematic
     from ogris.verify import tools
+    runs = {"spice.run": spice.run, "libdecks.run": D.run, "latch.verilog_expect": latch.verilog_expect,
+            "schematic.netlist": schematic.netlist, "tools.run_tool": tools.run_tool, "pex.ensure_kpex": pex.ensure_kpex,
+            "provenance.tool_version": provenance.tool_version, "compare.report": compare.report}
+    assert {k: inspect.signature(f).parameters["timeout"].default for k, f in runs.items()} == STATED_STOPS
+    assert tools.VERSION_STOP_S == 60
     hanging_tools(tmp_path, monkeypatch, "hangs", "sta", finish=("quick",))
     assert tools.run_stopped(["quick"], "a quick tool", 30).returncode == 0
     with pytest.raises(RuntimeError, match=r"^a hanging tool: hangs stopped after 1 s without finishing$"):
