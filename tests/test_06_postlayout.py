@@ -138,16 +138,17 @@ def test_rc_limits_just_inside_and_just_past():
 
 
 def test_read_level_at_the_thresholds():
-    """read_level: 1 from vhi x VDD up, 0 from vlo x VDD down, X between; 1 % of the 0.2 x VDD band
-    either side of each threshold; the thresholds of both benches."""
+    """read_level with the thresholds of both benches (as their walks pass them), at the stated 1 from
+    0.8 x VDD up, 0 from 0.2 x VDD down, X between, written as literal fractions: on each threshold,
+    and 1 % of the 0.2 x VDD band (0.002 x VDD: 2.4 mV at 1.2 V) either side of it."""
     from ogris.sim import latch
     for s in (bench.SETTINGS, latch.SETTINGS):
         lo, hi = s["vlo"], s["vhi"]
         for vdd in (1.2, 1.08):
-            d = 0.01 * lo * vdd
-            assert bench.read_level(hi * vdd, vdd, lo, hi) == 1 and bench.read_level(hi * vdd + d, vdd, lo, hi) == 1
-            assert bench.read_level(hi * vdd - d, vdd, lo, hi) == "X" and bench.read_level(lo * vdd + d, vdd, lo, hi) == "X"
-            assert bench.read_level(lo * vdd, vdd, lo, hi) == 0 and bench.read_level(lo * vdd - d, vdd, lo, hi) == 0
+            d = 0.002 * vdd
+            assert bench.read_level(0.8 * vdd, vdd, lo, hi) == 1 and bench.read_level(0.8 * vdd + d, vdd, lo, hi) == 1
+            assert bench.read_level(0.8 * vdd - d, vdd, lo, hi) == "X" and bench.read_level(0.2 * vdd + d, vdd, lo, hi) == "X"
+            assert bench.read_level(0.2 * vdd, vdd, lo, hi) == 0 and bench.read_level(0.2 * vdd - d, vdd, lo, hi) == 0
     assert bench.read_level(None, 1.2) is None
 
 
