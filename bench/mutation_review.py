@@ -1,8 +1,8 @@
 """The mutation review's pins, checked (not a test, never a CI gate): each mutant of
 tests/faults/mutants/*.patch (deliberate test bugs, one single-line change each, from the draws that
 reports/mutation-review.md records) is applied to a fresh copy of the repository's tracked files, and
-the tests its header names ("Pinned by:") run there; the mutant is killed when they fail, survives
-when they pass. The same tests first run on an unchanged copy, where they must pass. A run that cannot
+the tests its header names ("Pinned by:") run there, each on its own; the mutant is killed when every
+one of them fails, survives when none does (and says which did when some do). The same tests first run on an unchanged copy, where they must pass. A run that cannot
 be judged (the patch does not apply, pytest stops on an error, collects nothing or is stopped) is an
 error, never a kill. Prints one table row per mutant and the run line for the report.
 
@@ -67,7 +67,8 @@ def pytest_outcome(copy, tests):
 
 
 def review(patch, work):
-    """(id, change, pins, verdict) of one mutant: killed, survived or error."""
+    """(id, change, pins, verdict) of one mutant: killed (by every pin), killed by some only, survived
+    or error."""
     mid = Path(patch).stem
     change, pins = header(patch)
     base, mut = work / f"{mid}-base", work / mid
@@ -80,8 +81,14 @@ def review(patch, work):
                     capture_output=True, text=True)
     if p.returncode:
         return mid, change, pins, f"error: the patch does not apply ({(p.stderr.strip() or 'no message')[:120]})"
-    after = pytest_outcome(mut, pins)
-    return mid, change, pins, {"fail": "killed", "pass": "survived"}.get(after, after)
+    after = {t: pytest_outcome(mut, [t]) for t in pins}
+    errors = [f"{t}: {o}" for t, o in after.items() if o not in ("fail", "pass")]
+    if errors:
+        return mid, change, pins, "; ".join(errors)
+    failed = [t for t in pins if after[t] == "fail"]
+    if len(failed) == len(pins):
+        return mid, change, pins, "killed"
+    return mid, change, pins, f"killed by {', '.join(failed)} only" if failed else "survived"
 
 
 def main(argv=None):
