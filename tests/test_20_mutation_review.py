@@ -93,7 +93,7 @@ def test_every_mutant_is_a_deliberate_test_bug_with_one_changed_line():
         minus = [ln for ln in body if ln.startswith("-") and not ln.startswith("---")]
         plus = [ln for ln in body if ln.startswith("+") and not ln.startswith("+++")]
         assert len(minus) == len(plus) == 1, mid
-        assert re.match(r"\S+ a/(ogris|block)/\S+\.py b/\1/\S+\.py$", body[0]), (mid, body[0])
+        assert re.fullmatch(r"a/((?:ogris|block)/\S+\.py) b/\1", body[0]), (mid, body[0])
 
 
 def _damaged(text, old, new):

@@ -1,6 +1,6 @@
 # Mutation review: single-line changes of the judging code, and the tests that pin them
 
-RUNLINE
+Run: `python bench/mutation_review.py -j 4`, commit 1567e9c, 2026-12-18, no simulation corner, 4 worker processes on an 8-core machine
 
 A mutation draw is a score taken at review, never a CI gate: single-line changes of the code that
 judges (a comparison flipped, min and max exchanged, a limit moved by 1 % or one unit, `and` and `or`
@@ -47,9 +47,30 @@ by a test of its own that needs no block.
 
 | mutant | draw no. | where | change | state | pinned by |
 |---|---|---|---|---|---|
-ROWS
+| s1218-05 | 5 | sim/dc.py | sim/dc.py VOL_MAX 0.05 -> 0.0495 V | pinned | `tests/test_05_hardened_dc.py::test_dc_limits_just_inside_and_just_past`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-07 | 7 | verify/reportcompare.py | verify/reportcompare.py _grid: the upper check point from the cluster's largest figure instead of its smallest | pinned | `tests/test_16_reportcheck.py::test_a_cluster_of_two_figures_is_checked_at_its_strictest_ends` |
+| s1218-15 | 15 | verify/libcheck.py | verify/libcheck.py TOL ogris_qcrit_fc 0.01 -> 0.0099 | pinned | `tests/test_15_libcheck.py::test_each_tolerance_has_a_case_just_inside_and_just_past`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-16 | 16 | views/lef.py | views/lef.py check: a LAYER line without its ; accepted | pinned | `tests/test_09_lef.py::test_a_garbled_lef_fails_the_pin_check` |
+| s1218-19 | 19 | sim/qcrit.py | sim/qcrit.py strikes: tolerance bound 0.5 -> 0.505 | pinned | `tests/test_07_qcrit.py::test_strike_arguments_at_their_bounds` |
+| s1218-22 | 22 | verify/reportcompare.py | verify/reportcompare.py TOL hold 2 ps + 1 % -> 2 ps + 1.01 % | pinned | `tests/test_16_reportcheck.py::test_ps_tolerance_is_the_stated_one_for_either_sign`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-24 | 24 | verify/rings.py | verify/rings.py check_many: or -> and in attributing a problem to placements | pinned | `tests/test_03_build.py::test_a_ring_problem_spanning_two_placements_counts_for_both` |
+| s1218-29 | 29 | verify/libcheck.py | verify/libcheck.py TOL rise_power 0.05 -> 0.0505 | pinned | `tests/test_15_libcheck.py::test_each_tolerance_has_a_case_just_inside_and_just_past`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-31 | 31 | verify/drc.py | verify/drc.py check_many (marker placement at the top cell): or -> and | pinned | `tests/test_03_build.py::test_a_marker_between_two_placements_counts_for_both` |
+| s1218-35 | 35 | sim/vdd1.py | sim/vdd1.py static_ok: < -> <= | pinned | `tests/test_05_hardened_dc.py::test_static_current_exactly_on_the_limit_fails` |
+| s1218-36 | 36 | verify/reportcompare.py | verify/reportcompare.py tol_of: abs() removed (a negative setup/hold figure gets 2 ps - 1 %) | pinned | `tests/test_16_reportcheck.py::test_ps_tolerance_is_the_stated_one_for_either_sign`, `tests/test_16_reportcheck.py::test_a_negative_setup_figure_against_literal_thresholds` |
+| s1218-43 | 43 | verify/libcheck.py | verify/libcheck.py TOL rise_transition 0.03 -> 0.0297 | pinned | `tests/test_15_libcheck.py::test_each_tolerance_has_a_case_just_inside_and_just_past`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-46 | 46 | sim/qcrit.py | sim/qcrit.py ordered: fewer than 2 -> fewer than 3 figures refused | pinned | `tests/test_07_qcrit.py::test_an_ordering_of_exactly_two_figures_is_judged` |
+| s1218-49 | 49 | verify/reportcompare.py | verify/reportcompare.py Point.line: a relative difference printed in the figure's unit | pinned | `tests/test_16_reportcheck.py::test_a_point_line_prints_a_relative_difference_in_percent_and_an_absolute_one_in_its_unit` |
+| s1218-50 | 50 | verify/lvs.py | verify/lvs.py parse (pin pairing): or -> and (a crash instead of a mismatch line) | pinned | `tests/test_03_build.py::test_a_layout_pin_without_its_label_is_a_port_mismatch` |
+| s1218-55 | 55 | goals.py | goals.py measure (worst-row label): first column -> last column | pinned | `tests/test_17_goals.py::test_a_table_without_a_cell_column_names_its_worst_row_by_the_first_column` |
+| s1218-56 | 56 | verify/libcheck.py | verify/libcheck.py LEVEL_TOL 0.1 -> 0.099 (x VDD) | pinned | `tests/test_15_libcheck.py::test_level_and_max_capacitance_limits_just_inside_and_just_past`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-59 | 59 | sim/qcrit.py | sim/qcrit.py ordered: < 2 -> <= 2 (two figures refused) | pinned | `tests/test_07_qcrit.py::test_an_ordering_of_exactly_two_figures_is_judged` |
+| s1218-60 | 60 | sim/dc.py | sim/dc.py RAIL_CURRENT_MAX 1e-12 -> 1.01e-12 A | pinned | `tests/test_06_postlayout.py::test_rail_current_just_inside_and_just_past`, `tests/test_17_goals.py::test_gate_table_states_each_limit_as_the_code_does` |
+| s1218-block | (block test) | verify/drc.py | verify/drc.py DrcResult.clean: == 0 -> == 1 | pinned | `tests/test_03_build.py::test_drc_result_is_clean_only_with_no_marker` |
 
-Survivors still unpinned: 0 of 20 (the goal `mutation_survivors_unpinned` reads the `state` column).
+Survivors still unpinned: 0 of 20 (the goal `mutation_survivors_unpinned` reads the `state` column). In
+the run named at the top, every mutant was killed by every test its row names, each run on its own on
+the copy with the change, and every one of those tests passed on an unchanged copy.
 
 ## How each is pinned
 
