@@ -344,9 +344,9 @@ written from the stated values.
 
 | gate | limit | stated (code = value) | source | decided in | just inside (passes) | just past (fails) | tests | removed / garbled input |
 |---|---|---|---|---|---|---|---|---|
-| kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | none: 0 markers per placement, no constant (the rules are the kit decks') | statement of work, CI: the kit's run_drc.py --no_density, zero errors on each cell and on an abutment array | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails` | test_03 `test_a_drc_run_without_its_report_or_a_deck_fails`, `test_a_garbled_drc_report_fails` |
-| guard rings | every NMOS (PMOS) Activ inside a hole of the merged P+ (N+) tie Activ; every tie Activ point within 6000 nm (LU.d/LU.d1) of a contact on its rail's net, grown inside the tie; per QA placement and per cell's own GDS (contacts only) | `ogris/layout/row.py:RING_REACH = 6000` nm; `ogris/verify/rings.py:REACH = 6000` nm; `ogris/verify/rings.py:STEP = 200` nm (growth step); the enclosure: none, a closed ring | statement of work, Cells: a P+ guard ring around NMOS and an N+ ring around PMOS; the reach: the kit's rules LU.d and LU.d1 (every point of a tie within 6 µm of its contact); the growth step written in this project, under Act.b so that a step never crosses to another tie | `rings.check` (`enclosure_problems`, `reach_problems`), `rings.check_many` → `build.ring_steps` | a P+ and an N+ strip ending exactly 6000 nm from its only contact's edge; a row closed by an untouched copy of the end cap; the built cells alone and in every QA row | 6005 nm: exactly one out-of-reach problem (a 5 nm piece), for P+ and N+; an end cap without its P+ (N+) leg: each NMOS (PMOS) of its row open; a copy of `ogris_fill_2` without its P+ strip between two cells: the row's NMOS open; the only P+ mid-strip contact of `ogris_cmos_inv_x1` removed, or a strip contacted on the other rail: uncontacted; `ogris_st_inv_x8` with only its leftmost P+ strip contact: the strip out of reach from exactly 6000 nm past it; no Activ, Cont or Metal1, Activ on another datatype, an unreadable or missing GDS: raises, the cell's stage fails; one bad row among good rows: only it reported; the routed demonstrator without one end cap beside a CMOS cell: open rings in that row only, without any end cap more | test_13 `test_routed_block_without_one_end_cap_has_open_rings`; test_03 `test_reach_limit_just_inside_and_past`, `test_a_removed_ring_side_opens_the_row`, `test_a_fill_without_its_strip_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`, `test_a_wide_cell_with_one_strip_contact_is_out_of_reach`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage`, `test_one_bad_row_among_good_rows_is_reported_alone`, `test_rings_of_the_finished_cells`, `test_every_qa_row_between_end_caps`, `test_cell_drc_and_lvs` | test_03 `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage` |
-| kit LVS, device parameters and port order | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match); the reference's `.subckt` ports in the order the cell's family module declares (`Cell.pins`, the order of the Verilog model, the Liberty pins and every bench: KLayout pairs pins by name) | none: a match (every device pair Match, W and L equal) and the declared port order, by equality | statement of work, CI: LVS with the kit's KLayout deck matches a schematic not derived from the layout; What stands behind the commands: the netlist xschem writes is the LVS reference | `lvs.parse`, `lvs.port_order_problems` (`lvs.run_lvs`) | the reference netlist as written: match (ogris_cmos_inv_x1, ogris_st_lat_x1, ogris_nstvb_inv_x1) | MN0 W +1 / -1 nm, L +1 / -1 nm: mismatch named at the device; two ports exchanged in the `.subckt` line only, A/Y and A/VDD (ogris_cmos_inv_x1), D/Q, Q/VSS and D/GATE (ogris_st_lat_x1), A/Y and Y/VDD1 (ogris_nstvb_inv_x1): exactly one port-order line, the kit's comparison finding nothing; one port moved, missing or added; no `.subckt` of the cell, an empty netlist, no netlist: raises naming the file | test_03 `test_changed_reference_width_fails_lvs`, `test_a_port_order_swap_fails_lvs`, `test_port_order_check_on_its_own` | test_03 `test_an_lvs_run_without_its_log_or_report_fails`, `test_a_garbled_lvs_report_fails`, `test_lvs_without_its_layout_or_reference_netlist_fails`, `test_lvs_with_a_garbled_reference_netlist_fails` |
+| kit DRC, one marker | 0 markers per placement (every rule of the main and maximal decks) | none: 0 markers per placement, no constant (the rules are the kit decks') | statement of work, CI: the kit's run_drc.py --no_density, zero errors on each cell and on an abutment array | `drc.check_many` → `build.drc_steps` | Metal1 stubs at M1.b (180 nm), a GatPoly stub at Gat.b (180 nm), a Metal1 line at M1.a (160 nm): 0 markers | each 5 nm under: exactly one marker of that rule; a built cell with no placement in the run fails; a marker spanning two placements counts for both, one of no area for the placement that holds it; `DrcResult.clean` false with one marker | test_03 `test_planted_spacing_faults_fail_drc`, `test_a_built_cell_missing_from_the_drc_run_fails`; test_03 `test_drc_result_is_clean_only_with_no_marker`, `test_a_marker_between_two_placements_counts_for_both` | test_03 `test_a_drc_run_without_its_report_or_a_deck_fails`, `test_a_garbled_drc_report_fails` |
+| guard rings | every NMOS (PMOS) Activ inside a hole of the merged P+ (N+) tie Activ; every tie Activ point within 6000 nm (LU.d/LU.d1) of a contact on its rail's net, grown inside the tie; per QA placement and per cell's own GDS (contacts only) | `ogris/layout/row.py:RING_REACH = 6000` nm; `ogris/verify/rings.py:REACH = 6000` nm; `ogris/verify/rings.py:STEP = 200` nm (growth step); the enclosure: none, a closed ring | statement of work, Cells: a P+ guard ring around NMOS and an N+ ring around PMOS; the reach: the kit's rules LU.d and LU.d1 (every point of a tie within 6 µm of its contact); the growth step written in this project, under Act.b so that a step never crosses to another tie | `rings.check` (`enclosure_problems`, `reach_problems`), `rings.check_many` → `build.ring_steps` | a P+ and an N+ strip ending exactly 6000 nm from its only contact's edge; a row closed by an untouched copy of the end cap; the built cells alone and in every QA row | 6005 nm: exactly one out-of-reach problem (a 5 nm piece), for P+ and N+; an end cap without its P+ (N+) leg: each NMOS (PMOS) of its row open; a copy of `ogris_fill_2` without its P+ strip between two cells: the row's NMOS open; the only P+ mid-strip contact of `ogris_cmos_inv_x1` removed, or a strip contacted on the other rail: uncontacted; `ogris_st_inv_x8` with only its leftmost P+ strip contact: the strip out of reach from exactly 6000 nm past it; no Activ, Cont or Metal1, Activ on another datatype, an unreadable or missing GDS: raises, the cell's stage fails; one bad row among good rows: only it reported; the routed demonstrator without one end cap beside a CMOS cell: open rings in that row only, without any end cap more; a problem spanning two placements reported for both | test_13 `test_routed_block_without_one_end_cap_has_open_rings`; test_03 `test_reach_limit_just_inside_and_past`, `test_a_removed_ring_side_opens_the_row`, `test_a_fill_without_its_strip_opens_the_row`, `test_a_removed_ring_contact_leaves_the_strip_uncontacted`, `test_a_wide_cell_with_one_strip_contact_is_out_of_reach`, `test_a_tie_contacted_to_the_wrong_net_is_uncontacted`, `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage`, `test_one_bad_row_among_good_rows_is_reported_alone`, `test_rings_of_the_finished_cells`, `test_every_qa_row_between_end_caps`, `test_cell_drc_and_lvs`; test_03 `test_a_ring_problem_spanning_two_placements_counts_for_both` | test_03 `test_a_ring_check_without_its_input_fails_loudly`, `test_a_garbled_gds_fails_the_rings_stage` |
+| kit LVS, device parameters and port order | exact W and L (KLayout pairs a changed device as MatchWithWarning: a device pair must be Match); the reference's `.subckt` ports in the order the cell's family module declares (`Cell.pins`, the order of the Verilog model, the Liberty pins and every bench: KLayout pairs pins by name) | none: a match (every device pair Match, W and L equal) and the declared port order, by equality | statement of work, CI: LVS with the kit's KLayout deck matches a schematic not derived from the layout; What stands behind the commands: the netlist xschem writes is the LVS reference | `lvs.parse`, `lvs.port_order_problems` (`lvs.run_lvs`) | the reference netlist as written: match (ogris_cmos_inv_x1, ogris_st_lat_x1, ogris_nstvb_inv_x1) | MN0 W +1 / -1 nm, L +1 / -1 nm: mismatch named at the device; two ports exchanged in the `.subckt` line only, A/Y and A/VDD (ogris_cmos_inv_x1), D/Q, Q/VSS and D/GATE (ogris_st_lat_x1), A/Y and Y/VDD1 (ogris_nstvb_inv_x1): exactly one port-order line, the kit's comparison finding nothing; one port moved, missing or added; no `.subckt` of the cell, an empty netlist, no netlist: raises naming the file; the label of pin A removed from the layout: the one-sided pin pair named, never a crash | test_03 `test_changed_reference_width_fails_lvs`, `test_a_port_order_swap_fails_lvs`, `test_port_order_check_on_its_own` | test_03 `test_an_lvs_run_without_its_log_or_report_fails`, `test_a_garbled_lvs_report_fails`, `test_lvs_without_its_layout_or_reference_netlist_fails`, `test_lvs_with_a_garbled_reference_netlist_fails`; test_03 `test_a_layout_pin_without_its_label_is_a_port_mismatch` |
 | rails of device-less cells | VDD and VSS apart, every Metal1 on a labelled net | none: connectivity (VDD and VSS two nets, every Metal1 on a labelled one) | statement of work, Cells: its own tie, tap and fill cells with Metal1 rails; LVS has no device to compare in them | `rails.check` | a bar from VDD ending 5 nm above the VSS rail | touching or 5 nm over the rail: short; 5 nm short of both rails: unlabelled Metal1; VSS label removed | test_03 `test_rails_check_catches_a_short` | test_03 `test_a_rails_check_without_its_layout_metal_or_labels_fails`, `test_a_garbled_layout_fails_the_rails_check` |
 | XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | none: an XOR area of 0 is a copy (equality) | statement of work, CI: a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 | test_04 `test_xor_without_the_kit_layout_or_ours_fails`, `test_xor_with_a_garbled_layout_fails` |
 | pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `ogris/layout/row.py:PIN_TRACK_MARGIN = 20` nm; `ogris/layout/row.py:PIN_Y_TRACKS = 2` tracks; `ogris/tech.py:M1_PITCH = 420` nm (horizontal track pitch); the vertical tracks on the site grid (cell boundary) | statement of work, Cells: Metal1 rails and pins; project goal: the router reaches every signal pin from above, on a vertical track that lies on the pin 20 nm inside both its edges, and along the row, on 2 horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` | test_03 `test_pins_on_tracks_without_the_layout_pin_or_label_fail`, `test_pins_on_tracks_of_a_garbled_layout_fail` |
@@ -360,25 +360,25 @@ written from the stated values.
 | NST-VB output high | VDD - VOH ≤ `VOH_MARGIN` (30 mV) | `ogris/sim/dc.py:VOH_MARGIN = 0.03` V | statement of work, Proof: tying VDD1 to VDD fails the NST-VB output-high check; project goal: 30 mV, 2.5 % of VDD at tt, which the output high meets with the measured VDD1 (0 mV low, the vdd1 report) and misses by more than 0.1 V with VDD1 tied to VDD | `dc.voh_ok` (`voh_check`, the vdd1 report) | 29.7 mV low at tt and ss VDD; real: VDD1 1.3407 V (tt, 29.51 mV) and 1.2125 V (ss, 29.22 mV) | 30.3 mV low; real: VDD1 1.3375 V (tt, 31.26 mV), 1.2093 V (ss, 30.78 mV); a copy of the netlist with VDD1 tied to VDD | test_05 `test_voh_margin_just_inside_and_just_past`, `test_voh_check_flips_at_the_margin`, `test_nstvb_voh_and_vdd1_tied_copy` | test_05 `test_voh_check_without_its_measurement_fails`, `test_a_garbled_voh_measurement_fails` |
 | hysteresis, VOL | VT+ - VT- > `HYST_MIN` (50 mV); VOL < `VOL_MAX` (50 mV), the 8 hardened inverters at tt and ss | `ogris/sim/dc.py:HYST_MIN = 0.05` V; `ogris/sim/dc.py:VOL_MAX = 0.05` V | project goal: hysteresis, the Schmitt-trigger action the ST and NST-VB topologies exist for, above 25 steps of the 2 mV DC sweep, so that it is never a sweep's rounding; VOL within 50 mV of VSS, far inside the 0.2 VDD the functional walks read as 0 | `dc.dc_problems` | 50.5 mV; 49.5 mV | 50.0 and 49.5 mV; 50.0 and 50.5 mV | test_05 `test_dc_limits_just_inside_and_just_past` | test_05 `test_dc_check_without_its_measurement_fails`, `test_a_garbled_dc_measurement_fails` |
 | VDD1 fixed point | \|VDD + Vth - VDD1\| < `VDD1_TOL` (0.5 mV), re-measured at the returned VDD1 | `ogris/sim/vdd1.py:VDD1_TOL = 5e-4` V; `ogris/sim/vdd1.py:ITERATIONS = 10` steps | statement of work, What stands behind the commands: VDD1 = VDD + Vth,n from the Vth ngspice reports for the sized device at each corner; project goal: the fixed point to half of the 1 mV VDD1 is stated to, in at most 10 steps (VDD1 moves the bias only slightly) | `vdd1.converged`, `fixed_point` | 0.99 x tol either way | 1.01 x tol either way; an oscillating map; an unreachable tolerance raises | test_05 `test_vdd1_fixed_point_just_inside_and_just_past` | test_05 `test_vdd1_without_its_vth_fails`, `test_a_garbled_vth_fails` |
-| booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `ogris/sim/vdd1.py:STATIC_MAX = 1e-9` A | project goal: the booster draws no static current in either input state, leakage only (at most 0.75 nA measured, ss, the vdd1 report), far under a device left on | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current | test_05 `test_static_current_just_inside_and_just_past` | test_05 `test_static_current_without_its_measurement_fails`, `test_a_garbled_static_current_fails` |
+| booster static current | < `STATIC_MAX` (1 nA), I(VDD) and I(VDD1), A = 0 and 1 | `ogris/sim/vdd1.py:STATIC_MAX = 1e-9` A | project goal: the booster draws no static current in either input state, leakage only (at most 0.75 nA measured, ss, the vdd1 report), far under a device left on | `vdd1.static_ok` | 0.99 nA | 1.01 nA in each current; exactly 1 nA in any one current (strict) | test_05 `test_static_current_just_inside_and_just_past`, `test_static_current_exactly_on_the_limit_fails` | test_05 `test_static_current_without_its_measurement_fails`, `test_a_garbled_static_current_fails` |
 | oxide stress (report) | \|VGS\|, \|VGD\| ≤ `VGS_MAX` (1.65 V); \|VDS\| ≤ `VDS_MAX` (1.5 V) | `ogris/sim/spice.py:VGS_MAX = 1.65` V; `ogris/sim/spice.py:VDS_MAX = 1.5` V | the kit's sg13_lv device rating (VGS at 125 °C, VDS); statement of work, What stands behind the commands: VDD1's oxide-stress margin recorded in the datasheet | `vdd1.over_limit` | 1.6499 V, 1.4999 V, and on the limits | 1.6501 V, 1.5001 V, each quantity | test_05 `test_oxide_stress_limits_just_inside_and_just_past` | test_05 `test_oxide_stress_without_its_measurement_fails`, `test_a_garbled_oxide_stress_fails` |
 | RC bench proof | ±`RC_TOL` (1 %) of the closed-form calculation | `ogris/sim/bench.py:RC_TOL = 0.01` (fraction) | statement of work, Phase 1: extracted ngspice benches; project goal: the bench within 1 % of an ideal-switch RC inverter's closed forms, a fifth of the 5 % the CMOS cells are held to against the kit | `bench.rc_problems` | ±0.99 % for delay and slew rise/fall, P_dyn, each leakage state | ±1.01 % each; a missing state | test_06 `test_rc_limits_just_inside_and_just_past`, `test_bench_reproduces_rc_closed_form` | test_06 `test_rc_proof_without_its_measurement_fails`, `test_a_garbled_rc_measurement_fails` |
 | functional read level | 1 at ≥ 0.8 VDD, 0 at ≤ 0.2 VDD, else X (combinational and latch walks) | `ogris/sim/bench.py:SETTINGS["vlo"] = 0.2` (x VDD); `ogris/sim/bench.py:SETTINGS["vhi"] = 0.8` (x VDD); `ogris/sim/latch.py:SETTINGS["vlo"] = 0.2` (x VDD); `ogris/sim/latch.py:SETTINGS["vhi"] = 0.8` (x VDD) | statement of work, CI: ngspice on the extracted netlist matches the Verilog model, and cells with no logic get a stated DC test instead (here the tie cells' output level); project goal: 20 % and 80 % of VDD, the ends of the 20-80 % transition the benches measure | `bench.read_level` | on each threshold, at 1.2 and 1.08 V | 2.4 mV on the wrong side: X | test_06 `test_read_level_at_the_thresholds` | test_06 `test_functional_walk_without_a_read_level_fails`, `test_a_garbled_read_level_fails` |
 | latch function walk | every latch of the registry (`Cell.sequential`): its klayout-pex netlist under ngspice matches its Verilog model (Icarus) over the 16-step walk, read at the end of each 1 ns step, at tt and ss (statement of work, CI: a typical and a slow corner); the verdict agrees with the latch's `function` row of reports/qcrit-lat.md; a row MISMATCH is a listed miss only while the walk still fails and goal `latch_function_walk` is NOT MET with that row among its misses | none: a match at every step (equality with the Verilog model's values); the read levels: functional read level | statement of work, CI: ngspice on a netlist with klayout-pex parasitics matches the Verilog model at a typical and a slow corner, the latches included | `latch.walk_verdict` (`latch.report_function`, and the goal list of goals.toml) | every walk matching where its row says match; a walk failing where its row says MISMATCH and the goal lists it (today the NST-VB latch at ss; made-up rows too) | made-up rows: one latch alone one step wrong at one corner while the rest match; a match where the row says MISMATCH (the stale row named); a miss the goal does not list (a copy of goals.toml allowing one); a walk that did not run or lost a step; each latch's netlist (and sg13g2_dlhq_1's) with D and GATE exchanged, at tt and ss, where the netlist's own walk matches (where it is the listed miss the copy is not judged, and the case says so) | test_12 `test_functional_match`, `test_walk_verdict_one_latch_alone_past`, `test_walk_verdict_each_side`, `test_walk_verdict_a_miss_the_goal_does_not_list_fails`, `test_walk_verdict_a_walk_that_did_not_run_fails`, `test_dgate_swapped_copy_fails_the_function` | test_12 `test_walk_verdict_without_the_report_or_its_row_fails`, `test_walk_verdict_with_a_garbled_function_cell_fails` |
 | output parasitic | extracted C on the output > `C_OUT_MIN` (0.05 fF) | `ogris/sim/bench.py:C_OUT_MIN = 0.05` fF | statement of work, Phase 1: extracted ngspice benches; project goal: more than 0.05 fF on a cell's output, so that a netlist without parasitics is never taken for an extracted one | `bench.output_cap_problems` | 0.0505 fF | 0.0495 fF | test_06 `test_output_cap_limit_just_inside_and_just_past` | test_06 `test_output_cap_without_its_netlist_pin_or_caps_fails`, `test_a_garbled_output_cap_netlist_fails` |
-| capacitor charge proof | Qcrit = C x VDD/2 within `CHARGE_TOL` (2 %); bracket ≤ `TOL`; delivered-charge error < `Q_ERR_MAX` (0.2 %) | `ogris/sim/strike.py:CHARGE_TOL = 0.02` (fraction); `ogris/sim/strike.py:TOL = 0.005` (fraction, the final bracket); `ogris/sim/strike.py:Q_ERR_MAX = 0.002` (fraction) | statement of work, Proof: the bisection reproduces a plain capacitor node's charge, C times the swing, within 2 %; project goal: the bisection's final bracket a quarter of that (0.5 %) and the delivered charge within a tenth (0.2 %), so that neither uses up the 2 % | `strike.charge_problems`, `bracketed` | ±1.98 %, 0.99 x TOL, ±0.99 x Q_ERR_MAX, strikes down and up | ±2.02 %, 1.01 x TOL, ±1.01 x Q_ERR_MAX; wrong polarity | test_07 `test_charge_proof_limits_just_inside_and_just_past`, `test_capacitor_charge_is_c_times_swing` | test_07 `test_charge_proof_with_a_figure_removed_fails_naming_it`, `test_charge_proof_with_a_figure_not_a_number_fails_naming_it` |
+| capacitor charge proof | Qcrit = C x VDD/2 within `CHARGE_TOL` (2 %); bracket ≤ `TOL`; delivered-charge error < `Q_ERR_MAX` (0.2 %) | `ogris/sim/strike.py:CHARGE_TOL = 0.02` (fraction); `ogris/sim/strike.py:TOL = 0.005` (fraction, the final bracket); `ogris/sim/strike.py:Q_ERR_MAX = 0.002` (fraction) | statement of work, Proof: the bisection reproduces a plain capacitor node's charge, C times the swing, within 2 %; project goal: the bisection's final bracket a quarter of that (0.5 %) and the delivered charge within a tenth (0.2 %), so that neither uses up the 2 % | `strike.charge_problems`, `bracketed` | ±1.98 %, 0.99 x TOL, ±0.99 x Q_ERR_MAX, strikes down and up | ±2.02 %, 1.01 x TOL, ±1.01 x Q_ERR_MAX; wrong polarity; strike arguments: bracket tolerance 0.5 or 0, Q_max 0 refused (0.499, 0.001 and Q_max 0.001 fC accepted) | test_07 `test_charge_proof_limits_just_inside_and_just_past`, `test_capacitor_charge_is_c_times_swing`; test_07 `test_strike_arguments_at_their_bounds` | test_07 `test_charge_proof_with_a_figure_removed_fails_naming_it`, `test_charge_proof_with_a_figure_not_a_number_fails_naming_it` |
 | latch slopes | dQ/dC in (0.5 VDD - 50 mV, VDD), spread < `LINEAR_SPREAD` (10 %); N1 in (0.4, 1.1) x VDD x C | `ogris/sim/strike.py:PAIR_TRIP_MARGIN = 0.05` V; `ogris/sim/strike.py:CELL_SWING = (0.4, 1.1)` (x VDD); `ogris/sim/strike.py:LINEAR_SPREAD = 0.1` (fraction); the pair's upper bound VDD: none, the full swing | project goal: the capacitor proof (statement of work, Proof: C times the swing) carried to the latches: an added C raises Qcrit by C times a swing that a cross-coupled pair drives from half the swing to its trip point (50 mV allowed below) up to VDD, and N1 of a latch cell between 0.4 and 1.1 VDD (its transmission gate and input stage on it), linear in C to 10 % | `strike.swing_problems` | 1 % inside each bound; 0.99 x spread | on each bound and 1 % past; 1.01 x spread | test_07 `test_swing_limits_just_inside_and_just_past`; test_12 | test_07 `test_swing_check_without_slopes_fails`, `test_swing_check_with_a_slope_not_a_number_fails_naming_it` |
 | latch state held | the hold level on the written side of VDD/2 | none: the side of VDD/2, the flip criterion of the charge study | statement of work, Method for the charge studies: Qcrit of the latches in hold; project goal: the charge study's flip criterion, the watched node's side of VDD/2, the trip point of a symmetric swing | `strike.held` | 1 mV on the written side, 1 and 0 written | 1 mV across; exactly VDD/2 | test_12 `test_held_just_inside_and_just_past` | test_12 `test_held_without_a_level_fails_naming_it`, `test_held_with_a_level_not_a_number_fails_naming_it` |
 | ours vs kit Qcrit | \|kit - ours\| ≤ `KIT_QCRIT_TOL` (10 %) of ours | `ogris/compare.py:KIT_QCRIT_TOL = 0.1` (fraction of ours) | statement of work, Cells: each cell compared with the kit cell of the same drive; project goal: a kit cell given the OGRIS cell's device widths within 10 % of the OGRIS cell's worst-node Qcrit, so that the charge study measures the kit's cells as it measures the OGRIS cells | `compare.qcrit_agrees` | ±9.9 % | ±10.1 % | test_07 `test_kit_qcrit_agreement_just_inside_and_just_past` | test_07 `test_kit_qcrit_agreement_without_a_qcrit_fails_naming_it`, `test_kit_qcrit_agreement_with_a_qcrit_not_a_number_fails_naming_it` |
-| Qcrit ordering (reports) | CMOS < ST < NST-VB, strict | none: strict order | statement of work, Method for the charge studies: the smallest area that keeps the hardened ordering (CMOS < ST < NST-VB) measured here | `qcrit.ordered` | 10, 10.001, 11 | equal neighbours; each step reversed | test_07 `test_ordering_at_the_limit_and_just_past` | test_07 `test_ordering_without_its_figures_fails`, `test_ordering_with_a_figure_not_a_number_fails_naming_it` |
+| Qcrit ordering (reports) | CMOS < ST < NST-VB, strict | none: strict order | statement of work, Method for the charge studies: the smallest area that keeps the hardened ordering (CMOS < ST < NST-VB) measured here | `qcrit.ordered` | 10, 10.001, 11; two figures 10, 10.001 | equal neighbours; each step reversed | test_07 `test_ordering_at_the_limit_and_just_past`, `test_an_ordering_of_exactly_two_figures_is_judged` | test_07 `test_ordering_without_its_figures_fails`, `test_ordering_with_a_figure_not_a_number_fails_naming_it` |
 | sizing step and area (study) | each step ≥ (1 + `MARGIN`) (5 %) at tt and ss; area ≤ `AREA_MAX` (6x CMOS) | `bench/size_inv.py:MARGIN = 0.05` (fraction); `bench/size_inv.py:AREA_MAX = 6.0` (x the CMOS area); `bench/size_inv.py:CORNERS = ("tt", "ss")` (corners) | statement of work, Method for the charge studies: the smallest area that keeps the hardened ordering; project goal: each step at least 5 %, twice the 2 % the capacitor proof allows the harness; the ordering held within 6x the CMOS area, the bound the sizing study set itself before its search | `size_inv.step_ok`, `within_area` | 1.05x and 1.0505x; 6.0x and 5.94x | 1.0495x at either corner; 6.06x | test_07 `test_sizing_step_and_area_at_the_limit_and_just_past` | test_07 `test_sizing_step_and_area_without_a_figure_fail_naming_it`, `test_sizing_step_and_area_with_a_figure_not_a_number_fail_naming_it` |
 | CMOS vs kit (reports) | \|delay ours/kit - 1\| ≤ `DELAY_TOL` (5 %); leakage ≤ kit x (1 + `LEAK_TOL`) (0.1 %) in every state | `ogris/compare.py:DELAY_TOL = 0.05` (fraction); `ogris/compare.py:LEAK_TOL = 1e-3` (fraction) | statement of work, Cells: each cell compared with the sg13g2_inv and sg13g2_buf cell of the same drive; project goal: the plain CMOS cell within 5 % of the kit's delay, and leaking no more than the kit's in any input state (to the report's 0.1 % print), the baseline of the hardened cells' costs | `compare.delay_ok`, `leak_ok` | ±4.95 %; +0.099 % | ±5.05 %; +0.101 %; unequal state lists refused | test_06 `test_cmos_kit_goal_just_inside_and_just_past` | test_06 `test_cmos_kit_goal_without_its_kit_cell_or_a_figure_fails_naming_it`, `test_cmos_kit_goal_with_a_figure_not_a_number_fails_naming_it` |
 | Liberty re-simulation | table within ±`RESIM_TOL` (10 %) of the re-simulated value | `ogris/views/liberty_read.py:RESIM_TOL = 0.1` (fraction) | statement of work, CI: one arc a cell re-simulates within 10 % of its table | `liberty_read.resim_problems` | x(1 ± 0.099) for cell_rise, cell_fall, rise/fall_transition at tt, ss, ff; real: cell_rise [3][3] x1.099 / x0.901 | x(1 ± 0.101); real x1.101 / x0.899 | test_10 `test_resimulation_tolerance_just_inside_and_just_past`, `test_one_value_just_past_the_resimulation_tolerance_is_caught` | test_10 `test_resimulation_without_its_table_fails_naming_it`, `test_resimulation_with_a_table_value_not_a_number_fails_naming_it` |
 | Liberty byte equality | regenerated = committed (Qcrit lines apart) | none: byte equality (the Qcrit lines apart) | statement of work, CI: the committed LEF and Liberty equal the regenerated ones | `liberty_read.differences` | the committed files | one digit changed | test_10 `test_planted_change_in_a_library_is_a_difference`, `test_committed_libraries_equal_the_regenerated_ones` | test_10 `test_byte_equality_without_the_committed_library_fails_naming_it`, `test_a_truncated_or_garbled_committed_library_is_a_difference` |
 | Qcrit and LET attributes | \|LET - LET_th(Qcrit)\| within the rounding bound of the stated digits | `ogris/views/liberty.py:QCRIT_DIGITS = 2` decimals (fC); `ogris/views/liberty.py:LET_DIGITS = 3` decimals (MeV cm²/mg) | statement of work, Method for the charge studies: LET (equation 7) with a stated collection depth; project goal: both attributes rounded from one Qcrit, so they differ by at most the rounding of their printed digits | `liberty.let_consistent` | 0.99 x bound either way | 1.01 x bound either way | test_10 `test_let_rounding_bound_just_inside_and_just_past` | test_10 `test_qcrit_attributes_removed_fail_naming_them`, `test_qcrit_attributes_garbled_fail_naming_them` |
 | independent Liberty check | per entry type (`libcheck.TOL`): delay 2 %, transition 3 %, power 5 %, leakage 2 %, capacitance 3 %, setup/hold 3 ps, min_pulse_width 3 %, Qcrit 1 %; DC levels within `LEVEL_TOL` (0.1 VDD); max_capacitance = last load ± `CAP_INDEX_TOL` | `ogris/verify/libcheck.py:TOL["cell_rise"] = ("rel", 0.02)` (fraction); `ogris/verify/libcheck.py:TOL["cell_fall"] = ("rel", 0.02)` (fraction); `ogris/verify/libcheck.py:TOL["rise_transition"] = ("rel", 0.03)` (fraction); `ogris/verify/libcheck.py:TOL["fall_transition"] = ("rel", 0.03)` (fraction); `ogris/verify/libcheck.py:TOL["rise_power"] = ("rel", 0.05)` (fraction); `ogris/verify/libcheck.py:TOL["fall_power"] = ("rel", 0.05)` (fraction); `ogris/verify/libcheck.py:TOL["leakage_power"] = ("rel", 0.02)` (fraction); `ogris/verify/libcheck.py:TOL["cell_leakage_power"] = ("rel", 0.02)` (fraction); `ogris/verify/libcheck.py:TOL["rise_capacitance"] = ("rel", 0.03)` (fraction); `ogris/verify/libcheck.py:TOL["fall_capacitance"] = ("rel", 0.03)` (fraction); `ogris/verify/libcheck.py:TOL["capacitance"] = ("rel", 0.03)` (fraction); `ogris/verify/libcheck.py:TOL["setup_rising"] = ("abs", 0.003)` ns; `ogris/verify/libcheck.py:TOL["setup_falling"] = ("abs", 0.003)` ns; `ogris/verify/libcheck.py:TOL["hold_rising"] = ("abs", 0.003)` ns; `ogris/verify/libcheck.py:TOL["hold_falling"] = ("abs", 0.003)` ns; `ogris/verify/libcheck.py:TOL["min_pulse_width"] = ("rel", 0.03)` (fraction); `ogris/verify/libcheck.py:TOL["ogris_qcrit_fc"] = ("rel", 0.01)` (fraction); `ogris/verify/libcheck.py:LEVEL_TOL = 0.1` (x VDD); `ogris/verify/libcheck.py:CAP_INDEX_TOL = 1e-9` pF | statement of work, Phase 2: Liberty tables from the project's own ngspice runs; project goal: a second opinion that shares no code with the engine, far tighter than the 10 % of statement of work, CI, and wide enough for two engines' differences (worst seen: delay 0.98 %, transition 0.83 %, internal power 4.0 %, setup/hold 1 ps, the libcheck report): internal power 5 % (an edge's energy is a difference of supply charges), Qcrit 1 % (strikes at 1 % either side); a DC level within 0.1 VDD reads as 0 or 1; max_capacitance equals the last load index, to the float's rounding | `libcheck.within`, `level_ok`, `max_cap_ok` | 0.99 x each tolerance, both signs; ±0.099 VDD; ±0.99e-9 pF | 1.01 x each tolerance, both signs; ±0.101 VDD; ±1.01e-9 pF; 38 planted faults per library | test_15 | test_15 `test_bad_input_gets_one_line_and_exit_2`, `test_a_library_without_a_table_s_values_is_one_line_and_exit_2`, `test_a_library_value_not_a_number_is_one_line_and_exit_2` |
-| independent report check | per figure type (`reportcompare.TOL`) | `ogris/verify/reportcompare.py:TOL["delay"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["slew"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["p_dyn"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["leakage"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["mismatch"] = ("abs", 1.0)` percentage points; `ogris/verify/reportcompare.py:TOL["qcrit"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["qcrit_dde"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["setup"] = ("ps", (2.0, 0.01))` (ps, plus a fraction of the figure); `ogris/verify/reportcompare.py:TOL["hold"] = ("ps", (2.0, 0.01))` (ps, plus a fraction of the figure); `ogris/verify/reportcompare.py:TOL["min_pulse"] = ("ps", (2.0, 0.01))` (ps, plus a fraction of the figure); `ogris/verify/reportcompare.py:TOL["dc_threshold"] = ("abs", 0.002)` V; `ogris/verify/reportcompare.py:TOL["dc_level"] = ("abs", 0.002)` V | project goal: every reported figure re-measured by a simulation of its own, so that a figure halved or swapped is caught (statement of work, What the group will type: ogris compare prints the figures the topologies are compared by): 1 % where the reports round to 0.4 % and bisect to 0.5 %, 1 point of mismatch, 2 ps + 1 % where they bisect to 1 ps, 2 mV for DC (one step of both sweeps) | `reportcompare.value_point`, `bracket_point` | 0.99 x each tolerance, both sides | 1.01 x each tolerance, both sides; planted report faults | test_16 | test_16 `test_a_missing_report_or_garbled_condition_is_one_line_and_exit_2`, `test_a_report_figure_not_a_number_is_one_line_and_exit_2` |
-| goals | each goal's limit in its sense (`<=`, `<`, `>=`, `>`) | none: each goal's own limit and sense in goals.toml, compared as written | each goal's origin in goals.toml: a part of the statement of work, or a project goal with its reason | `goals.judge` | a step of 1 % of the limit on the good side; on the limit for ≤, ≥ | a step on the bad side; on the limit for <, >; a text or NaN | test_17 `test_goal_decision_just_inside_and_just_past`, `test_maxabs_over_sections_just_inside_and_past`, `test_planted_change_in_a_committed_report_flips_its_goal` | test_17 `test_a_goal_without_its_report_is_an_error_never_a_pass`, `test_a_missing_place_is_an_error_never_a_pass`, `test_bad_goals_file_is_one_line_and_exit_2`, `test_a_text_where_a_figure_belongs_is_a_miss`, `test_a_malformed_goals_file_is_refused` |
+| independent report check | per figure type (`reportcompare.TOL`) | `ogris/verify/reportcompare.py:TOL["delay"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["slew"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["p_dyn"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["leakage"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["mismatch"] = ("abs", 1.0)` percentage points; `ogris/verify/reportcompare.py:TOL["qcrit"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["qcrit_dde"] = ("rel", 0.01)` (fraction); `ogris/verify/reportcompare.py:TOL["setup"] = ("ps", (2.0, 0.01))` (ps, plus a fraction of the figure); `ogris/verify/reportcompare.py:TOL["hold"] = ("ps", (2.0, 0.01))` (ps, plus a fraction of the figure); `ogris/verify/reportcompare.py:TOL["min_pulse"] = ("ps", (2.0, 0.01))` (ps, plus a fraction of the figure); `ogris/verify/reportcompare.py:TOL["dc_threshold"] = ("abs", 0.002)` V; `ogris/verify/reportcompare.py:TOL["dc_level"] = ("abs", 0.002)` V | project goal: every reported figure re-measured by a simulation of its own, so that a figure halved or swapped is caught (statement of work, What the group will type: ogris compare prints the figures the topologies are compared by): 1 % where the reports round to 0.4 % and bisect to 0.5 %, 1 point of mismatch, 2 ps + 1 % where they bisect to 1 ps, 2 mV for DC (one step of both sweeps) | `reportcompare.value_point`, `bracket_point` | 0.99 x each tolerance, both sides | 1.01 x each tolerance, both sides; planted report faults; a setup figure of -38.1 ps against a threshold 2.391 ps away (2 ps + 1 % of its magnitude); a cluster of two figures checked at its strictest ends | test_16 `test_ps_tolerance_is_the_stated_one_for_either_sign`, `test_a_negative_setup_figure_against_literal_thresholds`, `test_a_cluster_of_two_figures_is_checked_at_its_strictest_ends`, `test_a_point_line_prints_a_relative_difference_in_percent_and_an_absolute_one_in_its_unit` | test_16 `test_a_missing_report_or_garbled_condition_is_one_line_and_exit_2`, `test_a_report_figure_not_a_number_is_one_line_and_exit_2` |
+| goals | each goal's limit in its sense (`<=`, `<`, `>=`, `>`) | none: each goal's own limit and sense in goals.toml, compared as written | each goal's origin in goals.toml: a part of the statement of work, or a project goal with its reason | `goals.judge` | a step of 1 % of the limit on the good side; on the limit for ≤, ≥ | a step on the bad side; on the limit for <, >; a text or NaN | test_17 `test_goal_decision_just_inside_and_just_past`, `test_maxabs_over_sections_just_inside_and_past`, `test_planted_change_in_a_committed_report_flips_its_goal`, `test_a_table_without_a_cell_column_names_its_worst_row_by_the_first_column` | test_17 `test_a_goal_without_its_report_is_an_error_never_a_pass`, `test_a_missing_place_is_an_error_never_a_pass`, `test_bad_goals_file_is_one_line_and_exit_2`, `test_a_text_where_a_figure_belongs_is_a_miss`, `test_a_malformed_goals_file_is_refused` |
 | `--jobs` | ≥ 1 worker | none: at least 1 worker (a count) | project goal: -j 0 or a negative count is a mistake, one line and exit 2, never a request for all cores | `command.jobs`, `command.workers` (every command, `pool_map`) | `-j 1` | `-j 0`, `-j -1`: one line naming `--jobs`, exit 2, nothing written | test_18 `test_every_jobs_option_refuses_fewer_than_one`, `test_pool_and_workers_refuse_fewer_than_one` | test_18 `test_every_jobs_option_refuses_a_missing_or_garbled_value` |
 | one ngspice thread | 1 thread per batch run (measured in /proc) | none: equality, 1 thread (`set num_threads=1` in each run's .spiceinit) | project goal: parallel workers never share cores with ngspice's OpenMP team (the kit's .spiceinit alone runs 2 threads, and busy-waiting threads made two decks on 2 cores 25x slower) | `spice.run`, `libdecks.workdir` | 1 thread | the kit's `.spiceinit` alone: 2 threads | test_18 `test_batch_ngspice_runs_with_one_thread`, `test_libcheck_decks_run_with_one_thread` | test_18 `test_batch_ngspice_without_the_kit_spiceinit_fails_naming_it`, `test_batch_ngspice_with_a_garbled_kit_spiceinit_fails` |
 | cache provenance | a cached result is reused only under an equal stamp | none: equality of the stamps | statement of work, CI: every cell rebuilt from source; project goal: a cached result stands only for the inputs that made it | `provenance.stamp` in every cache key | the same inputs, also in a second process; an edit outside the module's import closure | one module of the closure, the ngspice text, libngspice, a kit model file, libm, klayout-pex, the corner's values, VDD1 | test_18 `test_cache_keys_change_with_what_made_them` | test_18 `test_stamp_without_a_kit_file_or_tool_fails_naming_it`, `test_stamp_is_memoized_and_follows_the_kit_includes`, `test_stamp_with_a_garbled_module_or_tool_fails_naming_it` |
