@@ -24,8 +24,10 @@ DATASHEET_CELLS = $(foreach t,cmos st nstvb,$(foreach d,1 2 4 8,ogris_$(t)_inv_x
 datasheets: cells
 	for c in $(DATASHEET_CELLS); do $(VENV)/bin/ogris datasheet $$c || exit 1; done
 
+# pytest's slowest tests printed at the end (0: every test, as bench/ci_time.py asks for its profile)
+DURATIONS ?= 12
 test: $(VENV)/.ok $(PEX)/.ok
-	$(VENV)/bin/python -m pytest -q -ra --durations=12 tests
+	$(VENV)/bin/python -m pytest -q -ra --durations=$(DURATIONS) tests
 
 schematics: $(VENV)/.ok
 	$(VENV)/bin/python tools/mkschematics.py

@@ -1,7 +1,9 @@
 """CI's wall time on a given set of cores (not a test): a fresh clone of the repository, `.ci/run`
 with an empty HOME under `taskset -c CORES`, timed as a whole; writes reports/ci.md with the wall
-time, the test count and pytest's slowest tests, which the goal `ci_wall_2_cores` (goals.toml)
-reads.
+time and its CPU share, the test count, every test's time (pytest --durations=0) summed per test
+file, the slowest tests, and the work inside them read from the clone's run folders (kit DRC per
+deck, kit LVS, kpex, the characterization per cell family and corner: bench/speed.py's `inside`),
+which the goals `ci_wall_2_cores` and `ci_wall_2_cores_headroom` (goals.toml) read.
 
     .venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md
 
@@ -11,6 +13,7 @@ before and after is recorded).
 import argparse
 import os
 import re
+import resource
 import shutil
 import sys
 import tempfile
@@ -53,14 +56,18 @@ def main(argv=None):
     git("clone", "-q", str(ROOT), str(clone), check=True)
     load0 = os.getloadavg()
     t0 = time.time()
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
+        # every test's time printed (the Makefile's DURATIONS), the profile below
         p = run_stopped(["taskset", "-c", ",".join(map(str, cores)), "bash", ".ci/run"], "CI run", a.stop,
-                        cwd=clone, capture_output=True, text=True)
+                        cwd=clone, capture_output=True, text=True, env=dict(os.environ, DURATIONS="0"))
     except RuntimeError as e:
         print(f"ci_time: {e}", file=sys.stderr)
         shutil.rmtree(work, ignore_errors=True)
         return 1
     wall = time.time() - t0
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     load1 = os.getloadavg()
     out = p.stdout + p.stderr
     (work / "ci.log").write_text(out)
@@ -74,16 +81,55 @@ def main(argv=None):
              f"`.ci/run` (venvs from scratch, `make test` with an empty HOME, then the goals list) under "
              f"`taskset -c {','.join(map(str, cores))}` on a {os.cpu_count()}-CPU machine; load average "
              f"{load0[0]:.1f} before, {load1[0]:.1f} after.", "",
-             "| cores | wall [s] | exit | tests | test time [s] |", "|---|---|---|---|---|",
-             f"| {len(cores)} | {wall:.0f} | {p.returncode} | {summary[-1][0] if summary else '-'} | "
-             f"{summary[-1][1] if summary else '-'} |", "",
-             "Slowest tests (pytest --durations):", "", "| seconds | phase | test |", "|---|---|---|"]
-        L += [f"| {s} | {ph} | `{t}` |" for s, ph, t in durations]
+             "| cores | wall [s] | CPU [s] | CPU share | exit | tests | test time [s] |", "|---|---|---|---|---|---|---|",
+             f"| {len(cores)} | {wall:.0f} | {cpu:.0f} | {cpu / wall:.0%} | {p.returncode} | "
+             f"{summary[-1][0] if summary else '-'} | {summary[-1][1] if summary else '-'} |", ""]
+        try:
+            L += profile(durations, clone / "build")
+        except ValueError as e:
+            print(f"ci_time: {e} (log {work / 'ci.log'})", file=sys.stderr)
+            return 1
         atomic.write_text(a.report, "\n".join(L) + "\n")
         print(f"wrote {a.report}")
     if not a.keep:
         shutil.rmtree(clone, ignore_errors=True)
     return p.returncode
+
+
+SLOWEST = 25      # tests listed one by one
+
+
+def profile(durations, build):
+    """The report's profile lines: pytest's times (setup, call, teardown) summed per test file, the
+    SLOWEST tests, and the work inside read from the clone's build folder."""
+    from collections import defaultdict
+    if not durations:
+        raise ValueError("no pytest durations in the CI log (the Makefile's DURATIONS=0 prints every test's)")
+    speed = _bench_speed()
+    per_file = defaultdict(lambda: [0, 0.0])
+    for sec, _, test in durations:
+        f = per_file[test.split("::")[0]]
+        f[0] += 1
+        f[1] += float(sec)
+    L = ["Time per test file (setup, call and teardown of every test, pytest --durations=0):", "",
+         "| file | phases timed | seconds |", "|---|---|---|"]
+    L += [f"| `{f}` | {n} | {t:.0f} |" for f, (n, t) in sorted(per_file.items(), key=lambda kv: -kv[1][1])]
+    L += ["", "Slowest tests:", "", "| seconds | phase | test |", "|---|---|---|"]
+    L += [f"| {s} | {ph} | `{t}` |" for s, ph, t in sorted(durations, key=lambda d: -float(d[0]))[:SLOWEST]]
+    work = speed.inside(build)
+    L += ["", "The work inside the tests (runs, seconds summed over them, read from the clone's build folder; "
+          "the characterization of a cell at a corner is counted once, its later uses are cached):", "",
+          "| work | runs | seconds |", "|---|---|---|"]
+    L += [f"| {k} | {n} | {t:.0f} |" for k, (n, t) in sorted(work.items())]
+    return L
+
+
+def _bench_speed():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("bench_speed", ROOT / "bench" / "speed.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 if __name__ == "__main__":

@@ -1,13 +1,14 @@
-"""The cell pipeline: netlist -> layout -> lvs, then the library QA layout (every cell alone between
-end caps, and with --all the QA rows): drc (one kit run for all of it) and rings (the guard-ring
-check of every placement, and each cell's own GDS by the per-cell rule).
+"""The cell pipeline: netlist -> layout -> lvs, and the library QA layout (every cell alone between
+end caps, and with --all the QA rows): drc (one kit run for all of it, in parts, running beside the
+cells' LVS: it needs their layouts only) and rings (the guard-ring check of every placement, and
+each cell's own GDS by the per-cell rule).
 
 A stage that fails stops its cell; nothing downstream is written from a cell that failed.
 """
 import json
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -44,15 +45,13 @@ def netlist_path(name):
 
 
 def front(name):
-    """netlist, layout and LVS of one cell (runs in a worker process)."""
+    """netlist and layout of one cell (runs in a worker process)."""
     from .layout import build_gds
     from .schematic import netlist
-    from .verify.lvs import run_lvs
     cell = registry.CELLS[name]
     rep = CellReport(name)
-    t = time.time()
     try:
-        cdl = netlist(cell, BUILD / "netlist")
+        netlist(cell, BUILD / "netlist")
         rep.add("netlist", True, f"xschem {len(cell.devices)} devices")
     except Exception as e:   # one line per failed stage
         rep.add("netlist", False, str(e).splitlines()[0])
@@ -62,19 +61,24 @@ def front(name):
         rep.add("layout", True, f"{gds.name}")
     except Exception as e:
         rep.add("layout", False, str(e).splitlines()[0])
-        return rep
+    return rep
+
+
+def lvs_step(name):
+    """(stage, ok, figure) of one cell's LVS against its netlist (runs in a worker process); a cell
+    without devices has its rails' connectivity checked instead."""
+    from .verify.lvs import run_lvs
+    cell = registry.CELLS[name]
     try:
         if not cell.devices:   # nothing for LVS to compare: check the rails' connectivity instead
             from .verify.rails import check
-            problems = check(gds)
-            rep.add("lvs", not problems, "no devices; rails connected, VDD/VSS apart" if not problems
+            problems = check(gds_path(name))
+            return ("lvs", not problems, "no devices; rails connected, VDD/VSS apart" if not problems
                     else "; ".join(problems))
-            return rep
-        res = run_lvs(gds, cdl, name, BUILD / "lvs" / name, [p for p, _ in cell.pins])
-        rep.add("lvs", res.match, res.summary())
+        res = run_lvs(gds_path(name), netlist_path(name), name, BUILD / "lvs" / name, [p for p, _ in cell.pins])
+        return ("lvs", res.match, res.summary())
     except Exception as e:
-        rep.add("lvs", False, str(e).splitlines()[0])
-    return rep
+        return ("lvs", False, str(e).splitlines()[0])
 
 
 def qa_stage(names, abutment):
@@ -114,6 +118,11 @@ def rings_stage(qa):
         except Exception as e:      # a check that cannot run is a failure, never a pass
             own[n] = f"ring check of {gds_path(n).name} failed: {str(e).splitlines()[0]}"
     return own, by_place, held
+
+
+def rings_job(names, abutment):
+    """rings_stage of the QA layout of `names`, laid out again in this (worker) process."""
+    return rings_stage(qa_stage(names, abutment))
 
 
 def ring_steps(names, own, by_place, held):
@@ -208,39 +217,51 @@ def build(names, jobs=None, abutment=True, echo=print):
     jobs = workers(jobs)          # None: the cores this process may use
     t0 = time.time()
     reports = {}
-    if len(names) == 1 or jobs == 1:
-        for n in names:
-            reports[n] = front(n)
-    else:
-        with ProcessPoolExecutor(max_workers=min(jobs, len(names))) as ex:
-            for rep in ex.map(front, names):
-                reports[rep.name] = rep
-    for n in QA_CELLS:             # placed beside the cells in the QA rows
-        if n not in names:
-            from .layout import build_gds
-            build_gds(n, BUILD / "gds")
-    built = [n for n, r in reports.items() if any(s[0] == "layout" and s[1] for s in r.steps)]
-    drc = rings = None
-    tag = "all" if abutment else _tag(names)
-    if built:
-        try:
-            qa = qa_stage(built, abutment)
-        except Exception as e:
-            qa = None
-            for n in names:
-                reports[n].add("drc", False, str(e).splitlines()[0])
-                reports[n].add("rings", False, str(e).splitlines()[0])
-        if qa is not None:
+    serial = len(names) == 1 or jobs == 1
+    pool = None if serial else ProcessPoolExecutor(max_workers=min(jobs, len(names)))
+    run = map if serial else pool.map
+    try:
+        for rep in run(front, names):       # netlist and layout of every cell
+            reports[rep.name] = rep
+        for n in QA_CELLS:             # placed beside the cells in the QA rows
+            if n not in names:
+                from .layout import build_gds
+                build_gds(n, BUILD / "gds")
+        built = [n for n, r in reports.items() if any(s[0] == "layout" and s[1] for s in r.steps)]
+        drc = rings = None
+        tag = "all" if abutment else _tag(names)
+        qa = qa_error = None
+        if built:
             try:
-                drc = drc_stage(qa, tag, jobs)
+                qa = qa_stage(built, abutment)
+            except Exception as e:
+                qa_error = str(e).splitlines()[0]
+        # the kit DRC of the QA layout needs the layouts only: its parts run (threads waiting on
+        # the kit's run_drc.py) while the pool runs each cell's LVS, so no core waits for the other
+        # and so does the ring check, in a worker of the pool (it lays the QA layout out again there)
+        with ThreadPoolExecutor(max_workers=1) as th:
+            drc_run = th.submit(drc_stage, qa, tag, jobs) if qa is not None and not serial else None
+            rings_run = pool.submit(rings_job, built, abutment) if qa is not None and not serial else None
+            for n, step in zip(built, run(lvs_step, built)):
+                reports[n].add(*step)
+            for n in names if qa_error else ():
+                reports[n].add("drc", False, qa_error)
+                reports[n].add("rings", False, qa_error)
+            try:
+                if qa is not None:
+                    drc = drc_run.result() if drc_run is not None else drc_stage(qa, tag, jobs)
             except Exception as e:
                 for n in names:
                     reports[n].add("drc", False, str(e).splitlines()[0])
-            try:
-                rings = rings_stage(qa)
-            except Exception as e:      # a ring check that cannot run fails every cell, never passes
-                for n in names:
-                    reports[n].add("rings", False, f"ring check failed: {str(e).splitlines()[0]}")
+    finally:
+        if pool is not None:
+            pool.shutdown()
+    if qa is not None:
+        try:
+            rings = rings_run.result() if rings_run is not None else rings_stage(qa)
+        except Exception as e:      # a ring check that cannot run fails every cell, never passes
+            for n in names:
+                reports[n].add("rings", False, f"ring check failed: {str(e).splitlines()[0]}")
     if drc is not None:
         for n, (dok, fig) in drc_steps(built, drc.by_cell).items():
             reports[n].add("drc", dok, fig)

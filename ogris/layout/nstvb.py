@@ -27,7 +27,7 @@ from .nstvb_plan import (P_LEG_PSD1, RIGHT_SIDE, B_EDGE, BBAR, BPADY, BULGE_Y1, 
                          TW_MAX, TY0, TY1, UNIT_A, W0, Y_A, Y_RC, Y_STRAP, Y_BB, Y_C, Y_LO, Y_LOOP, Y_NX, Y_NY, Y_VDD1, Y_Y,
                          island_cols, plan, tbar, units)
 from .row import (CH, COL_HALF, EDGE, GATE_OFF, GATE_PITCH, M1_EDGE, M1W, PAD_H, PADM1, PIN_TRACK_MARGIN, PSD_TIE_OV,
-                  RING_REACH, STRIP, TRACK_MID, RingReach, column_contacts, column_m1, contact_span, nwell_band, pad_y,
+                  RING_REACH, STRIP, TRACK_MID, RingReach, column_contacts, column_m1, contact_span, m1_clean_near, nwell_band, pad_y,
                   ring_contacts, sites_for, template, wells)
 
 R = tech.RULES
@@ -349,10 +349,7 @@ def top_contacts(cv, Wc):
             line = kdb.Region(kdb.Box(x - M1W // 2, y0, x + M1W // 2, ptop))
             if not (line.sized(R["M1_b"] - 1) & (m1 - net)).is_empty():
                 continue
-            after = (m1 + line).merged()
-            near = line.sized(R["M1_b"] + M1W)
-            if not after.space_check(R["M1_b"]).polygons().interacting(near).is_empty() or \
-                    not after.width_check(R["M1_a"]).polygons().interacting(near).is_empty():
+            if not m1_clean_near((m1 + line).merged(), line.bbox().enlarged(R["M1_b"] + M1W, R["M1_b"] + M1W)):
                 continue
             m2 = cv.region("Metal2.drawing")
             if y0 and not (m2 & kdb.Region(kdb.Box(x - V1_END - R["M2_b"], Y_STRAP - M2_HALF - R["M2_b"],

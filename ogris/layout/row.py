@@ -190,6 +190,23 @@ def ring_strips(cv, x0, x1):
     cv.box("Activ.drawing", x0, NSTRIP_Y, x1, NSTRIP_Y + STRIP)
 
 
+# m1_clean_near checks Metal1 clipped to the box it judges, enlarged by this: a marker the clip's own
+# edges make lies within M1.b or M1.a of them, farther than that from the box, so the clipped check
+# finds what the whole cell's does there (the layouts are byte-identical; the check runs in a window
+# instead of over every shape of a wide cell)
+NEAR_WINDOW = 2000
+
+
+def m1_clean_near(m1, box):
+    """True when merged Metal1 `m1` has no M1.b space and no M1.a width marker touching `box`
+    (kdb.Box), both checked on m1 within box enlarged by NEAR_WINDOW."""
+    import klayout.db as kdb
+    near = kdb.Region(box)
+    local = m1 & kdb.Region(box.enlarged(NEAR_WINDOW, NEAR_WINDOW))
+    return local.space_check(R["M1_b"]).polygons().interacting(near).is_empty() and \
+        local.width_check(R["M1_a"]).polygons().interacting(near).is_empty()
+
+
 def ring_contacts(cv, W, xs=(), strips=("P", "N")):
     """Contacts on the mid strips, each under a vertical Metal1 line from its rail (P+: from the
     VSS rail up to the contact, N+: from the VDD rail down), wherever such a line keeps M1.b from
@@ -218,10 +235,7 @@ def ring_contacts(cv, W, xs=(), strips=("P", "N")):
             lr = kdb.Region(line)
             if not (lr.sized(R["M1_b"] - 1) & (m1 - net)).is_empty():
                 continue
-            after = (m1 + lr).merged()
-            near = kdb.Region(line.enlarged(R["M1_b"] + M1W, R["M1_b"] + M1W))
-            if not after.space_check(R["M1_b"]).polygons().interacting(near).is_empty() or \
-                    not after.width_check(R["M1_a"]).polygons().interacting(near).is_empty():
+            if not m1_clean_near((m1 + lr).merged(), line.enlarged(R["M1_b"] + M1W, R["M1_b"] + M1W)):
                 continue
             cv.box("Metal1.drawing", line.left, line.bottom, line.right, line.top)
             cont(cv, x, yc)

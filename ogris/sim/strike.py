@@ -144,6 +144,8 @@ class Strike:
     trace_q: tuple = ()         # extra: record waveforms at these charges, fC (datasheet picture)
     hold: tuple = ()            # bench nets given a .nodeset from the written state (latches)
     pair: tuple = ()            # storage pair (N1, NQ) bench nets: a flip also needs their order swapped at the end
+    above: float = None         # fC: a state whose bracket's lower bound passes this stops there, status
+                                # "above" (its Qcrit is larger: a worst-node search needs no more of it)
 
 
 def enter_state(e, s, state, loaded=False):
@@ -312,8 +314,13 @@ def solve(s):
             if hi / 4 < Q_FLOOR:
                 raise RuntimeError(f"{s.label} {label}: flips below {Q_FLOOR} fC")
             step(hi / 4)
-        while not bracketed(lo, hi, s.tol):   # geometric bisection
-            step(math.sqrt(lo * hi))
+        while not bracketed(lo, hi, s.tol) and not (s.above is not None and lo > s.above):
+            step(math.sqrt(lo * hi))       # geometric bisection
+        if s.above is not None and lo > s.above:
+            r.update(status="above", q_lo=lo, q_hi=hi, sims=run.sims, q_err=largest_error(errs),
+                     seconds=time.time() - ts, direction=direction)
+            out.append(r)
+            continue
         qc = (lo + hi) / 2
         r.update(status="ok", q=qc, q_lo=lo, q_hi=hi, ipk_hi=s.pulse.ipk(hi * 1e-15),
                  ipk=s.pulse.ipk(qc * 1e-15), sims=run.sims, q_err=largest_error(errs),

@@ -31,6 +31,7 @@ libngspice session per cell and corner, many transients per loaded deck). Per ce
 Reading the libraries back and checking them (tables, one point re-simulated, differences) and
 the command line that regenerates them: ``ogris.views.liberty_read``.
 """
+import dataclasses
 import hashlib
 import json
 import re
@@ -175,15 +176,26 @@ def qcrit_attr(name, corner, cache=True):
     if cache and f.exists():
         return json.loads(f.read_text())
     tasks, nl, _ = qcrit.strikes(cell, corner)
-    res = []
-    for t in tasks:
-        for r in qcrit.solve(t):
-            res.append(qcrit.to_result(name, corner, t.label, nl.nets[t.label], r))
-    w = qcrit.worst(res)
+    w = worst_node(name, corner, tasks, nl.nets, qcrit.solve)
     val = None if w is None else {"q": round(w.q, QCRIT_DIGITS), "node": w.node, "state": w.state,
                                   "let": round(qcrit.let_threshold(w.q), LET_DIGITS)}
     atomic.write_text(f, json.dumps(val))
     return val
+
+
+def worst_node(name, corner, tasks, nets, solve):
+    """The ok Result of the smallest Qcrit over the Strike tasks (one per node, solved in order by
+    `solve`), or None. Each node's bisection stops once its bracket's lower bound passes the upper
+    bound of the smallest Qcrit found before it (its own Qcrit is then larger): the worst node is
+    never stopped, so it is bisected as it would be alone and its figures do not depend on the
+    order of the nodes."""
+    from ..sim import qcrit
+    res = []
+    for t in tasks:
+        best = qcrit.worst(res)
+        for r in solve(t if best is None else dataclasses.replace(t, above=best.q_hi)):
+            res.append(qcrit.to_result(name, corner, t.label, nets[t.label], r))
+    return qcrit.worst(res)
 
 
 def characterize(name, corner, vdd1=None, with_qcrit=True):

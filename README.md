@@ -443,18 +443,18 @@ every named test and goal exists and that every goal of `goals.toml` stands in a
 | deliver-tools | Deliverables | xschem 3.4; ngspice 45; klayout-pex; OpenROAD and OpenSTA (a package not served: the nearest one, said in the README; klayout-pex's own Python 3.12 is said in "Tools and versions") | test_18 `test_installed_tool_versions_meet_the_statement_of_work`, `test_a_removed_tool_version_command_fails_naming_it` | | |
 | deliver-datasheets | Deliverables | a datasheet per cell | test_07 `test_datasheet` | datasheet_per_cell | 12 of 46 |
 | deliver-inputs | Deliverables | test inputs the project writes in tests/cases/, files from elsewhere in tests/fixtures/; no committed GDS, extraction files, waveforms or routed results | test_18 `test_no_generated_file_is_tracked`, `test_test_files_live_in_cases_fixtures_or_faults` | | |
-| ci-rebuild | CI | every cell rebuilt from source | test_03 `test_library_builds_clean`, `test_failing_xschem_leaves_no_netlist` | | |
+| ci-rebuild | CI | every cell rebuilt from source | test_03 `test_library_builds_clean`, `test_failing_xschem_leaves_no_netlist` | build_all_8_cores | |
 | ci-drc | CI | the kit's run_drc.py --no_density: zero errors on each cell (tapless cells between tap cells) and on an abutment array | test_03 `test_cell_drc_and_lvs`, `test_every_qa_row_between_end_caps`, `test_abutment_array_clean` | | |
 | ci-lvs | CI | LVS (the kit's KLayout deck) matches a schematic not derived from the layout | test_03 `test_cell_drc_and_lvs`, `test_changed_reference_width_fails_lvs` | | |
 | ci-verilog | CI | ngspice on a netlist with klayout-pex parasitics matches the Verilog model at a typical and a slow corner, the latches included | test_06 `test_functional_match_postlayout`; test_12 `test_functional_match`, `test_walk_verdict_each_side` | latch_function_walk | |
 | ci-no-logic | CI | cells with no logic get a stated DC test instead | test_06 `test_functional_match_postlayout` (the tie cells: output level at 20 %/80 % of VDD), `test_no_logic_cell_draws_no_rail_current` (tap and fill: at most 1 pA from VDD to VSS at tt and ss), `test_rail_current_just_inside_and_just_past` | no_logic_cells_dc_test | 6 of 6 |
 | ci-sta | CI | OpenSTA reads the Liberty file | test_10 `test_opensta_reads_library_without_warning` | | |
 | ci-block | CI | OpenROAD places and routes a block that uses every cell; its merged GDS passes DRC and LVS | test_13 `test_block_signs_off_but_for_the_listed_misses`, `test_expect_asks_for_every_cell`, `test_signoff_fails_just_past_each_limit` | | |
-| ci-views | CI | the committed LEF and Liberty equal the regenerated ones | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`, `test_qcrit_attributes_regenerate` | liberty_qcrit_regenerated, liberty_regeneration_8_cores | 2 of 40 |
+| ci-views | CI | the committed LEF and Liberty equal the regenerated ones | test_09 `test_committed_lef_is_regenerated`; test_10 `test_committed_libraries_equal_the_regenerated_ones`, `test_qcrit_attributes_regenerate` | liberty_qcrit_regenerated, liberty_regeneration_8_cores, lib_all_8_cores | 2 of 40 |
 | ci-arc | CI | one arc a cell re-simulates within 10 % of its table | test_10 `test_one_arc_per_cell_resimulates_within_10_percent`; test_15 `test_committed_library_agrees_with_the_independent_check` | liberty_resimulation | |
 | ci-xor | CI | a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell | test_04 `test_ogris_cells_differ_from_kit`, `test_copy_of_kit_cell_is_flagged` | | |
 | ci-faults | CI | damaged copies caught: a spacing cut below the rule, the only contact of a node removed, two inputs of an asymmetric cell swapped or an inner node cut, a LEF pin moved off its shape, a Liberty delay halved | test_03 `test_planted_spacing_faults_fail_drc`, `test_removed_contact_fails_lvs`, `test_latch_with_d_and_gate_swapped_fails_lvs`; test_11 `test_cut_inner_node_fails_lvs`; test_09 `test_moved_pin_is_caught`; test_10 `test_halved_delay_is_caught`; test_20 `test_the_report_agrees_with_its_mutants_and_pins`, `test_the_goal_counts_the_rows_not_pinned` | mutation_survivors_unpinned | |
-| ci-time | CI | CI ends within 60 minutes | test_17 `test_ci_prints_the_not_met_list_after_the_tests` | ci_wall_2_cores | |
+| ci-time | CI | CI ends within 60 minutes | test_17 `test_ci_prints_the_not_met_list_after_the_tests`; test_21 (the speed work keeps every verdict and number) | ci_wall_2_cores, ci_wall_2_cores_headroom | |
 
 ## Status
 
