@@ -409,13 +409,18 @@ def _job(arg):
     return res
 
 
+def _extract(name):
+    """The extracted netlist of a cell (ogris.sim.bench.extracted: cached, re-run when stale)."""
+    from ..sim import bench
+    return bench.extracted(name, echo=lambda *a: None)
+
+
 def libraries(corners=LIB_CORNERS, jobs=None, names=None, with_qcrit=True):
     """{file name: text} of the corners' libraries (characterized, nothing written)."""
-    from ..sim import bench, qcrit
+    from ..sim import qcrit
     names = names or lib_cells()
-    for n in names:                       # extract first, one at a time (kpex is heavy)
-        if characterizable(registry.CELLS[n]):
-            bench.extracted(n, echo=lambda *a: None)
+    # every extraction first, one kpex per worker (each cell's extraction holds its own lock)
+    qcrit.pool_map(_extract, [n for n in names if characterizable(registry.CELLS[n])], jobs)
     v1 = {c: vdd1_at(c) if any(registry.CELLS[n].has_vdd1 for n in names) else None for c in corners}
     tasks = [(n, c, v1[c], with_qcrit) for c in corners for n in names]
     # the slowest cells first, so that the pool's last tasks are short

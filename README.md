@@ -33,7 +33,9 @@ make libcheck                            # that check on every cell of the three
                                         # the test harness's planted faults through it: reports/libcheck-faults.md
 .venv/bin/ogris goals                    # every goal of goals.toml, met or NOT MET, with the value its report holds
 make release VERSION=1.0.0               # tags a release, refused while any goal is NOT MET
-.venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md   # CI's wall time on 2 cores
+.venv/bin/python bench/ci_time.py --cores 0,1 --report reports/ci.md   # CI's wall time and CPU share on 2 cores, its profile
+.venv/bin/python bench/speed.py --cores 0-7 --jobs 8 --cells all,half --identity REV --report build/speed.md
+                                        # build and lib times from an empty build folder, growth per cell, byte identity
 .venv/bin/python bench/ring_options.py --report reports/rings.md       # the guard rings' cost: widths, delay, Qcrit, end caps, QA
 .venv/bin/python bench/mutation_review.py -j 4     # the mutation review's pins, each mutant applied to a copy: reports/mutation-review.md
 ```
@@ -322,7 +324,11 @@ column is an error, a text where a figure belongs a miss). `ogris goals` prints 
 NOT MET with its measured value; `.ci/run` prints the NOT MET list after the tests, whatever they
 gave; `make release VERSION=x.y.z` refuses while the list has a row. A goal that is met stays in
 the file. CI's own wall time on 2 cores is one of them (`ci_wall_2_cores`: `bench/ci_time.py`
-writes `reports/ci.md`, against the statement of work's 60 minutes). Nothing else is skipped: no test calls skip or xfail, and an empty parametrize list
+writes `reports/ci.md`, against the statement of work's 60 minutes; `ci_wall_2_cores_headroom`
+asks for half of the 2528 s once measured, room for the next cells and corners), and so are the
+library designer's rebuild and views on 8 cores (`build_all_8_cores`, `lib_all_8_cores`:
+`bench/speed.py`, `reports/speed.md`, which also holds CI's profile and what bounds it from below:
+the kit DRC of the QA rows and the characterization's simulations). Nothing else is skipped: no test calls skip or xfail, and an empty parametrize list
 fails at collection (`pyproject.toml`); a loop that asserts is meant to assert first that it has
 something to loop over (kept by review: no test checks these two).
 
