@@ -141,7 +141,8 @@ def main(argv=None):
         print(f"speed: error: {e}", file=sys.stderr)
         return 2
     line = run_line(f"python bench/speed.py --cores {a.cores} --jobs {a.jobs} --cells {a.cells} --stages {a.stages}",
-                    "typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C (lib)", f"taskset -c {a.cores}")
+                    "corners typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (lib; build: none)",
+                    f"{' or '.join(map(str, jobs))} worker processes (-j) under taskset -c {a.cores}")
     load0 = os.getloadavg()
     rows, work, same = [], {}, {}
     ident = identity(a.identity) if a.identity else None
