@@ -91,12 +91,14 @@ of it), the report check and every other test run. CI's goal of 1260 s on 2 core
 it needs the kit's DRC of the QA rows or the characterization's simulations to cost less, which
 would either change a kit deck's run or change the tables' numbers (their step and window rules are
 what the Liberty accuracy rests on, `ogris/sim/nldm.py`). Neither was done. Where the time goes in
-the kit's maximal deck (a KLayout profile of one of the six QA parts on one core, 150 s): the LU
+the kit's maximal deck (a KLayout profile of one of the six QA parts on one core, 176 s with the
+profiler on): the LU
 rules' `ext_enlarge_inside`, which grows every contact 6 um inside the Activ in 29 steps, 79 s;
-the deck run in flat mode instead of deep took 220 s on the same part, so the deep mode stays.
-One QA DRC run over the whole layout took 770 s on one core (main 174 s, maximal 590 s): two parts
-cost about what one does; eight cost about twice (1548 s against 739 s of build CPU for half the
-cells, below).
+the deck run in flat mode instead of deep took 220 s on the same part (profiler on too), so the
+deep mode stays.
+One QA DRC run over the whole layout took 770 s on one core (main 174 s, maximal 590 s; the other
+cores busy). Parts cost CPU: the build of half the cells took 334, 423 and 739 s of CPU at -j 1, 2
+and 8 (one, two and eight DRC parts; runs B, C and A below).
 
 ## What changed, and what it saved (2 cores, before against after)
 
@@ -126,7 +128,10 @@ cells, below).
 CI on 2 cores after (`reports/ci.md`, 8c7384a): 3073 s wall, 175 % CPU, 1565 tests, 3022 s of test
 phases against 3190 s before (the 4 failures of that run were the goals of this report, which did
 not exist yet). The regeneration of the three corners went 929.5 -> 873.9 s, inside the noise of
-runs with the other cores busy.
+runs with the other cores busy. CI on 8 cores after (`reports/ci-8-cores.md`, 8c38dbf, nothing else
+running): 1482 s wall, 361 % CPU, 1565 passed in 1442 s of pytest, against 1546 passed in 1638 s of
+pytest at 7708c2d (the previous clean-clone run on 8 cores; its wall time and CPU share were not
+recorded).
 
 ## Stage times
 
