@@ -13,6 +13,7 @@ from ogris import tech
 from ogris.cells import CELLS
 from ogris.layout import generate, generators, row
 from ogris.layout import nstvb as NV
+from ogris.layout import nstvb_checks as NC
 
 R = tech.RULES
 H = tech.ROW_H
@@ -30,7 +31,7 @@ MAX_SITES = {"inv": {1: 28, 2: 49, 4: 88, 8: 164},
 
 def _floorplan(name, cv):
     c = CELLS[name]
-    return NV.floorplan_problems(cv, c.function == "inv", MAX_SITES[c.function][c.drive])
+    return NC.floorplan_problems(cv, c.function == "inv", MAX_SITES[c.function][c.drive])
 
 
 @pytest.fixture(scope="module", params=NSTVB)
@@ -71,7 +72,7 @@ NWB1 = 1800
 
 def _island(left=ISLAND.left, bottom=ISLAND.bottom, right=ISLAND.right, top=ISLAND.top,
             band=THIN_BAND, pact=PACT, thin=True):
-    return NV.island_problems(W1, kdb.Box(left, bottom, right, top), band, pact, thin)
+    return NC.island_problems(W1, kdb.Box(left, bottom, right, top), band, pact, thin)
 
 
 def _one(problems, what):
@@ -116,7 +117,7 @@ def test_island_distances_at_and_past_their_limits():
 def _nmos(box, nwell=kdb.Region(ISLAND)):
     """nmos_problems for a cell holding one N+ device Activ box."""
     r = kdb.Region(box)
-    return NV.nmos_problems(W1, r, r, nwell)
+    return NC.nmos_problems(W1, r, r, nwell)
 
 
 def test_nmos_distances_at_and_past_their_limits():
@@ -151,8 +152,8 @@ def test_width_at_and_past_max_sites():
     name = "ogris_nstvb_inv_x1"
     cv = generate(name)
     sites = cv.region("prBoundary.boundary").bbox().width() // tech.SITE_W
-    assert NV.floorplan_problems(cv, True, sites) == []
-    _one(NV.floorplan_problems(cv, True, sites - 1), "sites")
+    assert NC.floorplan_problems(cv, True, sites) == []
+    _one(NC.floorplan_problems(cv, True, sites - 1), "sites")
 
 
 def test_vdd1_track(drawn):

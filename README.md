@@ -103,7 +103,7 @@ removed_tool_version or garbled_tool_version or crashing_or_hanging_version"`: 1
 | `ogris/cells.py` | the registry: collects the families' cells, short names, `resolve` |
 | `ogris/spicefile.py` | the one SPICE reader (xschem, klayout-pex, kit CDL); checked against klayout.db's reader on the kit's CDL and a case in klayout-pex's form (`tests/test_00_model.py`; no xschem or real klayout-pex netlist among them) |
 | `ogris/schematic.py` | writes the xschem schematics; netlists them with xschem (the LVS reference) |
-| `ogris/layout/` | `draw.py` primitives, `row.py` the 12-track row template and MOS row, `gen.py` one generator per topology, `nstvb_plan.py` the NST-VB floorplan and `nstvb.py` its drawing and routing, `latch.py` the latches |
+| `ogris/layout/` | `draw.py` primitives, `row.py` the 12-track row template and MOS row, `gen.py` one generator per topology, `nstvb_plan.py` the NST-VB floorplan, `nstvb.py` its drawing and routing, `nstvb_checks.py` its floorplan checks on the drawn shapes, `latch.py` the latches |
 | `ogris/verify/` | `drc.py` (kit `run_drc.py`, parsed from the .lyrdb, markers attributed to cells), `lvs.py` (kit `run_lvs.py`, judged from the log and the lvsdb cross-reference), `rails.py` (connectivity of device-less cells), `xor.py` (XOR against every kit cell) |
 | `ogris/sim/` | ngspice: `spice.py` (THE corner table, deck runner), `ngspice.py` (libngspice session, process pool), benches (`bench.py`, `latch.py`), the Liberty engine (`nldm.py` with its conditions, `nldm_comb.py`, `nldm_latch.py`; `nldm_kit.py` the kit's cells for its calibration), DC hysteresis/VOH, VDD1 and oxide stress; the charge study in `pulse.py` (eq. 1-7), `netlist.py` (netlist + node mapping), `strike.py` (bench + bisection solver), `qcrit.py` (cell API, report, CLI), `mc.py` |
 | `ogris/build.py`, `ogris/cli.py` | the pipeline and the `ogris` command |
