@@ -357,7 +357,7 @@ written from the stated values.
 | XOR against the kit | XOR area 0 = a copy (every kit cell, any width) | none: an XOR area of 0 is a copy (equality) | statement of work, CI: a KLayout XOR of diffusion, poly and first metal finds no cell equal to a kit cell | `xor.XorResult.equal`, `xor_against_kit` | one Metal1 shape moved 5 nm: not a copy | exact copy, mirrored, in a boundary a site wider on either side: flagged | test_04 | test_04 `test_xor_without_the_kit_layout_or_ours_fails`, `test_xor_with_a_garbled_layout_fails` |
 | pin on a routing track | a vertical track ≥ `PIN_TRACK_MARGIN` (20 nm) inside both pin edges; ≥ `PIN_Y_TRACKS` (2) horizontal tracks | `ogris/layout/row.py:PIN_TRACK_MARGIN = 20` nm; `ogris/layout/row.py:PIN_Y_TRACKS = 2` tracks; `ogris/tech.py:M1_PITCH = 420` nm (horizontal track pitch); the vertical tracks on the site grid (cell boundary) | statement of work, Cells: Metal1 rails and pins; project goal: the router reaches every signal pin from above, on a vertical track that lies on the pin 20 nm inside both its edges, and along the row, on 2 horizontal tracks | `row.pin_on_tracks`, `holds_track` | track exactly 20 nm from the left or right edge; 2 tracks | 15 nm from either edge; 1 track | test_03 `test_pin_on_tracks_at_and_past_its_limits`, `test_signal_pins_on_routing_tracks` | test_03 `test_pins_on_tracks_without_the_layout_pin_or_label_fail`, `test_pins_on_tracks_of_a_garbled_layout_fail` |
 | cell boundary | width k x 480 nm, height 5040 nm | `ogris/tech.py:SITE_W = 480` nm; `ogris/tech.py:ROW_H = 5040` nm | statement of work, Cells: a 12-track row, 5.04 µm high on a 0.48 µm site, its own SITE | `row.boundary_problems` | every cell | width or height 5 nm off either way; a copy with its boundary 5 nm wider | test_03 `test_boundary_one_grid_step_off_the_sites_is_caught`; test_08 | test_03 `test_a_cell_without_its_boundary_fails`, `test_a_garbled_boundary_fails` |
-| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + the edge leg's NWell (2295 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650 (the edge legs aside); buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `ogris/tech.py:RULES["NW_b1"] = 1800` nm; `ogris/tech.py:RULES["NW_d"] = 310` nm; `ogris/layout/nstvb_plan.py:ISLAND_EDGE = 2295` nm; `ogris/layout/nstvb_plan.py:LEG_NW = 495` nm; `ogris/layout/nstvb.py:ROW_ABOVE_NW_Y = 4650` nm; `ogris/layout/nstvb.py:NEIGHBOUR_NW_IN = 240` nm; `ogris/layout/nstvb.py:NEIGHBOUR_NW_Y = 2430` nm; `ogris/layout/row.py:EDGE = 105` nm; the width against the cell's registered sites: none, a count | the kit's rules NW.b1 (NWell space, different nets: the VDD1 island to every VDD NWell), NW.d (NWell to N+ Activ) and Act.b (Activ space, half of it on each side of a cell edge); project goal: any neighbour, mirrored or in a flipped row, abuts an NST-VB cell (statement of work, Cells: a 12-track row on its own SITE) | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` | test_08 `test_a_floorplan_without_a_layer_fails`, `test_a_garbled_floorplan_fails` |
+| NST-VB floorplan | width ≤ its registered sites; VDD1 island ≥ NW.b1 + the edge leg's NWell (2295 nm) from each edge, top ≤ 4650 - NW.b1, 2 x bottom ≥ NW.b1; band bottom ≥ 4650 (the edge legs aside); buffer band ≥ NW.b1 from the island; P+ Activ inside the island; NMOS ≥ NW.d (310 nm) from every NWell; device Activ ≥ Act.b/2 (105 nm) from the edges | `ogris/tech.py:RULES["NW_b1"] = 1800` nm; `ogris/tech.py:RULES["NW_d"] = 310` nm; `ogris/layout/nstvb_plan.py:ISLAND_EDGE = 2295` nm; `ogris/layout/nstvb_plan.py:LEG_NW = 495` nm; `ogris/layout/nstvb_checks.py:ROW_ABOVE_NW_Y = 4650` nm; `ogris/layout/nstvb_checks.py:NEIGHBOUR_NW_IN = 240` nm; `ogris/layout/nstvb_checks.py:NEIGHBOUR_NW_Y = 2430` nm; `ogris/layout/row.py:EDGE = 105` nm; the width against the cell's registered sites: none, a count | the kit's rules NW.b1 (NWell space, different nets: the VDD1 island to every VDD NWell), NW.d (NWell to N+ Activ) and Act.b (Activ space, half of it on each side of a cell edge); project goal: any neighbour, mirrored or in a flipped row, abuts an NST-VB cell (statement of work, Cells: a 12-track row on its own SITE) | `nstvb.floorplan_problems`, `island_problems`, `nmos_problems` | each distance exactly at its limit (most cells sit there) | each distance 5 nm past; one site fewer than the width | test_08 `test_width_at_and_past_max_sites`, `test_island_distances_at_and_past_their_limits`, `test_nmos_distances_at_and_past_their_limits` | test_08 `test_a_floorplan_without_a_layer_fails`, `test_a_garbled_floorplan_fails` |
 | VDD1 span and clear of rails | Metal2 of the track from y0 ≥ 430 nm to y1 ≤ 4610 nm, none outside it in its x band | `ogris/layout/nstvb.py:VDD1_Y_MIN = 430` nm (y0; y1 = row height - 430); `ogris/layout/nstvb.py:VDD1_HW = 135` nm (half width of the x band); `ogris/tech.py:VDD1_M2_X = 240` nm (centre of the x band) | statement of work, What stands behind the commands: VDD1 enters on its own Metal2 track, never on the shared rails; the kit's rule Mn.b (Metal2 space, 210 nm) from the rails' Metal2 footprint (half the 440 nm rail) | `nstvb.vdd1_span_problems` (the generator refuses too), `vdd1_clear_of_rails` | span (430, 4610); a bar starting exactly at y0 or ending at y1 | (425, 4610), (430, 4615); a bar from y0 - 5 or to y1 + 5 nm | test_08 `test_vdd1_span_at_and_past_its_limits`, `test_vdd1_bar_over_a_rail_is_caught`; test_13 | test_08 `test_a_vdd1_track_without_its_metal2_or_span_fails`, `test_a_garbled_vdd1_span_fails` |
 | LEF pin on its shape | both RECT corners inside the layout pin shape | none: containment (the RECT's corners inside the pin shape, edges on its edges) | statement of work, CI: a LEF pin moved off its shape is caught | `lef.check` | the committed RECTs (edges on the shape) | each edge 5 nm outward; a pin missing | test_09 `test_pin_edge_one_grid_step_out_is_caught`, `test_missing_pin_is_caught` | test_09 `test_lef_check_without_its_lef_layout_or_rect_fails`, `test_a_garbled_lef_fails_the_pin_check` |
 | committed LEF | byte equality with the regenerated files | none: byte equality | statement of work, CI: the committed LEF and Liberty equal the regenerated ones | `lef.stale` | a fresh copy | one changed character; a missing file | test_09 `test_one_changed_character_is_stale` | test_09 `test_a_lef_without_its_committed_copy_or_layout_is_refused`, `test_a_garbled_committed_lef_or_layout_is_refused` |
